@@ -1,0 +1,60 @@
+# hifanout-drivers: `make` builds the library, `make test` tests it and runs signoff
+
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+export CARGO_TARGET_DIR := build/target
+
+VENV := build/venv
+PY := $(VENV)/bin/python
+HFO := build/target/release/hfo
+TEMPLATE := build/tech/sg13g2_template.toml
+SEED := 1
+CONFLICTS := 100000
+
+# drawn cells, as marked in the plan
+CELLS := $(shell awk '/^name =/ { gsub(/"/, "", $$3); name = $$3 } /^drawn = true/ { print name }' cells/plan.toml)
+
+all: cells
+
+$(VENV)/ready: solver/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r solver/requirements.txt
+	touch $@
+
+$(HFO): Cargo.toml Cargo.lock $(wildcard src/*.rs)
+	cargo build --release --locked
+	touch $@
+
+$(TEMPLATE): $(HFO) cells/plan.toml
+	$(HFO) template --out $@ --report build/template/report.txt
+
+build/models/%.txt: cells/%.cdl $(TEMPLATE) $(HFO)
+	$(HFO) model $*
+
+build/solutions/%.json: build/models/%.txt solver/cpsat.py | $(VENV)/ready
+	@mkdir -p $(@D)
+	$(PY) solver/cpsat.py $< $@ --seed $(SEED) --conflicts $(CONFLICTS)
+
+build/gds/%.gds build/lef/%.lef build/reports/%.toml: build/solutions/%.json
+	$(HFO) draw $*
+
+cells: $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+# copy the built views over the committed ones after a change that moves them
+views: cells
+	cp $(TEMPLATE) tech/
+	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
+
+test: cells
+	cargo test --release --locked
+	$(PY) -m pytest -q tests
+	signoff run signoff/hfo.toml
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+	@$(HFO) report
+
+clean:
+	rm -rf build
+
+.PHONY: all cells views test clean
+.SECONDARY:

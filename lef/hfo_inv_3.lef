@@ -1,0 +1,57 @@
+VERSION 5.8 ; 
+BUSBITCHARS "[]" ; 
+DIVIDERCHAR "/" ; 
+MACRO hfo_inv_3 ; 
+    CLASS CORE  ;
+    FOREIGN hfo_inv_3 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 2.4 BY 3.78 ;
+    SYMMETRY X Y ;
+    SITE CoreSite ;
+    PIN Y 
+        DIRECTION OUTPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0.13 0.72 0.39 1.375 ; 
+                RECT 0.13 1.945 0.39 3.02 ; 
+                RECT 1.15 0.72 1.41 1.375 ; 
+                RECT 1.15 1.945 1.41 3.02 ; 
+                RECT 0.13 1.165 1.41 1.375 ; 
+                RECT 0.13 1.945 1.41 2.155 ; 
+                RECT 0.13 1.165 0.39 2.155 ; 
+        END 
+    END Y 
+    PIN A 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 1.08 1.555 2.305 1.765 ; 
+        END 
+    END A 
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 3.56 2.4 4 ; 
+                RECT 0.64 2.335 0.9 3.78 ; 
+                RECT 1.66 2.08 1.92 3.78 ; 
+        END 
+    END VDD 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.22 2.4 0.22 ; 
+                RECT 0.64 0 0.9 0.98 ; 
+                RECT 1.66 0 1.92 1.32 ; 
+        END 
+    END VSS 
+END hfo_inv_3 
+END LIBRARY 
+

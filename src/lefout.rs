@@ -1,0 +1,81 @@
+//! The LEF abstract of a drawn cell.
+
+use crate::geom::{CellLayout, Layer};
+use crate::tech::{Nm, Template};
+use anyhow::{Context, Result};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinShape, LefPinUse,
+    LefPoint, LefPort, LefShape, LefSymmetry,
+};
+use std::path::Path;
+
+fn um(nm: Nm) -> LefDecimal {
+    LefDecimal::new(nm, 3).normalize()
+}
+
+pub struct PinRole {
+    pub name: String,
+    pub direction: LefPinDirection,
+    pub use_: LefPinUse,
+}
+
+pub fn pin_role(name: &str, input: &str) -> PinRole {
+    let (direction, use_) = match name {
+        "VDD" => (LefPinDirection::Inout, LefPinUse::Power),
+        "VSS" => (LefPinDirection::Inout, LefPinUse::Ground),
+        n if n == input => (LefPinDirection::Input, LefPinUse::Signal),
+        _ => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
+    };
+    PinRole { name: name.to_string(), direction, use_ }
+}
+
+pub fn abstract_of(t: &Template, cell: &CellLayout, ports: &[String], input: &str) -> LefLibrary {
+    let mut lef_macro = LefMacro::new(&cell.name);
+    lef_macro.class = Some(LefMacroClass::Core { tp: None });
+    lef_macro.origin = Some(LefPoint::new(0, 0));
+    lef_macro.size = Some((um(cell.width), um(cell.height)));
+    lef_macro.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+    lef_macro.site = Some(t.row.site_name.clone());
+    lef_macro.foreign = Some(lef21::LefForeign { cell_name: cell.name.clone(), pt: Some(LefPoint::new(0, 0)), orient: None });
+
+    let rects = |net: Option<&str>| -> Vec<LefGeometry> {
+        cell.on(Layer::Metal1)
+            .filter(|s| s.net.as_deref() == net)
+            .map(|s| LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(s.rect.x0), um(s.rect.y0)), LefPoint::new(um(s.rect.x1), um(s.rect.y1)))))
+            .collect()
+    };
+    for port in ports {
+        let role = pin_role(port, input);
+        let supply = matches!(role.use_, LefPinUse::Power | LefPinUse::Ground);
+        lef_macro.pins.push(LefPin {
+            name: role.name,
+            direction: Some(role.direction),
+            use_: Some(role.use_),
+            shape: if supply { Some(LefPinShape::Abutment) } else { None },
+            ports: vec![LefPort {
+                class: None,
+                layers: vec![LefLayerGeometries { layer_name: "Metal1".into(), geometries: rects(Some(port)), ..Default::default() }],
+            }],
+            ..Default::default()
+        });
+    }
+    let loose = rects(None);
+    if !loose.is_empty() {
+        lef_macro.obs.push(LefLayerGeometries { layer_name: "Metal1".into(), geometries: loose, ..Default::default() });
+    }
+
+    let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::new(58, 1));
+    library.bus_bit_chars = Some(('[', ']'));
+    library.divider_char = Some('/');
+    library.macros.push(lef_macro);
+    library
+}
+
+pub fn write_lef(library: &LefLibrary, path: &Path) -> Result<()> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    let text = library.to_string().map_err(|e| anyhow::anyhow!("{e:?}")).context("lef21 could not write the abstract")?;
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}

@@ -1,0 +1,9 @@
+pub mod cdl;
+pub mod decode;
+pub mod draw;
+pub mod geom;
+pub mod lefout;
+pub mod model;
+pub mod plan;
+pub mod tech;
+pub mod template;

@@ -1,0 +1,34 @@
+# hifanout-drivers
+
+Inverters and buffers for IHP SG13G2 at 1.2 V in the drives that the kit's standard-cell library does not ship (3, 6 and 12), with clock cells of matched edges and skewed inverters for decoder and word-line periphery. Every cell is generated. The `hfo` program reads the kit's own cells and rules, writes a CP-SAT placement and routing model for each cell, `solver/cpsat.py` solves it with OR-Tools, and `hfo` draws the answer as GDS and LEF. The schematic of each cell is a CDL file in `cells/`. Nothing generates the CDL, and the layout follows it.
+
+## Set-up
+
+```
+make        # builds the library: Python venv with OR-Tools, the hfo binary, the kit template, every drawn cell
+make test   # Rust and Python tests, then signoff run signoff/hfo.toml, the open list and the width report
+```
+
+Everything built goes under `build/`. `make views` copies the built template and LEF files over the committed ones after a change that moves them; signoff's rebuilt check holds the two equal.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` (the machine's sign-off command) | DRC, LVS, extraction, LEF, abutment, originality and the other checks of `signoff/hfo.toml` |
+| Rust (cargo) | the `hfo` crate, with gds21 and lef21 |
+| Python 3 with venv | the CP-SAT driver (ortools 9.15.6755 from PyPI) and pytest |
+| the IHP SG13G2 kit under `$PDK_ROOT` | stdcell LEF and GDS, KLayout layer properties and DRC rule values |
+| OpenROAD-flow-scripts under `$FLOW_HOME` | the ihp-sg13g2 platform's router tracks |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/hfo.toml` is signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with its reason; no release is cut while that list holds a row.
+
+## Cells
+
+`cells/plan.toml` lists the eleven planned cells; those marked `drawn` are built. `doc/design.rst` describes the generator and the drawn cells.
+
+| cell | function | sites | area (um2) | state |
+|---|---|---|---|---|
+| hfo_inv_3 | Y = !A | 5 | 9.072 | drc, lvs, pex, lef, abutment and original pass |
+
+The figures are those of `make test` as run for the first central cell; `build/reports/` holds each cell's report.
