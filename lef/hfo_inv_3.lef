@@ -13,10 +13,10 @@ MACRO hfo_inv_3 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.13 0.72 0.39 1.375 ; 
-                RECT 0.13 1.945 0.39 3.02 ; 
-                RECT 1.15 0.72 1.41 1.375 ; 
-                RECT 1.15 1.945 1.41 3.02 ; 
+                RECT 0.13 0.5 0.39 1.375 ; 
+                RECT 0.13 1.945 0.39 3.14 ; 
+                RECT 1.15 0.5 1.41 1.375 ; 
+                RECT 1.15 1.945 1.41 3.14 ; 
                 RECT 0.13 1.165 1.41 1.375 ; 
                 RECT 0.13 1.945 1.41 2.155 ; 
                 RECT 0.13 1.165 0.39 2.155 ; 
@@ -38,7 +38,7 @@ MACRO hfo_inv_3 ;
             LAYER Metal1 ;
                 RECT 0 3.56 2.4 4 ; 
                 RECT 0.64 2.335 0.9 3.78 ; 
-                RECT 1.66 2.08 1.92 3.78 ; 
+                RECT 1.66 2.2 1.92 3.78 ; 
         END 
     END VDD 
     PIN VSS 
@@ -48,8 +48,8 @@ MACRO hfo_inv_3 ;
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 2.4 0.22 ; 
-                RECT 0.64 0 0.9 0.98 ; 
-                RECT 1.66 0 1.92 1.32 ; 
+                RECT 0.64 0 0.9 0.76 ; 
+                RECT 1.66 0 1.92 1.1 ; 
         END 
     END VSS 
 END hfo_inv_3 

@@ -44,6 +44,8 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
     let height = row.row_height;
     let n = f.fingers;
     let mut cell = CellLayout { name: meta.cell.clone(), width, height, ..Default::default() };
+    let (nmos_bottom, nmos_top) = (p.nmos_top - f.nmos_finger, p.nmos_top);
+    let (pmos_bottom, pmos_top) = (p.pmos_bottom, p.pmos_bottom + f.pmos_finger);
 
     // boundary, wells and implants, as the kit draws them past the sides
     cell.add(Layer::Boundary, Rect::new(0, 0, width, height));
@@ -72,15 +74,15 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
         if ends_here {
             let left = p.gate_x[run_start] - f.diffusion_end;
             let right = p.gate_x[c] + f.gate_length + f.diffusion_end;
-            cell.add(Layer::Activ, Rect::new(left, f.nmos_bottom, right, f.nmos_top));
-            cell.add(Layer::Activ, Rect::new(left, f.pmos_bottom, right, f.pmos_top));
+            cell.add(Layer::Activ, Rect::new(left, nmos_bottom, right, nmos_top));
+            cell.add(Layer::Activ, Rect::new(left, pmos_bottom, right, pmos_top));
             run_start = c + 1;
         }
     }
 
     // gate stripes
     for &x in &p.gate_x {
-        cell.add(Layer::GatPoly, Rect::new(x, f.nmos_bottom - r.gat_c, x + f.gate_length, f.pmos_top + r.gat_c));
+        cell.add(Layer::GatPoly, Rect::new(x, nmos_bottom - r.gat_c, x + f.gate_length, pmos_top + r.gat_c));
     }
 
     // middle channel heights
@@ -106,11 +108,11 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
         let strap = (x - r.m1_c1, x + r.cnt_a + r.m1_c1);
 
         // NMOS side
-        let mut top = f.nmos_top - r.cnt_c;
+        let mut top = nmos_top - r.cnt_c;
         if nmos_side == Side::Supply && near_bar(strap, p.lower_bar) {
             top = top.min(lower.0 - r.m1_b - r.m1_c1);
         }
-        let rows = contact_rows(f.nmos_bottom + r.cnt_c, top, r.cnt_a, r.cnt_b);
+        let rows = contact_rows(nmos_bottom + r.cnt_c, top, r.cnt_a, r.cnt_b);
         if rows.is_empty() {
             bail!("{}: no room for an NMOS contact at x = {x} nm", meta.cell);
         }
@@ -124,11 +126,11 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
         }
 
         // PMOS side
-        let mut bottom = f.pmos_bottom + r.cnt_c;
+        let mut bottom = pmos_bottom + r.cnt_c;
         if pmos_side == Side::Supply && near_bar(strap, p.upper_bar) {
             bottom = bottom.max(upper.1 + r.m1_b + r.m1_c1);
         }
-        let rows: Vec<Nm> = contact_rows(bottom, f.pmos_top - r.cnt_c, r.cnt_a, r.cnt_b);
+        let rows: Vec<Nm> = contact_rows(bottom, pmos_top - r.cnt_c, r.cnt_a, r.cnt_b);
         if rows.is_empty() {
             bail!("{}: no room for a PMOS contact at x = {x} nm", meta.cell);
         }

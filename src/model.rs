@@ -150,6 +150,8 @@ pub struct Rules {
     pub nw_d: Nm,
     pub psd_c: Nm,
     pub psd_d: Nm,
+    pub psd_i: Nm,
+    pub psd_j: Nm,
     pub v1_a: Nm,
     pub v1_c: Nm,
     pub v1_c1: Nm,
@@ -177,6 +179,8 @@ impl Rules {
             nw_d: t.rule("NW_d")?,
             psd_c: t.rule("pSD_c")?,
             psd_d: t.rule("pSD_d")?,
+            psd_i: t.rule("pSD_i")?,
+            psd_j: t.rule("pSD_j")?,
             v1_a: t.rule("V1_a")?,
             v1_c: t.rule("V1_c")?,
             v1_c1: t.rule("V1_c1")?,
@@ -199,10 +203,12 @@ pub struct Frame {
     pub gate_length: Nm,
     pub pmos_finger: Nm,
     pub nmos_finger: Nm,
-    pub nmos_bottom: Nm,
-    pub nmos_top: Nm,
-    pub pmos_bottom: Nm,
-    pub pmos_top: Nm,
+    /// range of the NMOS Activ: lowest bottom and highest top
+    pub nmos_floor: Nm,
+    pub nmos_ceiling: Nm,
+    /// range of the PMOS Activ: lowest bottom and highest top
+    pub pmos_floor: Nm,
+    pub pmos_ceiling: Nm,
     /// gate edge to diffusion contact, contact, contact enclosure
     pub diffusion_end: Nm,
     pub contacted_pitch: Nm,
@@ -268,16 +274,18 @@ impl Frame {
         }
 
         // device rows between the ties, the wells and the implants
-        let nmos_top = row.nwell_bottom - r.nw_d;
+        let nmos_ceiling = (row.nwell_bottom - r.nw_d).min(row.psd_device_bottom - r.psd_j);
         let nmos_floor = (row.substrate_tie_top + r.gat_d + r.gat_c)
             .max(row.substrate_tie_top + r.act_b)
-            .max(row.psd_tie_top + r.psd_d);
-        let pmos_bottom = row.nwell_bottom + r.nw_c;
+            .max(row.psd_tie_top + r.psd_d)
+            .max(row.psd_tie_top + r.psd_j);
+        let pmos_floor = (row.nwell_bottom + r.nw_c).max(row.psd_device_bottom + r.psd_i);
         let pmos_ceiling = (row.well_tie_bottom - r.gat_d - r.gat_c)
             .min(row.well_tie_bottom - r.act_b)
-            .min(row.psd_device_top - r.psd_c);
-        let max_pmos = pmos_ceiling - pmos_bottom;
-        let max_nmos = nmos_top - nmos_floor;
+            .min(row.psd_device_top - r.psd_c)
+            .min(row.psd_device_top - r.psd_i);
+        let max_pmos = pmos_ceiling - pmos_floor;
+        let max_nmos = nmos_ceiling - nmos_floor;
 
         // fold: at least ng, more until every finger fits and sits on the grid
         let mut fingers = stage.pmos.ng.max(stage.nmos.ng) as i64;
@@ -306,10 +314,10 @@ impl Frame {
             gate_length: stage.pmos.l,
             pmos_finger,
             nmos_finger,
-            nmos_bottom: nmos_top - nmos_finger,
-            nmos_top,
-            pmos_bottom,
-            pmos_top: pmos_bottom + pmos_finger,
+            nmos_floor,
+            nmos_ceiling,
+            pmos_floor,
+            pmos_ceiling,
             diffusion_end,
             contacted_pitch: stage.pmos.l + 2 * r.cnt_f + r.cnt_a,
             break_pitch: stage.pmos.l + 2 * diffusion_end + r.act_b,
@@ -433,14 +441,16 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
     m.at_least("right edge: Activ inset half Act_b", &[(site, width), (-1, gate_x[n - 1])], -(f.gate_length + f.diffusion_end), f.activ_inset, &[]);
     m.at_least("left edge: poly inset half Gat_b", &[(1, gate_x[0])], 0, f.poly_inset, &[]);
 
-    // vertical stack: lower Y bar, A bar over the poly spine, upper Y bar
+    // vertical stack: NMOS row, lower Y bar, A bar over the poly spine, upper Y bar, PMOS row
+    let nmos_top = m.coord("nmos_top", f.nmos_floor + f.nmos_finger, f.nmos_ceiling);
+    let pmos_bottom = m.coord("pmos_bottom", f.pmos_floor, f.pmos_ceiling - f.pmos_finger);
     let lower_y = m.coord("lower_bar_y", 0, t.row.row_height);
-    m.at_least("Gat_d: poly spine above NMOS Activ", &[(1, lower_y)], f.spine_offset, f.nmos_top + r.gat_d, &[]);
-    m.at_least("Gat_d: poly spine below PMOS Activ", &[(-1, lower_y)], -(f.spine_offset + f.spine_height), -(f.pmos_bottom - r.gat_d), &[]);
-    m.at_least("Cnt_e: gate contact above NMOS Activ", &[(1, lower_y)], f.gate_contact_offset, f.nmos_top + r.cnt_e, &[]);
-    m.at_least("Cnt_e: gate contact below PMOS Activ", &[(-1, lower_y)], -(f.gate_contact_offset + r.cnt_a), -(f.pmos_bottom - r.cnt_e), &[]);
-    m.at_least("M1_b: inner VSS strap keeps a contact below the lower Y bar", &[(1, lower_y)], -(r.m1_b + r.m1_c1 + r.cnt_a), f.nmos_bottom + r.cnt_c, &[]);
-    m.at_least("M1_b: inner VDD strap keeps a contact above the upper Y bar", &[(-1, lower_y)], -(f.upper_bar_top_offset + r.m1_b + r.m1_c1 + r.cnt_a), -(f.pmos_top - r.cnt_c), &[]);
+    m.at_least("Gat_d: poly spine above NMOS Activ", &[(1, lower_y), (-1, nmos_top)], f.spine_offset, r.gat_d, &[]);
+    m.at_least("Gat_d: poly spine below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(f.spine_offset + f.spine_height), r.gat_d, &[]);
+    m.at_least("Cnt_e: gate contact above NMOS Activ", &[(1, lower_y), (-1, nmos_top)], f.gate_contact_offset, r.cnt_e, &[]);
+    m.at_least("Cnt_e: gate contact below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(f.gate_contact_offset + r.cnt_a), r.cnt_e, &[]);
+    m.at_least("M1_b: inner VSS strap keeps a contact below the lower Y bar", &[(1, lower_y), (-1, nmos_top)], -(r.m1_b + r.m1_c1 + r.cnt_a) + f.nmos_finger, r.cnt_c, &[]);
+    m.at_least("M1_b: inner VDD strap keeps a contact above the upper Y bar", &[(1, pmos_bottom), (-1, lower_y)], f.pmos_finger - (f.upper_bar_top_offset + r.m1_b + r.m1_c1 + r.cnt_a), r.cnt_c, &[]);
 
     // Metal1 spans
     let span = |m: &mut CpText, name: &str| -> (Var, Var) {

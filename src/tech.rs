@@ -108,7 +108,7 @@ impl Template {
 /// Rule names the model, the enumerator and the writer use.
 pub const RULES_USED: &[&str] = &[
     "Act_a", "Act_b", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d",
-    "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "NW_c", "NW_d", "pSD_c", "pSD_d", "V1_a", "V1_c",
+    "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "NW_c", "NW_d", "pSD_c", "pSD_d", "pSD_i", "pSD_j", "V1_a", "V1_c",
     "V1_c1", "grid",
 ];
 

@@ -48,8 +48,8 @@ fn wide_devices_fold_into_more_fingers() {
     let cell = inverter("hfo_inv_12", "13.44u", "8.88u", 1);
     let stage = hfo::model::single_stage(&cell).unwrap();
     let frame = Frame::new(&t, &rules, &stage).unwrap();
-    assert!(frame.pmos_top + rules.gat_c <= t.row.well_tie_bottom - rules.gat_d);
-    assert!(frame.nmos_bottom - rules.gat_c >= t.row.substrate_tie_top + rules.gat_d);
+    assert!(frame.pmos_floor + frame.pmos_finger + rules.gat_c <= t.row.well_tie_bottom - rules.gat_d);
+    assert!(frame.nmos_ceiling - frame.nmos_finger - rules.gat_c >= t.row.substrate_tie_top + rules.gat_d);
     assert_eq!(frame.pmos_finger * frame.fingers as i64, 13440);
     assert_eq!(frame.nmos_finger * frame.fingers as i64, 8880);
     assert!(frame.fingers >= 11);
@@ -83,6 +83,8 @@ fn hand_placed_inv_3_draws_clean_spacing() {
         pmos_drain_left: vec![false, true, false],
         nmos_drain_left: vec![false, true, false],
         shared: vec![true, true],
+        nmos_top: 1440,
+        pmos_bottom: 2060,
         lower_bar_y: 1200,
         lower_bar: (630, 2300),
         upper_bar: (630, 2300),

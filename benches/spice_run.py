@@ -1,0 +1,102 @@
+"""Runs a bench on the schematic at one corner, as signoff does, in a folder of its own."""
+
+import dataclasses
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "typ_1p20V_25C": Corner("typ_1p20V_25C", "tt", 1.20, 25),
+    "slow_1p08V_25C": Corner("slow_1p08V_25C", "ss", 1.08, 25),
+}
+
+KIT_MODELS = re.compile(r"(?i)^\.lib\s+\S*corner(MOS[lh]v|RES|CAP|HBT|DIO)\.lib\b")
+ERRORS = re.compile(
+    r"(?im)^\s*(error\b|fatal\b)|failed!|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"could not find|no such vector|no such command|unable to open|undefined parameter|"
+    r"^warning: .*(not found|ignored)"
+)
+DEVICE = re.compile(r"(?i)^M(\S+)(\s+\S+){4}\s+(sg13_lv_[np]mos)(\s.*)?$")
+
+
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    folder = pathlib.Path(root, "ihp-sg13g2", "libs.tech", "ngspice")
+    if not (folder / ".spiceinit").is_file():
+        raise SpiceError(f"no ihp-sg13g2 .spiceinit under PDK_ROOT={root}")
+    return folder
+
+
+def spice_subcircuit(cdl):
+    """The kit's MOS models are subcircuits in ngspice, so a CDL M line becomes an X line."""
+    lines, inside, devices = [], False, 0
+    for line in cdl.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        elif inside and word and word[0] == "m":
+            if not DEVICE.match(line.strip()):
+                raise SpiceError(f"unread device line in the CDL: {line.strip()}")
+            line, devices = "X" + line.strip()[1:], devices + 1
+        elif inside and word and not word.startswith("*"):
+            raise SpiceError(f"unread line in the CDL: {line.strip()}")
+        lines.append(line)
+    if not devices or inside:
+        raise SpiceError("the CDL holds no complete subcircuit with devices")
+    return "\n".join(lines) + "\n"
+
+
+def compose(deck, corner, cells):
+    """The deck with its title first, then models, temperature and cells, and the corner's vdd last, which wins."""
+    lines = deck.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise SpiceError("the deck has no title line")
+    body = [line for line in lines[1:] if not KIT_MODELS.match(line.strip()) and line.strip().lower() != ".end"]
+    header = [
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        ".option seed=1",
+        f".temp {corner.temp}",
+        cells,
+    ]
+    return "\n".join([lines[0], *header, *body, f".param vdd={corner.vdd}", ".end", ""])
+
+
+def run(deck, folder):
+    """Run ngspice in batch mode with one thread. Any error in its output raises."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(
+        ["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL
+    )
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+    if found := ERRORS.search(log):
+        line = log[log.rfind("\n", 0, found.start()) + 1 :].split("\n")[0].strip()
+        raise SpiceError(f"ngspice: {line}; see {folder / 'run.log'}")
+    return log
