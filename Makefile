@@ -14,6 +14,9 @@ CONFLICTS := 100000
 # drawn cells, as marked in the plan
 CELLS := $(shell awk '/^name =/ { gsub(/"/, "", $$3); name = $$3 } /^drawn = true/ { print name }' cells/plan.toml)
 
+# single-stage cells whose solver width the enumeration holds
+ENUMERATED := hfo_inv_3 hfo_invhs_4
+
 all: cells
 
 $(VENV)/ready: solver/requirements.txt
@@ -48,6 +51,8 @@ views: cells
 test: cells
 	cargo test --release --locked
 	$(PY) -m pytest -q tests
+	for cell in $(ENUMERATED); do $(HFO) enumerate $$cell || exit 1; done
+	for cell in $(CELLS); do $(HFO) pins $$cell || exit 1; done
 	signoff run signoff/hfo.toml
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending

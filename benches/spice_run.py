@@ -81,19 +81,23 @@ def compose(deck, corner, cells):
 
 
 def run(deck, folder):
-    """Run ngspice in batch mode with one thread. Any error in its output raises."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if any(folder.iterdir()):
+        raise SpiceError(f"{folder} is not empty, and a bench may append to its files")
     shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
+
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(
         ["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL
     )
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
+
+    # errors and failed measures
     if done.returncode != 0:
         raise SpiceError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
     if found := ERRORS.search(log):

@@ -37,8 +37,9 @@ strap width            Cnt_a plus M1_c1 on both sides                  0.26 um
 =====================  ==============================================  =======
 
 A device is folded into at least its ``ng`` fingers, and into more while a finger is taller
-than the row allows or off the 5 nm grid. Every gate column carries one PMOS and one NMOS
-finger on one poly stripe. The middle channel holds three Metal1 bars: the output's lower bar
+than the row allows or off the 5 nm grid. A finger must also be at least 0.30 um wide (Cnt_a
+and Cnt_c on both sides) to hold a contact. Each gate column carries a PMOS finger, an NMOS
+finger or both on one poly stripe, which stops at the spine on the side it does not serve. The middle channel holds three Metal1 bars: the output's lower bar
 over the NMOS drains, the input bar A over a poly spine that joins the stripes, and the
 output's upper bar over the PMOS drains. A vertical output strap (the join) links the two
 output bars beside the A bar. Supply straps that pass under an output bar are cut short and
@@ -47,8 +48,8 @@ keep at least one contact.
 Model
 -----
 
-The variables are the gate stripe positions, the drain side of every PMOS and NMOS finger,
-sharing or a break between neighbouring columns, the heights of the two device rows and of the
+The variables are the gate stripe positions, the devices each column carries, the drain side
+of every finger, sharing or a break between neighbouring columns in each row, the heights of the two device rows and of the
 lower output bar, and the
 left and right ends of the bars, the spine and the join. Coordinates count 5 nm grid steps.
 Each constraint is named after the rule it comes from, as the kit's deck names its checks:
@@ -57,7 +58,8 @@ Each constraint is named after the rule it comes from, as the kit's deck names i
   with a full contact on both sides otherwise;
 - Gat_b between every pair of neighbouring stripes, whatever their nets;
 - Gat_d and Cnt_e between the spine, its gate contacts and both diffusions;
-- M1_b between the A bar and the join, and between short supply straps and the output bars;
+- M1_b between the A bar and the join, between the A bar and the straps of both rows, and
+  between short supply straps and the output bars;
 - pin access: at each of the seven site phases (0.48 um sites against the 0.42 um Metal2
   tracks from x = 0), A and the output each hold two tracks with a via enclosed by V1_c1;
 - cell edges: device Activ, poly and signal Metal1 keep half their spacing rule inside the
@@ -76,10 +78,27 @@ Drawn cells
 cell              sites  bound  area um2   smallest poly gap   held by
 ================  =====  =====  =========  ==================  ============================
 hfo_inv_3         5      5      9.072      380 nm              contacted pitch, not Gat_b
+hfo_invhs_4       6      6      10.886     380 nm              contacted pitch, not Gat_b
 ================  =====  =====  =========  ==================  ============================
 
-The figures come from ``make`` on the first central cell (``build/reports/hfo_inv_3.toml``).
-hfo_inv_3 meets its goal of five sites, one less than sg13g2_inv_4.
+The figures come from ``make`` and ``hfo report`` on 2026-12-19 (``build/reports/``).
+hfo_inv_3 meets its goal of five sites, one less than sg13g2_inv_4. hfo_invhs_4 has four PMOS
+fingers and one NMOS finger (``doc/sizing_invhs_4.rst``) and is as wide as sg13g2_inv_4.
+
+Checks of our own
+-----------------
+
+``hfo enumerate CELL`` lists every assignment of fingers to columns, drain sides and sharing
+for a single-stage cell, works out each one's width with its own arithmetic from the same rule
+values (it shares no code with the model emitter), and fails unless its narrowest width equals
+the solver's. ``make test`` runs it on hfo_inv_3 (1,024 assignments, 5 sites) and hfo_invhs_4
+(8,192 assignments, 6 sites); both agree. ``tests/enumerate.rs`` feeds it a hand-made answer
+one site wide, which must be reported as a disagreement.
+
+``hfo pins CELL`` reads the drawn LEF and counts, at each of the seven site phases, the Metal2
+tracks that can drop a via with its enclosure on each signal pin. Fewer than two at any phase
+fails. On 2026-12-19 hfo_inv_3 held 2 to 3 tracks per phase on Y and 2 on A, and hfo_invhs_4
+2 to 3 on both.
 
 Note that on the contacted pitch two stripes are 380 nm apart and the spine joins them, so
 Gat_b (180 nm) holds no gap in hfo_inv_3. The fault no_poly_spacing, which drops the Gat_b

@@ -73,7 +73,8 @@ means the part it concerns is not built yet; such findings stand in ``signoff/pe
      - costs a budget
      - The model holds two tracks with via enclosure on A and on the output at each of the
        seven site phases, with tracks read from ``make_tracks.tcl``.
-     - ``tests/model.rs`` (seven phases over every residue); signoff routed is pending.
+     - ``hfo pins`` on every drawn LEF in ``make test``, with its own tests in
+       ``tests/pins.rs``; signoff routed is pending.
 
 Second review
 -------------

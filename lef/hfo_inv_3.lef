@@ -1,7 +1,7 @@
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 
-MACRO hfo_inv_3 ; 
+MACRO hfo_inv_3
     CLASS CORE  ;
     FOREIGN hfo_inv_3 0 0 ;
     ORIGIN 0 0 ;
@@ -13,13 +13,13 @@ MACRO hfo_inv_3 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.13 0.5 0.39 1.375 ; 
-                RECT 0.13 1.945 0.39 3.14 ; 
-                RECT 1.15 0.5 1.41 1.375 ; 
-                RECT 1.15 1.945 1.41 3.14 ; 
-                RECT 0.13 1.165 1.41 1.375 ; 
-                RECT 0.13 1.945 1.41 2.155 ; 
-                RECT 0.13 1.165 0.39 2.155 ; 
+                RECT 0.13 0.5 0.39 1.42 ; 
+                RECT 1.15 0.5 1.41 1.42 ; 
+                RECT 0.13 1.99 0.39 3.14 ; 
+                RECT 1.15 1.99 1.41 3.14 ; 
+                RECT 0.13 1.21 1.41 1.42 ; 
+                RECT 0.13 1.99 1.41 2.2 ; 
+                RECT 0.65 1.21 0.91 2.2 ; 
         END 
     END Y 
     PIN A 
@@ -27,7 +27,7 @@ MACRO hfo_inv_3 ;
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.08 1.555 2.305 1.765 ; 
+                RECT 1.18 1.6 2.305 1.81 ; 
         END 
     END A 
     PIN VDD 
@@ -37,7 +37,7 @@ MACRO hfo_inv_3 ;
         PORT 
             LAYER Metal1 ;
                 RECT 0 3.56 2.4 4 ; 
-                RECT 0.64 2.335 0.9 3.78 ; 
+                RECT 0.64 2.38 0.9 3.78 ; 
                 RECT 1.66 2.2 1.92 3.78 ; 
         END 
     END VDD 

@@ -58,9 +58,12 @@ pub struct Placement {
     pub width_sites: i64,
     pub width_bound: i64,
     pub gate_x: Vec<Nm>,
+    pub pmos_present: Vec<bool>,
+    pub nmos_present: Vec<bool>,
     pub pmos_drain_left: Vec<bool>,
     pub nmos_drain_left: Vec<bool>,
-    pub shared: Vec<bool>,
+    pub pmos_shared: Vec<bool>,
+    pub nmos_shared: Vec<bool>,
     pub nmos_top: Nm,
     pub pmos_bottom: Nm,
     pub lower_bar_y: Nm,
@@ -72,7 +75,10 @@ pub struct Placement {
 }
 
 pub fn decode(meta: &ModelMeta, solution: &Solution) -> Result<Placement> {
-    let n = meta.frame.fingers;
+    let n = meta.frame.columns;
+    let flags = |name: &dyn Fn(usize) -> String, count: usize| -> Result<Vec<bool>> { (0..count).map(|c| solution.flag(&name(c))).collect() };
+    let pmos = meta.pmos.to_lowercase();
+    let nmos = meta.nmos.to_lowercase();
     let grid = meta.rules.grid;
     let coord = |name: &str| -> Result<Nm> { Ok(solution.value(name)? * grid) };
     let span = |name: &str| -> Result<(Nm, Nm)> { Ok((coord(&format!("{name}_lo"))?, coord(&format!("{name}_hi"))?)) };
@@ -82,9 +88,12 @@ pub fn decode(meta: &ModelMeta, solution: &Solution) -> Result<Placement> {
         width_sites,
         width_bound,
         gate_x: (0..n).map(|c| coord(&format!("col_{c}_gate_x"))).collect::<Result<_>>()?,
-        pmos_drain_left: (0..n).map(|c| solution.flag(&format!("col_{c}_pmos_drain_left"))).collect::<Result<_>>()?,
-        nmos_drain_left: (0..n).map(|c| solution.flag(&format!("col_{c}_nmos_drain_left"))).collect::<Result<_>>()?,
-        shared: (0..n.saturating_sub(1)).map(|c| solution.flag(&format!("gap_{c}_shared"))).collect::<Result<_>>()?,
+        pmos_present: flags(&|c| format!("col_{c}_is_{pmos}"), n)?,
+        nmos_present: flags(&|c| format!("col_{c}_is_{nmos}"), n)?,
+        pmos_drain_left: flags(&|c| format!("col_{c}_pmos_drain_left"), n)?,
+        nmos_drain_left: flags(&|c| format!("col_{c}_nmos_drain_left"), n)?,
+        pmos_shared: flags(&|c| format!("gap_{c}_pmos_shared"), n.saturating_sub(1))?,
+        nmos_shared: flags(&|c| format!("gap_{c}_nmos_shared"), n.saturating_sub(1))?,
         nmos_top: coord("nmos_top")?,
         pmos_bottom: coord("pmos_bottom")?,
         lower_bar_y: coord("lower_bar_y")?,

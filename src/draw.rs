@@ -42,7 +42,7 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
     let row = &t.row;
     let width = p.width_sites * row.site_width;
     let height = row.row_height;
-    let n = f.fingers;
+    let n = f.columns;
     let mut cell = CellLayout { name: meta.cell.clone(), width, height, ..Default::default() };
     let (nmos_bottom, nmos_top) = (p.nmos_top - f.nmos_finger, p.nmos_top);
     let (pmos_bottom, pmos_top) = (p.pmos_bottom, p.pmos_bottom + f.pmos_finger);
@@ -67,49 +67,56 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
     cell.add_net(Layer::Metal1, Rect::new(0, -half_rail, width, half_rail), "VSS");
     cell.add_net(Layer::Metal1, Rect::new(0, height - half_rail, width, height + half_rail), "VDD");
 
-    // device diffusion, split at breaks
-    let mut run_start = 0;
-    for c in 0..n {
-        let ends_here = c + 1 == n || !p.shared[c];
-        if ends_here {
-            let left = p.gate_x[run_start] - f.diffusion_end;
-            let right = p.gate_x[c] + f.gate_length + f.diffusion_end;
-            cell.add(Layer::Activ, Rect::new(left, nmos_bottom, right, nmos_top));
-            cell.add(Layer::Activ, Rect::new(left, pmos_bottom, right, pmos_top));
-            run_start = c + 1;
-        }
-    }
-
-    // gate stripes
-    for &x in &p.gate_x {
-        cell.add(Layer::GatPoly, Rect::new(x, nmos_bottom - r.gat_c, x + f.gate_length, pmos_top + r.gat_c));
-    }
-
     // middle channel heights
     let lower = (p.lower_bar_y, p.lower_bar_y + f.bar_height);
     let a_y = (p.lower_bar_y + f.a_bar_offset, p.lower_bar_y + f.a_bar_offset + f.bar_height);
     let upper = (p.lower_bar_y + f.upper_bar_offset, p.lower_bar_y + f.upper_bar_top_offset);
     let gate_contact_y = p.lower_bar_y + f.gate_contact_offset;
+    let spine_y = (gate_contact_y - r.cnt_d, gate_contact_y + r.cnt_a + r.cnt_d);
 
-    // diffusion regions: x of the contact column and what each row connects there
-    let mut regions: Vec<(Nm, Side, Side)> = Vec::new();
-    for c in 0..n {
-        let left_x = p.gate_x[c] - r.cnt_f - r.cnt_a;
-        let right_x = p.gate_x[c] + f.gate_length + r.cnt_f;
-        let side = |drain: bool| if drain { Side::Drain } else { Side::Supply };
-        if c == 0 || !p.shared[c - 1] {
-            regions.push((left_x, side(p.pmos_drain_left[c]), side(p.nmos_drain_left[c])));
+    // device diffusion of each row, split where it breaks or a column carries no finger of it
+    for (present, shared, bottom, top) in [(&p.nmos_present, &p.nmos_shared, nmos_bottom, nmos_top), (&p.pmos_present, &p.pmos_shared, pmos_bottom, pmos_top)] {
+        let mut run_start = None;
+        for c in 0..n {
+            if !present[c] {
+                continue;
+            }
+            let start = *run_start.get_or_insert(c);
+            if c + 1 == n || !shared[c] {
+                let left = p.gate_x[start] - f.diffusion_end;
+                let right = p.gate_x[c] + f.gate_length + f.diffusion_end;
+                cell.add(Layer::Activ, Rect::new(left, bottom, right, top));
+                run_start = None;
+            }
         }
-        regions.push((right_x, side(!p.pmos_drain_left[c]), side(!p.nmos_drain_left[c])));
     }
 
-    let near_bar = |strap: (Nm, Nm), bar: (Nm, Nm)| strap.0 < bar.1 + r.m1_b && bar.0 < strap.1 + r.m1_b;
-    for &(x, pmos_side, nmos_side) in &regions {
-        let strap = (x - r.m1_c1, x + r.cnt_a + r.m1_c1);
+    // gate stripes, each reaching the spine from the rows it serves
+    for c in 0..n {
+        let x = p.gate_x[c];
+        let bottom = if p.nmos_present[c] { nmos_bottom - r.gat_c } else { spine_y.0 };
+        let top = if p.pmos_present[c] { pmos_top + r.gat_c } else { spine_y.1 };
+        cell.add(Layer::GatPoly, Rect::new(x, bottom, x + f.gate_length, top));
+    }
 
-        // NMOS side
+    // diffusion regions of each row: x of the contact column and what it connects to
+    let regions = |present: &Vec<bool>, shared: &Vec<bool>, drain_left: &Vec<bool>| -> Vec<(Nm, Side)> {
+        let side = |drain: bool| if drain { Side::Drain } else { Side::Supply };
+        let mut list = Vec::new();
+        for c in (0..n).filter(|&c| present[c]) {
+            if c == 0 || !shared[c - 1] {
+                list.push((p.gate_x[c] - r.cnt_f - r.cnt_a, side(drain_left[c])));
+            }
+            list.push((p.gate_x[c] + f.gate_length + r.cnt_f, side(!drain_left[c])));
+        }
+        list
+    };
+    let near_bar = |strap: (Nm, Nm), bar: (Nm, Nm)| strap.0 < bar.1 + r.m1_b && bar.0 < strap.1 + r.m1_b;
+
+    for (x, side) in regions(&p.nmos_present, &p.nmos_shared, &p.nmos_drain_left) {
+        let strap = (x - r.m1_c1, x + r.cnt_a + r.m1_c1);
         let mut top = nmos_top - r.cnt_c;
-        if nmos_side == Side::Supply && near_bar(strap, p.lower_bar) {
+        if side == Side::Supply && near_bar(strap, p.lower_bar) {
             top = top.min(lower.0 - r.m1_b - r.m1_c1);
         }
         let rows = contact_rows(nmos_bottom + r.cnt_c, top, r.cnt_a, r.cnt_b);
@@ -120,14 +127,16 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
             cell.add(Layer::Cont, Rect::new(x, y, x + r.cnt_a, y + r.cnt_a));
         }
         let contact_top = rows.last().unwrap() + r.cnt_a + r.m1_c1;
-        match nmos_side {
+        match side {
             Side::Supply => cell.add_net(Layer::Metal1, Rect::new(strap.0, 0, strap.1, contact_top), "VSS"),
             Side::Drain => cell.add_net(Layer::Metal1, Rect::new(strap.0, rows[0] - r.m1_c1, strap.1, lower.1.max(contact_top)), &meta.output),
         }
+    }
 
-        // PMOS side
+    for (x, side) in regions(&p.pmos_present, &p.pmos_shared, &p.pmos_drain_left) {
+        let strap = (x - r.m1_c1, x + r.cnt_a + r.m1_c1);
         let mut bottom = pmos_bottom + r.cnt_c;
-        if pmos_side == Side::Supply && near_bar(strap, p.upper_bar) {
+        if side == Side::Supply && near_bar(strap, p.upper_bar) {
             bottom = bottom.max(upper.1 + r.m1_b + r.m1_c1);
         }
         let rows: Vec<Nm> = contact_rows(bottom, pmos_top - r.cnt_c, r.cnt_a, r.cnt_b);
@@ -138,7 +147,7 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
             cell.add(Layer::Cont, Rect::new(x, y, x + r.cnt_a, y + r.cnt_a));
         }
         let contact_bottom = rows[0] - r.m1_c1;
-        match pmos_side {
+        match side {
             Side::Supply => cell.add_net(Layer::Metal1, Rect::new(strap.0, contact_bottom, strap.1, height), "VDD"),
             Side::Drain => cell.add_net(Layer::Metal1, Rect::new(strap.0, upper.0.min(contact_bottom), strap.1, rows.last().unwrap() + r.cnt_a + r.m1_c1), &meta.output),
         }
@@ -162,7 +171,7 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
     }
     let spine_left = p.gate_x[0].min(columns[0] - r.cnt_d);
     let spine_right = (p.gate_x[n - 1] + f.gate_length).max(columns.last().unwrap() + r.cnt_a + r.cnt_d);
-    cell.add(Layer::GatPoly, Rect::new(spine_left, gate_contact_y - r.cnt_d, spine_right, gate_contact_y + r.cnt_a + r.cnt_d));
+    cell.add(Layer::GatPoly, Rect::new(spine_left, spine_y.0, spine_right, spine_y.1));
 
     // pins and labels
     let pins: Vec<Rect> = cell.on(Layer::Metal1).filter(|s| s.net.is_some()).map(|s| s.rect).collect();

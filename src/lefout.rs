@@ -77,5 +77,33 @@ pub fn write_lef(library: &LefLibrary, path: &Path) -> Result<()> {
         std::fs::create_dir_all(parent)?;
     }
     let text = library.to_string().map_err(|e| anyhow::anyhow!("{e:?}")).context("lef21 could not write the abstract")?;
+    let text = mend_macro_lines(&text);
     std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+/// lef21 3.0.0-pre.2 ends the MACRO statement with a semicolon, which LEF does not allow and
+/// lef21's own reader rejects, so the semicolon is taken off.
+pub fn mend_macro_lines(text: &str) -> String {
+    text.lines()
+        .map(|line| match line.trim_end().strip_prefix("MACRO ").and_then(|rest| rest.strip_suffix(" ;")) {
+            Some(name) if !name.contains(' ') => format!("MACRO {name}"),
+            _ => line.to_string(),
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+        + "\n"
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn macro_line_loses_its_semicolon() {
+        let text = "VERSION 5.8 ; \nMACRO hfo_inv_3 ; \n    CLASS CORE  ;\nEND hfo_inv_3 \n";
+        let mended = mend_macro_lines(text);
+        assert!(mended.contains("MACRO hfo_inv_3\n"));
+        assert!(mended.contains("VERSION 5.8 ;"));
+        assert!(mended.contains("CLASS CORE  ;"));
+    }
 }

@@ -1,9 +1,11 @@
 pub mod cdl;
 pub mod decode;
 pub mod draw;
+pub mod enumerate;
 pub mod geom;
 pub mod lefout;
 pub mod model;
+pub mod pins;
 pub mod plan;
 pub mod tech;
 pub mod template;

@@ -5,13 +5,15 @@ use hfo::plan::Plan;
 use hfo::tech::Template;
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: hfo template [options] | hfo model CELL | hfo draw CELL | hfo cells | hfo report
-  common options: --template FILE (build/tech/sg13g2_template.toml), --plan FILE (cells/plan.toml), --build DIR (build)";
+const USAGE: &str = "usage: hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo report
+  options: --template FILE (build/tech/sg13g2_template.toml), --plan FILE (cells/plan.toml), --build DIR (build),
+  --solution FILE (enumerate: the answer to compare, build/solutions/CELL.json)";
 
 struct Common {
     template: PathBuf,
     plan: PathBuf,
     build: PathBuf,
+    solution: Option<PathBuf>,
     rest: Vec<String>,
 }
 
@@ -20,6 +22,7 @@ fn common(args: &[String]) -> Result<Common> {
         template: PathBuf::from("build/tech/sg13g2_template.toml"),
         plan: PathBuf::from("cells/plan.toml"),
         build: PathBuf::from("build"),
+        solution: None,
         rest: Vec::new(),
     };
     let mut words = args.iter();
@@ -29,6 +32,7 @@ fn common(args: &[String]) -> Result<Common> {
             "--template" => c.template = PathBuf::from(value()?),
             "--plan" => c.plan = PathBuf::from(value()?),
             "--build" => c.build = PathBuf::from(value()?),
+            "--solution" => c.solution = Some(PathBuf::from(value()?)),
             w if w.starts_with("--") => bail!("unknown option {w}\n{USAGE}"),
             _ => c.rest.push(word.clone()),
         }
@@ -68,8 +72,8 @@ fn model(args: &[String]) -> Result<()> {
     std::fs::write(folder.join(format!("{cell}.txt")), &emitted.text)?;
     std::fs::write(folder.join(format!("{cell}.meta.json")), serde_json::to_string_pretty(&emitted.meta)?)?;
     println!(
-        "{cell}: {} fingers of {} nm PMOS and {} nm NMOS, {} variables, {} constraints, width weight {}",
-        emitted.meta.frame.fingers, emitted.meta.frame.pmos_finger, emitted.meta.frame.nmos_finger, emitted.variables, emitted.constraints, emitted.meta.width_weight
+        "{cell}: {} columns, {} PMOS fingers of {} nm and {} NMOS fingers of {} nm, {} variables, {} constraints, width weight {}",
+        emitted.meta.frame.columns, emitted.meta.frame.pmos_fingers, emitted.meta.frame.pmos_finger, emitted.meta.frame.nmos_fingers, emitted.meta.frame.nmos_finger, emitted.variables, emitted.constraints, emitted.meta.width_weight
     );
     Ok(())
 }
@@ -100,6 +104,28 @@ fn draw(args: &[String]) -> Result<()> {
     std::fs::create_dir_all(&folder)?;
     std::fs::write(folder.join(format!("{cell}.toml")), &report)?;
     println!("{cell}: {} sites (bound {}), {area:.4} um2, smallest poly gap {gap} nm held by {rule}", placement.width_sites, placement.width_bound);
+    Ok(())
+}
+
+fn enumerate(args: &[String]) -> Result<()> {
+    let c = common(args)?;
+    let cell = one_cell(&c)?;
+    let template = Template::load(&c.template)?;
+    let subckt = hfo::cdl::load_cell(&Path::new("cells").join(format!("{cell}.cdl")), &cell)?;
+    let outcome = hfo::enumerate::enumerate(&template, &subckt)?;
+    let path = c.solution.clone().unwrap_or_else(|| c.build.join("solutions").join(format!("{cell}.json")));
+    let solution = Solution::load(&path)?;
+    println!("{}", hfo::enumerate::compare(&outcome, &cell, solution.value("width_sites")?)?);
+    Ok(())
+}
+
+fn pins(args: &[String]) -> Result<()> {
+    let c = common(args)?;
+    let cell = one_cell(&c)?;
+    let template = Template::load(&c.template)?;
+    for line in hfo::pins::check(&template, &c.build.join("lef").join(format!("{cell}.lef")), &cell)? {
+        println!("{line}");
+    }
     Ok(())
 }
 
@@ -145,6 +171,8 @@ fn main() {
         Some("template") => hfo::template::run(rest),
         Some("model") => model(rest),
         Some("draw") => draw(rest),
+        Some("enumerate") => enumerate(rest),
+        Some("pins") => pins(rest),
         Some("cells") => cells(rest),
         Some("report") => report(rest),
         _ => Err(anyhow::anyhow!("{USAGE}")),

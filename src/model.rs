@@ -152,6 +152,7 @@ pub struct Rules {
     pub psd_d: Nm,
     pub psd_i: Nm,
     pub psd_j: Nm,
+    pub act_a: Nm,
     pub v1_a: Nm,
     pub v1_c: Nm,
     pub v1_c1: Nm,
@@ -181,6 +182,7 @@ impl Rules {
             psd_d: t.rule("pSD_d")?,
             psd_i: t.rule("pSD_i")?,
             psd_j: t.rule("pSD_j")?,
+            act_a: t.rule("Act_a")?,
             v1_a: t.rule("V1_a")?,
             v1_c: t.rule("V1_c")?,
             v1_c1: t.rule("V1_c1")?,
@@ -199,7 +201,10 @@ pub fn half_up(space: Nm, grid: Nm) -> Nm {
 /// Fixed vertical positions and derived pitches of a single-stage cell, in nm.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Frame {
-    pub fingers: usize,
+    /// gate columns; each carries a PMOS finger, an NMOS finger or both
+    pub columns: usize,
+    pub pmos_fingers: usize,
+    pub nmos_fingers: usize,
     pub gate_length: Nm,
     pub pmos_finger: Nm,
     pub nmos_finger: Nm,
@@ -287,21 +292,25 @@ impl Frame {
         let max_pmos = pmos_ceiling - pmos_floor;
         let max_nmos = nmos_ceiling - nmos_floor;
 
-        // fold: at least ng, more until every finger fits and sits on the grid
-        let mut fingers = stage.pmos.ng.max(stage.nmos.ng) as i64;
-        fingers = fingers.max((stage.pmos.w + max_pmos - 1) / max_pmos).max((stage.nmos.w + max_nmos - 1) / max_nmos);
-        let limit = fingers + 8;
-        while fingers <= limit {
-            if stage.pmos.w % (fingers * grid) == 0 && stage.nmos.w % (fingers * grid) == 0 {
-                break;
+        // fold: at least ng, more until every finger fits the row, holds a contact and sits on the grid
+        let narrowest = (r.cnt_a + 2 * r.cnt_c).max(r.act_a);
+        let fold = |device: &Mos, widest: Nm| -> Result<i64> {
+            let mut fingers = (device.ng as i64).max((device.w + widest - 1) / widest);
+            while device.w % (fingers * grid) != 0 || device.w / fingers > widest {
+                fingers += 1;
+                if device.w / fingers < narrowest {
+                    bail!("{}: {} nm folds into no fingers between {narrowest} and {widest} nm on the {grid} nm grid", device.name, device.w);
+                }
             }
-            fingers += 1;
-        }
-        if fingers > limit {
-            bail!("no finger count up to {limit} puts {} nm and {} nm on the {grid} nm grid", stage.pmos.w, stage.nmos.w);
-        }
-        let pmos_finger = stage.pmos.w / fingers;
-        let nmos_finger = stage.nmos.w / fingers;
+            if device.w / fingers < narrowest {
+                bail!("{}: {} nm in {fingers} fingers is below the {narrowest} nm a contacted finger needs", device.name, device.w);
+            }
+            Ok(fingers)
+        };
+        let pmos_fingers = fold(&stage.pmos, max_pmos)?;
+        let nmos_fingers = fold(&stage.nmos, max_nmos)?;
+        let pmos_finger = stage.pmos.w / pmos_fingers;
+        let nmos_finger = stage.nmos.w / nmos_fingers;
 
         let diffusion_end = r.cnt_f + r.cnt_a + r.cnt_c;
         let strap_width = r.cnt_a + 2 * r.m1_c1;
@@ -310,7 +319,9 @@ impl Frame {
         let upper_bar_offset = a_bar_offset + bar_height + r.m1_b;
         let gate_contact_offset = a_bar_offset + (bar_height - r.cnt_a) / 2;
         Ok(Frame {
-            fingers: fingers as usize,
+            columns: pmos_fingers.max(nmos_fingers) as usize,
+            pmos_fingers: pmos_fingers as usize,
+            nmos_fingers: nmos_fingers as usize,
             gate_length: stage.pmos.l,
             pmos_finger,
             nmos_finger,
@@ -383,6 +394,9 @@ pub struct ModelMeta {
     pub max_sites: i64,
     pub input: String,
     pub output: String,
+    /// device names, which name the column variables
+    pub pmos: String,
+    pub nmos: String,
     pub frame: Frame,
     pub rules: Rules,
 }
@@ -400,7 +414,7 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
     let frame = Frame::new(t, &rules, &stage)?;
     let r = &rules;
     let f = &frame;
-    let n = f.fingers;
+    let n = f.columns;
     let site = t.row.site_width;
     let max_sites = (f.break_pitch * n as i64 + 2 * f.diffusion_end + 4 * site) / site + 4;
     let extent = max_sites * site;
@@ -408,27 +422,45 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
     let mut m = CpText::new(r.grid);
     let width = m.int("width_sites", 1, max_sites);
 
-    // gate columns and their device types
+    // gate columns: which device each carries, and which side of each finger is its drain
     let gate_x: Vec<Var> = (0..n).map(|c| m.coord(&format!("col_{c}_gate_x"), 0, extent)).collect();
+    let pmos_name = stage.pmos.name.to_lowercase();
+    let nmos_name = stage.nmos.name.to_lowercase();
+    let has_pmos: Vec<Var> = (0..n).map(|c| m.bool(&format!("col_{c}_is_{pmos_name}"))).collect();
+    let has_nmos: Vec<Var> = (0..n).map(|c| m.bool(&format!("col_{c}_is_{nmos_name}"))).collect();
     let pmos_drain_left: Vec<Var> = (0..n).map(|c| m.bool(&format!("col_{c}_pmos_drain_left"))).collect();
     let nmos_drain_left: Vec<Var> = (0..n).map(|c| m.bool(&format!("col_{c}_nmos_drain_left"))).collect();
-    let share: Vec<Var> = (0..n.saturating_sub(1)).map(|c| m.bool(&format!("gap_{c}_shared"))).collect();
     for c in 0..n {
-        let p = m.bool(&format!("col_{c}_is_{}", stage.pmos.name.to_lowercase()));
-        let q = m.bool(&format!("col_{c}_is_{}", stage.nmos.name.to_lowercase()));
-        m.equal(&format!("column {c} carries one PMOS and one NMOS finger of the stage"), &[(1, p), (1, q)], 0, 2, &[]);
+        m.bool_or(&format!("column {c} carries a finger"), &[has_pmos[c].lit(), has_nmos[c].lit()], &[]);
     }
+    let count = |v: &Vec<Var>| -> Vec<(i64, Var)> { v.iter().map(|&x| (1, x)).collect() };
+    m.equal(&format!("{} fingers of {}", f.pmos_fingers, stage.pmos.name), &count(&has_pmos), 0, f.pmos_fingers as i64, &[]);
+    m.equal(&format!("{} fingers of {}", f.nmos_fingers, stage.nmos.name), &count(&has_nmos), 0, f.nmos_fingers as i64, &[]);
 
     // diffusion sharing and breaks, contacted pitch (Gat_a, Cnt_f, Cnt_a) and break (Cnt_f, Cnt_a, Cnt_c, Act_b)
+    let mut shares: Vec<(Vec<Var>, Vec<Var>)> = Vec::new();
+    for (has, drain_left, row) in [(&has_pmos, &pmos_drain_left, "pmos"), (&has_nmos, &nmos_drain_left, "nmos")] {
+        let mut share = Vec::new();
+        let mut broken = Vec::new();
+        for c in 0..n.saturating_sub(1) {
+            let (a, b) = (gate_x[c], gate_x[c + 1]);
+            let s = m.bool(&format!("gap_{c}_{row}_shared"));
+            let k = m.bool(&format!("gap_{c}_{row}_broken"));
+            m.bool_or(&format!("gap {c}: shared {row} diffusion needs a finger on the left"), &[has[c].lit()], &[s.lit()]);
+            m.bool_or(&format!("gap {c}: shared {row} diffusion needs a finger on the right"), &[has[c + 1].lit()], &[s.lit()]);
+            m.bool_or(&format!("gap {c}: shared {row} diffusion joins drain to drain or source to source"), &[drain_left[c].lit(), drain_left[c + 1].lit()], &[s.lit()]);
+            m.bool_or(&format!("gap {c}: shared {row} diffusion, other pairing"), &[drain_left[c].not(), drain_left[c + 1].not()], &[s.lit()]);
+            m.linear(&format!("gap {c}: {row} fingers on both sides either share or break"), &[(1, has[c]), (1, has[c + 1]), (-1, s), (-1, k)], 0, i64::MIN, 1, &[]);
+            m.equal(&format!("gap {c}: contacted pitch Gat_a + 2 Cnt_f + Cnt_a under shared {row} diffusion"), &[(1, b), (-1, a)], 0, f.contacted_pitch, &[s.lit()]);
+            m.at_least(&format!("gap {c}: {row} diffusion break Act_b with Cnt_c, Cnt_a, Cnt_f on both sides"), &[(1, b), (-1, a)], 0, f.break_pitch, &[k.lit()]);
+            share.push(s);
+            broken.push(k);
+        }
+        shares.push((share, broken));
+    }
+    let (pmos_share, nmos_share) = (shares[0].0.clone(), shares[1].0.clone());
     for c in 0..n.saturating_sub(1) {
-        let (a, b) = (gate_x[c], gate_x[c + 1]);
-        let s = share[c].lit();
-        m.bool_or(&format!("gap {c}: shared PMOS diffusion needs drain against drain or source against source"), &[pmos_drain_left[c].lit(), pmos_drain_left[c + 1].lit()], &[s]);
-        m.bool_or(&format!("gap {c}: shared PMOS diffusion, other pairing"), &[pmos_drain_left[c].not(), pmos_drain_left[c + 1].not()], &[s]);
-        m.bool_or(&format!("gap {c}: shared NMOS diffusion needs drain against drain or source against source"), &[nmos_drain_left[c].lit(), nmos_drain_left[c + 1].lit()], &[s]);
-        m.bool_or(&format!("gap {c}: shared NMOS diffusion, other pairing"), &[nmos_drain_left[c].not(), nmos_drain_left[c + 1].not()], &[s]);
-        m.equal(&format!("gap {c}: contacted pitch Gat_a + 2 Cnt_f + Cnt_a"), &[(1, b), (-1, a)], 0, f.contacted_pitch, &[s]);
-        m.at_least(&format!("gap {c}: diffusion break Act_b with Cnt_c, Cnt_a, Cnt_f on both sides"), &[(1, b), (-1, a)], 0, f.break_pitch, &[share[c].not()]);
+        m.at_least(&format!("gap {c}: contacted pitch Gat_a + 2 Cnt_f + Cnt_a"), &[(1, gate_x[c + 1]), (-1, gate_x[c])], 0, f.contacted_pitch, &[]);
     }
 
     // Gat_b: poly space between neighbouring stripes, whatever their nets
@@ -449,6 +481,10 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
     m.at_least("Gat_d: poly spine below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(f.spine_offset + f.spine_height), r.gat_d, &[]);
     m.at_least("Cnt_e: gate contact above NMOS Activ", &[(1, lower_y), (-1, nmos_top)], f.gate_contact_offset, r.cnt_e, &[]);
     m.at_least("Cnt_e: gate contact below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(f.gate_contact_offset + r.cnt_a), r.cnt_e, &[]);
+    // straps end M1_c1 past their outer contacts, Cnt_c inside the Activ edge
+    let strap_overhang = r.cnt_c - r.m1_c1;
+    m.at_least("M1_b: A bar below the PMOS straps", &[(1, pmos_bottom), (-1, lower_y)], strap_overhang - (f.a_bar_offset + f.bar_height), r.m1_b, &[]);
+    m.at_least("M1_b: A bar above the NMOS straps", &[(1, lower_y), (-1, nmos_top)], f.a_bar_offset + strap_overhang, r.m1_b, &[]);
     m.at_least("M1_b: inner VSS strap keeps a contact below the lower Y bar", &[(1, lower_y), (-1, nmos_top)], -(r.m1_b + r.m1_c1 + r.cnt_a) + f.nmos_finger, r.cnt_c, &[]);
     m.at_least("M1_b: inner VDD strap keeps a contact above the upper Y bar", &[(1, pmos_bottom), (-1, lower_y)], f.pmos_finger - (f.upper_bar_top_offset + r.m1_b + r.m1_c1 + r.cnt_a), r.cnt_c, &[]);
 
@@ -472,13 +508,15 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
     let strap_hi_left = -(r.cnt_f - r.m1_c1);
     let strap_lo_right = f.gate_length + r.cnt_f - r.m1_c1;
     let strap_hi_right = f.gate_length + r.cnt_f + r.cnt_a + r.m1_c1;
-    for (bar, drain_left, row) in [(lower, &nmos_drain_left, "NMOS"), (upper, &pmos_drain_left, "PMOS")] {
+    for (bar, has, drain_left, row) in [(lower, &has_nmos, &nmos_drain_left, "NMOS"), (upper, &has_pmos, &pmos_drain_left, "PMOS")] {
         for c in 0..n {
             let g = gate_x[c];
-            m.at_least(&format!("{row} drain strap left of column {c} under its Y bar (lo)"), &[(1, g), (-1, bar.0)], strap_lo_left, 0, &[drain_left[c].lit()]);
-            m.at_least(&format!("{row} drain strap left of column {c} under its Y bar (hi)"), &[(1, bar.1), (-1, g)], -strap_hi_left, 0, &[drain_left[c].lit()]);
-            m.at_least(&format!("{row} drain strap right of column {c} under its Y bar (lo)"), &[(1, g), (-1, bar.0)], strap_lo_right, 0, &[drain_left[c].not()]);
-            m.at_least(&format!("{row} drain strap right of column {c} under its Y bar (hi)"), &[(1, bar.1), (-1, g)], -strap_hi_right, 0, &[drain_left[c].not()]);
+            let left = [has[c].lit(), drain_left[c].lit()];
+            let right = [has[c].lit(), drain_left[c].not()];
+            m.at_least(&format!("{row} drain strap left of column {c} under its Y bar (lo)"), &[(1, g), (-1, bar.0)], strap_lo_left, 0, &left);
+            m.at_least(&format!("{row} drain strap left of column {c} under its Y bar (hi)"), &[(1, bar.1), (-1, g)], -strap_hi_left, 0, &left);
+            m.at_least(&format!("{row} drain strap right of column {c} under its Y bar (lo)"), &[(1, g), (-1, bar.0)], strap_lo_right, 0, &right);
+            m.at_least(&format!("{row} drain strap right of column {c} under its Y bar (hi)"), &[(1, bar.1), (-1, g)], -strap_hi_right, 0, &right);
         }
         m.at_least(&format!("{row} Y bar reaches the join (lo)"), &[(1, join_x), (-1, bar.0)], 0, 0, &[]);
         m.at_least(&format!("{row} Y bar reaches the join (hi)"), &[(1, bar.1), (-1, join_x)], -f.strap_width, 0, &[]);
@@ -526,25 +564,25 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
     // objective: width first, then the output's drain diffusion and Metal1 area
     let mut second: Vec<(i64, Var)> = Vec::new();
     let shared_width = f.contacted_pitch - f.gate_length;
-    for (drain_left, finger, row) in [(&pmos_drain_left, f.pmos_finger, "pmos"), (&nmos_drain_left, f.nmos_finger, "nmos")] {
+    for (has, drain_left, share, finger, row) in [(&has_pmos, &pmos_drain_left, &pmos_share, f.pmos_finger, "pmos"), (&has_nmos, &nmos_drain_left, &nmos_share, f.nmos_finger, "nmos")] {
         let strap_area = f.strap_width * finger;
         for c in 0..n {
             // an end or broken drain: left side
             let left_alone = m.bool(&format!("{row}_drain_alone_left_{c}"));
-            let mut terms = vec![(1, drain_left[c]), (-1, left_alone)];
+            let mut terms = vec![(1, has[c]), (1, drain_left[c]), (-1, left_alone)];
             if c > 0 {
                 terms.push((-1, share[c - 1]));
             }
-            m.linear(&format!("{row} lone drain left of column {c}"), &terms, 0, i64::MIN, 0, &[]);
+            m.linear(&format!("{row} lone drain left of column {c}"), &terms, 0, i64::MIN, 1, &[]);
             second.push((f.diffusion_end * finger + strap_area, left_alone));
 
             // an end or broken drain: right side
             let right_alone = m.bool(&format!("{row}_drain_alone_right_{c}"));
-            let mut terms = vec![(-1, drain_left[c]), (-1, right_alone)];
+            let mut terms = vec![(1, has[c]), (-1, drain_left[c]), (-1, right_alone)];
             if c + 1 < n {
                 terms.push((-1, share[c]));
             }
-            m.linear(&format!("{row} lone drain right of column {c}"), &terms, 0, i64::MIN, -1, &[]);
+            m.linear(&format!("{row} lone drain right of column {c}"), &terms, 0, i64::MIN, 0, &[]);
             second.push((f.diffusion_end * finger + strap_area, right_alone));
         }
         for c in 0..n.saturating_sub(1) {
@@ -575,6 +613,8 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
             max_sites,
             input: stage.input.clone(),
             output: stage.output.clone(),
+            pmos: stage.pmos.name.clone(),
+            nmos: stage.nmos.name.clone(),
             frame: frame.clone(),
             rules: rules.clone(),
         },

@@ -19,7 +19,7 @@ fn inverter(name: &str, pmos_w: &str, nmos_w: &str, ng: u32) -> Subckt {
 #[test]
 fn inv_3_model_has_every_rule_group() {
     let emitted = emit(&template(), &inverter("hfo_inv_3", "3.36u", "2.22u", 3)).unwrap();
-    assert_eq!(emitted.meta.frame.fingers, 3);
+    assert_eq!(emitted.meta.frame.columns, 3);
     assert_eq!(emitted.meta.frame.pmos_finger, 1120);
     assert_eq!(emitted.meta.frame.nmos_finger, 740);
     for label in ["Gat_b: poly stripes 0 and 1", "contacted pitch", "diffusion break", "Cnt_e", "Gat_d", "A holds two tracks at phase 6", "Y holds two tracks at phase 0", "M1_b: A bar left of the join"] {
@@ -50,9 +50,11 @@ fn wide_devices_fold_into_more_fingers() {
     let frame = Frame::new(&t, &rules, &stage).unwrap();
     assert!(frame.pmos_floor + frame.pmos_finger + rules.gat_c <= t.row.well_tie_bottom - rules.gat_d);
     assert!(frame.nmos_ceiling - frame.nmos_finger - rules.gat_c >= t.row.substrate_tie_top + rules.gat_d);
-    assert_eq!(frame.pmos_finger * frame.fingers as i64, 13440);
-    assert_eq!(frame.nmos_finger * frame.fingers as i64, 8880);
-    assert!(frame.fingers >= 11);
+    assert_eq!(frame.pmos_finger * frame.pmos_fingers as i64, 13440);
+    assert_eq!(frame.nmos_finger * frame.nmos_fingers as i64, 8880);
+    assert!(frame.pmos_finger <= frame.pmos_ceiling - frame.pmos_floor);
+    assert!(frame.nmos_finger <= frame.nmos_ceiling - frame.nmos_floor);
+    assert_eq!(frame.columns, frame.pmos_fingers.max(frame.nmos_fingers));
 }
 
 #[test]
@@ -80,9 +82,12 @@ fn hand_placed_inv_3_draws_clean_spacing() {
         width_sites: 5,
         width_bound: 5,
         gate_x: vec![450, 960, 1470],
+        pmos_present: vec![true; 3],
+        nmos_present: vec![true; 3],
         pmos_drain_left: vec![false, true, false],
         nmos_drain_left: vec![false, true, false],
-        shared: vec![true, true],
+        pmos_shared: vec![true, true],
+        nmos_shared: vec![true, true],
         nmos_top: 1440,
         pmos_bottom: 2060,
         lower_bar_y: 1200,

@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import pathlib
 import re
+import shutil
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -12,27 +13,29 @@ sys.path.insert(0, str(ROOT / "benches"))
 import skew_figures  # noqa: E402
 import spice_run  # noqa: E402
 
-FINGERS = 4
-PMOS_TOTALS = (4.48, 4.68, 4.88, 5.08, 5.28)
+PMOS_TOTALS = (4.48, 4.68, 4.88, 4.96)
 NMOS_TOTALS = (0.60, 0.80, 1.00, 1.20, 1.60, 2.00, 2.40, 2.96)
 KIT_INV_4 = (4.48, 2.96)
 
-# slew is the Liberty 20 to 80 % time; 30p gives the 50 ps rail-to-rail reading of the row
+# The bench's slew is the Liberty 20 to 80 % time. 30p is the row read as a 50 ps rail-to-rail ramp.
 SLEWS = ("50p", "30p")
 
 TRIP_MARGIN = 0.54
 RATIO_MARGIN = 0.70
 
-# per finger, in nm
-PMOS_FINGER_MAX = 1320
-NMOS_FINGER_MAX = 1040
-FINGER_MIN = 150
+# Finger limits of the generator's frame, in nm: pSD_i and the ties bound the rows, and a
+# finger narrower than a contact with its Activ enclosure cannot be contacted.
+PMOS_FINGER_MAX = 1240
+NMOS_FINGER_MAX = 960
+FINGER_MIN = 300
 FINGER_GRID = 5
+MOST_FINGERS = 4
 
+# The models take the finger width from w / ng, so each size runs with the fingers it is drawn with.
 CELL = """\
 .SUBCKT hfo_invhs_4 Y A VDD VSS
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w={wn} l=130.00n ng=4
-MP0 Y A VDD VDD sg13_lv_pmos m=1 w={wp} l=130.00n ng=4
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w={wn} l=130.00n ng={ngn}
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w={wp} l=130.00n ng={ngp}
 .ENDS
 """
 
@@ -44,15 +47,19 @@ def nanometres(total_um):
     return value
 
 
+def fingers(total_um, widest):
+    """The fewest fingers, at most four, that put a total width on the grid within the finger limits."""
+    total = nanometres(total_um)
+    if total is None:
+        return None
+    for count in range(1, MOST_FINGERS + 1):
+        if total % (count * FINGER_GRID) == 0 and FINGER_MIN <= total // count <= widest:
+            return count
+    return None
+
+
 def fits_row(pmos_um, nmos_um):
-    """Whether four fingers of each width fit the row on the 5 nm grid."""
-    pmos, nmos = nanometres(pmos_um), nanometres(nmos_um)
-    if pmos is None or nmos is None:
-        return False
-    if pmos % (FINGERS * FINGER_GRID) or nmos % (FINGERS * FINGER_GRID):
-        return False
-    pmos, nmos = pmos // FINGERS, nmos // FINGERS
-    return FINGER_MIN <= pmos <= PMOS_FINGER_MAX and FINGER_MIN <= nmos <= NMOS_FINGER_MAX
+    return fingers(pmos_um, PMOS_FINGER_MAX) is not None and fingers(nmos_um, NMOS_FINGER_MAX) is not None
 
 
 def meets_margins(row):
@@ -73,7 +80,7 @@ def worst(results, sizes):
     """results[(corner, slew, pmos, nmos)] = (trip, ratio); the least trip and greatest ratio of each size."""
     rows = []
     for pmos, nmos in sizes:
-        points = [value for key, value in results.items() if key[2:] == (pmos, nmos)]
+        points = [value[:2] for key, value in results.items() if key[2:] == (pmos, nmos)]
         if len(points) != len(spice_run.CORNERS) * len(SLEWS):
             raise ValueError(f"size {pmos}/{nmos} has {len(points)} results")
         rows.append({"pmos": pmos, "nmos": nmos, "trip": min(p[0] for p in points), "ratio": max(p[1] for p in points)})
@@ -95,6 +102,8 @@ def sweep_deck(bench, points):
         steps += [
             f"alterparam wp={pmos:.2f}u",
             f"alterparam wn={nmos:.2f}u",
+            f"alterparam ngp={fingers(pmos, PMOS_FINGER_MAX)}",
+            f"alterparam ngn={fingers(nmos, NMOS_FINGER_MAX)}",
             f"alterparam slew={slew}",
             "reset",
             f"echo point {slew} {pmos:.2f} {nmos:.2f}",
@@ -103,7 +112,7 @@ def sweep_deck(bench, points):
         ]
     title, rest = bench.split("\n", 1)
     rest = re.sub(r"(?ms)^\.control\s*$.*?^\.endc\s*$", lambda _: "\n".join([".control", *steps, ".endc"]), rest)
-    return "\n".join([title, ".param wp=5.28u wn=1.00u", rest])
+    return "\n".join([title, ".param wp=4.96u wn=0.80u ngp=4 ngn=1", rest])
 
 
 def read_points(log, points):
@@ -118,20 +127,42 @@ def read_points(log, points):
     return found
 
 
+def read_delays(text, points):
+    """delays.txt holds fall_delay then rise_delay for each point, in the order of the run."""
+    found = re.findall(r"(?m)^(fall_delay|rise_delay)\s*=\s*(\S+)", text)
+    if [name for name, _ in found] != ["fall_delay", "rise_delay"] * len(points):
+        raise ValueError(f"delays.txt holds {len(found)} delays for {len(points)} points")
+    values = [float(value) for _, value in found]
+    return {point: (values[2 * index], values[2 * index + 1]) for index, point in enumerate(points)}
+
+
 def run_corner(corner, points, out):
     bench = (ROOT / "benches" / "skew.sp").read_text()
     deck = spice_run.compose(sweep_deck(bench, points), corner, spice_run.spice_subcircuit(CELL))
-    log = spice_run.run(deck, out / corner.name)
-    return {(corner.name, *key): value for key, value in read_points(log, points).items()}
+    folder = out / corner.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    log = spice_run.run(deck, folder)
+    figures = read_points(log, points)
+    delays = read_delays((folder / "delays.txt").read_text(), points)
+    return {(corner.name, *key): (*value, *delays[key]) for key, value in figures.items()}
 
 
 def table(results, corner, slew):
     head = "NMOS \\ PMOS  " + "  ".join(f"{pmos:>11.2f}" for pmos in PMOS_TOTALS)
     lines = [f"{corner} at slew {slew}: trip / rise over fall", head]
     for nmos in NMOS_TOTALS:
-        cells = [results[(corner, slew, pmos, nmos)] for pmos in PMOS_TOTALS]
+        cells = [results[(corner, slew, pmos, nmos)][:2] for pmos in PMOS_TOTALS]
         lines.append(f"{nmos:>11.2f}  " + "  ".join(f"{trip:.3f} / {ratio:.3f}" for trip, ratio in cells))
     return "\n".join(lines)
+
+
+def print_size(results, pmos, nmos):
+    for corner in spice_run.CORNERS:
+        for slew in SLEWS:
+            trip, ratio, fall, rise = results[(corner, slew, pmos, nmos)]
+            print(f"  {corner} slew {slew}: trip {trip:.4f}  rise over fall {ratio:.4f}  "
+                  f"fall {fall * 1e12:.1f} ps  rise {rise * 1e12:.1f} ps")
 
 
 def main():
@@ -140,34 +171,34 @@ def main():
     out = pathlib.Path(parser.parse_args().out)
 
     sizes = list(dict.fromkeys([(pmos, nmos) for nmos in NMOS_TOTALS for pmos in PMOS_TOTALS] + [KIT_INV_4]))
+    unfit = [size for size in sizes if not fits_row(*size)]
+    if unfit:
+        raise SystemExit(f"sizes that fit no fingering of the row: {unfit}")
     points = [(slew, pmos, nmos) for slew in SLEWS for pmos, nmos in sizes]
+    # one ngspice process per corner
     corners = list(spice_run.CORNERS.values())
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
         results = {}
         for found in pool.map(lambda corner: run_corner(corner, points, out), corners):
             results.update(found)
 
+    # tables and reference
     for corner in spice_run.CORNERS:
         for slew in SLEWS:
             print(table(results, corner, slew), end="\n\n")
     print("kit inv_4 4.48/2.96 um")
-    for corner in spice_run.CORNERS:
-        for slew in SLEWS:
-            trip, ratio = results[(corner, slew, *KIT_INV_4)]
-            print(f"  {corner} slew {slew}: trip {trip:.4f}  rise over fall {ratio:.4f}")
+    print_size(results, *KIT_INV_4)
 
+    # choice
     rows = worst(results, sizes)
     chosen = choose(rows)
     print(f"\nchosen PMOS {chosen['pmos']:.2f} um / NMOS {chosen['nmos']:.2f} um: "
           f"worst trip {chosen['trip']:.4f}, worst rise over fall {chosen['ratio']:.4f}")
-    for corner in spice_run.CORNERS:
-        for slew in SLEWS:
-            trip, ratio = results[(corner, slew, chosen["pmos"], chosen["nmos"])]
-            print(f"  {corner} slew {slew}: trip {trip:.4f}  rise over fall {ratio:.4f}")
+    print_size(results, chosen["pmos"], chosen["nmos"])
     with open(out / "results.csv", "w") as csv:
-        csv.write("corner,slew,pmos_um,nmos_um,trip,rise_over_fall\n")
-        for (corner, slew, pmos, nmos), (trip, ratio) in sorted(results.items()):
-            csv.write(f"{corner},{slew},{pmos:.2f},{nmos:.2f},{trip:.6f},{ratio:.6f}\n")
+        csv.write("corner,slew,pmos_um,nmos_um,trip,rise_over_fall,fall_delay_s,rise_delay_s\n")
+        for (corner, slew, pmos, nmos), (trip, ratio, fall, rise) in sorted(results.items()):
+            csv.write(f"{corner},{slew},{pmos:.2f},{nmos:.2f},{trip:.6f},{ratio:.6f},{fall:.4e},{rise:.4e}\n")
 
 
 if __name__ == "__main__":
