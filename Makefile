@@ -58,8 +58,12 @@ test: cells
 	@sed 's/^/  /' signoff/pending
 	@$(HFO) report
 
+# the drawn checks on answers of seeds 2 to 6; not part of test, for its time
+probe-seeds: cells
+	for seed in 2 3 4 5 6; do bash tests/seed_probe.sh $$seed || exit 1; done
+
 clean:
 	rm -rf build
 
-.PHONY: all cells views test clean
+.PHONY: all cells views test probe-seeds clean
 .SECONDARY:

@@ -36,14 +36,25 @@ bar height             V1_a plus V1_c on both sides                    0.21 um
 strap width            Cnt_a plus M1_c1 on both sides                  0.26 um
 =====================  ==============================================  =======
 
-A device is folded into at least its ``ng`` fingers, and into more while a finger is taller
-than the row allows or off the 5 nm grid. A finger must also be at least 0.30 um wide (Cnt_a
-and Cnt_c on both sides) to hold a contact. Each gate column carries a PMOS finger, an NMOS
-finger or both on one poly stripe, which stops at the spine on the side it does not serve. The middle channel holds three Metal1 bars: the output's lower bar
-over the NMOS drains, the input bar A over a poly spine that joins the stripes, and the
-output's upper bar over the PMOS drains. A vertical output strap (the join) links the two
-output bars beside the A bar. Supply straps that pass under an output bar are cut short and
-keep at least one contact.
+A cell is a chain of inverter stages, read from the CDL by following each stage's output to
+the next stage's gates. An inverter has one stage and a buffer two, and the stages take
+neighbouring columns in chain order. A device is folded into at least its ``ng`` fingers, and
+into more while a finger is taller than the row allows or off the 5 nm grid. A finger must
+also be at least 0.30 um wide (Cnt_a and Cnt_c on both sides) to hold a contact. Each gate
+column carries a PMOS finger, an NMOS finger or both on one poly stripe, which stops at its
+stage's spine on the side it does not serve.
+
+Three Metal1 tracks run along the middle channel. The lower track carries each stage's output
+over its NMOS drains and the upper track over its PMOS drains, stage after stage. The middle
+track carries each stage's gate bar over a poly spine that joins the stage's stripes. A
+vertical strap (the join) links a stage's lower and upper output bars and crosses the middle
+track, where it starts the next stage's gate bar, so in a buffer the inner node runs from the
+first stage's drains to the second stage's gate contacts. The last join stands alone at the
+end. Supply straps that pass under an output bar are cut short and keep at least one contact.
+Diffusion is shared between the stages only where both sides are a supply, and where the two
+stages' fingers differ in height the taller one's extra Activ keeps Gat_d from the shorter
+stripe.
+
 
 Model
 -----
@@ -56,10 +67,12 @@ Each constraint is named after the rule it comes from, as the kit's deck names i
 
 - contacted pitch (Gat_a, 2 Cnt_f, Cnt_a) where diffusion is shared, and a break of Act_b
   with a full contact on both sides otherwise;
-- Gat_b between every pair of neighbouring stripes, whatever their nets;
+- Gat_b between every pair of neighbouring stripes, whatever their nets, and between one
+  stage's spine and the next stage's spine and stripes;
 - Gat_d and Cnt_e between the spine, its gate contacts and both diffusions;
-- M1_b between the A bar and the join, between the A bar and the straps of both rows, and
-  between short supply straps and the output bars;
+- M1_b between the stages along each track, between each gate bar and its stage's join,
+  between the middle track and the straps of both rows, and between short supply straps and
+  the output bars;
 - pin access: at each of the seven site phases (0.48 um sites against the 0.42 um Metal2
   tracks from x = 0), A and the output each hold two tracks with a via enclosed by V1_c1;
 - cell edges: device Activ, poly and signal Metal1 keep half their spacing rule inside the
@@ -79,11 +92,14 @@ cell              sites  bound  area um2   smallest poly gap   held by
 ================  =====  =====  =========  ==================  ============================
 hfo_inv_3         5      5      9.072      380 nm              contacted pitch, not Gat_b
 hfo_invhs_4       6      6      10.886     380 nm              contacted pitch, not Gat_b
+hfo_buf_6         10     10     18.144     380 nm              contacted pitch, not Gat_b
 ================  =====  =====  =========  ==================  ============================
 
 The figures come from ``make`` and ``hfo report`` on 2026-12-19 (``build/reports/``).
 hfo_inv_3 meets its goal of five sites, one less than sg13g2_inv_4. hfo_invhs_4 has four PMOS
 fingers and one NMOS finger (``doc/sizing_invhs_4.rst``) and is as wide as sg13g2_inv_4.
+hfo_buf_6 has two columns in its input stage and six in its output stage, and takes ten sites
+against its goal of twelve (sg13g2_buf_8 has thirteen).
 
 Checks of our own
 -----------------
@@ -100,7 +116,19 @@ tracks that can drop a via with its enclosure on each signal pin. Fewer than two
 fails. On 2026-12-19 hfo_inv_3 held 2 to 3 tracks per phase on Y and 2 on A, and hfo_invhs_4
 2 to 3 on both.
 
-Note that on the contacted pitch two stripes are 380 nm apart and the spine joins them, so
-Gat_b (180 nm) holds no gap in hfo_inv_3. The fault no_poly_spacing, which drops the Gat_b
-constraints from the emitter, therefore draws the same cell and is not caught by drc. It stays
-in ``signoff/hfo.toml`` and is listed in ``signoff/pending`` with these gaps.
+Note that on the contacted pitch two stripes are 380 nm apart and a spine joins each stage's
+stripes, so Gat_b holds no gap in any drawn cell. It still binds the model: the fault
+no_poly_spacing, which drops the Gat_b constraints from the emitter, lets the solver put
+hfo_buf_6's input spine 110 nm from its inner-node spine, and drc fails on it. The single-stage
+cells come out unchanged under the fault.
+
+Seeds
+-----
+
+Many of an answer's spans are free within their constraints, so another seed draws another
+layout of the same width. ``make probe-seeds`` solves every drawn cell with seeds 2 to 6 and
+runs signoff's drc, lvs, lef, abutment and original checks on each drawing
+(``tests/seed_probe.sh``). On 2026-12-19 all five seeds passed for hfo_inv_3, hfo_invhs_4
+and hfo_buf_6. The two rules the model first left out, pSD_i and pSD_j around the gates and
+M1_b between the middle track and the device straps, showed in ordinary drc runs once the
+device rows were free to move; the probe has found nothing since.

@@ -59,8 +59,9 @@ means the part it concerns is not built yet; such findings stand in ``signoff/pe
      - breaks a requirement
      - Gat_b is applied between every pair of neighbouring stripes; ``hfo draw`` reports the
        smallest poly gap and the rule that holds it.
-     - hfo_inv_3's smallest gap is 380 nm, held by the contacted pitch. The fault is kept and
-       listed as a miss in ``signoff/pending``.
+     - Every drawn cell's smallest gap is 380 nm, held by the contacted pitch. The fault is
+       caught all the same: without Gat_b the solver puts hfo_buf_6's two spines 110 nm apart
+       and signoff drc fails.
    * - DR-8
      - Fault copies rebuilt the whole characterisation, pushing CI past its hour.
      - breaks a requirement

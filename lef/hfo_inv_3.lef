@@ -13,13 +13,13 @@ MACRO hfo_inv_3
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.13 0.5 0.39 1.42 ; 
-                RECT 1.15 0.5 1.41 1.42 ; 
-                RECT 0.13 1.99 0.39 3.14 ; 
-                RECT 1.15 1.99 1.41 3.14 ; 
-                RECT 0.13 1.21 1.41 1.42 ; 
-                RECT 0.13 1.99 1.41 2.2 ; 
-                RECT 0.65 1.21 0.91 2.2 ; 
+                RECT 0.64 0.5 0.9 1.42 ; 
+                RECT 1.66 0.5 1.92 1.42 ; 
+                RECT 0.64 1.99 0.9 3.14 ; 
+                RECT 1.66 1.99 1.92 3.14 ; 
+                RECT 0.64 1.21 1.92 1.42 ; 
+                RECT 0.64 1.99 1.92 2.2 ; 
+                RECT 1.345 1.21 1.605 2.2 ; 
         END 
     END Y 
     PIN A 
@@ -27,7 +27,7 @@ MACRO hfo_inv_3
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.18 1.6 2.305 1.81 ; 
+                RECT 0.09 1.6 1.165 1.81 ; 
         END 
     END A 
     PIN VDD 
@@ -37,8 +37,8 @@ MACRO hfo_inv_3
         PORT 
             LAYER Metal1 ;
                 RECT 0 3.56 2.4 4 ; 
-                RECT 0.64 2.38 0.9 3.78 ; 
-                RECT 1.66 2.2 1.92 3.78 ; 
+                RECT 0.13 2.2 0.39 3.78 ; 
+                RECT 1.15 2.38 1.41 3.78 ; 
         END 
     END VDD 
     PIN VSS 
@@ -48,8 +48,8 @@ MACRO hfo_inv_3
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 2.4 0.22 ; 
-                RECT 0.64 0 0.9 0.76 ; 
-                RECT 1.66 0 1.92 1.1 ; 
+                RECT 0.13 0 0.39 1.1 ; 
+                RECT 1.15 0 1.41 0.76 ; 
         END 
     END VSS 
 END hfo_inv_3 

@@ -13,12 +13,12 @@ MACRO hfo_invhs_4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 1.66 0.5 1.92 1.51 ; 
-                RECT 0.64 2.08 0.9 3.02 ; 
-                RECT 1.66 2.08 1.92 3.02 ; 
-                RECT 1.66 1.3 1.92 1.51 ; 
-                RECT 0.64 2.08 1.92 2.29 ; 
-                RECT 1.66 1.3 1.92 2.29 ; 
+                RECT 1.47 0.5 1.73 1.51 ; 
+                RECT 0.96 2.08 1.22 3.02 ; 
+                RECT 1.98 2.08 2.24 3.02 ; 
+                RECT 1.47 1.3 1.73 1.51 ; 
+                RECT 0.96 2.08 2.24 2.29 ; 
+                RECT 1.47 1.3 1.73 2.29 ; 
         END 
     END Y 
     PIN A 
@@ -26,7 +26,7 @@ MACRO hfo_invhs_4
         USE SIGNAL ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0.22 1.69 1.465 1.9 ; 
+                RECT 0.09 1.69 1.165 1.9 ; 
         END 
     END A 
     PIN VDD 
@@ -36,9 +36,9 @@ MACRO hfo_invhs_4
         PORT 
             LAYER Metal1 ;
                 RECT 0 3.56 2.88 4 ; 
-                RECT 0.13 2.08 0.39 3.78 ; 
-                RECT 1.15 2.47 1.41 3.78 ; 
-                RECT 2.17 2.08 2.43 3.78 ; 
+                RECT 0.45 2.08 0.71 3.78 ; 
+                RECT 1.47 2.47 1.73 3.78 ; 
+                RECT 2.49 2.08 2.75 3.78 ; 
         END 
     END VDD 
     PIN VSS 
@@ -48,7 +48,7 @@ MACRO hfo_invhs_4
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 2.88 0.22 ; 
-                RECT 2.17 0 2.43 0.76 ; 
+                RECT 0.96 0 1.22 0.76 ; 
         END 
     END VSS 
 END hfo_invhs_4 

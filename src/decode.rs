@@ -53,6 +53,16 @@ pub fn checked_bound(cell: &str, width_sites: i64, best_bound: i64, weight: i64)
     Ok(bound)
 }
 
+/// The Metal1 and poly spans of one stage, left and right ends in nm.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StageSpans {
+    pub lower: (Nm, Nm),
+    pub upper: (Nm, Nm),
+    pub gate: (Nm, Nm),
+    pub spine: (Nm, Nm),
+    pub join_x: Nm,
+}
+
 #[derive(Debug, Clone)]
 pub struct Placement {
     pub width_sites: i64,
@@ -67,29 +77,39 @@ pub struct Placement {
     pub nmos_top: Nm,
     pub pmos_bottom: Nm,
     pub lower_bar_y: Nm,
-    pub lower_bar: (Nm, Nm),
-    pub upper_bar: (Nm, Nm),
-    pub a_bar: (Nm, Nm),
-    pub spine: (Nm, Nm),
-    pub join_x: Nm,
+    pub stages: Vec<StageSpans>,
 }
 
 pub fn decode(meta: &ModelMeta, solution: &Solution) -> Result<Placement> {
-    let n = meta.frame.columns;
-    let flags = |name: &dyn Fn(usize) -> String, count: usize| -> Result<Vec<bool>> { (0..count).map(|c| solution.flag(&name(c))).collect() };
-    let pmos = meta.pmos.to_lowercase();
-    let nmos = meta.nmos.to_lowercase();
+    let f = &meta.frame;
+    let n = f.columns;
     let grid = meta.rules.grid;
     let coord = |name: &str| -> Result<Nm> { Ok(solution.value(name)? * grid) };
     let span = |name: &str| -> Result<(Nm, Nm)> { Ok((coord(&format!("{name}_lo"))?, coord(&format!("{name}_hi"))?)) };
+    let flags = |name: &dyn Fn(usize) -> String, count: usize| -> Result<Vec<bool>> { (0..count).map(|c| solution.flag(&name(c))).collect() };
+    let device = |c: usize, pmos: bool| {
+        let stage = &f.stages[f.stage_of(c)];
+        if pmos { stage.pmos.to_lowercase() } else { stage.nmos.to_lowercase() }
+    };
     let width_sites = solution.value("width_sites")?;
     let width_bound = checked_bound(&meta.cell, width_sites, solution.best_bound, meta.width_weight)?;
+    let stages = (0..f.stages.len())
+        .map(|s| {
+            Ok(StageSpans {
+                lower: span(&format!("stage_{s}_lower"))?,
+                upper: span(&format!("stage_{s}_upper"))?,
+                gate: span(&format!("stage_{s}_gate"))?,
+                spine: span(&format!("stage_{s}_spine"))?,
+                join_x: coord(&format!("stage_{s}_join_x"))?,
+            })
+        })
+        .collect::<Result<Vec<_>>>()?;
     Ok(Placement {
         width_sites,
         width_bound,
         gate_x: (0..n).map(|c| coord(&format!("col_{c}_gate_x"))).collect::<Result<_>>()?,
-        pmos_present: flags(&|c| format!("col_{c}_is_{pmos}"), n)?,
-        nmos_present: flags(&|c| format!("col_{c}_is_{nmos}"), n)?,
+        pmos_present: flags(&|c| format!("col_{c}_is_{}", device(c, true)), n)?,
+        nmos_present: flags(&|c| format!("col_{c}_is_{}", device(c, false)), n)?,
         pmos_drain_left: flags(&|c| format!("col_{c}_pmos_drain_left"), n)?,
         nmos_drain_left: flags(&|c| format!("col_{c}_nmos_drain_left"), n)?,
         pmos_shared: flags(&|c| format!("gap_{c}_pmos_shared"), n.saturating_sub(1))?,
@@ -97,11 +117,7 @@ pub fn decode(meta: &ModelMeta, solution: &Solution) -> Result<Placement> {
         nmos_top: coord("nmos_top")?,
         pmos_bottom: coord("pmos_bottom")?,
         lower_bar_y: coord("lower_bar_y")?,
-        lower_bar: span("lower_bar")?,
-        upper_bar: span("upper_bar")?,
-        a_bar: span("a_bar")?,
-        spine: span("spine")?,
-        join_x: coord("join_x")?,
+        stages,
     })
 }
 

@@ -30,10 +30,13 @@ fn contact_columns(left: Nm, right: Nm, size: Nm, space: Nm) -> Vec<Nm> {
     (0..count).map(|i| start + i * (size + space)).collect()
 }
 
-#[derive(Debug, Clone, Copy, PartialEq)]
-enum Side {
-    Drain,
-    Supply,
+/// A contacted diffusion region: x of its contact column, its net and its Activ heights.
+struct Region {
+    x: Nm,
+    net: String,
+    supply: bool,
+    bottom: Nm,
+    top: Nm,
 }
 
 pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayout> {
@@ -44,8 +47,9 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
     let height = row.row_height;
     let n = f.columns;
     let mut cell = CellLayout { name: meta.cell.clone(), width, height, ..Default::default() };
-    let (nmos_bottom, nmos_top) = (p.nmos_top - f.nmos_finger, p.nmos_top);
-    let (pmos_bottom, pmos_top) = (p.pmos_bottom, p.pmos_bottom + f.pmos_finger);
+    let stage_of: Vec<usize> = (0..n).map(|c| f.stage_of(c)).collect();
+    let nmos_bottom = |c: usize| p.nmos_top - f.stages[stage_of[c]].nmos_finger;
+    let pmos_top = |c: usize| p.pmos_bottom + f.stages[stage_of[c]].pmos_finger;
 
     // boundary, wells and implants, as the kit draws them past the sides
     cell.add(Layer::Boundary, Rect::new(0, 0, width, height));
@@ -67,26 +71,31 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
     cell.add_net(Layer::Metal1, Rect::new(0, -half_rail, width, half_rail), "VSS");
     cell.add_net(Layer::Metal1, Rect::new(0, height - half_rail, width, height + half_rail), "VDD");
 
-    // middle channel heights
+    // track heights
     let lower = (p.lower_bar_y, p.lower_bar_y + f.bar_height);
-    let a_y = (p.lower_bar_y + f.a_bar_offset, p.lower_bar_y + f.a_bar_offset + f.bar_height);
+    let middle = (p.lower_bar_y + f.a_bar_offset, p.lower_bar_y + f.a_bar_offset + f.bar_height);
     let upper = (p.lower_bar_y + f.upper_bar_offset, p.lower_bar_y + f.upper_bar_top_offset);
     let gate_contact_y = p.lower_bar_y + f.gate_contact_offset;
     let spine_y = (gate_contact_y - r.cnt_d, gate_contact_y + r.cnt_a + r.cnt_d);
 
-    // device diffusion of each row, split where it breaks or a column carries no finger of it
-    for (present, shared, bottom, top) in [(&p.nmos_present, &p.nmos_shared, nmos_bottom, nmos_top), (&p.pmos_present, &p.pmos_shared, pmos_bottom, pmos_top)] {
-        let mut run_start = None;
-        for c in 0..n {
-            if !present[c] {
-                continue;
+    // device diffusion, one rectangle a finger; shared neighbours overlap. Where a finger is taller
+    // than the neighbour it shares with, its extra height keeps Gat_d from the neighbour's poly.
+    let height_of = |c: usize, pmos: bool| if pmos { f.stages[stage_of[c]].pmos_finger } else { f.stages[stage_of[c]].nmos_finger };
+    for pmos in [false, true] {
+        let (present, shared) = if pmos { (&p.pmos_present, &p.pmos_shared) } else { (&p.nmos_present, &p.nmos_shared) };
+        for c in (0..n).filter(|&c| present[c]) {
+            let mut left = p.gate_x[c] - f.diffusion_end;
+            let mut right = p.gate_x[c] + f.gate_length + f.diffusion_end;
+            if c > 0 && shared[c - 1] && height_of(c - 1, pmos) < height_of(c, pmos) {
+                left = left.max(p.gate_x[c - 1] + f.gate_length + r.gat_d);
             }
-            let start = *run_start.get_or_insert(c);
-            if c + 1 == n || !shared[c] {
-                let left = p.gate_x[start] - f.diffusion_end;
-                let right = p.gate_x[c] + f.gate_length + f.diffusion_end;
-                cell.add(Layer::Activ, Rect::new(left, bottom, right, top));
-                run_start = None;
+            if c + 1 < n && shared[c] && height_of(c + 1, pmos) < height_of(c, pmos) {
+                right = right.min(p.gate_x[c + 1] - r.gat_d);
+            }
+            if pmos {
+                cell.add(Layer::Activ, Rect::new(left, p.pmos_bottom, right, pmos_top(c)));
+            } else {
+                cell.add(Layer::Activ, Rect::new(left, nmos_bottom(c), right, p.nmos_top));
             }
         }
     }
@@ -94,32 +103,45 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
     // gate stripes, each reaching the spine from the rows it serves
     for c in 0..n {
         let x = p.gate_x[c];
-        let bottom = if p.nmos_present[c] { nmos_bottom - r.gat_c } else { spine_y.0 };
-        let top = if p.pmos_present[c] { pmos_top + r.gat_c } else { spine_y.1 };
+        let bottom = if p.nmos_present[c] { nmos_bottom(c) - r.gat_c } else { spine_y.0 };
+        let top = if p.pmos_present[c] { pmos_top(c) + r.gat_c } else { spine_y.1 };
         cell.add(Layer::GatPoly, Rect::new(x, bottom, x + f.gate_length, top));
     }
 
-    // diffusion regions of each row: x of the contact column and what it connects to
-    let regions = |present: &Vec<bool>, shared: &Vec<bool>, drain_left: &Vec<bool>| -> Vec<(Nm, Side)> {
-        let side = |drain: bool| if drain { Side::Drain } else { Side::Supply };
+    // contacted regions of each row; a region shared by two fingers takes the heights they share
+    let regions = |pmos: bool| -> Vec<Region> {
+        let (present, shared, drain_left) = if pmos { (&p.pmos_present, &p.pmos_shared, &p.pmos_drain_left) } else { (&p.nmos_present, &p.nmos_shared, &p.nmos_drain_left) };
+        let heights = |c: usize| if pmos { (p.pmos_bottom, pmos_top(c)) } else { (nmos_bottom(c), p.nmos_top) };
+        let supply = if pmos { "VDD" } else { "VSS" };
         let mut list = Vec::new();
         for c in (0..n).filter(|&c| present[c]) {
+            let stage = &f.stages[stage_of[c]];
+            let net = |drain: bool| if drain { stage.output.clone() } else { supply.to_string() };
             if c == 0 || !shared[c - 1] {
-                list.push((p.gate_x[c] - r.cnt_f - r.cnt_a, side(drain_left[c])));
+                let (bottom, top) = heights(c);
+                list.push(Region { x: p.gate_x[c] - r.cnt_f - r.cnt_a, net: net(drain_left[c]), supply: !drain_left[c], bottom, top });
             }
-            list.push((p.gate_x[c] + f.gate_length + r.cnt_f, side(!drain_left[c])));
+            let (mut bottom, mut top) = heights(c);
+            if c + 1 < n && shared[c] {
+                let (b, t) = heights(c + 1);
+                bottom = bottom.max(b);
+                top = top.min(t);
+            }
+            list.push(Region { x: p.gate_x[c] + f.gate_length + r.cnt_f, net: net(!drain_left[c]), supply: drain_left[c], bottom, top });
         }
         list
     };
-    let near_bar = |strap: (Nm, Nm), bar: (Nm, Nm)| strap.0 < bar.1 + r.m1_b && bar.0 < strap.1 + r.m1_b;
+    let near = |strap: (Nm, Nm), bar: (Nm, Nm)| strap.0 < bar.1 + r.m1_b && bar.0 < strap.1 + r.m1_b;
+    let near_any = |strap: (Nm, Nm), bars: Vec<(Nm, Nm)>| bars.into_iter().any(|bar| near(strap, bar));
 
-    for (x, side) in regions(&p.nmos_present, &p.nmos_shared, &p.nmos_drain_left) {
+    for region in regions(false) {
+        let x = region.x;
         let strap = (x - r.m1_c1, x + r.cnt_a + r.m1_c1);
-        let mut top = nmos_top - r.cnt_c;
-        if side == Side::Supply && near_bar(strap, p.lower_bar) {
+        let mut top = region.top - r.cnt_c;
+        if region.supply && near_any(strap, p.stages.iter().map(|s| s.lower).collect()) {
             top = top.min(lower.0 - r.m1_b - r.m1_c1);
         }
-        let rows = contact_rows(nmos_bottom + r.cnt_c, top, r.cnt_a, r.cnt_b);
+        let rows = contact_rows(region.bottom + r.cnt_c, top, r.cnt_a, r.cnt_b);
         if rows.is_empty() {
             bail!("{}: no room for an NMOS contact at x = {x} nm", meta.cell);
         }
@@ -127,19 +149,21 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
             cell.add(Layer::Cont, Rect::new(x, y, x + r.cnt_a, y + r.cnt_a));
         }
         let contact_top = rows.last().unwrap() + r.cnt_a + r.m1_c1;
-        match side {
-            Side::Supply => cell.add_net(Layer::Metal1, Rect::new(strap.0, 0, strap.1, contact_top), "VSS"),
-            Side::Drain => cell.add_net(Layer::Metal1, Rect::new(strap.0, rows[0] - r.m1_c1, strap.1, lower.1.max(contact_top)), &meta.output),
+        if region.supply {
+            cell.add_net(Layer::Metal1, Rect::new(strap.0, 0, strap.1, contact_top), &region.net);
+        } else {
+            cell.add_net(Layer::Metal1, Rect::new(strap.0, rows[0] - r.m1_c1, strap.1, lower.1.max(contact_top)), &region.net);
         }
     }
 
-    for (x, side) in regions(&p.pmos_present, &p.pmos_shared, &p.pmos_drain_left) {
+    for region in regions(true) {
+        let x = region.x;
         let strap = (x - r.m1_c1, x + r.cnt_a + r.m1_c1);
-        let mut bottom = pmos_bottom + r.cnt_c;
-        if side == Side::Supply && near_bar(strap, p.upper_bar) {
+        let mut bottom = region.bottom + r.cnt_c;
+        if region.supply && near_any(strap, p.stages.iter().map(|s| s.upper).collect()) {
             bottom = bottom.max(upper.1 + r.m1_b + r.m1_c1);
         }
-        let rows: Vec<Nm> = contact_rows(bottom, pmos_top - r.cnt_c, r.cnt_a, r.cnt_b);
+        let rows: Vec<Nm> = contact_rows(bottom, region.top - r.cnt_c, r.cnt_a, r.cnt_b);
         if rows.is_empty() {
             bail!("{}: no room for a PMOS contact at x = {x} nm", meta.cell);
         }
@@ -147,40 +171,48 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
             cell.add(Layer::Cont, Rect::new(x, y, x + r.cnt_a, y + r.cnt_a));
         }
         let contact_bottom = rows[0] - r.m1_c1;
-        match side {
-            Side::Supply => cell.add_net(Layer::Metal1, Rect::new(strap.0, contact_bottom, strap.1, height), "VDD"),
-            Side::Drain => cell.add_net(Layer::Metal1, Rect::new(strap.0, upper.0.min(contact_bottom), strap.1, rows.last().unwrap() + r.cnt_a + r.m1_c1), &meta.output),
+        let contact_top = rows.last().unwrap() + r.cnt_a + r.m1_c1;
+        if region.supply {
+            cell.add_net(Layer::Metal1, Rect::new(strap.0, contact_bottom, strap.1, height), &region.net);
+        } else {
+            cell.add_net(Layer::Metal1, Rect::new(strap.0, upper.0.min(contact_bottom), strap.1, contact_top), &region.net);
         }
     }
 
-    // output bars and their join
-    cell.add_net(Layer::Metal1, Rect::new(p.lower_bar.0, lower.0, p.lower_bar.1, lower.1), &meta.output);
-    cell.add_net(Layer::Metal1, Rect::new(p.upper_bar.0, upper.0, p.upper_bar.1, upper.1), &meta.output);
-    cell.add_net(Layer::Metal1, Rect::new(p.join_x, lower.0, p.join_x + f.strap_width, upper.1), &meta.output);
+    // each stage's output tracks and join, its gate bar with contacts, and its poly spine
+    for (s, stage) in f.stages.iter().enumerate() {
+        let spans = &p.stages[s];
+        cell.add_net(Layer::Metal1, Rect::new(spans.lower.0, lower.0, spans.lower.1, lower.1), &stage.output);
+        cell.add_net(Layer::Metal1, Rect::new(spans.upper.0, upper.0, spans.upper.1, upper.1), &stage.output);
+        cell.add_net(Layer::Metal1, Rect::new(spans.join_x, lower.0, spans.join_x + f.strap_width, upper.1), &stage.output);
+        cell.add_net(Layer::Metal1, Rect::new(spans.gate.0, middle.0, spans.gate.1, middle.1), &stage.input);
 
-    // input bar, gate contacts and the poly spine under them
-    cell.add_net(Layer::Metal1, Rect::new(p.a_bar.0, a_y.0, p.a_bar.1, a_y.1), &meta.input);
-    let left = (p.a_bar.0 + r.m1_c1).max(p.spine.0 + r.cnt_d);
-    let right = (p.a_bar.1 - r.m1_c1).min(p.spine.1 - r.cnt_d);
-    let columns = contact_columns(left, right, r.cnt_a, r.cnt_b);
-    if columns.is_empty() {
-        bail!("{}: no room for a gate contact under the A bar", meta.cell);
+        let left = (spans.gate.0 + r.m1_c1).max(spans.spine.0 + r.cnt_d);
+        let right = (spans.gate.1 - r.m1_c1).min(spans.spine.1 - r.cnt_d);
+        let columns = contact_columns(left, right, r.cnt_a, r.cnt_b);
+        if columns.is_empty() {
+            bail!("{}: no room for a gate contact of stage {s}", meta.cell);
+        }
+        for &x in &columns {
+            cell.add(Layer::Cont, Rect::new(x, gate_contact_y, x + r.cnt_a, gate_contact_y + r.cnt_a));
+        }
+        let first = p.gate_x[stage.first_column];
+        let last = p.gate_x[stage.first_column + stage.columns - 1] + f.gate_length;
+        let spine_left = first.min(columns[0] - r.cnt_d);
+        let spine_right = last.max(columns.last().unwrap() + r.cnt_a + r.cnt_d);
+        cell.add(Layer::GatPoly, Rect::new(spine_left, spine_y.0, spine_right, spine_y.1));
     }
-    for &x in &columns {
-        cell.add(Layer::Cont, Rect::new(x, gate_contact_y, x + r.cnt_a, gate_contact_y + r.cnt_a));
-    }
-    let spine_left = p.gate_x[0].min(columns[0] - r.cnt_d);
-    let spine_right = (p.gate_x[n - 1] + f.gate_length).max(columns.last().unwrap() + r.cnt_a + r.cnt_d);
-    cell.add(Layer::GatPoly, Rect::new(spine_left, spine_y.0, spine_right, spine_y.1));
 
-    // pins and labels
-    let pins: Vec<Rect> = cell.on(Layer::Metal1).filter(|s| s.net.is_some()).map(|s| s.rect).collect();
+    // pins on the ports' metal, and labels
+    let ports = [meta.input.as_str(), meta.output.as_str(), "VDD", "VSS"];
+    let pins: Vec<Rect> = cell.on(Layer::Metal1).filter(|s| s.net.as_deref().is_some_and(|net| ports.contains(&net))).map(|s| s.rect).collect();
     for rect in pins {
         cell.add(Layer::Metal1Pin, rect);
     }
     let mid = |a: (Nm, Nm)| (a.0 + a.1) / 2;
-    cell.labels.push(Label { text: meta.input.clone(), x: mid(p.a_bar), y: mid(a_y) });
-    cell.labels.push(Label { text: meta.output.clone(), x: mid(p.lower_bar), y: mid(lower) });
+    let out = &p.stages[f.stages.len() - 1];
+    cell.labels.push(Label { text: meta.input.clone(), x: mid(p.stages[0].gate), y: mid(middle) });
+    cell.labels.push(Label { text: meta.output.clone(), x: mid(out.lower), y: mid(lower) });
     cell.labels.push(Label { text: "VDD".into(), x: width / 2, y: height });
     cell.labels.push(Label { text: "VSS".into(), x: width / 2, y: 0 });
     Ok(cell)
@@ -245,6 +277,8 @@ pub fn poly_gap(cell: &CellLayout, meta: &ModelMeta) -> (i64, String) {
     let contacted = meta.frame.contacted_pitch - meta.frame.gate_length;
     let rule = if smallest == i64::MAX {
         "no two poly shapes face each other".to_string()
+    } else if smallest < r.gat_b {
+        format!("nothing: it is below Gat_b = {} nm", r.gat_b)
     } else if smallest == r.gat_b {
         "Gat_b".to_string()
     } else if smallest == contacted {

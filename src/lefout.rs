@@ -38,9 +38,9 @@ pub fn abstract_of(t: &Template, cell: &CellLayout, ports: &[String], input: &st
     lef_macro.site = Some(t.row.site_name.clone());
     lef_macro.foreign = Some(lef21::LefForeign { cell_name: cell.name.clone(), pt: Some(LefPoint::new(0, 0)), orient: None });
 
-    let rects = |net: Option<&str>| -> Vec<LefGeometry> {
+    let rects = |keep: &dyn Fn(Option<&str>) -> bool| -> Vec<LefGeometry> {
         cell.on(Layer::Metal1)
-            .filter(|s| s.net.as_deref() == net)
+            .filter(|s| keep(s.net.as_deref()))
             .map(|s| LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(s.rect.x0), um(s.rect.y0)), LefPoint::new(um(s.rect.x1), um(s.rect.y1)))))
             .collect()
     };
@@ -54,12 +54,13 @@ pub fn abstract_of(t: &Template, cell: &CellLayout, ports: &[String], input: &st
             shape: if supply { Some(LefPinShape::Abutment) } else { None },
             ports: vec![LefPort {
                 class: None,
-                layers: vec![LefLayerGeometries { layer_name: "Metal1".into(), geometries: rects(Some(port)), ..Default::default() }],
+                layers: vec![LefLayerGeometries { layer_name: "Metal1".into(), geometries: rects(&|net| net == Some(port.as_str())), ..Default::default() }],
             }],
             ..Default::default()
         });
     }
-    let loose = rects(None);
+    // inner nets and unnamed metal are obstructions
+    let loose = rects(&|net| net.map_or(true, |net| !ports.iter().any(|p| p == net)));
     if !loose.is_empty() {
         lef_macro.obs.push(LefLayerGeometries { layer_name: "Metal1".into(), geometries: loose, ..Default::default() });
     }

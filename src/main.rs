@@ -71,9 +71,20 @@ fn model(args: &[String]) -> Result<()> {
     std::fs::create_dir_all(&folder)?;
     std::fs::write(folder.join(format!("{cell}.txt")), &emitted.text)?;
     std::fs::write(folder.join(format!("{cell}.meta.json")), serde_json::to_string_pretty(&emitted.meta)?)?;
+    let stages: Vec<String> = emitted
+        .meta
+        .frame
+        .stages
+        .iter()
+        .map(|s| format!("{} PMOS fingers of {} nm and {} NMOS fingers of {} nm", s.pmos_fingers, s.pmos_finger, s.nmos_fingers, s.nmos_finger))
+        .collect();
     println!(
-        "{cell}: {} columns, {} PMOS fingers of {} nm and {} NMOS fingers of {} nm, {} variables, {} constraints, width weight {}",
-        emitted.meta.frame.columns, emitted.meta.frame.pmos_fingers, emitted.meta.frame.pmos_finger, emitted.meta.frame.nmos_fingers, emitted.meta.frame.nmos_finger, emitted.variables, emitted.constraints, emitted.meta.width_weight
+        "{cell}: {} columns; {}; {} variables, {} constraints, width weight {}",
+        emitted.meta.frame.columns,
+        stages.join(", then "),
+        emitted.variables,
+        emitted.constraints,
+        emitted.meta.width_weight
     );
     Ok(())
 }

@@ -196,18 +196,85 @@ pub fn half_up(space: Nm, grid: Nm) -> Nm {
     (space + 2 * grid - 1) / (2 * grid) * grid
 }
 
-// the cell's frame
+// the cell's chain of stages
 
-/// Fixed vertical positions and derived pitches of a single-stage cell, in nm.
+/// One inverter of the cell's chain, as the CDL gives it.
+#[derive(Debug, Clone)]
+pub struct Stage {
+    pub input: String,
+    pub output: String,
+    pub pmos: Mos,
+    pub nmos: Mos,
+}
+
+/// The cell's devices as a chain of inverters from its input port to its output port.
+pub fn stages(cell: &Subckt) -> Result<Vec<Stage>> {
+    let name = &cell.name;
+    for d in &cell.devices {
+        let (source, bulk) = if d.is_pmos() { ("VDD", "VDD") } else { ("VSS", "VSS") };
+        if d.source != source || d.bulk != bulk {
+            bail!("{name}: {} must have its source and bulk on {source}", d.name);
+        }
+        if d.m != 1 {
+            bail!("{name}: {} has m other than 1, which is not drawn; give the width and ng instead", d.name);
+        }
+        if d.l != cell.devices[0].l {
+            bail!("{name}: device lengths differ ({} and {} nm)", d.l, cell.devices[0].l);
+        }
+    }
+    let drains: Vec<&str> = cell.devices.iter().map(|d| d.drain.as_str()).collect();
+    let inputs: Vec<&str> = cell.devices.iter().map(|d| d.gate.as_str()).filter(|g| !drains.contains(g)).collect();
+    let mut net = match inputs.first() {
+        Some(first) if inputs.iter().all(|g| g == first) && cell.ports.iter().any(|p| p == first) => first.to_string(),
+        _ => bail!("{name}: the devices do not hang off one input port"),
+    };
+    let mut chain = Vec::new();
+    while chain.len() < cell.devices.len() {
+        let pmos: Vec<&Mos> = cell.devices.iter().filter(|d| d.is_pmos() && d.gate == net).collect();
+        let nmos: Vec<&Mos> = cell.devices.iter().filter(|d| !d.is_pmos() && d.gate == net).collect();
+        let (p, n) = match (pmos.as_slice(), nmos.as_slice()) {
+            ([p], [n]) if p.drain == n.drain => (p, n),
+            ([], []) => break,
+            _ => bail!("{name}: net {net} does not drive one PMOS and one NMOS with a common drain"),
+        };
+        chain.push(Stage { input: net.clone(), output: p.drain.clone(), pmos: (*p).clone(), nmos: (*n).clone() });
+        net = p.drain.clone();
+    }
+    if chain.len() * 2 != cell.devices.len() {
+        bail!("{name}: {} devices are not part of one chain of inverters", cell.devices.len() - chain.len() * 2);
+    }
+    if !cell.ports.contains(&net) {
+        bail!("{name}: the last stage drives {net}, which is not a port");
+    }
+    for port in ["VDD", "VSS"] {
+        if !cell.ports.iter().any(|p| p == port) {
+            bail!("{name}: {port} is not a port");
+        }
+    }
+    Ok(chain)
+}
+
+/// A stage's fingers and the columns it takes, left to right in chain order.
 #[derive(Debug, Clone, Serialize, Deserialize)]
-pub struct Frame {
-    /// gate columns; each carries a PMOS finger, an NMOS finger or both
-    pub columns: usize,
+pub struct StageFrame {
+    pub input: String,
+    pub output: String,
+    pub pmos: String,
+    pub nmos: String,
     pub pmos_fingers: usize,
     pub nmos_fingers: usize,
-    pub gate_length: Nm,
     pub pmos_finger: Nm,
     pub nmos_finger: Nm,
+    pub first_column: usize,
+    pub columns: usize,
+}
+
+/// Fixed vertical offsets, derived pitches and the stages of a cell, in nm.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Frame {
+    pub stages: Vec<StageFrame>,
+    pub columns: usize,
+    pub gate_length: Nm,
     /// range of the NMOS Activ: lowest bottom and highest top
     pub nmos_floor: Nm,
     pub nmos_ceiling: Nm,
@@ -220,11 +287,11 @@ pub struct Frame {
     pub break_pitch: Nm,
     pub strap_width: Nm,
     pub bar_height: Nm,
-    /// from the lower Y bar's bottom to the A bar's bottom, the upper Y bar's bottom and its top
+    /// from the lower track's bottom to the middle track's bottom, the upper track's bottom and its top
     pub a_bar_offset: Nm,
     pub upper_bar_offset: Nm,
     pub upper_bar_top_offset: Nm,
-    /// poly contact bottom and poly spine bottom, from the lower Y bar's bottom
+    /// gate contact bottom and spine bottom, from the lower track's bottom
     pub gate_contact_offset: Nm,
     pub spine_offset: Nm,
     pub spine_height: Nm,
@@ -234,48 +301,13 @@ pub struct Frame {
     pub metal_inset: Nm,
 }
 
-/// The inverter stage a single-stage model draws.
-#[derive(Debug, Clone)]
-pub struct Stage {
-    pub input: String,
-    pub output: String,
-    pub pmos: Mos,
-    pub nmos: Mos,
-}
-
-pub fn single_stage(cell: &Subckt) -> Result<Stage> {
-    let pmos: Vec<&Mos> = cell.devices.iter().filter(|d| d.is_pmos()).collect();
-    let nmos: Vec<&Mos> = cell.devices.iter().filter(|d| !d.is_pmos()).collect();
-    if pmos.len() != 1 || nmos.len() != 1 {
-        bail!("{}: the single-stage model takes one PMOS and one NMOS device, the CDL has {} and {}", cell.name, pmos.len(), nmos.len());
-    }
-    let (p, n) = (pmos[0].clone(), nmos[0].clone());
-    if p.gate != n.gate || p.drain != n.drain {
-        bail!("{}: {} and {} do not form an inverter (gates {} and {}, drains {} and {})", cell.name, p.name, n.name, p.gate, n.gate, p.drain, n.drain);
-    }
-    if p.source != "VDD" || p.bulk != "VDD" || n.source != "VSS" || n.bulk != "VSS" {
-        bail!("{}: sources and bulks must be VDD for the PMOS and VSS for the NMOS", cell.name);
-    }
-    if p.l != n.l {
-        bail!("{}: PMOS and NMOS lengths differ ({} and {} nm)", cell.name, p.l, n.l);
-    }
-    if p.m != 1 || n.m != 1 {
-        bail!("{}: m other than 1 is not drawn; give the width and ng instead", cell.name);
-    }
-    for port in [&p.gate, &p.drain, &"VDD".to_string(), &"VSS".to_string()] {
-        if !cell.ports.contains(port) {
-            bail!("{}: net {port} is not a port", cell.name);
-        }
-    }
-    Ok(Stage { input: p.gate.clone(), output: p.drain.clone(), pmos: p, nmos: n })
-}
-
 impl Frame {
-    pub fn new(t: &Template, r: &Rules, stage: &Stage) -> Result<Frame> {
+    pub fn new(t: &Template, r: &Rules, chain: &[Stage]) -> Result<Frame> {
         let row = &t.row;
         let grid = r.grid;
-        if stage.pmos.l < r.gat_a {
-            bail!("gate length {} nm is below Gat_a {} nm", stage.pmos.l, r.gat_a);
+        let gate_length = chain[0].pmos.l;
+        if gate_length < r.gat_a {
+            bail!("gate length {gate_length} nm is below Gat_a {} nm", r.gat_a);
         }
 
         // device rows between the ties, the wells and the implants
@@ -307,10 +339,26 @@ impl Frame {
             }
             Ok(fingers)
         };
-        let pmos_fingers = fold(&stage.pmos, max_pmos)?;
-        let nmos_fingers = fold(&stage.nmos, max_nmos)?;
-        let pmos_finger = stage.pmos.w / pmos_fingers;
-        let nmos_finger = stage.nmos.w / nmos_fingers;
+        let mut stages = Vec::new();
+        let mut first_column = 0;
+        for stage in chain {
+            let pmos_fingers = fold(&stage.pmos, max_pmos)?;
+            let nmos_fingers = fold(&stage.nmos, max_nmos)?;
+            let columns = pmos_fingers.max(nmos_fingers) as usize;
+            stages.push(StageFrame {
+                input: stage.input.clone(),
+                output: stage.output.clone(),
+                pmos: stage.pmos.name.clone(),
+                nmos: stage.nmos.name.clone(),
+                pmos_fingers: pmos_fingers as usize,
+                nmos_fingers: nmos_fingers as usize,
+                pmos_finger: stage.pmos.w / pmos_fingers,
+                nmos_finger: stage.nmos.w / nmos_fingers,
+                first_column,
+                columns,
+            });
+            first_column += columns;
+        }
 
         let diffusion_end = r.cnt_f + r.cnt_a + r.cnt_c;
         let strap_width = r.cnt_a + 2 * r.m1_c1;
@@ -319,19 +367,16 @@ impl Frame {
         let upper_bar_offset = a_bar_offset + bar_height + r.m1_b;
         let gate_contact_offset = a_bar_offset + (bar_height - r.cnt_a) / 2;
         Ok(Frame {
-            columns: pmos_fingers.max(nmos_fingers) as usize,
-            pmos_fingers: pmos_fingers as usize,
-            nmos_fingers: nmos_fingers as usize,
-            gate_length: stage.pmos.l,
-            pmos_finger,
-            nmos_finger,
+            stages,
+            columns: first_column,
+            gate_length,
             nmos_floor,
             nmos_ceiling,
             pmos_floor,
             pmos_ceiling,
             diffusion_end,
-            contacted_pitch: stage.pmos.l + 2 * r.cnt_f + r.cnt_a,
-            break_pitch: stage.pmos.l + 2 * diffusion_end + r.act_b,
+            contacted_pitch: gate_length + 2 * r.cnt_f + r.cnt_a,
+            break_pitch: gate_length + 2 * diffusion_end + r.act_b,
             strap_width,
             bar_height,
             a_bar_offset,
@@ -348,13 +393,25 @@ impl Frame {
         })
     }
 
-    /// Left edge of the diffusion contact on either side of a gate.
-    pub fn contact_left_of(&self, gate_x: Nm, r: &Rules) -> Nm {
-        gate_x - r.cnt_f - r.cnt_a
+    /// The stage that owns a column.
+    pub fn stage_of(&self, column: usize) -> usize {
+        self.stages.iter().position(|s| column < s.first_column + s.columns).expect("column past the last stage")
     }
 
-    pub fn contact_right_of(&self, gate_x: Nm, r: &Rules) -> Nm {
-        gate_x + self.gate_length + r.cnt_f
+    pub fn tallest_pmos(&self) -> Nm {
+        self.stages.iter().map(|s| s.pmos_finger).max().unwrap_or(0)
+    }
+
+    pub fn tallest_nmos(&self) -> Nm {
+        self.stages.iter().map(|s| s.nmos_finger).max().unwrap_or(0)
+    }
+
+    pub fn shortest_pmos(&self) -> Nm {
+        self.stages.iter().map(|s| s.pmos_finger).min().unwrap_or(0)
+    }
+
+    pub fn shortest_nmos(&self) -> Nm {
+        self.stages.iter().map(|s| s.nmos_finger).min().unwrap_or(0)
     }
 }
 
@@ -394,9 +451,6 @@ pub struct ModelMeta {
     pub max_sites: i64,
     pub input: String,
     pub output: String,
-    /// device names, which name the column variables
-    pub pmos: String,
-    pub nmos: String,
     pub frame: Frame,
     pub rules: Rules,
 }
@@ -408,13 +462,20 @@ pub struct Emitted {
     pub constraints: usize,
 }
 
+#[derive(Clone, Copy)]
+struct Span {
+    lo: Var,
+    hi: Var,
+}
+
 pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
     let rules = Rules::from_template(t).context("the template lacks a rule the model needs")?;
-    let stage = single_stage(cell)?;
-    let frame = Frame::new(t, &rules, &stage)?;
+    let chain = stages(cell)?;
+    let frame = Frame::new(t, &rules, &chain)?;
     let r = &rules;
     let f = &frame;
     let n = f.columns;
+    let last = f.stages.len() - 1;
     let site = t.row.site_width;
     let max_sites = (f.break_pitch * n as i64 + 2 * f.diffusion_end + 4 * site) / site + 4;
     let extent = max_sites * site;
@@ -424,41 +485,52 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
 
     // gate columns: which device each carries, and which side of each finger is its drain
     let gate_x: Vec<Var> = (0..n).map(|c| m.coord(&format!("col_{c}_gate_x"), 0, extent)).collect();
-    let pmos_name = stage.pmos.name.to_lowercase();
-    let nmos_name = stage.nmos.name.to_lowercase();
-    let has_pmos: Vec<Var> = (0..n).map(|c| m.bool(&format!("col_{c}_is_{pmos_name}"))).collect();
-    let has_nmos: Vec<Var> = (0..n).map(|c| m.bool(&format!("col_{c}_is_{nmos_name}"))).collect();
+    let mut has_pmos = Vec::new();
+    let mut has_nmos = Vec::new();
+    for c in 0..n {
+        let stage = &f.stages[f.stage_of(c)];
+        has_pmos.push(m.bool(&format!("col_{c}_is_{}", stage.pmos.to_lowercase())));
+        has_nmos.push(m.bool(&format!("col_{c}_is_{}", stage.nmos.to_lowercase())));
+    }
     let pmos_drain_left: Vec<Var> = (0..n).map(|c| m.bool(&format!("col_{c}_pmos_drain_left"))).collect();
     let nmos_drain_left: Vec<Var> = (0..n).map(|c| m.bool(&format!("col_{c}_nmos_drain_left"))).collect();
     for c in 0..n {
         m.bool_or(&format!("column {c} carries a finger"), &[has_pmos[c].lit(), has_nmos[c].lit()], &[]);
     }
-    let count = |v: &Vec<Var>| -> Vec<(i64, Var)> { v.iter().map(|&x| (1, x)).collect() };
-    m.equal(&format!("{} fingers of {}", f.pmos_fingers, stage.pmos.name), &count(&has_pmos), 0, f.pmos_fingers as i64, &[]);
-    m.equal(&format!("{} fingers of {}", f.nmos_fingers, stage.nmos.name), &count(&has_nmos), 0, f.nmos_fingers as i64, &[]);
+    for stage in &f.stages {
+        let columns = stage.first_column..stage.first_column + stage.columns;
+        let p: Vec<(i64, Var)> = columns.clone().map(|c| (1, has_pmos[c])).collect();
+        let q: Vec<(i64, Var)> = columns.map(|c| (1, has_nmos[c])).collect();
+        m.equal(&format!("{} fingers of {}", stage.pmos_fingers, stage.pmos), &p, 0, stage.pmos_fingers as i64, &[]);
+        m.equal(&format!("{} fingers of {}", stage.nmos_fingers, stage.nmos), &q, 0, stage.nmos_fingers as i64, &[]);
+    }
 
     // diffusion sharing and breaks, contacted pitch (Gat_a, Cnt_f, Cnt_a) and break (Cnt_f, Cnt_a, Cnt_c, Act_b)
-    let mut shares: Vec<(Vec<Var>, Vec<Var>)> = Vec::new();
+    let mut shares: Vec<Vec<Var>> = Vec::new();
     for (has, drain_left, row) in [(&has_pmos, &pmos_drain_left, "pmos"), (&has_nmos, &nmos_drain_left, "nmos")] {
         let mut share = Vec::new();
-        let mut broken = Vec::new();
         for c in 0..n.saturating_sub(1) {
             let (a, b) = (gate_x[c], gate_x[c + 1]);
             let s = m.bool(&format!("gap_{c}_{row}_shared"));
             let k = m.bool(&format!("gap_{c}_{row}_broken"));
             m.bool_or(&format!("gap {c}: shared {row} diffusion needs a finger on the left"), &[has[c].lit()], &[s.lit()]);
             m.bool_or(&format!("gap {c}: shared {row} diffusion needs a finger on the right"), &[has[c + 1].lit()], &[s.lit()]);
-            m.bool_or(&format!("gap {c}: shared {row} diffusion joins drain to drain or source to source"), &[drain_left[c].lit(), drain_left[c + 1].lit()], &[s.lit()]);
-            m.bool_or(&format!("gap {c}: shared {row} diffusion, other pairing"), &[drain_left[c].not(), drain_left[c + 1].not()], &[s.lit()]);
+            if f.stage_of(c) == f.stage_of(c + 1) {
+                m.bool_or(&format!("gap {c}: shared {row} diffusion joins drain to drain or source to source"), &[drain_left[c].lit(), drain_left[c + 1].lit()], &[s.lit()]);
+                m.bool_or(&format!("gap {c}: shared {row} diffusion, other pairing"), &[drain_left[c].not(), drain_left[c + 1].not()], &[s.lit()]);
+            } else {
+                // the stages' drains are different nets, so only their supplies can meet
+                m.bool_or(&format!("gap {c}: {row} diffusion shared between stages is a supply on the left"), &[drain_left[c].lit()], &[s.lit()]);
+                m.bool_or(&format!("gap {c}: {row} diffusion shared between stages is a supply on the right"), &[drain_left[c + 1].not()], &[s.lit()]);
+            }
             m.linear(&format!("gap {c}: {row} fingers on both sides either share or break"), &[(1, has[c]), (1, has[c + 1]), (-1, s), (-1, k)], 0, i64::MIN, 1, &[]);
             m.equal(&format!("gap {c}: contacted pitch Gat_a + 2 Cnt_f + Cnt_a under shared {row} diffusion"), &[(1, b), (-1, a)], 0, f.contacted_pitch, &[s.lit()]);
             m.at_least(&format!("gap {c}: {row} diffusion break Act_b with Cnt_c, Cnt_a, Cnt_f on both sides"), &[(1, b), (-1, a)], 0, f.break_pitch, &[k.lit()]);
             share.push(s);
-            broken.push(k);
         }
-        shares.push((share, broken));
+        shares.push(share);
     }
-    let (pmos_share, nmos_share) = (shares[0].0.clone(), shares[1].0.clone());
+    let (pmos_share, nmos_share) = (shares[0].clone(), shares[1].clone());
     for c in 0..n.saturating_sub(1) {
         m.at_least(&format!("gap {c}: contacted pitch Gat_a + 2 Cnt_f + Cnt_a"), &[(1, gate_x[c + 1]), (-1, gate_x[c])], 0, f.contacted_pitch, &[]);
     }
@@ -473,100 +545,130 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
     m.at_least("right edge: Activ inset half Act_b", &[(site, width), (-1, gate_x[n - 1])], -(f.gate_length + f.diffusion_end), f.activ_inset, &[]);
     m.at_least("left edge: poly inset half Gat_b", &[(1, gate_x[0])], 0, f.poly_inset, &[]);
 
-    // vertical stack: NMOS row, lower Y bar, A bar over the poly spine, upper Y bar, PMOS row
-    let nmos_top = m.coord("nmos_top", f.nmos_floor + f.nmos_finger, f.nmos_ceiling);
-    let pmos_bottom = m.coord("pmos_bottom", f.pmos_floor, f.pmos_ceiling - f.pmos_finger);
+    // vertical stack: NMOS row, lower track, middle track over the poly spines, upper track, PMOS row
+    let nmos_top = m.coord("nmos_top", f.nmos_floor + f.tallest_nmos(), f.nmos_ceiling);
+    let pmos_bottom = m.coord("pmos_bottom", f.pmos_floor, f.pmos_ceiling - f.tallest_pmos());
     let lower_y = m.coord("lower_bar_y", 0, t.row.row_height);
-    m.at_least("Gat_d: poly spine above NMOS Activ", &[(1, lower_y), (-1, nmos_top)], f.spine_offset, r.gat_d, &[]);
-    m.at_least("Gat_d: poly spine below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(f.spine_offset + f.spine_height), r.gat_d, &[]);
-    m.at_least("Cnt_e: gate contact above NMOS Activ", &[(1, lower_y), (-1, nmos_top)], f.gate_contact_offset, r.cnt_e, &[]);
-    m.at_least("Cnt_e: gate contact below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(f.gate_contact_offset + r.cnt_a), r.cnt_e, &[]);
+    m.at_least("Gat_d: poly spines above NMOS Activ", &[(1, lower_y), (-1, nmos_top)], f.spine_offset, r.gat_d, &[]);
+    m.at_least("Gat_d: poly spines below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(f.spine_offset + f.spine_height), r.gat_d, &[]);
+    m.at_least("Cnt_e: gate contacts above NMOS Activ", &[(1, lower_y), (-1, nmos_top)], f.gate_contact_offset, r.cnt_e, &[]);
+    m.at_least("Cnt_e: gate contacts below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(f.gate_contact_offset + r.cnt_a), r.cnt_e, &[]);
     // straps end M1_c1 past their outer contacts, Cnt_c inside the Activ edge
     let strap_overhang = r.cnt_c - r.m1_c1;
-    m.at_least("M1_b: A bar below the PMOS straps", &[(1, pmos_bottom), (-1, lower_y)], strap_overhang - (f.a_bar_offset + f.bar_height), r.m1_b, &[]);
-    m.at_least("M1_b: A bar above the NMOS straps", &[(1, lower_y), (-1, nmos_top)], f.a_bar_offset + strap_overhang, r.m1_b, &[]);
-    m.at_least("M1_b: inner VSS strap keeps a contact below the lower Y bar", &[(1, lower_y), (-1, nmos_top)], -(r.m1_b + r.m1_c1 + r.cnt_a) + f.nmos_finger, r.cnt_c, &[]);
-    m.at_least("M1_b: inner VDD strap keeps a contact above the upper Y bar", &[(1, pmos_bottom), (-1, lower_y)], f.pmos_finger - (f.upper_bar_top_offset + r.m1_b + r.m1_c1 + r.cnt_a), r.cnt_c, &[]);
+    m.at_least("M1_b: middle track below the PMOS straps", &[(1, pmos_bottom), (-1, lower_y)], strap_overhang - (f.a_bar_offset + f.bar_height), r.m1_b, &[]);
+    m.at_least("M1_b: middle track above the NMOS straps", &[(1, lower_y), (-1, nmos_top)], f.a_bar_offset + strap_overhang, r.m1_b, &[]);
+    m.at_least("M1_b: inner VSS strap keeps a contact below the lower track", &[(1, lower_y), (-1, nmos_top)], -(r.m1_b + r.m1_c1 + r.cnt_a) + f.shortest_nmos(), r.cnt_c, &[]);
+    m.at_least("M1_b: inner VDD strap keeps a contact above the upper track", &[(1, pmos_bottom), (-1, lower_y)], f.shortest_pmos() - (f.upper_bar_top_offset + r.m1_b + r.m1_c1 + r.cnt_a), r.cnt_c, &[]);
 
-    // Metal1 spans
-    let span = |m: &mut CpText, name: &str| -> (Var, Var) {
+    // Metal1 and poly spans of each stage
+    let span = |m: &mut CpText, name: &str, inset: Nm| -> Span {
         let lo = m.coord(&format!("{name}_lo"), 0, extent);
         let hi = m.coord(&format!("{name}_hi"), 0, extent);
         m.at_least(&format!("{name}: M1_a width"), &[(1, hi), (-1, lo)], 0, r.m1_a, &[]);
-        m.at_least(&format!("{name}: left inset half M1_b"), &[(1, lo)], 0, f.metal_inset, &[]);
-        m.at_least(&format!("{name}: right inset half M1_b"), &[(site, width), (-1, hi)], 0, f.metal_inset, &[]);
-        (lo, hi)
+        m.at_least(&format!("{name}: left inset"), &[(1, lo)], 0, inset, &[]);
+        m.at_least(&format!("{name}: right inset"), &[(site, width), (-1, hi)], 0, inset, &[]);
+        Span { lo, hi }
     };
-    let lower = span(&mut m, "lower_bar");
-    let upper = span(&mut m, "upper_bar");
-    let a_bar = span(&mut m, "a_bar");
-    let spine = span(&mut m, "spine");
-    let join_x = m.coord("join_x", 0, extent);
+    let mut lower = Vec::new();
+    let mut upper = Vec::new();
+    let mut gate_bar = Vec::new();
+    let mut spine = Vec::new();
+    let mut join = Vec::new();
+    for s in 0..f.stages.len() {
+        lower.push(span(&mut m, &format!("stage_{s}_lower"), f.metal_inset));
+        upper.push(span(&mut m, &format!("stage_{s}_upper"), f.metal_inset));
+        gate_bar.push(span(&mut m, &format!("stage_{s}_gate"), f.metal_inset));
+        spine.push(span(&mut m, &format!("stage_{s}_spine"), f.poly_inset));
+        join.push(m.coord(&format!("stage_{s}_join_x"), 0, extent));
+    }
 
-    // Y bars cover every drain strap of their row
+    // each stage's output tracks cover its drain straps and meet at its join
     let strap_lo_left = -(r.cnt_f + r.cnt_a + r.m1_c1);
     let strap_hi_left = -(r.cnt_f - r.m1_c1);
     let strap_lo_right = f.gate_length + r.cnt_f - r.m1_c1;
     let strap_hi_right = f.gate_length + r.cnt_f + r.cnt_a + r.m1_c1;
-    for (bar, has, drain_left, row) in [(lower, &has_nmos, &nmos_drain_left, "NMOS"), (upper, &has_pmos, &pmos_drain_left, "PMOS")] {
-        for c in 0..n {
-            let g = gate_x[c];
-            let left = [has[c].lit(), drain_left[c].lit()];
-            let right = [has[c].lit(), drain_left[c].not()];
-            m.at_least(&format!("{row} drain strap left of column {c} under its Y bar (lo)"), &[(1, g), (-1, bar.0)], strap_lo_left, 0, &left);
-            m.at_least(&format!("{row} drain strap left of column {c} under its Y bar (hi)"), &[(1, bar.1), (-1, g)], -strap_hi_left, 0, &left);
-            m.at_least(&format!("{row} drain strap right of column {c} under its Y bar (lo)"), &[(1, g), (-1, bar.0)], strap_lo_right, 0, &right);
-            m.at_least(&format!("{row} drain strap right of column {c} under its Y bar (hi)"), &[(1, bar.1), (-1, g)], -strap_hi_right, 0, &right);
+    for (s, stage) in f.stages.iter().enumerate() {
+        for (bar, has, drain_left, row) in [(lower[s], &has_nmos, &nmos_drain_left, "NMOS"), (upper[s], &has_pmos, &pmos_drain_left, "PMOS")] {
+            for c in stage.first_column..stage.first_column + stage.columns {
+                let g = gate_x[c];
+                let left = [has[c].lit(), drain_left[c].lit()];
+                let right = [has[c].lit(), drain_left[c].not()];
+                m.at_least(&format!("{row} drain strap left of column {c} under its track (lo)"), &[(1, g), (-1, bar.lo)], strap_lo_left, 0, &left);
+                m.at_least(&format!("{row} drain strap left of column {c} under its track (hi)"), &[(1, bar.hi), (-1, g)], -strap_hi_left, 0, &left);
+                m.at_least(&format!("{row} drain strap right of column {c} under its track (lo)"), &[(1, g), (-1, bar.lo)], strap_lo_right, 0, &right);
+                m.at_least(&format!("{row} drain strap right of column {c} under its track (hi)"), &[(1, bar.hi), (-1, g)], -strap_hi_right, 0, &right);
+            }
+            m.at_least(&format!("stage {s} {row} track reaches its join (lo)"), &[(1, join[s]), (-1, bar.lo)], 0, 0, &[]);
+            m.at_least(&format!("stage {s} {row} track reaches its join (hi)"), &[(1, bar.hi), (-1, join[s])], -f.strap_width, 0, &[]);
         }
-        m.at_least(&format!("{row} Y bar reaches the join (lo)"), &[(1, join_x), (-1, bar.0)], 0, 0, &[]);
-        m.at_least(&format!("{row} Y bar reaches the join (hi)"), &[(1, bar.1), (-1, join_x)], -f.strap_width, 0, &[]);
     }
 
-    // M1_b: A bar and the Y join share the middle channel
-    let a_left = m.bool("a_bar_left_of_join");
-    m.at_least("M1_b: A bar left of the join", &[(1, join_x), (-1, a_bar.1)], 0, r.m1_b, &[a_left.lit()]);
-    m.at_least("M1_b: A bar right of the join", &[(1, a_bar.0), (-1, join_x)], -f.strap_width, r.m1_b, &[a_left.not()]);
+    // M1_b along the tracks: stages in chain order, and on the middle track each gate bar, then
+    // the join that carries the stage's output on to the next gate bar
+    for s in 0..last {
+        m.at_least(&format!("M1_b: lower track, stage {s} before stage {}", s + 1), &[(1, lower[s + 1].lo), (-1, lower[s].hi)], 0, r.m1_b, &[]);
+        m.at_least(&format!("M1_b: upper track, stage {s} before stage {}", s + 1), &[(1, upper[s + 1].lo), (-1, upper[s].hi)], 0, r.m1_b, &[]);
+        m.equal(&format!("stage {} gate bar starts at the join of stage {s}", s + 1), &[(1, join[s]), (-1, gate_bar[s + 1].lo)], 0, 0, &[]);
+        m.at_least(&format!("stage {} gate bar covers the join of stage {s}", s + 1), &[(1, gate_bar[s + 1].hi), (-1, join[s])], -f.strap_width, 0, &[]);
+    }
+    for s in 0..=last {
+        m.at_least(&format!("M1_b: middle track, stage {s} gate bar before its join"), &[(1, join[s]), (-1, gate_bar[s].hi)], 0, r.m1_b, &[]);
+    }
 
-    // poly spine joins the stripes and holds at least one gate contact under the A bar
-    m.at_least("poly spine reaches the first stripe", &[(1, gate_x[0]), (-1, spine.0)], 0, 0, &[]);
-    m.at_least("poly spine reaches the last stripe", &[(1, spine.1), (-1, gate_x[n - 1])], -f.gate_length, 0, &[]);
+    // poly spines join each stage's stripes and hold a gate contact under the stage's gate bar
     let contact_room = r.cnt_a;
-    m.at_least("Cnt_d: spine encloses a gate contact", &[(1, spine.1), (-1, spine.0)], 0, contact_room + 2 * r.cnt_d, &[]);
-    m.at_least("M1_c1: A bar encloses a gate contact", &[(1, a_bar.1), (-1, a_bar.0)], 0, contact_room + 2 * r.m1_c1, &[]);
-    m.at_least("gate contact under A bar and on spine (1)", &[(1, spine.1), (-1, a_bar.0)], 0, r.m1_c1 + contact_room + r.cnt_d, &[]);
-    m.at_least("gate contact under A bar and on spine (2)", &[(1, a_bar.1), (-1, spine.0)], 0, r.cnt_d + contact_room + r.m1_c1, &[]);
+    for (s, stage) in f.stages.iter().enumerate() {
+        let (first, end) = (stage.first_column, stage.first_column + stage.columns - 1);
+        let (sp, bar) = (spine[s], gate_bar[s]);
+        m.at_least(&format!("stage {s} spine reaches its first stripe"), &[(1, gate_x[first]), (-1, sp.lo)], 0, 0, &[]);
+        m.at_least(&format!("stage {s} spine reaches its last stripe"), &[(1, sp.hi), (-1, gate_x[end])], -f.gate_length, 0, &[]);
+        m.at_least(&format!("Cnt_d: stage {s} spine encloses a gate contact"), &[(1, sp.hi), (-1, sp.lo)], 0, contact_room + 2 * r.cnt_d, &[]);
+        m.at_least(&format!("M1_c1: stage {s} gate bar encloses a gate contact"), &[(1, bar.hi), (-1, bar.lo)], 0, contact_room + 2 * r.m1_c1, &[]);
+        m.at_least(&format!("stage {s} gate contact under its bar and on its spine (1)"), &[(1, sp.hi), (-1, bar.lo)], 0, r.m1_c1 + contact_room + r.cnt_d, &[]);
+        m.at_least(&format!("stage {s} gate contact under its bar and on its spine (2)"), &[(1, bar.hi), (-1, sp.lo)], 0, r.cnt_d + contact_room + r.m1_c1, &[]);
+        if s < last {
+            let next = stage.first_column + stage.columns;
+            m.at_least(&format!("Gat_b: stage {s} spine and the first stripe of stage {}", s + 1), &[(1, gate_x[next]), (-1, sp.hi)], 0, r.gat_b, &[]);
+            m.at_least(&format!("Gat_b: stage {} spine and the last stripe of stage {s}", s + 1), &[(1, spine[s + 1].lo), (-1, gate_x[end])], -f.gate_length, r.gat_b, &[]);
+            m.at_least(&format!("Gat_b: spines of stages {s} and {}", s + 1), &[(1, spine[s + 1].lo), (-1, sp.hi)], 0, r.gat_b, &[]);
+        }
+    }
 
-    // pin access: two Metal2 tracks with via enclosure at every site phase
+    // pin access: two Metal2 tracks with via enclosure at every site phase, on the input's gate bar
+    // and on the output's tracks
+    let (pin_in, pin_out) = (gate_bar[0], (lower[last], upper[last]));
     let phases = track_phases(t, extent);
     for (k, tracks) in phases.iter().enumerate() {
-        let mut a_uses = Vec::new();
-        let mut y_uses = Vec::new();
+        let mut in_uses = Vec::new();
+        let mut out_uses = Vec::new();
         for (j, &x) in tracks.iter().enumerate() {
-            let a_use = m.bool(&format!("pin_a_phase_{k}_track_{j}"));
-            m.at_least(&format!("V1_c1: via on A at phase {k} track {j} (lo)"), &[(-1, a_bar.0)], x - f.via_reach, 0, &[a_use.lit()]);
-            m.at_least(&format!("V1_c1: via on A at phase {k} track {j} (hi)"), &[(1, a_bar.1)], -(x + f.via_reach), 0, &[a_use.lit()]);
-            a_uses.push((1, a_use));
+            let in_use = m.bool(&format!("pin_in_phase_{k}_track_{j}"));
+            m.at_least(&format!("V1_c1: via on the input at phase {k} track {j} (lo)"), &[(-1, pin_in.lo)], x - f.via_reach, 0, &[in_use.lit()]);
+            m.at_least(&format!("V1_c1: via on the input at phase {k} track {j} (hi)"), &[(1, pin_in.hi)], -(x + f.via_reach), 0, &[in_use.lit()]);
+            in_uses.push((1, in_use));
 
-            let on_lower = m.bool(&format!("pin_y_phase_{k}_track_{j}_lower"));
-            let on_upper = m.bool(&format!("pin_y_phase_{k}_track_{j}_upper"));
-            for (bar, var, which) in [(lower, on_lower, "lower"), (upper, on_upper, "upper")] {
-                m.at_least(&format!("V1_c1: via on Y {which} bar at phase {k} track {j} (lo)"), &[(-1, bar.0)], x - f.via_reach, 0, &[var.lit()]);
-                m.at_least(&format!("V1_c1: via on Y {which} bar at phase {k} track {j} (hi)"), &[(1, bar.1)], -(x + f.via_reach), 0, &[var.lit()]);
+            let on_lower = m.bool(&format!("pin_out_phase_{k}_track_{j}_lower"));
+            let on_upper = m.bool(&format!("pin_out_phase_{k}_track_{j}_upper"));
+            for (bar, var, which) in [(pin_out.0, on_lower, "lower"), (pin_out.1, on_upper, "upper")] {
+                m.at_least(&format!("V1_c1: via on the output's {which} track at phase {k} track {j} (lo)"), &[(-1, bar.lo)], x - f.via_reach, 0, &[var.lit()]);
+                m.at_least(&format!("V1_c1: via on the output's {which} track at phase {k} track {j} (hi)"), &[(1, bar.hi)], -(x + f.via_reach), 0, &[var.lit()]);
             }
-            let y_use = m.bool(&format!("pin_y_phase_{k}_track_{j}"));
-            m.bool_or(&format!("Y track {j} at phase {k} lands on a Y bar"), &[on_lower.lit(), on_upper.lit()], &[y_use.lit()]);
-            y_uses.push((1, y_use));
+            let out_use = m.bool(&format!("pin_out_phase_{k}_track_{j}"));
+            m.bool_or(&format!("output track {j} at phase {k} lands on an output track"), &[on_lower.lit(), on_upper.lit()], &[out_use.lit()]);
+            out_uses.push((1, out_use));
         }
-        m.at_least(&format!("A holds two tracks at phase {k}"), &a_uses, 0, 2, &[]);
-        m.at_least(&format!("Y holds two tracks at phase {k}"), &y_uses, 0, 2, &[]);
+        m.at_least(&format!("input holds two tracks at phase {k}"), &in_uses, 0, 2, &[]);
+        m.at_least(&format!("output holds two tracks at phase {k}"), &out_uses, 0, 2, &[]);
     }
 
     // objective: width first, then the output's drain diffusion and Metal1 area
     let mut second: Vec<(i64, Var)> = Vec::new();
     let shared_width = f.contacted_pitch - f.gate_length;
-    for (has, drain_left, share, finger, row) in [(&has_pmos, &pmos_drain_left, &pmos_share, f.pmos_finger, "pmos"), (&has_nmos, &nmos_drain_left, &nmos_share, f.nmos_finger, "nmos")] {
+    let out = &f.stages[last];
+    let (first, end) = (out.first_column, out.first_column + out.columns);
+    for (has, drain_left, share, finger, row) in [(&has_pmos, &pmos_drain_left, &pmos_share, out.pmos_finger, "pmos"), (&has_nmos, &nmos_drain_left, &nmos_share, out.nmos_finger, "nmos")] {
         let strap_area = f.strap_width * finger;
-        for c in 0..n {
+        for c in first..end {
             // an end or broken drain: left side
             let left_alone = m.bool(&format!("{row}_drain_alone_left_{c}"));
             let mut terms = vec![(1, has[c]), (1, drain_left[c]), (-1, left_alone)];
@@ -585,18 +687,18 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
             m.linear(&format!("{row} lone drain right of column {c}"), &terms, 0, i64::MIN, 0, &[]);
             second.push((f.diffusion_end * finger + strap_area, right_alone));
         }
-        for c in 0..n.saturating_sub(1) {
+        for c in first..end.saturating_sub(1) {
             let shared_drain = m.bool(&format!("{row}_drain_shared_{c}"));
             m.linear(&format!("{row} shared drain between columns {c} and {}", c + 1), &[(1, share[c]), (1, drain_left[c + 1]), (-1, shared_drain)], 0, i64::MIN, 1, &[]);
             second.push((shared_width * finger + strap_area, shared_drain));
         }
     }
-    second.push((f.bar_height, lower.1));
-    second.push((-f.bar_height, lower.0));
-    second.push((f.bar_height, upper.1));
-    second.push((-f.bar_height, upper.0));
+    for bar in [pin_out.0, pin_out.1] {
+        second.push((f.bar_height, bar.hi));
+        second.push((-f.bar_height, bar.lo));
+    }
 
-    let second_max: i64 = 2 * (n as i64 + 1) * (shared_width.max(f.diffusion_end) + f.strap_width) * (f.pmos_finger + f.nmos_finger) + 2 * f.bar_height * extent;
+    let second_max: i64 = 2 * (n as i64 + 1) * (shared_width.max(f.diffusion_end) + f.strap_width) * (f.tallest_pmos() + f.tallest_nmos()) + 2 * f.bar_height * extent;
     let width_weight = 10_i64.pow((second_max as f64).log10().floor() as u32 + 1);
     let mut objective = vec![(width_weight, width)];
     objective.extend(second);
@@ -611,10 +713,8 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
             cell: cell.name.clone(),
             width_weight,
             max_sites,
-            input: stage.input.clone(),
-            output: stage.output.clone(),
-            pmos: stage.pmos.name.clone(),
-            nmos: stage.nmos.name.clone(),
+            input: chain[0].input.clone(),
+            output: chain[last].output.clone(),
             frame: frame.clone(),
             rules: rules.clone(),
         },

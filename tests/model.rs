@@ -1,7 +1,7 @@
 use hfo::cdl::{parse, Subckt};
-use hfo::decode::Placement;
+use hfo::decode::{Placement, StageSpans};
 use hfo::geom::Layer;
-use hfo::model::{emit, track_phases, Frame, Rules};
+use hfo::model::{emit, stages, track_phases, Frame, Rules};
 use hfo::tech::Template;
 use std::path::Path;
 
@@ -20,9 +20,9 @@ fn inverter(name: &str, pmos_w: &str, nmos_w: &str, ng: u32) -> Subckt {
 fn inv_3_model_has_every_rule_group() {
     let emitted = emit(&template(), &inverter("hfo_inv_3", "3.36u", "2.22u", 3)).unwrap();
     assert_eq!(emitted.meta.frame.columns, 3);
-    assert_eq!(emitted.meta.frame.pmos_finger, 1120);
-    assert_eq!(emitted.meta.frame.nmos_finger, 740);
-    for label in ["Gat_b: poly stripes 0 and 1", "contacted pitch", "diffusion break", "Cnt_e", "Gat_d", "A holds two tracks at phase 6", "Y holds two tracks at phase 0", "M1_b: A bar left of the join"] {
+    assert_eq!(emitted.meta.frame.stages[0].pmos_finger, 1120);
+    assert_eq!(emitted.meta.frame.stages[0].nmos_finger, 740);
+    for label in ["Gat_b: poly stripes 0 and 1", "contacted pitch", "diffusion break", "Cnt_e", "Gat_d", "input holds two tracks at phase 6", "output holds two tracks at phase 0", "M1_b: middle track, stage 0 gate bar before its join"] {
         assert!(emitted.text.contains(label), "the model has no constraint '{label}'");
     }
     assert!(emitted.text.contains("objective {"));
@@ -46,15 +46,15 @@ fn wide_devices_fold_into_more_fingers() {
     let t = template();
     let rules = Rules::from_template(&t).unwrap();
     let cell = inverter("hfo_inv_12", "13.44u", "8.88u", 1);
-    let stage = hfo::model::single_stage(&cell).unwrap();
-    let frame = Frame::new(&t, &rules, &stage).unwrap();
-    assert!(frame.pmos_floor + frame.pmos_finger + rules.gat_c <= t.row.well_tie_bottom - rules.gat_d);
-    assert!(frame.nmos_ceiling - frame.nmos_finger - rules.gat_c >= t.row.substrate_tie_top + rules.gat_d);
-    assert_eq!(frame.pmos_finger * frame.pmos_fingers as i64, 13440);
-    assert_eq!(frame.nmos_finger * frame.nmos_fingers as i64, 8880);
-    assert!(frame.pmos_finger <= frame.pmos_ceiling - frame.pmos_floor);
-    assert!(frame.nmos_finger <= frame.nmos_ceiling - frame.nmos_floor);
-    assert_eq!(frame.columns, frame.pmos_fingers.max(frame.nmos_fingers));
+    let frame = Frame::new(&t, &rules, &stages(&cell).unwrap()).unwrap();
+    let stage = &frame.stages[0];
+    assert!(frame.pmos_floor + stage.pmos_finger + rules.gat_c <= t.row.well_tie_bottom - rules.gat_d);
+    assert!(frame.nmos_ceiling - stage.nmos_finger - rules.gat_c >= t.row.substrate_tie_top + rules.gat_d);
+    assert_eq!(stage.pmos_finger * stage.pmos_fingers as i64, 13440);
+    assert_eq!(stage.nmos_finger * stage.nmos_fingers as i64, 8880);
+    assert!(stage.pmos_finger <= frame.pmos_ceiling - frame.pmos_floor);
+    assert!(stage.nmos_finger <= frame.nmos_ceiling - frame.nmos_floor);
+    assert_eq!(frame.columns, stage.pmos_fingers.max(stage.nmos_fingers));
 }
 
 #[test]
@@ -62,6 +62,32 @@ fn not_an_inverter_fails() {
     let text = ".SUBCKT x Y A B VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nMP0 Y B VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ENDS\n";
     let cell = parse(text).unwrap().remove(0);
     assert!(emit(&template(), &cell).is_err());
+}
+
+#[test]
+fn buffer_is_a_chain_of_two_stages() {
+    let text = ".SUBCKT b X A VDD VSS\nMN1 X n1 VSS VSS sg13_lv_nmos w=4.44u l=0.13u ng=6\nMP0 n1 A VDD VDD sg13_lv_pmos w=1.68u l=0.13u ng=2\nMN0 n1 A VSS VSS sg13_lv_nmos w=1.11u l=0.13u ng=2\nMP1 X n1 VDD VDD sg13_lv_pmos w=6.72u l=0.13u ng=6\n.ENDS\n";
+    let chain = stages(&parse(text).unwrap().remove(0)).unwrap();
+    assert_eq!(chain.len(), 2);
+    assert_eq!((chain[0].input.as_str(), chain[0].output.as_str()), ("A", "n1"));
+    assert_eq!((chain[1].input.as_str(), chain[1].output.as_str()), ("n1", "X"));
+
+    let emitted = emit(&template(), &parse(text).unwrap().remove(0)).unwrap();
+    assert_eq!(emitted.meta.frame.columns, 8);
+    for label in ["Gat_b: spines of stages 0 and 1", "Gat_b: stage 0 spine and the first stripe of stage 1", "diffusion shared between stages is a supply on the left", "stage 1 gate bar starts at the join of stage 0"] {
+        assert!(emitted.text.contains(label), "the model has no constraint '{label}'");
+    }
+}
+
+#[test]
+fn broken_chains_fail() {
+    // an output that is no port, a stage without its NMOS, and a device off the chain
+    let no_port = ".SUBCKT b X A VDD VSS\nMN0 n1 A VSS VSS sg13_lv_nmos w=1u l=0.13u\nMP0 n1 A VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ENDS\n";
+    let half = ".SUBCKT b X A VDD VSS\nMN0 n1 A VSS VSS sg13_lv_nmos w=1u l=0.13u\nMP0 n1 A VDD VDD sg13_lv_pmos w=1u l=0.13u\nMP1 X n1 VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ENDS\n";
+    let stray = ".SUBCKT b X A VDD VSS\nMN0 X A VSS VSS sg13_lv_nmos w=1u l=0.13u\nMP0 X A VDD VDD sg13_lv_pmos w=1u l=0.13u\nMN1 n2 n3 VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n";
+    for text in [no_port, half, stray] {
+        assert!(stages(&parse(text).unwrap().remove(0)).is_err(), "{text}");
+    }
 }
 
 #[test]
@@ -91,16 +117,41 @@ fn hand_placed_inv_3_draws_clean_spacing() {
         nmos_top: 1440,
         pmos_bottom: 2060,
         lower_bar_y: 1200,
-        lower_bar: (630, 2300),
-        upper_bar: (630, 2300),
-        a_bar: (90, 1800),
-        spine: (450, 1600),
-        join_x: 2000,
+        stages: vec![StageSpans { lower: (630, 2300), upper: (630, 2300), gate: (90, 1800), spine: (450, 1600), join_x: 2000 }],
     };
     let cell = hfo::draw::layout(&t, &emitted.meta, &placement).unwrap();
     let (gap, rule) = hfo::draw::poly_gap(&cell, &emitted.meta);
     assert_eq!(gap, 380);
     assert!(rule.contains("contacted pitch"));
-    assert_eq!(cell.on(Layer::Activ).count(), 4);
+    // a rectangle per finger in each row, and the two ties
+    assert_eq!(cell.on(Layer::Activ).count(), 8);
     assert!(cell.labels.iter().any(|l| l.text == "A"));
+}
+
+#[test]
+fn poly_gap_names_its_rule() {
+    use hfo::geom::{CellLayout, Rect};
+    let emitted = emit(&template(), &inverter("hfo_inv_3", "3.36u", "2.22u", 3)).unwrap();
+    let pair = |gap: i64| {
+        let mut cell = CellLayout::default();
+        cell.add(Layer::GatPoly, Rect::new(0, 0, 130, 1000));
+        cell.add(Layer::GatPoly, Rect::new(130 + gap, 0, 260 + gap, 1000));
+        hfo::draw::poly_gap(&cell, &emitted.meta)
+    };
+    assert!(pair(175).1.starts_with("nothing"));
+    assert_eq!(pair(180).1, "Gat_b");
+    assert!(pair(380).1.contains("contacted pitch"));
+    assert!(pair(385).1.starts_with("no rule"));
+
+    // the smallest of unequal gaps, whichever comes first
+    let mut cell = CellLayout::default();
+    cell.add(Layer::GatPoly, Rect::new(0, 0, 130, 1000));
+    cell.add(Layer::GatPoly, Rect::new(510, 0, 640, 1000));
+    cell.add(Layer::GatPoly, Rect::new(820, 0, 950, 1000));
+    assert_eq!(hfo::draw::poly_gap(&cell, &emitted.meta).0, 180);
+    let mut reversed = CellLayout::default();
+    for shape in cell.shapes.iter().rev() {
+        reversed.add(shape.layer, shape.rect);
+    }
+    assert_eq!(hfo::draw::poly_gap(&reversed, &emitted.meta).0, 180);
 }

@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# Solve every drawn cell with another seed, draw it and run signoff's drawn checks on it.
+# The free spans of an answer move with the seed, so this finds rules the model leaves out.
+set -euo pipefail
+seed=$1
+dir=build/probe/seed_$seed
+rm -rf "$dir"
+mkdir -p "$dir/models" "$dir/solutions"
+cells=$(build/target/release/hfo cells)
+for cell in $cells; do
+    cp "build/models/$cell.txt" "build/models/$cell.meta.json" "$dir/models/"
+    build/venv/bin/python solver/cpsat.py "$dir/models/$cell.txt" "$dir/solutions/$cell.json" --seed "$seed" > /dev/null
+    build/target/release/hfo draw "$cell" --build "$dir" > /dev/null
+done
+
+list=$(printf '"%s", ' $cells)
+cat > "$dir/probe.toml" <<TOML
+include = "signoff/hfo.limits.toml"
+name = "probe_$seed"
+[library]
+cells = [${list%, }]
+layout = "$dir/gds/{cell}.gds"
+schematic = "cells/{cell}.cdl"
+lef = ["$dir/lef/{cell}.lef"]
+TOML
+signoff run "$dir/probe.toml" --only drc,lvs,lef,abutment,original > "$dir/signoff.txt" 2>&1 || true
+grep -E "^(PASS|FAIL|ERROR)|^        (fail|error)" "$dir/signoff.txt" | sed "s/^/seed $seed: /"
+! grep -qE "^(FAIL|ERROR)" "$dir/signoff.txt"
