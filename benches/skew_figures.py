@@ -56,3 +56,13 @@ def crossing(xs, ys, level, direction):
             share = -before / (after - before)
             return xs[index - 1] + share * (xs[index] - xs[index - 1])
     raise FigureError(f"y never passes {level:g} in a {direction}")
+
+
+def mismatch(rise, fall):
+    """|rise - fall| over their mean. Both must be positive finite numbers."""
+    for name, value in (("rise", rise), ("fall", fall)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise FigureError(f"{name} is not a number: {value!r}")
+        if not math.isfinite(value) or value <= 0:
+            raise FigureError(f"{name} is not a positive finite number: {value!r}")
+    return abs(rise - fall) / ((rise + fall) / 2)

@@ -104,3 +104,43 @@ def run(deck, folder):
         line = log[log.rfind("\n", 0, found.start()) + 1 :].split("\n")[0].strip()
         raise SpiceError(f"ngspice: {line}; see {folder / 'run.log'}")
     return log
+
+
+def bench_for(deck, cell, cells):
+    """The deck with its shared blocks and the named cell's own: blocks headed by another cell's name are dropped."""
+    blocks = re.split(r"\n\s*\n", deck)
+    others = [name for name in cells if name != cell]
+    if cell not in cells:
+        raise SpiceError(f"{cell} is not one of the bench's cells {cells}")
+    kept = [block for block in blocks if block.strip().splitlines()[0].strip() not in [f"* {name}" for name in others]]
+    if not any(block.strip().startswith(f"* {cell}") for block in kept):
+        raise SpiceError(f"the bench has no block headed * {cell}")
+    return "\n\n".join(kept)
+
+
+def control_lines(deck):
+    match = re.search(r"(?ms)^\.control\s*$(.*?)^\.endc\s*$", deck)
+    if not match:
+        raise SpiceError("the bench has no .control block")
+    return [line for line in match[1].splitlines() if line.strip() and not line.startswith("set num_threads")]
+
+
+def sweep_deck(bench, points, defaults):
+    """The bench once per point in one ngspice run: alterparam and reset between points, which echo their index."""
+    control = control_lines(bench)
+    steps = ["set num_threads=1"]
+    for index, values in enumerate(points):
+        steps += [f"alterparam {key}={value}" for key, value in values.items()]
+        steps += ["reset", f"echo point {index}", *control, "destroy all"]
+    title, rest = bench.split("\n", 1)
+    rest = re.sub(r"(?ms)^\.control\s*$.*?^\.endc\s*$", lambda _: "\n".join([".control", *steps, ".endc"]), rest)
+    return "\n".join([title, ".param " + " ".join(f"{key}={value}" for key, value in defaults.items()), rest])
+
+
+def split_points(log, count):
+    """The log of a sweep deck, one piece for each point in order."""
+    parts = re.split(r"(?m)^point (\d+)\s*$", log)
+    indices = [int(index) for index in parts[1::2]]
+    if indices != list(range(count)):
+        raise SpiceError(f"the run printed points {indices[:5]} for {count} points")
+    return parts[2::2]

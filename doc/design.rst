@@ -93,13 +93,15 @@ cell              sites  bound  area um2   smallest poly gap   held by
 hfo_inv_3         5      5      9.072      380 nm              contacted pitch, not Gat_b
 hfo_invhs_4       6      6      10.886     380 nm              contacted pitch, not Gat_b
 hfo_buf_6         10     10     18.144     380 nm              contacted pitch, not Gat_b
+hfo_clkbuf_6      10     10     18.144     180 nm              Gat_b, between the spines
 ================  =====  =====  =========  ==================  ============================
 
 The figures come from ``make`` and ``hfo report`` on 2026-12-19 (``build/reports/``).
 hfo_inv_3 meets its goal of five sites, one less than sg13g2_inv_4. hfo_invhs_4 has four PMOS
 fingers and one NMOS finger (``doc/sizing_invhs_4.rst``) and is as wide as sg13g2_inv_4.
-hfo_buf_6 has two columns in its input stage and six in its output stage, and takes ten sites
-against its goal of twelve (sg13g2_buf_8 has thirteen).
+hfo_buf_6 and hfo_clkbuf_6 each have two columns in the input stage and six in the output
+stage, and take ten sites against their goal of twelve (sg13g2_buf_8 has thirteen). Their
+sizes are in ``doc/sizing_buf_6.rst``.
 
 Checks of our own
 -----------------
@@ -117,10 +119,10 @@ fails. On 2026-12-19 hfo_inv_3 held 2 to 3 tracks per phase on Y and 2 on A, and
 2 to 3 on both.
 
 Note that on the contacted pitch two stripes are 380 nm apart and a spine joins each stage's
-stripes, so Gat_b holds no gap in any drawn cell. It still binds the model: the fault
-no_poly_spacing, which drops the Gat_b constraints from the emitter, lets the solver put
-hfo_buf_6's input spine 110 nm from its inner-node spine, and drc fails on it. The single-stage
-cells come out unchanged under the fault.
+stripes, so Gat_b can only bind between the spines of two stages. It does in hfo_clkbuf_6,
+whose input spine ends exactly 180 nm before its inner-node spine. The fault no_poly_spacing,
+which drops the Gat_b constraints from the emitter, lets the solver put hfo_buf_6's spines
+110 nm apart, and drc fails on it. The single-stage cells come out unchanged under the fault.
 
 Seeds
 -----
@@ -129,6 +131,6 @@ Many of an answer's spans are free within their constraints, so another seed dra
 layout of the same width. ``make probe-seeds`` solves every drawn cell with seeds 2 to 6 and
 runs signoff's drc, lvs, lef, abutment and original checks on each drawing
 (``tests/seed_probe.sh``). On 2026-12-19 all five seeds passed for hfo_inv_3, hfo_invhs_4
-and hfo_buf_6. The two rules the model first left out, pSD_i and pSD_j around the gates and
+and hfo_buf_6, before hfo_clkbuf_6 was drawn. The two rules the model first left out, pSD_i and pSD_j around the gates and
 M1_b between the middle track and the device straps, showed in ordinary drc runs once the
 device rows were free to move; the probe has found nothing since.

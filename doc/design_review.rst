@@ -59,9 +59,9 @@ means the part it concerns is not built yet; such findings stand in ``signoff/pe
      - breaks a requirement
      - Gat_b is applied between every pair of neighbouring stripes; ``hfo draw`` reports the
        smallest poly gap and the rule that holds it.
-     - Every drawn cell's smallest gap is 380 nm, held by the contacted pitch. The fault is
-       caught all the same: without Gat_b the solver puts hfo_buf_6's two spines 110 nm apart
-       and signoff drc fails.
+     - The single-stage cells' smallest gap is 380 nm, held by the contacted pitch, and
+       hfo_clkbuf_6's is 180 nm, held by Gat_b between its two spines. The fault is caught:
+       without Gat_b the solver puts hfo_buf_6's spines 110 nm apart and signoff drc fails.
    * - DR-8
      - Fault copies rebuilt the whole characterisation, pushing CI past its hour.
      - breaks a requirement

@@ -19,8 +19,9 @@ TYPICAL = spice_run.CORNERS["typ_1p20V_25C"]
 RAMP = 50e-12 / 0.6
 LOAD = "60f"
 
-# the schematic that signoff holds the layout to
+# the schematics that signoff holds the layouts to; the bench instantiates both cells
 SCHEMATIC = (ROOT / "cells" / "hfo_invhs_4.cdl").read_text()
+BENCH_CELLS = SCHEMATIC + (ROOT / "cells" / "hfo_clkbuf_6.cdl").read_text()
 
 SLOW_RAMP = """\
 hfo_invhs_4 trip point from a slow input ramp
@@ -54,7 +55,7 @@ wrdata edge.txt v(a) v(y)
 """
 
 
-def simulate(deck, folder, corner=TYPICAL, cells=SCHEMATIC):
+def simulate(deck, folder, corner=TYPICAL, cells=BENCH_CELLS):
     return spice_run.run(spice_run.compose(deck, corner, spice_run.spice_subcircuit(cells)), folder)
 
 
@@ -101,13 +102,14 @@ def test_ratio_matches_single_edges(bench_log, tmp_path):
     assert ratio < 1
 
 
-def test_bench_prints_only_its_two_figures(bench_log):
+def test_bench_prints_only_its_figures(bench_log):
     names = re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*\S", bench_log)
-    assert sorted(names) == ["hfo_invhs_4_rise_over_fall", "hfo_invhs_4_trip"]
+    assert sorted(names) == ["hfo_clkbuf_6_delay_mismatch", "hfo_clkbuf_6_slew_mismatch",
+                             "hfo_invhs_4_rise_over_fall", "hfo_invhs_4_trip"]
 
 
 def test_bench_fails_without_its_cell(tmp_path):
-    other = SCHEMATIC.replace("hfo_invhs_4", "hfo_other")
+    other = BENCH_CELLS.replace("hfo_invhs_4", "hfo_other")
     with pytest.raises(SpiceError):
         simulate(BENCH.read_text(), tmp_path / "run", cells=other)
 
@@ -293,14 +295,40 @@ def test_worst_over_corners_in_either_order():
 
 
 def test_sweep_log_missing_point_fails():
-    points = [("50p", 5.28, 1.0), ("50p", 5.08, 1.0)]
-    log = "point 50p 5.28 1.00\nhfo_invhs_4_trip = 0.55\nhfo_invhs_4_rise_over_fall = 0.47\n"
-    with pytest.raises(ValueError):
+    points = [("50p", 4.96, 0.6), ("50p", 4.88, 0.6)]
+    log = "point 0\nhfo_invhs_4_trip = 0.55\nhfo_invhs_4_rise_over_fall = 0.47\n"
+    with pytest.raises(SpiceError):
         sizing.read_points(log, points)
     with pytest.raises(FigureError):
-        sizing.read_points(log + "point 50p 5.08 1.00\nhfo_invhs_4_trip = 0.55\n", points)
-    full = log + "point 50p 5.08 1.00\nhfo_invhs_4_trip = 0.55\nhfo_invhs_4_rise_over_fall = 0.48\n"
-    assert sizing.read_points(full, points)[("50p", 5.08, 1.0)] == (0.55, 0.48)
+        sizing.read_points(log + "point 1\nhfo_invhs_4_trip = 0.55\n", points)
+    full = log + "point 1\nhfo_invhs_4_trip = 0.55\nhfo_invhs_4_rise_over_fall = 0.48\n"
+    assert sizing.read_points(full, points)[("50p", 4.88, 0.6)] == (0.55, 0.48)
+
+
+def test_points_out_of_order_fail():
+    with pytest.raises(SpiceError):
+        spice_run.split_points("point 1\nx = 1\npoint 0\nx = 2\n", 2)
+
+
+def test_bench_for_keeps_one_cell():
+    deck = BENCH.read_text()
+    own = spice_run.bench_for(deck, "hfo_invhs_4", ("hfo_invhs_4", "hfo_clkbuf_6"))
+    assert "xdut" in own and "xclk6" not in own and "clk6_rise_delay" not in own
+    assert ".control" in own and ".endc" in own
+    other = spice_run.bench_for(deck, "hfo_clkbuf_6", ("hfo_invhs_4", "hfo_clkbuf_6"))
+    assert "xclk6" in other and "xdut" not in other and "hfo_invhs_4_trip" not in other
+
+
+def test_bench_for_unknown_cell_fails():
+    with pytest.raises(SpiceError):
+        spice_run.bench_for(BENCH.read_text(), "hfo_invls_4", ("hfo_invhs_4", "hfo_clkbuf_6"))
+    with pytest.raises(SpiceError):
+        spice_run.bench_for("title\n.control\n.endc\n", "hfo_invhs_4", ("hfo_invhs_4",))
+
+
+def test_sweep_deck_without_control_fails():
+    with pytest.raises(SpiceError):
+        spice_run.sweep_deck("title\nx1 a b cell\n.end\n", [{"w": 1}], {"w": 1})
 
 
 def test_sweep_delays_miscounted_fail():

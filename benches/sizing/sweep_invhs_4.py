@@ -31,6 +31,9 @@ FINGER_MIN = 300
 FINGER_GRID = 5
 MOST_FINGERS = 4
 
+# the cells of benches/skew.sp
+BENCH_CELLS = ("hfo_invhs_4", "hfo_clkbuf_6")
+
 # The models take the finger width from w / ng, so each size runs with the fingers it is drawn with.
 CELL = """\
 .SUBCKT hfo_invhs_4 Y A VDD VSS
@@ -87,43 +90,22 @@ def worst(results, sizes):
     return rows
 
 
-def control_lines(deck):
-    match = re.search(r"(?ms)^\.control\s*$(.*?)^\.endc\s*$", deck)
-    if not match:
-        raise ValueError("the bench has no .control block")
-    return [line for line in match[1].splitlines() if line.strip() and not line.startswith("set num_threads")]
+def point_values(point):
+    slew, pmos, nmos = point
+    return {"wp": f"{pmos:.2f}u", "wn": f"{nmos:.2f}u", "ngp": fingers(pmos, PMOS_FINGER_MAX),
+            "ngn": fingers(nmos, NMOS_FINGER_MAX), "slew": slew}
 
 
 def sweep_deck(bench, points):
-    """The bench once per point in one ngspice run: alterparam and reset between points."""
-    control = control_lines(bench)
-    steps = ["set num_threads=1"]
-    for slew, pmos, nmos in points:
-        steps += [
-            f"alterparam wp={pmos:.2f}u",
-            f"alterparam wn={nmos:.2f}u",
-            f"alterparam ngp={fingers(pmos, PMOS_FINGER_MAX)}",
-            f"alterparam ngn={fingers(nmos, NMOS_FINGER_MAX)}",
-            f"alterparam slew={slew}",
-            "reset",
-            f"echo point {slew} {pmos:.2f} {nmos:.2f}",
-            *control,
-            "destroy all",
-        ]
-    title, rest = bench.split("\n", 1)
-    rest = re.sub(r"(?ms)^\.control\s*$.*?^\.endc\s*$", lambda _: "\n".join([".control", *steps, ".endc"]), rest)
-    return "\n".join([title, ".param wp=4.96u wn=0.80u ngp=4 ngn=1", rest])
+    """The bench's hfo_invhs_4 blocks once per point in one ngspice run."""
+    own = spice_run.bench_for(bench, "hfo_invhs_4", BENCH_CELLS)
+    return spice_run.sweep_deck(own, [point_values(point) for point in points], point_values(("50p", 4.96, 0.60)))
 
 
 def read_points(log, points):
-    parts = re.split(r"(?m)^point (\S+) (\S+) (\S+)\s*$", log)
     found = {}
-    for slew, pmos, nmos, text in zip(parts[1::4], parts[2::4], parts[3::4], parts[4::4]):
-        trip = skew_figures.figure(text, "hfo_invhs_4_trip")
-        ratio = skew_figures.figure(text, "hfo_invhs_4_rise_over_fall")
-        found[(slew, float(pmos), float(nmos))] = (trip, ratio)
-    if sorted(found) != sorted(set(points)):
-        raise ValueError(f"the run printed {len(found)} of {len(points)} points")
+    for point, text in zip(points, spice_run.split_points(log, len(points))):
+        found[point] = (skew_figures.figure(text, "hfo_invhs_4_trip"), skew_figures.figure(text, "hfo_invhs_4_rise_over_fall"))
     return found
 
 

@@ -32,5 +32,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/hfo.toml` is signed
 | hfo_inv_3 | Y = !A | 5 | 9.072 | drc, lvs, pex, lef, abutment and original pass |
 | hfo_invhs_4 | Y = !A, trip toward VDD | 6 | 10.886 | as above, and its two skew rows at both corners |
 | hfo_buf_6 | X = A | 10 | 18.144 | drc, lvs, pex, lef, abutment and original pass |
+| hfo_clkbuf_6 | X = A, matched edges | 10 | 18.144 | as above, and its two mismatch rows at both corners |
 
 The figures are those of `make test` on 2026-12-19; `build/reports/` holds each cell's report.
