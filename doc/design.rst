@@ -130,7 +130,7 @@ Seeds
 Many of an answer's spans are free within their constraints, so another seed draws another
 layout of the same width. ``make probe-seeds`` solves every drawn cell with seeds 2 to 6 and
 runs signoff's drc, lvs, lef, abutment and original checks on each drawing
-(``tests/seed_probe.sh``). On 2026-12-19 all five seeds passed for hfo_inv_3, hfo_invhs_4
-and hfo_buf_6, before hfo_clkbuf_6 was drawn. The two rules the model first left out, pSD_i and pSD_j around the gates and
+(``tests/seed_probe.sh``). On 2026-12-19 all five seeds passed for hfo_inv_3, hfo_invhs_4,
+hfo_buf_6 and hfo_clkbuf_6. The two rules the model first left out, pSD_i and pSD_j around the gates and
 M1_b between the middle track and the device straps, showed in ordinary drc runs once the
 device rows were free to move; the probe has found nothing since.

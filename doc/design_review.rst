@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before the first cell was drawn. Each finding is listed with the case
-that fails, its severity, what we did about it, and the test or run that covers it. Pending
-means the part it concerns is not built yet; such findings stand in ``signoff/pending``.
+These are the findings of the plan's design review (DR-1 to DR-9), each with the case that
+fails, its severity, what we did about it, and the test or run that covers it. Pending means
+the part it concerns is not built yet, and such findings stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -18,15 +18,15 @@ fn contact_rows(bottom: Nm, top: Nm, size: Nm, space: Nm) -> Vec<Nm> {
     rows
 }
 
-/// Contact columns centred in a span, on the Cont pitch.
-fn contact_columns(left: Nm, right: Nm, size: Nm, space: Nm) -> Vec<Nm> {
+/// Contact columns centred in a span, on the Cont pitch and the drawing grid.
+fn contact_columns(left: Nm, right: Nm, size: Nm, space: Nm, grid: Nm) -> Vec<Nm> {
     let room = right - left;
     if room < size {
         return Vec::new();
     }
     let count = (room - size) / (size + space) + 1;
     let used = count * size + (count - 1) * space;
-    let start = left + (room - used) / 10 * 5;
+    let start = left + (room - used) / (2 * grid) * grid;
     (0..count).map(|i| start + i * (size + space)).collect()
 }
 
@@ -189,7 +189,7 @@ pub fn layout(t: &Template, meta: &ModelMeta, p: &Placement) -> Result<CellLayou
 
         let left = (spans.gate.0 + r.m1_c1).max(spans.spine.0 + r.cnt_d);
         let right = (spans.gate.1 - r.m1_c1).min(spans.spine.1 - r.cnt_d);
-        let columns = contact_columns(left, right, r.cnt_a, r.cnt_b);
+        let columns = contact_columns(left, right, r.cnt_a, r.cnt_b, r.grid);
         if columns.is_empty() {
             bail!("{}: no room for a gate contact of stage {s}", meta.cell);
         }

@@ -4,19 +4,6 @@ use crate::cdl::{Mos, Subckt};
 use crate::tech::{Nm, Template};
 use anyhow::{bail, Context, Result};
 
-fn cont_size(rule: &Rule) -> Result<Nm> {
-    rule.get("Cnt_a")
-}
-
-/// Rule values by name, in nm.
-struct Rule<'a>(&'a Template);
-
-impl Rule<'_> {
-    fn get(&self, name: &str) -> Result<Nm> {
-        self.0.rule(name)
-    }
-}
-
 #[derive(Debug, Clone, PartialEq)]
 pub struct Outcome {
     pub columns: i64,
@@ -60,36 +47,36 @@ pub fn holds_two_tracks(t: &Template, lo: Nm, hi: Nm, reach: Nm) -> bool {
 }
 
 pub fn enumerate(t: &Template, cell: &Subckt) -> Result<Outcome> {
-    let rule = Rule(t);
+    let rule = |name: &str| t.rule(name);
     let row = &t.row;
     let (pmos, nmos) = inverter(cell)?;
-    let grid = rule.get("grid")?;
+    let grid = rule("grid")?;
     let length = pmos.l;
 
     // device windows between ties, wells and implants
     let n_low = [
-        row.substrate_tie_top + rule.get("Act_b")?,
-        row.substrate_tie_top + rule.get("Gat_d")? + rule.get("Gat_c")?,
-        row.psd_tie_top + rule.get("pSD_d")?,
-        row.psd_tie_top + rule.get("pSD_j")?,
+        row.substrate_tie_top + rule("Act_b")?,
+        row.substrate_tie_top + rule("Gat_d")? + rule("Gat_c")?,
+        row.psd_tie_top + rule("pSD_d")?,
+        row.psd_tie_top + rule("pSD_j")?,
     ]
     .into_iter()
     .max()
     .unwrap();
-    let n_high = (row.nwell_bottom - rule.get("NW_d")?).min(row.psd_device_bottom - rule.get("pSD_j")?);
-    let p_low = (row.nwell_bottom + rule.get("NW_c")?).max(row.psd_device_bottom + rule.get("pSD_i")?);
+    let n_high = (row.nwell_bottom - rule("NW_d")?).min(row.psd_device_bottom - rule("pSD_j")?);
+    let p_low = (row.nwell_bottom + rule("NW_c")?).max(row.psd_device_bottom + rule("pSD_i")?);
     let p_high = [
-        row.well_tie_bottom - rule.get("Act_b")?,
-        row.well_tie_bottom - rule.get("Gat_d")? - rule.get("Gat_c")?,
-        row.psd_device_top - rule.get("pSD_c")?,
-        row.psd_device_top - rule.get("pSD_i")?,
+        row.well_tie_bottom - rule("Act_b")?,
+        row.well_tie_bottom - rule("Gat_d")? - rule("Gat_c")?,
+        row.psd_device_top - rule("pSD_c")?,
+        row.psd_device_top - rule("pSD_i")?,
     ]
     .into_iter()
     .min()
     .unwrap();
 
     // finger count of each device
-    let narrowest = (cont_size(&rule)? + 2 * rule.get("Cnt_c")?).max(rule.get("Act_a")?);
+    let narrowest = (rule("Cnt_a")? + 2 * rule("Cnt_c")?).max(rule("Act_a")?);
     let fold = |device: &Mos, widest: Nm| -> Result<i64> {
         (device.ng as i64..=64)
             .find(|&f| device.w % (f * grid) == 0 && device.w / f <= widest && device.w / f >= narrowest)
@@ -101,11 +88,11 @@ pub fn enumerate(t: &Template, cell: &Subckt) -> Result<Outcome> {
     let fingers = pmos_fingers.max(nmos_fingers);
 
     // vertical stack: some height of the lower output bar must work with the rows as far apart as they go
-    let cont = cont_size(&rule)?;
-    let bar = rule.get("V1_a")? + 2 * rule.get("V1_c")?;
-    let metal_space = rule.get("M1_b")?;
-    let enclosure = rule.get("M1_c1")?;
-    let (gat_d, cnt_c, cnt_d, cnt_e) = (rule.get("Gat_d")?, rule.get("Cnt_c")?, rule.get("Cnt_d")?, rule.get("Cnt_e")?);
+    let cont = rule("Cnt_a")?;
+    let bar = rule("V1_a")? + 2 * rule("V1_c")?;
+    let metal_space = rule("M1_b")?;
+    let enclosure = rule("M1_c1")?;
+    let (gat_d, cnt_c, cnt_d, cnt_e) = (rule("Gat_d")?, rule("Cnt_c")?, rule("Cnt_d")?, rule("Cnt_e")?);
     let (n_top, p_bottom) = (n_low + hn, p_high - hp);
     let stack_fits = (0..row.row_height).step_by(grid as usize).any(|y| {
         let a_bottom = y + bar + metal_space;
@@ -126,13 +113,13 @@ pub fn enumerate(t: &Template, cell: &Subckt) -> Result<Outcome> {
     }
 
     // horizontal pieces
-    let end = rule.get("Cnt_f")? + cont + rule.get("Cnt_c")?;
-    let shared_gap = 2 * rule.get("Cnt_f")? + cont;
-    let broken_gap = 2 * end + rule.get("Act_b")?;
-    let activ_inset = round_up((rule.get("Act_b")? + 1) / 2, grid).max(rule.get("pSD_c")? - row.psd_side);
-    let metal_inset = round_up((rule.get("M1_b")? + 1) / 2, grid);
+    let end = rule("Cnt_f")? + cont + rule("Cnt_c")?;
+    let shared_gap = 2 * rule("Cnt_f")? + cont;
+    let broken_gap = 2 * end + rule("Act_b")?;
+    let activ_inset = round_up((rule("Act_b")? + 1) / 2, grid).max(rule("pSD_c")? - row.psd_side);
+    let metal_inset = round_up((rule("M1_b")? + 1) / 2, grid);
     let strap = cont + 2 * enclosure;
-    let reach = rule.get("V1_a")? / 2 + rule.get("V1_c1")?;
+    let reach = rule("V1_a")? / 2 + rule("V1_c1")?;
     let site = row.site_width;
 
     // the channel holds the A bar and the output join side by side; the output bars may span the cell
