@@ -14,7 +14,7 @@ Kit template
 (sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_8), the KLayout layer properties, the DRC deck's
 rule values and the ORFS platform's Metal2 tracks. The three cells must agree on every row
 fact except the side overhang of pSD, which the kit varies (70 nm on the inverters, 160 and
-240 nm on sg13g2_buf_8); the template keeps the smallest. lef21 rejects PROPERTYDEFINITIONS,
+240 nm on sg13g2_buf_8), and the template keeps the smallest. lef21 rejects PROPERTYDEFINITIONS,
 PROPERTY, ANTENNAMODEL and NETEXPR, so those statements are dropped before parsing and counted
 in ``build/template/report.txt``. The committed template is checked against a fresh one by
 signoff's rebuilt check.
@@ -25,16 +25,16 @@ Cell frame
 The row and the rules set the range in which each device row may sit, and the model places
 the rows within it along with the columns and Metal1 spans:
 
-=====================  ==============================================  =======
+=====================  ==============================================  ===============
 item                   set by                                          value
-=====================  ==============================================  =======
+=====================  ==============================================  ===============
 NMOS Activ             pSD_j to both pSD areas, NW_d to the NWell      0.48 to 1.44 um
 PMOS Activ             NW_c into the NWell, pSD_i inside the pSD       2.06 to 3.30 um
 largest NMOS finger    the NMOS range                                  0.96 um
 largest PMOS finger    the PMOS range                                  1.24 um
 bar height             V1_a plus V1_c on both sides                    0.21 um
 strap width            Cnt_a plus M1_c1 on both sides                  0.26 um
-=====================  ==============================================  =======
+=====================  ==============================================  ===============
 
 A cell is a chain of inverter stages, read from the CDL by following each stage's output to
 the next stage's gates. An inverter has one stage and a buffer two, and the stages take
@@ -54,7 +54,6 @@ end. Supply straps that pass under an output bar are cut short and keep at least
 Diffusion is shared between the stages only where both sides are a supply, and where the two
 stages' fingers differ in height the taller one's extra Activ keeps Gat_d from the shorter
 stripe.
-
 
 Model
 -----

@@ -6,7 +6,7 @@ Inverters and buffers for IHP SG13G2 at 1.2 V in the drives that the kit's stand
 
 ```
 make        # builds the library: Python venv with OR-Tools, the hfo binary, the kit template, every drawn cell
-make test   # Rust and Python tests, then signoff run signoff/hfo.toml, the open list and the width report
+make test   # Rust and Python tests, enumeration and pin checks, signoff run signoff/hfo.toml, the open list, the width report
 ```
 
 Everything built goes under `build/`. `make views` copies the built template and LEF files over the committed ones after a change that moves them; signoff's rebuilt check holds the two equal.
