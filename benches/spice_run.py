@@ -106,13 +106,18 @@ def run(deck, folder):
     return log
 
 
+# the cells of benches/skew.sp
+SKEW_CELLS = ("hfo_invhs_4", "hfo_clkbuf_6")
+
+
 def bench_for(deck, cell, cells):
     """The deck with its shared blocks and the named cell's own: blocks headed by another cell's name are dropped."""
     blocks = re.split(r"\n\s*\n", deck)
     others = [name for name in cells if name != cell]
     if cell not in cells:
         raise SpiceError(f"{cell} is not one of the bench's cells {cells}")
-    kept = [block for block in blocks if block.strip().splitlines()[0].strip() not in [f"* {name}" for name in others]]
+    heads = [(block.strip().splitlines() or [""])[0].strip() for block in blocks]
+    kept = [block for block, head in zip(blocks, heads) if head not in [f"* {name}" for name in others]]
     if not any(block.strip().startswith(f"* {cell}") for block in kept):
         raise SpiceError(f"the bench has no block headed * {cell}")
     return "\n\n".join(kept)

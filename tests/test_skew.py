@@ -319,6 +319,12 @@ def test_bench_for_keeps_one_cell():
     assert "xclk6" in other and "xdut" not in other and "hfo_invhs_4_trip" not in other
 
 
+def test_bench_for_keeps_blank_blocks():
+    deck = "title\n\n\n  \n\n* hfo_invhs_4\nx1 a b hfo_invhs_4\n\n* hfo_clkbuf_6\nx2 c d hfo_clkbuf_6\n\n.end\n"
+    own = spice_run.bench_for(deck, "hfo_invhs_4", ("hfo_invhs_4", "hfo_clkbuf_6"))
+    assert "x1" in own and "x2" not in own and ".end" in own
+
+
 def test_bench_for_unknown_cell_fails():
     with pytest.raises(SpiceError):
         spice_run.bench_for(BENCH.read_text(), "hfo_invls_4", ("hfo_invhs_4", "hfo_clkbuf_6"))

@@ -15,8 +15,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import skew_figures  # noqa: E402
 import spice_run  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches" / "sizing"))
+import frame  # noqa: E402
+from frame import FINGER_GRID, FINGER_MIN, NMOS_FINGER_MAX, PMOS_FINGER_MAX  # noqa: E402
+
 BENCH = ROOT / "benches" / "skew.sp"
-BENCH_CELLS = ("hfo_invhs_4", "hfo_clkbuf_6")
 
 # Widths are in nm. A kit unit is sg13g2_inv_1: PMOS 1120, NMOS 740.
 UNIT = (1120, 740)
@@ -34,11 +37,6 @@ SLEW_LIMIT = 0.15
 DELAY_MARGIN = 0.06
 SLEW_MARGIN = 0.10
 
-# finger limits of the frame
-PMOS_FINGER_MAX = 1240
-NMOS_FINGER_MAX = 960
-FINGER_MIN = 300
-FINGER_GRID = 5
 MOST_COLUMNS = 9
 
 CELL = """\
@@ -106,13 +104,7 @@ CHOSEN = Buffer(Stage(1930, 860), Stage(7440, 3720))
 
 
 def fingers(total, widest):
-    """The fewest fingers, each within the limits and on the grid, that make up total nm; None if none do."""
-    if isinstance(total, bool) or not isinstance(total, int) or total <= 0:
-        return None
-    for count in range(1, MOST_COLUMNS + 1):
-        if total % (count * FINGER_GRID) == 0 and FINGER_MIN <= total // count <= widest:
-            return count
-    return None
+    return frame.fewest_fingers(total, widest, MOST_COLUMNS)
 
 
 def drawn(target, widest):
@@ -205,7 +197,7 @@ class Point:
 
 def sweep_deck(bench, points):
     """The bench's hfo_clkbuf_6 blocks once per point in one ngspice run."""
-    own = spice_run.bench_for(bench, "hfo_clkbuf_6", BENCH_CELLS)
+    own = spice_run.bench_for(bench, "hfo_clkbuf_6", spice_run.SKEW_CELLS)
     return spice_run.sweep_deck(own, points, parameters(CHOSEN))
 
 

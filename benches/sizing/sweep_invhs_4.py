@@ -13,6 +13,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import skew_figures  # noqa: E402
 import spice_run  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches" / "sizing"))
+import frame  # noqa: E402
+from frame import NMOS_FINGER_MAX, PMOS_FINGER_MAX  # noqa: E402
+
 PMOS_TOTALS = (4.48, 4.68, 4.88, 4.96)
 NMOS_TOTALS = (0.60, 0.80, 1.00, 1.20, 1.60, 2.00, 2.40, 2.96)
 KIT_INV_4 = (4.48, 2.96)
@@ -23,16 +27,7 @@ SLEWS = ("50p", "30p")
 TRIP_MARGIN = 0.54
 RATIO_MARGIN = 0.70
 
-# Finger limits of the generator's frame, in nm: pSD_i and the ties bound the rows, and a
-# finger narrower than a contact with its Activ enclosure cannot be contacted.
-PMOS_FINGER_MAX = 1240
-NMOS_FINGER_MAX = 960
-FINGER_MIN = 300
-FINGER_GRID = 5
 MOST_FINGERS = 4
-
-# the cells of benches/skew.sp
-BENCH_CELLS = ("hfo_invhs_4", "hfo_clkbuf_6")
 
 # The models take the finger width from w / ng, so each size runs with the fingers it is drawn with.
 CELL = """\
@@ -51,14 +46,8 @@ def nanometres(total_um):
 
 
 def fingers(total_um, widest):
-    """The fewest fingers, at most four, that put a total width on the grid within the finger limits."""
-    total = nanometres(total_um)
-    if total is None:
-        return None
-    for count in range(1, MOST_FINGERS + 1):
-        if total % (count * FINGER_GRID) == 0 and FINGER_MIN <= total // count <= widest:
-            return count
-    return None
+    """The fewest fingers, at most four, that put a total width in um on the grid within the finger limits."""
+    return frame.fewest_fingers(nanometres(total_um), widest, MOST_FINGERS)
 
 
 def fits_row(pmos_um, nmos_um):
@@ -98,7 +87,7 @@ def point_values(point):
 
 def sweep_deck(bench, points):
     """The bench's hfo_invhs_4 blocks once per point in one ngspice run."""
-    own = spice_run.bench_for(bench, "hfo_invhs_4", BENCH_CELLS)
+    own = spice_run.bench_for(bench, "hfo_invhs_4", spice_run.SKEW_CELLS)
     return spice_run.sweep_deck(own, [point_values(point) for point in points], point_values(("50p", 4.96, 0.60)))
 
 
