@@ -33,7 +33,13 @@ pub struct Subckt {
 
 const MODELS: &[&str] = &["sg13_lv_nmos", "sg13_lv_pmos"];
 
-/// A SPICE number with an optional scale suffix, returned in nm for lengths given in metres.
+/// Largest device the reader takes, so a value in the wrong unit stops here instead of asking
+/// the folder for millions of fingers.
+pub const MAX_DEVICE_WIDTH_NM: i64 = 100_000;
+pub const MAX_FINGERS: u32 = 64;
+
+/// A SPICE length with a u, n or p suffix, in nm. A bare number would be metres, which no
+/// drawn device is, so it is refused.
 fn length_nm(text: &str) -> Result<i64> {
     let lower = text.to_ascii_lowercase();
     let (digits, scale) = if let Some(d) = lower.strip_suffix('u') {
@@ -43,9 +49,12 @@ fn length_nm(text: &str) -> Result<i64> {
     } else if let Some(d) = lower.strip_suffix('p') {
         (d, 1e-3)
     } else {
-        (lower.as_str(), 1e9)
+        bail!("length '{text}' has no unit (u, n or p)");
     };
     let value: f64 = digits.parse().with_context(|| format!("'{text}' is not a length"))?;
+    if !value.is_finite() || value <= 0.0 {
+        bail!("length {text} is not positive");
+    }
     let nm = value * scale;
     if (nm - nm.round()).abs() > 1e-6 {
         bail!("length {text} is not on the 1 nm grid");
@@ -98,7 +107,7 @@ pub fn parse(text: &str) -> Result<Vec<Subckt>> {
             }
         } else if head.starts_with('M') {
             let cell = current.as_mut().with_context(|| format!("line {number}: device outside a subcircuit"))?;
-            cell.devices.push(parse_mos(&words).with_context(|| format!("line {number}"))?);
+            cell.devices.push(parse_mos(&words).with_context(|| format!("line {number}: {line}"))?);
         } else {
             bail!("line {number}: '{}' is not a statement this reader knows", words[0]);
         }
@@ -132,6 +141,12 @@ fn parse_mos(words: &[&str]) -> Result<Mos> {
     let l = l.with_context(|| format!("device {} has no l", words[0]))?;
     if ng == 0 || m == 0 {
         bail!("device {} has ng or m of zero", words[0]);
+    }
+    if w * i64::from(m) > MAX_DEVICE_WIDTH_NM {
+        bail!("device {} is {} nm wide in all, above the {MAX_DEVICE_WIDTH_NM} nm a cell device may be", words[0], w * i64::from(m));
+    }
+    if u64::from(ng) * u64::from(m) > u64::from(MAX_FINGERS) {
+        bail!("device {} asks for {} fingers, above the {MAX_FINGERS} a cell device may have", words[0], u64::from(ng) * u64::from(m));
     }
     Ok(Mos {
         name: words[0].to_string(),
@@ -176,5 +191,33 @@ mod tests {
         assert!(parse(".SUBCKT x A\nR1 A B 1k\n.ENDS\n").is_err());
         assert!(parse(".SUBCKT x A\nMN0 Y A VSS VSS nokit_nmos w=1u l=0.13u\n.ENDS\n").is_err());
         assert!(parse(".SUBCKT x A\n").is_err());
+    }
+
+    fn device(parameters: &str) -> Result<Vec<Subckt>> {
+        parse(&format!(".SUBCKT x Y A VDD VSS\nMP0 Y A VDD VDD sg13_lv_pmos {parameters}\n.ENDS\n"))
+    }
+
+    #[test]
+    fn length_without_a_unit_fails_with_its_line() {
+        let message = format!("{:#}", device("w=2.22 l=0.13u").unwrap_err());
+        assert!(message.contains("line 2") && message.contains("w=2.22") && message.contains("no unit"), "{message}");
+        assert!(device("w=2.22e-6 l=0.13u").is_err());
+        assert!(device("w=-1u l=0.13u").is_err());
+        assert!(device("w=2.22u l=0.13u").is_ok());
+    }
+
+    #[test]
+    fn device_width_limit() {
+        assert!(device("w=100u l=0.13u ng=64").is_ok());
+        assert!(device("w=100.001u l=0.13u ng=64").is_err());
+        assert!(device("w=50.001u l=0.13u ng=32 m=2").is_err());
+    }
+
+    #[test]
+    fn finger_limit() {
+        assert!(device("w=64u l=0.13u ng=64").is_ok());
+        assert!(device("w=65u l=0.13u ng=65").is_err());
+        assert!(device("w=64u l=0.13u ng=33 m=2").is_err());
+        assert!(device("w=64u l=0.13u ng=4294967295 m=4294967295").is_err());
     }
 }

@@ -13,6 +13,8 @@ pub struct Solution {
     pub objective: i64,
     pub best_bound: i64,
     pub values: BTreeMap<String, i64>,
+    /// sha256 of the model file the answer belongs to
+    pub model_sha256: Option<String>,
 }
 
 impl Solution {
@@ -47,6 +49,9 @@ pub fn width_bound(best_bound: i64, weight: i64) -> i64 {
 /// The bound of an answer drawn at `width_sites`; a bound above the drawn width is a broken answer.
 pub fn checked_bound(cell: &str, width_sites: i64, best_bound: i64, weight: i64) -> Result<i64> {
     let bound = width_bound(best_bound, weight);
+    if bound <= 0 {
+        bail!("{cell}: proven bound {bound} sites; a model without its width objective proves nothing");
+    }
     if bound > width_sites {
         bail!("{cell}: proven bound {bound} exceeds the drawn width {width_sites}");
     }
@@ -139,5 +144,8 @@ mod tests {
         assert_eq!(checked_bound("x", 5, 5 * weight + 37, weight).unwrap(), 5);
         assert_eq!(checked_bound("x", 6, 5 * weight + 37, weight).unwrap(), 5);
         assert!(checked_bound("x", 4, 5 * weight + 37, weight).is_err());
+        assert!(checked_bound("x", 17, 0, weight).is_err());
+        assert!(checked_bound("x", 17, weight - 1, weight).is_err());
+        assert_eq!(checked_bound("x", 17, weight, weight).unwrap(), 1);
     }
 }

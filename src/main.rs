@@ -2,10 +2,11 @@ use anyhow::{bail, Context, Result};
 use hfo::decode::{decode, Solution};
 use hfo::model::{emit, ModelMeta};
 use hfo::plan::Plan;
+use hfo::report::CellReport;
 use hfo::tech::Template;
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo report
+const USAGE: &str = "usage: hfo help | hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo report
   options: --template FILE (build/tech/sg13g2_template.toml), --plan FILE (cells/plan.toml), --build DIR (build),
   --solution FILE (enumerate: the answer to compare, build/solutions/CELL.json)";
 
@@ -68,9 +69,8 @@ fn model(args: &[String]) -> Result<()> {
     let subckt = hfo::cdl::load_cell(&Path::new("cells").join(format!("{cell}.cdl")), &cell)?;
     let emitted = emit(&template, &subckt)?;
     let folder = c.build.join("models");
-    std::fs::create_dir_all(&folder)?;
-    std::fs::write(folder.join(format!("{cell}.txt")), &emitted.text)?;
-    std::fs::write(folder.join(format!("{cell}.meta.json")), serde_json::to_string_pretty(&emitted.meta)?)?;
+    hfo::writer::write_text(&folder.join(format!("{cell}.meta.json")), &serde_json::to_string_pretty(&emitted.meta)?)?;
+    hfo::writer::write_text(&folder.join(format!("{cell}.txt")), &emitted.text)?;
     let stages: Vec<String> = emitted
         .meta
         .frame
@@ -89,32 +89,62 @@ fn model(args: &[String]) -> Result<()> {
     Ok(())
 }
 
+/// The answer must come from the model being drawn: same file contents, same variables.
+fn check_answer_model(model_path: &Path, solution: &Solution, solution_path: &Path) -> Result<()> {
+    use sha2::{Digest, Sha256};
+    let bytes = std::fs::read(model_path).with_context(|| format!("cannot read the model {}", model_path.display()))?;
+    let digest: String = Sha256::digest(&bytes).iter().map(|byte| format!("{byte:02x}")).collect();
+    let recorded = solution.model_sha256.as_deref().with_context(|| format!("{} records no model_sha256", solution_path.display()))?;
+    if recorded != digest {
+        bail!("{} answers a model with sha256 {recorded}, but {} has sha256 {digest}", solution_path.display(), model_path.display());
+    }
+    let text = String::from_utf8_lossy(&bytes);
+    let variables = text.lines().filter(|line| line.trim_start().starts_with("variables {")).count();
+    if variables != solution.values.len() {
+        bail!("{} holds {} values, but {} has {variables} variables", solution_path.display(), solution.values.len(), model_path.display());
+    }
+    Ok(())
+}
+
 fn draw(args: &[String]) -> Result<()> {
     let c = common(args)?;
     let cell = one_cell(&c)?;
     let template = Template::load(&c.template)?;
     planned_cell(&c, &template, &cell)?;
     let meta_path = c.build.join("models").join(format!("{cell}.meta.json"));
-    let meta: ModelMeta = serde_json::from_str(&std::fs::read_to_string(&meta_path).with_context(|| format!("cannot read {}", meta_path.display()))?)?;
-    let solution = Solution::load(&c.build.join("solutions").join(format!("{cell}.json")))?;
+    let meta_text = std::fs::read_to_string(&meta_path).with_context(|| format!("cannot read {}", meta_path.display()))?;
+    let meta: ModelMeta = serde_json::from_str(&meta_text).with_context(|| format!("{} is not the metadata of a model", meta_path.display()))?;
+    if meta.cell != cell {
+        bail!("{} describes {}, not {cell}", meta_path.display(), meta.cell);
+    }
+    let solution_path = c.build.join("solutions").join(format!("{cell}.json"));
+    let solution = Solution::load(&solution_path)?;
+    check_answer_model(&c.build.join("models").join(format!("{cell}.txt")), &solution, &solution_path)?;
     let placement = decode(&meta, &solution)?;
     let layout = hfo::draw::layout(&template, &meta, &placement)?;
-    hfo::draw::write_gds(&template, &layout, &c.build.join("gds").join(format!("{cell}.gds")))?;
+    hfo::writer::gds::write(&template, &layout, &c.build.join("gds").join(format!("{cell}.gds")))?;
 
     let subckt = hfo::cdl::load_cell(&Path::new("cells").join(format!("{cell}.cdl")), &cell)?;
-    let lef = hfo::lefout::abstract_of(&template, &layout, &subckt.ports, &meta.input);
-    hfo::lefout::write_lef(&lef, &c.build.join("lef").join(format!("{cell}.lef")))?;
+    let antenna = hfo::measure::antenna(&layout);
+    let lef = hfo::writer::lef::abstract_of(&template, &layout, &subckt.ports, &meta.input, &antenna);
+    hfo::writer::lef::write(&lef, &c.build.join("lef").join(format!("{cell}.lef")))?;
 
-    let (gap, rule) = hfo::draw::poly_gap(&layout, &meta);
-    let area = layout.width as f64 * layout.height as f64 / 1e6;
-    let report = format!(
-        "cell = \"{cell}\"\nwidth_sites = {}\nwidth_bound = {}\narea_um2 = {area:.4}\nsmallest_poly_gap_nm = {gap}\npoly_gap_rule = \"{rule}\"\n",
-        placement.width_sites, placement.width_bound
+    let (gap, rule) = hfo::measure::poly_gap(&layout, &meta);
+    let report = CellReport {
+        cell: cell.clone(),
+        width_sites: placement.width_sites,
+        width_bound: placement.width_bound,
+        area_um2: layout.width as f64 * layout.height as f64 / 1e6,
+        smallest_poly_gap_nm: gap,
+        poly_gap_rule: rule,
+        gate_area_um2: antenna.gate_area(&meta.input) as f64 / 1e6,
+        diffusion_area_um2: antenna.diffusion_area(&meta.output) as f64 / 1e6,
+    };
+    hfo::writer::write_text(&c.build.join("reports").join(format!("{cell}.toml")), &toml::to_string(&report)?)?;
+    println!(
+        "{cell}: {} sites (bound {}), {:.4} um2, smallest poly gap {gap} nm held by {}, antenna gate {} um2 on {}, diffusion {} um2 on {}",
+        report.width_sites, report.width_bound, report.area_um2, report.poly_gap_rule, report.gate_area_um2, meta.input, report.diffusion_area_um2, meta.output
     );
-    let folder = c.build.join("reports");
-    std::fs::create_dir_all(&folder)?;
-    std::fs::write(folder.join(format!("{cell}.toml")), &report)?;
-    println!("{cell}: {} sites (bound {}), {area:.4} um2, smallest poly gap {gap} nm held by {rule}", placement.width_sites, placement.width_bound);
     Ok(())
 }
 
@@ -134,7 +164,8 @@ fn pins(args: &[String]) -> Result<()> {
     let c = common(args)?;
     let cell = one_cell(&c)?;
     let template = Template::load(&c.template)?;
-    for line in hfo::pins::check(&template, &c.build.join("lef").join(format!("{cell}.lef")), &cell)? {
+    let subckt = hfo::cdl::load_cell(&Path::new("cells").join(format!("{cell}.cdl")), &cell)?;
+    for line in hfo::pins::check(&template, &c.build.join("lef").join(format!("{cell}.lef")), &cell, &subckt.ports)? {
         println!("{line}");
     }
     Ok(())
@@ -148,26 +179,17 @@ fn cells(args: &[String]) -> Result<()> {
     Ok(())
 }
 
-#[derive(serde::Deserialize)]
-struct CellReport {
-    cell: String,
-    width_sites: i64,
-    width_bound: i64,
-    area_um2: f64,
-    smallest_poly_gap_nm: i64,
-    poly_gap_rule: String,
-}
-
 fn report(args: &[String]) -> Result<()> {
     let c = common(args)?;
     let mut above = Vec::new();
-    println!("{:<14} {:>6} {:>6} {:>9} {:>9}  rule", "cell", "sites", "bound", "um2", "poly gap");
+    println!("{:<14} {:>6} {:>6} {:>9} {:>9} {:>10} {:>10}  rule", "cell", "sites", "bound", "um2", "poly gap", "gate um2", "diff um2");
     for cell in Plan::load(&c.plan)?.drawn() {
-        let path = c.build.join("reports").join(format!("{}.toml", cell.name));
-        let text = std::fs::read_to_string(&path).with_context(|| format!("{} has no drawing report {}", cell.name, path.display()))?;
-        let r: CellReport = toml::from_str(&text).with_context(|| format!("{} is garbled", path.display()))?;
-        println!("{:<14} {:>6} {:>6} {:>9.4} {:>9}  {}", r.cell, r.width_sites, r.width_bound, r.area_um2, r.smallest_poly_gap_nm, r.poly_gap_rule);
-        if r.width_sites > r.width_bound + 1 {
+        let r = hfo::report::load(&c.build.join("reports").join(format!("{}.toml", cell.name)), &cell.name)?;
+        println!(
+            "{:<14} {:>6} {:>6} {:>9.4} {:>9} {:>10.4} {:>10.4}  {}",
+            r.cell, r.width_sites, r.width_bound, r.area_um2, r.smallest_poly_gap_nm, r.gate_area_um2, r.diffusion_area_um2, r.poly_gap_rule
+        );
+        if hfo::report::above_target(&r) {
             above.push(format!("{} ({} sites, bound {})", r.cell, r.width_sites, r.width_bound));
         }
     }
@@ -186,7 +208,12 @@ fn main() {
         Some("pins") => pins(rest),
         Some("cells") => cells(rest),
         Some("report") => report(rest),
-        _ => Err(anyhow::anyhow!("{USAGE}")),
+        Some("help" | "--help" | "-h") => {
+            println!("{USAGE}");
+            Ok(())
+        }
+        Some(other) => Err(anyhow::anyhow!("unknown command {other}\n{USAGE}")),
+        None => Err(anyhow::anyhow!("{USAGE}")),
     };
     if let Err(error) = result {
         eprintln!("hfo: {error:#}");

@@ -120,7 +120,7 @@ fn hand_placed_inv_3_draws_clean_spacing() {
         stages: vec![StageSpans { lower: (630, 2300), upper: (630, 2300), gate: (90, 1800), spine: (450, 1600), join_x: 2000 }],
     };
     let cell = hfo::draw::layout(&t, &emitted.meta, &placement).unwrap();
-    let (gap, rule) = hfo::draw::poly_gap(&cell, &emitted.meta);
+    let (gap, rule) = hfo::measure::poly_gap(&cell, &emitted.meta);
     assert_eq!(gap, 380);
     assert!(rule.contains("contacted pitch"));
     // a rectangle per finger in each row, and the two ties
@@ -136,7 +136,7 @@ fn poly_gap_names_its_rule() {
         let mut cell = CellLayout::default();
         cell.add(Layer::GatPoly, Rect::new(0, 0, 130, 1000));
         cell.add(Layer::GatPoly, Rect::new(130 + gap, 0, 260 + gap, 1000));
-        hfo::draw::poly_gap(&cell, &emitted.meta)
+        hfo::measure::poly_gap(&cell, &emitted.meta)
     };
     assert!(pair(175).1.starts_with("nothing"));
     assert_eq!(pair(180).1, "Gat_b");
@@ -148,10 +148,10 @@ fn poly_gap_names_its_rule() {
     cell.add(Layer::GatPoly, Rect::new(0, 0, 130, 1000));
     cell.add(Layer::GatPoly, Rect::new(510, 0, 640, 1000));
     cell.add(Layer::GatPoly, Rect::new(820, 0, 950, 1000));
-    assert_eq!(hfo::draw::poly_gap(&cell, &emitted.meta).0, 180);
+    assert_eq!(hfo::measure::poly_gap(&cell, &emitted.meta).0, 180);
     let mut reversed = CellLayout::default();
     for shape in cell.shapes.iter().rev() {
         reversed.add(shape.layer, shape.rect);
     }
-    assert_eq!(hfo::draw::poly_gap(&reversed, &emitted.meta).0, 180);
+    assert_eq!(hfo::measure::poly_gap(&reversed, &emitted.meta).0, 180);
 }

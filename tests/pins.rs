@@ -34,9 +34,13 @@ fn pieces_count_in_either_order() {
     assert!(forward.iter().all(|&n| n >= 1));
 }
 
+fn ports(names: &[&str]) -> Vec<String> {
+    names.iter().map(|name| name.to_string()).collect()
+}
+
 fn lef(a_right: &str) -> String {
     format!(
-        "VERSION 5.8 ;\nMACRO probe\n  CLASS CORE ;\n  SIZE 2.4 BY 3.78 ;\n  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0.09 1.5 {a_right} 1.71 ;\n    END\n  END A\n  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0 3.56 2.4 4 ;\n    END\n  END VDD\nEND probe\nEND LIBRARY\n"
+        "VERSION 5.8 ;\nMACRO probe\n  CLASS CORE ;\n  SIZE 2.4 BY 3.78 ;\n  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n    ANTENNAGATEAREA 0.7254 LAYER Metal1 ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0.09 1.5 {a_right} 1.71 ;\n    END\n  END A\n  PIN VDD\n    DIRECTION INOUT ;\n    USE POWER ;\n    PORT\n      LAYER Metal1 ;\n        RECT 0 3.56 2.4 4 ;\n    END\n  END VDD\nEND probe\nEND LIBRARY\n"
     )
 }
 
@@ -48,19 +52,40 @@ fn abstract_just_past_the_limit_fails() {
     let short = folder.path().join("short.lef");
     std::fs::write(&good, lef("1.165")).unwrap();
     std::fs::write(&short, lef("1.16")).unwrap();
-    assert!(check(&t, &good, "probe").is_ok());
-    assert!(check(&t, &short, "probe").unwrap_err().to_string().contains("fewer than two"));
+    let schematic = ports(&["A", "VDD"]);
+    assert!(check(&t, &good, "probe", &schematic).is_ok());
+    assert!(check(&t, &short, "probe", &schematic).unwrap_err().to_string().contains("fewer than two"));
 }
 
 #[test]
 fn missing_or_garbled_abstract_fails() {
     let t = template();
     let folder = tempfile::tempdir().unwrap();
-    assert!(check(&t, &folder.path().join("absent.lef"), "probe").is_err());
+    let schematic = ports(&["A", "VDD"]);
+    let absent = check(&t, &folder.path().join("absent.lef"), "probe", &schematic).unwrap_err().to_string();
+    assert!(absent.contains("absent.lef") && absent.contains("no such file"), "{absent}");
     let garbled = folder.path().join("garbled.lef");
     std::fs::write(&garbled, "MACRO probe ;\n  SIZE two BY 3.78 ;\n").unwrap();
-    assert!(check(&t, &garbled, "probe").is_err());
+    let message = check(&t, &garbled, "probe", &schematic).unwrap_err().to_string();
+    assert!(message.contains("garbled.lef") && !message.contains('{'), "{message}");
     let good = folder.path().join("good.lef");
     std::fs::write(&good, lef("1.165")).unwrap();
-    assert!(check(&t, &good, "other").is_err());
+    assert!(check(&t, &good, "other", &schematic).is_err());
+}
+
+#[test]
+fn every_signal_port_of_the_schematic_needs_a_pin() {
+    let t = template();
+    let folder = tempfile::tempdir().unwrap();
+    let good = folder.path().join("good.lef");
+    std::fs::write(&good, lef("1.165")).unwrap();
+
+    // a schematic port Y with no pin, and a pin A that the schematic lacks
+    let missing = check(&t, &good, "probe", &ports(&["Y", "A", "VDD"])).unwrap_err().to_string();
+    assert!(missing.contains("no pin Y"), "{missing}");
+    let stray = check(&t, &good, "probe", &ports(&["Y", "VDD"])).unwrap_err().to_string();
+    assert!(stray.contains("pin A"), "{stray}");
+
+    // a schematic with supplies only has nothing to check
+    assert!(check(&t, &good, "probe", &ports(&["VDD"])).is_err());
 }

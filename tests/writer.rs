@@ -1,0 +1,43 @@
+use hfo::geom::{CellLayout, Layer, Rect};
+use hfo::tech::Template;
+use std::path::Path;
+
+fn template() -> Template {
+    Template::load(Path::new("tech/sg13g2_template.toml")).unwrap()
+}
+
+fn small_cell() -> CellLayout {
+    let mut cell = CellLayout { name: "probe".into(), width: 480, height: 3780, ..Default::default() };
+    cell.add(Layer::Boundary, Rect::new(0, 0, 480, 3780));
+    cell.add_net(Layer::Metal1, Rect::new(0, -220, 480, 220), "VSS");
+    cell
+}
+
+#[test]
+fn gds_carries_fixed_dates() {
+    let library = hfo::writer::gds::library(&template(), &small_cell()).unwrap();
+    assert_eq!(library.dates.modified.year, 70);
+    assert_eq!(library.structs[0].dates.accessed.year, 70);
+}
+
+#[test]
+fn rebuilt_gds_is_byte_identical() {
+    let folder = tempfile::tempdir().unwrap();
+    let (first, second) = (folder.path().join("first.gds"), folder.path().join("second.gds"));
+    hfo::writer::gds::write(&template(), &small_cell(), &first).unwrap();
+    std::thread::sleep(std::time::Duration::from_millis(1100));
+    hfo::writer::gds::write(&template(), &small_cell(), &second).unwrap();
+    assert_eq!(std::fs::read(&first).unwrap(), std::fs::read(&second).unwrap());
+}
+
+#[test]
+fn failed_write_leaves_nothing() {
+    let folder = tempfile::tempdir().unwrap();
+    let target = folder.path().join("view.lef");
+    let result = hfo::writer::write_atomically(&target, |temporary| {
+        std::fs::write(temporary, "half")?;
+        anyhow::bail!("stopped half way")
+    });
+    assert!(result.is_err());
+    assert_eq!(std::fs::read_dir(folder.path()).unwrap().count(), 0);
+}
