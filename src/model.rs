@@ -55,8 +55,8 @@ impl CpText {
     }
 
     fn scaled(&self, terms: &[(i64, Var)]) -> (Vec<String>, Vec<String>) {
-        let vars = terms.iter().map(|t| t.1 .0.to_string()).collect();
-        let coeffs = terms.iter().map(|t| (t.0 * self.scale[t.1 .0]).to_string()).collect();
+        let vars = terms.iter().map(|term| term.1 .0.to_string()).collect();
+        let coeffs = terms.iter().map(|term| (term.0 * self.scale[term.1 .0]).to_string()).collect();
         (vars, coeffs)
     }
 
@@ -68,7 +68,7 @@ impl CpText {
         if enforce.is_empty() {
             String::new()
         } else {
-            let list: Vec<String> = enforce.iter().map(|l| l.0.to_string()).collect();
+            let list: Vec<String> = enforce.iter().map(|literal| literal.0.to_string()).collect();
             format!("enforcement_literal: [{}] ", list.join(", "))
         }
     }
@@ -99,7 +99,7 @@ impl CpText {
     }
 
     pub fn bool_or(&mut self, label: &str, literals: &[Lit], enforce: &[Lit]) {
-        let list: Vec<String> = literals.iter().map(|l| l.0.to_string()).collect();
+        let list: Vec<String> = literals.iter().map(|literal| literal.0.to_string()).collect();
         writeln!(
             self.body,
             "constraints {{ name: \"{label}\" {}bool_or {{ literals: [{}] }} }}",
@@ -160,33 +160,33 @@ pub struct Rules {
 }
 
 impl Rules {
-    pub fn from_template(t: &Template) -> Result<Rules> {
+    pub fn from_template(template: &Template) -> Result<Rules> {
         Ok(Rules {
-            act_b: t.rule("Act_b")?,
-            gat_a: t.rule("Gat_a")?,
-            gat_b: t.rule("Gat_b")?,
-            gat_c: t.rule("Gat_c")?,
-            gat_d: t.rule("Gat_d")?,
-            cnt_a: t.rule("Cnt_a")?,
-            cnt_b: t.rule("Cnt_b")?,
-            cnt_c: t.rule("Cnt_c")?,
-            cnt_d: t.rule("Cnt_d")?,
-            cnt_e: t.rule("Cnt_e")?,
-            cnt_f: t.rule("Cnt_f")?,
-            m1_a: t.rule("M1_a")?,
-            m1_b: t.rule("M1_b")?,
-            m1_c1: t.rule("M1_c1")?,
-            nw_c: t.rule("NW_c")?,
-            nw_d: t.rule("NW_d")?,
-            psd_c: t.rule("pSD_c")?,
-            psd_d: t.rule("pSD_d")?,
-            psd_i: t.rule("pSD_i")?,
-            psd_j: t.rule("pSD_j")?,
-            act_a: t.rule("Act_a")?,
-            v1_a: t.rule("V1_a")?,
-            v1_c: t.rule("V1_c")?,
-            v1_c1: t.rule("V1_c1")?,
-            grid: t.rule("grid")?,
+            act_b: template.rule("Act_b")?,
+            gat_a: template.rule("Gat_a")?,
+            gat_b: template.rule("Gat_b")?,
+            gat_c: template.rule("Gat_c")?,
+            gat_d: template.rule("Gat_d")?,
+            cnt_a: template.rule("Cnt_a")?,
+            cnt_b: template.rule("Cnt_b")?,
+            cnt_c: template.rule("Cnt_c")?,
+            cnt_d: template.rule("Cnt_d")?,
+            cnt_e: template.rule("Cnt_e")?,
+            cnt_f: template.rule("Cnt_f")?,
+            m1_a: template.rule("M1_a")?,
+            m1_b: template.rule("M1_b")?,
+            m1_c1: template.rule("M1_c1")?,
+            nw_c: template.rule("NW_c")?,
+            nw_d: template.rule("NW_d")?,
+            psd_c: template.rule("pSD_c")?,
+            psd_d: template.rule("pSD_d")?,
+            psd_i: template.rule("pSD_i")?,
+            psd_j: template.rule("pSD_j")?,
+            act_a: template.rule("Act_a")?,
+            v1_a: template.rule("V1_a")?,
+            v1_c: template.rule("V1_c")?,
+            v1_c1: template.rule("V1_c1")?,
+            grid: template.rule("grid")?,
         })
     }
 }
@@ -210,35 +210,35 @@ pub struct Stage {
 /// The cell's devices as a chain of inverters from its input port to its output port.
 pub fn stages(cell: &Subckt) -> Result<Vec<Stage>> {
     let name = &cell.name;
-    for d in &cell.devices {
-        let (source, bulk) = if d.is_pmos() { ("VDD", "VDD") } else { ("VSS", "VSS") };
-        if d.source != source || d.bulk != bulk {
-            bail!("{name}: {} must have its source and bulk on {source}", d.name);
+    for device in &cell.devices {
+        let (source, bulk) = if device.is_pmos() { ("VDD", "VDD") } else { ("VSS", "VSS") };
+        if device.source != source || device.bulk != bulk {
+            bail!("{name}: {} must have its source and bulk on {source}", device.name);
         }
-        if d.m != 1 {
-            bail!("{name}: {} has m other than 1, which is not drawn; give the width and ng instead", d.name);
+        if device.m != 1 {
+            bail!("{name}: {} has m other than 1, which is not drawn; give the width and ng instead", device.name);
         }
-        if d.l != cell.devices[0].l {
-            bail!("{name}: device lengths differ ({} and {} nm)", d.l, cell.devices[0].l);
+        if device.l != cell.devices[0].l {
+            bail!("{name}: device lengths differ ({} and {} nm)", device.l, cell.devices[0].l);
         }
     }
-    let drains: Vec<&str> = cell.devices.iter().map(|d| d.drain.as_str()).collect();
-    let inputs: Vec<&str> = cell.devices.iter().map(|d| d.gate.as_str()).filter(|g| !drains.contains(g)).collect();
+    let drains: Vec<&str> = cell.devices.iter().map(|device| device.drain.as_str()).collect();
+    let inputs: Vec<&str> = cell.devices.iter().map(|device| device.gate.as_str()).filter(|gate| !drains.contains(gate)).collect();
     let mut net = match inputs.first() {
-        Some(first) if inputs.iter().all(|g| g == first) && cell.ports.iter().any(|p| p == first) => first.to_string(),
+        Some(first) if inputs.iter().all(|gate| gate == first) && cell.ports.iter().any(|port| port == first) => first.to_string(),
         _ => bail!("{name}: the devices do not hang off one input port"),
     };
     let mut chain = Vec::new();
     while chain.len() < cell.devices.len() {
-        let pmos: Vec<&Mos> = cell.devices.iter().filter(|d| d.is_pmos() && d.gate == net).collect();
-        let nmos: Vec<&Mos> = cell.devices.iter().filter(|d| !d.is_pmos() && d.gate == net).collect();
-        let (p, n) = match (pmos.as_slice(), nmos.as_slice()) {
-            ([p], [n]) if p.drain == n.drain => (p, n),
+        let pmos_on_net: Vec<&Mos> = cell.devices.iter().filter(|device| device.is_pmos() && device.gate == net).collect();
+        let nmos_on_net: Vec<&Mos> = cell.devices.iter().filter(|device| !device.is_pmos() && device.gate == net).collect();
+        let (pmos, nmos) = match (pmos_on_net.as_slice(), nmos_on_net.as_slice()) {
+            ([pmos], [nmos]) if pmos.drain == nmos.drain => (pmos, nmos),
             ([], []) => break,
             _ => bail!("{name}: net {net} does not drive one PMOS and one NMOS with a common drain"),
         };
-        chain.push(Stage { input: net.clone(), output: p.drain.clone(), pmos: (*p).clone(), nmos: (*n).clone() });
-        net = p.drain.clone();
+        chain.push(Stage { input: net.clone(), output: pmos.drain.clone(), pmos: (*pmos).clone(), nmos: (*nmos).clone() });
+        net = pmos.drain.clone();
     }
     if chain.len() * 2 != cell.devices.len() {
         bail!("{name}: {} devices are not part of one chain of inverters", cell.devices.len() - chain.len() * 2);
@@ -247,7 +247,7 @@ pub fn stages(cell: &Subckt) -> Result<Vec<Stage>> {
         bail!("{name}: the last stage drives {net}, which is not a port");
     }
     for port in ["VDD", "VSS"] {
-        if !cell.ports.iter().any(|p| p == port) {
+        if !cell.ports.iter().any(|name| name == port) {
             bail!("{name}: {port} is not a port");
         }
     }
@@ -302,30 +302,30 @@ pub struct Frame {
 }
 
 impl Frame {
-    pub fn new(t: &Template, r: &Rules, chain: &[Stage]) -> Result<Frame> {
-        let row = &t.row;
-        let grid = r.grid;
+    pub fn new(template: &Template, rules: &Rules, chain: &[Stage]) -> Result<Frame> {
+        let row = &template.row;
+        let grid = rules.grid;
         let gate_length = chain[0].pmos.l;
-        if gate_length < r.gat_a {
-            bail!("gate length {gate_length} nm is below Gat_a {} nm", r.gat_a);
+        if gate_length < rules.gat_a {
+            bail!("gate length {gate_length} nm is below Gat_a {} nm", rules.gat_a);
         }
 
         // device rows between the ties, the wells and the implants
-        let nmos_ceiling = (row.nwell_bottom - r.nw_d).min(row.psd_device_bottom - r.psd_j);
-        let nmos_floor = (row.substrate_tie_top + r.gat_d + r.gat_c)
-            .max(row.substrate_tie_top + r.act_b)
-            .max(row.psd_tie_top + r.psd_d)
-            .max(row.psd_tie_top + r.psd_j);
-        let pmos_floor = (row.nwell_bottom + r.nw_c).max(row.psd_device_bottom + r.psd_i);
-        let pmos_ceiling = (row.well_tie_bottom - r.gat_d - r.gat_c)
-            .min(row.well_tie_bottom - r.act_b)
-            .min(row.psd_device_top - r.psd_c)
-            .min(row.psd_device_top - r.psd_i);
+        let nmos_ceiling = (row.nwell_bottom - rules.nw_d).min(row.psd_device_bottom - rules.psd_j);
+        let nmos_floor = (row.substrate_tie_top + rules.gat_d + rules.gat_c)
+            .max(row.substrate_tie_top + rules.act_b)
+            .max(row.psd_tie_top + rules.psd_d)
+            .max(row.psd_tie_top + rules.psd_j);
+        let pmos_floor = (row.nwell_bottom + rules.nw_c).max(row.psd_device_bottom + rules.psd_i);
+        let pmos_ceiling = (row.well_tie_bottom - rules.gat_d - rules.gat_c)
+            .min(row.well_tie_bottom - rules.act_b)
+            .min(row.psd_device_top - rules.psd_c)
+            .min(row.psd_device_top - rules.psd_i);
         let max_pmos = pmos_ceiling - pmos_floor;
         let max_nmos = nmos_ceiling - nmos_floor;
 
         // fold: at least ng, more until every finger fits the row, holds a contact and sits on the grid
-        let narrowest = (r.cnt_a + 2 * r.cnt_c).max(r.act_a);
+        let narrowest = (rules.cnt_a + 2 * rules.cnt_c).max(rules.act_a);
         let fold = |device: &Mos, widest: Nm| -> Result<i64> {
             let mut fingers = (device.ng as i64).max((device.w + widest - 1) / widest);
             while device.w % (fingers * grid) != 0 || device.w / fingers > widest {
@@ -360,12 +360,12 @@ impl Frame {
             first_column += columns;
         }
 
-        let diffusion_end = r.cnt_f + r.cnt_a + r.cnt_c;
-        let strap_width = r.cnt_a + 2 * r.m1_c1;
-        let bar_height = r.v1_a + 2 * r.v1_c;
-        let a_bar_offset = bar_height + r.m1_b;
-        let upper_bar_offset = a_bar_offset + bar_height + r.m1_b;
-        let gate_contact_offset = a_bar_offset + (bar_height - r.cnt_a) / 2;
+        let diffusion_end = rules.cnt_f + rules.cnt_a + rules.cnt_c;
+        let strap_width = rules.cnt_a + 2 * rules.m1_c1;
+        let bar_height = rules.v1_a + 2 * rules.v1_c;
+        let a_bar_offset = bar_height + rules.m1_b;
+        let upper_bar_offset = a_bar_offset + bar_height + rules.m1_b;
+        let gate_contact_offset = a_bar_offset + (bar_height - rules.cnt_a) / 2;
         Ok(Frame {
             stages,
             columns: first_column,
@@ -375,62 +375,62 @@ impl Frame {
             pmos_floor,
             pmos_ceiling,
             diffusion_end,
-            contacted_pitch: gate_length + 2 * r.cnt_f + r.cnt_a,
-            break_pitch: gate_length + 2 * diffusion_end + r.act_b,
+            contacted_pitch: gate_length + 2 * rules.cnt_f + rules.cnt_a,
+            break_pitch: gate_length + 2 * diffusion_end + rules.act_b,
             strap_width,
             bar_height,
             a_bar_offset,
             upper_bar_offset,
             upper_bar_top_offset: upper_bar_offset + bar_height,
             gate_contact_offset,
-            spine_offset: gate_contact_offset - r.cnt_d,
-            spine_height: r.cnt_a + 2 * r.cnt_d,
-            via_reach: r.v1_a / 2 + r.v1_c1,
+            spine_offset: gate_contact_offset - rules.cnt_d,
+            spine_height: rules.cnt_a + 2 * rules.cnt_d,
+            via_reach: rules.v1_a / 2 + rules.v1_c1,
             // the side pSD overhang is the smallest in the kit, so pSD_c can bind before Act_b
-            activ_inset: half_up(r.act_b, grid).max(r.psd_c - row.psd_side),
-            poly_inset: half_up(r.gat_b, grid),
-            metal_inset: half_up(r.m1_b, grid),
+            activ_inset: half_up(rules.act_b, grid).max(rules.psd_c - row.psd_side),
+            poly_inset: half_up(rules.gat_b, grid),
+            metal_inset: half_up(rules.m1_b, grid),
         })
     }
 
     /// The stage that owns a column.
     pub fn stage_of(&self, column: usize) -> usize {
-        self.stages.iter().position(|s| column < s.first_column + s.columns).expect("column past the last stage")
+        self.stages.iter().position(|stage| column < stage.first_column + stage.columns).expect("column past the last stage")
     }
 
     pub fn tallest_pmos(&self) -> Nm {
-        self.stages.iter().map(|s| s.pmos_finger).max().unwrap_or(0)
+        self.stages.iter().map(|stage| stage.pmos_finger).max().unwrap_or(0)
     }
 
     pub fn tallest_nmos(&self) -> Nm {
-        self.stages.iter().map(|s| s.nmos_finger).max().unwrap_or(0)
+        self.stages.iter().map(|stage| stage.nmos_finger).max().unwrap_or(0)
     }
 
     pub fn shortest_pmos(&self) -> Nm {
-        self.stages.iter().map(|s| s.pmos_finger).min().unwrap_or(0)
+        self.stages.iter().map(|stage| stage.pmos_finger).min().unwrap_or(0)
     }
 
     pub fn shortest_nmos(&self) -> Nm {
-        self.stages.iter().map(|s| s.nmos_finger).min().unwrap_or(0)
+        self.stages.iter().map(|stage| stage.nmos_finger).min().unwrap_or(0)
     }
 }
 
 /// Metal2 track positions, relative to the cell's origin, at each of the site phases.
-pub fn track_phases(t: &Template, extent: Nm) -> Vec<Vec<Nm>> {
-    let pitch = t.tracks.metal2_x_pitch;
-    let site = t.row.site_width;
+pub fn track_phases(template: &Template, extent: Nm) -> Vec<Vec<Nm>> {
+    let pitch = template.tracks.metal2_x_pitch;
+    let site = template.row.site_width;
     let step = gcd(site, pitch);
     let phases = pitch / step;
     (0..phases)
         .map(|k| {
-            let first = (t.tracks.metal2_x_offset - k * site).rem_euclid(pitch);
-            let mut xs = Vec::new();
+            let first = (template.tracks.metal2_x_offset - k * site).rem_euclid(pitch);
+            let mut tracks = Vec::new();
             let mut x = first;
             while x <= extent {
-                xs.push(x);
+                tracks.push(x);
                 x += pitch;
             }
-            xs
+            tracks
         })
         .collect()
 }
