@@ -468,245 +468,67 @@ struct Span {
     hi: Var,
 }
 
-pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
-    let rules = Rules::from_template(t).context("the template lacks a rule the model needs")?;
+/// Per column: the gate's position, the finger each row carries and the side of its drain.
+struct Columns {
+    gate_x: Vec<Var>,
+    has_pmos: Vec<Var>,
+    has_nmos: Vec<Var>,
+    pmos_drain_left: Vec<Var>,
+    nmos_drain_left: Vec<Var>,
+}
+
+/// Per stage: the Metal1 tracks, the poly spine and the join of its output.
+struct Spans {
+    lower: Vec<Span>,
+    upper: Vec<Span>,
+    gate_bar: Vec<Span>,
+    spine: Vec<Span>,
+    join: Vec<Var>,
+}
+
+/// The model being written and the cell-wide values every rule group reads.
+struct Emitter<'a> {
+    model: CpText,
+    template: &'a Template,
+    rules: &'a Rules,
+    frame: &'a Frame,
+    site: Nm,
+    extent: Nm,
+    width: Var,
+    last: usize,
+}
+
+pub fn emit(template: &Template, cell: &Subckt) -> Result<Emitted> {
+    let rules = Rules::from_template(template).context("the template lacks a rule the model needs")?;
     let chain = stages(cell)?;
-    let frame = Frame::new(t, &rules, &chain)?;
-    let r = &rules;
-    let f = &frame;
-    let n = f.columns;
-    let last = f.stages.len() - 1;
-    let site = t.row.site_width;
-    let max_sites = (f.break_pitch * n as i64 + 2 * f.diffusion_end + 4 * site) / site + 4;
+    let frame = Frame::new(template, &rules, &chain)?;
+    let last = frame.stages.len() - 1;
+    let site = template.row.site_width;
+    let max_sites = (frame.break_pitch * frame.columns as i64 + 2 * frame.diffusion_end + 4 * site) / site + 4;
     let extent = max_sites * site;
 
-    let mut m = CpText::new(r.grid);
-    let width = m.int("width_sites", 1, max_sites);
+    let mut model = CpText::new(rules.grid);
+    let width = model.int("width_sites", 1, max_sites);
+    let mut emitter = Emitter { model, template, rules: &rules, frame: &frame, site, extent, width, last };
 
-    // gate columns: which device each carries, and which side of each finger is its drain
-    let gate_x: Vec<Var> = (0..n).map(|c| m.coord(&format!("col_{c}_gate_x"), 0, extent)).collect();
-    let mut has_pmos = Vec::new();
-    let mut has_nmos = Vec::new();
-    for c in 0..n {
-        let stage = &f.stages[f.stage_of(c)];
-        has_pmos.push(m.bool(&format!("col_{c}_is_{}", stage.pmos.to_lowercase())));
-        has_nmos.push(m.bool(&format!("col_{c}_is_{}", stage.nmos.to_lowercase())));
-    }
-    let pmos_drain_left: Vec<Var> = (0..n).map(|c| m.bool(&format!("col_{c}_pmos_drain_left"))).collect();
-    let nmos_drain_left: Vec<Var> = (0..n).map(|c| m.bool(&format!("col_{c}_nmos_drain_left"))).collect();
-    for c in 0..n {
-        m.bool_or(&format!("column {c} carries a finger"), &[has_pmos[c].lit(), has_nmos[c].lit()], &[]);
-    }
-    for stage in &f.stages {
-        let columns = stage.first_column..stage.first_column + stage.columns;
-        let p: Vec<(i64, Var)> = columns.clone().map(|c| (1, has_pmos[c])).collect();
-        let q: Vec<(i64, Var)> = columns.map(|c| (1, has_nmos[c])).collect();
-        m.equal(&format!("{} fingers of {}", stage.pmos_fingers, stage.pmos), &p, 0, stage.pmos_fingers as i64, &[]);
-        m.equal(&format!("{} fingers of {}", stage.nmos_fingers, stage.nmos), &q, 0, stage.nmos_fingers as i64, &[]);
-    }
+    // Variable indices and constraint order follow these calls, so a reorder changes every model's text.
+    let columns = emitter.gate_columns();
+    let (pmos_share, nmos_share) = emitter.diffusion(&columns);
+    emitter.poly_space(&columns.gate_x);
+    emitter.cell_edges(&columns.gate_x);
+    emitter.vertical_stack();
+    let spans = emitter.stage_spans();
+    emitter.drain_straps(&columns, &spans);
+    emitter.track_order(&spans);
+    emitter.poly_spines(&columns.gate_x, &spans);
+    emitter.pin_access(&spans);
+    let (width_weight, objective) = emitter.objective(&columns, &pmos_share, &nmos_share, &spans);
 
-    // diffusion sharing and breaks, contacted pitch (Gat_a, Cnt_f, Cnt_a) and break (Cnt_f, Cnt_a, Cnt_c, Act_b)
-    let mut shares: Vec<Vec<Var>> = Vec::new();
-    for (has, drain_left, row) in [(&has_pmos, &pmos_drain_left, "pmos"), (&has_nmos, &nmos_drain_left, "nmos")] {
-        let mut share = Vec::new();
-        for c in 0..n.saturating_sub(1) {
-            let (a, b) = (gate_x[c], gate_x[c + 1]);
-            let s = m.bool(&format!("gap_{c}_{row}_shared"));
-            let k = m.bool(&format!("gap_{c}_{row}_broken"));
-            m.bool_or(&format!("gap {c}: shared {row} diffusion needs a finger on the left"), &[has[c].lit()], &[s.lit()]);
-            m.bool_or(&format!("gap {c}: shared {row} diffusion needs a finger on the right"), &[has[c + 1].lit()], &[s.lit()]);
-            if f.stage_of(c) == f.stage_of(c + 1) {
-                m.bool_or(&format!("gap {c}: shared {row} diffusion joins drain to drain or source to source"), &[drain_left[c].lit(), drain_left[c + 1].lit()], &[s.lit()]);
-                m.bool_or(&format!("gap {c}: shared {row} diffusion, other pairing"), &[drain_left[c].not(), drain_left[c + 1].not()], &[s.lit()]);
-            } else {
-                // the stages' drains are different nets, so only their supplies can meet
-                m.bool_or(&format!("gap {c}: {row} diffusion shared between stages is a supply on the left"), &[drain_left[c].lit()], &[s.lit()]);
-                m.bool_or(&format!("gap {c}: {row} diffusion shared between stages is a supply on the right"), &[drain_left[c + 1].not()], &[s.lit()]);
-            }
-            m.linear(&format!("gap {c}: {row} fingers on both sides either share or break"), &[(1, has[c]), (1, has[c + 1]), (-1, s), (-1, k)], 0, i64::MIN, 1, &[]);
-            m.equal(&format!("gap {c}: contacted pitch Gat_a + 2 Cnt_f + Cnt_a under shared {row} diffusion"), &[(1, b), (-1, a)], 0, f.contacted_pitch, &[s.lit()]);
-            m.at_least(&format!("gap {c}: {row} diffusion break Act_b with Cnt_c, Cnt_a, Cnt_f on both sides"), &[(1, b), (-1, a)], 0, f.break_pitch, &[k.lit()]);
-            share.push(s);
-        }
-        shares.push(share);
-    }
-    let (pmos_share, nmos_share) = (shares[0].clone(), shares[1].clone());
-    for c in 0..n.saturating_sub(1) {
-        m.at_least(&format!("gap {c}: contacted pitch Gat_a + 2 Cnt_f + Cnt_a"), &[(1, gate_x[c + 1]), (-1, gate_x[c])], 0, f.contacted_pitch, &[]);
-    }
-
-    // Gat_b: poly space between neighbouring stripes, whatever their nets
-    for c in 0..n.saturating_sub(1) {
-        m.at_least(&format!("Gat_b: poly stripes {c} and {}", c + 1), &[(1, gate_x[c + 1]), (-1, gate_x[c])], 0, f.gate_length + r.gat_b, &[]);
-    }
-
-    // cell edges: device Activ and poly keep half their spacing inside
-    m.at_least("left edge: Activ inset half Act_b", &[(1, gate_x[0])], -f.diffusion_end, f.activ_inset, &[]);
-    m.at_least("right edge: Activ inset half Act_b", &[(site, width), (-1, gate_x[n - 1])], -(f.gate_length + f.diffusion_end), f.activ_inset, &[]);
-    m.at_least("left edge: poly inset half Gat_b", &[(1, gate_x[0])], 0, f.poly_inset, &[]);
-
-    // vertical stack: NMOS row, lower track, middle track over the poly spines, upper track, PMOS row
-    let nmos_top = m.coord("nmos_top", f.nmos_floor + f.tallest_nmos(), f.nmos_ceiling);
-    let pmos_bottom = m.coord("pmos_bottom", f.pmos_floor, f.pmos_ceiling - f.tallest_pmos());
-    let lower_y = m.coord("lower_bar_y", 0, t.row.row_height);
-    m.at_least("Gat_d: poly spines above NMOS Activ", &[(1, lower_y), (-1, nmos_top)], f.spine_offset, r.gat_d, &[]);
-    m.at_least("Gat_d: poly spines below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(f.spine_offset + f.spine_height), r.gat_d, &[]);
-    m.at_least("Cnt_e: gate contacts above NMOS Activ", &[(1, lower_y), (-1, nmos_top)], f.gate_contact_offset, r.cnt_e, &[]);
-    m.at_least("Cnt_e: gate contacts below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(f.gate_contact_offset + r.cnt_a), r.cnt_e, &[]);
-    // straps end M1_c1 past their outer contacts, Cnt_c inside the Activ edge
-    let strap_overhang = r.cnt_c - r.m1_c1;
-    m.at_least("M1_b: middle track below the PMOS straps", &[(1, pmos_bottom), (-1, lower_y)], strap_overhang - (f.a_bar_offset + f.bar_height), r.m1_b, &[]);
-    m.at_least("M1_b: middle track above the NMOS straps", &[(1, lower_y), (-1, nmos_top)], f.a_bar_offset + strap_overhang, r.m1_b, &[]);
-    m.at_least("M1_b: inner VSS strap keeps a contact below the lower track", &[(1, lower_y), (-1, nmos_top)], -(r.m1_b + r.m1_c1 + r.cnt_a) + f.shortest_nmos(), r.cnt_c, &[]);
-    m.at_least("M1_b: inner VDD strap keeps a contact above the upper track", &[(1, pmos_bottom), (-1, lower_y)], f.shortest_pmos() - (f.upper_bar_top_offset + r.m1_b + r.m1_c1 + r.cnt_a), r.cnt_c, &[]);
-
-    // Metal1 and poly spans of each stage
-    let span = |m: &mut CpText, name: &str, inset: Nm| -> Span {
-        let lo = m.coord(&format!("{name}_lo"), 0, extent);
-        let hi = m.coord(&format!("{name}_hi"), 0, extent);
-        m.at_least(&format!("{name}: M1_a width"), &[(1, hi), (-1, lo)], 0, r.m1_a, &[]);
-        m.at_least(&format!("{name}: left inset"), &[(1, lo)], 0, inset, &[]);
-        m.at_least(&format!("{name}: right inset"), &[(site, width), (-1, hi)], 0, inset, &[]);
-        Span { lo, hi }
-    };
-    let mut lower = Vec::new();
-    let mut upper = Vec::new();
-    let mut gate_bar = Vec::new();
-    let mut spine = Vec::new();
-    let mut join = Vec::new();
-    for s in 0..f.stages.len() {
-        lower.push(span(&mut m, &format!("stage_{s}_lower"), f.metal_inset));
-        upper.push(span(&mut m, &format!("stage_{s}_upper"), f.metal_inset));
-        gate_bar.push(span(&mut m, &format!("stage_{s}_gate"), f.metal_inset));
-        spine.push(span(&mut m, &format!("stage_{s}_spine"), f.poly_inset));
-        join.push(m.coord(&format!("stage_{s}_join_x"), 0, extent));
-    }
-
-    // each stage's output tracks cover its drain straps and meet at its join
-    let strap_lo_left = -(r.cnt_f + r.cnt_a + r.m1_c1);
-    let strap_hi_left = -(r.cnt_f - r.m1_c1);
-    let strap_lo_right = f.gate_length + r.cnt_f - r.m1_c1;
-    let strap_hi_right = f.gate_length + r.cnt_f + r.cnt_a + r.m1_c1;
-    for (s, stage) in f.stages.iter().enumerate() {
-        for (bar, has, drain_left, row) in [(lower[s], &has_nmos, &nmos_drain_left, "NMOS"), (upper[s], &has_pmos, &pmos_drain_left, "PMOS")] {
-            for c in stage.first_column..stage.first_column + stage.columns {
-                let g = gate_x[c];
-                let left = [has[c].lit(), drain_left[c].lit()];
-                let right = [has[c].lit(), drain_left[c].not()];
-                m.at_least(&format!("{row} drain strap left of column {c} under its track (lo)"), &[(1, g), (-1, bar.lo)], strap_lo_left, 0, &left);
-                m.at_least(&format!("{row} drain strap left of column {c} under its track (hi)"), &[(1, bar.hi), (-1, g)], -strap_hi_left, 0, &left);
-                m.at_least(&format!("{row} drain strap right of column {c} under its track (lo)"), &[(1, g), (-1, bar.lo)], strap_lo_right, 0, &right);
-                m.at_least(&format!("{row} drain strap right of column {c} under its track (hi)"), &[(1, bar.hi), (-1, g)], -strap_hi_right, 0, &right);
-            }
-            m.at_least(&format!("stage {s} {row} track reaches its join (lo)"), &[(1, join[s]), (-1, bar.lo)], 0, 0, &[]);
-            m.at_least(&format!("stage {s} {row} track reaches its join (hi)"), &[(1, bar.hi), (-1, join[s])], -f.strap_width, 0, &[]);
-        }
-    }
-
-    // M1_b along the tracks: stages in chain order, and on the middle track each gate bar, then
-    // the join that carries the stage's output on to the next gate bar
-    for s in 0..last {
-        m.at_least(&format!("M1_b: lower track, stage {s} before stage {}", s + 1), &[(1, lower[s + 1].lo), (-1, lower[s].hi)], 0, r.m1_b, &[]);
-        m.at_least(&format!("M1_b: upper track, stage {s} before stage {}", s + 1), &[(1, upper[s + 1].lo), (-1, upper[s].hi)], 0, r.m1_b, &[]);
-        m.equal(&format!("stage {} gate bar starts at the join of stage {s}", s + 1), &[(1, join[s]), (-1, gate_bar[s + 1].lo)], 0, 0, &[]);
-        m.at_least(&format!("stage {} gate bar covers the join of stage {s}", s + 1), &[(1, gate_bar[s + 1].hi), (-1, join[s])], -f.strap_width, 0, &[]);
-    }
-    for s in 0..=last {
-        m.at_least(&format!("M1_b: middle track, stage {s} gate bar before its join"), &[(1, join[s]), (-1, gate_bar[s].hi)], 0, r.m1_b, &[]);
-    }
-
-    // poly spines join each stage's stripes and hold a gate contact under the stage's gate bar
-    let contact_room = r.cnt_a;
-    for (s, stage) in f.stages.iter().enumerate() {
-        let (first, end) = (stage.first_column, stage.first_column + stage.columns - 1);
-        let (sp, bar) = (spine[s], gate_bar[s]);
-        m.at_least(&format!("stage {s} spine reaches its first stripe"), &[(1, gate_x[first]), (-1, sp.lo)], 0, 0, &[]);
-        m.at_least(&format!("stage {s} spine reaches its last stripe"), &[(1, sp.hi), (-1, gate_x[end])], -f.gate_length, 0, &[]);
-        m.at_least(&format!("Cnt_d: stage {s} spine encloses a gate contact"), &[(1, sp.hi), (-1, sp.lo)], 0, contact_room + 2 * r.cnt_d, &[]);
-        m.at_least(&format!("M1_c1: stage {s} gate bar encloses a gate contact"), &[(1, bar.hi), (-1, bar.lo)], 0, contact_room + 2 * r.m1_c1, &[]);
-        m.at_least(&format!("stage {s} gate contact under its bar and on its spine (1)"), &[(1, sp.hi), (-1, bar.lo)], 0, r.m1_c1 + contact_room + r.cnt_d, &[]);
-        m.at_least(&format!("stage {s} gate contact under its bar and on its spine (2)"), &[(1, bar.hi), (-1, sp.lo)], 0, r.cnt_d + contact_room + r.m1_c1, &[]);
-        if s < last {
-            let next = stage.first_column + stage.columns;
-            m.at_least(&format!("Gat_b: stage {s} spine and the first stripe of stage {}", s + 1), &[(1, gate_x[next]), (-1, sp.hi)], 0, r.gat_b, &[]);
-            m.at_least(&format!("Gat_b: stage {} spine and the last stripe of stage {s}", s + 1), &[(1, spine[s + 1].lo), (-1, gate_x[end])], -f.gate_length, r.gat_b, &[]);
-            m.at_least(&format!("Gat_b: spines of stages {s} and {}", s + 1), &[(1, spine[s + 1].lo), (-1, sp.hi)], 0, r.gat_b, &[]);
-        }
-    }
-
-    // pin access: two Metal2 tracks with via enclosure at every site phase, on the input's gate bar
-    // and on the output's tracks
-    let (pin_in, pin_out) = (gate_bar[0], (lower[last], upper[last]));
-    let phases = track_phases(t, extent);
-    for (k, tracks) in phases.iter().enumerate() {
-        let mut in_uses = Vec::new();
-        let mut out_uses = Vec::new();
-        for (j, &x) in tracks.iter().enumerate() {
-            let in_use = m.bool(&format!("pin_in_phase_{k}_track_{j}"));
-            m.at_least(&format!("V1_c1: via on the input at phase {k} track {j} (lo)"), &[(-1, pin_in.lo)], x - f.via_reach, 0, &[in_use.lit()]);
-            m.at_least(&format!("V1_c1: via on the input at phase {k} track {j} (hi)"), &[(1, pin_in.hi)], -(x + f.via_reach), 0, &[in_use.lit()]);
-            in_uses.push((1, in_use));
-
-            let on_lower = m.bool(&format!("pin_out_phase_{k}_track_{j}_lower"));
-            let on_upper = m.bool(&format!("pin_out_phase_{k}_track_{j}_upper"));
-            for (bar, var, which) in [(pin_out.0, on_lower, "lower"), (pin_out.1, on_upper, "upper")] {
-                m.at_least(&format!("V1_c1: via on the output's {which} track at phase {k} track {j} (lo)"), &[(-1, bar.lo)], x - f.via_reach, 0, &[var.lit()]);
-                m.at_least(&format!("V1_c1: via on the output's {which} track at phase {k} track {j} (hi)"), &[(1, bar.hi)], -(x + f.via_reach), 0, &[var.lit()]);
-            }
-            let out_use = m.bool(&format!("pin_out_phase_{k}_track_{j}"));
-            m.bool_or(&format!("output track {j} at phase {k} lands on an output track"), &[on_lower.lit(), on_upper.lit()], &[out_use.lit()]);
-            out_uses.push((1, out_use));
-        }
-        m.at_least(&format!("input holds two tracks at phase {k}"), &in_uses, 0, 2, &[]);
-        m.at_least(&format!("output holds two tracks at phase {k}"), &out_uses, 0, 2, &[]);
-    }
-
-    // objective: width first, then the output's drain diffusion and Metal1 area
-    let mut second: Vec<(i64, Var)> = Vec::new();
-    let shared_width = f.contacted_pitch - f.gate_length;
-    let out = &f.stages[last];
-    let (first, end) = (out.first_column, out.first_column + out.columns);
-    for (has, drain_left, share, finger, row) in [(&has_pmos, &pmos_drain_left, &pmos_share, out.pmos_finger, "pmos"), (&has_nmos, &nmos_drain_left, &nmos_share, out.nmos_finger, "nmos")] {
-        let strap_area = f.strap_width * finger;
-        for c in first..end {
-            // an end or broken drain: left side
-            let left_alone = m.bool(&format!("{row}_drain_alone_left_{c}"));
-            let mut terms = vec![(1, has[c]), (1, drain_left[c]), (-1, left_alone)];
-            if c > 0 {
-                terms.push((-1, share[c - 1]));
-            }
-            m.linear(&format!("{row} lone drain left of column {c}"), &terms, 0, i64::MIN, 1, &[]);
-            second.push((f.diffusion_end * finger + strap_area, left_alone));
-
-            // an end or broken drain: right side
-            let right_alone = m.bool(&format!("{row}_drain_alone_right_{c}"));
-            let mut terms = vec![(1, has[c]), (-1, drain_left[c]), (-1, right_alone)];
-            if c + 1 < n {
-                terms.push((-1, share[c]));
-            }
-            m.linear(&format!("{row} lone drain right of column {c}"), &terms, 0, i64::MIN, 0, &[]);
-            second.push((f.diffusion_end * finger + strap_area, right_alone));
-        }
-        for c in first..end.saturating_sub(1) {
-            let shared_drain = m.bool(&format!("{row}_drain_shared_{c}"));
-            m.linear(&format!("{row} shared drain between columns {c} and {}", c + 1), &[(1, share[c]), (1, drain_left[c + 1]), (-1, shared_drain)], 0, i64::MIN, 1, &[]);
-            second.push((shared_width * finger + strap_area, shared_drain));
-        }
-    }
-    for bar in [pin_out.0, pin_out.1] {
-        second.push((f.bar_height, bar.hi));
-        second.push((-f.bar_height, bar.lo));
-    }
-
-    let second_max: i64 = 2 * (n as i64 + 1) * (shared_width.max(f.diffusion_end) + f.strap_width) * (f.tallest_pmos() + f.tallest_nmos()) + 2 * f.bar_height * extent;
-    let width_weight = 10_i64.pow((second_max as f64).log10().floor() as u32 + 1);
-    let mut objective = vec![(width_weight, width)];
-    objective.extend(second);
-
-    let variables = m.names.len();
-    let constraints = m.constraint_count;
+    let model = emitter.model;
+    let variables = model.names.len();
+    let constraints = model.constraint_count;
     let mut text = format!("# CP-SAT model of {} written by hfo model; width weight {width_weight}\n", cell.name);
-    text.push_str(&m.finish(&objective));
+    text.push_str(&model.finish(&objective));
     Ok(Emitted {
         text,
         meta: ModelMeta {
@@ -721,4 +543,275 @@ pub fn emit(t: &Template, cell: &Subckt) -> Result<Emitted> {
         variables,
         constraints,
     })
+}
+
+impl Emitter<'_> {
+    // gate columns
+    fn gate_columns(&mut self) -> Columns {
+        let (model, frame, extent) = (&mut self.model, self.frame, self.extent);
+        let gate_x: Vec<Var> = (0..frame.columns).map(|c| model.coord(&format!("col_{c}_gate_x"), 0, extent)).collect();
+        let mut has_pmos = Vec::new();
+        let mut has_nmos = Vec::new();
+        for c in 0..frame.columns {
+            let stage = &frame.stages[frame.stage_of(c)];
+            has_pmos.push(model.bool(&format!("col_{c}_is_{}", stage.pmos.to_lowercase())));
+            has_nmos.push(model.bool(&format!("col_{c}_is_{}", stage.nmos.to_lowercase())));
+        }
+        let pmos_drain_left: Vec<Var> = (0..frame.columns).map(|c| model.bool(&format!("col_{c}_pmos_drain_left"))).collect();
+        let nmos_drain_left: Vec<Var> = (0..frame.columns).map(|c| model.bool(&format!("col_{c}_nmos_drain_left"))).collect();
+        for c in 0..frame.columns {
+            model.bool_or(&format!("column {c} carries a finger"), &[has_pmos[c].lit(), has_nmos[c].lit()], &[]);
+        }
+        for stage in &frame.stages {
+            let range = stage.first_column..stage.first_column + stage.columns;
+            let pmos_terms: Vec<(i64, Var)> = range.clone().map(|c| (1, has_pmos[c])).collect();
+            let nmos_terms: Vec<(i64, Var)> = range.map(|c| (1, has_nmos[c])).collect();
+            model.equal(&format!("{} fingers of {}", stage.pmos_fingers, stage.pmos), &pmos_terms, 0, stage.pmos_fingers as i64, &[]);
+            model.equal(&format!("{} fingers of {}", stage.nmos_fingers, stage.nmos), &nmos_terms, 0, stage.nmos_fingers as i64, &[]);
+        }
+        Columns { gate_x, has_pmos, has_nmos, pmos_drain_left, nmos_drain_left }
+    }
+
+    // contacted pitch and diffusion
+    fn diffusion(&mut self, columns: &Columns) -> (Vec<Var>, Vec<Var>) {
+        let (model, frame) = (&mut self.model, self.frame);
+        let gate_x = &columns.gate_x;
+        let gaps = frame.columns.saturating_sub(1);
+        let mut shares: Vec<Vec<Var>> = Vec::new();
+        for (has, drain_left, row) in [(&columns.has_pmos, &columns.pmos_drain_left, "pmos"), (&columns.has_nmos, &columns.nmos_drain_left, "nmos")] {
+            let mut share = Vec::new();
+            for c in 0..gaps {
+                let (left_gate, right_gate) = (gate_x[c], gate_x[c + 1]);
+                let shared = model.bool(&format!("gap_{c}_{row}_shared"));
+                let broken = model.bool(&format!("gap_{c}_{row}_broken"));
+                model.bool_or(&format!("gap {c}: shared {row} diffusion needs a finger on the left"), &[has[c].lit()], &[shared.lit()]);
+                model.bool_or(&format!("gap {c}: shared {row} diffusion needs a finger on the right"), &[has[c + 1].lit()], &[shared.lit()]);
+                if frame.stage_of(c) == frame.stage_of(c + 1) {
+                    model.bool_or(&format!("gap {c}: shared {row} diffusion joins drain to drain or source to source"), &[drain_left[c].lit(), drain_left[c + 1].lit()], &[shared.lit()]);
+                    model.bool_or(&format!("gap {c}: shared {row} diffusion, other pairing"), &[drain_left[c].not(), drain_left[c + 1].not()], &[shared.lit()]);
+                } else {
+                    // the stages' drains are different nets, so only their supplies can meet
+                    model.bool_or(&format!("gap {c}: {row} diffusion shared between stages is a supply on the left"), &[drain_left[c].lit()], &[shared.lit()]);
+                    model.bool_or(&format!("gap {c}: {row} diffusion shared between stages is a supply on the right"), &[drain_left[c + 1].not()], &[shared.lit()]);
+                }
+                model.linear(&format!("gap {c}: {row} fingers on both sides either share or break"), &[(1, has[c]), (1, has[c + 1]), (-1, shared), (-1, broken)], 0, i64::MIN, 1, &[]);
+                model.equal(&format!("gap {c}: contacted pitch Gat_a + 2 Cnt_f + Cnt_a under shared {row} diffusion"), &[(1, right_gate), (-1, left_gate)], 0, frame.contacted_pitch, &[shared.lit()]);
+                model.at_least(&format!("gap {c}: {row} diffusion break Act_b with Cnt_c, Cnt_a, Cnt_f on both sides"), &[(1, right_gate), (-1, left_gate)], 0, frame.break_pitch, &[broken.lit()]);
+                share.push(shared);
+            }
+            shares.push(share);
+        }
+        for c in 0..gaps {
+            model.at_least(&format!("gap {c}: contacted pitch Gat_a + 2 Cnt_f + Cnt_a"), &[(1, gate_x[c + 1]), (-1, gate_x[c])], 0, frame.contacted_pitch, &[]);
+        }
+        (shares[0].clone(), shares[1].clone())
+    }
+
+    // Gat_b
+    fn poly_space(&mut self, gate_x: &[Var]) {
+        // every pair of neighbouring stripes, whatever their nets
+        for c in 0..self.frame.columns.saturating_sub(1) {
+            self.model.at_least(&format!("Gat_b: poly stripes {c} and {}", c + 1), &[(1, gate_x[c + 1]), (-1, gate_x[c])], 0, self.frame.gate_length + self.rules.gat_b, &[]);
+        }
+    }
+
+    // cell edges
+    fn cell_edges(&mut self, gate_x: &[Var]) {
+        let (model, frame) = (&mut self.model, self.frame);
+        let last_gate = gate_x[frame.columns - 1];
+        model.at_least("left edge: Activ inset half Act_b", &[(1, gate_x[0])], -frame.diffusion_end, frame.activ_inset, &[]);
+        model.at_least("right edge: Activ inset half Act_b", &[(self.site, self.width), (-1, last_gate)], -(frame.gate_length + frame.diffusion_end), frame.activ_inset, &[]);
+        model.at_least("left edge: poly inset half Gat_b", &[(1, gate_x[0])], 0, frame.poly_inset, &[]);
+    }
+
+    // vertical stack
+    fn vertical_stack(&mut self) {
+        // From the bottom: the NMOS row, the lower track, the middle track over the poly spines,
+        // the upper track and the PMOS row.
+        let (model, rules, frame) = (&mut self.model, self.rules, self.frame);
+        let nmos_top = model.coord("nmos_top", frame.nmos_floor + frame.tallest_nmos(), frame.nmos_ceiling);
+        let pmos_bottom = model.coord("pmos_bottom", frame.pmos_floor, frame.pmos_ceiling - frame.tallest_pmos());
+        let lower_y = model.coord("lower_bar_y", 0, self.template.row.row_height);
+        model.at_least("Gat_d: poly spines above NMOS Activ", &[(1, lower_y), (-1, nmos_top)], frame.spine_offset, rules.gat_d, &[]);
+        model.at_least("Gat_d: poly spines below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(frame.spine_offset + frame.spine_height), rules.gat_d, &[]);
+        model.at_least("Cnt_e: gate contacts above NMOS Activ", &[(1, lower_y), (-1, nmos_top)], frame.gate_contact_offset, rules.cnt_e, &[]);
+        model.at_least("Cnt_e: gate contacts below PMOS Activ", &[(1, pmos_bottom), (-1, lower_y)], -(frame.gate_contact_offset + rules.cnt_a), rules.cnt_e, &[]);
+
+        // straps end M1_c1 past their outer contacts, Cnt_c inside the Activ edge
+        let strap_overhang = rules.cnt_c - rules.m1_c1;
+        model.at_least("M1_b: middle track below the PMOS straps", &[(1, pmos_bottom), (-1, lower_y)], strap_overhang - (frame.a_bar_offset + frame.bar_height), rules.m1_b, &[]);
+        model.at_least("M1_b: middle track above the NMOS straps", &[(1, lower_y), (-1, nmos_top)], frame.a_bar_offset + strap_overhang, rules.m1_b, &[]);
+        model.at_least("M1_b: inner VSS strap keeps a contact below the lower track", &[(1, lower_y), (-1, nmos_top)], -(rules.m1_b + rules.m1_c1 + rules.cnt_a) + frame.shortest_nmos(), rules.cnt_c, &[]);
+        model.at_least("M1_b: inner VDD strap keeps a contact above the upper track", &[(1, pmos_bottom), (-1, lower_y)], frame.shortest_pmos() - (frame.upper_bar_top_offset + rules.m1_b + rules.m1_c1 + rules.cnt_a), rules.cnt_c, &[]);
+    }
+
+    // Metal1 and poly spans
+    fn stage_spans(&mut self) -> Spans {
+        let frame = self.frame;
+        let mut spans = Spans { lower: Vec::new(), upper: Vec::new(), gate_bar: Vec::new(), spine: Vec::new(), join: Vec::new() };
+        for s in 0..frame.stages.len() {
+            spans.lower.push(self.span(&format!("stage_{s}_lower"), frame.metal_inset));
+            spans.upper.push(self.span(&format!("stage_{s}_upper"), frame.metal_inset));
+            spans.gate_bar.push(self.span(&format!("stage_{s}_gate"), frame.metal_inset));
+            spans.spine.push(self.span(&format!("stage_{s}_spine"), frame.poly_inset));
+            spans.join.push(self.model.coord(&format!("stage_{s}_join_x"), 0, self.extent));
+        }
+        spans
+    }
+
+    fn span(&mut self, name: &str, inset: Nm) -> Span {
+        let model = &mut self.model;
+        let lo = model.coord(&format!("{name}_lo"), 0, self.extent);
+        let hi = model.coord(&format!("{name}_hi"), 0, self.extent);
+        model.at_least(&format!("{name}: M1_a width"), &[(1, hi), (-1, lo)], 0, self.rules.m1_a, &[]);
+        model.at_least(&format!("{name}: left inset"), &[(1, lo)], 0, inset, &[]);
+        model.at_least(&format!("{name}: right inset"), &[(self.site, self.width), (-1, hi)], 0, inset, &[]);
+        Span { lo, hi }
+    }
+
+    // drain straps under the tracks
+    fn drain_straps(&mut self, columns: &Columns, spans: &Spans) {
+        let (model, rules, frame) = (&mut self.model, self.rules, self.frame);
+        let strap_lo_left = -(rules.cnt_f + rules.cnt_a + rules.m1_c1);
+        let strap_hi_left = -(rules.cnt_f - rules.m1_c1);
+        let strap_lo_right = frame.gate_length + rules.cnt_f - rules.m1_c1;
+        let strap_hi_right = frame.gate_length + rules.cnt_f + rules.cnt_a + rules.m1_c1;
+        for (s, stage) in frame.stages.iter().enumerate() {
+            for (bar, has, drain_left, row) in [(spans.lower[s], &columns.has_nmos, &columns.nmos_drain_left, "NMOS"), (spans.upper[s], &columns.has_pmos, &columns.pmos_drain_left, "PMOS")] {
+                for c in stage.first_column..stage.first_column + stage.columns {
+                    let gate = columns.gate_x[c];
+                    let left = [has[c].lit(), drain_left[c].lit()];
+                    let right = [has[c].lit(), drain_left[c].not()];
+                    model.at_least(&format!("{row} drain strap left of column {c} under its track (lo)"), &[(1, gate), (-1, bar.lo)], strap_lo_left, 0, &left);
+                    model.at_least(&format!("{row} drain strap left of column {c} under its track (hi)"), &[(1, bar.hi), (-1, gate)], -strap_hi_left, 0, &left);
+                    model.at_least(&format!("{row} drain strap right of column {c} under its track (lo)"), &[(1, gate), (-1, bar.lo)], strap_lo_right, 0, &right);
+                    model.at_least(&format!("{row} drain strap right of column {c} under its track (hi)"), &[(1, bar.hi), (-1, gate)], -strap_hi_right, 0, &right);
+                }
+                model.at_least(&format!("stage {s} {row} track reaches its join (lo)"), &[(1, spans.join[s]), (-1, bar.lo)], 0, 0, &[]);
+                model.at_least(&format!("stage {s} {row} track reaches its join (hi)"), &[(1, bar.hi), (-1, spans.join[s])], -frame.strap_width, 0, &[]);
+            }
+        }
+    }
+
+    // M1_b along the tracks
+    fn track_order(&mut self, spans: &Spans) {
+        // The stages follow in chain order on every track. On the middle track each gate bar
+        // comes before the join that carries its stage's output on to the next gate bar.
+        let (model, rules, frame, last) = (&mut self.model, self.rules, self.frame, self.last);
+        let (lower, upper, gate_bar, join) = (&spans.lower, &spans.upper, &spans.gate_bar, &spans.join);
+        for s in 0..last {
+            model.at_least(&format!("M1_b: lower track, stage {s} before stage {}", s + 1), &[(1, lower[s + 1].lo), (-1, lower[s].hi)], 0, rules.m1_b, &[]);
+            model.at_least(&format!("M1_b: upper track, stage {s} before stage {}", s + 1), &[(1, upper[s + 1].lo), (-1, upper[s].hi)], 0, rules.m1_b, &[]);
+            model.equal(&format!("stage {} gate bar starts at the join of stage {s}", s + 1), &[(1, join[s]), (-1, gate_bar[s + 1].lo)], 0, 0, &[]);
+            model.at_least(&format!("stage {} gate bar covers the join of stage {s}", s + 1), &[(1, gate_bar[s + 1].hi), (-1, join[s])], -frame.strap_width, 0, &[]);
+        }
+        for s in 0..=last {
+            model.at_least(&format!("M1_b: middle track, stage {s} gate bar before its join"), &[(1, join[s]), (-1, gate_bar[s].hi)], 0, rules.m1_b, &[]);
+        }
+    }
+
+    // poly spines
+    fn poly_spines(&mut self, gate_x: &[Var], spans: &Spans) {
+        let (model, rules, frame, last) = (&mut self.model, self.rules, self.frame, self.last);
+        let contact_room = rules.cnt_a;
+        for (s, stage) in frame.stages.iter().enumerate() {
+            let (first_column, last_column) = (stage.first_column, stage.first_column + stage.columns - 1);
+            let (spine, bar) = (spans.spine[s], spans.gate_bar[s]);
+            model.at_least(&format!("stage {s} spine reaches its first stripe"), &[(1, gate_x[first_column]), (-1, spine.lo)], 0, 0, &[]);
+            model.at_least(&format!("stage {s} spine reaches its last stripe"), &[(1, spine.hi), (-1, gate_x[last_column])], -frame.gate_length, 0, &[]);
+            model.at_least(&format!("Cnt_d: stage {s} spine encloses a gate contact"), &[(1, spine.hi), (-1, spine.lo)], 0, contact_room + 2 * rules.cnt_d, &[]);
+            model.at_least(&format!("M1_c1: stage {s} gate bar encloses a gate contact"), &[(1, bar.hi), (-1, bar.lo)], 0, contact_room + 2 * rules.m1_c1, &[]);
+            model.at_least(&format!("stage {s} gate contact under its bar and on its spine (1)"), &[(1, spine.hi), (-1, bar.lo)], 0, rules.m1_c1 + contact_room + rules.cnt_d, &[]);
+            model.at_least(&format!("stage {s} gate contact under its bar and on its spine (2)"), &[(1, bar.hi), (-1, spine.lo)], 0, rules.cnt_d + contact_room + rules.m1_c1, &[]);
+
+            // Gat_b to the next stage
+            if s < last {
+                let next = stage.first_column + stage.columns;
+                let next_spine = spans.spine[s + 1];
+                model.at_least(&format!("Gat_b: stage {s} spine and the first stripe of stage {}", s + 1), &[(1, gate_x[next]), (-1, spine.hi)], 0, rules.gat_b, &[]);
+                model.at_least(&format!("Gat_b: stage {} spine and the last stripe of stage {s}", s + 1), &[(1, next_spine.lo), (-1, gate_x[last_column])], -frame.gate_length, rules.gat_b, &[]);
+                model.at_least(&format!("Gat_b: spines of stages {s} and {}", s + 1), &[(1, next_spine.lo), (-1, spine.hi)], 0, rules.gat_b, &[]);
+            }
+        }
+    }
+
+    // pin access
+    fn pin_access(&mut self, spans: &Spans) {
+        // The input's gate bar and the output's tracks must each hold two Metal2 tracks with V1
+        // enclosure at every site phase, because the cell can be placed on any site.
+        let (model, frame, last) = (&mut self.model, self.frame, self.last);
+        let pin_in = spans.gate_bar[0];
+        let (out_lower, out_upper) = (spans.lower[last], spans.upper[last]);
+        let phases = track_phases(self.template, self.extent);
+        for (phase, tracks) in phases.iter().enumerate() {
+            let mut in_uses = Vec::new();
+            let mut out_uses = Vec::new();
+            for (track, &x) in tracks.iter().enumerate() {
+                let in_use = model.bool(&format!("pin_in_phase_{phase}_track_{track}"));
+                model.at_least(&format!("V1_c1: via on the input at phase {phase} track {track} (lo)"), &[(-1, pin_in.lo)], x - frame.via_reach, 0, &[in_use.lit()]);
+                model.at_least(&format!("V1_c1: via on the input at phase {phase} track {track} (hi)"), &[(1, pin_in.hi)], -(x + frame.via_reach), 0, &[in_use.lit()]);
+                in_uses.push((1, in_use));
+
+                let on_lower = model.bool(&format!("pin_out_phase_{phase}_track_{track}_lower"));
+                let on_upper = model.bool(&format!("pin_out_phase_{phase}_track_{track}_upper"));
+                for (bar, on_bar, which) in [(out_lower, on_lower, "lower"), (out_upper, on_upper, "upper")] {
+                    model.at_least(&format!("V1_c1: via on the output's {which} track at phase {phase} track {track} (lo)"), &[(-1, bar.lo)], x - frame.via_reach, 0, &[on_bar.lit()]);
+                    model.at_least(&format!("V1_c1: via on the output's {which} track at phase {phase} track {track} (hi)"), &[(1, bar.hi)], -(x + frame.via_reach), 0, &[on_bar.lit()]);
+                }
+                let out_use = model.bool(&format!("pin_out_phase_{phase}_track_{track}"));
+                model.bool_or(&format!("output track {track} at phase {phase} lands on an output track"), &[on_lower.lit(), on_upper.lit()], &[out_use.lit()]);
+                out_uses.push((1, out_use));
+            }
+            model.at_least(&format!("input holds two tracks at phase {phase}"), &in_uses, 0, 2, &[]);
+            model.at_least(&format!("output holds two tracks at phase {phase}"), &out_uses, 0, 2, &[]);
+        }
+    }
+
+    // objective
+    fn objective(&mut self, columns: &Columns, pmos_share: &[Var], nmos_share: &[Var], spans: &Spans) -> (i64, Vec<(i64, Var)>) {
+        // Width comes first, then the output's drain diffusion and Metal1 area. The width weight
+        // is a power of ten above the largest area, so the decoder reads the width by division.
+        let (model, frame, last) = (&mut self.model, self.frame, self.last);
+        let mut second: Vec<(i64, Var)> = Vec::new();
+        let shared_width = frame.contacted_pitch - frame.gate_length;
+        let out = &frame.stages[last];
+        let (first, end) = (out.first_column, out.first_column + out.columns);
+        for (has, drain_left, share, finger, row) in [(&columns.has_pmos, &columns.pmos_drain_left, pmos_share, out.pmos_finger, "pmos"), (&columns.has_nmos, &columns.nmos_drain_left, nmos_share, out.nmos_finger, "nmos")] {
+            let strap_area = frame.strap_width * finger;
+            for c in first..end {
+                // lone drain on the left
+                let left_alone = model.bool(&format!("{row}_drain_alone_left_{c}"));
+                let mut terms = vec![(1, has[c]), (1, drain_left[c]), (-1, left_alone)];
+                if c > 0 {
+                    terms.push((-1, share[c - 1]));
+                }
+                model.linear(&format!("{row} lone drain left of column {c}"), &terms, 0, i64::MIN, 1, &[]);
+                second.push((frame.diffusion_end * finger + strap_area, left_alone));
+
+                // lone drain on the right
+                let right_alone = model.bool(&format!("{row}_drain_alone_right_{c}"));
+                let mut terms = vec![(1, has[c]), (-1, drain_left[c]), (-1, right_alone)];
+                if c + 1 < frame.columns {
+                    terms.push((-1, share[c]));
+                }
+                model.linear(&format!("{row} lone drain right of column {c}"), &terms, 0, i64::MIN, 0, &[]);
+                second.push((frame.diffusion_end * finger + strap_area, right_alone));
+            }
+            for c in first..end.saturating_sub(1) {
+                let shared_drain = model.bool(&format!("{row}_drain_shared_{c}"));
+                model.linear(&format!("{row} shared drain between columns {c} and {}", c + 1), &[(1, share[c]), (1, drain_left[c + 1]), (-1, shared_drain)], 0, i64::MIN, 1, &[]);
+                second.push((shared_width * finger + strap_area, shared_drain));
+            }
+        }
+        for bar in [spans.lower[last], spans.upper[last]] {
+            second.push((frame.bar_height, bar.hi));
+            second.push((-frame.bar_height, bar.lo));
+        }
+
+        let second_max: i64 = 2 * (frame.columns as i64 + 1) * (shared_width.max(frame.diffusion_end) + frame.strap_width) * (frame.tallest_pmos() + frame.tallest_nmos()) + 2 * frame.bar_height * self.extent;
+        let width_weight = 10_i64.pow((second_max as f64).log10().floor() as u32 + 1);
+        let mut objective = vec![(width_weight, self.width)];
+        objective.extend(second);
+        (width_weight, objective)
+    }
 }
