@@ -334,6 +334,9 @@ impl Frame {
                     bail!("{}: {} nm folds into no fingers between {narrowest} and {widest} nm on the {grid} nm grid", device.name, device.w);
                 }
             }
+            if fingers > i64::from(crate::cdl::MAX_FINGERS) {
+                bail!("{}: {} nm folds into {fingers} fingers of at most {widest} nm, above the {} a cell device may have", device.name, device.w, crate::cdl::MAX_FINGERS);
+            }
             if device.w / fingers < narrowest {
                 bail!("{}: {} nm in {fingers} fingers is below the {narrowest} nm a contacted finger needs", device.name, device.w);
             }

@@ -155,3 +155,11 @@ fn poly_gap_names_its_rule() {
     }
     assert_eq!(hfo::measure::poly_gap(&reversed, &emitted.meta).0, 180);
 }
+
+#[test]
+fn folding_past_the_finger_limit_fails() {
+    // 96 um of PMOS in fingers of at most 1.24 um needs 78 fingers
+    let error = emit(&template(), &inverter("hfo_inv_3", "96u", "2.22u", 3)).err().unwrap().to_string();
+    assert!(error.contains("above the 64"), "{error}");
+    assert!(emit(&template(), &inverter("hfo_inv_3", "79.36u", "47.36u", 64)).is_ok());
+}
