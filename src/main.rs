@@ -40,6 +40,104 @@ fn common(args: &[String]) -> Result<Common> {
     Ok(c)
 }
 
+struct TemplateOptions {
+    pdk_root: Option<PathBuf>,
+    kit: String,
+    plan: PathBuf,
+    out: PathBuf,
+    report: PathBuf,
+    lef: Option<PathBuf>,
+    gds: Option<PathBuf>,
+    lyp: Option<PathBuf>,
+    rules: Option<PathBuf>,
+    tracks: Option<PathBuf>,
+}
+
+fn template_options(args: &[String]) -> Result<TemplateOptions> {
+    let mut options = TemplateOptions {
+        pdk_root: std::env::var_os("PDK_ROOT").map(PathBuf::from),
+        kit: "ihp-sg13g2".to_string(),
+        plan: PathBuf::from("cells/plan.toml"),
+        out: PathBuf::from("build/tech/sg13g2_template.toml"),
+        report: PathBuf::from("build/template/report.txt"),
+        lef: None,
+        gds: None,
+        lyp: None,
+        rules: None,
+        tracks: None,
+    };
+    let mut words = args.iter();
+    while let Some(flag) = words.next() {
+        let value = match words.next() {
+            Some(value) if !value.starts_with("--") => value.clone(),
+            _ => bail!("{flag} needs a value"),
+        };
+        match flag.as_str() {
+            "--pdk-root" => options.pdk_root = Some(value.into()),
+            "--kit" => options.kit = value,
+            "--plan" => options.plan = value.into(),
+            "--out" => options.out = value.into(),
+            "--report" => options.report = value.into(),
+            "--lef" => options.lef = Some(value.into()),
+            "--gds" => options.gds = Some(value.into()),
+            "--lyp" => options.lyp = Some(value.into()),
+            "--rules" => options.rules = Some(value.into()),
+            "--tracks" => options.tracks = Some(value.into()),
+            _ => bail!(
+                "unknown argument {flag}; hfo template takes --pdk-root --kit --plan --out --report \
+                 --lef --gds --lyp --rules --tracks, each with a value"
+            ),
+        }
+    }
+    Ok(options)
+}
+
+/// The kit's own files, each replaced by the one given on the command line if any.
+fn kit_files(options: &TemplateOptions) -> Result<hfo::template::KitFiles> {
+    let mut files = match (
+        &options.lef,
+        &options.gds,
+        &options.lyp,
+        &options.rules,
+        &options.tracks,
+    ) {
+        (Some(lef), Some(gds), Some(lyp), Some(rules), Some(tracks)) => hfo::template::KitFiles {
+            lef: lef.clone(),
+            gds: gds.clone(),
+            lyp: lyp.clone(),
+            rules: rules.clone(),
+            tracks: tracks.clone(),
+        },
+        _ => {
+            let pdk_root = options
+                .pdk_root
+                .as_ref()
+                .ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set; set it or give --pdk-root"))?;
+            hfo::template::KitFiles::for_kit(pdk_root, &options.kit)?
+        }
+    };
+    let overrides = [
+        (&options.lef, &mut files.lef),
+        (&options.gds, &mut files.gds),
+        (&options.lyp, &mut files.lyp),
+        (&options.rules, &mut files.rules),
+        (&options.tracks, &mut files.tracks),
+    ];
+    for (given, path) in overrides {
+        if let Some(given) = given {
+            *path = given.clone();
+        }
+    }
+    Ok(files)
+}
+
+fn template(args: &[String]) -> Result<()> {
+    let options = template_options(args)?;
+    let files = kit_files(&options)?;
+    let plan = Plan::load(&options.plan)?;
+    hfo::template::run(&files, &options.kit, &plan, &options.out, &options.report)
+}
+
 fn one_cell(c: &Common) -> Result<String> {
     match c.rest.as_slice() {
         [cell] => Ok(cell.clone()),
@@ -179,7 +277,7 @@ fn main() {
     let args: Vec<String> = std::env::args().collect();
     let rest = if args.len() > 2 { &args[2..] } else { &[] };
     let result = match args.get(1).map(String::as_str) {
-        Some("template") => hfo::template::run(rest),
+        Some("template") => template(rest),
         Some("model") => model(rest),
         Some("draw") => draw(rest),
         Some("enumerate") => enumerate(rest),

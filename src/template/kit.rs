@@ -1,0 +1,64 @@
+//! Where each kit keeps the files `hfo template` reads.
+
+use anyhow::{anyhow, Result};
+use std::path::{Path, PathBuf};
+
+pub struct KitFiles {
+    pub lef: PathBuf,
+    pub gds: PathBuf,
+    pub lyp: PathBuf,
+    pub rules: PathBuf,
+    pub tracks: PathBuf,
+}
+
+pub(super) struct Kit {
+    pub(super) name: &'static str,
+    lef: &'static str,
+    gds: &'static str,
+    lyp: &'static str,
+    rules: &'static str,
+    /// under $FLOW_HOME, the ORFS platform
+    tracks: &'static str,
+    pub(super) cell_prefix: &'static str,
+    pub(super) sampled_cells: &'static [&'static str],
+}
+
+const KITS: &[Kit] = &[Kit {
+    name: "ihp-sg13g2",
+    lef: "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+    gds: "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
+    lyp: "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp",
+    rules: "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+    tracks: "platforms/ihp-sg13g2/make_tracks.tcl",
+    cell_prefix: "sg13g2_",
+    sampled_cells: &["sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_buf_8"],
+}];
+
+pub(super) fn find_kit(name: &str) -> Result<&'static Kit> {
+    KITS.iter().find(|kit| kit.name == name).ok_or_else(|| {
+        let known: Vec<&str> = KITS.iter().map(|kit| kit.name).collect();
+        anyhow!(
+            "unknown kit {name}: hfo template knows only {}",
+            known.join(", ")
+        )
+    })
+}
+
+impl KitFiles {
+    pub fn for_kit(pdk_root: &Path, kit: &str) -> Result<KitFiles> {
+        let kit = find_kit(kit)?;
+        let flow_home = std::env::var_os("FLOW_HOME").ok_or_else(|| {
+            anyhow!(
+                "FLOW_HOME is not set; it names the ORFS flow directory holding {}",
+                kit.tracks
+            )
+        })?;
+        Ok(KitFiles {
+            lef: pdk_root.join(kit.lef),
+            gds: pdk_root.join(kit.gds),
+            lyp: pdk_root.join(kit.lyp),
+            rules: pdk_root.join(kit.rules),
+            tracks: Path::new(&flow_home).join(kit.tracks),
+        })
+    }
+}
