@@ -265,3 +265,83 @@ pub(super) fn agreed_row(cells: &[CellFacts], lef: &LefFacts) -> Result<Row> {
         tie_contact_offset: agree("tie contact offset", cells, |cell| cell.tie_contact_offset)?,
     })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::collections::BTreeMap;
+
+    /// A made-up cell; only the pSD side overhangs (left, right) vary.
+    fn cell(name: &str, device_side: (Nm, Nm), tie_side: (Nm, Nm)) -> CellFacts {
+        CellFacts {
+            name: name.to_string(),
+            width: 960,
+            rail_width: 300,
+            nwell_bottom: 1500,
+            nwell_top: 3900,
+            nwell_side: 300,
+            psd_device: (2300, 3600),
+            psd_tie: (-300, 300),
+            psd_device_side: device_side,
+            psd_tie_side: tie_side,
+            well_tie: (3300, 3600),
+            substrate_tie: (-150, 150),
+            tie_contact_offset: 180,
+        }
+    }
+
+    fn lef() -> LefFacts {
+        LefFacts {
+            site_name: "unit".to_string(),
+            site_width: 480,
+            row_height: 3600,
+            sizes: BTreeMap::new(),
+            pins: BTreeMap::new(),
+            inverters: BTreeMap::new(),
+            buffers: BTreeMap::new(),
+        }
+    }
+
+    fn row_psd_side(cells: &[CellFacts]) -> Nm {
+        agreed_row(cells, &lef()).expect("agreeing cells").psd_side
+    }
+
+    #[test]
+    fn cell_side_takes_the_smaller_of_device_and_tie() {
+        assert_eq!(cell("a", (240, 0), (70, 0)).psd_side_left(), 70);
+        assert_eq!(cell("a", (70, 0), (240, 0)).psd_side_left(), 70);
+        assert_eq!(cell("a", (0, 240), (0, 70)).psd_side_right(), 70);
+        assert_eq!(cell("a", (0, 70), (0, 240)).psd_side_right(), 70);
+    }
+
+    #[test]
+    fn row_side_is_the_smallest_over_the_cells() {
+        let wide = || cell("wide", (240, 240), (240, 240));
+        let narrow = || cell("narrow", (70, 70), (70, 70));
+        assert_eq!(row_psd_side(&[wide(), narrow()]), 70);
+        assert_eq!(row_psd_side(&[narrow(), wide()]), 70);
+    }
+
+    #[test]
+    fn row_side_takes_the_smaller_side_of_a_cell() {
+        assert_eq!(row_psd_side(&[cell("a", (70, 240), (70, 240))]), 70);
+        assert_eq!(row_psd_side(&[cell("a", (240, 70), (240, 70))]), 70);
+    }
+
+    #[test]
+    fn disagreeing_cells_fail() {
+        let mut other = cell("other", (70, 70), (70, 70));
+        other.rail_width = 310;
+        let error = agreed_row(&[cell("first", (70, 70), (70, 70)), other], &lef())
+            .expect_err("cells of two rail widths");
+        let message = format!("{error:#}");
+        for word in ["Metal1 rail width", "first 300", "other 310"] {
+            assert!(message.contains(word), "{word:?} missing from: {message}");
+        }
+    }
+
+    #[test]
+    fn no_cells_fail() {
+        assert!(agreed_row(&[], &lef()).is_err());
+    }
+}
