@@ -1,88 +1,231 @@
-//! Plain-words messages for the errors of gds21 and lef21, whose own Display prints Debug.
+//! Reading and writing the kit's file formats: messages in words for gds21 and lef21, whose own
+//! Display prints a debug structure, and the LEF statements lef21 cannot read.
 
-use anyhow::{anyhow, Error};
+use anyhow::{anyhow, bail, Context, Error, Result};
 use gds21::GdsError;
-use lef21::LefError;
+use lef21::{LefError, LefLibrary};
 use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
 
-fn io_words(error: &(dyn std::error::Error + 'static)) -> String {
-    match error.downcast_ref::<std::io::Error>() {
-        Some(io) if io.kind() == std::io::ErrorKind::NotFound => "no such file".to_string(),
-        Some(io) if io.kind() == std::io::ErrorKind::PermissionDenied => "permission denied".to_string(),
-        Some(io) if io.kind() == std::io::ErrorKind::UnexpectedEof => "the file ends in the middle of a record".to_string(),
-        Some(io) => format!("input/output error ({})", io.kind()),
-        None => error.to_string(),
+/// Statements lef21 3.0.0-pre.2 rejects.
+pub const LEF_DROPPED: [&str; 4] = ["PROPERTYDEFINITIONS", "PROPERTY", "ANTENNAMODEL", "NETEXPR"];
+
+/// lef21 errors print as debug structures, so we put what they hold in words.
+pub fn lef_problem(error: &LefError) -> String {
+    match error {
+        LefError::Lex {
+            next_char: Some(character),
+            line,
+            ..
+        } => format!("line {line}: no LEF word starts with {character:?}"),
+        LefError::Lex {
+            next_char: None,
+            line,
+            ..
+        } => format!("line {line}: the file ends inside a word"),
+        LefError::Parse { msg, tp, state } => {
+            // lef21 exports neither the type of `tp` nor that of `state`, so we read what they
+            // hold (the kind of error, the line and the word) from their debug text.
+            let kind = format!("{tp:?}");
+            let expected = debug_field(&kind, "expected: ")
+                .map(|text| text.trim_end_matches('}').trim().trim_matches('"'))
+                .unwrap_or("");
+            let variant: String = kind
+                .chars()
+                .take_while(char::is_ascii_alphanumeric)
+                .collect();
+            let problem = match variant.as_str() {
+                "Unsupported" => "a statement lef21 does not support".to_string(),
+                "InvalidKey" => "a keyword that does not belong here".to_string(),
+                "InvalidValue" => "a value that does not belong here".to_string(),
+                "InvalidToken" => format!("expected a {}", expected.to_lowercase()),
+                "RequiredWord" => format!("expected {expected}"),
+                _ => "a syntax error".to_string(),
+            };
+            let problem = match msg {
+                Some(msg) => format!("{problem} ({msg})"),
+                None => problem,
+            };
+
+            let state = format!("{state:?}");
+            let line = debug_field(&state, "line_num: ").and_then(|text| {
+                let digits: String = text.chars().take_while(char::is_ascii_digit).collect();
+                digits.parse::<usize>().ok()
+            });
+            let word = debug_field(&state, "token: \"").map(|text| {
+                let mut escaped = false;
+                text.chars()
+                    .take_while(|&character| {
+                        let end = character == '"' && !escaped;
+                        escaped = character == '\\' && !escaped;
+                        !end
+                    })
+                    .collect::<String>()
+            });
+            match (line, word) {
+                (Some(line), Some(word)) => format!("line {line}, at {word}: {problem}"),
+                (Some(line), None) => format!("line {line}: {problem}"),
+                _ => problem,
+            }
+        }
+        LefError::Boxed(inner) => inner.to_string(),
+        LefError::Str(text) => text.clone(),
     }
 }
 
-pub fn gds_error(path: &Path, error: &GdsError) -> Error {
-    let what = match error {
-        GdsError::Boxed(inner) => io_words(inner.as_ref()),
-        GdsError::InvalidRecordType(code) => format!("not GDSII: record type {code} is not one GDSII defines"),
-        GdsError::InvalidDataType(code) => format!("not GDSII: data type {code} is not one GDSII defines"),
-        GdsError::RecordLen(length) => format!("not GDSII: a record of {length} bytes"),
-        GdsError::RecordDecode(record, data, length) => format!("a {record:?} record of {length} bytes cannot hold {data:?} data"),
-        GdsError::Unsupported(record, _) => match record {
-            Some(record) => format!("a record gds21 does not support ({})", record_name(record)),
-            None => "a construct gds21 does not support".to_string(),
-        },
-        GdsError::Parse { msg, recordnum, bytepos, .. } => format!("{msg} at record {recordnum} (byte {bytepos})"),
-        GdsError::Str(text) => text.clone(),
-    };
-    anyhow!("{}: {what}", path.display())
+fn debug_field<'a>(text: &'a str, label: &str) -> Option<&'a str> {
+    text.find(label).map(|at| &text[at + label.len()..])
 }
 
-fn record_name(record: &gds21::GdsRecord) -> String {
-    let debug = format!("{record:?}");
-    debug.split(|c: char| !c.is_alphanumeric()).next().unwrap_or("unknown").to_string()
+/// Blanks the statements lef21 rejects. Newlines stay, so lef21's line numbers still
+/// point into the kit's own file. Returns the counts in the order of `LEF_DROPPED`.
+pub fn clean_lef(text: &str) -> Result<(String, [usize; 4])> {
+    let tokens = lef_tokens(text);
+    let mut bytes = text.as_bytes().to_vec();
+    let mut counts = [0; 4];
+    let line_of = |offset: usize| text[..offset].matches('\n').count() + 1;
+
+    let mut index = 0;
+    while index < tokens.len() {
+        let (start, word) = tokens[index];
+        let Some(kind) = LEF_DROPPED.iter().position(|dropped| *dropped == word) else {
+            index += 1;
+            continue;
+        };
+        let after_end = if word == "PROPERTYDEFINITIONS" {
+            (index + 1..tokens.len().saturating_sub(1))
+                .find(|&next| tokens[next].1 == "END" && tokens[next + 1].1 == word)
+                .map(|next| next + 1)
+        } else {
+            (index + 1..tokens.len()).find(|&next| tokens[next].1 == ";")
+        };
+        let Some(last) = after_end else {
+            bail!("line {}: the {word} statement has no end", line_of(start));
+        };
+        let end = tokens[last].0 + tokens[last].1.len();
+        for byte in &mut bytes[start..end] {
+            if *byte != b'\n' {
+                *byte = b' ';
+            }
+        }
+        counts[kind] += 1;
+        index = last + 1;
+    }
+
+    let clean = String::from_utf8(bytes).context("blanking split a character")?;
+    Ok((clean, counts))
+}
+
+fn lef_tokens(text: &str) -> Vec<(usize, &str)> {
+    let bytes = text.as_bytes();
+    let mut tokens = Vec::new();
+    let mut position = 0;
+    while position < bytes.len() {
+        let byte = bytes[position];
+        if byte.is_ascii_whitespace() {
+            position += 1;
+        } else if byte == b'#' {
+            while position < bytes.len() && bytes[position] != b'\n' {
+                position += 1;
+            }
+        } else if byte == b'"' {
+            let start = position;
+            position += 1;
+            while position < bytes.len() && bytes[position] != b'"' {
+                position += 1;
+            }
+            position = (position + 1).min(bytes.len());
+            tokens.push((start, &text[start..position]));
+        } else {
+            let start = position;
+            while position < bytes.len() && !bytes[position].is_ascii_whitespace() {
+                position += 1;
+            }
+            tokens.push((start, &text[start..position]));
+        }
+    }
+    tokens
+}
+/// gds21 errors print as debug structures, so we put what they hold in words.
+pub fn gds_problem(error: &GdsError) -> String {
+    match error {
+        GdsError::RecordLen(length) => {
+            format!("a record header gives a length of {length} bytes, which is odd or under 4")
+        }
+        GdsError::InvalidRecordType(record_type) => {
+            format!("a record header gives the type {record_type}, which is no GDS record")
+        }
+        GdsError::InvalidDataType(data_type) => {
+            format!("a record header gives the data type {data_type}, which is no GDS data type")
+        }
+        GdsError::RecordDecode(record_type, data_type, length) => format!(
+            "a {} record holds {length} bytes of {} data, which do not fit it",
+            record_name(record_type),
+            record_name(data_type)
+        ),
+        GdsError::Unsupported(record, context) => {
+            let record = record
+                .as_ref()
+                .map(record_name)
+                .unwrap_or_else(|| "record".to_string());
+            match context {
+                Some(context) => format!(
+                    "a {record} record inside a {} is not supported",
+                    record_name(context)
+                ),
+                None => format!("a {record} record is not supported"),
+            }
+        }
+        GdsError::Parse {
+            msg,
+            record,
+            recordnum,
+            bytepos,
+            ..
+        } => format!(
+            "{msg} (gds21 stopped at record {recordnum}, {}, near byte {bytepos})",
+            record_name(record)
+        ),
+        GdsError::Boxed(inner) => match inner.downcast_ref::<std::io::Error>() {
+            Some(io) if io.kind() == std::io::ErrorKind::UnexpectedEof => {
+                "the file ends early, before its ENDLIB record".to_string()
+            }
+            _ => inner.to_string(),
+        },
+        GdsError::Str(text) => text.clone(),
+    }
+}
+
+/// The GDS name of a record from gds21's debug text, which starts with the variant.
+fn record_name(value: &impl std::fmt::Debug) -> String {
+    format!("{value:?}")
+        .chars()
+        .take_while(char::is_ascii_alphanumeric)
+        .collect::<String>()
+        .to_uppercase()
+}
+
+
+pub fn gds_error(path: &Path, error: &GdsError) -> Error {
+    anyhow!("{}: {}", path.display(), gds_problem(error))
 }
 
 pub fn lef_error(path: &Path, error: &LefError) -> Error {
-    let what = match error {
-        LefError::Lex { next_char, line, pos } => match next_char {
-            Some(c) => format!("line {line}, column {pos}: unexpected character '{c}'"),
-            None => format!("line {line}, column {pos}: the file ends in the middle of a word"),
-        },
-        LefError::Parse { msg, tp, .. } => {
-            // lef21 keeps its error kinds in a private module, so they are told apart by name
-            let kind = match format!("{tp:?}") {
-                name if name.starts_with("Unsupported") => "a statement lef21 does not support".to_string(),
-                name if name.starts_with("InvalidKey") => "an unknown keyword".to_string(),
-                name if name.starts_with("InvalidValue") => "a value that is not allowed".to_string(),
-                name if name.starts_with("InvalidToken") => "a word of the wrong kind".to_string(),
-                name if name.starts_with("RequiredWord") => "a required keyword missing".to_string(),
-                _ => "a statement it cannot read".to_string(),
-            };
-            match msg {
-                Some(text) => format!("not LEF that lef21 reads: {kind} ({text})"),
-                None => format!("not LEF that lef21 reads: {kind}"),
-            }
-        }
-        LefError::Boxed(inner) => io_words(inner.as_ref()),
-        LefError::Str(text) => text.clone(),
-    };
-    anyhow!("{}: {what}", path.display())
-}
-
-/// Reads a LEF file, giving a message that names it. lef21 3.0.0-pre.2 takes the ANTENNAMODEL
-/// word but not the semicolon after it, so those statements are blanked in a copy first; their
-/// lines stay, so lef21's line numbers still point into the file.
-pub fn read_lef(path: &Path) -> anyhow::Result<lef21::LefLibrary> {
-    let text = std::fs::read_to_string(path).map_err(|error| anyhow!("{}: {}", path.display(), io_words(&error)))?;
-    let clean: String = text
-        .lines()
-        .map(|line| {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            if matches!(words.as_slice(), ["ANTENNAMODEL", _, ";"]) { String::new() } else { line.to_string() }
-        })
-        .collect::<Vec<_>>()
-        .join("\n");
-    let copy = std::env::temp_dir().join(format!("hfo-{}-{}.lef", std::process::id(), COPIES.fetch_add(1, Ordering::Relaxed)));
-    std::fs::write(&copy, clean).map_err(|error| anyhow!("{}: {}", copy.display(), io_words(&error)))?;
-    let library = lef21::LefLibrary::open(&copy);
-    let _ = std::fs::remove_file(&copy);
-    library.map_err(|error| lef_error(path, &error))
+    anyhow!("{}: {}", path.display(), lef_problem(error))
 }
 
 static COPIES: AtomicUsize = AtomicUsize::new(0);
+
+/// Reads a LEF file through a cleaned copy, with a message that names the file.
+pub fn read_lef(path: &Path) -> Result<LefLibrary> {
+    let text = std::fs::read_to_string(path).map_err(|error| match error.kind() {
+        std::io::ErrorKind::NotFound => anyhow!("{}: no such file", path.display()),
+        _ => anyhow!("{}: cannot be read ({error})", path.display()),
+    })?;
+    let (clean, _) = clean_lef(&text).with_context(|| format!("{} is not LEF that lef21 reads", path.display()))?;
+    let copy = std::env::temp_dir().join(format!("hfo-{}-{}.clean.lef", std::process::id(), COPIES.fetch_add(1, Ordering::Relaxed)));
+    std::fs::write(&copy, clean).with_context(|| format!("cannot write the cleaned copy {}", copy.display()))?;
+    let library = LefLibrary::open(&copy);
+    let _ = std::fs::remove_file(&copy);
+    library.map_err(|error| anyhow!("{} is not LEF that lef21 reads: {}", path.display(), lef_problem(&error)))
+}

@@ -1,9 +1,10 @@
 //! The kit's stdcell GDS: the shapes and labels of the sampled cells.
 
 use super::read_source;
+use crate::formats::gds_problem;
 use crate::tech::{GdsLayer, Nm};
 use anyhow::{anyhow, bail, Result};
-use gds21::{GdsElement, GdsError, GdsLibrary, GdsPoint, GdsStruct};
+use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStruct};
 use std::path::Path;
 
 pub(super) fn read_gds(path: &Path) -> Result<GdsLibrary> {
@@ -23,65 +24,6 @@ pub(super) fn read_gds(path: &Path) -> Result<GdsLibrary> {
         );
     }
     Ok(library)
-}
-
-/// gds21 errors print as debug structures, so we put what they hold in words.
-fn gds_problem(error: &GdsError) -> String {
-    match error {
-        GdsError::RecordLen(length) => {
-            format!("a record header gives a length of {length} bytes, which is odd or under 4")
-        }
-        GdsError::InvalidRecordType(record_type) => {
-            format!("a record header gives the type {record_type}, which is no GDS record")
-        }
-        GdsError::InvalidDataType(data_type) => {
-            format!("a record header gives the data type {data_type}, which is no GDS data type")
-        }
-        GdsError::RecordDecode(record_type, data_type, length) => format!(
-            "a {} record holds {length} bytes of {} data, which do not fit it",
-            record_name(record_type),
-            record_name(data_type)
-        ),
-        GdsError::Unsupported(record, context) => {
-            let record = record
-                .as_ref()
-                .map(record_name)
-                .unwrap_or_else(|| "record".to_string());
-            match context {
-                Some(context) => format!(
-                    "a {record} record inside a {} is not supported",
-                    record_name(context)
-                ),
-                None => format!("a {record} record is not supported"),
-            }
-        }
-        GdsError::Parse {
-            msg,
-            record,
-            recordnum,
-            bytepos,
-            ..
-        } => format!(
-            "{msg} (gds21 stopped at record {recordnum}, {}, near byte {bytepos})",
-            record_name(record)
-        ),
-        GdsError::Boxed(inner) => match inner.downcast_ref::<std::io::Error>() {
-            Some(io) if io.kind() == std::io::ErrorKind::UnexpectedEof => {
-                "the file ends early, before its ENDLIB record".to_string()
-            }
-            _ => inner.to_string(),
-        },
-        GdsError::Str(text) => text.clone(),
-    }
-}
-
-/// The GDS name of a record from gds21's debug text, which starts with the variant.
-fn record_name(value: &impl std::fmt::Debug) -> String {
-    format!("{value:?}")
-        .chars()
-        .take_while(char::is_ascii_alphanumeric)
-        .collect::<String>()
-        .to_uppercase()
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]

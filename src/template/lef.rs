@@ -2,14 +2,12 @@
 
 use super::kit::Kit;
 use super::{micrometres_to_nm, read_source_text};
+use crate::formats::{clean_lef, lef_problem, LEF_DROPPED};
 use crate::tech::Nm;
 use anyhow::{anyhow, bail, Context, Result};
-use lef21::{LefError, LefLibrary};
+use lef21::LefLibrary;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
-
-/// Statements lef21 3.0.0-pre.2 rejects.
-const LEF_DROPPED: [&str; 4] = ["PROPERTYDEFINITIONS", "PROPERTY", "ANTENNAMODEL", "NETEXPR"];
 
 pub(super) struct LefFacts {
     pub(super) site_name: String,
@@ -162,139 +160,3 @@ fn lef_facts(library: &LefLibrary, kit: &Kit, report: &mut Vec<String>) -> Resul
     })
 }
 
-/// lef21 errors print as debug structures, so we put what they hold in words.
-fn lef_problem(error: &LefError) -> String {
-    match error {
-        LefError::Lex {
-            next_char: Some(character),
-            line,
-            ..
-        } => format!("line {line}: no LEF word starts with {character:?}"),
-        LefError::Lex {
-            next_char: None,
-            line,
-            ..
-        } => format!("line {line}: the file ends inside a word"),
-        LefError::Parse { msg, tp, state } => {
-            // lef21 exports neither the type of `tp` nor that of `state`, so we read what they
-            // hold (the kind of error, the line and the word) from their debug text.
-            let kind = format!("{tp:?}");
-            let expected = debug_field(&kind, "expected: ")
-                .map(|text| text.trim_end_matches('}').trim().trim_matches('"'))
-                .unwrap_or("");
-            let variant: String = kind
-                .chars()
-                .take_while(char::is_ascii_alphanumeric)
-                .collect();
-            let problem = match variant.as_str() {
-                "Unsupported" => "a statement lef21 does not support".to_string(),
-                "InvalidKey" => "a keyword that does not belong here".to_string(),
-                "InvalidValue" => "a value that does not belong here".to_string(),
-                "InvalidToken" => format!("expected a {}", expected.to_lowercase()),
-                "RequiredWord" => format!("expected {expected}"),
-                _ => "a syntax error".to_string(),
-            };
-            let problem = match msg {
-                Some(msg) => format!("{problem} ({msg})"),
-                None => problem,
-            };
-
-            let state = format!("{state:?}");
-            let line = debug_field(&state, "line_num: ").and_then(|text| {
-                let digits: String = text.chars().take_while(char::is_ascii_digit).collect();
-                digits.parse::<usize>().ok()
-            });
-            let word = debug_field(&state, "token: \"").map(|text| {
-                let mut escaped = false;
-                text.chars()
-                    .take_while(|&character| {
-                        let end = character == '"' && !escaped;
-                        escaped = character == '\\' && !escaped;
-                        !end
-                    })
-                    .collect::<String>()
-            });
-            match (line, word) {
-                (Some(line), Some(word)) => format!("line {line}, at {word}: {problem}"),
-                (Some(line), None) => format!("line {line}: {problem}"),
-                _ => problem,
-            }
-        }
-        LefError::Boxed(inner) => inner.to_string(),
-        LefError::Str(text) => text.clone(),
-    }
-}
-
-fn debug_field<'a>(text: &'a str, label: &str) -> Option<&'a str> {
-    text.find(label).map(|at| &text[at + label.len()..])
-}
-
-/// Blanks the statements lef21 rejects. Newlines stay, so lef21's line numbers still
-/// point into the kit's own file. Returns the counts in the order of `LEF_DROPPED`.
-fn clean_lef(text: &str) -> Result<(String, [usize; 4])> {
-    let tokens = lef_tokens(text);
-    let mut bytes = text.as_bytes().to_vec();
-    let mut counts = [0; 4];
-    let line_of = |offset: usize| text[..offset].matches('\n').count() + 1;
-
-    let mut index = 0;
-    while index < tokens.len() {
-        let (start, word) = tokens[index];
-        let Some(kind) = LEF_DROPPED.iter().position(|dropped| *dropped == word) else {
-            index += 1;
-            continue;
-        };
-        let after_end = if word == "PROPERTYDEFINITIONS" {
-            (index + 1..tokens.len().saturating_sub(1))
-                .find(|&next| tokens[next].1 == "END" && tokens[next + 1].1 == word)
-                .map(|next| next + 1)
-        } else {
-            (index + 1..tokens.len()).find(|&next| tokens[next].1 == ";")
-        };
-        let Some(last) = after_end else {
-            bail!("line {}: the {word} statement has no end", line_of(start));
-        };
-        let end = tokens[last].0 + tokens[last].1.len();
-        for byte in &mut bytes[start..end] {
-            if *byte != b'\n' {
-                *byte = b' ';
-            }
-        }
-        counts[kind] += 1;
-        index = last + 1;
-    }
-
-    let clean = String::from_utf8(bytes).context("blanking split a character")?;
-    Ok((clean, counts))
-}
-
-fn lef_tokens(text: &str) -> Vec<(usize, &str)> {
-    let bytes = text.as_bytes();
-    let mut tokens = Vec::new();
-    let mut position = 0;
-    while position < bytes.len() {
-        let byte = bytes[position];
-        if byte.is_ascii_whitespace() {
-            position += 1;
-        } else if byte == b'#' {
-            while position < bytes.len() && bytes[position] != b'\n' {
-                position += 1;
-            }
-        } else if byte == b'"' {
-            let start = position;
-            position += 1;
-            while position < bytes.len() && bytes[position] != b'"' {
-                position += 1;
-            }
-            position = (position + 1).min(bytes.len());
-            tokens.push((start, &text[start..position]));
-        } else {
-            let start = position;
-            while position < bytes.len() && !bytes[position].is_ascii_whitespace() {
-                position += 1;
-            }
-            tokens.push((start, &text[start..position]));
-        }
-    }
-    tokens
-}

@@ -23,7 +23,7 @@ use std::path::Path;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use tracks::read_tracks;
 
-pub const GENERATOR: &str = "hfo template (src/template.rs)";
+pub const GENERATOR: &str = "hfo template (src/template/)";
 
 static SCRATCH_COUNT: AtomicUsize = AtomicUsize::new(0);
 
@@ -228,27 +228,16 @@ pub fn run(files: &KitFiles, kit: &str, plan: &Plan, out: &Path, report: &Path) 
         file_names.join(", ")
     );
     let body = toml::to_string(&template).context("cannot write the template as TOML")?;
-    write_creating_dirs(out, &(header + &body))?;
+    crate::writer::write_text(out, &(header + &body))?;
 
     // Report
     let mut text = lines.join("\n");
     text.push('\n');
-    write_creating_dirs(report, &text)?;
+    crate::writer::write_text(report, &text)?;
     println!(
         "hfo template: wrote {} and {}",
         out.display(),
         report.display()
     );
     Ok(())
-}
-
-fn write_creating_dirs(path: &Path, text: &str) -> Result<()> {
-    if let Some(parent) = path
-        .parent()
-        .filter(|parent| !parent.as_os_str().is_empty())
-    {
-        std::fs::create_dir_all(parent)
-            .with_context(|| format!("cannot create {}", parent.display()))?;
-    }
-    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
 }
