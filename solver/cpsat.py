@@ -1,8 +1,10 @@
 """Solve one CP-SAT model in protobuf text format and write the result as JSON."""
 
 import argparse
+import hashlib
 import json
 import math
+import os
 import pathlib
 import sys
 
@@ -19,6 +21,7 @@ def parse_arguments():
     parser.add_argument("out", type=pathlib.Path)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--conflicts", type=int, default=100000)
+    parser.add_argument("--randomize", action="store_true")
     arguments = parser.parse_args()
     if not 0 <= arguments.seed < 2**31:
         parser.error(f"--seed {arguments.seed} is outside 0 to 2^31 - 1")
@@ -29,7 +32,8 @@ def parse_arguments():
 
 def load_model(path):
     try:
-        text = path.read_text(encoding="utf-8")
+        data = path.read_bytes()
+        text = data.decode("utf-8")
     except UnicodeDecodeError:
         raise Failure(f"{path}: not UTF-8 text")
     except OSError as error:
@@ -42,10 +46,14 @@ def load_model(path):
     if not model.proto.variables:
         raise Failure(f"{path}: model has no variables")
 
+    # Without an objective CP-SAT stops at the first answer and reports a bound of 0.
+    if not model.has_objective():
+        raise Failure(f"{path}: model has no objective")
+
     problem = model.validate()
     if problem:
         raise Failure(f"MODEL_INVALID: {path}: {problem}")
-    return model
+    return model, hashlib.sha256(data).hexdigest()
 
 
 def variable_names(path, model):
@@ -68,31 +76,42 @@ def whole(value):
     return value
 
 
-def solve(model, seed, conflicts):
+def solve(model, seed, conflicts, randomize):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
     solver.parameters.max_number_of_conflicts = conflicts
+
+    # With one worker the seed alone leaves the answer as it is, so the seed probe
+    # also shuffles the search and the variable and presolve order.
+    if randomize:
+        solver.parameters.randomize_search = True
+        solver.parameters.permute_variable_randomly = True
+        solver.parameters.permute_presolve_constraint_order = True
     status = solver.solve(model)
     return solver, solver.status_name(status)
 
 
-def result(names, solver, status, seed, conflicts):
+def result(path, digest, names, solver, status, arguments):
     report = {
         "status": status,
         "objective": None,
         "best_bound": None,
-        "conflicts": conflicts,
+        "conflicts": arguments.conflicts,
         "conflicts_used": solver.num_conflicts,
-        "seed": seed,
+        "seed": arguments.seed,
+        "randomize": arguments.randomize,
+        "model_sha256": digest,
         "values": {},
     }
     if status not in ("OPTIMAL", "FEASIBLE"):
         return report
 
-    # Without an objective CP-SAT reports 0 for both, which is what we want.
+    # No cell is 0 sites wide, and a bound of 0 is what a model with its objective lost gives.
     report["objective"] = whole(solver.objective_value)
     report["best_bound"] = whole(solver.best_objective_bound)
+    if report["best_bound"] == 0:
+        raise Failure(f"{path}: {status} with a best bound of 0")
 
     solution = solver.response_proto.solution
     if len(solution) != len(names):
@@ -109,12 +128,19 @@ def remove(path):
 
 
 def write(path, report):
+    # A run stopped halfway must not leave a partial answer under the real name.
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     try:
-        with open(path, "w", encoding="utf-8") as stream:
+        with open(temporary, "x", encoding="utf-8") as stream:
             json.dump(report, stream, indent=2, allow_nan=False)
             stream.write("\n")
+        os.replace(temporary, path)
     except OSError as error:
+        temporary.unlink(missing_ok=True)
         raise Failure(f"cannot write {path}: {error.strerror}")
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
 
 
 def verdict(status, conflicts):
@@ -137,12 +163,12 @@ def main():
         remove(arguments.out)
 
         # model
-        model = load_model(arguments.model)
+        model, digest = load_model(arguments.model)
         names = variable_names(arguments.model, model)
 
         # search
-        solver, status = solve(model, arguments.seed, arguments.conflicts)
-        report = result(names, solver, status, arguments.seed, arguments.conflicts)
+        solver, status = solve(model, arguments.seed, arguments.conflicts, arguments.randomize)
+        report = result(arguments.model, digest, names, solver, status, arguments)
         write(arguments.out, report)
     except Failure as failure:
         print(f"cpsat: {failure}", file=sys.stderr)

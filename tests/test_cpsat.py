@@ -1,7 +1,11 @@
+import errno
+import hashlib
 import json
 import pathlib
 import subprocess
 import sys
+
+import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "solver" / "cpsat.py"
@@ -45,6 +49,16 @@ def test_optimal(tmp_path):
     }
     assert result["seed"] == 1
     assert result["conflicts"] == 100000
+    assert result["randomize"] is False
+
+
+def test_model_sha256(tmp_path):
+    out = tmp_path / "out.json"
+    code, stderr = run("width_flip.txt", out)
+    assert code == 0, stderr
+    expected = hashlib.sha256((CASES / "width_flip.txt").read_bytes()).hexdigest()
+    assert load(out)["model_sha256"] == expected
+    assert list(tmp_path.iterdir()) == [out]
 
 
 def test_default_budget_closes_the_ruler(tmp_path):
@@ -138,6 +152,44 @@ def test_duplicate_names(tmp_path):
     assert not out.exists()
 
 
+def test_no_objective(tmp_path):
+    out = tmp_path / "out.json"
+    code, stderr = run("width_flip_no_objective.txt", out)
+    assert code != 0
+    assert "width_flip_no_objective.txt: model has no objective" in stderr
+    assert not out.exists()
+
+
+def test_zero_bound(tmp_path):
+    out = tmp_path / "out.json"
+    code, stderr = run("zero_bound.txt", out)
+    assert code != 0
+    assert "zero_bound.txt: OPTIMAL with a best bound of 0" in stderr
+    assert not out.exists()
+
+
+def test_failed_run_leaves_nothing(tmp_path):
+    out = tmp_path / "out.json"
+    out.write_text('{"status": "OPTIMAL"}\n', encoding="utf-8")
+    code, _ = run("zero_bound.txt", out)
+    assert code != 0
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_write_stopped_halfway_leaves_nothing(tmp_path, monkeypatch):
+    monkeypatch.syspath_prepend(str(DRIVER.parent))
+    import cpsat
+
+    def full_disk(report, stream, **options):
+        stream.write('{"status": "OPTI')
+        raise OSError(errno.ENOSPC, "No space left on device")
+
+    monkeypatch.setattr(cpsat.json, "dump", full_disk)
+    with pytest.raises(cpsat.Failure, match="No space left on device"):
+        cpsat.write(tmp_path / "out.json", {"status": "OPTIMAL"})
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_stale_result_removed(tmp_path):
     out = tmp_path / "out.json"
     out.write_text('{"status": "OPTIMAL"}\n', encoding="utf-8")
@@ -157,3 +209,21 @@ def test_repeatable(tmp_path):
         run(case, second, *options)
         assert load(first)["status"] == status, case
         assert first.read_bytes() == second.read_bytes(), case
+
+
+def test_randomize_moves_an_answer(tmp_path):
+    first = tmp_path / "first.json"
+    plain = tmp_path / "plain.json"
+    shuffled = tmp_path / "shuffled.json"
+    assert run("five_slots.txt", first)[0] == 0
+    assert run("five_slots.txt", plain, "--seed", "2")[0] == 0
+    assert run("five_slots.txt", shuffled, "--seed", "2", "--randomize")[0] == 0
+    first, plain, shuffled = load(first), load(plain), load(shuffled)
+
+    # the seed alone moves nothing with one worker
+    assert plain["values"] == first["values"]
+    assert shuffled["randomize"] is True
+    assert shuffled["status"] == "OPTIMAL"
+    assert shuffled["objective"] == first["objective"] == 5
+    assert shuffled["values"] != first["values"]
+    assert shuffled["values"].keys() == first["values"].keys()
