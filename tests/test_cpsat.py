@@ -1,6 +1,7 @@
 import errno
 import hashlib
 import json
+import os
 import pathlib
 import subprocess
 import sys
@@ -227,3 +228,80 @@ def test_randomize_moves_an_answer(tmp_path):
     assert shuffled["objective"] == first["objective"] == 5
     assert shuffled["values"] != first["values"]
     assert shuffled["values"].keys() == first["values"].keys()
+
+
+# seed probe comparison
+
+COMPARE = ROOT / "tests" / "seed_compare.py"
+PROBE = CASES / "probe"
+
+
+def arrange(folder, answer, drawing):
+    (folder / "solutions").mkdir(parents=True)
+    (folder / "gds").mkdir()
+    text = answer if isinstance(answer, str) else json.dumps(answer)
+    (folder / "solutions" / "box.json").write_text(text, encoding="utf-8")
+    if drawing is not None:
+        (folder / "gds" / "box.gds").write_bytes(drawing.read_bytes())
+
+
+def compare(tmp_path, probe_answer, probe_drawing):
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name a Python with KLayout"
+    arrange(tmp_path / "reference", json.loads((PROBE / "box.json").read_text()), PROBE / "box.gds")
+    arrange(tmp_path / "probe", probe_answer, probe_drawing)
+    process = subprocess.run(
+        [python, str(COMPARE), "box", str(tmp_path / "reference"), str(tmp_path / "probe")],
+        capture_output=True,
+        text=True,
+    )
+    return process.returncode, process.stdout
+
+
+def moved_answer():
+    return json.loads((PROBE / "box_moved.json").read_text())
+
+
+def test_compare_moved(tmp_path):
+    code, stdout = compare(tmp_path, moved_answer(), PROBE / "box_moved.gds")
+    assert code == 0, stdout
+    assert stdout == "box: PASS 1 of 2 values moved, drawing differs\n"
+
+
+def test_compare_same_drawing_fails(tmp_path):
+    code, stdout = compare(tmp_path, moved_answer(), PROBE / "box.gds")
+    assert code != 0
+    assert stdout == "box: FAIL 1 of 2 values moved, drawing equals seed 1\n"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda answer: answer.pop("model_sha256"), "no model_sha256"),
+    (lambda answer: answer.update(model_sha256="0" * 64), "different models"),
+    (lambda answer: answer.update(status="FEASIBLE"), "status FEASIBLE, not OPTIMAL"),
+    (lambda answer: answer.update(objective=6), "objective 6 against 5"),
+    (lambda answer: answer.update(objective=4), "objective 4 against 5"),
+    (lambda answer: answer["values"].pop("box_x"), "different variables"),
+    (lambda answer: answer.pop("values"), "not a solver answer"),
+])
+def test_compare_broken_answer_fails(tmp_path, change, message):
+    answer = moved_answer()
+    change(answer)
+    code, stdout = compare(tmp_path, answer, PROBE / "box_moved.gds")
+    assert code != 0
+    assert stdout.startswith("box: ERROR") and message in stdout, stdout
+
+
+def test_compare_garbled_answer_fails(tmp_path):
+    code, stdout = compare(tmp_path, '{"status": "OPTI', PROBE / "box_moved.gds")
+    assert code != 0
+    assert stdout == f"box: ERROR {tmp_path / 'probe' / 'solutions' / 'box.json'}: not a solver answer\n"
+
+
+@pytest.mark.parametrize("drawing, message", [
+    (None, "Unable to open file"),
+    (CASES / "garbled.txt", "unknown format"),
+])
+def test_compare_missing_or_garbled_drawing_fails(tmp_path, drawing, message):
+    code, stdout = compare(tmp_path, moved_answer(), drawing)
+    assert code != 0
+    assert stdout.startswith("box: ERROR") and message in stdout, stdout
