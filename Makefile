@@ -10,14 +10,19 @@ HFO := build/target/release/hfo
 TEMPLATE := build/tech/sg13g2_template.toml
 SEED := 1
 CONFLICTS := 100000
+SOLVER_SETTINGS := build/solver.settings
 
-# drawn cells, as marked in the plan
-CELLS := $(shell awk '/^name =/ { gsub(/"/, "", $$3); name = $$3 } /^drawn = true/ { print name }' cells/plan.toml)
+# drawn cells, as hfo reads them from the plan
+ifneq ($(MAKECMDGOALS),clean)
+include build/cells.mk
+endif
 
 # single-stage cells whose solver width the enumeration holds
 ENUMERATED := hfo_inv_3 hfo_invhs_4
 
 all: cells
+
+.DELETE_ON_ERROR:
 
 $(VENV)/ready: solver/requirements.txt
 	python3 -m venv $(VENV)
@@ -28,13 +33,22 @@ $(HFO): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	cargo build --release --locked
 	touch $@
 
+build/cells.mk: cells/plan.toml $(HFO)
+	@mkdir -p $(@D)
+	cells=$$($(HFO) cells) && echo "CELLS :=" $$cells > $@
+
+# Rewritten only when SEED or CONFLICTS change, so that every answer is solved again then.
+$(SOLVER_SETTINGS): FORCE
+	@mkdir -p $(@D)
+	@echo "--seed $(SEED) --conflicts $(CONFLICTS)" | cmp -s - $@ || echo "--seed $(SEED) --conflicts $(CONFLICTS)" > $@
+
 $(TEMPLATE): $(HFO) cells/plan.toml
 	$(HFO) template --out $@ --report build/template/report.txt
 
 build/models/%.txt: cells/%.cdl $(TEMPLATE) $(HFO)
 	$(HFO) model $*
 
-build/solutions/%.json: build/models/%.txt solver/cpsat.py | $(VENV)/ready
+build/solutions/%.json: build/models/%.txt solver/cpsat.py $(SOLVER_SETTINGS) | $(VENV)/ready
 	@mkdir -p $(@D)
 	$(PY) solver/cpsat.py $< $@ --seed $(SEED) --conflicts $(CONFLICTS)
 
@@ -60,10 +74,12 @@ test: cells
 
 # the drawn checks on answers of seeds 2 to 6; not part of test, for its time
 probe-seeds: cells
-	for seed in 2 3 4 5 6; do bash tests/seed_probe.sh $$seed || exit 1; done
+	failed=0; for seed in 2 3 4 5 6; do bash tests/seed_probe.sh $$seed || failed=1; done; exit $$failed
 
 clean:
 	rm -rf build
 
-.PHONY: all cells views test probe-seeds clean
+FORCE:
+
+.PHONY: all cells views test probe-seeds clean FORCE
 .SECONDARY:
