@@ -109,9 +109,14 @@ def test_bench_edges_match_single_edges(runs):
 
 def test_chosen_meets_rows_on_schematic(runs):
     name, log, *_ = runs
+    delay = skew_figures.figure(log, "hfo_clkbuf_6_delay_mismatch")
+    print(f"{name} delay mismatch {delay:.4f}, margin {sizing.DELAY_MARGIN}")
     if name == "chosen":
-        assert skew_figures.figure(log, "hfo_clkbuf_6_delay_mismatch") <= sizing.DELAY_MARGIN
+        assert delay <= sizing.DELAY_MARGIN
         assert skew_figures.figure(log, "hfo_clkbuf_6_slew_mismatch") <= sizing.SLEW_MARGIN
+    else:
+        # the row must tell the skewed sizing from the chosen one
+        assert delay > sizing.DELAY_MARGIN
 
 
 def test_bench_prints_its_two_figures_once(runs):
