@@ -1,7 +1,12 @@
+import errno
+import hashlib
 import json
+import os
 import pathlib
 import subprocess
 import sys
+
+import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "solver" / "cpsat.py"
@@ -45,6 +50,16 @@ def test_optimal(tmp_path):
     }
     assert result["seed"] == 1
     assert result["conflicts"] == 100000
+    assert result["randomize"] is False
+
+
+def test_model_sha256(tmp_path):
+    out = tmp_path / "out.json"
+    code, stderr = run("width_flip.txt", out)
+    assert code == 0, stderr
+    expected = hashlib.sha256((CASES / "width_flip.txt").read_bytes()).hexdigest()
+    assert load(out)["model_sha256"] == expected
+    assert list(tmp_path.iterdir()) == [out]
 
 
 def test_default_budget_closes_the_ruler(tmp_path):
@@ -138,6 +153,44 @@ def test_duplicate_names(tmp_path):
     assert not out.exists()
 
 
+def test_no_objective(tmp_path):
+    out = tmp_path / "out.json"
+    code, stderr = run("width_flip_no_objective.txt", out)
+    assert code != 0
+    assert "width_flip_no_objective.txt: model has no objective" in stderr
+    assert not out.exists()
+
+
+def test_zero_bound(tmp_path):
+    out = tmp_path / "out.json"
+    code, stderr = run("zero_bound.txt", out)
+    assert code != 0
+    assert "zero_bound.txt: OPTIMAL with a best bound of 0" in stderr
+    assert not out.exists()
+
+
+def test_failed_run_leaves_nothing(tmp_path):
+    out = tmp_path / "out.json"
+    out.write_text('{"status": "OPTIMAL"}\n', encoding="utf-8")
+    code, _ = run("zero_bound.txt", out)
+    assert code != 0
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_write_stopped_halfway_leaves_nothing(tmp_path, monkeypatch):
+    monkeypatch.syspath_prepend(str(DRIVER.parent))
+    import cpsat
+
+    def full_disk(report, stream, **options):
+        stream.write('{"status": "OPTI')
+        raise OSError(errno.ENOSPC, "No space left on device")
+
+    monkeypatch.setattr(cpsat.json, "dump", full_disk)
+    with pytest.raises(cpsat.Failure, match="No space left on device"):
+        cpsat.write(tmp_path / "out.json", {"status": "OPTIMAL"})
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_stale_result_removed(tmp_path):
     out = tmp_path / "out.json"
     out.write_text('{"status": "OPTIMAL"}\n', encoding="utf-8")
@@ -157,3 +210,98 @@ def test_repeatable(tmp_path):
         run(case, second, *options)
         assert load(first)["status"] == status, case
         assert first.read_bytes() == second.read_bytes(), case
+
+
+def test_randomize_moves_an_answer(tmp_path):
+    first = tmp_path / "first.json"
+    plain = tmp_path / "plain.json"
+    shuffled = tmp_path / "shuffled.json"
+    assert run("five_slots.txt", first)[0] == 0
+    assert run("five_slots.txt", plain, "--seed", "2")[0] == 0
+    assert run("five_slots.txt", shuffled, "--seed", "2", "--randomize")[0] == 0
+    first, plain, shuffled = load(first), load(plain), load(shuffled)
+
+    # the seed alone moves nothing with one worker
+    assert plain["values"] == first["values"]
+    assert shuffled["randomize"] is True
+    assert shuffled["status"] == "OPTIMAL"
+    assert shuffled["objective"] == first["objective"] == 5
+    assert shuffled["values"] != first["values"]
+    assert shuffled["values"].keys() == first["values"].keys()
+
+
+# seed probe comparison
+
+COMPARE = ROOT / "tests" / "seed_compare.py"
+PROBE = CASES / "probe"
+
+
+def arrange(folder, answer, drawing):
+    (folder / "solutions").mkdir(parents=True)
+    (folder / "gds").mkdir()
+    text = answer if isinstance(answer, str) else json.dumps(answer)
+    (folder / "solutions" / "box.json").write_text(text, encoding="utf-8")
+    if drawing is not None:
+        (folder / "gds" / "box.gds").write_bytes(drawing.read_bytes())
+
+
+def compare(tmp_path, probe_answer, probe_drawing):
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name a Python with KLayout"
+    arrange(tmp_path / "reference", json.loads((PROBE / "box.json").read_text()), PROBE / "box.gds")
+    arrange(tmp_path / "probe", probe_answer, probe_drawing)
+    process = subprocess.run(
+        [python, str(COMPARE), "box", str(tmp_path / "reference"), str(tmp_path / "probe")],
+        capture_output=True,
+        text=True,
+    )
+    return process.returncode, process.stdout
+
+
+def moved_answer():
+    return json.loads((PROBE / "box_moved.json").read_text())
+
+
+def test_compare_moved(tmp_path):
+    code, stdout = compare(tmp_path, moved_answer(), PROBE / "box_moved.gds")
+    assert code == 0, stdout
+    assert stdout == "box: PASS 1 of 2 values moved, drawing differs\n"
+
+
+def test_compare_same_drawing_fails(tmp_path):
+    code, stdout = compare(tmp_path, moved_answer(), PROBE / "box.gds")
+    assert code != 0
+    assert stdout == "box: FAIL 1 of 2 values moved, drawing equals seed 1\n"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda answer: answer.pop("model_sha256"), "no model_sha256"),
+    (lambda answer: answer.update(model_sha256="0" * 64), "different models"),
+    (lambda answer: answer.update(status="FEASIBLE"), "status FEASIBLE, not OPTIMAL"),
+    (lambda answer: answer.update(objective=6), "objective 6 against 5"),
+    (lambda answer: answer.update(objective=4), "objective 4 against 5"),
+    (lambda answer: answer["values"].pop("box_x"), "different variables"),
+    (lambda answer: answer.pop("values"), "not a solver answer"),
+])
+def test_compare_broken_answer_fails(tmp_path, change, message):
+    answer = moved_answer()
+    change(answer)
+    code, stdout = compare(tmp_path, answer, PROBE / "box_moved.gds")
+    assert code != 0
+    assert stdout.startswith("box: ERROR") and message in stdout, stdout
+
+
+def test_compare_garbled_answer_fails(tmp_path):
+    code, stdout = compare(tmp_path, '{"status": "OPTI', PROBE / "box_moved.gds")
+    assert code != 0
+    assert stdout == f"box: ERROR {tmp_path / 'probe' / 'solutions' / 'box.json'}: not a solver answer\n"
+
+
+@pytest.mark.parametrize("drawing, message", [
+    (None, "Unable to open file"),
+    (CASES / "garbled.txt", "unknown format"),
+])
+def test_compare_missing_or_garbled_drawing_fails(tmp_path, drawing, message):
+    code, stdout = compare(tmp_path, moved_answer(), drawing)
+    assert code != 0
+    assert stdout.startswith("box: ERROR") and message in stdout, stdout
