@@ -29,7 +29,7 @@ $(VENV)/ready: solver/requirements.txt
 	$(VENV)/bin/pip install --quiet -r solver/requirements.txt
 	touch $@
 
-$(HFO): Cargo.toml Cargo.lock $(wildcard src/*.rs)
+$(HFO): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	cargo build --release --locked
 	touch $@
 
@@ -52,21 +52,31 @@ build/solutions/%.json: build/models/%.txt solver/cpsat.py $(SOLVER_SETTINGS) | 
 	@mkdir -p $(@D)
 	$(PY) solver/cpsat.py $< $@ --seed $(SEED) --conflicts $(CONFLICTS)
 
-build/gds/%.gds build/lef/%.lef build/reports/%.toml: build/solutions/%.json
+build/gds/%.gds build/lef/%.lef build/reports/%.toml: build/solutions/%.json $(HFO)
 	$(HFO) draw $*
 
 cells: $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
-# copy the built views over the committed ones after a change that moves them
-views: cells
+# width, antenna and pin-access reports of the drawn cells, committed under doc/reports
+summaries: cells
+	@mkdir -p build/summaries
+	{ echo "# written by make views (hfo report)"; $(HFO) report; } > build/summaries/.cells.txt
+	mv build/summaries/.cells.txt build/summaries/cells.txt
+	{ echo "# written by make views (hfo pins)"; for cell in $(CELLS); do $(HFO) pins $$cell || exit 1; done; } > build/summaries/.pins.txt
+	mv build/summaries/.pins.txt build/summaries/pins.txt
+
+# copy the built views and reports over the committed ones after a change that moves them
+views: cells summaries
 	cp $(TEMPLATE) tech/
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
+	mkdir -p doc/reports
+	cp build/summaries/cells.txt build/summaries/pins.txt doc/reports/
 
-test: cells
+test: cells summaries
 	cargo test --release --locked
 	$(PY) -m pytest -q tests
 	for cell in $(ENUMERATED); do $(HFO) enumerate $$cell || exit 1; done
-	for cell in $(CELLS); do $(HFO) pins $$cell || exit 1; done
+	cat build/summaries/pins.txt
 	signoff run signoff/hfo.toml
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
@@ -81,5 +91,5 @@ clean:
 
 FORCE:
 
-.PHONY: all cells views test probe-seeds clean FORCE
+.PHONY: all cells summaries views test probe-seeds clean FORCE
 .SECONDARY:

@@ -5,19 +5,29 @@ Each cell starts as a CDL subcircuit in ``cells/``. ``hfo model CELL`` reads it 
 template and writes a CP-SAT model in CP-SAT's text format to ``build/models/CELL.txt``.
 ``solver/cpsat.py`` solves it with one worker, seed 1 and a budget of 100,000 conflicts, and
 ``hfo draw CELL`` decodes the answer by variable name into ``build/gds/CELL.gds``,
-``build/lef/CELL.lef`` and a short report in ``build/reports/CELL.toml``.
+``build/lef/CELL.lef`` and a short report in ``build/reports/CELL.toml``. ``make views`` copies
+the LEF files and the template over the committed ones and writes the summaries in
+``doc/reports/``, and signoff's rebuilt check holds all of them equal to a fresh build.
+
+The CDL reader takes lengths with a unit only (``2.22u``, ``130n``), because a bare number
+would be metres. It refuses a device wider than 100 um or with more than 64 fingers before
+anything is allocated, and folding refuses more than 64 fingers as well. The solver refuses a
+model without an objective and an answer whose bound is 0, and it records the model's sha256
+in the answer. ``hfo draw`` compares that hash and the number of values with the model it
+draws, so an answer cannot be drawn as another cell. GDS is written with fixed dates
+(1970-01-01), so two builds of a cell are identical byte for byte.
 
 Kit template
 ------------
 
-``hfo template`` writes ``tech/sg13g2_template.toml`` from the kit's stdcell LEF and GDS
+``hfo template`` writes ``build/tech/sg13g2_template.toml`` from the kit's stdcell LEF and GDS
 (sg13g2_inv_1, sg13g2_inv_4 and sg13g2_buf_8), the KLayout layer properties, the DRC deck's
 rule values and the ORFS platform's Metal2 tracks. The three cells must agree on every row
 fact except the side overhang of pSD, which the kit varies (70 nm on the inverters, 160 and
 240 nm on sg13g2_buf_8), and the template keeps the smallest. lef21 rejects PROPERTYDEFINITIONS,
-PROPERTY, ANTENNAMODEL and NETEXPR, so those statements are dropped before parsing and counted
-in ``build/template/report.txt``. The committed template is checked against a fresh one by
-signoff's rebuilt check.
+PROPERTY, ANTENNAMODEL and NETEXPR, so those statements are blanked in a copy before parsing
+and counted in ``build/template/report.txt``. Our own LEF files carry ANTENNAMODEL as well, so
+``hfo pins`` reads them through the same cleaner. The layer properties are read with roxmltree.
 
 Cell frame
 ----------
@@ -95,12 +105,33 @@ hfo_buf_6         10     10     18.144     380 nm              contacted pitch, 
 hfo_clkbuf_6      10     10     18.144     180 nm              Gat_b, between the spines
 ================  =====  =====  =========  ==================  ============================
 
-The figures come from ``make`` and ``hfo report`` on 2026-12-19 (``build/reports/``).
-hfo_inv_3 meets its goal of five sites, one less than sg13g2_inv_4. hfo_invhs_4 has four PMOS
-fingers and one NMOS finger (``doc/sizing_invhs_4.rst``) and is as wide as sg13g2_inv_4.
-hfo_buf_6 and hfo_clkbuf_6 each have two columns in the input stage and six in the output
-stage, and take ten sites against their goal of twelve (sg13g2_buf_8 has thirteen). Their
-sizes are in ``doc/sizing_buf_6.rst``.
+The figures are those of ``doc/reports/cells.txt``, which ``make views`` writes from
+``hfo report``. hfo_inv_3 meets its goal of five sites, one less than sg13g2_inv_4. hfo_invhs_4
+has four PMOS fingers and one NMOS finger (hfo_invhs_4 sizing, section Choice) and is as wide
+as sg13g2_inv_4. hfo_buf_6 and hfo_clkbuf_6 each have two columns in the input stage and six
+in the output stage, and take ten sites against their goal of twelve (sg13g2_buf_8 has
+thirteen). Their sizes are given in hfo_buf_6 and hfo_clkbuf_6 sizing, sections hfo_buf_6
+input stage and Choice.
+
+Antenna areas
+-------------
+
+Each LEF gives the input's ANTENNAGATEAREA and the output's ANTENNADIFFAREA on Metal1, as the
+kit's LEF does. ``hfo draw`` works both out from the drawn shapes. The gate area is GatPoly
+over Activ on the poly that the input's contacts reach, and the diffusion area is Activ outside
+GatPoly on the diffusion that the output's contacts reach. For hfo_inv_3 the gate area is
+3 x (1.12 + 0.74) x 0.13 = 0.7254 um2, and the drain is one shared gap of 0.38 um and one end
+of 0.34 um in both rows, (1.12 + 0.74) x 0.72 = 1.3392 um2. ``tests/antenna.rs`` holds a
+hand-placed hfo_inv_3 to both figures.
+
+==============  =====  ==================  =======================
+cell            pins   gate area (um2)     diffusion area (um2)
+==============  =====  ==================  =======================
+hfo_inv_3       A, Y   0.7254              1.3392
+hfo_invhs_4     A, Y   0.7228              1.1464
+hfo_buf_6       A, X   0.3627              2.1204
+hfo_clkbuf_6    A, X   0.3627              2.1204
+==============  =====  ==================  =======================
 
 Checks of our own
 -----------------
@@ -113,9 +144,10 @@ the solver's. ``make test`` runs it on hfo_inv_3 (1,024 assignments, 5 sites) an
 one site wide, which must be reported as a disagreement.
 
 ``hfo pins CELL`` reads the drawn LEF and counts, at each of the seven site phases, the Metal2
-tracks that can drop a via with its enclosure on each signal pin. Fewer than two at any phase
-fails. On 2026-12-19 hfo_inv_3 held 2 to 3 tracks per phase on Y and 2 on A, and hfo_invhs_4
-2 to 3 on both.
+tracks that can drop a via with its enclosure on each signal port of the CDL. A port without a
+pin, a pin that is not a port, and fewer than two tracks at any phase each fail. In
+``doc/reports/pins.txt`` every input holds exactly 2 tracks at each phase, hfo_inv_3's Y and
+hfo_invhs_4's Y hold 2 to 3, and the buffers' X holds 5.
 
 Note that on the contacted pitch two stripes are 380 nm apart and a spine joins each stage's
 stripes, so Gat_b can only bind between the spines of two stages. It does in hfo_clkbuf_6,
@@ -126,10 +158,31 @@ which drops the Gat_b constraints from the emitter, lets the solver put hfo_buf_
 Seeds
 -----
 
-Many of an answer's spans are free within their constraints, so another seed draws another
-layout of the same width. ``make probe-seeds`` solves every drawn cell with seeds 2 to 6 and
-runs signoff's drc, lvs, lef, abutment and original checks on each drawing
-(``tests/seed_probe.sh``). On 2026-12-19 all five seeds passed for hfo_inv_3, hfo_invhs_4,
-hfo_buf_6 and hfo_clkbuf_6. The two rules the model first left out, pSD_i and pSD_j around the gates and
+With one worker, CP-SAT's random seed alone gives the seed-1 answer again, so ``make
+probe-seeds`` solves every drawn cell with ``--randomize`` (randomize_search, and variables and
+presolve constraints in permuted order) at seeds 2 to 6. It draws each answer, runs signoff's
+drc, lvs, lef, abutment and original checks on the drawings (``tests/seed_probe.sh``), and
+fails a seed whose drawing has the same shapes as the seed-1 drawing (``tests/seed_compare.py``,
+with KLayout). The two rules the model first left out, pSD_i and pSD_j around the gates and
 M1_b between the middle track and the device straps, showed in ordinary drc runs once the
-device rows were free to move; the probe has found nothing since.
+device rows were free to move.
+
+``make probe-seeds`` on 2026-12-20 (commit 9d7… replaced below) gave, for each seed, the number of
+solution values that moved and whether the drawing moved:
+
+======  ================  ================  ================  ================
+seed    hfo_inv_3 (536)   hfo_invhs_4 (615) hfo_buf_6 (960)   hfo_clkbuf_6 (960)
+======  ================  ================  ================  ================
+2       47, moved         30, moved         40, **same**      59, moved
+3       53, moved         4, **same**       34, **same**      71, moved
+4       53, moved         0, **same**       44, **same**      52, moved
+5       53, moved         25, moved         44, **same**      70, moved
+6       48, moved         8, **same**       45, **same**      54, moved
+======  ================  ================  ================  ================
+
+Every drawing passed drc, lvs, lef, abutment and original, but the probe fails for hfo_buf_6 at
+every seed and for hfo_invhs_4 at seeds 3, 4 and 6. In those answers only the output's pin
+access choices moved (``pin_out_*``), which place no shape, and once a spine end that the drawn
+spine does not follow. The objective fixes the output's metal, and the remaining spans of these
+two cells leave no other answer at the same objective. Both stand in ``signoff/pending`` as
+listed misses (plan:probe:hfo_buf_6 and plan:probe:hfo_invhs_4).

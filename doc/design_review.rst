@@ -1,9 +1,10 @@
 Design review
 =============
 
-These are the findings of the plan's design review (DR-1 to DR-9), each with the case that
-fails, its severity, what we did about it, and the test or run that covers it. Pending means
-the part it concerns is not built yet, and such findings stand in ``signoff/pending``.
+These are the findings of the plan's design review (DR-1 to DR-13), each with the case that
+fails, its severity, what we did about it, and the test or run that covers it. DR-10 to DR-13
+come from the review of the plan's changes after the central cells. Pending means the part it
+concerns is not built yet, and such findings stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +69,8 @@ the part it concerns is not built yet, and such findings stand in ``signoff/pend
      - The no_poly_spacing copy rebuilds only the crate, models, solves and drawings (cargo's
        output lives under ``build/`` so the copy keeps the compiled dependencies).
        Characterisation is not built yet.
-     - ``make test`` timed on two cores for each issue that adds a flow step.
+     - ``.ci/run`` on a clean clone with an empty HOME, on two cores (``taskset -c 0,1``):
+       5 min 8 s at 6834b27 and @CITIME@, with every fault copy and signoff run included.
    * - DR-9
      - Pins were sized on a 0.48 um Metal2 grid, while the router uses 0.42 um from x = 0.
      - costs a budget
@@ -77,16 +79,85 @@ the part it concerns is not built yet, and such findings stand in ``signoff/pend
      - ``hfo pins`` on every drawn LEF in ``make test``, with its own tests in
        ``tests/pins.rs``; signoff routed is pending.
 
-Second review
--------------
+   * - DR-10
+     - The in-between rule compared the drives over the loads between the neighbours'
+       crossover points, but in the kit's tables the larger drive is faster from the first
+       load on, so there is no such range, and the verdict changed with the edges compared.
+     - blocks
+     - One point per cell: 15 fF per unit of drive and a 50 ps ramp. Our slower edge must be
+       at most the smaller neighbour's slower edge, and our internal energy per toggle at most
+       0.85 of the larger neighbour's. The locked limits hold both as rows of the bench
+       ``inbetween``.
+     - pending (the inbetween rows in ``signoff/pending``): signoff's spec rows at both
+       corners, and one ratio checked by hand from the characterisation tables.
+   * - DR-11
+     - ORFS changes the netlist before late hooks (remove_buffers, repair_timing with unbuffer,
+       sizeup and swap), so a kit variant lost stand-ins and EN stages, and hfo_inv_3 could be
+       swapped for sg13g2_inv_4 on the same footprint.
+     - breaks a requirement
+     - Every variant keeps its cells with dont_touch set before floorplanning and lifted only
+       around global_connect, and kit variants use the neighbour drives.
+     - pending (plan:part:block_wldec): a post-route instance check on every variant, with
+       tests of a netlist missing an instance and one with a swapped cell.
+   * - DR-12
+     - Next-release parts stand in ``signoff/pending`` and no release is cut while it holds a
+       row, so this release cannot ship before them.
+     - blocks the release
+     - No row is exempted. Corners out to 125 C, clock inverters in larger drives and
+       double-height drivers stand as plan:next: rows, and the first release carries them.
+     - The pending list itself, and ``signoff run --release`` once it is empty.
+   * - DR-13
+     - Characterising the eight kit neighbours on full grids at both corners would add 5 to 7
+       minutes and bring CI to 56 to 58 of its 60 minutes.
+     - costs a budget
+     - Kit neighbours are simulated only at the comparison points (the inbetween bench and
+       the datasheet's three loads).
+     - pending (plan:part:characterisation): the two-core ``.ci/run`` time that each issue
+       adding a flow step reports.
 
-A second reading of the plan and the specification raised one case, which holds for the plan.
+Findings after the central cells
+--------------------------------
 
-The kit variant of the demonstrator block replaced each of our cells with the kit cell at
-drive 1 and left sizing to repair_design, which mends slew, capacitance and fanout but does
-not size for speed. A word line driven by hfo_inv_12 would be driven by sg13g2_inv_1 and stay
-so, and the block's comparison would show the sizing, not the cells. The block is not built
-yet. When it is, the kit variant is to be built twice from the kit neighbours of the cells
-table, once with the lower and once with the higher drive (sg13g2_inv_4 for the skewed
-inverters), with dont_touch as in the ``hfo`` variant. The case stands in
-``signoff/pending`` as plan:case:kit_variant_drive.
+Two more cases came up when the central cells were probed with bad inputs and other seeds.
+Both belong to the plan's own checks, so we list them here with the review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - swapped fault
+     - The swapped_invhs_4 patch swapped the two widths but kept each device's ``ng``, so it
+       asked for 0.15 um PMOS fingers and the copy never built. The fault was listed as a
+       miss, though the bench could catch it.
+     - breaks a requirement
+     - The patch swaps the two devices' sizes, ``w`` and ``ng`` together (PMOS 0.6 um in one
+       finger, NMOS 4.96 um in four).
+     - signoff's fault run caught it by spec:invhs_4_skew: the copy builds at ten sites and
+       its rise over fall is 8.09 and 9.33 (typ and slow), against at most 0.8.
+   * - seed probe
+     - With one worker, CP-SAT's random_seed alone changes nothing, so seeds 2 to 6 drew the
+       seed-1 layout again and the probe tested nothing new.
+     - breaks a requirement
+     - The probe solves with ``--randomize`` (randomize_search, and variables and presolve
+       constraints in permuted order) and fails a seed whose drawing equals the seed-1
+       drawing.
+     - ``make probe-seeds``. Every drawing passes signoff's drawn checks, but hfo_buf_6 draws
+       the seed-1 layout at every seed and hfo_invhs_4 at three of five, which stand as listed
+       misses (Cell generator, section Seeds).
+
+Kit variant at drive 1
+----------------------
+
+The plan's kit variant of the demonstrator block first replaced each of our cells with the kit
+cell at drive 1 and left sizing to repair_design, which mends slew, capacitance and fanout but
+does not size for speed. A word line driven by hfo_inv_12 would be driven by sg13g2_inv_1 and
+stay so, and the block's comparison would show the sizing, not the cells. The kit variant is
+therefore built twice from the kit neighbours of the cells table, once with the lower and once
+with the higher drive (sg13g2_inv_4 for the skewed inverters), with dont_touch as in the
+``hfo`` variant. The block is not built yet, so the case stands in ``signoff/pending`` as
+plan:case:kit_variant_drive.

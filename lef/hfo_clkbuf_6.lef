@@ -11,6 +11,7 @@ MACRO hfo_clkbuf_6
     PIN X 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 2.1204 LAYER Metal1 ;
         PORT 
             LAYER Metal1 ;
                 RECT 1.785 0.5 2.045 1.39 ; 
@@ -26,6 +27,8 @@ MACRO hfo_clkbuf_6
     PIN A 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAMODEL OXIDE1 ; 
+        ANTENNAGATEAREA 0.3627 LAYER Metal1 ;
         PORT 
             LAYER Metal1 ;
                 RECT 0.09 1.57 1.165 1.78 ; 

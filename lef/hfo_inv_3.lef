@@ -11,6 +11,7 @@ MACRO hfo_inv_3
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 1.3392 LAYER Metal1 ;
         PORT 
             LAYER Metal1 ;
                 RECT 0.64 0.5 0.9 1.42 ; 
@@ -25,6 +26,8 @@ MACRO hfo_inv_3
     PIN A 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAMODEL OXIDE1 ; 
+        ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
         PORT 
             LAYER Metal1 ;
                 RECT 0.09 1.6 1.165 1.81 ; 

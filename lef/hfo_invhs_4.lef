@@ -11,6 +11,7 @@ MACRO hfo_invhs_4
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 1.1464 LAYER Metal1 ;
         PORT 
             LAYER Metal1 ;
                 RECT 1.47 0.5 1.73 1.51 ; 
@@ -24,6 +25,8 @@ MACRO hfo_invhs_4
     PIN A 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAMODEL OXIDE1 ; 
+        ANTENNAGATEAREA 0.7228 LAYER Metal1 ;
         PORT 
             LAYER Metal1 ;
                 RECT 0.09 1.69 1.165 1.9 ; 
