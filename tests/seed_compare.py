@@ -51,7 +51,7 @@ def load_layout(path):
 
 
 def same_drawing(reference, probe):
-    # Shapes only: the build date in the GDS header differs on every draw.
+    # shapes only, so the comparison does not hang on GDS record order
     flags = db.LayoutDiff.Silent | db.LayoutDiff.BoxesAsPolygons | db.LayoutDiff.PathsAsPolygons
     return db.LayoutDiff().compare(reference, probe, flags)
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Solve every drawn cell with another seed, draw it and run signoff's drawn checks on it.
-# The free spans of an answer move with the seed, so this finds rules the model leaves out.
+# Solve every drawn cell with randomised search at another seed, draw it and run signoff's drawn
+# checks on it. Free spans that move find rules the model leaves out.
 set -euo pipefail
 seed=$1
 python=${PYTHON_EXE:?PYTHON_EXE must name a Python with KLayout}

@@ -9,15 +9,16 @@ make        # builds the library: Python venv with OR-Tools, the hfo binary, the
 make test   # Rust and Python tests, enumeration and pin checks, signoff run signoff/hfo.toml, the open list, the width report
 ```
 
-Everything built goes under `build/`. `make views` copies the built template and LEF files over the committed ones after a change that moves them; signoff's rebuilt check holds the two equal.
+Everything built goes under `build/`. `make views` copies the built template and LEF files over the committed ones after a change that moves them, and writes the width, antenna and pin-access summaries in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
 
 ## Tools
 
 | tool | used for |
 |---|---|
 | `signoff` (the machine's sign-off command) | DRC, LVS, extraction, LEF, abutment, originality and the other checks of `signoff/hfo.toml` |
-| Rust (cargo) | the `hfo` crate, with gds21 and lef21 |
+| Rust (cargo) | the `hfo` crate, with gds21, lef21, roxmltree (the KLayout layer properties) and sha2 (the model hash in each answer) |
 | Python 3 with venv | the CP-SAT driver (ortools 9.15.6755 from PyPI) and pytest |
+| KLayout's Python module (`$PYTHON_EXE`) | the seed probe's comparison of two drawings |
 | the IHP SG13G2 kit under `$PDK_ROOT` | stdcell LEF and GDS, KLayout layer properties and DRC rule values |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the ihp-sg13g2 platform's router tracks |
 
@@ -34,4 +35,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/hfo.toml` is signed
 | hfo_buf_6 | X = A | 10 | 18.144 | drc, lvs, pex, lef, abutment and original pass |
 | hfo_clkbuf_6 | X = A, matched edges | 10 | 18.144 | as above, and its two mismatch rows at both corners |
 
-The figures are those of `make test` on 2026-12-19; `build/reports/` holds each cell's report.
+The sites and areas are those of `doc/reports/cells.txt`, which `make views` writes from `hfo report`, and the checks are those of `signoff run signoff/hfo.toml` in `make test`.
