@@ -167,22 +167,22 @@ with KLayout). The two rules the model first left out, pSD_i and pSD_j around th
 M1_b between the middle track and the device straps, showed in ordinary drc runs once the
 device rows were free to move.
 
-``make probe-seeds`` on 2026-12-20 (commit 9d7… replaced below) gave, for each seed, the number of
+``make probe-seeds`` on 2026-12-20 at 14fe6d7 gave, for each seed, the number of
 solution values that moved and whether the drawing moved:
 
-======  ================  ================  ================  ================
-seed    hfo_inv_3 (536)   hfo_invhs_4 (615) hfo_buf_6 (960)   hfo_clkbuf_6 (960)
-======  ================  ================  ================  ================
-2       47, moved         30, moved         40, **same**      59, moved
-3       53, moved         4, **same**       34, **same**      71, moved
-4       53, moved         0, **same**       44, **same**      52, moved
-5       53, moved         25, moved         44, **same**      70, moved
-6       48, moved         8, **same**       45, **same**      54, moved
-======  ================  ================  ================  ================
+======  ====================  ====================  ====================  ====================
+seed    hfo_inv_3 (536)       hfo_invhs_4 (615)     hfo_buf_6 (960)       hfo_clkbuf_6 (960)
+======  ====================  ====================  ====================  ====================
+2       47, moved             30, moved             40, **same**          59, moved
+3       53, moved             4, **same**           34, **same**          71, moved
+4       53, moved             0, **same**           44, **same**          52, moved
+5       53, moved             25, moved             44, **same**          70, moved
+6       48, moved             8, **same**           45, **same**          54, moved
+======  ====================  ====================  ====================  ====================
 
 Every drawing passed drc, lvs, lef, abutment and original, but the probe fails for hfo_buf_6 at
 every seed and for hfo_invhs_4 at seeds 3, 4 and 6. In those answers only the output's pin
 access choices moved (``pin_out_*``), which place no shape, and once a spine end that the drawn
-spine does not follow. The objective fixes the output's metal, and the remaining spans of these
-two cells leave no other answer at the same objective. Both stand in ``signoff/pending`` as
-listed misses (plan:probe:hfo_buf_6 and plan:probe:hfo_invhs_4).
+spine does not follow. No seed found another drawing of these two cells at the same objective,
+and we have not shown whether one exists. Both stand in ``signoff/pending`` as listed misses
+(plan:probe:hfo_buf_6 and plan:probe:hfo_invhs_4).

@@ -70,7 +70,8 @@ concerns is not built yet, and such findings stand in ``signoff/pending``.
        output lives under ``build/`` so the copy keeps the compiled dependencies).
        Characterisation is not built yet.
      - ``.ci/run`` on a clean clone with an empty HOME, on two cores (``taskset -c 0,1``):
-       5 min 8 s at 6834b27 and @CITIME@, with every fault copy and signoff run included.
+       5 min 8 s at 6834b27 and 4 min 46 s at 14fe6d7, with every fault copy and the whole
+       signoff run included.
    * - DR-9
      - Pins were sized on a 0.48 um Metal2 grid, while the router uses 0.42 um from x = 0.
      - costs a budget
