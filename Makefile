@@ -11,6 +11,8 @@ TEMPLATE := build/tech/sg13g2_template.toml
 SEED := 1
 CONFLICTS := 100000
 SOLVER_SETTINGS := build/solver.settings
+CORNERS := typ_1p20V_25C slow_1p08V_25C
+SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
 # drawn cells, as hfo reads them from the plan
 ifneq ($(MAKECMDGOALS),clean)
@@ -20,7 +22,7 @@ endif
 # single-stage cells whose solver width the enumeration holds
 ENUMERATED := hfo_inv_3 hfo_invhs_4
 
-all: cells
+all: cells char
 
 .DELETE_ON_ERROR:
 
@@ -57,6 +59,42 @@ build/gds/%.gds build/lef/%.lef build/reports/%.toml: build/solutions/%.json $(H
 
 cells: $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
+# extraction, by signoff for every drawn cell at once
+EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))
+$(EXTRACTED) &: $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) signoff/hfo.toml
+	signoff extract signoff/hfo.toml
+
+# characterisation: one single-threaded ngspice process per cell and run, side by side under make -j
+define NGSPICE
+	cp $(SPICEINIT) $(@D)/.spiceinit
+	cd $(@D) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b char.sp > run.log.partial 2>&1
+	mv $(@D)/run.log.partial $@
+endef
+
+build/char/limit/%/char.sp: build/extracted/%.spice $(HFO)
+	$(HFO) char limit-deck $*
+
+build/char/limit/%/run.log: build/char/limit/%/char.sp
+	$(NGSPICE)
+
+build/char/limit/%/limit.json: build/char/limit/%/run.log $(HFO)
+	$(HFO) char limit $*
+
+define CORNER_RULES
+build/char/$(1)/%/char.sp: build/char/limit/%/limit.json build/extracted/%.spice $(HFO)
+	$(HFO) char deck $$* $(1)
+
+build/char/$(1)/%/run.log: build/char/$(1)/%/char.sp
+	$$(NGSPICE)
+
+build/char/$(1)/%/tables.json: build/char/$(1)/%/run.log build/char/limit/%/limit.json $(HFO)
+	$(HFO) char reduce $$* $(1)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner))))
+
+TABLES := $(foreach corner,$(CORNERS),$(addprefix build/char/$(corner)/,$(addsuffix /tables.json,$(CELLS))))
+char: $(TABLES)
+
 # width, antenna and pin-access reports of the drawn cells, committed under doc/reports
 summaries: cells
 	@mkdir -p build/summaries
@@ -91,5 +129,5 @@ clean:
 
 FORCE:
 
-.PHONY: all cells summaries views test probe-seeds clean FORCE
+.PHONY: all cells char summaries views test probe-seeds clean FORCE
 .SECONDARY:

@@ -1,4 +1,5 @@
 pub mod cdl;
+pub mod char;
 pub mod decode;
 pub mod draw;
 pub mod enumerate;

@@ -6,7 +6,7 @@ use hfo::report::CellReport;
 use hfo::tech::Template;
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: hfo help | hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo report
+const USAGE: &str = "usage: hfo help | hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo report | hfo char STEP CELL [CORNER]
   options: --template FILE (build/tech/sg13g2_template.toml), --plan FILE (cells/plan.toml), --build DIR (build),
   --solution FILE (enumerate: the answer to compare, build/solutions/CELL.json)";
 
@@ -295,6 +295,26 @@ fn report(args: &[String]) -> Result<()> {
     Ok(())
 }
 
+fn characterise(args: &[String]) -> Result<()> {
+    let c = common(args)?;
+    let plan = Plan::load(&c.plan)?;
+    match c.rest.iter().map(String::as_str).collect::<Vec<_>>().as_slice() {
+        ["limit-deck", cell] => hfo::char::limit_deck(&c.build, &plan, cell),
+        ["limit", cell] => {
+            let max_capacitance = hfo::char::limit(&c.build, &plan, cell)?;
+            println!("{cell}: max_capacitance {max_capacitance} pF at {}", hfo::char::LIMIT_CORNER);
+            Ok(())
+        }
+        ["deck", cell, corner] => hfo::char::grid_deck(&c.build, &plan, cell, corner),
+        ["reduce", cell, corner] => {
+            let tables = hfo::char::reduce_grid(&c.build, &plan, cell, corner)?;
+            println!("{cell} at {corner}: {} by {} tables", tables.slew_index_ns.len(), tables.load_index_pf.len());
+            Ok(())
+        }
+        _ => bail!("usage: hfo char limit-deck CELL | limit CELL | deck CELL CORNER | reduce CELL CORNER"),
+    }
+}
+
 fn main() {
     let args: Vec<String> = std::env::args().collect();
     let rest = if args.len() > 2 { &args[2..] } else { &[] };
@@ -306,6 +326,7 @@ fn main() {
         Some("pins") => pins(rest),
         Some("cells") => cells(rest),
         Some("report") => report(rest),
+        Some("char") => characterise(rest),
         Some("help" | "--help" | "-h") => {
             println!("{USAGE}");
             Ok(())

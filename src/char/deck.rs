@@ -1,0 +1,145 @@
+//! ngspice decks of the characterisation: one process runs every point of a cell and corner.
+
+use super::{Corner, Function};
+use anyhow::{bail, Context, Result};
+use std::fmt::Write as _;
+use std::path::Path;
+
+/// One transient: the input rises, the output settles, the input falls, the output settles.
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Point {
+    pub slew_ns: f64,
+    pub load_pf: f64,
+    /// time the output is given to settle after each input ramp, ns
+    pub settle_ns: f64,
+}
+
+impl Point {
+    /// The straight ramp whose 20 to 80 % time is the slew runs from rail to rail in slew / 0.6.
+    pub fn ramp_ns(&self) -> f64 {
+        self.slew_ns / 0.6
+    }
+
+    /// Input rise starts, input fall starts, end of the run, in ns.
+    pub fn times(&self) -> (f64, f64, f64) {
+        let rise = 0.1;
+        let fall = rise + self.ramp_ns() + self.settle_ns;
+        (rise, fall, fall + self.ramp_ns() + self.settle_ns)
+    }
+}
+
+/// The ports of the extracted subcircuit in its own order.
+pub fn subcircuit_ports(netlist: &str, cell: &str) -> Result<Vec<String>> {
+    for line in netlist.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == cell {
+            return Ok(words[2..].iter().map(|word| word.to_string()).collect());
+        }
+    }
+    bail!("the netlist has no .subckt {cell}")
+}
+
+fn number(value: f64) -> String {
+    format!("{value:.6e}")
+}
+
+/// A deck that prints one `raw` line per point: crossings of input and output and the charges
+/// of VDD and of the input source in each edge's window, and the two leakage states first.
+pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, points: &[Point]) -> Result<String> {
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read the extracted netlist {}", netlist.display()))?;
+    let ports = subcircuit_ports(&text, cell).with_context(|| format!("{}", netlist.display()))?;
+    let node = |port: &str| -> Result<&'static str> {
+        Ok(match port {
+            p if p == function.input => "in",
+            p if p == function.output => "out",
+            "VDD" => "vdd_cell",
+            "VSS" => "0",
+            other => bail!("{}: port {other} of {cell} is neither {}, {}, VDD nor VSS", netlist.display(), function.input, function.output),
+        })
+    };
+    let nodes = ports.iter().map(|port| node(port)).collect::<Result<Vec<_>>>()?;
+    for needed in ["in", "out", "vdd_cell", "0"] {
+        if !nodes.contains(&needed) {
+            bail!("{}: {cell} has no port for node {needed}", netlist.display());
+        }
+    }
+    let absolute = std::fs::canonicalize(netlist).with_context(|| format!("cannot resolve {}", netlist.display()))?;
+    let vdd = corner.vdd;
+
+    let mut deck = String::new();
+    writeln!(deck, "hfo char: {cell} at {}", corner.name)?;
+    writeln!(deck, ".lib cornerMOSlv.lib {}", corner.section)?;
+    writeln!(deck, ".temp {}", corner.temperature)?;
+    writeln!(deck, ".option seed=1")?;
+    writeln!(deck, ".include {}", absolute.display())?;
+    writeln!(deck)?;
+    writeln!(deck, "* the cell's own supply, so its charge is the cell's alone")?;
+    writeln!(deck, "vdd vdd_cell 0 {vdd}")?;
+    writeln!(deck, "vin in 0 pwl(0 0 1 0)")?;
+    writeln!(deck, "xdut {} {cell}", nodes.join(" "))?;
+    writeln!(deck, "cload out 0 1f")?;
+    writeln!(deck)?;
+    writeln!(deck, ".control")?;
+    writeln!(deck, "set num_threads=1")?;
+
+    // leakage
+    writeln!(deck, "\n* leakage, input low and high")?;
+    for (state, level) in [("low", 0.0), ("high", vdd)] {
+        writeln!(deck, "alter @vin[pwl] = [ 0 {level} 1 {level} ]")?;
+        writeln!(deck, "op")?;
+        writeln!(deck, "let leak_{state} = -i(vdd)")?;
+        writeln!(deck, "echo leakage {state} $&leak_{state}")?;
+        writeln!(deck, "destroy all")?;
+    }
+
+    // grid points
+    let half = vdd * 0.5;
+    let (low, high) = (vdd * 0.2, vdd * 0.8);
+    for (index, point) in points.iter().enumerate() {
+        let ramp = point.ramp_ns();
+        let (rise, fall, stop) = point.times();
+        let step = (ramp / 200.0).clamp(0.0005, 0.01);
+        writeln!(deck, "\n* point {index}: slew {} ns, load {} pF", point.slew_ns, point.load_pf)?;
+        writeln!(deck, "alter cload = {}", number(point.load_pf * 1e-12))?;
+        writeln!(
+            deck,
+            "alter @vin[pwl] = [ 0 0 {} 0 {} {vdd} {} {vdd} {} 0 ]",
+            number(rise * 1e-9),
+            number((rise + ramp) * 1e-9),
+            number(fall * 1e-9),
+            number((fall + ramp) * 1e-9)
+        )?;
+        writeln!(deck, "tran {} {} 0 {}", number(step * 1e-9), number(stop * 1e-9), number(step * 20.0 * 1e-9))?;
+        writeln!(deck, "meas tran in_rise when v(in)={half} rise=1")?;
+        writeln!(deck, "meas tran in_fall when v(in)={half} fall=1")?;
+        for (edge, cross) in [("first", 1), ("second", 2)] {
+            writeln!(deck, "meas tran {edge}_mid when v(out)={half} cross={cross}")?;
+            writeln!(deck, "meas tran {edge}_low when v(out)={low} cross={cross}")?;
+            writeln!(deck, "meas tran {edge}_high when v(out)={high} cross={cross}")?;
+        }
+        let (rise_s, fall_s, stop_s) = (number(rise * 1e-9), number(fall * 1e-9), number(stop * 1e-9));
+        writeln!(deck, "meas tran vdd_first integ i(vdd) from={rise_s} to={fall_s}")?;
+        writeln!(deck, "meas tran vdd_second integ i(vdd) from={fall_s} to={stop_s}")?;
+        writeln!(deck, "meas tran in_first integ i(vin) from={rise_s} to={fall_s}")?;
+        writeln!(deck, "meas tran in_second integ i(vin) from={fall_s} to={stop_s}")?;
+        writeln!(
+            deck,
+            "echo raw {index} $&in_rise $&in_fall $&first_mid $&first_low $&first_high $&second_mid $&second_low $&second_high $&vdd_first $&vdd_second $&in_first $&in_second"
+        )?;
+        writeln!(deck, "destroy all")?;
+    }
+    writeln!(deck, "\n.endc")?;
+    writeln!(deck, ".end")?;
+    Ok(deck)
+}
+
+/// Writes a file only when its text changes, so make does not rerun ngspice after a rebuild
+/// of hfo that left the deck as it was.
+pub fn write_if_changed(path: &Path, text: &str) -> Result<bool> {
+    if std::fs::read_to_string(path).map(|old| old == text).unwrap_or(false) {
+        return Ok(false);
+    }
+    crate::writer::write_text(path, text)?;
+    Ok(true)
+}

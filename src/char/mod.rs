@@ -1,0 +1,224 @@
+//! Characterisation of the extracted cells: ngspice decks over a grid of input slew and load,
+//! and the reduction of their raw crossings and charges into Liberty tables.
+
+pub mod deck;
+pub mod reduce;
+
+use anyhow::{bail, Context, Result};
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Corner {
+    pub name: &'static str,
+    pub section: &'static str,
+    pub vdd: f64,
+    pub temperature: f64,
+}
+
+pub const CORNERS: [Corner; 2] = [
+    Corner { name: "typ_1p20V_25C", section: "mos_tt", vdd: 1.20, temperature: 25.0 },
+    Corner { name: "slow_1p08V_25C", section: "mos_ss", vdd: 1.08, temperature: 25.0 },
+];
+
+/// max_capacitance is set where the slower edge reaches max_transition at this corner.
+pub const LIMIT_CORNER: &str = "slow_1p08V_25C";
+
+pub fn corner(name: &str) -> Result<Corner> {
+    match CORNERS.iter().find(|corner| corner.name == name) {
+        Some(corner) => Ok(*corner),
+        None => bail!("no corner {name}; the corners are {}", CORNERS.map(|corner| corner.name).join(" and ")),
+    }
+}
+
+/// The kit's slew index, 20 to 80 % in ns, with one more point in its first interval, where
+/// delay and energy bend most against slew.
+pub const SLEW_INDEX_NS: [f64; 8] = [0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074];
+
+/// The library's max_transition: the largest input slew of the tables, so every output slew
+/// the library allows is an input slew the tables cover.
+pub const MAX_TRANSITION_NS: f64 = 2.5074;
+
+/// Load index as shares of max_capacitance after a first point of 1 fF, the kit's shares
+/// (0.078 to 1) with one more point at 0.03, where the tables bend most against load.
+pub const FIRST_LOAD_PF: f64 = 0.001;
+pub const LOAD_SHARES: [f64; 7] = [0.03, 0.078, 0.13, 0.216, 0.36, 0.6, 1.0];
+
+pub fn load_index(max_capacitance_pf: f64) -> Vec<f64> {
+    std::iter::once(FIRST_LOAD_PF).chain(LOAD_SHARES.iter().map(|share| round_to(share * max_capacitance_pf, 6))).collect()
+}
+
+/// Loads of the limit run, in pF per unit of drive; the crossing of max_transition must fall
+/// inside them.
+pub const LIMIT_LOADS_PF_PER_DRIVE: [f64; 16] = [0.01, 0.02, 0.03, 0.045, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3, 0.4, 0.5, 0.65, 0.8];
+
+pub fn round_to(value: f64, digits: i32) -> f64 {
+    let scale = 10f64.powi(digits);
+    (value * scale).round() / scale
+}
+
+/// Ports of a cell as the plan's function gives them: "Y = !A" or "X = A".
+#[derive(Debug, Clone, PartialEq)]
+pub struct Function {
+    pub output: String,
+    pub input: String,
+    pub inverting: bool,
+}
+
+pub fn parse_function(text: &str) -> Result<Function> {
+    let (output, expression) = text.split_once('=').with_context(|| format!("function '{text}' has no '='"))?;
+    let (output, expression) = (output.trim(), expression.trim());
+    let (inverting, input) = match expression.strip_prefix('!') {
+        Some(rest) => (true, rest.trim()),
+        None => (false, expression),
+    };
+    let is_name = |name: &str| !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    if !is_name(output) || !is_name(input) {
+        bail!("function '{text}' is not of the form Y = !A or X = A");
+    }
+    Ok(Function { output: output.to_string(), input: input.to_string(), inverting })
+}
+
+pub fn folder(build: &Path, corner: &str, cell: &str) -> PathBuf {
+    build.join("char").join(corner).join(cell)
+}
+
+pub fn limit_folder(build: &Path, cell: &str) -> PathBuf {
+    build.join("char").join("limit").join(cell)
+}
+
+/// Settling time after each input ramp: 1 ns, the ramp again, and 12 ns at max_capacitance,
+/// where the slower edge's 20 to 80 % time at the slow corner is max_transition (about 3.3
+/// times that takes the output within 1 % of the rail).
+pub fn grid_points(max_capacitance_pf: f64) -> (Vec<f64>, Vec<f64>, Vec<deck::Point>) {
+    let loads = load_index(max_capacitance_pf);
+    let mut points = Vec::new();
+    for &slew in &SLEW_INDEX_NS {
+        for &load in &loads {
+            let settle = 1.0 + slew / 0.6 + 12.0 * load / max_capacitance_pf;
+            points.push(deck::Point { slew_ns: slew, load_pf: load, settle_ns: round_to(settle, 4) });
+        }
+    }
+    (SLEW_INDEX_NS.to_vec(), loads, points)
+}
+
+/// The limit run: the largest slew over loads up to 0.8 pF per unit of drive, each given
+/// 100 ns per 0.3 pF to settle, because loads past max_capacitance settle slowly.
+pub fn limit_points(drive: u32) -> Vec<deck::Point> {
+    LIMIT_LOADS_PF_PER_DRIVE
+        .iter()
+        .map(|per_drive| {
+            let load = round_to(per_drive * drive as f64, 6);
+            deck::Point { slew_ns: MAX_TRANSITION_NS, load_pf: load, settle_ns: round_to(1.0 + MAX_TRANSITION_NS / 0.6 + 100.0 * per_drive / 0.3, 4) }
+        })
+        .collect()
+}
+
+fn planned(plan: &crate::plan::Plan, cell: &str) -> Result<(Function, u32)> {
+    let planned = plan.cell.iter().find(|planned| planned.name == cell).with_context(|| format!("{cell} is not in the plan"))?;
+    if !planned.drawn {
+        bail!("{cell} is not drawn yet");
+    }
+    Ok((parse_function(&planned.function)?, planned.drive))
+}
+
+fn write_deck(folder: &Path, cell: &str, function: &Function, corner: &Corner, netlist: &Path, points: &[deck::Point]) -> Result<()> {
+    let text = deck::write(cell, function, corner, netlist, points)?;
+    deck::write_if_changed(&folder.join("points.json"), &(serde_json::to_string_pretty(points)? + "\n"))?;
+    deck::write_if_changed(&folder.join("char.sp"), &text)?;
+    Ok(())
+}
+
+pub fn limit_deck(build: &Path, plan: &crate::plan::Plan, cell: &str) -> Result<()> {
+    let (function, drive) = planned(plan, cell)?;
+    let netlist = build.join("extracted").join(format!("{cell}.spice"));
+    write_deck(&limit_folder(build, cell), cell, &function, &corner(LIMIT_CORNER)?, &netlist, &limit_points(drive))
+}
+
+pub fn limit(build: &Path, plan: &crate::plan::Plan, cell: &str) -> Result<f64> {
+    let (function, _) = planned(plan, cell)?;
+    let folder = limit_folder(build, cell);
+    let limit_corner = corner(LIMIT_CORNER)?;
+    let points: Vec<deck::Point> = reduce::load_json(&folder.join("points.json"), "a list of characterisation points")?;
+    let log_path = folder.join("run.log");
+    let text = std::fs::read_to_string(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
+    let log = reduce::parse_log(&text, points.len()).with_context(|| format!("{}", log_path.display()))?;
+    let mut slower = Vec::new();
+    for (point, raw) in points.iter().zip(&log.points) {
+        let figures = reduce::figures(raw, point, &function, limit_corner.vdd, log.leakage_low, log.leakage_high)
+            .with_context(|| format!("{cell} limit run, load {} pF", point.load_pf))?;
+        slower.push(reduce::slower_transition(&figures));
+    }
+    let loads: Vec<f64> = points.iter().map(|point| point.load_pf).collect();
+    let max_capacitance = reduce::max_capacitance(&loads, &slower, MAX_TRANSITION_NS).with_context(|| format!("{cell}"))?;
+    let result = reduce::Limit {
+        cell: cell.to_string(),
+        corner: LIMIT_CORNER.to_string(),
+        max_transition_ns: MAX_TRANSITION_NS,
+        max_capacitance_pf: max_capacitance,
+        loads_pf: loads,
+        slower_transition_ns: slower.iter().map(|value| round_to(*value, 6)).collect(),
+    };
+    crate::writer::write_text(&folder.join("limit.json"), &(serde_json::to_string_pretty(&result)? + "\n"))?;
+    Ok(max_capacitance)
+}
+
+fn max_capacitance_of(build: &Path, cell: &str) -> Result<f64> {
+    let limit: reduce::Limit = reduce::load_json(&limit_folder(build, cell).join("limit.json"), "a limit result")?;
+    if limit.cell != cell || limit.max_capacitance_pf <= FIRST_LOAD_PF / LOAD_SHARES[0] {
+        bail!("{cell}: the limit result names {} with max_capacitance {} pF", limit.cell, limit.max_capacitance_pf);
+    }
+    Ok(limit.max_capacitance_pf)
+}
+
+pub fn grid_deck(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_name: &str) -> Result<()> {
+    let (function, _) = planned(plan, cell)?;
+    let (_, _, points) = grid_points(max_capacitance_of(build, cell)?);
+    let netlist = build.join("extracted").join(format!("{cell}.spice"));
+    write_deck(&folder(build, corner_name, cell), cell, &function, &corner(corner_name)?, &netlist, &points)
+}
+
+pub fn reduce_grid(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_name: &str) -> Result<reduce::Tables> {
+    let (function, _) = planned(plan, cell)?;
+    let corner = corner(corner_name)?;
+    let max_capacitance = max_capacitance_of(build, cell)?;
+    let (slews, loads, expected) = grid_points(max_capacitance);
+    let folder = folder(build, corner_name, cell);
+    let points: Vec<deck::Point> = reduce::load_json(&folder.join("points.json"), "a list of characterisation points")?;
+    if points != expected {
+        bail!("{}: the deck's points are not the grid of max_capacitance {max_capacitance} pF; write the deck again", folder.display());
+    }
+    let log_path = folder.join("run.log");
+    let text = std::fs::read_to_string(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
+    let log = reduce::parse_log(&text, points.len()).with_context(|| format!("{}", log_path.display()))?;
+    let tables = reduce::tables(cell, &function, &corner, max_capacitance, &slews, &loads, &points, &log)?;
+    crate::writer::write_text(&folder.join("tables.json"), &(serde_json::to_string_pretty(&tables)? + "\n"))?;
+    Ok(tables)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn functions_of_the_plan() {
+        assert_eq!(parse_function("Y = !A").unwrap(), Function { output: "Y".into(), input: "A".into(), inverting: true });
+        assert_eq!(parse_function("X = A").unwrap(), Function { output: "X".into(), input: "A".into(), inverting: false });
+        assert!(parse_function("Y = A & B").is_err());
+        assert!(parse_function("Y").is_err());
+    }
+
+    #[test]
+    fn load_index_ends_at_max_capacitance() {
+        let index = load_index(0.5);
+        assert_eq!(index.len(), 8);
+        assert_eq!(index[0], 0.001);
+        assert_eq!(*index.last().unwrap(), 0.5);
+        assert!(index.windows(2).all(|pair| pair[0] < pair[1]));
+    }
+
+    #[test]
+    fn unknown_corner_fails() {
+        assert!(corner("typ_1p20V_25C").is_ok());
+        assert!(corner("nokit_tt").is_err());
+    }
+}

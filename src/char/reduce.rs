@@ -1,0 +1,293 @@
+//! The reduction: raw crossings and window charges of one ngspice run into delay, slew,
+//! internal energy, leakage and input capacitance.
+
+use super::deck::Point;
+use super::{Corner, Function};
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// What the deck printed for one point, in seconds and coulombs as ngspice gives them.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Raw {
+    pub in_rise: f64,
+    pub in_fall: f64,
+    pub first_mid: f64,
+    pub first_low: f64,
+    pub first_high: f64,
+    pub second_mid: f64,
+    pub second_low: f64,
+    pub second_high: f64,
+    pub vdd_first: f64,
+    pub vdd_second: f64,
+    pub in_first: f64,
+    pub in_second: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct RunLog {
+    pub leakage_low: f64,
+    pub leakage_high: f64,
+    pub points: Vec<Raw>,
+}
+
+const ERROR_MARKS: [&str; 8] = ["error", "failed", "no such vector", "aborted", "timestep too small", "could not find", "unable to open", "undefined"];
+
+/// Reads an ngspice log of a characterisation deck; anything short of every point is an error.
+pub fn parse_log(text: &str, expected_points: usize) -> Result<RunLog> {
+    if let Some(line) = text.lines().find(|line| {
+        let lower = line.to_ascii_lowercase();
+        ERROR_MARKS.iter().any(|mark| lower.contains(mark)) && !lower.starts_with("raw ") && !lower.starts_with("leakage ")
+    }) {
+        bail!("ngspice reported: {}", line.trim());
+    }
+    let mut leakage = BTreeMap::new();
+    let mut points: BTreeMap<usize, Raw> = BTreeMap::new();
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let value = |word: &str| -> Result<f64> {
+            let value: f64 = word.parse().with_context(|| format!("line {}: '{word}' is not a number", number + 1))?;
+            if !value.is_finite() {
+                bail!("line {}: {word} is not finite", number + 1);
+            }
+            Ok(value)
+        };
+        match words.first() {
+            Some(&"leakage") => {
+                if words.len() != 3 || !matches!(words[1], "low" | "high") {
+                    bail!("line {}: '{line}' is not a leakage line", number + 1);
+                }
+                leakage.insert(words[1], value(words[2])?);
+            }
+            Some(&"raw") => {
+                if words.len() != 14 {
+                    bail!("line {}: a raw line needs an index and 12 values, it has {} words", number + 1, words.len());
+                }
+                let index: usize = words[1].parse().with_context(|| format!("line {}: bad point index", number + 1))?;
+                let v = words[2..].iter().map(|word| value(word)).collect::<Result<Vec<_>>>()?;
+                let raw = Raw {
+                    in_rise: v[0],
+                    in_fall: v[1],
+                    first_mid: v[2],
+                    first_low: v[3],
+                    first_high: v[4],
+                    second_mid: v[5],
+                    second_low: v[6],
+                    second_high: v[7],
+                    vdd_first: v[8],
+                    vdd_second: v[9],
+                    in_first: v[10],
+                    in_second: v[11],
+                };
+                if points.insert(index, raw).is_some() {
+                    bail!("line {}: point {index} printed twice", number + 1);
+                }
+            }
+            _ => {}
+        }
+    }
+    let (Some(&leakage_low), Some(&leakage_high)) = (leakage.get("low"), leakage.get("high")) else {
+        bail!("the log has no leakage line for both input states");
+    };
+    if points.len() != expected_points || points.keys().copied().ne(0..expected_points) {
+        bail!("the log holds {} of the {expected_points} points", points.len());
+    }
+    Ok(RunLog { leakage_low, leakage_high, points: points.into_values().collect() })
+}
+
+/// The figures of one point, in ns, pJ and pF.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Figures {
+    pub cell_rise: f64,
+    pub cell_fall: f64,
+    pub rise_transition: f64,
+    pub fall_transition: f64,
+    pub rise_energy: f64,
+    pub fall_energy: f64,
+    pub input_rise_capacitance: f64,
+    pub input_fall_capacitance: f64,
+}
+
+/// One output edge read off its three crossings, in s: delay from the input's crossing, and slew.
+fn edge(input: f64, mid: f64, low: f64, high: f64, rising: bool, what: &str) -> Result<(f64, f64)> {
+    let slew = if rising { high - low } else { low - high };
+    if slew <= 0.0 {
+        bail!("the {what} output edge crosses 20 % and 80 % in the wrong order; it glitched or never switched");
+    }
+    Ok((mid - input, slew))
+}
+
+pub fn figures(raw: &Raw, point: &Point, function: &Function, vdd: f64, leakage_low: f64, leakage_high: f64) -> Result<Figures> {
+    let (rise, fall, stop) = point.times();
+    let (rise, fall, stop) = (rise * 1e-9, fall * 1e-9, stop * 1e-9);
+    let load = point.load_pf * 1e-12;
+
+    // the first window follows the input's rise, the second its fall
+    let first_rising = !function.inverting;
+    let (first_delay, first_slew) = edge(raw.in_rise, raw.first_mid, raw.first_low, raw.first_high, first_rising, "first")?;
+    let (second_delay, second_slew) = edge(raw.in_fall, raw.second_mid, raw.second_low, raw.second_high, !first_rising, "second")?;
+
+    // supply energy of each window less leakage in the state the input leaves behind
+    let first_energy = -raw.vdd_first * vdd - leakage_high * vdd * (fall - rise);
+    let second_energy = -raw.vdd_second * vdd - leakage_low * vdd * (stop - fall);
+    let charged = load * vdd * vdd;
+    let (rise_energy, fall_energy) = if first_rising { (first_energy - charged, second_energy) } else { (second_energy - charged, first_energy) };
+    let ((cell_rise, rise_transition), (cell_fall, fall_transition)) =
+        if first_rising { ((first_delay, first_slew), (second_delay, second_slew)) } else { ((second_delay, second_slew), (first_delay, first_slew)) };
+
+    Ok(Figures {
+        cell_rise: cell_rise * 1e9,
+        cell_fall: cell_fall * 1e9,
+        rise_transition: rise_transition * 1e9,
+        fall_transition: fall_transition * 1e9,
+        rise_energy: rise_energy * 1e12,
+        fall_energy: fall_energy * 1e12,
+        input_rise_capacitance: (-raw.in_first / vdd).abs() * 1e12,
+        input_fall_capacitance: (-raw.in_second / vdd).abs() * 1e12,
+    })
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct InputCapacitance {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Leakage {
+    pub low: f64,
+    pub high: f64,
+}
+
+/// The tables of one cell at one corner, indexed [slew][load].
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Tables {
+    pub cell: String,
+    pub corner: String,
+    pub vdd: f64,
+    pub temperature: f64,
+    pub input: String,
+    pub output: String,
+    pub inverting: bool,
+    pub max_transition_ns: f64,
+    pub max_capacitance_pf: f64,
+    pub slew_index_ns: Vec<f64>,
+    pub load_index_pf: Vec<f64>,
+    pub cell_rise_ns: Vec<Vec<f64>>,
+    pub cell_fall_ns: Vec<Vec<f64>>,
+    pub rise_transition_ns: Vec<Vec<f64>>,
+    pub fall_transition_ns: Vec<Vec<f64>>,
+    pub rise_energy_pj: Vec<Vec<f64>>,
+    pub fall_energy_pj: Vec<Vec<f64>>,
+    pub input_capacitance_pf: InputCapacitance,
+    pub leakage_pw: Leakage,
+}
+
+fn significant(value: f64) -> f64 {
+    if value == 0.0 {
+        return 0.0;
+    }
+    let digits = 6 - value.abs().log10().ceil() as i32;
+    super::round_to(value, digits.max(0))
+}
+
+/// The grid of a cell and corner from its run, with the point the input capacitance is read at
+/// (the first load, the slew of the kit's third index entry).
+pub fn tables(
+    cell: &str,
+    function: &Function,
+    corner: &Corner,
+    max_capacitance_pf: f64,
+    slews: &[f64],
+    loads: &[f64],
+    points: &[Point],
+    log: &RunLog,
+) -> Result<Tables> {
+    if points.len() != slews.len() * loads.len() || log.points.len() != points.len() {
+        bail!("{cell}: {} points and {} results for a {} by {} grid", points.len(), log.points.len(), slews.len(), loads.len());
+    }
+    let mut grid: Vec<Vec<Figures>> = Vec::new();
+    for (i, &slew) in slews.iter().enumerate() {
+        let mut row = Vec::new();
+        for (j, &load) in loads.iter().enumerate() {
+            let index = i * loads.len() + j;
+            let point = &points[index];
+            if point.slew_ns != slew || point.load_pf != load {
+                bail!("{cell}: point {index} is at {} ns and {} pF, not on the grid at {slew} ns and {load} pF", point.slew_ns, point.load_pf);
+            }
+            let figures = figures(&log.points[index], point, function, corner.vdd, log.leakage_low, log.leakage_high)
+                .with_context(|| format!("{cell} at {}, slew {slew} ns, load {load} pF", corner.name))?;
+            row.push(figures);
+        }
+        grid.push(row);
+    }
+    let table = |pick: &dyn Fn(&Figures) -> f64| -> Vec<Vec<f64>> { grid.iter().map(|row| row.iter().map(|f| significant(pick(f))).collect()).collect() };
+    let reference = &grid[slews.len().min(3) - 1][0];
+    Ok(Tables {
+        cell: cell.to_string(),
+        corner: corner.name.to_string(),
+        vdd: corner.vdd,
+        temperature: corner.temperature,
+        input: function.input.clone(),
+        output: function.output.clone(),
+        inverting: function.inverting,
+        max_transition_ns: super::MAX_TRANSITION_NS,
+        max_capacitance_pf,
+        slew_index_ns: slews.to_vec(),
+        load_index_pf: loads.to_vec(),
+        cell_rise_ns: table(&|f| f.cell_rise),
+        cell_fall_ns: table(&|f| f.cell_fall),
+        rise_transition_ns: table(&|f| f.rise_transition),
+        fall_transition_ns: table(&|f| f.fall_transition),
+        rise_energy_pj: table(&|f| f.rise_energy),
+        fall_energy_pj: table(&|f| f.fall_energy),
+        input_capacitance_pf: InputCapacitance { rise: significant(reference.input_rise_capacitance), fall: significant(reference.input_fall_capacitance) },
+        leakage_pw: Leakage { low: significant(log.leakage_low * corner.vdd * 1e12), high: significant(log.leakage_high * corner.vdd * 1e12) },
+    })
+}
+
+pub fn slower_transition(figures: &Figures) -> f64 {
+    figures.rise_transition.max(figures.fall_transition)
+}
+
+/// The largest load at which the slower output edge stays within max_transition, found between
+/// the limit run's loads; rounded down to 0.1 fF.
+pub fn max_capacitance(loads_pf: &[f64], slower_transition_ns: &[f64], max_transition_ns: f64) -> Result<f64> {
+    if loads_pf.len() != slower_transition_ns.len() || loads_pf.len() < 2 {
+        bail!("the limit run needs two or more loads with a transition each");
+    }
+    if slower_transition_ns[0] > max_transition_ns {
+        bail!("the slower edge is {} ns at the smallest limit load {} pF, already past {max_transition_ns} ns", slower_transition_ns[0], loads_pf[0]);
+    }
+    for k in 1..loads_pf.len() {
+        if slower_transition_ns[k] > max_transition_ns {
+            let (l0, l1, t0, t1) = (loads_pf[k - 1], loads_pf[k], slower_transition_ns[k - 1], slower_transition_ns[k]);
+            let crossing = l0 + (max_transition_ns - t0) * (l1 - l0) / (t1 - t0);
+            return Ok((crossing * 1e4).floor() / 1e4);
+        }
+    }
+    bail!(
+        "the slower edge stays within {max_transition_ns} ns up to the largest limit load {} pF; the limit loads do not reach max_capacitance",
+        loads_pf.last().unwrap()
+    )
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Limit {
+    pub cell: String,
+    pub corner: String,
+    pub max_transition_ns: f64,
+    pub max_capacitance_pf: f64,
+    pub loads_pf: Vec<f64>,
+    pub slower_transition_ns: Vec<f64>,
+}
+
+pub fn load_json<T: serde::de::DeserializeOwned>(path: &Path, what: &str) -> Result<T> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {what} {}", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("{} is not {what}", path.display()))
+}

@@ -1,0 +1,138 @@
+use hfo::char::deck::Point;
+use hfo::char::reduce::{figures, max_capacitance, parse_log, slower_transition, Figures, Raw, Tables};
+use hfo::char::{parse_function, MAX_TRANSITION_NS};
+
+fn point() -> Point {
+    // input rises at 0.1 ns, falls at 0.1 + 0.1 + 1.9 = 2.1 ns, run ends at 4.1 ns
+    Point { slew_ns: 0.06, load_pf: 0.05, settle_ns: 1.9 }
+}
+
+/// An inverter's point with round figures: in seconds and coulombs as ngspice prints them.
+fn raw() -> Raw {
+    Raw {
+        in_rise: 0.15e-9,
+        in_fall: 2.15e-9,
+        first_mid: 0.19e-9,
+        first_low: 0.23e-9,
+        first_high: 0.17e-9,
+        second_mid: 2.20e-9,
+        second_low: 2.16e-9,
+        second_high: 2.26e-9,
+        vdd_first: -2.0e-15,
+        vdd_second: -70.0e-15,
+        in_first: -8.0e-15,
+        in_second: 7.5e-15,
+    }
+}
+
+fn close(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * b.abs().max(1e-6)
+}
+
+#[test]
+fn inverter_point_by_hand() {
+    let inverter = parse_function("Y = !A").unwrap();
+    let f = figures(&raw(), &point(), &inverter, 1.2, 0.1e-9, 0.2e-9).unwrap();
+
+    // input rise makes the output fall: 0.19 - 0.15 ns, and 0.23 - 0.17 ns from 80 % to 20 %
+    assert!(close(f.cell_fall, 0.04) && close(f.fall_transition, 0.06), "{f:?}");
+    assert!(close(f.cell_rise, 0.05) && close(f.rise_transition, 0.10), "{f:?}");
+
+    // fall: 2 fC x 1.2 V, less 0.2 nA x 1.2 V over 2 ns; rise: 70 fC x 1.2 V, less 0.1 nA x 1.2 V
+    // over 2 ns, less 50 fF x 1.44 V2
+    assert!(close(f.fall_energy, 2.0e-3 * 1.2 - 0.2e-9 * 1.2 * 2.0e-9 * 1e12), "{f:?}");
+    assert!(close(f.rise_energy, 70.0e-3 * 1.2 - 0.1e-9 * 1.2 * 2.0e-9 * 1e12 - 0.05 * 1.44), "{f:?}");
+
+    // input charge over the swing
+    assert!(close(f.input_rise_capacitance, 8.0e-3 / 1.2) && close(f.input_fall_capacitance, 7.5e-3 / 1.2), "{f:?}");
+}
+
+#[test]
+fn buffer_takes_the_first_window_as_its_rise() {
+    let buffer = parse_function("X = A").unwrap();
+    let mut buffered = raw();
+    (buffered.first_low, buffered.first_high) = (0.17e-9, 0.23e-9);
+    (buffered.second_low, buffered.second_high) = (2.26e-9, 2.16e-9);
+    let f = figures(&buffered, &point(), &buffer, 1.2, 0.0, 0.0).unwrap();
+    assert!(close(f.cell_rise, 0.04) && close(f.rise_transition, 0.06), "{f:?}");
+    assert!(close(f.cell_fall, 0.05) && close(f.fall_transition, 0.10), "{f:?}");
+    assert!(close(f.rise_energy, 2.0e-3 * 1.2 - 0.05 * 1.44), "{f:?}");
+    assert!(close(f.fall_energy, 70.0e-3 * 1.2), "{f:?}");
+}
+
+#[test]
+fn edge_in_the_wrong_direction_fails() {
+    // the buffer's crossings read as an inverter's: 20 % before 80 % on a falling edge
+    let inverter = parse_function("Y = !A").unwrap();
+    let mut wrong = raw();
+    (wrong.first_low, wrong.first_high) = (0.17e-9, 0.23e-9);
+    assert!(figures(&wrong, &point(), &inverter, 1.2, 0.0, 0.0).is_err());
+}
+
+#[test]
+fn slower_edge_is_picked_in_both_orders() {
+    let base = figures(&raw(), &point(), &parse_function("Y = !A").unwrap(), 1.2, 0.0, 0.0).unwrap();
+    let rise_slower = Figures { rise_transition: 0.3, fall_transition: 0.2, ..base };
+    let fall_slower = Figures { rise_transition: 0.2, fall_transition: 0.3, ..base };
+    assert_eq!(slower_transition(&rise_slower), 0.3);
+    assert_eq!(slower_transition(&fall_slower), 0.3);
+}
+
+#[test]
+fn max_capacitance_at_the_crossing() {
+    let loads = [0.1, 0.2, 0.3, 0.4];
+    // crosses 2.5074 ns halfway between 0.2 and 0.3 pF
+    let transitions = [0.8, 2.0074, 3.0074, 4.0];
+    assert_eq!(max_capacitance(&loads, &transitions, MAX_TRANSITION_NS).unwrap(), 0.25);
+
+    // just past the limit at the first load, and never reaching it
+    assert!(max_capacitance(&loads, &[2.5075, 3.0, 3.5, 4.0], MAX_TRANSITION_NS).is_err());
+    assert!(max_capacitance(&loads, &[2.5074, 3.0, 3.5, 4.0], MAX_TRANSITION_NS).is_ok());
+    assert!(max_capacitance(&loads, &[0.5, 1.0, 1.5, 2.5074], MAX_TRANSITION_NS).is_err());
+    assert!(max_capacitance(&loads[..1], &transitions[..1], MAX_TRANSITION_NS).is_err());
+}
+
+fn log(points: usize) -> String {
+    let mut text = String::from("Circuit: hfo char\nleakage low 1.0E-10\nleakage high 2.0E-10\n");
+    for index in 0..points {
+        text += &format!("raw {index} 1.5E-10 2.15E-09 1.9E-10 2.3E-10 1.7E-10 2.2E-09 2.16E-09 2.26E-09 -2E-15 -7E-14 -8E-15 7.5E-15\n");
+    }
+    text
+}
+
+#[test]
+fn whole_log_reads() {
+    let read = parse_log(&log(3), 3).unwrap();
+    assert_eq!(read.points.len(), 3);
+    assert_eq!(read.leakage_high, 2.0e-10);
+}
+
+#[test]
+fn short_garbled_or_failed_log_fails() {
+    assert!(parse_log(&log(2), 3).is_err());
+    assert!(parse_log(&log(3).replace("raw 1 ", "raw 0 "), 3).is_err());
+    assert!(parse_log(&log(3).replace("7.5E-15\n", "nan\n"), 3).is_err());
+    assert!(parse_log(&log(3).replace("-8E-15 ", ""), 3).is_err());
+    assert!(parse_log(&log(3).replace("leakage high 2.0E-10\n", ""), 3).is_err());
+    assert!(parse_log(&(log(3) + "Error: measure first_mid : out of interval\n"), 3).is_err());
+    assert!(parse_log("", 3).is_err());
+}
+
+/// max_capacitance worked out again from the slow corner's own table: at the largest slew, the
+/// slower edge reaches max_transition at the last load and stays below it at the one before.
+#[test]
+fn max_capacitance_agrees_with_the_slow_tables() {
+    for cell in ["hfo_inv_3", "hfo_invhs_4"] {
+        let path = format!("build/char/slow_1p08V_25C/{cell}/tables.json");
+        let tables: Tables = serde_json::from_str(&std::fs::read_to_string(&path).expect("run make char first")).unwrap();
+        let last = tables.slew_index_ns.len() - 1;
+        assert_eq!(tables.slew_index_ns[last], MAX_TRANSITION_NS);
+        assert_eq!(*tables.load_index_pf.last().unwrap(), tables.max_capacitance_pf);
+        let slower: Vec<f64> = (0..tables.load_index_pf.len())
+            .map(|j| tables.rise_transition_ns[last][j].max(tables.fall_transition_ns[last][j]))
+            .collect();
+        let at_limit = *slower.last().unwrap();
+        assert!((at_limit - MAX_TRANSITION_NS).abs() <= 0.02 * MAX_TRANSITION_NS, "{cell}: slower edge {at_limit} ns at max_capacitance");
+        assert!(slower[slower.len() - 2] < MAX_TRANSITION_NS, "{cell}");
+    }
+}
