@@ -4,7 +4,7 @@ use hfo::char::{parse_function, MAX_TRANSITION_NS};
 
 fn point() -> Point {
     // input rises at 0.1 ns, falls at 0.1 + 0.1 + 1.9 = 2.1 ns, run ends at 4.1 ns
-    Point { slew_ns: 0.06, load_pf: 0.05, settle_ns: 1.9 }
+    Point { slew_ns: 0.06, load_pf: 0.05, settle_ns: 1.9, step_ns: 0.001 }
 }
 
 /// An inverter's point with round figures: in seconds and coulombs as ngspice prints them.

@@ -13,6 +13,8 @@ pub struct Point {
     pub load_pf: f64,
     /// time the output is given to settle after each input ramp, ns
     pub settle_ns: f64,
+    /// largest time step, ns
+    pub step_ns: f64,
 }
 
 impl Point {
@@ -99,7 +101,6 @@ pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, p
     for (index, point) in points.iter().enumerate() {
         let ramp = point.ramp_ns();
         let (rise, fall, stop) = point.times();
-        let step = (ramp / 200.0).clamp(0.0005, 0.01);
         writeln!(deck, "\n* point {index}: slew {} ns, load {} pF", point.slew_ns, point.load_pf)?;
         writeln!(deck, "alter cload = {}", number(point.load_pf * 1e-12))?;
         writeln!(
@@ -110,7 +111,7 @@ pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, p
             number(fall * 1e-9),
             number((fall + ramp) * 1e-9)
         )?;
-        writeln!(deck, "tran {} {} 0 {}", number(step * 1e-9), number(stop * 1e-9), number(step * 20.0 * 1e-9))?;
+        writeln!(deck, "tran {} {} 0 {}", number(point.step_ns * 0.5e-9), number(stop * 1e-9), number(point.step_ns * 1e-9))?;
         writeln!(deck, "meas tran in_rise when v(in)={half} rise=1")?;
         writeln!(deck, "meas tran in_fall when v(in)={half} fall=1")?;
         for (edge, cross) in [("first", 1), ("second", 2)] {

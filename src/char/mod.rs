@@ -88,27 +88,34 @@ pub fn limit_folder(build: &Path, cell: &str) -> PathBuf {
 
 /// Settling time after each input ramp: 1 ns, the ramp again, and 12 ns at max_capacitance,
 /// where the slower edge's 20 to 80 % time at the slow corner is max_transition (about 3.3
-/// times that takes the output within 1 % of the rail).
+/// times that takes the output within 1 % of the rail). The largest time step is a hundredth
+/// of the slower of the input ramp and that output edge, kept between 1 and 5 ps. Against a
+/// run at 0.5 ps (hfo_inv_3, typ_1p20V_25C, all 64 points) a hundredth of the ramp moved no
+/// crossing by more than 0.2 ps.
 pub fn grid_points(max_capacitance_pf: f64) -> (Vec<f64>, Vec<f64>, Vec<deck::Point>) {
     let loads = load_index(max_capacitance_pf);
     let mut points = Vec::new();
     for &slew in &SLEW_INDEX_NS {
         for &load in &loads {
-            let settle = 1.0 + slew / 0.6 + 12.0 * load / max_capacitance_pf;
-            points.push(deck::Point { slew_ns: slew, load_pf: load, settle_ns: round_to(settle, 4) });
+            let share = load / max_capacitance_pf;
+            let settle = 1.0 + slew / 0.6 + 12.0 * share;
+            let step = ((slew / 0.6).max(MAX_TRANSITION_NS * share) / 100.0).clamp(0.001, 0.005);
+            points.push(deck::Point { slew_ns: slew, load_pf: load, settle_ns: round_to(settle, 4), step_ns: round_to(step, 6) });
         }
     }
     (SLEW_INDEX_NS.to_vec(), loads, points)
 }
 
 /// The limit run: the largest slew over loads up to 0.8 pF per unit of drive, each given
-/// 100 ns per 0.3 pF to settle, because loads past max_capacitance settle slowly.
+/// 100 ns per 0.3 pF to settle, because loads past max_capacitance settle slowly. Only the
+/// slower edge's 20 to 80 % time of 1 ns and more is read, so a 20 ps step is enough.
 pub fn limit_points(drive: u32) -> Vec<deck::Point> {
     LIMIT_LOADS_PF_PER_DRIVE
         .iter()
         .map(|per_drive| {
             let load = round_to(per_drive * drive as f64, 6);
-            deck::Point { slew_ns: MAX_TRANSITION_NS, load_pf: load, settle_ns: round_to(1.0 + MAX_TRANSITION_NS / 0.6 + 100.0 * per_drive / 0.3, 4) }
+            let settle = round_to(1.0 + MAX_TRANSITION_NS / 0.6 + 100.0 * per_drive / 0.3, 4);
+            deck::Point { slew_ns: MAX_TRANSITION_NS, load_pf: load, settle_ns: settle, step_ns: 0.02 }
         })
         .collect()
 }
