@@ -4,6 +4,7 @@ pub mod draw;
 pub mod enumerate;
 pub mod formats;
 pub mod geom;
+pub mod liberty;
 pub mod measure;
 pub mod model;
 pub mod pins;

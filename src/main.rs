@@ -306,6 +306,7 @@ fn main() {
         Some("pins") => pins(rest),
         Some("cells") => cells(rest),
         Some("report") => report(rest),
+        Some("liberty") => hfo::liberty::command(rest),
         Some("help" | "--help" | "-h") => {
             println!("{USAGE}");
             Ok(())

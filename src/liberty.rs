@@ -1,0 +1,440 @@
+//! The Liberty library of one corner, from the characterisation tables of the drawn cells.
+
+use crate::plan::Plan;
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeSet;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+const USAGE: &str = "usage: hfo liberty CORNER [--build DIR] [--plan FILE]
+  CORNER: typ_1p20V_25C or slow_1p08V_25C; reads BUILD/char/CORNER/CELL/tables.json and BUILD/reports/CELL.toml
+  of every drawn cell and writes BUILD/lib/hfo_stdcell_CORNER.lib";
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Corner {
+    pub name: &'static str,
+    pub voltage: f64,
+    pub temperature: f64,
+    pub process: f64,
+}
+
+pub const CORNERS: [Corner; 2] = [
+    Corner { name: "typ_1p20V_25C", voltage: 1.2, temperature: 25.0, process: 1.0 },
+    Corner { name: "slow_1p08V_25C", voltage: 1.08, temperature: 25.0, process: 1.0 },
+];
+
+pub fn corner(name: &str) -> Result<&'static Corner> {
+    CORNERS.iter().find(|corner| corner.name == name).with_context(|| {
+        let known: Vec<&str> = CORNERS.iter().map(|corner| corner.name).collect();
+        format!("unknown corner {name}; the library has {}", known.join(" and "))
+    })
+}
+
+pub fn library_name(corner: &Corner) -> String {
+    format!("hfo_stdcell_{}", corner.name)
+}
+
+pub fn library_path(build: &Path, corner: &Corner) -> PathBuf {
+    build.join("lib").join(format!("{}.lib", library_name(corner)))
+}
+
+pub fn tables_path(build: &Path, corner: &Corner, cell: &str) -> PathBuf {
+    build.join("char").join(corner.name).join(cell).join("tables.json")
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct InputCapacitance {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Leakage {
+    pub low: f64,
+    pub high: f64,
+}
+
+/// One cell at one corner, as `hfo char` writes it. Tables run over [slew][load].
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Tables {
+    pub cell: String,
+    pub corner: String,
+    pub vdd: f64,
+    pub temperature: f64,
+    pub input: String,
+    pub output: String,
+    pub inverting: bool,
+    pub max_transition_ns: f64,
+    pub max_capacitance_pf: f64,
+    pub slew_index_ns: Vec<f64>,
+    pub load_index_pf: Vec<f64>,
+    pub cell_rise_ns: Vec<Vec<f64>>,
+    pub cell_fall_ns: Vec<Vec<f64>>,
+    pub rise_transition_ns: Vec<Vec<f64>>,
+    pub fall_transition_ns: Vec<Vec<f64>>,
+    pub rise_energy_pj: Vec<Vec<f64>>,
+    pub fall_energy_pj: Vec<Vec<f64>>,
+    pub input_capacitance_pf: InputCapacitance,
+    pub leakage_pw: Leakage,
+}
+
+/// A single-input function of the plan, such as "Y = !A" or "X = A".
+#[derive(Debug, Clone, PartialEq)]
+pub struct Function {
+    pub output: String,
+    pub input: String,
+    pub inverting: bool,
+}
+
+fn is_name(word: &str) -> bool {
+    let mut characters = word.chars();
+    matches!(characters.next(), Some(c) if c.is_ascii_alphabetic() || c == '_') && characters.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+impl Function {
+    pub fn parse(text: &str) -> Result<Function> {
+        let (output, expression) = text.split_once('=').with_context(|| format!("function \"{text}\" has no '='"))?;
+        let (output, expression) = (output.trim(), expression.trim());
+        let (inverting, input) = match expression.strip_prefix('!') {
+            Some(rest) => (true, rest.trim()),
+            None => (false, expression),
+        };
+        if !is_name(output) || !is_name(input) || output == input {
+            bail!("function \"{text}\" is neither OUT = !IN nor OUT = IN");
+        }
+        Ok(Function { output: output.to_string(), input: input.to_string(), inverting })
+    }
+
+    /// The output's function in Liberty syntax.
+    pub fn liberty(&self) -> String {
+        format!("{}{}", if self.inverting { "!" } else { "" }, self.input)
+    }
+}
+
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1.0)
+}
+
+fn check_index(path: &Path, name: &str, index: &[f64]) -> Result<()> {
+    if index.len() < 2 {
+        bail!("{}: {name} has {} entries, a table needs at least 2", path.display(), index.len());
+    }
+    if let Some(bad) = index.iter().find(|value| !value.is_finite() || **value <= 0.0) {
+        bail!("{}: {name} holds {bad}, every entry must be positive", path.display());
+    }
+    for (position, pair) in index.windows(2).enumerate() {
+        if pair[1] <= pair[0] {
+            bail!("{}: {name} is not increasing at entries {position} and {} ({} then {})", path.display(), position + 1, pair[0], pair[1]);
+        }
+    }
+    Ok(())
+}
+
+fn check_table(path: &Path, name: &str, table: &[Vec<f64>], rows: usize, columns: usize, positive: bool) -> Result<()> {
+    if table.len() != rows {
+        bail!("{}: {name} has {} rows, but the slew index has {rows} entries", path.display(), table.len());
+    }
+    for (row, values) in table.iter().enumerate() {
+        if values.len() != columns {
+            bail!("{}: row {row} of {name} has {} entries, but the load index has {columns}", path.display(), values.len());
+        }
+        if let Some(bad) = values.iter().find(|value| !value.is_finite() || (positive && **value <= 0.0)) {
+            bail!("{}: row {row} of {name} holds {bad}{}", path.display(), if positive { ", but a transition must be positive" } else { "" });
+        }
+    }
+    Ok(())
+}
+
+impl Tables {
+    /// Reads and checks the tables of `cell` at `corner`, for a cell of `function`.
+    pub fn load(path: &Path, cell: &str, corner: &Corner, function: &Function) -> Result<Tables> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("{cell} has no characterisation tables {}", path.display()))?;
+        let tables: Tables = serde_json::from_str(&text).with_context(|| format!("{} is not a table file of hfo char", path.display()))?;
+        tables.check(path, cell, corner, function)?;
+        Ok(tables)
+    }
+
+    pub fn check(&self, path: &Path, cell: &str, corner: &Corner, function: &Function) -> Result<()> {
+        let file = path.display();
+        if self.cell != cell {
+            bail!("{file} holds the tables of {}, not {cell}", self.cell);
+        }
+        if self.corner != corner.name {
+            bail!("{file} holds corner {}, not {}", self.corner, corner.name);
+        }
+        if !same(self.vdd, corner.voltage) || !same(self.temperature, corner.temperature) {
+            bail!("{file}: {} V and {} C are not the {} V and {} C of {}", self.vdd, self.temperature, corner.voltage, corner.temperature, corner.name);
+        }
+        if self.input != function.input || self.output != function.output || self.inverting != function.inverting {
+            bail!(
+                "{file}: input {}, output {} and inverting = {} do not fit the planned function {} = {}",
+                self.input,
+                self.output,
+                self.inverting,
+                function.output,
+                function.liberty()
+            );
+        }
+
+        check_index(path, "slew_index_ns", &self.slew_index_ns)?;
+        check_index(path, "load_index_pf", &self.load_index_pf)?;
+        let (rows, columns) = (self.slew_index_ns.len(), self.load_index_pf.len());
+        let largest_slew = self.slew_index_ns[rows - 1];
+        let largest_load = self.load_index_pf[columns - 1];
+        if !same(self.max_transition_ns, largest_slew) {
+            bail!("{file}: max_transition_ns {} is not the largest slew index {largest_slew}", self.max_transition_ns);
+        }
+        if !same(self.max_capacitance_pf, largest_load) {
+            bail!("{file}: max_capacitance_pf {} is not the largest load index {largest_load}", self.max_capacitance_pf);
+        }
+
+        for (name, table, positive) in [
+            ("cell_rise_ns", &self.cell_rise_ns, false),
+            ("cell_fall_ns", &self.cell_fall_ns, false),
+            ("rise_transition_ns", &self.rise_transition_ns, true),
+            ("fall_transition_ns", &self.fall_transition_ns, true),
+            ("rise_energy_pj", &self.rise_energy_pj, false),
+            ("fall_energy_pj", &self.fall_energy_pj, false),
+        ] {
+            check_table(path, name, table, rows, columns, positive)?;
+        }
+
+        let capacitance = &self.input_capacitance_pf;
+        if !(capacitance.rise > 0.0 && capacitance.fall > 0.0 && capacitance.rise.is_finite() && capacitance.fall.is_finite()) {
+            bail!("{file}: input capacitance {} (rise) and {} (fall) must both be positive", capacitance.rise, capacitance.fall);
+        }
+        let leakage = &self.leakage_pw;
+        if !(leakage.low >= 0.0 && leakage.high >= 0.0 && leakage.low.is_finite() && leakage.high.is_finite()) {
+            bail!("{file}: leakage {} (input low) and {} (input high) must not be negative", leakage.low, leakage.high);
+        }
+        Ok(())
+    }
+
+    fn shape(&self) -> (usize, usize) {
+        (self.slew_index_ns.len(), self.load_index_pf.len())
+    }
+}
+
+/// A drawn cell with everything its Liberty group needs.
+#[derive(Debug, Clone)]
+pub struct LibraryCell {
+    pub name: String,
+    pub footprint: String,
+    pub area_um2: f64,
+    pub function: Function,
+    pub tables: Tables,
+    /// where the tables were read, for messages
+    pub source: PathBuf,
+}
+
+/// Six significant digits, in plain decimal notation.
+pub fn figure(value: f64) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+    let rounded: f64 = format!("{value:.5e}").parse().expect("a formatted float reads back");
+    format!("{rounded}")
+}
+
+fn row(values: &[f64]) -> String {
+    values.iter().map(|value| figure(*value)).collect::<Vec<_>>().join(", ")
+}
+
+fn delay_template(shape: (usize, usize)) -> String {
+    format!("delay_{}x{}", shape.0, shape.1)
+}
+
+fn energy_template(shape: (usize, usize)) -> String {
+    format!("energy_{}x{}", shape.0, shape.1)
+}
+
+fn write_table(text: &mut String, kind: &str, template: &str, tables: &Tables, values: &[Vec<f64>]) {
+    let indent = "        ";
+    writeln!(text, "{indent}{kind} ({template}) {{").unwrap();
+    writeln!(text, "{indent}  index_1 (\"{}\");", row(&tables.slew_index_ns)).unwrap();
+    writeln!(text, "{indent}  index_2 (\"{}\");", row(&tables.load_index_pf)).unwrap();
+    writeln!(text, "{indent}  values ( \\").unwrap();
+    for (position, values) in values.iter().enumerate() {
+        let end = if position + 1 == tables.slew_index_ns.len() { "" } else { "," };
+        writeln!(text, "{indent}    \"{}\"{end} \\", row(values)).unwrap();
+    }
+    writeln!(text, "{indent}  );").unwrap();
+    writeln!(text, "{indent}}}").unwrap();
+}
+
+fn write_cell(text: &mut String, cell: &LibraryCell) {
+    let tables = &cell.tables;
+    let function = &cell.function;
+    let (input, output) = (&function.input, &function.output);
+    let shape = tables.shape();
+
+    writeln!(text, "  cell ({}) {{", cell.name).unwrap();
+    writeln!(text, "    area : {};", figure(cell.area_um2)).unwrap();
+    writeln!(text, "    cell_footprint : \"{}\";", cell.footprint).unwrap();
+    let leakage = &tables.leakage_pw;
+    writeln!(text, "    cell_leakage_power : {};", figure((leakage.low + leakage.high) / 2.0)).unwrap();
+
+    // output level with the input low, then with it high
+    let (low_output, high_output) = if function.inverting { ("", "!") } else { ("!", "") };
+    for (value, when) in [(leakage.low, format!("!{input}&{low_output}{output}")), (leakage.high, format!("{input}&{high_output}{output}"))] {
+        writeln!(text, "    leakage_power () {{").unwrap();
+        writeln!(text, "      value : {};", figure(value)).unwrap();
+        writeln!(text, "      when : \"{when}\";").unwrap();
+        writeln!(text, "    }}").unwrap();
+    }
+
+    let capacitance = &tables.input_capacitance_pf;
+    writeln!(text, "    pin ({input}) {{").unwrap();
+    writeln!(text, "      direction : input;").unwrap();
+    writeln!(text, "      capacitance : {};", figure((capacitance.rise + capacitance.fall) / 2.0)).unwrap();
+    writeln!(text, "      rise_capacitance : {};", figure(capacitance.rise)).unwrap();
+    writeln!(text, "      fall_capacitance : {};", figure(capacitance.fall)).unwrap();
+    writeln!(text, "    }}").unwrap();
+
+    writeln!(text, "    pin ({output}) {{").unwrap();
+    writeln!(text, "      direction : output;").unwrap();
+    writeln!(text, "      function : \"{}\";", function.liberty()).unwrap();
+    writeln!(text, "      max_capacitance : {};", figure(tables.max_capacitance_pf)).unwrap();
+    writeln!(text, "      timing () {{").unwrap();
+    writeln!(text, "        related_pin : \"{input}\";").unwrap();
+    writeln!(text, "        timing_sense : {};", if function.inverting { "negative_unate" } else { "positive_unate" }).unwrap();
+    writeln!(text, "        timing_type : combinational;").unwrap();
+    let delay = delay_template(shape);
+    write_table(text, "cell_rise", &delay, tables, &tables.cell_rise_ns);
+    write_table(text, "rise_transition", &delay, tables, &tables.rise_transition_ns);
+    write_table(text, "cell_fall", &delay, tables, &tables.cell_fall_ns);
+    write_table(text, "fall_transition", &delay, tables, &tables.fall_transition_ns);
+    writeln!(text, "      }}").unwrap();
+    writeln!(text, "      internal_power () {{").unwrap();
+    writeln!(text, "        related_pin : \"{input}\";").unwrap();
+    let energy = energy_template(shape);
+    write_table(text, "rise_power", &energy, tables, &tables.rise_energy_pj);
+    write_table(text, "fall_power", &energy, tables, &tables.fall_energy_pj);
+    writeln!(text, "      }}").unwrap();
+    writeln!(text, "    }}").unwrap();
+    writeln!(text, "  }}").unwrap();
+}
+
+/// The whole library text. Every cell must give the same max_transition_ns.
+pub fn library_text(corner: &Corner, cells: &[LibraryCell]) -> Result<String> {
+    let first = cells.first().context("no drawn cell to write a library of")?;
+    let max_transition = first.tables.max_transition_ns;
+    if let Some(other) = cells.iter().find(|cell| !same(cell.tables.max_transition_ns, max_transition)) {
+        bail!(
+            "{} gives max_transition_ns {}, but {} gives {}; the library states one",
+            other.source.display(),
+            other.tables.max_transition_ns,
+            first.source.display(),
+            max_transition
+        );
+    }
+
+    let name = library_name(corner);
+    let mut text = String::new();
+    writeln!(text, "/* written by hfo liberty {} */", corner.name).unwrap();
+    writeln!(text, "library ({name}) {{").unwrap();
+    for line in [
+        "delay_model : table_lookup;",
+        "capacitive_load_unit (1,pf);",
+        "current_unit : \"1uA\";",
+        "leakage_power_unit : \"1pW\";",
+        "pulling_resistance_unit : \"1kohm\";",
+        "time_unit : \"1ns\";",
+        "voltage_unit : \"1V\";",
+        "in_place_swap_mode : match_footprint;",
+        "input_threshold_pct_fall : 50;",
+        "input_threshold_pct_rise : 50;",
+        "output_threshold_pct_fall : 50;",
+        "output_threshold_pct_rise : 50;",
+        "slew_derate_from_library : 1;",
+        "slew_lower_threshold_pct_fall : 20;",
+        "slew_lower_threshold_pct_rise : 20;",
+        "slew_upper_threshold_pct_fall : 80;",
+        "slew_upper_threshold_pct_rise : 80;",
+    ] {
+        writeln!(text, "  {line}").unwrap();
+    }
+    writeln!(text, "  /* the largest input slew of the tables, so every output slew the library allows is an input slew they cover */").unwrap();
+    writeln!(text, "  default_max_transition : {};", figure(max_transition)).unwrap();
+    writeln!(text, "  nom_process : {};", figure(corner.process)).unwrap();
+    writeln!(text, "  nom_temperature : {};", figure(corner.temperature)).unwrap();
+    writeln!(text, "  nom_voltage : {};", figure(corner.voltage)).unwrap();
+    writeln!(text, "  operating_conditions ({name}) {{").unwrap();
+    writeln!(text, "    process : {};", figure(corner.process)).unwrap();
+    writeln!(text, "    temperature : {};", figure(corner.temperature)).unwrap();
+    writeln!(text, "    voltage : {};", figure(corner.voltage)).unwrap();
+    writeln!(text, "  }}").unwrap();
+    writeln!(text, "  default_operating_conditions : {name};").unwrap();
+
+    // one template of each table size; every table lists its own index
+    let shapes: BTreeSet<(usize, usize)> = cells.iter().map(|cell| cell.tables.shape()).collect();
+    for shape in &shapes {
+        writeln!(text, "  lu_table_template ({}) {{", delay_template(*shape)).unwrap();
+        writeln!(text, "    variable_1 : input_net_transition;").unwrap();
+        writeln!(text, "    variable_2 : total_output_net_capacitance;").unwrap();
+        writeln!(text, "  }}").unwrap();
+        writeln!(text, "  power_lut_template ({}) {{", energy_template(*shape)).unwrap();
+        writeln!(text, "    variable_1 : input_transition_time;").unwrap();
+        writeln!(text, "    variable_2 : total_output_net_capacitance;").unwrap();
+        writeln!(text, "  }}").unwrap();
+    }
+
+    for cell in cells {
+        write_cell(&mut text, cell);
+    }
+    writeln!(text, "}}").unwrap();
+    Ok(text)
+}
+
+/// Reads the tables, reports and plan of every drawn cell and writes the corner's library.
+pub fn run(build: &Path, plan_path: &Path, corner: &Corner) -> Result<(PathBuf, usize)> {
+    let plan = Plan::load(plan_path)?;
+    let mut cells = Vec::new();
+    for planned in plan.drawn() {
+        let function = Function::parse(&planned.function).with_context(|| format!("{} in {}", planned.name, plan_path.display()))?;
+        let source = tables_path(build, corner, &planned.name);
+        let tables = Tables::load(&source, &planned.name, corner, &function)?;
+        let report = crate::report::load(&build.join("reports").join(format!("{}.toml", planned.name)), &planned.name)?;
+        cells.push(LibraryCell {
+            name: planned.name.clone(),
+            footprint: planned.footprint.clone(),
+            area_um2: report.area_um2,
+            function,
+            tables,
+            source,
+        });
+    }
+    if cells.is_empty() {
+        bail!("{} marks no cell drawn", plan_path.display());
+    }
+    let text = library_text(corner, &cells)?;
+    let path = library_path(build, corner);
+    crate::writer::write_text(&path, &text)?;
+    Ok((path, cells.len()))
+}
+
+pub fn command(args: &[String]) -> Result<()> {
+    let mut build = PathBuf::from("build");
+    let mut plan = PathBuf::from("cells/plan.toml");
+    let mut corners = Vec::new();
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value\n{USAGE}"));
+        match word.as_str() {
+            "--build" => build = PathBuf::from(value()?),
+            "--plan" => plan = PathBuf::from(value()?),
+            w if w.starts_with("--") => bail!("unknown option {w}\n{USAGE}"),
+            _ => corners.push(word.clone()),
+        }
+    }
+    let [name] = corners.as_slice() else {
+        bail!("name exactly one corner\n{USAGE}");
+    };
+    let (path, count) = run(&build, &plan, corner(name)?)?;
+    println!("{}: {count} cells at {name}", path.display());
+    Ok(())
+}

@@ -1,0 +1,354 @@
+use hfo::liberty::{corner, figure, library_path, run, tables_path, Function};
+use liberty_parser::Value;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const CASES: &str = "tests/cases/liberty";
+const TYPICAL: &str = "typ_1p20V_25C";
+const SLOW: &str = "slow_1p08V_25C";
+
+fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), &target).unwrap();
+        }
+    }
+}
+
+/// A build folder holding the stand-in tables and the drawing reports.
+fn fixture_build() -> tempfile::TempDir {
+    let folder = tempfile::tempdir().unwrap();
+    copy_folder(&Path::new(CASES).join("good"), folder.path());
+    folder
+}
+
+fn plan() -> PathBuf {
+    Path::new(CASES).join("plan.toml")
+}
+
+fn write(build: &Path, corner_name: &str) -> anyhow::Result<PathBuf> {
+    run(build, &plan(), corner(corner_name)?).map(|(path, _)| path)
+}
+
+fn tables_file(build: &Path, corner_name: &str, cell: &str) -> PathBuf {
+    tables_path(build, corner(corner_name).unwrap(), cell)
+}
+
+fn edit_tables(build: &Path, corner_name: &str, cell: &str, change: impl FnOnce(&mut serde_json::Value)) -> PathBuf {
+    let path = tables_file(build, corner_name, cell);
+    let mut tables: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+    change(&mut tables);
+    std::fs::write(&path, serde_json::to_string_pretty(&tables).unwrap()).unwrap();
+    path
+}
+
+/// The writer must refuse, and say which file is at fault.
+fn fails_naming(build: &Path, corner_name: &str, file: &Path, words: &str) {
+    let error = format!("{:#}", write(build, corner_name).unwrap_err());
+    assert!(error.contains(&file.display().to_string()), "{error}");
+    assert!(error.contains(words), "{error}");
+    assert!(!library_path(build, corner(corner_name).unwrap()).exists());
+}
+
+#[test]
+fn figures_keep_six_significant_digits() {
+    assert_eq!(figure(0.123456789), "0.123457");
+    assert_eq!(figure(-0.00183456), "-0.00183456");
+    assert_eq!(figure(9.072000000000001), "9.072");
+    assert_eq!(figure(2.5074), "2.5074");
+    assert_eq!(figure(1234567.0), "1234570");
+    assert_eq!(figure(1e-7), "0.0000001");
+    assert_eq!(figure(0.0), "0");
+    assert_eq!(figure(-0.0), "0");
+}
+
+#[test]
+fn plan_functions_read_as_liberty_functions() {
+    let inverter = Function::parse("Y = !A").unwrap();
+    assert_eq!((inverter.output.as_str(), inverter.input.as_str(), inverter.inverting), ("Y", "A", true));
+    assert_eq!(inverter.liberty(), "!A");
+    assert_eq!(Function::parse("X=A").unwrap().liberty(), "A");
+    for bad in ["Y = A & B", "Y !A", "Y = !Y", "= A", "Y = !!A"] {
+        assert!(Function::parse(bad).is_err(), "{bad}");
+    }
+}
+
+#[test]
+fn both_corners_are_written_and_rebuild_byte_identical() {
+    let build = fixture_build();
+    for corner_name in [TYPICAL, SLOW] {
+        let path = write(build.path(), corner_name).unwrap();
+        let first = std::fs::read(&path).unwrap();
+        std::thread::sleep(std::time::Duration::from_millis(1100));
+        write(build.path(), corner_name).unwrap();
+        assert_eq!(first, std::fs::read(&path).unwrap());
+        let text = String::from_utf8(first).unwrap();
+        assert!(text.starts_with(&format!("/* written by hfo liberty {corner_name} */\n")));
+        assert_eq!(text.matches("default_max_transition").count(), 1);
+    }
+}
+
+fn number(value: &Value) -> f64 {
+    match value {
+        Value::Float(number) => *number,
+        other => panic!("{other:?} is not a number"),
+    }
+}
+
+fn text(value: &Value) -> String {
+    match value {
+        Value::String(text) | Value::Expression(text) => text.clone(),
+        other => panic!("{other:?} is not text"),
+    }
+}
+
+#[test]
+fn written_library_reads_back_with_the_tables_figures() {
+    let build = fixture_build();
+    let path = write(build.path(), TYPICAL).unwrap();
+    let libraries = liberty_parser::parse_lib(&std::fs::read_to_string(&path).unwrap()).unwrap();
+    let library = &libraries[0];
+    assert_eq!(library.name, "hfo_stdcell_typ_1p20V_25C");
+    assert_eq!(number(library.simple_attribute("default_max_transition").unwrap()), 2.5074);
+    assert_eq!(number(library.simple_attribute("nom_voltage").unwrap()), 1.2);
+    assert_eq!(text(library.simple_attribute("time_unit").unwrap()), "1ns");
+    let conditions = library.iter_subgroups_of_type("operating_conditions").next().unwrap();
+    assert_eq!(number(conditions.simple_attribute("voltage").unwrap()), 1.2);
+    assert_eq!(number(conditions.simple_attribute("temperature").unwrap()), 25.0);
+    let names: Vec<&str> = library.iter_cells().map(|cell| cell.name.as_str()).collect();
+    assert_eq!(names, ["hfo_inv_3", "hfo_buf_6", "hfo_clkbuf_6", "hfo_invhs_4"]);
+
+    let tables: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(tables_file(build.path(), TYPICAL, "hfo_inv_3")).unwrap()).unwrap();
+    let inverter = library.get_cell("hfo_inv_3").unwrap();
+    assert_eq!(number(inverter.simple_attribute("area").unwrap()), 9.072);
+    assert_eq!(text(inverter.simple_attribute("cell_footprint").unwrap()), "inv");
+    let (low, high) = (tables["leakage_pw"]["low"].as_f64().unwrap(), tables["leakage_pw"]["high"].as_f64().unwrap());
+    assert_eq!(number(inverter.simple_attribute("cell_leakage_power").unwrap()), figure((low + high) / 2.0).parse::<f64>().unwrap());
+    let states: Vec<(String, f64)> = inverter
+        .iter_subgroups_of_type("leakage_power")
+        .map(|state| (text(state.simple_attribute("when").unwrap()), number(state.simple_attribute("value").unwrap())))
+        .collect();
+    assert_eq!(states, [("!A&Y".to_string(), low), ("A&!Y".to_string(), high)]);
+
+    let input = inverter.get_pin("A").unwrap();
+    let (rise, fall) = (tables["input_capacitance_pf"]["rise"].as_f64().unwrap(), tables["input_capacitance_pf"]["fall"].as_f64().unwrap());
+    assert_eq!(number(input.simple_attribute("rise_capacitance").unwrap()), rise);
+    assert_eq!(number(input.simple_attribute("fall_capacitance").unwrap()), fall);
+    assert!((number(input.simple_attribute("capacitance").unwrap()) - (rise + fall) / 2.0).abs() < 1e-9);
+
+    let output = inverter.get_pin("Y").unwrap();
+    assert_eq!(text(output.simple_attribute("function").unwrap()), "!A");
+    assert_eq!(number(output.simple_attribute("max_capacitance").unwrap()), tables["max_capacitance_pf"].as_f64().unwrap());
+    let timing = output.iter_subgroups_of_type("timing").next().unwrap();
+    assert_eq!(text(timing.simple_attribute("timing_sense").unwrap()), "negative_unate");
+    assert_eq!(text(timing.simple_attribute("related_pin").unwrap()), "A");
+    let power = output.iter_subgroups_of_type("internal_power").next().unwrap();
+    for (group, kind, key) in [
+        (timing, "cell_rise", "cell_rise_ns"),
+        (timing, "cell_fall", "cell_fall_ns"),
+        (timing, "rise_transition", "rise_transition_ns"),
+        (timing, "fall_transition", "fall_transition_ns"),
+        (power, "rise_power", "rise_energy_pj"),
+        (power, "fall_power", "fall_energy_pj"),
+    ] {
+        let table = group.iter_subgroups_of_type(kind).next().unwrap();
+        let rows: Vec<Vec<f64>> = table.complex_attribute("values").unwrap().iter().map(|row| row.float_group()).collect();
+        let expected: Vec<Vec<f64>> = serde_json::from_value(tables[key].clone()).unwrap();
+        assert_eq!(rows, expected, "{kind}");
+        assert_eq!(table.complex_attribute("index_2").unwrap()[0].float_group(), serde_json::from_value::<Vec<f64>>(tables["load_index_pf"].clone()).unwrap());
+    }
+    // the stand-in fall energy goes negative at the largest load
+    assert!(tables["fall_energy_pj"][0][7].as_f64().unwrap() < 0.0);
+
+    let buffer = library.get_cell("hfo_buf_6").unwrap();
+    let states: Vec<String> = buffer.iter_subgroups_of_type("leakage_power").map(|state| text(state.simple_attribute("when").unwrap())).collect();
+    assert_eq!(states, ["!A&!X", "A&X"]);
+    let output = buffer.get_pin("X").unwrap();
+    assert_eq!(text(output.simple_attribute("function").unwrap()), "A");
+    let timing = output.iter_subgroups_of_type("timing").next().unwrap();
+    assert_eq!(text(timing.simple_attribute("timing_sense").unwrap()), "positive_unate");
+}
+
+/// Runs a tool with the output of both streams; a missing tool fails the test.
+fn tool(program: &str, args: &[&str], folder: &Path) -> (bool, String) {
+    let output = Command::new(program)
+        .args(args)
+        .current_dir(folder)
+        .output()
+        .unwrap_or_else(|error| panic!("cannot run {program}: {error}"));
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    (output.status.success(), text)
+}
+
+fn complaints(text: &str) -> Vec<&str> {
+    text.lines().filter(|line| line.to_lowercase().contains("warning") || line.to_lowercase().contains("error")).collect()
+}
+
+#[test]
+fn opensta_and_yosys_read_both_corners_without_warning() {
+    let build = fixture_build();
+    for corner_name in [TYPICAL, SLOW] {
+        let path = write(build.path(), corner_name).unwrap();
+        let name = path.file_name().unwrap().to_str().unwrap();
+        let folder = path.parent().unwrap();
+        let script = format!(
+            "read_liberty {name}\nputs \"cells [llength [get_lib_cells hfo_stdcell_{corner_name}/*]]\"\nexit\n"
+        );
+        std::fs::write(folder.join("read.tcl"), script).unwrap();
+
+        let (success, text) = tool("sta", &["-no_init", "-no_splash", "-exit", "read.tcl"], folder);
+        println!("sta on {name}:\n{text}");
+        assert!(success, "sta failed on {name}");
+        assert!(complaints(&text).is_empty(), "sta complains about {name}: {:?}", complaints(&text));
+        assert!(text.lines().any(|line| line == "cells 4"), "sta did not read 4 cells from {name}");
+
+        let (success, text) = tool("yosys", &["-p", &format!("read_liberty -lib {name}")], folder);
+        println!("yosys on {name}:\n{text}");
+        assert!(success, "yosys failed on {name}");
+        assert!(complaints(&text).is_empty(), "yosys complains about {name}: {:?}", complaints(&text));
+        assert!(text.contains("Imported 4 cell types from liberty file."), "yosys did not import 4 cells from {name}");
+    }
+}
+
+#[test]
+fn the_warning_scan_catches_what_sta_says_of_a_broken_template() {
+    let build = fixture_build();
+    let path = write(build.path(), TYPICAL).unwrap();
+    let folder = path.parent().unwrap();
+    let broken = std::fs::read_to_string(&path).unwrap().replace("lu_table_template (delay_8x8)", "lu_table_template (delay_8x9)");
+    std::fs::write(folder.join("broken.lib"), broken).unwrap();
+    std::fs::write(folder.join("broken.tcl"), "read_liberty broken.lib\nexit\n").unwrap();
+    let (_, text) = tool("sta", &["-no_init", "-no_splash", "-exit", "broken.tcl"], folder);
+    assert!(!complaints(&text).is_empty(), "{text}");
+}
+
+#[test]
+fn missing_or_garbled_tables_fail_naming_the_file() {
+    let build = fixture_build();
+    let path = tables_file(build.path(), TYPICAL, "hfo_buf_6");
+    std::fs::remove_file(&path).unwrap();
+    fails_naming(build.path(), TYPICAL, &path, "no characterisation tables");
+
+    let build = fixture_build();
+    let path = tables_file(build.path(), TYPICAL, "hfo_buf_6");
+    let text = std::fs::read_to_string(&path).unwrap();
+    std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+    fails_naming(build.path(), TYPICAL, &path, "is not a table file");
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_buf_6", |tables| {
+        tables.as_object_mut().unwrap().remove("fall_energy_pj");
+    });
+    fails_naming(build.path(), TYPICAL, &path, "fall_energy_pj");
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_buf_6", |tables| tables["cell_rise"] = tables["cell_rise_ns"].clone());
+    fails_naming(build.path(), TYPICAL, &path, "cell_rise");
+}
+
+#[test]
+fn tables_of_the_wrong_shape_fail() {
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_inv_3", |tables| {
+        tables["cell_fall_ns"].as_array_mut().unwrap().pop();
+    });
+    fails_naming(build.path(), TYPICAL, &path, "cell_fall_ns has 7 rows");
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_inv_3", |tables| {
+        tables["rise_energy_pj"][5].as_array_mut().unwrap().push(serde_json::json!(0.01));
+    });
+    fails_naming(build.path(), TYPICAL, &path, "row 5 of rise_energy_pj has 9 entries");
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_inv_3", |tables| {
+        tables["load_index_pf"].as_array_mut().unwrap().remove(0);
+    });
+    fails_naming(build.path(), TYPICAL, &path, "the load index has 7");
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_inv_3", |tables| tables["fall_transition_ns"][2][2] = serde_json::json!(0.0));
+    fails_naming(build.path(), TYPICAL, &path, "a transition must be positive");
+}
+
+#[test]
+fn an_index_not_increasing_fails() {
+    // equal neighbours are just past the limit
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_clkbuf_6", |tables| tables["slew_index_ns"][4] = tables["slew_index_ns"][3].clone());
+    fails_naming(build.path(), TYPICAL, &path, "slew_index_ns is not increasing at entries 3 and 4");
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_clkbuf_6", |tables| {
+        let loads = tables["load_index_pf"].as_array_mut().unwrap();
+        loads.swap(1, 2);
+    });
+    fails_naming(build.path(), TYPICAL, &path, "load_index_pf is not increasing at entries 1 and 2");
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_clkbuf_6", |tables| tables["load_index_pf"][0] = serde_json::json!(0.0));
+    fails_naming(build.path(), TYPICAL, &path, "must be positive");
+}
+
+#[test]
+fn a_corner_or_cell_mismatch_fails() {
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_invhs_4", |tables| tables["corner"] = serde_json::json!(SLOW));
+    fails_naming(build.path(), TYPICAL, &path, "holds corner slow_1p08V_25C, not typ_1p20V_25C");
+
+    let build = fixture_build();
+    let path = tables_file(build.path(), SLOW, "hfo_invhs_4");
+    std::fs::copy(tables_file(build.path(), TYPICAL, "hfo_invhs_4"), &path).unwrap();
+    fails_naming(build.path(), SLOW, &path, "holds corner typ_1p20V_25C");
+
+    let build = fixture_build();
+    let path = tables_file(build.path(), TYPICAL, "hfo_invhs_4");
+    std::fs::copy(tables_file(build.path(), TYPICAL, "hfo_inv_3"), &path).unwrap();
+    fails_naming(build.path(), TYPICAL, &path, "holds the tables of hfo_inv_3, not hfo_invhs_4");
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), SLOW, "hfo_invhs_4", |tables| tables["vdd"] = serde_json::json!(1.2));
+    fails_naming(build.path(), SLOW, &path, "1.2 V and 25 C are not the 1.08 V and 25 C");
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_invhs_4", |tables| tables["inverting"] = serde_json::json!(false));
+    fails_naming(build.path(), TYPICAL, &path, "do not fit the planned function Y = !A");
+
+    assert!(corner("nokit_1p20V_25C").is_err());
+}
+
+#[test]
+fn max_transition_must_be_the_largest_slew_and_shared_by_every_cell() {
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_buf_6", |tables| tables["max_transition_ns"] = serde_json::json!(2.6));
+    fails_naming(build.path(), TYPICAL, &path, "max_transition_ns 2.6 is not the largest slew index 2.5074");
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_buf_6", |tables| tables["max_capacitance_pf"] = serde_json::json!(1.5));
+    fails_naming(build.path(), TYPICAL, &path, "max_capacitance_pf 1.5 is not the largest load index");
+
+    // a different slew index in the first and then in the last cell of the plan
+    for cell in ["hfo_inv_3", "hfo_invhs_4"] {
+        let build = fixture_build();
+        let path = edit_tables(build.path(), TYPICAL, cell, |tables| {
+            tables["slew_index_ns"][7] = serde_json::json!(2.6);
+            tables["max_transition_ns"] = serde_json::json!(2.6);
+        });
+        let error = format!("{:#}", write(build.path(), TYPICAL).unwrap_err());
+        assert!(error.contains(&path.display().to_string()), "{error}");
+        assert!(error.contains("the library states one"), "{error}");
+    }
+}
+
+#[test]
+fn a_missing_drawing_report_fails() {
+    let build = fixture_build();
+    let path = build.path().join("reports/hfo_clkbuf_6.toml");
+    std::fs::remove_file(&path).unwrap();
+    fails_naming(build.path(), SLOW, &path, "has no drawing report");
+}
