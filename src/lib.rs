@@ -12,4 +12,5 @@ pub mod plan;
 pub mod report;
 pub mod tech;
 pub mod template;
+pub mod verilog;
 pub mod writer;

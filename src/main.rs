@@ -307,6 +307,7 @@ fn main() {
         Some("cells") => cells(rest),
         Some("report") => report(rest),
         Some("liberty") => hfo::liberty::command(rest),
+        Some("verilog") => hfo::verilog::command(rest),
         Some("help" | "--help" | "-h") => {
             println!("{USAGE}");
             Ok(())

@@ -1,0 +1,322 @@
+//! Verilog models of the drawn cells, with delays read back from the typical corner's Liberty.
+
+use crate::liberty::{corner, figure, library_path, Corner};
+use crate::plan::Plan;
+use anyhow::{anyhow, bail, Context, Result};
+use liberty_parser::liberty::Group;
+use liberty_parser::Value;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+const USAGE: &str = "usage: hfo verilog [--check] [--build DIR] [--plan FILE]
+  reads BUILD/lib/hfo_stdcell_typ_1p20V_25C.lib and writes BUILD/verilog/CELL.v for every drawn cell;
+  --check compares the written models with the Liberty instead";
+
+/// The corner whose tables give the delays.
+pub const CORNER: &str = "typ_1p20V_25C";
+
+/// A written delay may miss its entry by 1 fs, far below the 1 ps precision of the models.
+pub const TOLERANCE_NS: f64 = 1e-6;
+
+/// The entry of a table that a model's delay is taken from.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Entry {
+    pub slew_position: usize,
+    pub load_position: usize,
+    pub slew_ns: f64,
+    pub load_pf: f64,
+    pub value_ns: f64,
+}
+
+/// A single-input cell as its Liberty group gives it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellModel {
+    pub name: String,
+    pub input: String,
+    pub output: String,
+    pub inverting: bool,
+    pub rise: Entry,
+    pub fall: Entry,
+}
+
+/// The middle point of an index, counting from 0 (point 3 of 8). Every cell's delays follow this rule.
+pub fn chosen_position(points: usize) -> usize {
+    (points - 1) / 2
+}
+
+fn text_of(value: &Value) -> Option<String> {
+    match value {
+        Value::String(text) | Value::Expression(text) => Some(text.clone()),
+        _ => None,
+    }
+}
+
+fn floats(values: &[Value]) -> Option<Vec<f64>> {
+    match values {
+        [Value::FloatGroup(numbers)] => Some(numbers.clone()),
+        [Value::Float(number)] => Some(vec![*number]),
+        _ => None,
+    }
+}
+
+fn attribute(group: &Group, name: &str) -> Option<String> {
+    group.simple_attribute(name).and_then(text_of)
+}
+
+/// Reads `kind` (cell_rise or cell_fall) of a timing group and takes its chosen entry.
+fn entry(timing: &Group, kind: &str, cell: &str) -> Result<Entry> {
+    let mut tables = timing.iter_subgroups_of_type(kind);
+    let table = tables.next().with_context(|| format!("{cell} has no {kind} table"))?;
+    if tables.next().is_some() {
+        bail!("{cell} has more than one {kind} table");
+    }
+    let index = |name: &str| -> Result<Vec<f64>> {
+        let values = table.complex_attribute(name).with_context(|| format!("{kind} of {cell} lists no {name}"))?;
+        floats(values).with_context(|| format!("{name} of {kind} of {cell} is not a list of numbers"))
+    };
+    let (slews, loads) = (index("index_1")?, index("index_2")?);
+    let rows = table.complex_attribute("values").with_context(|| format!("{kind} of {cell} has no values"))?;
+    let rows: Vec<Vec<f64>> = rows
+        .iter()
+        .map(|row| match row {
+            Value::FloatGroup(numbers) => Ok(numbers.clone()),
+            Value::Float(number) => Ok(vec![*number]),
+            other => Err(anyhow!("{kind} of {cell} holds {other}, not a row of numbers")),
+        })
+        .collect::<Result<_>>()?;
+    if slews.is_empty() || loads.is_empty() || rows.len() != slews.len() || rows.iter().any(|row| row.len() != loads.len()) {
+        bail!("{kind} of {cell} is not a table of {} by {} values", slews.len(), loads.len());
+    }
+    let (slew_position, load_position) = (chosen_position(slews.len()), chosen_position(loads.len()));
+    Ok(Entry {
+        slew_position,
+        load_position,
+        slew_ns: slews[slew_position],
+        load_pf: loads[load_position],
+        value_ns: rows[slew_position][load_position],
+    })
+}
+
+fn cell_model(library: &Group, name: &str) -> Result<CellModel> {
+    let cell = library.get_cell(name).with_context(|| format!("no cell {name}"))?;
+    let direction = |pin: &&Group| attribute(pin, "direction").unwrap_or_default();
+    let inputs: Vec<&Group> = cell.iter_pins().filter(|pin| direction(pin) == "input").collect();
+    let outputs: Vec<&Group> = cell.iter_pins().filter(|pin| direction(pin) == "output").collect();
+    let ([input], [output]) = (inputs.as_slice(), outputs.as_slice()) else {
+        bail!("{name} has {} inputs and {} outputs, not one of each", inputs.len(), outputs.len());
+    };
+
+    let function = attribute(output, "function").with_context(|| format!("output {} of {name} has no function", output.name))?;
+    let bare: String = function.chars().filter(|c| !c.is_whitespace()).collect();
+    let inverting = if bare == input.name || bare == format!("({})", input.name) {
+        false
+    } else if bare == format!("!{}", input.name) || bare == format!("!({})", input.name) {
+        true
+    } else {
+        bail!("{name}: function \"{function}\" of {} is neither {1} nor !{1}", output.name, input.name);
+    };
+
+    let timings: Vec<&Group> = output
+        .iter_subgroups_of_type("timing")
+        .filter(|timing| attribute(timing, "related_pin").as_deref() == Some(input.name.as_str()))
+        .collect();
+    let [timing] = timings.as_slice() else {
+        bail!("{name} has {} timing arcs from {} to {}, not one", timings.len(), input.name, output.name);
+    };
+    Ok(CellModel {
+        name: name.to_string(),
+        input: input.name.clone(),
+        output: output.name.clone(),
+        inverting,
+        rise: entry(timing, "cell_rise", name)?,
+        fall: entry(timing, "cell_fall", name)?,
+    })
+}
+
+/// Parses the Liberty at `path` and gives the model of each of `cells`.
+pub fn read_models(path: &Path, cells: &[String]) -> Result<Vec<CellModel>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the Liberty {}", path.display()))?;
+    let libraries = liberty_parser::parse_lib(&text).map_err(|error| {
+        let first: Vec<String> = error.to_string().lines().take(3).map(str::to_string).collect();
+        anyhow!("{} is not a Liberty file: {}", path.display(), first.join(" "))
+    })?;
+    let [library] = libraries.as_ref() else {
+        bail!("{} holds {} libraries, not one", path.display(), libraries.len());
+    };
+    if attribute(library, "time_unit").as_deref() != Some("1ns") {
+        bail!("{}: the time unit is not 1ns", path.display());
+    }
+    cells.iter().map(|cell| cell_model(library, cell).with_context(|| format!("in {}", path.display()))).collect()
+}
+
+fn entry_comment(library: &str, model: &CellModel) -> String {
+    let (rise, fall) = (&model.rise, &model.fall);
+    let place = |entry: &Entry| {
+        format!(
+            "slew index {} ({} ns) and load index {} ({} pF)",
+            entry.slew_position,
+            figure(entry.slew_ns),
+            entry.load_position,
+            figure(entry.load_pf)
+        )
+    };
+    if place(rise) == place(fall) {
+        format!("// delays: cell_rise and cell_fall of {library} at {}, counting from 0", place(rise))
+    } else {
+        format!("// delays: cell_rise of {library} at {} and cell_fall at {}, counting from 0", place(rise), place(fall))
+    }
+}
+
+fn primitive(model: &CellModel) -> String {
+    format!("{} ({}, {});", if model.inverting { "not" } else { "buf" }, model.output, model.input)
+}
+
+pub fn model_text(library: &str, model: &CellModel) -> String {
+    let mut text = String::new();
+    writeln!(text, "// written by hfo verilog from {library}").unwrap();
+    writeln!(text, "`timescale 1ns/1ps").unwrap();
+    writeln!(text, "`celldefine").unwrap();
+    writeln!(text, "module {} ({}, {});", model.name, model.output, model.input).unwrap();
+    writeln!(text, "\toutput {};", model.output).unwrap();
+    writeln!(text, "\tinput {};", model.input).unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, "\t{}", primitive(model)).unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, "\t{}", entry_comment(library, model)).unwrap();
+    writeln!(text, "\tspecify").unwrap();
+    writeln!(text, "\t\t({} => {}) = ({}, {});", model.input, model.output, figure(model.rise.value_ns), figure(model.fall.value_ns)).unwrap();
+    writeln!(text, "\tendspecify").unwrap();
+    writeln!(text, "endmodule").unwrap();
+    writeln!(text, "`endcelldefine").unwrap();
+    text
+}
+
+fn file_name(library: &Path) -> String {
+    library.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default()
+}
+
+pub fn model_path(folder: &Path, cell: &str) -> PathBuf {
+    folder.join(format!("{cell}.v"))
+}
+
+pub fn write(library: &Path, folder: &Path, cells: &[String]) -> Result<Vec<PathBuf>> {
+    let name = file_name(library);
+    let mut written = Vec::new();
+    for model in read_models(library, cells)? {
+        let path = model_path(folder, &model.name);
+        crate::writer::write_text(&path, &model_text(&name, &model))?;
+        written.push(path);
+    }
+    Ok(written)
+}
+
+/// The path delays of a model's specify block, (input, output, rise, fall).
+fn specify_path(text: &str) -> Result<(String, String, f64, f64)> {
+    let mut inside = false;
+    let mut paths = Vec::new();
+    for line in text.lines().map(str::trim) {
+        match line {
+            "specify" => inside = true,
+            "endspecify" => inside = false,
+            _ if inside && !line.is_empty() && !line.starts_with("//") => paths.push(line),
+            _ => {}
+        }
+    }
+    let [line] = paths.as_slice() else {
+        bail!("the specify block holds {} lines, not one path", paths.len());
+    };
+    parse_path(line).with_context(|| format!("cannot read the path \"{line}\" as (IN => OUT) = (RISE, FALL);"))
+}
+
+fn parse_path(line: &str) -> Option<(String, String, f64, f64)> {
+    let (path, delays) = line.split_once(") =")?;
+    let (input, output) = path.trim().strip_prefix('(')?.split_once("=>")?;
+    let (rise, fall) = delays.trim().strip_prefix('(')?.strip_suffix(");")?.split_once(',')?;
+    Some((input.trim().to_string(), output.trim().to_string(), rise.trim().parse().ok()?, fall.trim().parse().ok()?))
+}
+
+/// Holds one written model against its Liberty cell; gives a line saying what matched.
+pub fn check_model(library: &str, model: &CellModel, path: &Path) -> Result<String> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the model {}", path.display()))?;
+    let file = path.display();
+    let lines: Vec<&str> = text.lines().map(str::trim).collect();
+    if !lines.contains(&"`timescale 1ns/1ps") {
+        bail!("{file} does not set `timescale 1ns/1ps");
+    }
+    let header = format!("module {} ({}, {});", model.name, model.output, model.input);
+    if !lines.contains(&header.as_str()) {
+        bail!("{file} has no line \"{header}\" (the ports of the Liberty, output first)");
+    }
+    if !lines.contains(&primitive(model).as_str()) {
+        bail!("{file} has no line \"{}\", the function of the Liberty", primitive(model));
+    }
+    let comment = entry_comment(library, model);
+    if !lines.contains(&comment.as_str()) {
+        bail!("{file} does not state the table entry of its delays as \"{comment}\"");
+    }
+
+    let (input, output, rise, fall) = specify_path(&text).with_context(|| format!("in {file}"))?;
+    if input != model.input || output != model.output {
+        bail!("{file}: the specify path runs from {input} to {output}, not from {} to {}", model.input, model.output);
+    }
+    for (edge, table, written, entry) in [("rise", "cell_rise", rise, &model.rise), ("fall", "cell_fall", fall, &model.fall)] {
+        if (written - entry.value_ns).abs() > TOLERANCE_NS {
+            bail!(
+                "{file}: {edge} delay {written} ns is not {table} {} ns at slew index {} and load index {} of {library}",
+                figure(entry.value_ns),
+                entry.slew_position,
+                entry.load_position
+            );
+        }
+    }
+    Ok(format!(
+        "{}: rise {} ns and fall {} ns are cell_rise and cell_fall at slew index {}, load index {}",
+        model.name,
+        figure(rise),
+        figure(fall),
+        model.rise.slew_position,
+        model.rise.load_position
+    ))
+}
+
+/// Checks the model of each cell in `folder` against the Liberty; fails on the first cell that differs.
+pub fn check(library: &Path, folder: &Path, cells: &[String]) -> Result<Vec<String>> {
+    let name = file_name(library);
+    read_models(library, cells)?.iter().map(|model| check_model(&name, model, &model_path(folder, &model.name))).collect()
+}
+
+fn typical() -> &'static Corner {
+    corner(CORNER).expect("the typical corner is one of the library's corners")
+}
+
+pub fn command(args: &[String]) -> Result<()> {
+    let mut build = PathBuf::from("build");
+    let mut plan = PathBuf::from("cells/plan.toml");
+    let mut checking = false;
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value\n{USAGE}"));
+        match word.as_str() {
+            "--build" => build = PathBuf::from(value()?),
+            "--plan" => plan = PathBuf::from(value()?),
+            "--check" => checking = true,
+            other => bail!("unknown argument {other}\n{USAGE}"),
+        }
+    }
+    let cells: Vec<String> = Plan::load(&plan)?.drawn().map(|cell| cell.name.clone()).collect();
+    if cells.is_empty() {
+        bail!("{} marks no cell drawn", plan.display());
+    }
+    let library = library_path(&build, typical());
+    let folder = build.join("verilog");
+    if checking {
+        for line in check(&library, &folder, &cells)? {
+            println!("{line}");
+        }
+    } else {
+        for path in write(&library, &folder, &cells)? {
+            println!("{}", path.display());
+        }
+    }
+    Ok(())
+}

@@ -1,0 +1,236 @@
+use hfo::liberty::{corner, library_path, run, tables_path};
+use hfo::verilog::{check, chosen_position, model_path, read_models, write};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const CASES: &str = "tests/cases/liberty";
+const CELLS: [&str; 4] = ["hfo_inv_3", "hfo_buf_6", "hfo_clkbuf_6", "hfo_invhs_4"];
+
+fn copy_folder(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_folder(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), &target).unwrap();
+        }
+    }
+}
+
+fn cells() -> Vec<String> {
+    CELLS.iter().map(|cell| cell.to_string()).collect()
+}
+
+/// A build folder with the typical Liberty written from the stand-in tables, and the models written from it.
+fn written() -> (tempfile::TempDir, PathBuf, PathBuf) {
+    let build = tempfile::tempdir().unwrap();
+    copy_folder(&Path::new(CASES).join("good"), build.path());
+    let typical = corner("typ_1p20V_25C").unwrap();
+    run(build.path(), &Path::new(CASES).join("plan.toml"), typical).unwrap();
+    let library = library_path(build.path(), typical);
+    let folder = build.path().join("verilog");
+    write(&library, &folder, &cells()).unwrap();
+    (build, library, folder)
+}
+
+fn table_entry(build: &Path, cell: &str, key: &str, slew: usize, load: usize) -> f64 {
+    let path = tables_path(build, corner("typ_1p20V_25C").unwrap(), cell);
+    let tables: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(path).unwrap()).unwrap();
+    tables[key][slew][load].as_f64().unwrap()
+}
+
+fn specify_delays(path: &Path) -> (f64, f64) {
+    let text = std::fs::read_to_string(path).unwrap();
+    let line = text.lines().find(|line| line.contains("=>")).unwrap();
+    let inner = line.split(") = (").nth(1).unwrap().trim_end_matches(");");
+    let (rise, fall) = inner.split_once(", ").unwrap();
+    (rise.parse().unwrap(), fall.parse().unwrap())
+}
+
+/// Rewrites the delays of a model's specify path.
+fn set_delays(path: &Path, rise: f64, fall: f64) {
+    let text = std::fs::read_to_string(path).unwrap();
+    let changed: Vec<String> = text
+        .lines()
+        .map(|line| match line.split_once(" = (") {
+            Some((path, _)) if line.contains("=>") => format!("{path} = ({rise}, {fall});"),
+            _ => line.to_string(),
+        })
+        .collect();
+    std::fs::write(path, changed.join("\n") + "\n").unwrap();
+}
+
+fn check_error(library: &Path, folder: &Path) -> String {
+    format!("{:#}", check(library, folder, &cells()).unwrap_err())
+}
+
+#[test]
+fn the_middle_entry_is_chosen_for_any_index() {
+    assert_eq!(chosen_position(8), 3);
+    assert_eq!(chosen_position(7), 3);
+    assert_eq!(chosen_position(2), 0);
+}
+
+#[test]
+fn each_delay_is_its_cell_rise_or_cell_fall_entry() {
+    let (build, library, folder) = written();
+    let lines = check(&library, &folder, &cells()).unwrap();
+    assert_eq!(lines.len(), 4);
+    for cell in CELLS {
+        let path = model_path(&folder, cell);
+        let (rise, fall) = specify_delays(&path);
+        assert_eq!(rise, table_entry(build.path(), cell, "cell_rise_ns", 3, 3), "{cell}");
+        assert_eq!(fall, table_entry(build.path(), cell, "cell_fall_ns", 3, 3), "{cell}");
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.starts_with("// written by hfo verilog from hfo_stdcell_typ_1p20V_25C.lib\n`timescale 1ns/1ps\n"));
+        assert!(text.contains("at slew index 3 (0.3294 ns) and load index 3 ("), "{text}");
+    }
+    let inverter = std::fs::read_to_string(model_path(&folder, "hfo_inv_3")).unwrap();
+    assert!(inverter.contains("module hfo_inv_3 (Y, A);") && inverter.contains("\tnot (Y, A);") && inverter.contains("(A => Y) = ("));
+    let buffer = std::fs::read_to_string(model_path(&folder, "hfo_buf_6")).unwrap();
+    assert!(buffer.contains("module hfo_buf_6 (X, A);") && buffer.contains("\tbuf (X, A);") && buffer.contains("(A => X) = ("));
+}
+
+#[test]
+fn a_delay_from_the_transition_table_fails() {
+    let (build, library, folder) = written();
+    let path = model_path(&folder, "hfo_clkbuf_6");
+    let (_, fall) = specify_delays(&path);
+    set_delays(&path, table_entry(build.path(), "hfo_clkbuf_6", "rise_transition_ns", 3, 3), fall);
+    let error = check_error(&library, &folder);
+    assert!(error.contains("hfo_clkbuf_6.v: rise delay") && error.contains("is not cell_rise"), "{error}");
+
+    let (build, library, folder) = written();
+    let path = model_path(&folder, "hfo_inv_3");
+    let (rise, _) = specify_delays(&path);
+    set_delays(&path, rise, table_entry(build.path(), "hfo_inv_3", "fall_transition_ns", 3, 3));
+    let error = check_error(&library, &folder);
+    assert!(error.contains("hfo_inv_3.v: fall delay") && error.contains("is not cell_fall"), "{error}");
+}
+
+#[test]
+fn swapped_rise_and_fall_fail() {
+    for cell in ["hfo_inv_3", "hfo_buf_6"] {
+        let (_build, library, folder) = written();
+        let path = model_path(&folder, cell);
+        let (rise, fall) = specify_delays(&path);
+        assert_ne!(rise, fall);
+        set_delays(&path, fall, rise);
+        let error = check_error(&library, &folder);
+        assert!(error.contains(&format!("{cell}.v: rise delay {fall} ns is not cell_rise")), "{error}");
+    }
+}
+
+#[test]
+fn a_delay_just_past_the_tolerance_fails() {
+    let (_build, library, folder) = written();
+    let path = model_path(&folder, "hfo_invhs_4");
+    let (rise, fall) = specify_delays(&path);
+    set_delays(&path, rise + 0.5e-6, fall - 0.5e-6);
+    check(&library, &folder, &cells()).unwrap();
+    set_delays(&path, rise, fall - 2e-6);
+    assert!(check_error(&library, &folder).contains("hfo_invhs_4.v: fall delay"));
+}
+
+#[test]
+fn ports_function_timescale_and_stated_entry_are_checked() {
+    let cases: [(&str, &str, &str); 6] = [
+        ("module hfo_inv_3 (Y, A);", "module hfo_inv_3 (A, Y);", "output first"),
+        ("\tnot (Y, A);", "\tbuf (Y, A);", "the function of the Liberty"),
+        ("`timescale 1ns/1ps", "`timescale 1ns/10ps", "does not set `timescale 1ns/1ps"),
+        ("slew index 3 (0.3294 ns)", "slew index 2 (0.174 ns)", "does not state the table entry"),
+        ("(A => Y)", "(Y => A)", "runs from Y to A, not from A to Y"),
+        ("(A => Y) = (", "(A => Y) = #(", "cannot read the path"),
+    ];
+    for (from, to, words) in cases {
+        let (_build, library, folder) = written();
+        let path = model_path(&folder, "hfo_inv_3");
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains(from), "{from}");
+        std::fs::write(&path, text.replace(from, to)).unwrap();
+        let error = check_error(&library, &folder);
+        assert!(error.contains(words), "{to}: {error}");
+    }
+
+    let (_build, library, folder) = written();
+    let path = model_path(&folder, "hfo_buf_6");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let line = text.lines().find(|line| line.contains("=>")).unwrap();
+    std::fs::write(&path, text.replace(line, &format!("{line}\n{line}"))).unwrap();
+    assert!(check_error(&library, &folder).contains("holds 2 lines, not one path"));
+
+    std::fs::remove_file(&path).unwrap();
+    assert!(check_error(&library, &folder).contains("cannot read the model"));
+}
+
+#[test]
+fn a_missing_or_garbled_liberty_fails() {
+    let (_build, library, folder) = written();
+    let text = std::fs::read_to_string(&library).unwrap();
+
+    std::fs::write(&library, &text[..text.len() / 2]).unwrap();
+    let error = format!("{:#}", read_models(&library, &cells()).unwrap_err());
+    assert!(error.contains("is not a Liberty file") && error.contains(&library.display().to_string()), "{error}");
+    assert!(check(&library, &folder, &cells()).is_err());
+
+    // the parser takes an empty simple attribute, which then hides the table's index
+    std::fs::write(&library, text.replace("cell_rise (delay_8x8) {", "cell_rise (delay_8x8) { index_1 : ;")).unwrap();
+    assert!(check_error(&library, &folder).contains("cell_rise of hfo_inv_3 lists no index_1"));
+
+    std::fs::write(&library, text.replacen("0.0186, 0.0966", "0.0186; 0.0966", 1)).unwrap();
+    assert!(check_error(&library, &folder).contains("index_1 of cell_rise of hfo_inv_3 is not a list of numbers"));
+
+    std::fs::write(&library, text.replacen("area : 9.072;", "area : 9.072", 1)).unwrap();
+    let error = check_error(&library, &folder);
+    assert!(error.contains("is not a Liberty file"), "{error}");
+
+    std::fs::write(&library, text.replace("cell (hfo_clkbuf_6)", "cell (hfo_clkbuf_8)")).unwrap();
+    assert!(check_error(&library, &folder).contains("no cell hfo_clkbuf_6"));
+
+    std::fs::write(&library, text.replace("time_unit : \"1ns\";", "time_unit : \"1ps\";")).unwrap();
+    assert!(check_error(&library, &folder).contains("the time unit is not 1ns"));
+
+    std::fs::write(&library, text.replace("function : \"!A\";", "function : \"A & B\";")).unwrap();
+    assert!(check_error(&library, &folder).contains("is neither A nor !A"));
+
+    std::fs::remove_file(&library).unwrap();
+    let error = check_error(&library, &folder);
+    assert!(error.contains("cannot read the Liberty") && error.contains(&library.display().to_string()), "{error}");
+}
+
+fn hfo(args: &[&str]) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_hfo")).args(args).output().unwrap()
+}
+
+#[test]
+fn command_line_writes_and_checks_the_views() {
+    let build = tempfile::tempdir().unwrap();
+    copy_folder(&Path::new(CASES).join("good"), build.path());
+    let folder = build.path().to_str().unwrap();
+    let plan = format!("{CASES}/plan.toml");
+    for corner_name in ["typ_1p20V_25C", "slow_1p08V_25C"] {
+        let output = hfo(&["liberty", corner_name, "--build", folder, "--plan", &plan]);
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    }
+    let output = hfo(&["verilog", "--build", folder, "--plan", &plan]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let output = hfo(&["verilog", "--check", "--build", folder, "--plan", &plan]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(String::from_utf8_lossy(&output.stdout).lines().count(), 4);
+
+    let model = model_path(&build.path().join("verilog"), "hfo_buf_6");
+    let text = std::fs::read_to_string(&model).unwrap();
+    let (rise, fall) = specify_delays(&model);
+    std::fs::write(&model, text.replace(&format!("({rise}, {fall})"), &format!("({fall}, {rise})"))).unwrap();
+    let output = hfo(&["verilog", "--check", "--build", folder, "--plan", &plan]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("hfo_buf_6.v: rise delay"));
+
+    let output = hfo(&["liberty", "nokit_1p20V_25C", "--build", folder, "--plan", &plan]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("unknown corner nokit_1p20V_25C"));
+    assert!(!hfo(&["liberty", "--build", folder]).status.success());
+    assert!(!hfo(&["verilog", "--nokit"]).status.success());
+}

@@ -17,6 +17,7 @@ Everything built goes under `build/`. `make views` copies the built template and
 |---|---|
 | `signoff` (the machine's sign-off command) | DRC, LVS, extraction, LEF, abutment, originality and the other checks of `signoff/hfo.toml` |
 | Rust (cargo) | the `hfo` crate, with gds21, lef21, roxmltree (the KLayout layer properties) and sha2 (the model hash in each answer) |
+| liberty-parser 0.3 (crate) | `hfo verilog` reads the typical Liberty back with it, to take each model's delays and to check them |
 | Python 3 with venv | the CP-SAT driver (ortools 9.15.6755 from PyPI) and pytest |
 | KLayout's Python module (`$PYTHON_EXE`) | the seed probe's comparison of two drawings |
 | the IHP SG13G2 kit under `$PDK_ROOT` | stdcell LEF and GDS, KLayout layer properties and DRC rule values |
