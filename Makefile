@@ -20,6 +20,9 @@ endif
 # single-stage cells whose solver width the enumeration holds
 ENUMERATED := hfo_inv_3 hfo_invhs_4
 
+# corners of the Liberty views
+CORNERS := typ_1p20V_25C slow_1p08V_25C
+
 all: cells
 
 .DELETE_ON_ERROR:
@@ -57,6 +60,21 @@ build/gds/%.gds build/lef/%.lef build/reports/%.toml: build/solutions/%.json $(H
 
 cells: $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
+# Liberty and Verilog views: hfo char writes the tables of every drawn cell at a corner,
+# $(call char_tables,CORNER), and hfo liberty gathers them with the drawing reports
+char_tables = $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/tables.json)
+REPORTS := $(addprefix build/reports/,$(addsuffix .toml,$(CELLS)))
+LIBERTY := $(foreach corner,$(CORNERS),build/lib/hfo_stdcell_$(corner).lib)
+VERILOG := $(addprefix build/verilog/,$(addsuffix .v,$(CELLS)))
+
+.SECONDEXPANSION:
+$(LIBERTY): build/lib/hfo_stdcell_%.lib: $$(call char_tables,$$*) $(REPORTS) cells/plan.toml $(HFO)
+	$(HFO) liberty $*
+
+# the models take their delays from the typical corner, all in one run
+$(VERILOG) &: build/lib/hfo_stdcell_typ_1p20V_25C.lib cells/plan.toml $(HFO)
+	$(HFO) verilog
+
 # width, antenna and pin-access reports of the drawn cells, committed under doc/reports
 summaries: cells
 	@mkdir -p build/summaries
@@ -66,14 +84,17 @@ summaries: cells
 	mv build/summaries/.pins.txt build/summaries/pins.txt
 
 # copy the built views and reports over the committed ones after a change that moves them
-views: cells summaries
+views: cells summaries $(LIBERTY) $(VERILOG)
 	cp $(TEMPLATE) tech/
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
-	mkdir -p doc/reports
+	mkdir -p doc/reports lib verilog
 	cp build/summaries/cells.txt build/summaries/pins.txt doc/reports/
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
-test: cells summaries
+test: cells summaries $(VERILOG)
 	cargo test --release --locked
+	$(HFO) verilog --check
 	$(PY) -m pytest -q tests
 	for cell in $(ENUMERATED); do $(HFO) enumerate $$cell || exit 1; done
 	cat build/summaries/pins.txt
