@@ -6,7 +6,7 @@ use hfo::report::CellReport;
 use hfo::tech::Template;
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: hfo help | hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo report | hfo char STEP CELL [CORNER]
+const USAGE: &str = "usage: hfo help | hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo report | hfo char STEP CELL [CORNER] | hfo liberty CORNER | hfo verilog [--check]
   options: --template FILE (build/tech/sg13g2_template.toml), --plan FILE (cells/plan.toml), --build DIR (build),
   --solution FILE (enumerate: the answer to compare, build/solutions/CELL.json)";
 
@@ -327,6 +327,8 @@ fn main() {
         Some("cells") => cells(rest),
         Some("report") => report(rest),
         Some("char") => characterise(rest),
+        Some("liberty") => hfo::liberty::command(rest),
+        Some("verilog") => hfo::verilog::command(rest),
         Some("help" | "--help" | "-h") => {
             println!("{USAGE}");
             Ok(())

@@ -93,7 +93,7 @@ fn max_capacitance_at_the_crossing() {
 }
 
 fn log(points: usize) -> String {
-    let mut text = String::from("Circuit: hfo char\nleakage low 1.0E-10\nleakage high 2.0E-10\n");
+    let mut text = String::from("Circuit: hfo char\nleakage low 1.0E-10 0\nleakage high 2.0E-10 3.0E-12\n");
     for index in 0..points {
         text += &format!("raw {index} 1.5E-10 2.15E-09 1.9E-10 2.3E-10 1.7E-10 2.2E-09 2.16E-09 2.26E-09 -2E-15 -7E-14 -8E-15 7.5E-15\n");
     }
@@ -105,6 +105,7 @@ fn whole_log_reads() {
     let read = parse_log(&log(3), 3).unwrap();
     assert_eq!(read.points.len(), 3);
     assert_eq!(read.leakage_high, 2.0e-10);
+    assert_eq!(read.input_leakage_high, 3.0e-12);
 }
 
 #[test]
@@ -113,7 +114,8 @@ fn short_garbled_or_failed_log_fails() {
     assert!(parse_log(&log(3).replace("raw 1 ", "raw 0 "), 3).is_err());
     assert!(parse_log(&log(3).replace("7.5E-15\n", "nan\n"), 3).is_err());
     assert!(parse_log(&log(3).replace("-8E-15 ", ""), 3).is_err());
-    assert!(parse_log(&log(3).replace("leakage high 2.0E-10\n", ""), 3).is_err());
+    assert!(parse_log(&log(3).replace("leakage high 2.0E-10 3.0E-12\n", ""), 3).is_err());
+    assert!(parse_log(&log(3).replace("leakage high 2.0E-10 3.0E-12\n", "leakage high 2.0E-10\n"), 3).is_err());
     assert!(parse_log(&(log(3) + "Error: measure first_mid : out of interval\n"), 3).is_err());
     assert!(parse_log("", 3).is_err());
 }

@@ -47,7 +47,8 @@ fn number(value: f64) -> String {
 }
 
 /// A deck that prints one `raw` line per point: crossings of input and output and the charges
-/// of VDD and of the input source in each edge's window, and the two leakage states first.
+/// of VDD and of the input source in each edge's window, and first the VDD and input currents
+/// of the two leakage states.
 pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, points: &[Point]) -> Result<String> {
     let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read the extracted netlist {}", netlist.display()))?;
     let ports = subcircuit_ports(&text, cell).with_context(|| format!("{}", netlist.display()))?;
@@ -91,7 +92,8 @@ pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, p
         writeln!(deck, "alter @vin[pwl] = [ 0 {level} 1 {level} ]")?;
         writeln!(deck, "op")?;
         writeln!(deck, "let leak_{state} = -i(vdd)")?;
-        writeln!(deck, "echo leakage {state} $&leak_{state}")?;
+        writeln!(deck, "let input_{state} = -i(vin)")?;
+        writeln!(deck, "echo leakage {state} $&leak_{state} $&input_{state}")?;
         writeln!(deck, "destroy all")?;
     }
 

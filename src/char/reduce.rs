@@ -27,8 +27,11 @@ pub struct Raw {
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct RunLog {
+    /// VDD current with the input held low and high, A
     pub leakage_low: f64,
     pub leakage_high: f64,
+    /// current the input source delivers in the high state, A; the gates leak it to the rails
+    pub input_leakage_high: f64,
     pub points: Vec<Raw>,
 }
 
@@ -55,10 +58,12 @@ pub fn parse_log(text: &str, expected_points: usize) -> Result<RunLog> {
         };
         match words.first() {
             Some(&"leakage") => {
-                if words.len() != 3 || !matches!(words[1], "low" | "high") {
+                if words.len() != 4 || !matches!(words[1], "low" | "high") {
                     bail!("line {}: '{line}' is not a leakage line", number + 1);
                 }
-                leakage.insert(words[1], value(words[2])?);
+                if leakage.insert(words[1], (value(words[2])?, value(words[3])?)).is_some() {
+                    bail!("line {}: leakage {} printed twice", number + 1, words[1]);
+                }
             }
             Some(&"raw") => {
                 if words.len() != 14 {
@@ -87,13 +92,13 @@ pub fn parse_log(text: &str, expected_points: usize) -> Result<RunLog> {
             _ => {}
         }
     }
-    let (Some(&leakage_low), Some(&leakage_high)) = (leakage.get("low"), leakage.get("high")) else {
+    let (Some(&(leakage_low, _)), Some(&(leakage_high, input_leakage_high))) = (leakage.get("low"), leakage.get("high")) else {
         bail!("the log has no leakage line for both input states");
     };
     if points.len() != expected_points || points.keys().copied().ne(0..expected_points) {
         bail!("the log holds {} of the {expected_points} points", points.len());
     }
-    Ok(RunLog { leakage_low, leakage_high, points: points.into_values().collect() })
+    Ok(RunLog { leakage_low, leakage_high, input_leakage_high, points: points.into_values().collect() })
 }
 
 /// The figures of one point, in ns, pJ and pF.
@@ -246,7 +251,11 @@ pub fn tables(
         rise_energy_pj: table(&|f| f.rise_energy),
         fall_energy_pj: table(&|f| f.fall_energy),
         input_capacitance_pf: InputCapacitance { rise: significant(reference.input_rise_capacitance), fall: significant(reference.input_fall_capacitance) },
-        leakage_pw: Leakage { low: significant(log.leakage_low * corner.vdd * 1e12), high: significant(log.leakage_high * corner.vdd * 1e12) },
+        // every source's power: the input held at VDD feeds its gates' leakage too
+        leakage_pw: Leakage {
+            low: significant(log.leakage_low * corner.vdd * 1e12),
+            high: significant((log.leakage_high + log.input_leakage_high) * corner.vdd * 1e12),
+        },
     })
 }
 

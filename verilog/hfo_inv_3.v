@@ -1,0 +1,15 @@
+// written by hfo verilog from hfo_stdcell_typ_1p20V_25C.lib
+`timescale 1ns/1ps
+`celldefine
+module hfo_inv_3 (Y, A);
+	output Y;
+	input A;
+
+	not (Y, A);
+
+	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.158964 pF), counting from 0
+	specify
+		(A => Y) = (0.23054, 0.203158);
+	endspecify
+endmodule
+`endcelldefine
