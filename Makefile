@@ -110,9 +110,11 @@ $(LIBERTY): build/lib/hfo_stdcell_%.lib: $$(call char_tables,$$*) $(REPORTS) cel
 $(VERILOG) &: build/lib/hfo_stdcell_typ_1p20V_25C.lib cells/plan.toml $(HFO)
 	$(HFO) verilog
 
-# width, antenna and pin-access reports of the drawn cells, committed under doc/reports
-summaries: cells
+# width, antenna, pin-access and characterisation summaries of the drawn cells, committed under doc/reports
+summaries: cells $(TABLES)
 	@mkdir -p build/summaries
+	{ echo "# written by make views (hfo char summary)"; $(HFO) char summary; } > build/summaries/.char.txt
+	mv build/summaries/.char.txt build/summaries/char.txt
 	{ echo "# written by make views (hfo report)"; $(HFO) report; } > build/summaries/.cells.txt
 	mv build/summaries/.cells.txt build/summaries/cells.txt
 	{ echo "# written by make views (hfo pins)"; for cell in $(CELLS); do $(HFO) pins $$cell || exit 1; done; } > build/summaries/.pins.txt
@@ -123,7 +125,7 @@ views: cells summaries $(LIBERTY) $(VERILOG)
 	cp $(TEMPLATE) tech/
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
 	mkdir -p doc/reports lib verilog
-	cp build/summaries/cells.txt build/summaries/pins.txt doc/reports/
+	cp build/summaries/cells.txt build/summaries/pins.txt build/summaries/char.txt doc/reports/
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 

@@ -306,12 +306,18 @@ fn characterise(args: &[String]) -> Result<()> {
             Ok(())
         }
         ["deck", cell, corner] => hfo::char::grid_deck(&c.build, &plan, cell, corner),
+        ["summary"] => {
+            for line in hfo::char::summary(&c.build, &plan)? {
+                println!("{line}");
+            }
+            Ok(())
+        }
         ["reduce", cell, corner] => {
             let tables = hfo::char::reduce_grid(&c.build, &plan, cell, corner)?;
             println!("{cell} at {corner}: {} by {} tables", tables.slew_index_ns.len(), tables.load_index_pf.len());
             Ok(())
         }
-        _ => bail!("usage: hfo char limit-deck CELL | limit CELL | deck CELL CORNER | reduce CELL CORNER"),
+        _ => bail!("usage: hfo char limit-deck CELL | limit CELL | deck CELL CORNER | reduce CELL CORNER | summary"),
     }
 }
 

@@ -202,6 +202,41 @@ pub fn reduce_grid(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_na
     Ok(tables)
 }
 
+/// One line per cell and corner: max_capacitance, input capacitance, leakage, and delay, slew
+/// and internal energy of both edges at the grid's middle point.
+pub fn summary(build: &Path, plan: &crate::plan::Plan) -> Result<Vec<String>> {
+    let mut lines = vec![format!(
+        "{:<14} {:<16} {:>8} {:>7} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8}",
+        "cell", "corner", "maxcap", "cin", "leak lo", "leak hi", "rise", "fall", "rslew", "fslew", "rise E", "fall E"
+    )];
+    lines.push(format!("{:<14} {:<16} {:>8} {:>7} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8}", "", "", "pF", "fF", "pW", "pW", "ps", "ps", "ps", "ps", "fJ", "fJ"));
+    for corner in CORNERS {
+        for cell in plan.drawn() {
+            let path = folder(build, corner.name, &cell.name).join("tables.json");
+            let tables: reduce::Tables = reduce::load_json(&path, "characterisation tables")?;
+            let (i, j) = (tables.slew_index_ns.len() / 2 - 1, tables.load_index_pf.len() / 2 - 1);
+            let capacitance = (tables.input_capacitance_pf.rise + tables.input_capacitance_pf.fall) / 2.0;
+            lines.push(format!(
+                "{:<14} {:<16} {:>8.4} {:>7.3} {:>8.2} {:>8.2} {:>8.1} {:>8.1} {:>8.1} {:>8.1} {:>8.2} {:>8.2}",
+                cell.name,
+                corner.name,
+                tables.max_capacitance_pf,
+                capacitance * 1e3,
+                tables.leakage_pw.low,
+                tables.leakage_pw.high,
+                tables.cell_rise_ns[i][j] * 1e3,
+                tables.cell_fall_ns[i][j] * 1e3,
+                tables.rise_transition_ns[i][j] * 1e3,
+                tables.fall_transition_ns[i][j] * 1e3,
+                tables.rise_energy_pj[i][j] * 1e3,
+                tables.fall_energy_pj[i][j] * 1e3,
+            ));
+        }
+        lines.push(format!("  at {}: slew index 3 ({} ns) and load index 3 of each cell, counting from 0", corner.name, SLEW_INDEX_NS[SLEW_INDEX_NS.len() / 2 - 1]));
+    }
+    Ok(lines)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
