@@ -49,7 +49,9 @@ fn number(value: f64) -> String {
 /// A deck that prints one `raw` line per point: crossings of input and output and the charges
 /// of VDD and of the input source in each edge's window, and first the VDD and input currents
 /// of the two leakage states.
-pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, points: &[Point]) -> Result<String> {
+/// The netlist is read for its ports from `netlist` and included as `include`, a path relative
+/// to the run folder, so a copy of the project and its build runs its own netlist.
+pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, include: &str, points: &[Point]) -> Result<String> {
     let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read the extracted netlist {}", netlist.display()))?;
     let ports = subcircuit_ports(&text, cell).with_context(|| format!("{}", netlist.display()))?;
     let node = |port: &str| -> Result<&'static str> {
@@ -67,7 +69,6 @@ pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, p
             bail!("{}: {cell} has no port for node {needed}", netlist.display());
         }
     }
-    let absolute = std::fs::canonicalize(netlist).with_context(|| format!("cannot resolve {}", netlist.display()))?;
     let vdd = corner.vdd;
 
     let mut deck = String::new();
@@ -75,7 +76,7 @@ pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, p
     writeln!(deck, ".lib cornerMOSlv.lib {}", corner.section)?;
     writeln!(deck, ".temp {}", corner.temperature)?;
     writeln!(deck, ".option seed=1")?;
-    writeln!(deck, ".include {}", absolute.display())?;
+    writeln!(deck, ".include {include}")?;
     writeln!(deck)?;
     writeln!(deck, "* the cell's own supply, so its charge is the cell's alone")?;
     writeln!(deck, "vdd vdd_cell 0 {vdd}")?;

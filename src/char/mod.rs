@@ -129,7 +129,9 @@ fn planned(plan: &crate::plan::Plan, cell: &str) -> Result<(Function, u32)> {
 }
 
 fn write_deck(folder: &Path, cell: &str, function: &Function, corner: &Corner, netlist: &Path, points: &[deck::Point]) -> Result<()> {
-    let text = deck::write(cell, function, corner, netlist, points)?;
+    // the run folder is build/char/RUN/CELL, three levels below the build folder
+    let include = format!("../../../extracted/{cell}.spice");
+    let text = deck::write(cell, function, corner, netlist, &include, points)?;
     deck::write_if_changed(&folder.join("points.json"), &(serde_json::to_string_pretty(points)? + "\n"))?;
     deck::write_if_changed(&folder.join("char.sp"), &text)?;
     Ok(())

@@ -1,0 +1,107 @@
+Characterisation
+================
+
+Every drawn cell is characterised on the netlist that ``signoff extract signoff/hfo.toml``
+writes (``build/extracted/CELL.spice``, Magic, C only), with the kit's ``cornerMOSlv.lib``.
+signoff simulates that same netlist when it checks the Liberty, so the two agree on parasitics.
+
+==================  ========  =======  ===========
+corner              models    VDD      temperature
+==================  ========  =======  ===========
+typ_1p20V_25C       mos_tt    1.20 V   25 C
+slow_1p08V_25C      mos_ss    1.08 V   25 C
+==================  ========  =======  ===========
+
+Runs
+----
+
+``hfo char`` writes one ngspice deck per cell and run, and make runs each deck as one
+single-threaded ngspice process in its own folder, side by side under ``make -j``:
+
+- ``build/char/limit/CELL/``: the slow corner at the largest input slew, over loads of 0.01 to
+  0.8 pF per unit of drive, which sets max_capacitance;
+- ``build/char/CORNER/CELL/``: the grid of input slew and load at each corner.
+
+Each point is one transient. The input is a straight ramp from rail to rail whose 20 to 80 %
+time is the slew index (the ramp takes slew / 0.6), as signoff drives it. The input rises, the
+output is given time to settle, the input falls, and the output settles again. The deck prints
+raw figures only: the 50 % crossings of the input, the 20, 50 and 80 % crossings of both output
+edges, and the charge that VDD and the input source deliver in each edge's window. Before the
+points, an operating point with the input held low and then high gives the leakage currents of
+VDD and of the input source. The cell has a VDD source of its own, so the charge is the cell's
+alone.
+
+``hfo char reduce`` turns a run's log into ``tables.json`` in seconds, without ngspice, so a
+change to the reduction never reruns a simulation. Make reruns ngspice only when a deck's text
+changes, because ``hfo char deck`` leaves an unchanged deck untouched.
+
+Reduction
+---------
+
+Delay runs from 50 % of the input to 50 % of the output and slew from 20 to 80 % of the
+output, as in the kit's Liberty. The internal energy of an edge is the VDD charge in its
+window times VDD, less the leakage of the state the input leaves behind over the window, less
+C_load VDD\ :sup:`2` on the edge that charges the load (the output's rise). An inverter's
+falling edge takes almost nothing from VDD, so its internal energy is small and can be
+negative (hfo_inv_3 gives -1.4 fJ at the middle point). Leakage counts the power of every
+source, because with the input held high its gates leak to the rails through the input
+source (2.6 to 73 pW in these runs). The input capacitance is the input source's charge over the swing at
+the first load and the third slew (0.0966 ns), for the input's rise and its fall.
+
+Grid
+----
+
+The slew index is the kit's (0.0186 to 2.5074 ns) with one more point at 0.05 ns, and the load
+index is 1 fF followed by 0.03, 0.078, 0.13, 0.216, 0.36, 0.6 and 1 times the cell's
+max_capacitance (the kit's shares with one more point at 0.03). Both extra points sit in the
+first interval, where delay and energy bend most against slew and load. The grid is 8 by 8.
+
+The output is given 1 ns, the ramp again, and 12 ns at max_capacitance to settle after each
+ramp, because at max_capacitance the slower edge's 20 to 80 % time is about 2.5 ns at the slow
+corner and it takes about 3.3 times that to come within 1 % of the rail. The largest time step
+is a hundredth of the slower of the input ramp and that output edge, kept between 1 and 5 ps.
+A run of hfo_inv_3 at typ_1p20V_25C with every step at most 0.5 ps moved no crossing of its 64
+points by more than 0.2 ps against a hundredth of the ramp alone, and taking the output edge
+into the step as well moved no table entry of the four cells by more than 0.2 ps.
+
+max_capacitance
+---------------
+
+The library's max_transition is 2.5074 ns, the largest input slew of the tables, so every
+output slew the library allows is an input slew the tables cover. It is stated once, as
+default_max_transition, in the header of both Liberty files. A cell's max_capacitance is the
+largest load at which its slower output edge, at the slow corner and the largest input slew,
+stays within max_transition. The limit run brackets the crossing between two of its loads,
+and the reduction interpolates linearly and rounds down to 0.1 fF:
+
+================  =========================  ========================
+cell              max_capacitance (pF)       edge that sets it
+================  =========================  ========================
+hfo_inv_3         1.2228                     rise
+hfo_invhs_4       0.4258                     fall (the weak NMOS)
+hfo_buf_6         2.4470                     rise
+hfo_clkbuf_6      2.7058                     rise
+================  =========================  ========================
+
+The figures are those of ``doc/reports/char.txt``, which ``make views`` writes with ``hfo char
+summary``, together with each cell's input capacitance, leakage, and delay, slew and energy at
+the grid's middle point. ``tests/char.rs`` works max_capacitance out again from the slow
+corner's own grid for hfo_inv_3 and hfo_invhs_4: at the largest slew the slower edge must be
+within 2 % of max_transition at the last load and below it at the one before.
+
+Views
+-----
+
+``hfo liberty CORNER`` writes ``lib/hfo_stdcell_CORNER.lib`` from the tables of every drawn
+cell, with the kit's units and thresholds, the area of the drawing report and the footprint
+and function of ``cells/plan.toml``. ``hfo verilog`` reads the typical Liberty back with the
+liberty-parser crate and writes ``verilog/CELL.v``, whose specify delays are the cell_rise and
+cell_fall entries at slew index 3 (0.174 ns) and load index 3, counting from 0. ``hfo verilog
+--check`` holds each delay to that entry in ``make test``. ``make views`` copies both views over
+the committed ones, and signoff's rebuilt check holds them equal to a fresh build.
+
+@SIGNOFF@
+
+@ENERGY@
+
+@BUDGET@
