@@ -86,6 +86,22 @@ test: cells summaries
 probe-seeds: cells
 	failed=0; for seed in 2 3 4 5 6; do bash tests/seed_probe.sh $$seed || failed=1; done; exit $$failed
 
+# signoff's extraction of a drawn cell or of a kit cell, which the energy bench drives and loads
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	signoff extract signoff/hfo.toml $*
+
+build/extracted/sg13g2_%.spice:
+	signoff extract signoff/hfo.toml sg13g2_$*
+
+ENERGY_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS) sg13g2_inv_1 sg13g2_inv_4))
+
+build/energy_check/run.log: benches/energy_check.sp benches/spice_run.py $(ENERGY_NETLISTS)
+	rm -rf $(@D)
+	python3 -c 'import pathlib, sys; sys.path.insert(0, "benches"); import spice_run; \
+	cells = "\n".join(".include " + str(pathlib.Path(name).resolve()) for name in sys.argv[2:]); \
+	deck = spice_run.compose(pathlib.Path(sys.argv[1]).read_text(), spice_run.CORNERS["typ_1p20V_25C"], cells); \
+	spice_run.run(deck, "$(@D)")' $< $(ENERGY_NETLISTS)
+
 clean:
 	rm -rf build
 
