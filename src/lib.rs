@@ -1,6 +1,7 @@
 pub mod cdl;
 pub mod decode;
 pub mod draw;
+pub mod energy_check;
 pub mod enumerate;
 pub mod formats;
 pub mod geom;

@@ -306,6 +306,7 @@ fn main() {
         Some("pins") => pins(rest),
         Some("cells") => cells(rest),
         Some("report") => report(rest),
+        Some("energy-check") => hfo::energy_check::run(rest),
         Some("help" | "--help" | "-h") => {
             println!("{USAGE}");
             Ok(())
