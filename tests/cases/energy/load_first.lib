@@ -1,0 +1,134 @@
+/* rise and fall power of ramp-driven ngspice runs at typ_1p20V_25C, on a 2x2 grid around the energy bench's point, with the load as the first index */
+library (hfo_stdcell_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1,pf);
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  power_lut_template (energy_2x2) {
+    variable_1 : total_output_net_capacitance;
+    variable_2 : input_transition_time;
+    index_1 ("1, 2");
+    index_2 ("1, 2");
+  }
+  cell (hfo_inv_3) {
+    pin (A) {
+      direction : "input";
+      capacitance : 0.007;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_2x2) {
+          index_1 ("0.4, 0.5");
+          index_2 ("0.0186, 0.0966");
+          values ( \
+            "0.0122558, 0.0120722", \
+            "0.0122668, 0.0121162" \
+          );
+        }
+        fall_power (energy_2x2) {
+          index_1 ("0.4, 0.5");
+          index_2 ("0.0186, 0.0966");
+          values ( \
+            "-0.000888849, -0.00102694", \
+            "-0.00088074, -0.000993286" \
+          );
+        }
+      }
+    }
+  }
+  cell (hfo_invhs_4) {
+    pin (A) {
+      direction : "input";
+      capacitance : 0.007;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!A";
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_2x2) {
+          index_1 ("0.4, 0.5");
+          index_2 ("0.0186, 0.0966");
+          values ( \
+            "0.0113681, 0.0113401", \
+            "0.0113698, 0.011348" \
+          );
+        }
+        fall_power (energy_2x2) {
+          index_1 ("0.4, 0.5");
+          index_2 ("0.0186, 0.0966");
+          values ( \
+            "-0.00194511, -0.00215839", \
+            "-0.00193375, -0.00210859" \
+          );
+        }
+      }
+    }
+  }
+  cell (hfo_buf_6) {
+    pin (A) {
+      direction : "input";
+      capacitance : 0.007;
+    }
+    pin (X) {
+      direction : "output";
+      function : "A";
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_2x2) {
+          index_1 ("0.4, 0.5");
+          index_2 ("0.0186, 0.0966");
+          values ( \
+            "0.0242696, 0.0235043", \
+            "0.0243267, 0.0236161" \
+          );
+        }
+        fall_power (energy_2x2) {
+          index_1 ("0.4, 0.5");
+          index_2 ("0.0186, 0.0966");
+          values ( \
+            "0.03234459, 0.03169492", \
+            "0.03239865, 0.03178707" \
+          );
+        }
+      }
+    }
+  }
+  cell (hfo_clkbuf_6) {
+    pin (A) {
+      direction : "input";
+      capacitance : 0.007;
+    }
+    pin (X) {
+      direction : "output";
+      function : "A";
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_2x2) {
+          index_1 ("0.4, 0.5");
+          index_2 ("0.0186, 0.0966");
+          values ( \
+            "0.0212112, 0.0205162", \
+            "0.0212564, 0.0206002" \
+          );
+        }
+        fall_power (energy_2x2) {
+          index_1 ("0.4, 0.5");
+          index_2 ("0.0186, 0.0966");
+          values ( \
+            "0.02922856, 0.02861194", \
+            "0.02927274, 0.02869637" \
+          );
+        }
+      }
+    }
+  }
+}
