@@ -75,6 +75,7 @@ views: cells summaries
 test: cells summaries
 	cargo test --release --locked
 	$(PY) -m pytest -q tests
+	$(MAKE) energy-check
 	for cell in $(ENUMERATED); do $(HFO) enumerate $$cell || exit 1; done
 	cat build/summaries/pins.txt
 	signoff run signoff/hfo.toml
@@ -102,10 +103,14 @@ build/energy_check/run.log: benches/energy_check.sp benches/spice_run.py $(ENERG
 	deck = spice_run.compose(pathlib.Path(sys.argv[1]).read_text(), spice_run.CORNERS["typ_1p20V_25C"], cells); \
 	spice_run.run(deck, "$(@D)")' $< $(ENERGY_NETLISTS)
 
+# internal energy per edge from the bench against the typical Liberty
+energy-check: build/energy_check/run.log build/lib/hfo_stdcell_typ_1p20V_25C.lib $(HFO)
+	$(HFO) energy-check --bench $< --lib build/lib/hfo_stdcell_typ_1p20V_25C.lib
+
 clean:
 	rm -rf build
 
 FORCE:
 
-.PHONY: all cells summaries views test probe-seeds clean FORCE
+.PHONY: all cells summaries views test probe-seeds energy-check clean FORCE
 .SECONDARY:
