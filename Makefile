@@ -133,6 +133,7 @@ test: cells summaries $(VERILOG)
 	cargo test --release --locked
 	$(HFO) verilog --check
 	$(PY) -m pytest -q tests
+	$(MAKE) energy-check
 	for cell in $(ENUMERATED); do $(HFO) enumerate $$cell || exit 1; done
 	cat build/summaries/pins.txt
 	signoff run signoff/hfo.toml
@@ -144,10 +145,27 @@ test: cells summaries $(VERILOG)
 probe-seeds: cells
 	failed=0; for seed in 2 3 4 5 6; do bash tests/seed_probe.sh $$seed || failed=1; done; exit $$failed
 
+# signoff's extraction of a kit cell, which the energy bench drives and loads
+build/extracted/sg13g2_%.spice:
+	signoff extract signoff/hfo.toml sg13g2_$*
+
+ENERGY_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS) sg13g2_inv_1 sg13g2_inv_4))
+
+build/energy_check/run.log: benches/energy_check.sp benches/spice_run.py $(ENERGY_NETLISTS)
+	rm -rf $(@D)
+	python3 -c 'import os, pathlib, sys; sys.path.insert(0, "benches"); import spice_run; \
+	cells = "\n".join(".include " + os.path.relpath(name, "$(@D)") for name in sys.argv[2:]); \
+	deck = spice_run.compose(pathlib.Path(sys.argv[1]).read_text(), spice_run.CORNERS["typ_1p20V_25C"], cells); \
+	spice_run.run(deck, "$(@D)")' $< $(ENERGY_NETLISTS)
+
+# internal energy per edge from the bench against the typical Liberty
+energy-check: build/energy_check/run.log build/lib/hfo_stdcell_typ_1p20V_25C.lib $(HFO)
+	$(HFO) energy-check --bench $< --lib build/lib/hfo_stdcell_typ_1p20V_25C.lib
+
 clean:
 	rm -rf build
 
 FORCE:
 
-.PHONY: all cells char summaries views test probe-seeds clean FORCE
+.PHONY: all cells char summaries views test probe-seeds energy-check clean FORCE
 .SECONDARY:

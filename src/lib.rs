@@ -2,6 +2,7 @@ pub mod cdl;
 pub mod char;
 pub mod decode;
 pub mod draw;
+pub mod energy_check;
 pub mod enumerate;
 pub mod formats;
 pub mod geom;

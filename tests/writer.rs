@@ -41,3 +41,17 @@ fn failed_write_leaves_nothing() {
     assert!(result.is_err());
     assert_eq!(std::fs::read_dir(folder.path()).unwrap().count(), 0);
 }
+
+#[test]
+fn unchanged_file_keeps_its_date() {
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("view.txt");
+    hfo::writer::write_text(&path, "same\n").unwrap();
+    let before = std::fs::metadata(&path).unwrap().modified().unwrap();
+    std::thread::sleep(std::time::Duration::from_millis(20));
+    hfo::writer::write_text(&path, "same\n").unwrap();
+    assert_eq!(std::fs::metadata(&path).unwrap().modified().unwrap(), before);
+    hfo::writer::write_text(&path, "changed\n").unwrap();
+    assert_eq!(std::fs::read_to_string(&path).unwrap(), "changed\n");
+    assert_eq!(std::fs::read_dir(folder.path()).unwrap().count(), 1);
+}
