@@ -1,6 +1,9 @@
 # hifanout-drivers: `make` builds the library, `make test` tests it and runs signoff
 
 SHELL := /bin/bash
+
+# one job a core: characterisation runs one single-threaded ngspice process per cell and run
+MAKEFLAGS += -j$(shell nproc)
 export PDK := ihp-sg13g2
 export CARGO_TARGET_DIR := build/target
 
@@ -110,9 +113,12 @@ $(LIBERTY): build/lib/hfo_stdcell_%.lib: $$(call char_tables,$$*) $(REPORTS) cel
 $(VERILOG) &: build/lib/hfo_stdcell_typ_1p20V_25C.lib cells/plan.toml $(HFO)
 	$(HFO) verilog
 
-# width, antenna, pin-access and characterisation summaries of the drawn cells, committed under doc/reports
-summaries: cells $(TABLES)
+# width, antenna, pin-access, characterisation and energy-check summaries of the drawn cells,
+# committed under doc/reports
+summaries: cells $(TABLES) build/energy_check/run.log build/lib/hfo_stdcell_typ_1p20V_25C.lib
 	@mkdir -p build/summaries
+	{ echo "# written by make views (hfo energy-check)"; $(HFO) energy-check --bench build/energy_check/run.log --lib build/lib/hfo_stdcell_typ_1p20V_25C.lib; } > build/summaries/.energy.txt
+	mv build/summaries/.energy.txt build/summaries/energy.txt
 	{ echo "# written by make views (hfo char summary)"; $(HFO) char summary; } > build/summaries/.char.txt
 	mv build/summaries/.char.txt build/summaries/char.txt
 	{ echo "# written by make views (hfo report)"; $(HFO) report; } > build/summaries/.cells.txt
@@ -125,7 +131,7 @@ views: cells summaries $(LIBERTY) $(VERILOG)
 	cp $(TEMPLATE) tech/
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
 	mkdir -p doc/reports lib verilog
-	cp build/summaries/cells.txt build/summaries/pins.txt build/summaries/char.txt doc/reports/
+	cp build/summaries/cells.txt build/summaries/pins.txt build/summaries/char.txt build/summaries/energy.txt doc/reports/
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 
@@ -146,7 +152,8 @@ probe-seeds: cells
 	failed=0; for seed in 2 3 4 5 6; do bash tests/seed_probe.sh $$seed || failed=1; done; exit $$failed
 
 # signoff's extraction of a kit cell, which the energy bench drives and loads
-build/extracted/sg13g2_%.spice:
+# after the drawn cells' extraction, so two signoff extract runs never share the folder
+build/extracted/sg13g2_%.spice: | $(EXTRACTED)
 	signoff extract signoff/hfo.toml sg13g2_$*
 
 ENERGY_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS) sg13g2_inv_1 sg13g2_inv_4))

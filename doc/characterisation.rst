@@ -102,6 +102,50 @@ the committed ones, and signoff's rebuilt check holds them equal to a fresh buil
 
 @SIGNOFF@
 
-@ENERGY@
+Energy measured twice
+---------------------
+
+signoff's arcs check compares only the sum of a cell's rise and fall energy, which a swap of
+the two edges leaves as it is, so ``benches/energy_check.sp`` measures each edge again in
+another way. Two sg13g2_inv_1 behind a 50 ps ramp drive the cell's input, and the cell drives
+four sg13g2_inv_4 inputs and a capacitor of 400 fF (150 fF for hfo_invhs_4, whose
+max_capacitance is 0.43 pF). All kit cells are extracted by ``signoff extract`` as ours are.
+Each cell has a VDD source of its own, the edges are split halfway between the output
+crossings, and leakage is taken from each static state. The load is measured, not assumed:
+two 0 V sources in the load path give the charge into the capacitor and into the kit gates on
+the rising output, and that charge over VDD is the C_load whose C_load VDD\ :sup:`2` is
+taken off. The four kit gates take 48.9 fF.
+
+``hfo energy-check`` interpolates the typical Liberty's rise_power and fall_power tables at the
+slew and load the bench delivered, and never extrapolates. Each edge must agree within 10 % of
+the bench's own figure for that edge. We compare each edge against itself, not against the
+larger edge, because an inverter's falling edge is a small negative energy (about -0.9 fJ for
+hfo_inv_3) and 10 % of its rising edge would let a doubled fall pass. At the same point the two
+edges must differ by more than twice the tolerance on the larger edge, so that swapped edges
+fail even when the Liberty is off by a whole tolerance. The buffers are the tightest case, at
+8.1 fJ apart against a limit of 6.5 fJ for hfo_buf_6. ``tests/energy_check.rs`` holds a case just
+inside and just past the tolerance on each edge, both edges swapped in the bench and in the
+Liberty, a doubled rise and a doubled fall, and missing or garbled inputs, each of which must
+fail where it should.
+
+``doc/reports/energy.txt``, which ``make views`` writes from ``hfo energy-check``, gives:
+
+================  =====  ========  ========  ========  ==========
+cell              edge   slew ns   load pF   bench fJ  Liberty fJ
+================  =====  ========  ========  ========  ==========
+hfo_inv_3         rise   0.0289    0.4489    12.249    12.153
+hfo_inv_3         fall   0.0358    0.4489    -0.890    -0.916
+hfo_invhs_4       rise   0.0268    0.1989    11.354    11.220
+hfo_invhs_4       fall   0.0336    0.1989    -2.048    -2.095
+hfo_buf_6         rise   0.0252    0.4489    24.212    24.200
+hfo_buf_6         fall   0.0210    0.4489    32.334    32.306
+hfo_clkbuf_6      rise   0.0243    0.4489    21.178    21.152
+hfo_clkbuf_6      fall   0.0207    0.4489    29.229    29.188
+================  =====  ========  ========  ========  ==========
+
+The worst difference is 2.9 %, on hfo_inv_3's falling edge. The fault energy_wrong_edge
+takes each edge's VDD charge from the other edge's window in the reduction. signoff plants
+it in a copy, which reduces the kept ngspice runs again and writes the typical Liberty anew,
+and the energy check must then fail (``make energy-check`` in the copy).
 
 @BUDGET@

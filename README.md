@@ -5,17 +5,21 @@ Inverters and buffers for IHP SG13G2 at 1.2 V in the drives that the kit's stand
 ## Set-up
 
 ```
-make        # builds the library: Python venv with OR-Tools, the hfo binary, the kit template, every drawn cell
-make test   # Rust and Python tests, enumeration and pin checks, signoff run signoff/hfo.toml, the open list, the width report
+make        # builds the library: Python venv with OR-Tools, the hfo binary, the kit template, every drawn cell,
+            # its extraction and characterisation, and the Liberty and Verilog views
+make test   # Rust and Python tests, enumeration, Verilog and energy checks, signoff run signoff/hfo.toml,
+            # the open list, the width report
 ```
 
-Everything built goes under `build/`. `make views` copies the built template and LEF files over the committed ones after a change that moves them, and writes the width, antenna and pin-access summaries in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
+Everything built goes under `build/`. `make views` copies the built template, LEF, Liberty (`lib/`) and Verilog (`verilog/`) files over the committed ones after a change that moves them, and writes the width, antenna, pin-access, characterisation and energy-check summaries in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| `signoff` (the machine's sign-off command) | DRC, LVS, extraction, LEF, abutment, originality and the other checks of `signoff/hfo.toml` |
+| `signoff` (the machine's sign-off command) | DRC, LVS, extraction, LEF, abutment, originality and the other checks of `signoff/hfo.toml`; `signoff extract` writes the netlists that are characterised |
+| ngspice with the kit's models | characterisation (`hfo char`), the skew and energy-check benches |
+| OpenSTA (`sta`) and Yosys | a test reads both Liberty files with each and fails on any warning |
 | Rust (cargo) | the `hfo` crate, with gds21, lef21, roxmltree (the KLayout layer properties) and sha2 (the model hash in each answer) |
 | liberty-parser 0.3 (crate) | `hfo verilog` reads the typical Liberty back with it, to take each model's delays and to check them |
 | Python 3 with venv | the CP-SAT driver (ortools 9.15.6755 from PyPI) and pytest |
@@ -27,13 +31,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/hfo.toml` is signed
 
 ## Cells
 
-`cells/plan.toml` lists the eleven planned cells; those marked `drawn` are built. `doc/design.rst` describes the generator and the drawn cells.
+`cells/plan.toml` lists the eleven planned cells; those marked `drawn` are built. `doc/design.rst` describes the generator and the drawn cells, and `doc/characterisation.rst` the timing and energy views.
 
 | cell | function | sites | area (um2) | state |
 |---|---|---|---|---|
-| hfo_inv_3 | Y = !A | 5 | 9.072 | drc, lvs, pex, lef, abutment and original pass |
+| hfo_inv_3 | Y = !A | 5 | 9.072 | drc, lvs, pex, lef, abutment, original, logic, liberty and arcs pass |
 | hfo_invhs_4 | Y = !A, trip toward VDD | 6 | 10.886 | as above, and its two skew rows at both corners |
-| hfo_buf_6 | X = A | 10 | 18.144 | drc, lvs, pex, lef, abutment and original pass |
+| hfo_buf_6 | X = A | 10 | 18.144 | drc, lvs, pex, lef, abutment, original, logic, liberty and arcs pass |
 | hfo_clkbuf_6 | X = A, matched edges | 10 | 18.144 | as above, and its two mismatch rows at both corners |
 
 The sites and areas are those of `doc/reports/cells.txt`, which `make views` writes from `hfo report`, and the checks are those of `signoff run signoff/hfo.toml` in `make test`.
