@@ -25,7 +25,7 @@ endif
 # single-stage cells whose solver width the enumeration holds
 ENUMERATED := hfo_inv_3 hfo_invhs_4
 
-all: cells char $(LIBERTY) $(VERILOG)
+all: cells char
 
 .DELETE_ON_ERROR:
 
@@ -109,6 +109,8 @@ VERILOG := $(addprefix build/verilog/,$(addsuffix .v,$(CELLS)))
 $(LIBERTY): build/lib/hfo_stdcell_%.lib: $$(call char_tables,$$*) $(REPORTS) cells/plan.toml $(HFO)
 	$(HFO) liberty $*
 
+all: $(LIBERTY) $(VERILOG)
+
 # the models take their delays from the typical corner, all in one run
 $(VERILOG) &: build/lib/hfo_stdcell_typ_1p20V_25C.lib cells/plan.toml $(HFO)
 	$(HFO) verilog
@@ -135,7 +137,7 @@ views: cells summaries $(LIBERTY) $(VERILOG)
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 
-test: cells summaries $(VERILOG)
+test: cells summaries $(LIBERTY) $(VERILOG)
 	cargo test --release --locked
 	$(HFO) verilog --check
 	$(PY) -m pytest -q tests

@@ -68,7 +68,10 @@ concerns is not built yet, and such findings stand in ``signoff/pending``.
      - breaks a requirement
      - The no_poly_spacing copy rebuilds only the crate, models, solves and drawings (cargo's
        output lives under ``build/`` so the copy keeps the compiled dependencies).
-       Characterisation is not built yet.
+       Characterisation is an ngspice step that prints raw crossings and window charges and a
+       Rust reduction. Every writer leaves an unchanged file with its date, and make reruns
+       ngspice only when a deck's text changes, so the energy_wrong_edge copy reduces the kept
+       runs again and rewrites the typical Liberty without one characterisation run.
      - ``.ci/run`` on a clean clone with an empty HOME, on two cores (``taskset -c 0,1``):
        5 min 8 s at 6834b27 and 4 min 46 s at 14fe6d7, with every fault copy and the whole
        signoff run included.
