@@ -100,7 +100,16 @@ cell_fall entries at slew index 3 (0.174 ns) and load index 3, counting from 0. 
 --check`` holds each delay to that entry in ``make test``. ``make views`` copies both views over
 the committed ones, and signoff's rebuilt check holds them equal to a fresh build.
 
-@SIGNOFF@
+Sign-off
+--------
+
+In the signoff run of ``make test`` on a clean clone at 441e636, liberty passed 52 of 52 items,
+logic 17 of 17 and arcs 96 of 96, for the four cells at both corners. arcs simulates each table
+again at one grid point and at its sharp bends, and holds delay and slew within 5 % or 2 ps,
+and pin capacitance, leakage and the sum of both edges' energy within a factor of 1.35. The
+largest difference of its delay and slew points was 0.8 %, hfo_inv_3's falling slew at
+slow_1p08V_25C (231 ps in the table against 232.8 ps in ngspice, at a bend), and every leakage
+state agreed exactly once the input source's power was counted.
 
 Energy measured twice
 ---------------------
@@ -148,4 +157,13 @@ takes each edge's VDD charge from the other edge's window in the reduction. sign
 it in a copy, which reduces the kept ngspice runs again and writes the typical Liberty anew,
 and the energy check must then fail (``make energy-check`` in the copy).
 
-@BUDGET@
+Run time
+--------
+
+The characterisation of the four cells, twelve ngspice runs from scratch (``make char`` under
+``taskset -c 0,1``), took 5 min 5 s on two cores, and a whole ``.ci/run`` on a clean clone with
+an empty HOME took 11 min 18 s (at 441e636) on two cores. Most of it is the buffers' grids, whose runs take
+about twice an inverter's. At this rate the eleven planned cells would need about 14 minutes of
+characterisation, against the 10 minutes the plan's budget gives it, and a whole CI run near
+25 minutes. The limit run, a quarter of the time, is the first place to save: it gives each load
+past max_capacitance up to 270 ns to settle.
