@@ -107,6 +107,34 @@ typ_1p20V_25C. The rising output, which selects a word line, is 9 % faster, and 
 gate width is 5.56 um against 7.44 um. A stacked weak NMOS was not considered, because the
 single-stage generator draws no stacks.
 
+The slow edge
+-------------
+
+The weak NMOS makes the falling output slow: at 90 fF the extracted cell falls in 293 ps with a
+350 ps slew at typ_1p20V_25C, and its max_capacitance, set by that edge, is 0.43 pF against
+1.22 pF for hfo_inv_3 (Characterisation, section max_capacitance). A wider NMOS buys the edge
+back at the cost of trip margin. ``benches/sizing/slow_edge_invhs_4.py`` characterises the
+schematic with three NMOS widths using ``hfo char`` (the limit run and both grids), and reads
+the tables at a 50 ps slew. It was run on 2026-12-20 from the project root (1 min 47 s). The trip
+points come from the study above (the PMOS 4.96 um column at slow_1p08V_25C).
+
+=========  ==============  ===========  ===================  ===================  ===================
+NMOS (um)  max_cap (pF)    slow trip    fall 60 fF (ps)      fall 90 fF (ps)      fall slew 90 fF (ps)
+=========  ==============  ===========  ===================  ===================  ===================
+0.60       0.4265          0.546        211.1 / 326.4        294.5 / 458.7        347.8 / 543.5
+0.80       0.5899          0.537        161.7 / 245.6        222.8 / 341.8        254.7 / 394.5
+1.00       0.6989          0.535        137.9 / 210.4        188.5 / 291.1        211.9 / 333.1
+=========  ==============  ===========  ===================  ===================  ===================
+
+Each pair is typ_1p20V_25C / slow_1p08V_25C. The rising output, which selects a word line, is
+64 ps at 60 fF for all three. The 0.60 um figures agree with the study's own runs (211.1 against
+211.2 ps) and with the extracted cell (294.5 against 293.1 ps at 90 fF).
+
+We keep 0.60 um. The trip point has a locked row, and 0.80 um would leave 0.007 VDD of margin
+over its 0.53 at the slow corner, against 0.016 VDD now. The falling output is the reset edge of
+the line driver, for which no row sets a limit. In the line driver hfo_invhs_4 drives the next
+stage's gate, tens of fF, well inside its 0.43 pF.
+
 After extraction
 ----------------
 
