@@ -115,8 +115,8 @@ all: $(LIBERTY) $(VERILOG)
 $(VERILOG) &: build/lib/hfo_stdcell_typ_1p20V_25C.lib cells/plan.toml $(HFO)
 	$(HFO) verilog
 
-# width, antenna, pin-access, characterisation and energy-check summaries of the drawn cells,
-# committed under doc/reports
+# width, antenna, pin-access, characterisation, energy-check and output-area summaries of the
+# drawn cells, committed under doc/reports
 summaries: cells $(TABLES) build/energy_check/run.log build/lib/hfo_stdcell_typ_1p20V_25C.lib
 	@mkdir -p build/summaries
 	{ echo "# written by make views (hfo energy-check)"; $(HFO) energy-check --bench build/energy_check/run.log --lib build/lib/hfo_stdcell_typ_1p20V_25C.lib; } > build/summaries/.energy.txt
@@ -127,13 +127,15 @@ summaries: cells $(TABLES) build/energy_check/run.log build/lib/hfo_stdcell_typ_
 	mv build/summaries/.cells.txt build/summaries/cells.txt
 	{ echo "# written by make views (hfo pins)"; for cell in $(CELLS); do $(HFO) pins $$cell || exit 1; done; } > build/summaries/.pins.txt
 	mv build/summaries/.pins.txt build/summaries/pins.txt
+	{ echo "# written by make views (hfo outputs)"; $(HFO) outputs; } > build/summaries/.outputs.txt
+	mv build/summaries/.outputs.txt build/summaries/outputs.txt
 
 # copy the built views and reports over the committed ones after a change that moves them
 views: cells summaries $(LIBERTY) $(VERILOG)
 	cp $(TEMPLATE) tech/
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
 	mkdir -p doc/reports lib verilog
-	cp build/summaries/cells.txt build/summaries/pins.txt build/summaries/char.txt build/summaries/energy.txt doc/reports/
+	cp build/summaries/cells.txt build/summaries/pins.txt build/summaries/char.txt build/summaries/energy.txt build/summaries/outputs.txt doc/reports/
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 

@@ -9,6 +9,7 @@ pub mod geom;
 pub mod liberty;
 pub mod measure;
 pub mod model;
+pub mod outputs;
 pub mod pins;
 pub mod plan;
 pub mod report;

@@ -6,7 +6,7 @@ use hfo::report::CellReport;
 use hfo::tech::Template;
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: hfo help | hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo report | hfo char STEP CELL [CORNER] | hfo liberty CORNER | hfo verilog [--check] | hfo energy-check
+const USAGE: &str = "usage: hfo help | hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo report | hfo outputs [--kit-gds FILE] [--kit-cdl FILE] | hfo char STEP CELL [CORNER] | hfo liberty CORNER | hfo verilog [--check] | hfo energy-check
   options: --template FILE (build/tech/sg13g2_template.toml), --plan FILE (cells/plan.toml), --build DIR (build),
   --solution FILE (enumerate: the answer to compare, build/solutions/CELL.json)";
 
@@ -295,6 +295,41 @@ fn report(args: &[String]) -> Result<()> {
     Ok(())
 }
 
+fn outputs(args: &[String]) -> Result<()> {
+    let mut kit_gds = None;
+    let mut kit_cdl = None;
+    let mut rest = Vec::new();
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        match word.as_str() {
+            "--kit-gds" => kit_gds = Some(PathBuf::from(words.next().context("--kit-gds needs a value")?)),
+            "--kit-cdl" => kit_cdl = Some(PathBuf::from(words.next().context("--kit-cdl needs a value")?)),
+            _ => rest.push(word.clone()),
+        }
+    }
+    let c = common(&rest)?;
+    if !c.rest.is_empty() {
+        bail!("hfo outputs takes no cell\n{USAGE}");
+    }
+    let stdcell = || -> Result<PathBuf> {
+        let pdk_root = std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set; set it or give --kit-gds and --kit-cdl")?;
+        Ok(PathBuf::from(pdk_root).join("ihp-sg13g2/libs.ref/sg13g2_stdcell"))
+    };
+    let kit_gds = match kit_gds {
+        Some(path) => path,
+        None => stdcell()?.join("gds/sg13g2_stdcell.gds"),
+    };
+    let kit_cdl = match kit_cdl {
+        Some(path) => path,
+        None => stdcell()?.join("cdl/sg13g2_stdcell.cdl"),
+    };
+    let template = Template::load(&c.template)?;
+    for line in hfo::outputs::compare(&Plan::load(&c.plan)?, &template, &c.build, &kit_gds, &kit_cdl)? {
+        println!("{line}");
+    }
+    Ok(())
+}
+
 fn characterise(args: &[String]) -> Result<()> {
     let c = common(args)?;
     let plan = Plan::load(&c.plan)?;
@@ -332,6 +367,7 @@ fn main() {
         Some("pins") => pins(rest),
         Some("cells") => cells(rest),
         Some("report") => report(rest),
+        Some("outputs") => outputs(rest),
         Some("char") => characterise(rest),
         Some("liberty") => hfo::liberty::command(rest),
         Some("verilog") => hfo::verilog::command(rest),

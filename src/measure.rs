@@ -35,15 +35,19 @@ pub fn poly_gap(cell: &CellLayout, meta: &ModelMeta) -> (i64, String) {
 
 /// The cell cut into the cells of a grid through every edge of the given rectangles, so each
 /// grid cell lies wholly inside or outside any of them.
-struct Grid {
-    xs: Vec<Nm>,
-    ys: Vec<Nm>,
+pub(crate) struct Grid {
+    pub(crate) xs: Vec<Nm>,
+    pub(crate) ys: Vec<Nm>,
 }
 
 impl Grid {
     fn through(rects: &[Rect]) -> Grid {
-        let mut xs: Vec<Nm> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
-        let mut ys: Vec<Nm> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+        let xs: Vec<Nm> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+        let ys: Vec<Nm> = rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+        Grid::on_lines(xs, ys)
+    }
+
+    pub(crate) fn on_lines(mut xs: Vec<Nm>, mut ys: Vec<Nm>) -> Grid {
         xs.sort_unstable();
         xs.dedup();
         ys.sort_unstable();
@@ -51,15 +55,15 @@ impl Grid {
         Grid { xs, ys }
     }
 
-    fn columns(&self) -> usize {
+    pub(crate) fn columns(&self) -> usize {
         self.xs.len().saturating_sub(1)
     }
 
-    fn rows(&self) -> usize {
+    pub(crate) fn rows(&self) -> usize {
         self.ys.len().saturating_sub(1)
     }
 
-    fn rect(&self, index: usize) -> Rect {
+    pub(crate) fn rect(&self, index: usize) -> Rect {
         let (i, j) = (index % self.columns(), index / self.columns());
         Rect::new(self.xs[i], self.ys[j], self.xs[i + 1], self.ys[j + 1])
     }
@@ -70,7 +74,7 @@ impl Grid {
     }
 
     /// Edge-connected groups of covered grid cells, as a group number per cell.
-    fn groups(&self, covered: &[bool]) -> Vec<Option<usize>> {
+    pub(crate) fn groups(&self, covered: &[bool]) -> Vec<Option<usize>> {
         let mut group = vec![None; covered.len()];
         let mut count = 0;
         for start in 0..covered.len() {
