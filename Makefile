@@ -77,7 +77,9 @@ endef
 build/char/limit/%/char.sp: build/extracted/%.spice $(HFO)
 	$(HFO) char limit-deck $*
 
-build/char/limit/%/run.log: build/char/limit/%/char.sp
+# The decks keep their date while their text is unchanged, and they include the netlist by
+# name, so each run also waits on the netlist it simulates.
+build/char/limit/%/run.log: build/char/limit/%/char.sp build/extracted/%.spice
 	$(NGSPICE)
 
 build/char/limit/%/limit.json: build/char/limit/%/run.log $(HFO)
@@ -87,7 +89,7 @@ define CORNER_RULES
 build/char/$(1)/%/char.sp: build/char/limit/%/limit.json build/extracted/%.spice $(HFO)
 	$(HFO) char deck $$* $(1)
 
-build/char/$(1)/%/run.log: build/char/$(1)/%/char.sp
+build/char/$(1)/%/run.log: build/char/$(1)/%/char.sp build/extracted/%.spice
 	$$(NGSPICE)
 
 build/char/$(1)/%/tables.json: build/char/$(1)/%/run.log build/char/limit/%/limit.json $(HFO)
