@@ -14,14 +14,14 @@ MACRO hfo_clkbuf_6
         ANTENNADIFFAREA 2.1204 LAYER Metal1 ;
         PORT 
             LAYER Metal1 ;
-                RECT 1.785 0.5 2.045 1.39 ; 
-                RECT 2.805 0.5 3.065 1.39 ; 
-                RECT 1.785 1.96 2.045 3.02 ; 
-                RECT 2.805 1.96 3.065 3.02 ; 
-                RECT 3.825 1.96 4.085 3.02 ; 
-                RECT 1.785 1.18 3.065 1.39 ; 
-                RECT 1.785 1.96 4.085 2.17 ; 
-                RECT 1.855 1.18 2.115 2.17 ; 
+                RECT 2.365 0.5 2.625 1.39 ; 
+                RECT 3.385 0.5 3.645 1.39 ; 
+                RECT 1.855 1.96 2.115 3.02 ; 
+                RECT 2.875 1.96 3.135 3.02 ; 
+                RECT 3.895 1.96 4.155 3.02 ; 
+                RECT 2.365 1.18 3.645 1.39 ; 
+                RECT 1.855 1.96 4.155 2.17 ; 
+                RECT 2.81 1.18 3.07 2.17 ; 
         END 
     END X 
     PIN A 
@@ -41,11 +41,11 @@ MACRO hfo_clkbuf_6
         PORT 
             LAYER Metal1 ;
                 RECT 0 3.56 4.8 4 ; 
-                RECT 0.255 2.35 0.515 3.78 ; 
-                RECT 1.275 2.35 1.535 3.78 ; 
-                RECT 2.295 2.35 2.555 3.78 ; 
-                RECT 3.315 2.35 3.575 3.78 ; 
-                RECT 4.335 2.08 4.595 3.78 ; 
+                RECT 0.325 2.08 0.585 3.78 ; 
+                RECT 1.345 2.35 1.605 3.78 ; 
+                RECT 2.365 2.35 2.625 3.78 ; 
+                RECT 3.385 2.35 3.645 3.78 ; 
+                RECT 4.405 2.08 4.665 3.78 ; 
         END 
     END VDD 
     PIN VSS 
@@ -55,19 +55,20 @@ MACRO hfo_clkbuf_6
         PORT 
             LAYER Metal1 ;
                 RECT 0 -0.22 4.8 0.22 ; 
-                RECT 1.275 0 1.535 0.83 ; 
-                RECT 2.295 0 2.555 0.76 ; 
-                RECT 3.315 0 3.575 1.1 ; 
+                RECT 0.835 0 1.095 1.17 ; 
+                RECT 1.855 0 2.115 1.1 ; 
+                RECT 2.875 0 3.135 0.76 ; 
+                RECT 3.895 0 4.155 1.1 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 0.765 0.57 1.025 1.39 ; 
-            RECT 0.765 1.96 1.025 2.68 ; 
-            RECT 0.09 1.18 1.605 1.39 ; 
-            RECT 0.09 1.96 1.605 2.17 ; 
+            RECT 1.345 0.57 1.605 1.39 ; 
+            RECT 0.835 1.96 1.095 2.68 ; 
+            RECT 1.345 1.18 1.605 1.39 ; 
+            RECT 0.835 1.96 1.605 2.17 ; 
             RECT 1.345 1.18 1.605 2.17 ; 
-            RECT 1.345 1.57 1.675 1.78 ; 
+            RECT 1.345 1.57 1.745 1.78 ; 
     END 
 END hfo_clkbuf_6 
 END LIBRARY 

@@ -155,9 +155,9 @@ library (hfo_stdcell_slow_1p08V_25C) {
   cell (hfo_buf_6) {
     area : 18.144;
     cell_footprint : "buf";
-    cell_leakage_power : 35.6224;
+    cell_leakage_power : 35.6222;
     leakage_power () {
-      value : 37.7856;
+      value : 37.7851;
       when : "!A&!X";
     }
     leakage_power () {
@@ -166,72 +166,72 @@ library (hfo_stdcell_slow_1p08V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00542486;
-      rise_capacitance : 0.00542495;
-      fall_capacitance : 0.00542477;
+      capacitance : 0.00483851;
+      rise_capacitance : 0.00483848;
+      fall_capacitance : 0.00483855;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.447;
+      max_capacitance : 2.4492;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.097507, 0.159818, 0.245504, 0.337232, 0.488497, 0.741707, 1.16357, 1.86659", \
-            "0.113128, 0.175368, 0.261108, 0.352903, 0.504246, 0.757454, 1.17931, 1.88233", \
-            "0.136704, 0.19876, 0.284542, 0.376396, 0.527806, 0.781045, 1.20292, 1.90594", \
-            "0.176335, 0.238188, 0.323998, 0.415902, 0.567394, 0.82069, 1.2426, 1.94565", \
-            "0.250545, 0.313518, 0.398975, 0.49083, 0.64234, 0.89568, 1.31763, 2.02071", \
-            "0.365711, 0.43688, 0.52162, 0.61267, 0.76358, 1.01658, 1.43837, 2.14136", \
-            "0.53527, 0.62403, 0.70927, 0.79938, 0.94931, 1.20104, 1.62176, 2.32412", \
-            "0.77547, 0.89519, 0.98836, 1.07682, 1.22441, 1.47444, 1.89359, 2.594" \
+            "0.08897, 0.150357, 0.235842, 0.327573, 0.478926, 0.732331, 1.15456, 1.8582", \
+            "0.104683, 0.165997, 0.251535, 0.343329, 0.494762, 0.74817, 1.17039, 1.87403", \
+            "0.128362, 0.189502, 0.275088, 0.366942, 0.518437, 0.771872, 1.19411, 1.89776", \
+            "0.168007, 0.228991, 0.314609, 0.406501, 0.558064, 0.81155, 1.23382, 1.93748", \
+            "0.239943, 0.30281, 0.388012, 0.479831, 0.63139, 0.88489, 1.30719, 2.01087", \
+            "0.350219, 0.42173, 0.50636, 0.59746, 0.74842, 1.00159, 1.42371, 2.12731", \
+            "0.51166, 0.60147, 0.68663, 0.77687, 0.92697, 1.17902, 1.60015, 2.30315", \
+            "0.73886, 0.86049, 0.95351, 1.04221, 1.19021, 1.4407, 1.86041, 2.56168" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.028032, 0.0953, 0.213228, 0.342296, 0.556086, 0.914147, 1.511, 2.50582", \
-            "0.028035, 0.095307, 0.213231, 0.342311, 0.556089, 0.914155, 1.51101, 2.50581", \
-            "0.028054, 0.095329, 0.213231, 0.342308, 0.55609, 0.914154, 1.51102, 2.50582", \
-            "0.028282, 0.095387, 0.213239, 0.342312, 0.556092, 0.91416, 1.51101, 2.50582", \
-            "0.035369, 0.096407, 0.213314, 0.342321, 0.556086, 0.91416, 1.51101, 2.50582", \
-            "0.053048, 0.10505, 0.21585, 0.34326, 0.55628, 0.91415, 1.51102, 2.50583", \
-            "0.08387, 0.12721, 0.22606, 0.34903, 0.55941, 0.9156, 1.51137, 2.50582", \
-            "0.1353, 0.17666, 0.2543, 0.36518, 0.56863, 0.92163, 1.51488, 2.50737" \
+            "0.024937, 0.092784, 0.211087, 0.340321, 0.554348, 0.912749, 1.51015, 2.50587", \
+            "0.024935, 0.092788, 0.211085, 0.340352, 0.554349, 0.912756, 1.51016, 2.50587", \
+            "0.02496, 0.092805, 0.211087, 0.340349, 0.554347, 0.912762, 1.51016, 2.50587", \
+            "0.025323, 0.09286, 0.211094, 0.340349, 0.55435, 0.912758, 1.51017, 2.50588", \
+            "0.033199, 0.094142, 0.211179, 0.340362, 0.554347, 0.912752, 1.51016, 2.50588", \
+            "0.049718, 0.10231, 0.21365, 0.3413, 0.55459, 0.91276, 1.51016, 2.50588", \
+            "0.07856, 0.12316, 0.22289, 0.34646, 0.55743, 0.91411, 1.51052, 2.50588", \
+            "0.12611, 0.16975, 0.24889, 0.36096, 0.56555, 0.91946, 1.51365, 2.50727" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.11211, 0.17252, 0.24416, 0.31872, 0.44094, 0.64514, 0.98508, 1.5514", \
-            "0.12713, 0.18749, 0.25916, 0.33377, 0.45606, 0.66026, 1.0002, 1.5665", \
-            "0.14996, 0.21019, 0.28194, 0.35657, 0.47891, 0.68312, 1.02307, 1.5894", \
-            "0.18837, 0.24849, 0.32033, 0.39502, 0.51742, 0.72166, 1.0616, 1.628", \
-            "0.26178, 0.32281, 0.39466, 0.46937, 0.5918, 0.79609, 1.1361, 1.7025", \
-            "0.37554, 0.44493, 0.51773, 0.592, 0.7138, 0.91768, 1.2575, 1.8237", \
-            "0.53906, 0.62481, 0.70093, 0.7753, 0.89664, 1.0997, 1.4379, 2.0033", \
-            "0.7626, 0.8766, 0.9631, 1.0387, 1.1587, 1.36, 1.6972, 2.2608" \
+            "0.10203, 0.16109, 0.23215, 0.30655, 0.42876, 0.63306, 0.97327, 1.5401", \
+            "0.11717, 0.17618, 0.24728, 0.32172, 0.444, 0.64831, 0.98851, 1.5553", \
+            "0.14011, 0.19902, 0.27018, 0.34466, 0.46698, 0.6713, 1.01151, 1.5783", \
+            "0.17857, 0.2374, 0.30864, 0.38318, 0.50556, 0.7099, 1.0501, 1.617", \
+            "0.24996, 0.3105, 0.3817, 0.45623, 0.57861, 0.78298, 1.1232, 1.6901", \
+            "0.35856, 0.428, 0.50024, 0.57444, 0.69615, 0.90009, 1.2401, 1.8068", \
+            "0.51351, 0.60009, 0.67569, 0.74987, 0.87119, 1.0744, 1.413, 1.9788", \
+            "0.7236, 0.8393, 0.9253, 1.0007, 1.1208, 1.3223, 1.6599, 2.2243" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.03288, 0.08603, 0.17307, 0.26954, 0.4305, 0.70072, 1.15135, 1.9025", \
-            "0.03289, 0.08604, 0.17306, 0.26955, 0.4305, 0.70072, 1.15136, 1.9025", \
-            "0.0329, 0.08607, 0.17307, 0.26955, 0.4305, 0.70072, 1.15139, 1.9025", \
-            "0.033, 0.08616, 0.1731, 0.26956, 0.4305, 0.70072, 1.15133, 1.9025", \
-            "0.03854, 0.08729, 0.17335, 0.26963, 0.43051, 0.70072, 1.1514, 1.9025", \
-            "0.05659, 0.09849, 0.17837, 0.27189, 0.43118, 0.70075, 1.1513, 1.9025", \
-            "0.08848, 0.12376, 0.19422, 0.2825, 0.43745, 0.7039, 1.1525, 1.9025", \
-            "0.1417, 0.1742, 0.2304, 0.3074, 0.453, 0.7139, 1.1589, 1.9061" \
+            "0.02898, 0.08221, 0.16954, 0.2663, 0.42753, 0.69806, 1.14912, 1.901", \
+            "0.02898, 0.08222, 0.16954, 0.2663, 0.42753, 0.69805, 1.14911, 1.9009", \
+            "0.029, 0.08226, 0.16955, 0.26631, 0.42753, 0.69806, 1.14912, 1.9009", \
+            "0.02915, 0.08234, 0.16956, 0.26631, 0.42754, 0.69806, 1.14909, 1.901", \
+            "0.03576, 0.0839, 0.16988, 0.26639, 0.42754, 0.69805, 1.1491, 1.901", \
+            "0.05271, 0.09478, 0.1749, 0.26868, 0.42827, 0.69809, 1.1491, 1.901", \
+            "0.08244, 0.11858, 0.18945, 0.27825, 0.43398, 0.7009, 1.1502, 1.901", \
+            "0.1315, 0.166, 0.2231, 0.3009, 0.4478, 0.7098, 1.1559, 1.9042" \
           );
         }
       }
@@ -239,30 +239,30 @@ library (hfo_stdcell_slow_1p08V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.0167877, 0.0186909, 0.0192107, 0.0193591, 0.0194311, 0.0194738, 0.0194873, 0.0194936", \
-            "0.0166201, 0.0184573, 0.0190195, 0.0191842, 0.0192712, 0.0193171, 0.0193361, 0.0193316", \
-            "0.0164466, 0.0181003, 0.0187052, 0.0189217, 0.0190531, 0.019126, 0.0191633, 0.0191588", \
-            "0.0161817, 0.0176419, 0.0182937, 0.0185718, 0.0187766, 0.0189003, 0.0189689, 0.0189968", \
-            "0.0159311, 0.0171646, 0.017825, 0.0181538, 0.0184202, 0.018613, 0.0187312, 0.0188024", \
-            "0.015822, 0.0167922, 0.0174135, 0.0177672, 0.0180886, 0.0183527, 0.0185476, 0.018662", \
-            "0.0160207, 0.0166175, 0.0171618, 0.0175047, 0.0178552, 0.0181744, 0.0184396, 0.0186295", \
-            "0.0169226, 0.0168611, 0.0172837, 0.0175877, 0.0179242, 0.0182704, 0.0185798, 0.0188454" \
+            "0.0151011, 0.0167686, 0.0171903, 0.0173105, 0.0173672, 0.017403, 0.0174184, 0.0174135", \
+            "0.0149565, 0.0165553, 0.0170164, 0.0171517, 0.0172246, 0.0172648, 0.017278, 0.0172731", \
+            "0.0148013, 0.0162305, 0.016741, 0.0169239, 0.0170421, 0.017106, 0.0171376, 0.0171435", \
+            "0.0145662, 0.0158386, 0.0163954, 0.0166312, 0.0168045, 0.0169116, 0.0169756, 0.0169923", \
+            "0.0143703, 0.0154433, 0.0160109, 0.016292, 0.0165194, 0.0166837, 0.016792, 0.0168411", \
+            "0.0143084, 0.0151428, 0.0156782, 0.015982, 0.016258, 0.0164828, 0.0166516, 0.0167547", \
+            "0.0145439, 0.0150318, 0.015501, 0.0157962, 0.0160992, 0.0163726, 0.0165975, 0.0167546", \
+            "0.0154602, 0.0153317, 0.015691, 0.0159538, 0.0162427, 0.0165398, 0.0168026, 0.0170245" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.0230987, 0.0251467, 0.0256028, 0.0257179, 0.0258006, 0.025847, 0.0258742, 0.025891", \
-            "0.0229132, 0.0249241, 0.025411, 0.0255475, 0.0256197, 0.0256656, 0.0256921, 0.0257083", \
-            "0.0227468, 0.0246116, 0.0251572, 0.0253301, 0.0254291, 0.0254902, 0.0255256, 0.0255425", \
-            "0.0225193, 0.024183, 0.0248212, 0.0250546, 0.0252057, 0.0253018, 0.0253602, 0.0253971", \
-            "0.0222813, 0.0237079, 0.0244118, 0.0247212, 0.0249467, 0.0250994, 0.0251972, 0.0252598", \
-            "0.022203, 0.0233023, 0.0240115, 0.0243765, 0.0246768, 0.024901, 0.0250541, 0.0251561", \
-            "0.0224609, 0.0230971, 0.0237362, 0.0241214, 0.0244803, 0.0247779, 0.024999, 0.0251514", \
-            "0.0234567, 0.0233075, 0.0238096, 0.0241687, 0.0245429, 0.0248939, 0.0251849, 0.0254005" \
+            "0.0207508, 0.0225401, 0.0229145, 0.0230018, 0.0230714, 0.0231095, 0.023132, 0.0231462", \
+            "0.0205918, 0.0223426, 0.0227454, 0.0228546, 0.0229146, 0.0229535, 0.0229765, 0.0229905", \
+            "0.0204478, 0.0220633, 0.0225245, 0.0226671, 0.022752, 0.0228059, 0.0228376, 0.0228526", \
+            "0.0202402, 0.0216926, 0.0222387, 0.0224373, 0.0225674, 0.0226514, 0.0227033, 0.0227362", \
+            "0.0200552, 0.0212961, 0.0219021, 0.022167, 0.02236, 0.0224913, 0.0225765, 0.0226312", \
+            "0.0200175, 0.020966, 0.0215777, 0.0218927, 0.0221489, 0.0223404, 0.0224715, 0.0225604", \
+            "0.0203036, 0.0208266, 0.0213793, 0.021712, 0.02202, 0.0222745, 0.0224626, 0.0225929", \
+            "0.0213019, 0.0210951, 0.021525, 0.0218348, 0.0221565, 0.0224567, 0.0227046, 0.0228875" \
           );
         }
       }
@@ -271,9 +271,9 @@ library (hfo_stdcell_slow_1p08V_25C) {
   cell (hfo_clkbuf_6) {
     area : 18.144;
     cell_footprint : "clkbuf";
-    cell_leakage_power : 37.0575;
+    cell_leakage_power : 37.0574;
     leakage_power () {
-      value : 38.3824;
+      value : 38.3821;
       when : "!A&!X";
     }
     leakage_power () {
@@ -282,72 +282,72 @@ library (hfo_stdcell_slow_1p08V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00522254;
-      rise_capacitance : 0.00522252;
-      fall_capacitance : 0.00522256;
+      capacitance : 0.00449337;
+      rise_capacitance : 0.00449331;
+      fall_capacitance : 0.00449344;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.7058;
+      max_capacitance : 2.7064;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.102065, 0.1673, 0.252937, 0.344618, 0.495884, 0.74911, 1.17104, 1.87417", \
-            "0.117273, 0.182459, 0.268136, 0.359878, 0.511206, 0.764433, 1.18635, 1.88948", \
-            "0.140451, 0.205512, 0.291224, 0.383002, 0.534379, 0.787625, 1.20956, 1.91269", \
-            "0.179671, 0.244588, 0.330337, 0.422151, 0.573589, 0.82687, 1.24882, 1.95197", \
-            "0.254387, 0.320807, 0.406319, 0.498112, 0.64956, 0.90287, 1.32485, 2.02801", \
-            "0.3706, 0.44732, 0.53245, 0.6235, 0.77441, 1.02741, 1.44922, 2.15229", \
-            "0.54135, 0.63853, 0.7251, 0.81541, 0.96545, 1.21726, 1.63807, 2.34053", \
-            "0.7836, 0.91491, 1.01118, 1.10052, 1.24849, 1.49879, 1.91819, 2.61882" \
+            "0.097088, 0.161682, 0.247234, 0.338927, 0.490218, 0.7435, 1.16552, 1.86881", \
+            "0.112491, 0.177036, 0.262628, 0.354379, 0.505737, 0.759017, 1.18103, 1.88432", \
+            "0.135845, 0.200261, 0.285895, 0.377687, 0.52909, 0.782391, 1.20442, 1.9077", \
+            "0.175191, 0.239484, 0.325159, 0.416976, 0.568437, 0.82177, 1.24382, 1.94712", \
+            "0.249037, 0.315086, 0.400478, 0.49225, 0.64371, 0.89706, 1.31913, 2.02244", \
+            "0.363191, 0.43949, 0.52436, 0.61537, 0.76626, 1.01929, 1.44117, 2.14438", \
+            "0.53064, 0.62728, 0.71354, 0.80371, 0.95363, 1.2054, 1.62626, 2.32886", \
+            "0.76791, 0.89851, 0.99423, 1.08333, 1.23118, 1.48136, 1.90068, 2.60139" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.02787, 0.094385, 0.211734, 0.340777, 0.554686, 0.912984, 1.51022, 2.50567", \
-            "0.027871, 0.094391, 0.211735, 0.340792, 0.554689, 0.912987, 1.51023, 2.50568", \
-            "0.027889, 0.094414, 0.211736, 0.340791, 0.554685, 0.912983, 1.51022, 2.50568", \
-            "0.028062, 0.094475, 0.211743, 0.340788, 0.554685, 0.912989, 1.51023, 2.50568", \
-            "0.034749, 0.09536, 0.211838, 0.340811, 0.554693, 0.912989, 1.51023, 2.50568", \
-            "0.05216, 0.10447, 0.21444, 0.34171, 0.55483, 0.91299, 1.51023, 2.50568", \
-            "0.0822, 0.12737, 0.22519, 0.3477, 0.55796, 0.9144, 1.51056, 2.50569", \
-            "0.13165, 0.17656, 0.25427, 0.36439, 0.56727, 0.92035, 1.51407, 2.50726" \
+            "0.027102, 0.093806, 0.21136, 0.340456, 0.554439, 0.912819, 1.51019, 2.50588", \
+            "0.027097, 0.093813, 0.211359, 0.340483, 0.554443, 0.912826, 1.5102, 2.50588", \
+            "0.027123, 0.093834, 0.21136, 0.340483, 0.554442, 0.912823, 1.5102, 2.50588", \
+            "0.027338, 0.093897, 0.211369, 0.340488, 0.554445, 0.912823, 1.51021, 2.50588", \
+            "0.034624, 0.09493, 0.211464, 0.340501, 0.554441, 0.912831, 1.51021, 2.50588", \
+            "0.052035, 0.10395, 0.21399, 0.34136, 0.5546, 0.91283, 1.5102, 2.50588", \
+            "0.08201, 0.12674, 0.22454, 0.34709, 0.5575, 0.9141, 1.5105, 2.50588", \
+            "0.13117, 0.17571, 0.2533, 0.36359, 0.56664, 0.91981, 1.51372, 2.50725" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.09601, 0.1653, 0.25467, 0.34979, 0.50656, 0.76888, 1.20589, 1.9341", \
-            "0.11117, 0.1804, 0.26983, 0.36499, 0.52182, 0.78415, 1.22116, 1.9494", \
-            "0.13406, 0.20315, 0.29265, 0.38787, 0.54475, 0.8071, 1.24411, 1.9723", \
-            "0.17225, 0.24125, 0.33086, 0.42615, 0.58309, 0.84547, 1.2825, 2.0108", \
-            "0.24088, 0.31202, 0.4015, 0.49677, 0.65374, 0.91615, 1.3532, 2.0815", \
-            "0.34362, 0.42328, 0.51326, 0.60807, 0.76448, 1.02656, 1.4634, 2.1916", \
-            "0.48839, 0.58528, 0.67677, 0.77123, 0.92725, 1.1885, 1.6243, 2.3518", \
-            "0.6808, 0.8085, 0.9071, 1.0009, 1.1552, 1.4152, 1.8502, 2.5761" \
+            "0.09164, 0.16026, 0.24952, 0.34463, 0.50141, 0.76378, 1.20088, 1.9293", \
+            "0.10694, 0.1755, 0.26481, 0.35997, 0.51682, 0.7792, 1.2163, 1.9447", \
+            "0.12995, 0.19837, 0.28776, 0.38297, 0.53987, 0.80227, 1.23938, 1.9678", \
+            "0.16812, 0.23648, 0.32597, 0.42125, 0.57821, 0.84064, 1.2778, 2.0062", \
+            "0.23566, 0.3063, 0.3956, 0.49085, 0.64782, 0.91026, 1.3474, 2.0758", \
+            "0.3364, 0.41551, 0.50514, 0.59986, 0.75624, 1.01833, 1.4553, 2.1836", \
+            "0.47807, 0.57431, 0.66537, 0.75964, 0.91548, 1.1766, 1.6125, 2.3402", \
+            "0.6658, 0.7926, 0.8906, 0.9842, 1.1383, 1.3981, 1.8329, 2.5589" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.02647, 0.09466, 0.20823, 0.33299, 0.53997, 0.88673, 1.46475, 2.4281", \
-            "0.02647, 0.09467, 0.20823, 0.33301, 0.53998, 0.88673, 1.46477, 2.4282", \
-            "0.02649, 0.0947, 0.20823, 0.33301, 0.53998, 0.88673, 1.46472, 2.4281", \
-            "0.02678, 0.09477, 0.20824, 0.33302, 0.53998, 0.88673, 1.46472, 2.4282", \
-            "0.03384, 0.09625, 0.20843, 0.33305, 0.53998, 0.88673, 1.4647, 2.4282", \
-            "0.04987, 0.10526, 0.21209, 0.33461, 0.5404, 0.88674, 1.4648, 2.4282", \
-            "0.07804, 0.1253, 0.22276, 0.34142, 0.54452, 0.8888, 1.4654, 2.4281", \
-            "0.1246, 0.1682, 0.2484, 0.3572, 0.5541, 0.8956, 1.4697, 2.4304" \
+            "0.02578, 0.09401, 0.20774, 0.33259, 0.53963, 0.88645, 1.46458, 2.4282", \
+            "0.02577, 0.09401, 0.20774, 0.3326, 0.53964, 0.88646, 1.46466, 2.4282", \
+            "0.0258, 0.09404, 0.20774, 0.33259, 0.53963, 0.88647, 1.46458, 2.4282", \
+            "0.02613, 0.09411, 0.20774, 0.3326, 0.53963, 0.88647, 1.46458, 2.4282", \
+            "0.03361, 0.0957, 0.20795, 0.33263, 0.53963, 0.88647, 1.4646, 2.4282", \
+            "0.04962, 0.10458, 0.21144, 0.33409, 0.54003, 0.88648, 1.4646, 2.4283", \
+            "0.07773, 0.12455, 0.22189, 0.3406, 0.54384, 0.8883, 1.4652, 2.4282", \
+            "0.124, 0.1672, 0.2473, 0.3561, 0.5532, 0.8948, 1.4691, 2.4302" \
           );
         }
       }
@@ -355,30 +355,30 @@ library (hfo_stdcell_slow_1p08V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.0147143, 0.0163901, 0.0167894, 0.0169016, 0.016947, 0.016972, 0.0169899, 0.0169729", \
-            "0.0145222, 0.0161536, 0.0165832, 0.0166996, 0.0167601, 0.0167884, 0.0168063, 0.0167893", \
-            "0.0143481, 0.0158404, 0.0163121, 0.0164642, 0.0165528, 0.0166048, 0.0166227, 0.0166164", \
-            "0.0141325, 0.0154527, 0.015974, 0.0161801, 0.016326, 0.0164104, 0.0164498, 0.0164652", \
-            "0.0139318, 0.0150455, 0.0155928, 0.0158475, 0.0160441, 0.0161835, 0.0162662, 0.0163032", \
-            "0.0139, 0.0147495, 0.0152774, 0.0155645, 0.0158129, 0.0160107, 0.0161474, 0.0162276", \
-            "0.0142062, 0.0146523, 0.0151207, 0.0154089, 0.0156908, 0.015935, 0.0161257, 0.0162599", \
-            "0.0152953, 0.0149891, 0.0153506, 0.0156118, 0.0158905, 0.0161725, 0.0164064, 0.0165946" \
+            "0.0144399, 0.016057, 0.0164322, 0.0165406, 0.016587, 0.0166228, 0.0166348, 0.0166294", \
+            "0.014289, 0.0158583, 0.0162616, 0.0163764, 0.0164369, 0.0164716, 0.0164836, 0.0164782", \
+            "0.0141497, 0.0155807, 0.0160272, 0.0161777, 0.0162684, 0.0163204, 0.0163431, 0.0163378", \
+            "0.0139598, 0.0152362, 0.0157367, 0.0159347, 0.0160783, 0.0161584, 0.0162135, 0.016219", \
+            "0.0138038, 0.0148755, 0.0154029, 0.0156496, 0.0158396, 0.0159748, 0.0160515, 0.0161002", \
+            "0.013791, 0.0146141, 0.0151243, 0.0154033, 0.015643, 0.0158344, 0.0159651, 0.0160462", \
+            "0.0141193, 0.0145427, 0.015, 0.0152769, 0.0155511, 0.0157911, 0.0159758, 0.0161109", \
+            "0.0152261, 0.0149033, 0.0152558, 0.0155089, 0.01578, 0.0160502, 0.0162781, 0.0164671" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.02088, 0.0228209, 0.0231714, 0.0232441, 0.0233049, 0.023337, 0.0233557, 0.0233676", \
-            "0.0207135, 0.0226103, 0.022996, 0.0230936, 0.0231433, 0.0231767, 0.0231951, 0.0232065", \
-            "0.0205477, 0.0222875, 0.0227489, 0.0228856, 0.0229639, 0.0230124, 0.0230402, 0.0230521", \
-            "0.0203051, 0.0218723, 0.0224313, 0.0226293, 0.0227555, 0.0228354, 0.0228843, 0.0229146", \
-            "0.0201055, 0.0214402, 0.0220634, 0.0223312, 0.0225237, 0.0226525, 0.0227348, 0.0227878", \
-            "0.0200452, 0.0210788, 0.0217141, 0.0220343, 0.0222935, 0.0224855, 0.0226152, 0.022702", \
-            "0.0203093, 0.0209153, 0.0214941, 0.0218354, 0.0221503, 0.0224069, 0.0225954, 0.0227249", \
-            "0.0212751, 0.0211695, 0.0216312, 0.0219533, 0.0222837, 0.0225909, 0.0228413, 0.0230254" \
+            "0.0197717, 0.0216413, 0.0219771, 0.0220492, 0.0221109, 0.0221442, 0.0221639, 0.0221765", \
+            "0.019643, 0.0214642, 0.0218332, 0.0219312, 0.0219852, 0.02202, 0.0220409, 0.0220539", \
+            "0.0195042, 0.0211752, 0.0216203, 0.0217565, 0.0218373, 0.0218892, 0.0219202, 0.0219345", \
+            "0.0192892, 0.0208059, 0.0213446, 0.0215384, 0.0216647, 0.0217463, 0.0217974, 0.0218293", \
+            "0.0191161, 0.0204189, 0.0210217, 0.0212808, 0.0214691, 0.0215966, 0.0216795, 0.0217327", \
+            "0.0190915, 0.0200965, 0.0207128, 0.0210231, 0.0212737, 0.0214601, 0.0215873, 0.021673", \
+            "0.0193726, 0.0199593, 0.0205241, 0.0208561, 0.0211621, 0.021411, 0.0215943, 0.0217207", \
+            "0.0203544, 0.0202358, 0.0206868, 0.0210012, 0.0213227, 0.0216209, 0.0218635, 0.0220419" \
           );
         }
       }

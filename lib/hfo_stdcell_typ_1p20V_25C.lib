@@ -166,72 +166,72 @@ library (hfo_stdcell_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00559799;
-      rise_capacitance : 0.00559788;
-      fall_capacitance : 0.0055981;
+      capacitance : 0.00501158;
+      rise_capacitance : 0.0050114;
+      fall_capacitance : 0.00501177;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.447;
+      max_capacitance : 2.4492;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.061847, 0.102942, 0.157893, 0.216515, 0.313147, 0.474882, 0.744325, 1.19332", \
-            "0.075754, 0.116726, 0.171715, 0.230407, 0.327131, 0.488879, 0.758326, 1.20733", \
-            "0.096776, 0.137529, 0.19253, 0.251271, 0.348048, 0.509839, 0.779312, 1.22833", \
-            "0.127788, 0.169582, 0.224344, 0.283052, 0.379844, 0.541651, 0.81114, 1.26017", \
-            "0.173208, 0.219855, 0.274416, 0.332696, 0.429187, 0.590834, 0.86025, 1.30923", \
-            "0.23643, 0.291573, 0.346742, 0.40459, 0.50064, 0.66169, 0.93063, 1.37934", \
-            "0.3224, 0.3895, 0.44881, 0.50603, 0.60105, 0.76142, 1.02977, 1.47763", \
-            "0.43882, 0.51995, 0.59109, 0.65031, 0.74432, 0.90339, 1.17059, 1.61769" \
+            "0.056815, 0.097266, 0.152053, 0.21067, 0.307354, 0.469209, 0.73888, 1.18827", \
+            "0.070812, 0.111143, 0.165972, 0.224661, 0.321437, 0.483308, 0.752983, 1.20238", \
+            "0.091793, 0.131934, 0.186775, 0.245504, 0.342319, 0.504224, 0.773922, 1.22333", \
+            "0.121492, 0.163177, 0.21776, 0.276433, 0.373257, 0.535171, 0.80488, 1.2543", \
+            "0.164564, 0.211294, 0.265721, 0.324032, 0.420556, 0.582307, 0.85193, 1.30131", \
+            "0.224285, 0.279703, 0.334718, 0.39259, 0.48875, 0.64998, 0.91917, 1.36829", \
+            "0.30524, 0.37298, 0.43201, 0.48934, 0.58457, 0.74521, 1.01389, 1.46226", \
+            "0.41464, 0.49717, 0.56786, 0.62706, 0.72155, 0.88121, 1.14892, 1.59661" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.018489, 0.062399, 0.139276, 0.223771, 0.363845, 0.598465, 0.989577, 1.64149", \
-            "0.018486, 0.062415, 0.139278, 0.223778, 0.363838, 0.598479, 0.989589, 1.64149", \
-            "0.018762, 0.06249, 0.139282, 0.22377, 0.363847, 0.598483, 0.989604, 1.6415", \
-            "0.023547, 0.063381, 0.139371, 0.223781, 0.363836, 0.59848, 0.989602, 1.64151", \
-            "0.032989, 0.068803, 0.141018, 0.224377, 0.363942, 0.598477, 0.9896, 1.6415", \
-            "0.047913, 0.080881, 0.146489, 0.227266, 0.365484, 0.59919, 0.98974, 1.64151", \
-            "0.07093, 0.10423, 0.1598, 0.23474, 0.3695, 0.60178, 0.9913, 1.64219", \
-            "0.10629, 0.14305, 0.191, 0.2552, 0.38069, 0.6079, 0.99545, 1.64474" \
+            "0.016558, 0.060781, 0.137944, 0.222579, 0.362803, 0.597658, 0.989129, 1.64163", \
+            "0.016556, 0.060797, 0.137944, 0.222586, 0.362801, 0.59766, 0.989141, 1.64163", \
+            "0.017045, 0.060877, 0.137949, 0.222579, 0.362805, 0.597672, 0.989141, 1.64164", \
+            "0.021945, 0.061924, 0.138052, 0.222593, 0.36281, 0.597664, 0.989143, 1.64163", \
+            "0.030728, 0.067012, 0.139603, 0.22316, 0.362924, 0.597667, 0.98914, 1.64164", \
+            "0.044506, 0.078172, 0.144487, 0.225702, 0.364274, 0.59831, 0.98929, 1.64163", \
+            "0.06551, 0.09999, 0.15657, 0.23234, 0.36781, 0.6006, 0.99065, 1.64224", \
+            "0.09796, 0.13657, 0.18551, 0.25112, 0.37803, 0.60627, 0.99446, 1.64451" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.07074, 0.11042, 0.15625, 0.20344, 0.28064, 0.40956, 0.62414, 0.9816", \
-            "0.08393, 0.12352, 0.16939, 0.21663, 0.29389, 0.42282, 0.63741, 0.9949", \
-            "0.104, 0.14346, 0.18938, 0.23666, 0.31399, 0.44294, 0.65754, 1.015", \
-            "0.13464, 0.17478, 0.2207, 0.26799, 0.34532, 0.47429, 0.68889, 1.0464", \
-            "0.17895, 0.22368, 0.27044, 0.31756, 0.39457, 0.52332, 0.7378, 1.0952", \
-            "0.23806, 0.2902, 0.33906, 0.38641, 0.46333, 0.59172, 0.8055, 1.1625", \
-            "0.31341, 0.37585, 0.42993, 0.4781, 0.55456, 0.6823, 0.8958, 1.2521", \
-            "0.4066, 0.4815, 0.5466, 0.5988, 0.6762, 0.8032, 1.0156, 1.3711" \
+            "0.06479, 0.1036, 0.14898, 0.19605, 0.27322, 0.4022, 0.61695, 0.9747", \
+            "0.07808, 0.11681, 0.16224, 0.20936, 0.2866, 0.41559, 0.63033, 0.9881", \
+            "0.09816, 0.13677, 0.18225, 0.22941, 0.3067, 0.43571, 0.65047, 1.0082", \
+            "0.12758, 0.1674, 0.21287, 0.26001, 0.3373, 0.46632, 0.68108, 1.0389", \
+            "0.16936, 0.21402, 0.26036, 0.3074, 0.38436, 0.51315, 0.7278, 1.0855", \
+            "0.22469, 0.27708, 0.3255, 0.37268, 0.44955, 0.57805, 0.792, 1.1493", \
+            "0.29481, 0.35792, 0.41155, 0.45951, 0.53596, 0.6638, 0.8775, 1.2342", \
+            "0.3809, 0.4572, 0.5218, 0.5737, 0.6512, 0.7785, 0.9914, 1.3474" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.02126, 0.05561, 0.11121, 0.17308, 0.27662, 0.4507, 0.74112, 1.2252", \
-            "0.02125, 0.05563, 0.11123, 0.17309, 0.27661, 0.4507, 0.74112, 1.2253", \
-            "0.02136, 0.05572, 0.11124, 0.17309, 0.27662, 0.4507, 0.74112, 1.2252", \
-            "0.02524, 0.05671, 0.11149, 0.17317, 0.27664, 0.45071, 0.74108, 1.2253", \
-            "0.03506, 0.06359, 0.11475, 0.1747, 0.2771, 0.45074, 0.7412, 1.2253", \
-            "0.05075, 0.07704, 0.12332, 0.18046, 0.28046, 0.45241, 0.7417, 1.2252", \
-            "0.07465, 0.10075, 0.14051, 0.19216, 0.28771, 0.457, 0.7447, 1.227", \
-            "0.1107, 0.139, 0.1746, 0.2185, 0.3049, 0.4671, 0.751, 1.2316" \
+            "0.01885, 0.05324, 0.10904, 0.17111, 0.27485, 0.44915, 0.73985, 1.2245", \
+            "0.01886, 0.05326, 0.10904, 0.17111, 0.27486, 0.44916, 0.73986, 1.2245", \
+            "0.01905, 0.05335, 0.10906, 0.17112, 0.27486, 0.44916, 0.73986, 1.2244", \
+            "0.02339, 0.0546, 0.10936, 0.1712, 0.27486, 0.44916, 0.73983, 1.2244", \
+            "0.03249, 0.06114, 0.11256, 0.17271, 0.27535, 0.44919, 0.7398, 1.2245", \
+            "0.04685, 0.07377, 0.12034, 0.17782, 0.27833, 0.45071, 0.7404, 1.2244", \
+            "0.06867, 0.09588, 0.13615, 0.18841, 0.2847, 0.4547, 0.743, 1.226", \
+            "0.1018, 0.1317, 0.168, 0.2128, 0.3006, 0.464, 0.7489, 1.23" \
           );
         }
       }
@@ -239,30 +239,30 @@ library (hfo_stdcell_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.0209416, 0.0231788, 0.0239595, 0.0241972, 0.0243152, 0.0244015, 0.0244534, 0.0244759", \
-            "0.0206574, 0.0226579, 0.0235035, 0.0238048, 0.0240128, 0.0241255, 0.0241894, 0.0242359", \
-            "0.0204981, 0.0220819, 0.0229863, 0.0233763, 0.0236671, 0.0238494, 0.0239494, 0.0240199", \
-            "0.0207539, 0.0217266, 0.022601, 0.0230414, 0.023379, 0.0236334, 0.0237933, 0.0238998", \
-            "0.0218983, 0.02185, 0.0225684, 0.0230185, 0.0234293, 0.0237652, 0.0239971, 0.0241516", \
-            "0.0249393, 0.0230209, 0.0234345, 0.0238065, 0.0242173, 0.0245929, 0.0248968, 0.0251233", \
-            "0.0315319, 0.0264715, 0.026333, 0.0265179, 0.0268183, 0.0271722, 0.0275121, 0.0277867", \
-            "0.0445566, 0.0347622, 0.0336266, 0.033443, 0.0334866, 0.0336869, 0.0339669, 0.0342534" \
+            "0.0188971, 0.0208697, 0.0215135, 0.0217069, 0.0218036, 0.021869, 0.0219166, 0.0219439", \
+            "0.0186565, 0.0203993, 0.0211126, 0.0213697, 0.0215624, 0.021665, 0.0217246, 0.0217519", \
+            "0.0185657, 0.0199156, 0.0206878, 0.0210157, 0.0212503, 0.021401, 0.0214966, 0.0215599", \
+            "0.0188807, 0.0196636, 0.0204105, 0.020784, 0.021075, 0.0212929, 0.0214365, 0.0215238", \
+            "0.0200476, 0.0198782, 0.0204823, 0.0208666, 0.0212129, 0.0214967, 0.0217003, 0.0218236", \
+            "0.0230497, 0.0211247, 0.021454, 0.0217615, 0.0221089, 0.0224324, 0.022684, 0.0228673", \
+            "0.0294751, 0.024634, 0.024451, 0.0245905, 0.0248323, 0.0251318, 0.0254073, 0.0256387", \
+            "0.0421962, 0.0329331, 0.0318381, 0.0316332, 0.0316362, 0.0317785, 0.0320061, 0.0322374" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
           values ( \
-            "0.0291459, 0.0313469, 0.0320556, 0.0322504, 0.0323794, 0.0324628, 0.032512, 0.0325415", \
-            "0.0288584, 0.0308836, 0.0316575, 0.0319067, 0.0320594, 0.0321595, 0.0322196, 0.0322555", \
-            "0.0287069, 0.0303711, 0.031246, 0.0315754, 0.0318006, 0.0319474, 0.0320384, 0.0320875", \
-            "0.0290552, 0.0300511, 0.0309598, 0.0313674, 0.0316716, 0.0318785, 0.0320053, 0.0320883", \
-            "0.0304755, 0.030191, 0.0309933, 0.0314434, 0.0318171, 0.0320953, 0.0322839, 0.0324061", \
-            "0.0338838, 0.0314052, 0.0319109, 0.0323163, 0.0327154, 0.0330524, 0.0333027, 0.0334743", \
-            "0.0408021, 0.0349269, 0.0348304, 0.035069, 0.035401, 0.0357424, 0.0360363, 0.0362547", \
-            "0.0540306, 0.0433707, 0.0421159, 0.0419823, 0.0420854, 0.0423154, 0.042584, 0.0428242" \
+            "0.0262485, 0.0282023, 0.0287853, 0.0289409, 0.029044, 0.0291134, 0.0291534, 0.0291774", \
+            "0.0260082, 0.0277911, 0.0284432, 0.0286515, 0.0287773, 0.0288638, 0.0289145, 0.0289453", \
+            "0.0259269, 0.0273632, 0.0281135, 0.0283883, 0.0285793, 0.0287057, 0.0287845, 0.028826", \
+            "0.0263382, 0.0271401, 0.0279164, 0.0282628, 0.0285197, 0.0286961, 0.0288102, 0.0288806", \
+            "0.0277627, 0.0273696, 0.0280488, 0.0284292, 0.0287456, 0.0289795, 0.029138, 0.0292414", \
+            "0.0310715, 0.0286546, 0.0290644, 0.0294028, 0.0297382, 0.0300209, 0.03023, 0.0303728", \
+            "0.0377801, 0.032215, 0.0320814, 0.0322659, 0.0325363, 0.0328174, 0.0330599, 0.0332411", \
+            "0.0506728, 0.0406252, 0.0394507, 0.0392928, 0.0393512, 0.0395268, 0.0397401, 0.039934" \
           );
         }
       }
@@ -282,72 +282,72 @@ library (hfo_stdcell_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00538821;
-      rise_capacitance : 0.00538803;
-      fall_capacitance : 0.00538838;
+      capacitance : 0.00465915;
+      rise_capacitance : 0.00465883;
+      fall_capacitance : 0.00465947;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.7058;
+      max_capacitance : 2.7064;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.064724, 0.108237, 0.163268, 0.221904, 0.318592, 0.480435, 0.750066, 1.1994", \
-            "0.078354, 0.121781, 0.176846, 0.235531, 0.332292, 0.494141, 0.763779, 1.21311", \
-            "0.099295, 0.142568, 0.197648, 0.256376, 0.353177, 0.515054, 0.784708, 1.23405", \
-            "0.131239, 0.175622, 0.230563, 0.289268, 0.386087, 0.547969, 0.81763, 1.26698", \
-            "0.178728, 0.228905, 0.283901, 0.342205, 0.438753, 0.60049, 0.87007, 1.31938", \
-            "0.246189, 0.305898, 0.362075, 0.42012, 0.51629, 0.67745, 0.9466, 1.39564", \
-            "0.34143, 0.41415, 0.47522, 0.53298, 0.62827, 0.78889, 1.05756, 1.50576", \
-            "0.47874, 0.56697, 0.64026, 0.70053, 0.79531, 0.95489, 1.22255, 1.6702" \
+            "0.06182, 0.10487, 0.159829, 0.218461, 0.315169, 0.477035, 0.746732, 1.19616", \
+            "0.075616, 0.118583, 0.173576, 0.232266, 0.329039, 0.490927, 0.76062, 1.21005", \
+            "0.096632, 0.139448, 0.194459, 0.253188, 0.350004, 0.511908, 0.78162, 1.23106", \
+            "0.128101, 0.17219, 0.227038, 0.28573, 0.382545, 0.544459, 0.81418, 1.26362", \
+            "0.174668, 0.224505, 0.279317, 0.337599, 0.434137, 0.595892, 0.86552, 1.31492", \
+            "0.240842, 0.300108, 0.356027, 0.41396, 0.51007, 0.67123, 0.94042, 1.38955", \
+            "0.33439, 0.40654, 0.46717, 0.52479, 0.62004, 0.78061, 1.04922, 1.49753", \
+            "0.4695, 0.55711, 0.62979, 0.68983, 0.78455, 0.94415, 1.21181, 1.65945" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.01854, 0.062241, 0.138619, 0.223083, 0.363321, 0.598271, 0.989922, 1.64273", \
-            "0.018545, 0.062257, 0.138621, 0.223086, 0.363311, 0.598273, 0.989924, 1.64273", \
-            "0.018683, 0.062324, 0.138629, 0.223094, 0.36332, 0.598275, 0.989935, 1.64274", \
-            "0.02305, 0.063091, 0.138726, 0.223107, 0.363314, 0.598277, 0.989929, 1.64275", \
-            "0.032328, 0.068783, 0.140427, 0.223692, 0.363378, 0.598268, 0.98993, 1.64274", \
-            "0.046755, 0.081087, 0.14625, 0.226842, 0.364939, 0.59895, 0.99002, 1.64274", \
-            "0.06854, 0.10391, 0.15975, 0.23444, 0.36903, 0.60149, 0.9916, 1.64341", \
-            "0.10158, 0.14097, 0.18999, 0.25454, 0.38012, 0.60747, 0.99561, 1.64591" \
+            "0.018045, 0.061822, 0.138367, 0.222884, 0.363168, 0.598172, 0.989909, 1.64288", \
+            "0.018052, 0.061841, 0.138365, 0.222896, 0.363175, 0.598186, 0.989935, 1.64287", \
+            "0.018257, 0.061909, 0.138372, 0.222903, 0.363169, 0.598184, 0.989936, 1.64288", \
+            "0.022873, 0.062766, 0.138475, 0.222916, 0.363176, 0.598184, 0.989938, 1.64289", \
+            "0.032064, 0.068353, 0.140102, 0.223456, 0.363238, 0.598181, 0.989932, 1.64289", \
+            "0.04639, 0.080455, 0.145748, 0.226373, 0.364631, 0.59878, 0.99003, 1.64289", \
+            "0.06797, 0.10299, 0.15888, 0.2338, 0.36858, 0.60116, 0.99141, 1.64345", \
+            "0.10063, 0.13975, 0.18868, 0.25354, 0.37952, 0.60711, 0.99533, 1.64576" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.06149, 0.10691, 0.16399, 0.22445, 0.32401, 0.4906, 0.7681, 1.2305", \
-            "0.07477, 0.12009, 0.17723, 0.23775, 0.33738, 0.50398, 0.78149, 1.2439", \
-            "0.09462, 0.13978, 0.19699, 0.25756, 0.35724, 0.52387, 0.80139, 1.2638", \
-            "0.12235, 0.16901, 0.22615, 0.2867, 0.38641, 0.55304, 0.83057, 1.293", \
-            "0.16073, 0.21212, 0.26979, 0.33012, 0.42954, 0.59601, 0.8734, 1.3358", \
-            "0.20982, 0.26909, 0.32776, 0.38803, 0.48739, 0.65345, 0.9304, 1.3925", \
-            "0.26778, 0.33883, 0.4012, 0.46132, 0.55994, 0.7256, 1.0024, 1.4637", \
-            "0.3289, 0.4151, 0.4877, 0.5499, 0.6485, 0.8135, 1.0893, 1.5503" \
+            "0.0589, 0.10387, 0.16085, 0.2213, 0.32087, 0.48749, 0.76504, 1.2275", \
+            "0.07229, 0.11716, 0.1742, 0.23471, 0.33435, 0.50099, 0.77855, 1.241", \
+            "0.09209, 0.13682, 0.19393, 0.25449, 0.35418, 0.52084, 0.79841, 1.2609", \
+            "0.11926, 0.16556, 0.22257, 0.2831, 0.3828, 0.54947, 0.82705, 1.2896", \
+            "0.15675, 0.2077, 0.26511, 0.3254, 0.4248, 0.59129, 0.8688, 1.3312", \
+            "0.20455, 0.26333, 0.3217, 0.38184, 0.48109, 0.64712, 0.9241, 1.3863", \
+            "0.26082, 0.33129, 0.39325, 0.45322, 0.55176, 0.7173, 0.994, 1.4554", \
+            "0.3197, 0.4053, 0.4773, 0.5393, 0.6378, 0.8028, 1.0786, 1.5395" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.01732, 0.06142, 0.13462, 0.21539, 0.3496, 0.57451, 0.94946, 1.5744", \
-            "0.01732, 0.06144, 0.13462, 0.2154, 0.3496, 0.57452, 0.94946, 1.5744", \
-            "0.01765, 0.06152, 0.13463, 0.21541, 0.3496, 0.57452, 0.94942, 1.5744", \
-            "0.02219, 0.06268, 0.13482, 0.21544, 0.3496, 0.57452, 0.94944, 1.5744", \
-            "0.03071, 0.06811, 0.13714, 0.21645, 0.34984, 0.57452, 0.9495, 1.5745", \
-            "0.0443, 0.07881, 0.14281, 0.22004, 0.35201, 0.57565, 0.9498, 1.5744", \
-            "0.06532, 0.0992, 0.15501, 0.22741, 0.35641, 0.5789, 0.9518, 1.5755", \
-            "0.0977, 0.1346, 0.1829, 0.2466, 0.368, 0.5856, 0.9565, 1.5786" \
+            "0.01687, 0.06096, 0.1343, 0.21513, 0.34939, 0.57437, 0.94938, 1.5745", \
+            "0.01688, 0.06099, 0.13431, 0.21515, 0.34938, 0.57437, 0.9494, 1.5745", \
+            "0.0173, 0.06108, 0.13432, 0.21515, 0.3494, 0.57437, 0.94936, 1.5745", \
+            "0.02196, 0.06229, 0.13451, 0.21518, 0.34939, 0.57437, 0.94942, 1.5745", \
+            "0.03047, 0.06759, 0.13669, 0.2161, 0.34963, 0.57438, 0.9494, 1.5745", \
+            "0.04392, 0.07816, 0.1422, 0.21946, 0.35155, 0.57536, 0.9497, 1.5745", \
+            "0.0647, 0.09834, 0.15417, 0.22671, 0.35585, 0.5783, 0.9515, 1.5754", \
+            "0.0968, 0.1334, 0.1816, 0.2456, 0.3674, 0.5851, 0.9561, 1.5783" \
           );
         }
       }
@@ -355,30 +355,30 @@ library (hfo_stdcell_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.0186178, 0.0204214, 0.0210121, 0.0211842, 0.0212633, 0.0213275, 0.0213621, 0.0213798", \
-            "0.0183101, 0.0199449, 0.0205896, 0.0208002, 0.0209441, 0.0210155, 0.0210621, 0.0210918", \
-            "0.018187, 0.0194757, 0.0201852, 0.0204725, 0.0206896, 0.0208115, 0.0208821, 0.0209237", \
-            "0.0185664, 0.0192176, 0.0199199, 0.020248, 0.0204807, 0.0206554, 0.020762, 0.0208396", \
-            "0.0199337, 0.0194418, 0.0200229, 0.0203703, 0.0206714, 0.0209072, 0.0210618, 0.0211755", \
-            "0.0232079, 0.0206943, 0.0210078, 0.0212999, 0.0216034, 0.0218789, 0.0220815, 0.0222311", \
-            "0.0298429, 0.0241676, 0.0239723, 0.0241037, 0.024322, 0.0245782, 0.0248168, 0.0250025", \
-            "0.0426085, 0.0323527, 0.0312274, 0.0310287, 0.0310346, 0.0311649, 0.0313555, 0.0315531" \
+            "0.0182926, 0.0200547, 0.0206144, 0.0207791, 0.0208567, 0.0209205, 0.0209517, 0.0209718", \
+            "0.0180553, 0.0196466, 0.0202628, 0.0204706, 0.0206179, 0.0206925, 0.0207477, 0.0207678", \
+            "0.0179943, 0.019241, 0.0199231, 0.0202006, 0.0204103, 0.0205364, 0.0206037, 0.0206477", \
+            "0.0184255, 0.0190393, 0.0197154, 0.0200325, 0.0202578, 0.0204283, 0.0205316, 0.0206116", \
+            "0.0198231, 0.0193079, 0.0198677, 0.0202027, 0.020494, 0.0207162, 0.0208794, 0.0209835", \
+            "0.0231013, 0.0205892, 0.0208921, 0.0211744, 0.0214693, 0.0217358, 0.0219351, 0.0220751", \
+            "0.02973, 0.0240865, 0.0238903, 0.0240189, 0.0242322, 0.0244832, 0.0247184, 0.0248945", \
+            "0.0424769, 0.0322896, 0.0311825, 0.0309884, 0.0309941, 0.0311178, 0.0313051, 0.0314931" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081192, 0.211099, 0.351832, 0.584582, 0.974304, 1.62384, 2.7064");
           values ( \
-            "0.0261909, 0.0284607, 0.0290297, 0.0291701, 0.0292627, 0.0293259, 0.0293614, 0.0293827", \
-            "0.0259278, 0.0279994, 0.0286563, 0.0288573, 0.0289745, 0.0290552, 0.0291019, 0.0291293", \
-            "0.0258214, 0.0274969, 0.0282743, 0.0285551, 0.0287371, 0.0288604, 0.0289352, 0.0289745", \
-            "0.0261591, 0.0272014, 0.0280224, 0.028378, 0.0286388, 0.0288147, 0.0289269, 0.0289966", \
-            "0.0274071, 0.0273401, 0.0280846, 0.0284874, 0.0288131, 0.0290526, 0.0292136, 0.0293173", \
-            "0.0305089, 0.0285117, 0.0290113, 0.0293854, 0.0297478, 0.030044, 0.0302602, 0.0304087", \
-            "0.0370272, 0.0319276, 0.0319336, 0.0321715, 0.0324808, 0.0327924, 0.0330526, 0.0332453", \
-            "0.0497797, 0.0400903, 0.0391827, 0.0391079, 0.0392242, 0.0394454, 0.0396915, 0.0399082" \
+            "0.0248389, 0.0270489, 0.0275945, 0.02773, 0.0278266, 0.0278882, 0.0279236, 0.0279458", \
+            "0.0246361, 0.0266493, 0.0272822, 0.0274808, 0.0275992, 0.0276809, 0.0277292, 0.0277577", \
+            "0.0245798, 0.0262108, 0.0269613, 0.0272358, 0.0274157, 0.027538, 0.0276135, 0.0276538", \
+            "0.0249611, 0.0259686, 0.0267636, 0.027108, 0.0273621, 0.0275342, 0.0276453, 0.0277139", \
+            "0.026247, 0.0261499, 0.0268756, 0.0272642, 0.0275795, 0.0278118, 0.0279695, 0.0280704", \
+            "0.0293564, 0.0273563, 0.0278427, 0.0282059, 0.028557, 0.0288438, 0.0290532, 0.0291971", \
+            "0.0358653, 0.0307981, 0.0308027, 0.0310352, 0.0313362, 0.0316372, 0.0318896, 0.0320759", \
+            "0.0486014, 0.0389762, 0.0380856, 0.0380137, 0.0381274, 0.038342, 0.0385802, 0.0387897" \
           );
         }
       }

@@ -163,3 +163,70 @@ fn folding_past_the_finger_limit_fails() {
     assert!(error.contains("above the 64"), "{error}");
     assert!(emit(&template(), &inverter("hfo_inv_3", "79.36u", "47.36u", 64)).is_ok());
 }
+
+/// Names of the model's variables with their domains, and the objective's terms, from the text.
+fn objective_terms(text: &str) -> (Vec<(String, i64, i64)>, Vec<(usize, i64)>) {
+    let numbers = |list: &str| -> Vec<i64> { list.split(',').filter(|word| !word.trim().is_empty()).map(|word| word.trim().parse().unwrap()).collect() };
+    let between = |line: &str, open: &str| -> String {
+        let start = line.find(open).unwrap() + open.len();
+        line[start..start + line[start..].find(']').unwrap()].to_string()
+    };
+    let mut variables = Vec::new();
+    let mut terms = Vec::new();
+    for line in text.lines() {
+        if line.starts_with("variables {") {
+            let name = line.split('"').nth(1).unwrap().to_string();
+            let domain = numbers(&between(line, "domain: ["));
+            variables.push((name, domain[0], domain[1]));
+        } else if line.starts_with("objective {") {
+            let vars = numbers(&between(line, "vars: ["));
+            let coeffs = numbers(&between(line, "coeffs: ["));
+            terms = vars.into_iter().map(|var| var as usize).zip(coeffs).collect();
+        }
+    }
+    (variables, terms)
+}
+
+#[test]
+fn objective_counts_the_inner_node() {
+    let text = ".SUBCKT b X A VDD VSS\nMN0 n1 A VSS VSS sg13_lv_nmos w=1.11u l=0.13u ng=2\nMP0 n1 A VDD VDD sg13_lv_pmos w=1.68u l=0.13u ng=2\nMN1 X n1 VSS VSS sg13_lv_nmos w=4.44u l=0.13u ng=6\nMP1 X n1 VDD VDD sg13_lv_pmos w=6.72u l=0.13u ng=6\n.ENDS\n";
+    let emitted = emit(&template(), &parse(text).unwrap().remove(0)).unwrap();
+    let (variables, terms) = objective_terms(&emitted.text);
+    let in_objective: Vec<&str> = terms.iter().map(|&(var, _)| variables[var].0.as_str()).collect();
+
+    // the inner node's bars, the gate bar it drives and its drains, beside the output's
+    for name in ["stage_0_lower_hi", "stage_0_upper_lo", "stage_1_gate_lo", "stage_1_gate_hi", "nmos_drain_alone_left_0", "pmos_drain_shared_0", "stage_1_lower_hi", "pmos_drain_alone_right_7"] {
+        assert!(in_objective.contains(&name), "{name} is not in the objective");
+    }
+    // the input's bar is the pin's, and the width is counted once
+    assert!(!in_objective.contains(&"stage_0_gate_hi"));
+    assert_eq!(in_objective.iter().filter(|&&name| name == "width_sites").count(), 1);
+}
+
+#[test]
+fn width_weight_is_above_every_second_term() {
+    let buffer = |pmos: &str, nmos: &str, ng: u32| {
+        format!(".SUBCKT b X A VDD VSS\nMN0 n1 A VSS VSS sg13_lv_nmos w=1.11u l=0.13u ng=2\nMP0 n1 A VDD VDD sg13_lv_pmos w=1.68u l=0.13u ng=2\nMN1 X n1 VSS VSS sg13_lv_nmos w={nmos} l=0.13u ng={ng}\nMP1 X n1 VDD VDD sg13_lv_pmos w={pmos} l=0.13u ng={ng}\n.ENDS\n")
+    };
+    let cells = [
+        inverter("hfo_inv_3", "3.36u", "2.22u", 3),
+        inverter("hfo_inv_12", "13.44u", "8.88u", 1),
+        parse(&buffer("6.72u", "4.44u", 6)).unwrap().remove(0),
+        parse(&buffer("13.44u", "8.88u", 12)).unwrap().remove(0),
+    ];
+    for cell in cells {
+        let emitted = emit(&template(), &cell).unwrap();
+        let (variables, terms) = objective_terms(&emitted.text);
+        let mut largest = 0;
+        for &(var, coeff) in &terms {
+            let (name, lo, hi) = &variables[var];
+            if name == "width_sites" {
+                assert_eq!(coeff, emitted.meta.width_weight);
+            } else {
+                largest += (coeff * lo).max(coeff * hi);
+            }
+        }
+        // every term at its own worst, which no answer reaches, stays below the weight
+        assert!(largest < emitted.meta.width_weight, "{}: second term up to {largest} against weight {}", cell.name, emitted.meta.width_weight);
+    }
+}
