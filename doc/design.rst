@@ -88,10 +88,31 @@ Each constraint is named after the rule it comes from, as the kit's deck names i
   cell (Activ also keeps pSD_c inside the 70 nm pSD overhang), while wells, pSD, ties and
   rails run past or up to the sides as the kit draws them.
 
-The objective is one weighted sum: the width in sites times a weight, plus the output's
-drain diffusion area and the Metal1 area of its straps over diffusion and its two bars. The
-weight is a power of ten above the largest second term, so the proven lower bound on width
-is the best bound divided by the weight, rounded down.
+The objective is one weighted sum: the width in sites times a weight, plus the drain
+diffusion area and Metal1 area of every stage's output. For each stage this is its drains,
+their straps and its two bars, and for a buffer's inner node also the gate bar of the next
+stage. The weight is a power of ten above the largest second term, so the proven lower bound
+on width is the best bound divided by the weight, rounded down. The bars on one track never
+overlap, so each of the three tracks adds at most its bar height times the cell's extent to
+that largest term, and the weight stays at 10^8 for all four cells.
+
+At first only the last stage's output was counted, and nothing kept the inner node's gate bar
+short. In hfo_buf_6 it ran 2.3 um along the middle track between the two bars of X, and the
+extraction gave 1.21 fF between X and net1 against 0.42 fF in hfo_clkbuf_6. With the inner
+node counted, the bar is 0.40 to 0.41 um long in both buffers, the widths and bounds are
+unchanged, and the single-stage models are the same as before. Before and after, from
+``make`` at 9537002 and at 6eaaf9f (the coupling is the sum of the C elements between X and net1 in the extracted
+netlist, and the typical-corner figures are at a 0.174 ns input slew and the fourth load,
+0.318 pF for hfo_buf_6 and 0.352 pF for hfo_clkbuf_6):
+
+==============  ================  ===================  ===================  ==================  ==================
+cell            X to net1 (fF)    rise delay (ps)      fall delay (ps)      rise energy (fJ)    fall energy (fJ)
+==============  ================  ===================  ===================  ==================  ==================
+hfo_buf_6       1.21 to 0.36      283.1 to 276.4       268.0 to 260.0       23.04 to 20.78      31.37 to 28.26
+hfo_clkbuf_6    0.42 to 0.28      289.3 to 285.7       286.7 to 283.1       20.25 to 20.03      28.38 to 27.11
+==============  ================  ===================  ===================  ==================  ==================
+
+The inner node of hfo_buf_6 also lost 0.34 fF to A, because the input stage's bars got shorter.
 
 Drawn cells
 -----------
@@ -101,7 +122,7 @@ cell              sites  bound  area um2   smallest poly gap   held by
 ================  =====  =====  =========  ==================  ============================
 hfo_inv_3         5      5      9.072      380 nm              contacted pitch, not Gat_b
 hfo_invhs_4       6      6      10.886     380 nm              contacted pitch, not Gat_b
-hfo_buf_6         10     10     18.144     380 nm              contacted pitch, not Gat_b
+hfo_buf_6         10     10     18.144     180 nm              Gat_b, between the spines
 hfo_clkbuf_6      10     10     18.144     180 nm              Gat_b, between the spines
 ================  =====  =====  =========  ==================  ============================
 
@@ -133,6 +154,36 @@ hfo_buf_6       A, X   0.3627              2.1204
 hfo_clkbuf_6    A, X   0.3627              2.1204
 ==============  =====  ==================  =======================
 
+Output area per unit drive
+--------------------------
+
+The output's drain diffusion and Metal1 are charged on every edge, so we compare them per unit
+drive with the kit's cells that the plan names as neighbours. ``hfo outputs`` reads each cell's
+GDS and its CDL, takes the Metal1 connected to the output's label, the contacts under it and the
+Activ outside GatPoly that they reach, and ``make views`` writes the table to
+``doc/reports/outputs.txt``. The kit's cells are read from its own GDS and CDL in the same way.
+
+==============  =====  =========  =========  ==========  =========
+cell            drive  drain um2  per drive  Metal1 um2  per drive
+==============  =====  =========  =========  ==========  =========
+hfo_inv_3       3      1.3392     0.4464     1.5438      0.5146
+hfo_invhs_4     4      1.1464     0.2866     1.0592      0.2648
+hfo_buf_6       6      2.1204     0.3534     2.4012      0.4002
+hfo_clkbuf_6    6      2.1204     0.3534     1.9166      0.3194
+sg13g2_inv_2    2      0.7068     0.3534     0.7690      0.3845
+sg13g2_inv_4    4      1.4136     0.3534     1.5183      0.3796
+sg13g2_buf_4    4      1.4136     0.3534     1.4871      0.3718
+sg13g2_buf_8    8      2.8272     0.3534     2.7077      0.3385
+==============  =====  =========  =========  ==========  =========
+
+Every kit cell has an even number of output fingers, so each drain is a shared gap of 0.38 um
+that serves two fingers, and the drain comes to 0.3534 um2 per unit drive. The buffers' output
+fingers pair up the same way. hfo_inv_3 has three fingers, so one drain stands alone at the
+cell edge with its 0.34 um end, and its drain is 0.4464 um2 per unit drive, 1.26 times the
+kit's. Its Metal1 per unit drive is also the largest of the table. ``tests/outputs.rs`` holds
+hfo_inv_3's drain to (1.12 + 0.74) x (0.38 + 0.34) = 1.3392 um2 and sg13g2_inv_2's to
+(1.12 + 0.74) x 0.38 = 0.7068 um2.
+
 Checks of our own
 -----------------
 
@@ -150,10 +201,11 @@ pin, a pin that is not a port, and fewer than two tracks at any phase each fail.
 hfo_invhs_4's Y hold 2 to 3, and the buffers' X holds 5.
 
 Note that on the contacted pitch two stripes are 380 nm apart and a spine joins each stage's
-stripes, so Gat_b can only bind between the spines of two stages. It does in hfo_clkbuf_6,
-whose input spine ends exactly 180 nm before its inner-node spine. The fault no_poly_spacing,
-which drops the Gat_b constraints from the emitter, lets the solver put hfo_buf_6's spines
-110 nm apart, and drc fails on it. The single-stage cells come out unchanged under the fault.
+stripes, so Gat_b can only bind between the spines of two stages. It does in both buffers,
+whose input spine ends exactly 180 nm before the inner-node spine. The fault no_poly_spacing,
+which drops the Gat_b constraints from the emitter, lets the solver bring the poly of both
+buffers 35 nm apart (the patch applied in a copy at 6eaaf9f, each cell solved and drawn), and
+drc fails on it. The single-stage cells come out unchanged under the fault.
 
 Seeds
 -----
