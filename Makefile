@@ -137,7 +137,10 @@ views: cells summaries $(LIBERTY) $(VERILOG)
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 
-test: cells summaries $(LIBERTY) $(VERILOG)
+# the kit neighbours of the inbetween bench, which tests/test_inbetween.py runs against our Liberty
+INBETWEEN_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,sg13g2_inv_2 sg13g2_inv_4 sg13g2_buf_4 sg13g2_buf_8))
+
+test: cells summaries $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS)
 	cargo test --release --locked
 	$(HFO) verilog --check
 	$(PY) -m pytest -q tests
