@@ -74,10 +74,16 @@ define NGSPICE
 	mv $(@D)/run.log.partial $@
 endef
 
+# The decks include the netlist by name, so a run also hangs on a copy of the netlist that changes
+# only with its text. A new drawing reruns its own cell, and re-extracting the others reruns none.
+build/char/netlists/%.spice: build/extracted/%.spice
+	@mkdir -p $(@D)
+	cmp -s $< $@ || cp $< $@
+
 build/char/limit/%/char.sp: build/extracted/%.spice $(HFO)
 	$(HFO) char limit-deck $*
 
-build/char/limit/%/run.log: build/char/limit/%/char.sp
+build/char/limit/%/run.log: build/char/limit/%/char.sp build/char/netlists/%.spice
 	$(NGSPICE)
 
 build/char/limit/%/limit.json: build/char/limit/%/run.log $(HFO)
@@ -87,7 +93,7 @@ define CORNER_RULES
 build/char/$(1)/%/char.sp: build/char/limit/%/limit.json build/extracted/%.spice $(HFO)
 	$(HFO) char deck $$* $(1)
 
-build/char/$(1)/%/run.log: build/char/$(1)/%/char.sp
+build/char/$(1)/%/run.log: build/char/$(1)/%/char.sp build/char/netlists/%.spice
 	$$(NGSPICE)
 
 build/char/$(1)/%/tables.json: build/char/$(1)/%/run.log build/char/limit/%/limit.json $(HFO)
