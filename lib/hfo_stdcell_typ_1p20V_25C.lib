@@ -153,85 +153,85 @@ library (hfo_stdcell_typ_1p20V_25C) {
     }
   }
   cell (hfo_buf_6) {
-    area : 18.144;
+    area : 19.9584;
     cell_footprint : "buf";
-    cell_leakage_power : 434.168;
+    cell_leakage_power : 498.461;
     leakage_power () {
-      value : 524.084;
+      value : 567.202;
       when : "!A&!X";
     }
     leakage_power () {
-      value : 344.253;
+      value : 429.72;
       when : "A&X";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00559799;
-      rise_capacitance : 0.00559788;
-      fall_capacitance : 0.0055981;
+      capacitance : 0.00839812;
+      rise_capacitance : 0.00839783;
+      fall_capacitance : 0.00839842;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.447;
+      max_capacitance : 2.4511;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
           values ( \
-            "0.061847, 0.102942, 0.157893, 0.216515, 0.313147, 0.474882, 0.744325, 1.19332", \
-            "0.075754, 0.116726, 0.171715, 0.230407, 0.327131, 0.488879, 0.758326, 1.20733", \
-            "0.096776, 0.137529, 0.19253, 0.251271, 0.348048, 0.509839, 0.779312, 1.22833", \
-            "0.127788, 0.169582, 0.224344, 0.283052, 0.379844, 0.541651, 0.81114, 1.26017", \
-            "0.173208, 0.219855, 0.274416, 0.332696, 0.429187, 0.590834, 0.86025, 1.30923", \
-            "0.23643, 0.291573, 0.346742, 0.40459, 0.50064, 0.66169, 0.93063, 1.37934", \
-            "0.3224, 0.3895, 0.44881, 0.50603, 0.60105, 0.76142, 1.02977, 1.47763", \
-            "0.43882, 0.51995, 0.59109, 0.65031, 0.74432, 0.90339, 1.17059, 1.61769" \
+            "0.045935, 0.0839, 0.138486, 0.197074, 0.293796, 0.45575, 0.725608, 1.17533", \
+            "0.059788, 0.097542, 0.152226, 0.210915, 0.307741, 0.469714, 0.739583, 1.18932", \
+            "0.079283, 0.117011, 0.171705, 0.230443, 0.327312, 0.489324, 0.759218, 1.20897", \
+            "0.103545, 0.143055, 0.197491, 0.256153, 0.353018, 0.515033, 0.78494, 1.23469", \
+            "0.137757, 0.181242, 0.235468, 0.294008, 0.390601, 0.552468, 0.82229, 1.27201", \
+            "0.183854, 0.234939, 0.28901, 0.347099, 0.44353, 0.60517, 0.87465, 1.32416", \
+            "0.24472, 0.3076, 0.36405, 0.42151, 0.51728, 0.67844, 0.9477, 1.39676", \
+            "0.32433, 0.40237, 0.4686, 0.52695, 0.62251, 0.78346, 1.05221, 1.50084" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
           values ( \
-            "0.018489, 0.062399, 0.139276, 0.223771, 0.363845, 0.598465, 0.989577, 1.64149", \
-            "0.018486, 0.062415, 0.139278, 0.223778, 0.363838, 0.598479, 0.989589, 1.64149", \
-            "0.018762, 0.06249, 0.139282, 0.22377, 0.363847, 0.598483, 0.989604, 1.6415", \
-            "0.023547, 0.063381, 0.139371, 0.223781, 0.363836, 0.59848, 0.989602, 1.64151", \
-            "0.032989, 0.068803, 0.141018, 0.224377, 0.363942, 0.598477, 0.9896, 1.6415", \
-            "0.047913, 0.080881, 0.146489, 0.227266, 0.365484, 0.59919, 0.98974, 1.64151", \
-            "0.07093, 0.10423, 0.1598, 0.23474, 0.3695, 0.60178, 0.9913, 1.64219", \
-            "0.10629, 0.14305, 0.191, 0.2552, 0.38069, 0.6079, 0.99545, 1.64474" \
+            "0.012883, 0.058666, 0.136656, 0.221477, 0.361868, 0.596926, 0.988718, 1.64173", \
+            "0.012928, 0.058681, 0.136657, 0.221492, 0.361857, 0.596926, 0.988721, 1.64172", \
+            "0.014753, 0.058785, 0.136658, 0.221494, 0.361863, 0.596929, 0.988716, 1.64172", \
+            "0.019435, 0.060066, 0.136869, 0.221503, 0.361868, 0.59693, 0.98872, 1.64173", \
+            "0.027189, 0.063793, 0.138203, 0.22224, 0.362155, 0.596925, 0.988722, 1.64173", \
+            "0.038884, 0.072238, 0.141371, 0.224042, 0.36341, 0.597744, 0.98899, 1.64173", \
+            "0.05692, 0.09021, 0.15002, 0.22861, 0.36602, 0.59967, 0.99027, 1.64244", \
+            "0.08495, 0.12267, 0.17341, 0.24334, 0.37463, 0.60517, 0.9939, 1.64453" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
           values ( \
-            "0.07074, 0.11042, 0.15625, 0.20344, 0.28064, 0.40956, 0.62414, 0.9816", \
-            "0.08393, 0.12352, 0.16939, 0.21663, 0.29389, 0.42282, 0.63741, 0.9949", \
-            "0.104, 0.14346, 0.18938, 0.23666, 0.31399, 0.44294, 0.65754, 1.015", \
-            "0.13464, 0.17478, 0.2207, 0.26799, 0.34532, 0.47429, 0.68889, 1.0464", \
-            "0.17895, 0.22368, 0.27044, 0.31756, 0.39457, 0.52332, 0.7378, 1.0952", \
-            "0.23806, 0.2902, 0.33906, 0.38641, 0.46333, 0.59172, 0.8055, 1.1625", \
-            "0.31341, 0.37585, 0.42993, 0.4781, 0.55456, 0.6823, 0.8958, 1.2521", \
-            "0.4066, 0.4815, 0.5466, 0.5988, 0.6762, 0.8032, 1.0156, 1.3711" \
+            "0.05304, 0.08812, 0.13243, 0.17927, 0.25635, 0.38534, 0.6002, 0.9582", \
+            "0.06628, 0.10124, 0.14563, 0.19253, 0.2697, 0.39871, 0.61357, 0.9716", \
+            "0.08568, 0.12062, 0.16508, 0.21203, 0.28924, 0.41826, 0.63314, 0.9912", \
+            "0.11039, 0.14757, 0.19202, 0.2389, 0.3161, 0.44511, 0.65998, 1.018", \
+            "0.14453, 0.1859, 0.2311, 0.27812, 0.35503, 0.48379, 0.6985, 1.0565", \
+            "0.18939, 0.2378, 0.28425, 0.33104, 0.40797, 0.53685, 0.7511, 1.1087", \
+            "0.2467, 0.30545, 0.35602, 0.40312, 0.47959, 0.6078, 0.8221, 1.1795", \
+            "0.3183, 0.3906, 0.4512, 0.5014, 0.5789, 0.7075, 0.9214, 1.2783" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
           values ( \
-            "0.02126, 0.05561, 0.11121, 0.17308, 0.27662, 0.4507, 0.74112, 1.2252", \
-            "0.02125, 0.05563, 0.11123, 0.17309, 0.27661, 0.4507, 0.74112, 1.2253", \
-            "0.02136, 0.05572, 0.11124, 0.17309, 0.27662, 0.4507, 0.74112, 1.2252", \
-            "0.02524, 0.05671, 0.11149, 0.17317, 0.27664, 0.45071, 0.74108, 1.2253", \
-            "0.03506, 0.06359, 0.11475, 0.1747, 0.2771, 0.45074, 0.7412, 1.2253", \
-            "0.05075, 0.07704, 0.12332, 0.18046, 0.28046, 0.45241, 0.7417, 1.2252", \
-            "0.07465, 0.10075, 0.14051, 0.19216, 0.28771, 0.457, 0.7447, 1.227", \
-            "0.1107, 0.139, 0.1746, 0.2185, 0.3049, 0.4671, 0.751, 1.2316" \
+            "0.01471, 0.04897, 0.10581, 0.16846, 0.2726, 0.44714, 0.73809, 1.2231", \
+            "0.01474, 0.049, 0.10581, 0.16847, 0.2726, 0.44713, 0.7381, 1.223", \
+            "0.01584, 0.04919, 0.10584, 0.16848, 0.2726, 0.44713, 0.7381, 1.223", \
+            "0.02061, 0.05124, 0.10638, 0.16859, 0.27262, 0.44713, 0.73809, 1.2231", \
+            "0.02854, 0.05669, 0.10942, 0.17028, 0.27336, 0.44722, 0.738, 1.2231", \
+            "0.04076, 0.06692, 0.11492, 0.17393, 0.27591, 0.44894, 0.7389, 1.2231", \
+            "0.05922, 0.0857, 0.12729, 0.18176, 0.28037, 0.4521, 0.7413, 1.2247", \
+            "0.0876, 0.1174, 0.1545, 0.2021, 0.2941, 0.4607, 0.7469, 1.2286" \
           );
         }
       }
@@ -239,115 +239,115 @@ library (hfo_stdcell_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
           values ( \
-            "0.0209416, 0.0231788, 0.0239595, 0.0241972, 0.0243152, 0.0244015, 0.0244534, 0.0244759", \
-            "0.0206574, 0.0226579, 0.0235035, 0.0238048, 0.0240128, 0.0241255, 0.0241894, 0.0242359", \
-            "0.0204981, 0.0220819, 0.0229863, 0.0233763, 0.0236671, 0.0238494, 0.0239494, 0.0240199", \
-            "0.0207539, 0.0217266, 0.022601, 0.0230414, 0.023379, 0.0236334, 0.0237933, 0.0238998", \
-            "0.0218983, 0.02185, 0.0225684, 0.0230185, 0.0234293, 0.0237652, 0.0239971, 0.0241516", \
-            "0.0249393, 0.0230209, 0.0234345, 0.0238065, 0.0242173, 0.0245929, 0.0248968, 0.0251233", \
-            "0.0315319, 0.0264715, 0.026333, 0.0265179, 0.0268183, 0.0271722, 0.0275121, 0.0277867", \
-            "0.0445566, 0.0347622, 0.0336266, 0.033443, 0.0334866, 0.0336869, 0.0339669, 0.0342534" \
+            "0.0198119, 0.02238, 0.0229526, 0.0230983, 0.0231531, 0.0231998, 0.0232266, 0.0232392", \
+            "0.0192947, 0.0214835, 0.0222398, 0.0225031, 0.0227163, 0.0228038, 0.0228545, 0.0228792", \
+            "0.0190978, 0.0208691, 0.0217237, 0.0220482, 0.0222327, 0.0223837, 0.0224705, 0.0225311", \
+            "0.0194309, 0.0206842, 0.0215532, 0.0219653, 0.0222842, 0.0225036, 0.0226504, 0.022735", \
+            "0.0208042, 0.0212672, 0.0220367, 0.0224787, 0.0228624, 0.0231634, 0.0233702, 0.0235149", \
+            "0.0244718, 0.0235612, 0.0241075, 0.024504, 0.0249128, 0.025275, 0.0255538, 0.0257585", \
+            "0.0328115, 0.0295556, 0.0296891, 0.0299632, 0.0303096, 0.0306743, 0.0310011, 0.0312657", \
+            "0.0503373, 0.0433133, 0.0427208, 0.0427237, 0.0428961, 0.0431648, 0.0434796, 0.0437802" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.07341, 0.190866, 0.31811, 0.528552, 0.88092, 1.4682, 2.447");
+          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
           values ( \
-            "0.0291459, 0.0313469, 0.0320556, 0.0322504, 0.0323794, 0.0324628, 0.032512, 0.0325415", \
-            "0.0288584, 0.0308836, 0.0316575, 0.0319067, 0.0320594, 0.0321595, 0.0322196, 0.0322555", \
-            "0.0287069, 0.0303711, 0.031246, 0.0315754, 0.0318006, 0.0319474, 0.0320384, 0.0320875", \
-            "0.0290552, 0.0300511, 0.0309598, 0.0313674, 0.0316716, 0.0318785, 0.0320053, 0.0320883", \
-            "0.0304755, 0.030191, 0.0309933, 0.0314434, 0.0318171, 0.0320953, 0.0322839, 0.0324061", \
-            "0.0338838, 0.0314052, 0.0319109, 0.0323163, 0.0327154, 0.0330524, 0.0333027, 0.0334743", \
-            "0.0408021, 0.0349269, 0.0348304, 0.035069, 0.035401, 0.0357424, 0.0360363, 0.0362547", \
-            "0.0540306, 0.0433707, 0.0421159, 0.0419823, 0.0420854, 0.0423154, 0.042584, 0.0428242" \
+            "0.0320416, 0.03464, 0.0351614, 0.0352675, 0.0353434, 0.0353965, 0.0354259, 0.0354434", \
+            "0.0315803, 0.0339069, 0.0345742, 0.0347703, 0.0348798, 0.0349591, 0.0350051, 0.0350334", \
+            "0.0314706, 0.0333971, 0.034217, 0.0345126, 0.034705, 0.0348329, 0.0349101, 0.0349477", \
+            "0.0319268, 0.0332828, 0.0341704, 0.0345408, 0.0348134, 0.034995, 0.0351105, 0.0351815", \
+            "0.0335309, 0.0339124, 0.034754, 0.035185, 0.0355261, 0.0357756, 0.0359387, 0.0360446", \
+            "0.0374887, 0.0362473, 0.0368963, 0.0373181, 0.037705, 0.0380174, 0.0382429, 0.0383955", \
+            "0.0460865, 0.0422596, 0.0424909, 0.0428171, 0.0431871, 0.0435316, 0.0438119, 0.0440138", \
+            "0.0637593, 0.0560524, 0.0554813, 0.0555554, 0.0557885, 0.0560876, 0.0563822, 0.056626" \
           );
         }
       }
     }
   }
   cell (hfo_clkbuf_6) {
-    area : 18.144;
+    area : 19.9584;
     cell_footprint : "clkbuf";
-    cell_leakage_power : 444.538;
+    cell_leakage_power : 523.974;
     leakage_power () {
-      value : 537.416;
+      value : 588.97;
       when : "!A&!X";
     }
     leakage_power () {
-      value : 351.659;
+      value : 458.978;
       when : "A&X";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00538821;
-      rise_capacitance : 0.00538803;
-      fall_capacitance : 0.00538838;
+      capacitance : 0.00922175;
+      rise_capacitance : 0.00922092;
+      fall_capacitance : 0.00922258;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.7058;
+      max_capacitance : 2.7109;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
           values ( \
-            "0.064724, 0.108237, 0.163268, 0.221904, 0.318592, 0.480435, 0.750066, 1.1994", \
-            "0.078354, 0.121781, 0.176846, 0.235531, 0.332292, 0.494141, 0.763779, 1.21311", \
-            "0.099295, 0.142568, 0.197648, 0.256376, 0.353177, 0.515054, 0.784708, 1.23405", \
-            "0.131239, 0.175622, 0.230563, 0.289268, 0.386087, 0.547969, 0.81763, 1.26698", \
-            "0.178728, 0.228905, 0.283901, 0.342205, 0.438753, 0.60049, 0.87007, 1.31938", \
-            "0.246189, 0.305898, 0.362075, 0.42012, 0.51629, 0.67745, 0.9466, 1.39564", \
-            "0.34143, 0.41415, 0.47522, 0.53298, 0.62827, 0.78889, 1.05756, 1.50576", \
-            "0.47874, 0.56697, 0.64026, 0.70053, 0.79531, 0.95489, 1.22255, 1.6702" \
+            "0.046057, 0.084691, 0.139169, 0.197764, 0.294553, 0.456642, 0.726747, 1.1769", \
+            "0.059814, 0.098299, 0.152859, 0.211532, 0.308407, 0.470511, 0.740623, 1.19078", \
+            "0.079656, 0.118308, 0.172886, 0.231591, 0.328482, 0.490609, 0.760737, 1.2109", \
+            "0.104639, 0.145795, 0.200179, 0.258813, 0.355703, 0.517817, 0.78794, 1.23811", \
+            "0.140655, 0.186693, 0.2411, 0.299654, 0.396299, 0.558282, 0.82833, 1.27845", \
+            "0.191571, 0.246081, 0.300691, 0.358921, 0.45552, 0.61733, 0.88708, 1.33701", \
+            "0.26451, 0.33171, 0.38924, 0.4471, 0.5432, 0.70467, 0.97434, 1.42389", \
+            "0.37227, 0.45619, 0.52374, 0.583, 0.67942, 0.84103, 1.11036, 1.55971" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
           values ( \
-            "0.01854, 0.062241, 0.138619, 0.223083, 0.363321, 0.598271, 0.989922, 1.64273", \
-            "0.018545, 0.062257, 0.138621, 0.223086, 0.363311, 0.598273, 0.989924, 1.64273", \
-            "0.018683, 0.062324, 0.138629, 0.223094, 0.36332, 0.598275, 0.989935, 1.64274", \
-            "0.02305, 0.063091, 0.138726, 0.223107, 0.363314, 0.598277, 0.989929, 1.64275", \
-            "0.032328, 0.068783, 0.140427, 0.223692, 0.363378, 0.598268, 0.98993, 1.64274", \
-            "0.046755, 0.081087, 0.14625, 0.226842, 0.364939, 0.59895, 0.99002, 1.64274", \
-            "0.06854, 0.10391, 0.15975, 0.23444, 0.36903, 0.60149, 0.9916, 1.64341", \
-            "0.10158, 0.14097, 0.18999, 0.25454, 0.38012, 0.60747, 0.99561, 1.64591" \
+            "0.012022, 0.057486, 0.13547, 0.220422, 0.361039, 0.596472, 0.988893, 1.64295", \
+            "0.012057, 0.057499, 0.13547, 0.220438, 0.361031, 0.596478, 0.988898, 1.64294", \
+            "0.013843, 0.057608, 0.135475, 0.220441, 0.361038, 0.596474, 0.988895, 1.64296", \
+            "0.018373, 0.058943, 0.135673, 0.220441, 0.361031, 0.596475, 0.988897, 1.64295", \
+            "0.025507, 0.062783, 0.137099, 0.22119, 0.361324, 0.596482, 0.988901, 1.64296", \
+            "0.036074, 0.071036, 0.140161, 0.222987, 0.362562, 0.59731, 0.98917, 1.64295", \
+            "0.05199, 0.08776, 0.14841, 0.22725, 0.36498, 0.59914, 0.99043, 1.64368", \
+            "0.07657, 0.11761, 0.17018, 0.24127, 0.37332, 0.60439, 0.99386, 1.64566" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
           values ( \
-            "0.06149, 0.10691, 0.16399, 0.22445, 0.32401, 0.4906, 0.7681, 1.2305", \
-            "0.07477, 0.12009, 0.17723, 0.23775, 0.33738, 0.50398, 0.78149, 1.2439", \
-            "0.09462, 0.13978, 0.19699, 0.25756, 0.35724, 0.52387, 0.80139, 1.2638", \
-            "0.12235, 0.16901, 0.22615, 0.2867, 0.38641, 0.55304, 0.83057, 1.293", \
-            "0.16073, 0.21212, 0.26979, 0.33012, 0.42954, 0.59601, 0.8734, 1.3358", \
-            "0.20982, 0.26909, 0.32776, 0.38803, 0.48739, 0.65345, 0.9304, 1.3925", \
-            "0.26778, 0.33883, 0.4012, 0.46132, 0.55994, 0.7256, 1.0024, 1.4637", \
-            "0.3289, 0.4151, 0.4877, 0.5499, 0.6485, 0.8135, 1.0893, 1.5503" \
+            "0.044, 0.0845, 0.14069, 0.20102, 0.30063, 0.46744, 0.74541, 1.2087", \
+            "0.05718, 0.09757, 0.15387, 0.21429, 0.31399, 0.48082, 0.75879, 1.222", \
+            "0.07448, 0.1154, 0.17176, 0.23222, 0.33196, 0.49882, 0.7768, 1.2401", \
+            "0.0945, 0.13769, 0.19409, 0.25448, 0.3542, 0.52104, 0.79902, 1.2623", \
+            "0.12068, 0.16782, 0.2245, 0.2851, 0.38457, 0.55126, 0.8291, 1.2924", \
+            "0.15193, 0.20629, 0.26322, 0.32345, 0.42312, 0.58991, 0.8675, 1.3305", \
+            "0.1849, 0.25094, 0.31038, 0.37047, 0.46971, 0.6361, 0.9139, 1.3767", \
+            "0.2113, 0.2936, 0.3616, 0.4234, 0.5235, 0.6906, 0.9681, 1.4307" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
           values ( \
-            "0.01732, 0.06142, 0.13462, 0.21539, 0.3496, 0.57451, 0.94946, 1.5744", \
-            "0.01732, 0.06144, 0.13462, 0.2154, 0.3496, 0.57452, 0.94946, 1.5744", \
-            "0.01765, 0.06152, 0.13463, 0.21541, 0.3496, 0.57452, 0.94942, 1.5744", \
-            "0.02219, 0.06268, 0.13482, 0.21544, 0.3496, 0.57452, 0.94944, 1.5744", \
-            "0.03071, 0.06811, 0.13714, 0.21645, 0.34984, 0.57452, 0.9495, 1.5745", \
-            "0.0443, 0.07881, 0.14281, 0.22004, 0.35201, 0.57565, 0.9498, 1.5744", \
-            "0.06532, 0.0992, 0.15501, 0.22741, 0.35641, 0.5789, 0.9518, 1.5755", \
-            "0.0977, 0.1346, 0.1829, 0.2466, 0.368, 0.5856, 0.9565, 1.5786" \
+            "0.01143, 0.05604, 0.13059, 0.21189, 0.34649, 0.57188, 0.94757, 1.5737", \
+            "0.0115, 0.05606, 0.13059, 0.21192, 0.3465, 0.57189, 0.94757, 1.5737", \
+            "0.01354, 0.05627, 0.13061, 0.21192, 0.3465, 0.5719, 0.94757, 1.5737", \
+            "0.01745, 0.05808, 0.13106, 0.21196, 0.3465, 0.57189, 0.94762, 1.5738", \
+            "0.02409, 0.0616, 0.13294, 0.21318, 0.34708, 0.57191, 0.9476, 1.5737", \
+            "0.03414, 0.06894, 0.13598, 0.21519, 0.34878, 0.57322, 0.9481, 1.5737", \
+            "0.04972, 0.08421, 0.14401, 0.21982, 0.35145, 0.5754, 0.9498, 1.5748", \
+            "0.0738, 0.1126, 0.1647, 0.2343, 0.3614, 0.582, 0.954, 1.5775" \
           );
         }
       }
@@ -355,30 +355,30 @@ library (hfo_stdcell_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
           values ( \
-            "0.0186178, 0.0204214, 0.0210121, 0.0211842, 0.0212633, 0.0213275, 0.0213621, 0.0213798", \
-            "0.0183101, 0.0199449, 0.0205896, 0.0208002, 0.0209441, 0.0210155, 0.0210621, 0.0210918", \
-            "0.018187, 0.0194757, 0.0201852, 0.0204725, 0.0206896, 0.0208115, 0.0208821, 0.0209237", \
-            "0.0185664, 0.0192176, 0.0199199, 0.020248, 0.0204807, 0.0206554, 0.020762, 0.0208396", \
-            "0.0199337, 0.0194418, 0.0200229, 0.0203703, 0.0206714, 0.0209072, 0.0210618, 0.0211755", \
-            "0.0232079, 0.0206943, 0.0210078, 0.0212999, 0.0216034, 0.0218789, 0.0220815, 0.0222311", \
-            "0.0298429, 0.0241676, 0.0239723, 0.0241037, 0.024322, 0.0245782, 0.0248168, 0.0250025", \
-            "0.0426085, 0.0323527, 0.0312274, 0.0310287, 0.0310346, 0.0311649, 0.0313555, 0.0315531" \
+            "0.017336, 0.0195169, 0.0199084, 0.0200013, 0.0200124, 0.0200393, 0.0200511, 0.0200588", \
+            "0.0167809, 0.0186649, 0.0192064, 0.019388, 0.0195611, 0.0196192, 0.019643, 0.0196627", \
+            "0.0166783, 0.0181872, 0.0188307, 0.0190448, 0.0191411, 0.0192352, 0.019295, 0.0193267", \
+            "0.0171548, 0.0181667, 0.0188474, 0.0191419, 0.019363, 0.0195111, 0.0196069, 0.0196625", \
+            "0.0187568, 0.0189717, 0.0195912, 0.0199193, 0.020192, 0.0203989, 0.0205307, 0.0206223", \
+            "0.0227449, 0.0215909, 0.0220364, 0.0223464, 0.0226443, 0.0228944, 0.0230862, 0.0232139", \
+            "0.0314968, 0.0281397, 0.0282479, 0.0284656, 0.0287275, 0.0289896, 0.0292174, 0.0293931", \
+            "0.049769, 0.04297, 0.0424531, 0.0424535, 0.0425894, 0.0427879, 0.0430158, 0.0432154" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
+          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
           values ( \
-            "0.0261909, 0.0284607, 0.0290297, 0.0291701, 0.0292627, 0.0293259, 0.0293614, 0.0293827", \
-            "0.0259278, 0.0279994, 0.0286563, 0.0288573, 0.0289745, 0.0290552, 0.0291019, 0.0291293", \
-            "0.0258214, 0.0274969, 0.0282743, 0.0285551, 0.0287371, 0.0288604, 0.0289352, 0.0289745", \
-            "0.0261591, 0.0272014, 0.0280224, 0.028378, 0.0286388, 0.0288147, 0.0289269, 0.0289966", \
-            "0.0274071, 0.0273401, 0.0280846, 0.0284874, 0.0288131, 0.0290526, 0.0292136, 0.0293173", \
-            "0.0305089, 0.0285117, 0.0290113, 0.0293854, 0.0297478, 0.030044, 0.0302602, 0.0304087", \
-            "0.0370272, 0.0319276, 0.0319336, 0.0321715, 0.0324808, 0.0327924, 0.0330526, 0.0332453", \
-            "0.0497797, 0.0400903, 0.0391827, 0.0391079, 0.0392242, 0.0394454, 0.0396915, 0.0399082" \
+            "0.0302933, 0.0327703, 0.0331333, 0.0331841, 0.0332192, 0.0332484, 0.0332647, 0.0332749", \
+            "0.0297605, 0.0319905, 0.0325368, 0.0326856, 0.0327473, 0.032808, 0.0328393, 0.03286", \
+            "0.0296535, 0.0315384, 0.0322375, 0.0324828, 0.0326533, 0.0327549, 0.0328162, 0.0328408", \
+            "0.0301032, 0.0314966, 0.0322732, 0.0325848, 0.032807, 0.032954, 0.0330471, 0.0331032", \
+            "0.0316634, 0.0322633, 0.0330233, 0.0333985, 0.0336868, 0.0338911, 0.0340269, 0.0341124", \
+            "0.0356017, 0.0348834, 0.0354997, 0.0358778, 0.0362195, 0.0364844, 0.0366729, 0.0368004", \
+            "0.0443945, 0.0414963, 0.0417829, 0.042093, 0.0424264, 0.0427312, 0.042972, 0.0431456", \
+            "0.0628085, 0.0564422, 0.0560932, 0.0561975, 0.0564218, 0.0566949, 0.0569554, 0.0571672" \
           );
         }
       }

@@ -96,11 +96,15 @@ class Buffer:
 
 
 BUF_OUTPUT = Stage(6720, 4440)
-BUF_INPUTS = (Stage(1120, 740), Stage(1680, 1110), Stage(2240, 1480))
-BUF_CHOSEN = Buffer(Stage(1680, 1110), BUF_OUTPUT)
+BUF_INPUTS = (Stage(1120, 740), Stage(1680, 1110), Stage(2240, 1480), Stage(2790, 1860))
+BUF_CHOSEN = Buffer(Stage(2790, 1860), BUF_OUTPUT)
 
 # what the sweep chose; main() stops if a new sweep chooses otherwise
 CHOSEN = Buffer(Stage(1930, 860), Stage(7440, 3720))
+
+# The drawn cell keeps both stages' P to N ratios of CHOSEN, and its input stage was then widened
+# to 2.9 kit units on the extracted inbetween bench. --cdl writes this one.
+DRAWN = Buffer(Stage(3720, 1660), Stage(7440, 3720))
 
 
 def fingers(total, widest):
@@ -327,7 +331,7 @@ def main():
     for (corner, stage), (rise, fall, rise_cap, fall_cap) in buf_results.items():
         print(f"  {corner} input {size_label(stage)}: rise {rise * 1e12:.1f} ps  fall {fall * 1e12:.1f} ps  "
               f"input capacitance rise {rise_cap * 1e15:.2f} fF  fall {fall_cap * 1e15:.2f} fF")
-    print(f"hfo_buf_6 kept: {describe(BUF_CHOSEN)}\n")
+    print(f"hfo_buf_6 drawn: {describe(BUF_CHOSEN)}\n")
 
     # hfo_clkbuf_6 tables
     for corner in spice_run.CORNERS:
@@ -348,10 +352,10 @@ def main():
                                                                   buffer.output.pmos, buffer.output.nmos))
             csv.write(f"{corner},{slew},{widths},{point.delay_mismatch:.6f},{point.slew_mismatch:.6f},"
                       f"{point.rise_delay:.4e},{point.fall_delay:.4e},{point.rise_slew:.4e},{point.fall_slew:.4e}\n")
-    if arguments.cdl:
-        pathlib.Path(arguments.cdl).write_text(cell_cdl(chosen["buffer"]))
     if chosen["buffer"] != CHOSEN:
         raise SystemExit(f"the sweep chose {chosen['buffer']}, and CHOSEN holds {CHOSEN}")
+    if arguments.cdl:
+        pathlib.Path(arguments.cdl).write_text(cell_cdl(DRAWN))
 
 
 if __name__ == "__main__":
