@@ -5,7 +5,7 @@ MACRO hfo_buf_6
     CLASS CORE  ;
     FOREIGN hfo_buf_6 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 5.28 BY 3.78 ;
+    SIZE 4.8 BY 3.78 ;
     SYMMETRY X Y ;
     SITE CoreSite ;
     PIN X 
@@ -14,25 +14,25 @@ MACRO hfo_buf_6
         ANTENNADIFFAREA 2.1204 LAYER Metal1 ;
         PORT 
             LAYER Metal1 ;
-                RECT 2.17 0.69 2.43 1.39 ; 
-                RECT 3.19 0.69 3.45 1.39 ; 
-                RECT 4.21 0.69 4.47 1.39 ; 
-                RECT 2.17 1.96 2.43 3.14 ; 
-                RECT 3.19 1.96 3.45 3.14 ; 
-                RECT 4.21 1.96 4.47 3.14 ; 
-                RECT 2.17 1.18 4.47 1.39 ; 
-                RECT 2.17 1.96 4.47 2.17 ; 
-                RECT 4.21 1.18 4.47 2.17 ; 
+                RECT 1.785 0.5 2.045 1.42 ; 
+                RECT 2.805 0.5 3.065 1.42 ; 
+                RECT 3.825 0.5 4.085 1.42 ; 
+                RECT 1.785 1.99 2.045 3.14 ; 
+                RECT 2.805 1.99 3.065 3.14 ; 
+                RECT 3.825 1.99 4.085 3.14 ; 
+                RECT 1.785 1.21 4.085 1.42 ; 
+                RECT 1.785 1.99 4.085 2.2 ; 
+                RECT 3.825 1.21 4.085 2.2 ; 
         END 
     END X 
     PIN A 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         ANTENNAMODEL OXIDE1 ; 
-        ANTENNAGATEAREA 0.6045 LAYER Metal1 ;
+        ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
         PORT 
             LAYER Metal1 ;
-                RECT 0.09 1.57 1.165 1.78 ; 
+                RECT 0.09 1.6 1.165 1.81 ; 
         END 
     END A 
     PIN VDD 
@@ -41,12 +41,12 @@ MACRO hfo_buf_6
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 3.56 5.28 4 ; 
-                RECT 0.64 2.35 0.9 3.78 ; 
-                RECT 1.66 2.35 1.92 3.78 ; 
-                RECT 2.68 2.35 2.94 3.78 ; 
-                RECT 3.7 2.35 3.96 3.78 ; 
-                RECT 4.72 2.2 4.98 3.78 ; 
+                RECT 0 3.56 4.8 4 ; 
+                RECT 0.255 2.38 0.515 3.78 ; 
+                RECT 1.275 2.38 1.535 3.78 ; 
+                RECT 2.295 2.38 2.555 3.78 ; 
+                RECT 3.315 2.38 3.575 3.78 ; 
+                RECT 4.335 2.2 4.595 3.78 ; 
         END 
     END VDD 
     PIN VSS 
@@ -55,23 +55,22 @@ MACRO hfo_buf_6
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 -0.22 5.28 0.22 ; 
-                RECT 0.64 0 0.9 0.76 ; 
-                RECT 1.66 0 1.92 0.95 ; 
-                RECT 2.68 0 2.94 0.95 ; 
-                RECT 3.7 0 3.96 0.95 ; 
-                RECT 4.72 0 4.98 1.29 ; 
+                RECT 0 -0.22 4.8 0.22 ; 
+                RECT 0.255 0 0.515 0.76 ; 
+                RECT 1.275 0 1.535 0.76 ; 
+                RECT 2.295 0 2.555 0.76 ; 
+                RECT 3.315 0 3.575 0.76 ; 
+                RECT 4.335 0 4.595 1.1 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 1.15 0.5 1.41 1.39 ; 
-            RECT 0.13 1.96 0.39 2.8 ; 
-            RECT 1.15 1.96 1.41 2.8 ; 
-            RECT 0.09 1.18 1.605 1.39 ; 
-            RECT 0.09 1.96 1.605 2.17 ; 
-            RECT 1.345 1.18 1.605 2.17 ; 
-            RECT 1.345 1.57 4.03 1.78 ; 
+            RECT 0.765 0.5 1.025 1.42 ; 
+            RECT 0.765 1.99 1.025 3.14 ; 
+            RECT 0.09 1.21 1.605 1.42 ; 
+            RECT 0.09 1.99 1.605 2.2 ; 
+            RECT 1.345 1.21 1.605 2.2 ; 
+            RECT 1.345 1.6 3.645 1.81 ; 
     END 
 END hfo_buf_6 
 END LIBRARY 

@@ -5,7 +5,7 @@ MACRO hfo_clkbuf_6
     CLASS CORE  ;
     FOREIGN hfo_clkbuf_6 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 5.28 BY 3.78 ;
+    SIZE 4.8 BY 3.78 ;
     SYMMETRY X Y ;
     SITE CoreSite ;
     PIN X 
@@ -14,21 +14,21 @@ MACRO hfo_clkbuf_6
         ANTENNADIFFAREA 2.1204 LAYER Metal1 ;
         PORT 
             LAYER Metal1 ;
-                RECT 2.68 0.5 2.94 1.39 ; 
-                RECT 3.7 0.5 3.96 1.39 ; 
-                RECT 2.17 1.96 2.43 3.02 ; 
-                RECT 3.19 1.96 3.45 3.02 ; 
-                RECT 4.21 1.96 4.47 3.02 ; 
-                RECT 2.68 1.18 3.96 1.39 ; 
-                RECT 2.17 1.96 4.47 2.17 ; 
-                RECT 2.68 1.18 2.94 2.17 ; 
+                RECT 1.785 0.5 2.045 1.39 ; 
+                RECT 2.805 0.5 3.065 1.39 ; 
+                RECT 1.785 1.96 2.045 3.02 ; 
+                RECT 2.805 1.96 3.065 3.02 ; 
+                RECT 3.825 1.96 4.085 3.02 ; 
+                RECT 1.785 1.18 3.065 1.39 ; 
+                RECT 1.785 1.96 4.085 2.17 ; 
+                RECT 1.855 1.18 2.115 2.17 ; 
         END 
     END X 
     PIN A 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
         ANTENNAMODEL OXIDE1 ; 
-        ANTENNAGATEAREA 0.6994 LAYER Metal1 ;
+        ANTENNAGATEAREA 0.3627 LAYER Metal1 ;
         PORT 
             LAYER Metal1 ;
                 RECT 0.09 1.57 1.165 1.78 ; 
@@ -40,12 +40,12 @@ MACRO hfo_clkbuf_6
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 3.56 5.28 4 ; 
-                RECT 0.64 2.35 0.9 3.78 ; 
-                RECT 1.66 2.35 1.92 3.78 ; 
-                RECT 2.68 2.35 2.94 3.78 ; 
-                RECT 3.7 2.35 3.96 3.78 ; 
-                RECT 4.72 2.08 4.98 3.78 ; 
+                RECT 0 3.56 4.8 4 ; 
+                RECT 0.255 2.35 0.515 3.78 ; 
+                RECT 1.275 2.35 1.535 3.78 ; 
+                RECT 2.295 2.35 2.555 3.78 ; 
+                RECT 3.315 2.35 3.575 3.78 ; 
+                RECT 4.335 2.08 4.595 3.78 ; 
         END 
     END VDD 
     PIN VSS 
@@ -54,23 +54,20 @@ MACRO hfo_clkbuf_6
         SHAPE ABUTMENT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 0 -0.22 5.28 0.22 ; 
-                RECT 0.64 0 0.9 0.86 ; 
-                RECT 1.66 0 1.92 0.86 ; 
-                RECT 2.17 0 2.43 1.1 ; 
-                RECT 3.19 0 3.45 0.76 ; 
-                RECT 4.21 0 4.47 1.1 ; 
+                RECT 0 -0.22 4.8 0.22 ; 
+                RECT 1.275 0 1.535 0.83 ; 
+                RECT 2.295 0 2.555 0.76 ; 
+                RECT 3.315 0 3.575 1.1 ; 
         END 
     END VSS 
     OBS 
         LAYER Metal1 ;
-            RECT 1.15 0.6 1.41 1.39 ; 
-            RECT 0.13 1.96 0.39 3.02 ; 
-            RECT 1.15 1.96 1.41 3.02 ; 
+            RECT 0.765 0.57 1.025 1.39 ; 
+            RECT 0.765 1.96 1.025 2.68 ; 
             RECT 0.09 1.18 1.605 1.39 ; 
             RECT 0.09 1.96 1.605 2.17 ; 
             RECT 1.345 1.18 1.605 2.17 ; 
-            RECT 1.345 1.57 2.065 1.78 ; 
+            RECT 1.345 1.57 1.675 1.78 ; 
     END 
 END hfo_clkbuf_6 
 END LIBRARY 

@@ -153,85 +153,85 @@ library (hfo_stdcell_slow_1p08V_25C) {
     }
   }
   cell (hfo_buf_6) {
-    area : 19.9584;
+    area : 18.144;
     cell_footprint : "buf";
-    cell_leakage_power : 40.9392;
+    cell_leakage_power : 38.2966;
     leakage_power () {
-      value : 42.3808;
+      value : 40.2565;
       when : "!A&!X";
     }
     leakage_power () {
-      value : 39.4976;
+      value : 36.3367;
       when : "A&X";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00811221;
-      rise_capacitance : 0.00811207;
-      fall_capacitance : 0.00811234;
+      capacitance : 0.00676722;
+      rise_capacitance : 0.0067671;
+      fall_capacitance : 0.00676733;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.4511;
+      max_capacitance : 2.4495;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.070102, 0.128403, 0.213692, 0.30537, 0.456772, 0.710336, 1.13286, 1.83703", \
-            "0.085546, 0.143674, 0.229073, 0.320835, 0.472327, 0.725889, 1.14841, 1.85257", \
-            "0.108934, 0.166837, 0.252336, 0.344187, 0.495777, 0.749375, 1.17192, 1.8761", \
-            "0.146701, 0.204396, 0.289925, 0.381844, 0.533499, 0.78715, 1.20974, 1.91394", \
-            "0.207671, 0.267778, 0.352778, 0.444563, 0.596172, 0.84983, 1.27243, 1.97664", \
-            "0.298434, 0.3653, 0.44979, 0.54126, 0.6923, 0.94562, 1.36803, 2.07214", \
-            "0.42642, 0.50937, 0.59319, 0.6837, 0.83425, 1.087, 1.50854, 2.21212", \
-            "0.59779, 0.71025, 0.79906, 0.8875, 1.03617, 1.28746, 1.70814, 2.4106" \
+            "0.080878, 0.14067, 0.226128, 0.317822, 0.46917, 0.722593, 1.14486, 1.84858", \
+            "0.096392, 0.156058, 0.241596, 0.333364, 0.4848, 0.738221, 1.16049, 1.8642", \
+            "0.119869, 0.179307, 0.264921, 0.356769, 0.508288, 0.761747, 1.18403, 1.88776", \
+            "0.158915, 0.218108, 0.303746, 0.395668, 0.547255, 0.80077, 1.22309, 1.92684", \
+            "0.226074, 0.287375, 0.372459, 0.464279, 0.615853, 0.86939, 1.29174, 1.99551", \
+            "0.327438, 0.39611, 0.48065, 0.57192, 0.72288, 0.97606, 1.39822, 2.10189", \
+            "0.47346, 0.55889, 0.64318, 0.73348, 0.88376, 1.13606, 1.55726, 2.26035", \
+            "0.6746, 0.7902, 0.88073, 0.96903, 1.11718, 1.36793, 1.78796, 2.48957" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.019121, 0.089683, 0.208916, 0.33837, 0.552607, 0.91132, 1.50919, 2.5057", \
-            "0.019132, 0.089687, 0.208914, 0.338398, 0.552611, 0.911324, 1.50921, 2.5057", \
-            "0.019217, 0.089697, 0.208914, 0.338398, 0.552612, 0.911324, 1.5092, 2.5057", \
-            "0.021171, 0.089769, 0.208918, 0.338398, 0.552609, 0.911325, 1.50921, 2.5057", \
-            "0.029255, 0.091577, 0.209213, 0.338415, 0.552606, 0.911319, 1.50921, 2.5057", \
-            "0.044197, 0.097896, 0.211649, 0.33976, 0.55317, 0.91133, 1.50921, 2.5057", \
-            "0.07029, 0.11471, 0.21821, 0.34376, 0.55593, 0.91303, 1.50984, 2.5057", \
-            "0.1127, 0.15516, 0.23793, 0.35398, 0.5618, 0.91743, 1.51278, 2.50734" \
+            "0.022496, 0.091718, 0.210546, 0.339866, 0.55394, 0.9124, 1.50989, 2.50572", \
+            "0.022493, 0.091723, 0.210545, 0.339897, 0.553943, 0.912406, 1.50988, 2.50572", \
+            "0.022537, 0.091741, 0.210545, 0.339896, 0.553942, 0.912409, 1.50989, 2.50573", \
+            "0.023372, 0.091801, 0.21055, 0.339895, 0.553938, 0.912405, 1.50989, 2.50574", \
+            "0.031914, 0.093371, 0.210686, 0.339911, 0.553942, 0.912408, 1.50989, 2.50574", \
+            "0.048059, 0.100804, 0.21331, 0.34111, 0.55435, 0.91241, 1.50989, 2.50573", \
+            "0.07633, 0.12003, 0.22142, 0.3459, 0.55733, 0.91403, 1.51041, 2.50573", \
+            "0.12286, 0.16454, 0.24477, 0.35856, 0.56458, 0.91918, 1.51364, 2.50736" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.08288, 0.13666, 0.20641, 0.28053, 0.40263, 0.60697, 0.94735, 1.5146", \
-            "0.09783, 0.15152, 0.22133, 0.2955, 0.41767, 0.62201, 0.9624, 1.5296", \
-            "0.12069, 0.17426, 0.24417, 0.3184, 0.44063, 0.64499, 0.9854, 1.5526", \
-            "0.15842, 0.21202, 0.28204, 0.35633, 0.47862, 0.68302, 1.0234, 1.5907", \
-            "0.22164, 0.27848, 0.34835, 0.42253, 0.54478, 0.74916, 1.0896, 1.6568", \
-            "0.31488, 0.37942, 0.45021, 0.52441, 0.6461, 0.84999, 1.1901, 1.7572", \
-            "0.44518, 0.5254, 0.5983, 0.67195, 0.79337, 0.997, 1.3362, 1.9024", \
-            "0.6182, 0.7252, 0.8066, 0.8803, 1.0001, 1.2022, 1.5406, 2.1062" \
+            "0.09435, 0.15085, 0.2213, 0.29557, 0.41771, 0.62199, 0.96221, 1.5291", \
+            "0.10925, 0.16567, 0.23617, 0.31049, 0.4327, 0.63699, 0.9772, 1.5441", \
+            "0.13199, 0.18828, 0.25886, 0.33323, 0.4555, 0.6598, 1.00002, 1.5669", \
+            "0.17, 0.22625, 0.29695, 0.37138, 0.4937, 0.69804, 1.0383, 1.6052", \
+            "0.23759, 0.29622, 0.36678, 0.44116, 0.56348, 0.76782, 1.1081, 1.675", \
+            "0.33836, 0.40507, 0.47669, 0.55096, 0.67257, 0.87643, 1.2164, 1.7831", \
+            "0.48044, 0.56312, 0.6374, 0.7113, 0.83265, 1.036, 1.3748, 1.9406", \
+            "0.6702, 0.7804, 0.864, 0.9385, 1.0583, 1.2599, 1.5978, 2.1626" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.02259, 0.07596, 0.16469, 0.26212, 0.42378, 0.6946, 1.14604, 1.8985", \
-            "0.02259, 0.07597, 0.16471, 0.26214, 0.42377, 0.6946, 1.14604, 1.8986", \
-            "0.02264, 0.076, 0.1647, 0.26214, 0.42377, 0.69459, 1.14605, 1.8985", \
-            "0.02348, 0.07614, 0.16472, 0.26214, 0.42378, 0.69461, 1.1461, 1.8985", \
-            "0.03167, 0.07903, 0.16537, 0.26224, 0.42378, 0.6946, 1.1461, 1.8986", \
-            "0.04702, 0.08852, 0.17045, 0.26503, 0.42502, 0.69482, 1.146, 1.8985", \
-            "0.07384, 0.10918, 0.1817, 0.27247, 0.43012, 0.698, 1.1477, 1.8988", \
-            "0.1171, 0.151, 0.2092, 0.2898, 0.4401, 0.705, 1.153, 1.9022" \
+            "0.02665, 0.07991, 0.16798, 0.26508, 0.42649, 0.69709, 1.14822, 1.9002", \
+            "0.02665, 0.07992, 0.16797, 0.26508, 0.42649, 0.69709, 1.14826, 1.9002", \
+            "0.02668, 0.07995, 0.16799, 0.26509, 0.42649, 0.69709, 1.14824, 1.9001", \
+            "0.02701, 0.08006, 0.168, 0.26509, 0.42648, 0.69709, 1.14827, 1.9002", \
+            "0.03475, 0.08231, 0.16843, 0.26517, 0.42649, 0.69709, 1.1483, 1.9002", \
+            "0.05135, 0.09294, 0.17385, 0.26787, 0.42754, 0.69717, 1.1483, 1.9002", \
+            "0.08051, 0.11572, 0.18717, 0.2768, 0.43332, 0.7005, 1.1497, 1.9002", \
+            "0.1283, 0.1614, 0.2186, 0.2975, 0.4457, 0.7089, 1.1556, 1.9039" \
           );
         }
       }
@@ -239,115 +239,115 @@ library (hfo_stdcell_slow_1p08V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.0161885, 0.0182195, 0.0185631, 0.0186392, 0.0186547, 0.0186658, 0.0186699, 0.0186533", \
-            "0.0158712, 0.0177409, 0.0181786, 0.018286, 0.0183328, 0.0183537, 0.0183567, 0.0183401", \
-            "0.0154947, 0.0171683, 0.0177185, 0.0179091, 0.0180423, 0.0180977, 0.0181191, 0.0181133", \
-            "0.0151353, 0.0166377, 0.0172552, 0.0175041, 0.0176589, 0.017764, 0.0178167, 0.0178433", \
-            "0.0148802, 0.0161667, 0.0168135, 0.0171217, 0.017364, 0.0175361, 0.0176439, 0.0177029", \
-            "0.0148284, 0.0158627, 0.016483, 0.0168279, 0.0171307, 0.017373, 0.0175466, 0.0176489", \
-            "0.0152034, 0.0159077, 0.0164678, 0.0168095, 0.0171501, 0.0174518, 0.017687, 0.0178648", \
-            "0.0164978, 0.0166873, 0.0171459, 0.0174617, 0.0178001, 0.0181342, 0.018432, 0.0186639" \
+            "0.0164818, 0.0184973, 0.0189227, 0.0190276, 0.0190647, 0.0190871, 0.0190985, 0.0190832", \
+            "0.0162414, 0.0181401, 0.0186344, 0.0187641, 0.0188261, 0.0188549, 0.0188609, 0.0188564", \
+            "0.015971, 0.0176517, 0.0182305, 0.0184325, 0.0185647, 0.018627, 0.0186557, 0.0186512", \
+            "0.0156364, 0.0171391, 0.0177801, 0.0180437, 0.0182202, 0.0183354, 0.0183964, 0.0184244", \
+            "0.0153789, 0.0166592, 0.0173189, 0.0176397, 0.0178961, 0.0180784, 0.0181912, 0.0182516", \
+            "0.0152932, 0.0163125, 0.0169398, 0.017293, 0.0176067, 0.0178612, 0.01804, 0.0181543", \
+            "0.0155735, 0.0162408, 0.0168004, 0.0171461, 0.0174943, 0.0178072, 0.0180615, 0.0182407", \
+            "0.0166601, 0.0167462, 0.0171945, 0.0175099, 0.0178506, 0.0181948, 0.0185042, 0.0187481" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.0257175, 0.027832, 0.0281359, 0.0281799, 0.0282266, 0.0282492, 0.0282615, 0.0282693", \
-            "0.0253865, 0.0274102, 0.0277709, 0.0278544, 0.0278901, 0.0279158, 0.02793, 0.0279386", \
-            "0.0250823, 0.0269378, 0.0274104, 0.0275471, 0.027623, 0.02767, 0.0276976, 0.0277073", \
-            "0.0247496, 0.026457, 0.0270485, 0.0272541, 0.0273858, 0.027469, 0.0275194, 0.0275507", \
-            "0.0245111, 0.0259968, 0.0266706, 0.0269548, 0.0271567, 0.0272919, 0.027378, 0.0274328", \
-            "0.0244796, 0.0256641, 0.0263658, 0.0267134, 0.0269882, 0.0271892, 0.027325, 0.0274152", \
-            "0.0248763, 0.0256629, 0.0263183, 0.0266957, 0.0270344, 0.027308, 0.0275061, 0.0276405", \
-            "0.0262088, 0.0263716, 0.026919, 0.0272864, 0.0276527, 0.0279836, 0.0282482, 0.0284397" \
+            "0.0245578, 0.026685, 0.0270577, 0.0271323, 0.0271935, 0.0272257, 0.0272442, 0.0272557", \
+            "0.0242987, 0.0263589, 0.026776, 0.0268808, 0.0269326, 0.0269662, 0.0269853, 0.0269968", \
+            "0.0240685, 0.0259502, 0.0264576, 0.0266092, 0.0266954, 0.0267489, 0.0267797, 0.0267925", \
+            "0.0237674, 0.0254774, 0.0260967, 0.026316, 0.0264577, 0.0265474, 0.0266021, 0.0266358", \
+            "0.0235281, 0.0250041, 0.0256998, 0.0259983, 0.0262126, 0.0263567, 0.026449, 0.0265076", \
+            "0.0234681, 0.0246296, 0.0253421, 0.0257022, 0.0259909, 0.0262041, 0.0263487, 0.026446", \
+            "0.0237944, 0.0245219, 0.0251783, 0.0255637, 0.0259153, 0.0262026, 0.0264123, 0.0265556", \
+            "0.0249456, 0.0249788, 0.0255143, 0.0258826, 0.0262573, 0.0266009, 0.0268799, 0.0270834" \
           );
         }
       }
     }
   }
   cell (hfo_clkbuf_6) {
-    area : 19.9584;
+    area : 18.144;
     cell_footprint : "clkbuf";
-    cell_leakage_power : 43.9097;
+    cell_leakage_power : 37.0575;
     leakage_power () {
-      value : 45.0946;
+      value : 38.3824;
       when : "!A&!X";
     }
     leakage_power () {
-      value : 42.7248;
+      value : 35.7327;
       when : "A&X";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00890119;
-      rise_capacitance : 0.00890107;
-      fall_capacitance : 0.00890131;
+      capacitance : 0.00522254;
+      rise_capacitance : 0.00522252;
+      fall_capacitance : 0.00522256;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.7109;
+      max_capacitance : 2.7058;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.07104, 0.129983, 0.215092, 0.306746, 0.458166, 0.711801, 1.13447, 1.8389", \
-            "0.086217, 0.145042, 0.230234, 0.321953, 0.473452, 0.727087, 1.14976, 1.85419", \
-            "0.109562, 0.16824, 0.253505, 0.345284, 0.496861, 0.750519, 1.1732, 1.87764", \
-            "0.14784, 0.206533, 0.291831, 0.383668, 0.535273, 0.78896, 1.21167, 1.91612", \
-            "0.210089, 0.272411, 0.357282, 0.449003, 0.600573, 0.85425, 1.27696, 1.98141", \
-            "0.303148, 0.37419, 0.45884, 0.55036, 0.70142, 0.95479, 1.37731, 2.08166", \
-            "0.436, 0.52573, 0.61042, 0.70112, 0.85187, 1.10481, 1.52655, 2.23042", \
-            "0.61917, 0.74094, 0.83192, 0.92111, 1.07025, 1.32199, 1.74314, 2.44609" \
+            "0.102065, 0.1673, 0.252937, 0.344618, 0.495884, 0.74911, 1.17104, 1.87417", \
+            "0.117273, 0.182459, 0.268136, 0.359878, 0.511206, 0.764433, 1.18635, 1.88948", \
+            "0.140451, 0.205512, 0.291224, 0.383002, 0.534379, 0.787625, 1.20956, 1.91269", \
+            "0.179671, 0.244588, 0.330337, 0.422151, 0.573589, 0.82687, 1.24882, 1.95197", \
+            "0.254387, 0.320807, 0.406319, 0.498112, 0.64956, 0.90287, 1.32485, 2.02801", \
+            "0.3706, 0.44732, 0.53245, 0.6235, 0.77441, 1.02741, 1.44922, 2.15229", \
+            "0.54135, 0.63853, 0.7251, 0.81541, 0.96545, 1.21726, 1.63807, 2.34053", \
+            "0.7836, 0.91491, 1.01118, 1.10052, 1.24849, 1.49879, 1.91819, 2.61882" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.017743, 0.087672, 0.206893, 0.336459, 0.550876, 0.909893, 1.50831, 2.50565", \
-            "0.017746, 0.087677, 0.206893, 0.33649, 0.550886, 0.90991, 1.5083, 2.50566", \
-            "0.017822, 0.087692, 0.206893, 0.33649, 0.550889, 0.909908, 1.50832, 2.50566", \
-            "0.019657, 0.087773, 0.206896, 0.33649, 0.550887, 0.909913, 1.50831, 2.50566", \
-            "0.027717, 0.089635, 0.207164, 0.336498, 0.550886, 0.909915, 1.50831, 2.50566", \
-            "0.041959, 0.096152, 0.209645, 0.33785, 0.55145, 0.90992, 1.50831, 2.50567", \
-            "0.0661, 0.11298, 0.21613, 0.34168, 0.55412, 0.91162, 1.50895, 2.50566", \
-            "0.10436, 0.15151, 0.23526, 0.3515, 0.55953, 0.91575, 1.51184, 2.50734" \
+            "0.02787, 0.094385, 0.211734, 0.340777, 0.554686, 0.912984, 1.51022, 2.50567", \
+            "0.027871, 0.094391, 0.211735, 0.340792, 0.554689, 0.912987, 1.51023, 2.50568", \
+            "0.027889, 0.094414, 0.211736, 0.340791, 0.554685, 0.912983, 1.51022, 2.50568", \
+            "0.028062, 0.094475, 0.211743, 0.340788, 0.554685, 0.912989, 1.51023, 2.50568", \
+            "0.034749, 0.09536, 0.211838, 0.340811, 0.554693, 0.912989, 1.51023, 2.50568", \
+            "0.05216, 0.10447, 0.21444, 0.34171, 0.55483, 0.91299, 1.51023, 2.50568", \
+            "0.0822, 0.12737, 0.22519, 0.3477, 0.55796, 0.9144, 1.51056, 2.50569", \
+            "0.13165, 0.17656, 0.25427, 0.36439, 0.56727, 0.92035, 1.51407, 2.50726" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.06737, 0.12977, 0.21804, 0.31302, 0.46987, 0.73257, 1.17033, 1.8999", \
-            "0.08243, 0.14473, 0.23309, 0.32813, 0.48506, 0.74776, 1.18552, 1.9151", \
-            "0.10516, 0.16739, 0.2559, 0.351, 0.508, 0.77073, 1.2085, 1.9381", \
-            "0.14033, 0.20308, 0.29168, 0.38685, 0.5439, 0.80666, 1.2445, 1.974", \
-            "0.19462, 0.261, 0.34951, 0.44455, 0.60155, 0.86428, 1.3021, 2.0316", \
-            "0.27275, 0.34636, 0.43514, 0.53037, 0.68693, 0.94933, 1.3869, 2.1164", \
-            "0.37748, 0.46689, 0.55594, 0.65042, 0.80697, 1.0694, 1.5062, 2.2352", \
-            "0.5075, 0.6255, 0.7191, 0.8124, 0.9676, 1.2288, 1.6655, 2.3939" \
+            "0.09601, 0.1653, 0.25467, 0.34979, 0.50656, 0.76888, 1.20589, 1.9341", \
+            "0.11117, 0.1804, 0.26983, 0.36499, 0.52182, 0.78415, 1.22116, 1.9494", \
+            "0.13406, 0.20315, 0.29265, 0.38787, 0.54475, 0.8071, 1.24411, 1.9723", \
+            "0.17225, 0.24125, 0.33086, 0.42615, 0.58309, 0.84547, 1.2825, 2.0108", \
+            "0.24088, 0.31202, 0.4015, 0.49677, 0.65374, 0.91615, 1.3532, 2.0815", \
+            "0.34362, 0.42328, 0.51326, 0.60807, 0.76448, 1.02656, 1.4634, 2.1916", \
+            "0.48839, 0.58528, 0.67677, 0.77123, 0.92725, 1.1885, 1.6243, 2.3518", \
+            "0.6808, 0.8085, 0.9071, 1.0009, 1.1552, 1.4152, 1.8502, 2.5761" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.01731, 0.08657, 0.20181, 0.3272, 0.5347, 0.88216, 1.46127, 2.4265", \
-            "0.01732, 0.08657, 0.2018, 0.32721, 0.5347, 0.88216, 1.46127, 2.4266", \
-            "0.01744, 0.08659, 0.20181, 0.32721, 0.5347, 0.88216, 1.46129, 2.4265", \
-            "0.01989, 0.08677, 0.20181, 0.32721, 0.5347, 0.88216, 1.46134, 2.4265", \
-            "0.02687, 0.0894, 0.20244, 0.32726, 0.5347, 0.88216, 1.4613, 2.4265", \
-            "0.03988, 0.09569, 0.20573, 0.32932, 0.53569, 0.88222, 1.4613, 2.4266", \
-            "0.06238, 0.11045, 0.21198, 0.33355, 0.53912, 0.8847, 1.4623, 2.4265", \
-            "0.0984, 0.1438, 0.2288, 0.3427, 0.5444, 0.8891, 1.4659, 2.4289" \
+            "0.02647, 0.09466, 0.20823, 0.33299, 0.53997, 0.88673, 1.46475, 2.4281", \
+            "0.02647, 0.09467, 0.20823, 0.33301, 0.53998, 0.88673, 1.46477, 2.4282", \
+            "0.02649, 0.0947, 0.20823, 0.33301, 0.53998, 0.88673, 1.46472, 2.4281", \
+            "0.02678, 0.09477, 0.20824, 0.33302, 0.53998, 0.88673, 1.46472, 2.4282", \
+            "0.03384, 0.09625, 0.20843, 0.33305, 0.53998, 0.88673, 1.4647, 2.4282", \
+            "0.04987, 0.10526, 0.21209, 0.33461, 0.5404, 0.88674, 1.4648, 2.4282", \
+            "0.07804, 0.1253, 0.22276, 0.34142, 0.54452, 0.8888, 1.4654, 2.4281", \
+            "0.1246, 0.1682, 0.2484, 0.3572, 0.5541, 0.8956, 1.4697, 2.4304" \
           );
         }
       }
@@ -355,30 +355,30 @@ library (hfo_stdcell_slow_1p08V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.014175, 0.0159341, 0.0161675, 0.0162157, 0.0162082, 0.0162129, 0.016207, 0.0161866", \
-            "0.0137731, 0.0154114, 0.0157139, 0.0157772, 0.0157956, 0.0158024, 0.0157966, 0.0157762", \
-            "0.0134119, 0.0148886, 0.0152906, 0.0154165, 0.0155072, 0.0155432, 0.0155482, 0.0155386", \
-            "0.0130889, 0.0144232, 0.0149007, 0.0150741, 0.0151692, 0.0152408, 0.0152674, 0.0152793", \
-            "0.0128857, 0.0140354, 0.0145572, 0.0147868, 0.0149575, 0.015068, 0.0151378, 0.0151713", \
-            "0.0129096, 0.0138226, 0.0143412, 0.0146108, 0.0148365, 0.0150032, 0.015127, 0.0151929", \
-            "0.0133952, 0.0139845, 0.014461, 0.0147392, 0.0150049, 0.0152299, 0.0153969, 0.0155168", \
-            "0.0148722, 0.0149337, 0.0153281, 0.0155944, 0.0158666, 0.0161262, 0.0163471, 0.0165103" \
+            "0.0147143, 0.0163901, 0.0167894, 0.0169016, 0.016947, 0.016972, 0.0169899, 0.0169729", \
+            "0.0145222, 0.0161536, 0.0165832, 0.0166996, 0.0167601, 0.0167884, 0.0168063, 0.0167893", \
+            "0.0143481, 0.0158404, 0.0163121, 0.0164642, 0.0165528, 0.0166048, 0.0166227, 0.0166164", \
+            "0.0141325, 0.0154527, 0.015974, 0.0161801, 0.016326, 0.0164104, 0.0164498, 0.0164652", \
+            "0.0139318, 0.0150455, 0.0155928, 0.0158475, 0.0160441, 0.0161835, 0.0162662, 0.0163032", \
+            "0.0139, 0.0147495, 0.0152774, 0.0155645, 0.0158129, 0.0160107, 0.0161474, 0.0162276", \
+            "0.0142062, 0.0146523, 0.0151207, 0.0154089, 0.0156908, 0.015935, 0.0161257, 0.0162599", \
+            "0.0152953, 0.0149891, 0.0153506, 0.0156118, 0.0158905, 0.0161725, 0.0164064, 0.0165946" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.0243665, 0.026287, 0.0264724, 0.0264744, 0.0265009, 0.0265117, 0.0265165, 0.02652", \
-            "0.0240069, 0.0258322, 0.0260918, 0.026143, 0.0261605, 0.0261759, 0.0261824, 0.0261871", \
-            "0.0236179, 0.0253348, 0.0257231, 0.0258267, 0.0258742, 0.0259105, 0.0259311, 0.0259341", \
-            "0.023296, 0.0248844, 0.0253854, 0.0255533, 0.0256628, 0.0257282, 0.0257672, 0.0257915", \
-            "0.0230773, 0.0244644, 0.0250461, 0.0252839, 0.0254491, 0.0255577, 0.0256266, 0.0256703", \
-            "0.0230756, 0.0241872, 0.0248049, 0.0251006, 0.0253303, 0.025495, 0.025605, 0.0256789", \
-            "0.0235126, 0.0242672, 0.0248532, 0.0251805, 0.02547, 0.0256975, 0.0258601, 0.02597", \
-            "0.0248924, 0.0251198, 0.0256184, 0.0259433, 0.02626, 0.0265416, 0.0267628, 0.026921" \
+            "0.02088, 0.0228209, 0.0231714, 0.0232441, 0.0233049, 0.023337, 0.0233557, 0.0233676", \
+            "0.0207135, 0.0226103, 0.022996, 0.0230936, 0.0231433, 0.0231767, 0.0231951, 0.0232065", \
+            "0.0205477, 0.0222875, 0.0227489, 0.0228856, 0.0229639, 0.0230124, 0.0230402, 0.0230521", \
+            "0.0203051, 0.0218723, 0.0224313, 0.0226293, 0.0227555, 0.0228354, 0.0228843, 0.0229146", \
+            "0.0201055, 0.0214402, 0.0220634, 0.0223312, 0.0225237, 0.0226525, 0.0227348, 0.0227878", \
+            "0.0200452, 0.0210788, 0.0217141, 0.0220343, 0.0222935, 0.0224855, 0.0226152, 0.022702", \
+            "0.0203093, 0.0209153, 0.0214941, 0.0218354, 0.0221503, 0.0224069, 0.0225954, 0.0227249", \
+            "0.0212751, 0.0211695, 0.0216312, 0.0219533, 0.0222837, 0.0225909, 0.0228413, 0.0230254" \
           );
         }
       }

@@ -153,85 +153,85 @@ library (hfo_stdcell_typ_1p20V_25C) {
     }
   }
   cell (hfo_buf_6) {
-    area : 19.9584;
+    area : 18.144;
     cell_footprint : "buf";
-    cell_leakage_power : 498.461;
+    cell_leakage_power : 463.983;
     leakage_power () {
-      value : 567.202;
+      value : 546.05;
       when : "!A&!X";
     }
     leakage_power () {
-      value : 429.72;
+      value : 381.916;
       when : "A&X";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00839812;
-      rise_capacitance : 0.00839783;
-      fall_capacitance : 0.00839842;
+      capacitance : 0.00699645;
+      rise_capacitance : 0.00699611;
+      fall_capacitance : 0.00699678;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.4511;
+      max_capacitance : 2.4495;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.045935, 0.0839, 0.138486, 0.197074, 0.293796, 0.45575, 0.725608, 1.17533", \
-            "0.059788, 0.097542, 0.152226, 0.210915, 0.307741, 0.469714, 0.739583, 1.18932", \
-            "0.079283, 0.117011, 0.171705, 0.230443, 0.327312, 0.489324, 0.759218, 1.20897", \
-            "0.103545, 0.143055, 0.197491, 0.256153, 0.353018, 0.515033, 0.78494, 1.23469", \
-            "0.137757, 0.181242, 0.235468, 0.294008, 0.390601, 0.552468, 0.82229, 1.27201", \
-            "0.183854, 0.234939, 0.28901, 0.347099, 0.44353, 0.60517, 0.87465, 1.32416", \
-            "0.24472, 0.3076, 0.36405, 0.42151, 0.51728, 0.67844, 0.9477, 1.39676", \
-            "0.32433, 0.40237, 0.4686, 0.52695, 0.62251, 0.78346, 1.05221, 1.50084" \
+            "0.052254, 0.091414, 0.146138, 0.204738, 0.301428, 0.463294, 0.732989, 1.18243", \
+            "0.066144, 0.105123, 0.159918, 0.218608, 0.315398, 0.477285, 0.746989, 1.19644", \
+            "0.08668, 0.12544, 0.180247, 0.238981, 0.33581, 0.497733, 0.767465, 1.21693", \
+            "0.113955, 0.154439, 0.208933, 0.267608, 0.36445, 0.526384, 0.79613, 1.2456", \
+            "0.153041, 0.197853, 0.252179, 0.310599, 0.407138, 0.568917, 0.83858, 1.28801", \
+            "0.206564, 0.259415, 0.313849, 0.37181, 0.46808, 0.62947, 0.89873, 1.34791", \
+            "0.27866, 0.34334, 0.40084, 0.4581, 0.55352, 0.71435, 0.98324, 1.43181", \
+            "0.37539, 0.45472, 0.5229, 0.5814, 0.67619, 0.83632, 1.10441, 1.55242" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.012883, 0.058666, 0.136656, 0.221477, 0.361868, 0.596926, 0.988718, 1.64173", \
-            "0.012928, 0.058681, 0.136657, 0.221492, 0.361857, 0.596926, 0.988721, 1.64172", \
-            "0.014753, 0.058785, 0.136658, 0.221494, 0.361863, 0.596929, 0.988716, 1.64172", \
-            "0.019435, 0.060066, 0.136869, 0.221503, 0.361868, 0.59693, 0.98872, 1.64173", \
-            "0.027189, 0.063793, 0.138203, 0.22224, 0.362155, 0.596925, 0.988722, 1.64173", \
-            "0.038884, 0.072238, 0.141371, 0.224042, 0.36341, 0.597744, 0.98899, 1.64173", \
-            "0.05692, 0.09021, 0.15002, 0.22861, 0.36602, 0.59967, 0.99027, 1.64244", \
-            "0.08495, 0.12267, 0.17341, 0.24334, 0.37463, 0.60517, 0.9939, 1.64453" \
+            "0.015027, 0.060014, 0.13764, 0.222361, 0.362623, 0.597527, 0.989057, 1.64164", \
+            "0.015053, 0.060031, 0.137637, 0.222371, 0.362632, 0.597523, 0.989057, 1.64162", \
+            "0.016086, 0.06012, 0.137647, 0.222364, 0.362622, 0.597522, 0.989062, 1.64163", \
+            "0.021127, 0.061323, 0.137768, 0.22237, 0.362629, 0.597521, 0.989059, 1.64164", \
+            "0.029633, 0.06577, 0.139296, 0.223047, 0.36285, 0.59753, 0.989059, 1.64163", \
+            "0.042777, 0.075828, 0.14338, 0.225304, 0.364227, 0.59832, 0.98928, 1.64163", \
+            "0.06293, 0.09612, 0.15389, 0.23095, 0.36735, 0.60053, 0.99069, 1.64234", \
+            "0.09415, 0.13127, 0.18049, 0.24789, 0.37679, 0.60613, 0.99448, 1.64461" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.05304, 0.08812, 0.13243, 0.17927, 0.25635, 0.38534, 0.6002, 0.9582", \
-            "0.06628, 0.10124, 0.14563, 0.19253, 0.2697, 0.39871, 0.61357, 0.9716", \
-            "0.08568, 0.12062, 0.16508, 0.21203, 0.28924, 0.41826, 0.63314, 0.9912", \
-            "0.11039, 0.14757, 0.19202, 0.2389, 0.3161, 0.44511, 0.65998, 1.018", \
-            "0.14453, 0.1859, 0.2311, 0.27812, 0.35503, 0.48379, 0.6985, 1.0565", \
-            "0.18939, 0.2378, 0.28425, 0.33104, 0.40797, 0.53685, 0.7511, 1.1087", \
-            "0.2467, 0.30545, 0.35602, 0.40312, 0.47959, 0.6078, 0.8221, 1.1795", \
-            "0.3183, 0.3906, 0.4512, 0.5014, 0.5789, 0.7075, 0.9214, 1.2783" \
+            "0.06006, 0.09709, 0.14197, 0.18893, 0.26605, 0.39501, 0.60976, 0.9675", \
+            "0.07321, 0.11011, 0.15506, 0.20208, 0.27928, 0.40825, 0.62301, 0.9808", \
+            "0.09298, 0.12976, 0.17477, 0.22184, 0.29909, 0.42809, 0.64285, 1.0007", \
+            "0.1202, 0.15869, 0.20367, 0.25069, 0.32795, 0.45694, 0.67172, 1.0295", \
+            "0.15813, 0.20102, 0.24687, 0.29394, 0.37083, 0.49958, 0.7142, 1.0719", \
+            "0.20794, 0.25807, 0.30553, 0.35253, 0.42943, 0.55812, 0.7721, 1.1295", \
+            "0.27105, 0.33146, 0.38351, 0.43098, 0.50738, 0.6354, 0.8493, 1.2063", \
+            "0.3486, 0.4221, 0.4846, 0.5355, 0.6129, 0.7407, 0.954, 1.3103" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.01471, 0.04897, 0.10581, 0.16846, 0.2726, 0.44714, 0.73809, 1.2231", \
-            "0.01474, 0.049, 0.10581, 0.16847, 0.2726, 0.44713, 0.7381, 1.223", \
-            "0.01584, 0.04919, 0.10584, 0.16848, 0.2726, 0.44713, 0.7381, 1.223", \
-            "0.02061, 0.05124, 0.10638, 0.16859, 0.27262, 0.44713, 0.73809, 1.2231", \
-            "0.02854, 0.05669, 0.10942, 0.17028, 0.27336, 0.44722, 0.738, 1.2231", \
-            "0.04076, 0.06692, 0.11492, 0.17393, 0.27591, 0.44894, 0.7389, 1.2231", \
-            "0.05922, 0.0857, 0.12729, 0.18176, 0.28037, 0.4521, 0.7413, 1.2247", \
-            "0.0876, 0.1174, 0.1545, 0.2021, 0.2941, 0.4607, 0.7469, 1.2286" \
+            "0.01733, 0.0516, 0.10792, 0.1703, 0.27422, 0.4486, 0.73935, 1.224", \
+            "0.01733, 0.05163, 0.10793, 0.1703, 0.27422, 0.4486, 0.73935, 1.224", \
+            "0.01777, 0.05175, 0.10797, 0.17031, 0.27423, 0.4486, 0.73935, 1.224", \
+            "0.02263, 0.05346, 0.10834, 0.1704, 0.27424, 0.4486, 0.73932, 1.224", \
+            "0.03144, 0.05975, 0.11167, 0.1721, 0.2749, 0.44865, 0.7393, 1.224", \
+            "0.04513, 0.07139, 0.11854, 0.1767, 0.27785, 0.45041, 0.7402, 1.224", \
+            "0.06596, 0.09222, 0.13287, 0.18607, 0.28338, 0.4542, 0.7428, 1.2257", \
+            "0.0977, 0.1267, 0.1631, 0.209, 0.2984, 0.4632, 0.7486, 1.2299" \
           );
         }
       }
@@ -239,115 +239,115 @@ library (hfo_stdcell_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.0198119, 0.02238, 0.0229526, 0.0230983, 0.0231531, 0.0231998, 0.0232266, 0.0232392", \
-            "0.0192947, 0.0214835, 0.0222398, 0.0225031, 0.0227163, 0.0228038, 0.0228545, 0.0228792", \
-            "0.0190978, 0.0208691, 0.0217237, 0.0220482, 0.0222327, 0.0223837, 0.0224705, 0.0225311", \
-            "0.0194309, 0.0206842, 0.0215532, 0.0219653, 0.0222842, 0.0225036, 0.0226504, 0.022735", \
-            "0.0208042, 0.0212672, 0.0220367, 0.0224787, 0.0228624, 0.0231634, 0.0233702, 0.0235149", \
-            "0.0244718, 0.0235612, 0.0241075, 0.024504, 0.0249128, 0.025275, 0.0255538, 0.0257585", \
-            "0.0328115, 0.0295556, 0.0296891, 0.0299632, 0.0303096, 0.0306743, 0.0310011, 0.0312657", \
-            "0.0503373, 0.0433133, 0.0427208, 0.0427237, 0.0428961, 0.0431648, 0.0434796, 0.0437802" \
+            "0.0203473, 0.0228403, 0.0235131, 0.0236955, 0.0237775, 0.0238374, 0.0238772, 0.0238877", \
+            "0.0199524, 0.0221083, 0.0229095, 0.0231891, 0.0234127, 0.0235134, 0.0235652, 0.0235996", \
+            "0.0197631, 0.0214794, 0.022367, 0.022721, 0.0229314, 0.0230933, 0.0231932, 0.0232516", \
+            "0.0200415, 0.0211962, 0.0220801, 0.0225098, 0.0228425, 0.0230812, 0.0232411, 0.0233355", \
+            "0.0212655, 0.0215284, 0.0222875, 0.0227388, 0.02314, 0.0234531, 0.0236849, 0.0238273", \
+            "0.0245658, 0.0232332, 0.0237332, 0.0241268, 0.0245424, 0.0249167, 0.0252086, 0.025423", \
+            "0.0319489, 0.0279185, 0.0279481, 0.0281917, 0.0285257, 0.0289, 0.0292399, 0.0295023", \
+            "0.04714, 0.038908, 0.0381011, 0.038034, 0.0381591, 0.0384146, 0.0387185, 0.0390169" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073533, 0.191186, 0.318643, 0.529438, 0.882396, 1.47066, 2.4511");
+          index_2 ("0.001, 0.073485, 0.191061, 0.318435, 0.529092, 0.88182, 1.4697, 2.4495");
           values ( \
-            "0.0320416, 0.03464, 0.0351614, 0.0352675, 0.0353434, 0.0353965, 0.0354259, 0.0354434", \
-            "0.0315803, 0.0339069, 0.0345742, 0.0347703, 0.0348798, 0.0349591, 0.0350051, 0.0350334", \
-            "0.0314706, 0.0333971, 0.034217, 0.0345126, 0.034705, 0.0348329, 0.0349101, 0.0349477", \
-            "0.0319268, 0.0332828, 0.0341704, 0.0345408, 0.0348134, 0.034995, 0.0351105, 0.0351815", \
-            "0.0335309, 0.0339124, 0.034754, 0.035185, 0.0355261, 0.0357756, 0.0359387, 0.0360446", \
-            "0.0374887, 0.0362473, 0.0368963, 0.0373181, 0.037705, 0.0380174, 0.0382429, 0.0383955", \
-            "0.0460865, 0.0422596, 0.0424909, 0.0428171, 0.0431871, 0.0435316, 0.0438119, 0.0440138", \
-            "0.0637593, 0.0560524, 0.0554813, 0.0555554, 0.0557885, 0.0560876, 0.0563822, 0.056626" \
+            "0.0307218, 0.0332311, 0.0338403, 0.0339875, 0.0340847, 0.0341492, 0.0341862, 0.034208", \
+            "0.0303472, 0.03261, 0.033331, 0.0335518, 0.0336809, 0.033768, 0.0338203, 0.0338511", \
+            "0.0302195, 0.0320714, 0.0329278, 0.0332418, 0.0334441, 0.0335814, 0.0336654, 0.0337092", \
+            "0.0306335, 0.0318444, 0.0327535, 0.0331459, 0.0334307, 0.0336252, 0.0337502, 0.0338272", \
+            "0.0321122, 0.0322187, 0.0330562, 0.0335016, 0.0338614, 0.0341267, 0.0343035, 0.0344169", \
+            "0.0357463, 0.0339748, 0.0345758, 0.0349982, 0.035397, 0.0357239, 0.0359628, 0.0361246", \
+            "0.0434378, 0.0387166, 0.038823, 0.0391194, 0.0394808, 0.0398306, 0.040121, 0.0403327", \
+            "0.0588137, 0.0498055, 0.0489657, 0.0489616, 0.0491478, 0.0494258, 0.0497158, 0.0499627" \
           );
         }
       }
     }
   }
   cell (hfo_clkbuf_6) {
-    area : 19.9584;
+    area : 18.144;
     cell_footprint : "clkbuf";
-    cell_leakage_power : 523.974;
+    cell_leakage_power : 444.538;
     leakage_power () {
-      value : 588.97;
+      value : 537.416;
       when : "!A&!X";
     }
     leakage_power () {
-      value : 458.978;
+      value : 351.659;
       when : "A&X";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00922175;
-      rise_capacitance : 0.00922092;
-      fall_capacitance : 0.00922258;
+      capacitance : 0.00538821;
+      rise_capacitance : 0.00538803;
+      fall_capacitance : 0.00538838;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.7109;
+      max_capacitance : 2.7058;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.046057, 0.084691, 0.139169, 0.197764, 0.294553, 0.456642, 0.726747, 1.1769", \
-            "0.059814, 0.098299, 0.152859, 0.211532, 0.308407, 0.470511, 0.740623, 1.19078", \
-            "0.079656, 0.118308, 0.172886, 0.231591, 0.328482, 0.490609, 0.760737, 1.2109", \
-            "0.104639, 0.145795, 0.200179, 0.258813, 0.355703, 0.517817, 0.78794, 1.23811", \
-            "0.140655, 0.186693, 0.2411, 0.299654, 0.396299, 0.558282, 0.82833, 1.27845", \
-            "0.191571, 0.246081, 0.300691, 0.358921, 0.45552, 0.61733, 0.88708, 1.33701", \
-            "0.26451, 0.33171, 0.38924, 0.4471, 0.5432, 0.70467, 0.97434, 1.42389", \
-            "0.37227, 0.45619, 0.52374, 0.583, 0.67942, 0.84103, 1.11036, 1.55971" \
+            "0.064724, 0.108237, 0.163268, 0.221904, 0.318592, 0.480435, 0.750066, 1.1994", \
+            "0.078354, 0.121781, 0.176846, 0.235531, 0.332292, 0.494141, 0.763779, 1.21311", \
+            "0.099295, 0.142568, 0.197648, 0.256376, 0.353177, 0.515054, 0.784708, 1.23405", \
+            "0.131239, 0.175622, 0.230563, 0.289268, 0.386087, 0.547969, 0.81763, 1.26698", \
+            "0.178728, 0.228905, 0.283901, 0.342205, 0.438753, 0.60049, 0.87007, 1.31938", \
+            "0.246189, 0.305898, 0.362075, 0.42012, 0.51629, 0.67745, 0.9466, 1.39564", \
+            "0.34143, 0.41415, 0.47522, 0.53298, 0.62827, 0.78889, 1.05756, 1.50576", \
+            "0.47874, 0.56697, 0.64026, 0.70053, 0.79531, 0.95489, 1.22255, 1.6702" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.012022, 0.057486, 0.13547, 0.220422, 0.361039, 0.596472, 0.988893, 1.64295", \
-            "0.012057, 0.057499, 0.13547, 0.220438, 0.361031, 0.596478, 0.988898, 1.64294", \
-            "0.013843, 0.057608, 0.135475, 0.220441, 0.361038, 0.596474, 0.988895, 1.64296", \
-            "0.018373, 0.058943, 0.135673, 0.220441, 0.361031, 0.596475, 0.988897, 1.64295", \
-            "0.025507, 0.062783, 0.137099, 0.22119, 0.361324, 0.596482, 0.988901, 1.64296", \
-            "0.036074, 0.071036, 0.140161, 0.222987, 0.362562, 0.59731, 0.98917, 1.64295", \
-            "0.05199, 0.08776, 0.14841, 0.22725, 0.36498, 0.59914, 0.99043, 1.64368", \
-            "0.07657, 0.11761, 0.17018, 0.24127, 0.37332, 0.60439, 0.99386, 1.64566" \
+            "0.01854, 0.062241, 0.138619, 0.223083, 0.363321, 0.598271, 0.989922, 1.64273", \
+            "0.018545, 0.062257, 0.138621, 0.223086, 0.363311, 0.598273, 0.989924, 1.64273", \
+            "0.018683, 0.062324, 0.138629, 0.223094, 0.36332, 0.598275, 0.989935, 1.64274", \
+            "0.02305, 0.063091, 0.138726, 0.223107, 0.363314, 0.598277, 0.989929, 1.64275", \
+            "0.032328, 0.068783, 0.140427, 0.223692, 0.363378, 0.598268, 0.98993, 1.64274", \
+            "0.046755, 0.081087, 0.14625, 0.226842, 0.364939, 0.59895, 0.99002, 1.64274", \
+            "0.06854, 0.10391, 0.15975, 0.23444, 0.36903, 0.60149, 0.9916, 1.64341", \
+            "0.10158, 0.14097, 0.18999, 0.25454, 0.38012, 0.60747, 0.99561, 1.64591" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.044, 0.0845, 0.14069, 0.20102, 0.30063, 0.46744, 0.74541, 1.2087", \
-            "0.05718, 0.09757, 0.15387, 0.21429, 0.31399, 0.48082, 0.75879, 1.222", \
-            "0.07448, 0.1154, 0.17176, 0.23222, 0.33196, 0.49882, 0.7768, 1.2401", \
-            "0.0945, 0.13769, 0.19409, 0.25448, 0.3542, 0.52104, 0.79902, 1.2623", \
-            "0.12068, 0.16782, 0.2245, 0.2851, 0.38457, 0.55126, 0.8291, 1.2924", \
-            "0.15193, 0.20629, 0.26322, 0.32345, 0.42312, 0.58991, 0.8675, 1.3305", \
-            "0.1849, 0.25094, 0.31038, 0.37047, 0.46971, 0.6361, 0.9139, 1.3767", \
-            "0.2113, 0.2936, 0.3616, 0.4234, 0.5235, 0.6906, 0.9681, 1.4307" \
+            "0.06149, 0.10691, 0.16399, 0.22445, 0.32401, 0.4906, 0.7681, 1.2305", \
+            "0.07477, 0.12009, 0.17723, 0.23775, 0.33738, 0.50398, 0.78149, 1.2439", \
+            "0.09462, 0.13978, 0.19699, 0.25756, 0.35724, 0.52387, 0.80139, 1.2638", \
+            "0.12235, 0.16901, 0.22615, 0.2867, 0.38641, 0.55304, 0.83057, 1.293", \
+            "0.16073, 0.21212, 0.26979, 0.33012, 0.42954, 0.59601, 0.8734, 1.3358", \
+            "0.20982, 0.26909, 0.32776, 0.38803, 0.48739, 0.65345, 0.9304, 1.3925", \
+            "0.26778, 0.33883, 0.4012, 0.46132, 0.55994, 0.7256, 1.0024, 1.4637", \
+            "0.3289, 0.4151, 0.4877, 0.5499, 0.6485, 0.8135, 1.0893, 1.5503" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.01143, 0.05604, 0.13059, 0.21189, 0.34649, 0.57188, 0.94757, 1.5737", \
-            "0.0115, 0.05606, 0.13059, 0.21192, 0.3465, 0.57189, 0.94757, 1.5737", \
-            "0.01354, 0.05627, 0.13061, 0.21192, 0.3465, 0.5719, 0.94757, 1.5737", \
-            "0.01745, 0.05808, 0.13106, 0.21196, 0.3465, 0.57189, 0.94762, 1.5738", \
-            "0.02409, 0.0616, 0.13294, 0.21318, 0.34708, 0.57191, 0.9476, 1.5737", \
-            "0.03414, 0.06894, 0.13598, 0.21519, 0.34878, 0.57322, 0.9481, 1.5737", \
-            "0.04972, 0.08421, 0.14401, 0.21982, 0.35145, 0.5754, 0.9498, 1.5748", \
-            "0.0738, 0.1126, 0.1647, 0.2343, 0.3614, 0.582, 0.954, 1.5775" \
+            "0.01732, 0.06142, 0.13462, 0.21539, 0.3496, 0.57451, 0.94946, 1.5744", \
+            "0.01732, 0.06144, 0.13462, 0.2154, 0.3496, 0.57452, 0.94946, 1.5744", \
+            "0.01765, 0.06152, 0.13463, 0.21541, 0.3496, 0.57452, 0.94942, 1.5744", \
+            "0.02219, 0.06268, 0.13482, 0.21544, 0.3496, 0.57452, 0.94944, 1.5744", \
+            "0.03071, 0.06811, 0.13714, 0.21645, 0.34984, 0.57452, 0.9495, 1.5745", \
+            "0.0443, 0.07881, 0.14281, 0.22004, 0.35201, 0.57565, 0.9498, 1.5744", \
+            "0.06532, 0.0992, 0.15501, 0.22741, 0.35641, 0.5789, 0.9518, 1.5755", \
+            "0.0977, 0.1346, 0.1829, 0.2466, 0.368, 0.5856, 0.9565, 1.5786" \
           );
         }
       }
@@ -355,30 +355,30 @@ library (hfo_stdcell_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.017336, 0.0195169, 0.0199084, 0.0200013, 0.0200124, 0.0200393, 0.0200511, 0.0200588", \
-            "0.0167809, 0.0186649, 0.0192064, 0.019388, 0.0195611, 0.0196192, 0.019643, 0.0196627", \
-            "0.0166783, 0.0181872, 0.0188307, 0.0190448, 0.0191411, 0.0192352, 0.019295, 0.0193267", \
-            "0.0171548, 0.0181667, 0.0188474, 0.0191419, 0.019363, 0.0195111, 0.0196069, 0.0196625", \
-            "0.0187568, 0.0189717, 0.0195912, 0.0199193, 0.020192, 0.0203989, 0.0205307, 0.0206223", \
-            "0.0227449, 0.0215909, 0.0220364, 0.0223464, 0.0226443, 0.0228944, 0.0230862, 0.0232139", \
-            "0.0314968, 0.0281397, 0.0282479, 0.0284656, 0.0287275, 0.0289896, 0.0292174, 0.0293931", \
-            "0.049769, 0.04297, 0.0424531, 0.0424535, 0.0425894, 0.0427879, 0.0430158, 0.0432154" \
+            "0.0186178, 0.0204214, 0.0210121, 0.0211842, 0.0212633, 0.0213275, 0.0213621, 0.0213798", \
+            "0.0183101, 0.0199449, 0.0205896, 0.0208002, 0.0209441, 0.0210155, 0.0210621, 0.0210918", \
+            "0.018187, 0.0194757, 0.0201852, 0.0204725, 0.0206896, 0.0208115, 0.0208821, 0.0209237", \
+            "0.0185664, 0.0192176, 0.0199199, 0.020248, 0.0204807, 0.0206554, 0.020762, 0.0208396", \
+            "0.0199337, 0.0194418, 0.0200229, 0.0203703, 0.0206714, 0.0209072, 0.0210618, 0.0211755", \
+            "0.0232079, 0.0206943, 0.0210078, 0.0212999, 0.0216034, 0.0218789, 0.0220815, 0.0222311", \
+            "0.0298429, 0.0241676, 0.0239723, 0.0241037, 0.024322, 0.0245782, 0.0248168, 0.0250025", \
+            "0.0426085, 0.0323527, 0.0312274, 0.0310287, 0.0310346, 0.0311649, 0.0313555, 0.0315531" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.081327, 0.21145, 0.352417, 0.585554, 0.975924, 1.62654, 2.7109");
+          index_2 ("0.001, 0.081174, 0.211052, 0.351754, 0.584453, 0.974088, 1.62348, 2.7058");
           values ( \
-            "0.0302933, 0.0327703, 0.0331333, 0.0331841, 0.0332192, 0.0332484, 0.0332647, 0.0332749", \
-            "0.0297605, 0.0319905, 0.0325368, 0.0326856, 0.0327473, 0.032808, 0.0328393, 0.03286", \
-            "0.0296535, 0.0315384, 0.0322375, 0.0324828, 0.0326533, 0.0327549, 0.0328162, 0.0328408", \
-            "0.0301032, 0.0314966, 0.0322732, 0.0325848, 0.032807, 0.032954, 0.0330471, 0.0331032", \
-            "0.0316634, 0.0322633, 0.0330233, 0.0333985, 0.0336868, 0.0338911, 0.0340269, 0.0341124", \
-            "0.0356017, 0.0348834, 0.0354997, 0.0358778, 0.0362195, 0.0364844, 0.0366729, 0.0368004", \
-            "0.0443945, 0.0414963, 0.0417829, 0.042093, 0.0424264, 0.0427312, 0.042972, 0.0431456", \
-            "0.0628085, 0.0564422, 0.0560932, 0.0561975, 0.0564218, 0.0566949, 0.0569554, 0.0571672" \
+            "0.0261909, 0.0284607, 0.0290297, 0.0291701, 0.0292627, 0.0293259, 0.0293614, 0.0293827", \
+            "0.0259278, 0.0279994, 0.0286563, 0.0288573, 0.0289745, 0.0290552, 0.0291019, 0.0291293", \
+            "0.0258214, 0.0274969, 0.0282743, 0.0285551, 0.0287371, 0.0288604, 0.0289352, 0.0289745", \
+            "0.0261591, 0.0272014, 0.0280224, 0.028378, 0.0286388, 0.0288147, 0.0289269, 0.0289966", \
+            "0.0274071, 0.0273401, 0.0280846, 0.0284874, 0.0288131, 0.0290526, 0.0292136, 0.0293173", \
+            "0.0305089, 0.0285117, 0.0290113, 0.0293854, 0.0297478, 0.030044, 0.0302602, 0.0304087", \
+            "0.0370272, 0.0319276, 0.0319336, 0.0321715, 0.0324808, 0.0327924, 0.0330526, 0.0332453", \
+            "0.0497797, 0.0400903, 0.0391827, 0.0391079, 0.0392242, 0.0394454, 0.0396915, 0.0399082" \
           );
         }
       }

@@ -7,9 +7,9 @@ module hfo_buf_6 (X, A);
 
 	buf (X, A);
 
-	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.318643 pF), counting from 0
+	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.318435 pF), counting from 0
 	specify
-		(A => X) = (0.256153, 0.2389);
+		(A => X) = (0.267608, 0.25069);
 	endspecify
 endmodule
 `endcelldefine

@@ -7,9 +7,9 @@ module hfo_clkbuf_6 (X, A);
 
 	buf (X, A);
 
-	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.352417 pF), counting from 0
+	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.351754 pF), counting from 0
 	specify
-		(A => X) = (0.258813, 0.25448);
+		(A => X) = (0.289268, 0.2867);
 	endspecify
 endmodule
 `endcelldefine

@@ -96,15 +96,11 @@ class Buffer:
 
 
 BUF_OUTPUT = Stage(6720, 4440)
-BUF_INPUTS = (Stage(1120, 740), Stage(1680, 1110), Stage(2240, 1480), Stage(2790, 1860))
-BUF_CHOSEN = Buffer(Stage(2790, 1860), BUF_OUTPUT)
+BUF_INPUTS = (Stage(1120, 740), Stage(1680, 1110), Stage(2240, 1480))
+BUF_CHOSEN = Buffer(Stage(2240, 1480), BUF_OUTPUT)
 
 # what the sweep chose; main() stops if a new sweep chooses otherwise
 CHOSEN = Buffer(Stage(1930, 860), Stage(7440, 3720))
-
-# The drawn cell keeps both stages' P to N ratios of CHOSEN, and its input stage was then widened
-# to 2.9 kit units on the extracted inbetween bench. --cdl writes this one.
-DRAWN = Buffer(Stage(3720, 1660), Stage(7440, 3720))
 
 
 def fingers(total, widest):
@@ -352,10 +348,10 @@ def main():
                                                                   buffer.output.pmos, buffer.output.nmos))
             csv.write(f"{corner},{slew},{widths},{point.delay_mismatch:.6f},{point.slew_mismatch:.6f},"
                       f"{point.rise_delay:.4e},{point.fall_delay:.4e},{point.rise_slew:.4e},{point.fall_slew:.4e}\n")
+    if arguments.cdl:
+        pathlib.Path(arguments.cdl).write_text(cell_cdl(chosen["buffer"]))
     if chosen["buffer"] != CHOSEN:
         raise SystemExit(f"the sweep chose {chosen['buffer']}, and CHOSEN holds {CHOSEN}")
-    if arguments.cdl:
-        pathlib.Path(arguments.cdl).write_text(cell_cdl(DRAWN))
 
 
 if __name__ == "__main__":
