@@ -74,12 +74,16 @@ define NGSPICE
 	mv $(@D)/run.log.partial $@
 endef
 
+# The decks include the netlist by name, so a run also hangs on a copy of the netlist that changes
+# only with its text. A new drawing reruns its own cell, and re-extracting the others reruns none.
+build/char/netlists/%.spice: build/extracted/%.spice
+	@mkdir -p $(@D)
+	cmp -s $< $@ || cp $< $@
+
 build/char/limit/%/char.sp: build/extracted/%.spice $(HFO)
 	$(HFO) char limit-deck $*
 
-# The decks keep their date while their text is unchanged, and they include the netlist by
-# name, so each run also waits on the netlist it simulates.
-build/char/limit/%/run.log: build/char/limit/%/char.sp build/extracted/%.spice
+build/char/limit/%/run.log: build/char/limit/%/char.sp build/char/netlists/%.spice
 	$(NGSPICE)
 
 build/char/limit/%/limit.json: build/char/limit/%/run.log $(HFO)
@@ -89,7 +93,7 @@ define CORNER_RULES
 build/char/$(1)/%/char.sp: build/char/limit/%/limit.json build/extracted/%.spice $(HFO)
 	$(HFO) char deck $$* $(1)
 
-build/char/$(1)/%/run.log: build/char/$(1)/%/char.sp build/extracted/%.spice
+build/char/$(1)/%/run.log: build/char/$(1)/%/char.sp build/char/netlists/%.spice
 	$$(NGSPICE)
 
 build/char/$(1)/%/tables.json: build/char/$(1)/%/run.log build/char/limit/%/limit.json $(HFO)
@@ -141,7 +145,10 @@ views: cells summaries $(LIBERTY) $(VERILOG)
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 
-test: cells summaries $(LIBERTY) $(VERILOG)
+# the kit neighbours of the inbetween bench, which tests/test_inbetween.py runs against our Liberty
+INBETWEEN_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,sg13g2_inv_2 sg13g2_inv_4 sg13g2_buf_4 sg13g2_buf_8))
+
+test: cells summaries $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS)
 	cargo test --release --locked
 	$(HFO) verilog --check
 	$(PY) -m pytest -q tests

@@ -97,7 +97,7 @@ class Buffer:
 
 BUF_OUTPUT = Stage(6720, 4440)
 BUF_INPUTS = (Stage(1120, 740), Stage(1680, 1110), Stage(2240, 1480))
-BUF_CHOSEN = Buffer(Stage(1680, 1110), BUF_OUTPUT)
+BUF_CHOSEN = Buffer(Stage(2240, 1480), BUF_OUTPUT)
 
 # what the sweep chose; main() stops if a new sweep chooses otherwise
 CHOSEN = Buffer(Stage(1930, 860), Stage(7440, 3720))
@@ -327,7 +327,7 @@ def main():
     for (corner, stage), (rise, fall, rise_cap, fall_cap) in buf_results.items():
         print(f"  {corner} input {size_label(stage)}: rise {rise * 1e12:.1f} ps  fall {fall * 1e12:.1f} ps  "
               f"input capacitance rise {rise_cap * 1e15:.2f} fF  fall {fall_cap * 1e15:.2f} fF")
-    print(f"hfo_buf_6 kept: {describe(BUF_CHOSEN)}\n")
+    print(f"hfo_buf_6 drawn: {describe(BUF_CHOSEN)}\n")
 
     # hfo_clkbuf_6 tables
     for corner in spice_run.CORNERS:
