@@ -155,83 +155,83 @@ library (hfo_stdcell_slow_1p08V_25C) {
   cell (hfo_buf_6) {
     area : 18.144;
     cell_footprint : "buf";
-    cell_leakage_power : 35.6222;
+    cell_leakage_power : 38.2964;
     leakage_power () {
-      value : 37.7851;
+      value : 40.2561;
       when : "!A&!X";
     }
     leakage_power () {
-      value : 33.4592;
+      value : 36.3367;
       when : "A&X";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00483851;
-      rise_capacitance : 0.00483848;
-      fall_capacitance : 0.00483855;
+      capacitance : 0.00617637;
+      rise_capacitance : 0.00617622;
+      fall_capacitance : 0.00617653;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.4492;
+      max_capacitance : 2.4514;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.08897, 0.150357, 0.235842, 0.327573, 0.478926, 0.732331, 1.15456, 1.8582", \
-            "0.104683, 0.165997, 0.251535, 0.343329, 0.494762, 0.74817, 1.17039, 1.87403", \
-            "0.128362, 0.189502, 0.275088, 0.366942, 0.518437, 0.771872, 1.19411, 1.89776", \
-            "0.168007, 0.228991, 0.314609, 0.406501, 0.558064, 0.81155, 1.23382, 1.93748", \
-            "0.239943, 0.30281, 0.388012, 0.479831, 0.63139, 0.88489, 1.30719, 2.01087", \
-            "0.350219, 0.42173, 0.50636, 0.59746, 0.74842, 1.00159, 1.42371, 2.12731", \
-            "0.51166, 0.60147, 0.68663, 0.77687, 0.92697, 1.17902, 1.60015, 2.30315", \
-            "0.73886, 0.86049, 0.95351, 1.04221, 1.19021, 1.4407, 1.86041, 2.56168" \
+            "0.074382, 0.133434, 0.218738, 0.310448, 0.46188, 0.715479, 1.13806, 1.84232", \
+            "0.089972, 0.148904, 0.234288, 0.32607, 0.477583, 0.731184, 1.15376, 1.85802", \
+            "0.113526, 0.172257, 0.25772, 0.349578, 0.50118, 0.754811, 1.17741, 1.88168", \
+            "0.152293, 0.210851, 0.296335, 0.388246, 0.539899, 0.79358, 1.21621, 1.9205", \
+            "0.216911, 0.278208, 0.363141, 0.454928, 0.606544, 0.86023, 1.28287, 1.98717", \
+            "0.313953, 0.38307, 0.46754, 0.55888, 0.70991, 0.96325, 1.38571, 2.0899", \
+            "0.45285, 0.53939, 0.62373, 0.71416, 0.86461, 1.1172, 1.53877, 2.24243", \
+            "0.64282, 0.76032, 0.85085, 0.93948, 1.08803, 1.33919, 1.75974, 2.4621" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.024937, 0.092784, 0.211087, 0.340321, 0.554348, 0.912749, 1.51015, 2.50587", \
-            "0.024935, 0.092788, 0.211085, 0.340352, 0.554349, 0.912756, 1.51016, 2.50587", \
-            "0.02496, 0.092805, 0.211087, 0.340349, 0.554347, 0.912762, 1.51016, 2.50587", \
-            "0.025323, 0.09286, 0.211094, 0.340349, 0.55435, 0.912758, 1.51017, 2.50588", \
-            "0.033199, 0.094142, 0.211179, 0.340362, 0.554347, 0.912752, 1.51016, 2.50588", \
-            "0.049718, 0.10231, 0.21365, 0.3413, 0.55459, 0.91276, 1.51016, 2.50588", \
-            "0.07856, 0.12316, 0.22289, 0.34646, 0.55743, 0.91411, 1.51052, 2.50588", \
-            "0.12611, 0.16975, 0.24889, 0.36096, 0.56555, 0.91946, 1.51365, 2.50727" \
+            "0.020136, 0.089759, 0.20881, 0.338265, 0.552513, 0.911249, 1.50922, 2.50583", \
+            "0.020133, 0.089763, 0.208811, 0.338289, 0.552519, 0.911267, 1.50921, 2.50584", \
+            "0.020201, 0.089777, 0.20881, 0.33829, 0.552521, 0.91127, 1.50923, 2.50584", \
+            "0.021579, 0.08985, 0.208812, 0.33829, 0.552525, 0.911273, 1.50923, 2.50584", \
+            "0.029991, 0.091537, 0.209006, 0.338303, 0.552517, 0.911275, 1.50923, 2.50585", \
+            "0.045174, 0.098506, 0.21142, 0.33947, 0.55295, 0.91127, 1.50923, 2.50584", \
+            "0.07149, 0.11646, 0.21872, 0.34371, 0.55563, 0.91278, 1.50973, 2.50584", \
+            "0.11441, 0.15837, 0.24014, 0.35503, 0.56199, 0.91733, 1.51261, 2.50732" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.10203, 0.16109, 0.23215, 0.30655, 0.42876, 0.63306, 0.97327, 1.5401", \
-            "0.11717, 0.17618, 0.24728, 0.32172, 0.444, 0.64831, 0.98851, 1.5553", \
-            "0.14011, 0.19902, 0.27018, 0.34466, 0.46698, 0.6713, 1.01151, 1.5783", \
-            "0.17857, 0.2374, 0.30864, 0.38318, 0.50556, 0.7099, 1.0501, 1.617", \
-            "0.24996, 0.3105, 0.3817, 0.45623, 0.57861, 0.78298, 1.1232, 1.6901", \
-            "0.35856, 0.428, 0.50024, 0.57444, 0.69615, 0.90009, 1.2401, 1.8068", \
-            "0.51351, 0.60009, 0.67569, 0.74987, 0.87119, 1.0744, 1.413, 1.9788", \
-            "0.7236, 0.8393, 0.9253, 1.0007, 1.1208, 1.3223, 1.6599, 2.2243" \
+            "0.08652, 0.14194, 0.21199, 0.28618, 0.40834, 0.61273, 0.95317, 1.5205", \
+            "0.10152, 0.15687, 0.22697, 0.30121, 0.42344, 0.62783, 0.96828, 1.5356", \
+            "0.12435, 0.17959, 0.24977, 0.32406, 0.44634, 0.65074, 0.9912, 1.5585", \
+            "0.16223, 0.21748, 0.28777, 0.36211, 0.48444, 0.68888, 1.0294, 1.5967", \
+            "0.22734, 0.28574, 0.35588, 0.43013, 0.55243, 0.75686, 1.0973, 1.6646", \
+            "0.32354, 0.39044, 0.46166, 0.53585, 0.65751, 0.86146, 1.2017, 1.7688", \
+            "0.45808, 0.54175, 0.61567, 0.68947, 0.81086, 1.0144, 1.3535, 1.9198", \
+            "0.6364, 0.7483, 0.8316, 0.906, 1.026, 1.2279, 1.5662, 2.1317" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.02898, 0.08221, 0.16954, 0.2663, 0.42753, 0.69806, 1.14912, 1.901", \
-            "0.02898, 0.08222, 0.16954, 0.2663, 0.42753, 0.69805, 1.14911, 1.9009", \
-            "0.029, 0.08226, 0.16955, 0.26631, 0.42753, 0.69806, 1.14912, 1.9009", \
-            "0.02915, 0.08234, 0.16956, 0.26631, 0.42754, 0.69806, 1.14909, 1.901", \
-            "0.03576, 0.0839, 0.16988, 0.26639, 0.42754, 0.69805, 1.1491, 1.901", \
-            "0.05271, 0.09478, 0.1749, 0.26868, 0.42827, 0.69809, 1.1491, 1.901", \
-            "0.08244, 0.11858, 0.18945, 0.27825, 0.43398, 0.7009, 1.1502, 1.901", \
-            "0.1315, 0.166, 0.2231, 0.3009, 0.4478, 0.7098, 1.1559, 1.9042" \
+            "0.02361, 0.07694, 0.16525, 0.26253, 0.42414, 0.69498, 1.14648, 1.8991", \
+            "0.02361, 0.07696, 0.16525, 0.26255, 0.42414, 0.69499, 1.1465, 1.8991", \
+            "0.02365, 0.07699, 0.16525, 0.26255, 0.42415, 0.69499, 1.14647, 1.899", \
+            "0.02424, 0.07711, 0.16527, 0.26255, 0.42414, 0.69498, 1.14652, 1.8991", \
+            "0.03226, 0.07969, 0.16581, 0.26265, 0.42416, 0.695, 1.1465, 1.899", \
+            "0.04788, 0.08972, 0.17096, 0.26525, 0.42521, 0.69512, 1.1465, 1.899", \
+            "0.07501, 0.11118, 0.18309, 0.27323, 0.43035, 0.6982, 1.1479, 1.8991", \
+            "0.1188, 0.1541, 0.2122, 0.292, 0.4412, 0.7055, 1.1532, 1.9024" \
           );
         }
       }
@@ -239,30 +239,30 @@ library (hfo_stdcell_slow_1p08V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.0151011, 0.0167686, 0.0171903, 0.0173105, 0.0173672, 0.017403, 0.0174184, 0.0174135", \
-            "0.0149565, 0.0165553, 0.0170164, 0.0171517, 0.0172246, 0.0172648, 0.017278, 0.0172731", \
-            "0.0148013, 0.0162305, 0.016741, 0.0169239, 0.0170421, 0.017106, 0.0171376, 0.0171435", \
-            "0.0145662, 0.0158386, 0.0163954, 0.0166312, 0.0168045, 0.0169116, 0.0169756, 0.0169923", \
-            "0.0143703, 0.0154433, 0.0160109, 0.016292, 0.0165194, 0.0166837, 0.016792, 0.0168411", \
-            "0.0143084, 0.0151428, 0.0156782, 0.015982, 0.016258, 0.0164828, 0.0166516, 0.0167547", \
-            "0.0145439, 0.0150318, 0.015501, 0.0157962, 0.0160992, 0.0163726, 0.0165975, 0.0167546", \
-            "0.0154602, 0.0153317, 0.015691, 0.0159538, 0.0162427, 0.0165398, 0.0168026, 0.0170245" \
+            "0.0147813, 0.0165361, 0.0168796, 0.0169672, 0.0169946, 0.017016, 0.0170236, 0.0170074", \
+            "0.0145664, 0.0162073, 0.016616, 0.0167242, 0.0167743, 0.016801, 0.0168076, 0.0168022", \
+            "0.0143117, 0.0157721, 0.016265, 0.016438, 0.0165593, 0.0166153, 0.0166456, 0.0166402", \
+            "0.0140274, 0.0153353, 0.0158838, 0.0161075, 0.0162505, 0.0163485, 0.016408, 0.0164242", \
+            "0.0138245, 0.0149371, 0.0155058, 0.0157802, 0.0159988, 0.0161541, 0.0162567, 0.0163054", \
+            "0.0137843, 0.0146627, 0.0152055, 0.0155091, 0.0157785, 0.0159953, 0.0161487, 0.0162514", \
+            "0.0141037, 0.0146576, 0.0151417, 0.0154399, 0.0157395, 0.0160082, 0.0162242, 0.0163809", \
+            "0.0152109, 0.0152226, 0.0156071, 0.0158783, 0.0161714, 0.0164671, 0.0167317, 0.0169424" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.0207508, 0.0225401, 0.0229145, 0.0230018, 0.0230714, 0.0231095, 0.023132, 0.0231462", \
-            "0.0205918, 0.0223426, 0.0227454, 0.0228546, 0.0229146, 0.0229535, 0.0229765, 0.0229905", \
-            "0.0204478, 0.0220633, 0.0225245, 0.0226671, 0.022752, 0.0228059, 0.0228376, 0.0228526", \
-            "0.0202402, 0.0216926, 0.0222387, 0.0224373, 0.0225674, 0.0226514, 0.0227033, 0.0227362", \
-            "0.0200552, 0.0212961, 0.0219021, 0.022167, 0.02236, 0.0224913, 0.0225765, 0.0226312", \
-            "0.0200175, 0.020966, 0.0215777, 0.0218927, 0.0221489, 0.0223404, 0.0224715, 0.0225604", \
-            "0.0203036, 0.0208266, 0.0213793, 0.021712, 0.02202, 0.0222745, 0.0224626, 0.0225929", \
-            "0.0213019, 0.0210951, 0.021525, 0.0218348, 0.0221565, 0.0224567, 0.0227046, 0.0228875" \
+            "0.0222375, 0.0240876, 0.0243902, 0.0244461, 0.0244981, 0.0245247, 0.0245399, 0.0245495", \
+            "0.0220082, 0.0237936, 0.0241379, 0.0242245, 0.0242677, 0.0242966, 0.0243136, 0.024324", \
+            "0.0217952, 0.023429, 0.0238597, 0.023989, 0.0240632, 0.0241108, 0.0241391, 0.0241503", \
+            "0.0215335, 0.0230266, 0.0235575, 0.0237457, 0.0238671, 0.0239451, 0.0239934, 0.0240234", \
+            "0.021347, 0.0226303, 0.0232302, 0.0234857, 0.0236697, 0.0237935, 0.0238735, 0.0239246", \
+            "0.0213267, 0.0223308, 0.0229471, 0.0232569, 0.023504, 0.023686, 0.0238098, 0.0238926", \
+            "0.0216798, 0.0222911, 0.0228596, 0.0231921, 0.0234938, 0.0237396, 0.023918, 0.0240403", \
+            "0.0228429, 0.0228106, 0.0232703, 0.0235886, 0.0239107, 0.0242045, 0.0244422, 0.0246151" \
           );
         }
       }

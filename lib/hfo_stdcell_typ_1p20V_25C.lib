@@ -155,83 +155,83 @@ library (hfo_stdcell_typ_1p20V_25C) {
   cell (hfo_buf_6) {
     area : 18.144;
     cell_footprint : "buf";
-    cell_leakage_power : 434.168;
+    cell_leakage_power : 463.982;
     leakage_power () {
-      value : 524.084;
+      value : 546.049;
       when : "!A&!X";
     }
     leakage_power () {
-      value : 344.253;
+      value : 381.916;
       when : "A&X";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00501158;
-      rise_capacitance : 0.0050114;
-      fall_capacitance : 0.00501177;
+      capacitance : 0.00640569;
+      rise_capacitance : 0.00640533;
+      fall_capacitance : 0.00640606;
     }
     pin (X) {
       direction : output;
       function : "A";
-      max_capacitance : 2.4492;
+      max_capacitance : 2.4514;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.056815, 0.097266, 0.152053, 0.21067, 0.307354, 0.469209, 0.73888, 1.18827", \
-            "0.070812, 0.111143, 0.165972, 0.224661, 0.321437, 0.483308, 0.752983, 1.20238", \
-            "0.091793, 0.131934, 0.186775, 0.245504, 0.342319, 0.504224, 0.773922, 1.22333", \
-            "0.121492, 0.163177, 0.21776, 0.276433, 0.373257, 0.535171, 0.80488, 1.2543", \
-            "0.164564, 0.211294, 0.265721, 0.324032, 0.420556, 0.582307, 0.85193, 1.30131", \
-            "0.224285, 0.279703, 0.334718, 0.39259, 0.48875, 0.64998, 0.91917, 1.36829", \
-            "0.30524, 0.37298, 0.43201, 0.48934, 0.58457, 0.74521, 1.01389, 1.46226", \
-            "0.41464, 0.49717, 0.56786, 0.62706, 0.72155, 0.88121, 1.14892, 1.59661" \
+            "0.048369, 0.087021, 0.141633, 0.200237, 0.296974, 0.458952, 0.728847, 1.17863", \
+            "0.062325, 0.100811, 0.155499, 0.214187, 0.311023, 0.473018, 0.742921, 1.19271", \
+            "0.082559, 0.120957, 0.175646, 0.234372, 0.331237, 0.493261, 0.763187, 1.21299", \
+            "0.108552, 0.148986, 0.203381, 0.262034, 0.358901, 0.520927, 0.79086, 1.24067", \
+            "0.145609, 0.190586, 0.244823, 0.30327, 0.399856, 0.561729, 0.83158, 1.28134", \
+            "0.196237, 0.249404, 0.303766, 0.361787, 0.45816, 0.6197, 0.88919, 1.33873", \
+            "0.2642, 0.32955, 0.38691, 0.44434, 0.53998, 0.70104, 0.97021, 1.41924", \
+            "0.35515, 0.43582, 0.50373, 0.56241, 0.65772, 0.81838, 1.08693, 1.53546" \
           );
         }
         rise_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.016558, 0.060781, 0.137944, 0.222579, 0.362803, 0.597658, 0.989129, 1.64163", \
-            "0.016556, 0.060797, 0.137944, 0.222586, 0.362801, 0.59766, 0.989141, 1.64163", \
-            "0.017045, 0.060877, 0.137949, 0.222579, 0.362805, 0.597672, 0.989141, 1.64164", \
-            "0.021945, 0.061924, 0.138052, 0.222593, 0.36281, 0.597664, 0.989143, 1.64163", \
-            "0.030728, 0.067012, 0.139603, 0.22316, 0.362924, 0.597667, 0.98914, 1.64164", \
-            "0.044506, 0.078172, 0.144487, 0.225702, 0.364274, 0.59831, 0.98929, 1.64163", \
-            "0.06551, 0.09999, 0.15657, 0.23234, 0.36781, 0.6006, 0.99065, 1.64224", \
-            "0.09796, 0.13657, 0.18551, 0.25112, 0.37803, 0.60627, 0.99446, 1.64451" \
+            "0.01355, 0.058755, 0.136558, 0.221368, 0.361758, 0.596852, 0.988687, 1.64177", \
+            "0.013568, 0.05877, 0.13656, 0.22138, 0.361764, 0.596845, 0.988684, 1.64177", \
+            "0.014986, 0.05887, 0.136561, 0.221384, 0.361756, 0.59685, 0.988686, 1.64177", \
+            "0.019803, 0.060122, 0.136716, 0.221387, 0.361766, 0.596845, 0.988696, 1.64178", \
+            "0.027738, 0.064318, 0.138095, 0.222041, 0.361985, 0.596853, 0.988685, 1.64178", \
+            "0.039768, 0.073571, 0.141747, 0.22399, 0.363216, 0.597575, 0.98891, 1.64178", \
+            "0.0582, 0.09255, 0.15132, 0.22908, 0.36599, 0.59953, 0.99014, 1.64241", \
+            "0.08685, 0.12576, 0.17612, 0.2448, 0.37487, 0.60493, 0.99371, 1.64446" \
           );
         }
         cell_fall (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.06479, 0.1036, 0.14898, 0.19605, 0.27322, 0.4022, 0.61695, 0.9747", \
-            "0.07808, 0.11681, 0.16224, 0.20936, 0.2866, 0.41559, 0.63033, 0.9881", \
-            "0.09816, 0.13677, 0.18225, 0.22941, 0.3067, 0.43571, 0.65047, 1.0082", \
-            "0.12758, 0.1674, 0.21287, 0.26001, 0.3373, 0.46632, 0.68108, 1.0389", \
-            "0.16936, 0.21402, 0.26036, 0.3074, 0.38436, 0.51315, 0.7278, 1.0855", \
-            "0.22469, 0.27708, 0.3255, 0.37268, 0.44955, 0.57805, 0.792, 1.1493", \
-            "0.29481, 0.35792, 0.41155, 0.45951, 0.53596, 0.6638, 0.8775, 1.2342", \
-            "0.3809, 0.4572, 0.5218, 0.5737, 0.6512, 0.7785, 0.9914, 1.3474" \
+            "0.05542, 0.09173, 0.13631, 0.1832, 0.26033, 0.38935, 0.60424, 0.9623", \
+            "0.06865, 0.10487, 0.1495, 0.19645, 0.27366, 0.40269, 0.61759, 0.9757", \
+            "0.08826, 0.12442, 0.16912, 0.21611, 0.29335, 0.4224, 0.63731, 0.9954", \
+            "0.11412, 0.15244, 0.19712, 0.24406, 0.32129, 0.45033, 0.66523, 1.0233", \
+            "0.14989, 0.1928, 0.23833, 0.28534, 0.36223, 0.49105, 0.7058, 1.0638", \
+            "0.19661, 0.247, 0.29414, 0.34105, 0.41795, 0.54673, 0.7609, 1.1186", \
+            "0.25546, 0.31653, 0.36826, 0.41565, 0.49212, 0.6203, 0.8344, 1.1917", \
+            "0.3272, 0.4019, 0.4641, 0.515, 0.5926, 0.7208, 0.9345, 1.2913" \
           );
         }
         fall_transition (delay_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.01885, 0.05324, 0.10904, 0.17111, 0.27485, 0.44915, 0.73985, 1.2245", \
-            "0.01886, 0.05326, 0.10904, 0.17111, 0.27486, 0.44916, 0.73986, 1.2245", \
-            "0.01905, 0.05335, 0.10906, 0.17112, 0.27486, 0.44916, 0.73986, 1.2244", \
-            "0.02339, 0.0546, 0.10936, 0.1712, 0.27486, 0.44916, 0.73983, 1.2244", \
-            "0.03249, 0.06114, 0.11256, 0.17271, 0.27535, 0.44919, 0.7398, 1.2245", \
-            "0.04685, 0.07377, 0.12034, 0.17782, 0.27833, 0.45071, 0.7404, 1.2244", \
-            "0.06867, 0.09588, 0.13615, 0.18841, 0.2847, 0.4547, 0.743, 1.226", \
-            "0.1018, 0.1317, 0.168, 0.2128, 0.3006, 0.464, 0.7489, 1.23" \
+            "0.01545, 0.04976, 0.10625, 0.16876, 0.27283, 0.44736, 0.73835, 1.2234", \
+            "0.01546, 0.04978, 0.10624, 0.16877, 0.27284, 0.44738, 0.73837, 1.2234", \
+            "0.01623, 0.04993, 0.10628, 0.16878, 0.27283, 0.44737, 0.73836, 1.2234", \
+            "0.02104, 0.0518, 0.10673, 0.16887, 0.27285, 0.44738, 0.73838, 1.2234", \
+            "0.02916, 0.05765, 0.10984, 0.17048, 0.27349, 0.44744, 0.7384, 1.2234", \
+            "0.04171, 0.06853, 0.11601, 0.17453, 0.27609, 0.44902, 0.7391, 1.2234", \
+            "0.0607, 0.08807, 0.1293, 0.18305, 0.281, 0.4523, 0.7415, 1.225", \
+            "0.0898, 0.1205, 0.1576, 0.2045, 0.2952, 0.461, 0.747, 1.2287" \
           );
         }
       }
@@ -239,30 +239,30 @@ library (hfo_stdcell_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.0188971, 0.0208697, 0.0215135, 0.0217069, 0.0218036, 0.021869, 0.0219166, 0.0219439", \
-            "0.0186565, 0.0203993, 0.0211126, 0.0213697, 0.0215624, 0.021665, 0.0217246, 0.0217519", \
-            "0.0185657, 0.0199156, 0.0206878, 0.0210157, 0.0212503, 0.021401, 0.0214966, 0.0215599", \
-            "0.0188807, 0.0196636, 0.0204105, 0.020784, 0.021075, 0.0212929, 0.0214365, 0.0215238", \
-            "0.0200476, 0.0198782, 0.0204823, 0.0208666, 0.0212129, 0.0214967, 0.0217003, 0.0218236", \
-            "0.0230497, 0.0211247, 0.021454, 0.0217615, 0.0221089, 0.0224324, 0.022684, 0.0228673", \
-            "0.0294751, 0.024634, 0.024451, 0.0245905, 0.0248323, 0.0251318, 0.0254073, 0.0256387", \
-            "0.0421962, 0.0329331, 0.0318381, 0.0316332, 0.0316362, 0.0317785, 0.0320061, 0.0322374" \
+            "0.018303, 0.0204866, 0.0210392, 0.0211894, 0.0212563, 0.0213044, 0.0213356, 0.0213557", \
+            "0.0179545, 0.019829, 0.0205099, 0.0207562, 0.0209623, 0.0210524, 0.0210956, 0.0211276", \
+            "0.017843, 0.0193154, 0.0200731, 0.0203638, 0.0205278, 0.0206684, 0.0207596, 0.0208036", \
+            "0.0181816, 0.0191341, 0.0198906, 0.0202557, 0.0205433, 0.0207403, 0.0208795, 0.0209595", \
+            "0.0194591, 0.0195635, 0.0202072, 0.0205915, 0.0209308, 0.0211961, 0.0213953, 0.0215113", \
+            "0.0227333, 0.0213584, 0.0217645, 0.0220924, 0.022446, 0.0227558, 0.023015, 0.023191", \
+            "0.0300116, 0.0261265, 0.0260982, 0.0262905, 0.0265637, 0.0268711, 0.0271543, 0.0273783", \
+            "0.0449866, 0.0371759, 0.0363724, 0.0362731, 0.0363507, 0.0365417, 0.0367889, 0.0370369" \
           );
         }
         fall_power (energy_8x8) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.073476, 0.191038, 0.318396, 0.529027, 0.881712, 1.46952, 2.4492");
+          index_2 ("0.001, 0.073542, 0.191209, 0.318682, 0.529502, 0.882504, 1.47084, 2.4514");
           values ( \
-            "0.0262485, 0.0282023, 0.0287853, 0.0289409, 0.029044, 0.0291134, 0.0291534, 0.0291774", \
-            "0.0260082, 0.0277911, 0.0284432, 0.0286515, 0.0287773, 0.0288638, 0.0289145, 0.0289453", \
-            "0.0259269, 0.0273632, 0.0281135, 0.0283883, 0.0285793, 0.0287057, 0.0287845, 0.028826", \
-            "0.0263382, 0.0271401, 0.0279164, 0.0282628, 0.0285197, 0.0286961, 0.0288102, 0.0288806", \
-            "0.0277627, 0.0273696, 0.0280488, 0.0284292, 0.0287456, 0.0289795, 0.029138, 0.0292414", \
-            "0.0310715, 0.0286546, 0.0290644, 0.0294028, 0.0297382, 0.0300209, 0.03023, 0.0303728", \
-            "0.0377801, 0.032215, 0.0320814, 0.0322659, 0.0325363, 0.0328174, 0.0330599, 0.0332411", \
-            "0.0506728, 0.0406252, 0.0394507, 0.0392928, 0.0393512, 0.0395268, 0.0397401, 0.039934" \
+            "0.0278959, 0.0300971, 0.0306005, 0.0307157, 0.0307977, 0.0308521, 0.0308822, 0.0309007", \
+            "0.0275704, 0.0295511, 0.0301603, 0.0303452, 0.0304541, 0.03053, 0.0305747, 0.0306018", \
+            "0.0275143, 0.0291141, 0.0298474, 0.0301121, 0.030286, 0.0304038, 0.0304764, 0.0305127", \
+            "0.0279733, 0.0289819, 0.0297608, 0.030095, 0.0303401, 0.0305061, 0.0306122, 0.0306777", \
+            "0.0294551, 0.0294483, 0.0301607, 0.030538, 0.0308442, 0.0310667, 0.0312157, 0.0313117", \
+            "0.0330483, 0.0312895, 0.0317866, 0.0321402, 0.0324751, 0.0327515, 0.0329512, 0.0330877", \
+            "0.0405945, 0.0361006, 0.0361475, 0.0363865, 0.0366838, 0.0369736, 0.0372155, 0.0373918", \
+            "0.0557277, 0.0472201, 0.0464065, 0.0463661, 0.0465006, 0.0467192, 0.0469534, 0.0471549" \
           );
         }
       }

@@ -7,9 +7,9 @@ module hfo_buf_6 (X, A);
 
 	buf (X, A);
 
-	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.318396 pF), counting from 0
+	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.318682 pF), counting from 0
 	specify
-		(A => X) = (0.276433, 0.26001);
+		(A => X) = (0.262034, 0.24406);
 	endspecify
 endmodule
 `endcelldefine
