@@ -79,8 +79,8 @@ cell              max_capacitance (pF)       edge that sets it
 ================  =========================  ========================
 hfo_inv_3         1.2228                     rise
 hfo_invhs_4       0.4258                     fall (the weak NMOS)
-hfo_buf_6         2.4470                     rise
-hfo_clkbuf_6      2.7058                     rise
+hfo_buf_6         2.4514                     rise
+hfo_clkbuf_6      2.7064                     rise
 ================  =========================  ========================
 
 The figures are those of ``doc/reports/char.txt``, which ``make views`` writes with ``hfo char
@@ -131,8 +131,8 @@ the bench's own figure for that edge. We compare each edge against itself, not a
 larger edge, because an inverter's falling edge is a small negative energy (about -0.9 fJ for
 hfo_inv_3) and 10 % of its rising edge would let a doubled fall pass. At the same point the two
 edges must differ by more than twice the tolerance on the larger edge, so that swapped edges
-fail even when the Liberty is off by a whole tolerance. The buffers are the tightest case, at
-8.1 fJ apart against a limit of 6.5 fJ for hfo_buf_6. ``tests/energy_check.rs`` holds a case just
+fail even when the Liberty is off by a whole tolerance. hfo_clkbuf_6 is the tightest case,
+with its edges 7.0 fJ apart against a limit of 5.6 fJ. ``tests/energy_check.rs`` holds a case just
 inside and just past the tolerance on each edge, both edges swapped in the bench and in the
 Liberty, a doubled rise and a doubled fall, and missing or garbled inputs, each of which must
 fail where it should.
@@ -146,10 +146,10 @@ hfo_inv_3         rise   0.0289    0.4489    12.249    12.153
 hfo_inv_3         fall   0.0358    0.4489    -0.890    -0.916
 hfo_invhs_4       rise   0.0268    0.1989    11.354    11.220
 hfo_invhs_4       fall   0.0336    0.1989    -2.048    -2.095
-hfo_buf_6         rise   0.0252    0.4489    24.212    24.200
-hfo_buf_6         fall   0.0210    0.4489    32.334    32.306
-hfo_clkbuf_6      rise   0.0243    0.4489    21.178    21.152
-hfo_clkbuf_6      fall   0.0207    0.4489    29.229    29.188
+hfo_buf_6         rise   0.0290    0.4489    21.117    21.116
+hfo_buf_6         fall   0.0235    0.4489    30.727    30.711
+hfo_clkbuf_6      rise   0.0233    0.4489    20.798    20.770
+hfo_clkbuf_6      fall   0.0200    0.4489    27.797    27.760
 ================  =====  ========  ========  ========  ==========
 
 The worst difference is 2.9 %, on hfo_inv_3's falling edge. The fault energy_wrong_edge

@@ -150,7 +150,7 @@ cell            pins   gate area (um2)     diffusion area (um2)
 ==============  =====  ==================  =======================
 hfo_inv_3       A, Y   0.7254              1.3392
 hfo_invhs_4     A, Y   0.7228              1.1464
-hfo_buf_6       A, X   0.3627              2.1204
+hfo_buf_6       A, X   0.4836              2.1204
 hfo_clkbuf_6    A, X   0.3627              2.1204
 ==============  =====  ==================  =======================
 
@@ -219,22 +219,21 @@ with KLayout). The two rules the model first left out, pSD_i and pSD_j around th
 M1_b between the middle track and the device straps, showed in ordinary drc runs once the
 device rows were free to move.
 
-``make probe-seeds`` on 2026-12-20 at 14fe6d7 gave, for each seed, the number of
+``make probe-seeds`` on 2026-12-20 at 38bcea9 gave, for each seed, the number of
 solution values that moved and whether the drawing moved:
 
 ======  ====================  ====================  ====================  ====================
-seed    hfo_inv_3 (536)       hfo_invhs_4 (615)     hfo_buf_6 (960)       hfo_clkbuf_6 (960)
+seed    hfo_inv_3 (536)       hfo_invhs_4 (615)     hfo_buf_6 (970)       hfo_clkbuf_6 (970)
 ======  ====================  ====================  ====================  ====================
-2       47, moved             30, moved             40, **same**          59, moved
-3       53, moved             4, **same**           34, **same**          71, moved
-4       53, moved             0, **same**           44, **same**          52, moved
-5       53, moved             25, moved             44, **same**          70, moved
-6       48, moved             8, **same**           45, **same**          54, moved
+2       47, moved             30, moved             38, **same**          54, moved
+3       53, moved             4, **same**           42, **same**          60, moved
+4       53, moved             0, **same**           36, **same**          59, moved
+5       53, moved             25, moved             42, **same**          46, moved
+6       48, moved             8, **same**           30, **same**          46, moved
 ======  ====================  ====================  ====================  ====================
 
 Every drawing passed drc, lvs, lef, abutment and original, but the probe fails for hfo_buf_6 at
-every seed and for hfo_invhs_4 at seeds 3, 4 and 6. In those answers only the output's pin
-access choices moved (``pin_out_*``), which place no shape, and once a spine end that the drawn
-spine does not follow. No seed found another drawing of these two cells at the same objective,
+every seed and for hfo_invhs_4 at seeds 3, 4 and 6. In those answers only pin access choices
+moved (``pin_*`` variables), which place no shape. No seed found another drawing of these two cells at the same objective,
 and we have not shown whether one exists. Both stand in ``signoff/pending`` as listed misses
 (plan:probe:hfo_buf_6 and plan:probe:hfo_invhs_4).

@@ -60,9 +60,10 @@ concerns is not built yet, and such findings stand in ``signoff/pending``.
      - breaks a requirement
      - Gat_b is applied between every pair of neighbouring stripes; ``hfo draw`` reports the
        smallest poly gap and the rule that holds it.
-     - The single-stage cells' smallest gap is 380 nm, held by the contacted pitch, and
-       hfo_clkbuf_6's is 180 nm, held by Gat_b between its two spines. The fault is caught:
-       without Gat_b the solver puts hfo_buf_6's spines 110 nm apart and signoff drc fails.
+     - The single-stage cells' smallest gap is 380 nm, held by the contacted pitch, and both
+       buffers' is 180 nm, held by Gat_b between their two spines (``doc/reports/cells.txt``).
+       The fault is caught: without Gat_b the solver brings the buffers' poly 35 nm apart and
+       signoff drc fails.
    * - DR-8
      - Fault copies rebuilt the whole characterisation, pushing CI past its hour.
      - breaks a requirement
@@ -93,8 +94,12 @@ concerns is not built yet, and such findings stand in ``signoff/pending``.
        at most the smaller neighbour's slower edge, and our internal energy per toggle at most
        0.85 of the larger neighbour's. The locked limits hold both as rows of the bench
        ``inbetween``.
-     - pending (the inbetween rows in ``signoff/pending``): signoff's spec rows at both
-       corners, and one ratio checked by hand from the characterisation tables.
+     - ``benches/inbetween.sp`` with its post script ``benches/inbetween_figures.py``, in
+       signoff's spec rows at both corners. hfo_inv_3, hfo_buf_6 and hfo_clkbuf_6 pass all six
+       of their rows, and the rows of undrawn cells stand in ``signoff/pending``.
+       ``tests/test_inbetween.py`` holds each limit just passed on both sides, the slower edge
+       in both orders, and missing or garbled output, and compares hfo_inv_3's delays and
+       energy with the typical Liberty at the bench's point.
    * - DR-11
      - ORFS changes the netlist before late hooks (remove_buffers, repair_timing with unbuffer,
        sizeup and swap), so a kit variant lost stand-ins and EN stages, and hfo_inv_3 could be
@@ -117,8 +122,10 @@ concerns is not built yet, and such findings stand in ``signoff/pending``.
      - costs a budget
      - Kit neighbours are simulated only at the comparison points (the inbetween bench and
        the datasheet's three loads).
-     - pending (plan:part:characterisation): the two-core ``.ci/run`` time that each issue
-       adding a flow step reports.
+     - The kit neighbours are simulated only in the inbetween and energy-check benches. Their
+       four devices alone took 8.1 s at typ_1p20V_25C and 11.1 s at slow_1p08V_25C on two cores
+       (``taskset -c 2,3``), and the whole inbetween bench 28.6 and 24.1 s through ``signoff
+       sim``, kit extraction included. The two-core ``.ci/run`` time stands under DR-8.
 
 Findings after the central cells
 --------------------------------

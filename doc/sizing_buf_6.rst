@@ -326,6 +326,21 @@ at slow_1p08V_25C, and its typical Liberty now gives an input capacitance of 7.0
 before). One run of the bench takes about 25 s a corner with ``signoff sim`` on two cores, and
 the four kit cells alone take 8 s of ngspice at typ_1p20V_25C and 11 s at slow_1p08V_25C.
 
+The model then came to count the inner node's wiring in its objective (Cell generator, section
+Model), which shortened both buffers' inner-node gate bars and moved their drawings. The
+signoff run of ``make test`` at 38bcea9 on 2026-12-20 gave, with both changes in:
+
+==============  ===================  ====================  ======================  =======================
+corner          buf_6 delay ratio    buf_6 energy ratio    clkbuf_6 delay ratio    clkbuf_6 energy ratio
+==============  ===================  ====================  ======================  =======================
+typ_1p20V_25C   0.7806               0.7249                0.8581                  0.6776
+slow_1p08V_25C  0.7769               0.7218                0.8512                  0.6720
+==============  ===================  ====================  ======================  =======================
+
+hfo_clkbuf_6's delay mismatch was 0.0103 and 0.0068 and its slew mismatch 0.0155 and 0.0001
+(typ_1p20V_25C and slow_1p08V_25C). The typical Liberty gives input capacitances of 6.41 fF for
+hfo_buf_6 and 4.66 fF for hfo_clkbuf_6 (``doc/reports/char.txt``).
+
 Cross-check
 -----------
 

@@ -11,7 +11,7 @@ make test   # Rust and Python tests, enumeration, Verilog and energy checks, sig
             # the open list, the width report
 ```
 
-Everything built goes under `build/`. `make views` copies the built template, LEF, Liberty (`lib/`) and Verilog (`verilog/`) files over the committed ones after a change that moves them, and writes the width, antenna, pin-access, characterisation and energy-check summaries in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
+Everything built goes under `build/`. `make views` copies the built template, LEF, Liberty (`lib/`) and Verilog (`verilog/`) files over the committed ones after a change that moves them, and writes the width, antenna, pin-access, output-area, characterisation and energy-check summaries in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
 
 ## Tools
 
