@@ -103,11 +103,12 @@ the committed ones, and signoff's rebuilt check holds them equal to a fresh buil
 Sign-off
 --------
 
-In the signoff run of ``make test`` on a clean clone at 441e636, liberty passed 52 of 52 items,
+In the signoff runs of ``make test`` on a clean clone at 441e636 and at 3979ae8 (after the buffers
+were redrawn), liberty passed 52 of 52 items,
 logic 17 of 17 and arcs 96 of 96, for the four cells at both corners. arcs simulates each table
 again at one grid point and at its sharp bends, and holds delay and slew within 5 % or 2 ps,
 and pin capacitance, leakage and the sum of both edges' energy within a factor of 1.35. The
-largest difference of its delay and slew points was 0.8 %, hfo_inv_3's falling slew at
+largest difference of its delay and slew points was 0.8 % in both runs, hfo_inv_3's falling slew at
 slow_1p08V_25C (231 ps in the table against 232.8 ps in ngspice, at a bend), and every leakage
 state agreed exactly once the input source's power was counted.
 
@@ -162,7 +163,7 @@ Run time
 
 The characterisation of the four cells, twelve ngspice runs from scratch (``make char`` under
 ``taskset -c 0,1``), took 5 min 5 s on two cores, and a whole ``.ci/run`` on a clean clone with
-an empty HOME took 11 min 18 s (at 441e636) on two cores. Most of it is the buffers' grids, whose runs take
+an empty HOME took 11 min 18 s at 441e636 and 11 min 20 s at 3979ae8, on two cores. Most of it is the buffers' grids, whose runs take
 about twice an inverter's. At this rate the eleven planned cells would need about 14 minutes of
 characterisation, against the 10 minutes the plan's budget gives it, and a whole CI run near
 25 minutes. The limit run, a quarter of the time, is the first place to save: it gives each load

@@ -74,9 +74,9 @@ concerns is not built yet, and such findings stand in ``signoff/pending``.
        ngspice only when a deck's text changes, so the energy_wrong_edge copy reduces the kept
        runs again and rewrites the typical Liberty without one characterisation run.
      - ``.ci/run`` on a clean clone with an empty HOME, on two cores (``taskset -c 0,1``):
-       5 min 8 s at 6834b27 and 4 min 46 s at 14fe6d7, and 11 min 18 s at 441e636 with
-       characterisation, the energy check and three fault copies, every run with the whole
-       signoff run included.
+       5 min 8 s at 6834b27 and 4 min 46 s at 14fe6d7, and 11 min 18 s at 441e636 and 11 min
+       20 s at 3979ae8 with characterisation, the energy check, the inbetween bench and three
+       fault copies, every run with the whole signoff run included.
    * - DR-9
      - Pins were sized on a 0.48 um Metal2 grid, while the router uses 0.42 um from x = 0.
      - costs a budget
