@@ -38,15 +38,15 @@ changes, because ``hfo char deck`` leaves an unchanged deck untouched.
 Reduction
 ---------
 
-Delay runs from 50 % of the input to 50 % of the output and slew from 20 to 80 % of the
-output, as in the kit's Liberty. The internal energy of an edge is the VDD charge in its
-window times VDD, less the leakage of the state the input leaves behind over the window, less
-C_load VDD\ :sup:`2` on the edge that charges the load (the output's rise). An inverter's
-falling edge takes almost nothing from VDD, so its internal energy is small and can be
-negative (hfo_inv_3 gives -1.4 fJ at the middle point). Leakage counts the power of every
-source, because with the input held high its gates leak to the rails through the input
-source (2.6 to 73 pW in these runs). The input capacitance is the input source's charge over the swing at
-the first load and the third slew (0.0966 ns), for the input's rise and its fall.
+Delay runs from 50 % of the input to 50 % of the output and slew from 20 to 80 % of the output,
+as in the kit's Liberty. The internal energy of an edge is the VDD charge in its window times
+VDD, less the leakage of the state the input leaves behind over the window, less C_load VDD\
+:sup:`2` on the edge that charges the load (the output's rise). An inverter's falling edge takes
+almost nothing from VDD, so its internal energy is small and can be negative (hfo_inv_3 gives
+-1.4 fJ at the middle point). Leakage counts the power of every source, because with the input
+held high its gates leak to the rails through the input source (2.6 to 73 pW in these runs). The
+input capacitance is the input source's charge over the swing at the first load and the third
+slew (0.0966 ns), for the input's rise and its fall.
 
 Grid
 ----
@@ -103,14 +103,14 @@ the committed ones, and signoff's rebuilt check holds them equal to a fresh buil
 Sign-off
 --------
 
-In the signoff runs of ``make test`` on a clean clone at 441e636 and at 3979ae8 (after the buffers
-were redrawn), liberty passed 52 of 52 items,
-logic 17 of 17 and arcs 96 of 96, for the four cells at both corners. arcs simulates each table
-again at one grid point and at its sharp bends, and holds delay and slew within 5 % or 2 ps,
-and pin capacitance, leakage and the sum of both edges' energy within a factor of 1.35. The
-largest difference of its delay and slew points was 0.8 % in both runs, hfo_inv_3's falling slew at
-slow_1p08V_25C (231 ps in the table against 232.8 ps in ngspice, at a bend), and every leakage
-state agreed exactly once the input source's power was counted.
+In the signoff runs of ``make test`` on a clean clone at 441e636 and at 3979ae8 (after the
+buffers were redrawn), liberty passed 52 of 52 items, logic 17 of 17 and arcs 96 of 96, for the
+four cells at both corners. arcs simulates each table again at one grid point and at its sharp
+bends, and holds delay and slew within 5 % or 2 ps, and pin capacitance, leakage and the sum of
+both edges' energy within a factor of 1.35. The largest difference of its delay and slew points
+was 0.8 % in both runs, hfo_inv_3's falling slew at slow_1p08V_25C (231 ps in the table against
+232.8 ps in ngspice, at a bend), and every leakage state agreed exactly once the input source's
+power was counted.
 
 Energy measured twice
 ---------------------
@@ -132,8 +132,8 @@ the bench's own figure for that edge. We compare each edge against itself, not a
 larger edge, because an inverter's falling edge is a small negative energy (about -0.9 fJ for
 hfo_inv_3) and 10 % of its rising edge would let a doubled fall pass. At the same point the two
 edges must differ by more than twice the tolerance on the larger edge, so that swapped edges
-fail even when the Liberty is off by a whole tolerance. hfo_clkbuf_6 is the tightest case,
-with its edges 7.0 fJ apart against a limit of 5.6 fJ. ``tests/energy_check.rs`` holds a case just
+fail even when the Liberty is off by a whole tolerance. hfo_clkbuf_6 is the tightest case, with
+its edges 7.0 fJ apart against a limit of 5.6 fJ. ``tests/energy_check.rs`` holds a case just
 inside and just past the tolerance on each edge, both edges swapped in the bench and in the
 Liberty, a doubled rise and a doubled fall, and missing or garbled inputs, each of which must
 fail where it should.
@@ -163,8 +163,8 @@ Run time
 
 The characterisation of the four cells, twelve ngspice runs from scratch (``make char`` under
 ``taskset -c 0,1``), took 5 min 5 s on two cores, and a whole ``.ci/run`` on a clean clone with
-an empty HOME took 11 min 18 s at 441e636 and 11 min 20 s at 3979ae8, on two cores. Most of it is the buffers' grids, whose runs take
-about twice an inverter's. At this rate the eleven planned cells would need about 14 minutes of
-characterisation, against the 10 minutes the plan's budget gives it, and a whole CI run near
-25 minutes. The limit run, a quarter of the time, is the first place to save: it gives each load
-past max_capacitance up to 270 ns to settle.
+an empty HOME took 11 min 18 s at 441e636 and 11 min 20 s at 3979ae8, on two cores. Most of it
+is the buffers' grids, whose runs take about twice an inverter's. At this rate the eleven
+planned cells would need about 14 minutes of characterisation, against the 10 minutes the plan's
+budget gives it, and a whole CI run near 25 minutes. The limit run, a quarter of the time, is
+the first place to save: it gives each load past max_capacitance up to 270 ns to settle.
