@@ -26,6 +26,7 @@ endif
 ENUMERATED := hfo_inv_3 hfo_invhs_4
 
 all: cells char
+all: build/wldec/6_final.gds
 
 .DELETE_ON_ERROR:
 
@@ -155,6 +156,7 @@ test: cells summaries $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS)
 	$(MAKE) energy-check
 	for cell in $(ENUMERATED); do $(HFO) enumerate $$cell || exit 1; done
 	cat build/summaries/pins.txt
+	$(MAKE) wldec-check
 	signoff run signoff/hfo.toml
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
@@ -182,10 +184,36 @@ build/energy_check/run.log: benches/energy_check.sp benches/spice_run.py $(ENERG
 energy-check: build/energy_check/run.log build/lib/hfo_stdcell_typ_1p20V_25C.lib $(HFO)
 	$(HFO) energy-check --bench $< --lib build/lib/hfo_stdcell_typ_1p20V_25C.lib
 
+# demonstrator block wldec: ORFS places and routes the netlist of the drawn cells
+WLDEC := build/wldec
+WLDEC_FLOW := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/wldec/config.mk \
+	WORK_HOME=$(CURDIR)/$(WLDEC) HFO_ROOT=$(CURDIR) HFO_CELLS="$(CELLS)"
+WLDEC_RESULTS := $(WLDEC)/results/ihp-sg13g2/wldec/base
+
+$(WLDEC)/wldec.v: cells/plan.toml block/wldec/netlist.py
+	python3 block/wldec/netlist.py --plan cells/plan.toml --out $@
+
+# ORFS keeps its own dates, so the flow starts again from a clean folder
+$(WLDEC)/6_final.gds: $(WLDEC)/wldec.v $(wildcard block/wldec/*) $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) \
+		$(addprefix lef/,$(addsuffix .lef,$(CELLS))) lib/hfo_stdcell_typ_1p20V_25C.lib
+	rm -rf $(WLDEC)/results $(WLDEC)/logs $(WLDEC)/reports $(WLDEC)/objects
+	$(WLDEC_FLOW) -j1 MAKEFLAGS= finish
+	cp $(WLDEC_RESULTS)/6_final.odb $(WLDEC_RESULTS)/6_final.def $(WLDEC_RESULTS)/6_final.v $(WLDEC)/
+	cp $(WLDEC_RESULTS)/6_final.gds $@
+
+wldec: $(WLDEC)/6_final.gds
+
+wldec-check: $(WLDEC)/6_final.gds
+	python3 block/wldec/check_wordlines.py --def $(WLDEC)/6_final.def
+	python3 block/wldec/check_instances.py --netlist $(WLDEC)/wldec.v --final $(WLDEC)/6_final.v
+	openroad -python -no_init block/wldec/access_report.py --odb $(WLDEC)/6_final.odb \
+		--log $(WLDEC)/logs/ihp-sg13g2/wldec/base/5_2_route.log --out build/summaries/wldec_access.txt
+	cat build/summaries/wldec_access.txt
+
 clean:
 	rm -rf build
 
 FORCE:
 
-.PHONY: all cells char summaries views test probe-seeds energy-check clean FORCE
+.PHONY: all cells char summaries views test probe-seeds energy-check wldec wldec-check clean FORCE
 .SECONDARY:

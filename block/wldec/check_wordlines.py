@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Word-line check: every word line of the routed wldec runs the stated length on Metal2 alone."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+LINES = 8
+BIT_CELLS = 128
+BIT_CELL_WIDTH = 2.81
+ROW_HEIGHT = 3.78
+LENGTH = BIT_CELLS * BIT_CELL_WIDTH
+LAYER = "Metal2"
+# the only via a word line may hold: down to its driver's Metal1 output
+DRIVER_VIA = "Via1"
+
+
+class DefError(Exception):
+    pass
+
+
+def nets(text):
+    """Routing statements of every net in the NETS section, by net name."""
+    units = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
+    section = re.search(r"^NETS\s+\d+\s*;(.*?)^END NETS", text, re.M | re.S)
+    if not units or not section:
+        raise DefError("no UNITS or NETS section")
+    scale = int(units.group(1))
+    found = {}
+    for statement in section.group(1).split(";"):
+        head = re.match(r"\s*-\s+(\S+)", statement)
+        if not head:
+            continue
+        routing = re.split(r"\+\s*(?:ROUTED|FIXED|COVER|NOSHIELD)\s+|\bNEW\s+", statement)[1:]
+        found[head.group(1)] = [segment_of(piece, scale) for piece in routing]
+    return found
+
+
+def segment_of(piece, scale):
+    """Layer, wire length in um and vias of one routing statement."""
+    piece = re.split(r"\+\s*(?:USE|SHAPE|WEIGHT|SOURCE|PROPERTY)\b", piece)[0]
+    tokens = re.findall(r"\([^)]*\)|RECT|VIRTUAL|MASK\s+\d+|\S+", piece)
+    layer = tokens[0]
+    points, vias = [], []
+    for token in tokens[1:]:
+        if token.startswith("("):
+            values = token.strip("()").split()
+            if len(values) < 2:
+                raise DefError(f"bad point {token}")
+            last = points[-1] if points else (None, None)
+            x = last[0] if values[0] == "*" else int(values[0])
+            y = last[1] if values[1] == "*" else int(values[1])
+            if x is None or y is None:
+                raise DefError(f"'*' with no point before it on {layer}")
+            points.append((x, y))
+        elif token not in ("RECT", "VIRTUAL") and not token.startswith("MASK") and re.match(r"^\d+$", token) is None:
+            vias.append(token)
+    length = sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:])) / scale
+    return layer, length, vias
+
+
+def check(text):
+    """Problems with the word lines, and the Metal2 length of each."""
+    routed = nets(text)
+    problems, lengths = [], {}
+    for line in range(LINES):
+        name = f"WL[{line}]"
+        segments = routed.get(name)
+        if segments is None:
+            problems.append(f"{name}: missing")
+            continue
+        if not segments:
+            problems.append(f"{name}: not routed")
+            continue
+        length = 0.0
+        for layer, piece, vias in segments:
+            if layer == LAYER:
+                length += piece
+            elif piece > 0:
+                problems.append(f"{name}: {piece:.2f} um on {layer}")
+            for via in vias:
+                if not via.startswith(DRIVER_VIA):
+                    problems.append(f"{name}: via {via} leaves {LAYER}")
+        lengths[name] = length
+        if length < LENGTH:
+            problems.append(f"{name}: {length:.2f} um on {LAYER}, short of {LENGTH:.2f} um")
+        elif length > LENGTH + ROW_HEIGHT:
+            problems.append(f"{name}: {length:.2f} um on {LAYER}, over {LENGTH:.2f} um by more than a row")
+    return problems, lengths
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--def", dest="def_file", required=True)
+    args = parser.parse_args()
+    try:
+        problems, lengths = check(Path(args.def_file).read_text())
+    except (OSError, UnicodeDecodeError, DefError, ValueError, IndexError) as error:
+        sys.exit(f"word-line check fails: {args.def_file}: {error}")
+    for name, length in lengths.items():
+        print(f"{name}: {length:.2f} um on {LAYER}")
+    if problems:
+        print("\n".join(problems))
+        sys.exit(f"word-line check fails: {len(problems)} problems (stated length {LENGTH:.2f} um)")
+    print(f"word-line check passes: {LINES} lines of {LENGTH:.2f} um or more on {LAYER} alone")
+
+
+if __name__ == "__main__":
+    main()

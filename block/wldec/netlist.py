@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""wldec netlist from the cells that cells/plan.toml marks as drawn."""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+WORD_LINES = 8
+ADDRESS_BITS = 3
+NAND = "sg13g2_nand4_1"
+
+# each role takes the first drawn cell of its list, or every drawn cell of a chain
+ROLES = {
+    "predecode_true": ["hfo_buf_3", "hfo_buf_6"],
+    "predecode_complement": ["hfo_inv_3"],
+    "line_driver": ["hfo_invhs_4"],
+}
+ENABLE_CHAIN = ["hfo_clkbuf_3", "hfo_clkbuf_6"]
+
+PINS = {
+    "inv": ("A", "Y"),
+    "buf": ("A", "X"),
+    "clkbuf": ("A", "X"),
+    "invhs": ("A", "Y"),
+}
+
+
+class PlanError(Exception):
+    pass
+
+
+def drawn_cells(plan_text):
+    try:
+        plan = tomllib.loads(plan_text)
+    except tomllib.TOMLDecodeError as error:
+        raise PlanError(f"plan unreadable: {error}")
+    return [cell["name"] for cell in plan.get("cell", []) if cell.get("drawn")]
+
+
+def pins(cell):
+    family = cell.split("_")[1]
+    return PINS[family]
+
+
+def choose(drawn):
+    """Cell of every role; fails when a role has no drawn cell or a drawn cell has no role."""
+    chosen = {}
+    for role, candidates in ROLES.items():
+        present = [cell for cell in candidates if cell in drawn]
+        if not present:
+            raise PlanError(f"no drawn cell for {role} (one of {', '.join(candidates)})")
+        chosen[role] = present[0]
+    chain = [cell for cell in ENABLE_CHAIN if cell in drawn]
+    if not chain or chain[-1] != "hfo_clkbuf_6":
+        raise PlanError("no drawn hfo_clkbuf_6 to drive EN")
+    chosen["enable"] = chain
+
+    used = set(chosen["enable"]) | {chosen[role] for role in ROLES}
+    idle = [cell for cell in drawn if cell.startswith("hfo_") and cell not in used]
+    if idle:
+        raise PlanError(f"drawn cells without a role in wldec: {', '.join(idle)}")
+    return chosen
+
+
+def netlist(drawn):
+    chosen = choose(drawn)
+    lines = [
+        "// written by block/wldec/netlist.py from cells/plan.toml",
+        "module wldec (A, EN, WL);",
+        f"  input [{ADDRESS_BITS - 1}:0] A;",
+        "  input EN;",
+        f"  output [{WORD_LINES - 1}:0] WL;",
+        "",
+    ]
+    wires = [f"a_t{bit}" for bit in range(ADDRESS_BITS)] + [f"a_c{bit}" for bit in range(ADDRESS_BITS)]
+    wires += [f"en_{stage}" for stage in range(1, len(chosen["enable"]) + 1)]
+    wires += [f"sel_n{line}" for line in range(WORD_LINES)]
+    lines.append("  wire " + ", ".join(wires) + ";")
+    lines.append("")
+
+    # predecode lines
+    for bit in range(ADDRESS_BITS):
+        cell = chosen["predecode_true"]
+        pin_in, pin_out = pins(cell)
+        lines.append(f"  {cell} pre_t{bit} (.{pin_in}(A[{bit}]), .{pin_out}(a_t{bit}));")
+        cell = chosen["predecode_complement"]
+        pin_in, pin_out = pins(cell)
+        lines.append(f"  {cell} pre_c{bit} (.{pin_in}(A[{bit}]), .{pin_out}(a_c{bit}));")
+    lines.append("")
+
+    # enable
+    source = "EN"
+    for stage, cell in enumerate(chosen["enable"], start=1):
+        pin_in, pin_out = pins(cell)
+        lines.append(f"  {cell} en_buf{stage} (.{pin_in}({source}), .{pin_out}(en_{stage}));")
+        source = f"en_{stage}"
+    lines.append("")
+
+    # row select and line drivers
+    for line in range(WORD_LINES):
+        select = [f"a_t{bit}" if line >> bit & 1 else f"a_c{bit}" for bit in range(ADDRESS_BITS)]
+        lines.append(
+            f"  {NAND} sel{line} (.A({select[0]}), .B({select[1]}), .C({select[2]}), .D({source}), .Y(sel_n{line}));"
+        )
+        cell = chosen["line_driver"]
+        pin_in, pin_out = pins(cell)
+        lines.append(f"  {cell} drv{line} (.{pin_in}(sel_n{line}), .{pin_out}(WL[{line}]));")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plan", default="cells/plan.toml")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args()
+    try:
+        text = netlist(drawn_cells(Path(args.plan).read_text()))
+    except (OSError, PlanError) as error:
+        sys.exit(f"wldec netlist: {error}")
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+
+
+if __name__ == "__main__":
+    main()
