@@ -10,7 +10,7 @@ LINES = 8
 BIT_CELLS = 128
 BIT_CELL_WIDTH = 2.81
 ROW_HEIGHT = 3.78
-LENGTH = BIT_CELLS * BIT_CELL_WIDTH
+LENGTH = round(BIT_CELLS * BIT_CELL_WIDTH, 3)
 LAYER = "Metal2"
 # the only via a word line may hold: down to its driver's Metal1 output
 DRIVER_VIA = "Via1"
