@@ -203,8 +203,17 @@ $(WLDEC)/6_final.gds: $(WLDEC)/wldec.v $(wildcard block/wldec/*) $(addprefix bui
 
 wldec: $(WLDEC)/6_final.gds
 
+# the kit's Python has KLayout's module, which reads the SRAM GDS
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
 wldec-check: $(WLDEC)/6_final.gds
-	python3 block/wldec/check_wordlines.py --def $(WLDEC)/6_final.def
+	@mkdir -p build/summaries
+	$(KLAYOUT_PYTHON) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram > build/summaries/.wldec_bitcell.txt
+	mv build/summaries/.wldec_bitcell.txt build/summaries/wldec_bitcell.txt
+	{ echo "# written by make wldec-check (block/wldec/check_wordlines.py)"; \
+		python3 block/wldec/check_wordlines.py --def $(WLDEC)/6_final.def; } > build/summaries/.wldec_wordlines.txt
+	mv build/summaries/.wldec_wordlines.txt build/summaries/wldec_wordlines.txt
+	cat build/summaries/wldec_bitcell.txt build/summaries/wldec_wordlines.txt
 	python3 block/wldec/check_instances.py --netlist $(WLDEC)/wldec.v --final $(WLDEC)/6_final.v
 	openroad -python -no_init block/wldec/access_report.py --odb $(WLDEC)/6_final.odb \
 		--log $(WLDEC)/logs/ihp-sg13g2/wldec/base/5_2_route.log --out build/summaries/wldec_access.txt
