@@ -31,7 +31,14 @@ def access_points(odb_file):
     rows = []
     for (master, pin), count in sorted(counts.items()):
         rows.append((master, pin, len(patterns[master]), count / len(patterns[master])))
-    return rows
+
+    # supply pins that global_connect left open, as it does on dont_touch instances
+    bare = []
+    for inst in block.getInsts():
+        for term in inst.getITerms():
+            if term.getSigType() in ("POWER", "GROUND") and term.getNet() is None:
+                bare.append(f"{inst.getName()}/{term.getMTerm().getName()}")
+    return rows, bare
 
 
 def route_log(text):
@@ -50,7 +57,7 @@ def main():
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     try:
-        rows = access_points(args.odb) if Path(args.odb).is_file() else None
+        rows, bare = access_points(args.odb) if Path(args.odb).is_file() else (None, None)
         without, violations = route_log(Path(args.log).read_text())
     except (OSError, ValueError) as error:
         sys.exit(f"access report: {error}")
@@ -63,11 +70,14 @@ def main():
     for master, pin, patterns, points in rows:
         lines.append(f"{master:<18}{pin:<6}{patterns:>9}{points:>8.1f}")
     lines.append(f"pins without an access point: {without}")
+    lines.append(f"supply pins without a net: {len(bare)}")
     lines.append("routing violations after each detailed-routing iteration")
     for step, count in violations:
         lines.append(f"iteration {step}: {count}")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text("\n".join(lines) + "\n")
+    if bare:
+        sys.exit(f"access report: supply pins without a net: {' '.join(bare)}")
 
 if __name__ == "__main__":
     main()
