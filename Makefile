@@ -194,7 +194,7 @@ $(WLDEC)/wldec.v: cells/plan.toml block/wldec/netlist.py
 	python3 block/wldec/netlist.py --plan cells/plan.toml --out $@
 
 # ORFS keeps its own dates, so the flow starts again from a clean folder
-$(WLDEC)/6_final.gds: $(WLDEC)/wldec.v $(wildcard block/wldec/*) $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) \
+$(WLDEC)/6_final.gds: $(WLDEC)/wldec.v $(wildcard block/wldec/*.mk block/wldec/*.tcl block/wldec/*.sdc) $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) \
 		$(addprefix lef/,$(addsuffix .lef,$(CELLS))) lib/hfo_stdcell_typ_1p20V_25C.lib
 	rm -rf $(WLDEC)/results $(WLDEC)/logs $(WLDEC)/reports $(WLDEC)/objects
 	$(WLDEC_FLOW) -j1 MAKEFLAGS= finish
@@ -214,7 +214,10 @@ wldec-check: $(WLDEC)/6_final.gds
 		python3 block/wldec/check_wordlines.py --def $(WLDEC)/6_final.def; } > build/summaries/.wldec_wordlines.txt
 	mv build/summaries/.wldec_wordlines.txt build/summaries/wldec_wordlines.txt
 	cat build/summaries/wldec_bitcell.txt build/summaries/wldec_wordlines.txt
-	python3 block/wldec/check_instances.py --netlist $(WLDEC)/wldec.v --final $(WLDEC)/6_final.v
+	{ echo "# written by make wldec-check (block/wldec/check_instances.py)"; \
+		python3 block/wldec/check_instances.py --netlist $(WLDEC)/wldec.v --final $(WLDEC)/6_final.v; } > build/summaries/.wldec_instances.txt
+	mv build/summaries/.wldec_instances.txt build/summaries/wldec_instances.txt
+	cat build/summaries/wldec_instances.txt
 	openroad -python -no_init block/wldec/access_report.py --odb $(WLDEC)/6_final.odb \
 		--log $(WLDEC)/logs/ihp-sg13g2/wldec/base/5_2_route.log --out build/summaries/wldec_access.txt
 	cat build/summaries/wldec_access.txt

@@ -41,13 +41,21 @@ concerns is not built yet, and such findings stand in ``signoff/pending``.
    * - DR-4
      - The block used all eleven cells, so it could not be built while only some were drawn.
      - blocks
-     - The block's netlist is to be generated from the drawn cells of ``cells/plan.toml``.
-     - pending (plan:part:block_wldec).
+     - The block's netlist is generated from the drawn cells of ``cells/plan.toml``
+       (``block/wldec/netlist.py``), and in the central stage the four central cells fill
+       every role.
+     - signoff routed on the central-stage block (every drawn cell used, DRC and LVS pass), and
+       ``tests/test_wldec.py``: the four drawn cells give a netlist with exactly those four, a
+       drawn hfo_clkbuf_3 goes in front of hfo_clkbuf_6, and a drawn cell with no role fails.
    * - DR-5
      - Word-line length and layer were left to placement and routing.
      - breaks a requirement
-     - Line drivers placed FIRM on the bottom row and a DEF check of length on Metal2.
-     - pending (plan:part:block_wldec).
+     - Line drivers placed FIRM on the bottom row under their Metal2 pins on the top edge,
+       the die height set from the stated line, and a DEF check of length on Metal2.
+     - The word-line check on the routed hfo variant (eight lines of 360.96 to 362.94 um
+       against 359.68 um), with tests of a DEF just short of the length, one a row over, one
+       with a Metal4 segment, one with a word line missing, a garbled and a missing DEF. The
+       kit variants are pending (plan:part:block_wldec).
    * - DR-6
      - Rounding the bound up put every cell one site above its own width.
      - breaks a requirement
@@ -107,8 +115,10 @@ concerns is not built yet, and such findings stand in ``signoff/pending``.
      - breaks a requirement
      - Every variant keeps its cells with dont_touch set before floorplanning and lifted only
        around global_connect, and kit variants use the neighbour drives.
-     - pending (plan:part:block_wldec): a post-route instance check on every variant, with
-       tests of a netlist missing an instance and one with a swapped cell.
+     - The post-route instance check on the hfo variant (23 instances with their cells, none
+       inserted), with tests of a netlist missing an instance, one with hfo_inv_3 swapped for
+       sg13g2_inv_4 and an unreadable file. The access report fails on any supply pin left
+       without a net (none). The kit variants are pending (plan:part:block_wldec).
    * - DR-12
      - Next-release parts stand in ``signoff/pending`` and no release is cut while it holds a
        row, so this release cannot ship before them.
