@@ -31,7 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/hfo.toml` is signed
 
 ## Cells
 
-`cells/plan.toml` lists the eleven planned cells; those marked `drawn` are built. `doc/design.rst` describes the generator and the drawn cells, and `doc/characterisation.rst` the timing and energy views.
+`cells/plan.toml` lists the eleven planned cells; those marked `drawn` are built. `doc/design.rst` describes the generator and the drawn cells, `doc/characterisation.rst` the timing and energy views, and `doc/block.rst` the demonstrator block wldec, which `make` places and routes with ORFS and `make test` checks.
 
 | cell | function | sites | area (um2) | state |
 |---|---|---|---|---|
