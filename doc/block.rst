@@ -109,15 +109,15 @@ check               passes when
 word lines          in ``6_final.def`` each of WL[0] to WL[7] has between 359.68 um and one row
                     (3.78 um) more of wire on Metal2, no wire on another layer and no via
                     other than Via1 down to its driver
-instances           every instance of ``wldec.v`` is in ``6_final.v`` with its cell; instances
-                    that the flow inserted are listed apart
+instances           every instance of ``wldec.v`` is in ``6_final.v`` with its cell (instances
+                    that the flow inserted are listed apart)
 ==================  ===========================================================================
 
-A check that cannot read its input fails. The tests in ``tests/test_wldec.py`` run both on
-fixtures in ``tests/cases/wldec/``: a line 0.01 um short, one exactly at the length, one a row
+A check that cannot read its input fails. The tests in ``tests/test_wldec.py`` run the
+word-line check on fixtures in ``tests/cases/wldec/``: a line 0.01 um short, one exactly at the length, one a row
 over and one 0.01 um past that, a line partly on Metal4, a missing line, a garbled and a
-missing DEF; a netlist missing drv6, one with pre_c1 as sg13g2_inv_4, an unreadable and a
-missing file.
+missing DEF. The instance check is run on a netlist missing drv6, one with pre_c1 as
+sg13g2_inv_4, one with an inserted buffer (which passes), an unreadable and a missing file.
 
 ``block/wldec/access_report.py`` runs in ``openroad -python`` on the final ODB and the
 detailed-routing log. It gives the access points per pin that detailed routing kept, as a mean

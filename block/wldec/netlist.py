@@ -44,7 +44,7 @@ def pins(cell):
 
 
 def choose(drawn):
-    """Cell of every role; fails when a role has no drawn cell or a drawn cell has no role."""
+    """Cell of every role. Fails when a role has no drawn cell or a drawn cell of ours has no role."""
     chosen = {}
     for role, candidates in ROLES.items():
         present = [cell for cell in candidates if cell in drawn]
