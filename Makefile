@@ -203,6 +203,8 @@ $(WLDEC)/6_final.gds: $(WLDEC)/wldec.v $(wildcard block/wldec/*.mk block/wldec/*
 
 wldec: $(WLDEC)/6_final.gds
 
+.PHONY: wldec wldec-check
+
 # the kit's Python has KLayout's module, which reads the SRAM GDS
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
@@ -227,5 +229,5 @@ clean:
 
 FORCE:
 
-.PHONY: all cells char summaries views test probe-seeds energy-check wldec wldec-check clean FORCE
+.PHONY: all cells char summaries views test probe-seeds energy-check clean FORCE
 .SECONDARY:

@@ -119,8 +119,11 @@ def main():
         text = netlist(drawn_cells(Path(args.plan).read_text()))
     except (OSError, PlanError) as error:
         sys.exit(f"wldec netlist: {error}")
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
+    # an unchanged netlist keeps its date, so ORFS does not run again for it
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if not out.is_file() or out.read_text() != text:
+        out.write_text(text)
 
 
 if __name__ == "__main__":
