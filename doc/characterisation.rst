@@ -40,9 +40,9 @@ Reduction
 
 Delay runs from 50 % of the input to 50 % of the output and slew from 20 to 80 % of the output,
 as in the kit's Liberty. The internal energy of an edge is the VDD charge in its window times
-VDD, less the leakage of the state the input leaves behind over the window, less C_load VDD\
-:sup:`2` on the edge that charges the load (the output's rise). An inverter's falling edge takes
-almost nothing from VDD, so its internal energy is small and can be negative (hfo_inv_3 gives
+VDD, less the leakage of the state the input leaves behind over the window, less C_load
+VDD\ :sup:`2` on the edge that charges the load (the output's rise). An inverter's falling edge
+takes almost nothing from VDD, so its internal energy is small and can be negative (hfo_inv_3 gives
 -1.4 fJ at the middle point). Leakage counts the power of every source, because with the input
 held high its gates leak to the rails through the input source (2.6 to 73 pW in these runs). The
 input capacitance is the input source's charge over the swing at the first load and the third

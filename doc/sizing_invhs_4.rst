@@ -132,8 +132,9 @@ Each pair is typ_1p20V_25C / slow_1p08V_25C. The rising output, which selects a 
 
 We keep 0.60 um. The trip point has a locked row, and 0.80 um would leave 0.007 VDD of margin
 over its 0.53 at the slow corner, against 0.016 VDD now. The falling output is the reset edge of
-the line driver, for which no row sets a limit. In the line driver hfo_invhs_4 drives the next
-stage's gate, tens of fF, well inside its 0.43 pF.
+the line driver, for which no row sets a limit. In the central stage of the demonstrator block
+hfo_invhs_4 drives a word line itself, and that line's capacitance has not been worked out yet,
+so whether 0.43 pF is enough there is still open.
 
 After extraction
 ----------------

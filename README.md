@@ -25,7 +25,7 @@ Everything built goes under `build/`. `make views` copies the built template, LE
 | Python 3 with venv | the CP-SAT driver (ortools 9.15.6755 from PyPI) and pytest |
 | KLayout's Python module (`$PYTHON_EXE`) | the seed probe's comparison of two drawings |
 | the IHP SG13G2 kit under `$PDK_ROOT` | stdcell LEF and GDS, KLayout layer properties and DRC rule values |
-| OpenROAD-flow-scripts under `$FLOW_HOME` | the ihp-sg13g2 platform's router tracks |
+| OpenROAD-flow-scripts under `$FLOW_HOME` | the ihp-sg13g2 platform's router tracks, and placing and routing the block wldec |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/hfo.toml` is signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with its reason; no release is cut while that list holds a row.
 
