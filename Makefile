@@ -205,12 +205,11 @@ wldec: $(WLDEC)/6_final.gds
 
 .PHONY: wldec wldec-check
 
-# the kit's Python has KLayout's module, which reads the SRAM GDS
-KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+# PYTHON_EXE names a Python with KLayout's module (.ci/run sets it), which reads the SRAM GDS
 
 wldec-check: $(WLDEC)/6_final.gds
 	@mkdir -p build/summaries
-	$(KLAYOUT_PYTHON) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram > build/summaries/.wldec_bitcell.txt
+	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name a Python with KLayout))$(PYTHON_EXE) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram > build/summaries/.wldec_bitcell.txt
 	mv build/summaries/.wldec_bitcell.txt build/summaries/wldec_bitcell.txt
 	{ echo "# written by make wldec-check (block/wldec/check_wordlines.py)"; \
 		python3 block/wldec/check_wordlines.py --def $(WLDEC)/6_final.def; } > build/summaries/.wldec_wordlines.txt

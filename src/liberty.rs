@@ -2,7 +2,6 @@
 
 use crate::plan::Plan;
 use anyhow::{bail, Context, Result};
-use serde::{Deserialize, Serialize};
 use std::collections::BTreeSet;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -11,25 +10,11 @@ const USAGE: &str = "usage: hfo liberty CORNER [--build DIR] [--plan FILE]
   CORNER: typ_1p20V_25C or slow_1p08V_25C; reads BUILD/char/CORNER/CELL/tables.json and BUILD/reports/CELL.toml
   of every drawn cell and writes BUILD/lib/hfo_stdcell_CORNER.lib";
 
-#[derive(Debug, Clone, PartialEq)]
-pub struct Corner {
-    pub name: &'static str,
-    pub voltage: f64,
-    pub temperature: f64,
-    pub process: f64,
-}
+pub use crate::char::reduce::{InputCapacitance, Leakage, Tables};
+pub use crate::char::{corner, Corner, Function, CORNERS};
 
-pub const CORNERS: [Corner; 2] = [
-    Corner { name: "typ_1p20V_25C", voltage: 1.2, temperature: 25.0, process: 1.0 },
-    Corner { name: "slow_1p08V_25C", voltage: 1.08, temperature: 25.0, process: 1.0 },
-];
-
-pub fn corner(name: &str) -> Result<&'static Corner> {
-    CORNERS.iter().find(|corner| corner.name == name).with_context(|| {
-        let known: Vec<&str> = CORNERS.iter().map(|corner| corner.name).collect();
-        format!("unknown corner {name}; the library has {}", known.join(" and "))
-    })
-}
+/// Every corner is of the one process the kit's Liberty calls 1.
+const NOMINAL_PROCESS: f64 = 1.0;
 
 pub fn library_name(corner: &Corner) -> String {
     format!("hfo_stdcell_{}", corner.name)
@@ -43,72 +28,7 @@ pub fn tables_path(build: &Path, corner: &Corner, cell: &str) -> PathBuf {
     build.join("char").join(corner.name).join(cell).join("tables.json")
 }
 
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct InputCapacitance {
-    pub rise: f64,
-    pub fall: f64,
-}
-
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct Leakage {
-    pub low: f64,
-    pub high: f64,
-}
-
-/// One cell at one corner, as `hfo char` writes it. Tables run over [slew][load].
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct Tables {
-    pub cell: String,
-    pub corner: String,
-    pub vdd: f64,
-    pub temperature: f64,
-    pub input: String,
-    pub output: String,
-    pub inverting: bool,
-    pub max_transition_ns: f64,
-    pub max_capacitance_pf: f64,
-    pub slew_index_ns: Vec<f64>,
-    pub load_index_pf: Vec<f64>,
-    pub cell_rise_ns: Vec<Vec<f64>>,
-    pub cell_fall_ns: Vec<Vec<f64>>,
-    pub rise_transition_ns: Vec<Vec<f64>>,
-    pub fall_transition_ns: Vec<Vec<f64>>,
-    pub rise_energy_pj: Vec<Vec<f64>>,
-    pub fall_energy_pj: Vec<Vec<f64>>,
-    pub input_capacitance_pf: InputCapacitance,
-    pub leakage_pw: Leakage,
-}
-
-/// A single-input function of the plan, such as "Y = !A" or "X = A".
-#[derive(Debug, Clone, PartialEq)]
-pub struct Function {
-    pub output: String,
-    pub input: String,
-    pub inverting: bool,
-}
-
-fn is_name(word: &str) -> bool {
-    let mut characters = word.chars();
-    matches!(characters.next(), Some(c) if c.is_ascii_alphabetic() || c == '_') && characters.all(|c| c.is_ascii_alphanumeric() || c == '_')
-}
-
 impl Function {
-    pub fn parse(text: &str) -> Result<Function> {
-        let (output, expression) = text.split_once('=').with_context(|| format!("function \"{text}\" has no '='"))?;
-        let (output, expression) = (output.trim(), expression.trim());
-        let (inverting, input) = match expression.strip_prefix('!') {
-            Some(rest) => (true, rest.trim()),
-            None => (false, expression),
-        };
-        if !is_name(output) || !is_name(input) || output == input {
-            bail!("function \"{text}\" is neither OUT = !IN nor OUT = IN");
-        }
-        Ok(Function { output: output.to_string(), input: input.to_string(), inverting })
-    }
-
     /// The output's function in Liberty syntax.
     pub fn liberty(&self) -> String {
         format!("{}{}", if self.inverting { "!" } else { "" }, self.input)
@@ -166,8 +86,8 @@ impl Tables {
         if self.corner != corner.name {
             bail!("{file} holds corner {}, not {}", self.corner, corner.name);
         }
-        if !same(self.vdd, corner.voltage) || !same(self.temperature, corner.temperature) {
-            bail!("{file}: {} V and {} C are not the {} V and {} C of {}", self.vdd, self.temperature, corner.voltage, corner.temperature, corner.name);
+        if !same(self.vdd, corner.vdd) || !same(self.temperature, corner.temperature) {
+            bail!("{file}: {} V and {} C are not the {} V and {} C of {}", self.vdd, self.temperature, corner.vdd, corner.temperature, corner.name);
         }
         if self.input != function.input || self.output != function.output || self.inverting != function.inverting {
             bail!(
@@ -360,13 +280,13 @@ pub fn library_text(corner: &Corner, cells: &[LibraryCell]) -> Result<String> {
     }
     writeln!(text, "  /* the largest input slew of the tables, so every output slew the library allows is an input slew they cover */").unwrap();
     writeln!(text, "  default_max_transition : {};", figure(max_transition)).unwrap();
-    writeln!(text, "  nom_process : {};", figure(corner.process)).unwrap();
+    writeln!(text, "  nom_process : {};", figure(NOMINAL_PROCESS)).unwrap();
     writeln!(text, "  nom_temperature : {};", figure(corner.temperature)).unwrap();
-    writeln!(text, "  nom_voltage : {};", figure(corner.voltage)).unwrap();
+    writeln!(text, "  nom_voltage : {};", figure(corner.vdd)).unwrap();
     writeln!(text, "  operating_conditions ({name}) {{").unwrap();
-    writeln!(text, "    process : {};", figure(corner.process)).unwrap();
+    writeln!(text, "    process : {};", figure(NOMINAL_PROCESS)).unwrap();
     writeln!(text, "    temperature : {};", figure(corner.temperature)).unwrap();
-    writeln!(text, "    voltage : {};", figure(corner.voltage)).unwrap();
+    writeln!(text, "    voltage : {};", figure(corner.vdd)).unwrap();
     writeln!(text, "  }}").unwrap();
     writeln!(text, "  default_operating_conditions : {name};").unwrap();
 
@@ -395,7 +315,7 @@ pub fn run(build: &Path, plan_path: &Path, corner: &Corner) -> Result<(PathBuf, 
     let plan = Plan::load(plan_path)?;
     let mut cells = Vec::new();
     for planned in plan.drawn() {
-        let function = Function::parse(&planned.function).with_context(|| format!("{} in {}", planned.name, plan_path.display()))?;
+        let function = crate::char::parse_function(&planned.function).with_context(|| format!("{} in {}", planned.name, plan_path.display()))?;
         let source = tables_path(build, corner, &planned.name);
         let tables = Tables::load(&source, &planned.name, corner, &function)?;
         let report = crate::report::load(&build.join("reports").join(format!("{}.toml", planned.name)), &planned.name)?;

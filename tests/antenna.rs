@@ -1,40 +1,8 @@
-use hfo::cdl::{parse, Subckt};
-use hfo::decode::{Placement, StageSpans};
+mod common;
+
+use common::{hand_placed_inv_3 as hand_placed, template};
 use hfo::geom::{CellLayout, Layer, Rect};
 use hfo::measure::antenna;
-use hfo::model::emit;
-use hfo::tech::Template;
-use std::path::Path;
-
-fn template() -> Template {
-    Template::load(Path::new("tech/sg13g2_template.toml")).unwrap()
-}
-
-fn inv_3() -> Subckt {
-    let text = ".SUBCKT hfo_inv_3 Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=2.22u l=130.00n ng=3\nMP0 Y A VDD VDD sg13_lv_pmos m=1 w=3.36u l=130.00n ng=3\n.ENDS\n";
-    parse(text).unwrap().remove(0)
-}
-
-/// hfo_inv_3 placed by hand: drains in the shared gap between fingers 0 and 1, and right of finger 2.
-fn hand_placed(template: &Template) -> (CellLayout, hfo::model::ModelMeta) {
-    let emitted = emit(template, &inv_3()).unwrap();
-    let placement = Placement {
-        width_sites: 5,
-        width_bound: 5,
-        gate_x: vec![450, 960, 1470],
-        pmos_present: vec![true; 3],
-        nmos_present: vec![true; 3],
-        pmos_drain_left: vec![false, true, false],
-        nmos_drain_left: vec![false, true, false],
-        pmos_shared: vec![true, true],
-        nmos_shared: vec![true, true],
-        nmos_top: 1440,
-        pmos_bottom: 2060,
-        lower_bar_y: 1200,
-        stages: vec![StageSpans { lower: (630, 2300), upper: (630, 2300), gate: (90, 1800), spine: (450, 1600), join_x: 2000 }],
-    };
-    (hfo::draw::layout(template, &emitted.meta, &placement).unwrap(), emitted.meta)
-}
 
 #[test]
 fn inv_3_areas_match_a_hand_calculation() {

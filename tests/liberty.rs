@@ -1,4 +1,5 @@
-use hfo::liberty::{corner, figure, library_path, run, tables_path, Function};
+use hfo::char::parse_function;
+use hfo::liberty::{corner, figure, library_path, run, tables_path};
 use liberty_parser::Value;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -69,12 +70,12 @@ fn figures_keep_six_significant_digits() {
 
 #[test]
 fn plan_functions_read_as_liberty_functions() {
-    let inverter = Function::parse("Y = !A").unwrap();
+    let inverter = parse_function("Y = !A").unwrap();
     assert_eq!((inverter.output.as_str(), inverter.input.as_str(), inverter.inverting), ("Y", "A", true));
     assert_eq!(inverter.liberty(), "!A");
-    assert_eq!(Function::parse("X=A").unwrap().liberty(), "A");
+    assert_eq!(parse_function("X=A").unwrap().liberty(), "A");
     for bad in ["Y = A & B", "Y !A", "Y = !Y", "= A", "Y = !!A"] {
-        assert!(Function::parse(bad).is_err(), "{bad}");
+        assert!(parse_function(bad).is_err(), "{bad}");
     }
 }
 

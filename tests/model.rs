@@ -1,5 +1,6 @@
+mod common;
+
 use hfo::cdl::{parse, Subckt};
-use hfo::decode::{Placement, StageSpans};
 use hfo::geom::Layer;
 use hfo::model::{emit, stages, track_phases, Frame, Rules};
 use hfo::tech::Template;
@@ -103,24 +104,8 @@ fn seven_track_phases_cover_every_residue() {
 #[test]
 fn hand_placed_inv_3_draws_clean_spacing() {
     let t = template();
-    let emitted = emit(&t, &inverter("hfo_inv_3", "3.36u", "2.22u", 3)).unwrap();
-    let placement = Placement {
-        width_sites: 5,
-        width_bound: 5,
-        gate_x: vec![450, 960, 1470],
-        pmos_present: vec![true; 3],
-        nmos_present: vec![true; 3],
-        pmos_drain_left: vec![false, true, false],
-        nmos_drain_left: vec![false, true, false],
-        pmos_shared: vec![true, true],
-        nmos_shared: vec![true, true],
-        nmos_top: 1440,
-        pmos_bottom: 2060,
-        lower_bar_y: 1200,
-        stages: vec![StageSpans { lower: (630, 2300), upper: (630, 2300), gate: (90, 1800), spine: (450, 1600), join_x: 2000 }],
-    };
-    let cell = hfo::draw::layout(&t, &emitted.meta, &placement).unwrap();
-    let (gap, rule) = hfo::measure::poly_gap(&cell, &emitted.meta);
+    let (cell, meta) = common::hand_placed_inv_3(&t);
+    let (gap, rule) = hfo::measure::poly_gap(&cell, &meta);
     assert_eq!(gap, 380);
     assert!(rule.contains("contacted pitch"));
     // a rectangle per finger in each row, and the two ties

@@ -1,37 +1,14 @@
-use hfo::cdl::parse;
-use hfo::decode::{Placement, StageSpans};
+mod common;
+
+use common::{hand_placed_inv_3, inv_3, template};
 use hfo::geom::Rect;
-use hfo::model::emit;
 use hfo::outputs::{cell_shapes, kit_drive, net_area, read_library, row, subcircuit, table, CellShapes, NetArea, Polygon};
-use hfo::tech::Template;
 use std::path::{Path, PathBuf};
-
-fn template() -> Template {
-    Template::load(Path::new("tech/sg13g2_template.toml")).unwrap()
-}
-
-const INV_3: &str = ".SUBCKT hfo_inv_3 Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=2.22u l=130.00n ng=3\nMP0 Y A VDD VDD sg13_lv_pmos m=1 w=3.36u l=130.00n ng=3\n.ENDS\n";
 
 /// hfo_inv_3 placed by hand as in the antenna test, written to GDS in a scratch folder.
 fn inv_3_gds(folder: &Path) -> PathBuf {
     let t = template();
-    let emitted = emit(&t, &parse(INV_3).unwrap().remove(0)).unwrap();
-    let placement = Placement {
-        width_sites: 5,
-        width_bound: 5,
-        gate_x: vec![450, 960, 1470],
-        pmos_present: vec![true; 3],
-        nmos_present: vec![true; 3],
-        pmos_drain_left: vec![false, true, false],
-        nmos_drain_left: vec![false, true, false],
-        pmos_shared: vec![true, true],
-        nmos_shared: vec![true, true],
-        nmos_top: 1440,
-        pmos_bottom: 2060,
-        lower_bar_y: 1200,
-        stages: vec![StageSpans { lower: (630, 2300), upper: (630, 2300), gate: (90, 1800), spine: (450, 1600), join_x: 2000 }],
-    };
-    let layout = hfo::draw::layout(&t, &emitted.meta, &placement).unwrap();
+    let (layout, _) = hand_placed_inv_3(&t);
     let path = folder.join("hfo_inv_3.gds");
     hfo::writer::gds::write(&t, &layout, &path).unwrap();
     path
@@ -41,7 +18,7 @@ fn inv_3_gds(folder: &Path) -> PathBuf {
 fn inv_3_drain_matches_a_hand_calculation() {
     let folder = tempfile::tempdir().unwrap();
     let shapes = cell_shapes(&read_library(&inv_3_gds(folder.path())).unwrap(), "hfo_inv_3", &template().layers).unwrap();
-    let inv_3 = row(&shapes, &parse(INV_3).unwrap().remove(0), 3).unwrap();
+    let inv_3 = row(&shapes, &inv_3(), 3).unwrap();
 
     // one shared gap of 0.38 um and one end of 0.34 um in both rows
     assert_eq!(inv_3.output, "Y");
@@ -122,7 +99,7 @@ fn missing_inputs_fail() {
     assert!(read_library(&garbled).is_err());
     assert!(read_library(&folder.path().join("absent.gds")).is_err());
 
-    assert!(subcircuit(INV_3, "hfo_inv_6").is_err());
+    assert!(subcircuit(common::INV_3_CDL, "hfo_inv_6").is_err());
     assert!(subcircuit(".SUBCKT hfo_inv_3 Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=2.22u l=130.00n\n", "hfo_inv_3").is_err());
     assert!(kit_drive("sg13g2_inv").is_err());
     assert!(kit_drive("sg13g2_inv_0").is_err());

@@ -23,10 +23,10 @@ pub const CORNERS: [Corner; 2] = [
 /// max_capacitance is set where the slower edge reaches max_transition at this corner.
 pub const LIMIT_CORNER: &str = "slow_1p08V_25C";
 
-pub fn corner(name: &str) -> Result<Corner> {
+pub fn corner(name: &str) -> Result<&'static Corner> {
     match CORNERS.iter().find(|corner| corner.name == name) {
-        Some(corner) => Ok(*corner),
-        None => bail!("no corner {name}; the corners are {}", CORNERS.map(|corner| corner.name).join(" and ")),
+        Some(corner) => Ok(corner),
+        None => bail!("unknown corner {name}; the corners are {}", CORNERS.map(|corner| corner.name).join(" and ")),
     }
 }
 
@@ -71,8 +71,11 @@ pub fn parse_function(text: &str) -> Result<Function> {
         Some(rest) => (true, rest.trim()),
         None => (false, expression),
     };
-    let is_name = |name: &str| !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
-    if !is_name(output) || !is_name(input) {
+    let is_name = |name: &str| {
+        let mut characters = name.chars();
+        matches!(characters.next(), Some(c) if c.is_ascii_alphabetic() || c == '_') && characters.all(|c| c.is_ascii_alphanumeric() || c == '_')
+    };
+    if !is_name(output) || !is_name(input) || output == input {
         bail!("function '{text}' is not of the form Y = !A or X = A");
     }
     Ok(Function { output: output.to_string(), input: input.to_string(), inverting })
@@ -140,7 +143,7 @@ fn write_deck(folder: &Path, cell: &str, function: &Function, corner: &Corner, n
 pub fn limit_deck(build: &Path, plan: &crate::plan::Plan, cell: &str) -> Result<()> {
     let (function, drive) = planned(plan, cell)?;
     let netlist = build.join("extracted").join(format!("{cell}.spice"));
-    write_deck(&limit_folder(build, cell), cell, &function, &corner(LIMIT_CORNER)?, &netlist, &limit_points(drive))
+    write_deck(&limit_folder(build, cell), cell, &function, corner(LIMIT_CORNER)?, &netlist, &limit_points(drive))
 }
 
 pub fn limit(build: &Path, plan: &crate::plan::Plan, cell: &str) -> Result<f64> {
@@ -183,7 +186,7 @@ pub fn grid_deck(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_name
     let (function, _) = planned(plan, cell)?;
     let (_, _, points) = grid_points(max_capacitance_of(build, cell)?);
     let netlist = build.join("extracted").join(format!("{cell}.spice"));
-    write_deck(&folder(build, corner_name, cell), cell, &function, &corner(corner_name)?, &netlist, &points)
+    write_deck(&folder(build, corner_name, cell), cell, &function, corner(corner_name)?, &netlist, &points)
 }
 
 pub fn reduce_grid(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_name: &str) -> Result<reduce::Tables> {
