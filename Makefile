@@ -102,12 +102,12 @@ build/char/$(1)/%/tables.json: build/char/$(1)/%/run.log build/char/limit/%/limi
 endef
 $(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner))))
 
-TABLES := $(foreach corner,$(CORNERS),$(addprefix build/char/$(corner)/,$(addsuffix /tables.json,$(CELLS))))
+char_tables = $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/tables.json)
+TABLES := $(foreach corner,$(CORNERS),$(call char_tables,$(corner)))
 char: $(TABLES)
 
 # Liberty and Verilog views: hfo liberty gathers the tables of every drawn cell at a corner
 # with the drawing reports
-char_tables = $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/tables.json)
 REPORTS := $(addprefix build/reports/,$(addsuffix .toml,$(CELLS)))
 LIBERTY := $(foreach corner,$(CORNERS),build/lib/hfo_stdcell_$(corner).lib)
 VERILOG := $(addprefix build/verilog/,$(addsuffix .v,$(CELLS)))
@@ -123,26 +123,26 @@ $(VERILOG) &: build/lib/hfo_stdcell_typ_1p20V_25C.lib cells/plan.toml $(HFO)
 	$(HFO) verilog
 
 # width, antenna, pin-access, characterisation, energy-check and output-area summaries of the
-# drawn cells, committed under doc/reports
+# drawn cells, committed under doc/reports; a failing command leaves no summary
+define SUMMARY
+	{ echo "# written by make views ($(2))"; $(3); } > build/summaries/.$(1).txt
+	mv build/summaries/.$(1).txt build/summaries/$(1).txt
+endef
+
 summaries: cells $(TABLES) build/energy_check/run.log build/lib/hfo_stdcell_typ_1p20V_25C.lib
 	@mkdir -p build/summaries
-	{ echo "# written by make views (hfo energy-check)"; $(HFO) energy-check --bench build/energy_check/run.log --lib build/lib/hfo_stdcell_typ_1p20V_25C.lib; } > build/summaries/.energy.txt
-	mv build/summaries/.energy.txt build/summaries/energy.txt
-	{ echo "# written by make views (hfo char summary)"; $(HFO) char summary; } > build/summaries/.char.txt
-	mv build/summaries/.char.txt build/summaries/char.txt
-	{ echo "# written by make views (hfo report)"; $(HFO) report; } > build/summaries/.cells.txt
-	mv build/summaries/.cells.txt build/summaries/cells.txt
-	{ echo "# written by make views (hfo pins)"; for cell in $(CELLS); do $(HFO) pins $$cell || exit 1; done; } > build/summaries/.pins.txt
-	mv build/summaries/.pins.txt build/summaries/pins.txt
-	{ echo "# written by make views (hfo outputs)"; $(HFO) outputs; } > build/summaries/.outputs.txt
-	mv build/summaries/.outputs.txt build/summaries/outputs.txt
+	$(call SUMMARY,energy,hfo energy-check,$(HFO) energy-check --bench build/energy_check/run.log --lib build/lib/hfo_stdcell_typ_1p20V_25C.lib)
+	$(call SUMMARY,char,hfo char summary,$(HFO) char summary)
+	$(call SUMMARY,cells,hfo report,$(HFO) report)
+	$(call SUMMARY,pins,hfo pins,for cell in $(CELLS); do $(HFO) pins $$cell || exit 1; done)
+	$(call SUMMARY,outputs,hfo outputs,$(HFO) outputs)
 
 # copy the built views and reports over the committed ones after a change that moves them
-views: cells summaries $(LIBERTY) $(VERILOG)
+views: cells summaries wldec-check $(LIBERTY) $(VERILOG)
 	cp $(TEMPLATE) tech/
 	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
 	mkdir -p doc/reports lib verilog
-	cp build/summaries/cells.txt build/summaries/pins.txt build/summaries/char.txt build/summaries/energy.txt build/summaries/outputs.txt doc/reports/
+	cp build/summaries/*.txt doc/reports/
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 
@@ -153,9 +153,8 @@ test: cells summaries $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS)
 	cargo test --release --locked
 	$(HFO) verilog --check
 	$(PY) -m pytest -q tests
-	$(MAKE) energy-check
 	for cell in $(ENUMERATED); do $(HFO) enumerate $$cell || exit 1; done
-	cat build/summaries/pins.txt
+	cat build/summaries/energy.txt build/summaries/pins.txt
 	$(MAKE) wldec-check
 	signoff run signoff/hfo.toml
 	@echo "signoff/pending:"
