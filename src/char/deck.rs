@@ -137,13 +137,3 @@ pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, i
     writeln!(deck, ".end")?;
     Ok(deck)
 }
-
-/// Writes a file only when its text changes, so make does not rerun ngspice after a rebuild
-/// of hfo that left the deck as it was.
-pub fn write_if_changed(path: &Path, text: &str) -> Result<bool> {
-    if std::fs::read_to_string(path).map(|old| old == text).unwrap_or(false) {
-        return Ok(false);
-    }
-    crate::writer::write_text(path, text)?;
-    Ok(true)
-}

@@ -135,8 +135,9 @@ fn write_deck(folder: &Path, cell: &str, function: &Function, corner: &Corner, n
     // the run folder is build/char/RUN/CELL, three levels below the build folder
     let include = format!("../../../extracted/{cell}.spice");
     let text = deck::write(cell, function, corner, netlist, &include, points)?;
-    deck::write_if_changed(&folder.join("points.json"), &(serde_json::to_string_pretty(points)? + "\n"))?;
-    deck::write_if_changed(&folder.join("char.sp"), &text)?;
+    // an unchanged deck keeps its date, so make reruns no ngspice after a rebuild of hfo
+    crate::writer::write_text(&folder.join("points.json"), &(serde_json::to_string_pretty(points)? + "\n"))?;
+    crate::writer::write_text(&folder.join("char.sp"), &text)?;
     Ok(())
 }
 
