@@ -26,7 +26,6 @@ endif
 ENUMERATED := hfo_inv_3 hfo_invhs_4
 
 all: cells char
-all: build/wldec/6_final.gds
 
 .DELETE_ON_ERROR:
 
@@ -117,6 +116,7 @@ $(LIBERTY): build/lib/hfo_stdcell_%.lib: $$(call char_tables,$$*) $(REPORTS) cel
 	$(HFO) liberty $*
 
 all: $(LIBERTY) $(VERILOG)
+all: wldec access
 
 # the models take their delays from the typical corner, all in one run
 $(VERILOG) &: build/lib/hfo_stdcell_typ_1p20V_25C.lib cells/plan.toml $(HFO)
@@ -183,44 +183,76 @@ build/energy_check/run.log: benches/energy_check.sp benches/spice_run.py $(ENERG
 energy-check: build/energy_check/run.log build/lib/hfo_stdcell_typ_1p20V_25C.lib $(HFO)
 	$(HFO) energy-check --bench $< --lib build/lib/hfo_stdcell_typ_1p20V_25C.lib
 
-# demonstrator block wldec: ORFS places and routes the netlist of the drawn cells
+# demonstrator block wldec: ORFS places and routes the netlist of the drawn cells (hfo) and the
+# same netlist with their lower and higher kit neighbours (kit_low, kit_high)
+VARIANTS := hfo kit_low kit_high
 WLDEC := build/wldec
-WLDEC_FLOW := $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/wldec/config.mk \
-	WORK_HOME=$(CURDIR)/$(WLDEC) HFO_ROOT=$(CURDIR) HFO_CELLS="$(CELLS)"
-WLDEC_RESULTS := $(WLDEC)/results/ihp-sg13g2/wldec/base
+WLDEC_GDS := $(foreach variant,$(VARIANTS),$(WLDEC)/$(variant)/6_final.gds)
+WLDEC_RESULTS = $(WLDEC)/$*/results/ihp-sg13g2/wldec/base
 
-$(WLDEC)/wldec.v: cells/plan.toml block/wldec/netlist.py
-	python3 block/wldec/netlist.py --plan cells/plan.toml --out $@
+$(WLDEC)/%/wldec.v: cells/plan.toml block/wldec/netlist.py
+	python3 block/wldec/netlist.py --plan cells/plan.toml --variant $* --out $@
 
 # ORFS keeps its own dates, so the flow starts again from a clean folder
-$(WLDEC)/6_final.gds: $(WLDEC)/wldec.v $(wildcard block/wldec/*.mk block/wldec/*.tcl block/wldec/*.sdc) $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) \
+$(WLDEC)/%/6_final.gds: $(WLDEC)/%/wldec.v $(wildcard block/wldec/*.mk block/wldec/*.tcl block/wldec/*.sdc) $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) \
 		$(addprefix lef/,$(addsuffix .lef,$(CELLS))) lib/hfo_stdcell_typ_1p20V_25C.lib
-	rm -rf $(WLDEC)/results $(WLDEC)/logs $(WLDEC)/reports $(WLDEC)/objects
-	$(WLDEC_FLOW) -j1 MAKEFLAGS= finish
-	cp $(WLDEC_RESULTS)/6_final.odb $(WLDEC_RESULTS)/6_final.def $(WLDEC_RESULTS)/6_final.v $(WLDEC)/
+	rm -rf $(WLDEC)/$*/results $(WLDEC)/$*/logs $(WLDEC)/$*/reports $(WLDEC)/$*/objects
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/wldec/config.mk WORK_HOME=$(CURDIR)/$(WLDEC)/$* \
+		HFO_ROOT=$(CURDIR) HFO_CELLS="$(CELLS)" HFO_VARIANT=$* -j1 MAKEFLAGS= finish
+	cp $(WLDEC_RESULTS)/6_final.odb $(WLDEC_RESULTS)/6_final.def $(WLDEC_RESULTS)/6_final.v $(WLDEC)/$*/
 	cp $(WLDEC_RESULTS)/6_final.gds $@
 
-wldec: $(WLDEC)/6_final.gds
+# flat R and C extraction of each routed variant, for the access simulation
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: wldec wldec-check
+$(WLDEC)/%/extracted/wldec.spice: $(WLDEC)/%/6_final.gds block/wldec/extract.tcl
+	rm -rf $(@D)
+	HFO_GDS=$< HFO_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) block/wldec/extract.tcl < /dev/null > $(WLDEC)/$*/extract.log 2>&1 \
+		|| { tail -20 $(WLDEC)/$*/extract.log; exit 1; }
+	test -s $@ && test -s $(@D)/instances.txt
+
+# one access per address of each variant at each corner, one ngspice process each
+ACCESS := build/access
+ADDRESSES := 0 1 2 3 4 5 6 7
+ACCESS_RUNS := $(foreach variant,$(VARIANTS),$(foreach corner,$(CORNERS),$(foreach address,$(ADDRESSES),$(ACCESS)/$(variant)/$(corner)/$(address)/access.txt)))
+
+define ACCESS_RUN
+$(ACCESS)/$(1)/$(2)/$(3)/access.txt: $(WLDEC)/$(1)/extracted/wldec.spice benches/access.sp benches/access.py benches/spice_run.py
+	rm -rf $$(@D)
+	python3 benches/access.py --netlist $$< --variant $(1) --corner $(2) --address $(3) --out $$(@D)
+endef
+$(foreach variant,$(VARIANTS),$(foreach corner,$(CORNERS),$(foreach address,$(ADDRESSES),$(eval $(call ACCESS_RUN,$(variant),$(corner),$(address))))))
+
+access: $(ACCESS_RUNS)
+
+wldec: $(WLDEC_GDS)
+
+.PHONY: wldec wldec-check access
 
 # PYTHON_EXE names a Python with KLayout's module (.ci/run sets it), which reads the SRAM GDS
-
-wldec-check: $(WLDEC)/6_final.gds
+wldec-check: $(WLDEC_GDS) $(ACCESS_RUNS)
 	@mkdir -p build/summaries
 	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name a Python with KLayout))$(PYTHON_EXE) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram > build/summaries/.wldec_bitcell.txt
 	mv build/summaries/.wldec_bitcell.txt build/summaries/wldec_bitcell.txt
-	{ echo "# written by make wldec-check (block/wldec/check_wordlines.py)"; \
-		python3 block/wldec/check_wordlines.py --def $(WLDEC)/6_final.def; } > build/summaries/.wldec_wordlines.txt
-	mv build/summaries/.wldec_wordlines.txt build/summaries/wldec_wordlines.txt
-	cat build/summaries/wldec_bitcell.txt build/summaries/wldec_wordlines.txt
-	{ echo "# written by make wldec-check (block/wldec/check_instances.py)"; \
-		python3 block/wldec/check_instances.py --netlist $(WLDEC)/wldec.v --final $(WLDEC)/6_final.v; } > build/summaries/.wldec_instances.txt
-	mv build/summaries/.wldec_instances.txt build/summaries/wldec_instances.txt
-	cat build/summaries/wldec_instances.txt
-	openroad -python -no_init block/wldec/access_report.py --odb $(WLDEC)/6_final.odb \
-		--log $(WLDEC)/logs/ihp-sg13g2/wldec/base/5_2_route.log --out build/summaries/wldec_access.txt
-	cat build/summaries/wldec_access.txt
+	cat build/summaries/wldec_bitcell.txt
+	failed=0; for variant in $(VARIANTS); do \
+		{ echo "# written by make wldec-check (block/wldec/check_wordlines.py), variant $$variant"; \
+			python3 block/wldec/check_wordlines.py --def $(WLDEC)/$$variant/6_final.def || failed=1; } > build/summaries/.wldec_wordlines_$$variant.txt; \
+		mv build/summaries/.wldec_wordlines_$$variant.txt build/summaries/wldec_wordlines_$$variant.txt; \
+		cat build/summaries/wldec_wordlines_$$variant.txt; \
+		{ echo "# written by make wldec-check (block/wldec/check_instances.py), variant $$variant"; \
+			python3 block/wldec/check_instances.py --netlist $(WLDEC)/$$variant/wldec.v --final $(WLDEC)/$$variant/6_final.v || failed=1; } \
+			> build/summaries/.wldec_instances_$$variant.txt; \
+		mv build/summaries/.wldec_instances_$$variant.txt build/summaries/wldec_instances_$$variant.txt; \
+		cat build/summaries/wldec_instances_$$variant.txt; \
+		openroad -python -no_init block/wldec/pin_access.py --odb $(WLDEC)/$$variant/6_final.odb \
+			--log $(WLDEC)/$$variant/logs/ihp-sg13g2/wldec/base/5_2_route.log --out build/summaries/wldec_pin_access_$$variant.txt || failed=1; \
+		cat build/summaries/wldec_pin_access_$$variant.txt; \
+	done; \
+	python3 benches/access_report.py --runs $(ACCESS) --variants $(VARIANTS) --corners $(CORNERS) > build/summaries/.wldec_access_study.txt || failed=1; \
+	mv build/summaries/.wldec_access_study.txt build/summaries/wldec_access_study.txt; \
+	cat build/summaries/wldec_access_study.txt; \
+	exit $$failed
 
 clean:
 	rm -rf build

@@ -10,8 +10,12 @@ rise selects a word line and its fall resets every line, so it goes through our 
 The word line's rising edge is the critical one, and the line driver starts with
 hfo_invhs_4, whose trip point is skewed towards VDD as in the article's word-line driver.
 
-This is the central stage of the block, in its ``hfo`` variant only. It is placed and routed by
-ORFS and is the block that signoff's routed check judges.
+The block is built in three variants with the same netlist, floorplan, pins and word lines.
+``hfo`` uses our cells, and ``kit_low`` and ``kit_high`` replace each of our cells with its lower
+or higher kit neighbour, so that the access figures below compare what the cells give a
+decoder. ORFS places and routes all three, and the ``hfo`` variant is the block that
+signoff's routed check judges. The netlist is the central stage, built from the four central
+cells.
 
 Ports
 -----
@@ -29,7 +33,7 @@ Word line k is selected when A equals k and EN is high.
 Cells and roles
 ---------------
 
-``block/wldec/netlist.py`` writes the netlist (``build/wldec/wldec.v``) from the cells that
+``block/wldec/netlist.py`` writes the netlist (``build/wldec/hfo/wldec.v``) from the cells that
 ``cells/plan.toml`` marks as drawn, so the block always uses exactly the drawn cells. Each role
 takes the first drawn cell of its list:
 
@@ -48,6 +52,24 @@ clock buffer joins the enable chain, so a drawn hfo_clkbuf_3 goes in front of hf
 The generator stops with an error when a drawn cell of ours has no role, because signoff's
 routed check needs every drawn cell in the block. The roles of the cells drawn after the
 central four (the larger inverters and buffers in the line drivers) are not written yet.
+
+With ``--variant kit_low`` or ``--variant kit_high`` the generator writes the same netlist
+with every cell of ours replaced by the first or the last kit neighbour that
+``cells/plan.toml`` gives it. Our skewed inverter has the one neighbour sg13g2_inv_4, and a
+clock buffer has the plain buffers of its drive as neighbours:
+
+==============  ==============  ==============
+hfo             kit_low         kit_high
+==============  ==============  ==============
+hfo_buf_6       sg13g2_buf_4    sg13g2_buf_8
+hfo_inv_3       sg13g2_inv_2    sg13g2_inv_4
+hfo_clkbuf_6    sg13g2_buf_4    sg13g2_buf_8
+hfo_invhs_4     sg13g2_inv_4    sg13g2_inv_4
+==============  ==============  ==============
+
+A kit variant at drive 1 would leave the sizing to repair_design, which mends slew and
+capacitance but does not size for speed, so the comparison would show the sizing and not the
+cells (the second design review, case 1). The variants therefore take the neighbour drives.
 
 Word line
 ---------
@@ -68,17 +90,31 @@ stated line              128 bit cells, 359.68 um, with the gates of 128 bit cel
                          devices) at its far end
 =======================  ======================================================================
 
-The gates are the load of the access bench, which is not built yet. They are not set in the
-SDC, because repair_design would then buffer the word lines.
+The gates are the far-end load of the access bench, where they are a capacitor of 105 fF at
+each word-line pin. ``benches/wordline_load.sp`` gives that figure at typ_1p20V_25C: it
+integrates the charge into the gates of 128 sg13_lv_nmos access devices with a stored 0 and
+128 with a stored 1, both on bit lines precharged to VDD, while the line rises from 0 to VDD.
+A hand estimate from the model's oxide thickness (2.24 nm) and overlap length (29.4 nm), with
+a saturated channel above a 0.4 V threshold on the stored-0 side, gives 103.8 fF, and
+``tests/test_access.py`` holds the stated value to both. The load is not set in the SDC,
+because repair_design would then buffer the word lines.
 
 Floorplan
 ---------
 
-The die is 120.96 by 381.78 um, with the core from (17.28, 18.90) to (103.68, 362.88) um
-(91 rows of 3.78 um). Its height follows the stated line. The line drivers sit on the bottom
-row at y = 18.90 um, where their output via lands about 2 um up, and the word-line pins sit
-on the top edge, so each line runs about 361 um on Metal2. Note that a line may be longer
-than the stated length by up to one row, and the check allows for that.
+The die is 120.96 by 381.78 um. Its height follows the stated line. The core holds 20 rows of
+3.78 um, from (17.28, 18.90) to (103.68, 94.50) um, and above it the word lines run on over the
+die where the array would sit. The line drivers sit on the bottom row at y = 18.90 um, where
+their output via lands about 2 um up, and the word-line pins sit on the top edge, so each line
+runs about 361 um on Metal2. Note that a line may be longer than the stated length by up to
+one row, and the check allows for that.
+
+A placement blockage covers the core above the drivers' row, from the first driver's left
+edge to the last driver's right edge, so that no cell sits under a word line. Without it, in
+the first ``kit_high`` run, detailed routing met the predecode cells' pin access under WL[3]
+and left that line with four jogs and 363.84 um of Metal2, over the check's allowance; the
+DEF of that line is kept as a test case. With the blockage, the logic is placed to the left of
+the drivers.
 
 A POST_FLOORPLAN hook places drv0 to drv7 FIRM at x = 34.08 + 6.72 k um, before global
 placement, and places WL[k] on Metal2 at x = 35.70 + 6.72 k um. The step of 14 sites is a
@@ -93,9 +129,11 @@ dont_touch on every instance of the netlist. global_connect skips dont_touch ins
 it again.
 
 The ORFS files are ``block/wldec/config.mk``, ``constraint.sdc``, ``pre_floorplan.tcl``,
-``post_floorplan.tcl`` and ``pdn.tcl``. ``make wldec`` runs the flow into ``build/wldec/``
-with OR_SEED 1, and global placement in ORFS has no seed. Two runs gave the same DEF and
-netlist.
+``post_floorplan.tcl`` and ``pdn.tcl``. ``make wldec`` runs the flow once for each variant,
+into ``build/wldec/VARIANT/``, with OR_SEED 1; global placement in ORFS has no seed. Two runs
+of the ``hfo`` variant gave the same DEF and netlist. ``HFO_VARIANT`` picks the netlist, and
+in the kit variants our cells are loaded but listed in DONT_USE_CELLS, so that repair_design
+has only the kit's drives.
 
 Checks
 ------

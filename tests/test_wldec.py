@@ -69,9 +69,43 @@ def test_project_plan_gives_its_drawn_cells():
     assert {cell for cell in cells_of(text) if cell.startswith("hfo_")} == set(drawn)
 
 
+def variant(name, plan="plan_central.toml"):
+    text = (CASES / plan).read_text()
+    return netlist.netlist(netlist.drawn_cells(text), name, netlist.neighbours(text))
+
+
+@pytest.mark.parametrize("name, cells", [
+    ("kit_low", {"pre_t0": "sg13g2_buf_4", "pre_c0": "sg13g2_inv_2", "en_buf1": "sg13g2_buf_4", "drv0": "sg13g2_inv_4"}),
+    ("kit_high", {"pre_t0": "sg13g2_buf_8", "pre_c0": "sg13g2_inv_4", "en_buf1": "sg13g2_buf_8", "drv0": "sg13g2_inv_4"}),
+])
+def test_kit_variants_take_the_neighbours(name, cells):
+    text = variant(name)
+    for instance, cell in cells.items():
+        assert re.search(rf"^\s*{cell} {instance} \(", text, re.M), (instance, cell)
+    assert not any(cell.startswith("hfo_") for cell in cells_of(text))
+
+
+def test_kit_variant_keeps_the_netlist():
+    strip = lambda text: [re.sub(r"^\s*\w+ ", "", line) for line in text.splitlines()[1:]]
+    assert strip(variant("kit_low")) == strip(variant("hfo")) == strip(variant("kit_high"))
+
+
+def test_unknown_variant_fails():
+    with pytest.raises(netlist.PlanError, match="nokit"):
+        variant("nokit")
+
+
+def test_cell_without_neighbour_fails():
+    text = (CASES / "plan_central.toml").read_text()
+    kit = netlist.neighbours(text)
+    kit["hfo_inv_3"] = []
+    with pytest.raises(netlist.PlanError, match="hfo_inv_3 has no kit neighbour"):
+        netlist.netlist(netlist.drawn_cells(text), "kit_low", kit)
+
+
 # word-line check
 
-@pytest.mark.parametrize("case", ["wordlines_pass.def", "wordlines_exact.def", "wordlines_row_over.def"])
+@pytest.mark.parametrize("case", ["wordlines_pass.def", "wordlines_exact.def", "wordlines_row_over.def", "wordlines_patch.def"])
 def test_wordlines_pass(case):
     result = run("check_wordlines.py", "--def", CASES / case)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -82,6 +116,7 @@ def test_wordlines_pass(case):
     ("wordlines_long.def", "WL[6]: 363.47 um on Metal2, over"),
     ("wordlines_metal4.def", "WL[3]: 181.60 um on Metal4"),
     ("wordlines_missing.def", "WL[7]: missing"),
+    ("wordlines_jogs.def", "WL[3]: 363.84 um on Metal2, over"),
 ])
 def test_wordlines_fail(case, says):
     result = run("check_wordlines.py", "--def", CASES / case)

@@ -2,21 +2,28 @@ export PLATFORM = ihp-sg13g2
 export DESIGN_NAME = wldec
 export DESIGN_NICKNAME = wldec
 
-export SYNTH_NETLIST_FILES = $(HFO_ROOT)/build/wldec/wldec.v
-export VERILOG_FILES = $(HFO_ROOT)/build/wldec/wldec.v
+# variant: hfo, kit_low or kit_high (block/wldec/netlist.py)
+HFO_VARIANT ?= hfo
+export SYNTH_NETLIST_FILES = $(HFO_ROOT)/build/wldec/$(HFO_VARIANT)/wldec.v
+export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 export SDC_FILE = $(HFO_ROOT)/block/wldec/constraint.sdc
 
 export ADDITIONAL_LEFS = $(foreach cell,$(HFO_CELLS),$(HFO_ROOT)/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(HFO_ROOT)/lib/hfo_stdcell_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
+# our cells stay loaded in the kit variants, so that repair_design can be kept off them
+ifneq ($(HFO_VARIANT),hfo)
+export DONT_USE_CELLS += $(HFO_CELLS)
+endif
 export ADDITIONAL_GDS = $(HFO_ROOT)/build/gds/hfo_inv_3.gds \
                         $(HFO_ROOT)/build/gds/hfo_invhs_4.gds \
                         $(HFO_ROOT)/build/gds/hfo_buf_6.gds \
                         $(HFO_ROOT)/build/gds/hfo_clkbuf_6.gds
 
-# die height from the word line (128 bit cells of 2.81 um) above the bottom row
+# die height from the word line (128 bit cells of 2.81 um) above the bottom row; the rows stop
+# at 20, and the word lines run on up over the die where the array would be
 export DIE_AREA = 0 0 120.96 381.78
-export CORE_AREA = 17.28 18.9 103.68 362.88
+export CORE_AREA = 17.28 18.9 103.68 94.5
 
 export PLACE_DENSITY = 0.60
 export GPL_TIMING_DRIVEN = 0

@@ -18,6 +18,9 @@ ROLES = {
 }
 ENABLE_CHAIN = ["hfo_clkbuf_3", "hfo_clkbuf_6"]
 
+# kit_low and kit_high take every cell of ours from its first and last kit neighbour
+VARIANTS = ("hfo", "kit_low", "kit_high")
+
 PINS = {
     "inv": ("A", "Y"),
     "buf": ("A", "X"),
@@ -36,6 +39,26 @@ def drawn_cells(plan_text):
     except tomllib.TOMLDecodeError as error:
         raise PlanError(f"plan unreadable: {error}")
     return [cell["name"] for cell in plan.get("cell", []) if cell.get("drawn")]
+
+
+def neighbours(plan_text):
+    try:
+        plan = tomllib.loads(plan_text)
+    except tomllib.TOMLDecodeError as error:
+        raise PlanError(f"plan unreadable: {error}")
+    return {cell["name"]: cell.get("neighbours", []) for cell in plan.get("cell", [])}
+
+
+def stand_in(cell, variant, kit):
+    """The cell that takes the place of one of ours in a variant."""
+    if variant == "hfo":
+        return cell
+    if variant not in VARIANTS:
+        raise PlanError(f"no variant {variant} (one of {', '.join(VARIANTS)})")
+    choices = kit.get(cell)
+    if not choices:
+        raise PlanError(f"{cell} has no kit neighbour in the plan")
+    return choices[0] if variant == "kit_low" else choices[-1]
 
 
 def pins(cell):
@@ -63,10 +86,15 @@ def choose(drawn):
     return chosen
 
 
-def netlist(drawn):
+def netlist(drawn, variant="hfo", kit=None):
     chosen = choose(drawn)
+    kit = kit or {}
+
+    def cell_of(role_cell):
+        return stand_in(role_cell, variant, kit)
+
     lines = [
-        "// written by block/wldec/netlist.py from cells/plan.toml",
+        f"// written by block/wldec/netlist.py from cells/plan.toml, variant {variant}",
         "module wldec (A, EN, WL);",
         f"  input [{ADDRESS_BITS - 1}:0] A;",
         "  input EN;",
@@ -83,17 +111,17 @@ def netlist(drawn):
     for bit in range(ADDRESS_BITS):
         cell = chosen["predecode_true"]
         pin_in, pin_out = pins(cell)
-        lines.append(f"  {cell} pre_t{bit} (.{pin_in}(A[{bit}]), .{pin_out}(a_t{bit}));")
+        lines.append(f"  {cell_of(cell)} pre_t{bit} (.{pin_in}(A[{bit}]), .{pin_out}(a_t{bit}));")
         cell = chosen["predecode_complement"]
         pin_in, pin_out = pins(cell)
-        lines.append(f"  {cell} pre_c{bit} (.{pin_in}(A[{bit}]), .{pin_out}(a_c{bit}));")
+        lines.append(f"  {cell_of(cell)} pre_c{bit} (.{pin_in}(A[{bit}]), .{pin_out}(a_c{bit}));")
     lines.append("")
 
     # enable
     source = "EN"
     for stage, cell in enumerate(chosen["enable"], start=1):
         pin_in, pin_out = pins(cell)
-        lines.append(f"  {cell} en_buf{stage} (.{pin_in}({source}), .{pin_out}(en_{stage}));")
+        lines.append(f"  {cell_of(cell)} en_buf{stage} (.{pin_in}({source}), .{pin_out}(en_{stage}));")
         source = f"en_{stage}"
     lines.append("")
 
@@ -105,7 +133,7 @@ def netlist(drawn):
         )
         cell = chosen["line_driver"]
         pin_in, pin_out = pins(cell)
-        lines.append(f"  {cell} drv{line} (.{pin_in}(sel_n{line}), .{pin_out}(WL[{line}]));")
+        lines.append(f"  {cell_of(cell)} drv{line} (.{pin_in}(sel_n{line}), .{pin_out}(WL[{line}]));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -113,10 +141,12 @@ def netlist(drawn):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plan", default="cells/plan.toml")
+    parser.add_argument("--variant", default="hfo", choices=VARIANTS)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     try:
-        text = netlist(drawn_cells(Path(args.plan).read_text()))
+        plan_text = Path(args.plan).read_text()
+        text = netlist(drawn_cells(plan_text), args.variant, neighbours(plan_text))
     except (OSError, PlanError) as error:
         sys.exit(f"wldec netlist: {error}")
     # an unchanged netlist keeps its date, so ORFS does not run again for it

@@ -24,3 +24,10 @@ for {set index 0} {$index < [llength $inputs]} {incr index} {
   place_pin -pin_name [lindex $inputs $index] -layer Metal3 \
     -location [list 0 [expr {30.24 + 10.08 * $index}]] -pin_size {0.6 0.2} -force_to_die_boundary
 }
+
+# no cell under the word lines above the drivers' row, so that no pin access crosses a line
+set last_x [expr {$first_x + 7 * $pitch + [[[$block findInst drv7] getMaster] getWidth] / double($dbu)}]
+set row_top [expr {$row_y + 3.78}]
+set core_top [expr {double([[$block getCoreArea] yMax]) / $dbu}]
+odb::dbBlockage_create $block [expr {round($first_x * $dbu)}] [expr {round($row_top * $dbu)}] \
+  [expr {round($last_x * $dbu)}] [expr {round($core_top * $dbu)}]

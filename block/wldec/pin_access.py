@@ -64,7 +64,7 @@ def main():
     if not rows:
         sys.exit(f"access report: no access points in {args.odb}")
 
-    lines = ["# written by make wldec-check (block/wldec/access_report.py)"]
+    lines = ["# written by make wldec-check (block/wldec/pin_access.py)"]
     lines.append("pin access points per pin, mean over unique instance patterns")
     lines.append(f"{'cell':<18}{'pin':<6}{'patterns':>9}{'points':>8}")
     for master, pin, patterns, points in rows:

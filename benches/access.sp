@@ -1,0 +1,51 @@
+wldec access: one read access of the extracted block, EN high then low with the address held
+.lib cornerMOSlv.lib mos_tt
+
+* benches/access.py adds the extracted block, the corner and the address bits a0 to a2, and
+* names the selected word line in the measures below
+.param vdd=1.2
+.option rshunt=1e12
+
+* Magic leaves a few metal pieces unconnected (marked FLOATING); the shunt above gives them a
+* DC path. 1e12 ohm on every node draws well under a femtojoule in this window.
+
+* word-line load: the gates of 128 bit cells (256 access devices), from benches/wordline_load.sp
+.param wl_load=105f
+
+* EN ramps 0 to vdd in 100 ps / 0.6, so 100 ps from 20 % to 80 %; the energy is integrated
+* from 0.25 ns to 5.5 ns
+.param ramp={100p/0.6}
+.param en_rise=0.5n
+.param en_fall=3n
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+va0 a0 0 {a0*vdd}
+va1 a1 0 {a1*vdd}
+va2 a2 0 {a2*vdd}
+ven en 0 pwl(0 0 {en_rise} 0 {en_rise+ramp} {vdd} {en_fall} {vdd} {en_fall+ramp} 0)
+
+xblock wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 a0 a1 a2 en VDD VSS wldec
+cload0 wl0 0 {wl_load}
+cload1 wl1 0 {wl_load}
+cload2 wl2 0 {wl_load}
+cload3 wl3 0 {wl_load}
+cload4 wl4 0 {wl_load}
+cload5 wl5 0 {wl_load}
+cload6 wl6 0 {wl_load}
+cload7 wl7 0 {wl_load}
+
+.control
+tran 10p 5.5n
+* tmax stays at 10 ps; 1 ps steps gave the same delays within 0.05 % and took eight times longer
+
+let selected = v(@SELECTED@)
+let others = @OTHERS@
+meas tran delay_rise trig v(en) val=@HALF@ rise=1 targ selected val=@HALF@ rise=1
+meas tran delay_fall trig v(en) val=@HALF@ fall=1 targ selected val=@HALF@ fall=1
+meas tran charge integ i(vdd) from=0.25n to=5.5n
+meas tran selected_high max selected from=0.5n to=3n
+meas tran selected_end find selected at=5.5n
+meas tran others_max max others
+.endc
+.end

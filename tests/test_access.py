@@ -1,0 +1,175 @@
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases" / "access_runs"
+sys.path.insert(0, str(BENCHES))
+
+import access  # noqa: E402
+import access_report  # noqa: E402
+import spice_run  # noqa: E402
+
+TYP = spice_run.CORNERS["typ_1p20V_25C"]
+SLOW = spice_run.CORNERS["slow_1p08V_25C"]
+
+LOG = """delay_rise          =  3.120000e-10 targ=  9.0e-10 trig=  5.8e-10
+delay_fall          =  2.500000e-10 targ=  3.3e-09 trig=  3.08e-09
+charge              =  -3.660000e-13 from=  2.5e-10 to=  5.5e-09
+selected_high       =  1.199000e+00 at=  2.9e-09
+selected_end        =  1.000000e-03
+others_max          =  4.000000e-03 at=  1.7e-09
+"""
+
+
+# deck
+
+def test_deck_fills_the_selected_line_and_address():
+    text = access.deck(access.DECK.read_text(), "/tmp/wldec.spice", TYP, 5)
+    assert ".param a0=1 a1=0 a2=1" in text
+    assert "let selected = v(wl5)" in text
+    assert "v(wl5)" not in text.split("let others =")[1].splitlines()[0]
+    assert "val=0.6 rise=1" in text
+    assert "@" not in text
+
+
+def test_deck_at_slow_takes_half_its_vdd():
+    text = access.deck(access.DECK.read_text(), "/tmp/wldec.spice", SLOW, 0)
+    assert "val=0.54 fall=1" in text
+    assert ".lib cornerMOSlv.lib mos_ss" in text
+
+
+@pytest.mark.parametrize("address", [-1, 8])
+def test_deck_refuses_an_address_outside_the_block(address):
+    with pytest.raises(access.AccessError):
+        access.deck(access.DECK.read_text(), "/tmp/wldec.spice", TYP, address)
+
+
+def test_deck_with_an_unknown_field_fails():
+    with pytest.raises(access.AccessError, match="field"):
+        access.deck(access.DECK.read_text() + "* @LOAD@\n", "/tmp/wldec.spice", TYP, 0)
+
+
+# measures and figures
+
+def test_figures_in_ps_and_fj():
+    result = access.figures(access.measures(LOG), 1.2)
+    assert result["delay_rise_ps"] == pytest.approx(312.0)
+    assert result["delay_fall_ps"] == pytest.approx(250.0)
+    # 0.366 pC from 1.2 V
+    assert result["energy_fj"] == pytest.approx(439.2)
+
+
+def test_missing_measure_fails():
+    with pytest.raises(access.AccessError, match="others_max"):
+        access.measures(LOG.replace("others_max", "other_max"))
+
+
+def test_garbled_measure_fails():
+    with pytest.raises(access.AccessError, match="not a number"):
+        access.measures(LOG.replace("3.120000e-10", "3.12x-10"))
+
+
+@pytest.mark.parametrize("name, value, says", [
+    ("selected_high", "1.07", "reaches only"),
+    ("selected_end", "0.13", "still at"),
+    ("others_max", "0.13", "other word lines"),
+])
+def test_wrong_word_line_behaviour_fails(name, value, says):
+    found = access.measures(LOG)
+    found[name] = float(value)
+    with pytest.raises(access.AccessError, match=says):
+        access.figures(found, 1.2)
+
+
+def test_just_inside_the_margin_passes():
+    found = access.measures(LOG)
+    found.update(selected_high=1.081, selected_end=0.119, others_max=0.119)
+    access.figures(found, 1.2)
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = subprocess.run(
+        [sys.executable, str(BENCHES / "access.py"), "--netlist", str(tmp_path / "none.spice"), "--variant", "hfo",
+         "--corner", "typ_1p20V_25C", "--address", "0", "--out", str(tmp_path / "run")],
+        capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+    assert "no extracted netlist" in result.stderr
+
+
+# report
+
+def runs_with(delays):
+    return {address: {"delay_rise_ps": rise, "delay_fall_ps": fall, "energy_fj": 100.0} for address, (rise, fall) in delays.items()}
+
+
+@pytest.mark.parametrize("delays, rise, fall", [
+    ({0: (300.0, 200.0), 1: (310.0, 190.0)}, 1, 0),
+    ({0: (310.0, 190.0), 1: (300.0, 200.0)}, 0, 1),
+])
+def test_slowest_access_in_both_orders(delays, rise, fall):
+    runs = runs_with(delays)
+    assert access_report.slowest(runs, "delay_rise_ps")[0] == rise
+    assert access_report.slowest(runs, "delay_fall_ps")[0] == fall
+
+
+def test_mean_of_two_accesses():
+    assert access_report.mean(runs_with({0: (300.0, 200.0), 1: (310.0, 190.0)}), "delay_rise_ps") == pytest.approx(305.0)
+
+
+def report(folder):
+    return subprocess.run(
+        [sys.executable, str(BENCHES / "access_report.py"), "--runs", str(folder), "--variants", "hfo",
+         "--corners", "typ_1p20V_25C", "--addresses", "2"],
+        capture_output=True, text=True,
+    )
+
+
+def test_report_of_two_accesses():
+    result = report(CASES / "pass")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^mean\s+305\.0\s+195\.0\s+420\.0$", result.stdout, re.M)
+    assert "slowest hfo: rise at address 1 (310.0 ps), fall at address 0 (200.0 ps)" in result.stdout
+
+
+@pytest.mark.parametrize("case, says", [("missing", "No such file"), ("garbled", "is not a number"), ("short", "no energy_fj")])
+def test_report_with_a_bad_run_fails(case, says):
+    result = report(CASES / case)
+    assert result.returncode != 0
+    assert says in result.stderr
+
+
+# word-line load
+
+WORDLINE_LOAD = re.compile(r"(?m)^load_ff\s*=\s*(\S+)")
+
+
+def test_stated_word_line_load_is_the_bench_figure(tmp_path):
+    stated = re.search(r"(?m)^\.param wl_load=([\d.]+)f", (BENCHES / "access.sp").read_text())
+    assert stated
+    shutil.copy(spice_run.kit_folder() / ".spiceinit", tmp_path / ".spiceinit")
+    shutil.copy(BENCHES / "wordline_load.sp", tmp_path / "deck.sp")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    measured = WORDLINE_LOAD.search(done.stdout)
+    assert measured, done.stdout + done.stderr
+    assert float(stated.group(1)) == pytest.approx(float(measured.group(1)), rel=0.02)
+
+
+def test_word_line_load_by_hand():
+    # toxo 2.2404 nm and lov 29.4 nm from the kit's sg13_lv_nmos parameters; threshold taken as 0.4 V
+    cox = 3.9 * 8.854e-12 / 2.2404e-9 * 1e3  # fF per um2
+    width, length, overlap, vdd, threshold = 0.3, 0.13, 0.0294, 1.2, 0.4
+    overlaps = 2 * width * overlap * cox
+    # the stored-0 device forms a saturated channel (2/3 of the gate charge) above threshold
+    channel = 2 / 3 * width * length * cox * (vdd - threshold) / vdd
+    by_hand = 128 * (overlaps + channel) + 128 * overlaps
+    stated = float(re.search(r"(?m)^\.param wl_load=([\d.]+)f", (BENCHES / "access.sp").read_text()).group(1))
+    assert stated == pytest.approx(by_hand, rel=0.25)
