@@ -194,7 +194,7 @@ $(WLDEC)/%/wldec.v: cells/plan.toml block/wldec/netlist.py
 	python3 block/wldec/netlist.py --plan cells/plan.toml --variant $* --out $@
 
 # ORFS keeps its own dates, so the flow starts again from a clean folder
-$(WLDEC)/%/6_final.gds: $(WLDEC)/%/wldec.v $(wildcard block/wldec/*.mk block/wldec/*.tcl block/wldec/*.sdc) $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) \
+$(WLDEC)/%/6_final.gds: $(WLDEC)/%/wldec.v $(addprefix block/wldec/,config.mk constraint.sdc pre_floorplan.tcl post_floorplan.tcl pdn.tcl) $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) \
 		$(addprefix lef/,$(addsuffix .lef,$(CELLS))) lib/hfo_stdcell_typ_1p20V_25C.lib
 	rm -rf $(WLDEC)/$*/results $(WLDEC)/$*/logs $(WLDEC)/$*/reports $(WLDEC)/$*/objects
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/wldec/config.mk WORK_HOME=$(CURDIR)/$(WLDEC)/$* \
@@ -202,13 +202,14 @@ $(WLDEC)/%/6_final.gds: $(WLDEC)/%/wldec.v $(wildcard block/wldec/*.mk block/wld
 	cp $(WLDEC_RESULTS)/6_final.odb $(WLDEC_RESULTS)/6_final.def $(WLDEC_RESULTS)/6_final.v $(WLDEC)/$*/
 	cp $(WLDEC_RESULTS)/6_final.gds $@
 
-# flat R and C extraction of each routed variant, for the access simulation
+# flat R and C extraction of each routed variant, for the access simulation; Magic runs in the
+# output folder because extresist writes its node file in the current one
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 $(WLDEC)/%/extracted/wldec.spice: $(WLDEC)/%/6_final.gds block/wldec/extract.tcl
-	rm -rf $(@D)
-	HFO_GDS=$< HFO_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) block/wldec/extract.tcl < /dev/null > $(WLDEC)/$*/extract.log 2>&1 \
-		|| { tail -20 $(WLDEC)/$*/extract.log; exit 1; }
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && HFO_GDS=$(CURDIR)/$< HFO_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/block/wldec/extract.tcl \
+		< /dev/null > ../extract.log 2>&1 || { tail -20 ../extract.log; exit 1; }
 	test -s $@ && test -s $(@D)/instances.txt
 
 # one access per address of each variant at each corner, one ngspice process each
@@ -224,6 +225,9 @@ endef
 $(foreach variant,$(VARIANTS),$(foreach corner,$(CORNERS),$(foreach address,$(ADDRESSES),$(eval $(call ACCESS_RUN,$(variant),$(corner),$(address))))))
 
 access: $(ACCESS_RUNS)
+
+# the second measurements in tests/test_access_parasitics.py read the runs
+test: $(ACCESS_RUNS)
 
 wldec: $(WLDEC_GDS)
 

@@ -118,9 +118,11 @@ the drivers.
 
 A POST_FLOORPLAN hook places drv0 to drv7 FIRM at x = 34.08 + 6.72 k um, before global
 placement, and places WL[k] on Metal2 at x = 35.70 + 6.72 k um. The step of 14 sites is a
-multiple of the Metal2 pitch (0.42 um), so each driver's output column lies on a Metal2 track,
-and the first driver clears the TopMetal1 stripe of the platform's grid. The input pins are
-placed in the same hook, so ORFS skips its pin placement.
+multiple of the Metal2 pitch (0.42 um), so hfo_invhs_4's output column lies on a Metal2 track
+under its pin, and the first driver clears the TopMetal1 stripe of the platform's grid.
+sg13g2_inv_4 has no output column at that offset, so in the kit variants each line leaves its
+driver 0.84 um to the right and jogs back to the pin track once. The input pins are placed in
+the same hook, so ORFS skips its pin placement.
 
 ORFS changes the netlist before any late hook: floorplan.tcl runs remove_buffers or
 repair_timing with unbuffer, sizeup and swap. A PRE_FLOORPLAN hook therefore sets
@@ -138,7 +140,7 @@ has only the kit's drives.
 Checks
 ------
 
-``make wldec-check`` runs our two checks on the routed block and writes the reports, and
+``make wldec-check`` runs our two checks on every routed variant and writes the reports, and
 ``make test`` calls it before signoff.
 
 ==================  ===========================================================================
@@ -152,51 +154,166 @@ instances           every instance of ``wldec.v`` is in ``6_final.v`` with its c
 ==================  ===========================================================================
 
 A check that cannot read its input fails. The tests in ``tests/test_wldec.py`` run the
-word-line check on fixtures in ``tests/cases/wldec/``: a line 0.01 um short, one exactly at the length, one a row
-over and one 0.01 um past that, a line partly on Metal4, a missing line, a garbled and a
-missing DEF. The instance check is run on a netlist missing drv6, one with pre_c1 as
-sg13g2_inv_4, one with an inserted buffer (which passes), an unreadable and a missing file.
+word-line check on fixtures in ``tests/cases/wldec/``: a line 0.01 um short, one exactly at
+the length, one a row over and one 0.01 um past that, a line partly on Metal4, a missing line,
+the jogged WL[3] of the first ``kit_high`` run, a line with a patch rectangle (which adds no
+length), a garbled and a missing DEF. The instance check is run on a netlist missing drv6,
+one with pre_c1 as sg13g2_inv_4, one with an inserted buffer (which passes), an unreadable
+and a missing file. The generator's kit variants are tested for their cells, for keeping
+every connection of the ``hfo`` netlist, and for failing on an unknown variant or a cell
+with no neighbour.
 
-``block/wldec/access_report.py`` runs in ``openroad -python`` on the final ODB and the
+``block/wldec/pin_access.py`` runs in ``openroad -python`` on the final ODB and the
 detailed-routing log. It gives the access points per pin that detailed routing kept, as a mean
 over each cell's unique instance patterns, the pins with none, the violations after each
 detailed-routing iteration, and it fails if any supply pin was left without a net.
 
+Access study
+------------
+
+Each routed GDS is extracted by Magic with ``block/wldec/extract.tcl`` (``make`` writes
+``build/wldec/VARIANT/extracted/wldec.spice``). The layout is flattened first, so that every
+pin label of a cell names the node where that pin meets the routing, and extresist then puts
+resistors into every signal net over 10 ohm. VDD and VSS stay lumped, because the bench
+drives them from ideal sources. ext2spice would give every label of a net its port name,
+which joins both ends of a word line's resistor (about 167 ohm), so the script drops the
+aliases from the extraction file first and each pin keeps its own node. The far end of a word
+line is its port node on the top edge. Magic numbers device terminals differently from run
+to run, and the figures below came out the same to 0.01 ps and 0.01 fJ over two extractions.
+
+``benches/access.py`` runs ``benches/access.sp`` on one extracted variant at one corner for
+one address, one single-threaded ngspice process each, 48 in all. A[2:0] is held at the
+address, and EN rises at 0.5 ns and falls at 3.0 ns with a 100 ps ramp (20 to 80 %). Every
+word-line pin carries the 105 fF of the stated load. The bench gives:
+
+==============  ====================================================================
+figure          measured as
+==============  ====================================================================
+rise            EN rising through VDD/2 to the selected word line's far end rising
+                through VDD/2
+fall            EN falling through VDD/2 to that far end falling through VDD/2
+energy          VDD times the charge from the VDD source, 0.25 ns to 5.5 ns
+==============  ====================================================================
+
+The run fails unless the selected line swings to within 10 % of each rail and the seven
+others stay below 10 % of VDD together. ``benches/access_report.py`` writes the table of all
+runs with the mean and the slowest access of each variant
+(``doc/reports/wldec_access_study.txt``). ``tests/test_access.py`` tests both scripts: the
+deck for an address and each corner, missing and garbled measures, a wrong word line, the
+slowest access picked with two accesses in both orders, and missing, garbled or incomplete
+runs.
+
+Two further measurements check the bench at one access (``hfo``, typ_1p20V_25C, address 5) in
+``tests/test_access_parasitics.py``. ``block/wldec/parasitics.py`` ties Magic's nodes to the
+DEF's nets through the pin labels and the instance boxes, writes them as SPEF, and sums the
+switched capacitance of an access (the enable buffer's output, the selected NAND's output and
+the selected word line: wire from the extraction, pins from Liberty, and the load).
+``block/wldec/access_sta.py`` times EN to the word line in OpenSTA on that SPEF with our typical
+Liberty and the kit's, with the address held by case analysis.
+
+=============  ========  ===================  =====================================
+figure         ngspice   second measurement   band the test holds
+=============  ========  ===================  =====================================
+rise           614.8 ps  OpenSTA 581.8 ps     OpenSTA 0.85 to 1.08 of ngspice, and
+fall           745.5 ps  OpenSTA 696.5 ps     nearer its own edge than the other
+energy         406.1 fJ  C VDD^2 322.8 fJ     ngspice 1.15 to 1.40 of the sum
+=============  ========  ===================  =====================================
+
+The sum leaves out what the cells spend inside (the enable buffer's first stage, drain
+junctions, the NAND stack and crossover current), which puts ngspice 21 to 35 % above it at
+every typical access of the three variants. OpenSTA runs 5 to 11 % under ngspice on the
+``hfo`` variant, most of it in hfo_clkbuf_6 (about 12 %) and hfo_invhs_4 (6 to 13 %), and
+within 3 % on the kit cells. Our Liberty comes from signoff's extraction of each cell, and
+the block's extraction adds the resistance of the cells' own wiring, which may account for
+part of that; it has not been worked out. The kit has no Liberty at 1.08 V and 25 C, so the
+OpenSTA comparison is made at the typical corner only.
+
 Results
 -------
 
-These are the figures of ``make wldec`` and ``make wldec-check`` at the commit that added
-this note, from ``doc/reports/wldec_wordlines.txt``, ``wldec_instances.txt`` and
-``wldec_access.txt``.
+These are the figures of ``make wldec``, ``make access`` and ``make wldec-check`` at the
+commit that added this note, from the reports in ``doc/reports/`` (``wldec_wordlines_*``,
+``wldec_instances_*``, ``wldec_pin_access_*`` and ``wldec_access_study.txt``).
 
-Every word line passes, with 360.96 to 362.94 um on Metal2. Five lines run straight up from
-the via on the driver's middle output column. Detailed routing put the vias of WL[1], WL[2]
-and WL[5] on the right-hand column (0.42 um over), and those lines jog back to their pin
-track on Metal2 (WL[5] passes beside the via stack of the TopMetal1 stripe at x = 68.68 um).
-All 23 instances are present with their cells and the flow inserted none.
+Every word line passes in every variant: 360.96 to 361.26 um on Metal2 in ``hfo``, and 360.48
+to 361.32 um in ``kit_low`` and ``kit_high``. All 23 instances are present with their cells in
+each variant and the flow inserted none. No pin was without an access point and no supply pin
+without a net. Detailed routing ended with no violation after two iterations in ``hfo`` and
+three in each kit variant.
 
-=================  =====  ===================  ==========================
-cell               pin    patterns             access points per pin
-=================  =====  ===================  ==========================
-hfo_buf_6          A      3                    3.7
-hfo_buf_6          X      3                    6.7
-hfo_clkbuf_6       A      1                    3.0
-hfo_clkbuf_6       X      1                    5.0
-hfo_inv_3          A      3                    3.0
-hfo_inv_3          Y      3                    4.0
-hfo_invhs_4        A      1                    7.0
-hfo_invhs_4        Y      1                    6.0
-sg13g2_nand4_1     A      8                    4.5
-sg13g2_nand4_1     B      8                    4.4
-sg13g2_nand4_1     C      8                    20.0
-sg13g2_nand4_1     D      8                    19.2
-sg13g2_nand4_1     Y      8                    4.0
-=================  =====  ===================  ==========================
+=================  =====  ========  ===================
+cell               pin    patterns  access points per
+                                    pin (``hfo``)
+=================  =====  ========  ===================
+hfo_buf_6          A      3         3.7
+hfo_buf_6          X      3         6.7
+hfo_clkbuf_6       A      1         4.0
+hfo_clkbuf_6       X      1         5.0
+hfo_inv_3          A      3         3.3
+hfo_inv_3          Y      3         5.0
+hfo_invhs_4        A      1         7.0
+hfo_invhs_4        Y      1         6.0
+sg13g2_nand4_1     A      3         4.7
+sg13g2_nand4_1     B      3         7.7
+sg13g2_nand4_1     C      3         20.3
+sg13g2_nand4_1     D      3         23.7
+sg13g2_nand4_1     Y      3         4.3
+=================  =====  ========  ===================
 
-No pin was without an access point and no supply pin without a net. Detailed routing ended
-its first iteration with 2 violations and its second with none.
+``signoff run signoff/hfo.toml --only routed`` passes on the ``hfo`` variant: the block uses
+all four cells as now drawn, KLayout's DRC finds no violation, and LVS matches 524 devices.
+signoff does not check the block's timing, antennas or density there.
 
-``signoff run signoff/hfo.toml --only routed`` passes: the block uses all four cells as now
-drawn, KLayout's DRC finds no violation, and LVS matches 4786 devices. signoff does not check
-the block's timing, antennas or density there. The ORFS run (``make build/wldec/6_final.gds``
-under ``taskset -c 2,3``) took 82 s, and 63 s when repeated.
+The access figures are those of ``make access`` (48 ngspice runs) on the three routed variants
+of this commit. Delays are in ps from EN to the far end of the selected word line, and energy
+is per access in fJ. No variant is required to win, and the figures stand as measured.
+
+At the typical corner the ``hfo`` variant selects a word line in 605 ps on average, against
+705 ps for ``kit_low`` and 668 ps for ``kit_high``, and it resets the line in 738 ps, against
+441 and 414 ps. The slower reset is the price of hfo_invhs_4's weak NMOS (one 0.60 um finger
+against sg13g2_inv_4's 2.96 um), which pulls down 140 fF of line and load. Its energy per
+access (404 fJ) is that of ``kit_low`` (408 fJ) and 9 % under ``kit_high`` (445 fJ). The slow
+corner keeps the same order. The spread over addresses comes from the routing of each select
+line and of the enable to each NAND, and the slowest address differs between the variants.
+
+Typical corner (typ_1p20V_25C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+         hfo                     kit_low                 kit_high
+-------  ----------------------  ----------------------  ----------------------
+address  rise    fall    energy  rise    fall    energy  rise    fall    energy
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+0        529.5   701.6   393.5   667.2   423.5   403.6   609.2   388.4   435.8
+1        527.5   702.6   394.2   692.8   435.2   405.8   671.1   414.7   445.5
+2        611.6   740.3   403.9   806.0   482.3   420.9   622.7   395.0   438.9
+3        739.9   797.6   424.7   724.1   449.0   410.3   626.7   397.1   440.2
+4        579.3   726.5   400.4   681.7   431.6   404.9   762.7   453.4   457.5
+5        614.8   745.5   406.1   628.6   408.8   399.2   816.6   475.4   466.1
+6        641.3   755.1   408.2   804.6   484.0   420.2   620.3   394.5   437.6
+7        599.1   732.9   402.3   637.6   412.7   398.5   612.6   391.4   436.5
+mean     605.4   737.8   404.1   705.3   440.9   407.9   667.7   413.7   444.8
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+Slowest rise and fall by address: hfo 3/3, kit_low 2/6, kit_high 5/5.
+
+Slow corner (slow_1p08V_25C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+         hfo                     kit_low                 kit_high
+-------  ----------------------  ----------------------  ----------------------
+address  rise    fall    energy  rise    fall    energy  rise    fall    energy
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+0        822.1   1087.8  314.5   1048.7  646.6   322.2   951.7   589.9   348.4
+1        818.7   1089.3  315.1   1089.0  663.8   323.9   1055.9  632.1   356.2
+2        962.2   1149.4  322.8   1286.5  743.1   335.6   973.4   599.5   350.9
+3        1181.5  1242.2  339.9   1142.7  686.5   327.3   980.0   602.9   352.0
+4        906.6   1127.2  320.1   1070.8  657.5   323.2   1214.4  697.3   365.3
+5        967.7   1157.7  324.6   978.8   620.0   318.8   1306.7  734.1   372.1
+6        1013.6  1173.6  326.3   1282.4  744.8   335.0   969.5   598.7   349.9
+7        940.8   1137.9  321.6   994.1   626.2   318.2   956.0   593.5   348.9
+mean     951.6   1145.6  323.1   1111.6  673.6   325.5   1051.0  631.0   355.5
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+Slowest rise and fall by address: hfo 3/3, kit_low 2/6, kit_high 5/5.

@@ -52,10 +52,11 @@ concerns is not built yet, and such findings stand in ``signoff/pending``.
      - breaks a requirement
      - Line drivers placed FIRM on the bottom row under their Metal2 pins on the top edge,
        the die height set from the stated line, and a DEF check of length on Metal2.
-     - The word-line check on the routed hfo variant (eight lines of 360.96 to 362.94 um
-       against 359.68 um), with tests of a DEF just short of the length, one a row over, one
-       with a Metal4 segment, one with a word line missing, a garbled and a missing DEF. The
-       kit variants are pending (plan:part:block_wldec).
+     - The word-line check on all three routed variants (360.48 to 361.32 um against
+       359.68 um), with tests of a DEF just short of the length, one a row over, one with a
+       Metal4 segment, one with a word line missing, a jogged line of 363.84 um, a patch
+       rectangle, a garbled and a missing DEF. The first kit_high run failed it on that jogged
+       line, and a placement blockage over the drivers now keeps cells from under the lines.
    * - DR-6
      - Rounding the bound up put every cell one site above its own width.
      - breaks a requirement
@@ -115,10 +116,10 @@ concerns is not built yet, and such findings stand in ``signoff/pending``.
      - breaks a requirement
      - Every variant keeps its cells with dont_touch set before floorplanning and lifted only
        around global_connect, and kit variants use the neighbour drives.
-     - The post-route instance check on the hfo variant (23 instances with their cells, none
-       inserted), with tests of a netlist missing an instance, one with hfo_inv_3 swapped for
-       sg13g2_inv_4 and an unreadable file. The access report fails on any supply pin left
-       without a net (none). The kit variants are pending (plan:part:block_wldec).
+     - The post-route instance check on all three variants (23 instances with their cells in
+       each, none inserted), with tests of a netlist missing an instance, one with hfo_inv_3
+       swapped for sg13g2_inv_4 and an unreadable file. The pin-access report fails on any
+       supply pin left without a net (none in any variant).
    * - DR-12
      - Next-release parts stand in ``signoff/pending`` and no release is cut while it holds a
        row, so this release cannot ship before them.
@@ -181,5 +182,5 @@ does not size for speed. A word line driven by hfo_inv_12 would be driven by sg1
 stay so, and the block's comparison would show the sizing, not the cells. The kit variant is
 therefore built twice from the kit neighbours of the cells table, once with the lower and once
 with the higher drive (sg13g2_inv_4 for the skewed inverters), with dont_touch as in the
-``hfo`` variant. The block is not built yet, so the case stands in ``signoff/pending`` as
-plan:case:kit_variant_drive.
+``hfo`` variant. Both are routed, checked and simulated with the ``hfo`` variant (Demonstrator
+block wldec, sections Cells and roles and Access study).

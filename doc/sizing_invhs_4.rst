@@ -133,8 +133,10 @@ Each pair is typ_1p20V_25C / slow_1p08V_25C. The rising output, which selects a 
 We keep 0.60 um. The trip point has a locked row, and 0.80 um would leave 0.007 VDD of margin
 over its 0.53 at the slow corner, against 0.016 VDD now. The falling output is the reset edge of
 the line driver, for which no row sets a limit. In the central stage of the demonstrator block
-hfo_invhs_4 drives a word line itself, and that line's capacitance has not been worked out yet,
-so whether 0.43 pF is enough there is still open.
+hfo_invhs_4 drives a word line itself: 34 fF of extracted wire and the 105 fF of 128 bit cells'
+gates, about 140 fF, within its 0.43 pF. The block's access study measures that reset at
+738 ps from EN at the typical corner, against 441 ps in the kit_low variant, whose drivers are
+sg13g2_inv_4 (Demonstrator block wldec, section Results).
 
 After extraction
 ----------------

@@ -239,15 +239,15 @@ ROUTED = ROOT / "build" / "wldec" / VARIANT
 RUN = ROOT / "build" / "access" / VARIANT / CORNER / str(ADDRESS)
 
 
-def simulated():
+def simulated(run=RUN):
     """The access run's figures; a missing run or figure fails, so make builds it first."""
     found = {}
-    for line in (RUN / "access.txt").read_text().splitlines():
+    for line in (run / "access.txt").read_text().splitlines():
         words = line.split()
         if len(words) == 2 and not line.startswith("#"):
             found[words[0]] = words[1]
     for key in ("delay_rise_ps", "delay_fall_ps", "energy_fj"):
-        assert key in found, f"{RUN / 'access.txt'} has no {key}"
+        assert key in found, f"{run / 'access.txt'} has no {key}"
     return {key: float(value) for key, value in found.items() if key.endswith(("_ps", "_fj"))}
 
 
@@ -256,11 +256,19 @@ def routed():
     return parasitics.load_variant(ROUTED, parasitics.lef_files(ROOT))
 
 
-def test_sta_delays_match_the_access_simulation(routed, tmp_path):
-    sim = simulated()
+# At address 3 the simulated fall is only 8 % slower than the rise, and OpenSTA's fall lies
+# nearer the simulated rise, so the edge test cannot tell the edges apart there. It stays as a
+# listed miss (plan:miss:access_sta_address_3).
+@pytest.mark.parametrize("address", [
+    ADDRESS,
+    pytest.param(3, marks=pytest.mark.xfail(strict=True, reason="listed miss: edges 8 % apart at address 3")),
+])
+def test_sta_delays_match_the_access_simulation(routed, tmp_path, address):
+    run = ROOT / "build" / "access" / VARIANT / CORNER / str(address)
+    sim = simulated(run)
     parasitics.write_spef(routed, tmp_path / "wldec.spef")
     sta = access_sta.run(ROUTED / "6_final.v", tmp_path / "wldec.spef", parasitics.liberty_files(ROOT, CORNER),
-                         ADDRESS, parasitics.wordline_load(RUN / "deck.sp"), tmp_path)
+                         address, parasitics.wordline_load(run / "deck.sp"), tmp_path)
     # On the hfo variant OpenSTA runs 5 to 11 % under ngspice, most of it in our clkbuf and
     # invhs stages (the kit variants agree within 3 %), so the band is -15/+8 %. The word line
     # falls about 20 % slower than it rises (hfo_invhs_4 pulls down weakly), and each STA edge
