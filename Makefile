@@ -137,14 +137,17 @@ summaries: cells $(TABLES) build/energy_check/run.log build/lib/hfo_stdcell_typ_
 	$(call SUMMARY,pins,hfo pins,for cell in $(CELLS); do $(HFO) pins $$cell || exit 1; done)
 	$(call SUMMARY,outputs,hfo outputs,$(HFO) outputs)
 
+# An unchanged view keeps its date, because the block's flow depends on the LEF and Liberty.
+COPY_CHANGED = for file in $(1); do cmp -s $$file $(2)/$$(basename $$file) || cp $$file $(2)/ || exit 1; done
+
 # copy the built views and reports over the committed ones after a change that moves them
 views: cells summaries wldec-check $(LIBERTY) $(VERILOG)
-	cp $(TEMPLATE) tech/
-	cp $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) lef/
-	mkdir -p doc/reports lib verilog
-	cp build/summaries/*.txt doc/reports/
-	cp $(LIBERTY) lib/
-	cp $(VERILOG) verilog/
+	mkdir -p tech lef doc/reports lib verilog
+	$(call COPY_CHANGED,$(TEMPLATE),tech)
+	$(call COPY_CHANGED,$(addprefix build/lef/,$(addsuffix .lef,$(CELLS))),lef)
+	$(call COPY_CHANGED,build/summaries/*.txt,doc/reports)
+	$(call COPY_CHANGED,$(LIBERTY),lib)
+	$(call COPY_CHANGED,$(VERILOG),verilog)
 
 # the kit neighbours of the inbetween bench, which tests/test_inbetween.py runs against our Liberty
 INBETWEEN_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,sg13g2_inv_2 sg13g2_inv_4 sg13g2_buf_4 sg13g2_buf_8))

@@ -95,9 +95,10 @@ each word-line pin. ``benches/wordline_load.sp`` gives that figure at typ_1p20V_
 integrates the charge into the gates of 128 sg13_lv_nmos access devices with a stored 0 and
 128 with a stored 1, both on bit lines precharged to VDD, while the line rises from 0 to VDD.
 A hand estimate from the model's oxide thickness (2.24 nm) and overlap length (29.4 nm), with
-a saturated channel above a 0.4 V threshold on the stored-0 side, gives 103.8 fF, and
-``tests/test_access.py`` holds the stated value to both. The load is not set in the SDC,
-because repair_design would then buffer the word lines.
+a saturated channel above a 0.4 V threshold on the stored-0 side, gives 103.8 fF.
+``tests/test_access.py`` holds the stated value within 2 % of the bench and 25 % of the hand
+estimate. The load is not set in the SDC, because repair_design would then buffer the word
+lines.
 
 Floorplan
 ---------

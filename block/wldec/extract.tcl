@@ -4,8 +4,6 @@ set gds $env(HFO_GDS)
 set out [file normalize $env(HFO_OUT)]
 file mkdir $out
 
-# the kit's magicrc seeds Magic's random numbers from the clock
-random seed 1
 gds read $gds
 load wldec
 
