@@ -16,6 +16,8 @@ import access  # noqa: E402
 import access_report  # noqa: E402
 import spice_run  # noqa: E402
 
+TEMPLATE = access.DECK.read_text()
+NETLIST = "build/wldec/hfo/extracted/wldec.spice"
 TYP = spice_run.CORNERS["typ_1p20V_25C"]
 SLOW = spice_run.CORNERS["slow_1p08V_25C"]
 
@@ -31,7 +33,7 @@ others_max          =  4.000000e-03 at=  1.7e-09
 # deck
 
 def test_deck_fills_the_selected_line_and_address():
-    text = access.deck(access.DECK.read_text(), "/tmp/wldec.spice", TYP, 5)
+    text = access.deck(TEMPLATE, NETLIST, TYP, 5)
     assert ".param a0=1 a1=0 a2=1" in text
     assert "let selected = v(wl5)" in text
     assert "v(wl5)" not in text.split("let others =")[1].splitlines()[0]
@@ -40,7 +42,7 @@ def test_deck_fills_the_selected_line_and_address():
 
 
 def test_deck_at_slow_takes_half_its_vdd():
-    text = access.deck(access.DECK.read_text(), "/tmp/wldec.spice", SLOW, 0)
+    text = access.deck(TEMPLATE, NETLIST, SLOW, 0)
     assert "val=0.54 fall=1" in text
     assert ".lib cornerMOSlv.lib mos_ss" in text
 
@@ -48,12 +50,12 @@ def test_deck_at_slow_takes_half_its_vdd():
 @pytest.mark.parametrize("address", [-1, 8])
 def test_deck_refuses_an_address_outside_the_block(address):
     with pytest.raises(access.AccessError):
-        access.deck(access.DECK.read_text(), "/tmp/wldec.spice", TYP, address)
+        access.deck(TEMPLATE, NETLIST, TYP, address)
 
 
 def test_deck_with_an_unknown_field_fails():
     with pytest.raises(access.AccessError, match="field"):
-        access.deck(access.DECK.read_text() + "* @LOAD@\n", "/tmp/wldec.spice", TYP, 0)
+        access.deck(TEMPLATE + "* @LOAD@\n", NETLIST, TYP, 0)
 
 
 # measures and figures

@@ -9,7 +9,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "access"
 BLOCK = ROOT / "block" / "wldec"
 sys.path.insert(0, str(BLOCK))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import access_report  # noqa: E402
 import access_sta  # noqa: E402
 import parasitics  # noqa: E402
 from parasitics import ParasiticsError  # noqa: E402
@@ -241,14 +243,7 @@ RUN = ROOT / "build" / "access" / VARIANT / CORNER / str(ADDRESS)
 
 def simulated(run=RUN):
     """The access run's figures; a missing run or figure fails, so make builds it first."""
-    found = {}
-    for line in (run / "access.txt").read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and not line.startswith("#"):
-            found[words[0]] = words[1]
-    for key in ("delay_rise_ps", "delay_fall_ps", "energy_fj"):
-        assert key in found, f"{run / 'access.txt'} has no {key}"
-    return {key: float(value) for key, value in found.items() if key.endswith(("_ps", "_fj"))}
+    return access_report.read_result(run / "access.txt")
 
 
 @pytest.fixture(scope="module")
@@ -285,10 +280,21 @@ def test_energy_matches_the_switched_charge(routed):
     liberty = parasitics.read_liberty_pins(parasitics.liberty_files(ROOT, CORNER))
     nets = parasitics.switched_nets(routed, ADDRESS, liberty, parasitics.wordline_load(RUN / "deck.sp"))
     assert list(nets) == ["en_1", f"sel_n{ADDRESS}", f"WL[{ADDRESS}]"]
-    vdd = parasitics.corner_vdd(CORNER)
-    hand = sum(wire + pins for wire, pins in nets.values()) * vdd * vdd * 1e15
+    hand = parasitics.switched_energy(nets, parasitics.corner_vdd(CORNER)) * 1e15
     # The sum leaves out what the cells spend inside (the enable buffer's first stage, drain
     # junctions, the NAND stack, crossover current), which puts ngspice 21 to 35 % above it over
     # every variant and address. Both a factor of 2 and a missing word-line load fall outside.
     ratio = sim["energy_fj"] / hand
     assert 1.15 <= ratio <= 1.4, f"ngspice {sim['energy_fj']:.1f} fJ, C V^2 {hand:.1f} fJ"
+
+
+def test_switched_energy_by_hand():
+    # 10 fF of wire and 5 fF of pins on one net, 2 fF and 1 fF on another, at 1.2 V
+    nets = {"a": (10e-15, 5e-15), "b": (2e-15, 1e-15)}
+    assert parasitics.switched_energy(nets, 1.2) == pytest.approx(18e-15 * 1.44)
+
+
+def test_unknown_corner_fails():
+    assert parasitics.corner_vdd("slow_1p08V_25C") == pytest.approx(1.08)
+    with pytest.raises(ParasiticsError, match="nokit_1p20V_25C"):
+        parasitics.corner_vdd("nokit_1p20V_25C")

@@ -117,6 +117,7 @@ def test_wordlines_pass(case):
     ("wordlines_metal4.def", "WL[3]: 181.60 um on Metal4"),
     ("wordlines_missing.def", "WL[7]: missing"),
     ("wordlines_jogs.def", "WL[3]: 363.84 um on Metal2, over"),
+    ("wordlines_virtual.def", "WL[3]: 350.96 um on Metal2, short"),
 ])
 def test_wordlines_fail(case, says):
     result = run("check_wordlines.py", "--def", CASES / case)

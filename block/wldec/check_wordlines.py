@@ -42,8 +42,8 @@ def segment_of(piece, scale):
     piece = re.split(r"\+\s*(?:USE|SHAPE|WEIGHT|SOURCE|PROPERTY)\b", piece)[0]
     tokens = re.findall(r"\([^)]*\)|RECT|VIRTUAL|MASK\s+\d+|\S+", piece)
     layer = tokens[0]
-    paths, vias = [[]], []
-    after = None
+    vias = []
+    length, last, after = 0, None, None
     for token in tokens[1:]:
         if token.startswith("("):
             values = token.strip("()").split()
@@ -55,24 +55,21 @@ def segment_of(piece, scale):
                 continue
             if len(values) < 2:
                 raise DefError(f"bad point {token}")
-            points = [point for path in paths for point in path]
-            last = points[-1] if points else (None, None)
+            if last is None and "*" in values[:2]:
+                raise DefError(f"'*' with no point before it on {layer}")
             x = last[0] if values[0] == "*" else int(values[0])
             y = last[1] if values[1] == "*" else int(values[1])
-            if x is None or y is None:
-                raise DefError(f"'*' with no point before it on {layer}")
             # no wire runs to a virtual point
-            if after == "VIRTUAL":
-                paths.append([])
-            paths[-1].append((x, y))
-            after = None
+            if last is not None and after != "VIRTUAL":
+                length += abs(x - last[0]) + abs(y - last[1])
+            last, after = (x, y), None
         elif token in ("RECT", "VIRTUAL"):
             after = token
         elif not token.startswith("MASK") and re.match(r"^\d+$", token) is None:
             vias.append(token)
     if after:
         raise DefError(f"{after} with nothing after it on {layer}")
-    length = sum(abs(x1 - x0) + abs(y1 - y0) for path in paths for (x0, y0), (x1, y1) in zip(path, path[1:])) / scale
+    length /= scale
     return layer, length, vias
 
 

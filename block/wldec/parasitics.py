@@ -9,6 +9,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+
+import spice_run  # noqa: E402
+
 SUFFIX = re.compile(r"(\.[tn]\d+)+$")
 UNLABELED = re.compile(r"^[aw]_n?\d+_n?\d+#?$")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
@@ -624,10 +628,14 @@ def switched_nets(block, address, liberty, wordline_load):
 
 
 def corner_vdd(corner):
-    found = re.match(r"^\w+?_(\d+)p(\d+)V_", corner)
-    if not found:
-        raise ParasiticsError(f"corner {corner} names no supply")
-    return float(f"{found.group(1)}.{found.group(2)}")
+    if corner not in spice_run.CORNERS:
+        raise ParasiticsError(f"no corner {corner} (one of {', '.join(spice_run.CORNERS)})")
+    return spice_run.CORNERS[corner].vdd
+
+
+def switched_energy(nets, vdd):
+    """Energy in J that VDD delivers to charge each switched net once."""
+    return sum(wire + pins for wire, pins in nets.values()) * vdd * vdd
 
 
 def wordline_load(bench):
@@ -673,13 +681,11 @@ def main():
                                   wordline_load(args.bench))
     except ParasiticsError as error:
         sys.exit(f"parasitics: {error}")
-    total = 0.0
     print(f"{'net':<10} {'wire_ff':>9} {'pins_ff':>9} {'energy_fj':>10}")
     for net, (wire, pins) in breakdown.items():
-        energy = (wire + pins) * vdd * vdd
-        total += energy
+        energy = switched_energy({net: (wire, pins)}, vdd)
         print(f"{net:<10} {wire * 1e15:9.3f} {pins * 1e15:9.3f} {energy * 1e15:10.3f}")
-    print(f"energy_fj {total * 1e15:.3f}")
+    print(f"energy_fj {switched_energy(breakdown, vdd) * 1e15:.3f}")
 
 
 if __name__ == "__main__":

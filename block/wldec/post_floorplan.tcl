@@ -27,7 +27,7 @@ for {set index 0} {$index < [llength $inputs]} {incr index} {
 
 # no cell under the word lines above the drivers' row, so that no pin access crosses a line
 set last_x [expr {$first_x + 7 * $pitch + [[[$block findInst drv7] getMaster] getWidth] / double($dbu)}]
-set row_top [expr {$row_y + 3.78}]
+set row_top [expr {double([[$row getBBox] yMax]) / $dbu}]
 set core_top [expr {double([[$block getCoreArea] yMax]) / $dbu}]
 odb::dbBlockage_create $block [expr {round($first_x * $dbu)}] [expr {round($row_top * $dbu)}] \
   [expr {round($last_x * $dbu)}] [expr {round($core_top * $dbu)}]
