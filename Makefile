@@ -1,12 +1,31 @@
 # hifanout-drivers: `make` builds the library, `make test` tests it and runs signoff
 
 SHELL := /bin/bash
-
-# one job a core: characterisation runs one single-threaded ngspice process per cell and run
-MAKEFLAGS += -j$(shell nproc)
 export PDK := ihp-sg13g2
 export CARGO_TARGET_DIR := build/target
 
+# A second make in the same clone stops at once, because two builds in one build folder remove
+# and rename each other's files. A dry run or a question builds nothing, so it takes no lock.
+ifneq ($(findstring n,$(firstword -$(MAKEFLAGS)))$(findstring q,$(firstword -$(MAKEFLAGS))),)
+HFO_LOCKED := question
+endif
+
+ifndef HFO_LOCKED
+
+GOALS := $(or $(MAKECMDGOALS),all)
+$(GOALS): locked ; @:
+locked:
+	@mkdir -p build
+	@flock --nonblock --conflict-exit-code 75 build/.lock $(MAKE) --no-print-directory HFO_LOCKED=1 $(MAKECMDGOALS) || \
+		{ status=$$?; [ $$status != 75 ] || echo "make: another make is building in $(CURDIR)/build (build/.lock); wait for it to end" >&2; exit $$status; }
+.PHONY: $(GOALS) locked
+
+else
+
+# one job a core: characterisation runs one single-threaded ngspice process per cell and run
+MAKEFLAGS += -j$(shell nproc)
+
+# one interpreter: a venv on PYTHON_EXE, which has KLayout's module, with OR-Tools and pytest
 VENV := build/venv
 PY := $(VENV)/bin/python
 HFO := build/target/release/hfo
@@ -14,51 +33,72 @@ TEMPLATE := build/tech/sg13g2_template.toml
 SEED := 1
 CONFLICTS := 100000
 SOLVER_SETTINGS := build/solver.settings
-CORNERS := typ_1p20V_25C slow_1p08V_25C
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-# drawn cells, as hfo reads them from the plan
+# drawn cells as hfo reads them from the plan, and the corners of the locked limits
 ifneq ($(MAKECMDGOALS),clean)
 include build/cells.mk
 endif
+liberty_of = build/lib/hfo_stdcell_$(1).lib
+TYPICAL := $(filter typ_%,$(CORNERS))
+TYPICAL_LIBERTY := $(call liberty_of,$(TYPICAL))
+
+comma := ,
 
 # single-stage cells whose solver width the enumeration holds
 ENUMERATED := hfo_inv_3 hfo_invhs_4
 
-all: cells char
+# the views a design takes through flow/hfo.mk
+LIBRARY_VIEWS = $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) $(TYPICAL_LIBERTY)
+
+all: cells char liberty verilog wldec access
 
 .DELETE_ON_ERROR:
 
 $(VENV)/ready: solver/requirements.txt
-	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -r solver/requirements.txt
+	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name a Python 3 with KLayout's module))
+	rm -rf $(VENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet -r $<
+	$(PY) -c "import klayout.db, ortools, pytest"
 	touch $@
 
 $(HFO): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	cargo build --release --locked
 	touch $@
 
-build/cells.mk: cells/plan.toml $(HFO)
+build/cells.mk: cells/plan.toml signoff/hfo.limits.toml $(HFO)
 	@mkdir -p $(@D)
-	cells=$$($(HFO) cells) && echo "CELLS :=" $$cells > $@
+	cells=$$($(HFO) cells) && corners=$$($(HFO) corners) && printf 'CELLS := %s\nCORNERS := %s\n' "$$(echo $$cells)" "$$(echo $$corners)" > $@
 
 # Rewritten only when SEED or CONFLICTS change, so that every answer is solved again then.
-$(SOLVER_SETTINGS): FORCE
-	@mkdir -p $(@D)
-	@echo "--seed $(SEED) --conflicts $(CONFLICTS)" | cmp -s - $@ || echo "--seed $(SEED) --conflicts $(CONFLICTS)" > $@
+ifneq ($(file < $(SOLVER_SETTINGS)),--seed $(SEED) --conflicts $(CONFLICTS))
+$(shell mkdir -p $(dir $(SOLVER_SETTINGS)) && echo "--seed $(SEED) --conflicts $(CONFLICTS)" > $(SOLVER_SETTINGS))
+endif
 
-$(TEMPLATE): $(HFO) cells/plan.toml
-	$(HFO) template --out $@ --report build/template/report.txt
+# hfo leaves an unchanged file with its date, so that nothing after it runs again. Each of its
+# steps touches a stamp under build/stamps first, and the file it writes hangs on the stamp.
+STAMPS := build/stamps
+STAMP = @mkdir -p $(@D) && touch $@
 
-build/models/%.txt: cells/%.cdl $(TEMPLATE) $(HFO)
+$(STAMPS)/template: $(HFO) cells/plan.toml
+	$(STAMP)
+	$(HFO) template --out $(TEMPLATE) --report build/template/report.txt
+$(TEMPLATE): $(STAMPS)/template ;
+
+$(STAMPS)/model/%: cells/%.cdl $(TEMPLATE) $(HFO)
+	$(STAMP)
 	$(HFO) model $*
+build/models/%.txt: $(STAMPS)/model/% ;
 
 build/solutions/%.json: build/models/%.txt solver/cpsat.py $(SOLVER_SETTINGS) | $(VENV)/ready
 	@mkdir -p $(@D)
 	$(PY) solver/cpsat.py $< $@ --seed $(SEED) --conflicts $(CONFLICTS)
 
-build/gds/%.gds build/lef/%.lef build/reports/%.toml: build/solutions/%.json $(HFO)
+$(STAMPS)/draw/%: build/solutions/%.json $(HFO)
+	$(STAMP)
 	$(HFO) draw $*
+build/gds/%.gds build/lef/%.lef build/reports/%.toml: $(STAMPS)/draw/% ;
 
 cells: $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
@@ -67,11 +107,16 @@ EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))
 $(EXTRACTED) &: $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) signoff/hfo.toml
 	signoff extract signoff/hfo.toml
 
-# characterisation: one single-threaded ngspice process per cell and run, side by side under make -j
+# signoff's extraction of a kit cell, which the energy and in-between benches drive and load,
+# after the drawn cells' extraction, so two signoff extract runs never share the folder
+build/extracted/sg13g2_%.spice: | $(EXTRACTED)
+	signoff extract signoff/hfo.toml sg13g2_$*
+
+# characterisation: one single-threaded ngspice process per cell and run, side by side under make -j;
+# the log is written under a name of its own run and renamed when ngspice ends
 define NGSPICE
 	cp $(SPICEINIT) $(@D)/.spiceinit
-	cd $(@D) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b char.sp > run.log.partial 2>&1
-	mv $(@D)/run.log.partial $@
+	cd $(@D) && OMP_NUM_THREADS=1 ngspice -b char.sp > run.log.$$$$.partial 2>&1 && mv run.log.$$$$.partial run.log
 endef
 
 # The decks include the netlist by name, so a run also hangs on a copy of the netlist that changes
@@ -80,25 +125,33 @@ build/char/netlists/%.spice: build/extracted/%.spice
 	@mkdir -p $(@D)
 	cmp -s $< $@ || cp $< $@
 
-build/char/limit/%/char.sp: build/extracted/%.spice $(HFO)
+$(STAMPS)/limit-deck/%: build/extracted/%.spice $(HFO)
+	$(STAMP)
 	$(HFO) char limit-deck $*
+build/char/limit/%/char.sp: $(STAMPS)/limit-deck/% ;
 
 build/char/limit/%/run.log: build/char/limit/%/char.sp build/char/netlists/%.spice
 	$(NGSPICE)
 
 # the kit's max_capacitance per unit of drive comes from the template
-build/char/limit/%/limit.json: build/char/limit/%/run.log $(TEMPLATE) $(HFO)
+$(STAMPS)/limit/%: build/char/limit/%/run.log $(TEMPLATE) $(HFO)
+	$(STAMP)
 	$(HFO) char limit $*
+build/char/limit/%/limit.json: $(STAMPS)/limit/% ;
 
 define CORNER_RULES
-build/char/$(1)/%/char.sp: build/char/limit/%/limit.json build/extracted/%.spice $(HFO)
+$(STAMPS)/deck/$(1)/%: build/char/limit/%/limit.json build/extracted/%.spice $(HFO)
+	$$(STAMP)
 	$(HFO) char deck $$* $(1)
+build/char/$(1)/%/char.sp: $(STAMPS)/deck/$(1)/% ;
 
 build/char/$(1)/%/run.log: build/char/$(1)/%/char.sp build/char/netlists/%.spice
 	$$(NGSPICE)
 
-build/char/$(1)/%/tables.json: build/char/$(1)/%/run.log build/char/limit/%/limit.json $(HFO)
+$(STAMPS)/reduce/$(1)/%: build/char/$(1)/%/run.log build/char/limit/%/limit.json $(HFO)
+	$$(STAMP)
 	$(HFO) char reduce $$* $(1)
+build/char/$(1)/%/tables.json: $(STAMPS)/reduce/$(1)/% ;
 endef
 $(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner))))
 
@@ -107,32 +160,38 @@ TABLES := $(foreach corner,$(CORNERS),$(call char_tables,$(corner)))
 char: $(TABLES)
 
 # Liberty and Verilog views: hfo liberty gathers the tables of every drawn cell at a corner
-# with the drawing reports
+# with the drawing reports; the models take their delays from the typical corner, all in one run
 REPORTS := $(addprefix build/reports/,$(addsuffix .toml,$(CELLS)))
-LIBERTY := $(foreach corner,$(CORNERS),build/lib/hfo_stdcell_$(corner).lib)
+LIBERTY := $(foreach corner,$(CORNERS),$(call liberty_of,$(corner)))
 VERILOG := $(addprefix build/verilog/,$(addsuffix .v,$(CELLS)))
 
 .SECONDEXPANSION:
-$(LIBERTY): build/lib/hfo_stdcell_%.lib: $$(call char_tables,$$*) $(REPORTS) cells/plan.toml $(TEMPLATE) $(HFO)
+$(STAMPS)/liberty/%: $$(call char_tables,$$*) $(REPORTS) cells/plan.toml $(TEMPLATE) $(HFO)
+	$(STAMP)
 	$(HFO) liberty $*
+$(LIBERTY): build/lib/hfo_stdcell_%.lib: $(STAMPS)/liberty/% ;
 
-all: $(LIBERTY) $(VERILOG)
-all: wldec access
-
-# the models take their delays from the typical corner, all in one run
-$(VERILOG) &: build/lib/hfo_stdcell_typ_1p20V_25C.lib cells/plan.toml $(HFO)
+$(STAMPS)/verilog: $(TYPICAL_LIBERTY) cells/plan.toml $(HFO)
+	$(STAMP)
 	$(HFO) verilog
+$(VERILOG): $(STAMPS)/verilog ;
 
-# width, antenna, pin-access, characterisation, energy-check and output-area summaries of the
-# drawn cells, committed under doc/reports; a failing command leaves no summary
+liberty: $(LIBERTY)
+verilog: $(VERILOG)
+
+# what a design's flow/hfo.mk takes
+library: $(LIBRARY_VIEWS)
+
+# A summary is written under a name of its own run and renamed, so a failing command leaves none.
 define SUMMARY
-	{ echo "# written by make views ($(2))"; $(3); } > build/summaries/.$(1).txt
-	mv build/summaries/.$(1).txt build/summaries/$(1).txt
+	{ echo "# written by make views ($(2))"; $(3); } > build/summaries/.$(1).$$$$.txt && mv build/summaries/.$(1).$$$$.txt build/summaries/$(1).txt
 endef
 
-summaries: cells $(TABLES) build/energy_check/run.log build/lib/hfo_stdcell_typ_1p20V_25C.lib
+# width, antenna, pin-access, characterisation, energy-check and output-area summaries of the
+# drawn cells, committed under doc/reports
+summaries: cells $(TABLES) build/energy_check/run.log $(TYPICAL_LIBERTY)
 	@mkdir -p build/summaries
-	$(call SUMMARY,energy,hfo energy-check,$(HFO) energy-check --bench build/energy_check/run.log --lib build/lib/hfo_stdcell_typ_1p20V_25C.lib)
+	$(call SUMMARY,energy,hfo energy-check,$(HFO) energy-check --bench build/energy_check/run.log --lib $(TYPICAL_LIBERTY))
 	$(call SUMMARY,char,hfo char summary,$(HFO) char summary)
 	$(call SUMMARY,cells,hfo report,$(HFO) report)
 	$(call SUMMARY,pins,hfo pins,for cell in $(CELLS); do $(HFO) pins $$cell || exit 1; done)
@@ -150,10 +209,98 @@ views: cells summaries wldec-check $(LIBERTY) $(VERILOG)
 	$(call COPY_CHANGED,$(LIBERTY),lib)
 	$(call COPY_CHANGED,$(VERILOG),verilog)
 
+# internal energy per edge from the bench against the typical Liberty
+ENERGY_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS) sg13g2_inv_1 sg13g2_inv_4))
+
+build/energy_check/run.log: benches/energy_check.sp benches/spice_run.py $(ENERGY_NETLISTS) | $(VENV)/ready
+	rm -rf $(@D)
+	$(PY) benches/spice_run.py --deck $< --corner $(TYPICAL) --out $(@D) $(ENERGY_NETLISTS)
+
+energy-check: build/energy_check/run.log $(TYPICAL_LIBERTY) $(HFO)
+	$(HFO) energy-check --bench $< --lib $(TYPICAL_LIBERTY)
+
 # the kit neighbours of the inbetween bench, which tests/test_inbetween.py runs against our Liberty
 INBETWEEN_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,sg13g2_inv_2 sg13g2_inv_4 sg13g2_buf_4 sg13g2_buf_8))
 
-test: cells summaries $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS)
+# demonstrator block wldec: ORFS places and routes the netlist of the drawn cells (hfo) and the
+# same netlist with their lower and higher kit neighbours (kit_low, kit_high)
+VARIANTS := hfo kit_low kit_high
+WLDEC := build/wldec
+WLDEC_GDS := $(foreach variant,$(VARIANTS),$(WLDEC)/$(variant)/6_final.gds)
+WLDEC_RESULTS = $(WLDEC)/$*/results/ihp-sg13g2/wldec/base
+
+$(WLDEC)/%/wldec.v: cells/plan.toml block/wldec/netlist.py | $(VENV)/ready
+	$(PY) block/wldec/netlist.py --plan cells/plan.toml --variant $* --out $@
+
+# ORFS keeps its own dates, so the flow starts again from a clean folder
+$(WLDEC)/%/6_final.gds: $(WLDEC)/%/wldec.v flow/hfo.mk $(addprefix block/wldec/,config.mk constraint.sdc pre_floorplan.tcl post_floorplan.tcl pdn.tcl) \
+		$(LIBRARY_VIEWS)
+	rm -rf $(WLDEC)/$*/results $(WLDEC)/$*/logs $(WLDEC)/$*/reports $(WLDEC)/$*/objects
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/wldec/config.mk WORK_HOME=$(CURDIR)/$(WLDEC)/$* \
+		HFO_ROOT=$(CURDIR) HFO_CELLS="$(CELLS)" HFO_VARIANT=$* -j1 MAKEFLAGS= finish
+	cp $(WLDEC_RESULTS)/6_final.odb $(WLDEC_RESULTS)/6_final.def $(WLDEC_RESULTS)/6_final.v $(WLDEC)/$*/
+	cp $(WLDEC_RESULTS)/6_final.gds $@
+
+# Flat R and C extraction of each routed variant for the access simulation, once without ORFS's
+# decap and fill cells (extracted) and once with them (extracted_decaps). Magic runs in the output
+# folder, because extresist writes its node file in the current one.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+FILLER_CELLS := sg13g2_decap_* sg13g2_fill_*
+
+define EXTRACTION
+$(WLDEC)/%/$(1)/wldec.spice: $(WLDEC)/%/6_final.gds block/wldec/extract.tcl
+	rm -rf $$(@D) && mkdir -p $$(@D)
+	cd $$(@D) && HFO_GDS=$(CURDIR)/$$< HFO_OUT=. HFO_LEAVE_OUT="$(2)" magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(CURDIR)/block/wldec/extract.tcl < /dev/null > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	test -s $$@ && test -s $$(@D)/instances.txt
+endef
+$(eval $(call EXTRACTION,extracted,$(FILLER_CELLS)))
+$(eval $(call EXTRACTION,extracted_decaps,))
+
+# one access per address of each variant at each corner, one ngspice process each, and one per
+# variant on the netlist that keeps the decap and fill cells
+ACCESS := build/access
+ACCESS_DECAPS := build/access_decaps
+ADDRESSES := 0 1 2 3 4 5 6 7
+ACCESS_RUNS := $(foreach variant,$(VARIANTS),$(foreach corner,$(CORNERS),$(foreach address,$(ADDRESSES),$(ACCESS)/$(variant)/$(corner)/$(address)/access.txt)))
+ACCESS_DECAP_RUNS := $(foreach variant,$(VARIANTS),$(ACCESS_DECAPS)/$(variant)/$(TYPICAL)/0/access.txt)
+
+define ACCESS_RUN
+$(1)/$(2)/$(3)/$(4)/access.txt: $(WLDEC)/$(2)/$(5)/wldec.spice benches/access.sp benches/access.py benches/spice_run.py | $(VENV)/ready
+	rm -rf $$(@D)
+	$(PY) benches/access.py --netlist $$< --variant $(2) --corner $(3) --address $(4) --out $$(@D)
+endef
+$(foreach variant,$(VARIANTS),$(foreach corner,$(CORNERS),$(foreach address,$(ADDRESSES),\
+	$(eval $(call ACCESS_RUN,$(ACCESS),$(variant),$(corner),$(address),extracted)))))
+$(foreach variant,$(VARIANTS),$(eval $(call ACCESS_RUN,$(ACCESS_DECAPS),$(variant),$(TYPICAL),0,extracted_decaps)))
+
+access: $(ACCESS_RUNS) $(ACCESS_DECAP_RUNS)
+
+wldec: $(WLDEC_GDS)
+
+# the block's reports: bit cell, word lines, instances, pin access and the access study; a
+# failing check still writes its report, and wldec-check fails after the last one
+WLDEC_SUMMARY = { $(if $(2),echo "# written by make wldec-check ($(2))";) $(3); } > build/summaries/.$(1).$$$$.txt; status=$$?; \
+	mv build/summaries/.$(1).$$$$.txt build/summaries/$(1).txt; cat build/summaries/$(1).txt; [ $$status = 0 ]
+
+wldec-check: $(WLDEC_GDS) $(ACCESS_RUNS) $(ACCESS_DECAP_RUNS) | $(VENV)/ready
+	@mkdir -p build/summaries
+	$(call WLDEC_SUMMARY,wldec_bitcell,,$(PY) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram)
+	failed=0; for variant in $(VARIANTS); do \
+		$(call WLDEC_SUMMARY,wldec_wordlines_$$variant,block/wldec/check_wordlines.py$(comma) variant $$variant,\
+			$(PY) block/wldec/check_wordlines.py --def $(WLDEC)/$$variant/6_final.def) || failed=1; \
+		$(call WLDEC_SUMMARY,wldec_instances_$$variant,block/wldec/check_instances.py$(comma) variant $$variant,\
+			$(PY) block/wldec/check_instances.py --netlist $(WLDEC)/$$variant/wldec.v --final $(WLDEC)/$$variant/6_final.v) || failed=1; \
+		openroad -python -no_init block/wldec/pin_access.py --odb $(WLDEC)/$$variant/6_final.odb \
+			--log $(WLDEC)/$$variant/logs/ihp-sg13g2/wldec/base/5_2_route.log --out build/summaries/wldec_pin_access_$$variant.txt || failed=1; \
+		cat build/summaries/wldec_pin_access_$$variant.txt; \
+	done; \
+	$(call WLDEC_SUMMARY,wldec_access_study,,$(PY) benches/access_report.py --runs $(ACCESS) --decaps $(ACCESS_DECAPS) \
+		--variants $(VARIANTS) --corners $(CORNERS)) || failed=1; \
+	exit $$failed
+
+# the second measurements in tests/test_access_parasitics.py read the access runs
+test: cells summaries $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS) $(ACCESS_RUNS) $(ACCESS_DECAP_RUNS) | $(VENV)/ready
 	cargo test --release --locked
 	$(HFO) verilog --check
 	$(PY) -m pytest -q tests
@@ -166,101 +313,8 @@ test: cells summaries $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS)
 	@$(HFO) report
 
 # the drawn checks on answers of seeds 2 to 6; not part of test, for its time
-probe-seeds: cells
+probe-seeds: cells | $(VENV)/ready
 	failed=0; for seed in 2 3 4 5 6; do bash tests/seed_probe.sh $$seed || failed=1; done; exit $$failed
-
-# signoff's extraction of a kit cell, which the energy bench drives and loads
-# after the drawn cells' extraction, so two signoff extract runs never share the folder
-build/extracted/sg13g2_%.spice: | $(EXTRACTED)
-	signoff extract signoff/hfo.toml sg13g2_$*
-
-ENERGY_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS) sg13g2_inv_1 sg13g2_inv_4))
-
-build/energy_check/run.log: benches/energy_check.sp benches/spice_run.py $(ENERGY_NETLISTS)
-	rm -rf $(@D)
-	python3 -c 'import os, pathlib, sys; sys.path.insert(0, "benches"); import spice_run; \
-	cells = "\n".join(".include " + os.path.relpath(name, "$(@D)") for name in sys.argv[2:]); \
-	deck = spice_run.compose(pathlib.Path(sys.argv[1]).read_text(), spice_run.CORNERS["typ_1p20V_25C"], cells); \
-	spice_run.run(deck, "$(@D)")' $< $(ENERGY_NETLISTS)
-
-# internal energy per edge from the bench against the typical Liberty
-energy-check: build/energy_check/run.log build/lib/hfo_stdcell_typ_1p20V_25C.lib $(HFO)
-	$(HFO) energy-check --bench $< --lib build/lib/hfo_stdcell_typ_1p20V_25C.lib
-
-# demonstrator block wldec: ORFS places and routes the netlist of the drawn cells (hfo) and the
-# same netlist with their lower and higher kit neighbours (kit_low, kit_high)
-VARIANTS := hfo kit_low kit_high
-WLDEC := build/wldec
-WLDEC_GDS := $(foreach variant,$(VARIANTS),$(WLDEC)/$(variant)/6_final.gds)
-WLDEC_RESULTS = $(WLDEC)/$*/results/ihp-sg13g2/wldec/base
-
-$(WLDEC)/%/wldec.v: cells/plan.toml block/wldec/netlist.py
-	python3 block/wldec/netlist.py --plan cells/plan.toml --variant $* --out $@
-
-# ORFS keeps its own dates, so the flow starts again from a clean folder
-$(WLDEC)/%/6_final.gds: $(WLDEC)/%/wldec.v flow/hfo.mk $(addprefix block/wldec/,config.mk constraint.sdc pre_floorplan.tcl post_floorplan.tcl pdn.tcl) $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) \
-		$(addprefix lef/,$(addsuffix .lef,$(CELLS))) lib/hfo_stdcell_typ_1p20V_25C.lib
-	rm -rf $(WLDEC)/$*/results $(WLDEC)/$*/logs $(WLDEC)/$*/reports $(WLDEC)/$*/objects
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/wldec/config.mk WORK_HOME=$(CURDIR)/$(WLDEC)/$* \
-		HFO_ROOT=$(CURDIR) HFO_CELLS="$(CELLS)" HFO_VARIANT=$* -j1 MAKEFLAGS= finish
-	cp $(WLDEC_RESULTS)/6_final.odb $(WLDEC_RESULTS)/6_final.def $(WLDEC_RESULTS)/6_final.v $(WLDEC)/$*/
-	cp $(WLDEC_RESULTS)/6_final.gds $@
-
-# flat R and C extraction of each routed variant, for the access simulation; Magic runs in the
-# output folder because extresist writes its node file in the current one
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-$(WLDEC)/%/extracted/wldec.spice: $(WLDEC)/%/6_final.gds block/wldec/extract.tcl
-	rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && HFO_GDS=$(CURDIR)/$< HFO_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/block/wldec/extract.tcl \
-		< /dev/null > ../extract.log 2>&1 || { tail -20 ../extract.log; exit 1; }
-	test -s $@ && test -s $(@D)/instances.txt
-
-# one access per address of each variant at each corner, one ngspice process each
-ACCESS := build/access
-ADDRESSES := 0 1 2 3 4 5 6 7
-ACCESS_RUNS := $(foreach variant,$(VARIANTS),$(foreach corner,$(CORNERS),$(foreach address,$(ADDRESSES),$(ACCESS)/$(variant)/$(corner)/$(address)/access.txt)))
-
-define ACCESS_RUN
-$(ACCESS)/$(1)/$(2)/$(3)/access.txt: $(WLDEC)/$(1)/extracted/wldec.spice benches/access.sp benches/access.py benches/spice_run.py
-	rm -rf $$(@D)
-	python3 benches/access.py --netlist $$< --variant $(1) --corner $(2) --address $(3) --out $$(@D)
-endef
-$(foreach variant,$(VARIANTS),$(foreach corner,$(CORNERS),$(foreach address,$(ADDRESSES),$(eval $(call ACCESS_RUN,$(variant),$(corner),$(address))))))
-
-access: $(ACCESS_RUNS)
-
-# the second measurements in tests/test_access_parasitics.py read the runs
-test: $(ACCESS_RUNS)
-
-wldec: $(WLDEC_GDS)
-
-.PHONY: wldec wldec-check access
-
-# PYTHON_EXE names a Python with KLayout's module (.ci/run sets it), which reads the SRAM GDS
-wldec-check: $(WLDEC_GDS) $(ACCESS_RUNS)
-	@mkdir -p build/summaries
-	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name a Python with KLayout))$(PYTHON_EXE) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram > build/summaries/.wldec_bitcell.txt
-	mv build/summaries/.wldec_bitcell.txt build/summaries/wldec_bitcell.txt
-	cat build/summaries/wldec_bitcell.txt
-	failed=0; for variant in $(VARIANTS); do \
-		{ echo "# written by make wldec-check (block/wldec/check_wordlines.py), variant $$variant"; \
-			python3 block/wldec/check_wordlines.py --def $(WLDEC)/$$variant/6_final.def || failed=1; } > build/summaries/.wldec_wordlines_$$variant.txt; \
-		mv build/summaries/.wldec_wordlines_$$variant.txt build/summaries/wldec_wordlines_$$variant.txt; \
-		cat build/summaries/wldec_wordlines_$$variant.txt; \
-		{ echo "# written by make wldec-check (block/wldec/check_instances.py), variant $$variant"; \
-			python3 block/wldec/check_instances.py --netlist $(WLDEC)/$$variant/wldec.v --final $(WLDEC)/$$variant/6_final.v || failed=1; } \
-			> build/summaries/.wldec_instances_$$variant.txt; \
-		mv build/summaries/.wldec_instances_$$variant.txt build/summaries/wldec_instances_$$variant.txt; \
-		cat build/summaries/wldec_instances_$$variant.txt; \
-		openroad -python -no_init block/wldec/pin_access.py --odb $(WLDEC)/$$variant/6_final.odb \
-			--log $(WLDEC)/$$variant/logs/ihp-sg13g2/wldec/base/5_2_route.log --out build/summaries/wldec_pin_access_$$variant.txt || failed=1; \
-		cat build/summaries/wldec_pin_access_$$variant.txt; \
-	done; \
-	python3 benches/access_report.py --runs $(ACCESS) --variants $(VARIANTS) --corners $(CORNERS) > build/summaries/.wldec_access_study.txt || failed=1; \
-	mv build/summaries/.wldec_access_study.txt build/summaries/wldec_access_study.txt; \
-	cat build/summaries/wldec_access_study.txt; \
-	exit $$failed
 
 # ORFS's own gcd with the kit alone and with our cells, each with CTS's own buffer list and with
 # sg13g2_buf_4, at the design's clock period (2.8 ns) and at 70 % of it
@@ -270,8 +324,6 @@ GCD_LISTS := cts buf4
 GCD_PERIODS := 2p80 1p96
 GCD_RUNS := $(foreach period,$(GCD_PERIODS),$(foreach library,$(GCD_LIBRARIES),$(foreach list,$(GCD_LISTS),$(library)_$(list)_$(period))))
 GCD_SDC := $(FLOW_HOME)/designs/ihp-sg13g2/gcd/constraint.sdc
-GCD_VIEWS := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) $(addprefix lef/,$(addsuffix .lef,$(CELLS))) \
-	lib/hfo_stdcell_typ_1p20V_25C.lib flow/hfo.mk
 
 $(GCD)/constraint_1p96.sdc: $(GCD_SDC)
 	@mkdir -p $(@D)
@@ -281,7 +333,7 @@ $(GCD)/constraint_1p96.sdc: $(GCD_SDC)
 # One core per run, so that make -j runs them side by side. ORFS keeps its own dates, so each
 # run starts again from a clean folder and records the commit it ran at.
 define GCD_RUN
-$(GCD)/$(1)_$(2)_$(3)/6_final.odb: flow/gcd/config.mk $(if $(filter hfo,$(1)),$(GCD_VIEWS)) $(if $(filter 1p96,$(3)),$(GCD)/constraint_1p96.sdc)
+$(GCD)/$(1)_$(2)_$(3)/6_final.odb: flow/gcd/config.mk $(if $(filter hfo,$(1)),$(LIBRARY_VIEWS) flow/hfo.mk) $(if $(filter 1p96,$(3)),$(GCD)/constraint_1p96.sdc)
 	rm -rf $$(@D) && mkdir -p $$(@D)
 	git describe --always --dirty --abbrev=12 > $$(@D)/commit.txt
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/gcd/config.mk WORK_HOME=$(CURDIR)/$$(@D) GCD_LIBRARY=$(1) \
@@ -295,19 +347,16 @@ gcd: $(addprefix $(GCD)/,$(addsuffix /6_final.odb,$(GCD_RUNS)))
 
 # The report lives apart from the summaries in doc/reports, which signoff holds equal to a fresh
 # build in every run: CI does not run gcd, for its time (doc/reports/gcd/gcd.txt names its commit).
-gcd-report: gcd flow/gcd/report.py
+gcd-report: gcd flow/gcd/report.py | $(VENV)/ready
 	{ echo "# written by make gcd-report (flow/gcd/report.py)"; $(PY) flow/gcd/report.py --runs $(GCD) --ours $(CELLS) \
-		--kit-lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef $(GCD_RUNS); } > $(GCD)/.gcd.txt
-	mv $(GCD)/.gcd.txt $(GCD)/gcd.txt
+		--kit-lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef $(GCD_RUNS); } > $(GCD)/.gcd.$$$$.txt && mv $(GCD)/.gcd.$$$$.txt $(GCD)/gcd.txt
 	mkdir -p doc/reports/gcd && cp $(GCD)/gcd.txt doc/reports/gcd/gcd.txt
 	cat doc/reports/gcd/gcd.txt
-
-.PHONY: gcd gcd-report
 
 clean:
 	rm -rf build
 
-FORCE:
-
-.PHONY: all cells char summaries views test probe-seeds energy-check clean FORCE
+.PHONY: all cells char liberty verilog library summaries views test probe-seeds energy-check wldec wldec-check access gcd gcd-report clean
 .SECONDARY:
+
+endif

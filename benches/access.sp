@@ -25,6 +25,9 @@ va1 a1 0 {a1*vdd}
 va2 a2 0 {a2*vdd}
 ven en 0 pwl(0 0 {en_rise} 0 {en_rise+ramp} {vdd} {en_fall} {vdd} {en_fall+ramp} 0)
 
+* The block's netlist leaves out ORFS's decap and fill cells, which the ideal supply makes idle;
+* make also runs address 0 once per variant on the netlist that keeps them, and the access report
+* gives the difference.
 xblock wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 a0 a1 a2 en VDD VSS wldec
 cload0 wl0 0 {wl_load}
 cload1 wl1 0 {wl_load}

@@ -1,11 +1,13 @@
 """Runs a bench on the schematic at one corner, as signoff does, in a folder of its own."""
 
+import argparse
 import dataclasses
 import os
 import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 
 class SpiceError(RuntimeError):
@@ -149,3 +151,24 @@ def split_points(log, count):
     if indices != list(range(count)):
         raise SpiceError(f"the run printed points {indices[:5]} for {count} points")
     return parts[2::2]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run a bench with extracted netlists at one corner")
+    parser.add_argument("--deck", required=True)
+    parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    parser.add_argument("--out", required=True)
+    parser.add_argument("netlists", nargs="+")
+    args = parser.parse_args()
+    try:
+        missing = [name for name in args.netlists if not pathlib.Path(name).is_file()]
+        if missing:
+            raise SpiceError(f"no netlist {' '.join(missing)}")
+        cells = "\n".join(".include " + os.path.relpath(name, args.out) for name in args.netlists)
+        run(compose(pathlib.Path(args.deck).read_text(), CORNERS[args.corner], cells), args.out)
+    except (SpiceError, OSError) as error:
+        sys.exit(f"{args.deck}: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -3,10 +3,10 @@ Design review
 
 These are the findings of the plan's design review, each with the case that fails, its
 severity, what we did about it, and the test or run that covers it. DR-10 to DR-13 come from
-the review of the plan's changes after the central cells, and DR-19 to DR-22 from the review of
-the library's use in an ordinary design. DR-14 to DR-18, from the review after the central
-block, are not entered here yet. Pending means the part it concerns is not built yet, and such
-findings stand in ``signoff/pending``.
+the review of the plan's changes after the central cells, DR-14 to DR-18 from the review after
+the central block, and DR-19 to DR-22 from the review of the library's use in an ordinary
+design. Pending means the part it concerns is not built yet, and such findings stand in
+``signoff/pending`` under the row named.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +140,56 @@ findings stand in ``signoff/pending``.
        (``taskset -c 2,3``), and the whole inbetween bench 28.6 and 24.1 s through ``signoff
        sim``, kit extraction included. The two-core ``.ci/run`` time stands under DR-8.
 
+   * - DR-14
+     - Every signoff configuration includes the locked limits file of its own name, and a file
+       of kind cells cannot be included by one of kind models, so ``signoff/kitcells.toml`` and
+       ``signoff/hfo_models.toml`` would fail their lock check in every run.
+     - blocks
+     - The locked ``kitcells.limits.toml`` (kind models, typ) and ``hfo_models.limits.toml``
+       (kind models, typ and slow) are copied into ``signoff/`` by the lock's rsync command.
+     - The lock item of ``signoff run signoff/hfo.toml`` in ``make test`` compares the copies.
+       The two configurations are not written yet, so their own runs are pending
+       (``plan:part:kit_calibration`` and ``plan:part:hfo_models``).
+   * - DR-15
+     - Falling back to hfo_invhs_4 alone while a line's cell is not drawn leaves hfo_inv_6
+       without a role when it is drawn before hfo_invls_4, because its line needs both. The
+       netlist generator then stops.
+     - blocks
+     - Only the missing stage is to take its kit neighbour (sg13g2_inv_4 for a skewed cell),
+       so every line keeps an odd number of inversions and every drawn cell is used.
+     - Pending (``plan:part:line_drivers``). Today ``block/wldec/netlist.py`` gives every line
+       hfo_invhs_4 alone and stops on a drawn cell without a role, which
+       ``tests/test_wldec.py`` holds with hfo_inv_6.
+   * - DR-16
+     - RSC_IHPSG13_WLDRVX8 does not invert. Hung on a NAND4 output, which is high at rest, it
+       holds all eight lines at VDD, and the access bench's check that the other lines stay
+       below 10 % of VDD fails.
+     - breaks the study's anchor
+     - The anchor line is a stated kit inverter followed by WLDRVX8, and the inverter's delay,
+       energy and input capacitance count in the anchor's figures.
+     - Pending (``plan:study:anchor_wldrvx8``): the access bench with its word-line checks on
+       the anchor line.
+   * - DR-17
+     - The plan offered a 1.2 um NMOS for hfo_invhs_4 from a 5.2 um PMOS table, but four PMOS
+       fingers reach only 4.96 um, where the slow trip with 1.2 um is 0.530, exactly on the
+       locked 0.53.
+     - would fail a locked row
+     - The sizing note states the 4.96 um limit and the slow trip for each NMOS width. The
+       drawn cell has 0.60 um of NMOS, the only width that meets our own aim of 0.54 at both
+       corners. The gain stage that takes the line's load off the weak device belongs to the
+       line drivers, which are pending (``plan:part:line_drivers``).
+     - The skew rows ``invhs_4_trip`` and ``invhs_4_skew`` at both corners in ``signoff run
+       signoff/hfo.toml``, and the tables of ``doc/sizing_invhs_4.rst``.
+   * - DR-18
+     - The characterisation budget of 14 minutes was projected for a straight ramp and 7 by 7
+       grids. Denser grids, the driver waveform's breakpoints and drive-12 netlists take
+       ``.ci/run`` to about 57 of its 60 minutes at eleven cells.
+     - costs a budget
+     - The issue that brings the driver waveform and the denser grid times ``.ci/run`` on two
+       cores at four cells and projects eleven. The limit run is the first saving if the
+       projection passes 50 minutes.
+     - The two-core ``.ci/run`` time in each closing note. The waveform is pending
+       (``plan:part:driver_waveform``).
    * - DR-19
      - With no CTS_BUF_LIST, CTS infers its buffers and a *CLKBUF* name wins, so the fragment
        would make our clock buffers CTS's only buffers in every design, and the first gcd try

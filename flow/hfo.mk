@@ -5,19 +5,27 @@ ifeq ($(HFO_ROOT),)
 HFO_ROOT := $(patsubst %/,%,$(dir $(abspath $(dir $(lastword $(MAKEFILE_LIST))))))
 endif
 
-# drawn cells, as their committed LEFs list them
+# Every view comes from one build: `make library` in HFO_ROOT draws the GDS and LEF and writes the
+# Liberty into build/, and HFO_VIEWS can name another folder laid out the same way.
+HFO_VIEWS ?= $(HFO_ROOT)/build
+
+# drawn cells, as the built LEFs list them
 ifeq ($(HFO_CELLS),)
-HFO_CELLS := $(sort $(basename $(notdir $(wildcard $(HFO_ROOT)/lef/hfo_*.lef))))
+HFO_CELLS := $(sort $(basename $(notdir $(wildcard $(HFO_VIEWS)/lef/hfo_*.lef))))
 endif
-HFO_TYP_LIB := $(HFO_ROOT)/lib/hfo_stdcell_typ_1p20V_25C.lib
-HFO_GDS := $(foreach cell,$(HFO_CELLS),$(HFO_ROOT)/build/gds/$(cell).gds)
+HFO_GDS := $(foreach cell,$(HFO_CELLS),$(HFO_VIEWS)/gds/$(cell).gds)
+HFO_LEF := $(foreach cell,$(HFO_CELLS),$(HFO_VIEWS)/lef/$(cell).lef)
+HFO_TYP_LIB := $(HFO_VIEWS)/lib/hfo_stdcell_typ_1p20V_25C.lib
+HFO_VIEW_FILES := $(HFO_GDS) $(HFO_LEF) $(HFO_TYP_LIB)
 
-# The GDS is not committed: `make cells` in HFO_ROOT draws it into build/gds.
-ifneq ($(words $(wildcard $(HFO_GDS))),$(words $(HFO_GDS)))
-$(error hfo: $(filter-out $(wildcard $(HFO_GDS)),$(HFO_GDS)) missing; run `make cells` in $(HFO_ROOT) first)
+ifeq ($(HFO_CELLS),)
+$(error hfo: no hfo_*.lef under $(HFO_VIEWS)/lef; run `make library` in $(HFO_ROOT) first)
+endif
+ifneq ($(words $(wildcard $(HFO_VIEW_FILES))),$(words $(HFO_VIEW_FILES)))
+$(error hfo: $(filter-out $(wildcard $(HFO_VIEW_FILES)),$(HFO_VIEW_FILES)) missing; run `make library` in $(HFO_ROOT) first)
 endif
 
-export ADDITIONAL_LEFS += $(foreach cell,$(HFO_CELLS),$(HFO_ROOT)/lef/$(cell).lef)
+export ADDITIONAL_LEFS += $(HFO_LEF)
 export ADDITIONAL_GDS += $(HFO_GDS)
 
 # This platform reads only ADDITIONAL_TYP_LIBS into its corner; ADDITIONAL_LIBS alone only

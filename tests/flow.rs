@@ -121,30 +121,84 @@ fn fragment_values(variables: &[&str], overrides: &[&str]) -> (bool, String) {
     tool("make", &args, folder.path())
 }
 
+fn value_of(text: &str, name: &str) -> String {
+    let prefix = format!("{name}: ");
+    text.lines().find_map(|line| line.strip_prefix(&prefix)).unwrap_or_else(|| panic!("no {name} in {text}")).to_string()
+}
+
 #[test]
 fn the_fragment_adds_every_drawn_cell() {
     let (success, text) = fragment_values(&["ADDITIONAL_LEFS", "ADDITIONAL_GDS", "TYP_LIB_FILES", "DONT_USE_CELLS", "CTS_BUF_LIST"], &[]);
     println!("{text}");
-    assert!(success, "make failed; the GDS is built by `make cells`");
-    let value = |name: &str| -> String {
-        let prefix = format!("{name}: ");
-        text.lines().find_map(|line| line.strip_prefix(&prefix)).unwrap_or_else(|| panic!("no {name}")).to_string()
-    };
+    assert!(success, "make failed; the views are built by `make library`");
     for cell in drawn_cells() {
-        assert!(value("ADDITIONAL_LEFS").contains(&format!("/lef/{cell}.lef")), "{cell}");
-        assert!(value("ADDITIONAL_GDS").contains(&format!("/build/gds/{cell}.gds")), "{cell}");
+        assert!(value_of(&text, "ADDITIONAL_LEFS").contains(&format!("/build/lef/{cell}.lef")), "{cell}");
+        assert!(value_of(&text, "ADDITIONAL_GDS").contains(&format!("/build/gds/{cell}.gds")), "{cell}");
     }
-    assert!(value("TYP_LIB_FILES").contains("lib/hfo_stdcell_typ_1p20V_25C.lib"));
-    assert!(!value("TYP_LIB_FILES").contains("slow_1p08V_25C"));
-    let dont_use: Vec<String> = value("DONT_USE_CELLS").split_whitespace().map(str::to_string).collect();
+    assert!(value_of(&text, "TYP_LIB_FILES").contains("/build/lib/hfo_stdcell_typ_1p20V_25C.lib"));
+    assert!(!value_of(&text, "TYP_LIB_FILES").contains("slow_1p08V_25C"));
+    let dont_use: Vec<String> = value_of(&text, "DONT_USE_CELLS").split_whitespace().map(str::to_string).collect();
     assert!(dont_use.iter().any(|name| name == "hfo_invhs_4"));
     assert!(!dont_use.iter().any(|name| name == "hfo_inv_3" || name == "hfo_buf_6"));
-    assert!(!value("CTS_BUF_LIST").is_empty());
+    assert!(!value_of(&text, "CTS_BUF_LIST").is_empty());
+}
+
+/// A views folder laid out as build/ with every drawn cell and a fifth one, hfo_inv_9, copied
+/// from the first.
+fn views_with_a_fifth_cell() -> tempfile::TempDir {
+    let views = tempfile::tempdir().unwrap();
+    let first = drawn_cells()[0].clone();
+    for (kind, extension) in [("gds", "gds"), ("lef", "lef")] {
+        std::fs::create_dir_all(views.path().join(kind)).unwrap();
+        for cell in drawn_cells().iter().chain([&"hfo_inv_9".to_string()]) {
+            let from = root().join("build").join(kind).join(format!("{}.{extension}", if cell == "hfo_inv_9" { &first } else { cell }));
+            std::fs::copy(&from, views.path().join(kind).join(format!("{cell}.{extension}"))).unwrap_or_else(|_| panic!("no {}; run make library", from.display()));
+        }
+    }
+    std::fs::create_dir_all(views.path().join("lib")).unwrap();
+    std::fs::copy(root().join("build/lib/hfo_stdcell_typ_1p20V_25C.lib"), views.path().join("lib/hfo_stdcell_typ_1p20V_25C.lib")).unwrap();
+    views
+}
+
+#[test]
+fn the_fragment_takes_a_fifth_drawn_cell_from_the_views() {
+    let views = views_with_a_fifth_cell();
+    let setting = format!("HFO_VIEWS={}", views.path().display());
+    let (success, text) = fragment_values(&["HFO_CELLS", "ADDITIONAL_LEFS", "ADDITIONAL_GDS", "TYP_LIB_FILES"], &[&setting]);
+    assert!(success, "{text}");
+    let cells: Vec<String> = value_of(&text, "HFO_CELLS").split_whitespace().map(str::to_string).collect();
+    assert_eq!(cells.len(), drawn_cells().len() + 1, "{cells:?}");
+    for cell in &cells {
+        assert!(value_of(&text, "ADDITIONAL_LEFS").contains(&format!("{}/lef/{cell}.lef", views.path().display())), "{cell}");
+        assert!(value_of(&text, "ADDITIONAL_GDS").contains(&format!("{}/gds/{cell}.gds", views.path().display())), "{cell}");
+    }
+    assert!(value_of(&text, "TYP_LIB_FILES").contains(&format!("{}/lib/hfo_stdcell_typ_1p20V_25C.lib", views.path().display())));
+}
+
+#[test]
+fn the_fragment_stops_on_a_missing_view() {
+    for missing in ["gds/hfo_inv_9.gds", "lib/hfo_stdcell_typ_1p20V_25C.lib"] {
+        let views = views_with_a_fifth_cell();
+        std::fs::remove_file(views.path().join(missing)).unwrap();
+        let setting = format!("HFO_VIEWS={}", views.path().display());
+        let (success, text) = fragment_values(&["ADDITIONAL_GDS"], &[&setting]);
+        assert!(!success, "{missing}: {text}");
+        assert!(text.contains(missing) && text.contains("make library"), "{text}");
+    }
 }
 
 #[test]
 fn the_fragment_stops_on_a_missing_gds() {
     let (success, text) = fragment_values(&["ADDITIONAL_GDS"], &["HFO_CELLS=hfo_inv_3 hfo_nokit_9"]);
     assert!(!success, "{text}");
-    assert!(text.contains("hfo_nokit_9.gds") && text.contains("make cells"), "{text}");
+    assert!(text.contains("hfo_nokit_9.gds") && text.contains("make library"), "{text}");
+}
+
+#[test]
+fn the_fragment_stops_on_an_empty_views_folder() {
+    let views = tempfile::tempdir().unwrap();
+    let setting = format!("HFO_VIEWS={}", views.path().display());
+    let (success, text) = fragment_values(&["ADDITIONAL_GDS"], &[&setting]);
+    assert!(!success, "{text}");
+    assert!(text.contains("no hfo_*.lef") && text.contains("make library"), "{text}");
 }

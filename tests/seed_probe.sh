@@ -3,7 +3,7 @@
 # checks on it. Free spans that move find rules the model leaves out.
 set -euo pipefail
 seed=$1
-python=${PYTHON_EXE:?PYTHON_EXE must name a Python with KLayout}
+python=build/venv/bin/python
 dir=build/probe/seed_$seed
 rm -rf "$dir"
 mkdir -p "$dir/models" "$dir/solutions"
@@ -11,7 +11,7 @@ cells=$(build/target/release/hfo cells)
 same=0
 for cell in $cells; do
     cp "build/models/$cell.txt" "build/models/$cell.meta.json" "$dir/models/"
-    build/venv/bin/python solver/cpsat.py "$dir/models/$cell.txt" "$dir/solutions/$cell.json" --seed "$seed" --randomize > /dev/null
+    "$python" solver/cpsat.py "$dir/models/$cell.txt" "$dir/solutions/$cell.json" --seed "$seed" --randomize > /dev/null
     build/target/release/hfo draw "$cell" --build "$dir" > /dev/null
 
     # A drawing equal to seed 1 probes nothing, so it fails the seed.

@@ -1,7 +1,6 @@
 import errno
 import hashlib
 import json
-import os
 import pathlib
 import subprocess
 import sys
@@ -246,12 +245,10 @@ def arrange(folder, answer, drawing):
 
 
 def compare(tmp_path, probe_answer, probe_drawing):
-    python = os.environ.get("PYTHON_EXE")
-    assert python, "PYTHON_EXE must name a Python with KLayout"
     arrange(tmp_path / "reference", json.loads((PROBE / "box.json").read_text()), PROBE / "box.gds")
     arrange(tmp_path / "probe", probe_answer, probe_drawing)
     process = subprocess.run(
-        [python, str(COMPARE), "box", str(tmp_path / "reference"), str(tmp_path / "probe")],
+        [sys.executable, str(COMPARE), "box", str(tmp_path / "reference"), str(tmp_path / "probe")],
         capture_output=True,
         text=True,
     )

@@ -55,3 +55,19 @@ fn unchanged_file_keeps_its_date() {
     assert_eq!(std::fs::read_to_string(&path).unwrap(), "changed\n");
     assert_eq!(std::fs::read_dir(folder.path()).unwrap().count(), 1);
 }
+
+#[test]
+fn another_run_keeps_its_own_temporary_file() {
+    let folder = tempfile::tempdir().unwrap();
+    let target = folder.path().join("view.gds");
+    let other = folder.path().join(".view.gds.partial");
+    std::fs::write(&other, "another run, half way").unwrap();
+    hfo::writer::write_atomically(&target, |temporary| {
+        assert_ne!(temporary, other.as_path());
+        assert!(temporary.to_string_lossy().contains(&std::process::id().to_string()), "{}", temporary.display());
+        Ok(std::fs::write(temporary, "whole")?)
+    })
+    .unwrap();
+    assert_eq!(std::fs::read_to_string(&target).unwrap(), "whole");
+    assert_eq!(std::fs::read_to_string(&other).unwrap(), "another run, half way");
+}

@@ -1,11 +1,32 @@
 # wldec: flat R and C extraction of a routed GDS for the access simulation
-# magic -dnull -noconsole -rcfile <kit magicrc> block/wldec/extract.tcl, with HFO_GDS and HFO_OUT set
+# magic -dnull -noconsole -rcfile <kit magicrc> block/wldec/extract.tcl, with HFO_GDS and HFO_OUT
+# set, and HFO_LEAVE_OUT naming the cells to drop (glob patterns, for example sg13g2_decap_*)
 set gds $env(HFO_GDS)
 set out [file normalize $env(HFO_OUT)]
+set leave_out [expr {[info exists env(HFO_LEAVE_OUT)] ? $env(HFO_LEAVE_OUT) : ""}]
 file mkdir $out
 
 gds read $gds
 load wldec
+
+# Decap and fill cells carry no switching current under the bench's ideal supply, and they are
+# most of the block's devices, so the access runs leave them out.
+set dropped 0
+select top cell
+foreach instance [instance list children] {
+  set cell [instance list celldef $instance]
+  foreach pattern $leave_out {
+    if {[string match $pattern $cell]} {
+      select cell $instance
+      delete
+      incr dropped
+      break
+    }
+  }
+}
+set log [open $out/left_out.txt w]
+puts $log "$dropped instances of $leave_out left out"
+close $log
 
 # instance boxes, which tie Magic's instance names to the DEF's
 set boxes [open $out/instances.txt w]

@@ -12,14 +12,14 @@ make test   # Rust and Python tests, enumeration, Verilog and energy checks, sig
             # the open list, the width report
 ```
 
-Everything built goes under `build/`. `make views` copies the built template, LEF, Liberty (`lib/`) and Verilog (`verilog/`) files over the committed ones after a change that moves them, and writes the width, antenna, pin-access, output-area, characterisation and energy-check summaries and the block's check and access reports in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
+Everything built goes under `build/`, and one make at a time builds there: a second `make` in the same clone stops at once with exit status 75 while the first holds `build/.lock`. Every Python step runs in `build/venv`, a venv on `$PYTHON_EXE` (the machine's Python with KLayout's module) with OR-Tools and pytest added. After `make`, `make -q` finds nothing left to do. `make views` copies the built template, LEF, Liberty (`lib/`) and Verilog (`verilog/`) files over the committed ones after a change that moves them, and writes the width, antenna, pin-access, output-area, characterisation and energy-check summaries and the block's check and access reports in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
 
 ## Use in an ORFS design
 
-A design on ORFS's ihp-sg13g2 platform takes the library by including `flow/hfo.mk` from its `config.mk`. The GDS is not committed, so `make cells` draws it here first:
+A design on ORFS's ihp-sg13g2 platform takes the library by including `flow/hfo.mk` from its `config.mk`. The fragment takes the GDS, LEF and typical Liberty from one folder, `build/` here unless HFO_VIEWS names another laid out the same way, so `make library` draws and characterises the cells first:
 
 ```
-make -C /path/to/hifanout-drivers cells              # once, in the shell
+make -C /path/to/hifanout-drivers library            # once, in the shell
 
 export HFO_ROOT = /path/to/hifanout-drivers          # in the design's config.mk
 include $(HFO_ROOT)/flow/hfo.mk
@@ -41,8 +41,8 @@ The plain drives (hfo_inv_3, hfo_buf_6) carry the footprints of their kit neighb
 | Magic with the kit's tech files | the R and C extraction of each routed variant of wldec |
 | Rust (cargo) | the `hfo` crate, with gds21, lef21, roxmltree (the KLayout layer properties) and sha2 (the model hash in each answer) |
 | liberty-parser 0.3 (crate) | `hfo verilog` reads the typical Liberty back with it, to take each model's delays and to check them; `hfo template` reads the platform's Liberty with it, less the wire_load_from_area lines it cannot parse |
-| Python 3 with venv | the CP-SAT driver (ortools 9.15.6755 from PyPI) and pytest |
-| KLayout's Python module (`$PYTHON_EXE`) | the seed probe's comparison of two drawings |
+| `build/venv` on `$PYTHON_EXE` | the CP-SAT driver (ortools 9.15.6755 from PyPI), pytest, the benches' drivers and the block's checks |
+| KLayout's Python module (`$PYTHON_EXE`) | the Python of `build/venv`; the seed probe's comparison of two drawings and the bit-cell reader of the block |
 | the IHP SG13G2 kit under `$PDK_ROOT` | stdcell LEF and GDS, KLayout layer properties and DRC rule values |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the ihp-sg13g2 platform's router tracks and Liberty (footprints and max_capacitance of the kit's inverters and buffers), placing and routing the block wldec in its variants `hfo`, `kit_low` and `kit_high`, and the gcd example; a test asks OpenROAD which kit cells share our cells' footprints |
 
