@@ -222,7 +222,7 @@ ADDRESSES := 0 1 2 3 4 5 6 7
 ACCESS_RUNS := $(foreach variant,$(VARIANTS),$(foreach corner,$(CORNERS),$(foreach address,$(ADDRESSES),$(ACCESS)/$(variant)/$(corner)/$(address)/access.txt)))
 
 define ACCESS_RUN
-$(ACCESS)/$(1)/$(2)/$(3)/access.txt: $(WLDEC)/$(1)/extracted/wldec.spice benches/access.sp benches/access.py benches/spice_run.py
+$(ACCESS)/$(1)/$(2)/$(3)/access.txt: $(WLDEC)/$(1)/extracted/wldec.spice benches/access.sp benches/access.py benches/spice_run.py block/wldec/constraint.sdc
 	rm -rf $$(@D)
 	python3 benches/access.py --netlist $$< --variant $(1) --corner $(2) --address $(3) --out $$(@D)
 endef

@@ -1,8 +1,8 @@
 wldec access: one read access of the extracted block, EN high then low with the address held
 .lib cornerMOSlv.lib mos_tt
 
-* benches/access.py adds the extracted block, the corner and the address bits a0 to a2, and
-* names the selected word line in the measures below
+* benches/access.py adds the extracted block, the corner and the address bits a0 to a2, names
+* the selected word line in the measures below and takes the input transition from the block's SDC
 .param vdd=1.2
 .option rshunt=1e12
 
@@ -12,9 +12,9 @@ wldec access: one read access of the extracted block, EN high then low with the 
 * word-line load: the gates of 128 bit cells (256 access devices), from benches/wordline_load.sp
 .param wl_load=105f
 
-* EN ramps 0 to vdd in 100 ps / 0.6, so 100 ps from 20 % to 80 %; the energy is integrated
-* from 0.25 ns to 5.5 ns
-.param ramp={100p/0.6}
+* EN ramps 0 to vdd in the transition / 0.6, so that the SDC's transition spans 20 % to 80 %,
+* the Liberty's slew thresholds. The energy is integrated from 0.25 ns to 5.5 ns.
+.param ramp={@TRANSITION@/0.6}
 .param en_rise=0.5n
 .param en_fall=3n
 

@@ -185,8 +185,10 @@ to run, and the figures below came out the same to 0.01 ps and 0.01 fJ over two 
 
 ``benches/access.py`` runs ``benches/access.sp`` on one extracted variant at one corner for
 one address, one single-threaded ngspice process each, 48 in all. A[2:0] is held at the
-address, and EN rises at 0.5 ns and falls at 3.0 ns with a 100 ps ramp (20 to 80 %). Every
-word-line pin carries the 105 fF of the stated load. The bench gives:
+address, and EN rises at 0.5 ns and falls at 3.0 ns. Its ramp is the input transition of the
+block's SDC (100 ps from 20 to 80 %), which ``access.py`` and ``block/wldec/access_sta.py`` both
+read, so that ORFS, ngspice and OpenSTA see the same edge. Every word-line pin carries the 105 fF
+of the stated load. The bench gives:
 
 ==============  ====================================================================
 figure          measured as
@@ -197,13 +199,19 @@ fall            EN falling through VDD/2 to that far end falling through VDD/2
 energy          VDD times the charge from the VDD source, 0.25 ns to 5.5 ns
 ==============  ====================================================================
 
-The run fails unless the selected line swings to within 10 % of each rail and the seven
-others stay below 10 % of VDD together. ``benches/access_report.py`` writes the table of all
+The run fails unless every measure is a finite number, the selected line swings to within
+10 % of each rail and the seven others stay below 10 % of VDD together. Their sum starts at
+0 V, so a peak below -1 mV fails as well. ``benches/access_report.py`` writes the table of all
 runs with the mean and the slowest access of each variant
-(``doc/reports/wldec_access_study.txt``). ``tests/test_access.py`` tests both scripts: the
-deck for an address and each corner, missing and garbled measures, a wrong word line, the
-slowest access picked with two accesses in both orders, and missing, garbled or incomplete
-runs.
+(``doc/reports/wldec_access_study.txt``). It fails on a run whose file is missing, holds a line
+twice or a line it does not know, gives a figure that is not a positive finite number, or names
+a variant, corner or address other than those of its folder. With ``--decaps`` it also reads
+the runs of each variant on a netlist that keeps ORFS's decap and fill cells, at
+typ_1p20V_25C and address 0 in a folder laid out like the runs, and prints both delays and the
+energy without and with those cells and the change in percent. ``tests/test_access.py`` tests
+both scripts: the deck for an address and each corner, the SDC's transition, missing, garbled
+and non-finite measures, a wrong word line, the slowest access picked with two accesses in
+both orders, the decap table, and missing, garbled, incomplete or corrupt runs.
 
 Two further measurements check the bench at one access (``hfo``, typ_1p20V_25C, address 5) in
 ``tests/test_access_parasitics.py``. ``block/wldec/parasitics.py`` ties Magic's nodes to the

@@ -11,6 +11,7 @@ BLOCK = ROOT / "block" / "wldec"
 sys.path.insert(0, str(BLOCK))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import access  # noqa: E402
 import access_report  # noqa: E402
 import access_sta  # noqa: E402
 import parasitics  # noqa: E402
@@ -206,6 +207,19 @@ def test_spef_keeps_the_extracted_totals(tmp_path):
     assert nets["Y"][3] == ["*P Y O", "*I u2:Y O *D inv"]
 
 
+def test_spef_into_a_missing_folder(tmp_path):
+    out = tmp_path / "new" / "tiny.spef"
+    text = parasitics.write_spef(tiny(), out)
+    assert out.read_text() == text
+
+
+def test_spef_that_cannot_be_written_fails(tmp_path):
+    (tmp_path / "plain").write_text("")
+    out = tmp_path / "plain" / "tiny.spef"
+    with pytest.raises(ParasiticsError, match=re.escape(f"cannot write {out}")):
+        parasitics.write_spef(tiny(), out)
+
+
 def test_spef_refuses_a_pin_without_a_node(tmp_path):
     spice = tiny_text("tiny.spice").replace("inv_0.Y", "Y.n1")
     with pytest.raises(ParasiticsError, match="u2 Y has no node"):
@@ -234,16 +248,22 @@ def test_sta_report_without_arrival_fails():
         access_sta.parse_report(report + "Warning: sta.tcl line 9, pin not found.\n", 5)
 
 
+def test_sta_takes_the_transition_of_the_bench():
+    assert access_sta.transition() == access.input_transition(access.SDC)
+    assert access_sta.transition() == pytest.approx(100e-12)
+
+
 # one access of the routed block against its simulation
 
 VARIANT, CORNER, ADDRESS = "hfo", "typ_1p20V_25C", 5
 ROUTED = ROOT / "build" / "wldec" / VARIANT
-RUN = ROOT / "build" / "access" / VARIANT / CORNER / str(ADDRESS)
+ACCESS = ROOT / "build" / "access"
+RUN = ACCESS / VARIANT / CORNER / str(ADDRESS)
 
 
-def simulated(run=RUN):
+def simulated(address=ADDRESS):
     """The access run's figures; a missing run or figure fails, so make builds it first."""
-    return access_report.read_result(run / "access.txt")
+    return access_report.read_run(ACCESS, VARIANT, CORNER, address)
 
 
 @pytest.fixture(scope="module")
@@ -259,8 +279,8 @@ def routed():
     pytest.param(3, marks=pytest.mark.xfail(strict=True, reason="listed miss: edges 8 % apart at address 3")),
 ])
 def test_sta_delays_match_the_access_simulation(routed, tmp_path, address):
-    run = ROOT / "build" / "access" / VARIANT / CORNER / str(address)
-    sim = simulated(run)
+    run = ACCESS / VARIANT / CORNER / str(address)
+    sim = simulated(address)
     parasitics.write_spef(routed, tmp_path / "wldec.spef")
     sta = access_sta.run(ROUTED / "6_final.v", tmp_path / "wldec.spef", parasitics.liberty_files(ROOT, CORNER),
                          address, parasitics.wordline_load(run / "deck.sp"), tmp_path)
@@ -273,6 +293,24 @@ def test_sta_delays_match_the_access_simulation(routed, tmp_path, address):
         assert 0.85 <= mine / theirs <= 1.08, f"{edge}: STA {mine:.1f} ps, ngspice {theirs:.1f} ps"
         assert abs(mine - theirs) < abs(mine - sim[f"delay_{other}_ps"]), f"{edge}: nearer the {other} edge"
     assert sim["delay_fall_ps"] / sim["delay_rise_ps"] > 1.1, "the edges are too close to tell apart"
+
+
+def test_spef_command_into_a_missing_folder(tmp_path):
+    out = tmp_path / "new" / "wldec.spef"
+    result = subprocess.run([sys.executable, BLOCK / "parasitics.py", "spef", "--variant", ROUTED, "--out", out],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert out.read_text().startswith('*SPEF "IEEE 1481-1998"')
+
+
+def test_spef_command_that_cannot_write_fails(tmp_path):
+    (tmp_path / "plain").write_text("")
+    out = tmp_path / "plain" / "wldec.spef"
+    result = subprocess.run([sys.executable, BLOCK / "parasitics.py", "spef", "--variant", ROUTED, "--out", out],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert f"parasitics: cannot write {out}" in result.stderr
+    assert "Traceback" not in result.stderr
 
 
 def test_energy_matches_the_switched_charge(routed):

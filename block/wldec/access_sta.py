@@ -9,12 +9,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
+import access  # noqa: E402
 import parasitics  # noqa: E402
 from parasitics import ParasiticsError  # noqa: E402
 
 SCRIPT = Path(__file__).resolve().parent / "access_sta.tcl"
-TRANSITION_NS = 0.1
 EDGES = {"rise": "^", "fall": "v"}
 
 
@@ -49,6 +50,14 @@ def parse_report(text, address):
     return {"delay_rise_ps": found["rise"], "delay_fall_ps": found["fall"]}
 
 
+def transition():
+    """The input transition in s of the block's SDC, which the access bench ramps EN by."""
+    try:
+        return access.input_transition(access.SDC)
+    except access.AccessError as error:
+        raise ParasiticsError(str(error))
+
+
 def run(netlist, spef, liberty, address, wordline_load, folder):
     """Arrivals in ps; wordline_load in F. The report is kept in folder/sta.txt."""
     for path in [netlist, spef, *liberty]:
@@ -56,7 +65,7 @@ def run(netlist, spef, liberty, address, wordline_load, folder):
             raise ParasiticsError(f"no {path}")
     environment = dict(os.environ, HFO_LIBERTY=" ".join(str(path) for path in liberty), HFO_NETLIST=str(netlist),
                        HFO_SPEF=str(spef), HFO_ADDRESS=str(address), HFO_WL_LOAD=f"{wordline_load * 1e12:.6g}",
-                       HFO_TRANSITION=f"{TRANSITION_NS:g}")
+                       HFO_TRANSITION=f"{transition() * 1e9:.6g}")
     try:
         result = subprocess.run(["sta", "-no_init", "-exit", str(SCRIPT)], capture_output=True, text=True,
                                 env=environment, timeout=300)

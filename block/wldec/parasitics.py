@@ -530,7 +530,11 @@ def write_spef(block, out):
             lines.append(f"{index} {names[first]} {names[second]} {ohms:.6g}")
         lines.append("*END")
     text = "\n".join(lines) + "\n"
-    Path(out).write_text(text)
+    try:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text(text)
+    except OSError as error:
+        raise ParasiticsError(f"cannot write {out}: {error.strerror}")
     return text
 
 
