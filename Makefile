@@ -266,7 +266,8 @@ ACCESS_RUNS := $(foreach variant,$(VARIANTS),$(foreach corner,$(CORNERS),$(forea
 ACCESS_DECAP_RUNS := $(foreach variant,$(VARIANTS),$(ACCESS_DECAPS)/$(variant)/$(TYPICAL)/0/access.txt)
 
 define ACCESS_RUN
-$(1)/$(2)/$(3)/$(4)/access.txt: $(WLDEC)/$(2)/$(5)/wldec.spice benches/access.sp benches/access.py benches/spice_run.py | $(VENV)/ready
+$(1)/$(2)/$(3)/$(4)/access.txt: $(WLDEC)/$(2)/$(5)/wldec.spice benches/access.sp benches/access.py benches/spice_run.py \
+		block/wldec/constraint.sdc | $(VENV)/ready
 	rm -rf $$(@D)
 	$(PY) benches/access.py --netlist $$< --variant $(2) --corner $(3) --address $(4) --out $$(@D)
 endef
