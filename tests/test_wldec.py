@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 import subprocess
@@ -10,9 +11,14 @@ CASES = ROOT / "tests" / "cases" / "wldec"
 BLOCK = ROOT / "block" / "wldec"
 sys.path.insert(0, str(BLOCK))
 
+import floorplan  # noqa: E402
 import netlist  # noqa: E402
+import wordline  # noqa: E402
 
 CENTRAL = {"hfo_inv_3", "hfo_buf_6", "hfo_clkbuf_6", "hfo_invhs_4"}
+FACTS = CASES / "wordline.toml"
+TEMPLATE = ROOT / "tech" / "sg13g2_template.toml"
+SRAM = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref", "sg13g2_sram")
 
 
 def run(script, *args):
@@ -105,9 +111,13 @@ def test_cell_without_neighbour_fails():
 
 # word-line check
 
+def check_wordlines(case, facts=FACTS, template=TEMPLATE):
+    return run("check_wordlines.py", "--def", CASES / case, "--wordline", facts, "--template", template)
+
+
 @pytest.mark.parametrize("case", ["wordlines_pass.def", "wordlines_exact.def", "wordlines_row_over.def", "wordlines_patch.def"])
 def test_wordlines_pass(case):
-    result = run("check_wordlines.py", "--def", CASES / case)
+    result = check_wordlines(case)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
@@ -120,16 +130,159 @@ def test_wordlines_pass(case):
     ("wordlines_virtual.def", "WL[3]: 350.96 um on Metal2, short"),
 ])
 def test_wordlines_fail(case, says):
-    result = run("check_wordlines.py", "--def", CASES / case)
+    result = check_wordlines(case)
     assert result.returncode != 0
     assert says in result.stdout
 
 
-@pytest.mark.parametrize("case", ["wordlines_garbled.def", "no_such.def"])
-def test_wordlines_unreadable_fails(case):
-    result = run("check_wordlines.py", "--def", CASES / case)
+@pytest.mark.parametrize("case, says", [
+    ("wordlines_garbled.def", ""),
+    ("no_such.def", "No such file"),
+    ("wordlines_twice.def", "net WL[3] is stated twice"),
+    ("wordlines_no_end.def", "no END DESIGN"),
+    ("wordlines_after_end.def", "text after END DESIGN"),
+    ("wordlines_count.def", "NETS states 9 nets, the section holds 8"),
+])
+def test_wordlines_unreadable_fails(case, says):
+    result = check_wordlines(case)
     assert result.returncode != 0
-    assert "word-line check fails" in result.stderr
+    assert "word-line check fails" in result.stderr and says in result.stderr
+    assert str(CASES / case) in result.stderr
+
+
+def test_wordline_length_comes_from_the_facts():
+    result = check_wordlines("wordlines_pass.def", facts=CASES / "wordline_129.toml")
+    assert result.returncode != 0
+    assert "WL[0]: 360.96 um on Metal2, short of 362.49 um" in result.stdout
+
+
+def test_row_height_comes_from_the_template():
+    # 363.46 um is just within a row of 3.78 um over the length, and just past one of 3.77 um
+    result = check_wordlines("wordlines_row_over.def", template=CASES / "template_row_3770.toml")
+    assert result.returncode != 0
+    assert "WL[6]: 363.46 um on Metal2, over 359.68 um by more than a row" in result.stdout
+
+
+@pytest.mark.parametrize("facts, template, says", [
+    ("wordline_inconsistent.toml", TEMPLATE, "is not 128 bit cells of 2.81 um"),
+    ("no_such.toml", TEMPLATE, "No such file"),
+    ("wordline.toml", CASES / "template_no_row.toml", "no [row] section"),
+])
+def test_wordlines_without_facts_fail(facts, template, says):
+    result = check_wordlines("wordlines_pass.def", facts=CASES / facts, template=template)
+    assert result.returncode != 0
+    assert "word-line check fails" in result.stderr and says in result.stderr
+
+
+# word-line facts
+
+def test_facts_of_the_kit_case():
+    facts = wordline.read(FACTS)
+    assert (facts.bit_cells, facts.bit_cell_width, facts.length, facts.gate_count) == (128, 2.81, 359.68, 256)
+    assert [(gate.model, gate.width, gate.length) for gate in facts.gates] == [("sg13_lv_nmos", 0.3, 0.13)] * 2
+
+
+def test_facts_written_read_back(tmp_path):
+    facts = wordline.measured(129, 2.81, wordline.read(FACTS).gates)
+    (tmp_path / "wordline.toml").write_text(wordline.text_of(facts, "a test"))
+    assert wordline.read(tmp_path / "wordline.toml") == facts
+    assert facts.length == 362.49
+
+
+@pytest.mark.parametrize("case, says", [
+    ("wordline_inconsistent.toml", "wordline_length 359.679 um is not 128 bit cells of 2.81 um"),
+    ("wordline_negative.toml", "gate 1: width = -0.3 is not a positive number"),
+    ("wordline_gate_count.toml", "gate_count 128 is not 128 bit cells of 2 gates"),
+    ("wordline_no_length.toml", "no wordline_length"),
+    ("wordline_garbled.toml", "wordline_garbled.toml"),
+    ("wordline_text_cells.toml", "bit_cells = '128' is not a positive whole number"),
+    ("wordline_unknown_key.toml", "unknown keys bit_cel_width"),
+    ("wordline_no_gate.toml", "no [[gate]] table"),
+    ("no_such.toml", "No such file"),
+])
+def test_bad_facts_fail(case, says):
+    with pytest.raises(wordline.FactsError, match=re.escape(says)):
+        wordline.read(CASES / case)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("template_no_row.toml", "no [row] section"),
+    ("template_text_row.toml", "row_height = '3780' is not a positive whole number"),
+    ("no_such.toml", "No such file"),
+])
+def test_bad_template_fails(case, says):
+    with pytest.raises(wordline.FactsError, match=re.escape(says)):
+        wordline.row(CASES / case)
+
+
+def test_template_row():
+    assert wordline.row(TEMPLATE) == (480, 3780)
+
+
+@pytest.mark.parametrize("nanometres, text", [(381780, "381.78"), (18900, "18.9"), (0, "0"), (120960, "120.96"), (1001, "1.001")])
+def test_microns(nanometres, text):
+    assert wordline.microns(nanometres) == text
+
+
+def bitcell(*args):
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name a Python with KLayout"
+    return subprocess.run([python, str(BLOCK / "bitcell.py"), *map(str, args)], capture_output=True, text=True)
+
+
+def test_kit_facts_are_the_case(tmp_path):
+    result = bitcell("--kit", SRAM, "--facts", tmp_path / "wordline.toml")
+    assert result.returncode == 0, result.stderr
+    assert wordline.read(tmp_path / "wordline.toml") == wordline.read(FACTS)
+    assert "word line of 128 bit cells: 359.68 um, 256 gates" in result.stdout
+
+
+def test_bitcell_without_the_kit_leaves_no_facts(tmp_path):
+    (tmp_path / "wordline.toml").write_text("stale\n")
+    result = bitcell("--kit", tmp_path / "nokit", "--facts", tmp_path / "wordline.toml")
+    assert result.returncode != 0
+    assert "bit cell:" in result.stderr and "nokit" in result.stderr
+    assert not (tmp_path / "wordline.toml").exists()
+
+
+# floorplan
+
+def test_floorplan_of_today():
+    text = floorplan.fragment(wordline.read(FACTS), *wordline.row(TEMPLATE))
+    assert "export DIE_AREA = 0 0 120.96 381.78\n" in text
+    assert "export CORE_AREA = 17.28 18.9 103.68 94.5\n" in text
+
+
+@pytest.mark.parametrize("length, top", [(359100, 378000), (359101, 381780)])
+def test_die_top_just_past_a_row(length, top):
+    # 5 rows under the word line and 95 rows of it make 100 rows exactly; a nanometre more takes a row more
+    die, core = floorplan.areas(length, 480, 3780)
+    assert die == (0, 0, 120960, top)
+    assert core == (17280, 18900, 103680, 94500)
+
+
+def floorplan_run(facts, template, out):
+    return run("floorplan.py", "--wordline", facts, "--template", template, "--out", out)
+
+
+def test_floorplan_fragment_written(tmp_path):
+    result = floorplan_run(FACTS, TEMPLATE, tmp_path / "floorplan.mk")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "floorplan.mk").read_text() == floorplan.fragment(wordline.read(FACTS), 480, 3780)
+
+
+@pytest.mark.parametrize("facts, template, says", [
+    ("no_such.toml", TEMPLATE, "No such file"),
+    ("wordline_garbled.toml", TEMPLATE, "wordline_garbled.toml"),
+    ("wordline_inconsistent.toml", TEMPLATE, "is not 128 bit cells"),
+    ("wordline.toml", CASES / "template_no_row.toml", "no [row] section"),
+])
+def test_floorplan_of_bad_facts_fails_and_leaves_none(tmp_path, facts, template, says):
+    (tmp_path / "floorplan.mk").write_text("export DIE_AREA = 0 0 1 1\n")
+    result = floorplan_run(CASES / facts, template, tmp_path / "floorplan.mk")
+    assert result.returncode != 0
+    assert "floorplan:" in result.stderr and says in result.stderr
+    assert not (tmp_path / "floorplan.mk").exists()
 
 
 # instance check

@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
-"""Word-line check: every word line of the routed wldec runs the stated length on Metal2 alone."""
+"""Word-line check: every word line of the routed wldec runs the length of the word-line facts on Metal2 alone."""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
+import wordline
+
 LINES = 8
-BIT_CELLS = 128
-BIT_CELL_WIDTH = 2.81
-ROW_HEIGHT = 3.78
-LENGTH = round(BIT_CELLS * BIT_CELL_WIDTH, 3)
 LAYER = "Metal2"
 # the only via a word line may hold: down to its driver's Metal1 output
 DRIVER_VIA = "Via1"
@@ -23,17 +21,29 @@ class DefError(Exception):
 def nets(text):
     """Routing statements of every net in the NETS section, by net name."""
     units = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
-    section = re.search(r"^NETS\s+\d+\s*;(.*?)^END NETS", text, re.M | re.S)
+    section = re.search(r"^NETS\s+(\d+)\s*;(.*?)^END NETS", text, re.M | re.S)
     if not units or not section:
         raise DefError("no UNITS or NETS section")
+
+    # a DEF cut short may still hold a whole NETS section
+    end = re.search(r"^\s*END\s+DESIGN\s*$", text, re.M)
+    if not end:
+        raise DefError("no END DESIGN")
+    if text[end.end():].strip():
+        raise DefError("text after END DESIGN")
+
     scale = int(units.group(1))
     found = {}
-    for statement in section.group(1).split(";"):
+    for statement in section.group(2).split(";"):
         head = re.match(r"\s*-\s+(\S+)", statement)
         if not head:
             continue
+        if head.group(1) in found:
+            raise DefError(f"net {head.group(1)} is stated twice")
         routing = re.split(r"\+\s*(?:ROUTED|FIXED|COVER|NOSHIELD)\s+|\bNEW\s+", statement)[1:]
         found[head.group(1)] = [segment_of(piece, scale) for piece in routing]
+    if len(found) != int(section.group(1)):
+        raise DefError(f"NETS states {section.group(1)} nets, the section holds {len(found)}")
     return found
 
 
@@ -73,8 +83,8 @@ def segment_of(piece, scale):
     return layer, length, vias
 
 
-def check(text):
-    """Problems with the word lines, and the Metal2 length of each."""
+def check(text, length_stated, row_height):
+    """Problems with the word lines, and the Metal2 length of each; lengths in um."""
     routed = nets(text)
     problems, lengths = [], {}
     for line in range(LINES):
@@ -96,27 +106,34 @@ def check(text):
                 if not via.startswith(DRIVER_VIA):
                     problems.append(f"{name}: via {via} leaves {LAYER}")
         lengths[name] = length
-        if length < LENGTH:
-            problems.append(f"{name}: {length:.2f} um on {LAYER}, short of {LENGTH:.2f} um")
-        elif length > LENGTH + ROW_HEIGHT:
-            problems.append(f"{name}: {length:.2f} um on {LAYER}, over {LENGTH:.2f} um by more than a row")
+        if length < length_stated:
+            problems.append(f"{name}: {length:.2f} um on {LAYER}, short of {length_stated:.2f} um")
+        elif length > length_stated + row_height:
+            problems.append(f"{name}: {length:.2f} um on {LAYER}, over {length_stated:.2f} um by more than a row")
     return problems, lengths
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--def", dest="def_file", required=True)
+    parser.add_argument("--wordline", required=True, help="word-line facts, e.g. build/wldec/wordline.toml")
+    parser.add_argument("--template", required=True, help="template that gives the row height")
     args = parser.parse_args()
     try:
-        problems, lengths = check(Path(args.def_file).read_text())
+        stated = wordline.read(args.wordline).length
+        row_height = wordline.row(args.template)[1] / 1000
+    except wordline.FactsError as error:
+        sys.exit(f"word-line check fails: {error}")
+    try:
+        problems, lengths = check(Path(args.def_file).read_text(), stated, row_height)
     except (OSError, UnicodeDecodeError, DefError, ValueError, IndexError) as error:
         sys.exit(f"word-line check fails: {args.def_file}: {error}")
     for name, length in lengths.items():
         print(f"{name}: {length:.2f} um on {LAYER}")
     if problems:
         print("\n".join(problems))
-        sys.exit(f"word-line check fails: {len(problems)} problems (stated length {LENGTH:.2f} um)")
-    print(f"word-line check passes: {LINES} lines of {LENGTH:.2f} um or more on {LAYER} alone")
+        sys.exit(f"word-line check fails: {len(problems)} problems (stated length {stated:.2f} um)")
+    print(f"word-line check passes: {LINES} lines of {stated:.2f} um or more on {LAYER} alone")
 
 
 if __name__ == "__main__":

@@ -15,10 +15,8 @@ ifneq ($(HFO_VARIANT),hfo)
 export DONT_USE_CELLS += $(HFO_CELLS)
 endif
 
-# die height from the word line (128 bit cells of 2.81 um) above the bottom row; the rows stop
-# at 20, and the word lines run on up over the die where the array would be
-export DIE_AREA = 0 0 120.96 381.78
-export CORE_AREA = 17.28 18.9 103.68 94.5
+# die and core areas from the word-line facts (block/wldec/floorplan.py)
+include $(HFO_ROOT)/build/wldec/floorplan.mk
 
 export PLACE_DENSITY = 0.60
 export GPL_TIMING_DRIVEN = 0

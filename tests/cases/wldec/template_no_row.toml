@@ -1,0 +1,2 @@
+generator = "hfo template (src/template/)"
+kit = "ihp-sg13g2"
