@@ -308,3 +308,59 @@ def test_instances_unreadable_fails(case):
     result = run("check_instances.py", "--netlist", CASES / "wldec.v", "--final", CASES / case)
     assert result.returncode != 0
     assert "instance check fails" in result.stderr
+# pin-access report
+
+TINY_ODB = """import sys
+import odb
+db = odb.dbDatabase.create()
+odb.read_lef(db, sys.argv[1])
+odb.dbBlock_create(odb.dbChip_create(db, db.getTech()), "tiny")
+odb.write_db(db, sys.argv[2])
+"""
+
+
+def openroad(script, *args):
+    return subprocess.run(["openroad", "-python", "-no_init", str(script), *map(str, args)], capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def odbs(tmp_path_factory):
+    """A design without instances, half of it, and an empty file."""
+    folder = tmp_path_factory.mktemp("odb")
+    (folder / "tiny.py").write_text(TINY_ODB)
+    tech = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef",
+                        "sg13g2_tech.lef")
+    made = openroad(folder / "tiny.py", tech, folder / "tiny.odb")
+    assert made.returncode == 0, made.stdout + made.stderr
+    data = (folder / "tiny.odb").read_bytes()
+    (folder / "truncated.odb").write_bytes(data[: len(data) // 2])
+    (folder / "empty.odb").write_bytes(b"")
+    return folder
+
+
+def pin_access(odb_file, log, out):
+    out.write_text("stale report\n")
+    return openroad(BLOCK / "pin_access.py", "--odb", odb_file, "--log", log, "--out", out)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("missing.odb", "no odb file"),
+    ("empty.odb", "is empty"),
+    ("truncated.odb", "which may be truncated"),
+    ("tiny.odb", "no access points in"),
+])
+def test_pin_access_of_a_bad_odb_fails_and_leaves_no_report(odbs, tmp_path, case, says):
+    result = pin_access(odbs / case, CASES / "route_log.txt", tmp_path / "report.txt")
+    assert result.returncode != 0
+    assert result.stderr.count("access report:") == 1 and str(odbs / case) in result.stderr
+    assert says in result.stderr and "Traceback" not in result.stderr
+    assert not (tmp_path / "report.txt").exists()
+
+
+@pytest.mark.parametrize("log, says", [("no_such.log", "No such file"), ("wldec.v", "no pin-access or iteration figures")])
+def test_pin_access_without_the_route_log_fails(odbs, tmp_path, log, says):
+    result = pin_access(odbs / "tiny.odb", CASES / log, tmp_path / "report.txt")
+    assert result.returncode != 0
+    assert f"access report: {CASES / log}" in result.stderr and says in result.stderr
+    assert not (tmp_path / "report.txt").exists()
