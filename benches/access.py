@@ -30,6 +30,7 @@ def deck(template, netlist, corner, address):
         template.replace("@SELECTED@", f"wl{address}")
         .replace("@OTHERS@", others)
         .replace("@HALF@", f"{corner.vdd / 2:g}")
+        .replace("@CORNER@", corner.name)
     )
     if "@" in text:
         raise AccessError("the access deck has a field that access.py does not fill")

@@ -9,8 +9,11 @@ wldec access: one read access of the extracted block, EN high then low with the 
 * Magic leaves a few metal pieces unconnected (marked FLOATING); the shunt above gives them a
 * DC path. 1e12 ohm on every node draws well under a femtojoule in this window.
 
-* word-line load: the gates of 128 bit cells (256 access devices), from benches/wordline_load.sp
-.param wl_load=105f
+* Word-line load at each corner, the gates of one word line's bit cells as benches/wordline_load.py
+* measures them. benches/access.py picks the load of the run's corner.
+.param wl_load_typ_1p20V_25C=105f
+.param wl_load_slow_1p08V_25C=101f
+.param wl_load={wl_load_@CORNER@}
 
 * EN ramps 0 to vdd in 100 ps / 0.6, so 100 ps from 20 % to 80 %; the energy is integrated
 * from 0.25 ns to 5.5 ns

@@ -1,22 +1,22 @@
-word-line load: gate charge of the access devices of 128 bit cells at the end of a word line
-.lib cornerMOSlv.lib mos_tt
-.option seed=1
-.temp 25
-.param vdd=1.2
+word-line load: gate charge of the access devices of the bit cells on one word line
 
-* RM_IHPSG13_256x32_c2_1P_BITKIT_CELL has two sg13_lv_nmos access devices (w = 0.3 um, l = 0.13 um)
-* gated by the word line. During a read both bit lines are precharged to vdd; one device of
-* each cell sees the stored 0, the other the stored 1.
+* The bit cell has two access devices gated by the word line. benches/wordline_load.py puts in
+* their model and size and the bit cells on a word line from the word-line facts. During a read
+* both bit lines are precharged to vdd; one device of each cell sees the stored 0, the other the
+* stored 1.
 vbit bit 0 {vdd}
 vline line_source 0 pwl(0 0 1n 0 2n {vdd})
 vsense line_source line 0
-xzero bit line 0 0 sg13_lv_nmos w=0.3u l=0.13u m=128
-xone bit line bit 0 sg13_lv_nmos w=0.3u l=0.13u m=128
+xzero bit line 0 0 @ZERO@
+xone bit line bit 0 @ONE@
+
+* the corner's vdd, for the control block
+.csparam vdd={vdd}
 
 .control
 tran 1p 3n
 meas tran charge integ i(vsense) from=0.5n to=2.5n
-let load_ff = charge/1.2*1e15
+let load_ff = charge/vdd*1e15
 print load_ff
 .endc
 .end

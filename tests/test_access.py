@@ -1,7 +1,6 @@
-import os
+import dataclasses
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -11,10 +10,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "access_runs"
 sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT / "block" / "wldec"))
 
 import access  # noqa: E402
 import access_report  # noqa: E402
 import spice_run  # noqa: E402
+import wordline  # noqa: E402
+import wordline_load  # noqa: E402
 
 TEMPLATE = access.DECK.read_text()
 NETLIST = "build/wldec/hfo/extracted/wldec.spice"
@@ -150,19 +152,20 @@ def test_report_with_a_bad_run_fails(case, says):
 
 # word-line load
 
-WORDLINE_LOAD = re.compile(r"(?m)^load_ff\s*=\s*(\S+)")
+FACTS = ROOT / "tests" / "cases" / "wldec" / "wordline.toml"
 
 
-def test_stated_word_line_load_is_the_bench_figure(tmp_path):
-    stated = re.search(r"(?m)^\.param wl_load=([\d.]+)f", (BENCHES / "access.sp").read_text())
-    assert stated
-    shutil.copy(spice_run.kit_folder() / ".spiceinit", tmp_path / ".spiceinit")
-    shutil.copy(BENCHES / "wordline_load.sp", tmp_path / "deck.sp")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    measured = WORDLINE_LOAD.search(done.stdout)
-    assert measured, done.stdout + done.stderr
-    assert float(stated.group(1)) == pytest.approx(float(measured.group(1)), rel=0.02)
+def stated_load(corner):
+    found = re.findall(rf"(?m)^\.param wl_load_{corner}=([\d.]+)f$", (BENCHES / "access.sp").read_text())
+    assert len(found) == 1, f"access.sp states {len(found)} word-line loads at {corner}"
+    return float(found[0])
+
+
+@pytest.mark.parametrize("corner", sorted(spice_run.CORNERS))
+def test_stated_word_line_load_is_the_bench_figure(tmp_path, corner):
+    deck = wordline_load.deck(wordline_load.DECK.read_text(), wordline.read(FACTS), spice_run.CORNERS[corner])
+    measured = wordline_load.load(spice_run.run(deck, tmp_path / "run"))
+    assert stated_load(corner) == pytest.approx(measured, rel=0.02)
 
 
 def test_word_line_load_by_hand():
@@ -173,5 +176,47 @@ def test_word_line_load_by_hand():
     # the stored-0 device forms a saturated channel (2/3 of the gate charge) above threshold
     channel = 2 / 3 * width * length * cox * (vdd - threshold) / vdd
     by_hand = 128 * (overlaps + channel) + 128 * overlaps
-    stated = float(re.search(r"(?m)^\.param wl_load=([\d.]+)f", (BENCHES / "access.sp").read_text()).group(1))
-    assert stated == pytest.approx(by_hand, rel=0.25)
+    assert stated_load("typ_1p20V_25C") == pytest.approx(by_hand, rel=0.25)
+
+
+def test_deck_takes_the_load_of_its_corner():
+    assert ".param wl_load={wl_load_slow_1p08V_25C}" in access.deck(TEMPLATE, NETLIST, SLOW, 0)
+    assert ".param wl_load={wl_load_typ_1p20V_25C}" in access.deck(TEMPLATE, NETLIST, TYP, 0)
+
+
+def test_word_line_load_deck_of_the_facts():
+    facts = wordline.read(FACTS)
+    text = wordline_load.deck(wordline_load.DECK.read_text(), facts, SLOW)
+    assert "xzero bit line 0 0 sg13_lv_nmos w=0.3u l=0.13u m=128" in text
+    assert "xone bit line bit 0 sg13_lv_nmos w=0.3u l=0.13u m=128" in text
+    assert ".lib cornerMOSlv.lib mos_ss" in text and text.rstrip().endswith(".param vdd=1.08\n.end")
+
+
+@pytest.mark.parametrize("gates, says", [(1, "1 word-line gates"), (3, "3 word-line gates")])
+def test_word_line_load_deck_needs_two_gates(gates, says):
+    facts = wordline.read(FACTS)
+    facts = dataclasses.replace(facts, gates=(facts.gates * 2)[:gates])
+    with pytest.raises(wordline_load.LoadError, match=says):
+        wordline_load.deck(wordline_load.DECK.read_text(), facts, TYP)
+
+
+def test_word_line_load_deck_refuses_another_model():
+    facts = wordline.read(FACTS)
+    other = dataclasses.replace(facts.gates[1], model="sg13_hv_nmos")
+    with pytest.raises(wordline_load.LoadError, match="sg13_hv_nmos"):
+        wordline_load.deck(wordline_load.DECK.read_text(), dataclasses.replace(facts, gates=(facts.gates[0], other)), TYP)
+
+
+@pytest.mark.parametrize("log, says", [
+    ("", "0 load_ff figures"),
+    ("load_ff = 1.0e+02\nload_ff = 1.0e+02\n", "2 load_ff figures"),
+    ("tran1.load_ff = 1.0x+02\n", "not a number"),
+    ("load_ff = -1.0e+02\n", "not positive"),
+])
+def test_bad_word_line_load_log_fails(log, says):
+    with pytest.raises(wordline_load.LoadError, match=says):
+        wordline_load.load(log)
+
+
+def test_word_line_load_log():
+    assert wordline_load.load("tran1.load_ff = 1.013737e+02\n") == pytest.approx(101.3737)

@@ -263,7 +263,7 @@ def test_sta_delays_match_the_access_simulation(routed, tmp_path, address):
     sim = simulated(run)
     parasitics.write_spef(routed, tmp_path / "wldec.spef")
     sta = access_sta.run(ROUTED / "6_final.v", tmp_path / "wldec.spef", parasitics.liberty_files(ROOT, CORNER),
-                         address, parasitics.wordline_load(run / "deck.sp"), tmp_path)
+                         address, parasitics.wordline_load(run / "deck.sp", CORNER), tmp_path)
     # On the hfo variant OpenSTA runs 5 to 11 % under ngspice, most of it in our clkbuf and
     # invhs stages (the kit variants agree within 3 %), so the band is -15/+8 %. The word line
     # falls about 20 % slower than it rises (hfo_invhs_4 pulls down weakly), and each STA edge
@@ -278,7 +278,7 @@ def test_sta_delays_match_the_access_simulation(routed, tmp_path, address):
 def test_energy_matches_the_switched_charge(routed):
     sim = simulated()
     liberty = parasitics.read_liberty_pins(parasitics.liberty_files(ROOT, CORNER))
-    nets = parasitics.switched_nets(routed, ADDRESS, liberty, parasitics.wordline_load(RUN / "deck.sp"))
+    nets = parasitics.switched_nets(routed, ADDRESS, liberty, parasitics.wordline_load(RUN / "deck.sp", CORNER))
     assert list(nets) == ["en_1", f"sel_n{ADDRESS}", f"WL[{ADDRESS}]"]
     hand = parasitics.switched_energy(nets, parasitics.corner_vdd(CORNER)) * 1e15
     # The sum leaves out what the cells spend inside (the enable buffer's first stage, drain
@@ -298,3 +298,33 @@ def test_unknown_corner_fails():
     assert parasitics.corner_vdd("slow_1p08V_25C") == pytest.approx(1.08)
     with pytest.raises(ParasiticsError, match="nokit_1p20V_25C"):
         parasitics.corner_vdd("nokit_1p20V_25C")
+
+
+# word-line load of the access bench
+
+BENCH = ROOT / "benches" / "access.sp"
+
+
+def test_word_line_load_per_corner():
+    typical = parasitics.wordline_load(BENCH, "typ_1p20V_25C")
+    slow = parasitics.wordline_load(BENCH, "slow_1p08V_25C")
+    stated = dict(re.findall(r"(?m)^\.param wl_load_(\w+)=([\d.]+)f$", BENCH.read_text()))
+    assert (typical, slow) == (pytest.approx(float(stated["typ_1p20V_25C"]) * 1e-15),
+                               pytest.approx(float(stated["slow_1p08V_25C"]) * 1e-15))
+    assert typical != slow
+
+
+@pytest.mark.parametrize("text, says", [
+    (".param wl_load_typ_1p20V_25C=105f\n", "0 lines .param wl_load_slow_1p08V_25C"),
+    (".param wl_load_slow_1p08V_25C=101f\n.param wl_load_slow_1p08V_25C=99f\n", "2 lines"),
+    (".param wl_load_slow_1p08V_25C=101x\n", "not a number"),
+])
+def test_word_line_load_missing_twice_or_garbled_fails(tmp_path, text, says):
+    (tmp_path / "deck.sp").write_text("title\n" + text)
+    with pytest.raises(ParasiticsError, match=says):
+        parasitics.wordline_load(tmp_path / "deck.sp", "slow_1p08V_25C")
+
+
+def test_word_line_load_of_an_unknown_corner_fails():
+    with pytest.raises(ParasiticsError, match="nokit_1p20V_25C"):
+        parasitics.wordline_load(BENCH, "nokit_1p20V_25C")

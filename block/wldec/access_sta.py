@@ -76,7 +76,7 @@ def main():
     parser.add_argument("--variant", required=True, help="folder of a routed variant, e.g. build/wldec/hfo")
     parser.add_argument("--corner", default="typ_1p20V_25C")
     parser.add_argument("--address", required=True, type=int)
-    parser.add_argument("--bench", default=root / "benches" / "access.sp", help="deck that sets wl_load")
+    parser.add_argument("--bench", default=root / "benches" / "access.sp", help="deck that states the word-line loads")
     parser.add_argument("--out", required=True, help="folder for the SPEF, the report and access_sta.txt")
     args = parser.parse_args()
     out = Path(args.out)
@@ -88,7 +88,7 @@ def main():
         parasitics.write_spef(block, out / "wldec.spef")
         arrivals = run(Path(args.variant) / "6_final.v", out / "wldec.spef",
                        parasitics.liberty_files(root, args.corner), args.address,
-                       parasitics.wordline_load(args.bench), out)
+                       parasitics.wordline_load(args.bench, args.corner), out)
     except ParasiticsError as error:
         sys.exit(f"access_sta: {error}")
     lines = ["# written by block/wldec/access_sta.py", f"corner {args.corner}", f"address {args.address}"]

@@ -638,11 +638,14 @@ def switched_energy(nets, vdd):
     return sum(wire + pins for wire, pins in nets.values()) * vdd * vdd
 
 
-def wordline_load(bench):
-    found = re.search(r"^\s*\.param\s+wl_load\s*=\s*(\S+)", read_text(bench), re.M | re.I)
-    if not found:
-        raise ParasiticsError(f"{bench}: no .param wl_load")
-    return value_of(found.group(1), str(bench))
+def wordline_load(bench, corner):
+    """The word-line load in F that the access bench states for a corner."""
+    if corner not in spice_run.CORNERS:
+        raise ParasiticsError(f"no corner {corner} (one of {', '.join(spice_run.CORNERS)})")
+    found = re.findall(rf"^\s*\.param\s+wl_load_{corner}\s*=\s*(\S+)\s*$", read_text(bench), re.M | re.I)
+    if len(found) != 1:
+        raise ParasiticsError(f"{bench}: {len(found)} lines .param wl_load_{corner}, not one")
+    return value_of(found[0], str(bench))
 
 
 def liberty_files(root, corner):
@@ -665,7 +668,7 @@ def main():
     parser.add_argument("--out", help="SPEF to write")
     parser.add_argument("--address", type=int)
     parser.add_argument("--corner", default="typ_1p20V_25C")
-    parser.add_argument("--bench", default=root / "benches" / "access.sp", help="deck that sets wl_load")
+    parser.add_argument("--bench", default=root / "benches" / "access.sp", help="deck that states the word-line loads")
     args = parser.parse_args()
     try:
         block = load_variant(args.variant, lef_files(root))
@@ -678,7 +681,7 @@ def main():
             raise ParasiticsError("energy needs --address")
         vdd = corner_vdd(args.corner)
         breakdown = switched_nets(block, args.address, read_liberty_pins(liberty_files(root, args.corner)),
-                                  wordline_load(args.bench))
+                                  wordline_load(args.bench, args.corner))
     except ParasiticsError as error:
         sys.exit(f"parasitics: {error}")
     print(f"{'net':<10} {'wire_ff':>9} {'pins_ff':>9} {'energy_fj':>10}")
