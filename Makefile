@@ -194,12 +194,19 @@ WLDEC := build/wldec
 WLDEC_GDS := $(foreach variant,$(VARIANTS),$(WLDEC)/$(variant)/6_final.gds)
 WLDEC_RESULTS = $(WLDEC)/$*/results/ihp-sg13g2/wldec/base
 
+# word-line facts of the kit's SRAM bit cell, and the die and core areas that follow from them
+$(WLDEC)/wordline.toml: block/wldec/bitcell.py block/wldec/wordline.py
+	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name a Python with KLayout))$(PYTHON_EXE) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram --facts $@
+
+$(WLDEC)/floorplan.mk: $(WLDEC)/wordline.toml tech/sg13g2_template.toml block/wldec/floorplan.py block/wldec/wordline.py
+	python3 block/wldec/floorplan.py --wordline $< --template tech/sg13g2_template.toml --out $@
+
 $(WLDEC)/%/wldec.v: cells/plan.toml block/wldec/netlist.py
 	python3 block/wldec/netlist.py --plan cells/plan.toml --variant $* --out $@
 
 # ORFS keeps its own dates, so the flow starts again from a clean folder
 $(WLDEC)/%/6_final.gds: $(WLDEC)/%/wldec.v flow/hfo.mk $(addprefix block/wldec/,config.mk constraint.sdc pre_floorplan.tcl post_floorplan.tcl pdn.tcl) $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) \
-		$(addprefix lef/,$(addsuffix .lef,$(CELLS))) lib/hfo_stdcell_typ_1p20V_25C.lib
+		$(addprefix lef/,$(addsuffix .lef,$(CELLS))) lib/hfo_stdcell_typ_1p20V_25C.lib $(WLDEC)/floorplan.mk
 	rm -rf $(WLDEC)/$*/results $(WLDEC)/$*/logs $(WLDEC)/$*/reports $(WLDEC)/$*/objects
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/wldec/config.mk WORK_HOME=$(CURDIR)/$(WLDEC)/$* \
 		HFO_ROOT=$(CURDIR) HFO_CELLS="$(CELLS)" HFO_VARIANT=$* -j1 MAKEFLAGS= finish
@@ -238,14 +245,15 @@ wldec: $(WLDEC_GDS)
 .PHONY: wldec wldec-check access
 
 # PYTHON_EXE names a Python with KLayout's module (.ci/run sets it), which reads the SRAM GDS
-wldec-check: $(WLDEC_GDS) $(ACCESS_RUNS)
+wldec-check: $(WLDEC_GDS) $(ACCESS_RUNS) $(WLDEC)/wordline.toml
 	@mkdir -p build/summaries
 	$(if $(PYTHON_EXE),,$(error PYTHON_EXE must name a Python with KLayout))$(PYTHON_EXE) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram > build/summaries/.wldec_bitcell.txt
 	mv build/summaries/.wldec_bitcell.txt build/summaries/wldec_bitcell.txt
 	cat build/summaries/wldec_bitcell.txt
 	failed=0; for variant in $(VARIANTS); do \
 		{ echo "# written by make wldec-check (block/wldec/check_wordlines.py), variant $$variant"; \
-			python3 block/wldec/check_wordlines.py --def $(WLDEC)/$$variant/6_final.def || failed=1; } > build/summaries/.wldec_wordlines_$$variant.txt; \
+			python3 block/wldec/check_wordlines.py --def $(WLDEC)/$$variant/6_final.def --wordline $(WLDEC)/wordline.toml \
+				--template tech/sg13g2_template.toml || failed=1; } > build/summaries/.wldec_wordlines_$$variant.txt; \
 		mv build/summaries/.wldec_wordlines_$$variant.txt build/summaries/wldec_wordlines_$$variant.txt; \
 		cat build/summaries/wldec_wordlines_$$variant.txt; \
 		{ echo "# written by make wldec-check (block/wldec/check_instances.py), variant $$variant"; \

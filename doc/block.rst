@@ -77,7 +77,9 @@ Word line
 The word line stands in for one row of the kit's own SRAM macros. Both figures come from
 RM_IHPSG13_1P_256x32_c2_bm_bist in the kit's ``sg13g2_sram`` library, and
 ``block/wldec/bitcell.py`` reads them again on every ``make wldec-check``
-(``doc/reports/wldec_bitcell.txt``):
+(``doc/reports/wldec_bitcell.txt``). The number of bit cells on a line is stated once, in that
+script, which writes the facts of the line to ``build/wldec/wordline.toml``. The floorplan, the
+word-line check and the load bench read them from there.
 
 =======================  ======================================================================
 figure                   value and source
@@ -90,20 +92,24 @@ stated line              128 bit cells, 359.68 um, with the gates of 128 bit cel
                          devices) at its far end
 =======================  ======================================================================
 
-The gates are the far-end load of the access bench, where they are a capacitor of 105 fF at
-each word-line pin. ``benches/wordline_load.sp`` gives that figure at typ_1p20V_25C: it
-integrates the charge into the gates of 128 sg13_lv_nmos access devices with a stored 0 and
-128 with a stored 1, both on bit lines precharged to VDD, while the line rises from 0 to VDD.
-A hand estimate from the model's oxide thickness (2.24 nm) and overlap length (29.4 nm), with
-a saturated channel above a 0.4 V threshold on the stored-0 side, gives 103.8 fF.
-``tests/test_access.py`` holds the stated value within 2 % of the bench and 25 % of the hand
-estimate. The load is not set in the SDC, because repair_design would then buffer the word
-lines.
+The gates are the far-end load of the access bench, where they are a capacitor at each word-
+line pin of 105 fF at typ_1p20V_25C and 101 fF at slow_1p08V_25C. ``benches/wordline_load.py``
+gives these figures. It builds its bench from the word-line facts and integrates the charge
+into the gates of one access device per bit cell with a stored 0 and one with a stored 1, both
+on bit lines precharged to VDD, while the line rises from 0 to VDD, and divides it by the
+corner's VDD. A hand estimate from the model's oxide thickness (2.24 nm) and overlap length
+(29.4 nm), with a saturated channel above a 0.4 V threshold on the stored-0 side, gives 103.8
+fF at the typical corner. ``tests/test_access.py`` holds each stated value within 2 % of the
+bench at its corner, and the typical one within 25 % of the hand estimate. The load is not set
+in the SDC, because repair_design would then buffer the word lines.
 
 Floorplan
 ---------
 
-The die is 120.96 by 381.78 um. Its height follows the stated line. The core holds 20 rows of
+The die is 120.96 by 381.78 um. Its height is the core's bottom edge (five rows) plus the
+stated line, rounded up to whole rows, 101 rows in all. ``block/wldec/floorplan.py`` works out
+both areas from the word-line facts and the template's row into ``build/wldec/floorplan.mk``,
+which ``config.mk`` includes. The widths stay stated in sites. The core holds 20 rows of
 3.78 um, from (17.28, 18.90) to (103.68, 94.50) um, and above it the word lines run on over the
 die where the array would sit. The line drivers sit on the bottom row at y = 18.90 um, where
 their output via lands about 2 um up, and the word-line pins sit on the top edge, so each line
@@ -155,20 +161,25 @@ instances           every instance of ``wldec.v`` is in ``6_final.v`` with its c
                     that the flow inserted are listed apart)
 ==================  ===========================================================================
 
-A check that cannot read its input fails. The tests in ``tests/test_wldec.py`` run the
-word-line check on fixtures in ``tests/cases/wldec/``: a line 0.01 um short, one exactly at
-the length, one a row over and one 0.01 um past that, a line partly on Metal4, a missing line,
-the jogged WL[3] of the first ``kit_high`` run, a line with a patch rectangle (which adds no
-length), a garbled and a missing DEF. The instance check is run on a netlist missing drv6,
-one with pre_c1 as sg13g2_inv_4, one with an inserted buffer (which passes), an unreadable
-and a missing file. The generator's kit variants are tested for their cells, for keeping
-every connection of the ``hfo`` netlist, and for failing on an unknown variant or a cell
-with no neighbour.
+A check that cannot read its input fails. The word-line check takes the length from the word-
+line facts and the row height from the template, and it refuses a DEF that states a net twice,
+whose net count differs from its NETS line, or that does not end with END DESIGN. The tests in
+``tests/test_wldec.py`` run the word-line check on fixtures in ``tests/cases/wldec/``: a line
+0.01 um short, one exactly at the length, one a row over and one 0.01 um past that, a line
+partly on Metal4, a missing line, the jogged WL[3] of the first ``kit_high`` run, a line with a
+patch rectangle (which adds no length), a garbled and a missing DEF, and the three refused
+DEFs. Missing, garbled and inconsistent facts and templates fail as well. The instance check is
+run on a netlist missing drv6, one with pre_c1 as sg13g2_inv_4, one with an inserted buffer
+(which passes), an unreadable and a missing file. The generator's kit variants are tested for
+their cells, for keeping every connection of the ``hfo`` netlist, and for failing on an unknown
+variant or a cell with no neighbour.
 
 ``block/wldec/pin_access.py`` runs in ``openroad -python`` on the final ODB and the
 detailed-routing log. It gives the access points per pin that detailed routing kept, as a mean
 over each cell's unique instance patterns, the pins with none, the violations after each
-detailed-routing iteration, and it fails if any supply pin was left without a net.
+detailed-routing iteration, and it fails if any supply pin was left without a net. It
+removes its earlier report first and refuses a missing, empty or truncated ODB by name.
+OpenROAD's read_db aborts the process on a bad file, so a child OpenROAD reads the ODB first.
 
 Access study
 ------------
@@ -186,7 +197,7 @@ to run, and the figures below came out the same to 0.01 ps and 0.01 fJ over two 
 ``benches/access.py`` runs ``benches/access.sp`` on one extracted variant at one corner for
 one address, one single-threaded ngspice process each, 48 in all. A[2:0] is held at the
 address, and EN rises at 0.5 ns and falls at 3.0 ns with a 100 ps ramp (20 to 80 %). Every
-word-line pin carries the 105 fF of the stated load. The bench gives:
+word-line pin carries the stated load of the run's corner. The bench gives:
 
 ==============  ====================================================================
 figure          measured as
@@ -301,6 +312,9 @@ Slowest rise and fall by address: hfo 3/3, kit_low 2/6, kit_high 5/5.
 
 Slow corner (slow_1p08V_25C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs carried the typical load of 105 fF on every word line. The bench now takes 101 fF at
+this corner, and the table stands until ``make access`` runs again.
 
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======
          hfo                     kit_low                 kit_high

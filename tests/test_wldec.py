@@ -271,6 +271,17 @@ def test_floorplan_fragment_written(tmp_path):
     assert (tmp_path / "floorplan.mk").read_text() == floorplan.fragment(wordline.read(FACTS), 480, 3780)
 
 
+def test_unchanged_floorplan_keeps_its_date(tmp_path):
+    out = tmp_path / "floorplan.mk"
+    out.write_text(floorplan.fragment(wordline.read(FACTS), 480, 3780))
+    os.utime(out, (1_000_000, 1_000_000))
+    assert floorplan_run(FACTS, TEMPLATE, out).returncode == 0
+    assert out.stat().st_mtime == 1_000_000
+    assert floorplan_run(CASES / "wordline_129.toml", TEMPLATE, out).returncode == 0
+    assert out.stat().st_mtime > 1_000_000
+    assert "# word line of 129 bit cells, 362.49 um" in out.read_text()
+
+
 @pytest.mark.parametrize("facts, template, says", [
     ("no_such.toml", TEMPLATE, "No such file"),
     ("wordline_garbled.toml", TEMPLATE, "wordline_garbled.toml"),

@@ -47,15 +47,18 @@ def main():
     parser.add_argument("--out", required=True, help="make fragment to write, e.g. build/wldec/floorplan.mk")
     args = parser.parse_args()
     out = Path(args.out)
-    out.unlink(missing_ok=True)
     try:
         text = fragment(wordline.read(args.wordline), *wordline.row(args.template))
     except wordline.FactsError as error:
+        out.unlink(missing_ok=True)
         sys.exit(f"floorplan: {error}")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(f".{out.name}")
-    partial.write_text(text)
-    os.replace(partial, out)
+
+    # An unchanged fragment keeps its date, since every variant's flow starts again after it.
+    if not out.is_file() or out.read_text() != text:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        partial = out.with_name(f".{out.name}")
+        partial.write_text(text)
+        os.replace(partial, out)
     print(text, end="")
 
 
