@@ -92,16 +92,16 @@ stated line              128 bit cells, 359.68 um, with the gates of 128 bit cel
                          devices) at its far end
 =======================  ======================================================================
 
-The gates are the far-end load of the access bench, where they are a capacitor at each word-
-line pin of 105 fF at typ_1p20V_25C and 101 fF at slow_1p08V_25C. ``benches/wordline_load.py``
-gives these figures. It builds its bench from the word-line facts and integrates the charge
-into the gates of one access device per bit cell with a stored 0 and one with a stored 1, both
-on bit lines precharged to VDD, while the line rises from 0 to VDD, and divides it by the
-corner's VDD. A hand estimate from the model's oxide thickness (2.24 nm) and overlap length
-(29.4 nm), with a saturated channel above a 0.4 V threshold on the stored-0 side, gives 103.8
-fF at the typical corner. ``tests/test_access.py`` holds each stated value within 2 % of the
-bench at its corner, and the typical one within 25 % of the hand estimate. The load is not set
-in the SDC, because repair_design would then buffer the word lines.
+The gates are the far-end load of the access bench, where they are a capacitor at each
+word-line pin of 105 fF at typ_1p20V_25C and 101 fF at slow_1p08V_25C.
+``benches/wordline_load.py`` gives these figures. It builds its bench from the word-line facts
+and integrates the charge into the gates of one access device per bit cell with a stored 0 and
+one with a stored 1, both on bit lines precharged to VDD, while the line rises from 0 to VDD,
+and divides it by the corner's VDD. A hand estimate from the model's oxide thickness (2.24 nm)
+and overlap length (29.4 nm), with a saturated channel above a 0.4 V threshold on the stored-0
+side, gives 103.8 fF at the typical corner. ``tests/test_access.py`` holds each stated value
+within 2 % of the bench at its corner, and the typical one within 25 % of the hand estimate.
+The load is not set in the SDC, because repair_design would then buffer the word lines.
 
 Floorplan
 ---------
@@ -161,18 +161,18 @@ instances           every instance of ``wldec.v`` is in ``6_final.v`` with its c
                     that the flow inserted are listed apart)
 ==================  ===========================================================================
 
-A check that cannot read its input fails. The word-line check takes the length from the word-
-line facts and the row height from the template, and it refuses a DEF that states a net twice,
-whose net count differs from its NETS line, or that does not end with END DESIGN. The tests in
-``tests/test_wldec.py`` run the word-line check on fixtures in ``tests/cases/wldec/``: a line
-0.01 um short, one exactly at the length, one a row over and one 0.01 um past that, a line
-partly on Metal4, a missing line, the jogged WL[3] of the first ``kit_high`` run, a line with a
-patch rectangle (which adds no length), a garbled and a missing DEF, and the three refused
-DEFs. Missing, garbled and inconsistent facts and templates fail as well. The instance check is
-run on a netlist missing drv6, one with pre_c1 as sg13g2_inv_4, one with an inserted buffer
-(which passes), an unreadable and a missing file. The generator's kit variants are tested for
-their cells, for keeping every connection of the ``hfo`` netlist, and for failing on an unknown
-variant or a cell with no neighbour.
+A check that cannot read its input fails. The word-line check takes the length from the
+word-line facts and the row height from the template, and it refuses a DEF that states a net
+twice, whose net count differs from its NETS line, or that does not end with END DESIGN. The
+tests in ``tests/test_wldec.py`` run the word-line check on fixtures in ``tests/cases/wldec/``:
+a line 0.01 um short, one exactly at the length, one a row over and one 0.01 um past that, a
+line partly on Metal4, a missing line, the jogged WL[3] of the first ``kit_high`` run, a line
+with a patch rectangle (which adds no length), a garbled and a missing DEF, and the three
+refused DEFs. Missing, garbled and inconsistent facts and templates fail as well. The instance
+check is run on a netlist missing drv6, one with pre_c1 as sg13g2_inv_4, one with an inserted
+buffer (which passes), an unreadable and a missing file. The generator's kit variants are
+tested for their cells, for keeping every connection of the ``hfo`` netlist, and for failing on
+an unknown variant or a cell with no neighbour.
 
 ``block/wldec/pin_access.py`` runs in ``openroad -python`` on the final ODB and the
 detailed-routing log. It gives the access points per pin that detailed routing kept, as a mean
