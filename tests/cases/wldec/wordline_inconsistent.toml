@@ -1,4 +1,4 @@
-# the facts bitcell.py writes for the kit's SRAM; lengths in um
+# the kit's facts with a length a nanometre short of its bit cells; lengths in um
 bit_cells = 128
 bit_cell_width = 2.81
 wordline_length = 359.679

@@ -1,4 +1,4 @@
-# the facts bitcell.py writes for the kit's SRAM; lengths in um
+# the kit's facts with the bit cells as text; lengths in um
 bit_cells = "128"
 bit_cell_width = 2.81
 wordline_length = 359.68
