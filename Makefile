@@ -229,12 +229,19 @@ WLDEC := build/wldec
 WLDEC_GDS := $(foreach variant,$(VARIANTS),$(WLDEC)/$(variant)/6_final.gds)
 WLDEC_RESULTS = $(WLDEC)/$*/results/ihp-sg13g2/wldec/base
 
+# word-line facts of the kit's SRAM bit cell, and the die and core areas that follow from them
+$(WLDEC)/wordline.toml: block/wldec/bitcell.py block/wldec/wordline.py | $(VENV)/ready
+	$(PY) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram --facts $@
+
+$(WLDEC)/floorplan.mk: $(WLDEC)/wordline.toml $(TEMPLATE) block/wldec/floorplan.py block/wldec/wordline.py | $(VENV)/ready
+	$(PY) block/wldec/floorplan.py --wordline $< --template $(TEMPLATE) --out $@
+
 $(WLDEC)/%/wldec.v: cells/plan.toml block/wldec/netlist.py | $(VENV)/ready
 	$(PY) block/wldec/netlist.py --plan cells/plan.toml --variant $* --out $@
 
 # ORFS keeps its own dates, so the flow starts again from a clean folder
 $(WLDEC)/%/6_final.gds: $(WLDEC)/%/wldec.v flow/hfo.mk $(addprefix block/wldec/,config.mk constraint.sdc pre_floorplan.tcl post_floorplan.tcl pdn.tcl) \
-		$(LIBRARY_VIEWS)
+		$(LIBRARY_VIEWS) $(WLDEC)/floorplan.mk
 	rm -rf $(WLDEC)/$*/results $(WLDEC)/$*/logs $(WLDEC)/$*/reports $(WLDEC)/$*/objects
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/wldec/config.mk WORK_HOME=$(CURDIR)/$(WLDEC)/$* \
 		HFO_ROOT=$(CURDIR) HFO_CELLS="$(CELLS)" HFO_VARIANT=$* -j1 MAKEFLAGS= finish
@@ -284,12 +291,13 @@ wldec: $(WLDEC_GDS)
 WLDEC_SUMMARY = { $(if $(2),echo "# written by make wldec-check ($(2))";) $(3); } > build/summaries/.$(1).$$$$.txt; status=$$?; \
 	mv build/summaries/.$(1).$$$$.txt build/summaries/$(1).txt; cat build/summaries/$(1).txt; [ $$status = 0 ]
 
-wldec-check: $(WLDEC_GDS) $(ACCESS_RUNS) $(ACCESS_DECAP_RUNS) | $(VENV)/ready
+wldec-check: $(WLDEC_GDS) $(ACCESS_RUNS) $(ACCESS_DECAP_RUNS) $(WLDEC)/wordline.toml | $(VENV)/ready
 	@mkdir -p build/summaries
 	$(call WLDEC_SUMMARY,wldec_bitcell,,$(PY) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram)
 	failed=0; for variant in $(VARIANTS); do \
 		$(call WLDEC_SUMMARY,wldec_wordlines_$$variant,block/wldec/check_wordlines.py$(comma) variant $$variant,\
-			$(PY) block/wldec/check_wordlines.py --def $(WLDEC)/$$variant/6_final.def) || failed=1; \
+			$(PY) block/wldec/check_wordlines.py --def $(WLDEC)/$$variant/6_final.def \
+				--wordline $(WLDEC)/wordline.toml --template $(TEMPLATE)) || failed=1; \
 		$(call WLDEC_SUMMARY,wldec_instances_$$variant,block/wldec/check_instances.py$(comma) variant $$variant,\
 			$(PY) block/wldec/check_instances.py --netlist $(WLDEC)/$$variant/wldec.v --final $(WLDEC)/$$variant/6_final.v) || failed=1; \
 		openroad -python -no_init block/wldec/pin_access.py --odb $(WLDEC)/$$variant/6_final.odb \

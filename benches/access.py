@@ -57,6 +57,7 @@ def deck(template, netlist, corner, address, transition):
         .replace("@OTHERS@", others)
         .replace("@HALF@", f"{corner.vdd / 2:g}")
         .replace("@TRANSITION@", f"{transition:g}")
+        .replace("@CORNER@", corner.name)
     )
     if "@" in text:
         raise AccessError("the access deck has a field that access.py does not fill")
