@@ -1,11 +1,13 @@
 """Runs a bench on the schematic at one corner, as signoff does, in a folder of its own."""
 
 import dataclasses
+import math
 import os
 import pathlib
 import re
 import shutil
 import subprocess
+import tomllib
 
 
 class SpiceError(RuntimeError):
@@ -20,10 +22,39 @@ class Corner:
     temp: float
 
 
-CORNERS = {
-    "typ_1p20V_25C": Corner("typ_1p20V_25C", "tt", 1.20, 25),
-    "slow_1p08V_25C": Corner("slow_1p08V_25C", "ss", 1.08, 25),
-}
+LIMITS = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "hfo.limits.toml"
+
+
+def load_corners(path):
+    """The [[corner]] entries of a limits file by name, in its order."""
+    try:
+        limits = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the corners of {path}: {error}") from error
+    entries = limits.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise SpiceError(f"{path} names no [[corner]]")
+    corners = {}
+    for entry in entries:
+        if not isinstance(entry, dict) or sorted(entry) != ["name", "process", "temp", "vdd"]:
+            raise SpiceError(f"{path}: a [[corner]] holds {entry}, not exactly name, process, vdd and temp")
+        name, process, vdd, temp = entry["name"], entry["process"], entry["vdd"], entry["temp"]
+        if not (isinstance(name, str) and re.fullmatch(r"\w+", name, re.ASCII)):
+            raise SpiceError(f"{path}: corner name {name!r} is not a word of letters, digits and underscores")
+        if not (isinstance(process, str) and re.fullmatch(r"[a-z]+", process)):
+            raise SpiceError(f"{path}: corner {name} has process {process!r}, not a kit process such as tt or ss")
+        for key, value in (("vdd", vdd), ("temp", temp)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SpiceError(f"{path}: corner {name} has {key} {value!r}, not a number")
+        if vdd <= 0:
+            raise SpiceError(f"{path}: corner {name} has vdd {vdd}, which must be positive")
+        if name.lower() in (known.lower() for known in corners):
+            raise SpiceError(f"{path} names corner {name} twice")
+        corners[name] = Corner(name, process, float(vdd), temp)
+    return corners
+
+
+CORNERS = load_corners(LIMITS)
 
 KIT_MODELS = re.compile(r"(?i)^\.lib\s+\S*corner(MOS[lh]v|RES|CAP|HBT|DIO)\.lib\b")
 ERRORS = re.compile(

@@ -7,12 +7,12 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
 const USAGE: &str = "usage: hfo liberty CORNER [--build DIR] [--plan FILE] [--template FILE]
-  CORNER: typ_1p20V_25C or slow_1p08V_25C; reads BUILD/char/CORNER/CELL/tables.json and BUILD/reports/CELL.toml
+  CORNER: one that hfo corners lists; reads BUILD/char/CORNER/CELL/tables.json and BUILD/reports/CELL.toml
   of every drawn cell and the kit drives of the template (build/tech/sg13g2_template.toml), and writes
   BUILD/lib/hfo_stdcell_CORNER.lib";
 
 pub use crate::char::reduce::{InputCapacitance, Leakage, Tables};
-pub use crate::char::{corner, Corner, Function, CORNERS};
+pub use crate::char::{corner, corners, Corner, Function};
 
 /// Every corner is of the one process the kit's Liberty calls 1.
 const NOMINAL_PROCESS: f64 = 1.0;
@@ -26,7 +26,7 @@ pub fn library_path(build: &Path, corner: &Corner) -> PathBuf {
 }
 
 pub fn tables_path(build: &Path, corner: &Corner, cell: &str) -> PathBuf {
-    build.join("char").join(corner.name).join(cell).join("tables.json")
+    build.join("char").join(&corner.name).join(cell).join("tables.json")
 }
 
 impl Function {

@@ -6,7 +6,7 @@ use hfo::report::CellReport;
 use hfo::tech::Template;
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: hfo help | hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo report | hfo outputs [--kit-gds FILE] [--kit-cdl FILE] | hfo char STEP CELL [CORNER] | hfo liberty CORNER | hfo verilog [--check] | hfo energy-check
+const USAGE: &str = "usage: hfo help | hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo corners [--limits FILE] | hfo report | hfo outputs [--kit-gds FILE] [--kit-cdl FILE] | hfo char STEP CELL [CORNER] | hfo liberty CORNER | hfo verilog [--check] | hfo energy-check
   options: --template FILE (build/tech/sg13g2_template.toml), --plan FILE (cells/plan.toml), --build DIR (build),
   --solution FILE (enumerate: the answer to compare, build/solutions/CELL.json)";
 
@@ -283,6 +283,18 @@ fn cells(args: &[String]) -> Result<()> {
     Ok(())
 }
 
+fn corners(args: &[String]) -> Result<()> {
+    let limits = match args {
+        [] => PathBuf::from(hfo::char::LIMITS),
+        [flag, path] if flag == "--limits" => PathBuf::from(path),
+        _ => bail!("hfo corners takes only --limits FILE ({})", hfo::char::LIMITS),
+    };
+    for corner in hfo::char::load_corners(&limits)? {
+        println!("{}", corner.name);
+    }
+    Ok(())
+}
+
 fn report(args: &[String]) -> Result<()> {
     let c = common(args)?;
     let mut above = Vec::new();
@@ -372,6 +384,7 @@ fn main() {
         Some("enumerate") => enumerate(rest),
         Some("pins") => pins(rest),
         Some("cells") => cells(rest),
+        Some("corners") => corners(rest),
         Some("report") => report(rest),
         Some("outputs") => outputs(rest),
         Some("char") => characterise(rest),

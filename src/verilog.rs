@@ -1,6 +1,6 @@
 //! Verilog models of the drawn cells, with delays read back from the typical corner's Liberty.
 
-use crate::liberty::{corner, figure, library_path, Corner};
+use crate::liberty::{corner, figure, library_path};
 use crate::formats::liberty_text;
 use crate::plan::Plan;
 use anyhow::{anyhow, bail, Context, Result};
@@ -268,9 +268,6 @@ pub fn check(library: &Path, folder: &Path, cells: &[String]) -> Result<Vec<Stri
     read_models(library, cells)?.iter().map(|model| check_model(&name, model, &model_path(folder, &model.name))).collect()
 }
 
-fn typical() -> &'static Corner {
-    corner(CORNER).expect("the typical corner is one of the library's corners")
-}
 
 pub fn command(args: &[String]) -> Result<()> {
     let mut build = PathBuf::from("build");
@@ -290,7 +287,7 @@ pub fn command(args: &[String]) -> Result<()> {
     if cells.is_empty() {
         bail!("{} marks no cell drawn", plan.display());
     }
-    let library = library_path(&build, typical());
+    let library = library_path(&build, corner(CORNER)?);
     let folder = build.join("verilog");
     if checking {
         for line in check(&library, &folder, &cells)? {

@@ -183,3 +183,100 @@ fn a_garbled_limit_result_fails() {
     let error = format!("{:#}", hfo::char::grid_deck(build.path(), &plan, "hfo_inv_3", "typ_1p20V_25C").unwrap_err());
     assert!(error.contains("is not a limit result"), "{error}");
 }
+
+// Corners from the limits file
+
+use hfo::char::{corner, load_corners, LIMITS};
+use std::path::{Path, PathBuf};
+
+fn limits_with(folder: &Path, old: &str, new: &str) -> PathBuf {
+    let text = std::fs::read_to_string(LIMITS).unwrap();
+    assert!(text.contains(old), "{old}");
+    let path = folder.join("hfo.limits.toml");
+    std::fs::write(&path, text.replacen(old, new, 1)).unwrap();
+    path
+}
+
+#[test]
+fn the_corners_are_those_of_the_limits_file() {
+    let corners = load_corners(Path::new(LIMITS)).unwrap();
+    let read: Vec<(&str, &str, f64, f64)> = corners.iter().map(|c| (c.name.as_str(), c.section.as_str(), c.vdd, c.temperature)).collect();
+    assert_eq!(read, [("typ_1p20V_25C", "mos_tt", 1.2, 25.0), ("slow_1p08V_25C", "mos_ss", 1.08, 25.0)]);
+    assert_eq!(corner("slow_1p08V_25C").unwrap(), &corners[1]);
+    let error = format!("{:#}", corner("nokit_1p20V_25C").unwrap_err());
+    assert!(error.contains("unknown corner nokit_1p20V_25C") && error.contains(LIMITS), "{error}");
+}
+
+#[test]
+fn a_missing_or_garbled_limits_file_fails() {
+    let folder = tempfile::tempdir().unwrap();
+    let missing = folder.path().join("nokit.limits.toml");
+    let error = format!("{:#}", load_corners(&missing).unwrap_err());
+    assert!(error.contains("cannot read the limits file") && error.contains("nokit.limits.toml"), "{error}");
+
+    for (old, new, words) in [
+        ("vdd = 1.08", "vdd = 1.08\nvdd = 1.2", "is not a limits file"),
+        ("vdd = 1.08", "vdd = \"1.08\"", "is not a limits file"),
+        ("process = \"ss\"", "process = \"ss\"\nmodel = \"mos\"", "is not a limits file"),
+        ("[[corner]]", "[corner]", "is not a limits file"),
+        ("process = \"ss\"", "process = \"SS\"", "process 'SS', not a kit process"),
+        ("process = \"ss\"", "process = \"\"", "process '', not a kit process"),
+        ("vdd = 1.08", "vdd = -1.08", "vdd -1.08, which must be positive"),
+        ("vdd = 1.08", "vdd = 0", "vdd 0, which must be positive"),
+        ("vdd = 1.08", "vdd = nan", "vdd NaN, which must be positive"),
+        ("temp = 25\n\n# skewed", "temp = inf\n\n# skewed", "temp inf, which is not a temperature"),
+        ("name = \"slow_1p08V_25C\"", "name = \"TYP_1p20V_25C\"", "differs only in case"),
+        ("name = \"slow_1p08V_25C\"", "name = \"slow 1p08V\"", "is not a word"),
+    ] {
+        let path = limits_with(folder.path(), old, new);
+        let error = format!("{:#}", load_corners(&path).unwrap_err());
+        assert!(error.contains(&path.display().to_string()) && error.contains(words), "{new}: {error}");
+    }
+
+    let text = std::fs::read_to_string(LIMITS).unwrap();
+    let path = folder.path().join("hfo.limits.toml");
+    std::fs::write(&path, format!("kind = \"cells\"\n{}", &text[text.find("# skewed").unwrap()..])).unwrap();
+    assert!(format!("{:#}", load_corners(&path).unwrap_err()).contains("names no [[corner]]"));
+
+    // the smallest positive vdd passes
+    let path = limits_with(folder.path(), "vdd = 1.08", "vdd = 0.001");
+    assert_eq!(load_corners(&path).unwrap()[1].vdd, 0.001);
+}
+
+fn hfo(args: &[&str], folder: &Path) -> std::process::Output {
+    std::process::Command::new(env!("CARGO_BIN_EXE_hfo")).args(args).current_dir(folder).output().unwrap()
+}
+
+#[test]
+fn hfo_corners_prints_one_name_a_line() {
+    let output = hfo(&["corners"], Path::new("."));
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(String::from_utf8_lossy(&output.stdout), "typ_1p20V_25C\nslow_1p08V_25C\n");
+
+    // elsewhere the limits file is missing; a garbled one named by --limits fails too
+    let folder = tempfile::tempdir().unwrap();
+    let output = hfo(&["corners"], folder.path());
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("cannot read the limits file signoff/hfo.limits.toml"));
+    let plan = std::fs::canonicalize("cells/plan.toml").unwrap();
+    for args in [["liberty", "typ_1p20V_25C"].as_slice(), &["verilog", "--plan", plan.to_str().unwrap()], &["char", "reduce", "hfo_inv_3", "typ_1p20V_25C", "--plan", plan.to_str().unwrap()]] {
+        let output = hfo(&[args, &["--build", "."]].concat(), folder.path());
+        assert!(!output.status.success());
+        assert!(String::from_utf8_lossy(&output.stderr).contains("cannot read the limits file signoff/hfo.limits.toml"), "{args:?}: {}", String::from_utf8_lossy(&output.stderr));
+    }
+    let path = limits_with(folder.path(), "vdd = 1.2", "vdd = ");
+    let output = hfo(&["corners", "--limits", path.to_str().unwrap()], Path::new("."));
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains(&format!("{} is not a limits file", path.display())));
+    assert!(!hfo(&["corners", "--nokit"], Path::new(".")).status.success());
+}
+
+#[test]
+fn the_deck_takes_its_corner_from_the_limits_file() {
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = folder.path().join("hfo_inv_3.spice");
+    std::fs::write(&netlist, ".subckt hfo_inv_3 Y A VDD VSS\n.ends\n").unwrap();
+    let text = hfo::char::deck::write("hfo_inv_3", &parse_function("Y = !A").unwrap(), corner("slow_1p08V_25C").unwrap(), &netlist, "cell.spice", &[point()]).unwrap();
+    assert!(text.starts_with("hfo char: hfo_inv_3 at slow_1p08V_25C\n.lib cornerMOSlv.lib mos_ss\n.temp 25\n"), "{text}");
+    assert!(text.contains("\nvdd vdd_cell 0 1.08\n"), "{text}");
+}

@@ -4,29 +4,94 @@
 pub mod deck;
 pub mod reduce;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Deserialize;
 use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
 
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, PartialEq)]
 pub struct Corner {
-    pub name: &'static str,
-    pub section: &'static str,
+    pub name: String,
+    /// the section of the kit's cornerMOSlv.lib, "mos_" and the process
+    pub section: String,
     pub vdd: f64,
     pub temperature: f64,
 }
 
-pub const CORNERS: [Corner; 2] = [
-    Corner { name: "typ_1p20V_25C", section: "mos_tt", vdd: 1.20, temperature: 25.0 },
-    Corner { name: "slow_1p08V_25C", section: "mos_ss", vdd: 1.08, temperature: 25.0 },
-];
+/// The locked limits file, whose [[corner]] entries are the specification's corners.
+pub const LIMITS: &str = "signoff/hfo.limits.toml";
+
+#[derive(Deserialize)]
+struct LimitsFile {
+    corner: Option<Vec<CornerEntry>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CornerEntry {
+    name: String,
+    process: String,
+    vdd: f64,
+    temp: f64,
+}
+
+fn is_word(text: &str, allowed: impl Fn(char) -> bool) -> bool {
+    !text.is_empty() && text.chars().all(allowed)
+}
+
+/// The corners of a limits file, in its order.
+pub fn load_corners(path: &Path) -> Result<Vec<Corner>> {
+    let file = path.display();
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the limits file {file}"))?;
+    let limits: LimitsFile = toml::from_str(&text).with_context(|| format!("{file} is not a limits file with [[corner]] entries of name, process, vdd and temp"))?;
+    let entries = limits.corner.unwrap_or_default();
+    if entries.is_empty() {
+        bail!("{file} names no [[corner]]");
+    }
+    let mut corners: Vec<Corner> = Vec::new();
+    for entry in entries {
+        let name = &entry.name;
+        if !is_word(name, |c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("{file}: corner name '{name}' is not a word of letters, digits and underscores");
+        }
+        if !is_word(&entry.process, |c| c.is_ascii_lowercase()) {
+            bail!("{file}: corner {name} has process '{}', not a kit process such as tt or ss", entry.process);
+        }
+        if !(entry.vdd.is_finite() && entry.vdd > 0.0) {
+            bail!("{file}: corner {name} has vdd {}, which must be positive", entry.vdd);
+        }
+        if !(entry.temp.is_finite() && entry.temp > -273.15) {
+            bail!("{file}: corner {name} has temp {}, which is not a temperature in C", entry.temp);
+        }
+        // ngspice lowercases the title line that names the corner in every log
+        if let Some(other) = corners.iter().find(|corner| corner.name.eq_ignore_ascii_case(name)) {
+            bail!("{file} names corner {name} after {}, which differs only in case", other.name);
+        }
+        corners.push(Corner { name: name.clone(), section: format!("mos_{}", entry.process), vdd: entry.vdd, temperature: entry.temp });
+    }
+    Ok(corners)
+}
+
+/// The corners of the limits file, read once.
+pub fn corners() -> Result<&'static [Corner]> {
+    static CORNERS: OnceLock<std::result::Result<Vec<Corner>, String>> = OnceLock::new();
+    match CORNERS.get_or_init(|| load_corners(Path::new(LIMITS)).map_err(|error| format!("{error:#}"))) {
+        Ok(corners) => Ok(corners),
+        Err(error) => Err(anyhow!("{error}")),
+    }
+}
 
 /// The slew rule of max_capacitance: where the slower edge reaches max_transition at this corner.
 pub const LIMIT_CORNER: &str = "slow_1p08V_25C";
 
 pub fn corner(name: &str) -> Result<&'static Corner> {
-    match CORNERS.iter().find(|corner| corner.name == name) {
+    let corners = corners()?;
+    match corners.iter().find(|corner| corner.name == name) {
         Some(corner) => Ok(corner),
-        None => bail!("unknown corner {name}; the corners are {}", CORNERS.map(|corner| corner.name).join(" and ")),
+        None => {
+            let names: Vec<&str> = corners.iter().map(|corner| corner.name.as_str()).collect();
+            bail!("unknown corner {name}; the corners of {LIMITS} are {}", names.join(" and "))
+        }
     }
 }
 
@@ -243,9 +308,9 @@ pub fn summary(build: &Path, plan: &crate::plan::Plan) -> Result<Vec<String>> {
         "cell", "corner", "maxcap", "cin", "leak lo", "leak hi", "rise", "fall", "rslew", "fslew", "rise E", "fall E"
     )];
     lines.push(format!("{:<14} {:<16} {:>8} {:>7} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8}", "", "", "pF", "fF", "pW", "pW", "ps", "ps", "ps", "ps", "fJ", "fJ"));
-    for corner in CORNERS {
+    for corner in corners()? {
         for cell in plan.drawn() {
-            let path = folder(build, corner.name, &cell.name).join("tables.json");
+            let path = folder(build, &corner.name, &cell.name).join("tables.json");
             let tables: reduce::Tables = reduce::load_json(&path, "characterisation tables")?;
             let (i, j) = (tables.slew_index_ns.len() / 2 - 1, tables.load_index_pf.len() / 2 - 1);
             let capacitance = (tables.input_capacitance_pf.rise + tables.input_capacitance_pf.fall) / 2.0;
