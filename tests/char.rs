@@ -280,3 +280,281 @@ fn the_deck_takes_its_corner_from_the_limits_file() {
     assert!(text.starts_with("hfo char: hfo_inv_3 at slow_1p08V_25C\n.lib cornerMOSlv.lib mos_ss\n.temp 25\n"), "{text}");
     assert!(text.contains("\nvdd vdd_cell 0 1.08\n"), "{text}");
 }
+
+// Title, labels and sign checks of the logs
+
+use hfo::char::reduce::{check_labels, check_title, input_crossings, CROSSING_TOLERANCE};
+
+#[test]
+fn the_title_names_cell_and_corner() {
+    let text = "Note: No compatibility mode selected!\n\nCircuit: hfo char: hfo_inv_3 at typ_1p20v_25c\n\nleakage low 1E-10 0\n";
+    check_title(text, "hfo_inv_3", "typ_1p20V_25C").unwrap();
+    let error = format!("{:#}", check_title(text, "hfo_invhs_4", "typ_1p20V_25C").unwrap_err());
+    assert!(error.contains("\"hfo char: hfo_inv_3 at typ_1p20v_25c\", so it is not the run of hfo_invhs_4 at typ_1p20V_25C"), "{error}");
+    assert!(check_title(text, "hfo_inv_3", "slow_1p08V_25C").is_err());
+    assert!(check_title(&text.replace("hfo_inv_3 ", "hfo_inv_33 "), "hfo_inv_3", "typ_1p20V_25C").is_err());
+    assert!(check_title(&text.replace("Circuit: ", ""), "hfo_inv_3", "typ_1p20V_25C").unwrap_err().to_string().contains("0 title lines"));
+    assert!(check_title(&format!("{text}{text}"), "hfo_inv_3", "typ_1p20V_25C").unwrap_err().to_string().contains("2 title lines"));
+}
+
+/// The raw line of an inverter at `point`: input crossings where the deck puts them, and delay,
+/// slew and energy of a plain RC sketch, printed to six digits as ngspice prints them.
+fn stand_in_raw(index: usize, point: &Point, vdd: f64) -> String {
+    let (in_rise, in_fall) = input_crossings(point);
+    let (rise, fall, stop) = point.times();
+    let (slew, load) = (point.slew_ns, point.load_pf);
+    let (fall_delay, fall_slew) = (0.012 + 0.2 * slew + 0.8 * load, 0.008 + 0.1 * slew + 1.0 * load);
+    let (rise_delay, rise_slew) = (0.015 + 0.25 * slew + 1.0 * load, 0.009 + 0.12 * slew + 1.3 * load);
+    let (first_mid, second_mid) = (in_rise + fall_delay * 1e-9, in_fall + rise_delay * 1e-9);
+    let (fall_energy, rise_energy) = (0.011 + 0.001 * slew, 0.010 + 0.006 * slew + 0.001 * load);
+    let values = [
+        in_rise,
+        in_fall,
+        first_mid,
+        first_mid + fall_slew * 0.5e-9,
+        first_mid - fall_slew * 0.5e-9,
+        second_mid,
+        second_mid - rise_slew * 0.5e-9,
+        second_mid + rise_slew * 0.5e-9,
+        -(fall_energy * 1e-12 + 1.5e-10 * vdd * (fall - rise) * 1e-9) / vdd,
+        -((rise_energy + load * vdd * vdd) * 1e-12 + 1.0e-10 * vdd * (stop - fall) * 1e-9) / vdd,
+        -0.009e-12 * vdd,
+        0.009e-12 * vdd,
+    ];
+    let words: Vec<String> = values.iter().map(|value| format!("{value:.5E}")).collect();
+    format!("raw {index} {}\n", words.join(" "))
+}
+
+fn stand_in_log(cell: &str, corner_name: &str, points: &[Point]) -> String {
+    let vdd = corner(corner_name).unwrap().vdd;
+    let mut text = format!("\nCircuit: hfo char: {cell} at {}\n\nleakage low 1.0E-10 -4.0E-11\nleakage high 1.5E-10 6.0E-11\n", corner_name.to_lowercase());
+    for (index, point) in points.iter().enumerate() {
+        text += &stand_in_raw(index, point, vdd);
+    }
+    text
+}
+
+fn raw_line(text: &str, index: usize) -> String {
+    text.lines().find(|line| line.starts_with(&format!("raw {index} "))).unwrap().to_string()
+}
+
+fn swap_labels(text: &str, a: usize, b: usize) -> String {
+    let (line_a, line_b) = (raw_line(text, a), raw_line(text, b));
+    let relabelled_a = line_a.replacen(&format!("raw {a} "), &format!("raw {b} "), 1);
+    let relabelled_b = line_b.replacen(&format!("raw {b} "), &format!("raw {a} "), 1);
+    text.replace(&line_a, &relabelled_a).replace(&line_b, &relabelled_b)
+}
+
+#[test]
+fn swapped_labels_fail() {
+    let (_, _, points) = hfo::char::grid_points(0.9);
+    let text = stand_in_log("hfo_inv_3", "typ_1p20V_25C", &points);
+    check_labels(&points, &parse_log(&text, points.len()).unwrap()).unwrap();
+
+    // neighbours in load, in slew, and the grid's two ends
+    for (a, b) in [(3, 4), (3, 11), (0, 63)] {
+        let swapped = swap_labels(&text, a, b);
+        let error = format!("{:#}", check_labels(&points, &parse_log(&swapped, points.len()).unwrap()).unwrap_err());
+        assert!(error.contains(&format!("the line of point {a} has")) && error.contains("mislabelled"), "{error}");
+    }
+
+    // the limit run, whose points share a slew
+    let points = hfo::char::limit_points(3);
+    let text = stand_in_log("hfo_inv_3", "slow_1p08V_25C", &points);
+    check_labels(&points, &parse_log(&text, points.len()).unwrap()).unwrap();
+    assert!(check_labels(&points, &parse_log(&swap_labels(&text, 14, 15), points.len()).unwrap()).is_err());
+}
+
+#[test]
+fn an_input_crossing_just_past_the_tolerance_fails() {
+    let points = vec![point(), Point { slew_ns: 0.05, ..point() }];
+    let log = parse_log(&log(2), 2).unwrap();
+    let (rise, fall) = input_crossings(&points[0]);
+    assert!(close(rise, 0.15e-9) && close(fall, 2.15e-9), "{rise} {fall}");
+    let shifted = |rise_by: f64, fall_by: f64| {
+        let mut log = log.clone();
+        log.points[0].in_rise = rise * (1.0 + rise_by);
+        log.points[0].in_fall = fall * (1.0 + fall_by);
+        log.points[1].in_rise = input_crossings(&points[1]).0;
+        log.points[1].in_fall = input_crossings(&points[1]).1;
+        check_labels(&points, &log)
+    };
+    let inside = 0.99 * CROSSING_TOLERANCE;
+    let past = 1.01 * CROSSING_TOLERANCE;
+    shifted(inside, -inside).unwrap();
+    for (rise_by, fall_by) in [(past, 0.0), (-past, 0.0), (0.0, past), (0.0, -past)] {
+        assert!(shifted(rise_by, fall_by).is_err(), "{rise_by} {fall_by}");
+    }
+
+    // two points the log could not tell apart, and two just far enough apart
+    let near = |apart_by: f64| {
+        let twins = vec![point(), Point { settle_ns: point().settle_ns + apart_by * 2.15, ..point() }];
+        let mut log = log.clone();
+        for (raw, point) in log.points.iter_mut().zip(&twins) {
+            (raw.in_rise, raw.in_fall) = input_crossings(point);
+        }
+        check_labels(&twins, &log)
+    };
+    near(2.1 * CROSSING_TOLERANCE).unwrap();
+    let error = format!("{:#}", near(1.9 * CROSSING_TOLERANCE).unwrap_err());
+    assert!(error.contains("points 0 and 1 have the same input crossings"), "{error}");
+    assert!(check_labels(&points[..1], &log).is_err());
+}
+
+#[test]
+fn an_input_charge_of_the_wrong_sign_fails() {
+    let inverter = parse_function("Y = !A").unwrap();
+    for (first, second) in [(8.0e-15, 7.5e-15), (-8.0e-15, -7.5e-15), (0.0, 7.5e-15), (-8.0e-15, 0.0)] {
+        let flipped = Raw { in_first: first, in_second: second, ..raw() };
+        let error = format!("{:#}", figures(&flipped, &point(), &inverter, 1.2, 0.0, 0.0).unwrap_err());
+        assert!(error.contains("the input source's charge is"), "{error}");
+    }
+}
+
+#[test]
+fn a_slower_edge_that_falls_with_load_fails() {
+    let loads = [0.1, 0.2, 0.3, 0.4];
+    assert_eq!(max_capacitance(&loads, &[0.8, 2.0074, 2.0074, 4.0], MAX_TRANSITION_NS).unwrap(), 0.325);
+    let error = format!("{:#}", max_capacitance(&loads, &[0.8, 2.0074, 2.0073, 4.0], MAX_TRANSITION_NS).unwrap_err());
+    assert!(error.contains("falls from 2.0074 ns at 0.2 pF to 2.0073 ns at 0.3 pF"), "{error}");
+}
+
+// Whole runs through hfo char limit and hfo char reduce
+
+const TYPICAL: &str = "typ_1p20V_25C";
+const SLOW: &str = "slow_1p08V_25C";
+
+fn real_plan() -> hfo::plan::Plan {
+    hfo::plan::Plan::load(Path::new("cells/plan.toml")).unwrap()
+}
+
+/// A build folder with hfo_inv_3's limit result at 0.9 pF and a stand-in grid run at `corner_name`.
+fn grid_build(corner_name: &str) -> (tempfile::TempDir, PathBuf) {
+    let build = tempfile::tempdir().unwrap();
+    let limit = hfo::char::limit_folder(build.path(), "hfo_inv_3");
+    std::fs::create_dir_all(&limit).unwrap();
+    let result = serde_json::json!({"cell": "hfo_inv_3", "corner": SLOW, "max_transition_ns": 2.5074, "max_capacitance_pf": 0.9,
+        "slew_max_capacitance_pf": 1.2228, "drive_max_capacitance_pf": 0.9, "loads_pf": [0.03, 0.06], "slower_transition_ns": [0.1, 0.2]});
+    std::fs::write(limit.join("limit.json"), result.to_string()).unwrap();
+    let folder = hfo::char::folder(build.path(), corner_name, "hfo_inv_3");
+    std::fs::create_dir_all(&folder).unwrap();
+    let (_, _, points) = hfo::char::grid_points(0.9);
+    std::fs::write(folder.join("points.json"), serde_json::to_string_pretty(&points).unwrap()).unwrap();
+    std::fs::write(folder.join("run.log"), stand_in_log("hfo_inv_3", corner_name, &points)).unwrap();
+    (build, folder.join("run.log"))
+}
+
+fn edit_log(path: &Path, change: impl FnOnce(String) -> String) {
+    let text = std::fs::read_to_string(path).unwrap();
+    std::fs::write(path, change(text)).unwrap();
+}
+
+/// Replaces value `position` (0 for in_rise) of the raw line of `index`.
+fn set_raw(text: String, index: usize, position: usize, value: f64) -> String {
+    let line = raw_line(&text, index);
+    let mut words: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+    words[2 + position] = format!("{value:.5E}");
+    text.replace(&line, &words.join(" "))
+}
+
+fn raw_value(text: &str, index: usize, position: usize) -> f64 {
+    raw_line(text, index).split_whitespace().nth(2 + position).unwrap().parse().unwrap()
+}
+
+fn reduce_error(build: &Path, corner_name: &str, log: &Path) -> String {
+    let error = format!("{:#}", hfo::char::reduce_grid(build, &real_plan(), "hfo_inv_3", corner_name).unwrap_err());
+    assert!(error.contains(&log.display().to_string()), "{error}");
+    error
+}
+
+#[test]
+fn a_stand_in_run_reduces() {
+    for corner_name in [TYPICAL, SLOW] {
+        let (build, _) = grid_build(corner_name);
+        let tables = hfo::char::reduce_grid(build.path(), &real_plan(), "hfo_inv_3", corner_name).unwrap();
+        assert!((tables.cell_fall_ns[3][3] - (0.012 + 0.2 * 0.174 + 0.8 * 0.117)).abs() < 1e-6, "{:?}", tables.cell_fall_ns[3]);
+        assert!((tables.fall_energy_pj[3][3] - (0.011 + 0.001 * 0.174)).abs() < 1e-5, "{:?}", tables.fall_energy_pj[3]);
+        assert!((tables.input_capacitance_pf.rise - 0.009).abs() < 1e-8);
+    }
+}
+
+#[test]
+fn a_log_of_another_cell_or_corner_fails() {
+    let (build, log) = grid_build(TYPICAL);
+    edit_log(&log, |text| text.replace("hfo char: hfo_inv_3 at", "hfo char: hfo_invhs_4 at"));
+    let error = reduce_error(build.path(), TYPICAL, &log);
+    assert!(error.contains("\"hfo char: hfo_invhs_4 at typ_1p20v_25c\", so it is not the run of hfo_inv_3 at typ_1p20V_25C"), "{error}");
+
+    // the typical run filed as the slow one: same grid and labels, other models and vdd
+    let (build, log) = grid_build(SLOW);
+    std::fs::copy(grid_build(TYPICAL).1, &log).unwrap();
+    let error = reduce_error(build.path(), SLOW, &log);
+    assert!(error.contains("\"hfo char: hfo_inv_3 at typ_1p20v_25c\", so it is not the run of hfo_inv_3 at slow_1p08V_25C"), "{error}");
+}
+
+#[test]
+fn swapped_labels_in_a_run_fail() {
+    let (build, log) = grid_build(TYPICAL);
+    edit_log(&log, |text| swap_labels(&text, 27, 28));
+    let error = reduce_error(build.path(), TYPICAL, &log);
+    assert!(error.contains("the line of point 27 has the input half-way at 0.245000 and 4.417000 ns"), "{error}");
+    assert!(error.contains("point 27 (slew 0.174 ns, load 0.117 pF) has it at 0.245000 and 3.385000 ns"), "{error}");
+}
+
+#[test]
+fn a_flipped_input_charge_in_a_run_fails() {
+    let (build, log) = grid_build(TYPICAL);
+    edit_log(&log, |text| {
+        let charge = raw_value(&text, 40, 10);
+        set_raw(text, 40, 10, -charge)
+    });
+    let error = reduce_error(build.path(), TYPICAL, &log);
+    assert!(error.contains("the input source's charge is 1.08e-14 C over the rise"), "{error}");
+}
+
+/// hfo_inv_3's limit run over the loads of drive 3, crossing max_transition near 1.7 pF.
+fn limit_build(cell_in_title: &str) -> (tempfile::TempDir, PathBuf) {
+    let build = tempfile::tempdir().unwrap();
+    let folder = hfo::char::limit_folder(build.path(), "hfo_inv_3");
+    std::fs::create_dir_all(&folder).unwrap();
+    let points = hfo::char::limit_points(3);
+    std::fs::write(folder.join("points.json"), serde_json::to_string_pretty(&points).unwrap()).unwrap();
+    std::fs::write(folder.join("run.log"), stand_in_log(cell_in_title, SLOW, &points)).unwrap();
+    (build, folder.join("run.log"))
+}
+
+#[test]
+fn the_limit_run_reads_only_its_own_cells_log() {
+    let template = hfo::tech::Template::load(Path::new("tech/sg13g2_template.toml")).unwrap();
+    let (build, _) = limit_build("hfo_inv_3");
+    assert_eq!(hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3").unwrap(), 0.9);
+
+    // hfo_invhs_4's limit points have the same settling times per unit of drive, so only the title tells
+    let (build, log) = limit_build("hfo_invhs_4");
+    let error = format!("{:#}", hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3").unwrap_err());
+    assert!(error.contains(&log.display().to_string()) && error.contains("so it is not the run of hfo_inv_3 at slow_1p08V_25C"), "{error}");
+
+    let (build, log) = limit_build("hfo_inv_3");
+    edit_log(&log, |text| swap_labels(&text, 5, 6));
+    let error = format!("{:#}", hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3").unwrap_err());
+    assert!(error.contains(&log.display().to_string()) && error.contains("mislabelled"), "{error}");
+}
+
+#[test]
+fn the_commands_refuse_a_bad_log() {
+    let (build, log) = grid_build(SLOW);
+    std::fs::copy(grid_build(TYPICAL).1, &log).unwrap();
+    let folder = build.path().to_str().unwrap();
+    let output = hfo(&["char", "reduce", "hfo_inv_3", SLOW, "--build", folder], Path::new("."));
+    assert!(!output.status.success());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains(&log.display().to_string()) && stderr.contains("typ_1p20v_25c"), "{stderr}");
+    assert!(!hfo::char::folder(build.path(), SLOW, "hfo_inv_3").join("tables.json").exists());
+
+    let (build, log) = limit_build("hfo_invhs_4");
+    let folder = build.path().to_str().unwrap();
+    let output = hfo(&["char", "limit", "hfo_inv_3", "--build", folder, "--template", "tech/sg13g2_template.toml"], Path::new("."));
+    assert!(!output.status.success());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains(&log.display().to_string()) && stderr.contains("hfo_invhs_4"), "{stderr}");
+}

@@ -234,16 +234,15 @@ pub fn limit(build: &Path, template: &crate::tech::Template, plan: &crate::plan:
     let limit_corner = corner(LIMIT_CORNER)?;
     let points: Vec<deck::Point> = reduce::load_json(&folder.join("points.json"), "a list of characterisation points")?;
     let log_path = folder.join("run.log");
-    let text = std::fs::read_to_string(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
-    let log = reduce::parse_log(&text, points.len()).with_context(|| format!("{}", log_path.display()))?;
+    let log = read_log(&log_path, cell, LIMIT_CORNER, &points)?;
     let mut slower = Vec::new();
     for (point, raw) in points.iter().zip(&log.points) {
         let figures = reduce::figures(raw, point, &function, limit_corner.vdd, log.leakage_low, log.leakage_high)
-            .with_context(|| format!("{cell} limit run, load {} pF", point.load_pf))?;
+            .with_context(|| format!("{}: {cell} limit run, load {} pF", log_path.display(), point.load_pf))?;
         slower.push(reduce::slower_transition(&figures));
     }
     let loads: Vec<f64> = points.iter().map(|point| point.load_pf).collect();
-    let slew_max_capacitance = reduce::max_capacitance(&loads, &slower, MAX_TRANSITION_NS).with_context(|| format!("{cell}"))?;
+    let slew_max_capacitance = reduce::max_capacitance(&loads, &slower, MAX_TRANSITION_NS).with_context(|| format!("{}: {cell}", log_path.display()))?;
     let max_capacitance = bounded_max_capacitance(slew_max_capacitance, drive_max_capacitance).with_context(|| format!("{cell}"))?;
     let result = reduce::Limit {
         cell: cell.to_string(),
@@ -257,6 +256,19 @@ pub fn limit(build: &Path, template: &crate::tech::Template, plan: &crate::plan:
     };
     crate::writer::write_text(&folder.join("limit.json"), &(serde_json::to_string_pretty(&result)? + "\n"))?;
     Ok(max_capacitance)
+}
+
+/// The log of a run, which must name the cell and corner in its title and hold every point
+/// under its own label.
+pub fn read_log(path: &Path, cell: &str, corner: &str, points: &[deck::Point]) -> Result<reduce::RunLog> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let read = || -> Result<reduce::RunLog> {
+        reduce::check_title(&text, cell, corner)?;
+        let log = reduce::parse_log(&text, points.len())?;
+        reduce::check_labels(points, &log)?;
+        Ok(log)
+    };
+    read().with_context(|| format!("{}", path.display()))
 }
 
 fn max_capacitance_of(build: &Path, cell: &str) -> Result<f64> {
@@ -293,9 +305,8 @@ pub fn reduce_grid(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_na
         bail!("{}: the deck's points are not the grid of max_capacitance {max_capacitance} pF; write the deck again", folder.display());
     }
     let log_path = folder.join("run.log");
-    let text = std::fs::read_to_string(&log_path).with_context(|| format!("cannot read {}", log_path.display()))?;
-    let log = reduce::parse_log(&text, points.len()).with_context(|| format!("{}", log_path.display()))?;
-    let tables = reduce::tables(cell, &function, &corner, max_capacitance, &slews, &loads, &points, &log)?;
+    let log = read_log(&log_path, cell, corner_name, &points)?;
+    let tables = reduce::tables(cell, &function, corner, max_capacitance, &slews, &loads, &points, &log).with_context(|| format!("{}", log_path.display()))?;
     crate::writer::write_text(&folder.join("tables.json"), &(serde_json::to_string_pretty(&tables)? + "\n"))?;
     Ok(tables)
 }

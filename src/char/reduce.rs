@@ -101,6 +101,65 @@ pub fn parse_log(text: &str, expected_points: usize) -> Result<RunLog> {
     Ok(RunLog { leakage_low, leakage_high, input_leakage_high, points: points.into_values().collect() })
 }
 
+/// ngspice echoes the deck's first line, lowercased, as "Circuit: hfo char: CELL at CORNER".
+pub fn check_title(text: &str, cell: &str, corner: &str) -> Result<()> {
+    let titles: Vec<&str> = text.lines().filter_map(|line| line.strip_prefix("Circuit:")).map(str::trim).collect();
+    let expected = format!("hfo char: {cell} at {corner}");
+    match titles.as_slice() {
+        [title] if title.eq_ignore_ascii_case(&expected) => Ok(()),
+        [title] => bail!("the log's title is \"{title}\", so it is not the run of {cell} at {corner}"),
+        _ => bail!("the log has {} title lines (Circuit: ...), not one naming {cell} at {corner}", titles.len()),
+    }
+}
+
+/// ngspice prints six significant digits, which moves a crossing by up to 5e-6 of its time.
+pub const CROSSING_TOLERANCE: f64 = 1e-5;
+
+/// Where the input of a point crosses half-way on its rise and on its fall, in s. The rise
+/// depends on the slew and the fall on the settling time too, so each point of a run has its own.
+pub fn input_crossings(point: &Point) -> (f64, f64) {
+    let (rise, fall, _) = point.times();
+    let half = point.ramp_ns() / 2.0;
+    ((rise + half) * 1e-9, (fall + half) * 1e-9)
+}
+
+fn off(measured: f64, expected: f64) -> bool {
+    (measured - expected).abs() > CROSSING_TOLERANCE * expected.abs()
+}
+
+/// Two points apart by twice the tolerance, so the line of one is never taken for the other.
+fn apart(a: f64, b: f64) -> bool {
+    (a - b).abs() > 2.0 * CROSSING_TOLERANCE * a.abs().max(b.abs())
+}
+
+/// The deck labels each raw line with its point's index only, so a line under the wrong label
+/// shows by its input crossings, which must be those of the labelled point.
+pub fn check_labels(points: &[Point], log: &RunLog) -> Result<()> {
+    if points.len() != log.points.len() {
+        bail!("the log holds {} points, the deck {}", log.points.len(), points.len());
+    }
+    let crossings: Vec<(f64, f64)> = points.iter().map(input_crossings).collect();
+    for (i, a) in crossings.iter().enumerate() {
+        if let Some(j) = crossings.iter().skip(i + 1).position(|b| !apart(a.0, b.0) && !apart(a.1, b.1)) {
+            bail!("points {i} and {} have the same input crossings, so their lines could be swapped unseen", i + 1 + j);
+        }
+    }
+    for (index, ((point, raw), (rise, fall))) in points.iter().zip(&log.points).zip(&crossings).enumerate() {
+        if off(raw.in_rise, *rise) || off(raw.in_fall, *fall) {
+            bail!(
+                "the line of point {index} has the input half-way at {:.6} and {:.6} ns, but point {index} (slew {} ns, load {} pF) has it at {:.6} and {:.6} ns; the lines are mislabelled",
+                raw.in_rise * 1e9,
+                raw.in_fall * 1e9,
+                point.slew_ns,
+                point.load_pf,
+                rise * 1e9,
+                fall * 1e9
+            );
+        }
+    }
+    Ok(())
+}
+
 /// The figures of one point, in ns, pJ and pF.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Figures {
@@ -133,6 +192,16 @@ pub fn figures(raw: &Raw, point: &Point, function: &Function, vdd: f64, leakage_
     let (first_delay, first_slew) = edge(raw.in_rise, raw.first_mid, raw.first_low, raw.first_high, first_rising, "first")?;
     let (second_delay, second_slew) = edge(raw.in_fall, raw.second_mid, raw.second_low, raw.second_high, !first_rising, "second")?;
 
+    // ngspice counts a source's current as flowing into its positive node, so the input source's
+    // charge is negative while it charges the gates and positive while it takes the charge back
+    if !(raw.in_first < 0.0 && raw.in_second > 0.0) {
+        bail!(
+            "the input source's charge is {:e} C over the rise and {:e} C over the fall, but it must be below 0 over the rise and above 0 over the fall",
+            raw.in_first,
+            raw.in_second
+        );
+    }
+
     // supply energy of each window less leakage in the state the input leaves behind
     let first_energy = -raw.vdd_first * vdd - leakage_high * vdd * (fall - rise);
     let second_energy = -raw.vdd_second * vdd - leakage_low * vdd * (stop - fall);
@@ -148,8 +217,8 @@ pub fn figures(raw: &Raw, point: &Point, function: &Function, vdd: f64, leakage_
         fall_transition: fall_transition * 1e9,
         rise_energy: rise_energy * 1e12,
         fall_energy: fall_energy * 1e12,
-        input_rise_capacitance: (-raw.in_first / vdd).abs() * 1e12,
-        input_fall_capacitance: (-raw.in_second / vdd).abs() * 1e12,
+        input_rise_capacitance: -raw.in_first / vdd * 1e12,
+        input_fall_capacitance: raw.in_second / vdd * 1e12,
     })
 }
 
@@ -268,6 +337,17 @@ pub fn slower_transition(figures: &Figures) -> f64 {
 pub fn max_capacitance(loads_pf: &[f64], slower_transition_ns: &[f64], max_transition_ns: f64) -> Result<f64> {
     if loads_pf.len() != slower_transition_ns.len() || loads_pf.len() < 2 {
         bail!("the limit run needs two or more loads with a transition each");
+    }
+    for k in 1..loads_pf.len() {
+        if slower_transition_ns[k] < slower_transition_ns[k - 1] {
+            bail!(
+                "the slower edge falls from {} ns at {} pF to {} ns at {} pF, but a larger load cannot speed it",
+                slower_transition_ns[k - 1],
+                loads_pf[k - 1],
+                slower_transition_ns[k],
+                loads_pf[k]
+            );
+        }
     }
     if slower_transition_ns[0] > max_transition_ns {
         bail!("the slower edge is {} ns at the smallest limit load {} pF, already past {max_transition_ns} ns", slower_transition_ns[0], loads_pf[0]);
