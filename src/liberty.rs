@@ -1,5 +1,6 @@
 //! The Liberty library of one corner, from the characterisation tables of the drawn cells.
 
+use crate::char::reduce::same;
 use crate::plan::{Plan, PlannedCell};
 use crate::tech::Template;
 use anyhow::{bail, Context, Result};
@@ -36,40 +37,6 @@ impl Function {
     }
 }
 
-fn same(a: f64, b: f64) -> bool {
-    (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1.0)
-}
-
-fn check_index(path: &Path, name: &str, index: &[f64]) -> Result<()> {
-    if index.len() < 2 {
-        bail!("{}: {name} has {} entries, a table needs at least 2", path.display(), index.len());
-    }
-    if let Some(bad) = index.iter().find(|value| !value.is_finite() || **value <= 0.0) {
-        bail!("{}: {name} holds {bad}, every entry must be positive", path.display());
-    }
-    for (position, pair) in index.windows(2).enumerate() {
-        if pair[1] <= pair[0] {
-            bail!("{}: {name} is not increasing at entries {position} and {} ({} then {})", path.display(), position + 1, pair[0], pair[1]);
-        }
-    }
-    Ok(())
-}
-
-fn check_table(path: &Path, name: &str, table: &[Vec<f64>], rows: usize, columns: usize, positive: bool) -> Result<()> {
-    if table.len() != rows {
-        bail!("{}: {name} has {} rows, but the slew index has {rows} entries", path.display(), table.len());
-    }
-    for (row, values) in table.iter().enumerate() {
-        if values.len() != columns {
-            bail!("{}: row {row} of {name} has {} entries, but the load index has {columns}", path.display(), values.len());
-        }
-        if let Some(bad) = values.iter().find(|value| !value.is_finite() || (positive && **value <= 0.0)) {
-            bail!("{}: row {row} of {name} holds {bad}{}", path.display(), if positive { ", but a transition must be positive" } else { "" });
-        }
-    }
-    Ok(())
-}
-
 impl Tables {
     /// Reads and checks the tables of `cell` at `corner`, for a cell of `function`.
     pub fn load(path: &Path, cell: &str, corner: &Corner, function: &Function) -> Result<Tables> {
@@ -77,62 +44,6 @@ impl Tables {
         let tables: Tables = serde_json::from_str(&text).with_context(|| format!("{} is not a table file of hfo char", path.display()))?;
         tables.check(path, cell, corner, function)?;
         Ok(tables)
-    }
-
-    pub fn check(&self, path: &Path, cell: &str, corner: &Corner, function: &Function) -> Result<()> {
-        let file = path.display();
-        if self.cell != cell {
-            bail!("{file} holds the tables of {}, not {cell}", self.cell);
-        }
-        if self.corner != corner.name {
-            bail!("{file} holds corner {}, not {}", self.corner, corner.name);
-        }
-        if !same(self.vdd, corner.vdd) || !same(self.temperature, corner.temperature) {
-            bail!("{file}: {} V and {} C are not the {} V and {} C of {}", self.vdd, self.temperature, corner.vdd, corner.temperature, corner.name);
-        }
-        if self.input != function.input || self.output != function.output || self.inverting != function.inverting {
-            bail!(
-                "{file}: input {}, output {} and inverting = {} do not fit the planned function {} = {}",
-                self.input,
-                self.output,
-                self.inverting,
-                function.output,
-                function.liberty()
-            );
-        }
-
-        check_index(path, "slew_index_ns", &self.slew_index_ns)?;
-        check_index(path, "load_index_pf", &self.load_index_pf)?;
-        let (rows, columns) = (self.slew_index_ns.len(), self.load_index_pf.len());
-        let largest_slew = self.slew_index_ns[rows - 1];
-        let largest_load = self.load_index_pf[columns - 1];
-        if !same(self.max_transition_ns, largest_slew) {
-            bail!("{file}: max_transition_ns {} is not the largest slew index {largest_slew}", self.max_transition_ns);
-        }
-        if !same(self.max_capacitance_pf, largest_load) {
-            bail!("{file}: max_capacitance_pf {} is not the largest load index {largest_load}", self.max_capacitance_pf);
-        }
-
-        for (name, table, positive) in [
-            ("cell_rise_ns", &self.cell_rise_ns, false),
-            ("cell_fall_ns", &self.cell_fall_ns, false),
-            ("rise_transition_ns", &self.rise_transition_ns, true),
-            ("fall_transition_ns", &self.fall_transition_ns, true),
-            ("rise_energy_pj", &self.rise_energy_pj, false),
-            ("fall_energy_pj", &self.fall_energy_pj, false),
-        ] {
-            check_table(path, name, table, rows, columns, positive)?;
-        }
-
-        let capacitance = &self.input_capacitance_pf;
-        if !(capacitance.rise > 0.0 && capacitance.fall > 0.0 && capacitance.rise.is_finite() && capacitance.fall.is_finite()) {
-            bail!("{file}: input capacitance {} (rise) and {} (fall) must both be positive", capacitance.rise, capacitance.fall);
-        }
-        let leakage = &self.leakage_pw;
-        if !(leakage.low >= 0.0 && leakage.high >= 0.0 && leakage.low.is_finite() && leakage.high.is_finite()) {
-            bail!("{file}: leakage {} (input low) and {} (input high) must not be negative", leakage.low, leakage.high);
-        }
-        Ok(())
     }
 }
 

@@ -502,6 +502,57 @@ fn swapped_labels_in_a_run_fail() {
 }
 
 #[test]
+fn a_negative_or_falling_delay_fails() {
+    // point 27 is slew 0.174 ns (a 0.29 ns ramp) and load 0.117 pF, the entry the Verilog models use
+    let (_build, log) = grid_build(TYPICAL);
+    let text = std::fs::read_to_string(&log).unwrap();
+    let in_rise = raw_value(&text, 27, 0);
+    for (delay, words) in [
+        (-0.05, "cell_fall_ns falls from 0.10296 to -0.05 ns between loads 0.0702 and 0.117 pF at slew 0.174 ns"),
+        (0.1404 * 100.0, "cell_fall_ns falls from 14.04 to 0.20232 ns between loads 0.117 and 0.1944 pF at slew 0.174 ns"),
+        (0.1404 / 100.0, "cell_fall_ns falls from 0.10296 to 0.001404 ns"),
+    ] {
+        let (build, log) = grid_build(TYPICAL);
+        edit_log(&log, |text| set_raw(text, 27, 2, in_rise + delay * 1e-9));
+        let error = reduce_error(build.path(), TYPICAL, &log);
+        assert!(error.contains(words), "{delay}: {error}");
+    }
+
+    // at the first load a delay may be negative, down to half the input ramp
+    let earliest = -0.174 / 0.6 / 2.0;
+    let in_rise = raw_value(&text, 24, 0);
+    let (build, log) = grid_build(TYPICAL);
+    edit_log(&log, |text| set_raw(text, 24, 2, in_rise + (earliest + 0.0005) * 1e-9));
+    hfo::char::reduce_grid(build.path(), &real_plan(), "hfo_inv_3", TYPICAL).unwrap();
+    let (build, log) = grid_build(TYPICAL);
+    edit_log(&log, |text| set_raw(text, 24, 2, in_rise + (earliest - 0.0005) * 1e-9));
+    let error = reduce_error(build.path(), TYPICAL, &log);
+    assert!(error.contains("row 3 of cell_fall_ns holds -0.1455") && error.contains("a delay must be above -0.145000 ns"), "{error}");
+}
+
+#[test]
+fn an_energy_far_from_its_neighbours_fails() {
+    // a positive VDD charge on the falling edge: -0.47 pJ among 0.011 pJ (0.011174 pJ at this point)
+    let (build, log) = grid_build(TYPICAL);
+    edit_log(&log, |text| {
+        let charge = raw_value(&text, 27, 8);
+        set_raw(text, 27, 8, (0.47e-12 + 0.011174e-12) / 1.2 + charge)
+    });
+    let error = reduce_error(build.path(), TYPICAL, &log);
+    assert!(error.contains("fall_energy_pj holds -0.47 at slew 0.174 ns and load 0.117 pF"), "{error}");
+
+    // a x100 slip of the rise energy
+    let (build, log) = grid_build(TYPICAL);
+    edit_log(&log, |text| {
+        let charge = raw_value(&text, 27, 9);
+        let load_charge = 0.117e-12 * 1.2;
+        set_raw(text, 27, 9, (charge + load_charge) * 100.0 - load_charge)
+    });
+    let error = reduce_error(build.path(), TYPICAL, &log);
+    assert!(error.contains("rise_energy_pj holds 1.") && error.contains("beyond its neighbours'"), "{error}");
+}
+
+#[test]
 fn a_flipped_input_charge_in_a_run_fails() {
     let (build, log) = grid_build(TYPICAL);
     edit_log(&log, |text| {
@@ -557,4 +608,75 @@ fn the_commands_refuse_a_bad_log() {
     assert!(!output.status.success());
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains(&log.display().to_string()) && stderr.contains("hfo_invhs_4"), "{stderr}");
+}
+
+// Table rules
+
+use hfo::char::reduce::{check_neighbours, check_table, typical_size, TableKind, NEIGHBOUR_FACTOR};
+
+const SLEWS: [f64; 3] = [0.06, 0.6, 1.2];
+const LOADS: [f64; 3] = [0.01, 0.1, 0.2];
+
+fn table_with(centre: f64, above: f64) -> Vec<Vec<f64>> {
+    vec![vec![1.0, above, 1.0], vec![1.0, centre, 1.0], vec![1.0, 1.0, 1.0]]
+}
+
+#[test]
+fn an_entry_may_stand_off_its_neighbours_by_the_factor() {
+    assert_eq!(NEIGHBOUR_FACTOR, 3.0);
+    let check = |table: &[Vec<f64>], typical: f64| check_neighbours("rise_energy_pj", &SLEWS, &LOADS, table, typical);
+
+    // the largest neighbour's magnitude sets the scale, then the typical size where that is larger
+    for (typical, scale) in [(0.5, 1.0), (2.0, 2.0)] {
+        check(&table_with(1.0 + 3.0 * scale, 1.0), typical).unwrap();
+        check(&table_with(1.0 - 3.0 * scale, 1.0), typical).unwrap();
+        let error = format!("{:#}", check(&table_with(1.001 + 3.0 * scale, 1.0), typical).unwrap_err());
+        assert!(error.contains(&format!("rise_energy_pj holds {} at slew 0.6 ns and load 0.1 pF", 1.001 + 3.0 * scale)), "{error}");
+        assert!(check(&table_with(0.999 - 3.0 * scale, 1.0), typical).is_err());
+    }
+
+    // a negative neighbour of the larger magnitude, here the lowest, sets both scale and span
+    check(&table_with(1.0 + 3.0 * 1.5, -1.5), 0.5).unwrap();
+    assert!(check(&table_with(1.001 + 3.0 * 1.5, -1.5), 0.5).is_err());
+    check(&table_with(-1.5 - 3.0 * 1.5, -1.5), 0.5).unwrap();
+    assert!(check(&table_with(-1.501 - 3.0 * 1.5, -1.5), 0.5).is_err());
+}
+
+#[test]
+fn the_typical_size_is_the_median_magnitude() {
+    let rise = vec![vec![0.1, -0.3], vec![0.2, 9.0]];
+    let fall = vec![vec![-0.4, 0.5, 0.05]];
+    assert!((typical_size(&[&rise, &fall]) - 0.3).abs() < 1e-12);
+    assert!((typical_size(&[&rise]) - 0.25).abs() < 1e-12);
+    assert!((typical_size(&[&fall, &rise]) - 0.3).abs() < 1e-12);
+    assert_eq!(typical_size(&[]), 0.0);
+}
+
+#[test]
+fn delays_and_transitions_keep_their_rules() {
+    let rows = |first: f64, second: f64| vec![vec![0.1, 0.2, 0.3], vec![first, second, 0.4], vec![0.3, 0.4, 0.5]];
+    let check = |kind, table: &[Vec<f64>]| check_table("cell_rise_ns", kind, &SLEWS, &LOADS, table);
+
+    // equal along the load is the limit; just below fails, for both delays and transitions
+    for kind in [TableKind::Delay, TableKind::Transition] {
+        check(kind, &rows(0.2, 0.2)).unwrap();
+        let error = format!("{:#}", check(kind, &rows(0.2, 0.19999)).unwrap_err());
+        assert!(error.contains("cell_rise_ns falls from 0.2 to 0.19999 ns between loads 0.01 and 0.1 pF at slew 0.6 ns"), "{error}");
+    }
+    check(TableKind::Energy, &rows(0.2, 0.19999)).unwrap();
+
+    // a delay stays above minus half the ramp, 0.5 ns at a slew of 0.6 ns; a transition above 0
+    check(TableKind::Delay, &rows(-0.4999, 0.2)).unwrap();
+    let error = format!("{:#}", check(TableKind::Delay, &rows(-0.5, 0.2)).unwrap_err());
+    assert!(error.contains("row 1 of cell_rise_ns holds -0.5, but at slew 0.6 ns a delay must be above -0.500000 ns"), "{error}");
+    check(TableKind::Transition, &rows(1e-9, 0.2)).unwrap();
+    assert!(check(TableKind::Transition, &rows(0.0, 0.2)).unwrap_err().to_string().contains("a transition must be positive"));
+    check(TableKind::Energy, &rows(-0.5, 0.2)).unwrap();
+
+    for kind in [TableKind::Delay, TableKind::Transition, TableKind::Energy] {
+        for bad in [f64::NAN, f64::INFINITY] {
+            assert!(check(kind, &rows(0.1, bad)).unwrap_err().to_string().contains("row 1 of cell_rise_ns holds"), "{kind:?} {bad}");
+        }
+        assert!(check(kind, &rows(0.1, 0.2)[..2]).unwrap_err().to_string().contains("has 2 rows"));
+    }
 }

@@ -435,3 +435,60 @@ fn committed_plain_drives_share_the_platforms_footprints_within_its_max_capacita
         }
     }
 }
+
+// Figures the library must refuse
+
+#[test]
+fn a_delay_falling_with_load_fails() {
+    // a negative delay, and a x100 slip either way, at the entry the Verilog models use
+    for (value, words) in [
+        (-0.05, "cell_rise_ns falls from 0.0507756 to -0.05 ns between loads 0.0064934 and 0.0165466 pF at slew 0.3294 ns"),
+        (6.09035, "cell_rise_ns falls from 6.09035 to 0.0867113 ns between loads 0.0165466 and 0.0421642 pF at slew 0.3294 ns"),
+        (0.000609035, "cell_rise_ns falls from 0.0507756 to 0.000609035 ns"),
+    ] {
+        let build = fixture_build();
+        let path = edit_tables(build.path(), TYPICAL, "hfo_inv_3", |tables| tables["cell_rise_ns"][3][3] = serde_json::json!(value));
+        fails_naming(build.path(), TYPICAL, &path, words);
+    }
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), SLOW, "hfo_buf_6", |tables| {
+        let next = tables["fall_transition_ns"][6][5].clone();
+        tables["fall_transition_ns"][6][4] = serde_json::json!(next.as_f64().unwrap() * 1.00001);
+    });
+    fails_naming(build.path(), SLOW, &path, "fall_transition_ns falls from");
+
+    // equal neighbours in load are the limit
+    let build = fixture_build();
+    edit_tables(build.path(), SLOW, "hfo_buf_6", |tables| tables["fall_transition_ns"][6][4] = tables["fall_transition_ns"][6][5].clone());
+    write(build.path(), SLOW).unwrap();
+}
+
+#[test]
+fn a_delay_before_the_input_ramp_starts_fails() {
+    // the first slew, 0.0186 ns, is a ramp of 0.031 ns that starts 0.0155 ns before its half-way point
+    let build = fixture_build();
+    edit_tables(build.path(), TYPICAL, "hfo_invhs_4", |tables| tables["cell_rise_ns"][0][0] = serde_json::json!(-0.0154));
+    write(build.path(), TYPICAL).unwrap();
+
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_invhs_4", |tables| tables["cell_rise_ns"][0][0] = serde_json::json!(-0.0155));
+    fails_naming(build.path(), TYPICAL, &path, "row 0 of cell_rise_ns holds -0.0155, but at slew 0.0186 ns a delay must be above -0.015500 ns");
+}
+
+#[test]
+fn an_energy_far_from_its_neighbours_fails() {
+    for (key, value) in [("fall_energy_pj", -0.47), ("rise_energy_pj", 0.976838), ("rise_energy_pj", -0.0976838)] {
+        let build = fixture_build();
+        let path = edit_tables(build.path(), TYPICAL, "hfo_inv_3", |tables| tables[key][3][3] = serde_json::json!(value));
+        fails_naming(build.path(), TYPICAL, &path, &format!("{key} holds {value} at slew 0.3294 ns and load 0.0165466 pF"));
+    }
+
+    // a x100 slip at the largest load, which no load follows
+    let build = fixture_build();
+    let path = edit_tables(build.path(), TYPICAL, "hfo_clkbuf_6", |tables| {
+        let entry = tables["cell_fall_ns"][3][7].as_f64().unwrap();
+        tables["cell_fall_ns"][3][7] = serde_json::json!(entry * 100.0);
+    });
+    fails_naming(build.path(), TYPICAL, &path, "beyond its neighbours'");
+}

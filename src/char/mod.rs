@@ -307,6 +307,7 @@ pub fn reduce_grid(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_na
     let log_path = folder.join("run.log");
     let log = read_log(&log_path, cell, corner_name, &points)?;
     let tables = reduce::tables(cell, &function, corner, max_capacitance, &slews, &loads, &points, &log).with_context(|| format!("{}", log_path.display()))?;
+    tables.check(&log_path, cell, corner, &function)?;
     crate::writer::write_text(&folder.join("tables.json"), &(serde_json::to_string_pretty(&tables)? + "\n"))?;
     Ok(tables)
 }

@@ -261,6 +261,196 @@ pub struct Tables {
     pub leakage_pw: Leakage,
 }
 
+pub(crate) fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1.0)
+}
+
+/// What a table holds, for the rules its entries keep.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum TableKind {
+    Delay,
+    Transition,
+    Energy,
+}
+
+/// An entry may lie outside the span of its neighbours in the table by this many times the
+/// larger of their largest magnitude and the median magnitude of both edges' tables of its kind.
+/// The real tables need at most 0.55 (hfo_invhs_4's cell_rise at the largest slews), while a
+/// charge of the wrong sign (-0.47 pJ among 0.012 pJ) gives about 40 and a x100 slip about 100.
+pub const NEIGHBOUR_FACTOR: f64 = 3.0;
+
+pub fn check_index(name: &str, index: &[f64]) -> Result<()> {
+    if index.len() < 2 {
+        bail!("{name} has {} entries, a table needs at least 2", index.len());
+    }
+    if let Some(bad) = index.iter().find(|value| !value.is_finite() || **value <= 0.0) {
+        bail!("{name} holds {bad}, every entry must be positive");
+    }
+    for (position, pair) in index.windows(2).enumerate() {
+        if pair[1] <= pair[0] {
+            bail!("{name} is not increasing at entries {position} and {} ({} then {})", position + 1, pair[0], pair[1]);
+        }
+    }
+    Ok(())
+}
+
+/// The shape of a table and the rules of its kind. A delay may be negative, since a skewed
+/// cell's output can cross half-way before a slow input does (hfo_invhs_4 gives -0.19 ns at the
+/// largest slew), but not by half the input ramp or more, before the input begins to move.
+/// Delays and transitions must not fall as the load rises at one slew. No tolerance is needed
+/// because the smallest rise from one load to the next in the real tables is 6.6 %, and the
+/// simulator's noise is a few 1e-5 of an entry (hfo_inv_3's rise transition at 0.1944 pF reads
+/// 0.26557 and 0.26558 ns at two small slews, where the slew no longer matters).
+pub fn check_table(name: &str, kind: TableKind, slews: &[f64], loads: &[f64], table: &[Vec<f64>]) -> Result<()> {
+    let (rows, columns) = (slews.len(), loads.len());
+    if table.len() != rows {
+        bail!("{name} has {} rows, but the slew index has {rows} entries", table.len());
+    }
+    for (row, (values, slew)) in table.iter().zip(slews).enumerate() {
+        if values.len() != columns {
+            bail!("row {row} of {name} has {} entries, but the load index has {columns}", values.len());
+        }
+        if let Some(bad) = values.iter().find(|value| !value.is_finite()) {
+            bail!("row {row} of {name} holds {bad}");
+        }
+        match kind {
+            TableKind::Delay => {
+                let earliest = -slew / 0.6 / 2.0;
+                if let Some(bad) = values.iter().find(|value| **value <= earliest) {
+                    bail!("row {row} of {name} holds {bad}, but at slew {slew} ns a delay must be above {earliest:.6} ns, where the input ramp starts");
+                }
+            }
+            TableKind::Transition => {
+                if let Some(bad) = values.iter().find(|value| **value <= 0.0) {
+                    bail!("row {row} of {name} holds {bad}, but a transition must be positive");
+                }
+            }
+            TableKind::Energy => {}
+        }
+        if kind != TableKind::Energy {
+            if let Some(k) = (1..columns).find(|&k| values[k] < values[k - 1]) {
+                bail!(
+                    "{name} falls from {} to {} ns between loads {} and {} pF at slew {slew} ns, but a larger load cannot speed the output",
+                    values[k - 1],
+                    values[k],
+                    loads[k - 1],
+                    loads[k]
+                );
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The median magnitude of the entries of some tables.
+pub fn typical_size(tables: &[&[Vec<f64>]]) -> f64 {
+    let mut sizes: Vec<f64> = tables.iter().flat_map(|table| table.iter().flatten().map(|value| value.abs())).collect();
+    if sizes.is_empty() {
+        return 0.0;
+    }
+    sizes.sort_by(f64::total_cmp);
+    let middle = sizes.len() / 2;
+    if sizes.len() % 2 == 0 {
+        (sizes[middle - 1] + sizes[middle]) / 2.0
+    } else {
+        sizes[middle]
+    }
+}
+
+/// Each entry against the entries beside it in slew and in load; see NEIGHBOUR_FACTOR.
+pub fn check_neighbours(name: &str, slews: &[f64], loads: &[f64], table: &[Vec<f64>], typical: f64) -> Result<()> {
+    for (i, row) in table.iter().enumerate() {
+        for (j, &value) in row.iter().enumerate() {
+            let neighbours: Vec<f64> = [(i.wrapping_sub(1), j), (i + 1, j), (i, j.wrapping_sub(1)), (i, j + 1)]
+                .iter()
+                .filter_map(|&(k, l)| table.get(k).and_then(|row| row.get(l)).copied())
+                .collect();
+            if neighbours.is_empty() {
+                continue;
+            }
+            let lowest = neighbours.iter().copied().fold(f64::INFINITY, f64::min);
+            let highest = neighbours.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+            let scale = neighbours.iter().fold(typical, |largest, neighbour| largest.max(neighbour.abs()));
+            let outside = (value - highest).max(lowest - value);
+            if outside > NEIGHBOUR_FACTOR * scale {
+                bail!(
+                    "{name} holds {value} at slew {} ns and load {} pF, {:.3} beyond its neighbours' {lowest} to {highest}, more than {NEIGHBOUR_FACTOR} times {scale}",
+                    slews[i],
+                    loads[j],
+                    outside
+                );
+            }
+        }
+    }
+    Ok(())
+}
+
+impl Tables {
+    /// The tables' own consistency and their fit to the cell, corner and function; `path` names
+    /// their source in messages.
+    pub fn check(&self, path: &Path, cell: &str, corner: &Corner, function: &Function) -> Result<()> {
+        let file = path.display();
+        if self.cell != cell {
+            bail!("{file} holds the tables of {}, not {cell}", self.cell);
+        }
+        if self.corner != corner.name {
+            bail!("{file} holds corner {}, not {}", self.corner, corner.name);
+        }
+        if !same(self.vdd, corner.vdd) || !same(self.temperature, corner.temperature) {
+            bail!("{file}: {} V and {} C are not the {} V and {} C of {}", self.vdd, self.temperature, corner.vdd, corner.temperature, corner.name);
+        }
+        if self.input != function.input || self.output != function.output || self.inverting != function.inverting {
+            bail!(
+                "{file}: input {}, output {} and inverting = {} do not fit the planned function {} = {}",
+                self.input,
+                self.output,
+                self.inverting,
+                function.output,
+                function.liberty()
+            );
+        }
+
+        let (slews, loads) = (&self.slew_index_ns, &self.load_index_pf);
+        check_index("slew_index_ns", slews).with_context(|| format!("{file}"))?;
+        check_index("load_index_pf", loads).with_context(|| format!("{file}"))?;
+        let largest_slew = slews[slews.len() - 1];
+        let largest_load = loads[loads.len() - 1];
+        if !same(self.max_transition_ns, largest_slew) {
+            bail!("{file}: max_transition_ns {} is not the largest slew index {largest_slew}", self.max_transition_ns);
+        }
+        if !same(self.max_capacitance_pf, largest_load) {
+            bail!("{file}: max_capacitance_pf {} is not the largest load index {largest_load}", self.max_capacitance_pf);
+        }
+
+        let pairs = [
+            (TableKind::Delay, [("cell_rise_ns", &self.cell_rise_ns), ("cell_fall_ns", &self.cell_fall_ns)]),
+            (TableKind::Transition, [("rise_transition_ns", &self.rise_transition_ns), ("fall_transition_ns", &self.fall_transition_ns)]),
+            (TableKind::Energy, [("rise_energy_pj", &self.rise_energy_pj), ("fall_energy_pj", &self.fall_energy_pj)]),
+        ];
+        for (kind, tables) in &pairs {
+            for (name, table) in tables {
+                check_table(name, *kind, slews, loads, table).with_context(|| format!("{file}"))?;
+            }
+        }
+        for (_, tables) in &pairs {
+            let typical = typical_size(&[tables[0].1, tables[1].1]);
+            for (name, table) in tables {
+                check_neighbours(name, slews, loads, table, typical).with_context(|| format!("{file}"))?;
+            }
+        }
+
+        let capacitance = &self.input_capacitance_pf;
+        if !(capacitance.rise > 0.0 && capacitance.fall > 0.0 && capacitance.rise.is_finite() && capacitance.fall.is_finite()) {
+            bail!("{file}: input capacitance {} (rise) and {} (fall) must both be positive", capacitance.rise, capacitance.fall);
+        }
+        let leakage = &self.leakage_pw;
+        if !(leakage.low >= 0.0 && leakage.high >= 0.0 && leakage.low.is_finite() && leakage.high.is_finite()) {
+            bail!("{file}: leakage {} (input low) and {} (input high) must not be negative", leakage.low, leakage.high);
+        }
+        Ok(())
+    }
+}
+
 fn significant(value: f64) -> f64 {
     if value == 0.0 {
         return 0.0;
