@@ -1,5 +1,6 @@
 //! Verilog models of the drawn cells, with delays read back from the typical corner's Liberty.
 
+use crate::char::reduce::{check_index, check_table, TableKind};
 use crate::liberty::{corner, figure, library_path};
 use crate::formats::liberty_text;
 use crate::plan::Plan;
@@ -77,14 +78,16 @@ fn entry(timing: &Group, kind: &str, cell: &str) -> Result<Entry> {
     if slews.is_empty() || loads.is_empty() || rows.len() != slews.len() || rows.iter().any(|row| row.len() != loads.len()) {
         bail!("{kind} of {cell} is not a table of {} by {} values", slews.len(), loads.len());
     }
+    let table_name = format!("{kind} of {cell}");
+    check_index("index_1", &slews).with_context(|| table_name.clone())?;
+    check_index("index_2", &loads).with_context(|| table_name.clone())?;
+    check_table(&table_name, TableKind::Delay, &slews, &loads, &rows)?;
     let (slew_position, load_position) = (chosen_position(slews.len()), chosen_position(loads.len()));
-    Ok(Entry {
-        slew_position,
-        load_position,
-        slew_ns: slews[slew_position],
-        load_pf: loads[load_position],
-        value_ns: rows[slew_position][load_position],
-    })
+    let value_ns = rows[slew_position][load_position];
+    if value_ns <= 0.0 {
+        bail!("{table_name} holds {value_ns} ns at slew index {slew_position} and load index {load_position}, but a specify delay must be positive");
+    }
+    Ok(Entry { slew_position, load_position, slew_ns: slews[slew_position], load_pf: loads[load_position], value_ns })
 }
 
 fn cell_model(library: &Group, name: &str) -> Result<CellModel> {

@@ -224,3 +224,61 @@ fn command_line_writes_and_checks_the_views() {
     assert!(!hfo(&["liberty", "--build", folder]).status.success());
     assert!(!hfo(&["verilog", "--nokit"]).status.success());
 }
+
+/// The Liberty with row `row` of `cell`'s `kind` table rewritten.
+fn set_liberty_row(library: &Path, cell: &str, kind: &str, row: usize, change: impl Fn(usize, &str) -> String) {
+    let text = std::fs::read_to_string(library).unwrap();
+    let start = text.find(&format!("{kind} (delay_{cell})")).unwrap();
+    let values = start + text[start..].find("values ( \\\n").unwrap();
+    let line = text[values..].lines().nth(1 + row).unwrap();
+    let (head, rest) = line.split_once('"').unwrap();
+    let (numbers, tail) = rest.split_once('"').unwrap();
+    let changed: Vec<String> = numbers.split(", ").enumerate().map(|(column, number)| change(column, number)).collect();
+    let new_line = format!("{head}\"{}\"{tail}", changed.join(", "));
+    let at = values + text[values..].find(line).unwrap();
+    std::fs::write(library, format!("{}{new_line}{}", &text[..at], &text[at + line.len()..])).unwrap();
+}
+
+#[test]
+fn a_nan_or_negative_delay_in_the_liberty_fails() {
+    for (value, words) in [
+        ("nan", "row 3 of cell_rise of hfo_inv_3 holds NaN"),
+        ("-0.0452414", "cell_rise of hfo_inv_3 falls from"),
+    ] {
+        let (_build, library, folder) = written();
+        set_liberty_row(&library, "hfo_inv_3", "cell_rise", 3, |column, number| if column == 3 { value.to_string() } else { number.to_string() });
+        let error = check_error(&library, &folder);
+        assert!(error.contains(&library.display().to_string()) && error.contains(words), "{value}: {error}");
+        let error = format!("{:#}", write(&library, &folder, &cells()).unwrap_err());
+        assert!(error.contains(words), "{value}: {error}");
+    }
+
+    // the first four loads of slew index 3 negative, rising with load and after the ramp starts
+    let (_build, library, folder) = written();
+    set_liberty_row(&library, "hfo_invhs_4", "cell_fall", 3, |column, number| if column < 4 { format!("-0.0{}", 4 - column) } else { number.to_string() });
+    let error = check_error(&library, &folder);
+    assert!(error.contains("cell_fall of hfo_invhs_4 holds -0.01 ns at slew index 3 and load index 3, but a specify delay must be positive"), "{error}");
+
+    // and just at 0 is refused too
+    let (_build, library, folder) = written();
+    set_liberty_row(&library, "hfo_invhs_4", "cell_fall", 3, |column, number| if column < 4 { format!("-0.0{}", 3 - column) } else { number.to_string() });
+    assert!(check_error(&library, &folder).contains("-0 ns at slew index 3"));
+}
+
+#[test]
+fn the_command_refuses_a_negative_delay() {
+    let build = common::liberty_build();
+    let folder = build.path().to_str().unwrap();
+    let plan = format!("{CASES}/plan.toml");
+    let output = hfo(&["liberty", "typ_1p20V_25C", "--build", folder, "--plan", &plan, "--template", common::TEMPLATE]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(hfo(&["verilog", "--build", folder, "--plan", &plan]).status.success());
+    let library = library_path(build.path(), corner("typ_1p20V_25C").unwrap());
+    set_liberty_row(&library, "hfo_buf_6", "cell_fall", 0, |column, number| if column == 0 { "-0.5".to_string() } else { number.to_string() });
+    for args in [vec!["verilog", "--check"], vec!["verilog"]] {
+        let output = hfo(&[args, vec!["--build", folder, "--plan", &plan]].concat());
+        assert!(!output.status.success());
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert!(stderr.contains(&library.display().to_string()) && stderr.contains("row 0 of cell_fall of hfo_buf_6 holds -0.5"), "{stderr}");
+    }
+}
