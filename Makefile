@@ -125,7 +125,7 @@ build/char/netlists/%.spice: build/extracted/%.spice
 	@mkdir -p $(@D)
 	cmp -s $< $@ || cp $< $@
 
-$(STAMPS)/limit-deck/%: build/extracted/%.spice $(HFO)
+$(STAMPS)/limit-deck/%: build/extracted/%.spice signoff/hfo.limits.toml $(HFO)
 	$(STAMP)
 	$(HFO) char limit-deck $*
 build/char/limit/%/char.sp: $(STAMPS)/limit-deck/% ;
@@ -134,13 +134,13 @@ build/char/limit/%/run.log: build/char/limit/%/char.sp build/char/netlists/%.spi
 	$(NGSPICE)
 
 # the kit's max_capacitance per unit of drive comes from the template
-$(STAMPS)/limit/%: build/char/limit/%/run.log $(TEMPLATE) $(HFO)
+$(STAMPS)/limit/%: build/char/limit/%/run.log $(TEMPLATE) signoff/hfo.limits.toml $(HFO)
 	$(STAMP)
 	$(HFO) char limit $*
 build/char/limit/%/limit.json: $(STAMPS)/limit/% ;
 
 define CORNER_RULES
-$(STAMPS)/deck/$(1)/%: build/char/limit/%/limit.json build/extracted/%.spice $(HFO)
+$(STAMPS)/deck/$(1)/%: build/char/limit/%/limit.json build/extracted/%.spice signoff/hfo.limits.toml $(HFO)
 	$$(STAMP)
 	$(HFO) char deck $$* $(1)
 build/char/$(1)/%/char.sp: $(STAMPS)/deck/$(1)/% ;
@@ -148,7 +148,7 @@ build/char/$(1)/%/char.sp: $(STAMPS)/deck/$(1)/% ;
 build/char/$(1)/%/run.log: build/char/$(1)/%/char.sp build/char/netlists/%.spice
 	$$(NGSPICE)
 
-$(STAMPS)/reduce/$(1)/%: build/char/$(1)/%/run.log build/char/limit/%/limit.json $(HFO)
+$(STAMPS)/reduce/$(1)/%: build/char/$(1)/%/run.log build/char/limit/%/limit.json signoff/hfo.limits.toml $(HFO)
 	$$(STAMP)
 	$(HFO) char reduce $$* $(1)
 build/char/$(1)/%/tables.json: $(STAMPS)/reduce/$(1)/% ;
