@@ -76,8 +76,8 @@ ifneq ($(file < $(SOLVER_SETTINGS)),--seed $(SEED) --conflicts $(CONFLICTS))
 $(shell mkdir -p $(dir $(SOLVER_SETTINGS)) && echo "--seed $(SEED) --conflicts $(CONFLICTS)" > $(SOLVER_SETTINGS))
 endif
 
-# hfo leaves an unchanged file with its date, so that nothing after it runs again. Each of its
-# steps touches a stamp under build/stamps first, and the file it writes hangs on the stamp.
+# hfo and the block's generators leave an unchanged file with its date, so that nothing after it runs
+# again. Each such step touches a stamp under build/stamps first, and the file it writes hangs on the stamp.
 STAMPS := build/stamps
 STAMP = @mkdir -p $(@D) && touch $@
 
@@ -121,9 +121,11 @@ endef
 
 # The decks include the netlist by name, so a run also hangs on a copy of the netlist that changes
 # only with its text. A new drawing reruns its own cell, and re-extracting the others reruns none.
-build/char/netlists/%.spice: build/extracted/%.spice
-	@mkdir -p $(@D)
-	cmp -s $< $@ || cp $< $@
+$(STAMPS)/netlist/%: build/extracted/%.spice
+	$(STAMP)
+	@mkdir -p build/char/netlists
+	cmp -s $< build/char/netlists/$*.spice || cp $< build/char/netlists/$*.spice
+build/char/netlists/%.spice: $(STAMPS)/netlist/% ;
 
 $(STAMPS)/limit-deck/%: build/extracted/%.spice signoff/hfo.limits.toml $(HFO)
 	$(STAMP)
@@ -233,11 +235,15 @@ WLDEC_RESULTS = $(WLDEC)/$*/results/ihp-sg13g2/wldec/base
 $(WLDEC)/wordline.toml: block/wldec/bitcell.py block/wldec/wordline.py | $(VENV)/ready
 	$(PY) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram --facts $@
 
-$(WLDEC)/floorplan.mk: $(WLDEC)/wordline.toml $(TEMPLATE) block/wldec/floorplan.py block/wldec/wordline.py | $(VENV)/ready
-	$(PY) block/wldec/floorplan.py --wordline $< --template $(TEMPLATE) --out $@
+$(STAMPS)/floorplan: $(WLDEC)/wordline.toml $(TEMPLATE) block/wldec/floorplan.py block/wldec/wordline.py | $(VENV)/ready
+	$(STAMP)
+	$(PY) block/wldec/floorplan.py --wordline $< --template $(TEMPLATE) --out $(WLDEC)/floorplan.mk
+$(WLDEC)/floorplan.mk: $(STAMPS)/floorplan ;
 
-$(WLDEC)/%/wldec.v: cells/plan.toml block/wldec/netlist.py | $(VENV)/ready
-	$(PY) block/wldec/netlist.py --plan cells/plan.toml --variant $* --out $@
+$(STAMPS)/wldec/%: cells/plan.toml block/wldec/netlist.py | $(VENV)/ready
+	$(STAMP)
+	$(PY) block/wldec/netlist.py --plan cells/plan.toml --variant $* --out $(WLDEC)/$*/wldec.v
+$(WLDEC)/%/wldec.v: $(STAMPS)/wldec/% ;
 
 # ORFS keeps its own dates, so the flow starts again from a clean folder
 $(WLDEC)/%/6_final.gds: $(WLDEC)/%/wldec.v flow/hfo.mk $(addprefix block/wldec/,config.mk constraint.sdc pre_floorplan.tcl post_floorplan.tcl pdn.tcl) \

@@ -5,8 +5,6 @@ mod common;
 use common::tool;
 use std::path::PathBuf;
 
-const CORNERS: [&str; 2] = ["typ_1p20V_25C", "slow_1p08V_25C"];
-
 fn flow_home() -> PathBuf {
     PathBuf::from(std::env::var_os("FLOW_HOME").expect("FLOW_HOME must name the ORFS flow directory"))
 }
@@ -34,7 +32,8 @@ fn error_lines(text: &str) -> Vec<&str> {
 #[test]
 fn abc_reads_both_committed_liberty_files() {
     let folder = tempfile::tempdir().unwrap();
-    for corner in CORNERS {
+    for corner in hfo::char::corners().unwrap() {
+        let corner = corner.name.as_str();
         let (success, text) = tool("yosys-abc", &["-c", &format!("read_lib -v {}", ours(corner).display())], folder.path());
         println!("{text}");
         assert!(success, "yosys-abc read_lib failed on {corner}");

@@ -71,7 +71,7 @@ def write_facts(path, facts):
     """The facts file, replaced whole so that a failed run leaves none behind."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f".{path.name}")
+    partial = path.with_name(f".{path.name}.{os.getpid()}.partial")
     partial.write_text(wordline.text_of(facts, f"{MACRO} of the kit's SRAM"))
     os.replace(partial, path)
 

@@ -56,7 +56,7 @@ def main():
     # An unchanged fragment keeps its date, since every variant's flow starts again after it.
     if not out.is_file() or out.read_text() != text:
         out.parent.mkdir(parents=True, exist_ok=True)
-        partial = out.with_name(f".{out.name}")
+        partial = out.with_name(f".{out.name}.{os.getpid()}.partial")
         partial.write_text(text)
         os.replace(partial, out)
     print(text, end="")
