@@ -289,11 +289,11 @@ The access figures are those of ``make access`` (48 ngspice runs) on the three r
 of this commit. Delays are in ps from EN to the far end of the selected word line, and energy
 is per access in fJ. No variant is required to win, and the figures stand as measured.
 
-At the typical corner the ``hfo`` variant selects a word line in 605 ps on average, against
-705 ps for ``kit_low`` and 668 ps for ``kit_high``, and it resets the line in 738 ps, against
-441 and 414 ps. The slower reset is the price of hfo_invhs_4's weak NMOS (one 0.60 um finger
+At the typical corner the ``hfo`` variant selects a word line in 604 ps on average, against
+703 ps for ``kit_low`` and 666 ps for ``kit_high``, and it resets the line in 736 ps, against
+439 and 412 ps. The slower reset is the price of hfo_invhs_4's weak NMOS (one 0.60 um finger
 against sg13g2_inv_4's 2.96 um), which pulls down 140 fF of line and load. Its energy per
-access (404 fJ) is that of ``kit_low`` (408 fJ) and 9 % under ``kit_high`` (445 fJ). The slow
+access (401 fJ) is that of ``kit_low`` (405 fJ) and 9 % under ``kit_high`` (442 fJ). The slow
 corner keeps the same order. The spread over addresses comes from the routing of each select
 line and of the enable to each NAND, and the slowest address differs between the variants.
 
@@ -305,39 +305,38 @@ Typical corner (typ_1p20V_25C)
 -------  ----------------------  ----------------------  ----------------------
 address  rise    fall    energy  rise    fall    energy  rise    fall    energy
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-0        529.5   701.6   393.5   667.2   423.5   403.6   609.2   388.4   435.8
-1        527.5   702.6   394.2   692.8   435.2   405.8   671.1   414.7   445.5
-2        611.6   740.3   403.9   806.0   482.3   420.9   622.7   395.0   438.9
-3        739.9   797.6   424.7   724.1   449.0   410.3   626.7   397.1   440.2
-4        579.3   726.5   400.4   681.7   431.6   404.9   762.7   453.4   457.5
-5        614.8   745.5   406.1   628.6   408.8   399.2   816.6   475.4   466.1
-6        641.3   755.1   408.2   804.6   484.0   420.2   620.3   394.5   437.6
-7        599.1   732.9   402.3   637.6   412.7   398.5   612.6   391.4   436.5
-mean     605.4   737.8   404.1   705.3   440.9   407.9   667.7   413.7   444.8
+0        528.0   699.2   390.0   663.9   421.1   400.2   607.1   387.0   432.7
+1        526.4   701.3   391.2   690.9   433.5   402.9   669.3   413.4   442.8
+2        609.3   738.4   400.8   801.3   479.4   417.6   621.8   394.1   436.2
+3        738.4   796.1   421.8   722.1   447.2   407.3   625.7   396.1   437.6
+4        577.8   725.0   397.4   679.3   429.6   401.9   761.4   452.4   454.7
+5        613.3   744.0   403.1   626.8   407.1   396.2   814.6   474.1   463.2
+6        639.1   753.3   405.1   802.1   482.0   417.1   618.5   393.3   434.7
+7        597.2   729.9   398.5   633.3   409.6   393.3   607.7   388.4   431.3
+mean     603.7   735.9   401.0   702.5   438.7   404.6   665.8   412.3   441.6
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-Slowest rise and fall by address: hfo 3/3, kit_low 2/6, kit_high 5/5.
+Slowest rise and fall by address: hfo 3/3, kit_low 6/6, kit_high 5/5.
 
 Slow corner (slow_1p08V_25C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These runs carried the typical load of 105 fF on every word line. The bench now takes 101 fF at
-this corner, and the table stands until ``make access`` runs again.
+Every word line carries the 101 fF that the load bench gives at this corner.
 
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======
          hfo                     kit_low                 kit_high
 -------  ----------------------  ----------------------  ----------------------
 address  rise    fall    energy  rise    fall    energy  rise    fall    energy
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-0        822.1   1087.8  314.5   1048.7  646.6   322.2   951.7   589.9   348.4
-1        818.7   1089.3  315.1   1089.0  663.8   323.9   1055.9  632.1   356.2
-2        962.2   1149.4  322.8   1286.5  743.1   335.6   973.4   599.5   350.9
-3        1181.5  1242.2  339.9   1142.7  686.5   327.3   980.0   602.9   352.0
-4        906.6   1127.2  320.1   1070.8  657.5   323.2   1214.4  697.3   365.3
-5        967.7   1157.7  324.6   978.8   620.0   318.8   1306.7  734.1   372.1
-6        1013.6  1173.6  326.3   1282.4  744.8   335.0   969.5   598.7   349.9
-7        940.8   1137.9  321.6   994.1   626.2   318.2   956.0   593.5   348.9
-mean     951.6   1145.6  323.1   1111.6  673.6   325.5   1051.0  631.0   355.5
+0        815.0   1066.3  307.6   1037.6  638.9   315.4   942.7   583.7   341.8
+1        812.2   1069.5  308.6   1080.4  657.2   317.4   1047.2  626.2   349.8
+2        953.3   1128.8  316.2   1272.4  734.3   328.8   966.4   594.2   344.6
+3        1173.5  1222.2  333.4   1133.6  679.7   320.8   972.8   597.5   345.7
+4        899.2   1107.1  313.6   1061.3  650.5   316.6   1206.0  691.4   358.9
+5        960.1   1137.6  318.1   970.6   613.5   312.3   1296.8  727.8   365.6
+6        1004.5  1152.9  319.7   1272.1  737.5   328.3   961.0   592.8   343.4
+7        932.8   1115.4  314.4   981.9   617.5   309.9   942.5   584.9   340.6
+mean     943.8   1125.0  316.4   1101.2  666.1   318.7   1041.9  624.8   348.8
 =======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
 Slowest rise and fall by address: hfo 3/3, kit_low 2/6, kit_high 5/5.

@@ -1,6 +1,7 @@
 import dataclasses
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -348,8 +349,8 @@ def test_word_line_load_by_hand():
 
 
 def test_deck_takes_the_load_of_its_corner():
-    assert ".param wl_load={wl_load_slow_1p08V_25C}" in access.deck(TEMPLATE, NETLIST, SLOW, 0)
-    assert ".param wl_load={wl_load_typ_1p20V_25C}" in access.deck(TEMPLATE, NETLIST, TYP, 0)
+    assert ".param wl_load={wl_load_slow_1p08V_25C}" in access.deck(TEMPLATE, NETLIST, SLOW, 0, RAMP)
+    assert ".param wl_load={wl_load_typ_1p20V_25C}" in access.deck(TEMPLATE, NETLIST, TYP, 0, RAMP)
 
 
 def test_word_line_load_deck_of_the_facts():
