@@ -43,8 +43,6 @@ liberty_of = build/lib/hfo_stdcell_$(1).lib
 TYPICAL := $(filter typ_%,$(CORNERS))
 TYPICAL_LIBERTY := $(call liberty_of,$(TYPICAL))
 
-comma := ,
-
 # single-stage cells whose solver width the enumeration holds
 ENUMERATED := hfo_inv_3 hfo_invhs_4
 
@@ -294,17 +292,20 @@ wldec: $(WLDEC_GDS)
 
 # the block's reports: bit cell, word lines, instances, pin access and the access study; a
 # failing check still writes its report, and wldec-check fails after the last one
-WLDEC_SUMMARY = { $(if $(2),echo "# written by make wldec-check ($(2))";) $(3); } > build/summaries/.$(1).$$$$.txt; status=$$?; \
+WLDEC_SUMMARY = { $(if $(2),echo "# written by make wldec-check $(2)";) $(3); } > build/summaries/.$(1).$$$$.txt; status=$$?; \
 	mv build/summaries/.$(1).$$$$.txt build/summaries/$(1).txt; cat build/summaries/$(1).txt; [ $$status = 0 ]
+
+WORDLINES_HEADER = (block/wldec/check_wordlines.py), variant $$variant
+INSTANCES_HEADER = (block/wldec/check_instances.py), variant $$variant
 
 wldec-check: $(WLDEC_GDS) $(ACCESS_RUNS) $(ACCESS_DECAP_RUNS) $(WLDEC)/wordline.toml | $(VENV)/ready
 	@mkdir -p build/summaries
 	$(call WLDEC_SUMMARY,wldec_bitcell,,$(PY) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram)
 	failed=0; for variant in $(VARIANTS); do \
-		$(call WLDEC_SUMMARY,wldec_wordlines_$$variant,block/wldec/check_wordlines.py$(comma) variant $$variant,\
+		$(call WLDEC_SUMMARY,wldec_wordlines_$$variant,$(WORDLINES_HEADER),\
 			$(PY) block/wldec/check_wordlines.py --def $(WLDEC)/$$variant/6_final.def \
 				--wordline $(WLDEC)/wordline.toml --template $(TEMPLATE)) || failed=1; \
-		$(call WLDEC_SUMMARY,wldec_instances_$$variant,block/wldec/check_instances.py$(comma) variant $$variant,\
+		$(call WLDEC_SUMMARY,wldec_instances_$$variant,$(INSTANCES_HEADER),\
 			$(PY) block/wldec/check_instances.py --netlist $(WLDEC)/$$variant/wldec.v --final $(WLDEC)/$$variant/6_final.v) || failed=1; \
 		openroad -python -no_init block/wldec/pin_access.py --odb $(WLDEC)/$$variant/6_final.odb \
 			--log $(WLDEC)/$$variant/logs/ihp-sg13g2/wldec/base/5_2_route.log --out build/summaries/wldec_pin_access_$$variant.txt || failed=1; \

@@ -194,8 +194,29 @@ aliases from the extraction file first and each pin keeps its own node. The far 
 line is its port node on the top edge. Magic numbers device terminals differently from run
 to run, and the figures below came out the same to 0.01 ps and 0.01 fJ over two extractions.
 
+ORFS fills the rows with decap and fill cells (sg13g2_decap_4, sg13g2_decap_8,
+sg13g2_fill_1 and sg13g2_fill_2). They hold four fifths of the block's devices (796 of 979 in
+``hfo``, 802 of 986 in ``kit_low`` and 786 of 1026 in ``kit_high``), and under the bench's ideal
+supply they carry no switching current. The script therefore deletes their instances before it
+flattens the layout for the access runs, and a second extraction of each variant keeps them
+(``build/wldec/VARIANT/extracted_decaps``). Address 0 at typ_1p20V_25C is run on both, and the
+access report gives the difference:
+
+=========  ===================  ===================  ===================
+variant    rise (ps)            fall (ps)            energy (fJ)
+=========  ===================  ===================  ===================
+hfo        528.0 / 529.5 +0.3%  699.2 / 701.6 +0.3%  390.0 / 393.5 +0.9%
+kit_low    663.9 / 667.2 +0.5%  421.1 / 423.5 +0.6%  400.2 / 403.6 +0.8%
+kit_high   607.1 / 609.2 +0.3%  387.0 / 388.4 +0.4%  432.7 / 435.8 +0.7%
+=========  ===================  ===================  ===================
+
+Each entry is without / with the cells. The cells' shapes add coupling capacitance to the
+signal wires beside them, and their leakage adds to the charge from VDD; we have not split the
+difference between the two. @TIME@
+
 ``benches/access.py`` runs ``benches/access.sp`` on one extracted variant at one corner for
-one address, one single-threaded ngspice process each, 48 in all. A[2:0] is held at the
+one address, one single-threaded ngspice process each, 48 in all and three more on the netlists
+with the decap and fill cells. A[2:0] is held at the
 address, and EN rises at 0.5 ns and falls at 3.0 ns. Its ramp is the input transition of the
 block's SDC (100 ps from 20 to 80 %), which ``access.py`` and ``block/wldec/access_sta.py`` both
 read, so that ORFS, ngspice and OpenSTA see the same edge. Every word-line pin carries the stated
@@ -285,7 +306,7 @@ sg13g2_nand4_1     Y      3         4.3
 all four cells as now drawn, KLayout's DRC finds no violation, and LVS matches 524 devices.
 signoff does not check the block's timing, antennas or density there.
 
-The access figures are those of ``make access`` (48 ngspice runs) on the three routed variants
+The access figures are those of ``make access`` (51 ngspice runs) on the three routed variants
 of this commit. Delays are in ps from EN to the far end of the selected word line, and energy
 is per access in fJ. No variant is required to win, and the figures stand as measured.
 
