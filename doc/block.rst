@@ -212,7 +212,10 @@ kit_high   607.1 / 609.2 +0.3%  387.0 / 388.4 +0.4%  432.7 / 435.8 +0.7%
 
 Each entry is without / with the cells. The cells' shapes add coupling capacitance to the
 signal wires beside them, and their leakage adds to the charge from VDD; we have not split the
-difference between the two. @TIME@
+difference between the two. On two cores (``taskset -c 0,1``, two runs at a time, at
+4ba2c4d with another build on two other cores) the 48 runs took 467 s without the cells and
+707 s with them, so leaving them out saves 4 minutes, of which the three runs that keep them
+give back about 45 s of one core.
 
 ``benches/access.py`` runs ``benches/access.sp`` on one extracted variant at one corner for
 one address, one single-threaded ngspice process each, 48 in all and three more on the netlists
