@@ -200,12 +200,14 @@ summaries: cells $(TABLES) build/energy_check/run.log $(TYPICAL_LIBERTY)
 # An unchanged view keeps its date, because the block's flow depends on the LEF and Liberty.
 COPY_CHANGED = for file in $(1); do cmp -s $$file $(2)/$$(basename $$file) || cp $$file $(2)/ || exit 1; done
 
-# copy the built views and reports over the committed ones after a change that moves them
+# copy the built views and reports over the committed ones after a change that moves them, and
+# quote the reports into the documents again
 views: cells summaries wldec-check $(LIBERTY) $(VERILOG)
 	mkdir -p tech lef doc/reports lib verilog
 	$(call COPY_CHANGED,$(TEMPLATE),tech)
 	$(call COPY_CHANGED,$(addprefix build/lef/,$(addsuffix .lef,$(CELLS))),lef)
 	$(call COPY_CHANGED,build/summaries/*.txt,doc/reports)
+	$(PY) doc/quote_reports.py doc/*.rst
 	$(call COPY_CHANGED,$(LIBERTY),lib)
 	$(call COPY_CHANGED,$(VERILOG),verilog)
 

@@ -200,18 +200,9 @@ sg13g2_fill_1 and sg13g2_fill_2). They hold four fifths of the block's devices (
 supply they carry no switching current. The script therefore deletes their instances before it
 flattens the layout for the access runs, and a second extraction of each variant keeps them
 (``build/wldec/VARIANT/extracted_decaps``). Address 0 at typ_1p20V_25C is run on both, and the
-access report gives the difference:
-
-=========  ===================  ===================  ===================
-variant    rise (ps)            fall (ps)            energy (fJ)
-=========  ===================  ===================  ===================
-hfo        528.0 / 529.5 +0.3%  699.2 / 701.6 +0.3%  390.0 / 393.5 +0.9%
-kit_low    663.9 / 667.2 +0.5%  421.1 / 423.5 +0.6%  400.2 / 403.6 +0.8%
-kit_high   607.1 / 609.2 +0.3%  387.0 / 388.4 +0.4%  432.7 / 435.8 +0.7%
-=========  ===================  ===================  ===================
-
-Each entry is without / with the cells. The cells' shapes add coupling capacitance to the
-signal wires beside them, and their leakage adds to the charge from VDD; we have not split the
+last part of the access report (quoted under Results) gives the difference. With the cells the
+delays are 0.3 to 0.6 % longer and the energy 0.7 to 0.9 % higher. The cells' shapes add
+coupling capacitance to the signal wires beside them, and their leakage adds to the charge from VDD; we have not split the
 difference between the two. On two cores (``taskset -c 0,1``, two runs at a time, at
 4ba2c4d with another build on two other cores) the 48 runs took 467 s without the cells and
 707 s with them, so leaving them out saves 4 minutes, of which the three runs that keep them
@@ -286,24 +277,31 @@ each variant and the flow inserted none. No pin was without an access point and 
 without a net. Detailed routing ended with no violation after two iterations in ``hfo`` and
 three in each kit variant.
 
-=================  =====  ========  ===================
-cell               pin    patterns  access points per
-                                    pin (``hfo``)
-=================  =====  ========  ===================
-hfo_buf_6          A      3         3.7
-hfo_buf_6          X      3         6.7
-hfo_clkbuf_6       A      1         4.0
-hfo_clkbuf_6       X      1         5.0
-hfo_inv_3          A      3         3.3
-hfo_inv_3          Y      3         5.0
-hfo_invhs_4        A      1         7.0
-hfo_invhs_4        Y      1         6.0
-sg13g2_nand4_1     A      3         4.7
-sg13g2_nand4_1     B      3         7.7
-sg13g2_nand4_1     C      3         20.3
-sg13g2_nand4_1     D      3         23.7
-sg13g2_nand4_1     Y      3         4.3
-=================  =====  ========  ===================
+.. quoted from doc/reports/wldec_pin_access_hfo.txt
+
+::
+
+    # written by make wldec-check (block/wldec/pin_access.py)
+    pin access points per pin, mean over unique instance patterns
+    cell              pin    patterns  points
+    hfo_buf_6         A             3     3.7
+    hfo_buf_6         X             3     6.7
+    hfo_clkbuf_6      A             1     4.0
+    hfo_clkbuf_6      X             1     5.0
+    hfo_inv_3         A             3     3.3
+    hfo_inv_3         Y             3     5.0
+    hfo_invhs_4       A             1     7.0
+    hfo_invhs_4       Y             1     6.0
+    sg13g2_nand4_1    A             3     4.7
+    sg13g2_nand4_1    B             3     7.7
+    sg13g2_nand4_1    C             3    20.3
+    sg13g2_nand4_1    D             3    23.7
+    sg13g2_nand4_1    Y             3     4.3
+    pins without an access point: 0
+    supply pins without a net: 0
+    routing violations after each detailed-routing iteration
+    iteration 0: 3
+    iteration 1: 0
 
 ``signoff run signoff/hfo.toml --only routed`` passes on the ``hfo`` variant: the block uses
 all four cells as now drawn, KLayout's DRC finds no violation, and LVS matches 524 devices.
@@ -321,46 +319,53 @@ access (401 fJ) is that of ``kit_low`` (405 fJ) and 9 % under ``kit_high`` (442 
 corner keeps the same order. The spread over addresses comes from the routing of each select
 line and of the enable to each NAND, and the slowest address differs between the variants.
 
-Typical corner (typ_1p20V_25C)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+.. quoted from doc/reports/wldec_access_study.txt
 
-=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-         hfo                     kit_low                 kit_high
--------  ----------------------  ----------------------  ----------------------
-address  rise    fall    energy  rise    fall    energy  rise    fall    energy
-=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-0        528.0   699.2   390.0   663.9   421.1   400.2   607.1   387.0   432.7
-1        526.4   701.3   391.2   690.9   433.5   402.9   669.3   413.4   442.8
-2        609.3   738.4   400.8   801.3   479.4   417.6   621.8   394.1   436.2
-3        738.4   796.1   421.8   722.1   447.2   407.3   625.7   396.1   437.6
-4        577.8   725.0   397.4   679.3   429.6   401.9   761.4   452.4   454.7
-5        613.3   744.0   403.1   626.8   407.1   396.2   814.6   474.1   463.2
-6        639.1   753.3   405.1   802.1   482.0   417.1   618.5   393.3   434.7
-7        597.2   729.9   398.5   633.3   409.6   393.3   607.7   388.4   431.3
-mean     603.7   735.9   401.0   702.5   438.7   404.6   665.8   412.3   441.6
-=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+::
 
-Slowest rise and fall by address: hfo 3/3, kit_low 6/6, kit_high 5/5.
+    # written by benches/access_report.py from the runs of benches/access.py
+    corner typ_1p20V_25C: delay from EN to the far end of the selected word line (ps), energy per access (fJ)
+    address         hfo rise    fall   energy   kit_low rise    fall   energy  kit_high rise    fall   energy
+    0                  528.0   699.2    390.0          663.9   421.1    400.2          607.1   387.0    432.7
+    1                  526.4   701.3    391.2          690.9   433.5    402.9          669.3   413.4    442.8
+    2                  609.3   738.4    400.8          801.3   479.4    417.6          621.8   394.1    436.2
+    3                  738.4   796.1    421.8          722.1   447.2    407.3          625.7   396.1    437.6
+    4                  577.8   725.0    397.4          679.3   429.6    401.9          761.4   452.4    454.7
+    5                  613.3   744.0    403.1          626.8   407.1    396.2          814.6   474.1    463.2
+    6                  639.1   753.3    405.1          802.1   482.0    417.1          618.5   393.3    434.7
+    7                  597.2   729.9    398.5          633.3   409.6    393.3          607.7   388.4    431.3
+    mean               603.7   735.9    401.0          702.5   438.7    404.6          665.8   412.3    441.6
+    slowest hfo: rise at address 3 (738.4 ps), fall at address 3 (796.1 ps)
+    slowest kit_low: rise at address 6 (802.1 ps), fall at address 6 (482.0 ps)
+    slowest kit_high: rise at address 5 (814.6 ps), fall at address 5 (474.1 ps)
 
-Slow corner (slow_1p08V_25C)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    corner slow_1p08V_25C: delay from EN to the far end of the selected word line (ps), energy per access (fJ)
+    address         hfo rise    fall   energy   kit_low rise    fall   energy  kit_high rise    fall   energy
+    0                  815.0  1066.3    307.6         1037.6   638.9    315.4          942.7   583.7    341.8
+    1                  812.2  1069.5    308.6         1080.4   657.2    317.4         1047.2   626.2    349.8
+    2                  953.3  1128.8    316.2         1272.4   734.3    328.8          966.4   594.2    344.6
+    3                 1173.5  1222.2    333.4         1133.6   679.7    320.8          972.8   597.5    345.7
+    4                  899.2  1107.1    313.6         1061.3   650.5    316.6         1206.0   691.4    358.9
+    5                  960.1  1137.6    318.1          970.6   613.5    312.3         1296.8   727.8    365.6
+    6                 1004.5  1152.9    319.7         1272.1   737.5    328.3          961.0   592.8    343.4
+    7                  932.8  1115.4    314.4          981.9   617.5    309.9          942.5   584.9    340.6
+    mean               943.8  1125.0    316.4         1101.2   666.1    318.7         1041.9   624.8    348.8
+    slowest hfo: rise at address 3 (1173.5 ps), fall at address 3 (1222.2 ps)
+    slowest kit_low: rise at address 2 (1272.4 ps), fall at address 6 (737.5 ps)
+    slowest kit_high: rise at address 5 (1296.8 ps), fall at address 5 (727.8 ps)
 
-Every word line carries the 101 fF that the load bench gives at this corner.
+    corner typ_1p20V_25C, address 0: without and with ORFS's decap and fill cells
+    hfo                without     with  change %
+    delay rise (ps)      528.0    529.5      +0.3
+    delay fall (ps)      699.2    701.6      +0.3
+    energy (fJ)          390.0    393.5      +0.9
 
-=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-         hfo                     kit_low                 kit_high
--------  ----------------------  ----------------------  ----------------------
-address  rise    fall    energy  rise    fall    energy  rise    fall    energy
-=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-0        815.0   1066.3  307.6   1037.6  638.9   315.4   942.7   583.7   341.8
-1        812.2   1069.5  308.6   1080.4  657.2   317.4   1047.2  626.2   349.8
-2        953.3   1128.8  316.2   1272.4  734.3   328.8   966.4   594.2   344.6
-3        1173.5  1222.2  333.4   1133.6  679.7   320.8   972.8   597.5   345.7
-4        899.2   1107.1  313.6   1061.3  650.5   316.6   1206.0  691.4   358.9
-5        960.1   1137.6  318.1   970.6   613.5   312.3   1296.8  727.8   365.6
-6        1004.5  1152.9  319.7   1272.1  737.5   328.3   961.0   592.8   343.4
-7        932.8   1115.4  314.4   981.9   617.5   309.9   942.5   584.9   340.6
-mean     943.8   1125.0  316.4   1101.2  666.1   318.7   1041.9  624.8   348.8
-=======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+    kit_low            without     with  change %
+    delay rise (ps)      663.9    667.2      +0.5
+    delay fall (ps)      421.1    423.5      +0.6
+    energy (fJ)          400.2    403.6      +0.8
 
-Slowest rise and fall by address: hfo 3/3, kit_low 2/6, kit_high 5/5.
+    kit_high           without     with  change %
+    delay rise (ps)      607.1    609.2      +0.3
+    delay fall (ps)      387.0    388.4      +0.4
+    energy (fJ)          432.7    435.8      +0.7

@@ -84,14 +84,29 @@ slew rule alone hfo_inv_3 claimed 1.2228 pF, more than the 1.2 pF the kit allows
 so repair_design could have loaded it past what the kit gives its next drive up. The slew rule
 binds on the skewed cells' weak edge:
 
-================  ============  ==========  ==========  ===========================
-cell              max_capac.    slew rule   drive rule  bound by
-================  ============  ==========  ==========  ===========================
-hfo_inv_3         0.9 pF        1.2228 pF   0.9 pF      drive rule
-hfo_invhs_4       0.4258 pF     0.4258 pF   1.2 pF      slew rule (fall, weak NMOS)
-hfo_buf_6         1.8 pF        2.4514 pF   1.8 pF      drive rule
-hfo_clkbuf_6      1.8 pF        2.7064 pF   1.8 pF      drive rule
-================  ============  ==========  ==========  ===========================
+.. quoted from doc/reports/char.txt
+
+::
+
+    # written by make views (hfo char summary)
+    cell           corner             maxcap     cin  leak lo  leak hi     rise     fall    rslew    fslew   rise E   fall E
+                                          pF      fF       pW       pW       ps       ps       ps       ps       fJ       fJ
+    hfo_inv_3      typ_1p20V_25C      0.9000   9.378   112.44   235.54    191.9    172.4    165.9    126.0    11.51    -1.51
+    hfo_buf_6      typ_1p20V_25C      1.8000   6.404   546.05   381.92    223.1    212.9    165.1    127.5    20.04    29.90
+    hfo_clkbuf_6   typ_1p20V_25C      1.8000   4.658   537.42   351.66    236.6    232.4    152.2    147.6    19.78    26.84
+    hfo_invhs_4    typ_1p20V_25C      0.4258   8.215    96.48   255.82    109.3    252.0     79.8    221.0    11.08    -3.25
+      at typ_1p20V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
+    hfo_inv_3      slow_1p08V_25C     0.9000   9.034    12.89    15.83    268.7    236.5    248.0    187.3     9.20    -0.93
+    hfo_buf_6      slow_1p08V_25C     1.8000   6.175    40.26    36.34    327.2    312.8    252.3    197.8    15.98    23.64
+    hfo_clkbuf_6   slow_1p08V_25C     1.8000   4.492    38.38    35.73    340.1    341.5    232.3    228.0    15.78    21.39
+    hfo_invhs_4    slow_1p08V_25C     0.4258   7.909    16.29    13.79    148.8    365.5     92.2    345.5     8.68    -2.13
+      at slow_1p08V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
+    cell             maxcap  slew rule drive rule  bound by
+    hfo_inv_3        0.9000     1.2228     0.9000  drive rule
+    hfo_buf_6        1.8000     2.4514     1.8000  drive rule
+    hfo_clkbuf_6     1.8000     2.7064     1.8000  drive rule
+    hfo_invhs_4      0.4258     0.4258     1.2000  slew rule
+      pF; slew rule: slower edge at slow_1p08V_25C within 2.5074 ns; drive rule: the kit neighbours' figure per unit of drive
 
 The figures are those of ``doc/reports/char.txt``, which ``make views`` writes with ``hfo char
 summary``, together with each cell's input capacitance, leakage, and delay, slew and energy at
@@ -157,20 +172,27 @@ fail where it should.
 
 ``doc/reports/energy.txt``, which ``make views`` writes from ``hfo energy-check``, gives:
 
-================  =====  ========  ========  ========  ==========
-cell              edge   slew ns   load pF   bench fJ  Liberty fJ
-================  =====  ========  ========  ========  ==========
-hfo_inv_3         rise   0.0289    0.4489    12.249    12.153
-hfo_inv_3         fall   0.0358    0.4489    -0.890    -0.916
-hfo_invhs_4       rise   0.0268    0.1989    11.354    11.220
-hfo_invhs_4       fall   0.0336    0.1989    -2.048    -2.095
-hfo_buf_6         rise   0.0290    0.4489    21.117    21.116
-hfo_buf_6         fall   0.0235    0.4489    30.727    30.711
-hfo_clkbuf_6      rise   0.0233    0.4489    20.798    20.770
-hfo_clkbuf_6      fall   0.0200    0.4489    27.797    27.760
-================  =====  ========  ========  ========  ==========
+.. quoted from doc/reports/energy.txt
 
-The worst difference is 2.9 %, on hfo_inv_3's falling edge. The fault energy_wrong_edge
+::
+
+    # written by make views (hfo energy-check)
+    cell           edge   slew ns  load pF   bench fJ  library fJ  limit fJ  verdict
+    hfo_inv_3      rise    0.0289   0.4489    12.2491     12.1486    1.2249  agrees
+    hfo_inv_3      fall    0.0358   0.4489    -0.8898     -0.9190    0.0890  agrees
+    hfo_buf_6      rise    0.0290   0.4489    21.1174     21.1206    2.1117  agrees
+    hfo_buf_6      fall    0.0235   0.4489    30.7273     30.7106    3.0727  agrees
+    hfo_clkbuf_6   rise    0.0233   0.4489    20.7979     20.7629    2.0798  agrees
+    hfo_clkbuf_6   fall    0.0200   0.4489    27.7973     27.7601    2.7797  agrees
+    hfo_invhs_4    rise    0.0268   0.1989    11.3535     11.2196    1.1353  agrees
+    hfo_invhs_4    fall    0.0336   0.1989    -2.0477     -2.0948    0.2048  agrees
+    hfo_inv_3: rise and fall differ by 13.1389 fJ, above the 2.4498 fJ of two tolerances on the larger edge
+    hfo_buf_6: rise and fall differ by 9.6099 fJ, above the 6.1455 fJ of two tolerances on the larger edge
+    hfo_clkbuf_6: rise and fall differ by 6.9994 fJ, above the 5.5595 fJ of two tolerances on the larger edge
+    hfo_invhs_4: rise and fall differ by 13.4011 fJ, above the 2.2707 fJ of two tolerances on the larger edge
+    energy check: 4 cells, every edge within 10 % of the bench
+
+The worst difference is 3.3 %, on hfo_inv_3's falling edge. The fault energy_wrong_edge
 takes each edge's VDD charge from the other edge's window in the reduction. signoff plants
 it in a copy, which reduces the kept ngspice runs again and writes the typical Liberty anew,
 and the energy check must then fail (``make energy-check`` in the copy).

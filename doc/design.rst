@@ -117,14 +117,17 @@ The inner node of hfo_buf_6 also lost 0.34 fF to A, because the input stage's ba
 Drawn cells
 -----------
 
-================  =====  =====  =========  ==================  ============================
-cell              sites  bound  area um2   smallest poly gap   held by
-================  =====  =====  =========  ==================  ============================
-hfo_inv_3         5      5      9.072      380 nm              contacted pitch, not Gat_b
-hfo_invhs_4       6      6      10.886     380 nm              contacted pitch, not Gat_b
-hfo_buf_6         10     10     18.144     180 nm              Gat_b, between the spines
-hfo_clkbuf_6      10     10     18.144     180 nm              Gat_b, between the spines
-================  =====  =====  =========  ==================  ============================
+.. quoted from doc/reports/cells.txt
+
+::
+
+    # written by make views (hfo report)
+    cell            sites  bound       um2  poly gap   gate um2   diff um2  rule
+    hfo_inv_3           5      5    9.0720       380     0.7254     1.3392  the contacted pitch (Gat_a + 2 Cnt_f + Cnt_a), above Gat_b = 180 nm
+    hfo_buf_6          10     10   18.1440       180     0.4836     2.1204  Gat_b
+    hfo_clkbuf_6       10     10   18.1440       180     0.3627     2.1204  Gat_b
+    hfo_invhs_4         6      6   10.8864       380     0.7228     1.1464  the contacted pitch (Gat_a + 2 Cnt_f + Cnt_a), above Gat_b = 180 nm
+    cells more than one site above their proven bound: none
 
 The figures are those of ``doc/reports/cells.txt``, which ``make views`` writes from
 ``hfo report``. hfo_inv_3 meets its goal of five sites, one less than sg13g2_inv_4. hfo_invhs_4
@@ -145,14 +148,8 @@ GatPoly on the diffusion that the output's contacts reach. For hfo_inv_3 the gat
 of 0.34 um in both rows, (1.12 + 0.74) x 0.72 = 1.3392 um2. ``tests/antenna.rs`` holds a
 hand-placed hfo_inv_3 to both figures.
 
-==============  =====  ==================  =======================
-cell            pins   gate area (um2)     diffusion area (um2)
-==============  =====  ==================  =======================
-hfo_inv_3       A, Y   0.7254              1.3392
-hfo_invhs_4     A, Y   0.7228              1.1464
-hfo_buf_6       A, X   0.4836              2.1204
-hfo_clkbuf_6    A, X   0.3627              2.1204
-==============  =====  ==================  =======================
+The gate and diffusion areas of every drawn cell are the ``gate um2`` and ``diff um2`` columns
+of the report quoted under Drawn cells.
 
 Output area per unit drive
 --------------------------
@@ -163,18 +160,20 @@ GDS and its CDL, takes the Metal1 connected to the output's label, the contacts 
 Activ outside GatPoly that they reach, and ``make views`` writes the table to
 ``doc/reports/outputs.txt``. The kit's cells are read from its own GDS and CDL in the same way.
 
-==============  =====  =========  =========  ==========  =========
-cell            drive  drain um2  per drive  Metal1 um2  per drive
-==============  =====  =========  =========  ==========  =========
-hfo_inv_3       3      1.3392     0.4464     1.5438      0.5146
-hfo_invhs_4     4      1.1464     0.2866     1.0592      0.2648
-hfo_buf_6       6      2.1204     0.3534     2.4012      0.4002
-hfo_clkbuf_6    6      2.1204     0.3534     1.9166      0.3194
-sg13g2_inv_2    2      0.7068     0.3534     0.7690      0.3845
-sg13g2_inv_4    4      1.4136     0.3534     1.5183      0.3796
-sg13g2_buf_4    4      1.4136     0.3534     1.4871      0.3718
-sg13g2_buf_8    8      2.8272     0.3534     2.7077      0.3385
-==============  =====  =========  =========  ==========  =========
+.. quoted from doc/reports/outputs.txt
+
+::
+
+    # written by make views (hfo outputs)
+    cell           drive output  drain um2  per drive  Metal1 um2  per drive
+    hfo_inv_3          3      Y     1.3392     0.4464      1.5438     0.5146
+    hfo_buf_6          6      X     2.1204     0.3534      2.4012     0.4002
+    hfo_clkbuf_6       6      X     2.1204     0.3534      1.9166     0.3194
+    hfo_invhs_4        4      Y     1.1464     0.2866      1.0592     0.2648
+    sg13g2_inv_2       2      Y     0.7068     0.3534      0.7690     0.3845
+    sg13g2_inv_4       4      Y     1.4136     0.3534      1.5183     0.3796
+    sg13g2_buf_4       4      X     1.4136     0.3534      1.4871     0.3718
+    sg13g2_buf_8       8      X     2.8272     0.3534      2.7077     0.3385
 
 Every kit cell has an even number of output fingers, so each drain is a shared gap of 0.38 um
 that serves two fingers, and the drain comes to 0.3534 um2 per unit drive. The buffers' output
