@@ -214,7 +214,7 @@ ENERGY_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS) sg13
 
 build/energy_check/run.log: benches/energy_check.sp benches/spice_run.py $(ENERGY_NETLISTS) | $(VENV)/ready
 	rm -rf $(@D)
-	$(PY) benches/spice_run.py --deck $< --corner $(TYPICAL) --out $(@D) $(ENERGY_NETLISTS)
+	$(PY) -m benches.spice_run --deck $< --corner $(TYPICAL) --out $(@D) $(ENERGY_NETLISTS)
 
 energy-check: build/energy_check/run.log $(TYPICAL_LIBERTY) $(HFO)
 	$(HFO) energy-check --bench $< --lib $(TYPICAL_LIBERTY)
@@ -231,16 +231,16 @@ WLDEC_RESULTS = $(WLDEC)/$*/results/ihp-sg13g2/wldec/base
 
 # word-line facts of the kit's SRAM bit cell, and the die and core areas that follow from them
 $(WLDEC)/wordline.toml: block/wldec/bitcell.py block/wldec/wordline.py | $(VENV)/ready
-	$(PY) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram --facts $@
+	$(PY) -m block.wldec.bitcell --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram --facts $@
 
 $(STAMPS)/floorplan: $(WLDEC)/wordline.toml $(TEMPLATE) block/wldec/floorplan.py block/wldec/wordline.py | $(VENV)/ready
 	$(STAMP)
-	$(PY) block/wldec/floorplan.py --wordline $< --template $(TEMPLATE) --out $(WLDEC)/floorplan.mk
+	$(PY) -m block.wldec.floorplan --wordline $< --template $(TEMPLATE) --out $(WLDEC)/floorplan.mk
 $(WLDEC)/floorplan.mk: $(STAMPS)/floorplan ;
 
 $(STAMPS)/wldec/%: cells/plan.toml block/wldec/netlist.py | $(VENV)/ready
 	$(STAMP)
-	$(PY) block/wldec/netlist.py --plan cells/plan.toml --variant $* --out $(WLDEC)/$*/wldec.v
+	$(PY) -m block.wldec.netlist --plan cells/plan.toml --variant $* --out $(WLDEC)/$*/wldec.v
 $(WLDEC)/%/wldec.v: $(STAMPS)/wldec/% ;
 
 # ORFS keeps its own dates, so the flow starts again from a clean folder
@@ -280,7 +280,7 @@ define ACCESS_RUN
 $(1)/$(2)/$(3)/$(4)/access.txt: $(WLDEC)/$(2)/$(5)/wldec.spice benches/access.sp benches/access.py benches/spice_run.py \
 		block/wldec/constraint.sdc | $(VENV)/ready
 	rm -rf $$(@D)
-	$(PY) benches/access.py --netlist $$< --variant $(2) --corner $(3) --address $(4) --out $$(@D)
+	$(PY) -m benches.access --netlist $$< --variant $(2) --corner $(3) --address $(4) --out $$(@D)
 endef
 $(foreach variant,$(VARIANTS),$(foreach corner,$(CORNERS),$(foreach address,$(ADDRESSES),\
 	$(eval $(call ACCESS_RUN,$(ACCESS),$(variant),$(corner),$(address),extracted)))))
@@ -300,18 +300,18 @@ INSTANCES_HEADER = (block/wldec/check_instances.py), variant $$variant
 
 wldec-check: $(WLDEC_GDS) $(ACCESS_RUNS) $(ACCESS_DECAP_RUNS) $(WLDEC)/wordline.toml | $(VENV)/ready
 	@mkdir -p build/summaries
-	$(call WLDEC_SUMMARY,wldec_bitcell,,$(PY) block/wldec/bitcell.py --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram)
+	$(call WLDEC_SUMMARY,wldec_bitcell,,$(PY) -m block.wldec.bitcell --kit $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_sram)
 	failed=0; for variant in $(VARIANTS); do \
 		$(call WLDEC_SUMMARY,wldec_wordlines_$$variant,$(WORDLINES_HEADER),\
-			$(PY) block/wldec/check_wordlines.py --def $(WLDEC)/$$variant/6_final.def \
+			$(PY) -m block.wldec.check_wordlines --def $(WLDEC)/$$variant/6_final.def \
 				--wordline $(WLDEC)/wordline.toml --template $(TEMPLATE)) || failed=1; \
 		$(call WLDEC_SUMMARY,wldec_instances_$$variant,$(INSTANCES_HEADER),\
-			$(PY) block/wldec/check_instances.py --netlist $(WLDEC)/$$variant/wldec.v --final $(WLDEC)/$$variant/6_final.v) || failed=1; \
+			$(PY) -m block.wldec.check_instances --netlist $(WLDEC)/$$variant/wldec.v --final $(WLDEC)/$$variant/6_final.v) || failed=1; \
 		openroad -python -no_init block/wldec/pin_access.py --odb $(WLDEC)/$$variant/6_final.odb \
 			--log $(WLDEC)/$$variant/logs/ihp-sg13g2/wldec/base/5_2_route.log --out build/summaries/wldec_pin_access_$$variant.txt || failed=1; \
 		cat build/summaries/wldec_pin_access_$$variant.txt; \
 	done; \
-	$(call WLDEC_SUMMARY,wldec_access_study,,$(PY) benches/access_report.py --runs $(ACCESS) --decaps $(ACCESS_DECAPS) \
+	$(call WLDEC_SUMMARY,wldec_access_study,,$(PY) -m benches.access_report --runs $(ACCESS) --decaps $(ACCESS_DECAPS) \
 		--variants $(VARIANTS) --corners $(CORNERS)) || failed=1; \
 	exit $$failed
 
@@ -364,7 +364,7 @@ gcd: $(addprefix $(GCD)/,$(addsuffix /6_final.odb,$(GCD_RUNS)))
 # The report lives apart from the summaries in doc/reports, which signoff holds equal to a fresh
 # build in every run: CI does not run gcd, for its time (doc/reports/gcd/gcd.txt names its commit).
 gcd-report: gcd flow/gcd/report.py | $(VENV)/ready
-	{ echo "# written by make gcd-report (flow/gcd/report.py)"; $(PY) flow/gcd/report.py --runs $(GCD) --ours $(CELLS) \
+	{ echo "# written by make gcd-report (flow/gcd/report.py)"; $(PY) -m flow.gcd.report --runs $(GCD) --ours $(CELLS) \
 		--kit-lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef $(GCD_RUNS); } > $(GCD)/.gcd.$$$$.txt && mv $(GCD)/.gcd.$$$$.txt $(GCD)/gcd.txt
 	mkdir -p doc/reports/gcd && cp $(GCD)/gcd.txt doc/reports/gcd/gcd.txt
 	cat doc/reports/gcd/gcd.txt

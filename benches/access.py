@@ -7,9 +7,7 @@ import pathlib
 import re
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-
-import spice_run  # noqa: E402
+from benches import spice_run
 
 DECK = pathlib.Path(__file__).resolve().parent / "access.sp"
 SDC = pathlib.Path(__file__).resolve().parents[1] / "block" / "wldec" / "constraint.sdc"

@@ -6,12 +6,10 @@ import pathlib
 import re
 import sys
 
-HERE = pathlib.Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE.parent / "block" / "wldec"))
+from benches import spice_run
+from block.wldec import wordline
 
-import spice_run  # noqa: E402
-import wordline  # noqa: E402
+HERE = pathlib.Path(__file__).resolve().parent
 
 DECK = HERE / "wordline_load.sp"
 MODEL = "sg13_lv_nmos"

@@ -7,17 +7,12 @@ import sys
 
 import pytest
 
+from benches import access, access_report, spice_run, wordline_load
+from block.wldec import wordline
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "access_runs"
-sys.path.insert(0, str(BENCHES))
-sys.path.insert(0, str(ROOT / "block" / "wldec"))
-
-import access  # noqa: E402
-import access_report  # noqa: E402
-import spice_run  # noqa: E402
-import wordline  # noqa: E402
-import wordline_load  # noqa: E402
 
 TEMPLATE = access.DECK.read_text()
 NETLIST = "build/wldec/hfo/extracted/wldec.spice"
@@ -180,9 +175,9 @@ def test_bad_measure_fails_the_run_naming_its_log(tmp_path, monkeypatch):
 
 def test_missing_netlist_fails(tmp_path):
     result = subprocess.run(
-        [sys.executable, str(BENCHES / "access.py"), "--netlist", str(tmp_path / "none.spice"), "--variant", "hfo",
+        [sys.executable, "-m", "benches.access", "--netlist", str(tmp_path / "none.spice"), "--variant", "hfo",
          "--corner", "typ_1p20V_25C", "--address", "0", "--out", str(tmp_path / "run")],
-        capture_output=True, text=True,
+        capture_output=True, text=True, cwd=ROOT,
     )
     assert result.returncode != 0
     assert "no extracted netlist" in result.stderr
@@ -210,9 +205,9 @@ def test_mean_of_two_accesses():
 
 def report(folder, *options):
     return subprocess.run(
-        [sys.executable, str(BENCHES / "access_report.py"), "--runs", str(folder), "--variants", "hfo",
+        [sys.executable, "-m", "benches.access_report", "--runs", str(folder), "--variants", "hfo",
          "--corners", "typ_1p20V_25C", "--addresses", "2", *options],
-        capture_output=True, text=True,
+        capture_output=True, text=True, cwd=ROOT,
     )
 
 

@@ -5,17 +5,12 @@ import sys
 
 import pytest
 
+from benches import access, access_report
+from block.wldec import access_sta, parasitics
+from block.wldec.parasitics import ParasiticsError
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "access"
-BLOCK = ROOT / "block" / "wldec"
-sys.path.insert(0, str(BLOCK))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import access  # noqa: E402
-import access_report  # noqa: E402
-import access_sta  # noqa: E402
-import parasitics  # noqa: E402
-from parasitics import ParasiticsError  # noqa: E402
 
 TINY_LEF = [CASES / "tiny.lef"]
 
@@ -129,8 +124,8 @@ def test_missing_file_fails(tmp_path, missing):
 
 def test_missing_variant_fails_the_command(tmp_path):
     for command in (["spef", "--out", tmp_path / "x.spef"], ["energy", "--address", "5"]):
-        result = subprocess.run([sys.executable, BLOCK / "parasitics.py", command[0], "--variant", tmp_path,
-                                 *command[1:]], capture_output=True, text=True)
+        result = subprocess.run([sys.executable, "-m", "block.wldec.parasitics", command[0], "--variant", tmp_path,
+                                 *command[1:]], capture_output=True, text=True, cwd=ROOT)
         assert result.returncode != 0
         assert "cannot read" in result.stderr
 
@@ -297,8 +292,8 @@ def test_sta_delays_match_the_access_simulation(routed, tmp_path, address):
 
 def test_spef_command_into_a_missing_folder(tmp_path):
     out = tmp_path / "new" / "wldec.spef"
-    result = subprocess.run([sys.executable, BLOCK / "parasitics.py", "spef", "--variant", ROUTED, "--out", out],
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "block.wldec.parasitics", "spef", "--variant", ROUTED,
+                             "--out", out], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     assert out.read_text().startswith('*SPEF "IEEE 1481-1998"')
 
@@ -306,8 +301,8 @@ def test_spef_command_into_a_missing_folder(tmp_path):
 def test_spef_command_that_cannot_write_fails(tmp_path):
     (tmp_path / "plain").write_text("")
     out = tmp_path / "plain" / "wldec.spef"
-    result = subprocess.run([sys.executable, BLOCK / "parasitics.py", "spef", "--variant", ROUTED, "--out", out],
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "block.wldec.parasitics", "spef", "--variant", ROUTED,
+                             "--out", out], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     assert f"parasitics: cannot write {out}" in result.stderr
     assert "Traceback" not in result.stderr

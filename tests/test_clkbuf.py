@@ -1,21 +1,16 @@
 import math
 import pathlib
 import re
-import sys
 
 import pytest
 
+from benches import skew_figures, spice_run
+from benches.sizing import sweep_clkbuf_6 as sizing
+from benches.sizing.sweep_clkbuf_6 import Buffer, Stage
+from benches.skew_figures import FigureError
+from benches.spice_run import SpiceError
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "sizing"))
-
-import skew_figures  # noqa: E402
-import spice_run  # noqa: E402
-import sweep_clkbuf_6 as sizing  # noqa: E402
-from skew_figures import FigureError  # noqa: E402
-from spice_run import SpiceError  # noqa: E402
-from sweep_clkbuf_6 import Buffer, Stage  # noqa: E402
-
 BENCH = ROOT / "benches" / "skew.sp"
 INVHS_4 = (ROOT / "cells" / "hfo_invhs_4.cdl").read_text()
 TYPICAL = spice_run.CORNERS["typ_1p20V_25C"]

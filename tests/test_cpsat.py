@@ -177,8 +177,7 @@ def test_failed_run_leaves_nothing(tmp_path):
 
 
 def test_write_stopped_halfway_leaves_nothing(tmp_path, monkeypatch):
-    monkeypatch.syspath_prepend(str(DRIVER.parent))
-    import cpsat
+    from solver import cpsat
 
     def full_disk(report, stream, **options):
         stream.write('{"status": "OPTI')

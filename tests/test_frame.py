@@ -1,13 +1,11 @@
 import json
 import pathlib
-import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches" / "sizing"))
+from benches.sizing import frame
 
-import frame  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def built_frame():

@@ -5,16 +5,14 @@ import sys
 
 import pytest
 
+from flow.gcd import report
+from flow.gcd.report import ReportError
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gcd"
 RUN = CASES / "run"
 LOGS = RUN / "logs" / "ihp-sg13g2" / "gcd" / "base"
 RESULTS = RUN / "results" / "ihp-sg13g2" / "gcd" / "base"
-REPORT = ROOT / "flow" / "gcd" / "report.py"
-sys.path.insert(0, str(REPORT.parent))
-
-import report  # noqa: E402
-from report import ReportError  # noqa: E402
 
 
 def text(name):
@@ -22,9 +20,9 @@ def text(name):
 
 
 def report_run(*names):
-    return subprocess.run([sys.executable, str(REPORT), "--runs", str(CASES), "--ours", "hfo_inv_3", "hfo_buf_6",
+    return subprocess.run([sys.executable, "-m", "flow.gcd.report", "--runs", str(CASES), "--ours", "hfo_inv_3", "hfo_buf_6",
                            "hfo_clkbuf_6", "hfo_invhs_4", "--kit-lef", str(CASES / "kit_macros.lef"), *names],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, cwd=ROOT)
 
 
 # one whole run
@@ -87,8 +85,8 @@ def test_report_fails_on_a_missing_run():
 
 
 def test_missing_kit_lef_fails():
-    result = subprocess.run([sys.executable, str(REPORT), "--runs", str(CASES), "--ours", "hfo_inv_3",
-                             "--kit-lef", str(CASES / "nokit.lef"), "run"], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "flow.gcd.report", "--runs", str(CASES), "--ours", "hfo_inv_3",
+                             "--kit-lef", str(CASES / "nokit.lef"), "run"], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0 and "nokit.lef: missing" in result.stderr
 
 

@@ -4,13 +4,11 @@ import sys
 
 import pytest
 
+from benches import inbetween_figures as figures
+from benches import spice_run
+from benches.inbetween_figures import MeasureError
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import inbetween_figures as figures  # noqa: E402
-import spice_run  # noqa: E402
-from inbetween_figures import MeasureError  # noqa: E402
-
 BENCH = ROOT / "benches" / "inbetween.sp"
 RECORDED = ROOT / "tests" / "cases" / "inbetween" / "measures.txt"
 LIBERTY = ROOT / "lib" / "hfo_stdcell_typ_1p20V_25C.lib"

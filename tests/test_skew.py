@@ -1,19 +1,14 @@
 import pathlib
 import re
-import sys
 
 import pytest
 
+from benches import skew_figures, spice_run
+from benches.sizing import sweep_invhs_4 as sizing
+from benches.skew_figures import FigureError
+from benches.spice_run import SpiceError
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "benches" / "sizing"))
-
-import skew_figures  # noqa: E402
-import spice_run  # noqa: E402
-import sweep_invhs_4 as sizing  # noqa: E402
-from skew_figures import FigureError  # noqa: E402
-from spice_run import SpiceError  # noqa: E402
-
 BENCH = ROOT / "benches" / "skew.sp"
 TYPICAL = spice_run.CORNERS["typ_1p20V_25C"]
 RAMP = 50e-12 / 0.6

@@ -1,14 +1,11 @@
 import pathlib
-import sys
 
 import pytest
 
+from benches import spice_run
+from benches.spice_run import Corner, SpiceError, load_corners
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import spice_run  # noqa: E402
-from spice_run import Corner, SpiceError, load_corners  # noqa: E402
-
 LIMITS = ROOT / "signoff" / "hfo.limits.toml"
 
 

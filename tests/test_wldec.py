@@ -6,14 +6,11 @@ import sys
 
 import pytest
 
+from block.wldec import floorplan, netlist, wordline
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "wldec"
 BLOCK = ROOT / "block" / "wldec"
-sys.path.insert(0, str(BLOCK))
-
-import floorplan  # noqa: E402
-import netlist  # noqa: E402
-import wordline  # noqa: E402
 
 CENTRAL = {"hfo_inv_3", "hfo_buf_6", "hfo_clkbuf_6", "hfo_invhs_4"}
 FACTS = CASES / "wordline.toml"
@@ -22,7 +19,8 @@ SRAM = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "l
 
 
 def run(script, *args):
-    return subprocess.run([sys.executable, str(BLOCK / script), *map(str, args)], capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", f"block.wldec.{script}", *map(str, args)], capture_output=True, text=True,
+                          cwd=ROOT)
 
 
 def cells_of(text):
@@ -65,7 +63,7 @@ def test_drawn_cell_without_a_role_fails():
 
 
 def test_garbled_plan_fails():
-    result = run("netlist.py", "--plan", CASES / "plan_garbled.toml", "--out", "/dev/null")
+    result = run("netlist", "--plan", CASES / "plan_garbled.toml", "--out", "/dev/null")
     assert result.returncode != 0
 
 
@@ -112,7 +110,7 @@ def test_cell_without_neighbour_fails():
 # word-line check
 
 def check_wordlines(case, facts=FACTS, template=TEMPLATE):
-    return run("check_wordlines.py", "--def", CASES / case, "--wordline", facts, "--template", template)
+    return run("check_wordlines", "--def", CASES / case, "--wordline", facts, "--template", template)
 
 
 @pytest.mark.parametrize("case", ["wordlines_pass.def", "wordlines_exact.def", "wordlines_row_over.def", "wordlines_patch.def"])
@@ -227,7 +225,7 @@ def test_microns(nanometres, text):
 def bitcell(*args):
     python = os.environ.get("PYTHON_EXE")
     assert python, "PYTHON_EXE must name a Python with KLayout"
-    return subprocess.run([python, str(BLOCK / "bitcell.py"), *map(str, args)], capture_output=True, text=True)
+    return subprocess.run([python, "-m", "block.wldec.bitcell", *map(str, args)], capture_output=True, text=True, cwd=ROOT)
 
 
 def test_kit_facts_are_the_case(tmp_path):
@@ -262,7 +260,7 @@ def test_die_top_just_past_a_row(length, top):
 
 
 def floorplan_run(facts, template, out):
-    return run("floorplan.py", "--wordline", facts, "--template", template, "--out", out)
+    return run("floorplan", "--wordline", facts, "--template", template, "--out", out)
 
 
 def test_floorplan_fragment_written(tmp_path):
@@ -299,7 +297,7 @@ def test_floorplan_of_bad_facts_fails_and_leaves_none(tmp_path, facts, template,
 # instance check
 
 def test_instances_pass_with_inserted_listed_apart():
-    result = run("check_instances.py", "--netlist", CASES / "wldec.v", "--final", CASES / "final_pass.v")
+    result = run("check_instances", "--netlist", CASES / "wldec.v", "--final", CASES / "final_pass.v")
     assert result.returncode == 0, result.stdout + result.stderr
     assert "inserted by the flow: input1 (sg13g2_buf_2)" in result.stdout
 
@@ -309,14 +307,14 @@ def test_instances_pass_with_inserted_listed_apart():
     ("final_swapped.v", "pre_c1: sg13g2_inv_4 in place of hfo_inv_3"),
 ])
 def test_instances_fail(case, says):
-    result = run("check_instances.py", "--netlist", CASES / "wldec.v", "--final", CASES / case)
+    result = run("check_instances", "--netlist", CASES / "wldec.v", "--final", CASES / case)
     assert result.returncode != 0
     assert says in result.stdout
 
 
 @pytest.mark.parametrize("case", ["final_unreadable.v", "no_such.v"])
 def test_instances_unreadable_fails(case):
-    result = run("check_instances.py", "--netlist", CASES / "wldec.v", "--final", CASES / case)
+    result = run("check_instances", "--netlist", CASES / "wldec.v", "--final", CASES / case)
     assert result.returncode != 0
     assert "instance check fails" in result.stderr
 # pin-access report

@@ -7,17 +7,12 @@ import math
 import pathlib
 import re
 import shutil
-import sys
+
+from benches import skew_figures, spice_run
+from benches.sizing import frame
+from benches.sizing.frame import FINGER_GRID, FINGER_MIN, NMOS_FINGER_MAX, PMOS_FINGER_MAX
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import skew_figures  # noqa: E402
-import spice_run  # noqa: E402
-
-sys.path.insert(0, str(ROOT / "benches" / "sizing"))
-import frame  # noqa: E402
-from frame import FINGER_GRID, FINGER_MIN, NMOS_FINGER_MAX, PMOS_FINGER_MAX  # noqa: E402
 
 BENCH = ROOT / "benches" / "skew.sp"
 

@@ -5,17 +5,12 @@ import concurrent.futures
 import pathlib
 import re
 import shutil
-import sys
+
+from benches import skew_figures, spice_run
+from benches.sizing import frame
+from benches.sizing.frame import NMOS_FINGER_MAX, PMOS_FINGER_MAX
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import skew_figures  # noqa: E402
-import spice_run  # noqa: E402
-
-sys.path.insert(0, str(ROOT / "benches" / "sizing"))
-import frame  # noqa: E402
-from frame import NMOS_FINGER_MAX, PMOS_FINGER_MAX  # noqa: E402
 
 PMOS_TOTALS = (4.48, 4.68, 4.88, 4.96)
 NMOS_TOTALS = (0.60, 0.80, 1.00, 1.20, 1.60, 2.00, 2.40, 2.96)

@@ -8,12 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
-
-import access  # noqa: E402
-import parasitics  # noqa: E402
-from parasitics import ParasiticsError  # noqa: E402
+from benches import access
+from block.wldec import parasitics
+from block.wldec.parasitics import ParasiticsError
 
 SCRIPT = Path(__file__).resolve().parent / "access_sta.tcl"
 EDGES = {"rise": "^", "fall": "v"}

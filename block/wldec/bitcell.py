@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-import wordline
+from block.wldec import wordline
 
 # bit cells along one word line of the block
 BIT_CELLS = 128

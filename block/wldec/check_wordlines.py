@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-import wordline
+from block.wldec import wordline
 
 LINES = 8
 LAYER = "Metal2"

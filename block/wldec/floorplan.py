@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-import wordline
+from block.wldec import wordline
 
 # widths in sites of the core site
 DIE_SITES = 252
