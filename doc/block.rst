@@ -163,7 +163,9 @@ instances           every instance of ``wldec.v`` is in ``6_final.v`` with its c
 
 A check that cannot read its input fails. The word-line check takes the length from the
 word-line facts and the row height from the template, and it refuses a DEF that states a net
-twice, whose net count differs from its NETS line, or that does not end with END DESIGN. The
+twice, whose net count differs from its NETS line, or that does not end with END DESIGN. It
+reads the DEF through the same reader as the parasitics below (``block/wldec/def_reader.py``),
+so both refuse the same DEFs, and ``tests/test_def_reader.py`` tests each refusal. The
 tests in ``tests/test_wldec.py`` run the word-line check on fixtures in ``tests/cases/wldec/``:
 a line 0.01 um short, one exactly at the length, one a row over and one 0.01 um past that, a
 line partly on Metal4, a missing line, the jogged WL[3] of the first ``kit_high`` run, a line
@@ -250,9 +252,11 @@ both orders, the decap table, and missing, garbled, incomplete or corrupt runs.
 
 Two further measurements check the bench at one access (``hfo``, typ_1p20V_25C, address 5) in
 ``tests/test_access_parasitics.py``. ``block/wldec/parasitics.py`` ties Magic's nodes to the
-DEF's nets through the pin labels and the instance boxes, writes them as SPEF, and sums the
-switched capacitance of an access (the enable buffer's output, the selected NAND's output and
-the selected word line: wire from the extraction, pins from Liberty, and the load).
+DEF's nets through the pin labels and the instance boxes. It reads each format with a module of
+its own (the extraction, LEF, DEF and Liberty readers), matches the instances in
+``matching.py``, writes the SPEF with ``spef.py`` and sums in ``energy.py`` the switched
+capacitance of an access (the enable buffer's output, the selected NAND's output and the
+selected word line: wire from the extraction, pins from Liberty, and the load).
 ``block/wldec/access_sta.py`` times EN to the word line in OpenSTA on that SPEF with our typical
 Liberty and the kit's, with the address held by case analysis.
 

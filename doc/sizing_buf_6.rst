@@ -117,7 +117,7 @@ from the four values in ``delays.txt``. The tables come from this command, run o
 from the project root (38 s), and ``cells/hfo_clkbuf_6.cdl`` holds the CDL it writes for the
 choice::
 
-    PDK=ihp-sg13g2 build/venv/bin/python benches/sizing/sweep_clkbuf_6.py --cdl build/clkbuf_work/hfo_clkbuf_6.cdl
+    PDK=ihp-sg13g2 build/venv/bin/python -m benches.sizing.sweep_clkbuf_6 --cdl build/clkbuf_work/hfo_clkbuf_6.cdl
 
 Each entry is delay mismatch / slew mismatch, the worse of the two ramp readings. Widths are
 in um. The input stages take two columns each. The output stages with a P to N ratio up to 2.00

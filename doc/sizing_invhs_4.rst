@@ -51,7 +51,7 @@ NMOS totals at both corners, one single-threaded ngspice process per corner, cha
 widths and finger counts between points with ``alterparam`` and ``reset``. The tables come
 from this command, run on 2026-12-19 from the project root (31 s)::
 
-    PDK=ihp-sg13g2 build/venv/bin/python benches/sizing/sweep_invhs_4.py
+    PDK=ihp-sg13g2 build/venv/bin/python -m benches.sizing.sweep_invhs_4
 
 Each entry is trip / rise over fall at the Liberty slew of 50 ps.
 

@@ -6,8 +6,8 @@ import sys
 import pytest
 
 from benches import access, access_report
-from block.wldec import access_sta, parasitics
-from block.wldec.parasitics import ParasiticsError
+from block.wldec import access_sta, energy, lef_reader, liberty_reader, matching, parasitics, spef
+from block.wldec.reading import ParasiticsError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "access"
@@ -142,6 +142,7 @@ PINS 0 ;
 END PINS
 NETS 0 ;
 END NETS
+END DESIGN
 """
 LEFT = "    - left inv + PLACED ( 1000 0 ) N ;"
 RIGHT = "    - right inv + PLACED ( 3000 0 ) N ;"
@@ -155,7 +156,7 @@ RIGHT = "    - right inv + PLACED ( 3000 0 ) N ;"
 def test_matcher_takes_the_nearer_component(tmp_path, order, boxes, expected):
     (tmp_path / "pair.def").write_text(TWO_INVERTERS.format(first=order[0], second=order[1]))
     design = parasitics.read_def(tmp_path / "pair.def")
-    assert parasitics.match_instances(boxes, design, parasitics.read_lef(TINY_LEF)) == expected
+    assert matching.match_instances(boxes, design, lef_reader.read_lef(TINY_LEF)) == expected
 
 
 @pytest.mark.parametrize("boxes, says", [
@@ -168,7 +169,7 @@ def test_matcher_refuses_a_doubtful_match(tmp_path, boxes, says):
     (tmp_path / "pair.def").write_text(TWO_INVERTERS.format(first=LEFT, second=RIGHT))
     design = parasitics.read_def(tmp_path / "pair.def")
     with pytest.raises(ParasiticsError, match=says):
-        parasitics.match_instances(boxes, design, parasitics.read_lef(TINY_LEF))
+        matching.match_instances(boxes, design, lef_reader.read_lef(TINY_LEF))
 
 
 # SPEF
@@ -186,7 +187,7 @@ def read_spef(text):
 
 
 def test_spef_keeps_the_extracted_totals(tmp_path):
-    text = parasitics.write_spef(tiny(), tmp_path / "tiny.spef")
+    text = spef.write_spef(tiny(), tmp_path / "tiny.spef")
     assert "*C_UNIT 1 FF" in text and "*R_UNIT 1 OHM" in text
     nets = read_spef(text)
     assert set(nets) == {"A", "mid", "Y"}
@@ -204,7 +205,7 @@ def test_spef_keeps_the_extracted_totals(tmp_path):
 
 def test_spef_into_a_missing_folder(tmp_path):
     out = tmp_path / "new" / "tiny.spef"
-    text = parasitics.write_spef(tiny(), out)
+    text = spef.write_spef(tiny(), out)
     assert out.read_text() == text
 
 
@@ -212,22 +213,22 @@ def test_spef_that_cannot_be_written_fails(tmp_path):
     (tmp_path / "plain").write_text("")
     out = tmp_path / "plain" / "tiny.spef"
     with pytest.raises(ParasiticsError, match=re.escape(f"cannot write {out}")):
-        parasitics.write_spef(tiny(), out)
+        spef.write_spef(tiny(), out)
 
 
 def test_spef_refuses_a_pin_without_a_node(tmp_path):
     spice = tiny_text("tiny.spice").replace("inv_0.Y", "Y.n1")
     with pytest.raises(ParasiticsError, match="u2 Y has no node"):
-        parasitics.write_spef(tiny(tmp_path, spice=spice), tmp_path / "tiny.spef")
+        spef.write_spef(tiny(tmp_path, spice=spice), tmp_path / "tiny.spef")
 
 
 def test_net_capacitance_adds_pins_and_port_load():
     block = tiny()
     liberty = {("inv", "A"): 3e-15}
-    assert parasitics.net_capacitance(block, "mid", liberty, 0) == pytest.approx((2.25e-15, 3e-15))
-    assert parasitics.net_capacitance(block, "Y", liberty, 100e-15) == pytest.approx((3.25e-15, 100e-15))
+    assert energy.net_capacitance(block, "mid", liberty, 0) == pytest.approx((2.25e-15, 3e-15))
+    assert energy.net_capacitance(block, "Y", liberty, 100e-15) == pytest.approx((3.25e-15, 100e-15))
     with pytest.raises(ParasiticsError, match="no Liberty capacitance"):
-        parasitics.net_capacitance(block, "A", {}, 0)
+        energy.net_capacitance(block, "A", {}, 0)
 
 
 def test_sta_report_without_arrival_fails():
@@ -276,9 +277,9 @@ def routed():
 def test_sta_delays_match_the_access_simulation(routed, tmp_path, address):
     run = ACCESS / VARIANT / CORNER / str(address)
     sim = simulated(address)
-    parasitics.write_spef(routed, tmp_path / "wldec.spef")
+    spef.write_spef(routed, tmp_path / "wldec.spef")
     sta = access_sta.run(ROUTED / "6_final.v", tmp_path / "wldec.spef", parasitics.liberty_files(ROOT, CORNER),
-                         address, parasitics.wordline_load(run / "deck.sp", CORNER), tmp_path)
+                         address, energy.wordline_load(run / "deck.sp", CORNER), tmp_path)
     # On the hfo variant OpenSTA runs 5 to 11 % under ngspice, most of it in our clkbuf and
     # invhs stages (the kit variants agree within 3 %), so the band is -15/+8 %. The word line
     # falls about 20 % slower than it rises (hfo_invhs_4 pulls down weakly), and each STA edge
@@ -310,10 +311,10 @@ def test_spef_command_that_cannot_write_fails(tmp_path):
 
 def test_energy_matches_the_switched_charge(routed):
     sim = simulated()
-    liberty = parasitics.read_liberty_pins(parasitics.liberty_files(ROOT, CORNER))
-    nets = parasitics.switched_nets(routed, ADDRESS, liberty, parasitics.wordline_load(RUN / "deck.sp", CORNER))
+    liberty = liberty_reader.read_liberty_pins(parasitics.liberty_files(ROOT, CORNER))
+    nets = energy.switched_nets(routed, ADDRESS, liberty, energy.wordline_load(RUN / "deck.sp", CORNER))
     assert list(nets) == ["en_1", f"sel_n{ADDRESS}", f"WL[{ADDRESS}]"]
-    hand = parasitics.switched_energy(nets, parasitics.corner_vdd(CORNER)) * 1e15
+    hand = energy.switched_energy(nets, energy.corner_vdd(CORNER)) * 1e15
     # The sum leaves out what the cells spend inside (the enable buffer's first stage, drain
     # junctions, the NAND stack, crossover current), which puts ngspice 21 to 35 % above it over
     # every variant and address. Both a factor of 2 and a missing word-line load fall outside.
@@ -324,13 +325,13 @@ def test_energy_matches_the_switched_charge(routed):
 def test_switched_energy_by_hand():
     # 10 fF of wire and 5 fF of pins on one net, 2 fF and 1 fF on another, at 1.2 V
     nets = {"a": (10e-15, 5e-15), "b": (2e-15, 1e-15)}
-    assert parasitics.switched_energy(nets, 1.2) == pytest.approx(18e-15 * 1.44)
+    assert energy.switched_energy(nets, 1.2) == pytest.approx(18e-15 * 1.44)
 
 
 def test_unknown_corner_fails():
-    assert parasitics.corner_vdd("slow_1p08V_25C") == pytest.approx(1.08)
+    assert energy.corner_vdd("slow_1p08V_25C") == pytest.approx(1.08)
     with pytest.raises(ParasiticsError, match="nokit_1p20V_25C"):
-        parasitics.corner_vdd("nokit_1p20V_25C")
+        energy.corner_vdd("nokit_1p20V_25C")
 
 
 # word-line load of the access bench
@@ -339,8 +340,8 @@ BENCH = ROOT / "benches" / "access.sp"
 
 
 def test_word_line_load_per_corner():
-    typical = parasitics.wordline_load(BENCH, "typ_1p20V_25C")
-    slow = parasitics.wordline_load(BENCH, "slow_1p08V_25C")
+    typical = energy.wordline_load(BENCH, "typ_1p20V_25C")
+    slow = energy.wordline_load(BENCH, "slow_1p08V_25C")
     stated = dict(re.findall(r"(?m)^\.param wl_load_(\w+)=([\d.]+)f$", BENCH.read_text()))
     assert (typical, slow) == (pytest.approx(float(stated["typ_1p20V_25C"]) * 1e-15),
                                pytest.approx(float(stated["slow_1p08V_25C"]) * 1e-15))
@@ -355,9 +356,9 @@ def test_word_line_load_per_corner():
 def test_word_line_load_missing_twice_or_garbled_fails(tmp_path, text, says):
     (tmp_path / "deck.sp").write_text("title\n" + text)
     with pytest.raises(ParasiticsError, match=says):
-        parasitics.wordline_load(tmp_path / "deck.sp", "slow_1p08V_25C")
+        energy.wordline_load(tmp_path / "deck.sp", "slow_1p08V_25C")
 
 
 def test_word_line_load_of_an_unknown_corner_fails():
     with pytest.raises(ParasiticsError, match="nokit_1p20V_25C"):
-        parasitics.wordline_load(BENCH, "nokit_1p20V_25C")
+        energy.wordline_load(BENCH, "nokit_1p20V_25C")

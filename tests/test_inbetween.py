@@ -1,6 +1,5 @@
 import pathlib
 import re
-import sys
 
 import pytest
 

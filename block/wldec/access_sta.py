@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 from benches import access
-from block.wldec import parasitics
-from block.wldec.parasitics import ParasiticsError
+from block.wldec import energy, parasitics, spef
+from block.wldec.reading import ParasiticsError
 
 SCRIPT = Path(__file__).resolve().parent / "access_sta.tcl"
 EDGES = {"rise": "^", "fall": "v"}
@@ -91,10 +91,10 @@ def main():
             raise ParasiticsError(f"address {args.address} is not one of 0 to 7")
         block = parasitics.load_variant(args.variant, parasitics.lef_files(root))
         out.mkdir(parents=True, exist_ok=True)
-        parasitics.write_spef(block, out / "wldec.spef")
+        spef.write_spef(block, out / "wldec.spef")
         arrivals = run(Path(args.variant) / "6_final.v", out / "wldec.spef",
                        parasitics.liberty_files(root, args.corner), args.address,
-                       parasitics.wordline_load(args.bench, args.corner), out)
+                       energy.wordline_load(args.bench, args.corner), out)
     except ParasiticsError as error:
         sys.exit(f"access_sta: {error}")
     lines = ["# written by block/wldec/access_sta.py", f"corner {args.corner}", f"address {args.address}"]

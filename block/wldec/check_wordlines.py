@@ -2,11 +2,11 @@
 """Word-line check: every word line of the routed wldec runs the length of the word-line facts on Metal2 alone."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from block.wldec import wordline
+from block.wldec.def_reader import DefError, read_routing
 
 LINES = 8
 LAYER = "Metal2"
@@ -14,78 +14,9 @@ LAYER = "Metal2"
 DRIVER_VIA = "Via1"
 
 
-class DefError(Exception):
-    pass
-
-
-def nets(text):
-    """Routing statements of every net in the NETS section, by net name."""
-    units = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
-    section = re.search(r"^NETS\s+(\d+)\s*;(.*?)^END NETS", text, re.M | re.S)
-    if not units or not section:
-        raise DefError("no UNITS or NETS section")
-
-    # a DEF cut short may still hold a whole NETS section
-    end = re.search(r"^\s*END\s+DESIGN\s*$", text, re.M)
-    if not end:
-        raise DefError("no END DESIGN")
-    if text[end.end():].strip():
-        raise DefError("text after END DESIGN")
-
-    scale = int(units.group(1))
-    found = {}
-    for statement in section.group(2).split(";"):
-        head = re.match(r"\s*-\s+(\S+)", statement)
-        if not head:
-            continue
-        if head.group(1) in found:
-            raise DefError(f"net {head.group(1)} is stated twice")
-        routing = re.split(r"\+\s*(?:ROUTED|FIXED|COVER|NOSHIELD)\s+|\bNEW\s+", statement)[1:]
-        found[head.group(1)] = [segment_of(piece, scale) for piece in routing]
-    if len(found) != int(section.group(1)):
-        raise DefError(f"NETS states {section.group(1)} nets, the section holds {len(found)}")
-    return found
-
-
-def segment_of(piece, scale):
-    """Layer, wire length in um and vias of one routing statement."""
-    piece = re.split(r"\+\s*(?:USE|SHAPE|WEIGHT|SOURCE|PROPERTY)\b", piece)[0]
-    tokens = re.findall(r"\([^)]*\)|RECT|VIRTUAL|MASK\s+\d+|\S+", piece)
-    layer = tokens[0]
-    vias = []
-    length, last, after = 0, None, None
-    for token in tokens[1:]:
-        if token.startswith("("):
-            values = token.strip("()").split()
-            # a patch rectangle is relative to the last point and adds no wire
-            if after == "RECT":
-                if len(values) != 4:
-                    raise DefError(f"bad rectangle {token}")
-                after = None
-                continue
-            if len(values) < 2:
-                raise DefError(f"bad point {token}")
-            if last is None and "*" in values[:2]:
-                raise DefError(f"'*' with no point before it on {layer}")
-            x = last[0] if values[0] == "*" else int(values[0])
-            y = last[1] if values[1] == "*" else int(values[1])
-            # no wire runs to a virtual point
-            if last is not None and after != "VIRTUAL":
-                length += abs(x - last[0]) + abs(y - last[1])
-            last, after = (x, y), None
-        elif token in ("RECT", "VIRTUAL"):
-            after = token
-        elif not token.startswith("MASK") and re.match(r"^\d+$", token) is None:
-            vias.append(token)
-    if after:
-        raise DefError(f"{after} with nothing after it on {layer}")
-    length /= scale
-    return layer, length, vias
-
-
 def check(text, length_stated, row_height):
     """Problems with the word lines, and the Metal2 length of each; lengths in um."""
-    routed = nets(text)
+    routed = read_routing(text)
     problems, lengths = [], {}
     for line in range(LINES):
         name = f"WL[{line}]"

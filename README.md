@@ -12,7 +12,7 @@ make test   # Rust and Python tests, enumeration, Verilog and energy checks, sig
             # the open list, the width report
 ```
 
-Everything built goes under `build/`, and one make at a time builds there: a second `make` in the same clone stops at once, with a message, while the first holds `build/.lock`. Every Python step runs in `build/venv`, a venv on `$PYTHON_EXE` (the machine's Python with KLayout's module) with OR-Tools and pytest added. After `make` on a clean tree, `make -q` finds nothing left to do. hfo and the block's generators leave an unchanged file with its date and record each run in a stamp under `build/stamps`, so a touched source that changes nothing reruns only its own step, once. `make views` copies the built template, LEF, Liberty (`lib/`) and Verilog (`verilog/`) files over the committed ones after a change that moves them, and writes the width, antenna, pin-access, output-area, characterisation and energy-check summaries and the block's check and access reports in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
+Everything built goes under `build/`, and one make at a time builds there: a second `make` in the same clone stops at once, with a message, while the first holds `build/.lock`. Every Python step runs in `build/venv`, a venv on `$PYTHON_EXE` (the machine's Python with KLayout's module) with OR-Tools and pytest added. The benches, the block's scripts and the gcd report form one Python package, run from the project root as modules (`build/venv/bin/python -m benches.access ...`), and pytest finds the package through `pytest.ini`. After `make` on a clean tree, `make -q` finds nothing left to do. hfo and the block's generators leave an unchanged file with its date and record each run in a stamp under `build/stamps`, so a touched source that changes nothing reruns only its own step, once. `make views` copies the built template, LEF, Liberty (`lib/`) and Verilog (`verilog/`) files over the committed ones after a change that moves them, and writes the width, antenna, pin-access, output-area, characterisation and energy-check summaries and the block's check and access reports in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
 
 ## Use in an ORFS design
 
