@@ -180,7 +180,7 @@ Every kit cell has an even number of output fingers, so each drain is a shared g
 that serves two fingers, and the drain comes to 0.3534 um2 per unit drive. The buffers' output
 fingers pair up the same way. hfo_inv_3 has three fingers, so one drain stands alone at the
 cell edge with its 0.34 um end, and its drain is 0.4464 um2 per unit drive, 1.26 times the
-kit's. Its Metal1 per unit drive is also the largest of the table. ``tests/outputs.rs`` holds
+kit's. Its Metal1 per unit drive is also the largest of the table. ``tests/output_area.rs`` holds
 hfo_inv_3's drain to (1.12 + 0.74) x (0.38 + 0.34) = 1.3392 um2 and sg13g2_inv_2's to
 (1.12 + 0.74) x 0.38 = 0.7068 um2.
 

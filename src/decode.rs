@@ -1,7 +1,7 @@
 //! Reading the solver's answer back by variable name.
 
+use crate::geom::Nm;
 use crate::model::ModelMeta;
-use crate::tech::Nm;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;

@@ -1,9 +1,9 @@
 //! Turning a decoded placement into shapes on the kit's layers.
 
 use crate::decode::Placement;
-use crate::geom::{CellLayout, Label, Layer, Rect};
+use crate::geom::{CellLayout, Label, Layer, Nm, Rect};
 use crate::model::ModelMeta;
-use crate::tech::{Nm, Template};
+use crate::template::Template;
 use anyhow::{bail, Result};
 
 /// Contact rows that fit between two heights, stacked on the Cont pitch from the bottom.

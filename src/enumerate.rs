@@ -1,7 +1,8 @@
 //! Brute-force check of the solver's width: every finger flip and sharing choice, with its own arithmetic.
 
 use crate::cdl::{Mos, Subckt};
-use crate::tech::{Nm, Template};
+use crate::geom::Nm;
+use crate::template::Template;
 use anyhow::{bail, Context, Result};
 
 #[derive(Debug, Clone, PartialEq)]

@@ -1,6 +1,7 @@
 //! Rectangles in nm and the shapes of a drawn cell.
 
-use crate::tech::Nm;
+/// Lengths are kept in nanometres (the kit's database unit is 1 nm).
+pub type Nm = i64;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Rect {

@@ -2,7 +2,7 @@
 
 use crate::char::reduce::same;
 use crate::plan::{Plan, PlannedCell};
-use crate::tech::Template;
+use crate::template::Template;
 use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};

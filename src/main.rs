@@ -3,7 +3,7 @@ use hfo::decode::{decode, Solution};
 use hfo::model::{emit, ModelMeta};
 use hfo::plan::Plan;
 use hfo::report::CellReport;
-use hfo::tech::Template;
+use hfo::template::Template;
 use std::path::{Path, PathBuf};
 
 const USAGE: &str = "usage: hfo help | hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo corners [--limits FILE] | hfo report | hfo outputs [--kit-gds FILE] [--kit-cdl FILE] | hfo char STEP CELL [CORNER] | hfo liberty CORNER | hfo verilog [--check] | hfo energy-check
@@ -342,7 +342,7 @@ fn outputs(args: &[String]) -> Result<()> {
         None => stdcell()?.join("cdl/sg13g2_stdcell.cdl"),
     };
     let template = Template::load(&c.template)?;
-    for line in hfo::outputs::compare(&Plan::load(&c.plan)?, &template, &c.build, &kit_gds, &kit_cdl)? {
+    for line in hfo::output_area::compare(&Plan::load(&c.plan)?, &template, &c.build, &kit_gds, &kit_cdl)? {
         println!("{line}");
     }
     Ok(())

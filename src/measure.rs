@@ -1,8 +1,7 @@
 //! Figures read off a drawn cell: the smallest poly gap and the antenna areas of its pins.
 
-use crate::geom::{CellLayout, Layer, Rect};
+use crate::geom::{CellLayout, Layer, Nm, Rect};
 use crate::model::ModelMeta;
-use crate::tech::Nm;
 use std::collections::BTreeMap;
 
 /// The smallest space between two poly rectangles that do not touch, and the rule that sets it.

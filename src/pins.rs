@@ -1,6 +1,7 @@
 //! Pin access of a drawn abstract: Metal2 tracks that can drop a via on each signal pin.
 
-use crate::tech::{Nm, Template};
+use crate::geom::Nm;
+use crate::template::Template;
 use anyhow::{bail, Context, Result};
 use std::path::Path;
 

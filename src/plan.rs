@@ -1,6 +1,6 @@
 //! The library plan in cells/plan.toml.
 
-use crate::tech::{KitDrive, Template};
+use crate::template::{KitDrive, Template};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::Path;

@@ -576,7 +576,7 @@ fn limit_build(cell_in_title: &str) -> (tempfile::TempDir, PathBuf) {
 
 #[test]
 fn the_limit_run_reads_only_its_own_cells_log() {
-    let template = hfo::tech::Template::load(Path::new("tech/sg13g2_template.toml")).unwrap();
+    let template = hfo::template::Template::load(Path::new("tech/sg13g2_template.toml")).unwrap();
     let (build, _) = limit_build("hfo_inv_3");
     assert_eq!(hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3").unwrap(), 0.9);
 

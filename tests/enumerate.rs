@@ -1,6 +1,6 @@
 use hfo::cdl::load_cell;
 use hfo::enumerate::{compare, enumerate, holds_two_tracks};
-use hfo::tech::Template;
+use hfo::template::Template;
 use std::path::Path;
 use std::process::Command;
 

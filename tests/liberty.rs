@@ -352,8 +352,8 @@ fn a_missing_drawing_report_fails() {
 
 // Footprints and max_capacitance against the platform's Liberty
 
-fn kit_drive(name: &str, drive: u32, max_capacitance_pf: f64) -> hfo::tech::KitDrive {
-    hfo::tech::KitDrive { name: name.to_string(), family: "inv".to_string(), drive, footprint: "IN".to_string(), max_capacitance_pf }
+fn kit_drive(name: &str, drive: u32, max_capacitance_pf: f64) -> hfo::template::KitDrive {
+    hfo::template::KitDrive { name: name.to_string(), family: "inv".to_string(), drive, footprint: "IN".to_string(), max_capacitance_pf }
 }
 
 fn in_between(neighbours: &[&str]) -> hfo::plan::PlannedCell {

@@ -3,7 +3,7 @@ mod common;
 use hfo::cdl::{parse, Subckt};
 use hfo::geom::Layer;
 use hfo::model::{emit, stages, track_phases, Frame, Rules};
-use hfo::tech::Template;
+use hfo::template::Template;
 use std::path::Path;
 
 fn template() -> Template {

@@ -1,5 +1,5 @@
 use hfo::pins::{check, tracks_per_phase, Bar};
-use hfo::tech::Template;
+use hfo::template::Template;
 use std::path::Path;
 
 fn template() -> Template {

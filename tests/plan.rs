@@ -1,5 +1,5 @@
 use hfo::plan::Plan;
-use hfo::tech::Template;
+use hfo::template::Template;
 use std::path::Path;
 
 #[test]

@@ -1,6 +1,6 @@
 use gds21::{GdsElement, GdsLibrary, GdsUnits};
 use hfo::plan::{Plan, PlannedCell};
-use hfo::tech::{Replaced, Template};
+use hfo::template::{Replaced, Template};
 use hfo::template::{read, run, KitFiles};
 use std::path::{Path, PathBuf};
 use std::process::Command;

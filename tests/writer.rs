@@ -1,5 +1,5 @@
 use hfo::geom::{CellLayout, Layer, Rect};
-use hfo::tech::Template;
+use hfo::template::Template;
 use std::path::Path;
 
 fn template() -> Template {

@@ -227,7 +227,7 @@ pub fn limit_deck(build: &Path, plan: &crate::plan::Plan, cell: &str) -> Result<
     write_deck(&limit_folder(build, cell), cell, &function, corner(LIMIT_CORNER)?, &netlist, &limit_points(drive))
 }
 
-pub fn limit(build: &Path, template: &crate::tech::Template, plan: &crate::plan::Plan, cell: &str) -> Result<f64> {
+pub fn limit(build: &Path, template: &crate::template::Template, plan: &crate::plan::Plan, cell: &str) -> Result<f64> {
     let (function, _) = planned(plan, cell)?;
     let drive_max_capacitance = round_to(planned_cell(plan, cell)?.drive_max_capacitance(template)?, 6);
     let folder = limit_folder(build, cell);

@@ -2,7 +2,8 @@
 
 use super::{half_up, Rules, Stage};
 use crate::cdl::Mos;
-use crate::tech::{Nm, Template};
+use crate::geom::Nm;
+use crate::template::Template;
 use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 

@@ -1,7 +1,7 @@
 //! Metal1: the tracks of every stage, its drain straps and their order.
 
 use super::{Columns, Emitter, Span, Spans};
-use crate::tech::Nm;
+use crate::geom::Nm;
 
 impl Emitter<'_> {
     // Metal1 and poly spans

@@ -18,7 +18,8 @@ pub use rules::{half_up, Rules};
 pub use text::{CpText, Lit, Var};
 
 use crate::cdl::Subckt;
-use crate::tech::{Nm, Template};
+use crate::geom::Nm;
+use crate::template::Template;
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 

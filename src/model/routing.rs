@@ -1,7 +1,8 @@
 //! Pin access for the router's Metal2 tracks at every site phase.
 
 use super::{Emitter, Spans};
-use crate::tech::{Nm, Template};
+use crate::geom::Nm;
+use crate::template::Template;
 
 impl Emitter<'_> {
     // pin access

@@ -1,6 +1,7 @@
 //! Rule values of the kit's DRC deck that the model reads.
 
-use crate::tech::{Nm, Template};
+use crate::geom::Nm;
+use crate::template::Template;
 use anyhow::Result;
 use serde::{Deserialize, Serialize};
 

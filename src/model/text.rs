@@ -1,6 +1,6 @@
 //! CP-SAT's text format, written one variable and one constraint at a time.
 
-use crate::tech::Nm;
+use crate::geom::Nm;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 

@@ -3,7 +3,8 @@
 use super::gds::{Bounds, CellShapes, Shape};
 use super::lef::LefFacts;
 use super::lyp::LAYER_NAMES;
-use crate::tech::{GdsLayer, Layers, Nm, Row};
+use super::{GdsLayer, Layers, Row};
+use crate::geom::Nm;
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeSet;
 

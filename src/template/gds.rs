@@ -1,8 +1,8 @@
 //! The kit's stdcell GDS: the shapes and labels of the sampled cells.
 
-use super::read_source;
+use super::{read_source, GdsLayer};
 use crate::formats::gds_problem;
-use crate::tech::{GdsLayer, Nm};
+use crate::geom::Nm;
 use anyhow::{anyhow, bail, Result};
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStruct};
 use std::path::Path;

@@ -3,7 +3,7 @@
 use super::kit::Kit;
 use super::{micrometres_to_nm, read_source_text};
 use crate::formats::{clean_lef, lef_problem, LEF_DROPPED};
-use crate::tech::Nm;
+use crate::geom::Nm;
 use anyhow::{anyhow, bail, Context, Result};
 use lef21::LefLibrary;
 use std::collections::{BTreeMap, BTreeSet};

@@ -1,7 +1,7 @@
 //! The kit's inverters and buffers in the ORFS platform's Liberty.
 
 use crate::formats::{liberty_number, liberty_text, read_liberty};
-use crate::tech::KitDrive;
+use super::KitDrive;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;

@@ -1,7 +1,7 @@
 //! The kit's KLayout layer properties (.lyp): GDS layer and datatype of each layer hfo draws.
 
 use super::read_source_text;
-use crate::tech::{GdsLayer, Layers};
+use super::{GdsLayer, Layers};
 use anyhow::{anyhow, bail, Result};
 use std::path::Path;
 

@@ -8,11 +8,13 @@ mod liberty;
 mod lyp;
 mod rules;
 mod tracks;
+mod types;
 
 pub use kit::KitFiles;
+pub use types::{um_to_nm, GdsLayer, KitCell, KitDrive, Layers, Replaced, Row, Template, Tracks, RULES_USED};
 
+use crate::geom::Nm;
 use crate::plan::Plan;
-use crate::tech::{um_to_nm, KitCell, Nm, Replaced, Template};
 use anyhow::{anyhow, bail, Context, Result};
 use facts::{agreed_row, cell_facts};
 use gds::{read_gds, CellShapes};

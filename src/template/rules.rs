@@ -1,7 +1,7 @@
 //! The kit's DRC rule values, from the KLayout deck's JSON table.
 
 use super::read_source_text;
-use crate::tech::RULES_USED;
+use super::RULES_USED;
 use anyhow::{anyhow, Context, Result};
 use serde_json::Value;
 use std::collections::BTreeMap;

@@ -1,7 +1,7 @@
 //! The ORFS platform's router tracks (make_tracks.tcl): the Metal2 offset and pitch.
 
-use super::{micrometres_to_nm, read_source_text};
-use crate::tech::{Nm, Tracks};
+use super::{micrometres_to_nm, read_source_text, Tracks};
+use crate::geom::Nm;
 use anyhow::{anyhow, bail, Result};
 use std::path::Path;
 

@@ -1,7 +1,7 @@
 //! GDS of a drawn cell, on the kit's layer numbers.
 
-use crate::geom::{CellLayout, Layer};
-use crate::tech::{GdsLayer, Nm, Template};
+use crate::geom::{CellLayout, Layer, Nm};
+use crate::template::{GdsLayer, Template};
 use anyhow::Result;
 use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use std::path::Path;

@@ -1,8 +1,8 @@
 //! LEF abstract of a drawn cell.
 
-use crate::geom::{CellLayout, Layer};
+use crate::geom::{CellLayout, Layer, Nm};
 use crate::measure::Antenna;
-use crate::tech::{Nm, Template};
+use crate::template::Template;
 use anyhow::{Context, Result};
 use lef21::{
     LefAntennaModel, LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinShape, LefPinUse,

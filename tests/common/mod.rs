@@ -5,7 +5,7 @@ use hfo::cdl::{parse, Subckt};
 use hfo::decode::{Placement, StageSpans};
 use hfo::geom::CellLayout;
 use hfo::model::{emit, ModelMeta};
-use hfo::tech::Template;
+use hfo::template::Template;
 use std::path::Path;
 
 /// A build folder holding the Liberty cases' stand-in tables and drawing reports.

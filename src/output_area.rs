@@ -1,9 +1,9 @@
 //! Output drain and Metal1 area of a cell, read from its GDS, for our cells and the kit's alike.
 
 use crate::formats::gds_problem;
-use crate::geom::Rect;
+use crate::geom::{Nm, Rect};
 use crate::measure::Grid;
-use crate::tech::{GdsLayer, Layers, Nm};
+use crate::template::{GdsLayer, Layers};
 use anyhow::{anyhow, bail, Context, Result};
 use gds21::{GdsElement, GdsLibrary, GdsPoint};
 use std::path::Path;
@@ -260,7 +260,7 @@ pub fn table(rows: &[Row]) -> Vec<String> {
 
 /// Every drawn cell from its own GDS and CDL, then the kit cells the plan names as their
 /// neighbours, from the kit's GDS and CDL.
-pub fn compare(plan: &crate::plan::Plan, template: &crate::tech::Template, build: &Path, kit_gds: &Path, kit_cdl: &Path) -> Result<Vec<String>> {
+pub fn compare(plan: &crate::plan::Plan, template: &crate::template::Template, build: &Path, kit_gds: &Path, kit_cdl: &Path) -> Result<Vec<String>> {
     let mut rows = Vec::new();
     let mut neighbours: Vec<String> = Vec::new();
     for cell in plan.drawn() {

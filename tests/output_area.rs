@@ -2,7 +2,7 @@ mod common;
 
 use common::{hand_placed_inv_3, inv_3, template};
 use hfo::geom::Rect;
-use hfo::outputs::{cell_shapes, kit_drive, net_area, read_library, row, subcircuit, table, CellShapes, NetArea, Polygon};
+use hfo::output_area::{cell_shapes, kit_drive, net_area, read_library, row, subcircuit, table, CellShapes, NetArea, Polygon};
 use std::path::{Path, PathBuf};
 
 /// hfo_inv_3 placed by hand as in the antenna test, written to GDS in a scratch folder.

@@ -1,12 +1,10 @@
-//! The kit template: facts read from the kit's cells, layer map, rule deck and router tracks.
+//! The kit template as later steps read it back.
 
+use crate::geom::Nm;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
-
-/// Lengths are kept in nanometres (the kit's database unit is 1 nm).
-pub type Nm = i64;
 
 pub fn um_to_nm(um: f64) -> Nm {
     (um * 1000.0).round() as Nm
