@@ -1,7 +1,11 @@
 //! Internal energy per output edge from benches/energy_check.sp against the Liberty's power tables.
 
+use crate::char::reduce::{load_json, Tables};
+use crate::formats::{self, liberty_number, liberty_table, liberty_text, LookupTable};
 use anyhow::{bail, Context, Result};
-use serde::Deserialize;
+use liberty_parser::liberty::Group;
+use liberty_parser::Value;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// Each edge must agree within this share of its own bench energy, and the two edges of a cell
@@ -80,369 +84,49 @@ pub fn read_bench(path: &Path, cells: &[String]) -> Result<Bench> {
     Ok(Bench { vdd, points })
 }
 
-/// Energies in pJ, indexed [slew][load] as in Liberty's index_1 and index_2.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Table {
-    pub slews_ns: Vec<f64>,
-    pub loads_pf: Vec<f64>,
-    pub values_pj: Vec<Vec<f64>>,
-}
-
-impl Table {
-    pub fn new(slews_ns: Vec<f64>, loads_pf: Vec<f64>, values_pj: Vec<Vec<f64>>) -> Result<Table> {
-        for (name, index) in [("slew", &slews_ns), ("load", &loads_pf)] {
-            if index.len() < 2 {
-                bail!("the {name} index holds {} points, and interpolation needs two", index.len());
-            }
-            if index.iter().any(|value| !value.is_finite()) || index.windows(2).any(|pair| pair[0] >= pair[1]) {
-                bail!("the {name} index {index:?} does not increase");
-            }
-        }
-        if values_pj.len() != slews_ns.len() || values_pj.iter().any(|row| row.len() != loads_pf.len()) {
-            let shape: Vec<usize> = values_pj.iter().map(Vec::len).collect();
-            bail!("the values have rows of {shape:?} for {} slews and {} loads", slews_ns.len(), loads_pf.len());
-        }
-        if values_pj.iter().flatten().any(|value| !value.is_finite()) {
-            bail!("the values hold a number that is not finite");
-        }
-        Ok(Table { slews_ns, loads_pf, values_pj })
-    }
-
-    /// Bilinear within the table, which must cover the point: we do not extrapolate.
-    pub fn at(&self, slew_ns: f64, load_pf: f64) -> Result<f64> {
-        let (row, across) = segment(&self.slews_ns, slew_ns).with_context(|| format!("slew {slew_ns} ns"))?;
-        let (column, down) = segment(&self.loads_pf, load_pf).with_context(|| format!("load {load_pf} pF"))?;
-        let value = |r: usize, c: usize| self.values_pj[r][c];
-        let near = value(row, column) * (1.0 - down) + value(row, column + 1) * down;
-        let far = value(row + 1, column) * (1.0 - down) + value(row + 1, column + 1) * down;
-        Ok(near * (1.0 - across) + far * across)
-    }
-}
-
-/// The interval of the index that holds x, and x's share of the way along it.
-fn segment(index: &[f64], x: f64) -> Result<(usize, f64)> {
-    let (first, last) = (index[0], index[index.len() - 1]);
-    if !(first..=last).contains(&x) {
-        bail!("lies outside the table's {first} to {last}");
-    }
-    let lower = index.windows(2).position(|pair| x <= pair[1]).unwrap_or(index.len() - 2);
-    Ok((lower, (x - index[lower]) / (index[lower + 1] - index[lower])))
-}
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct CellTables {
-    pub cell: String,
-    pub rise: Table,
-    pub fall: Table,
-}
-
+/// Each cell's energy tables in pJ, by the output's edge.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Library {
     pub source: PathBuf,
     pub vdd: f64,
-    pub cells: Vec<CellTables>,
-}
-
-// Liberty reading
-
-#[derive(Debug, Clone, PartialEq)]
-enum Token {
-    Word(String),
-    Text(String),
-    Mark(char),
-}
-
-fn tokens(text: &str) -> Result<Vec<(Token, usize)>> {
-    let mut found = Vec::new();
-    let mut characters = text.chars().peekable();
-    let mut line = 1;
-    while let Some(character) = characters.next() {
-        match character {
-            '\n' => line += 1,
-            // a line continuation, as the kit writes its values
-            '\\' => {}
-            c if c.is_whitespace() => {}
-            '/' if characters.peek() == Some(&'*') => {
-                characters.next();
-                let start = line;
-                let mut previous = ' ';
-                loop {
-                    match characters.next() {
-                        Some('/') if previous == '*' => break,
-                        Some(next) => {
-                            if next == '\n' {
-                                line += 1;
-                            }
-                            previous = next;
-                        }
-                        None => bail!("line {start}: a comment is never closed"),
-                    }
-                }
-            }
-            '/' if characters.peek() == Some(&'/') => {
-                while characters.peek().is_some_and(|&next| next != '\n') {
-                    characters.next();
-                }
-            }
-            '"' => {
-                let start = line;
-                let mut word = String::new();
-                loop {
-                    match characters.next() {
-                        Some('"') => break,
-                        Some('\\') if characters.peek() == Some(&'\n') => {}
-                        Some(next) => {
-                            if next == '\n' {
-                                line += 1;
-                            }
-                            word.push(next);
-                        }
-                        None => bail!("line {start}: a string is never closed"),
-                    }
-                }
-                found.push((Token::Text(word), start));
-            }
-            '(' | ')' | '{' | '}' | ':' | ';' | ',' => found.push((Token::Mark(character), line)),
-            _ => {
-                let mut word = character.to_string();
-                while let Some(&next) = characters.peek() {
-                    if next.is_whitespace() || "(){}:;,\"\\".contains(next) {
-                        break;
-                    }
-                    word.push(next);
-                    characters.next();
-                }
-                found.push((Token::Word(word), line));
-            }
-        }
-    }
-    Ok(found)
-}
-
-#[derive(Debug, Default)]
-struct Group {
-    kind: String,
-    arguments: Vec<String>,
-    simple: Vec<(String, String)>,
-    complex: Vec<(String, Vec<String>)>,
-    groups: Vec<Group>,
-}
-
-impl Group {
-    fn simple(&self, name: &str) -> Option<&str> {
-        self.simple.iter().find(|(key, _)| key == name).map(|(_, value)| value.as_str())
-    }
-
-    fn complex(&self, name: &str) -> Option<&[String]> {
-        self.complex.iter().find(|(key, _)| key == name).map(|(_, values)| values.as_slice())
-    }
-
-    fn groups<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
-        self.groups.iter().filter(move |group| group.kind == kind)
-    }
-
-    fn name(&self) -> &str {
-        self.arguments.first().map(String::as_str).unwrap_or("")
-    }
-}
-
-struct Parser {
-    tokens: Vec<(Token, usize)>,
-    at: usize,
-}
-
-impl Parser {
-    fn line(&self) -> usize {
-        self.tokens.get(self.at).or(self.tokens.last()).map(|(_, line)| *line).unwrap_or(1)
-    }
-
-    fn next(&mut self) -> Option<Token> {
-        let token = self.tokens.get(self.at).map(|(token, _)| token.clone());
-        self.at += 1;
-        token
-    }
-
-    fn peek(&self) -> Option<&Token> {
-        self.tokens.get(self.at).map(|(token, _)| token)
-    }
-
-    fn value(&mut self) -> Result<String> {
-        let line = self.line();
-        match self.next() {
-            Some(Token::Word(word) | Token::Text(word)) => Ok(word),
-            other => bail!("line {line}: expected a value, found {other:?}"),
-        }
-    }
-
-    /// Statements up to the closing brace of the group, or to the end of the file at the top.
-    fn body(&mut self, group: &mut Group, top: bool) -> Result<()> {
-        loop {
-            let line = self.line();
-            let name = match self.next() {
-                None if top => return Ok(()),
-                None => bail!("the file ends inside the group {} ({})", group.kind, group.name()),
-                Some(Token::Mark('}')) if !top => return Ok(()),
-                Some(Token::Mark(';')) => continue,
-                Some(Token::Word(word)) => word,
-                Some(other) => bail!("line {line}: expected a name, found {other:?}"),
-            };
-            match self.next() {
-                Some(Token::Mark(':')) => {
-                    let value = self.value()?;
-                    group.simple.push((name, value));
-                }
-                Some(Token::Mark('(')) => {
-                    let mut arguments = Vec::new();
-                    loop {
-                        match self.peek() {
-                            Some(Token::Mark(')')) => {
-                                self.next();
-                                break;
-                            }
-                            Some(Token::Mark(',')) => {
-                                self.next();
-                            }
-                            _ => arguments.push(self.value()?),
-                        }
-                    }
-                    if self.peek() == Some(&Token::Mark('{')) {
-                        self.next();
-                        let mut inner = Group { kind: name, arguments, ..Group::default() };
-                        self.body(&mut inner, false)?;
-                        group.groups.push(inner);
-                    } else {
-                        group.complex.push((name, arguments));
-                    }
-                }
-                other => bail!("line {line}: {name} is followed by {other:?}, not by : or ("),
-            }
-        }
-    }
-}
-
-fn parse_liberty(text: &str) -> Result<Group> {
-    let mut parser = Parser { tokens: tokens(text)?, at: 0 };
-    let mut top = Group::default();
-    parser.body(&mut top, true)?;
-    let alone = top.groups.len() == 1 && top.simple.is_empty() && top.complex.is_empty();
-    match top.groups.pop() {
-        Some(library) if alone && library.kind == "library" => Ok(library),
-        _ => bail!("the file does not hold exactly one library group"),
-    }
-}
-
-fn numbers(words: &[String]) -> Result<Vec<f64>> {
-    words
-        .iter()
-        .flat_map(|word| word.split(','))
-        .map(str::trim)
-        .filter(|word| !word.is_empty())
-        .map(|word| word.parse::<f64>().with_context(|| format!("{word:?} is not a number")))
-        .collect()
-}
-
-fn power_table(library: &Group, group: &Group) -> Result<Table> {
-    let template = library
-        .groups
-        .iter()
-        .find(|candidate| candidate.kind.ends_with("_template") && candidate.name() == group.name())
-        .with_context(|| format!("the table names the template {:?}, which the library lacks", group.name()))?;
-    let index = |name: &str| -> Result<Vec<f64>> {
-        let words = group.complex(name).or(template.complex(name)).with_context(|| format!("no {name}"))?;
-        numbers(words).with_context(|| format!("in {name}"))
-    };
-    let first = index("index_1")?;
-    let second = index("index_2")?;
-    let rows: Vec<Vec<f64>> = group
-        .complex("values")
-        .context("no values")?
-        .iter()
-        .map(|row| numbers(std::slice::from_ref(row)))
-        .collect::<Result<_>>()
-        .context("in values")?;
-
-    // Power templates name the slew input_transition_time, delay templates input_net_transition.
-    // Liberty lets a template put the load first, so we turn such a table round.
-    let slew = |variable: Option<&str>| matches!(variable, Some("input_transition_time" | "input_net_transition"));
-    let load = |variable: Option<&str>| variable == Some("total_output_net_capacitance");
-    let (one, two) = (template.simple("variable_1"), template.simple("variable_2"));
-    match (one, two) {
-        _ if slew(one) && load(two) => Table::new(first, second, rows),
-        _ if load(one) && slew(two) => {
-            if rows.len() != first.len() || rows.iter().any(|row| row.len() != second.len()) {
-                bail!("the values do not fit {} loads by {} slews", first.len(), second.len());
-            }
-            let turned = (0..second.len()).map(|slew| rows.iter().map(|row| row[slew]).collect()).collect();
-            Table::new(second, first, turned)
-        }
-        _ => bail!("the template {} has variables {one:?} and {two:?}, not input slew and load", template.name()),
-    }
-}
-
-fn liberty_cell(library: &Group, cell: &str) -> Result<CellTables> {
-    let mut groups = library.groups("cell").filter(|group| group.name() == cell);
-    let group = groups.next().context("the library has no such cell")?;
-    if groups.next().is_some() {
-        bail!("the library holds the cell twice");
-    }
-    let pins = |direction: &str| group.groups("pin").filter(move |pin| pin.simple("direction") == Some(direction)).collect::<Vec<_>>();
-    let (inputs, outputs) = (pins("input"), pins("output"));
-    let ([input], [output]) = (inputs.as_slice(), outputs.as_slice()) else {
-        bail!("the cell has {} input and {} output pins, not one each", inputs.len(), outputs.len());
-    };
-    let arcs: Vec<&Group> = output.groups("internal_power").filter(|arc| arc.simple("related_pin") == Some(input.name())).collect();
-    let [arc] = arcs.as_slice() else {
-        bail!("pin {} has {} internal_power groups related to {}, not one", output.name(), arcs.len(), input.name());
-    };
-    let table = |kind: &str| -> Result<Table> {
-        let found: Vec<&Group> = arc.groups(kind).collect();
-        let [one] = found.as_slice() else {
-            bail!("pin {} has {} {kind} tables, not one", output.name(), found.len());
-        };
-        power_table(library, one).with_context(|| format!("{kind} of pin {}", output.name()))
-    };
-    Ok(CellTables { cell: cell.to_string(), rise: table("rise_power")?, fall: table("fall_power")? })
+    pub rise: BTreeMap<String, LookupTable>,
+    pub fall: BTreeMap<String, LookupTable>,
 }
 
 /// Energies come out in pJ only with ns, V and pF units, which the check insists on.
 pub fn read_liberty(path: &Path, cells: &[String]) -> Result<Library> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the Liberty {}", path.display()))?;
-    let library = parse_liberty(&text).with_context(|| format!("{} is not a Liberty file we can read", path.display()))?;
-    let unit = |name: &str| library.simple(name).unwrap_or("").replace(' ', "").to_lowercase();
-    let load_unit: Vec<String> = library.complex("capacitive_load_unit").unwrap_or(&[]).iter().map(|word| word.trim().to_lowercase()).collect();
-    if unit("time_unit") != "1ns" || unit("voltage_unit") != "1v" || load_unit != ["1", "pf"] {
+    let library = formats::read_liberty(path)?;
+    let unit = |name: &str| liberty_text(&library, name).unwrap_or_default().replace(' ', "").to_lowercase();
+    let picofarad = matches!(
+        library.complex_attribute("capacitive_load_unit").map(Vec::as_slice),
+        Some([Value::Float(scale), Value::Expression(unit) | Value::String(unit)]) if *scale == 1.0 && unit.eq_ignore_ascii_case("pf")
+    );
+    if unit("time_unit") != "1ns" || unit("voltage_unit") != "1v" || !picofarad {
         bail!("{}: the units must be 1ns, 1V and (1,pf) for energy in pJ", path.display());
     }
-    let vdd = library
-        .simple("nom_voltage")
-        .context("no nom_voltage")
-        .and_then(|word| word.parse::<f64>().context("nom_voltage is not a number"))
-        .with_context(|| format!("in {}", path.display()))?;
-    let cells = cells
-        .iter()
-        .map(|cell| liberty_cell(&library, cell).with_context(|| format!("{cell} in {}", path.display())))
-        .collect::<Result<_>>()?;
-    Ok(Library { source: path.to_path_buf(), vdd, cells })
-}
+    let vdd = liberty_number(&library, "nom_voltage").with_context(|| format!("{} gives no nom_voltage as a number", path.display()))?;
 
-#[derive(Deserialize)]
-struct Tables {
-    cell: String,
-    vdd: f64,
-    slew_index_ns: Vec<f64>,
-    load_index_pf: Vec<f64>,
-    rise_energy_pj: Vec<Vec<f64>>,
-    fall_energy_pj: Vec<Vec<f64>>,
+    let (mut rise, mut fall) = (BTreeMap::new(), BTreeMap::new());
+    for cell in cells {
+        let found: Vec<&Group> = library.iter_cells().filter(|group| group.name == *cell).collect();
+        let group = match found.as_slice() {
+            [group] => *group,
+            _ => bail!("{} holds {} cells {cell}, not one", path.display(), found.len()),
+        };
+        let table = |kind: &str| liberty_table(&library, group, kind).with_context(|| format!("in {}", path.display()));
+        rise.insert(cell.clone(), table("rise_power")?);
+        fall.insert(cell.clone(), table("fall_power")?);
+    }
+    Ok(Library { source: path.to_path_buf(), vdd, rise, fall })
 }
 
 /// The characteriser's tables, one folder per cell, before the Liberty is written from them.
 pub fn read_tables(folder: &Path, cells: &[String]) -> Result<Library> {
-    let mut found = Vec::new();
+    let (mut rise, mut fall) = (BTreeMap::new(), BTreeMap::new());
     let mut vdd = None;
     for cell in cells {
         let path = folder.join(cell).join("tables.json");
-        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        let tables: Tables = serde_json::from_str(&text).with_context(|| format!("{} is not a characteriser's table", path.display()))?;
+        let tables: Tables = load_json(&path, "a characteriser's tables file")?;
         if tables.cell != *cell {
             bail!("{} holds {}, not {cell}", path.display(), tables.cell);
         }
@@ -450,13 +134,14 @@ pub fn read_tables(folder: &Path, cells: &[String]) -> Result<Library> {
             bail!("{} has vdd {} against {} in the other cells", path.display(), tables.vdd, vdd.unwrap_or_default());
         }
         vdd = Some(tables.vdd);
-        let table = |values: Vec<Vec<f64>>| Table::new(tables.slew_index_ns.clone(), tables.load_index_pf.clone(), values);
-        let rise = table(tables.rise_energy_pj).with_context(|| format!("rise_energy_pj in {}", path.display()))?;
-        let fall = table(tables.fall_energy_pj).with_context(|| format!("fall_energy_pj in {}", path.display()))?;
-        found.push(CellTables { cell: cell.clone(), rise, fall });
+        let table = |name: &str, values: &Vec<Vec<f64>>| {
+            LookupTable::new(name, tables.slew_index_ns.clone(), tables.load_index_pf.clone(), values.clone()).with_context(|| format!("in {}", path.display()))
+        };
+        rise.insert(cell.clone(), table("rise_energy_pj", &tables.rise_energy_pj)?);
+        fall.insert(cell.clone(), table("fall_energy_pj", &tables.fall_energy_pj)?);
     }
     let vdd = vdd.context("no cells to read tables for")?;
-    Ok(Library { source: folder.to_path_buf(), vdd, cells: found })
+    Ok(Library { source: folder.to_path_buf(), vdd, rise, fall })
 }
 
 // Comparison
@@ -490,19 +175,15 @@ impl Outcome {
     pub fn separated(&self) -> bool {
         self.separation_fj > self.separation_limit_fj
     }
-
-    pub fn passes(&self) -> bool {
-        self.rise.agrees() && self.fall.agrees() && self.separated()
-    }
 }
 
-pub fn compare(point: &BenchPoint, tables: &CellTables) -> Result<Outcome> {
-    let edge = |edge: &'static str, table: &Table, slew_ns: f64, bench_fj: f64| -> Result<Edge> {
+pub fn compare(point: &BenchPoint, rise: &LookupTable, fall: &LookupTable) -> Result<Outcome> {
+    let edge = |edge: &'static str, table: &LookupTable, slew_ns: f64, bench_fj: f64| -> Result<Edge> {
         let library_pj = table.at(slew_ns, point.load_pf).with_context(|| format!("{} {edge}", point.cell))?;
         Ok(Edge { edge, slew_ns, load_pf: point.load_pf, bench_fj, library_fj: 1000.0 * library_pj, limit_fj: TOLERANCE * bench_fj.abs() })
     };
-    let rise = edge("rise", &tables.rise, point.rise_slew_ns, point.rise_energy_fj)?;
-    let fall = edge("fall", &tables.fall, point.fall_slew_ns, point.fall_energy_fj)?;
+    let rise = edge("rise", rise, point.rise_slew_ns, point.rise_energy_fj)?;
+    let fall = edge("fall", fall, point.fall_slew_ns, point.fall_energy_fj)?;
     let larger = point.rise_energy_fj.abs().max(point.fall_energy_fj.abs());
     Ok(Outcome {
         cell: point.cell.clone(),
@@ -522,12 +203,10 @@ pub fn check(bench: &Bench, library: &Library) -> Result<Vec<Outcome>> {
         .points
         .iter()
         .map(|point| {
-            let tables = library
-                .cells
-                .iter()
-                .find(|tables| tables.cell == point.cell)
-                .with_context(|| format!("{} has no tables for {}", library.source.display(), point.cell))?;
-            compare(point, tables)
+            let missing = || format!("{} has no tables for {}", library.source.display(), point.cell);
+            let rise = library.rise.get(&point.cell).with_context(missing)?;
+            let fall = library.fall.get(&point.cell).with_context(missing)?;
+            compare(point, rise, fall)
         })
         .collect()
 }

@@ -1,6 +1,7 @@
 //! Reading and writing the kit's file formats: messages in words for gds21 and lef21, whose own
 //! Display prints a debug structure, the LEF statements lef21 cannot read, and Liberty.
 
+use crate::char::reduce::{check_index, check_table, TableKind};
 use anyhow::{anyhow, bail, Context, Error, Result};
 use gds21::GdsError;
 use lef21::{LefError, LefLibrary};
@@ -282,4 +283,129 @@ pub fn liberty_number(group: &Group, name: &str) -> Option<f64> {
         Value::Float(number) => Some(*number),
         _ => None,
     }
+}
+
+/// A lookup table of a Liberty arc, its rows by input slew and its columns by output load.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LookupTable {
+    pub slews_ns: Vec<f64>,
+    pub loads_pf: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+impl LookupTable {
+    /// Any table that interpolates: two or more rising index entries and a finite value for each
+    /// pair; `name` labels the messages.
+    pub fn new(name: &str, slews_ns: Vec<f64>, loads_pf: Vec<f64>, values: Vec<Vec<f64>>) -> Result<LookupTable> {
+        check_index(&format!("the slew index of {name}"), &slews_ns)?;
+        check_index(&format!("the load index of {name}"), &loads_pf)?;
+        check_table(name, TableKind::Energy, &slews_ns, &loads_pf, &values)?;
+        Ok(LookupTable { slews_ns, loads_pf, values })
+    }
+
+    /// Bilinear within the table, which must cover the point: we do not extrapolate.
+    pub fn at(&self, slew_ns: f64, load_pf: f64) -> Result<f64> {
+        let (row, across) = segment(&self.slews_ns, slew_ns).with_context(|| format!("slew {slew_ns} ns"))?;
+        let (column, down) = segment(&self.loads_pf, load_pf).with_context(|| format!("load {load_pf} pF"))?;
+        let value = |r: usize, c: usize| self.values[r][c];
+        let near = value(row, column) * (1.0 - down) + value(row, column + 1) * down;
+        let far = value(row + 1, column) * (1.0 - down) + value(row + 1, column + 1) * down;
+        Ok(near * (1.0 - across) + far * across)
+    }
+}
+
+/// The interval of the index that holds x, and x's share of the way along it.
+fn segment(index: &[f64], x: f64) -> Result<(usize, f64)> {
+    let (first, last) = (index[0], index[index.len() - 1]);
+    if !(first..=last).contains(&x) {
+        bail!("lies outside the table's {first} to {last}");
+    }
+    let lower = index.windows(2).position(|pair| x <= pair[1]).unwrap_or(index.len() - 2);
+    Ok((lower, (x - index[lower]) / (index[lower + 1] - index[lower])))
+}
+
+/// The one input and the one output pin of a single-input cell.
+pub fn liberty_pins<'a>(cell: &'a Group) -> Result<(&'a Group, &'a Group)> {
+    let direction = |pin: &&Group| liberty_text(pin, "direction").unwrap_or_default();
+    let inputs: Vec<&Group> = cell.iter_pins().filter(|pin| direction(pin) == "input").collect();
+    let outputs: Vec<&Group> = cell.iter_pins().filter(|pin| direction(pin) == "output").collect();
+    match (inputs.as_slice(), outputs.as_slice()) {
+        ([input], [output]) => Ok((input, output)),
+        _ => bail!("{} has {} inputs and {} outputs, not one of each", cell.name, inputs.len(), outputs.len()),
+    }
+}
+
+/// The `kind` group (timing or internal_power) of a cell's output that relates it to the input.
+pub fn liberty_arc<'a>(cell: &'a Group, kind: &str) -> Result<&'a Group> {
+    let (input, output) = liberty_pins(cell)?;
+    let arcs: Vec<&Group> = output
+        .subgroups
+        .iter()
+        .filter(|arc| arc.type_ == kind && liberty_text(arc, "related_pin").as_deref() == Some(input.name.as_str()))
+        .collect();
+    match arcs.as_slice() {
+        [arc] => Ok(arc),
+        _ => bail!("{} has {} {kind} groups from {} to {}, not one", cell.name, arcs.len(), input.name, output.name),
+    }
+}
+
+fn liberty_floats(values: &[Value]) -> Option<Vec<f64>> {
+    match values {
+        [Value::FloatGroup(numbers)] => Some(numbers.clone()),
+        [Value::Float(number)] => Some(vec![*number]),
+        _ => None,
+    }
+}
+
+/// The table `kind` of a cell's arc (cell_rise, rise_transition and the like from the timing
+/// group, rise_power and fall_power from internal_power), with the slew first whichever order its
+/// template gives. An index the table leaves out is its template's.
+pub fn liberty_table(library: &Group, cell: &Group, kind: &str) -> Result<LookupTable> {
+    let arc = if kind.ends_with("_power") { "internal_power" } else { "timing" };
+    let name = format!("{kind} of {}", cell.name);
+    let mut tables = liberty_arc(cell, arc)?.iter_subgroups_of_type(kind);
+    let table = tables.next().with_context(|| format!("{} has no {kind} table", cell.name))?;
+    if tables.next().is_some() {
+        bail!("{} has more than one {kind} table", cell.name);
+    }
+    let template = library
+        .subgroups
+        .iter()
+        .find(|group| group.type_.ends_with("_template") && group.name == table.name)
+        .with_context(|| format!("{name} names the template {:?}, which the library lacks", table.name))?;
+
+    // The parser files a garbled index as a simple attribute, so only a missing one is the template's.
+    let index = |index: &str| -> Result<Vec<f64>> {
+        let owner = if table.attributes.contains_key(index) { table } else { template };
+        let values = owner.complex_attribute(index).with_context(|| format!("{name} lists no {index}"))?;
+        liberty_floats(values).with_context(|| format!("{index} of {name} is not a list of numbers"))
+    };
+    let (first, second) = (index("index_1")?, index("index_2")?);
+    let rows = table.complex_attribute("values").with_context(|| format!("{name} has no values"))?;
+    let rows: Vec<Vec<f64>> = rows
+        .iter()
+        .map(|row| match row {
+            Value::FloatGroup(numbers) => Ok(numbers.clone()),
+            Value::Float(number) => Ok(vec![*number]),
+            other => Err(anyhow!("{name} holds {other}, not a row of numbers")),
+        })
+        .collect::<Result<_>>()?;
+    if rows.len() != first.len() || rows.iter().any(|row| row.len() != second.len()) {
+        bail!("{name} is not a table of {} by {} values", first.len(), second.len());
+    }
+
+    // Power templates name the slew input_transition_time, delay templates input_net_transition.
+    let variable = |number: &str| liberty_text(template, &format!("variable_{number}"));
+    let slew = |variable: Option<&str>| matches!(variable, Some("input_transition_time" | "input_net_transition"));
+    let load = |variable: Option<&str>| variable == Some("total_output_net_capacitance");
+    let (one, two) = (variable("1"), variable("2"));
+    let (slews, loads, values) = match (one.as_deref(), two.as_deref()) {
+        (one, two) if slew(one) && load(two) => (first, second, rows),
+        (one, two) if load(one) && slew(two) => {
+            let turned = (0..second.len()).map(|slew| rows.iter().map(|row| row[slew]).collect()).collect();
+            (second, first, turned)
+        }
+        _ => bail!("the template {} of {name} has variables {one:?} and {two:?}, not input slew and load", template.name),
+    };
+    LookupTable::new(&name, slews, loads, values)
 }

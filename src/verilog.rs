@@ -1,12 +1,11 @@
 //! Verilog models of the drawn cells, with delays read back from the typical corner's Liberty.
 
-use crate::char::reduce::{check_index, check_table, TableKind};
+use crate::char::reduce::{check_table, TableKind};
+use crate::formats::{liberty_pins, liberty_table, liberty_text};
 use crate::liberty::{corner, figure, library_path};
-use crate::formats::liberty_text;
 use crate::plan::Plan;
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{bail, Context, Result};
 use liberty_parser::liberty::Group;
-use liberty_parser::Value;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
@@ -46,44 +45,14 @@ pub fn chosen_position(points: usize) -> usize {
     (points - 1) / 2
 }
 
-fn floats(values: &[Value]) -> Option<Vec<f64>> {
-    match values {
-        [Value::FloatGroup(numbers)] => Some(numbers.clone()),
-        [Value::Float(number)] => Some(vec![*number]),
-        _ => None,
-    }
-}
-
-/// Reads `kind` (cell_rise or cell_fall) of a timing group and takes its chosen entry.
-fn entry(timing: &Group, kind: &str, cell: &str) -> Result<Entry> {
-    let mut tables = timing.iter_subgroups_of_type(kind);
-    let table = tables.next().with_context(|| format!("{cell} has no {kind} table"))?;
-    if tables.next().is_some() {
-        bail!("{cell} has more than one {kind} table");
-    }
-    let index = |name: &str| -> Result<Vec<f64>> {
-        let values = table.complex_attribute(name).with_context(|| format!("{kind} of {cell} lists no {name}"))?;
-        floats(values).with_context(|| format!("{name} of {kind} of {cell} is not a list of numbers"))
-    };
-    let (slews, loads) = (index("index_1")?, index("index_2")?);
-    let rows = table.complex_attribute("values").with_context(|| format!("{kind} of {cell} has no values"))?;
-    let rows: Vec<Vec<f64>> = rows
-        .iter()
-        .map(|row| match row {
-            Value::FloatGroup(numbers) => Ok(numbers.clone()),
-            Value::Float(number) => Ok(vec![*number]),
-            other => Err(anyhow!("{kind} of {cell} holds {other}, not a row of numbers")),
-        })
-        .collect::<Result<_>>()?;
-    if slews.is_empty() || loads.is_empty() || rows.len() != slews.len() || rows.iter().any(|row| row.len() != loads.len()) {
-        bail!("{kind} of {cell} is not a table of {} by {} values", slews.len(), loads.len());
-    }
-    let table_name = format!("{kind} of {cell}");
-    check_index("index_1", &slews).with_context(|| table_name.clone())?;
-    check_index("index_2", &loads).with_context(|| table_name.clone())?;
-    check_table(&table_name, TableKind::Delay, &slews, &loads, &rows)?;
+/// Takes the chosen entry of `kind` (cell_rise or cell_fall).
+fn entry(library: &Group, cell: &Group, kind: &str) -> Result<Entry> {
+    let table = liberty_table(library, cell, kind)?;
+    let table_name = format!("{kind} of {}", cell.name);
+    let (slews, loads) = (&table.slews_ns, &table.loads_pf);
+    check_table(&table_name, TableKind::Delay, slews, loads, &table.values)?;
     let (slew_position, load_position) = (chosen_position(slews.len()), chosen_position(loads.len()));
-    let value_ns = rows[slew_position][load_position];
+    let value_ns = table.values[slew_position][load_position];
     if value_ns <= 0.0 {
         bail!("{table_name} holds {value_ns} ns at slew index {slew_position} and load index {load_position}, but a specify delay must be positive");
     }
@@ -92,12 +61,7 @@ fn entry(timing: &Group, kind: &str, cell: &str) -> Result<Entry> {
 
 fn cell_model(library: &Group, name: &str) -> Result<CellModel> {
     let cell = library.get_cell(name).with_context(|| format!("no cell {name}"))?;
-    let direction = |pin: &&Group| liberty_text(pin, "direction").unwrap_or_default();
-    let inputs: Vec<&Group> = cell.iter_pins().filter(|pin| direction(pin) == "input").collect();
-    let outputs: Vec<&Group> = cell.iter_pins().filter(|pin| direction(pin) == "output").collect();
-    let ([input], [output]) = (inputs.as_slice(), outputs.as_slice()) else {
-        bail!("{name} has {} inputs and {} outputs, not one of each", inputs.len(), outputs.len());
-    };
+    let (input, output) = liberty_pins(cell)?;
 
     let function = liberty_text(output, "function").with_context(|| format!("output {} of {name} has no function", output.name))?;
     let bare: String = function.chars().filter(|c| !c.is_whitespace()).collect();
@@ -109,20 +73,13 @@ fn cell_model(library: &Group, name: &str) -> Result<CellModel> {
         bail!("{name}: function \"{function}\" of {} is neither {1} nor !{1}", output.name, input.name);
     };
 
-    let timings: Vec<&Group> = output
-        .iter_subgroups_of_type("timing")
-        .filter(|timing| liberty_text(timing, "related_pin").as_deref() == Some(input.name.as_str()))
-        .collect();
-    let [timing] = timings.as_slice() else {
-        bail!("{name} has {} timing arcs from {} to {}, not one", timings.len(), input.name, output.name);
-    };
     Ok(CellModel {
         name: name.to_string(),
         input: input.name.clone(),
         output: output.name.clone(),
         inverting,
-        rise: entry(timing, "cell_rise", name)?,
-        fall: entry(timing, "cell_fall", name)?,
+        rise: entry(library, cell, "cell_rise")?,
+        fall: entry(library, cell, "cell_fall")?,
     })
 }
 

@@ -1,4 +1,6 @@
-use hfo::energy_check::{check, compare, figure, judge, read_bench, read_liberty, read_tables, report, BenchPoint, Bench, CellTables, Library, Table};
+use hfo::char::reduce::Tables;
+use hfo::energy_check::{check, compare, figure, judge, read_bench, read_liberty, read_tables, report, BenchPoint, Bench, Library, Outcome};
+use hfo::formats::LookupTable;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -28,8 +30,8 @@ fn missed_edges(message: &str) -> Vec<String> {
     message.lines().skip(1).map(|line| line.trim().split(':').next().unwrap().to_string()).collect()
 }
 
-fn flat(value_fj: f64) -> Table {
-    Table::new(vec![0.01, 0.1], vec![0.1, 1.0], vec![vec![value_fj / 1000.0; 2]; 2]).unwrap()
+fn flat(value_fj: f64) -> LookupTable {
+    LookupTable::new("flat", vec![0.01, 0.1], vec![0.1, 1.0], vec![vec![value_fj / 1000.0; 2]; 2]).unwrap()
 }
 
 fn point(rise_fj: f64, fall_fj: f64) -> BenchPoint {
@@ -37,8 +39,8 @@ fn point(rise_fj: f64, fall_fj: f64) -> BenchPoint {
 }
 
 fn passes(bench: &BenchPoint, rise_fj: f64, fall_fj: f64) -> bool {
-    let tables = CellTables { cell: bench.cell.clone(), rise: flat(rise_fj), fall: flat(fall_fj) };
-    compare(bench, &tables).unwrap().passes()
+    let outcome: Outcome = compare(bench, &flat(rise_fj), &flat(fall_fj)).unwrap();
+    outcome.rise.agrees() && outcome.fall.agrees() && outcome.separated()
 }
 
 #[test]
@@ -119,8 +121,7 @@ fn edges_too_alike_fail_whichever_is_larger() {
     assert!(passes(&point(23.9, 30.0), 23.9, 30.0));
     assert!(!passes(&point(30.0, 24.1), 30.0, 24.1));
     assert!(!passes(&point(24.1, 30.0), 24.1, 30.0));
-    let tables = CellTables { cell: "hfo_inv_3".into(), rise: flat(30.0), fall: flat(24.1) };
-    let message = judge(&[compare(&point(30.0, 24.1), &tables).unwrap()]).unwrap_err().to_string();
+    let message = judge(&[compare(&point(30.0, 24.1), &flat(30.0), &flat(24.1)).unwrap()]).unwrap_err().to_string();
     assert!(message.contains("so a swap could pass"), "{message}");
 }
 
@@ -143,9 +144,16 @@ fn missing_or_garbled_bench_fails() {
 
 #[test]
 fn missing_or_garbled_liberty_fails() {
-    for liberty in ["no_such.lib", "truncated.lib", "garbled_values.lib", "missing_cell.lib", "femtofarad.lib"] {
-        let error = read_liberty(&case(liberty), &cells()).unwrap_err();
-        println!("{liberty}: {error:#}");
+    let cases = [
+        ("no_such.lib", "cannot read the Liberty"),
+        ("truncated.lib", "is not a Liberty file"),
+        ("garbled_values.lib", "rise_power of hfo_invhs_4 holds \"0.O113681, 0.0113698\", not a row of numbers"),
+        ("missing_cell.lib", "holds 0 cells hfo_buf_6, not one"),
+        ("femtofarad.lib", "the units must be 1ns, 1V and (1,pf)"),
+    ];
+    for (liberty, words) in cases {
+        let error = format!("{:#}", read_liberty(&case(liberty), &cells()).unwrap_err());
+        assert!(error.contains(words) && error.contains(liberty), "{liberty}: {error}");
     }
 }
 
@@ -175,8 +183,68 @@ fn missing_or_garbled_tables_fail() {
 }
 
 #[test]
+fn the_table_cases_are_whole_characteriser_tables() {
+    let plan = hfo::plan::Plan::load(Path::new("cells/plan.toml")).unwrap();
+    let corner = hfo::char::corner("typ_1p20V_25C").unwrap();
+    for cell in plan.drawn() {
+        let path = case("char/typ_1p20V_25C").join(&cell.name).join("tables.json");
+        let tables: Tables = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+        tables.check(&path, &cell.name, corner, &hfo::char::parse_function(&cell.function).unwrap()).unwrap();
+    }
+}
+
+#[test]
+fn tables_short_of_a_field_fail() {
+    let folder = tempfile::tempdir().unwrap();
+    for cell in cells() {
+        let text = std::fs::read_to_string(case("char/typ_1p20V_25C").join(&cell).join("tables.json")).unwrap();
+        let mut tables: serde_json::Value = serde_json::from_str(&text).unwrap();
+        if cell == "hfo_buf_6" {
+            tables.as_object_mut().unwrap().remove("cell_rise_ns");
+        }
+        std::fs::create_dir_all(folder.path().join(&cell)).unwrap();
+        std::fs::write(folder.path().join(&cell).join("tables.json"), tables.to_string()).unwrap();
+    }
+    let error = format!("{:#}", read_tables(folder.path(), &cells()).unwrap_err());
+    assert!(error.contains("hfo_buf_6/tables.json is not a characteriser's tables file") && error.contains("cell_rise_ns"), "{error}");
+}
+
+/// A copy of the ramp Liberty with one change, read for the drawn cells.
+fn changed_liberty(from: &str, to: &str) -> anyhow::Result<Library> {
+    let text = std::fs::read_to_string(case("ramp.lib")).unwrap();
+    assert!(text.contains(from), "{from}");
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("changed.lib");
+    std::fs::write(&path, text.replacen(from, to, 1)).unwrap();
+    read_liberty(&path, &cells())
+}
+
+#[test]
+fn liberty_tables_of_the_wrong_shape_fail() {
+    let cases = [
+        ("power_lut_template (energy_2x2)", "power_lut_template (energy_3x3)", "names the template \"energy_2x2\", which the library lacks"),
+        ("variable_2 : total_output_net_capacitance;", "variable_2 : input_transition_time;", "not input slew and load"),
+        ("index_2 (\"0.4, 0.5\");\n          values", "index_2 (\"0.4\");\n          values", "is not a table of 2 by 1 values"),
+        ("index_1 (\"0.0186, 0.0966\");\n          index_2", "index_1 (\"0.0966, 0.0186\");\n          index_2", "the slew index of rise_power of hfo_inv_3 is not increasing"),
+        ("related_pin : \"A\";", "related_pin : \"B\";", "hfo_inv_3 has 0 internal_power groups from A to Y, not one"),
+        ("direction : \"input\";", "direction : \"output\";", "hfo_inv_3 has 0 inputs and 2 outputs, not one of each"),
+        ("cell (hfo_buf_6)", "cell (hfo_inv_3)", "holds 2 cells hfo_inv_3, not one"),
+        ("nom_voltage : 1.2;", "nom_voltage : \"1.2 V\";", "gives no nom_voltage as a number"),
+        ("time_unit : \"1ns\";", "time_unit : \"1ps\";", "the units must be 1ns, 1V and (1,pf)"),
+    ];
+    for (from, to, words) in cases {
+        let error = format!("{:#}", changed_liberty(from, to).unwrap_err());
+        assert!(error.contains(words) && error.contains("changed.lib"), "{to}: {error}");
+    }
+
+    // a table may leave its index to its template
+    let library = changed_liberty("          index_1 (\"0.0186, 0.0966\");\n", "").unwrap();
+    assert_eq!(library.rise["hfo_inv_3"].slews_ns, [1.0, 2.0]);
+}
+
+#[test]
 fn interpolation_is_bilinear_and_never_extrapolates() {
-    let table = Table::new(vec![1.0, 2.0, 4.0], vec![10.0, 20.0], vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![7.0, 8.0]]).unwrap();
+    let table = LookupTable::new("ramp", vec![1.0, 2.0, 4.0], vec![10.0, 20.0], vec![vec![1.0, 2.0], vec![3.0, 4.0], vec![7.0, 8.0]]).unwrap();
     assert_eq!(table.at(1.0, 10.0).unwrap(), 1.0);
     assert_eq!(table.at(4.0, 20.0).unwrap(), 8.0);
     assert!((table.at(1.5, 15.0).unwrap() - 2.5).abs() < 1e-12);
@@ -185,15 +253,15 @@ fn interpolation_is_bilinear_and_never_extrapolates() {
         assert!(table.at(slew, load).is_err(), "{slew} {load}");
     }
 
-    assert!(Table::new(vec![1.0], vec![10.0, 20.0], vec![vec![1.0, 2.0]]).is_err());
-    assert!(Table::new(vec![2.0, 1.0], vec![10.0, 20.0], vec![vec![1.0, 2.0]; 2]).is_err());
-    assert!(Table::new(vec![1.0, 2.0], vec![10.0, 20.0], vec![vec![1.0, 2.0], vec![3.0]]).is_err());
-    assert!(Table::new(vec![1.0, 2.0], vec![10.0, 20.0], vec![vec![1.0, f64::NAN]; 2]).is_err());
+    assert!(LookupTable::new("short", vec![1.0], vec![10.0, 20.0], vec![vec![1.0, 2.0]]).is_err());
+    assert!(LookupTable::new("falling", vec![2.0, 1.0], vec![10.0, 20.0], vec![vec![1.0, 2.0]; 2]).is_err());
+    assert!(LookupTable::new("ragged", vec![1.0, 2.0], vec![10.0, 20.0], vec![vec![1.0, 2.0], vec![3.0]]).is_err());
+    assert!(LookupTable::new("nan", vec![1.0, 2.0], vec![10.0, 20.0], vec![vec![1.0, f64::NAN]; 2]).is_err());
 }
 
 #[test]
 fn another_supply_voltage_fails() {
-    let library = Library { source: "slow.lib".into(), vdd: 1.08, cells: Vec::new() };
+    let library = Library { source: "slow.lib".into(), vdd: 1.08, rise: Default::default(), fall: Default::default() };
     let message = check(&bench(), &library).unwrap_err().to_string();
     assert!(message.contains("1.08 V"), "{message}");
 }
@@ -204,11 +272,11 @@ fn the_kit_liberty_reads() {
     let path = Path::new(&root).join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
     let library = read_liberty(&path, &["sg13g2_inv_1".to_string(), "sg13g2_buf_1".to_string()]).unwrap();
     assert_eq!(library.vdd, 1.2);
-    let inverter = &library.cells[0].rise;
+    let inverter = &library.rise["sg13g2_inv_1"];
     assert_eq!(inverter.slews_ns.len(), 7);
     assert_eq!(inverter.loads_pf, [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]);
-    assert_eq!(inverter.values_pj[0][0], 0.00151837);
-    assert_eq!(library.cells[0].fall.values_pj[6][6], 0.00298854);
+    assert_eq!(inverter.values[0][0], 0.00151837);
+    assert_eq!(library.fall["sg13g2_inv_1"].values[6][6], 0.00298854);
 }
 
 fn hfo(args: &[&str]) -> std::process::Output {
