@@ -1,5 +1,4 @@
-//! Reading and writing the kit's file formats: messages in words for gds21 and lef21, whose own
-//! Display prints a debug structure, the LEF statements lef21 cannot read, and Liberty.
+//! Readers and writers of the kit's GDS, LEF and Liberty files.
 
 use crate::char::reduce::{check_index, check_table, TableKind};
 use anyhow::{anyhow, bail, Context, Error, Result};
@@ -294,8 +293,8 @@ pub struct LookupTable {
 }
 
 impl LookupTable {
-    /// Any table that interpolates: two or more rising index entries and a finite value for each
-    /// pair; `name` labels the messages.
+    /// Refuses an index of fewer than two rising entries and a value that is not finite. The name
+    /// labels the messages.
     pub fn new(name: &str, slews_ns: Vec<f64>, loads_pf: Vec<f64>, values: Vec<Vec<f64>>) -> Result<LookupTable> {
         check_index(&format!("the slew index of {name}"), &slews_ns)?;
         check_index(&format!("the load index of {name}"), &loads_pf)?;
