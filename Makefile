@@ -191,7 +191,7 @@ endef
 # drawn cells, committed under doc/reports
 summaries: cells $(TABLES) build/energy_check/run.log $(TYPICAL_LIBERTY)
 	@mkdir -p build/summaries
-	$(call SUMMARY,energy,hfo energy-check,$(HFO) energy-check --bench build/energy_check/run.log --lib $(TYPICAL_LIBERTY))
+	$(call SUMMARY,energy,hfo energy-check,$(HFO) energy-check --bench build/energy_check/run.log --liberty $(TYPICAL_LIBERTY))
 	$(call SUMMARY,char,hfo char summary,$(HFO) char summary)
 	$(call SUMMARY,cells,hfo report,$(HFO) report)
 	$(call SUMMARY,pins,hfo pins,for cell in $(CELLS); do $(HFO) pins $$cell || exit 1; done)
@@ -217,7 +217,7 @@ build/energy_check/run.log: benches/energy_check.sp benches/spice_run.py $(ENERG
 	$(PY) benches/spice_run.py --deck $< --corner $(TYPICAL) --out $(@D) $(ENERGY_NETLISTS)
 
 energy-check: build/energy_check/run.log $(TYPICAL_LIBERTY) $(HFO)
-	$(HFO) energy-check --bench $< --lib $(TYPICAL_LIBERTY)
+	$(HFO) energy-check --bench $< --liberty $(TYPICAL_LIBERTY)
 
 # the kit neighbours of the inbetween bench, which tests/test_inbetween.py runs against our Liberty
 INBETWEEN_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,sg13g2_inv_2 sg13g2_inv_4 sg13g2_buf_4 sg13g2_buf_8))

@@ -10,11 +10,19 @@ use std::path::{Path, PathBuf};
 /// for hfo_inv_3), so a share of the larger edge would let a factor of 2 on the small one pass.
 pub const TOLERANCE: f64 = 0.10;
 
-const USAGE: &str = "usage: hfo energy-check [--bench FILE] [--lib FILE | --tables DIR] [--plan FILE]
+const USAGE: &str = "usage: hfo energy-check [--bench FILE] [--liberty FILE | --tables DIR] [--plan FILE]
   --bench: the bench's log (build/energy_check/run.log)
-  --lib: the typical Liberty (build/lib/hfo_stdcell_typ_1p20V_25C.lib)
+  --liberty: the typical Liberty (build/lib/hfo_stdcell_typ_1p20V_25C.lib)
   --tables: a folder of CELL/tables.json instead of the Liberty (build/char/typ_1p20V_25C)
   --plan: the drawn cells to check (cells/plan.toml)";
+
+const COMMAND: crate::cli::Command = crate::cli::Command {
+    name: "energy-check",
+    usage: USAGE,
+    values: &["--bench", "--liberty", "--tables", "--plan"],
+    switches: &[],
+    words: 0..=0,
+};
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct BenchPoint {
@@ -593,28 +601,17 @@ pub fn judge(outcomes: &[Outcome]) -> Result<()> {
 }
 
 pub fn run(args: &[String]) -> Result<()> {
-    let mut bench = PathBuf::from("build/energy_check/run.log");
-    let mut liberty = None;
-    let mut tables = None;
-    let mut plan = PathBuf::from("cells/plan.toml");
-    let mut words = args.iter();
-    while let Some(flag) = words.next() {
-        let value = words.next().map(PathBuf::from).with_context(|| format!("{flag} needs a value\n{USAGE}"))?;
-        match flag.as_str() {
-            "--bench" => bench = value,
-            "--lib" => liberty = Some(value),
-            "--tables" => tables = Some(value),
-            "--plan" => plan = value,
-            _ => bail!("unknown argument {flag}\n{USAGE}"),
-        }
-    }
+    let arguments = COMMAND.parse(args)?;
+    let build = Path::new(crate::paths::BUILD);
+    let plan = arguments.path_or("--plan", crate::paths::PLAN);
+    let bench = arguments.path_or("--bench", crate::paths::energy_bench(build));
     let cells: Vec<String> = crate::plan::Plan::load(&plan)?.drawn().map(|cell| cell.name.clone()).collect();
     let bench = read_bench(&bench, &cells)?;
-    let library = match (liberty, tables) {
-        (Some(_), Some(_)) => bail!("give --lib or --tables, not both\n{USAGE}"),
+    let library = match (arguments.path("--liberty"), arguments.path("--tables")) {
+        (Some(_), Some(_)) => bail!("give --liberty or --tables, not both\n{USAGE}"),
         (None, Some(folder)) => read_tables(&folder, &cells)?,
         (Some(path), None) => read_liberty(&path, &cells)?,
-        (None, None) => read_liberty(Path::new("build/lib/hfo_stdcell_typ_1p20V_25C.lib"), &cells)?,
+        (None, None) => read_liberty(&crate::paths::liberty(build, crate::char::TYPICAL_CORNER), &cells)?,
     };
     let outcomes = check(&bench, &library)?;
     println!("{}", report(&outcomes));

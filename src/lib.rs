@@ -1,5 +1,6 @@
 pub mod cdl;
 pub mod char;
+pub mod cli;
 pub mod decode;
 pub mod draw;
 pub mod energy_check;
@@ -10,6 +11,7 @@ pub mod liberty;
 pub mod measure;
 pub mod model;
 pub mod outputs;
+pub mod paths;
 pub mod pins;
 pub mod plan;
 pub mod report;

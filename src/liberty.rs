@@ -1,34 +1,30 @@
 //! The Liberty library of one corner, from the characterisation tables of the drawn cells.
 
 use crate::char::reduce::same;
+use crate::cli::Command;
+use crate::paths;
 use crate::plan::{Plan, PlannedCell};
 use crate::tech::Template;
 use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: hfo liberty CORNER [--build DIR] [--plan FILE] [--template FILE]
+const COMMAND: Command = Command {
+    name: "liberty",
+    usage: "usage: hfo liberty CORNER [--build DIR] [--plan FILE] [--template FILE]
   CORNER: one that hfo corners lists; reads BUILD/char/CORNER/CELL/tables.json and BUILD/reports/CELL.toml
   of every drawn cell and the kit drives of the template (build/tech/sg13g2_template.toml), and writes
-  BUILD/lib/hfo_stdcell_CORNER.lib";
+  BUILD/lib/hfo_stdcell_CORNER.lib",
+    values: &["--build", "--plan", "--template"],
+    switches: &[],
+    words: 1..=1,
+};
 
 pub use crate::char::reduce::{InputCapacitance, Leakage, Tables};
 pub use crate::char::{corner, corners, Corner, Function};
 
 /// Every corner is of the one process the kit's Liberty calls 1.
 const NOMINAL_PROCESS: f64 = 1.0;
-
-pub fn library_name(corner: &Corner) -> String {
-    format!("hfo_stdcell_{}", corner.name)
-}
-
-pub fn library_path(build: &Path, corner: &Corner) -> PathBuf {
-    build.join("lib").join(format!("{}.lib", library_name(corner)))
-}
-
-pub fn tables_path(build: &Path, corner: &Corner, cell: &str) -> PathBuf {
-    build.join("char").join(&corner.name).join(cell).join("tables.json")
-}
 
 impl Function {
     /// The output's function in Liberty syntax.
@@ -182,7 +178,7 @@ pub fn library_text(corner: &Corner, cells: &[LibraryCell]) -> Result<String> {
         );
     }
 
-    let name = library_name(corner);
+    let name = paths::library_name(&corner.name);
     let mut text = String::new();
     writeln!(text, "/* written by hfo liberty {} */", corner.name).unwrap();
     writeln!(text, "library ({name}) {{").unwrap();
@@ -247,12 +243,12 @@ pub fn run(build: &Path, plan_path: &Path, template_path: &Path, corner: &Corner
     let mut cells = Vec::new();
     for planned in plan.drawn() {
         let function = crate::char::parse_function(&planned.function).with_context(|| format!("{} in {}", planned.name, plan_path.display()))?;
-        let source = tables_path(build, corner, &planned.name);
+        let source = paths::tables(build, &corner.name, &planned.name);
         let tables = Tables::load(&source, &planned.name, corner, &function)?;
         if planned.is_plain() {
             check_between_neighbours(planned, tables.max_capacitance_pf, &template).with_context(|| format!("in {}", source.display()))?;
         }
-        let report = crate::report::load(&build.join("reports").join(format!("{}.toml", planned.name)), &planned.name)?;
+        let report = crate::report::load(&paths::report(build, &planned.name), &planned.name)?;
         cells.push(LibraryCell {
             name: planned.name.clone(),
             footprint: planned.footprint(&template)?,
@@ -266,30 +262,17 @@ pub fn run(build: &Path, plan_path: &Path, template_path: &Path, corner: &Corner
         bail!("{} marks no cell drawn", plan_path.display());
     }
     let text = library_text(corner, &cells)?;
-    let path = library_path(build, corner);
+    let path = paths::liberty(build, &corner.name);
     crate::writer::write_text(&path, &text)?;
     Ok((path, cells.len()))
 }
 
 pub fn command(args: &[String]) -> Result<()> {
-    let mut build = PathBuf::from("build");
-    let mut plan = PathBuf::from("cells/plan.toml");
-    let mut template = PathBuf::from("build/tech/sg13g2_template.toml");
-    let mut corners = Vec::new();
-    let mut words = args.iter();
-    while let Some(word) = words.next() {
-        let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value\n{USAGE}"));
-        match word.as_str() {
-            "--build" => build = PathBuf::from(value()?),
-            "--plan" => plan = PathBuf::from(value()?),
-            "--template" => template = PathBuf::from(value()?),
-            w if w.starts_with("--") => bail!("unknown option {w}\n{USAGE}"),
-            _ => corners.push(word.clone()),
-        }
-    }
-    let [name] = corners.as_slice() else {
-        bail!("name exactly one corner\n{USAGE}");
-    };
+    let arguments = COMMAND.parse(args)?;
+    let build = arguments.path_or("--build", paths::BUILD);
+    let plan = arguments.path_or("--plan", paths::PLAN);
+    let template = arguments.path("--template").unwrap_or_else(paths::default_template);
+    let name = &arguments.words[0];
     let (path, count) = run(&build, &plan, &template, corner(name)?)?;
     println!("{}: {count} cells at {name}", path.display());
     Ok(())

@@ -1,6 +1,8 @@
 use anyhow::{bail, Context, Result};
+use hfo::cli::{Arguments, Command};
 use hfo::decode::{decode, Solution};
 use hfo::model::{emit, ModelMeta};
+use hfo::paths;
 use hfo::plan::Plan;
 use hfo::report::CellReport;
 use hfo::tech::Template;
@@ -8,173 +10,113 @@ use std::path::{Path, PathBuf};
 
 const USAGE: &str = "usage: hfo help | hfo template [options] | hfo model CELL | hfo draw CELL | hfo enumerate CELL [--solution FILE] | hfo pins CELL | hfo cells | hfo corners [--limits FILE] | hfo report | hfo outputs [--kit-gds FILE] [--kit-cdl FILE] | hfo char STEP CELL [CORNER] | hfo liberty CORNER | hfo verilog [--check] | hfo energy-check
   options: --template FILE (build/tech/sg13g2_template.toml), --plan FILE (cells/plan.toml), --build DIR (build),
-  --solution FILE (enumerate: the answer to compare, build/solutions/CELL.json)";
+  --solution FILE (enumerate: the answer to compare, build/solutions/CELL.json)
+  template: --pdk-root DIR --kit NAME --plan FILE --out FILE --report FILE, and --lef --gds --layer-properties
+  --rules --tracks --liberty, each a FILE in place of the kit's own";
 
-struct Common {
-    template: PathBuf,
-    plan: PathBuf,
-    build: PathBuf,
-    solution: Option<PathBuf>,
-    rest: Vec<String>,
+// subcommands
+const TEMPLATE: Command = Command {
+    name: "template",
+    usage: USAGE,
+    values: &["--pdk-root", "--kit", "--plan", "--out", "--report", "--lef", "--gds", "--layer-properties", "--rules", "--tracks", "--liberty"],
+    switches: &[],
+    words: 0..=0,
+};
+const MODEL: Command = Command { name: "model", usage: USAGE, values: &["--template", "--plan", "--build"], switches: &[], words: 1..=1 };
+const DRAW: Command = Command { name: "draw", usage: USAGE, values: &["--template", "--plan", "--build"], switches: &[], words: 1..=1 };
+const ENUMERATE: Command = Command { name: "enumerate", usage: USAGE, values: &["--template", "--build", "--solution"], switches: &[], words: 1..=1 };
+const PINS: Command = Command { name: "pins", usage: USAGE, values: &["--template", "--build"], switches: &[], words: 1..=1 };
+const CELLS: Command = Command { name: "cells", usage: USAGE, values: &["--plan"], switches: &[], words: 0..=0 };
+const CORNERS: Command = Command { name: "corners", usage: USAGE, values: &["--limits"], switches: &[], words: 0..=0 };
+const REPORT: Command = Command { name: "report", usage: USAGE, values: &["--plan", "--build"], switches: &[], words: 0..=0 };
+const OUTPUTS: Command = Command {
+    name: "outputs",
+    usage: USAGE,
+    values: &["--template", "--plan", "--build", "--kit-gds", "--kit-cdl"],
+    switches: &[],
+    words: 0..=0,
+};
+const CHAR: Command = Command { name: "char", usage: CHAR_USAGE, values: &["--template", "--plan", "--build"], switches: &[], words: 1..=3 };
+const CHAR_USAGE: &str = "usage: hfo char limit-deck CELL | limit CELL | deck CELL CORNER | reduce CELL CORNER | summary";
+
+// shared options
+fn build(arguments: &Arguments) -> PathBuf {
+    arguments.path_or("--build", paths::BUILD)
 }
 
-fn common(args: &[String]) -> Result<Common> {
-    let mut c = Common {
-        template: PathBuf::from("build/tech/sg13g2_template.toml"),
-        plan: PathBuf::from("cells/plan.toml"),
-        build: PathBuf::from("build"),
-        solution: None,
-        rest: Vec::new(),
-    };
-    let mut words = args.iter();
-    while let Some(word) = words.next() {
-        let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value"));
-        match word.as_str() {
-            "--template" => c.template = PathBuf::from(value()?),
-            "--plan" => c.plan = PathBuf::from(value()?),
-            "--build" => c.build = PathBuf::from(value()?),
-            "--solution" => c.solution = Some(PathBuf::from(value()?)),
-            w if w.starts_with("--") => bail!("unknown option {w}\n{USAGE}"),
-            _ => c.rest.push(word.clone()),
-        }
-    }
-    Ok(c)
+fn plan(arguments: &Arguments) -> PathBuf {
+    arguments.path_or("--plan", paths::PLAN)
 }
 
-struct TemplateOptions {
-    pdk_root: Option<PathBuf>,
-    kit: String,
-    plan: PathBuf,
-    out: PathBuf,
-    report: PathBuf,
-    lef: Option<PathBuf>,
-    gds: Option<PathBuf>,
-    lyp: Option<PathBuf>,
-    rules: Option<PathBuf>,
-    tracks: Option<PathBuf>,
-    liberty: Option<PathBuf>,
-}
-
-fn template_options(args: &[String]) -> Result<TemplateOptions> {
-    let mut options = TemplateOptions {
-        pdk_root: std::env::var_os("PDK_ROOT").map(PathBuf::from),
-        kit: "ihp-sg13g2".to_string(),
-        plan: PathBuf::from("cells/plan.toml"),
-        out: PathBuf::from("build/tech/sg13g2_template.toml"),
-        report: PathBuf::from("build/template/report.txt"),
-        lef: None,
-        gds: None,
-        lyp: None,
-        rules: None,
-        tracks: None,
-        liberty: None,
-    };
-    let mut words = args.iter();
-    while let Some(flag) = words.next() {
-        let value = match words.next() {
-            Some(value) if !value.starts_with("--") => value.clone(),
-            _ => bail!("{flag} needs a value"),
-        };
-        match flag.as_str() {
-            "--pdk-root" => options.pdk_root = Some(value.into()),
-            "--kit" => options.kit = value,
-            "--plan" => options.plan = value.into(),
-            "--out" => options.out = value.into(),
-            "--report" => options.report = value.into(),
-            "--lef" => options.lef = Some(value.into()),
-            "--gds" => options.gds = Some(value.into()),
-            "--lyp" => options.lyp = Some(value.into()),
-            "--rules" => options.rules = Some(value.into()),
-            "--tracks" => options.tracks = Some(value.into()),
-            "--liberty" => options.liberty = Some(value.into()),
-            _ => bail!(
-                "unknown argument {flag}; hfo template takes --pdk-root --kit --plan --out --report \
-                 --lef --gds --lyp --rules --tracks --liberty, each with a value"
-            ),
-        }
-    }
-    Ok(options)
+fn template_file(arguments: &Arguments) -> PathBuf {
+    arguments.path("--template").unwrap_or_else(paths::default_template)
 }
 
 /// The kit's own files, each replaced by the one given on the command line if any.
-fn kit_files(options: &TemplateOptions) -> Result<hfo::template::KitFiles> {
-    let mut files = match (
-        &options.lef,
-        &options.gds,
-        &options.lyp,
-        &options.rules,
-        &options.tracks,
-        &options.liberty,
-    ) {
-        (Some(lef), Some(gds), Some(lyp), Some(rules), Some(tracks), Some(liberty)) => hfo::template::KitFiles {
-            lef: lef.clone(),
-            gds: gds.clone(),
-            lyp: lyp.clone(),
-            rules: rules.clone(),
-            tracks: tracks.clone(),
-            liberty: liberty.clone(),
-        },
-        _ => {
-            let pdk_root = options
-                .pdk_root
-                .as_ref()
-                .ok_or_else(|| anyhow::anyhow!("PDK_ROOT is not set; set it or give --pdk-root"))?;
-            hfo::template::KitFiles::for_kit(pdk_root, &options.kit)?
+fn kit_files(arguments: &Arguments, kit: &str) -> Result<hfo::template::KitFiles> {
+    let given = |option| arguments.path(option);
+    let mut files = match (given("--lef"), given("--gds"), given("--layer-properties"), given("--rules"), given("--tracks"), given("--liberty")) {
+        (Some(lef), Some(gds), Some(lyp), Some(rules), Some(tracks), Some(liberty)) => {
+            return Ok(hfo::template::KitFiles { lef, gds, lyp, rules, tracks, liberty });
         }
+        _ => hfo::template::KitFiles::for_kit(&pdk_root(arguments, "--pdk-root")?, kit)?,
     };
     let overrides = [
-        (&options.lef, &mut files.lef),
-        (&options.gds, &mut files.gds),
-        (&options.lyp, &mut files.lyp),
-        (&options.rules, &mut files.rules),
-        (&options.tracks, &mut files.tracks),
-        (&options.liberty, &mut files.liberty),
+        ("--lef", &mut files.lef),
+        ("--gds", &mut files.gds),
+        ("--layer-properties", &mut files.lyp),
+        ("--rules", &mut files.rules),
+        ("--tracks", &mut files.tracks),
+        ("--liberty", &mut files.liberty),
     ];
-    for (given, path) in overrides {
-        if let Some(given) = given {
-            *path = given.clone();
+    for (option, path) in overrides {
+        if let Some(given) = given(option) {
+            *path = given;
         }
     }
     Ok(files)
 }
 
-fn template(args: &[String]) -> Result<()> {
-    let options = template_options(args)?;
-    let files = kit_files(&options)?;
-    let plan = Plan::load(&options.plan)?;
-    hfo::template::run(&files, &options.kit, &plan, &options.out, &options.report)
-}
-
-fn one_cell(c: &Common) -> Result<String> {
-    match c.rest.as_slice() {
-        [cell] => Ok(cell.clone()),
-        _ => bail!("name exactly one cell\n{USAGE}"),
+fn pdk_root(arguments: &Arguments, instead: &str) -> Result<PathBuf> {
+    match arguments.path("--pdk-root") {
+        Some(path) => Ok(path),
+        None => std::env::var_os("PDK_ROOT").map(PathBuf::from).with_context(|| format!("PDK_ROOT is not set; set it or give {instead}")),
     }
 }
 
+fn template(args: &[String]) -> Result<()> {
+    let arguments = TEMPLATE.parse(args)?;
+    let kit = arguments.value("--kit").unwrap_or(hfo::template::DEFAULT_KIT);
+    let files = kit_files(&arguments, kit)?;
+    let plan = Plan::load(&plan(&arguments))?;
+    let default = Path::new(paths::BUILD);
+    let out = arguments.path("--out").unwrap_or_else(|| paths::template(default));
+    let report = arguments.path("--report").unwrap_or_else(|| paths::template_report(default));
+    hfo::template::run(&files, kit, &plan, &out, &report)
+}
+
 /// A cell must be planned, drawn and not replaced by a kit cell.
-fn planned_cell(c: &Common, template: &Template, cell: &str) -> Result<()> {
-    let plan = Plan::load(&c.plan)?;
+fn planned_cell(plan_path: &Path, template: &Template, cell: &str) -> Result<()> {
+    let plan = Plan::load(plan_path)?;
     if let Some(r) = template.replaced.iter().find(|r| r.planned == cell) {
         bail!("{cell} is replaced by the kit's {}", r.kit);
     }
     match plan.cell.iter().find(|p| p.name == cell) {
         Some(p) if p.drawn => Ok(()),
         Some(_) => bail!("{cell} is planned but not drawn yet"),
-        None => bail!("{cell} is not in {}", c.plan.display()),
+        None => bail!("{cell} is not in {}", plan_path.display()),
     }
 }
 
 fn model(args: &[String]) -> Result<()> {
-    let c = common(args)?;
-    let cell = one_cell(&c)?;
-    let template = Template::load(&c.template)?;
-    planned_cell(&c, &template, &cell)?;
-    let subckt = hfo::cdl::load_cell(&Path::new("cells").join(format!("{cell}.cdl")), &cell)?;
+    let arguments = MODEL.parse(args)?;
+    let (cell, build) = (&arguments.words[0], build(&arguments));
+    let template = Template::load(&template_file(&arguments))?;
+    planned_cell(&plan(&arguments), &template, cell)?;
+    let subckt = hfo::cdl::load_cell(&paths::schematic(cell), cell)?;
     let emitted = emit(&template, &subckt)?;
-    let folder = c.build.join("models");
-    hfo::writer::write_text(&folder.join(format!("{cell}.meta.json")), &serde_json::to_string_pretty(&emitted.meta)?)?;
-    hfo::writer::write_text(&folder.join(format!("{cell}.txt")), &emitted.text)?;
+    hfo::writer::write_text(&paths::model_meta(&build, cell), &serde_json::to_string_pretty(&emitted.meta)?)?;
+    hfo::writer::write_text(&paths::model(&build, cell), &emitted.text)?;
     let stages: Vec<String> = emitted
         .meta
         .frame
@@ -193,7 +135,7 @@ fn model(args: &[String]) -> Result<()> {
     Ok(())
 }
 
-/// The answer must come from the model being drawn: same file contents, same variables.
+/// The answer must come from the model being drawn, with the same file contents and variables.
 fn check_answer_model(model_path: &Path, solution: &Solution, solution_path: &Path) -> Result<()> {
     use sha2::{Digest, Sha256};
     let bytes = std::fs::read(model_path).with_context(|| format!("cannot read the model {}", model_path.display()))?;
@@ -211,27 +153,27 @@ fn check_answer_model(model_path: &Path, solution: &Solution, solution_path: &Pa
 }
 
 fn draw(args: &[String]) -> Result<()> {
-    let c = common(args)?;
-    let cell = one_cell(&c)?;
-    let template = Template::load(&c.template)?;
-    planned_cell(&c, &template, &cell)?;
-    let meta_path = c.build.join("models").join(format!("{cell}.meta.json"));
+    let arguments = DRAW.parse(args)?;
+    let (cell, build) = (&arguments.words[0], build(&arguments));
+    let template = Template::load(&template_file(&arguments))?;
+    planned_cell(&plan(&arguments), &template, cell)?;
+    let meta_path = paths::model_meta(&build, cell);
     let meta_text = std::fs::read_to_string(&meta_path).with_context(|| format!("cannot read {}", meta_path.display()))?;
     let meta: ModelMeta = serde_json::from_str(&meta_text).with_context(|| format!("{} is not the metadata of a model", meta_path.display()))?;
-    if meta.cell != cell {
+    if &meta.cell != cell {
         bail!("{} describes {}, not {cell}", meta_path.display(), meta.cell);
     }
-    let solution_path = c.build.join("solutions").join(format!("{cell}.json"));
+    let solution_path = paths::solution(&build, cell);
     let solution = Solution::load(&solution_path)?;
-    check_answer_model(&c.build.join("models").join(format!("{cell}.txt")), &solution, &solution_path)?;
+    check_answer_model(&paths::model(&build, cell), &solution, &solution_path)?;
     let placement = decode(&meta, &solution)?;
     let layout = hfo::draw::layout(&template, &meta, &placement)?;
-    hfo::writer::gds::write(&template, &layout, &c.build.join("gds").join(format!("{cell}.gds")))?;
+    hfo::writer::gds::write(&template, &layout, &paths::gds(&build, cell))?;
 
-    let subckt = hfo::cdl::load_cell(&Path::new("cells").join(format!("{cell}.cdl")), &cell)?;
+    let subckt = hfo::cdl::load_cell(&paths::schematic(cell), cell)?;
     let antenna = hfo::measure::antenna(&layout);
     let lef = hfo::writer::lef::abstract_of(&template, &layout, &subckt.ports, &meta.input, &antenna);
-    hfo::writer::lef::write(&lef, &c.build.join("lef").join(format!("{cell}.lef")))?;
+    hfo::writer::lef::write(&lef, &paths::lef(&build, cell))?;
 
     let (gap, rule) = hfo::measure::poly_gap(&layout, &meta);
     let report = CellReport {
@@ -244,7 +186,7 @@ fn draw(args: &[String]) -> Result<()> {
         gate_area_um2: antenna.gate_area(&meta.input) as f64 / 1e6,
         diffusion_area_um2: antenna.diffusion_area(&meta.output) as f64 / 1e6,
     };
-    hfo::writer::write_text(&c.build.join("reports").join(format!("{cell}.toml")), &toml::to_string(&report)?)?;
+    hfo::writer::write_text(&paths::report(&build, cell), &toml::to_string(&report)?)?;
     println!(
         "{cell}: {} sites (bound {}), {:.4} um2, smallest poly gap {gap} nm held by {}, antenna gate {} um2 on {}, diffusion {} um2 on {}",
         report.width_sites, report.width_bound, report.area_um2, report.poly_gap_rule, report.gate_area_um2, meta.input, report.diffusion_area_um2, meta.output
@@ -253,42 +195,38 @@ fn draw(args: &[String]) -> Result<()> {
 }
 
 fn enumerate(args: &[String]) -> Result<()> {
-    let c = common(args)?;
-    let cell = one_cell(&c)?;
-    let template = Template::load(&c.template)?;
-    let subckt = hfo::cdl::load_cell(&Path::new("cells").join(format!("{cell}.cdl")), &cell)?;
+    let arguments = ENUMERATE.parse(args)?;
+    let cell = &arguments.words[0];
+    let template = Template::load(&template_file(&arguments))?;
+    let subckt = hfo::cdl::load_cell(&paths::schematic(cell), cell)?;
     let outcome = hfo::enumerate::enumerate(&template, &subckt)?;
-    let path = c.solution.clone().unwrap_or_else(|| c.build.join("solutions").join(format!("{cell}.json")));
+    let path = arguments.path("--solution").unwrap_or_else(|| paths::solution(&build(&arguments), cell));
     let solution = Solution::load(&path)?;
-    println!("{}", hfo::enumerate::compare(&outcome, &cell, solution.value("width_sites")?)?);
+    println!("{}", hfo::enumerate::compare(&outcome, cell, solution.value("width_sites")?)?);
     Ok(())
 }
 
 fn pins(args: &[String]) -> Result<()> {
-    let c = common(args)?;
-    let cell = one_cell(&c)?;
-    let template = Template::load(&c.template)?;
-    let subckt = hfo::cdl::load_cell(&Path::new("cells").join(format!("{cell}.cdl")), &cell)?;
-    for line in hfo::pins::check(&template, &c.build.join("lef").join(format!("{cell}.lef")), &cell, &subckt.ports)? {
+    let arguments = PINS.parse(args)?;
+    let cell = &arguments.words[0];
+    let template = Template::load(&template_file(&arguments))?;
+    let subckt = hfo::cdl::load_cell(&paths::schematic(cell), cell)?;
+    for line in hfo::pins::check(&template, &paths::lef(&build(&arguments), cell), cell, &subckt.ports)? {
         println!("{line}");
     }
     Ok(())
 }
 
 fn cells(args: &[String]) -> Result<()> {
-    let c = common(args)?;
-    for cell in Plan::load(&c.plan)?.drawn() {
+    let arguments = CELLS.parse(args)?;
+    for cell in Plan::load(&plan(&arguments))?.drawn() {
         println!("{}", cell.name);
     }
     Ok(())
 }
 
 fn corners(args: &[String]) -> Result<()> {
-    let limits = match args {
-        [] => PathBuf::from(hfo::char::LIMITS),
-        [flag, path] if flag == "--limits" => PathBuf::from(path),
-        _ => bail!("hfo corners takes only --limits FILE ({})", hfo::char::LIMITS),
-    };
+    let limits = CORNERS.parse(args)?.path_or("--limits", hfo::char::LIMITS);
     for corner in hfo::char::load_corners(&limits)? {
         println!("{}", corner.name);
     }
@@ -296,11 +234,12 @@ fn corners(args: &[String]) -> Result<()> {
 }
 
 fn report(args: &[String]) -> Result<()> {
-    let c = common(args)?;
+    let arguments = REPORT.parse(args)?;
+    let build = build(&arguments);
     let mut above = Vec::new();
     println!("{:<14} {:>6} {:>6} {:>9} {:>9} {:>10} {:>10}  rule", "cell", "sites", "bound", "um2", "poly gap", "gate um2", "diff um2");
-    for cell in Plan::load(&c.plan)?.drawn() {
-        let r = hfo::report::load(&c.build.join("reports").join(format!("{}.toml", cell.name)), &cell.name)?;
+    for cell in Plan::load(&plan(&arguments))?.drawn() {
+        let r = hfo::report::load(&paths::report(&build, &cell.name), &cell.name)?;
         println!(
             "{:<14} {:>6} {:>6} {:>9.4} {:>9} {:>10.4} {:>10.4}  {}",
             r.cell, r.width_sites, r.width_bound, r.area_um2, r.smallest_poly_gap_nm, r.gate_area_um2, r.diffusion_area_um2, r.poly_gap_rule
@@ -314,63 +253,49 @@ fn report(args: &[String]) -> Result<()> {
 }
 
 fn outputs(args: &[String]) -> Result<()> {
-    let mut kit_gds = None;
-    let mut kit_cdl = None;
-    let mut rest = Vec::new();
-    let mut words = args.iter();
-    while let Some(word) = words.next() {
-        match word.as_str() {
-            "--kit-gds" => kit_gds = Some(PathBuf::from(words.next().context("--kit-gds needs a value")?)),
-            "--kit-cdl" => kit_cdl = Some(PathBuf::from(words.next().context("--kit-cdl needs a value")?)),
-            _ => rest.push(word.clone()),
-        }
-    }
-    let c = common(&rest)?;
-    if !c.rest.is_empty() {
-        bail!("hfo outputs takes no cell\n{USAGE}");
-    }
-    let stdcell = || -> Result<PathBuf> {
-        let pdk_root = std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set; set it or give --kit-gds and --kit-cdl")?;
-        Ok(PathBuf::from(pdk_root).join("ihp-sg13g2/libs.ref/sg13g2_stdcell"))
+    let arguments = OUTPUTS.parse(args)?;
+    let kit_views = || -> Result<hfo::template::CellViews> {
+        hfo::template::CellViews::for_kit(&pdk_root(&arguments, "--kit-gds and --kit-cdl")?, hfo::template::DEFAULT_KIT)
     };
-    let kit_gds = match kit_gds {
+    let kit_gds = match arguments.path("--kit-gds") {
         Some(path) => path,
-        None => stdcell()?.join("gds/sg13g2_stdcell.gds"),
+        None => kit_views()?.gds,
     };
-    let kit_cdl = match kit_cdl {
+    let kit_cdl = match arguments.path("--kit-cdl") {
         Some(path) => path,
-        None => stdcell()?.join("cdl/sg13g2_stdcell.cdl"),
+        None => kit_views()?.cdl,
     };
-    let template = Template::load(&c.template)?;
-    for line in hfo::outputs::compare(&Plan::load(&c.plan)?, &template, &c.build, &kit_gds, &kit_cdl)? {
+    let template = Template::load(&template_file(&arguments))?;
+    for line in hfo::outputs::compare(&Plan::load(&plan(&arguments))?, &template, &build(&arguments), &kit_gds, &kit_cdl)? {
         println!("{line}");
     }
     Ok(())
 }
 
 fn characterise(args: &[String]) -> Result<()> {
-    let c = common(args)?;
-    let plan = Plan::load(&c.plan)?;
-    match c.rest.iter().map(String::as_str).collect::<Vec<_>>().as_slice() {
-        ["limit-deck", cell] => hfo::char::limit_deck(&c.build, &plan, cell),
+    let arguments = CHAR.parse(args)?;
+    let build = build(&arguments);
+    let plan = Plan::load(&plan(&arguments))?;
+    match arguments.words.iter().map(String::as_str).collect::<Vec<_>>().as_slice() {
+        ["limit-deck", cell] => hfo::char::limit_deck(&build, &plan, cell),
         ["limit", cell] => {
-            let max_capacitance = hfo::char::limit(&c.build, &Template::load(&c.template)?, &plan, cell)?;
+            let max_capacitance = hfo::char::limit(&build, &Template::load(&template_file(&arguments))?, &plan, cell)?;
             println!("{cell}: max_capacitance {max_capacitance} pF at {}", hfo::char::LIMIT_CORNER);
             Ok(())
         }
-        ["deck", cell, corner] => hfo::char::grid_deck(&c.build, &plan, cell, corner),
+        ["deck", cell, corner] => hfo::char::grid_deck(&build, &plan, cell, corner),
         ["summary"] => {
-            for line in hfo::char::summary(&c.build, &plan)? {
+            for line in hfo::char::summary(&build, &plan)? {
                 println!("{line}");
             }
             Ok(())
         }
         ["reduce", cell, corner] => {
-            let tables = hfo::char::reduce_grid(&c.build, &plan, cell, corner)?;
+            let tables = hfo::char::reduce_grid(&build, &plan, cell, corner)?;
             println!("{cell} at {corner}: {} by {} tables", tables.slew_index_ns.len(), tables.load_index_pf.len());
             Ok(())
         }
-        _ => bail!("usage: hfo char limit-deck CELL | limit CELL | deck CELL CORNER | reduce CELL CORNER | summary"),
+        _ => bail!("{CHAR_USAGE}"),
     }
 }
 

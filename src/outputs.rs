@@ -264,9 +264,9 @@ pub fn compare(plan: &crate::plan::Plan, template: &crate::tech::Template, build
     let mut rows = Vec::new();
     let mut neighbours: Vec<String> = Vec::new();
     for cell in plan.drawn() {
-        let gds = build.join("gds").join(format!("{}.gds", cell.name));
+        let gds = crate::paths::gds(build, &cell.name);
         let shapes = cell_shapes(&read_library(&gds)?, &cell.name, &template.layers)?;
-        let schematic = crate::cdl::load_cell(&Path::new("cells").join(format!("{}.cdl", cell.name)), &cell.name)?;
+        let schematic = crate::cdl::load_cell(&crate::paths::schematic(&cell.name), &cell.name)?;
         rows.push(row(&shapes, &schematic, cell.drive)?);
         for neighbour in &cell.neighbours {
             if !neighbours.contains(neighbour) {

@@ -1,8 +1,10 @@
 //! Verilog models of the drawn cells, with delays read back from the typical corner's Liberty.
 
 use crate::char::reduce::{check_index, check_table, TableKind};
-use crate::liberty::{corner, figure, library_path};
+use crate::cli::Command;
+use crate::liberty::{corner, figure};
 use crate::formats::liberty_text;
+use crate::paths;
 use crate::plan::Plan;
 use anyhow::{anyhow, bail, Context, Result};
 use liberty_parser::liberty::Group;
@@ -10,12 +12,18 @@ use liberty_parser::Value;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: hfo verilog [--check] [--build DIR] [--plan FILE]
+const COMMAND: Command = Command {
+    name: "verilog",
+    usage: "usage: hfo verilog [--check] [--build DIR] [--plan FILE]
   reads BUILD/lib/hfo_stdcell_typ_1p20V_25C.lib and writes BUILD/verilog/CELL.v for every drawn cell;
-  --check compares the written models with the Liberty instead";
+  --check compares the written models with the Liberty instead",
+    values: &["--build", "--plan"],
+    switches: &["--check"],
+    words: 0..=0,
+};
 
 /// The corner whose tables give the delays.
-pub const CORNER: &str = "typ_1p20V_25C";
+pub const CORNER: &str = crate::char::TYPICAL_CORNER;
 
 /// A written delay may miss its entry by 1 fs, far below the 1 ps precision of the models.
 pub const TOLERANCE_NS: f64 = 1e-6;
@@ -181,15 +189,11 @@ fn file_name(library: &Path) -> String {
     library.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default()
 }
 
-pub fn model_path(folder: &Path, cell: &str) -> PathBuf {
-    folder.join(format!("{cell}.v"))
-}
-
 pub fn write(library: &Path, folder: &Path, cells: &[String]) -> Result<Vec<PathBuf>> {
     let name = file_name(library);
     let mut written = Vec::new();
     for model in read_models(library, cells)? {
-        let path = model_path(folder, &model.name);
+        let path = paths::verilog(folder, &model.name);
         crate::writer::write_text(&path, &model_text(&name, &model))?;
         written.push(path);
     }
@@ -268,31 +272,21 @@ pub fn check_model(library: &str, model: &CellModel, path: &Path) -> Result<Stri
 /// Checks the model of each cell in `folder` against the Liberty; fails on the first cell that differs.
 pub fn check(library: &Path, folder: &Path, cells: &[String]) -> Result<Vec<String>> {
     let name = file_name(library);
-    read_models(library, cells)?.iter().map(|model| check_model(&name, model, &model_path(folder, &model.name))).collect()
+    read_models(library, cells)?.iter().map(|model| check_model(&name, model, &paths::verilog(folder, &model.name))).collect()
 }
 
 
 pub fn command(args: &[String]) -> Result<()> {
-    let mut build = PathBuf::from("build");
-    let mut plan = PathBuf::from("cells/plan.toml");
-    let mut checking = false;
-    let mut words = args.iter();
-    while let Some(word) = words.next() {
-        let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value\n{USAGE}"));
-        match word.as_str() {
-            "--build" => build = PathBuf::from(value()?),
-            "--plan" => plan = PathBuf::from(value()?),
-            "--check" => checking = true,
-            other => bail!("unknown argument {other}\n{USAGE}"),
-        }
-    }
+    let arguments = COMMAND.parse(args)?;
+    let build = arguments.path_or("--build", paths::BUILD);
+    let plan = arguments.path_or("--plan", paths::PLAN);
     let cells: Vec<String> = Plan::load(&plan)?.drawn().map(|cell| cell.name.clone()).collect();
     if cells.is_empty() {
         bail!("{} marks no cell drawn", plan.display());
     }
-    let library = library_path(&build, corner(CORNER)?);
-    let folder = build.join("verilog");
-    if checking {
+    let library = paths::liberty(&build, &corner(CORNER)?.name);
+    let folder = paths::verilog_folder(&build);
+    if arguments.switch("--check") {
         for line in check(&library, &folder, &cells)? {
             println!("{line}");
         }

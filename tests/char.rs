@@ -163,7 +163,7 @@ fn max_capacitance_is_the_smaller_bound() {
 fn a_garbled_limit_result_fails() {
     let build = tempfile::tempdir().unwrap();
     let plan = hfo::plan::Plan::load(std::path::Path::new("cells/plan.toml")).unwrap();
-    let folder = hfo::char::limit_folder(build.path(), "hfo_inv_3");
+    let folder = hfo::paths::limit_folder(build.path(), "hfo_inv_3");
     std::fs::create_dir_all(&folder).unwrap();
     let limit = |max: f64, slew: f64, drive: f64| {
         serde_json::json!({"cell": "hfo_inv_3", "corner": "slow_1p08V_25C", "max_transition_ns": 2.5074, "max_capacitance_pf": max,
@@ -431,12 +431,12 @@ fn real_plan() -> hfo::plan::Plan {
 /// A build folder with hfo_inv_3's limit result at 0.9 pF and a stand-in grid run at `corner_name`.
 fn grid_build(corner_name: &str) -> (tempfile::TempDir, PathBuf) {
     let build = tempfile::tempdir().unwrap();
-    let limit = hfo::char::limit_folder(build.path(), "hfo_inv_3");
+    let limit = hfo::paths::limit_folder(build.path(), "hfo_inv_3");
     std::fs::create_dir_all(&limit).unwrap();
     let result = serde_json::json!({"cell": "hfo_inv_3", "corner": SLOW, "max_transition_ns": 2.5074, "max_capacitance_pf": 0.9,
         "slew_max_capacitance_pf": 1.2228, "drive_max_capacitance_pf": 0.9, "loads_pf": [0.03, 0.06], "slower_transition_ns": [0.1, 0.2]});
     std::fs::write(limit.join("limit.json"), result.to_string()).unwrap();
-    let folder = hfo::char::folder(build.path(), corner_name, "hfo_inv_3");
+    let folder = hfo::paths::char_folder(build.path(), corner_name, "hfo_inv_3");
     std::fs::create_dir_all(&folder).unwrap();
     let (_, _, points) = hfo::char::grid_points(0.9);
     std::fs::write(folder.join("points.json"), serde_json::to_string_pretty(&points).unwrap()).unwrap();
@@ -566,7 +566,7 @@ fn a_flipped_input_charge_in_a_run_fails() {
 /// hfo_inv_3's limit run over the loads of drive 3, crossing max_transition near 1.7 pF.
 fn limit_build(cell_in_title: &str) -> (tempfile::TempDir, PathBuf) {
     let build = tempfile::tempdir().unwrap();
-    let folder = hfo::char::limit_folder(build.path(), "hfo_inv_3");
+    let folder = hfo::paths::limit_folder(build.path(), "hfo_inv_3");
     std::fs::create_dir_all(&folder).unwrap();
     let points = hfo::char::limit_points(3);
     std::fs::write(folder.join("points.json"), serde_json::to_string_pretty(&points).unwrap()).unwrap();
@@ -600,7 +600,7 @@ fn the_commands_refuse_a_bad_log() {
     assert!(!output.status.success());
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains(&log.display().to_string()) && stderr.contains("typ_1p20v_25c"), "{stderr}");
-    assert!(!hfo::char::folder(build.path(), SLOW, "hfo_inv_3").join("tables.json").exists());
+    assert!(!hfo::paths::char_folder(build.path(), SLOW, "hfo_inv_3").join("tables.json").exists());
 
     let (build, log) = limit_build("hfo_invhs_4");
     let folder = build.path().to_str().unwrap();

@@ -17,6 +17,44 @@ fn help_exits_zero_and_an_unknown_command_does_not() {
     assert!(!hfo(&[]).status.success());
 }
 
+/// The refused command's message, which must name the subcommand and the fault.
+fn refused(args: &[&str], fault: &str) {
+    let output = hfo(args);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "{args:?} passed");
+    assert!(message.contains(&format!("hfo: {}: {fault}", args[0])), "{args:?}: {message}");
+}
+
+#[test]
+fn an_unknown_option_fails() {
+    refused(&["report", "--nokit", "x"], "unknown option --nokit; it takes --plan, --build");
+    refused(&["enumerate", "hfo_inv_3", "--plan", "cells/plan.toml"], "unknown option --plan");
+    refused(&["template", "--lyp", "nokit.lyp"], "unknown option --lyp");
+    refused(&["verilog", "--check=yes"], "unknown option --check=yes");
+}
+
+#[test]
+fn a_missing_value_fails() {
+    refused(&["liberty", "typ_1p20V_25C", "--build"], "--build needs a value");
+    refused(&["outputs", "--kit-gds", "--kit-cdl", "nokit.cdl"], "--kit-gds needs a value");
+    refused(&["corners", "--limits"], "--limits needs a value");
+}
+
+#[test]
+fn a_repeated_option_fails() {
+    refused(&["cells", "--plan", "cells/plan.toml", "--plan", "cells/plan.toml"], "--plan is given twice");
+    refused(&["verilog", "--check", "--check"], "--check is given twice");
+    refused(&["energy-check", "--bench", "a.log", "--bench", "b.log"], "--bench is given twice");
+}
+
+#[test]
+fn a_word_where_none_is_taken_fails() {
+    refused(&["cells", "hfo_inv_3"], "hfo_inv_3 is more than it takes; it takes no word besides its options");
+    refused(&["template", "nokit"], "nokit is more than it takes");
+    refused(&["model", "hfo_inv_3", "hfo_invhs_4"], "hfo_invhs_4 is more than it takes; it takes one word");
+    refused(&["draw"], "no word given, but it takes one word");
+}
+
 /// A build folder holding hfo_inv_3's model with another cell's answer under its name.
 fn build_with_answer(answer_of: &str) -> tempfile::TempDir {
     let folder = tempfile::tempdir().unwrap();

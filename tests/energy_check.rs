@@ -219,17 +219,22 @@ fn hfo(args: &[&str]) -> std::process::Output {
 fn command_passes_the_ramp_liberty_and_fails_a_swap() {
     let bench = case("bench.out");
     let bench = bench.to_str().unwrap();
-    let good = hfo(&["--bench", bench, "--lib", &format!("{CASES}/ramp.lib")]);
+    let good = hfo(&["--bench", bench, "--liberty", &format!("{CASES}/ramp.lib")]);
     assert!(good.status.success(), "{}", String::from_utf8_lossy(&good.stderr));
     assert!(String::from_utf8_lossy(&good.stdout).contains("energy check: 4 cells"));
 
-    let swapped = hfo(&["--bench", bench, "--lib", &format!("{CASES}/swapped.lib")]);
+    let swapped = hfo(&["--bench", bench, "--liberty", &format!("{CASES}/swapped.lib")]);
     assert!(!swapped.status.success());
     assert!(String::from_utf8_lossy(&swapped.stderr).contains("energy check fails"));
 
     let tables = format!("{CASES}/char/typ_1p20V_25C");
     assert!(hfo(&["--bench", bench, "--tables", &tables]).status.success());
-    assert!(!hfo(&["--bench", bench, "--tables", &tables, "--lib", &format!("{CASES}/ramp.lib")]).status.success());
-    assert!(!hfo(&["--bench", bench, "--lib"]).status.success());
+    assert!(!hfo(&["--bench", bench, "--tables", &tables, "--liberty", &format!("{CASES}/ramp.lib")]).status.success());
+    assert!(!hfo(&["--bench", bench, "--liberty"]).status.success());
     assert!(!hfo(&["--bench", bench, "--nokit", "x"]).status.success());
+
+    // the short name of the Liberty option is gone
+    let short = hfo(&["--bench", bench, "--lib", &format!("{CASES}/ramp.lib")]);
+    assert!(!short.status.success());
+    assert!(String::from_utf8_lossy(&short.stderr).contains("unknown option --lib"), "{}", String::from_utf8_lossy(&short.stderr));
 }

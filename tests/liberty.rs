@@ -3,7 +3,8 @@ mod common;
 use common::tool;
 
 use hfo::char::parse_function;
-use hfo::liberty::{check_between_neighbours, corner, figure, library_path, run, tables_path};
+use hfo::liberty::{check_between_neighbours, corner, figure, run};
+use hfo::paths;
 use liberty_parser::Value;
 use std::path::{Path, PathBuf};
 
@@ -25,7 +26,7 @@ fn write(build: &Path, corner_name: &str) -> anyhow::Result<PathBuf> {
 }
 
 fn tables_file(build: &Path, corner_name: &str, cell: &str) -> PathBuf {
-    tables_path(build, corner(corner_name).unwrap(), cell)
+    paths::tables(build, corner_name, cell)
 }
 
 fn edit_tables(build: &Path, corner_name: &str, cell: &str, change: impl FnOnce(&mut serde_json::Value)) -> PathBuf {
@@ -41,7 +42,7 @@ fn fails_naming(build: &Path, corner_name: &str, file: &Path, words: &str) {
     let error = format!("{:#}", write(build, corner_name).unwrap_err());
     assert!(error.contains(&file.display().to_string()), "{error}");
     assert!(error.contains(words), "{error}");
-    assert!(!library_path(build, corner(corner_name).unwrap()).exists());
+    assert!(!paths::liberty(build, corner_name).exists());
 }
 
 #[test]

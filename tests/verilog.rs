@@ -1,7 +1,8 @@
 mod common;
 
-use hfo::liberty::{corner, library_path, run, tables_path};
-use hfo::verilog::{check, chosen_position, model_path, read_models, write};
+use hfo::liberty::{corner, run};
+use hfo::paths;
+use hfo::verilog::{check, chosen_position, read_models, write};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -18,14 +19,14 @@ fn written() -> (tempfile::TempDir, PathBuf, PathBuf) {
     let build = common::liberty_build();
     let typical = corner("typ_1p20V_25C").unwrap();
     run(build.path(), &Path::new(CASES).join("plan.toml"), Path::new(common::TEMPLATE), typical).unwrap();
-    let library = library_path(build.path(), typical);
+    let library = paths::liberty(build.path(), &typical.name);
     let folder = build.path().join("verilog");
     write(&library, &folder, &cells()).unwrap();
     (build, library, folder)
 }
 
 fn table_entry(build: &Path, cell: &str, key: &str, slew: usize, load: usize) -> f64 {
-    let path = tables_path(build, corner("typ_1p20V_25C").unwrap(), cell);
+    let path = paths::tables(build, "typ_1p20V_25C", cell);
     let tables: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(path).unwrap()).unwrap();
     tables[key][slew][load].as_f64().unwrap()
 }
@@ -68,7 +69,7 @@ fn each_delay_is_its_cell_rise_or_cell_fall_entry() {
     let lines = check(&library, &folder, &cells()).unwrap();
     assert_eq!(lines.len(), 4);
     for cell in CELLS {
-        let path = model_path(&folder, cell);
+        let path = paths::verilog(&folder, cell);
         let (rise, fall) = specify_delays(&path);
         assert_eq!(rise, table_entry(build.path(), cell, "cell_rise_ns", 3, 3), "{cell}");
         assert_eq!(fall, table_entry(build.path(), cell, "cell_fall_ns", 3, 3), "{cell}");
@@ -76,23 +77,23 @@ fn each_delay_is_its_cell_rise_or_cell_fall_entry() {
         assert!(text.starts_with("// written by hfo verilog from hfo_stdcell_typ_1p20V_25C.lib\n`timescale 1ns/1ps\n"));
         assert!(text.contains("at slew index 3 (0.3294 ns) and load index 3 ("), "{text}");
     }
-    let inverter = std::fs::read_to_string(model_path(&folder, "hfo_inv_3")).unwrap();
+    let inverter = std::fs::read_to_string(paths::verilog(&folder, "hfo_inv_3")).unwrap();
     assert!(inverter.contains("module hfo_inv_3 (Y, A);") && inverter.contains("\tnot (Y, A);") && inverter.contains("(A => Y) = ("));
-    let buffer = std::fs::read_to_string(model_path(&folder, "hfo_buf_6")).unwrap();
+    let buffer = std::fs::read_to_string(paths::verilog(&folder, "hfo_buf_6")).unwrap();
     assert!(buffer.contains("module hfo_buf_6 (X, A);") && buffer.contains("\tbuf (X, A);") && buffer.contains("(A => X) = ("));
 }
 
 #[test]
 fn a_delay_from_the_transition_table_fails() {
     let (build, library, folder) = written();
-    let path = model_path(&folder, "hfo_clkbuf_6");
+    let path = paths::verilog(&folder, "hfo_clkbuf_6");
     let (_, fall) = specify_delays(&path);
     set_delays(&path, table_entry(build.path(), "hfo_clkbuf_6", "rise_transition_ns", 3, 3), fall);
     let error = check_error(&library, &folder);
     assert!(error.contains("hfo_clkbuf_6.v: rise delay") && error.contains("is not cell_rise"), "{error}");
 
     let (build, library, folder) = written();
-    let path = model_path(&folder, "hfo_inv_3");
+    let path = paths::verilog(&folder, "hfo_inv_3");
     let (rise, _) = specify_delays(&path);
     set_delays(&path, rise, table_entry(build.path(), "hfo_inv_3", "fall_transition_ns", 3, 3));
     let error = check_error(&library, &folder);
@@ -103,7 +104,7 @@ fn a_delay_from_the_transition_table_fails() {
 fn swapped_rise_and_fall_fail() {
     for cell in ["hfo_inv_3", "hfo_buf_6"] {
         let (_build, library, folder) = written();
-        let path = model_path(&folder, cell);
+        let path = paths::verilog(&folder, cell);
         let (rise, fall) = specify_delays(&path);
         assert_ne!(rise, fall);
         set_delays(&path, fall, rise);
@@ -115,7 +116,7 @@ fn swapped_rise_and_fall_fail() {
 #[test]
 fn a_delay_just_past_the_tolerance_fails() {
     let (_build, library, folder) = written();
-    let path = model_path(&folder, "hfo_invhs_4");
+    let path = paths::verilog(&folder, "hfo_invhs_4");
     let (rise, fall) = specify_delays(&path);
     set_delays(&path, rise + 0.5e-6, fall - 0.5e-6);
     check(&library, &folder, &cells()).unwrap();
@@ -135,7 +136,7 @@ fn ports_function_timescale_and_stated_entry_are_checked() {
     ];
     for (from, to, words) in cases {
         let (_build, library, folder) = written();
-        let path = model_path(&folder, "hfo_inv_3");
+        let path = paths::verilog(&folder, "hfo_inv_3");
         let text = std::fs::read_to_string(&path).unwrap();
         assert!(text.contains(from), "{from}");
         std::fs::write(&path, text.replace(from, to)).unwrap();
@@ -144,7 +145,7 @@ fn ports_function_timescale_and_stated_entry_are_checked() {
     }
 
     let (_build, library, folder) = written();
-    let path = model_path(&folder, "hfo_buf_6");
+    let path = paths::verilog(&folder, "hfo_buf_6");
     let text = std::fs::read_to_string(&path).unwrap();
     let line = text.lines().find(|line| line.contains("=>")).unwrap();
     std::fs::write(&path, text.replace(line, &format!("{line}\n{line}"))).unwrap();
@@ -210,7 +211,7 @@ fn command_line_writes_and_checks_the_views() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert_eq!(String::from_utf8_lossy(&output.stdout).lines().count(), 4);
 
-    let model = model_path(&build.path().join("verilog"), "hfo_buf_6");
+    let model = paths::verilog(&build.path().join("verilog"), "hfo_buf_6");
     let text = std::fs::read_to_string(&model).unwrap();
     let (rise, fall) = specify_delays(&model);
     std::fs::write(&model, text.replace(&format!("({rise}, {fall})"), &format!("({fall}, {rise})"))).unwrap();
@@ -273,7 +274,7 @@ fn the_command_refuses_a_negative_delay() {
     let output = hfo(&["liberty", "typ_1p20V_25C", "--build", folder, "--plan", &plan, "--template", common::TEMPLATE]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     assert!(hfo(&["verilog", "--build", folder, "--plan", &plan]).status.success());
-    let library = library_path(build.path(), corner("typ_1p20V_25C").unwrap());
+    let library = paths::liberty(build.path(), "typ_1p20V_25C");
     set_liberty_row(&library, "hfo_buf_6", "cell_fall", 0, |column, number| if column == 0 { "-0.5".to_string() } else { number.to_string() });
     for args in [vec!["verilog", "--check"], vec!["verilog"]] {
         let output = hfo(&[args, vec!["--build", folder, "--plan", &plan]].concat());

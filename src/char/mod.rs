@@ -6,7 +6,8 @@ pub mod reduce;
 
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
-use std::path::{Path, PathBuf};
+use crate::paths;
+use std::path::Path;
 use std::sync::OnceLock;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -84,6 +85,9 @@ pub fn corners() -> Result<&'static [Corner]> {
 /// The slew rule of max_capacitance: where the slower edge reaches max_transition at this corner.
 pub const LIMIT_CORNER: &str = "slow_1p08V_25C";
 
+/// The typical corner, whose Liberty gives the Verilog delays and meets the energy bench.
+pub const TYPICAL_CORNER: &str = "typ_1p20V_25C";
+
 pub fn corner(name: &str) -> Result<&'static Corner> {
     let corners = corners()?;
     match corners.iter().find(|corner| corner.name == name) {
@@ -146,14 +150,6 @@ pub fn parse_function(text: &str) -> Result<Function> {
     Ok(Function { output: output.to_string(), input: input.to_string(), inverting })
 }
 
-pub fn folder(build: &Path, corner: &str, cell: &str) -> PathBuf {
-    build.join("char").join(corner).join(cell)
-}
-
-pub fn limit_folder(build: &Path, cell: &str) -> PathBuf {
-    build.join("char").join("limit").join(cell)
-}
-
 /// Settling time after each input ramp: 1 ns, the ramp again, and 12 ns at max_capacitance,
 /// where the slower edge's 20 to 80 % time at the slow corner is max_transition (about 3.3
 /// times that takes the output within 1 % of the rail). The largest time step is a hundredth
@@ -212,9 +208,7 @@ pub fn bounded_max_capacitance(slew_max_capacitance_pf: f64, drive_max_capacitan
 }
 
 fn write_deck(folder: &Path, cell: &str, function: &Function, corner: &Corner, netlist: &Path, points: &[deck::Point]) -> Result<()> {
-    // the run folder is build/char/RUN/CELL, three levels below the build folder
-    let include = format!("../../../extracted/{cell}.spice");
-    let text = deck::write(cell, function, corner, netlist, &include, points)?;
+    let text = deck::write(cell, function, corner, netlist, &paths::deck_include(cell), points)?;
     // an unchanged deck keeps its date, so make reruns no ngspice after a rebuild of hfo
     crate::writer::write_text(&folder.join("points.json"), &(serde_json::to_string_pretty(points)? + "\n"))?;
     crate::writer::write_text(&folder.join("char.sp"), &text)?;
@@ -223,14 +217,14 @@ fn write_deck(folder: &Path, cell: &str, function: &Function, corner: &Corner, n
 
 pub fn limit_deck(build: &Path, plan: &crate::plan::Plan, cell: &str) -> Result<()> {
     let (function, drive) = planned(plan, cell)?;
-    let netlist = build.join("extracted").join(format!("{cell}.spice"));
-    write_deck(&limit_folder(build, cell), cell, &function, corner(LIMIT_CORNER)?, &netlist, &limit_points(drive))
+    let netlist = paths::extracted(build, cell);
+    write_deck(&paths::limit_folder(build, cell), cell, &function, corner(LIMIT_CORNER)?, &netlist, &limit_points(drive))
 }
 
 pub fn limit(build: &Path, template: &crate::tech::Template, plan: &crate::plan::Plan, cell: &str) -> Result<f64> {
     let (function, _) = planned(plan, cell)?;
     let drive_max_capacitance = round_to(planned_cell(plan, cell)?.drive_max_capacitance(template)?, 6);
-    let folder = limit_folder(build, cell);
+    let folder = paths::limit_folder(build, cell);
     let limit_corner = corner(LIMIT_CORNER)?;
     let points: Vec<deck::Point> = reduce::load_json(&folder.join("points.json"), "a list of characterisation points")?;
     let log_path = folder.join("run.log");
@@ -272,7 +266,7 @@ pub fn read_log(path: &Path, cell: &str, corner: &str, points: &[deck::Point]) -
 }
 
 fn max_capacitance_of(build: &Path, cell: &str) -> Result<f64> {
-    let limit: reduce::Limit = reduce::load_json(&limit_folder(build, cell).join("limit.json"), "a limit result")?;
+    let limit: reduce::Limit = reduce::load_json(&paths::limit_folder(build, cell).join("limit.json"), "a limit result")?;
     if limit.cell != cell || limit.max_capacitance_pf <= FIRST_LOAD_PF / LOAD_SHARES[0] {
         bail!("{cell}: the limit result names {} with max_capacitance {} pF", limit.cell, limit.max_capacitance_pf);
     }
@@ -290,8 +284,8 @@ fn max_capacitance_of(build: &Path, cell: &str) -> Result<f64> {
 pub fn grid_deck(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_name: &str) -> Result<()> {
     let (function, _) = planned(plan, cell)?;
     let (_, _, points) = grid_points(max_capacitance_of(build, cell)?);
-    let netlist = build.join("extracted").join(format!("{cell}.spice"));
-    write_deck(&folder(build, corner_name, cell), cell, &function, corner(corner_name)?, &netlist, &points)
+    let netlist = paths::extracted(build, cell);
+    write_deck(&paths::char_folder(build, corner_name, cell), cell, &function, corner(corner_name)?, &netlist, &points)
 }
 
 pub fn reduce_grid(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_name: &str) -> Result<reduce::Tables> {
@@ -299,7 +293,7 @@ pub fn reduce_grid(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_na
     let corner = corner(corner_name)?;
     let max_capacitance = max_capacitance_of(build, cell)?;
     let (slews, loads, expected) = grid_points(max_capacitance);
-    let folder = folder(build, corner_name, cell);
+    let folder = paths::char_folder(build, corner_name, cell);
     let points: Vec<deck::Point> = reduce::load_json(&folder.join("points.json"), "a list of characterisation points")?;
     if points != expected {
         bail!("{}: the deck's points are not the grid of max_capacitance {max_capacitance} pF; write the deck again", folder.display());
@@ -322,7 +316,7 @@ pub fn summary(build: &Path, plan: &crate::plan::Plan) -> Result<Vec<String>> {
     lines.push(format!("{:<14} {:<16} {:>8} {:>7} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8}", "", "", "pF", "fF", "pW", "pW", "ps", "ps", "ps", "ps", "fJ", "fJ"));
     for corner in corners()? {
         for cell in plan.drawn() {
-            let path = folder(build, &corner.name, &cell.name).join("tables.json");
+            let path = paths::tables(build, &corner.name, &cell.name);
             let tables: reduce::Tables = reduce::load_json(&path, "characterisation tables")?;
             let (i, j) = (tables.slew_index_ns.len() / 2 - 1, tables.load_index_pf.len() / 2 - 1);
             let capacitance = (tables.input_capacitance_pf.rise + tables.input_capacitance_pf.fall) / 2.0;
@@ -348,7 +342,7 @@ pub fn summary(build: &Path, plan: &crate::plan::Plan) -> Result<Vec<String>> {
     // max_capacitance and its two bounds
     lines.push(format!("{:<14} {:>8} {:>10} {:>10}  {}", "cell", "maxcap", "slew rule", "drive rule", "bound by"));
     for cell in plan.drawn() {
-        let limit: reduce::Limit = reduce::load_json(&limit_folder(build, &cell.name).join("limit.json"), "a limit result")?;
+        let limit: reduce::Limit = reduce::load_json(&paths::limit_folder(build, &cell.name).join("limit.json"), "a limit result")?;
         let bound = if limit.slew_max_capacitance_pf <= limit.drive_max_capacitance_pf { "slew rule" } else { "drive rule" };
         lines.push(format!(
             "{:<14} {:>8.4} {:>10.4} {:>10.4}  {bound}",

@@ -12,10 +12,19 @@ pub struct KitFiles {
     pub liberty: PathBuf,
 }
 
+/// The kit's standard-cell GDS and CDL, in which `hfo outputs` measures the plan's kit neighbours.
+pub struct CellViews {
+    pub gds: PathBuf,
+    pub cdl: PathBuf,
+}
+
+pub const DEFAULT_KIT: &str = "ihp-sg13g2";
+
 pub(super) struct Kit {
     pub(super) name: &'static str,
     lef: &'static str,
     gds: &'static str,
+    cdl: &'static str,
     lyp: &'static str,
     rules: &'static str,
     /// under $FLOW_HOME, the ORFS platform
@@ -27,9 +36,10 @@ pub(super) struct Kit {
 }
 
 const KITS: &[Kit] = &[Kit {
-    name: "ihp-sg13g2",
+    name: DEFAULT_KIT,
     lef: "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
     gds: "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
+    cdl: "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl",
     lyp: "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp",
     rules: "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
     tracks: "platforms/ihp-sg13g2/make_tracks.tcl",
@@ -65,5 +75,12 @@ impl KitFiles {
             tracks: Path::new(&flow_home).join(kit.tracks),
             liberty: Path::new(&flow_home).join(kit.liberty),
         })
+    }
+}
+
+impl CellViews {
+    pub fn for_kit(pdk_root: &Path, kit: &str) -> Result<CellViews> {
+        let kit = find_kit(kit)?;
+        Ok(CellViews { gds: pdk_root.join(kit.gds), cdl: pdk_root.join(kit.cdl) })
     }
 }

@@ -9,7 +9,7 @@ mod lyp;
 mod rules;
 mod tracks;
 
-pub use kit::KitFiles;
+pub use kit::{CellViews, KitFiles, DEFAULT_KIT};
 
 use crate::plan::Plan;
 use crate::tech::{um_to_nm, KitCell, Nm, Replaced, Template};

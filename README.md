@@ -14,6 +14,8 @@ make test   # Rust and Python tests, enumeration, Verilog and energy checks, sig
 
 Everything built goes under `build/`, and one make at a time builds there: a second `make` in the same clone stops at once, with a message, while the first holds `build/.lock`. Every Python step runs in `build/venv`, a venv on `$PYTHON_EXE` (the machine's Python with KLayout's module) with OR-Tools and pytest added. After `make` on a clean tree, `make -q` finds nothing left to do. hfo and the block's generators leave an unchanged file with its date and record each run in a stamp under `build/stamps`, so a touched source that changes nothing reruns only its own step, once. `make views` copies the built template, LEF, Liberty (`lib/`) and Verilog (`verilog/`) files over the committed ones after a change that moves them, and writes the width, antenna, pin-access, output-area, characterisation and energy-check summaries and the block's check and access reports in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
 
+`hfo help` lists the subcommands that make runs. Their options are whole words, such as `--build` and `--liberty`, each given at most once, and an option that takes a value is followed by it. An unknown or repeated option, an option without its value and a word that the subcommand does not take each stop it with a message naming the fault.
+
 ## Use in an ORFS design
 
 A design on ORFS's ihp-sg13g2 platform takes the library by including `flow/hfo.mk` from its `config.mk`. The fragment takes the GDS, LEF and typical Liberty from one folder, `build/` here unless HFO_VIEWS names another laid out the same way, so `make library` draws and characterises the cells first:
