@@ -10,7 +10,7 @@ mod rules;
 mod tracks;
 mod types;
 
-pub use kit::KitFiles;
+pub use kit::{CellViews, KitFiles, DEFAULT_KIT};
 pub use types::{um_to_nm, GdsLayer, KitCell, KitDrive, Layers, Replaced, Row, Template, Tracks, RULES_USED};
 
 use crate::geom::Nm;

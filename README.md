@@ -14,6 +14,8 @@ make test   # Rust and Python tests, enumeration, Verilog and energy checks, sig
 
 Everything built goes under `build/`, and one make at a time builds there: a second `make` in the same clone stops at once, with a message, while the first holds `build/.lock`. Every Python step runs in `build/venv`, a venv on `$PYTHON_EXE` (the machine's Python with KLayout's module) with OR-Tools and pytest added. The benches, the block's scripts and the gcd report form one Python package, run from the project root as modules (`build/venv/bin/python -m benches.access ...`), and pytest finds the package through `pytest.ini`. After `make` on a clean tree, `make -q` finds nothing left to do. hfo and the block's generators leave an unchanged file with its date and record each run in a stamp under `build/stamps`, so a touched source that changes nothing reruns only its own step, once. `make views` copies the built template, LEF, Liberty (`lib/`) and Verilog (`verilog/`) files over the committed ones after a change that moves them, and writes the width, antenna, pin-access, output-area, characterisation and energy-check summaries and the block's check and access reports in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. The documents quote those reports rather than retype them: `doc/quote_reports.py` writes each quote again in `make views`, and a test fails on a stale one. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
 
+`hfo help` lists the subcommands that make runs. Their options are whole words, such as `--build` and `--liberty`, each given at most once, and an option that takes a value is followed by it. An unknown or repeated option, an option without its value and a word that the subcommand does not take each stop it with a message naming the fault.
+
 ## Use in an ORFS design
 
 A design on ORFS's ihp-sg13g2 platform takes the library by including `flow/hfo.mk` from its `config.mk`. The fragment takes the GDS, LEF and typical Liberty from one folder, `build/` here unless HFO_VIEWS names another laid out the same way, so `make library` draws and characterises the cells first:
@@ -40,7 +42,7 @@ The plain drives (hfo_inv_3, hfo_buf_6) carry the footprints of their kit neighb
 | OpenSTA (`sta`), Yosys and yosys-abc | tests read both Liberty files with each and fail on any warning or error, and Yosys maps a small design with `abc` over the kit's Liberty and ours; OpenSTA also times the block's access on its extracted parasitics |
 | Magic with the kit's tech files | the R and C extraction of each routed variant of wldec |
 | Rust (cargo) | the `hfo` crate, with gds21, lef21, roxmltree (the KLayout layer properties) and sha2 (the model hash in each answer) |
-| liberty-parser 0.3 (crate) | `hfo verilog` reads the typical Liberty back with it, to take each model's delays and to check them; `hfo template` reads the platform's Liberty with it, less the wire_load_from_area lines it cannot parse |
+| liberty-parser 0.3 (crate) | every Liberty that `hfo` reads: the typical Liberty, which `hfo verilog` takes each model's delays from and checks, and `hfo energy-check` compares with its bench; the platform's Liberty, which `hfo template` reads less the wire_load_from_area lines the parser cannot take |
 | `build/venv` on `$PYTHON_EXE` | the CP-SAT driver (ortools 9.15.6755 from PyPI), pytest, the benches' drivers and the block's checks |
 | KLayout's Python module (`$PYTHON_EXE`) | the Python of `build/venv`; the seed probe's comparison of two drawings and the bit-cell reader of the block |
 | the IHP SG13G2 kit under `$PDK_ROOT` | stdcell LEF and GDS, KLayout layer properties and DRC rule values |
