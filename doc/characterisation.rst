@@ -43,7 +43,9 @@ as in the kit's Liberty. The internal energy of an edge is the VDD charge in its
 VDD, less the leakage of the state the input leaves behind over the window, less C_load
 VDD\ :sup:`2` on the edge that charges the load (the output's rise). An inverter's falling edge
 takes almost nothing from VDD, so its internal energy is small and can be negative (hfo_inv_3 gives
--1.4 fJ at the middle point). Leakage counts the power of every source, because with the input
+-1.4 fJ at the middle point). The kit's Liberty splits its internal energy between the two
+edges by another rule, so we compare energy with kit cells per toggle only (the sum of both
+edges), and the Liberty header says so. Leakage counts the power of every source, because with the input
 held high its gates leak to the rails through the input source (2.6 to 73 pW in these runs). The
 input capacitance is the input source's charge over the swing at the first load and the third
 slew (0.0966 ns), for the input's rise and its fall.

@@ -1,4 +1,5 @@
 /* written by hfo liberty typ_1p20V_25C */
+/* internal energy per edge: the VDD energy of the edge's window less leakage, and less C_load VDD^2 on the output's rise; the kit splits its energy between the edges otherwise, so compare per toggle */
 library (hfo_stdcell_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

@@ -181,6 +181,11 @@ pub fn library_text(corner: &Corner, cells: &[LibraryCell]) -> Result<String> {
     let name = paths::library_name(&corner.name);
     let mut text = String::new();
     writeln!(text, "/* written by hfo liberty {} */", corner.name).unwrap();
+    writeln!(
+        text,
+        "/* internal energy per edge: the VDD energy of the edge's window less leakage, and less C_load VDD^2 on the output's rise; the kit splits its energy between the edges otherwise, so compare per toggle */"
+    )
+    .unwrap();
     writeln!(text, "library ({name}) {{").unwrap();
     for line in [
         "delay_model : table_lookup;",
