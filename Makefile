@@ -225,6 +225,11 @@ build/energy_check/run.log: benches/energy_check.sp benches/spice_run.py $(ENERG
 energy-check: build/energy_check/run.log $(TYPICAL_LIBERTY) $(HFO)
 	$(HFO) energy-check --bench $< --liberty $(TYPICAL_LIBERTY)
 
+# the input edge of a kit inverter, committed as char/driver_waveform.toml; not part of all
+waveform: build/extracted/sg13g2_inv_1.spice benches/driver_waveform.sp benches/driver_waveform.py benches/spice_run.py | $(VENV)/ready
+	rm -rf build/waveform
+	$(PY) -m benches.driver_waveform --netlist $< --out build/waveform --table char/driver_waveform.toml
+
 # the kit neighbours of the inbetween bench, which tests/test_inbetween.py runs against our Liberty
 INBETWEEN_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,sg13g2_inv_2 sg13g2_inv_4 sg13g2_buf_4 sg13g2_buf_8))
 
@@ -378,7 +383,7 @@ gcd-report: gcd flow/gcd/report.py | $(VENV)/ready
 clean:
 	rm -rf build
 
-.PHONY: all cells char liberty verilog library summaries views test probe-seeds energy-check wldec wldec-check access gcd gcd-report clean
+.PHONY: all cells char liberty verilog library summaries views test probe-seeds energy-check waveform wldec wldec-check access gcd gcd-report clean
 .SECONDARY:
 
 endif

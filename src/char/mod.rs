@@ -3,6 +3,7 @@
 
 pub mod deck;
 pub mod reduce;
+pub mod waveform;
 
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
