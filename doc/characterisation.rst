@@ -64,6 +64,35 @@ A run of hfo_inv_3 at typ_1p20V_25C with every step at most 0.5 ps moved no cros
 points by more than 0.2 ps against a hundredth of the ramp alone, and taking the output edge
 into the step as well moved no table entry of the four cells by more than 0.2 ps.
 
+Input edge
+----------
+
+The decks still drive every input with a straight ramp. ``make waveform`` captures the edge a
+real driver gives instead, for the decks to take later, and writes it to
+``char/driver_waveform.toml``. An extracted sg13g2_inv_1 at typ_1p20V_25C drives the input of one
+more sg13g2_inv_1 and 37 fF, behind two sg13g2_inv_1 and a 50 ps ramp. The same run has two more
+drivers on the same input, one carrying only the receiving inverter and one carrying it with
+600 fF. Both output edges are kept, because their tails differ. Each point of the table is a
+time in units of the edge's own 20 to 80 % time, counted from its 20 % crossing, against the
+share of the swing made by then. ngspice measures each share's crossing, in steps of 5 % of the
+swing from 20 to 80 % and closer in the foot and the tail, and the table runs from 0.1 % of the
+swing, written as share 0, to 99.9 %, written as share 1. Before the edge the driver's input
+kicks its output past the rail and back, so a crossing below half the swing is the last one
+before the 50 % crossing. ``hfo::char::waveform`` reads the table,
+refuses a table that does not rise in time and share from 0 to 1 or whose 20 and 80 % crossings
+lie more than 0.001 from one unit apart, and scales an edge to a given slew.
+
+The run recorded with the table (``make waveform`` on the extraction of the build at 0c2cd07)
+gave a 20 to 80 % time of 172.0 ps for the rising edge and 130.3 ps for the falling one. The 50 %
+crossing lies at 0.416 and 0.446 units. The rising edge reaches 1 % at -0.278 units and 99 % at
+2.305, the falling edge 1 % at -0.357 and 99 % at 2.011. That is close to an earlier check
+outside the project, which found 2.36 against 2.07 at 99 %. The three captures agree less well
+than that check's did. Behind 600 fF (2421 and 1799 ps) the edges stay within 0.10 units of the
+table, and within 0.06 units from 20 % up to 99 %. Behind the receiving inverter alone (24.1 and
+21.5 ps), whose input edge is about as fast as its own, they differ by up to 0.30 units, most in
+the upper tail. The file gives the greatest difference of each edge as
+capture_spread.
+
 max_capacitance
 ---------------
 
