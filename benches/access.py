@@ -64,16 +64,18 @@ def deck(template, netlist, corner, address, transition):
 
 
 def measures(log):
-    """Every measure of the deck from ngspice's log; a missing or unreadable one, or one not finite, fails."""
+    """Every measure of the deck from ngspice's log; a missing, repeated or unreadable one, or one not finite, fails."""
     found = {}
     for name in MEASURES:
-        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
-        if not match:
+        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if not values:
             raise AccessError(f"no {name} in the ngspice log")
+        if len(values) > 1:
+            raise AccessError(f"{name} stands {len(values)} times in the ngspice log")
         try:
-            found[name] = float(match.group(1))
+            found[name] = float(values[0])
         except ValueError:
-            raise AccessError(f"{name} is not a number: {match.group(1)}")
+            raise AccessError(f"{name} is not a number: {values[0]}")
     finite(found)
     return found
 

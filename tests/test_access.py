@@ -107,6 +107,11 @@ def test_missing_measure_fails():
         access.measures(LOG.replace("others_max", "other_max"))
 
 
+def test_repeated_measure_fails():
+    with pytest.raises(access.AccessError, match="charge stands 2 times"):
+        access.measures(LOG + "charge              =  -1.000000e-13\n")
+
+
 def test_garbled_measure_fails():
     with pytest.raises(access.AccessError, match="not a number"):
         access.measures(LOG.replace("3.120000e-10", "3.12x-10"))

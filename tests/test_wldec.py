@@ -190,6 +190,7 @@ def test_facts_written_read_back(tmp_path):
 @pytest.mark.parametrize("case, says", [
     ("wordline_inconsistent.toml", "wordline_length 359.679 um is not 128 bit cells of 2.81 um"),
     ("wordline_negative.toml", "gate 1: width = -0.3 is not a positive number"),
+    ("wordline_nan_width.toml", "bit_cell_width = nan is not a positive number"),
     ("wordline_gate_count.toml", "gate_count 128 is not 128 bit cells of 2 gates"),
     ("wordline_no_length.toml", "no wordline_length"),
     ("wordline_garbled.toml", "wordline_garbled.toml"),

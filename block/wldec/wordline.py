@@ -1,6 +1,7 @@
 """Word-line facts of the kit's SRAM bit cell as block/wldec/bitcell.py writes them, and the template's row."""
 
 import dataclasses
+import math
 import tomllib
 from pathlib import Path
 
@@ -68,7 +69,7 @@ def positive(table, key, where, whole=False):
     if value is None:
         raise FactsError(f"{where}: no {key}")
     kind = int if whole else (int, float)
-    if isinstance(value, bool) or not isinstance(value, kind) or value <= 0:
+    if isinstance(value, bool) or not isinstance(value, kind) or not math.isfinite(value) or value <= 0:
         raise FactsError(f"{where}: {key} = {value!r} is not a positive {'whole ' if whole else ''}number")
     return value
 
