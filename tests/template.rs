@@ -449,6 +449,168 @@ fn missing_or_broken_platform_liberty_fails() {
     assert_names(&failure(KitFiles { liberty, ..kit_files() }), &["sg13g2_buf_2", "no max_capacitance"]);
 }
 
+#[test]
+fn the_template_records_the_platform_liberty_and_the_bound_per_drive() {
+    let (template, report) = read(&kit_files(), KIT, &project_plan()).expect("the real kit");
+    assert_eq!(template.liberty, "$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+    assert_eq!(template.max_capacitance_per_drive_pf, 0.3);
+    assert!(!report.iter().any(|line| line.contains("not the ORFS platform's Liberty")), "{report:#?}");
+}
+
+/// The kit's own copy gives the plain drives "inv" and "buf", which the platform's Liberty gives no cell.
+#[test]
+fn the_kits_own_liberty_is_recorded_and_its_footprints_refused() {
+    let dir = tempfile::tempdir().expect("a scratch directory");
+    let liberty = pdk_root().join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+    let out = dir.path().join("template.toml");
+    let report = dir.path().join("report.txt");
+    run(&KitFiles { liberty: liberty.clone(), ..kit_files() }, KIT, &project_plan(), &out, &report).expect("hfo template");
+
+    let template = Template::load(&out).expect("a template");
+    assert_eq!(template.liberty, liberty.display().to_string());
+    assert_eq!(template.kit_drive("sg13g2_inv_2").expect("sg13g2_inv_2").footprint, "inv");
+    assert_names(&std::fs::read_to_string(&report).expect("the report"), &["not the ORFS platform's Liberty"]);
+    for planned in project_plan().cell.iter().filter(|planned| planned.name == "hfo_inv_3" || planned.name == "hfo_buf_6") {
+        let error = format!("{:#}", planned.footprint(&template).expect_err("a footprint from the kit's own Liberty"));
+        assert_names(&error, &[&planned.name, &out.display().to_string(), &liberty.display().to_string(), "$FLOW_HOME/platforms/ihp-sg13g2"]);
+    }
+}
+
+#[test]
+fn empty_or_shared_footprints_fail() {
+    let dir = tempfile::tempdir().expect("a scratch directory");
+    let liberty = liberty_with(dir.path(), |text| text.replace("cell_footprint : \"IN\";", "cell_footprint : \"\";"));
+    assert_names(&failure(KitFiles { liberty, ..kit_files() }), &["platform.lib", "sg13g2_inv_1 has an empty footprint"]);
+    let liberty = liberty_with(dir.path(), |text| text.replace("cell_footprint : \"IN\";", "cell_footprint : 12;"));
+    assert_names(&failure(KitFiles { liberty, ..kit_files() }), &["platform.lib", "sg13g2_inv_1", "cell_footprint 12, not a name"]);
+
+    // buffers given the inverters' footprint, and the other way round
+    let liberty = liberty_with(dir.path(), |text| text.replace("cell_footprint : \"BU\";", "cell_footprint : \"IN\";"));
+    assert_names(&failure(KitFiles { liberty, ..kit_files() }), &["platform.lib", "sg13g2_inv_1 and the buffer sg13g2_buf_1 share the footprint \"IN\""]);
+    let liberty = liberty_with(dir.path(), |text| text.replace("cell_footprint : \"IN\";", "cell_footprint : \"BU\";"));
+    assert_names(&failure(KitFiles { liberty, ..kit_files() }), &["platform.lib", "share the footprint \"BU\""]);
+}
+
+#[test]
+fn the_capacitance_unit_is_read_and_converted() {
+    let dir = tempfile::tempdir().expect("a scratch directory");
+    let with_unit = |unit: &str| {
+        let liberty = liberty_with(dir.path(), |text| text.replacen("capacitive_load_unit (1,pf);", unit, 1));
+        read(&KitFiles { liberty, ..kit_files() }, KIT, &project_plan())
+    };
+    let figure = |unit: &str| {
+        let (template, _) = with_unit(unit).expect(unit);
+        template.kit_drive("sg13g2_inv_4").expect("sg13g2_inv_4").max_capacitance_pf
+    };
+    assert_eq!(figure("capacitive_load_unit (1,pf);"), 1.2);
+    assert_eq!(figure("capacitive_load_unit (1000,ff);"), 1.2);
+    assert_eq!(figure("capacitive_load_unit (1,ff);"), 0.0012);
+    assert_eq!(figure("capacitive_load_unit (1, \"fF\");"), 0.0012);
+    let (template, _) = with_unit("capacitive_load_unit (1,ff);").expect("a Liberty in fF");
+    assert_eq!(template.max_capacitance_per_drive_pf, 0.0003);
+
+    for (unit, words) in [
+        ("", "the library states no capacitive_load_unit"),
+        ("capacitive_load_unit (1,nf);", "in nf, which is neither pf nor ff"),
+        ("capacitive_load_unit (1);", "is not a number and a unit"),
+        ("capacitive_load_unit (pf,1);", "is not a number and a unit"),
+        ("capacitive_load_unit (0,pf);", "the multiplier 0"),
+    ] {
+        let error = format!("{:#}", with_unit(unit).expect_err(unit));
+        assert_names(&error, &["platform.lib", "capacitive_load_unit", words]);
+    }
+}
+
+#[test]
+fn kit_drives_must_grow_with_the_drive() {
+    let dir = tempfile::tempdir().expect("a scratch directory");
+    // sg13g2_inv_2's output figure set to sg13g2_inv_4's, then just above it
+    let inv_2_at = |figure: &str| {
+        liberty_with(dir.path(), |text| {
+            let cell = text.find("cell (sg13g2_inv_2)").expect("sg13g2_inv_2");
+            let at = cell + text[cell..].find("max_capacitance : 0.6;").expect("its max_capacitance");
+            format!("{}max_capacitance : {figure};{}", &text[..at], &text[at + "max_capacitance : 0.6;".len()..])
+        })
+    };
+    for figure in ["1.2", "1.2001"] {
+        let liberty = inv_2_at(figure);
+        assert_names(&failure(KitFiles { liberty, ..kit_files() }), &["platform.lib", "sg13g2_inv_4 of drive 4 has max_capacitance 1.2 pF", "sg13g2_inv_2 of drive 2"]);
+    }
+    let liberty = inv_2_at("1.1999");
+    read(&KitFiles { liberty, ..kit_files() }, KIT, &project_plan()).expect("figures growing with the drive");
+}
+
+// Reading the template back
+
+/// The committed template with `change` made to its text, loaded from a scratch file.
+fn load_changed(change: impl Fn(&str) -> String) -> (anyhow::Result<Template>, tempfile::TempDir, PathBuf) {
+    let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tech/sg13g2_template.toml")).expect("the committed template");
+    let dir = tempfile::tempdir().expect("a scratch directory");
+    let path = write(dir.path(), "changed.toml", change(&text).as_bytes());
+    (Template::load(&path), dir, path)
+}
+
+fn load_failure(change: impl Fn(&str) -> String, words: &[&str]) {
+    let (result, _dir, path) = load_changed(change);
+    let error = format!("{:#}", result.expect_err("a broken template"));
+    assert_names(&error, &[&path.display().to_string()]);
+    assert_names(&error, words);
+}
+
+#[test]
+fn the_committed_template_loads() {
+    let (template, _dir, _) = load_changed(str::to_string);
+    assert_eq!(template.expect("the committed template").max_capacitance_per_drive_pf, 0.3);
+}
+
+#[test]
+fn a_template_of_no_known_kit_fails() {
+    load_failure(|text| text.replace("kit = \"ihp-sg13g2\"", "kit = \"nokit\""), &["unknown kit nokit"]);
+    load_failure(|text| text.replace("kit = \"ihp-sg13g2\"\n", ""), &["missing field `kit`"]);
+}
+
+#[test]
+fn a_template_without_its_liberty_or_bound_fails() {
+    load_failure(|text| text.lines().filter(|line| !line.starts_with("liberty = ")).map(|line| format!("{line}\n")).collect(), &["missing field `liberty`"]);
+    load_failure(
+        |text| text.lines().filter(|line| !line.starts_with("max_capacitance_per_drive_pf")).map(|line| format!("{line}\n")).collect(),
+        &["missing field `max_capacitance_per_drive_pf`"],
+    );
+    for bound in ["0.300001", "0.299999", "nan", "0.0"] {
+        load_failure(
+            |text| text.replace("max_capacitance_per_drive_pf = 0.3", &format!("max_capacitance_per_drive_pf = {bound}")),
+            &["max_capacitance_per_drive_pf is", "the least of the kit drives is 0.3 pF"],
+        );
+    }
+}
+
+/// The committed template with one kit drive's `field` line set to `value`.
+fn drive_set(text: &str, name: &str, field: &str, value: &str) -> String {
+    let at = text.find(&format!("[[kit_drives]]\nname = \"{name}\"")).expect(name);
+    let start = at + text[at..].find(&format!("\n{field} = ")).expect(field) + 1;
+    let end = start + text[start..].find('\n').unwrap();
+    format!("{}{field} = {value}{}", &text[..start], &text[end..])
+}
+
+#[test]
+fn a_template_of_broken_kit_drives_fails() {
+    load_failure(|text| drive_set(text, "sg13g2_inv_2", "footprint", "\"\""), &["sg13g2_inv_2 has an empty footprint"]);
+    load_failure(|text| drive_set(text, "sg13g2_buf_4", "footprint", "\"IN\""), &["sg13g2_buf_4 share the footprint \"IN\""]);
+    load_failure(|text| drive_set(text, "sg13g2_inv_2", "drive", "0"), &["sg13g2_inv_2 has a drive of 0"]);
+    for figure in ["nan", "inf", "0.0", "-0.6"] {
+        load_failure(|text| drive_set(text, "sg13g2_inv_2", "max_capacitance_pf", figure), &["sg13g2_inv_2 has max_capacitance"]);
+    }
+    // sg13g2_inv_2 and sg13g2_inv_4 swapped, by figure and by drive
+    load_failure(
+        |text| drive_set(&drive_set(text, "sg13g2_inv_2", "max_capacitance_pf", "1.2"), "sg13g2_inv_4", "max_capacitance_pf", "0.6"),
+        &["sg13g2_inv_4 of drive 4 has max_capacitance 0.6 pF, no more than 1.2 pF of sg13g2_inv_2 of drive 2"],
+    );
+    load_failure(
+        |text| drive_set(&drive_set(text, "sg13g2_inv_2", "drive", "4"), "sg13g2_inv_4", "drive", "2"),
+        &["sg13g2_inv_2 of drive 4 has max_capacitance 0.6 pF, no more than 1.2 pF of sg13g2_inv_4 of drive 2"],
+    );
+}
+
 // Cell facts
 
 #[test]

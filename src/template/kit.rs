@@ -30,7 +30,7 @@ pub(super) struct Kit {
     /// under $FLOW_HOME, the ORFS platform
     tracks: &'static str,
     /// under $FLOW_HOME, the Liberty the platform loads
-    liberty: &'static str,
+    pub(super) liberty: &'static str,
     pub(super) cell_prefix: &'static str,
     pub(super) sampled_cells: &'static [&'static str],
 }

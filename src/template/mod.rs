@@ -1,4 +1,4 @@
-//! `hfo template`: the kit template read from the kit's own cells, layer map, rule deck and tracks.
+//! The kit template, which `hfo template` reads from the kit's own files.
 
 mod facts;
 mod gds;
@@ -11,7 +11,10 @@ mod tracks;
 mod types;
 
 pub use kit::{CellViews, KitFiles, DEFAULT_KIT};
-pub use types::{um_to_nm, GdsLayer, KitCell, KitDrive, Layers, Replaced, Row, Template, Tracks, RULES_USED};
+pub use types::{
+    check_kit_drives, least_per_drive, platform_liberty, um_to_nm, GdsLayer, KitCell, KitDrive, Layers, Replaced, Row, Template, Tracks,
+    RULES_USED,
+};
 
 use crate::geom::Nm;
 use crate::plan::Plan;
@@ -58,6 +61,8 @@ fn read_with_clean_lef(
     let rules = read_rules(&files.rules)?;
     let tracks = read_tracks(&files.tracks)?;
     let kit_drives = read_kit_drives(&files.liberty, &lef.inverters, &lef.buffers)?;
+    let liberty = recorded_liberty(&files.liberty, kit)?;
+    let max_capacitance_per_drive_pf = least_per_drive(&kit_drives)?;
 
     // Sampled cells
     let mut facts = Vec::new();
@@ -141,6 +146,13 @@ fn read_with_clean_lef(
             files.liberty.display()
         ));
     }
+    report.push(format!("max_capacitance per unit of drive at most {max_capacitance_per_drive_pf} pF, the least of the kit drives"));
+    if liberty != platform_liberty(kit.name)? {
+        report.push(format!(
+            "{} is not the ORFS platform's Liberty, so hfo liberty will refuse the footprints of this template",
+            files.liberty.display()
+        ));
+    }
 
     // Replacements
     let mut replaced = Vec::new();
@@ -171,6 +183,7 @@ fn read_with_clean_lef(
     let template = Template {
         generator: GENERATOR.to_string(),
         kit: kit.name.to_string(),
+        liberty,
         layers,
         row,
         tracks,
@@ -178,10 +191,22 @@ fn read_with_clean_lef(
         kit_cells,
         inv_drives: lef.inverters.keys().copied().collect(),
         buf_drives: lef.buffers.keys().copied().collect(),
+        max_capacitance_per_drive_pf,
         kit_drives,
         replaced,
+        path: Default::default(),
     };
     Ok((template, report))
+}
+
+/// The platform's Liberty under $FLOW_HOME by that name, any other file by the path it was given.
+fn recorded_liberty(path: &Path, kit: &kit::Kit) -> Result<String> {
+    let platform = std::env::var_os("FLOW_HOME").map(|flow_home| Path::new(&flow_home).join(kit.liberty));
+    let canonical = |path: &Path| std::fs::canonicalize(path).ok();
+    match platform {
+        Some(platform) if canonical(&platform).is_some() && canonical(&platform) == canonical(path) => platform_liberty(kit.name),
+        _ => Ok(path.display().to_string()),
+    }
 }
 
 fn micrometres_to_nm(text: &str, what: &str) -> Result<Nm> {
@@ -195,7 +220,7 @@ fn micrometres_to_nm(text: &str, what: &str) -> Result<Nm> {
     Ok(nm)
 }
 
-/// The bytes of one kit file; `what` names it in messages ("the kit's GDS").
+/// The bytes of one kit file, which `what` names in messages ("the kit's GDS").
 fn read_source(path: &Path, what: &str) -> Result<Vec<u8>> {
     std::fs::read(path).map_err(|error| match error.kind() {
         std::io::ErrorKind::NotFound => anyhow!("{what} {} is missing", path.display()),
