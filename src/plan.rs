@@ -16,7 +16,7 @@ pub struct PlannedCell {
     pub family: String,
     pub drive: u32,
     pub function: String,
-    /// clock and skewed cells only; a plain drive takes its kit neighbours'
+    /// only clock and skewed cells state one, a plain drive takes its kit neighbours'
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub footprint: Option<String>,
     pub neighbours: Vec<String>,
@@ -58,30 +58,83 @@ impl PlannedCell {
         PLAIN_FAMILIES.contains(&self.family.as_str())
     }
 
-    fn neighbour_drives<'a>(&self, template: &'a Template) -> Result<Vec<&'a KitDrive>> {
+    /// The kit neighbours by rising drive. Each must have a finite, positive max_capacitance, and a
+    /// larger drive the larger figure, or a minimum or maximum over them would drop the odd one.
+    pub fn neighbour_drives<'a>(&self, template: &'a Template) -> Result<Vec<&'a KitDrive>> {
         if self.neighbours.is_empty() {
             bail!("{} names no kit neighbour", self.name);
         }
-        self.neighbours.iter().map(|name| template.kit_drive(name).with_context(|| format!("neighbour of {}", self.name))).collect()
+        let mut drives = Vec::new();
+        for name in &self.neighbours {
+            let drive = template.kit_drive(name).with_context(|| format!("neighbour of {}", self.name))?;
+            if drive.drive == 0 || !(drive.max_capacitance_pf.is_finite() && drive.max_capacitance_pf > 0.0) {
+                bail!(
+                    "{}: {}, the neighbour of {}, has drive {} and max_capacitance {} pF",
+                    template.origin(),
+                    drive.name,
+                    self.name,
+                    drive.drive,
+                    drive.max_capacitance_pf
+                );
+            }
+            drives.push(drive);
+        }
+        drives.sort_by_key(|drive| drive.drive);
+        for pair in drives.windows(2) {
+            let (smaller, larger) = (pair[0], pair[1]);
+            if smaller.drive == larger.drive || smaller.max_capacitance_pf >= larger.max_capacitance_pf {
+                bail!(
+                    "{}: the neighbours of {} do not grow with the drive: {} of drive {} has {} pF, {} of drive {} has {} pF",
+                    template.origin(),
+                    self.name,
+                    smaller.name,
+                    smaller.drive,
+                    smaller.max_capacitance_pf,
+                    larger.name,
+                    larger.drive,
+                    larger.max_capacitance_pf
+                );
+            }
+        }
+        Ok(drives)
     }
 
-    /// A plain drive's footprint is that of its kit neighbours, which must agree.
+    /// A plain drive's footprint is that of its kit neighbours in the platform's Liberty, which must agree.
     pub fn footprint(&self, template: &Template) -> Result<String> {
         if let Some(footprint) = &self.footprint {
             return Ok(footprint.clone());
         }
+        template.check_platform_liberty().with_context(|| format!("the footprint of {}", self.name))?;
         let neighbours = self.neighbour_drives(template)?;
         let first = &neighbours[0].footprint;
         if let Some(other) = neighbours.iter().find(|drive| &drive.footprint != first) {
-            bail!("the neighbours of {} disagree on the footprint: {} has \"{first}\", {} has \"{}\"", self.name, neighbours[0].name, other.name, other.footprint);
+            bail!(
+                "{}: the neighbours of {} disagree on the footprint: {} has \"{first}\", {} has \"{}\"",
+                template.origin(),
+                self.name,
+                neighbours[0].name,
+                other.name,
+                other.footprint
+            );
+        }
+        if let Some(other) = neighbours.iter().find(|drive| drive.family != self.family) {
+            bail!("{}: {} is of the {} family, but its neighbour {} is of the {} family", template.origin(), self.name, self.family, other.name, other.family);
+        }
+        if first.is_empty() {
+            bail!("{}: the neighbours of {} have an empty footprint", template.origin(), self.name);
         }
         Ok(first.clone())
     }
 
-    /// The kit's max_capacitance per unit of drive, the smallest of the neighbours', times our drive.
+    /// Our drive times the kit's max_capacitance per unit of drive, the least of the template's
+    /// bound and the neighbours' figures.
     pub fn drive_max_capacitance(&self, template: &Template) -> Result<f64> {
         let neighbours = self.neighbour_drives(template)?;
-        let per_drive = neighbours.iter().map(|drive| drive.max_capacitance_pf / drive.drive as f64).fold(f64::INFINITY, f64::min);
+        let bound = template.max_capacitance_per_drive_pf;
+        if !(bound.is_finite() && bound > 0.0) {
+            bail!("{} gives max_capacitance_per_drive_pf {bound}", template.origin());
+        }
+        let per_drive = neighbours.iter().map(|drive| drive.max_capacitance_pf / drive.drive as f64).fold(bound, f64::min);
         Ok(per_drive * self.drive as f64)
     }
 }

@@ -680,3 +680,26 @@ fn delays_and_transitions_keep_their_rules() {
         assert!(check(kind, &rows(0.1, 0.2)[..2]).unwrap_err().to_string().contains("has 2 rows"));
     }
 }
+
+#[test]
+fn the_limit_run_refuses_a_broken_drive_rule() {
+    let (build, _) = limit_build("hfo_inv_3");
+    let mut template = hfo::template::Template::load(Path::new("tech/sg13g2_template.toml")).unwrap();
+    template.kit_drives.iter_mut().find(|drive| drive.name == "sg13g2_inv_4").unwrap().max_capacitance_pf = f64::NAN;
+    let error = format!("{:#}", hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3").unwrap_err());
+    assert!(error.contains("tech/sg13g2_template.toml: sg13g2_inv_4, the neighbour of hfo_inv_3, has drive 4 and max_capacitance NaN pF"), "{error}");
+    assert!(!hfo::paths::limit_folder(build.path(), "hfo_inv_3").join("limit.json").exists());
+}
+
+#[test]
+fn the_limit_command_refuses_a_template_of_no_known_kit() {
+    let (build, _) = limit_build("hfo_inv_3");
+    let text = std::fs::read_to_string("tech/sg13g2_template.toml").unwrap();
+    let template = build.path().join("nokit.toml");
+    std::fs::write(&template, text.replace("kit = \"ihp-sg13g2\"", "kit = \"nokit\"")).unwrap();
+    let output = hfo(&["char", "limit", "hfo_inv_3", "--build", build.path().to_str().unwrap(), "--template", template.to_str().unwrap()], Path::new("."));
+    assert!(!output.status.success());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains(&template.display().to_string()) && stderr.contains("unknown kit nokit"), "{stderr}");
+    assert!(!hfo::paths::limit_folder(build.path(), "hfo_inv_3").join("limit.json").exists());
+}
