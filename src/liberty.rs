@@ -1,6 +1,7 @@
 //! The Liberty library of one corner, from the characterisation tables of the drawn cells.
 
 use crate::char::reduce::same;
+use crate::char::round_to;
 use crate::cli::Command;
 use crate::paths;
 use crate::plan::{Plan, PlannedCell};
@@ -43,20 +44,47 @@ impl Tables {
     }
 }
 
-/// A plain drive may take no more load than its larger kit neighbour and no less than its smaller,
-/// so the resizer never loads it past what the kit allows the next drive up.
+/// No cell takes more load than its larger kit neighbour. A plain drive takes no less than its
+/// smaller neighbour either, so the resizer never swaps in a cell weaker than the kit's next drive
+/// down. Clock and skewed cells have footprints of their own, so nothing swaps them for a
+/// neighbour, and their slew rule may bind well below the neighbour's figure (hfo_invhs_4).
 pub fn check_between_neighbours(planned: &PlannedCell, max_capacitance_pf: f64, template: &Template) -> Result<()> {
-    let mut figures = Vec::new();
-    for name in &planned.neighbours {
-        figures.push((template.kit_drive(name)?.max_capacitance_pf, name));
+    let neighbours = planned.neighbour_drives(template)?;
+    let (smallest, largest) = (neighbours[0], neighbours[neighbours.len() - 1]);
+    if !(max_capacitance_pf <= largest.max_capacitance_pf) {
+        bail!(
+            "{}: max_capacitance {max_capacitance_pf} pF is above {} pF of its larger neighbour {}",
+            planned.name,
+            largest.max_capacitance_pf,
+            largest.name
+        );
     }
-    let smallest = figures.iter().min_by(|a, b| a.0.total_cmp(&b.0)).with_context(|| format!("{} names no kit neighbour", planned.name))?;
-    let largest = figures.iter().max_by(|a, b| a.0.total_cmp(&b.0)).unwrap();
-    if max_capacitance_pf > largest.0 {
-        bail!("{}: max_capacitance {max_capacitance_pf} pF is above {} pF of its larger neighbour {}", planned.name, largest.0, largest.1);
+    if planned.is_plain() && !(max_capacitance_pf >= smallest.max_capacitance_pf) {
+        bail!(
+            "{}: max_capacitance {max_capacitance_pf} pF is below {} pF of its smaller neighbour {}",
+            planned.name,
+            smallest.max_capacitance_pf,
+            smallest.name
+        );
     }
-    if max_capacitance_pf < smallest.0 {
-        bail!("{}: max_capacitance {max_capacitance_pf} pF is below {} pF of its smaller neighbour {}", planned.name, smallest.0, smallest.1);
+    Ok(())
+}
+
+/// Every cell takes at most its drive times the template's max_capacitance per unit of drive.
+pub fn check_drive_bound(planned: &PlannedCell, max_capacitance_pf: f64, template: &Template) -> Result<()> {
+    let per_drive = template.max_capacitance_per_drive_pf;
+    if !(per_drive.is_finite() && per_drive > 0.0) {
+        bail!("{} gives max_capacitance_per_drive_pf {per_drive}", template.origin());
+    }
+    // Round to 1 aF as the drive rule of hfo char limit does, since 6 x 0.3 is 1.7999999999999998.
+    let bound = round_to(per_drive * planned.drive as f64, 6);
+    if !(max_capacitance_pf <= bound) {
+        bail!(
+            "{}: max_capacitance {max_capacitance_pf} pF is above {bound} pF, its drive of {} at {per_drive} pF each as {} bounds it",
+            planned.name,
+            planned.drive,
+            template.origin()
+        );
     }
     Ok(())
 }
@@ -250,9 +278,8 @@ pub fn run(build: &Path, plan_path: &Path, template_path: &Path, corner: &Corner
         let function = crate::char::parse_function(&planned.function).with_context(|| format!("{} in {}", planned.name, plan_path.display()))?;
         let source = paths::tables(build, &corner.name, &planned.name);
         let tables = Tables::load(&source, &planned.name, corner, &function)?;
-        if planned.is_plain() {
-            check_between_neighbours(planned, tables.max_capacitance_pf, &template).with_context(|| format!("in {}", source.display()))?;
-        }
+        check_between_neighbours(planned, tables.max_capacitance_pf, &template).with_context(|| format!("in {}", source.display()))?;
+        check_drive_bound(planned, tables.max_capacitance_pf, &template).with_context(|| format!("in {}", source.display()))?;
         let report = crate::report::load(&paths::report(build, &planned.name), &planned.name)?;
         cells.push(LibraryCell {
             name: planned.name.clone(),

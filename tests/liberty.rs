@@ -3,7 +3,7 @@ mod common;
 use common::tool;
 
 use hfo::char::parse_function;
-use hfo::liberty::{check_between_neighbours, corner, figure, run};
+use hfo::liberty::{check_between_neighbours, check_drive_bound, corner, figure, run};
 use hfo::paths;
 use liberty_parser::Value;
 use std::path::{Path, PathBuf};
@@ -398,6 +398,132 @@ fn the_writer_refuses_a_plain_drive_above_its_larger_neighbour() {
         tables["max_capacitance_pf"] = tables["load_index_pf"][7].clone();
     });
     fails_naming(build.path(), TYPICAL, &path, "larger neighbour sg13g2_inv_4");
+}
+
+fn planned(name: &str, family: &str, drive: u32, neighbours: &[&str]) -> hfo::plan::PlannedCell {
+    hfo::plan::PlannedCell {
+        name: name.to_string(),
+        family: family.to_string(),
+        drive,
+        footprint: (family != "inv" && family != "buf").then(|| family.to_string()),
+        ..in_between(neighbours)
+    }
+}
+
+#[test]
+fn clock_and_skewed_cells_stay_below_their_larger_neighbour_only() {
+    let template = common::template();
+    for neighbours in [["sg13g2_buf_4", "sg13g2_buf_8"], ["sg13g2_buf_8", "sg13g2_buf_4"]] {
+        let clock = planned("hfo_clkbuf_6", "clkbuf", 6, &neighbours);
+        for inside in [0.5, 1.2, 2.4] {
+            check_between_neighbours(&clock, inside, &template).unwrap();
+        }
+        let error = format!("{:#}", check_between_neighbours(&clock, 2.4001, &template).unwrap_err());
+        assert!(error.contains("above 2.4 pF of its larger neighbour sg13g2_buf_8"), "{error}");
+    }
+    let skewed = planned("hfo_invhs_4", "invhs", 4, &["sg13g2_inv_4"]);
+    for inside in [0.4258, 1.2] {
+        check_between_neighbours(&skewed, inside, &template).unwrap();
+    }
+    let error = format!("{:#}", check_between_neighbours(&skewed, 1.2001, &template).unwrap_err());
+    assert!(error.contains("hfo_invhs_4: max_capacitance 1.2001 pF is above 1.2 pF of its larger neighbour sg13g2_inv_4"), "{error}");
+    assert!(check_between_neighbours(&skewed, f64::NAN, &template).is_err());
+}
+
+#[test]
+fn a_neighbour_figure_that_is_not_finite_or_zero_fails() {
+    // NaN on the larger neighbour, 0 on the smaller, each in both orders
+    for (name, drive, figure) in [("sg13g2_inv_4", 4, f64::NAN), ("sg13g2_inv_2", 2, 0.0), ("sg13g2_inv_4", 4, f64::INFINITY)] {
+        let mut template = common::template();
+        template.kit_drives = vec![kit_drive("sg13g2_inv_2", 2, 0.6), kit_drive("sg13g2_inv_4", 4, 1.2)];
+        template.kit_drives.iter_mut().find(|kit_drive| kit_drive.name == name).unwrap().max_capacitance_pf = figure;
+        for neighbours in [["sg13g2_inv_2", "sg13g2_inv_4"], ["sg13g2_inv_4", "sg13g2_inv_2"]] {
+            let error = format!("{:#}", check_between_neighbours(&in_between(&neighbours), 0.9, &template).unwrap_err());
+            assert!(error.contains(&format!("{name}, the neighbour of hfo_inv_3, has drive {drive} and max_capacitance {figure} pF")), "{error}");
+        }
+    }
+}
+
+#[test]
+fn every_cell_is_held_to_its_drive_times_the_bound_per_drive() {
+    let template = common::template();
+    assert_eq!(template.max_capacitance_per_drive_pf, 0.3);
+    for (cell, bound) in [
+        (in_between(&["sg13g2_inv_2", "sg13g2_inv_4"]), 0.9),
+        (planned("hfo_buf_6", "buf", 6, &["sg13g2_buf_4", "sg13g2_buf_8"]), 1.8),
+        (planned("hfo_clkbuf_6", "clkbuf", 6, &["sg13g2_buf_4", "sg13g2_buf_8"]), 1.8),
+        (planned("hfo_invhs_4", "invhs", 4, &["sg13g2_inv_4"]), 1.2),
+    ] {
+        check_drive_bound(&cell, bound, &template).unwrap();
+        check_drive_bound(&cell, bound - 0.000001, &template).unwrap();
+        let error = format!("{:#}", check_drive_bound(&cell, bound + 0.000001, &template).unwrap_err());
+        assert!(error.contains(&format!("{}: max_capacitance {} pF is above {bound} pF", cell.name, bound + 0.000001)), "{error}");
+        assert!(error.contains("tech/sg13g2_template.toml"), "{error}");
+        assert!(check_drive_bound(&cell, f64::NAN, &template).is_err());
+    }
+    let mut template = common::template();
+    template.max_capacitance_per_drive_pf = f64::NAN;
+    let error = format!("{:#}", check_drive_bound(&in_between(&[]), 0.3, &template).unwrap_err());
+    assert!(error.contains("gives max_capacitance_per_drive_pf NaN"), "{error}");
+}
+
+/// Scales the load index of `cell`'s tables so that its max_capacitance becomes `value`.
+fn tables_at(build: &Path, cell: &str, value: f64) -> PathBuf {
+    edit_tables(build, TYPICAL, cell, |tables| {
+        let scale = value / tables["max_capacitance_pf"].as_f64().unwrap();
+        for load in tables["load_index_pf"].as_array_mut().unwrap().iter_mut().skip(1) {
+            *load = serde_json::json!(load.as_f64().unwrap() * scale);
+        }
+        tables["load_index_pf"][7] = serde_json::json!(value);
+        tables["max_capacitance_pf"] = serde_json::json!(value);
+    })
+}
+
+#[test]
+fn the_writer_holds_every_cell_to_its_bound_and_its_neighbours() {
+    for (cell, value, words) in [
+        ("hfo_clkbuf_6", 3.0, "above 2.4 pF of its larger neighbour sg13g2_buf_8"),
+        ("hfo_clkbuf_6", 1.800001, "above 1.8 pF, its drive of 6 at 0.3 pF each"),
+        ("hfo_invhs_4", 1.5, "above 1.2 pF of its larger neighbour sg13g2_inv_4"),
+        ("hfo_inv_3", 1.2, "above 0.9 pF, its drive of 3 at 0.3 pF each"),
+        ("hfo_inv_3", 0.900001, "above 0.9 pF"),
+        ("hfo_inv_3", 0.599999, "below 0.6 pF of its smaller neighbour sg13g2_inv_2"),
+        ("hfo_buf_6", 1.800001, "above 1.8 pF"),
+    ] {
+        let build = fixture_build();
+        let path = tables_at(build.path(), cell, value);
+        fails_naming(build.path(), TYPICAL, &path, words);
+    }
+    // today's figures: each cell at its bound, and hfo_invhs_4 below its neighbour
+    for (cell, value) in [("hfo_inv_3", 0.9), ("hfo_buf_6", 1.8), ("hfo_clkbuf_6", 1.8), ("hfo_invhs_4", 0.4258)] {
+        let build = fixture_build();
+        tables_at(build.path(), cell, value);
+        write(build.path(), TYPICAL).unwrap();
+    }
+}
+
+/// The committed template with `change` made to its text, written into `build`.
+fn template_with(build: &Path, change: impl Fn(&str) -> String) -> PathBuf {
+    let path = build.join("template.toml");
+    std::fs::write(&path, change(&std::fs::read_to_string(common::TEMPLATE).unwrap())).unwrap();
+    path
+}
+
+#[test]
+fn the_writer_refuses_a_template_of_another_liberty_or_kit() {
+    let build = fixture_build();
+    let kits_own = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+    let template = template_with(build.path(), |text| text.replace("$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib", kits_own));
+    let error = format!("{:#}", run(build.path(), &plan(), &template, corner(TYPICAL).unwrap()).unwrap_err());
+    for words in [&template.display().to_string(), kits_own, "the footprint of hfo_inv_3"] {
+        assert!(error.contains(words), "{words:?} missing from: {error}");
+    }
+    assert!(!paths::liberty(build.path(), TYPICAL).exists());
+
+    let template = template_with(build.path(), |text| text.replace("kit = \"ihp-sg13g2\"", "kit = \"nokit\""));
+    let error = format!("{:#}", run(build.path(), &plan(), &template, corner(TYPICAL).unwrap()).unwrap_err());
+    assert!(error.contains(&template.display().to_string()) && error.contains("unknown kit nokit"), "{error}");
+    assert!(!paths::liberty(build.path(), TYPICAL).exists());
 }
 
 /// The committed Liberty against the Liberty the ORFS platform loads, read directly.
