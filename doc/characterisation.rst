@@ -106,14 +106,19 @@ smaller of two bounds, and the load index of its grid ends there.
 - The slew rule: the largest load at which the slower output edge, at the slow corner and the
   largest input slew, stays within max_transition. The limit run brackets the crossing between
   two of its loads, and the reduction interpolates linearly and rounds down to 0.1 fF.
-- The drive rule: the kit's max_capacitance per unit of drive, read from the cell's kit
-  neighbours in the Liberty the ORFS platform loads, times the cell's drive (the smaller
-  figure where the neighbours differ). Every kit inverter and buffer gives 0.3 pF per unit.
+- The drive rule: the kit's max_capacitance per unit of drive times the cell's drive. The
+  figure per unit is the smaller of the template's bound, which is the least over every kit
+  inverter and buffer in the Liberty the ORFS platform loads, and the figures of the cell's kit
+  neighbours. Every kit inverter and buffer gives 0.3 pF per unit. A neighbour whose figure is
+  not a finite positive number, or is no larger than that of a smaller drive, fails the rule.
 
 The drive rule matters because our plain drives share their footprint with the kit's. With the
 slew rule alone hfo_inv_3 claimed 1.2228 pF, more than the 1.2 pF the kit allows sg13g2_inv_4,
-so repair_design could have loaded it past what the kit gives its next drive up. The slew rule
-binds on the skewed cells' weak edge:
+so repair_design could have loaded it past what the kit gives its next drive up. ``hfo
+liberty`` holds every cell to the bound per unit of drive and to its larger neighbour's
+max_capacitance, and a plain drive to its smaller neighbour's as well. Clock and skewed cells
+have footprints of their own, so the resizer never swaps them for a neighbour, and the slew
+rule may bind below the neighbour's figure. The slew rule binds on the skewed cells' weak edge:
 
 .. quoted from doc/reports/char.txt
 
