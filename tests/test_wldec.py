@@ -207,6 +207,8 @@ def test_bad_facts_fail(case, says):
 @pytest.mark.parametrize("case, says", [
     ("template_no_row.toml", "no [row] section"),
     ("template_text_row.toml", "row_height = '3780' is not a positive whole number"),
+    ("template_nokit.toml", "kit 'nokit' is not ihp-sg13g2"),
+    ("template_without_kit.toml", "kit None is not ihp-sg13g2"),
     ("no_such.toml", "No such file"),
 ])
 def test_bad_template_fails(case, says):

@@ -5,6 +5,8 @@ import math
 import tomllib
 from pathlib import Path
 
+KIT = "ihp-sg13g2"
+
 # facts file layout
 KEYS = {"bit_cells", "bit_cell_width", "wordline_length", "gate_count", "gate"}
 GATE_KEYS = {"name", "model", "width", "length"}
@@ -116,6 +118,8 @@ def row(template):
         table = tomllib.loads(Path(template).read_text())
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise FactsError(f"{template}: {error}")
+    if table.get("kit") != KIT:
+        raise FactsError(f"{template}: kit {table.get('kit')!r} is not {KIT}")
     section = table.get("row")
     if not isinstance(section, dict):
         raise FactsError(f"{template}: no [row] section")

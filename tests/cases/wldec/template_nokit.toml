@@ -1,0 +1,5 @@
+kit = "nokit"
+
+[row]
+site_width = 480
+row_height = 3780

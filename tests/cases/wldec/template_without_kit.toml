@@ -1,0 +1,3 @@
+[row]
+site_width = 480
+row_height = 3780
