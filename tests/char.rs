@@ -96,6 +96,7 @@ fn log(points: usize) -> String {
     let mut text = String::from("Circuit: hfo char\nleakage low 1.0E-10 0\nleakage high 2.0E-10 3.0E-12\n");
     for index in 0..points {
         text += &format!("raw {index} 1.5E-10 2.15E-09 1.9E-10 2.3E-10 1.7E-10 2.2E-09 2.16E-09 2.26E-09 -2E-15 -7E-14 -8E-15 7.5E-15\n");
+        text += &format!("load {index} 5E-14\n");
     }
     text
 }
@@ -330,6 +331,7 @@ fn stand_in_log(cell: &str, corner_name: &str, points: &[Point]) -> String {
     let mut text = format!("\nCircuit: hfo char: {cell} at {}\n\nleakage low 1.0E-10 -4.0E-11\nleakage high 1.5E-10 6.0E-11\n", corner_name.to_lowercase());
     for (index, point) in points.iter().enumerate() {
         text += &stand_in_raw(index, point, vdd);
+        text += &format!("load {index} {:.5E}\n", point.load_pf * 1e-12);
     }
     text
 }
@@ -589,6 +591,153 @@ fn the_limit_run_reads_only_its_own_cells_log() {
     edit_log(&log, |text| swap_labels(&text, 5, 6));
     let error = format!("{:#}", hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3").unwrap_err());
     assert!(error.contains(&log.display().to_string()) && error.contains("mislabelled"), "{error}");
+}
+
+fn limit_error(build: &Path) -> String {
+    let template = hfo::template::Template::load(Path::new("tech/sg13g2_template.toml")).unwrap();
+    format!("{:#}", hfo::char::limit(build, &template, &real_plan(), "hfo_inv_3").unwrap_err())
+}
+
+fn write_points(path: &Path, points: &[Point]) {
+    std::fs::write(path, serde_json::to_string_pretty(points).unwrap()).unwrap();
+}
+
+#[test]
+fn a_points_file_not_of_the_run_fails() {
+    // another drive's, swapped, negative and repeated loads
+    let mut swapped = hfo::char::limit_points(3);
+    let load = swapped[5].load_pf;
+    (swapped[5].load_pf, swapped[6].load_pf) = (swapped[6].load_pf, load);
+    let mut negative = hfo::char::limit_points(3);
+    negative[0].load_pf = -0.03;
+    let mut equal = hfo::char::limit_points(3);
+    equal[6].load_pf = equal[5].load_pf;
+    for points in [hfo::char::limit_points(6), swapped, negative, equal] {
+        let (build, log) = limit_build("hfo_inv_3");
+        let path = log.with_file_name("points.json");
+        write_points(&path, &points);
+        let error = limit_error(build.path());
+        assert!(error.contains(&format!("{}: the points are not the limit run of hfo_inv_3 at drive 3", path.display())), "{error}");
+    }
+
+    // garbled points file
+    let (build, log) = limit_build("hfo_inv_3");
+    let path = log.with_file_name("points.json");
+    std::fs::write(&path, "[{\"slew_ns\": 2.5074}]").unwrap();
+    let error = limit_error(build.path());
+    assert!(error.contains(&format!("{} is not a list of characterisation points", path.display())), "{error}");
+}
+
+#[test]
+fn the_log_must_simulate_the_points_loads() {
+    // another drive's loads, then two swapped
+    let buffer_loads = |text: String| {
+        hfo::char::limit_points(6).iter().enumerate().fold(text, |text, (index, point)| {
+            let line = text.lines().find(|line| line.starts_with(&format!("load {index} "))).unwrap().to_string();
+            text.replace(&format!("{line}\n"), &format!("load {index} {:.5E}\n", point.load_pf * 1e-12))
+        })
+    };
+    let swap_loads = |text: String| text.replace("load 5 2.40000E-13", "load 5 x").replace("load 6 3.00000E-13", "load 6 2.40000E-13").replace("load 5 x", "load 5 3.00000E-13");
+    for (change, words) in [
+        (&buffer_loads as &dyn Fn(String) -> String, "point 0 has load 0.03 pF, but the run simulated it at 0.06 pF"),
+        (&swap_loads, "point 5 has load 0.24 pF, but the run simulated it at 0.3 pF"),
+    ] {
+        let (build, log) = limit_build("hfo_inv_3");
+        edit_log(&log, change);
+        let error = limit_error(build.path());
+        assert!(error.contains(&log.display().to_string()) && error.contains(words), "{error}");
+    }
+
+    // load lines missing, repeated or garbled
+    let (build, log) = limit_build("hfo_inv_3");
+    edit_log(&log, |text| text.lines().filter(|line| !line.starts_with("load ")).map(|line| format!("{line}\n")).collect());
+    let error = limit_error(build.path());
+    assert!(error.contains(&log.display().to_string()) && error.contains("the log holds the loads of 0 of the 16 points"), "{error}");
+    for (old, new, words) in [
+        ("load 15 2.40000E-12\n", "", "the log holds the loads of 15 of the 16 points"),
+        ("load 15 2.40000E-12\n", "load 14 1.95000E-12\n", "the load of point 14 printed twice"),
+        ("load 7 3.90000E-13", "load 7", "is not a load line"),
+        ("load 7 3.90000E-13", "load seven 3.90000E-13", "bad point index"),
+        ("load 7 3.90000E-13", "load 7 3.9pF", "'3.9pF' is not a number"),
+        ("load 7 3.90000E-13", "load 7 nan", "nan is not finite"),
+    ] {
+        let (build, log) = limit_build("hfo_inv_3");
+        edit_log(&log, |text| {
+            assert!(text.contains(old), "{old}");
+            text.replace(old, new)
+        });
+        let error = limit_error(build.path());
+        assert!(error.contains(&log.display().to_string()) && error.contains(words), "{error}");
+    }
+}
+
+#[test]
+fn a_load_just_past_the_tolerance_fails() {
+    use hfo::char::reduce::{check_loads, LOAD_TOLERANCE};
+    let points = hfo::char::limit_points(3);
+    let log = parse_log(&stand_in_log("hfo_inv_3", SLOW, &points), points.len()).unwrap();
+    check_loads(&points, &log).unwrap();
+    let shifted = |by: f64| {
+        let mut log = log.clone();
+        log.loads_pf[9] = points[9].load_pf * (1.0 + by);
+        check_loads(&points, &log)
+    };
+    shifted(0.99 * LOAD_TOLERANCE).unwrap();
+    shifted(-0.99 * LOAD_TOLERANCE).unwrap();
+    for by in [1.01 * LOAD_TOLERANCE, -1.01 * LOAD_TOLERANCE] {
+        let error = format!("{:#}", shifted(by).unwrap_err());
+        assert!(error.contains("point 9 has load 0.6 pF, but the run simulated it at"), "{error}");
+    }
+    assert!(check_loads(&points[..15], &log).is_err());
+}
+
+#[test]
+fn max_capacitance_needs_positive_increasing_loads() {
+    let transitions = [0.8, 2.0074, 3.0074, 4.0];
+    for (loads, words) in [
+        ([0.1, 0.2, 0.2, 0.4], "is not increasing at entries 1 and 2 (0.2 then 0.2)"),
+        ([0.1, 0.3, 0.2, 0.4], "is not increasing at entries 1 and 2 (0.3 then 0.2)"),
+        ([-0.1, 0.2, 0.3, 0.4], "holds -0.1, every entry must be positive"),
+        ([0.0, 0.2, 0.3, 0.4], "holds 0, every entry must be positive"),
+        ([0.1, 0.2, f64::NAN, 0.4], "holds NaN"),
+    ] {
+        let error = format!("{:#}", max_capacitance(&loads, &transitions, MAX_TRANSITION_NS).unwrap_err());
+        assert!(error.contains(&format!("the limit run's loads {words}")), "{error}");
+    }
+    assert_eq!(max_capacitance(&[0.1, 0.2, 0.2001, 0.4], &[0.8, 2.0074, 3.0074, 4.0], MAX_TRANSITION_NS).unwrap(), 0.2);
+    for bad in [f64::NAN, 0.0, -0.8] {
+        let error = format!("{:#}", max_capacitance(&[0.1, 0.2, 0.3, 0.4], &[bad, 2.0074, 3.0074, 4.0], MAX_TRANSITION_NS).unwrap_err());
+        assert!(error.contains("a transition must be positive"), "{bad}: {error}");
+    }
+}
+
+/// Swaps the first edge's three output crossings of two raw lines, which share the input's rise
+/// in the limit run, so the labels still hold.
+fn swap_first_edge(mut text: String, a: usize, b: usize) -> String {
+    for position in 2..5 {
+        let (value_a, value_b) = (raw_value(&text, a, position), raw_value(&text, b, position));
+        text = set_raw(set_raw(text, a, position, value_b), b, position, value_a);
+    }
+    text
+}
+
+#[test]
+fn a_transition_falling_with_load_in_the_limit_run_fails() {
+    // The falling edge is the faster one, so the slower edge alone would hide this swap.
+    let (build, log) = limit_build("hfo_inv_3");
+    edit_log(&log, |text| swap_first_edge(text, 5, 6));
+    let error = limit_error(build.path());
+    assert!(error.contains(&log.display().to_string()), "{error}");
+    assert!(error.contains("fall_transition_ns falls from 0.55874 to 0.49874 ns between loads 0.24 and 0.3 pF at slew 2.5074 ns"), "{error}");
+
+    // slower edge shrunk
+    let (build, log) = limit_build("hfo_inv_3");
+    edit_log(&log, |text| {
+        let (mid, low) = (raw_value(&text, 6, 5), raw_value(&text, 6, 6));
+        set_raw(text, 6, 7, mid + (mid - low) * 0.5)
+    });
+    let error = limit_error(build.path());
+    assert!(error.contains(&log.display().to_string()) && error.contains("rise_transition_ns falls from"), "{error}");
 }
 
 #[test]

@@ -1,4 +1,6 @@
-//! ngspice decks of the characterisation: one process runs every point of a cell and corner.
+//! ngspice decks of the characterisation
+//!
+//! One ngspice process runs every point of a cell and corner.
 
 use super::{Corner, Function};
 use anyhow::{bail, Context, Result};
@@ -47,8 +49,9 @@ fn number(value: f64) -> String {
 }
 
 /// A deck that prints one `raw` line per point: crossings of input and output and the charges
-/// of VDD and of the input source in each edge's window, and first the VDD and input currents
-/// of the two leakage states.
+/// of VDD and of the input source in each edge's window. After each comes a `load` line with the
+/// load capacitance as the simulator holds it, and before them all the VDD and input currents of
+/// the two leakage states.
 /// The netlist is read for its ports from `netlist` and included as `include`, a path relative
 /// to the run folder, so a copy of the project and its build runs its own netlist.
 pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, include: &str, points: &[Point]) -> Result<String> {
@@ -131,6 +134,7 @@ pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, i
             deck,
             "echo raw {index} $&in_rise $&in_fall $&first_mid $&first_low $&first_high $&second_mid $&second_low $&second_high $&vdd_first $&vdd_second $&in_first $&in_second"
         )?;
+        writeln!(deck, "echo load {index} $&@cload[capacitance]")?;
         writeln!(deck, "destroy all")?;
     }
     writeln!(deck, "\n.endc")?;

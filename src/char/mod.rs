@@ -1,5 +1,7 @@
-//! Characterisation of the extracted cells: ngspice decks over a grid of input slew and load,
-//! and the reduction of their raw crossings and charges into Liberty tables.
+//! Characterisation of the extracted cells
+//!
+//! ngspice decks over a grid of input slew and load, and the reduction of their raw crossings
+//! and charges into Liberty tables.
 
 pub mod deck;
 pub mod reduce;
@@ -222,21 +224,41 @@ pub fn limit_deck(build: &Path, plan: &crate::plan::Plan, cell: &str) -> Result<
     write_deck(&paths::limit_folder(build, cell), cell, &function, corner(LIMIT_CORNER)?, &netlist, &limit_points(drive))
 }
 
+/// The limit run of a cell from its log, whose title must name the cell and whose load lines
+/// must be the loads of the cell's drive.
 pub fn limit(build: &Path, template: &crate::template::Template, plan: &crate::plan::Plan, cell: &str) -> Result<f64> {
-    let (function, _) = planned(plan, cell)?;
+    let (function, drive) = planned(plan, cell)?;
     let drive_max_capacitance = round_to(planned_cell(plan, cell)?.drive_max_capacitance(template)?, 6);
     let folder = paths::limit_folder(build, cell);
     let limit_corner = corner(LIMIT_CORNER)?;
-    let points: Vec<deck::Point> = reduce::load_json(&folder.join("points.json"), "a list of characterisation points")?;
+    let points_path = folder.join("points.json");
+    let points: Vec<deck::Point> = reduce::load_json(&points_path, "a list of characterisation points")?;
+    if points != limit_points(drive) {
+        bail!("{}: the points are not the limit run of {cell} at drive {drive}; write the deck again", points_path.display());
+    }
     let log_path = folder.join("run.log");
     let log = read_log(&log_path, cell, LIMIT_CORNER, &points)?;
-    let mut slower = Vec::new();
+
+    // Each edge is checked on its own, because the slower edge can hide a faster one that falls
+    // with load.
+    let mut figures = Vec::new();
     for (point, raw) in points.iter().zip(&log.points) {
-        let figures = reduce::figures(raw, point, &function, limit_corner.vdd, log.leakage_low, log.leakage_high)
+        let point_figures = reduce::figures(raw, point, &function, limit_corner.vdd, log.leakage_low, log.leakage_high)
             .with_context(|| format!("{}: {cell} limit run, load {} pF", log_path.display(), point.load_pf))?;
-        slower.push(reduce::slower_transition(&figures));
+        figures.push(point_figures);
     }
     let loads: Vec<f64> = points.iter().map(|point| point.load_pf).collect();
+    let edges: [(&str, reduce::TableKind, fn(&reduce::Figures) -> f64); 4] = [
+        ("rise_transition_ns", reduce::TableKind::Transition, |f| f.rise_transition),
+        ("fall_transition_ns", reduce::TableKind::Transition, |f| f.fall_transition),
+        ("cell_rise_ns", reduce::TableKind::Delay, |f| f.cell_rise),
+        ("cell_fall_ns", reduce::TableKind::Delay, |f| f.cell_fall),
+    ];
+    for (name, kind, pick) in edges {
+        let row = vec![figures.iter().map(|f| reduce::significant(pick(f))).collect::<Vec<f64>>()];
+        reduce::check_table(name, kind, &[MAX_TRANSITION_NS], &loads, &row).with_context(|| format!("{}: {cell} limit run", log_path.display()))?;
+    }
+    let slower: Vec<f64> = figures.iter().map(reduce::slower_transition).collect();
     let slew_max_capacitance = reduce::max_capacitance(&loads, &slower, MAX_TRANSITION_NS).with_context(|| format!("{}: {cell}", log_path.display()))?;
     let max_capacitance = bounded_max_capacitance(slew_max_capacitance, drive_max_capacitance).with_context(|| format!("{cell}"))?;
     let result = reduce::Limit {
@@ -253,13 +275,14 @@ pub fn limit(build: &Path, template: &crate::template::Template, plan: &crate::p
     Ok(max_capacitance)
 }
 
-/// The log of a run, which must name the cell and corner in its title and hold every point
-/// under its own label.
+/// The log of a run, which must name the cell and corner in its title, simulate each point at
+/// its own load and hold every point under its own label.
 pub fn read_log(path: &Path, cell: &str, corner: &str, points: &[deck::Point]) -> Result<reduce::RunLog> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
     let read = || -> Result<reduce::RunLog> {
         reduce::check_title(&text, cell, corner)?;
         let log = reduce::parse_log(&text, points.len())?;
+        reduce::check_loads(points, &log)?;
         reduce::check_labels(points, &log)?;
         Ok(log)
     };

@@ -1,5 +1,7 @@
-//! The reduction: raw crossings and window charges of one ngspice run into delay, slew,
-//! internal energy, leakage and input capacitance.
+//! Reduction of one ngspice run
+//!
+//! Raw crossings and window charges become delay, slew, internal energy, leakage and input
+//! capacitance.
 
 use super::deck::Point;
 use super::{Corner, Function};
@@ -33,6 +35,8 @@ pub struct RunLog {
     /// current the input source delivers in the high state, A; the gates leak it to the rails
     pub input_leakage_high: f64,
     pub points: Vec<Raw>,
+    /// each point's load as the simulator held it, pF
+    pub loads_pf: Vec<f64>,
 }
 
 const ERROR_MARKS: [&str; 8] = ["error", "failed", "no such vector", "aborted", "timestep too small", "could not find", "unable to open", "undefined"];
@@ -47,6 +51,7 @@ pub fn parse_log(text: &str, expected_points: usize) -> Result<RunLog> {
     }
     let mut leakage = BTreeMap::new();
     let mut points: BTreeMap<usize, Raw> = BTreeMap::new();
+    let mut loads: BTreeMap<usize, f64> = BTreeMap::new();
     for (number, line) in text.lines().enumerate() {
         let words: Vec<&str> = line.split_whitespace().collect();
         let value = |word: &str| -> Result<f64> {
@@ -89,6 +94,15 @@ pub fn parse_log(text: &str, expected_points: usize) -> Result<RunLog> {
                     bail!("line {}: point {index} printed twice", number + 1);
                 }
             }
+            Some(&"load") => {
+                if words.len() != 3 {
+                    bail!("line {}: '{line}' is not a load line of an index and a capacitance", number + 1);
+                }
+                let index: usize = words[1].parse().with_context(|| format!("line {}: bad point index", number + 1))?;
+                if loads.insert(index, super::round_to(value(words[2])? * 1e12, 9)).is_some() {
+                    bail!("line {}: the load of point {index} printed twice", number + 1);
+                }
+            }
             _ => {}
         }
     }
@@ -98,7 +112,10 @@ pub fn parse_log(text: &str, expected_points: usize) -> Result<RunLog> {
     if points.len() != expected_points || points.keys().copied().ne(0..expected_points) {
         bail!("the log holds {} of the {expected_points} points", points.len());
     }
-    Ok(RunLog { leakage_low, leakage_high, input_leakage_high, points: points.into_values().collect() })
+    if loads.len() != expected_points || loads.keys().copied().ne(0..expected_points) {
+        bail!("the log holds the loads of {} of the {expected_points} points", loads.len());
+    }
+    Ok(RunLog { leakage_low, leakage_high, input_leakage_high, points: points.into_values().collect(), loads_pf: loads.into_values().collect() })
 }
 
 /// ngspice echoes the deck's first line, lowercased, as "Circuit: hfo char: CELL at CORNER".
@@ -125,6 +142,23 @@ pub fn input_crossings(point: &Point) -> (f64, f64) {
 
 fn off(measured: f64, expected: f64) -> bool {
     (measured - expected).abs() > CROSSING_TOLERANCE * expected.abs()
+}
+
+/// ngspice prints a load to six significant digits as well.
+pub const LOAD_TOLERANCE: f64 = 1e-5;
+
+/// Each point's load against the load the simulator printed for it, so a points file of another
+/// cell, drive or order shows even where the input crossings agree.
+pub fn check_loads(points: &[Point], log: &RunLog) -> Result<()> {
+    if points.len() != log.loads_pf.len() {
+        bail!("the log holds {} loads, the deck {} points", log.loads_pf.len(), points.len());
+    }
+    for (index, (point, &simulated)) in points.iter().zip(&log.loads_pf).enumerate() {
+        if (simulated - point.load_pf).abs() > LOAD_TOLERANCE * point.load_pf.abs() {
+            bail!("point {index} has load {} pF, but the run simulated it at {simulated} pF; the points are not those of this run", point.load_pf);
+        }
+    }
+    Ok(())
 }
 
 /// Two points apart by twice the tolerance, so the line of one is never taken for the other.
@@ -451,7 +485,7 @@ impl Tables {
     }
 }
 
-fn significant(value: f64) -> f64 {
+pub(crate) fn significant(value: f64) -> f64 {
     if value == 0.0 {
         return 0.0;
     }
@@ -510,7 +544,7 @@ pub fn tables(
         rise_energy_pj: table(&|f| f.rise_energy),
         fall_energy_pj: table(&|f| f.fall_energy),
         input_capacitance_pf: InputCapacitance { rise: significant(reference.input_rise_capacitance), fall: significant(reference.input_fall_capacitance) },
-        // every source's power: the input held at VDD feeds its gates' leakage too
+        // Every source's power counts, because the input held at VDD feeds its gates' leakage too.
         leakage_pw: Leakage {
             low: significant(log.leakage_low * corner.vdd * 1e12),
             high: significant((log.leakage_high + log.input_leakage_high) * corner.vdd * 1e12),
@@ -527,6 +561,10 @@ pub fn slower_transition(figures: &Figures) -> f64 {
 pub fn max_capacitance(loads_pf: &[f64], slower_transition_ns: &[f64], max_transition_ns: f64) -> Result<f64> {
     if loads_pf.len() != slower_transition_ns.len() || loads_pf.len() < 2 {
         bail!("the limit run needs two or more loads with a transition each");
+    }
+    check_index("the limit run's loads", loads_pf)?;
+    if let Some(bad) = slower_transition_ns.iter().find(|value| !value.is_finite() || **value <= 0.0) {
+        bail!("the limit run gives a slower edge of {bad} ns, but a transition must be positive");
     }
     for k in 1..loads_pf.len() {
         if slower_transition_ns[k] < slower_transition_ns[k - 1] {
