@@ -1,4 +1,6 @@
-//! The Liberty library of one corner, from the characterisation tables of the drawn cells.
+//! Liberty library of one corner
+//!
+//! Written from the characterisation tables and drawing reports of the drawn cells.
 
 use crate::char::reduce::same;
 use crate::cli::Command;
@@ -253,7 +255,9 @@ pub fn run(build: &Path, plan_path: &Path, template_path: &Path, corner: &Corner
         if planned.is_plain() {
             check_between_neighbours(planned, tables.max_capacitance_pf, &template).with_context(|| format!("in {}", source.display()))?;
         }
-        let report = crate::report::load(&paths::report(build, &planned.name), &planned.name)?;
+        let report_path = paths::report(build, &planned.name);
+        let report = crate::report::load(&report_path, &planned.name)?;
+        crate::report::check_area(&report, &report_path, template.row.site_width, template.row.row_height)?;
         cells.push(LibraryCell {
             name: planned.name.clone(),
             footprint: planned.footprint(&template)?,

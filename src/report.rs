@@ -1,5 +1,9 @@
-//! The drawing report of a cell, and the cells drawn more than a site above their bound.
+//! Drawing reports of the cells
+//!
+//! A report gives a cell's width and area, and tells whether it is drawn more than a site above
+//! its bound.
 
+use crate::geom::Nm;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
@@ -32,4 +36,22 @@ pub fn load(path: &Path, cell: &str) -> Result<CellReport> {
         bail!("{}: width {} sites against bound {} cannot both hold", path.display(), report.width_sites, report.width_bound);
     }
     Ok(report)
+}
+
+/// The report's area, which the Liberty states, must be the drawn sites times the template's
+/// site, to the float's own rounding.
+pub fn check_area(report: &CellReport, path: &Path, site_width: Nm, row_height: Nm) -> Result<()> {
+    let file = path.display();
+    let area = report.area_um2;
+    if !(area.is_finite() && area > 0.0) {
+        bail!("{file}: area_um2 is {area}, but an area must be finite and positive");
+    }
+    let expected = (report.width_sites * site_width * row_height) as f64 / 1e6;
+    if !crate::char::reduce::same(area, expected) {
+        bail!(
+            "{file}: area_um2 is {area}, but {} sites of {site_width} x {row_height} nm make {expected} um2",
+            report.width_sites
+        );
+    }
+    Ok(())
 }

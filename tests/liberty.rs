@@ -351,6 +351,32 @@ fn a_missing_drawing_report_fails() {
     fails_naming(build.path(), SLOW, &path, "has no drawing report");
 }
 
+/// The area the library states comes from the drawing report and must fit the template's site.
+#[test]
+fn a_drawing_report_of_a_wrong_area_fails() {
+    for (area, words) in [
+        ("nan", "area_um2 is NaN, but an area must be finite and positive"),
+        ("-10.8864", "area_um2 is -10.8864, but an area must be finite and positive"),
+        ("12.7008", "area_um2 is 12.7008, but 6 sites of 480 x 3780 nm make 10.8864 um2"),
+        ("9.072", "area_um2 is 9.072, but 6 sites of 480 x 3780 nm make 10.8864 um2"),
+        ("10.886", "area_um2 is 10.886, but 6 sites"),
+    ] {
+        let build = fixture_build();
+        let path = build.path().join("reports/hfo_invhs_4.toml");
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("area_um2 = 10.8864\n"));
+        std::fs::write(&path, text.replace("area_um2 = 10.8864\n", &format!("area_um2 = {area}\n"))).unwrap();
+        fails_naming(build.path(), TYPICAL, &path, words);
+    }
+
+    // width a site short
+    let build = fixture_build();
+    let path = build.path().join("reports/hfo_buf_6.toml");
+    let text = std::fs::read_to_string(&path).unwrap();
+    std::fs::write(&path, text.replace("width_sites = 10\nwidth_bound = 10\n", "width_sites = 9\nwidth_bound = 9\n")).unwrap();
+    fails_naming(build.path(), SLOW, &path, "area_um2 is 18.144, but 9 sites of 480 x 3780 nm make 16.3296 um2");
+}
+
 // Footprints and max_capacitance against the platform's Liberty
 
 fn kit_drive(name: &str, drive: u32, max_capacitance_pf: f64) -> hfo::template::KitDrive {
