@@ -504,6 +504,19 @@ fn swapped_labels_in_a_run_fail() {
 }
 
 #[test]
+fn a_grid_run_must_simulate_the_points_loads() {
+    let (build, log) = grid_build(TYPICAL);
+    edit_log(&log, |text| text.replace("load 27 1.17000E-13", "load 27 1.94400E-13"));
+    let error = reduce_error(build.path(), TYPICAL, &log);
+    assert!(error.contains("point 27 has load 0.117 pF, but the run simulated it at 0.1944 pF"), "{error}");
+
+    let (build, log) = grid_build(TYPICAL);
+    edit_log(&log, |text| text.lines().filter(|line| !line.starts_with("load ")).map(|line| format!("{line}\n")).collect());
+    let error = reduce_error(build.path(), TYPICAL, &log);
+    assert!(error.contains("the log holds the loads of 0 of the 64 points"), "{error}");
+}
+
+#[test]
 fn a_negative_or_falling_delay_fails() {
     // point 27 is slew 0.174 ns (a 0.29 ns ramp) and load 0.117 pF, the entry the Verilog models use
     let (_build, log) = grid_build(TYPICAL);
