@@ -148,12 +148,21 @@ below 95 % of max_transition at 0.9 pF. ``hfo liberty`` refuses a plain drive wh
 max_capacitance lies outside its two neighbours' figures, and ``tests/liberty.rs`` holds the
 committed Liberty to the platform's own file.
 
+Every deck prints each point's load as ngspice holds it on a line of its own. The limit run is
+read only when its points are those of the cell's drive and the loads ngspice printed are the
+points' loads, so points of another cell or in another order are refused rather than moving
+the slew rule. Its loads must be positive and increasing, and neither edge's transition or delay
+may fall as the load rises. Each edge is held on its own, because the slower edge alone can
+hide a faster edge whose rows were swapped.
+
 Views
 -----
 
 ``hfo liberty CORNER`` writes ``lib/hfo_stdcell_CORNER.lib`` from the tables of every drawn
 cell, with the kit's units and thresholds, the area of the drawing report, the function of
-``cells/plan.toml`` and a footprint. A plain drive (hfo_inv_3, hfo_buf_6) takes the footprint
+``cells/plan.toml`` and a footprint. The area must be finite, positive and the cell's drawn
+sites times the template's site, because OpenSTA and ABC read an area of NaN or below zero
+without a warning. A plain drive (hfo_inv_3, hfo_buf_6) takes the footprint
 of its kit neighbours in the platform's Liberty ("IN" and "BU"), which ``hfo template`` records
 in the template; clock and skewed cells take their own from the plan. Each cell has table
 templates of its own grid, because ABC's ``read_lib`` crashes on a template without index_1
