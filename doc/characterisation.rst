@@ -160,9 +160,7 @@ Views
 
 ``hfo liberty CORNER`` writes ``lib/hfo_stdcell_CORNER.lib`` from the tables of every drawn
 cell, with the kit's units and thresholds, the area of the drawing report, the function of
-``cells/plan.toml`` and a footprint. The area must be finite, positive and the cell's drawn
-sites times the template's site, because OpenSTA and ABC read an area of NaN or below zero
-without a warning. A plain drive (hfo_inv_3, hfo_buf_6) takes the footprint
+``cells/plan.toml`` and a footprint. A plain drive (hfo_inv_3, hfo_buf_6) takes the footprint
 of its kit neighbours in the platform's Liberty ("IN" and "BU"), which ``hfo template`` records
 in the template; clock and skewed cells take their own from the plan. Each cell has table
 templates of its own grid, because ABC's ``read_lib`` crashes on a template without index_1
@@ -171,6 +169,9 @@ liberty-parser crate and writes ``verilog/CELL.v``, whose specify delays are the
 cell_fall entries at slew index 3 (0.174 ns) and load index 3, counting from 0. ``hfo verilog
 --check`` holds each delay to that entry in ``make test``. ``make views`` copies both views over
 the committed ones, and signoff's rebuilt check holds them equal to a fresh build.
+
+The area must be finite, positive and the cell's drawn sites times the template's site, because
+OpenSTA and ABC read an area of NaN or below zero without a warning.
 
 Sign-off
 --------
