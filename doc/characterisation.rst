@@ -153,6 +153,13 @@ below 95 % of max_transition at 0.9 pF. ``hfo liberty`` refuses a plain drive wh
 max_capacitance lies outside its two neighbours' figures, and ``tests/liberty.rs`` holds the
 committed Liberty to the platform's own file.
 
+Every deck prints each point's load as ngspice holds it on a line of its own. The limit run is
+read only when its points are those of the cell's drive and the loads ngspice printed are the
+points' loads, so points of another cell or in another order are refused rather than moving
+the slew rule. Its loads must be positive and increasing, and neither edge's transition or delay
+may fall as the load rises. Each edge is held on its own, because the slower edge alone can
+hide a faster edge whose rows were swapped.
+
 Views
 -----
 
@@ -167,6 +174,9 @@ liberty-parser crate and writes ``verilog/CELL.v``, whose specify delays are the
 cell_fall entries at slew index 3 (0.174 ns) and load index 3, counting from 0. ``hfo verilog
 --check`` holds each delay to that entry in ``make test``. ``make views`` copies both views over
 the committed ones, and signoff's rebuilt check holds them equal to a fresh build.
+
+The area must be finite, positive and the cell's drawn sites times the template's site, because
+OpenSTA and ABC read an area of NaN or below zero without a warning.
 
 Sign-off
 --------
