@@ -3,6 +3,7 @@
 import argparse
 import collections
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -22,8 +23,19 @@ FINISH_METRICS = {
     "total": "finish__power__total",
     "slack": "finish__timing__setup__ws",
     "tns": "finish__timing__setup__tns",
+    "skew_setup": "finish__clock__skew__setup",
+    "skew_hold": "finish__clock__skew__hold",
 }
+POWERS = ("internal", "switching", "leakage", "total")
 ROUTE_METRIC = "detailedroute__route__drc_errors"
+
+# OpenROAD writes each metric to six significant digits, so the power parts may miss their
+# total by half a unit in the sixth digit of each.
+METRIC_DIGITS = 6
+
+RUN_NAME = re.compile(r"(hfo|kit)_(cts|buf4)_(\d+)p(\d\d)")
+BUF4_LIST = ["sg13g2_buf_4"]
+OUR_PREFIX = "hfo_"
 KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1", "tri"}
 IDENTIFIER = r"(\\\S+|[A-Za-z_][\w$]*)"
 
@@ -51,6 +63,33 @@ def metrics(path, keys):
             raise ReportError(f"{path}: no number for {key}")
         values[name] = value
     return values
+
+
+def metric_rounding(value):
+    if value == 0:
+        return 0.0
+    return 0.5 * 10 ** (math.floor(math.log10(abs(value))) - METRIC_DIGITS + 1)
+
+
+def check_finish(run, path):
+    for name, key in FINISH_METRICS.items():
+        if not math.isfinite(run[name]):
+            raise ReportError(f"{path}: {key} is {run[name]}, not a finite number")
+    for name in POWERS:
+        if math.copysign(1.0, run[name]) < 0:
+            raise ReportError(f"{path}: {FINISH_METRICS[name]} is negative ({run[name]!r} W)")
+
+    parts = run["internal"] + run["switching"] + run["leakage"]
+    allowed = sum(metric_rounding(run[name]) for name in POWERS)
+    if abs(parts - run["total"]) > allowed:
+        raise ReportError(f"{path}: internal, switching and leakage power add up to {parts!r} W, not to "
+                          f"finish__power__total {run['total']!r} W within its rounding of {allowed:.3g} W")
+
+
+def violation_count(value, path):
+    if not isinstance(value, int) or value < 0:
+        raise ReportError(f"{path}: {ROUTE_METRIC} is {value!r}, not a count")
+    return value
 
 
 def instance_kind(name):
@@ -138,13 +177,49 @@ def cts_buffer_list(text, path):
     return found.group(1).split()
 
 
+def cts_option_list(text, path):
+    """The -buf_list given to clock_tree_synthesis, or None without one."""
+    commands = re.findall(r"^clock_tree_synthesis\b.*$", text, re.M)
+    if len(commands) != 1:
+        raise ReportError(f"{path}: {len(commands)} clock_tree_synthesis commands")
+    if "-buf_list" not in commands[0].split():
+        return None
+    found = re.search(r"\s-buf_list\s+(\{[^{}]*\}|[^\s{}]+)", commands[0])
+    if found is None:
+        raise ReportError(f"{path}: unreadable -buf_list in {commands[0]}")
+    return found.group(1).strip("{}").split()
+
+
+def liberty_files(text, path):
+    files = []
+    for line in re.findall(r"^read_liberty\b.*$", text, re.M):
+        found = re.fullmatch(r"read_liberty\s+(?:-\S+\s+)*([^\s-]\S*)\s*", line)
+        if found is None:
+            raise ReportError(f"{path}: unreadable line {line[:60]}")
+        files.append(found.group(1))
+    if not files:
+        raise ReportError(f"{path}: no read_liberty")
+    return files
+
+
+def lef_files(text, path):
+    files = re.findall(r"^\[INFO ODB-0227\] LEF file: (\S+), created ", text, re.M)
+    if not files:
+        raise ReportError(f"{path}: no LEF file read")
+    return files
+
+
+def ours(files):
+    return [file for file in files if Path(file).name.startswith(OUR_PREFIX)]
+
+
 def repair_buffers(text, path):
-    """Buffers inserted by each of repair_design and repair_timing in one stage log.
+    """Buffers inserted by repair_design, by repair_timing for setup, and for hold in one stage log.
 
     Placement's timing-driven iterations call repair_design without a command line. A virtual
     iteration's changes are undone, so its table does not count.
     """
-    inserted = {"repair_design": 0, "repair_timing": 0}
+    inserted = {"repair_design": 0, "repair_timing": 0, "hold": 0}
     seen = set()
     command = None
     open_call = False
@@ -182,7 +257,7 @@ def repair_buffers(text, path):
             seen.add(command)
             open_call = False
         elif hold := re.search(r"Inserted (\d+) hold buffers", line):
-            inserted["repair_timing"] += int(hold.group(1))
+            inserted["hold"] += int(hold.group(1))
     if open_call:
         raise ReportError(f"{path}: {command} without its result")
     missing = REQUIRED_REPAIRS.get(Path(path).name, set()) - seen
@@ -206,14 +281,57 @@ def read_run(folder):
     run["clock_loads"] = of_kind(cells, {"clock load"})
     if not run["clock_buffers"]:
         raise ReportError(f"{results / '6_final.v'}: no clkbuf_ instances")
-    run["cts_list"] = cts_buffer_list(read(logs / "4_1_cts.log"), logs / "4_1_cts.log")
+
+    cts_log = read(logs / "4_1_cts.log")
+    run["cts_list"] = cts_buffer_list(cts_log, logs / "4_1_cts.log")
+    run["cts_option"] = cts_option_list(cts_log, logs / "4_1_cts.log")
+    run["our_liberty"] = ours(liberty_files(cts_log, logs / "4_1_cts.log"))
+    run["our_lef"] = ours(lef_files(read(logs / "1_synth.log"), logs / "1_synth.log"))
+
     run.update(metrics(logs / "6_report.json", FINISH_METRICS))
-    run["violations"] = metrics(logs / "5_2_route.json", {"violations": ROUTE_METRIC})["violations"]
+    check_finish(run, logs / "6_report.json")
+    route = metrics(logs / "5_2_route.json", {"violations": ROUTE_METRIC})
+    run["violations"] = violation_count(route["violations"], logs / "5_2_route.json")
+
     run["repair"] = {"repair_design": 0, "repair_timing": 0}
+    run["hold"] = 0
     for name in REPAIR_LOGS:
-        for command, count in repair_buffers(read(logs / name), logs / name).items():
+        inserted = repair_buffers(read(logs / name), logs / name)
+        run["hold"] += inserted.pop("hold")
+        for command, count in inserted.items():
             run["repair"][command] += count
+
+    check_name(folder, run)
     return run
+
+
+def check_name(folder, run):
+    """The run's name against its clock period, CTS's list and the libraries it read."""
+    folder = Path(folder)
+    found = RUN_NAME.fullmatch(folder.name)
+    if found is None:
+        raise ReportError(f"{folder}: run name {folder.name} is not LIBRARY_CTS_PERIOD (hfo or kit, cts or buf4, "
+                          "a period such as 2p80)")
+    library, cts, units, hundredths = found.groups()
+    logs = folder / "logs" / STAGE
+    sdc = folder / "results" / STAGE / "6_final.sdc"
+
+    period = int(units) + int(hundredths) / 100
+    if not math.isclose(run["period"], period, rel_tol=0, abs_tol=1e-9):
+        raise ReportError(f"{sdc}: clock period {run['period']} ns, but the run is named for {period:.2f} ns")
+
+    option = "no -buf_list" if run["cts_option"] is None else f"-buf_list {' '.join(run['cts_option'])}"
+    if cts == "buf4" and (run["cts_option"] != BUF4_LIST or run["cts_list"] != BUF4_LIST):
+        raise ReportError(f"{logs / '4_1_cts.log'}: CTS had {option} and used {' '.join(run['cts_list'])}, "
+                          f"but the run is named buf4")
+    if cts == "cts" and run["cts_option"] is not None:
+        raise ReportError(f"{logs / '4_1_cts.log'}: CTS had {option}, but the run is named cts")
+
+    for kind, log, files in (("Liberty", "4_1_cts.log", run["our_liberty"]), ("LEF", "1_synth.log", run["our_lef"])):
+        if library == "hfo" and not files:
+            raise ReportError(f"{logs / log}: reads no {kind} of ours, but the run is named hfo")
+        if library == "kit" and files:
+            raise ReportError(f"{logs / log}: reads our {kind} {files[0]}, but the run is named kit")
 
 
 def kit_drives(lef_text, path):
@@ -235,8 +353,11 @@ def table(names, runs, ours, kit):
              ("total power (mW)", lambda run: f"{run['total'] * 1e3:.4f}"),
              ("worst setup slack (ns)", lambda run: f"{run['slack']:.3f}"),
              ("setup TNS (ns)", lambda run: f"{run['tns']:.3f}"),
+             ("clock skew, setup (ps)", lambda run: f"{run['skew_setup'] * 1e3:.1f}"),
+             ("clock skew, hold (ps)", lambda run: f"{run['skew_hold'] * 1e3:.1f}"),
              ("repair_design buffers", lambda run: str(run["repair"]["repair_design"])),
              ("repair_timing buffers", lambda run: str(run["repair"]["repair_timing"])),
+             ("hold buffers", lambda run: str(run["hold"])),
              ("DRT violations", lambda run: str(run["violations"]))]
     masters = sorted({cell for run in runs for cell in run["clock_buffers"]})
     rows += [(f"clkbuf_* {cell}", lambda run, cell=cell: str(run["clock_buffers"][cell])) for cell in masters]
@@ -267,7 +388,9 @@ def main():
     print("Each run is its ORFS work folder build/gcd/NAME. The cts runs leave CTS_BUF_LIST empty, so that")
     print("CTS picks its own buffers, and the buf4 runs set it to sg13g2_buf_4. The hfo runs include")
     print("flow/hfo.mk. The 1p96 runs read build/gcd/constraint_1p96.sdc, a copy of gcd's constraint.sdc")
-    print("with clk_period 1.96 instead of 2.8.")
+    print("with clk_period 1.96 instead of 2.8. Each name is held to its run: the clock period of its final")
+    print("SDC, the -buf_list that 4_1_cts.log gives CTS, and whether 4_1_cts.log and 1_synth.log read our")
+    print("Liberty and LEFs.")
     print()
     print("Each column is a single run with one seed on one small design, so a difference of a few percent may be noise.")
     print()
@@ -275,11 +398,11 @@ def main():
         print(line.rstrip())
     print()
     print("Cell counts are of the final netlist, which leaves out physical-only cells but holds the clock")
-    print("buffers and loads. Power, slack and TNS are ORFS's finish metrics on the extracted parasitics,")
-    print("and the routing violations are those left after detailed routing. The buffer rows add the final")
-    print("rows of the resizer's tables in the logs of floorplan, placement, CTS and global routing, and")
-    print("the hold buffers. They leave out the rebuffering that timing-driven placement runs after its")
-    print("repair_design.")
+    print("buffers and loads. Power, slack, TNS and clock skew are ORFS's finish metrics on the extracted")
+    print("parasitics, and the routing violations are those left after detailed routing. The repair_design")
+    print("and repair_timing rows add the final rows of the resizer's tables in the logs of floorplan,")
+    print("placement, CTS and global routing, and the hold row adds the hold buffers those logs report.")
+    print("They leave out the rebuffering that timing-driven placement runs after its repair_design.")
     print()
     print("Buffers CTS says it will use (4_1_cts.log):")
     for name, run in zip(args.names, runs):
