@@ -31,7 +31,7 @@ The fragment adds every drawn cell's LEF and GDS, the typical Liberty through bo
 
 The plain drives (hfo_inv_3, hfo_buf_6) carry the footprints of their kit neighbours in the Liberty the ORFS platform loads (`$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, "IN" and "BU"), not those of the kit's own copy under PDK_ROOT ("inv" and "buf"). The platform sets MATCH_CELL_FOOTPRINT, so the resizer swaps our plain drives with the kit's. Clock and skewed cells keep footprints of their own. Every cell's max_capacitance is at most the kit's 0.3 pF per unit of drive.
 
-`make gcd` runs ORFS's own design gcd, its Verilog read unchanged from `$FLOW_HOME`, in eight ORFS runs: the kit alone and the kit with our library through the fragment, each with CTS's own buffer list and with sg13g2_buf_4 alone, at gcd's 2.8 ns clock and at 1.96 ns. `make gcd-report` writes `doc/reports/gcd/gcd.txt`, which names the commit it was run at. At each clock the library with hfo_clkbuf_6 as the clock buffer gave the least total power of the four runs (1.534 mW at 2.8 ns against 1.719 mW for the kit with CTS's own list and 1.583 mW for the kit with sg13g2_buf_4). The resizer placed hfo_buf_6 only at 1.96 ns and never hfo_inv_3. The eight runs took 35 minutes on two cores (`taskset -c 0,1 make gcd` at 221afb2, whose figures a second run at 26e96ab repeated exactly), so CI does not run them; the tests of ABC, the footprints, the swap candidates and the fragment guard their causes instead.
+`make gcd` runs ORFS's own design gcd, its Verilog read unchanged from `$FLOW_HOME`, in eight ORFS runs: the kit alone and the kit with our library through the fragment, each with CTS's own buffer list and with sg13g2_buf_4 alone, at gcd's 2.8 ns clock and at 1.96 ns. `make gcd-report` writes `doc/reports/gcd/gcd.txt`, which names the commit it was run at and sets each run's power, slack, clock skew and hold buffers side by side, so that CTS's list is chosen on all of them. The report stops, naming the run and the figure, when a run's name disagrees with its final clock period, with the list CTS was given or with whether our Liberty and LEFs were read, and when a power is not finite or is negative, when the three parts of the power miss the total by more than the metrics' six-digit rounding, or when a count of routing violations is negative. At each clock the library with hfo_clkbuf_6 as the clock buffer gave the least total power of the four runs (1.534 mW at 2.8 ns against 1.719 mW for the kit with CTS's own list and 1.583 mW for the kit with sg13g2_buf_4) and the least clock skew (3.1 ps at 2.8 ns against 16.8 ps and 4.8 ps), and no run inserted hold buffers. The resizer placed hfo_buf_6 only at 1.96 ns and never hfo_inv_3. The eight runs took 35 minutes on two cores (`taskset -c 0,1 make gcd` at 221afb2, whose figures runs at 26e96ab and 8d229e9 repeated exactly), so CI does not run them; the tests of ABC, the footprints, the swap candidates and the fragment guard their causes instead.
 
 ## Tools
 
