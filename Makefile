@@ -47,7 +47,7 @@ TYPICAL_LIBERTY := $(call liberty_of,$(TYPICAL))
 ENUMERATED := hfo_inv_3 hfo_invhs_4
 
 # the views a design takes through flow/hfo.mk
-LIBRARY_VIEWS = $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) $(TYPICAL_LIBERTY)
+LIBRARY_VIEWS = $(addprefix build/gds/,$(addsuffix .gds,$(CELLS))) $(addprefix build/lef/,$(addsuffix .lef,$(CELLS))) $(TYPICAL_LIBERTY) build/gds/hfo_gds.sha256
 
 all: cells char liberty verilog wldec access
 
@@ -103,6 +103,11 @@ build/lef/%.lef: $(STAMPS)/draw/% ;
 build/reports/%.toml: $(STAMPS)/draw/% ;
 
 cells: $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+# The fragment holds each GDS to its checksum here, so the list is written with the GDS.
+build/gds/hfo_gds.sha256: $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+	cd $(@D) && sha256sum $(notdir $^) > .$(@F).$$$$ && mv .$(@F).$$$$ $(@F)
+cells: build/gds/hfo_gds.sha256
 
 # extraction, by signoff for every drawn cell at once
 EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))

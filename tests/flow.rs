@@ -29,16 +29,183 @@ fn error_lines(text: &str) -> Vec<&str> {
     text.lines().filter(|line| line.to_lowercase().contains("error")).collect()
 }
 
-#[test]
-fn abc_reads_both_committed_liberty_files() {
+/// The platform's Liberty of the same process corner and voltage as ours, which a design reads with it.
+fn kit_liberty(corner: &str) -> PathBuf {
+    let stem = corner.split('_').take(2).collect::<Vec<_>>().join("_");
+    let prefix = format!("sg13g2_stdcell_{stem}_");
+    let folder = platform().join("lib");
+    let mut found: Vec<PathBuf> = std::fs::read_dir(&folder)
+        .unwrap_or_else(|error| panic!("{}: {error}", folder.display()))
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.file_name().unwrap().to_str().unwrap().starts_with(&prefix) && path.extension().is_some_and(|extension| extension == "lib"))
+        .collect();
+    assert_eq!(found.len(), 1, "{}: no single {prefix}*.lib among {found:?}", folder.display());
+    found.remove(0)
+}
+
+/// ABC's output for `read_lib` of each file in turn, the later ones merged into the first as
+/// Yosys does for a design, and the class table of the result.
+fn abc_library(files: &[PathBuf]) -> (bool, String) {
     let folder = tempfile::tempdir().unwrap();
+    let mut script = String::new();
+    for (i, file) in files.iter().enumerate() {
+        script += &format!("read_lib {}-v {}; ", if i == 0 { "" } else { "-m " }, file.display());
+    }
+    script += "print_lib";
+    tool("yosys-abc", &["-c", &script], folder.path())
+}
+
+/// Cell and class counts of ABC's summary line for one library.
+fn abc_summary(text: &str) -> Option<(usize, usize)> {
+    let line = text.lines().find(|line| line.starts_with("Library \"") && line.contains(" classes."))?;
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let at = words.iter().position(|word| *word == "has")?;
+    match (words.get(at + 2), words.get(at + 3), words.get(at + 5)) {
+        (Some(&"cells"), Some(&"in"), Some(&"classes.")) => Some((words[at + 1].parse().ok()?, words[at + 4].parse().ok()?)),
+        _ => None,
+    }
+}
+
+/// What ABC should print for the kit's Liberty merged with ours.
+struct AbcExpectation {
+    kit: String,
+    ours: String,
+    cells: Vec<String>,
+    summary: String,
+}
+
+impl AbcExpectation {
+    /// Our cells add no function to the kit's, so the merged library keeps the kit's classes.
+    fn new(kit_file: &std::path::Path, ours_file: &std::path::Path, kit_cells: usize, kit_classes: usize) -> Self {
+        let stem = |file: &std::path::Path| file.file_stem().unwrap().to_str().unwrap().to_string();
+        let cells = drawn_cells();
+        let total = kit_cells + cells.len();
+        Self {
+            kit: stem(kit_file),
+            ours: stem(ours_file),
+            summary: format!("Library \"merged_lib_size_{total}\" has {total} cells in {kit_classes} classes.  Delay estimate is based on "),
+            cells,
+        }
+    }
+
+    fn fits(&self, line: &str) -> bool {
+        let kit_cell = |rest: &str, tail: &str| rest.strip_suffix(tail).is_some_and(|name| name.starts_with("sg13g2_") && !name.contains('"'));
+        if line.starts_with("======== ABC command line \"") {
+            return true;
+        }
+        if let Some(rest) = line.strip_prefix("Scl_LibertyReadGenlib() skipped ") {
+            return ["sequential cell \"", "three-state cell \"", "cell \""].iter().any(|kind| {
+                rest.strip_prefix(kind).is_some_and(|rest| kit_cell(rest, "\".") || kit_cell(rest, "\" due to dont_use attribute."))
+            });
+        }
+        if line.starts_with(&format!("Library \"{}\" from \"", self.kit)) {
+            return line.contains(" cells (") && line.contains(" skipped: ");
+        }
+        if line.starts_with("Memory = ") {
+            return line.contains(" MB. Time = ");
+        }
+        if line.starts_with("Updated library ") {
+            return line == format!("Updated library \"{}\" with additional {} cells from library \"{}\".", self.kit, self.cells.len(), self.ours);
+        }
+        if line.starts_with("Library ") {
+            return line.starts_with(&self.summary);
+        }
+        if line.starts_with("Class ") {
+            return line.contains(" : Cells = ") && line.contains(" Ins = ") && line.contains(" F = ");
+        }
+        let mut words = line.split_whitespace();
+        match (words.next(), words.next(), words.next()) {
+            (Some(index), Some(":"), Some(name)) => {
+                index.parse::<usize>().is_ok() && (name.starts_with("sg13g2_") || self.cells.iter().any(|cell| cell == name)) && line.contains(" A = ")
+            }
+            _ => false,
+        }
+    }
+
+    /// Every line that fits no expected form, the summary if it is missing, and every drawn
+    /// cell that no class lists.
+    fn misfits(&self, text: &str) -> Vec<String> {
+        let mut misfits: Vec<String> = text.lines().filter(|line| !self.fits(line)).map(|line| format!("unexpected: {line}")).collect();
+        if !text.lines().any(|line| line.starts_with(&self.summary)) {
+            misfits.push(format!("no line starting {:?}", self.summary));
+        }
+        for cell in &self.cells {
+            let listed = text.lines().any(|line| {
+                let words: Vec<&str> = line.split_whitespace().collect();
+                words.len() > 2 && words[1] == ":" && words[2] == cell
+            });
+            if !listed {
+                misfits.push(format!("{cell} in no class"));
+            }
+        }
+        misfits
+    }
+}
+
+/// The kit's Liberty of `corner` as ABC reads it alone, and what it should print with ours merged in.
+fn abc_expectation(corner: &str) -> AbcExpectation {
+    let kit = kit_liberty(corner);
+    let (success, text) = abc_library(&[kit.clone()]);
+    assert!(success, "yosys-abc failed on {}:\n{text}", kit.display());
+    let (cells, classes) = abc_summary(&text).unwrap_or_else(|| panic!("no summary of {} in:\n{text}", kit.display()));
+    AbcExpectation::new(&kit, &ours(corner), cells, classes)
+}
+
+#[test]
+fn abc_reads_each_committed_liberty_merged_with_the_platforms() {
     for corner in hfo::char::corners().unwrap() {
         let corner = corner.name.as_str();
-        let (success, text) = tool("yosys-abc", &["-c", &format!("read_lib -v {}", ours(corner).display())], folder.path());
+        let expected = abc_expectation(corner);
+        let (success, text) = abc_library(&[kit_liberty(corner), ours(corner)]);
         println!("{text}");
-        assert!(success, "yosys-abc read_lib failed on {corner}");
-        assert!(error_lines(&text).is_empty(), "{:?}", error_lines(&text));
+        assert!(success, "yosys-abc failed on {corner}");
+        assert_eq!(expected.misfits(&text), Vec::<String>::new(), "{corner}");
     }
+}
+
+#[test]
+fn abc_judge_refuses_our_liberty_alone() {
+    let expected = abc_expectation("typ_1p20V_25C");
+    let (_, text) = abc_library(&[ours("typ_1p20V_25C")]);
+    let misfits = expected.misfits(&text);
+    assert!(misfits.iter().any(|misfit| misfit.contains("Library with only 2 cell classes cannot be used.")), "{misfits:?}");
+    assert!(misfits.iter().any(|misfit| misfit.starts_with("no line starting")), "{misfits:?}");
+}
+
+#[test]
+fn abc_judge_refuses_a_summary_one_cell_or_class_off() {
+    let corner = "typ_1p20V_25C";
+    let expected = abc_expectation(corner);
+    let (_, text) = abc_library(&[kit_liberty(corner), ours(corner)]);
+    assert!(expected.misfits(&text).is_empty(), "{:?}", expected.misfits(&text));
+    let summary = text.lines().find(|line| line.starts_with(&expected.summary)).unwrap().to_string();
+    let (cells, classes) = abc_summary(&summary).unwrap();
+    for (other_cells, other_classes) in [(cells - 1, classes), (cells + 1, classes), (cells, classes - 1), (cells, classes + 1)] {
+        let changed = summary
+            .replace(&format!("merged_lib_size_{cells}\""), &format!("merged_lib_size_{other_cells}\""))
+            .replace(&format!("has {cells} cells in {classes} classes"), &format!("has {other_cells} cells in {other_classes} classes"));
+        let misfits = expected.misfits(&text.replace(&summary, &changed));
+        assert!(!misfits.is_empty(), "{changed}");
+    }
+}
+
+#[test]
+fn abc_judge_refuses_a_dropped_cell_and_a_missing_or_cut_liberty() {
+    let corner = "typ_1p20V_25C";
+    let expected = abc_expectation(corner);
+    let (_, text) = abc_library(&[kit_liberty(corner), ours(corner)]);
+    let dropped: String = text.lines().filter(|line| !line.contains(" hfo_buf_6 ")).map(|line| format!("{line}\n")).collect();
+    assert!(expected.misfits(&dropped).iter().any(|misfit| misfit == "hfo_buf_6 in no class"));
+
+    let folder = tempfile::tempdir().unwrap();
+    let missing = folder.path().join("hfo_stdcell_typ_1p20V_25C.lib");
+    let (success, text) = abc_library(&[kit_liberty(corner), missing.clone()]);
+    assert!(!success || !expected.misfits(&text).is_empty(), "{text}");
+
+    let whole = std::fs::read_to_string(ours(corner)).unwrap();
+    std::fs::write(&missing, &whole[..whole.len() / 2]).unwrap();
+    let (success, text) = abc_library(&[kit_liberty(corner), missing]);
+    assert!(!success || !expected.misfits(&text).is_empty(), "{text}");
 }
 
 #[test]
@@ -106,13 +273,14 @@ fn the_resizer_can_swap_our_plain_drives_with_the_kits() {
 
 /// A design's config.mk holding only the fragment, as ORFS's own Makefile reads it.
 fn fragment_values(variables: &[&str], overrides: &[&str]) -> (bool, String) {
+    fragment_values_included(1, variables, overrides)
+}
+
+fn fragment_values_included(includes: usize, variables: &[&str], overrides: &[&str]) -> (bool, String) {
     let folder = tempfile::tempdir().unwrap();
     let config = folder.path().join("config.mk");
-    std::fs::write(
-        &config,
-        format!("export PLATFORM = ihp-sg13g2\nexport DESIGN_NAME = gcd\ninclude {}\n", root().join("flow/hfo.mk").display()),
-    )
-    .unwrap();
+    let include = format!("include {}\n", root().join("flow/hfo.mk").display());
+    std::fs::write(&config, format!("export PLATFORM = ihp-sg13g2\nexport DESIGN_NAME = gcd\n{}", include.repeat(includes))).unwrap();
     let mut args = vec!["-C".to_string(), flow_home().display().to_string(), format!("DESIGN_CONFIG={}", config.display()), format!("WORK_HOME={}", folder.path().display())];
     args.extend(overrides.iter().map(|word| word.to_string()));
     args.extend(variables.iter().map(|name| format!("print-{name}")));
@@ -156,7 +324,21 @@ fn views_with_a_fifth_cell() -> tempfile::TempDir {
     }
     std::fs::create_dir_all(views.path().join("lib")).unwrap();
     std::fs::copy(root().join("build/lib/hfo_stdcell_typ_1p20V_25C.lib"), views.path().join("lib/hfo_stdcell_typ_1p20V_25C.lib")).unwrap();
+    let sums = root().join("build/gds").join(GDS_SUMS);
+    let mut listed = std::fs::read_to_string(&sums).unwrap_or_else(|_| panic!("no {}; run make library", sums.display()));
+    listed += &gds_sum_line(&views.path().join("gds/hfo_inv_9.gds"));
+    std::fs::write(views.path().join("gds").join(GDS_SUMS), listed).unwrap();
     views
+}
+
+/// The checksum list that `make cells` writes beside the GDS, in the form of `sha256sum`.
+const GDS_SUMS: &str = "hfo_gds.sha256";
+
+fn gds_sum_line(gds: &std::path::Path) -> String {
+    use sha2::{Digest, Sha256};
+    let digest = Sha256::digest(std::fs::read(gds).unwrap());
+    let hex: String = digest.iter().map(|byte| format!("{byte:02x}")).collect();
+    format!("{hex}  {}\n", gds.file_name().unwrap().to_str().unwrap())
 }
 
 #[test]
@@ -200,4 +382,116 @@ fn the_fragment_stops_on_an_empty_views_folder() {
     let (success, text) = fragment_values(&["ADDITIONAL_GDS"], &[&setting]);
     assert!(!success, "{text}");
     assert!(text.contains("no hfo_*.lef") && text.contains("make library"), "{text}");
+}
+
+#[test]
+fn the_fragment_changes_nothing_when_included_twice() {
+    let names = ["HFO_CELLS", "ADDITIONAL_LEFS", "ADDITIONAL_GDS", "ADDITIONAL_LIBS", "TYP_LIB_FILES", "DONT_USE_CELLS", "CTS_BUF_LIST"];
+    let (success, once) = fragment_values_included(1, &names, &[]);
+    assert!(success, "{once}");
+    let (success, twice) = fragment_values_included(2, &names, &[]);
+    assert!(success, "{twice}");
+    for name in names {
+        assert_eq!(value_of(&twice, name), value_of(&once, name), "{name}");
+    }
+    let gds = value_of(&twice, "ADDITIONAL_GDS");
+    assert_eq!(gds.split_whitespace().count(), drawn_cells().len(), "{gds}");
+}
+
+#[test]
+fn the_fragment_names_hfo_root_when_it_holds_no_library() {
+    let folder = tempfile::tempdir().unwrap();
+    let wrong = folder.path().join("nokit");
+    let setting = format!("HFO_ROOT={}", wrong.display());
+    for cells in [None, Some("HFO_CELLS=hfo_inv_3")] {
+        let overrides: Vec<&str> = [Some(setting.as_str()), cells].into_iter().flatten().collect();
+        let (success, text) = fragment_values(&["ADDITIONAL_LEFS"], &overrides);
+        assert!(!success, "{cells:?}: {text}");
+        assert!(text.contains("HFO_ROOT") && text.contains(&wrong.display().to_string()) && text.contains("make library"), "{cells:?}: {text}");
+    }
+}
+
+#[test]
+fn the_clock_buffers_come_from_the_drawn_clock_cells() {
+    let (success, text) = fragment_values(&["CTS_BUF_LIST"], &[]);
+    assert!(success, "{text}");
+    assert_eq!(value_of(&text, "CTS_BUF_LIST"), "hfo_clkbuf_6");
+
+    let (success, text) = fragment_values(&["CTS_BUF_LIST"], &["HFO_CELLS=hfo_inv_3"]);
+    assert!(success, "{text}");
+    assert_eq!(value_of(&text, "CTS_BUF_LIST").trim(), "");
+
+    let (success, text) = fragment_values(&["CTS_BUF_LIST"], &["HFO_CELLS=hfo_clkbuf_6 hfo_inv_3"]);
+    assert!(success, "{text}");
+    assert_eq!(value_of(&text, "CTS_BUF_LIST"), "hfo_clkbuf_6");
+}
+
+#[test]
+fn a_stated_clock_list_may_name_kit_cells_and_drawn_ones() {
+    for (cells, list) in [
+        ("HFO_CELLS=hfo_inv_3", "sg13g2_buf_4"),
+        ("HFO_CELLS=hfo_inv_3 hfo_clkbuf_6", "sg13g2_buf_4 hfo_clkbuf_6"),
+        ("HFO_CELLS=hfo_inv_3 hfo_clkbuf_6", "hfo_clkbuf_6 sg13g2_buf_4"),
+    ] {
+        let setting = format!("CTS_BUF_LIST={list}");
+        let (success, text) = fragment_values(&["CTS_BUF_LIST"], &[cells, &setting]);
+        assert!(success, "{cells} {list}: {text}");
+        assert_eq!(value_of(&text, "CTS_BUF_LIST"), list);
+    }
+}
+
+#[test]
+fn a_stated_clock_list_stops_on_an_hfo_cell_outside_hfo_cells() {
+    for list in ["hfo_clkbuf_6", "sg13g2_buf_4 hfo_clkbuf_6", "hfo_clkbuf_6 sg13g2_buf_4", "hfo_clkbuf_"] {
+        let setting = format!("CTS_BUF_LIST={list}");
+        let (success, text) = fragment_values(&["CTS_BUF_LIST"], &["HFO_CELLS=hfo_inv_3", &setting]);
+        assert!(!success, "{list}: {text}");
+        let named = list.split_whitespace().find(|name| name.starts_with("hfo_")).unwrap();
+        assert!(text.contains("CTS_BUF_LIST") && text.contains(named) && text.contains("HFO_CELLS (hfo_inv_3)"), "{list}: {text}");
+    }
+}
+
+#[test]
+fn the_fragment_stops_on_a_gds_that_make_cells_did_not_draw() {
+    let other = drawn_cells()[1].clone();
+    let damages: [(&str, &dyn Fn(&std::path::Path)); 7] = [
+        ("hfo_inv_9.gds is empty", &|gds| std::fs::write(gds.join("hfo_inv_9.gds"), "").unwrap()),
+        ("hfo_inv_9.gds differs from its checksum", &|gds| {
+            let whole = std::fs::read(gds.join("hfo_inv_9.gds")).unwrap();
+            std::fs::write(gds.join("hfo_inv_9.gds"), &whole[..whole.len() - 1]).unwrap();
+        }),
+        ("hfo_inv_9.gds differs from its checksum", &|gds| {
+            std::fs::copy(gds.join(format!("{other}.gds")), gds.join("hfo_inv_9.gds")).unwrap();
+        }),
+        ("hfo_inv_9.gds is not listed", &|gds| {
+            let listed = std::fs::read_to_string(gds.join(GDS_SUMS)).unwrap();
+            let kept: String = listed.lines().filter(|line| !line.ends_with(" hfo_inv_9.gds")).map(|line| format!("{line}\n")).collect();
+            std::fs::write(gds.join(GDS_SUMS), kept).unwrap();
+        }),
+        ("hfo_gds.sha256 is missing or empty", &|gds| std::fs::remove_file(gds.join(GDS_SUMS)).unwrap()),
+        ("hfo_gds.sha256 is missing or empty", &|gds| std::fs::write(gds.join(GDS_SUMS), "").unwrap()),
+        ("hfo_gds.sha256 holds a line other than a checksum and a GDS name", &|gds| {
+            let listed = std::fs::read_to_string(gds.join(GDS_SUMS)).unwrap();
+            std::fs::write(gds.join(GDS_SUMS), listed.replacen("  ", " ", 1)).unwrap();
+        }),
+    ];
+    for (message, damage) in damages {
+        let views = views_with_a_fifth_cell();
+        let gds = views.path().join("gds");
+        damage(&gds);
+        let setting = format!("HFO_VIEWS={}", views.path().display());
+        let (success, text) = fragment_values(&["ADDITIONAL_GDS"], &[&setting]);
+        assert!(!success, "{message}: {text}");
+        assert!(text.contains(&gds.display().to_string()) && text.contains(message) && text.contains("make library"), "{message}: {text}");
+    }
+}
+
+#[test]
+fn the_fragment_checks_only_the_stated_cells_gds() {
+    let views = views_with_a_fifth_cell();
+    std::fs::write(views.path().join("gds/hfo_inv_9.gds"), "").unwrap();
+    let setting = format!("HFO_VIEWS={}", views.path().display());
+    let cells = format!("HFO_CELLS={}", drawn_cells().join(" "));
+    let (success, text) = fragment_values(&["ADDITIONAL_GDS"], &[&setting, &cells]);
+    assert!(success, "{text}");
 }
