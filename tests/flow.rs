@@ -224,10 +224,13 @@ fn yosys_maps_a_design_with_abc_over_the_kit_and_ours() {
     assert!(text.contains("Chip area for module '\\small'"), "no area, so stat did not see mapped cells");
 }
 
-/// Cell names of one `report_equiv_cells` table, after its heading line for `cell`.
+/// Cell names of one `report_equiv_cells -match_cell_footprint` table, after its heading line for `cell`.
 fn equivalents(report: &str, cell: &str) -> Vec<String> {
-    let heading = format!("equivalent to {cell} with matching cell_footprint:");
-    let start = report.find(&heading).unwrap_or_else(|| panic!("no equivalents of {cell} in:\n{report}"));
+    equivalents_under(report, &format!("equivalent to {cell} with matching cell_footprint:"), cell)
+}
+
+fn equivalents_under(report: &str, heading: &str, cell: &str) -> Vec<String> {
+    let start = report.find(heading).unwrap_or_else(|| panic!("no equivalents of {cell} in:\n{report}"));
     report[start..]
         .lines()
         .skip(5)
@@ -236,26 +239,38 @@ fn equivalents(report: &str, cell: &str) -> Vec<String> {
         .collect()
 }
 
-#[test]
-fn the_resizer_can_swap_our_plain_drives_with_the_kits() {
-    let config = std::fs::read_to_string(platform().join("config.mk")).unwrap();
-    assert!(config.lines().any(|line| line.split_whitespace().collect::<Vec<_>>() == ["export", "MATCH_CELL_FOOTPRINT", "=", "1"]));
-
-    let folder = tempfile::tempdir().unwrap();
+/// The kit's and our LEF and typical Liberty as OpenROAD reads them in a design's flow.
+fn openroad_libraries() -> String {
     let mut script = format!("read_lef {}\nread_lef {}\n", platform().join("lef/sg13g2_tech.lef").display(), platform().join("lef/sg13g2_stdcell.lef").display());
     for cell in drawn_cells() {
         script += &format!("read_lef {}\n", root().join("lef").join(format!("{cell}.lef")).display());
     }
     script += &format!("read_liberty {}\nread_liberty {}\n", platform().join("lib/sg13g2_stdcell_typ_1p20V_25C.lib").display(), ours("typ_1p20V_25C").display());
+    script
+}
+
+/// OpenROAD's `report_equiv_cells` with `option` for each of our drawn cells.
+fn equivalents_report(option: &str) -> String {
+    let folder = tempfile::tempdir().unwrap();
+    let mut script = openroad_libraries();
     script += &format!("read_verilog {}\nlink_design top\n", root().join("tests/cases/flow/top.v").display());
     for cell in ["hfo_inv_3", "hfo_buf_6", "hfo_invhs_4", "hfo_clkbuf_6"] {
-        script += &format!("report_equiv_cells -match_cell_footprint [get_lib_cells */{cell}]\n");
+        script += &format!("report_equiv_cells {option} [get_lib_cells */{cell}]\n");
     }
     std::fs::write(folder.path().join("swap.tcl"), script).unwrap();
     let (success, text) = tool("openroad", &["-no_init", "-no_splash", "-exit", "swap.tcl"], folder.path());
     println!("{text}");
     assert!(success, "openroad failed");
     assert!(error_lines(&text).is_empty(), "{:?}", error_lines(&text));
+    text
+}
+
+#[test]
+fn the_resizer_can_swap_our_plain_drives_with_the_kits() {
+    let config = std::fs::read_to_string(platform().join("config.mk")).unwrap();
+    assert!(config.lines().any(|line| line.split_whitespace().collect::<Vec<_>>() == ["export", "MATCH_CELL_FOOTPRINT", "=", "1"]));
+
+    let text = equivalents_report("-match_cell_footprint");
 
     let inverters = equivalents(&text, "hfo_inv_3");
     for kit in ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8"] {
@@ -269,6 +284,100 @@ fn the_resizer_can_swap_our_plain_drives_with_the_kits() {
     assert!(!buffers.iter().any(|name| name == "hfo_clkbuf_6"), "{buffers:?}");
     assert_eq!(equivalents(&text, "hfo_invhs_4"), ["hfo_invhs_4"]);
     assert_eq!(equivalents(&text, "hfo_clkbuf_6"), ["hfo_clkbuf_6"]);
+}
+
+/// The stages a variable of ORFS's variables.yaml is kept for.
+fn stages_of(variables: &str, name: &str) -> Vec<String> {
+    let start = variables.find(&format!("\n{name}:\n")).unwrap_or_else(|| panic!("no {name} in variables.yaml"));
+    let entry: Vec<&str> = variables[start + 1..].lines().skip(1).take_while(|line| line.starts_with(' ')).collect();
+    let at = entry.iter().position(|line| line.trim() == "stages:").unwrap_or_else(|| panic!("{name} has no stages in variables.yaml"));
+    entry[at + 1..].iter().map_while(|line| line.trim().strip_prefix("- ")).map(str::to_string).collect()
+}
+
+fn flow_script_path(name: &str) -> PathBuf {
+    flow_home().join("scripts").join(name)
+}
+
+fn flow_script(name: &str) -> String {
+    let path = flow_script_path(name);
+    std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+}
+
+#[test]
+fn global_routing_repairs_without_the_footprint_rule() {
+    let variables = flow_script("variables.yaml");
+    assert_eq!(stages_of(&variables, "MATCH_CELL_FOOTPRINT"), ["floorplan", "place", "cts", "route"]);
+    let global_route = flow_script("global_route.tcl");
+    assert!(global_route.contains("erase_non_stage_variables grt"), "global_route.tcl");
+    assert!(global_route.contains("repair_design_helper") && global_route.contains("repair_timing_helper"), "global_route.tcl");
+    assert!(global_route.contains("set_dont_use $::env(DONT_USE_CELLS)"), "global_route.tcl");
+    let util = flow_script("util.tcl");
+    assert_eq!(util.matches("append_env_var additional_args MATCH_CELL_FOOTPRINT -match_cell_footprint 0").count(), 3, "util.tcl");
+
+    let text = equivalents_report("");
+    let buffers = equivalents_under(&text, "equivalent to hfo_buf_6:", "hfo_buf_6");
+    for other in ["hfo_clkbuf_6", "sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1", "sg13g2_buf_4"] {
+        assert!(buffers.iter().any(|name| name == other), "{other} not among {buffers:?}");
+    }
+    let inverters = equivalents_under(&text, "equivalent to hfo_inv_3:", "hfo_inv_3");
+    assert!(inverters.iter().any(|name| name == "hfo_invhs_4"), "{inverters:?}");
+}
+
+#[test]
+fn abc_maps_a_data_buffer_of_gcd_to_our_clock_buffer() {
+    let global_place = flow_script("global_place.tcl");
+    assert!(global_place.contains("if { $::env(GPL_TIMING_DRIVEN) } {\n  remove_buffers\n}"), "global_place.tcl");
+
+    let folder = tempfile::tempdir().unwrap();
+    std::fs::write(folder.path().join("abc.constr"), "set_driving_cell sg13g2_buf_4\nset_load 6.0\n").unwrap();
+    let kit = platform().join("lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+    let libraries = format!("-liberty {} -liberty {}", kit.display(), ours("typ_1p20V_25C").display());
+    let script = format!(
+        "read_verilog {}; synth -top gcd -flatten; dfflibmap -liberty {}; abc -script {} {libraries} -dont_use hfo_invhs_4 -constr abc.constr -D 2800; opt_clean; tee -o stat.txt stat {libraries}",
+        flow_home().join("designs/src/gcd/gcd.v").display(),
+        kit.display(),
+        flow_script_path("abc_speed.script").display(),
+    );
+    let (success, text) = tool("yosys", &["-q", "-p", &script], folder.path());
+    assert!(success, "yosys failed:\n{text}");
+    let stat = std::fs::read_to_string(folder.path().join("stat.txt")).unwrap();
+    let count = |cell: &str| -> usize {
+        stat.lines().find(|line| line.split_whitespace().last() == Some(cell)).map_or(0, |line| line.split_whitespace().next().unwrap().parse().unwrap())
+    };
+    assert!(count("hfo_clkbuf_6") > 0, "{stat}");
+    assert_eq!(count("hfo_invhs_4"), 0, "{stat}");
+}
+
+#[test]
+fn cts_takes_hfo_inv_3_as_a_dummy_load_with_a_kit_buffer_list() {
+    let folder = tempfile::tempdir().unwrap();
+    let registers = 97;
+    let mut verilog = format!("module top (input clk, input rst, input [{0}:0] d, output [{0}:0] q);\n", registers - 1);
+    for i in 0..registers {
+        verilog += &format!("  sg13g2_dfrbp_1 r{i} (.CLK(clk), .RESET_B(rst), .D(d[{i}]), .Q(q[{i}]), .Q_N());\n");
+    }
+    verilog += "endmodule\n";
+    std::fs::write(folder.path().join("registers.v"), verilog).unwrap();
+    let mut script = openroad_libraries();
+    script += "read_verilog registers.v\nlink_design top\ncreate_clock -period 2 [get_ports clk]\n";
+    script += "initialize_floorplan -utilization 20 -aspect_ratio 1 -core_space 5 -site CoreSite\nmake_tracks\n";
+    script += "place_pins -hor_layers Metal3 -ver_layers Metal2\nglobal_placement -density 0.3\ndetailed_placement\n";
+    script += &format!("source {}\nset_dont_use hfo_invhs_4\n", platform().join("setRC.tcl").display());
+    script += "set_debug_level CTS \"dummy load\" 1\nclock_tree_synthesis -buf_list sg13g2_buf_4 -sink_clustering_enable\n";
+    std::fs::write(folder.path().join("cts.tcl"), script).unwrap();
+    let (success, text) = tool("openroad", &["-no_init", "-no_splash", "-threads", "1", "-exit", "cts.tcl"], folder.path());
+    assert!(success, "openroad failed:\n{text}");
+    let candidates: Vec<&str> = text
+        .lines()
+        .filter_map(|line| line.strip_prefix("[DEBUG CTS-dummy load]   "))
+        .filter_map(|line| line.split_once(" is a dummy cell candidate ").map(|(name, _)| name))
+        .collect();
+    assert!(!candidates.is_empty(), "CTS listed no dummy-load candidates:\n{text}");
+    assert!(candidates.contains(&"hfo_inv_3"), "{candidates:?}");
+    assert!(candidates.contains(&"sg13g2_buf_4"), "{candidates:?}");
+    for other in ["hfo_invhs_4", "hfo_clkbuf_6", "hfo_buf_6"] {
+        assert!(!candidates.contains(&other), "{other} in {candidates:?}");
+    }
 }
 
 /// A design's config.mk holding only the fragment, as ORFS's own Makefile reads it.

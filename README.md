@@ -27,7 +27,11 @@ export HFO_ROOT = /path/to/hifanout-drivers          # in the design's config.mk
 include $(HFO_ROOT)/flow/hfo.mk
 ```
 
-The fragment adds every drawn cell's LEF and GDS, the typical Liberty through both ADDITIONAL_LIBS and ADDITIONAL_TYP_LIBS (this platform loads only the latter into its corner), keeps the skewed inverters from the resizer with DONT_USE_CELLS, and sets a CTS_BUF_LIST, because CTS would otherwise take our *CLKBUF* cells as its only clock buffers. Only the typical corner is given to ORFS: our slow Liberty is at 25 C and the platform's slow corner at 125 C.
+The fragment adds every drawn cell's LEF and GDS, the typical Liberty through both ADDITIONAL_LIBS and ADDITIONAL_TYP_LIBS (this platform loads only the latter into its corner), keeps the skewed inverters from the resizer with DONT_USE_CELLS, and sets CTS_BUF_LIST to the drawn clock buffers in HFO_CELLS, which is hfo_clkbuf_6 for the whole library, because CTS would otherwise take our *CLKBUF* cells as its only clock buffers. A design may state a list of its own. Kit cells may stand in it, but an hfo cell that HFO_CELLS leaves out stops the fragment, since CTS would fail on it only after placement. Only the typical corner is given to ORFS: our slow Liberty is at 25 C and the platform's slow corner at 125 C.
+
+The fragment stops at once, with a message that names the file and HFO_ROOT, when HFO_ROOT holds no built library, when a view is missing, or when a GDS is empty or differs from the checksum that `make cells` wrote for it into `build/gds/hfo_gds.sha256`. ORFS would otherwise find such a GDS only at its final merge. A second include of the fragment changes nothing.
+
+Three things of ORFS itself meet a design that uses the library, and the flow tests check each against the installed flow. ORFS keeps MATCH_CELL_FOOTPRINT for floorplan, placement, CTS and detailed routing only, and global routing drops it. Its repair_design and repair_timing may therefore put hfo_clkbuf_6 or one of the kit's dlygate cells in place of any buffer, and only DONT_USE_CELLS keeps the skewed inverters out. ABC takes hfo_clkbuf_6 as one more buffer, and in a Yosys run of gcd with ORFS's ABC speed script it mapped one data buffer to it. Global placement removes ABC's buffers only while GPL_TIMING_DRIVEN is on, as it is by default, so a design that turns it off keeps them. ORFS has no dont-use list for synthesis alone, and DONT_USE_CELLS reaches CTS too, so the fragment leaves the clock buffers in. CTS picks its dummy loads by input capacitance among the buffers of its list and every loaded inverter that is not dont-use, so hfo_inv_3 stays a candidate when CTS_BUF_LIST names only kit cells. On gcd the loads were all kit inverters.
 
 The plain drives (hfo_inv_3, hfo_buf_6) carry the footprints of their kit neighbours in the Liberty the ORFS platform loads (`$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, "IN" and "BU"), not those of the kit's own copy under PDK_ROOT ("inv" and "buf"). The platform sets MATCH_CELL_FOOTPRINT, so the resizer swaps our plain drives with the kit's. Clock and skewed cells keep footprints of their own. Every cell's max_capacitance is at most the kit's 0.3 pF per unit of drive.
 
@@ -39,7 +43,7 @@ The plain drives (hfo_inv_3, hfo_buf_6) carry the footprints of their kit neighb
 |---|---|
 | `signoff` (the machine's sign-off command) | DRC, LVS, extraction, LEF, abutment, originality and the other checks of `signoff/hfo.toml`; `signoff extract` writes the netlists that are characterised |
 | ngspice with the kit's models | characterisation (`hfo char`), the skew, energy-check and block access benches |
-| OpenSTA (`sta`), Yosys and yosys-abc | tests read both Liberty files with each and fail on any warning or error, and Yosys maps a small design with `abc` over the kit's Liberty and ours; OpenSTA also times the block's access on its extracted parasitics |
+| OpenSTA (`sta`), Yosys and yosys-abc | tests read both Liberty files with each and fail on any warning or error, yosys-abc reads each merged with the platform's Liberty of its corner and every line it prints must be one the test expects, and Yosys maps a small design with `abc` over the kit's Liberty and ours; OpenSTA also times the block's access on its extracted parasitics |
 | Magic with the kit's tech files | the R and C extraction of each routed variant of wldec |
 | Rust (cargo) | the `hfo` crate, with gds21, lef21, roxmltree (the KLayout layer properties) and sha2 (the model hash in each answer) |
 | liberty-parser 0.3 (crate) | every Liberty that `hfo` reads: the typical Liberty, which `hfo verilog` takes each model's delays from and checks, and `hfo energy-check` compares with its bench; the platform's Liberty, which `hfo template` reads less the wire_load_from_area lines the parser cannot take |
