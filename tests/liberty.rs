@@ -169,7 +169,7 @@ fn complaints(text: &str) -> Vec<&str> {
 }
 
 #[test]
-fn opensta_and_yosys_read_both_corners_without_warning() {
+fn opensta_yosys_and_abc_read_both_corners_without_warning() {
     let build = fixture_build();
     for corner_name in [TYPICAL, SLOW] {
         let path = write(build.path(), corner_name).unwrap();
@@ -192,10 +192,13 @@ fn opensta_and_yosys_read_both_corners_without_warning() {
         assert!(complaints(&text).is_empty(), "yosys complains about {name}: {:?}", complaints(&text));
         assert!(text.contains("Imported 4 cell types from liberty file."), "yosys did not import 4 cells from {name}");
 
-        let (success, text) = tool("yosys-abc", &["-c", &format!("read_lib -v {name}")], folder);
-        println!("yosys-abc on {name}:\n{text}");
+        // ABC alone refuses a library of two cell classes, so it reads ours merged with the platform's
+        let cells = hfo::plan::Plan::load(Path::new("cells/plan.toml")).unwrap().drawn().map(|cell| cell.name.clone()).collect();
+        let expected = common::abc::expectation(corner_name, &path, cells);
+        let (success, text) = common::abc::abc_library(&[common::abc::kit_liberty(corner_name), path.clone()]);
+        println!("yosys-abc on the platform's Liberty and {name}:\n{text}");
         assert!(success, "yosys-abc failed on {name}");
-        assert!(complaints(&text).is_empty(), "yosys-abc complains about {name}: {:?}", complaints(&text));
+        assert_eq!(expected.misfits(&text), Vec::<String>::new(), "yosys-abc on {name}");
     }
 }
 

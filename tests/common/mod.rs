@@ -1,6 +1,8 @@
 // every test crate takes what it needs of these
 #![allow(dead_code)]
 
+pub mod abc;
+
 use hfo::cdl::{parse, Subckt};
 use hfo::decode::{Placement, StageSpans};
 use hfo::geom::CellLayout;
