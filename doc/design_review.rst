@@ -278,6 +278,80 @@ Both belong to the plan's own checks, so we list them here with the review's fin
        the seed-1 layout at every seed and hfo_invhs_4 at three of five, which stand as listed
        misses (Cell generator, section Seeds).
 
+Findings of the probe of the ORFS drop-in
+-----------------------------------------
+
+A probe of the library's use in a design fed corrupted copies of real outputs to the parts that
+the ORFS drop-in added, as a new user might, and found bad input that passed with exit 0. Each
+case now fails with a message naming the file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - gcd report
+     - A NaN or negative power and a negative count of routing violations were printed, the
+       power's parts were never held to its total, and a run was known by its folder's name
+       alone, so a renamed run showed another run's figures under the new name.
+     - breaks a requirement
+     - The report refuses a figure that is not finite or is negative, and parts that miss the
+       total by more than the metrics' six-digit rounding. A run's name must agree with its
+       final clock period, the list CTS was given and whether our Liberty and LEFs were read.
+       Clock skew and hold buffers have rows of their own.
+     - ``tests/test_gcd.py``. The runs of ``make gcd`` at 8d229e9 repeated every earlier figure.
+       hfo_clkbuf_6 gave the least clock skew at both clocks (3.1 ps at 2.8 ns) and no run
+       inserted hold buffers, so the probe's twice-the-skew did not appear on gcd.
+   * - footprints
+     - A template made from the kit's own Liberty under PDK_ROOT gave the plain drives
+       footprints the platform does not know. An empty footprint, or one shared by inverters
+       and buffers, was written, and a Liberty in fF was read as pF.
+     - breaks a requirement
+     - The template records the Liberty it read, and a plain drive takes a footprint only
+       from the platform's. ``hfo template`` reads ``capacitive_load_unit`` and refuses an
+       empty or shared footprint. Loading the template checks its kit and kit drives.
+     - ``tests/template.rs``, ``tests/plan.rs``.
+   * - max_capacitance
+     - The drive rule dropped a NaN or zero neighbour by taking the minimum and took swapped
+       figures. ``hfo liberty`` held only plain drives, and only to the larger neighbour.
+     - breaks a requirement
+     - A neighbour's figure must be finite and positive and grow with the drive. Every cell is
+       held to its drive times the template's 0.3 pF per unit of drive and to its larger
+       neighbour, and a plain drive also to its smaller one.
+     - ``tests/plan.rs``, ``tests/liberty.rs``, ``tests/char.rs``.
+   * - limit run
+     - The limit run's points were not tied to its log, so another cell's points or swapped
+       loads gave a wrong max_capacitance, and a transition falling with load passed.
+     - breaks a requirement
+     - Each deck prints the load ngspice holds for each point, and the reader compares them
+       with the points file. Loads must be positive and increasing, and neither edge may get
+       faster as the load rises.
+     - ``tests/char.rs``.
+   * - area
+     - ``area : NaN;`` or a negative area was written from the drawing report.
+     - breaks a requirement
+     - The area must be the cell's width in sites times the template's site.
+     - ``tests/report.rs``, ``tests/liberty.rs``.
+   * - fragment
+     - A second include doubled every entry, and ORFS stopped late on a wrong HFO_ROOT, a CTS
+       list naming a clock buffer the design left out, or a damaged GDS.
+     - breaks a requirement
+     - ``flow/hfo.mk`` reads once, names HFO_ROOT in its messages, takes CTS's default list
+       from the drawn clock buffers in HFO_CELLS, refuses a stated hfo cell outside them, and
+       holds each GDS to the checksum ``make cells`` writes.
+     - ``tests/flow.rs``, through ORFS's own Makefile.
+   * - ABC
+     - yosys-abc refuses our Liberty alone ("Library with only 2 cell classes cannot be
+       used."), and the test's word filter let that line pass.
+     - minor
+     - The tests read our Liberty merged with the platform's, as a design does, and every
+       line ABC prints must be one they expect.
+     - ``tests/flow.rs``, ``tests/liberty.rs``.
+
 Kit variant at drive 1
 ----------------------
 

@@ -43,7 +43,7 @@ The plain drives (hfo_inv_3, hfo_buf_6) carry the footprints of their kit neighb
 |---|---|
 | `signoff` (the machine's sign-off command) | DRC, LVS, extraction, LEF, abutment, originality and the other checks of `signoff/hfo.toml`; `signoff extract` writes the netlists that are characterised |
 | ngspice with the kit's models | characterisation (`hfo char`), the skew, energy-check and block access benches |
-| OpenSTA (`sta`), Yosys and yosys-abc | tests read both Liberty files with each and fail on any warning or error, yosys-abc reads each merged with the platform's Liberty of its corner and every line it prints must be one the test expects, and Yosys maps a small design with `abc` over the kit's Liberty and ours; OpenSTA also times the block's access on its extracted parasitics |
+| OpenSTA (`sta`), Yosys and yosys-abc | tests read both Liberty files with OpenSTA and Yosys and fail on any warning or error. yosys-abc reads each merged with the platform's Liberty of its corner, as a design does, and every line it prints must be one the test expects. Yosys maps a small design with `abc` over the kit's Liberty and ours; OpenSTA also times the block's access on its extracted parasitics |
 | Magic with the kit's tech files | the R and C extraction of each routed variant of wldec |
 | Rust (cargo) | the `hfo` crate, with gds21, lef21, roxmltree (the KLayout layer properties) and sha2 (the model hash in each answer) |
 | liberty-parser 0.3 (crate) | every Liberty that `hfo` reads: the typical Liberty, which `hfo verilog` takes each model's delays from and checks, and `hfo energy-check` compares with its bench; the platform's Liberty, which `hfo template` reads less the wire_load_from_area lines the parser cannot take |
