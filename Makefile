@@ -134,7 +134,7 @@ $(STAMPS)/netlist/%: build/extracted/%.spice
 	cmp -s $< build/char/netlists/$*.spice || cp $< build/char/netlists/$*.spice
 build/char/netlists/%.spice: $(STAMPS)/netlist/% ;
 
-$(STAMPS)/limit-deck/%: build/extracted/%.spice signoff/hfo.limits.toml $(HFO)
+$(STAMPS)/limit-deck/%: build/extracted/%.spice signoff/hfo.limits.toml char/driver_waveform.toml $(HFO)
 	$(STAMP)
 	$(HFO) char limit-deck $*
 build/char/limit/%/char.sp: $(STAMPS)/limit-deck/% ;
@@ -143,13 +143,13 @@ build/char/limit/%/run.log: build/char/limit/%/char.sp build/char/netlists/%.spi
 	$(NGSPICE)
 
 # the kit's max_capacitance per unit of drive comes from the template
-$(STAMPS)/limit/%: build/char/limit/%/run.log $(TEMPLATE) signoff/hfo.limits.toml $(HFO)
+$(STAMPS)/limit/%: build/char/limit/%/run.log $(TEMPLATE) signoff/hfo.limits.toml char/driver_waveform.toml $(HFO)
 	$(STAMP)
 	$(HFO) char limit $*
 build/char/limit/%/limit.json: $(STAMPS)/limit/% ;
 
 define CORNER_RULES
-$(STAMPS)/deck/$(1)/%: build/char/limit/%/limit.json build/extracted/%.spice signoff/hfo.limits.toml $(HFO)
+$(STAMPS)/deck/$(1)/%: build/char/limit/%/limit.json build/extracted/%.spice signoff/hfo.limits.toml char/driver_waveform.toml $(HFO)
 	$$(STAMP)
 	$(HFO) char deck $$* $(1)
 build/char/$(1)/%/char.sp: $(STAMPS)/deck/$(1)/% ;
@@ -157,7 +157,7 @@ build/char/$(1)/%/char.sp: $(STAMPS)/deck/$(1)/% ;
 build/char/$(1)/%/run.log: build/char/$(1)/%/char.sp build/char/netlists/%.spice
 	$$(NGSPICE)
 
-$(STAMPS)/reduce/$(1)/%: build/char/$(1)/%/run.log build/char/limit/%/limit.json signoff/hfo.limits.toml $(HFO)
+$(STAMPS)/reduce/$(1)/%: build/char/$(1)/%/run.log build/char/limit/%/limit.json signoff/hfo.limits.toml char/driver_waveform.toml $(HFO)
 	$$(STAMP)
 	$(HFO) char reduce $$* $(1)
 build/char/$(1)/%/tables.json: $(STAMPS)/reduce/$(1)/% ;
@@ -175,7 +175,7 @@ LIBERTY := $(foreach corner,$(CORNERS),$(call liberty_of,$(corner)))
 VERILOG := $(addprefix build/verilog/,$(addsuffix .v,$(CELLS)))
 
 .SECONDEXPANSION:
-$(STAMPS)/liberty/%: $$(call char_tables,$$*) $(REPORTS) cells/plan.toml $(TEMPLATE) $(HFO)
+$(STAMPS)/liberty/%: $$(call char_tables,$$*) $(REPORTS) cells/plan.toml $(TEMPLATE) char/driver_waveform.toml $(HFO)
 	$(STAMP)
 	$(HFO) liberty $*
 $(LIBERTY): build/lib/hfo_stdcell_%.lib: $(STAMPS)/liberty/% ;

@@ -22,14 +22,15 @@ single-threaded ngspice process in its own folder, side by side under ``make -j`
   0.8 pF per unit of drive, which gives the slew rule's bound on max_capacitance;
 - ``build/char/CORNER/CELL/``: the grid of input slew and load at each corner.
 
-Each point is one transient. The input is a straight ramp from rail to rail whose 20 to 80 %
-time is the slew index (the ramp takes slew / 0.6), as signoff drives it. The input rises, the
-output is given time to settle, the input falls, and the output settles again. The deck prints
-raw figures only: the 50 % crossings of the input, the 20, 50 and 80 % crossings of both output
-edges, and the charge that VDD and the input source deliver in each edge's window. Before the
-points, an operating point with the input held low and then high gives the leakage currents of
-VDD and of the input source. The cell has a VDD source of its own, so the charge is the cell's
-alone.
+Each point is one transient. The input rises, the output is given time to settle, the input
+falls, and the output settles again. Each input edge is the driver waveform described under
+Input edge below, scaled so that its 20 to 80 % time is the point's slew index. The rising input
+follows the table's rise and the falling input its fall, mirrored to run from VDD to 0. The
+deck prints raw figures only: the 50 % crossings of the input, the 20, 50 and 80 % crossings of
+both output edges, and the charge that VDD and the input source deliver in each edge's window.
+Before the points, an operating point with the input held low and then high gives the leakage
+currents of VDD and of the input source. The cell has a VDD source of its own, so the charge is
+the cell's alone.
 
 ``hfo char reduce`` turns a run's log into ``tables.json`` in seconds, without ngspice, so a
 change to the reduction never reruns a simulation. Make reruns ngspice only when a deck's text
@@ -58,21 +59,27 @@ index is 1 fF followed by 0.03, 0.078, 0.13, 0.216, 0.36, 0.6 and 1 times the ce
 max_capacitance (the kit's shares with one more point at 0.03). Both extra points sit in the
 first interval, where delay and energy bend most against slew and load. The grid is 8 by 8.
 
-The output is given 1 ns, the ramp again, and 12 ns at max_capacitance to settle after each
-ramp, because at max_capacitance the slower edge's 20 to 80 % time is about 2.5 ns at the slow
-corner and it takes about 3.3 times that to come within 1 % of the rail. The largest time step
-is a hundredth of the slower of the input ramp and that output edge, kept between 1 and 5 ps.
-A run of hfo_inv_3 at typ_1p20V_25C with every step at most 0.5 ps moved no crossing of its 64
-points by more than 0.2 ps against a hundredth of the ramp alone, and taking the output edge
-into the step as well moved no table entry of the four cells by more than 0.2 ps.
+The output is given 1 ns, a straight ramp's length (slew / 0.6), and 12 ns at max_capacitance
+to settle after each input edge, because at max_capacitance the slower edge's 20 to 80 % time is
+about 2.5 ns at the slow corner and it takes about 3.3 times that to come within 1 % of the
+rail. The settling time counts from the edge's last point, which the rise table puts 2.25 slews
+after its 80 % crossing, so each window holds the whole input edge and the output's tail. The
+charge windows start at the edge's first point, before the input leaves its rail. The largest
+time step is a hundredth of the slower of that ramp and the output edge, kept between 1 and
+5 ps. A run of hfo_inv_3 at typ_1p20V_25C, still driven by a straight ramp, with every step at
+most 0.5 ps moved no crossing of its 64 points by more than 0.2 ps against a hundredth of the
+ramp alone, and taking the output edge into the step as well moved no table entry of the four
+cells by more than 0.2 ps.
 
 Input edge
 ----------
 
-The decks still drive every input with a straight ramp. ``make waveform`` captures the edge a
-real driver gives instead, for the decks to take later, and writes it to
-``char/driver_waveform.toml``. An extracted sg13g2_inv_1 at typ_1p20V_25C drives the input of one
-more sg13g2_inv_1 and 37 fF, behind two sg13g2_inv_1 and a 50 ps ramp. The same run has two more
+A straight ramp of the same 20 to 80 % time makes a cell look faster than it is behind a real
+driver, whose edge starts slowly and ends with a long tail. So the decks drive every input, in
+the grid runs and in the limit run, with the edge of a kit inverter. ``make waveform`` captures
+it and writes it to ``char/driver_waveform.toml``, and the decks depend on that file, so a new
+capture runs the characterisation again. An extracted sg13g2_inv_1 at typ_1p20V_25C drives the
+input of one more sg13g2_inv_1 and 37 fF, behind two sg13g2_inv_1 and a 50 ps ramp. The same run has two more
 drivers on the same input, one carrying only the receiving inverter and one carrying it with
 600 fF. Both output edges are kept, because their tails differ. Each point of the table is a
 time in units of the edge's own 20 to 80 % time, counted from its 20 % crossing, against the
@@ -94,6 +101,24 @@ table, and within 0.06 units from 20 % up to 99 %. Behind the receiving inverter
 21.5 ps), whose input edge is about as fast as its own, they differ by up to 0.30 units, most in
 the upper tail. The file gives the greatest difference of each edge as
 capture_spread.
+
+Behind the captured edge the inverters are slower than behind the ramp. At typ_1p20V_25C and
+the grid's middle point (0.174 ns, 0.117 pF) hfo_inv_3 rises in 209.9 ps and falls in 196.0 ps,
+against 191.9 and 172.4 ps behind the ramp, and its output slews grew from 165.9 and 126.0 ps
+to 181.5 and 149.0 ps. The buffers' delays grew by 2 to 5 % there and by 5 to 8 % at
+slow_1p08V_25C, while their slews moved by less than 1 %, because their own first stage drives
+their output stage. The slow falling edge of hfo_invhs_4 reaches max_transition sooner, so its
+slew rule fell from 0.4258 to 0.3639 pF.
+
+The Liberty carries no normalized_driver_waveform. Its header says in a comment which edges
+drove the inputs. signoff's arcs simulate with the same table, given as ``[models] waveform``
+in ``signoff/hfo.toml``, and ``tests/waveform.rs`` holds that copy equal to the rise table.
+signoff takes one rising edge and mirrors it for a falling input, while our decks give a
+falling input the table's own fall, whose upper tail is shorter. The arcs of an inverter's
+rising output therefore differ most. The largest is hfo_inv_3's rising slew at
+slow_1p08V_25C, 640.8 ps and 70.2 fF, where the table gives 279.3 ps and signoff's ngspice
+293.8 ps (4.9 %, within the 5 % bar). Our deck driven by the mirrored rise gives 292.9 ps at
+that point, so the difference is the edge and not the cell.
 
 max_capacitance
 ---------------
@@ -127,21 +152,21 @@ rule may bind below the neighbour's figure. The slew rule binds on the skewed ce
     # written by make views (hfo char summary)
     cell           corner             maxcap     cin  leak lo  leak hi     rise     fall    rslew    fslew   rise E   fall E
                                           pF      fF       pW       pW       ps       ps       ps       ps       fJ       fJ
-    hfo_inv_3      typ_1p20V_25C      0.9000   9.378   112.44   235.54    191.9    172.4    165.9    126.0    11.51    -1.51
-    hfo_buf_6      typ_1p20V_25C      1.8000   6.404   546.05   381.92    223.1    212.9    165.1    127.5    20.04    29.90
-    hfo_clkbuf_6   typ_1p20V_25C      1.8000   4.658   537.42   351.66    236.6    232.4    152.2    147.6    19.78    26.84
-    hfo_invhs_4    typ_1p20V_25C      0.4258   8.215    96.48   255.82    109.3    252.0     79.8    221.0    11.08    -3.25
+    hfo_inv_3      typ_1p20V_25C      0.9000   9.378   112.44   235.54    209.9    196.0    181.5    149.0    11.54    -1.43
+    hfo_buf_6      typ_1p20V_25C      1.8000   6.406   546.05   381.92    230.0    218.1    165.7    128.5    20.00    29.86
+    hfo_clkbuf_6   typ_1p20V_25C      1.8000   4.659   537.42   351.66    248.4    238.3    153.1    148.4    19.75    26.81
+    hfo_invhs_4    typ_1p20V_25C      0.3639   8.215    96.48   255.82    105.2    260.5     82.3    211.0    11.05    -3.25
       at typ_1p20V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
-    hfo_inv_3      slow_1p08V_25C     0.9000   9.034    12.89    15.83    268.7    236.5    248.0    187.3     9.20    -0.93
-    hfo_buf_6      slow_1p08V_25C     1.8000   6.175    40.26    36.34    327.2    312.8    252.3    197.8    15.98    23.64
-    hfo_clkbuf_6   slow_1p08V_25C     1.8000   4.492    38.38    35.73    340.1    341.5    232.3    228.0    15.78    21.39
-    hfo_invhs_4    slow_1p08V_25C     0.4258   7.909    16.29    13.79    148.8    365.5     92.2    345.5     8.68    -2.13
+    hfo_inv_3      slow_1p08V_25C     0.9000   9.034    12.89    15.83    295.0    273.8    258.2    207.3     9.23    -0.87
+    hfo_buf_6      slow_1p08V_25C     1.8000   6.177    40.26    36.34    346.0    327.8    252.7    198.4    15.96    23.62
+    hfo_clkbuf_6   slow_1p08V_25C     1.8000   4.494    38.38    35.73    366.9    357.5    232.8    228.4    15.73    21.36
+    hfo_invhs_4    slow_1p08V_25C     0.3639   7.909    16.29    13.79    152.5    371.6     99.9    309.7     8.67    -2.12
       at slow_1p08V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
     cell             maxcap  slew rule drive rule  bound by
-    hfo_inv_3        0.9000     1.2228     0.9000  drive rule
-    hfo_buf_6        1.8000     2.4514     1.8000  drive rule
-    hfo_clkbuf_6     1.8000     2.7064     1.8000  drive rule
-    hfo_invhs_4      0.4258     0.4258     1.2000  slew rule
+    hfo_inv_3        0.9000     1.0941     0.9000  drive rule
+    hfo_buf_6        1.8000     2.4500     1.8000  drive rule
+    hfo_clkbuf_6     1.8000     2.7041     1.8000  drive rule
+    hfo_invhs_4      0.3639     0.3639     1.2000  slew rule
       pF; slew rule: slower edge at slow_1p08V_25C within 2.5074 ns; drive rule: the kit neighbours' figure per unit of drive
 
 The figures are those of ``doc/reports/char.txt``, which ``make views`` writes with ``hfo char
@@ -197,7 +222,7 @@ signoff's arcs check compares only the sum of a cell's rise and fall energy, whi
 the two edges leaves as it is, so ``benches/energy_check.sp`` measures each edge again in
 another way. Two sg13g2_inv_1 behind a 50 ps ramp drive the cell's input, and the cell drives
 four sg13g2_inv_4 inputs and a capacitor of 400 fF (150 fF for hfo_invhs_4, whose
-max_capacitance is 0.43 pF). All kit cells are extracted by ``signoff extract`` as ours are.
+max_capacitance is 0.36 pF). All kit cells are extracted by ``signoff extract`` as ours are.
 Each cell has a VDD source of its own, the edges are split halfway between the output
 crossings, and leakage is taken from each static state. The load is measured, not assumed:
 two 0 V sources in the load path give the charge into the capacitor and into the kit gates on
@@ -224,21 +249,21 @@ fail where it should.
 
     # written by make views (hfo energy-check)
     cell           edge   slew ns  load pF   bench fJ  library fJ  limit fJ  verdict
-    hfo_inv_3      rise    0.0289   0.4489    12.2491     12.1486    1.2249  agrees
-    hfo_inv_3      fall    0.0358   0.4489    -0.8898     -0.9190    0.0890  agrees
-    hfo_buf_6      rise    0.0290   0.4489    21.1174     21.1206    2.1117  agrees
-    hfo_buf_6      fall    0.0235   0.4489    30.7273     30.7106    3.0727  agrees
-    hfo_clkbuf_6   rise    0.0233   0.4489    20.7979     20.7629    2.0798  agrees
-    hfo_clkbuf_6   fall    0.0200   0.4489    27.7973     27.7601    2.7797  agrees
-    hfo_invhs_4    rise    0.0268   0.1989    11.3535     11.2196    1.1353  agrees
-    hfo_invhs_4    fall    0.0336   0.1989    -2.0477     -2.0948    0.2048  agrees
+    hfo_inv_3      rise    0.0289   0.4489    12.2491     12.2403    1.2249  agrees
+    hfo_inv_3      fall    0.0358   0.4489    -0.8898     -0.9146    0.0890  agrees
+    hfo_buf_6      rise    0.0290   0.4489    21.1174     21.1150    2.1117  agrees
+    hfo_buf_6      fall    0.0235   0.4489    30.7273     30.7414    3.0727  agrees
+    hfo_clkbuf_6   rise    0.0233   0.4489    20.7979     20.8519    2.0798  agrees
+    hfo_clkbuf_6   fall    0.0200   0.4489    27.7973     27.7797    2.7797  agrees
+    hfo_invhs_4    rise    0.0268   0.1989    11.3535     11.3537    1.1353  agrees
+    hfo_invhs_4    fall    0.0336   0.1989    -2.0477     -2.0729    0.2048  agrees
     hfo_inv_3: rise and fall differ by 13.1389 fJ, above the 2.4498 fJ of two tolerances on the larger edge
     hfo_buf_6: rise and fall differ by 9.6099 fJ, above the 6.1455 fJ of two tolerances on the larger edge
     hfo_clkbuf_6: rise and fall differ by 6.9994 fJ, above the 5.5595 fJ of two tolerances on the larger edge
     hfo_invhs_4: rise and fall differ by 13.4011 fJ, above the 2.2707 fJ of two tolerances on the larger edge
     energy check: 4 cells, every edge within 10 % of the bench
 
-The worst difference is 3.3 %, on hfo_inv_3's falling edge. The fault energy_wrong_edge
+The worst difference is 2.8 %, on hfo_inv_3's falling edge. The fault energy_wrong_edge
 takes each edge's VDD charge from the other edge's window in the reduction. signoff plants
 it in a copy, which reduces the kept ngspice runs again and writes the typical Liberty anew,
 and the energy check must then fail (``make energy-check`` in the copy).
@@ -253,3 +278,8 @@ is the buffers' grids, whose runs take about twice an inverter's. At this rate t
 planned cells would need about 14 minutes of characterisation, against the 10 minutes the plan's
 budget gives it, and a whole CI run near 25 minutes. The limit run, a quarter of the time, is
 the first place to save: it gives each load past max_capacitance up to 270 ns to settle.
+
+The driver waveform's edges are longer than the ramp's and carry 31 points each, so a run takes
+about 15 % more. The four grid runs of typ_1p20V_25C, two at a time on two cores of a machine
+shared with other work, took 73 and 77 s of processor time behind the ramp and 84 and 94 s
+behind the waveform (40 to 52 s and 45 to 58 s of wall time).

@@ -1,5 +1,6 @@
 /* written by hfo liberty slow_1p08V_25C */
 /* internal energy per edge: the VDD energy of the edge's window less leakage, and less C_load VDD^2 on the output's rise; the kit splits its energy between the edges otherwise, so compare per toggle */
+/* input edges: the output edges of an extracted sg13g2_inv_1 at typ_1p20V_25C driving the input of one sg13g2_inv_1 and 37 fF (char/driver_waveform.toml), its rise on rising inputs and its fall on falling inputs, each scaled to the slew index */
 library (hfo_stdcell_slow_1p08V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -69,13 +70,13 @@ library (hfo_stdcell_slow_1p08V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+    index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
   }
   power_lut_template (energy_hfo_invhs_4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+    index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
   }
   cell (hfo_inv_3) {
     area : 9.072;
@@ -91,9 +92,9 @@ library (hfo_stdcell_slow_1p08V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00903402;
-      rise_capacitance : 0.00903378;
-      fall_capacitance : 0.00903426;
+      capacitance : 0.00903377;
+      rise_capacitance : 0.00903398;
+      fall_capacitance : 0.00903356;
     }
     pin (Y) {
       direction : output;
@@ -107,56 +108,56 @@ library (hfo_stdcell_slow_1p08V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "0.02306, 0.0621, 0.12451, 0.19179, 0.30293, 0.48913, 0.79942, 1.3165", \
-            "0.0377, 0.07718, 0.13986, 0.2073, 0.3186, 0.50486, 0.81519, 1.3323", \
-            "0.05351, 0.10004, 0.1628, 0.23034, 0.34174, 0.52808, 0.83846, 1.3556", \
-            "0.07265, 0.13803, 0.20116, 0.26874, 0.38022, 0.56665, 0.87709, 1.3943", \
-            "0.0996, 0.1998, 0.2787, 0.34621, 0.4577, 0.64416, 0.9547, 1.472", \
-            "0.13486, 0.2911, 0.41291, 0.50007, 0.61346, 0.79982, 1.1103, 1.6276", \
-            "0.17758, 0.41945, 0.6109, 0.74655, 0.90984, 1.1116, 1.4219, 1.939", \
-            "0.2253, 0.5903, 0.8917, 1.1058, 1.362, 1.6715, 2.0451, 2.5629" \
+            "0.02559, 0.06505, 0.12746, 0.19479, 0.30604, 0.49224, 0.80253, 1.3197", \
+            "0.03987, 0.08476, 0.14775, 0.21518, 0.3265, 0.51276, 0.82308, 1.3403", \
+            "0.05525, 0.1114, 0.17768, 0.24554, 0.35694, 0.54326, 0.85362, 1.3707", \
+            "0.07373, 0.14896, 0.22415, 0.29503, 0.40754, 0.59394, 0.90434, 1.4215", \
+            "0.09958, 0.20893, 0.30502, 0.38617, 0.50591, 0.69565, 1.0063, 1.5236", \
+            "0.13362, 0.29796, 0.43469, 0.53999, 0.68214, 0.88903, 1.2091, 1.728", \
+            "0.17539, 0.42174, 0.62827, 0.7799, 0.9714, 1.2264, 1.5861, 2.1294", \
+            "0.2226, 0.5865, 0.8997, 1.1303, 1.4129, 1.7674, 2.2274, 2.8588" \
           );
         }
         rise_transition (delay_hfo_inv_3) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "0.01223, 0.06507, 0.15288, 0.24801, 0.40535, 0.66879, 1.10786, 1.8397", \
-            "0.01652, 0.06507, 0.15288, 0.24801, 0.40535, 0.66879, 1.10787, 1.8397", \
-            "0.02663, 0.06668, 0.15288, 0.24801, 0.40535, 0.66878, 1.10791, 1.8397", \
-            "0.04085, 0.07855, 0.154, 0.24801, 0.40535, 0.66878, 1.10788, 1.8396", \
-            "0.06515, 0.11482, 0.17296, 0.25384, 0.40535, 0.66878, 1.1079, 1.8397", \
-            "0.10465, 0.18, 0.24235, 0.30198, 0.42676, 0.67023, 1.1079, 1.8396", \
-            "0.16652, 0.28849, 0.37979, 0.44824, 0.5419, 0.7343, 1.1207, 1.8396", \
-            "0.2643, 0.4638, 0.6081, 0.7094, 0.835, 0.9977, 1.2889, 1.8965" \
+            "0.01352, 0.06512, 0.15288, 0.24801, 0.40534, 0.66878, 1.10786, 1.8397", \
+            "0.01975, 0.06777, 0.15334, 0.24804, 0.40535, 0.66878, 1.10784, 1.8397", \
+            "0.02933, 0.0764, 0.15738, 0.24973, 0.40566, 0.66878, 1.10789, 1.8397", \
+            "0.04356, 0.09401, 0.17055, 0.25818, 0.40952, 0.66969, 1.10784, 1.8397", \
+            "0.06703, 0.13005, 0.20547, 0.28756, 0.4298, 0.67972, 1.1108, 1.8397", \
+            "0.10451, 0.19463, 0.2793, 0.36019, 0.49403, 0.72738, 1.1372, 1.8494", \
+            "0.16322, 0.30097, 0.4145, 0.5067, 0.6423, 0.8644, 1.2458, 1.9165", \
+            "0.2563, 0.4685, 0.6396, 0.7651, 0.9284, 1.1631, 1.5331, 2.1585" \
           );
         }
         cell_fall (delay_hfo_inv_3) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "0.021264, 0.052702, 0.102904, 0.157063, 0.246546, 0.396513, 0.646431, 1.06294", \
-            "0.035814, 0.068395, 0.118827, 0.173106, 0.262713, 0.412718, 0.662659, 1.07918", \
-            "0.051694, 0.092001, 0.142533, 0.1969, 0.286586, 0.436637, 0.686607, 1.10316", \
-            "0.071467, 0.130051, 0.1821, 0.2365, 0.326254, 0.476351, 0.726359, 1.14293", \
-            "0.100188, 0.191007, 0.261396, 0.31634, 0.406052, 0.556166, 0.80621, 1.22281", \
-            "0.139414, 0.283368, 0.39296, 0.47075, 0.56658, 0.71643, 0.96636, 1.38292", \
-            "0.18984, 0.41706, 0.5917, 0.71387, 0.85996, 1.03771, 1.28715, 1.70329", \
-            "0.25213, 0.60176, 0.88168, 1.07728, 1.30887, 1.58651, 1.91974, 2.34578" \
+            "0.024647, 0.057258, 0.107436, 0.161638, 0.251224, 0.401187, 0.651101, 1.06762", \
+            "0.03895, 0.079133, 0.130957, 0.185242, 0.274853, 0.424837, 0.674764, 1.09129", \
+            "0.054586, 0.106658, 0.163991, 0.219983, 0.310007, 0.459991, 0.709919, 1.12644", \
+            "0.073886, 0.144377, 0.212623, 0.273843, 0.367345, 0.518487, 0.768379, 1.18488", \
+            "0.101262, 0.204545, 0.294324, 0.368019, 0.473015, 0.632362, 0.885871, 1.30234", \
+            "0.138621, 0.295835, 0.424068, 0.522436, 0.653206, 0.837316, 1.1099, 1.53665", \
+            "0.18717, 0.42513, 0.62102, 0.7631, 0.94232, 1.17922, 1.50352, 1.97361", \
+            "0.24753, 0.6015, 0.90358, 1.12269, 1.38804, 1.72049, 2.14965, 2.72531" \
           );
         }
         fall_transition (delay_hfo_inv_3) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "0.009234, 0.049126, 0.115439, 0.18728, 0.306098, 0.50502, 0.836579, 1.38917", \
-            "0.013888, 0.049127, 0.115442, 0.187284, 0.306098, 0.505018, 0.836573, 1.38918", \
-            "0.022806, 0.051605, 0.115439, 0.187279, 0.306098, 0.505018, 0.836572, 1.38918", \
-            "0.035971, 0.064612, 0.117857, 0.187285, 0.306097, 0.505018, 0.83657, 1.38917", \
-            "0.05913, 0.099277, 0.139654, 0.196461, 0.306577, 0.50502, 0.836572, 1.38918", \
-            "0.097525, 0.159888, 0.209263, 0.249762, 0.33523, 0.51022, 0.83657, 1.38918", \
-            "0.15862, 0.26301, 0.33649, 0.39059, 0.45986, 0.58709, 0.86094, 1.38917", \
-            "0.25509, 0.43343, 0.55255, 0.63393, 0.73359, 0.86081, 1.05195, 1.47444" \
+            "0.011167, 0.04948, 0.11544, 0.187282, 0.306091, 0.505024, 0.836563, 1.38918", \
+            "0.017379, 0.054397, 0.117269, 0.187862, 0.306118, 0.505022, 0.836564, 1.38918", \
+            "0.026338, 0.065041, 0.12509, 0.192576, 0.308097, 0.505342, 0.836572, 1.38918", \
+            "0.040006, 0.083218, 0.142791, 0.207329, 0.317728, 0.509693, 0.837519, 1.38917", \
+            "0.063002, 0.117713, 0.180737, 0.244541, 0.349915, 0.532377, 0.848653, 1.39233", \
+            "0.099388, 0.180165, 0.252851, 0.320549, 0.426629, 0.60173, 0.90133, 1.42125", \
+            "0.15672, 0.28469, 0.3828, 0.46152, 0.57721, 0.75681, 1.04807, 1.54031", \
+            "0.24754, 0.44869, 0.6034, 0.7121, 0.85201, 1.05282, 1.35732, 1.84471" \
           );
         }
       }
@@ -166,28 +167,28 @@ library (hfo_stdcell_slow_1p08V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "0.00873038, 0.00943918, 0.0095867, 0.00959793, 0.00962383, 0.00964217, 0.00965293, 0.00965935", \
-            "0.0084668, 0.00914434, 0.00942459, 0.00951908, 0.00956983, 0.00961517, 0.00964429, 0.00966259", \
-            "0.00835731, 0.00889356, 0.0092317, 0.00938084, 0.00948775, 0.00956765, 0.00962053, 0.00964747", \
-            "0.00831656, 0.00869311, 0.00901667, 0.00920156, 0.00935599, 0.009478, 0.00956437, 0.00962046", \
-            "0.00836429, 0.00855432, 0.00878986, 0.00897043, 0.00915726, 0.00932464, 0.00945744, 0.00955134", \
-            "0.00859458, 0.00854275, 0.00865615, 0.00877494, 0.00893369, 0.0091151, 0.00928787, 0.00942928", \
-            "0.0092211, 0.00881456, 0.00873032, 0.00874467, 0.00881054, 0.0089304, 0.0090902, 0.00925754", \
-            "0.0107291, 0.00972247, 0.00930104, 0.00912586, 0.00901137, 0.00897246, 0.00901023, 0.00911492" \
+            "0.00876838, 0.00946208, 0.00960819, 0.00965301, 0.00968107, 0.00969833, 0.00970909, 0.00971659", \
+            "0.00848927, 0.00917264, 0.00944328, 0.00954068, 0.00960655, 0.00965081, 0.00967885, 0.00969607", \
+            "0.00837082, 0.00892866, 0.0092573, 0.00940352, 0.00951151, 0.00958817, 0.00963889, 0.00967015", \
+            "0.00831932, 0.00872572, 0.00904982, 0.00922856, 0.00937974, 0.00949636, 0.0095784, 0.00963126", \
+            "0.00835547, 0.00857311, 0.00882658, 0.00900391, 0.00918533, 0.00934515, 0.00947255, 0.00956105", \
+            "0.00856035, 0.00854015, 0.00867406, 0.00880301, 0.00896499, 0.00914317, 0.00931053, 0.00944439", \
+            "0.00913596, 0.00876907, 0.00871474, 0.00874573, 0.00882672, 0.00895521, 0.0091161, 0.00927803", \
+            "0.0105374, 0.0095885, 0.00920974, 0.00906209, 0.00897676, 0.00896162, 0.00901882, 0.00913108" \
           );
         }
         fall_power (energy_hfo_inv_3) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "-0.00141452, -0.000721937, -0.000599625, -0.000548784, -0.000546874, -0.000533483, -0.000524885, -0.000520156", \
-            "-0.00174761, -0.000982937, -0.000736937, -0.000654826, -0.000600807, -0.0005663, -0.000544367, -0.000531298", \
-            "-0.0018905, -0.00123742, -0.000901158, -0.000769696, -0.000676466, -0.000614354, -0.000574307, -0.000549752", \
-            "-0.00194825, -0.00147291, -0.00110581, -0.000927125, -0.000787461, -0.000688075, -0.000621496, -0.000579311", \
-            "-0.0019081, -0.00166061, -0.00135286, -0.0011518, -0.000966317, -0.00081627, -0.000707524, -0.000634759", \
-            "-0.00167534, -0.00169927, -0.00153826, -0.00138151, -0.0011935, -0.00100577, -0.000847589, -0.000730494", \
-            "-0.00103583, -0.00142671, -0.00149102, -0.00145347, -0.0013536, -0.00120073, -0.00102831, -0.000872158", \
-            "0.0004961, -0.00048092, -0.000904316, -0.00107541, -0.00117529, -0.00118966, -0.00112061, -0.000998966" \
+            "-0.00136478, -0.000693618, -0.000593416, -0.000565323, -0.000547327, -0.000536003, -0.000528673, -0.000524614", \
+            "-0.0017059, -0.000924381, -0.000705215, -0.000636407, -0.000591744, -0.000562637, -0.000544171, -0.000533348", \
+            "-0.00186487, -0.00116406, -0.000848836, -0.000732915, -0.000654131, -0.000601278, -0.000567443, -0.000546943", \
+            "-0.00193677, -0.00140252, -0.00103622, -0.000871327, -0.000748147, -0.000661906, -0.00060514, -0.0005696", \
+            "-0.0019156, -0.00161296, -0.00127868, -0.00107959, -0.000906271, -0.000771961, -0.000677398, -0.000615241", \
+            "-0.00171342, -0.00168754, -0.00148665, -0.00131288, -0.00112101, -0.000942165, -0.00079912, -0.000696597", \
+            "-0.00113111, -0.00147117, -0.00148997, -0.0014236, -0.0012985, -0.00113284, -0.000963657, -0.000820041", \
+            "0.000282721, -0.000632012, -0.00099837, -0.00112984, -0.00118733, -0.00116275, -0.00106802, -0.000939084" \
           );
         }
       }
@@ -207,9 +208,9 @@ library (hfo_stdcell_slow_1p08V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00617503;
-      rise_capacitance : 0.00617622;
-      fall_capacitance : 0.00617385;
+      capacitance : 0.00617663;
+      rise_capacitance : 0.00617709;
+      fall_capacitance : 0.00617617;
     }
     pin (X) {
       direction : output;
@@ -223,56 +224,56 @@ library (hfo_stdcell_slow_1p08V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.074382, 0.118979, 0.182055, 0.249511, 0.360765, 0.547019, 0.857339, 1.37447", \
-            "0.089972, 0.134443, 0.197582, 0.265119, 0.376459, 0.562723, 0.873043, 1.39018", \
-            "0.113526, 0.157803, 0.220977, 0.288593, 0.400027, 0.586334, 0.89668, 1.41383", \
-            "0.152293, 0.196418, 0.259567, 0.327224, 0.43871, 0.625075, 0.93546, 1.45264", \
-            "0.216911, 0.26387, 0.326515, 0.393968, 0.505373, 0.69172, 1.00211, 1.5193", \
-            "0.313953, 0.36859, 0.43114, 0.4982, 0.60906, 0.79492, 1.10505, 1.62209", \
-            "0.45285, 0.52359, 0.58785, 0.65401, 0.76414, 0.94937, 1.25859, 1.7749", \
-            "0.64282, 0.74011, 0.81478, 0.88057, 0.98865, 1.17215, 1.4802, 1.99545" \
+            "0.078948, 0.123489, 0.186612, 0.254152, 0.365528, 0.551793, 0.862114, 1.37925", \
+            "0.101052, 0.145579, 0.208742, 0.276327, 0.387731, 0.574015, 0.88435, 1.40149", \
+            "0.129537, 0.174551, 0.237678, 0.305279, 0.41668, 0.602984, 0.913331, 1.43047", \
+            "0.169026, 0.215403, 0.27842, 0.345953, 0.457335, 0.643602, 0.953928, 1.47106", \
+            "0.232181, 0.282152, 0.344976, 0.412339, 0.523581, 0.709721, 1.01993, 1.53697", \
+            "0.327551, 0.385931, 0.448786, 0.515686, 0.626576, 0.812426, 1.12234, 1.63912", \
+            "0.46157, 0.5372, 0.60283, 0.66879, 0.77865, 0.96368, 1.27294, 1.78914", \
+            "0.64253, 0.7434, 0.82074, 0.88709, 0.99495, 1.17816, 1.48599, 2.00101" \
           );
         }
         rise_transition (delay_hfo_buf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.020136, 0.07026, 0.157267, 0.252249, 0.40954, 0.672937, 1.11198, 1.84377", \
-            "0.020133, 0.070268, 0.157265, 0.252269, 0.409543, 0.672938, 1.11199, 1.84377", \
-            "0.020201, 0.070294, 0.157268, 0.252267, 0.409542, 0.672947, 1.112, 1.84378", \
-            "0.021579, 0.070429, 0.15728, 0.252267, 0.409539, 0.672937, 1.11199, 1.84378", \
-            "0.029991, 0.073018, 0.157764, 0.252332, 0.409545, 0.672943, 1.11199, 1.84377", \
-            "0.045174, 0.081779, 0.161382, 0.25418, 0.41038, 0.67316, 1.112, 1.84378", \
-            "0.07149, 0.10321, 0.17153, 0.26003, 0.41394, 0.67534, 1.11305, 1.84399", \
-            "0.11441, 0.14793, 0.20051, 0.27692, 0.42268, 0.68084, 1.11701, 1.84629" \
+            "0.020138, 0.070264, 0.157265, 0.252267, 0.409535, 0.672944, 1.112, 1.84378", \
+            "0.020841, 0.0704, 0.157284, 0.252264, 0.409543, 0.672946, 1.112, 1.84378", \
+            "0.022895, 0.071025, 0.157457, 0.252338, 0.409555, 0.672949, 1.112, 1.84377", \
+            "0.026942, 0.072588, 0.158041, 0.252651, 0.409704, 0.672988, 1.11201, 1.84377", \
+            "0.035276, 0.076554, 0.159682, 0.253638, 0.410314, 0.673305, 1.11213, 1.8438", \
+            "0.050814, 0.086526, 0.163858, 0.256091, 0.41194, 0.67439, 1.11273, 1.84406", \
+            "0.0783, 0.1107, 0.17593, 0.26267, 0.41568, 0.67698, 1.11451, 1.84512", \
+            "0.11928, 0.15524, 0.20735, 0.28169, 0.42555, 0.68268, 1.11857, 1.84792" \
           );
         }
         cell_fall (delay_hfo_buf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.08652, 0.12956, 0.18214, 0.23692, 0.32678, 0.47697, 0.72703, 1.1436", \
-            "0.10152, 0.14448, 0.19711, 0.25194, 0.34187, 0.49207, 0.74213, 1.1587", \
-            "0.12435, 0.16718, 0.21989, 0.27477, 0.36476, 0.51498, 0.76505, 1.1817", \
-            "0.16224, 0.20506, 0.25785, 0.31279, 0.40284, 0.55309, 0.80319, 1.2198", \
-            "0.22734, 0.27318, 0.32604, 0.38086, 0.47085, 0.62108, 0.8712, 1.2878", \
-            "0.32353, 0.37717, 0.43169, 0.48664, 0.57635, 0.72594, 0.9756, 1.392", \
-            "0.45808, 0.52667, 0.5854, 0.64059, 0.72984, 0.8791, 1.1282, 1.5435", \
-            "0.6364, 0.7292, 0.7993, 0.8571, 0.9459, 1.0936, 1.3413, 1.7559" \
+            "0.08948, 0.13251, 0.18512, 0.23996, 0.32992, 0.48012, 0.73017, 1.1468", \
+            "0.10911, 0.15211, 0.20479, 0.25966, 0.34964, 0.49985, 0.74991, 1.1666", \
+            "0.1362, 0.17961, 0.23242, 0.28731, 0.3773, 0.52752, 0.77759, 1.1941", \
+            "0.17504, 0.21979, 0.27286, 0.32778, 0.41776, 0.56794, 0.81794, 1.2345", \
+            "0.23778, 0.28609, 0.33976, 0.39472, 0.48465, 0.63471, 0.8846, 1.3011", \
+            "0.33138, 0.38761, 0.44285, 0.49784, 0.58759, 0.73743, 0.987, 1.4031", \
+            "0.46092, 0.53219, 0.59217, 0.6476, 0.7368, 0.886, 1.1349, 1.5505", \
+            "0.6325, 0.7267, 0.798, 0.8564, 0.9453, 1.093, 1.3406, 1.7551" \
           );
         }
         fall_transition (delay_hfo_buf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.02361, 0.06263, 0.12679, 0.19783, 0.31626, 0.51505, 0.84654, 1.3991", \
-            "0.02361, 0.06265, 0.1268, 0.19783, 0.31626, 0.51505, 0.84655, 1.3991", \
-            "0.02365, 0.0627, 0.12681, 0.19783, 0.31626, 0.51505, 0.84654, 1.3991", \
-            "0.02424, 0.06288, 0.12685, 0.19785, 0.31625, 0.51505, 0.84658, 1.3991", \
-            "0.03226, 0.06631, 0.12792, 0.19812, 0.3163, 0.51505, 0.8465, 1.3991", \
-            "0.04788, 0.07769, 0.13467, 0.20219, 0.31818, 0.5157, 0.8465, 1.3991", \
-            "0.07501, 0.10124, 0.14993, 0.21254, 0.32488, 0.5199, 0.8489, 1.3999", \
-            "0.1188, 0.1458, 0.185, 0.2375, 0.3401, 0.529, 0.8553, 1.4043" \
+            "0.02361, 0.06264, 0.12679, 0.19783, 0.31626, 0.51505, 0.84654, 1.3991", \
+            "0.02385, 0.06272, 0.12682, 0.19783, 0.31627, 0.51505, 0.84655, 1.3991", \
+            "0.02516, 0.06332, 0.12703, 0.19791, 0.31627, 0.51505, 0.84653, 1.3991", \
+            "0.02851, 0.06516, 0.1279, 0.19837, 0.31646, 0.51511, 0.84652, 1.3991", \
+            "0.03641, 0.0701, 0.13061, 0.20003, 0.31738, 0.51555, 0.8467, 1.3991", \
+            "0.05217, 0.08165, 0.13742, 0.20447, 0.32012, 0.51731, 0.8477, 1.3996", \
+            "0.079, 0.10601, 0.1537, 0.2153, 0.3268, 0.5215, 0.8506, 1.4014", \
+            "0.1207, 0.149, 0.1886, 0.2406, 0.3425, 0.5306, 0.8567, 1.4058" \
           );
         }
       }
@@ -282,28 +283,28 @@ library (hfo_stdcell_slow_1p08V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.0147813, 0.0163591, 0.0168004, 0.0169268, 0.0169721, 0.0170055, 0.0170205, 0.0170312", \
-            "0.0145664, 0.0160245, 0.0165153, 0.0166654, 0.0167442, 0.0167874, 0.0168045, 0.0168152", \
-            "0.0143117, 0.0155866, 0.0161287, 0.0163457, 0.0165055, 0.0165865, 0.0166317, 0.0166532", \
-            "0.0140274, 0.0151513, 0.0157182, 0.0159785, 0.0161621, 0.0162959, 0.0163725, 0.0164264", \
-            "0.0138245, 0.0147634, 0.0153229, 0.0156199, 0.0158726, 0.016068, 0.0161997, 0.016286", \
-            "0.0137843, 0.0145103, 0.0150227, 0.0153283, 0.0156199, 0.0158714, 0.0160701, 0.0161995", \
-            "0.0141037, 0.0145343, 0.0149697, 0.015258, 0.0155593, 0.0158509, 0.0161024, 0.0162859", \
-            "0.0152109, 0.0151399, 0.015462, 0.0157093, 0.0159912, 0.0162903, 0.0165775, 0.0168149" \
+            "0.0147934, 0.0163186, 0.0167875, 0.0169246, 0.0170358, 0.0170757, 0.0170961, 0.0171068", \
+            "0.0145244, 0.0158991, 0.0164473, 0.0166406, 0.0167431, 0.0168057, 0.0168369, 0.0168584", \
+            "0.0142569, 0.0154867, 0.0160714, 0.0163101, 0.0164818, 0.0165811, 0.0166317, 0.016664", \
+            "0.0140134, 0.0150962, 0.0156826, 0.0159645, 0.0161783, 0.0163262, 0.0164157, 0.0164696", \
+            "0.0138216, 0.0147172, 0.0152786, 0.0155864, 0.0158542, 0.0160594, 0.0161997, 0.0162859", \
+            "0.0137918, 0.01447, 0.0149794, 0.0152905, 0.0155917, 0.0158531, 0.0160484, 0.0161887", \
+            "0.0140989, 0.0144815, 0.0149178, 0.0152094, 0.0155139, 0.0158098, 0.0160591, 0.0162534", \
+            "0.0151458, 0.0150321, 0.0153539, 0.0156044, 0.0158895, 0.0161908, 0.0164801, 0.0167176" \
           );
         }
         fall_power (energy_hfo_buf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.0222314, 0.023929, 0.0243198, 0.024405, 0.0244737, 0.0245105, 0.0245311, 0.0245432", \
-            "0.0220082, 0.0236231, 0.0240558, 0.024176, 0.0242399, 0.024281, 0.0243039, 0.0243169", \
-            "0.0217933, 0.0232427, 0.0237486, 0.0239177, 0.02402, 0.0240852, 0.0241232, 0.0241388", \
-            "0.0215354, 0.0228276, 0.0234078, 0.0236402, 0.0237984, 0.0239024, 0.0239666, 0.0240044", \
-            "0.021347, 0.0224324, 0.0230474, 0.0233403, 0.0235662, 0.0237251, 0.0238291, 0.023894", \
-            "0.0213267, 0.0221516, 0.0227463, 0.0230746, 0.023361, 0.0235839, 0.023741, 0.0238458", \
-            "0.0216798, 0.0221441, 0.0226616, 0.0229923, 0.0233144, 0.0235993, 0.0238177, 0.0239721", \
-            "0.0228426, 0.0227111, 0.0230982, 0.023393, 0.0237162, 0.0240318, 0.0243058, 0.0245181" \
+            "0.0222484, 0.0239239, 0.0243278, 0.0244395, 0.0245046, 0.0245436, 0.0245661, 0.0245803", \
+            "0.021975, 0.0235354, 0.0240155, 0.0241602, 0.0242455, 0.024297, 0.0243267, 0.024344", \
+            "0.0217249, 0.0231463, 0.0236982, 0.0238939, 0.0240158, 0.0240929, 0.0241383, 0.0241642", \
+            "0.0215051, 0.0227635, 0.0233737, 0.0236221, 0.0237945, 0.0239077, 0.0239771, 0.0240183", \
+            "0.021343, 0.0223887, 0.023019, 0.0233209, 0.0235564, 0.0237211, 0.0238298, 0.0238964", \
+            "0.0213249, 0.0221202, 0.0227191, 0.0230531, 0.0233452, 0.0235723, 0.0237317, 0.0238367", \
+            "0.0216702, 0.0221046, 0.0226248, 0.0229588, 0.0232841, 0.0235665, 0.0237852, 0.0239398", \
+            "0.0227627, 0.0226186, 0.0230088, 0.0233068, 0.0236327, 0.0239491, 0.0242209, 0.0244294" \
           );
         }
       }
@@ -323,9 +324,9 @@ library (hfo_stdcell_slow_1p08V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00449231;
-      rise_capacitance : 0.00449331;
-      fall_capacitance : 0.00449131;
+      capacitance : 0.00449368;
+      rise_capacitance : 0.00449396;
+      fall_capacitance : 0.00449341;
     }
     pin (X) {
       direction : output;
@@ -339,56 +340,56 @@ library (hfo_stdcell_slow_1p08V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.097088, 0.143063, 0.20093, 0.262146, 0.362894, 0.531442, 0.81218, 1.27997", \
-            "0.112491, 0.158417, 0.216313, 0.27759, 0.378406, 0.546962, 0.827696, 1.29548", \
-            "0.135845, 0.181657, 0.239559, 0.300873, 0.401741, 0.57032, 0.85107, 1.31886", \
-            "0.175191, 0.22089, 0.278793, 0.340127, 0.441054, 0.609675, 0.89046, 1.35827", \
-            "0.249037, 0.296608, 0.354205, 0.415433, 0.516324, 0.68495, 0.96575, 1.43358", \
-            "0.363191, 0.42033, 0.47854, 0.53919, 0.63931, 0.80742, 1.08793, 1.5556", \
-            "0.53064, 0.60549, 0.66796, 0.7282, 0.82747, 0.99457, 1.27379, 1.74053", \
-            "0.76791, 0.87012, 0.94648, 1.00892, 1.10668, 1.27174, 1.54947, 2.01462" \
+            "0.101647, 0.1476, 0.205496, 0.266784, 0.367639, 0.536193, 0.816932, 1.28472", \
+            "0.124349, 0.170299, 0.22821, 0.289524, 0.390399, 0.558968, 0.839715, 1.30751", \
+            "0.155224, 0.201803, 0.259697, 0.32099, 0.421842, 0.590414, 0.871161, 1.33895", \
+            "0.199388, 0.247836, 0.30574, 0.366945, 0.467734, 0.636236, 0.916948, 1.38471", \
+            "0.271788, 0.324886, 0.38305, 0.444043, 0.544621, 0.712931, 0.993461, 1.46108", \
+            "0.38401, 0.446726, 0.506226, 0.566876, 0.666986, 0.834856, 1.11497, 1.58222", \
+            "0.54797, 0.62874, 0.69382, 0.75428, 0.85329, 1.02016, 1.29942, 1.76589", \
+            "0.77497, 0.88298, 0.96372, 1.02778, 1.1256, 1.29011, 1.56743, 2.0323" \
           );
         }
         rise_transition (delay_hfo_clkbuf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.027102, 0.070145, 0.146905, 0.232324, 0.374456, 0.612751, 1.01001, 1.67221", \
-            "0.027097, 0.070155, 0.146911, 0.232336, 0.374461, 0.612757, 1.01002, 1.67222", \
-            "0.027123, 0.070191, 0.146917, 0.232333, 0.374462, 0.612755, 1.01003, 1.67222", \
-            "0.027338, 0.070303, 0.146935, 0.232337, 0.374463, 0.612751, 1.01003, 1.67222", \
-            "0.034624, 0.072206, 0.147256, 0.232405, 0.374466, 0.612753, 1.01003, 1.67223", \
-            "0.052035, 0.08416, 0.15223, 0.23449, 0.37514, 0.61282, 1.01003, 1.67223", \
-            "0.08201, 0.11102, 0.16782, 0.24391, 0.38019, 0.61537, 1.01106, 1.67238", \
-            "0.13117, 0.16261, 0.20719, 0.26993, 0.39479, 0.62357, 1.01626, 1.67521" \
+            "0.027097, 0.070151, 0.14691, 0.23233, 0.374463, 0.612751, 1.01003, 1.67223", \
+            "0.027536, 0.070275, 0.146928, 0.23234, 0.374458, 0.612757, 1.01003, 1.67222", \
+            "0.029479, 0.071077, 0.147163, 0.232419, 0.374472, 0.612753, 1.01003, 1.67222", \
+            "0.033813, 0.073315, 0.148042, 0.232831, 0.374648, 0.612814, 1.01004, 1.67223", \
+            "0.0431, 0.079093, 0.150678, 0.234268, 0.37541, 0.613199, 1.01019, 1.67225", \
+            "0.060201, 0.092391, 0.157495, 0.23825, 0.37769, 0.61457, 1.01095, 1.67259", \
+            "0.09153, 0.12146, 0.17539, 0.24901, 0.3836, 0.61813, 1.01332, 1.674", \
+            "0.14083, 0.17525, 0.21959, 0.27942, 0.40069, 0.62704, 1.01892, 1.67783" \
           );
         }
         cell_fall (delay_hfo_clkbuf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.09164, 0.14055, 0.20135, 0.26499, 0.36946, 0.54412, 0.83492, 1.3194", \
-            "0.10694, 0.15578, 0.21663, 0.28032, 0.38487, 0.55953, 0.85034, 1.3348", \
-            "0.12995, 0.17864, 0.23955, 0.30329, 0.4079, 0.58258, 0.87341, 1.3579", \
-            "0.16812, 0.21672, 0.27771, 0.34152, 0.44621, 0.62093, 0.91179, 1.3963", \
-            "0.23566, 0.28657, 0.34741, 0.41114, 0.51581, 0.69054, 0.9814, 1.466", \
-            "0.3364, 0.39499, 0.45704, 0.52062, 0.62468, 0.79888, 1.0894, 1.5738", \
-            "0.47807, 0.55174, 0.61727, 0.68075, 0.78437, 0.958, 1.2475, 1.7309", \
-            "0.6658, 0.7648, 0.8409, 0.906, 1.0086, 1.1805, 1.4688, 1.951" \
+            "0.0946, 0.14349, 0.20432, 0.26801, 0.3726, 0.54726, 0.83806, 1.3226", \
+            "0.11462, 0.16344, 0.22434, 0.28807, 0.39268, 0.56735, 0.85816, 1.3427", \
+            "0.1423, 0.19144, 0.25242, 0.31617, 0.4208, 0.59548, 0.88631, 1.3708", \
+            "0.1823, 0.23261, 0.29374, 0.3575, 0.46211, 0.63677, 0.92754, 1.4121", \
+            "0.24745, 0.3011, 0.36264, 0.42637, 0.53088, 0.7054, 0.9961, 1.4805", \
+            "0.34559, 0.40692, 0.46965, 0.53327, 0.63751, 0.81173, 1.102, 1.5861", \
+            "0.48218, 0.5589, 0.62557, 0.6893, 0.7928, 0.9663, 1.2559, 1.7393", \
+            "0.6628, 0.7636, 0.8411, 0.9067, 1.0093, 1.1812, 1.4694, 1.9515" \
           );
         }
         fall_transition (delay_hfo_clkbuf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.02578, 0.07081, 0.14545, 0.228, 0.36547, 0.59606, 0.98054, 1.6214", \
-            "0.02577, 0.07082, 0.14546, 0.22801, 0.36547, 0.59606, 0.98054, 1.6214", \
-            "0.0258, 0.07086, 0.14546, 0.22801, 0.36547, 0.59606, 0.98054, 1.6214", \
-            "0.02613, 0.07099, 0.14549, 0.22801, 0.36547, 0.59606, 0.98056, 1.6214", \
-            "0.03361, 0.07355, 0.1461, 0.22816, 0.36548, 0.59606, 0.9805, 1.6214", \
-            "0.04962, 0.08451, 0.15188, 0.23116, 0.36668, 0.59631, 0.9805, 1.6214", \
-            "0.07773, 0.10779, 0.16624, 0.24071, 0.37259, 0.5997, 0.9821, 1.6217", \
-            "0.124, 0.1537, 0.2001, 0.2638, 0.3865, 0.6082, 0.988, 1.6253" \
+            "0.02578, 0.07081, 0.14546, 0.22801, 0.36547, 0.59606, 0.98055, 1.6214", \
+            "0.02596, 0.07087, 0.14547, 0.22801, 0.36547, 0.59606, 0.98055, 1.6214", \
+            "0.02718, 0.07137, 0.14562, 0.22807, 0.36547, 0.59606, 0.98049, 1.6214", \
+            "0.03041, 0.07299, 0.14631, 0.22838, 0.36558, 0.59609, 0.98059, 1.6214", \
+            "0.03831, 0.07762, 0.14864, 0.22972, 0.36627, 0.59639, 0.9806, 1.6214", \
+            "0.0543, 0.08868, 0.15484, 0.23363, 0.36861, 0.59778, 0.9813, 1.6217", \
+            "0.08232, 0.11298, 0.1701, 0.2435, 0.3746, 0.6015, 0.9838, 1.623", \
+            "0.1263, 0.1576, 0.2042, 0.2672, 0.3889, 0.6101, 0.9896, 1.627" \
           );
         }
       }
@@ -398,28 +399,28 @@ library (hfo_stdcell_slow_1p08V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.0144399, 0.0158183, 0.0163058, 0.0164656, 0.0165412, 0.0165962, 0.0166209, 0.0166424", \
-            "0.014289, 0.0156185, 0.0161211, 0.0162906, 0.0163889, 0.0164471, 0.0164805, 0.0164912", \
-            "0.0141497, 0.0153486, 0.0158619, 0.0160649, 0.0161988, 0.0162808, 0.0163293, 0.0163508", \
-            "0.0139598, 0.0150074, 0.0155379, 0.0157819, 0.0159741, 0.0160994, 0.0161781, 0.0162212", \
-            "0.0138038, 0.0146604, 0.0151815, 0.0154568, 0.0156912, 0.0158704, 0.0159945, 0.0160699", \
-            "0.013791, 0.0144245, 0.0148985, 0.0151825, 0.0154535, 0.0156857, 0.0158649, 0.0159835", \
-            "0.0141193, 0.014395, 0.0147882, 0.0150561, 0.0153325, 0.0156035, 0.0158324, 0.016005", \
-            "0.0152261, 0.0148144, 0.0150829, 0.0153043, 0.0155613, 0.0158367, 0.0161023, 0.0163181" \
+            "0.0144552, 0.0158058, 0.0162993, 0.0164591, 0.0165617, 0.0166199, 0.0166533, 0.0166748", \
+            "0.0142877, 0.0155261, 0.0160628, 0.0162615, 0.016404, 0.0164795, 0.0165237, 0.0165452", \
+            "0.0141083, 0.015221, 0.0157766, 0.0160131, 0.0161772, 0.0162808, 0.0163401, 0.0163724", \
+            "0.013937, 0.0149154, 0.0154677, 0.0157322, 0.0159342, 0.0160778, 0.0161673, 0.0162211", \
+            "0.0138031, 0.0146086, 0.0151318, 0.015419, 0.0156685, 0.0158607, 0.0159945, 0.0160807", \
+            "0.0138185, 0.0143778, 0.0148498, 0.0151392, 0.0154179, 0.0156608, 0.0158432, 0.0159727", \
+            "0.0141806, 0.0143581, 0.0147406, 0.0150074, 0.0152914, 0.0155646, 0.0157999, 0.0159726", \
+            "0.0152928, 0.0147491, 0.0150083, 0.0152286, 0.0154888, 0.0157652, 0.0160265, 0.0162532" \
           );
         }
         fall_power (energy_hfo_clkbuf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.0197666, 0.021413, 0.0218653, 0.0219814, 0.0220691, 0.0221194, 0.0221483, 0.0221661", \
-            "0.019643, 0.0212241, 0.0217085, 0.0218545, 0.0219382, 0.0219938, 0.0220246, 0.0220425", \
-            "0.0195026, 0.0209228, 0.0214608, 0.0216518, 0.0217729, 0.02185, 0.0218963, 0.0219179", \
-            "0.0192892, 0.0205415, 0.0211384, 0.0213893, 0.021566, 0.0216846, 0.0217579, 0.0218026", \
-            "0.0191161, 0.0201598, 0.0207744, 0.0210803, 0.0213234, 0.0214993, 0.0216158, 0.0216899", \
-            "0.0190915, 0.0198639, 0.0204447, 0.0207787, 0.0210768, 0.0213166, 0.02149, 0.0216069", \
-            "0.0193722, 0.019772, 0.0202657, 0.0205913, 0.0209199, 0.0212174, 0.0214531, 0.0216237", \
-            "0.0203542, 0.0201157, 0.0204669, 0.0207478, 0.0210645, 0.0213864, 0.021675, 0.0219045" \
+            "0.0197773, 0.0214007, 0.0218631, 0.0220026, 0.022088, 0.0221405, 0.0221718, 0.0221916", \
+            "0.0196157, 0.0211281, 0.0216541, 0.0218247, 0.0219304, 0.0219956, 0.0220344, 0.0220573", \
+            "0.0194359, 0.0208076, 0.0213927, 0.021611, 0.0217529, 0.0218445, 0.0218994, 0.0219315", \
+            "0.0192641, 0.0204698, 0.021092, 0.0213609, 0.0215522, 0.0216822, 0.0217627, 0.0218113", \
+            "0.0191106, 0.0201152, 0.0207408, 0.0210564, 0.0213109, 0.0214935, 0.0216155, 0.0216916", \
+            "0.0190987, 0.0198352, 0.0204192, 0.0207586, 0.0210645, 0.0213093, 0.0214854, 0.0216029", \
+            "0.0193812, 0.0197456, 0.0202398, 0.0205688, 0.0209, 0.0211967, 0.0214333, 0.021604", \
+            "0.0203115, 0.0200527, 0.0204073, 0.0206911, 0.0210113, 0.0213341, 0.0216213, 0.0218481" \
           );
         }
       }
@@ -439,72 +440,72 @@ library (hfo_stdcell_slow_1p08V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0079087;
-      rise_capacitance : 0.00790901;
-      fall_capacitance : 0.00790839;
+      capacitance : 0.00790885;
+      rise_capacitance : 0.00791006;
+      fall_capacitance : 0.00790763;
     }
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 0.4258;
+      max_capacitance : 0.3639;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "0.01764, 0.02956, 0.04957, 0.07112, 0.10673, 0.16648, 0.26606, 0.432", \
-            "0.02991, 0.04512, 0.0652, 0.08682, 0.1225, 0.18227, 0.28186, 0.4478", \
-            "0.04183, 0.06574, 0.08844, 0.11008, 0.14579, 0.20557, 0.30516, 0.4711", \
-            "0.05537, 0.0914, 0.12444, 0.14876, 0.18449, 0.24426, 0.34384, 0.5098", \
-            "0.0724, 0.12868, 0.17971, 0.21661, 0.26159, 0.322, 0.4216, 0.5875", \
-            "0.08931, 0.17873, 0.25954, 0.31741, 0.38709, 0.47194, 0.5775, 0.7433", \
-            "0.09574, 0.23757, 0.36695, 0.45928, 0.56971, 0.7027, 0.8622, 1.0548", \
-            "0.068, 0.2893, 0.496, 0.6444, 0.8215, 1.0337, 1.2858, 1.5861" \
+            "0.01933, 0.03049, 0.04779, 0.06626, 0.09679, 0.14786, 0.23297, 0.3748", \
+            "0.03104, 0.0472, 0.06722, 0.08652, 0.11733, 0.16842, 0.25353, 0.3954", \
+            "0.0426, 0.06615, 0.09173, 0.11389, 0.14677, 0.19888, 0.28409, 0.4259", \
+            "0.05559, 0.08986, 0.12471, 0.15253, 0.19072, 0.24696, 0.33447, 0.4767", \
+            "0.07209, 0.12365, 0.1754, 0.21438, 0.26455, 0.33235, 0.4293, 0.5771", \
+            "0.08904, 0.16821, 0.2472, 0.30616, 0.37899, 0.47152, 0.5929, 0.7619", \
+            "0.09722, 0.21985, 0.34177, 0.4324, 0.544, 0.682, 0.8528, 1.0724", \
+            "0.075, 0.2636, 0.4531, 0.5935, 0.7656, 0.9781, 1.2378, 1.5553" \
           );
         }
         rise_transition (delay_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "0.00757, 0.0235, 0.05171, 0.08226, 0.13281, 0.21737, 0.35836, 0.5934", \
-            "0.01383, 0.02541, 0.05172, 0.08227, 0.13281, 0.21737, 0.35836, 0.5934", \
-            "0.02239, 0.03493, 0.05551, 0.08299, 0.13281, 0.21737, 0.35836, 0.5934", \
-            "0.03507, 0.05198, 0.07033, 0.09221, 0.13565, 0.21737, 0.35836, 0.5933", \
-            "0.05736, 0.08182, 0.10649, 0.12612, 0.15865, 0.22708, 0.35879, 0.5933", \
-            "0.09526, 0.13311, 0.16878, 0.19609, 0.23138, 0.28223, 0.388, 0.598", \
-            "0.15826, 0.21994, 0.2748, 0.315, 0.36531, 0.4301, 0.5151, 0.6761", \
-            "0.2621, 0.3648, 0.4537, 0.5163, 0.5921, 0.6862, 0.8049, 0.958" \
+            "0.00924, 0.02196, 0.04533, 0.07123, 0.11436, 0.18664, 0.30712, 0.508", \
+            "0.01537, 0.02798, 0.04956, 0.07386, 0.1155, 0.18691, 0.30711, 0.508", \
+            "0.02391, 0.03825, 0.05949, 0.08235, 0.12157, 0.19005, 0.30813, 0.508", \
+            "0.0361, 0.05451, 0.07736, 0.09991, 0.13715, 0.20171, 0.31464, 0.5104", \
+            "0.05704, 0.08301, 0.1115, 0.13624, 0.1735, 0.23497, 0.3407, 0.5261", \
+            "0.09246, 0.13046, 0.17094, 0.20272, 0.24575, 0.3092, 0.4111, 0.5841", \
+            "0.15138, 0.20956, 0.26886, 0.3149, 0.3733, 0.4505, 0.56, 0.7298", \
+            "0.2483, 0.3408, 0.431, 0.499, 0.5849, 0.6942, 0.8342, 1.0257" \
           );
         }
         cell_fall (delay_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "0.045237, 0.101076, 0.192312, 0.289815, 0.450431, 0.719104, 1.1666, 1.91225", \
-            "0.059639, 0.114616, 0.206536, 0.304602, 0.465746, 0.734776, 1.18252, 1.92832", \
-            "0.083147, 0.137024, 0.228803, 0.327101, 0.488621, 0.758013, 1.20605, 1.95206", \
-            "0.116909, 0.176021, 0.267222, 0.365464, 0.527157, 0.79688, 1.24525, 1.99153", \
-            "0.169361, 0.254209, 0.346404, 0.444215, 0.605714, 0.8755, 1.32416, 2.0708", \
-            "0.249145, 0.38089, 0.50589, 0.6046, 0.76539, 1.03473, 1.48332, 2.23017", \
-            "0.36881, 0.57448, 0.76894, 0.91164, 1.08778, 1.35586, 1.80357, 2.55003", \
-            "0.55215, 0.86622, 1.17126, 1.39438, 1.66585, 1.99926, 2.44822, 3.19294" \
+            "0.050001, 0.09751, 0.175728, 0.259186, 0.3966, 0.626259, 1.00874, 1.646", \
+            "0.069178, 0.118558, 0.197616, 0.281572, 0.419422, 0.649423, 1.03213, 1.66955", \
+            "0.093425, 0.149215, 0.230988, 0.31545, 0.453622, 0.683954, 1.06693, 1.70454", \
+            "0.126255, 0.194364, 0.284088, 0.371598, 0.511044, 0.741614, 1.12487, 1.76273", \
+            "0.178089, 0.269947, 0.378629, 0.476319, 0.623475, 0.858011, 1.24166, 1.87976", \
+            "0.256196, 0.389933, 0.535446, 0.656396, 0.826526, 1.0799, 1.47475, 2.11511", \
+            "0.37109, 0.57296, 0.78265, 0.94737, 1.1664, 1.4694, 1.9078, 2.57711", \
+            "0.54719, 0.84293, 1.16038, 1.4012, 1.70717, 2.10916, 2.65015, 3.41582" \
           );
         }
         fall_transition (delay_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "0.028931, 0.097513, 0.21657, 0.345556, 0.558871, 0.916054, 1.51135, 2.50352", \
-            "0.028929, 0.097512, 0.216569, 0.345548, 0.558865, 0.916055, 1.51135, 2.50352", \
-            "0.033045, 0.097513, 0.216569, 0.345549, 0.558863, 0.916046, 1.51135, 2.50352", \
-            "0.049008, 0.100288, 0.216575, 0.345548, 0.55886, 0.916052, 1.51135, 2.50353", \
-            "0.078144, 0.124045, 0.220901, 0.345571, 0.558864, 0.916048, 1.51135, 2.50353", \
-            "0.126895, 0.191912, 0.264718, 0.36543, 0.56066, 0.91605, 1.51135, 2.50353", \
-            "0.20343, 0.30781, 0.40152, 0.47533, 0.62414, 0.93139, 1.51135, 2.50353", \
-            "0.31746, 0.49394, 0.6421, 0.74795, 0.88041, 1.09974, 1.57598, 2.50494" \
+            "0.029315, 0.086694, 0.188442, 0.298673, 0.480969, 0.78624, 1.295, 2.14294", \
+            "0.034441, 0.088783, 0.18879, 0.298677, 0.480975, 0.78624, 1.295, 2.14294", \
+            "0.044306, 0.097206, 0.19282, 0.30039, 0.481278, 0.786231, 1.295, 2.14294", \
+            "0.0605, 0.115078, 0.206837, 0.309677, 0.485661, 0.78731, 1.295, 2.14293", \
+            "0.090312, 0.151255, 0.243338, 0.341501, 0.508753, 0.799205, 1.29876, 2.14304", \
+            "0.141042, 0.218068, 0.318176, 0.417464, 0.57845, 0.8537, 1.33039, 2.15536", \
+            "0.21791, 0.33435, 0.45583, 0.56557, 0.73235, 1.00179, 1.45387, 2.23595", \
+            "0.32863, 0.5173, 0.69485, 0.83109, 1.02165, 1.30746, 1.75985, 2.50645" \
           );
         }
       }
@@ -512,30 +513,30 @@ library (hfo_stdcell_slow_1p08V_25C) {
         related_pin : "A";
         rise_power (energy_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "0.00852278, 0.00879159, 0.00884445, 0.00881198, 0.00881507, 0.00882239, 0.00882627, 0.00882879", \
-            "0.00829799, 0.00866112, 0.0087871, 0.00881716, 0.00881723, 0.00883535, 0.00884571, 0.00885255", \
-            "0.00816754, 0.00851662, 0.00869919, 0.008765, 0.00880103, 0.00883318, 0.00885435, 0.00885794", \
-            "0.00808984, 0.00837427, 0.00858427, 0.00868226, 0.00875026, 0.00880402, 0.00883922, 0.00886118", \
-            "0.00806855, 0.00824444, 0.00843987, 0.00855762, 0.00865954, 0.00874245, 0.00880034, 0.00883957", \
-            "0.00815826, 0.00819809, 0.00831738, 0.00842034, 0.00853424, 0.00863876, 0.0087258, 0.00878987", \
-            "0.00847667, 0.00833252, 0.00832199, 0.00835972, 0.00843269, 0.00853072, 0.00863073, 0.00871748", \
-            "0.00929828, 0.008865, 0.00864312, 0.00856085, 0.00852118, 0.00852957, 0.00858098, 0.00865585" \
+            "0.00855176, 0.00879662, 0.00886167, 0.00888095, 0.00889281, 0.00890201, 0.00890749, 0.00891087", \
+            "0.00832197, 0.00864909, 0.00878218, 0.00882543, 0.00885566, 0.00887716, 0.00889021, 0.0088979", \
+            "0.00818507, 0.00850361, 0.0086867, 0.00876117, 0.00880911, 0.008848, 0.00887184, 0.00888386", \
+            "0.0081006, 0.00836202, 0.00856822, 0.00866947, 0.00874592, 0.00880479, 0.00884268, 0.00886549", \
+            "0.00807113, 0.00823813, 0.00842327, 0.0085404, 0.00864579, 0.00873026, 0.00879298, 0.008832", \
+            "0.0081406, 0.00818788, 0.00830423, 0.00840278, 0.00851476, 0.00862224, 0.00871304, 0.00878014", \
+            "0.00842077, 0.00830933, 0.00830764, 0.00834582, 0.00841514, 0.00850987, 0.00861147, 0.00870233", \
+            "0.00916068, 0.0088042, 0.00860778, 0.00853461, 0.00850058, 0.00851085, 0.00856062, 0.00863527" \
           );
         }
         fall_power (energy_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "-0.00236852, -0.00177913, -0.00153251, -0.00142292, -0.00139346, -0.0013568, -0.00133409, -0.00132024", \
-            "-0.00264733, -0.00216635, -0.00182275, -0.00166094, -0.00153681, -0.00144891, -0.00139133, -0.00135474", \
-            "-0.00276818, -0.00241436, -0.00208467, -0.00188757, -0.00171064, -0.00157112, -0.00147221, -0.0014065", \
-            "-0.0028293, -0.00258258, -0.0023179, -0.00212636, -0.0019232, -0.00173793, -0.00159124, -0.00148637", \
-            "-0.0028315, -0.00269491, -0.00251425, -0.00236602, -0.0021813, -0.00197599, -0.00178267, -0.00162491", \
-            "-0.0027233, -0.00270636, -0.00262109, -0.00253178, -0.00240365, -0.00223309, -0.00203376, -0.00183509", \
-            "-0.00239701, -0.00252279, -0.0025618, -0.00254975, -0.00250116, -0.0024084, -0.00226705, -0.00208446", \
-            "-0.00161011, -0.00193495, -0.00215003, -0.0022564, -0.00233345, -0.00236537, -0.00234044, -0.00225306" \
+            "-0.0023361, -0.00177267, -0.0015392, -0.0014576, -0.00140182, -0.00136491, -0.00134203, -0.00132837", \
+            "-0.00262585, -0.00215551, -0.00181555, -0.00165931, -0.00153932, -0.00145338, -0.00139696, -0.00136134", \
+            "-0.00275518, -0.00240871, -0.0020752, -0.00187959, -0.00170736, -0.00157024, -0.00147334, -0.00140898", \
+            "-0.00282285, -0.00258293, -0.00231203, -0.00211743, -0.00191525, -0.00173127, -0.00158659, -0.00148348", \
+            "-0.00283238, -0.00269872, -0.00251454, -0.0023619, -0.0021732, -0.00196613, -0.0017736, -0.00161789", \
+            "-0.00273358, -0.00271168, -0.00262468, -0.00253294, -0.00240092, -0.00222581, -0.00202366, -0.00182513", \
+            "-0.00242274, -0.00253144, -0.00256533, -0.00255143, -0.00250085, -0.00240466, -0.00225896, -0.00207328", \
+            "-0.00165922, -0.00195326, -0.00215528, -0.0022556, -0.00232862, -0.00235841, -0.00233149, -0.00224127" \
           );
         }
       }

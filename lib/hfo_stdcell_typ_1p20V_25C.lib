@@ -1,5 +1,6 @@
 /* written by hfo liberty typ_1p20V_25C */
 /* internal energy per edge: the VDD energy of the edge's window less leakage, and less C_load VDD^2 on the output's rise; the kit splits its energy between the edges otherwise, so compare per toggle */
+/* input edges: the output edges of an extracted sg13g2_inv_1 at typ_1p20V_25C driving the input of one sg13g2_inv_1 and 37 fF (char/driver_waveform.toml), its rise on rising inputs and its fall on falling inputs, each scaled to the slew index */
 library (hfo_stdcell_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -69,13 +70,13 @@ library (hfo_stdcell_typ_1p20V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+    index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
   }
   power_lut_template (energy_hfo_invhs_4) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+    index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
   }
   cell (hfo_inv_3) {
     area : 9.072;
@@ -91,9 +92,9 @@ library (hfo_stdcell_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0093783;
-      rise_capacitance : 0.00937792;
-      fall_capacitance : 0.00937867;
+      capacitance : 0.009378;
+      rise_capacitance : 0.00937783;
+      fall_capacitance : 0.00937817;
     }
     pin (Y) {
       direction : output;
@@ -107,56 +108,56 @@ library (hfo_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "0.01676, 0.04169, 0.08168, 0.12469, 0.19569, 0.31462, 0.5128, 0.8431", \
-            "0.02569, 0.05493, 0.09504, 0.13817, 0.20931, 0.32831, 0.52653, 0.8568", \
-            "0.03334, 0.07459, 0.11512, 0.15829, 0.22949, 0.34854, 0.54681, 0.8771", \
-            "0.04141, 0.09934, 0.14877, 0.19192, 0.26312, 0.3822, 0.58052, 0.9109", \
-            "0.05142, 0.13338, 0.20545, 0.259, 0.33095, 0.44999, 0.6483, 0.9787", \
-            "0.06276, 0.17718, 0.28281, 0.36214, 0.46049, 0.58623, 0.7845, 1.1147", \
-            "0.07343, 0.23077, 0.38213, 0.49919, 0.64591, 0.8294, 1.0569, 1.3872", \
-            "0.0794, 0.2926, 0.5043, 0.6723, 0.8878, 1.1618, 1.5025, 1.9238" \
+            "0.01781, 0.04417, 0.08415, 0.1272, 0.19828, 0.31722, 0.5154, 0.8457", \
+            "0.02616, 0.06001, 0.10154, 0.14475, 0.21592, 0.33492, 0.53314, 0.8635", \
+            "0.03344, 0.07897, 0.12578, 0.17053, 0.24215, 0.36123, 0.55951, 0.8898", \
+            "0.0412, 0.1025, 0.16019, 0.20993, 0.28469, 0.40491, 0.6033, 0.9336", \
+            "0.05096, 0.13505, 0.21362, 0.27587, 0.3616, 0.48936, 0.691, 1.0217", \
+            "0.06215, 0.17694, 0.28779, 0.37397, 0.48551, 0.63731, 0.8567, 1.1964", \
+            "0.07318, 0.22882, 0.38267, 0.5053, 0.663, 0.8668, 1.1373, 1.5182", \
+            "0.08, 0.2895, 0.5005, 0.6709, 0.8943, 1.1859, 1.5588, 2.0453" \
           );
         }
         rise_transition (delay_hfo_inv_3) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "0.00888, 0.04258, 0.10013, 0.16248, 0.26557, 0.43821, 0.72593, 1.2055", \
-            "0.01653, 0.04346, 0.10012, 0.16248, 0.26558, 0.4382, 0.72592, 1.2055", \
-            "0.02499, 0.05169, 0.10109, 0.16247, 0.26558, 0.4382, 0.72593, 1.2055", \
-            "0.03593, 0.07145, 0.1119, 0.16586, 0.26558, 0.4382, 0.72595, 1.2055", \
-            "0.05325, 0.10491, 0.14918, 0.19181, 0.27676, 0.43871, 0.7259, 1.2055", \
-            "0.0809, 0.15627, 0.22122, 0.26979, 0.33758, 0.47159, 0.7313, 1.2054", \
-            "0.12731, 0.23462, 0.33185, 0.4039, 0.4932, 0.6092, 0.8179, 1.2314", \
-            "0.2091, 0.3576, 0.4993, 0.6077, 0.7421, 0.909, 1.1192, 1.4441" \
+            "0.01043, 0.04294, 0.10013, 0.16247, 0.26557, 0.43821, 0.72592, 1.2055", \
+            "0.0175, 0.04794, 0.10185, 0.16301, 0.26563, 0.43821, 0.72592, 1.2055", \
+            "0.0256, 0.05908, 0.10931, 0.16734, 0.26738, 0.43851, 0.72592, 1.2055", \
+            "0.0359, 0.07785, 0.12713, 0.18146, 0.27614, 0.44235, 0.72677, 1.2055", \
+            "0.05226, 0.1098, 0.16579, 0.21868, 0.30709, 0.46299, 0.7367, 1.2083", \
+            "0.07858, 0.15859, 0.23397, 0.29488, 0.38387, 0.53021, 0.785, 1.2341", \
+            "0.12236, 0.23262, 0.33939, 0.4228, 0.5313, 0.6854, 0.9284, 1.3452", \
+            "0.1994, 0.3491, 0.4976, 0.6161, 0.7694, 0.9677, 1.2376, 1.6452" \
           );
         }
         cell_fall (delay_hfo_inv_3) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "0.015791, 0.035714, 0.067493, 0.101702, 0.158174, 0.252839, 0.410584, 0.673467", \
-            "0.024838, 0.049713, 0.081621, 0.115929, 0.172517, 0.26722, 0.424988, 0.687889", \
-            "0.033242, 0.069645, 0.102761, 0.137094, 0.193735, 0.288464, 0.446258, 0.709175", \
-            "0.042706, 0.094503, 0.137836, 0.172449, 0.229062, 0.3238, 0.481594, 0.744519", \
-            "0.055466, 0.130087, 0.19397, 0.240919, 0.300343, 0.394932, 0.552668, 0.81555", \
-            "0.072264, 0.178624, 0.273617, 0.343974, 0.4305, 0.53818, 0.69553, 0.95817", \
-            "0.09375, 0.24268, 0.38156, 0.48698, 0.61764, 0.77953, 0.97878, 1.24417", \
-            "0.12092, 0.32585, 0.52414, 0.67854, 0.8738, 1.11887, 1.42052, 1.79045" \
+            "0.017149, 0.039452, 0.071333, 0.105574, 0.162135, 0.256793, 0.414532, 0.677415", \
+            "0.025751, 0.056328, 0.091254, 0.126134, 0.182792, 0.277472, 0.435225, 0.698117", \
+            "0.033709, 0.07544, 0.116985, 0.154754, 0.213116, 0.308219, 0.465976, 0.728869", \
+            "0.042656, 0.0994, 0.151925, 0.195953, 0.259705, 0.358269, 0.51713, 0.779998", \
+            "0.054908, 0.133717, 0.205734, 0.262436, 0.339223, 0.449558, 0.616494, 0.882711", \
+            "0.071079, 0.179721, 0.282922, 0.36194, 0.463736, 0.600886, 0.792876, 1.07791", \
+            "0.0921, 0.24078, 0.3857, 0.50011, 0.64508, 0.83159, 1.07744, 1.41482", \
+            "0.11897, 0.32097, 0.52145, 0.68204, 0.89133, 1.1609, 1.50232, 1.94559" \
           );
         }
         fall_transition (delay_hfo_inv_3) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "0.006928, 0.031624, 0.074369, 0.120681, 0.197266, 0.325474, 0.539163, 0.895311", \
-            "0.013819, 0.032982, 0.074371, 0.120681, 0.19726, 0.32547, 0.539155, 0.895313", \
-            "0.02179, 0.041852, 0.076202, 0.120673, 0.197264, 0.325474, 0.539161, 0.895313", \
-            "0.032388, 0.060565, 0.08844, 0.125989, 0.197524, 0.32547, 0.539158, 0.89531", \
-            "0.049555, 0.09169, 0.12602, 0.154628, 0.212685, 0.327838, 0.539153, 0.895316", \
-            "0.077335, 0.141003, 0.19261, 0.230273, 0.2784, 0.367829, 0.5505, 0.89531", \
-            "0.12401, 0.21819, 0.29782, 0.35511, 0.42487, 0.51296, 0.64963, 0.93617", \
-            "0.20606, 0.34125, 0.46192, 0.55075, 0.65848, 0.78979, 0.95195, 1.17106" \
+            "0.008751, 0.032666, 0.074543, 0.120681, 0.197252, 0.325469, 0.539159, 0.895309", \
+            "0.015245, 0.039358, 0.078461, 0.122642, 0.197868, 0.325509, 0.539155, 0.895311", \
+            "0.023067, 0.050754, 0.088813, 0.130718, 0.202651, 0.327432, 0.539472, 0.895311", \
+            "0.033036, 0.068582, 0.108144, 0.149016, 0.217578, 0.336926, 0.54361, 0.896183", \
+            "0.049059, 0.09917, 0.145609, 0.188089, 0.255698, 0.369319, 0.565749, 0.906714", \
+            "0.075211, 0.146769, 0.210703, 0.26124, 0.333642, 0.447349, 0.63543, 0.95809", \
+            "0.11893, 0.21938, 0.31316, 0.38384, 0.47463, 0.60119, 0.79318, 1.10553", \
+            "0.19537, 0.33451, 0.46789, 0.57232, 0.70374, 0.87014, 1.0933, 1.4211" \
           );
         }
       }
@@ -166,28 +167,28 @@ library (hfo_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "0.0107488, 0.0117086, 0.0120127, 0.0120645, 0.0120992, 0.0121422, 0.0121683, 0.0121905", \
-            "0.0106851, 0.0112669, 0.0117013, 0.0118821, 0.011996, 0.0120942, 0.0121575, 0.0122025", \
-            "0.0109576, 0.0110975, 0.0114467, 0.0116661, 0.0118472, 0.0119982, 0.0121034, 0.0121665", \
-            "0.0116331, 0.0112651, 0.0113586, 0.0115136, 0.0116959, 0.0118745, 0.0120158, 0.0121185", \
-            "0.013275, 0.01214, 0.0117609, 0.0116816, 0.0117091, 0.0118133, 0.0119402, 0.0120584", \
-            "0.016977, 0.0146547, 0.0134736, 0.0129211, 0.0125022, 0.0122512, 0.01215, 0.0121423", \
-            "0.0249025, 0.0208393, 0.0182867, 0.0168736, 0.0155607, 0.0144349, 0.0135874, 0.0130301", \
-            "0.0413722, 0.0350388, 0.0302196, 0.0272892, 0.0243167, 0.0214341, 0.0188501, 0.0167256" \
+            "0.0107878, 0.01175, 0.0120492, 0.0121473, 0.0122108, 0.0122526, 0.0122775, 0.0122985", \
+            "0.0106785, 0.0113055, 0.011736, 0.0119205, 0.012056, 0.0121494, 0.0122115, 0.0122505", \
+            "0.010916, 0.0111167, 0.011481, 0.0117021, 0.0118867, 0.0120329, 0.0121334, 0.0122025", \
+            "0.0115364, 0.0112343, 0.0113712, 0.0115376, 0.0117247, 0.0119021, 0.0120386, 0.0121304", \
+            "0.0130691, 0.0120062, 0.0116972, 0.0116551, 0.0117078, 0.0118216, 0.0119533, 0.0120704", \
+            "0.0165438, 0.0143136, 0.0132196, 0.0127326, 0.0123821, 0.0121851, 0.0121199, 0.0121302", \
+            "0.0240108, 0.0200761, 0.0176324, 0.0163118, 0.0151117, 0.0141119, 0.013376, 0.0128979", \
+            "0.0395493, 0.0333982, 0.0287336, 0.0259172, 0.0231042, 0.0204293, 0.0180829, 0.0161972" \
           );
         }
         fall_power (energy_hfo_inv_3) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.027, 0.0702, 0.117, 0.1944, 0.324, 0.54, 0.9");
           values ( \
-            "-0.00232937, -0.00132093, -0.00105836, -0.000966348, -0.000933765, -0.000901237, -0.000881034, -0.000868505", \
-            "-0.00250129, -0.00175357, -0.00133082, -0.00116525, -0.00104859, -0.000971764, -0.000922692, -0.000891872", \
-            "-0.00228017, -0.001981, -0.00157028, -0.00135688, -0.00118665, -0.00106454, -0.000982597, -0.000929714", \
-            "-0.00164481, -0.00190037, -0.00169606, -0.00150896, -0.00132176, -0.00116725, -0.00105357, -0.000976101", \
-            "-0.0000429284, -0.00112364, -0.00139814, -0.00140558, -0.00132872, -0.00121416, -0.00110363, -0.0010159", \
-            "0.00362237, 0.00127951, 0.000158734, -0.000322685, -0.000651697, -0.000828931, -0.000895425, -0.000904718", \
-            "0.011523, 0.00735067, 0.00477407, 0.00339965, 0.00216714, 0.00115653, 0.000420788, -0.000066751", \
-            "0.0279794, 0.0214447, 0.0164723, 0.0134894, 0.010533, 0.00774457, 0.00531953, 0.0033824" \
+            "-0.00227508, -0.00126859, -0.00103932, -0.000970456, -0.000926109, -0.000898217, -0.000880951, -0.00087007", \
+            "-0.00248763, -0.0016704, -0.0012729, -0.00112736, -0.0010274, -0.000960839, -0.000918665, -0.000892265", \
+            "-0.00230995, -0.00191146, -0.00149189, -0.00129336, -0.00114327, -0.00103637, -0.000965904, -0.000920776", \
+            "-0.00173004, -0.00188566, -0.00162619, -0.00143395, -0.00125843, -0.0011195, -0.00102108, -0.000955539", \
+            "-0.000230379, -0.00122094, -0.0014014, -0.00136526, -0.00126788, -0.00115375, -0.00105468, -0.000980638", \
+            "0.00322857, 0.000974805, -0.000034758, -0.000432356, -0.000683406, -0.000808399, -0.000853394, -0.000862331", \
+            "0.0107012, 0.00665377, 0.00418509, 0.00291927, 0.00182639, 0.000960474, 0.000339332, -0.0000797821", \
+            "0.0262891, 0.0199411, 0.0151075, 0.0122339, 0.00945311, 0.0069097, 0.00475544, 0.00305714" \
           );
         }
       }
@@ -207,9 +208,9 @@ library (hfo_stdcell_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00640435;
-      rise_capacitance : 0.00640533;
-      fall_capacitance : 0.00640336;
+      capacitance : 0.00640623;
+      rise_capacitance : 0.00640614;
+      fall_capacitance : 0.00640633;
     }
     pin (X) {
       direction : output;
@@ -223,56 +224,56 @@ library (hfo_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.048369, 0.077727, 0.118173, 0.161303, 0.232379, 0.351357, 0.549557, 0.879836", \
-            "0.062325, 0.091517, 0.132013, 0.175226, 0.246414, 0.365412, 0.563625, 0.893913", \
-            "0.082559, 0.111683, 0.152143, 0.195385, 0.266603, 0.38564, 0.583881, 0.91418", \
-            "0.108552, 0.139722, 0.17996, 0.223081, 0.294276, 0.413301, 0.611547, 0.94186", \
-            "0.145609, 0.181175, 0.221515, 0.264458, 0.335376, 0.454187, 0.65231, 0.98256", \
-            "0.196237, 0.239216, 0.280707, 0.323213, 0.39381, 0.5124, 0.71012, 1.04006", \
-            "0.2642, 0.31726, 0.36366, 0.40618, 0.47607, 0.59397, 0.79134, 1.12092", \
-            "0.35515, 0.41999, 0.47783, 0.52391, 0.59403, 0.71158, 0.90846, 1.23739" \
+            "0.052124, 0.081442, 0.121924, 0.165116, 0.236296, 0.355277, 0.553485, 0.883767", \
+            "0.069249, 0.098855, 0.139341, 0.182551, 0.253741, 0.372745, 0.570963, 0.90125", \
+            "0.088976, 0.119568, 0.160007, 0.203217, 0.274394, 0.393391, 0.591603, 0.921891", \
+            "0.113768, 0.146463, 0.186864, 0.229972, 0.301093, 0.420046, 0.618215, 0.948468", \
+            "0.149401, 0.186535, 0.227068, 0.26995, 0.340899, 0.459719, 0.65777, 0.987911", \
+            "0.197422, 0.241895, 0.283972, 0.326474, 0.396975, 0.515496, 0.713296, 1.04322", \
+            "0.26213, 0.31596, 0.36307, 0.4058, 0.47576, 0.59371, 0.79106, 1.1206", \
+            "0.34959, 0.41433, 0.47218, 0.51845, 0.58879, 0.70661, 0.90387, 1.23305" \
           );
         }
         rise_transition (delay_hfo_buf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.01355, 0.04609, 0.102822, 0.165021, 0.268079, 0.440669, 0.72839, 1.20792", \
-            "0.013568, 0.04611, 0.102827, 0.165023, 0.268063, 0.440677, 0.728382, 1.2079", \
-            "0.014986, 0.046285, 0.102837, 0.165028, 0.268075, 0.440673, 0.728386, 1.20792", \
-            "0.019803, 0.048128, 0.103219, 0.165077, 0.268065, 0.440677, 0.72838, 1.20792", \
-            "0.027738, 0.053387, 0.105365, 0.16611, 0.268528, 0.440772, 0.728385, 1.20792", \
-            "0.039768, 0.064377, 0.110555, 0.168969, 0.270167, 0.441804, 0.72888, 1.20798", \
-            "0.0582, 0.08459, 0.12354, 0.17651, 0.27405, 0.44418, 0.73054, 1.20901", \
-            "0.08685, 0.11719, 0.15309, 0.1977, 0.28666, 0.45136, 0.73515, 1.21195" \
+            "0.013667, 0.04611, 0.102825, 0.165022, 0.268072, 0.440677, 0.728387, 1.20793", \
+            "0.014996, 0.046509, 0.102914, 0.16505, 0.268082, 0.440668, 0.728385, 1.20793", \
+            "0.017682, 0.04759, 0.103281, 0.165234, 0.268152, 0.440701, 0.728384, 1.20792", \
+            "0.022032, 0.049908, 0.104148, 0.16571, 0.268434, 0.440834, 0.728431, 1.20793", \
+            "0.02997, 0.055415, 0.10639, 0.166905, 0.269158, 0.441317, 0.728694, 1.20803", \
+            "0.041665, 0.066959, 0.112146, 0.169947, 0.270796, 0.442401, 0.729446, 1.20848", \
+            "0.059, 0.08621, 0.12522, 0.17779, 0.27502, 0.4449, 0.73116, 1.20962", \
+            "0.08612, 0.11677, 0.1532, 0.19819, 0.28746, 0.45242, 0.73629, 1.2129" \
           );
         }
         cell_fall (delay_hfo_buf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.05542, 0.08374, 0.11739, 0.15208, 0.20883, 0.30365, 0.4615, 0.7244", \
-            "0.06865, 0.09686, 0.13057, 0.16531, 0.22215, 0.31699, 0.47484, 0.7378", \
-            "0.08826, 0.1164, 0.15016, 0.18495, 0.24183, 0.33669, 0.49456, 0.7575", \
-            "0.11412, 0.14429, 0.1782, 0.21293, 0.26978, 0.36462, 0.52248, 0.7854", \
-            "0.14989, 0.1842, 0.21926, 0.25419, 0.31094, 0.40547, 0.5631, 0.826", \
-            "0.19661, 0.23743, 0.27485, 0.31001, 0.36663, 0.46117, 0.6186, 0.8809", \
-            "0.25546, 0.30506, 0.34792, 0.38449, 0.44114, 0.5351, 0.6921, 0.9544", \
-            "0.3271, 0.3873, 0.4406, 0.4821, 0.5411, 0.6356, 0.7926, 1.0542" \
+            "0.05788, 0.08619, 0.11986, 0.1546, 0.21145, 0.30628, 0.46412, 0.7271", \
+            "0.07376, 0.10222, 0.13598, 0.17073, 0.2276, 0.32244, 0.48028, 0.7433", \
+            "0.09315, 0.12248, 0.15644, 0.19123, 0.24808, 0.34291, 0.50075, 0.7636", \
+            "0.11759, 0.14888, 0.18325, 0.21811, 0.27495, 0.36973, 0.52752, 0.7904", \
+            "0.15179, 0.18708, 0.22248, 0.25742, 0.31422, 0.40891, 0.5666, 0.8293", \
+            "0.19639, 0.23791, 0.27575, 0.31103, 0.36766, 0.46212, 0.6195, 0.8821", \
+            "0.25323, 0.30297, 0.34607, 0.3828, 0.4395, 0.5336, 0.6906, 0.9528", \
+            "0.3233, 0.3831, 0.436, 0.4773, 0.5364, 0.631, 0.7881, 1.05" \
           );
         }
         fall_transition (delay_hfo_buf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.01545, 0.04062, 0.08161, 0.12716, 0.20334, 0.33141, 0.54505, 0.9012", \
-            "0.01546, 0.04066, 0.08162, 0.12717, 0.20334, 0.33142, 0.54506, 0.9011", \
-            "0.01623, 0.04087, 0.08168, 0.12719, 0.20334, 0.33141, 0.54505, 0.9012", \
-            "0.021, 0.04329, 0.0825, 0.12745, 0.20341, 0.33142, 0.54505, 0.9012", \
-            "0.02916, 0.04979, 0.08652, 0.12992, 0.20455, 0.33179, 0.54504, 0.9011", \
-            "0.04171, 0.06171, 0.09432, 0.1352, 0.20793, 0.33391, 0.5463, 0.9016", \
-            "0.0607, 0.08182, 0.11023, 0.14654, 0.21484, 0.338, 0.5492, 0.9036", \
-            "0.0898, 0.1138, 0.1413, 0.1723, 0.2333, 0.3497, 0.5564, 0.9083" \
+            "0.01546, 0.04063, 0.08162, 0.12716, 0.20335, 0.33141, 0.54505, 0.9011", \
+            "0.01622, 0.04097, 0.08173, 0.1272, 0.20336, 0.33142, 0.54505, 0.9011", \
+            "0.01844, 0.04223, 0.08231, 0.1275, 0.20347, 0.33145, 0.54506, 0.9012", \
+            "0.0228, 0.04509, 0.08389, 0.12845, 0.20396, 0.33166, 0.54516, 0.9012", \
+            "0.03074, 0.0515, 0.08768, 0.13089, 0.20541, 0.33251, 0.5456, 0.9014", \
+            "0.04264, 0.06304, 0.09553, 0.13609, 0.20858, 0.3345, 0.547, 0.9022", \
+            "0.06058, 0.08211, 0.11087, 0.1471, 0.2155, 0.3385, 0.5496, 0.9042", \
+            "0.0883, 0.1124, 0.1402, 0.1716, 0.2329, 0.3498, 0.5568, 0.9089" \
           );
         }
       }
@@ -282,28 +283,28 @@ library (hfo_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.018303, 0.0202288, 0.0209045, 0.0211083, 0.0212076, 0.0212802, 0.0213212, 0.0213437", \
-            "0.0179545, 0.0195665, 0.0203249, 0.0206295, 0.0208835, 0.0210018, 0.0210692, 0.0211156", \
-            "0.0178428, 0.0190624, 0.0198448, 0.0201866, 0.0204059, 0.0205913, 0.0207092, 0.0207796", \
-            "0.0181816, 0.018914, 0.0196456, 0.0200426, 0.0203806, 0.0206332, 0.0208051, 0.0209115", \
-            "0.0194591, 0.0194083, 0.019979, 0.0203604, 0.020732, 0.0210471, 0.0212849, 0.0214513", \
-            "0.0227333, 0.021314, 0.0215938, 0.02189, 0.0222329, 0.0225779, 0.0228686, 0.023095", \
-            "0.0300116, 0.026258, 0.0260464, 0.0261601, 0.0263902, 0.0266848, 0.0269959, 0.0272583", \
-            "0.0449866, 0.0376334, 0.036539, 0.0363084, 0.0362852, 0.0364178, 0.0366425, 0.0368929" \
+            "0.0183229, 0.0201397, 0.0208649, 0.0211143, 0.0212484, 0.0213354, 0.0213812, 0.0214156", \
+            "0.0180011, 0.019459, 0.0202625, 0.0205731, 0.0207731, 0.0209105, 0.0209972, 0.0210436", \
+            "0.0179456, 0.0190169, 0.01981, 0.0201938, 0.0204694, 0.0206681, 0.0207931, 0.0208755", \
+            "0.0182896, 0.0188745, 0.0195987, 0.0200016, 0.0203541, 0.0206151, 0.020793, 0.0209114", \
+            "0.0195697, 0.0193432, 0.0198912, 0.0202738, 0.020649, 0.0209665, 0.0212007, 0.0213671", \
+            "0.0227495, 0.0211291, 0.0213882, 0.0216856, 0.0220297, 0.0223723, 0.0226642, 0.0228786", \
+            "0.0296167, 0.0257574, 0.025562, 0.0256818, 0.0259226, 0.026222, 0.0265271, 0.0267895", \
+            "0.0437443, 0.0364813, 0.0354442, 0.0352424, 0.035242, 0.0353951, 0.0356329, 0.0358833" \
           );
         }
         fall_power (energy_hfo_buf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.0278884, 0.0298556, 0.0304751, 0.0306362, 0.0307484, 0.0308237, 0.0308656, 0.0308901", \
-            "0.0275704, 0.0292918, 0.0299993, 0.030239, 0.0303871, 0.0304889, 0.0305501, 0.0305872", \
-            "0.0275117, 0.028847, 0.0296388, 0.0299612, 0.0301851, 0.0303395, 0.0304371, 0.0304889", \
-            "0.0279697, 0.028737, 0.0295213, 0.0299007, 0.0302027, 0.0304144, 0.0305544, 0.0306419", \
-            "0.0294551, 0.0292669, 0.0299194, 0.0303173, 0.0306667, 0.0309419, 0.0311338, 0.0312589", \
-            "0.0330483, 0.0312255, 0.031588, 0.0319242, 0.032274, 0.0325945, 0.0328398, 0.0330129", \
-            "0.0405945, 0.0362403, 0.0360629, 0.0362295, 0.0365017, 0.0368011, 0.0370767, 0.0372928", \
-            "0.0557274, 0.0477596, 0.0465509, 0.0463636, 0.0464032, 0.0465817, 0.0468135, 0.0470384" \
+            "0.0279084, 0.0298236, 0.0304693, 0.0306661, 0.0307816, 0.0308614, 0.0309083, 0.0309367", \
+            "0.0275926, 0.0291949, 0.0299475, 0.0302159, 0.0303958, 0.0305103, 0.0305758, 0.0306195", \
+            "0.027601, 0.0287925, 0.0295992, 0.0299372, 0.030178, 0.0303411, 0.0304429, 0.0305049", \
+            "0.0280664, 0.0286865, 0.029471, 0.0298574, 0.0301613, 0.030378, 0.0305187, 0.0306062", \
+            "0.029531, 0.0291777, 0.0298265, 0.030223, 0.0305725, 0.0308444, 0.0310341, 0.031158", \
+            "0.0329155, 0.0309975, 0.0313602, 0.0317001, 0.0320523, 0.0323665, 0.0326094, 0.0327782", \
+            "0.0400192, 0.0356837, 0.0355334, 0.0357121, 0.0359913, 0.0362946, 0.0365662, 0.036777", \
+            "0.054289, 0.0464922, 0.0453625, 0.0452072, 0.0452706, 0.0454648, 0.0457036, 0.0459292" \
           );
         }
       }
@@ -323,9 +324,9 @@ library (hfo_stdcell_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00465808;
-      rise_capacitance : 0.00465883;
-      fall_capacitance : 0.00465733;
+      capacitance : 0.00465947;
+      rise_capacitance : 0.00465968;
+      fall_capacitance : 0.00465926;
     }
     pin (X) {
       direction : output;
@@ -339,56 +340,56 @@ library (hfo_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.06182, 0.092735, 0.130163, 0.169364, 0.233777, 0.341516, 0.520927, 0.819868", \
-            "0.075616, 0.106455, 0.143901, 0.183146, 0.247641, 0.355393, 0.534817, 0.833756", \
-            "0.096632, 0.127336, 0.164767, 0.204044, 0.268579, 0.376359, 0.555804, 0.85476", \
-            "0.128101, 0.160118, 0.197401, 0.236609, 0.301128, 0.408905, 0.588355, 0.88732", \
-            "0.174668, 0.21188, 0.249856, 0.288814, 0.352922, 0.460454, 0.63977, 0.93865", \
-            "0.240842, 0.285908, 0.32657, 0.365464, 0.4292, 0.5363, 0.715, 1.01349", \
-            "0.33439, 0.38919, 0.4366, 0.47666, 0.53987, 0.64611, 0.82427, 1.12211", \
-            "0.4695, 0.535, 0.59451, 0.64011, 0.70493, 0.81043, 0.98762, 1.28456" \
+            "0.065677, 0.096566, 0.134015, 0.173272, 0.237788, 0.345529, 0.52495, 0.823892", \
+            "0.084188, 0.115359, 0.15282, 0.192065, 0.256576, 0.364326, 0.543755, 0.8427", \
+            "0.10689, 0.139236, 0.176749, 0.21598, 0.280454, 0.388177, 0.567587, 0.866521", \
+            "0.1367, 0.171485, 0.209258, 0.248394, 0.312778, 0.420415, 0.599754, 0.898638", \
+            "0.181656, 0.221134, 0.25987, 0.298869, 0.363015, 0.470451, 0.649604, 0.948331", \
+            "0.24521, 0.292374, 0.334234, 0.373282, 0.436935, 0.543916, 0.722686, 1.02107", \
+            "0.33429, 0.39048, 0.43945, 0.48011, 0.54346, 0.64961, 0.82767, 1.12546", \
+            "0.46325, 0.52941, 0.58992, 0.63628, 0.70163, 0.8074, 0.98485, 1.28196" \
           );
         }
         rise_transition (delay_hfo_clkbuf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.018045, 0.046521, 0.096313, 0.152087, 0.245165, 0.401412, 0.661917, 1.09617", \
-            "0.018052, 0.046547, 0.096321, 0.152088, 0.245175, 0.401403, 0.661926, 1.09618", \
-            "0.018257, 0.046657, 0.096341, 0.152084, 0.245164, 0.401412, 0.661928, 1.09618", \
-            "0.022873, 0.048132, 0.096641, 0.152156, 0.245183, 0.401405, 0.661926, 1.09618", \
-            "0.032064, 0.055353, 0.099795, 0.15351, 0.245576, 0.401439, 0.661925, 1.09619", \
-            "0.04639, 0.069334, 0.10817, 0.158474, 0.24809, 0.402641, 0.66241, 1.0962", \
-            "0.06797, 0.09284, 0.12635, 0.17039, 0.25468, 0.40617, 0.66454, 1.09744", \
-            "0.10063, 0.12846, 0.16153, 0.19827, 0.27243, 0.41574, 0.66998, 1.10104" \
+            "0.018076, 0.046538, 0.096318, 0.152077, 0.245175, 0.401406, 0.661935, 1.09618", \
+            "0.019172, 0.046994, 0.096445, 0.152129, 0.245181, 0.401408, 0.661936, 1.09618", \
+            "0.021868, 0.048495, 0.097017, 0.15238, 0.245274, 0.401432, 0.661926, 1.09619", \
+            "0.026674, 0.051793, 0.098488, 0.153141, 0.245631, 0.401598, 0.661987, 1.09619", \
+            "0.035468, 0.059098, 0.102296, 0.155238, 0.246708, 0.402189, 0.662307, 1.09632", \
+            "0.050022, 0.073696, 0.111349, 0.160603, 0.249522, 0.403727, 0.663296, 1.09689", \
+            "0.07073, 0.09664, 0.13039, 0.17358, 0.25676, 0.40748, 0.66559, 1.09843", \
+            "0.10175, 0.13049, 0.16457, 0.20139, 0.2751, 0.41786, 0.67167, 1.10241" \
           );
         }
         cell_fall (delay_hfo_clkbuf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.0589, 0.09113, 0.13018, 0.17068, 0.23706, 0.34799, 0.53266, 0.8403", \
-            "0.07229, 0.10441, 0.14351, 0.18407, 0.25054, 0.36148, 0.54616, 0.8538", \
-            "0.09209, 0.12406, 0.16321, 0.20382, 0.27034, 0.38131, 0.56601, 0.8737", \
-            "0.11926, 0.15278, 0.19189, 0.23245, 0.29896, 0.40994, 0.59464, 0.9023", \
-            "0.15675, 0.19439, 0.2344, 0.27498, 0.34118, 0.45189, 0.6364, 0.944", \
-            "0.20455, 0.24887, 0.2909, 0.33153, 0.3976, 0.50814, 0.6922, 0.9993", \
-            "0.26082, 0.31426, 0.36156, 0.40314, 0.46886, 0.5787, 0.7623, 1.0691", \
-            "0.3197, 0.3838, 0.4418, 0.4878, 0.555, 0.6646, 0.8476, 1.1535" \
+            "0.06136, 0.09357, 0.13264, 0.1732, 0.23967, 0.35061, 0.53528, 0.8429", \
+            "0.07765, 0.10993, 0.14906, 0.18965, 0.25614, 0.36709, 0.55177, 0.8595", \
+            "0.09774, 0.13074, 0.17, 0.2106, 0.27709, 0.38803, 0.57271, 0.8803", \
+            "0.12332, 0.15812, 0.19767, 0.23827, 0.30472, 0.41561, 0.60025, 0.9078", \
+            "0.15917, 0.19788, 0.23822, 0.27882, 0.34516, 0.45591, 0.6404, 0.9479", \
+            "0.20482, 0.2499, 0.29237, 0.33309, 0.39916, 0.50961, 0.6938, 1.0009", \
+            "0.25927, 0.31286, 0.36037, 0.4021, 0.4679, 0.5778, 0.7615, 1.0682", \
+            "0.3176, 0.3813, 0.4389, 0.4847, 0.5519, 0.6616, 0.8448, 1.1509" \
           );
         }
         fall_transition (delay_hfo_clkbuf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.01687, 0.04606, 0.09408, 0.1474, 0.23646, 0.38598, 0.63538, 1.0511", \
-            "0.01688, 0.04609, 0.09409, 0.14742, 0.23644, 0.38599, 0.63539, 1.0511", \
-            "0.0173, 0.04625, 0.09414, 0.14742, 0.23646, 0.386, 0.63539, 1.0511", \
-            "0.02196, 0.0481, 0.09463, 0.14757, 0.23647, 0.386, 0.6354, 1.0511", \
-            "0.03047, 0.0546, 0.09818, 0.14945, 0.23723, 0.38612, 0.6354, 1.0511", \
-            "0.04391, 0.06676, 0.10574, 0.15443, 0.24028, 0.38786, 0.6362, 1.0512", \
-            "0.0647, 0.08833, 0.12185, 0.16541, 0.24673, 0.3917, 0.6389, 1.053", \
-            "0.0968, 0.123, 0.1544, 0.1912, 0.2641, 0.4021, 0.6452, 1.0572" \
+            "0.01688, 0.04607, 0.09409, 0.14741, 0.23646, 0.386, 0.6354, 1.0512", \
+            "0.01754, 0.04633, 0.09417, 0.14744, 0.23646, 0.386, 0.63539, 1.0511", \
+            "0.01966, 0.04743, 0.09462, 0.14765, 0.23652, 0.38602, 0.6354, 1.0511", \
+            "0.02393, 0.05006, 0.09596, 0.14838, 0.23687, 0.38615, 0.63546, 1.0511", \
+            "0.03212, 0.0563, 0.09942, 0.15053, 0.23807, 0.3868, 0.6358, 1.0512", \
+            "0.04494, 0.06827, 0.10703, 0.15543, 0.24096, 0.38858, 0.6369, 1.0518", \
+            "0.06452, 0.08857, 0.12242, 0.1659, 0.2473, 0.3923, 0.6394, 1.0536", \
+            "0.0949, 0.1213, 0.1529, 0.1901, 0.2636, 0.4023, 0.6456, 1.0577" \
           );
         }
       }
@@ -398,28 +399,28 @@ library (hfo_stdcell_typ_1p20V_25C) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.0182926, 0.0197251, 0.0204198, 0.020656, 0.0207792, 0.0208723, 0.0209253, 0.0209598", \
-            "0.0180553, 0.0193272, 0.0200369, 0.0203151, 0.0205188, 0.020637, 0.0207093, 0.0207558", \
-            "0.0179942, 0.0189393, 0.0196529, 0.0199923, 0.0202679, 0.0204402, 0.0205533, 0.0206237", \
-            "0.0184255, 0.0187849, 0.019426, 0.0197834, 0.0200687, 0.0202973, 0.0204572, 0.0205516", \
-            "0.0198231, 0.0191517, 0.019601, 0.0199368, 0.0202653, 0.0205455, 0.020757, 0.0208995", \
-            "0.0231013, 0.0205993, 0.0207155, 0.0209469, 0.0212298, 0.0215268, 0.0217767, 0.0219671", \
-            "0.02973, 0.0243848, 0.0238972, 0.0239054, 0.0240563, 0.0242825, 0.024536, 0.0247505", \
-            "0.0424769, 0.0331648, 0.0315219, 0.0311233, 0.0309766, 0.0310132, 0.0311587, 0.0313491" \
+            "0.0183218, 0.0196846, 0.0203981, 0.0206643, 0.0208908, 0.0209947, 0.0210573, 0.0210918", \
+            "0.0181611, 0.0192118, 0.0199529, 0.0202671, 0.0204588, 0.0205998, 0.0206853, 0.0207437", \
+            "0.0182462, 0.0188815, 0.0195892, 0.019937, 0.0201887, 0.0203789, 0.0205052, 0.0205757", \
+            "0.0187458, 0.0187706, 0.0193875, 0.0197497, 0.0200698, 0.0203092, 0.0204691, 0.0205755", \
+            "0.0201949, 0.019118, 0.0195432, 0.0198718, 0.0202003, 0.0204829, 0.0206968, 0.0208393", \
+            "0.0235124, 0.0205547, 0.0206119, 0.0208301, 0.0211118, 0.0214028, 0.0216563, 0.0218467", \
+            "0.029894, 0.0241888, 0.0236481, 0.0236491, 0.0237951, 0.0240202, 0.0242592, 0.0244857", \
+            "0.0420627, 0.032592, 0.030924, 0.0305338, 0.0303966, 0.0304417, 0.0305931, 0.0307836" \
           );
         }
         fall_power (energy_hfo_clkbuf_6) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.054, 0.1404, 0.234, 0.3888, 0.648, 1.08, 1.8");
           values ( \
-            "0.0248326, 0.0267073, 0.0274057, 0.0276078, 0.027749, 0.027843, 0.0278965, 0.0279291", \
-            "0.0246361, 0.0262937, 0.0270534, 0.027326, 0.0275004, 0.0276208, 0.0276932, 0.0277362", \
-            "0.0245777, 0.0258508, 0.0266719, 0.0270225, 0.0272716, 0.0274456, 0.0275561, 0.0276184", \
-            "0.0249611, 0.0256458, 0.0264352, 0.0268402, 0.0271672, 0.0274029, 0.0275606, 0.0276622", \
-            "0.0262469, 0.025921, 0.0265473, 0.0269592, 0.0273323, 0.027633, 0.027849, 0.0279932", \
-            "0.0293564, 0.0272909, 0.0275873, 0.0279138, 0.0282788, 0.0286208, 0.0288921, 0.0290878", \
-            "0.0358647, 0.0310163, 0.0307193, 0.0308402, 0.0310918, 0.0313991, 0.0316939, 0.0319324", \
-            "0.0486011, 0.0397408, 0.0383315, 0.0380524, 0.038024, 0.0381652, 0.0383904, 0.0386258" \
+            "0.0248469, 0.0266681, 0.027387, 0.0276233, 0.0277691, 0.0278665, 0.0279253, 0.0279628", \
+            "0.024661, 0.0261806, 0.0269831, 0.0272848, 0.0274901, 0.0276235, 0.0277065, 0.0277567", \
+            "0.0246926, 0.0257943, 0.0266271, 0.0269943, 0.0272636, 0.0274485, 0.0275651, 0.0276369", \
+            "0.0250927, 0.0256115, 0.0263971, 0.0268071, 0.0271391, 0.0273813, 0.0275408, 0.0276418", \
+            "0.0263704, 0.0258675, 0.0264904, 0.0268983, 0.0272724, 0.0275725, 0.0277877, 0.0279284", \
+            "0.0293101, 0.0271326, 0.0274323, 0.0277614, 0.0281278, 0.0284656, 0.0287347, 0.0289258", \
+            "0.0354047, 0.030584, 0.0303177, 0.0304546, 0.030716, 0.0310281, 0.0313209, 0.0315557", \
+            "0.0473365, 0.0386998, 0.0373856, 0.0371453, 0.0371483, 0.0373107, 0.0375466, 0.0377845" \
           );
         }
       }
@@ -439,72 +440,72 @@ library (hfo_stdcell_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00821458;
-      rise_capacitance : 0.00821469;
-      fall_capacitance : 0.00821448;
+      capacitance : 0.00821476;
+      rise_capacitance : 0.00821563;
+      fall_capacitance : 0.00821388;
     }
     pin (Y) {
       direction : output;
       function : "!A";
-      max_capacitance : 0.4258;
+      max_capacitance : 0.3639;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "0.01284, 0.02107, 0.03388, 0.04767, 0.07041, 0.10858, 0.17222, 0.2783", \
-            "0.01843, 0.03317, 0.04751, 0.06134, 0.08414, 0.12235, 0.18599, 0.292", \
-            "0.0217, 0.0443, 0.06563, 0.08156, 0.10445, 0.14266, 0.20631, 0.3124", \
-            "0.0224, 0.05517, 0.08633, 0.10929, 0.13769, 0.17636, 0.24004, 0.3461", \
-            "0.01692, 0.06511, 0.11193, 0.14646, 0.18873, 0.24101, 0.30769, 0.4138", \
-            "-0.00437, 0.06608, 0.13665, 0.18933, 0.25392, 0.33326, 0.4301, 0.5493", \
-            "-0.0614, 0.03982, 0.14473, 0.22459, 0.32355, 0.4457, 0.5941, 0.7743", \
-            "-0.1949, -0.0525, 0.1003, 0.2192, 0.3689, 0.5561, 0.7853, 1.0634" \
+            "0.01327, 0.02167, 0.03323, 0.04514, 0.06465, 0.0973, 0.15168, 0.2423", \
+            "0.0186, 0.0326, 0.04798, 0.06153, 0.08202, 0.11501, 0.16943, 0.2601", \
+            "0.02182, 0.04237, 0.06392, 0.08113, 0.10487, 0.14016, 0.19565, 0.2864", \
+            "0.02283, 0.05163, 0.08193, 0.10525, 0.13546, 0.17674, 0.23668, 0.3297", \
+            "0.01844, 0.05978, 0.10351, 0.13725, 0.17987, 0.23456, 0.3073, 0.4105", \
+            "-0.00006, 0.0595, 0.12339, 0.17274, 0.23522, 0.31454, 0.4144, 0.5444", \
+            "-0.05085, 0.0341, 0.12728, 0.1999, 0.292, 0.4088, 0.5557, 0.7395", \
+            "-0.1711, -0.0519, 0.0822, 0.1884, 0.324, 0.4967, 0.7138, 0.986" \
           );
         }
         rise_transition (delay_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "0.00702, 0.01561, 0.03392, 0.05396, 0.08713, 0.14259, 0.23503, 0.3891", \
-            "0.01373, 0.02205, 0.03608, 0.05432, 0.08708, 0.14255, 0.23502, 0.3892", \
-            "0.02188, 0.03345, 0.04623, 0.06079, 0.08932, 0.14257, 0.23503, 0.3891", \
-            "0.03321, 0.04946, 0.06619, 0.07978, 0.10241, 0.14828, 0.23526, 0.3891", \
-            "0.05193, 0.07641, 0.1001, 0.11841, 0.14252, 0.17843, 0.25097, 0.3912", \
-            "0.08249, 0.1204, 0.15613, 0.18276, 0.21637, 0.26009, 0.3195, 0.4325", \
-            "0.13316, 0.19162, 0.24725, 0.28793, 0.33792, 0.4006, 0.4803, 0.5848", \
-            "0.2199, 0.3077, 0.3945, 0.4581, 0.5354, 0.6302, 0.7468, 0.8929" \
+            "0.00775, 0.01573, 0.03043, 0.04706, 0.07513, 0.12243, 0.20143, 0.3331", \
+            "0.01404, 0.02312, 0.0368, 0.05188, 0.07802, 0.12364, 0.2017, 0.3331", \
+            "0.02151, 0.03345, 0.04834, 0.06296, 0.08731, 0.13001, 0.20489, 0.3341", \
+            "0.03193, 0.04794, 0.06633, 0.08228, 0.10642, 0.14671, 0.21696, 0.3406", \
+            "0.04925, 0.07184, 0.0969, 0.11723, 0.14496, 0.18596, 0.2524, 0.3674", \
+            "0.0775, 0.11096, 0.1464, 0.17466, 0.21175, 0.26132, 0.3318, 0.4422", \
+            "0.12419, 0.17454, 0.22682, 0.2672, 0.3193, 0.3877, 0.4771, 0.6002", \
+            "0.2037, 0.2783, 0.3573, 0.4174, 0.4929, 0.5898, 0.7153, 0.8782" \
           );
         }
         cell_fall (delay_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "0.029922, 0.065031, 0.122803, 0.184246, 0.285201, 0.453903, 0.734744, 1.20259", \
-            "0.043847, 0.07761, 0.135379, 0.197164, 0.298562, 0.467616, 0.748724, 1.21675", \
-            "0.06123, 0.098477, 0.155616, 0.217297, 0.31882, 0.488107, 0.769466, 1.23771", \
-            "0.083029, 0.13337, 0.190785, 0.252048, 0.353338, 0.522626, 0.80414, 1.27259", \
-            "0.117716, 0.188754, 0.262659, 0.323778, 0.424374, 0.593177, 0.87452, 1.34302", \
-            "0.175406, 0.273491, 0.38014, 0.4631, 0.56949, 0.73703, 1.01738, 1.48532", \
-            "0.27602, 0.40721, 0.55755, 0.67793, 0.83182, 1.02817, 1.30675, 1.7727", \
-            "0.45742, 0.63079, 0.83476, 1.00413, 1.22641, 1.51389, 1.87764, 2.35408" \
+            "0.033473, 0.06372, 0.113343, 0.165989, 0.252421, 0.396652, 0.636699, 1.03656", \
+            "0.048001, 0.081551, 0.132322, 0.185294, 0.272095, 0.416666, 0.656973, 1.05701", \
+            "0.064478, 0.105164, 0.160166, 0.214577, 0.301877, 0.446661, 0.687201, 1.08743", \
+            "0.085854, 0.137501, 0.201545, 0.260525, 0.350982, 0.497058, 0.737718, 1.13812", \
+            "0.119738, 0.188916, 0.270284, 0.340404, 0.441395, 0.595267, 0.839681, 1.24037", \
+            "0.175988, 0.26854, 0.378084, 0.468886, 0.593276, 0.770356, 1.03332, 1.44442", \
+            "0.27404, 0.39457, 0.54349, 0.66697, 0.83166, 1.05613, 1.36789, 1.82163", \
+            "0.45018, 0.60728, 0.80296, 0.97096, 1.19664, 1.49876, 1.90299, 2.45689" \
           );
         }
         fall_transition (delay_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "0.018266, 0.062177, 0.138414, 0.221016, 0.357616, 0.586313, 0.967507, 1.60283", \
-            "0.020825, 0.062179, 0.138414, 0.221013, 0.357606, 0.586306, 0.9675, 1.60283", \
-            "0.031392, 0.064472, 0.138418, 0.221016, 0.357613, 0.586304, 0.967505, 1.60283", \
-            "0.045059, 0.0777, 0.14104, 0.221015, 0.357613, 0.5863, 0.967508, 1.60283", \
-            "0.065105, 0.11202, 0.1641, 0.231398, 0.358334, 0.586311, 0.967503, 1.60283", \
-            "0.094273, 0.164239, 0.232798, 0.286946, 0.39034, 0.59308, 0.9675, 1.60283", \
-            "0.14053, 0.23858, 0.34311, 0.421, 0.51733, 0.67693, 0.99723, 1.6029", \
-            "0.21967, 0.34935, 0.50002, 0.61906, 0.76658, 0.9485, 1.20064, 1.70257" \
+            "0.019585, 0.055456, 0.120405, 0.190998, 0.307731, 0.503186, 0.828959, 1.37193", \
+            "0.026458, 0.060034, 0.122035, 0.191522, 0.307773, 0.503187, 0.828961, 1.37193", \
+            "0.036348, 0.070845, 0.129758, 0.196205, 0.309765, 0.503559, 0.828963, 1.37193", \
+            "0.050033, 0.089111, 0.147645, 0.211042, 0.3196, 0.508107, 0.830089, 1.37193", \
+            "0.070409, 0.121075, 0.185056, 0.248426, 0.352299, 0.531425, 0.841921, 1.37559", \
+            "0.100083, 0.170751, 0.25123, 0.321694, 0.428185, 0.60159, 0.89594, 1.40649", \
+            "0.14689, 0.24259, 0.35467, 0.44537, 0.56961, 0.75304, 1.04321, 1.52812", \
+            "0.22759, 0.35015, 0.50458, 0.63157, 0.79835, 1.02233, 1.34124, 1.83076" \
           );
         }
       }
@@ -512,30 +513,30 @@ library (hfo_stdcell_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "0.0107161, 0.0111306, 0.0112446, 0.01121, 0.0111841, 0.011202, 0.011212, 0.0112187", \
-            "0.010534, 0.0109263, 0.0111336, 0.0111963, 0.0112093, 0.0112464, 0.0112696, 0.0112835", \
-            "0.0105985, 0.0108091, 0.0110248, 0.0111224, 0.0111829, 0.0112427, 0.0112804, 0.0112943", \
-            "0.0109123, 0.0108579, 0.0109828, 0.0110759, 0.0111517, 0.0112223, 0.0112732, 0.0113063", \
-            "0.0117726, 0.0113278, 0.0111856, 0.0111852, 0.0112164, 0.0112523, 0.0112911, 0.0113194", \
-            "0.013783, 0.0127948, 0.0121702, 0.0118935, 0.0116951, 0.0115726, 0.0114998, 0.0114573", \
-            "0.018141, 0.0164505, 0.0150493, 0.0142455, 0.0135141, 0.0129056, 0.0124428, 0.0121075", \
-            "0.0272579, 0.0247056, 0.0222168, 0.0205498, 0.0188069, 0.0171304, 0.0156632, 0.0144663" \
+            "0.0107574, 0.011133, 0.0112622, 0.0113024, 0.0113308, 0.0113529, 0.0113668, 0.0113759", \
+            "0.0105496, 0.0109082, 0.0111224, 0.011198, 0.0112528, 0.0113025, 0.011332, 0.0113495", \
+            "0.0105827, 0.0107873, 0.0110035, 0.0111163, 0.0111867, 0.0112545, 0.0113008, 0.0113279", \
+            "0.0108533, 0.0108298, 0.0109532, 0.0110512, 0.0111435, 0.0112196, 0.0112743, 0.0113111", \
+            "0.0116271, 0.0112678, 0.0111479, 0.011148, 0.0111854, 0.0112316, 0.0112779, 0.0113098", \
+            "0.0134457, 0.0126316, 0.012078, 0.0118258, 0.0116461, 0.0115338, 0.0114745, 0.0114417", \
+            "0.0174216, 0.0160198, 0.0147854, 0.0140575, 0.0133822, 0.0128151, 0.0123826, 0.0120714", \
+            "0.0257684, 0.0236463, 0.0214688, 0.0199808, 0.0183988, 0.0168514, 0.0154793, 0.0143532" \
           );
         }
         fall_power (energy_hfo_invhs_4) {
           index_1 ("0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.012774, 0.033212, 0.055354, 0.091973, 0.153288, 0.25548, 0.4258");
+          index_2 ("0.001, 0.010917, 0.028384, 0.047307, 0.078602, 0.131004, 0.21834, 0.3639");
           values ( \
-            "-0.00366159, -0.00289472, -0.00243355, -0.00223164, -0.0021279, -0.00203832, -0.00198095, -0.00194561", \
-            "-0.0038508, -0.00341851, -0.00295365, -0.00267549, -0.00243161, -0.00224369, -0.00211167, -0.00202499", \
-            "-0.0037708, -0.00359049, -0.00327928, -0.0030251, -0.00274687, -0.00249072, -0.00228752, -0.00214258", \
-            "-0.0034633, -0.00351186, -0.00340037, -0.00324714, -0.00302218, -0.00275862, -0.00250727, -0.00230289", \
-            "-0.00266913, -0.0029956, -0.00315192, -0.0031745, -0.00311758, -0.00296781, -0.00275067, -0.00251974", \
-            "-0.000823448, -0.00155052, -0.00206966, -0.00235377, -0.00258784, -0.00272684, -0.00273894, -0.00263594", \
-            "0.00329764, 0.00186601, 0.000807786, 0.000140094, -0.000552562, -0.00121006, -0.0017467, -0.00209794", \
-            "0.0121677, 0.00958167, 0.00756999, 0.00629863, 0.0048997, 0.0033958, 0.00189863, 0.000553149" \
+            "-0.00364229, -0.00290489, -0.00245173, -0.00226745, -0.00213497, -0.00204518, -0.00198742, -0.00195187", \
+            "-0.0038462, -0.00342783, -0.00296142, -0.00268521, -0.00244382, -0.00225538, -0.00212308, -0.0020361", \
+            "-0.00377567, -0.00359955, -0.00328582, -0.00302999, -0.00275347, -0.00249667, -0.00229338, -0.0021485", \
+            "-0.00347654, -0.00351401, -0.00340162, -0.00324699, -0.00302194, -0.00275751, -0.00250595, -0.00230234", \
+            "-0.00268602, -0.00298631, -0.00313774, -0.00315942, -0.00310229, -0.00295279, -0.00273697, -0.00250873", \
+            "-0.000816222, -0.00151722, -0.00202519, -0.00230357, -0.00253584, -0.00267748, -0.00269503, -0.00259952", \
+            "0.00337849, 0.00198681, 0.000915399, 0.000254286, -0.00042829, -0.00108106, -0.00162289, -0.00198878", \
+            "0.0124012, 0.00995914, 0.00786545, 0.00655951, 0.00515679, 0.00366834, 0.00218365, 0.000831847" \
           );
         }
       }

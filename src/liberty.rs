@@ -4,6 +4,7 @@
 
 use crate::char::reduce::same;
 use crate::char::round_to;
+use crate::char::waveform::Waveform;
 use crate::cli::Command;
 use crate::paths;
 use crate::plan::{Plan, PlannedCell};
@@ -194,8 +195,9 @@ fn write_cell(text: &mut String, cell: &LibraryCell) {
     writeln!(text, "  }}").unwrap();
 }
 
-/// The whole library text. Every cell must give the same max_transition_ns.
-pub fn library_text(corner: &Corner, cells: &[LibraryCell]) -> Result<String> {
+/// The whole library text. Every cell must give the same max_transition_ns. The header names the
+/// driver waveform that drove the inputs, because the Liberty carries no normalized_driver_waveform.
+pub fn library_text(corner: &Corner, cells: &[LibraryCell], waveform: &Waveform) -> Result<String> {
     let first = cells.first().context("no drawn cell to write a library of")?;
     let max_transition = first.tables.max_transition_ns;
     if let Some(other) = cells.iter().find(|cell| !same(cell.tables.max_transition_ns, max_transition)) {
@@ -214,6 +216,15 @@ pub fn library_text(corner: &Corner, cells: &[LibraryCell]) -> Result<String> {
     writeln!(
         text,
         "/* internal energy per edge: the VDD energy of the edge's window less leakage, and less C_load VDD^2 on the output's rise; the kit splits its energy between the edges otherwise, so compare per toggle */"
+    )
+    .unwrap();
+    writeln!(
+        text,
+        "/* input edges: the output edges of an extracted {} at {} driving {} ({}), its rise on rising inputs and its fall on falling inputs, each scaled to the slew index */",
+        waveform.driver,
+        waveform.corner,
+        waveform.load,
+        crate::char::waveform::TABLE
     )
     .unwrap();
     writeln!(text, "library ({name}) {{").unwrap();
@@ -297,7 +308,8 @@ pub fn run(build: &Path, plan_path: &Path, template_path: &Path, corner: &Corner
     if cells.is_empty() {
         bail!("{} marks no cell drawn", plan_path.display());
     }
-    let text = library_text(corner, &cells)?;
+    let waveform = Waveform::load(Path::new(crate::char::waveform::TABLE))?;
+    let text = library_text(corner, &cells, &waveform)?;
     let path = paths::liberty(build, &corner.name);
     crate::writer::write_text(&path, &text)?;
     Ok((path, cells.len()))

@@ -276,14 +276,15 @@ fn characterise(args: &[String]) -> Result<()> {
     let arguments = CHAR.parse(args)?;
     let build = build(&arguments);
     let plan = Plan::load(&plan(&arguments))?;
+    let waveform = Path::new(hfo::char::waveform::TABLE);
     match arguments.words.iter().map(String::as_str).collect::<Vec<_>>().as_slice() {
-        ["limit-deck", cell] => hfo::char::limit_deck(&build, &plan, cell),
+        ["limit-deck", cell] => hfo::char::limit_deck(&build, &plan, cell, waveform),
         ["limit", cell] => {
-            let max_capacitance = hfo::char::limit(&build, &Template::load(&template_file(&arguments))?, &plan, cell)?;
+            let max_capacitance = hfo::char::limit(&build, &Template::load(&template_file(&arguments))?, &plan, cell, waveform)?;
             println!("{cell}: max_capacitance {max_capacitance} pF at {}", hfo::char::LIMIT_CORNER);
             Ok(())
         }
-        ["deck", cell, corner] => hfo::char::grid_deck(&build, &plan, cell, corner),
+        ["deck", cell, corner] => hfo::char::grid_deck(&build, &plan, cell, corner, waveform),
         ["summary"] => {
             for line in hfo::char::summary(&build, &plan)? {
                 println!("{line}");
@@ -291,7 +292,7 @@ fn characterise(args: &[String]) -> Result<()> {
             Ok(())
         }
         ["reduce", cell, corner] => {
-            let tables = hfo::char::reduce_grid(&build, &plan, cell, corner)?;
+            let tables = hfo::char::reduce_grid(&build, &plan, cell, corner, waveform)?;
             println!("{cell} at {corner}: {} by {} tables", tables.slew_index_ns.len(), tables.load_index_pf.len());
             Ok(())
         }

@@ -1,6 +1,14 @@
 use hfo::char::deck::Point;
 use hfo::char::reduce::{figures, max_capacitance, parse_log, slower_transition, Figures, Raw, Tables};
+use hfo::char::waveform::Waveform;
 use hfo::char::{parse_function, MAX_TRANSITION_NS};
+
+/// A driver waveform of two straight ramps, whose edges run rail to rail in slew / 0.6
+const RAMP: &str = "tests/cases/char/ramp_waveform.toml";
+
+fn ramp() -> Waveform {
+    Waveform::load(Path::new(RAMP)).unwrap()
+}
 
 fn point() -> Point {
     // input rises at 0.1 ns, falls at 0.1 + 0.1 + 1.9 = 2.1 ns, run ends at 4.1 ns
@@ -32,7 +40,7 @@ fn close(a: f64, b: f64) -> bool {
 #[test]
 fn inverter_point_by_hand() {
     let inverter = parse_function("Y = !A").unwrap();
-    let f = figures(&raw(), &point(), &inverter, 1.2, 0.1e-9, 0.2e-9).unwrap();
+    let f = figures(&raw(), &point(), &ramp(), &inverter, 1.2, 0.1e-9, 0.2e-9).unwrap();
 
     // input rise makes the output fall: 0.19 - 0.15 ns, and 0.23 - 0.17 ns from 80 % to 20 %
     assert!(close(f.cell_fall, 0.04) && close(f.fall_transition, 0.06), "{f:?}");
@@ -53,7 +61,7 @@ fn buffer_takes_the_first_window_as_its_rise() {
     let mut buffered = raw();
     (buffered.first_low, buffered.first_high) = (0.17e-9, 0.23e-9);
     (buffered.second_low, buffered.second_high) = (2.26e-9, 2.16e-9);
-    let f = figures(&buffered, &point(), &buffer, 1.2, 0.0, 0.0).unwrap();
+    let f = figures(&buffered, &point(), &ramp(), &buffer, 1.2, 0.0, 0.0).unwrap();
     assert!(close(f.cell_rise, 0.04) && close(f.rise_transition, 0.06), "{f:?}");
     assert!(close(f.cell_fall, 0.05) && close(f.fall_transition, 0.10), "{f:?}");
     assert!(close(f.rise_energy, 2.0e-3 * 1.2 - 0.05 * 1.44), "{f:?}");
@@ -66,12 +74,12 @@ fn edge_in_the_wrong_direction_fails() {
     let inverter = parse_function("Y = !A").unwrap();
     let mut wrong = raw();
     (wrong.first_low, wrong.first_high) = (0.17e-9, 0.23e-9);
-    assert!(figures(&wrong, &point(), &inverter, 1.2, 0.0, 0.0).is_err());
+    assert!(figures(&wrong, &point(), &ramp(), &inverter, 1.2, 0.0, 0.0).is_err());
 }
 
 #[test]
 fn slower_edge_is_picked_in_both_orders() {
-    let base = figures(&raw(), &point(), &parse_function("Y = !A").unwrap(), 1.2, 0.0, 0.0).unwrap();
+    let base = figures(&raw(), &point(), &ramp(), &parse_function("Y = !A").unwrap(), 1.2, 0.0, 0.0).unwrap();
     let rise_slower = Figures { rise_transition: 0.3, fall_transition: 0.2, ..base };
     let fall_slower = Figures { rise_transition: 0.2, fall_transition: 0.3, ..base };
     assert_eq!(slower_transition(&rise_slower), 0.3);
@@ -175,13 +183,13 @@ fn a_garbled_limit_result_fails() {
         (limit(0.9, 0.9, 0.0), "the drive gives max_capacitance 0"),
     ] {
         std::fs::write(folder.join("limit.json"), value.to_string()).unwrap();
-        let error = format!("{:#}", hfo::char::grid_deck(build.path(), &plan, "hfo_inv_3", "typ_1p20V_25C").unwrap_err());
+        let error = format!("{:#}", hfo::char::grid_deck(build.path(), &plan, "hfo_inv_3", "typ_1p20V_25C", Path::new(RAMP)).unwrap_err());
         assert!(error.contains(words), "{error}");
     }
     let mut old = limit(0.9, 1.2228, 0.9);
     old.as_object_mut().unwrap().remove("drive_max_capacitance_pf");
     std::fs::write(folder.join("limit.json"), old.to_string()).unwrap();
-    let error = format!("{:#}", hfo::char::grid_deck(build.path(), &plan, "hfo_inv_3", "typ_1p20V_25C").unwrap_err());
+    let error = format!("{:#}", hfo::char::grid_deck(build.path(), &plan, "hfo_inv_3", "typ_1p20V_25C", Path::new(RAMP)).unwrap_err());
     assert!(error.contains("is not a limit result"), "{error}");
 }
 
@@ -277,7 +285,7 @@ fn the_deck_takes_its_corner_from_the_limits_file() {
     let folder = tempfile::tempdir().unwrap();
     let netlist = folder.path().join("hfo_inv_3.spice");
     std::fs::write(&netlist, ".subckt hfo_inv_3 Y A VDD VSS\n.ends\n").unwrap();
-    let text = hfo::char::deck::write("hfo_inv_3", &parse_function("Y = !A").unwrap(), corner("slow_1p08V_25C").unwrap(), &netlist, "cell.spice", &[point()]).unwrap();
+    let text = hfo::char::deck::write("hfo_inv_3", &parse_function("Y = !A").unwrap(), corner("slow_1p08V_25C").unwrap(), &netlist, "cell.spice", &ramp(), &[point()]).unwrap();
     assert!(text.starts_with("hfo char: hfo_inv_3 at slow_1p08V_25C\n.lib cornerMOSlv.lib mos_ss\n.temp 25\n"), "{text}");
     assert!(text.contains("\nvdd vdd_cell 0 1.08\n"), "{text}");
 }
@@ -300,9 +308,9 @@ fn the_title_names_cell_and_corner() {
 
 /// The raw line of an inverter at `point`: input crossings where the deck puts them, and delay,
 /// slew and energy of a plain RC sketch, printed to six digits as ngspice prints them.
-fn stand_in_raw(index: usize, point: &Point, vdd: f64) -> String {
-    let (in_rise, in_fall) = input_crossings(point);
-    let (rise, fall, stop) = point.times();
+fn stand_in_raw(index: usize, point: &Point, waveform: &Waveform, vdd: f64) -> String {
+    let (in_rise, in_fall) = input_crossings(point, waveform);
+    let (rise, fall, stop) = point.times(waveform);
     let (slew, load) = (point.slew_ns, point.load_pf);
     let (fall_delay, fall_slew) = (0.012 + 0.2 * slew + 0.8 * load, 0.008 + 0.1 * slew + 1.0 * load);
     let (rise_delay, rise_slew) = (0.015 + 0.25 * slew + 1.0 * load, 0.009 + 0.12 * slew + 1.3 * load);
@@ -327,10 +335,14 @@ fn stand_in_raw(index: usize, point: &Point, vdd: f64) -> String {
 }
 
 fn stand_in_log(cell: &str, corner_name: &str, points: &[Point]) -> String {
+    stand_in_log_of(cell, corner_name, points, &ramp())
+}
+
+fn stand_in_log_of(cell: &str, corner_name: &str, points: &[Point], waveform: &Waveform) -> String {
     let vdd = corner(corner_name).unwrap().vdd;
     let mut text = format!("\nCircuit: hfo char: {cell} at {}\n\nleakage low 1.0E-10 -4.0E-11\nleakage high 1.5E-10 6.0E-11\n", corner_name.to_lowercase());
     for (index, point) in points.iter().enumerate() {
-        text += &stand_in_raw(index, point, vdd);
+        text += &stand_in_raw(index, point, waveform, vdd);
         text += &format!("load {index} {:.5E}\n", point.load_pf * 1e-12);
     }
     text
@@ -351,35 +363,35 @@ fn swap_labels(text: &str, a: usize, b: usize) -> String {
 fn swapped_labels_fail() {
     let (_, _, points) = hfo::char::grid_points(0.9);
     let text = stand_in_log("hfo_inv_3", "typ_1p20V_25C", &points);
-    check_labels(&points, &parse_log(&text, points.len()).unwrap()).unwrap();
+    check_labels(&points, &ramp(), &parse_log(&text, points.len()).unwrap()).unwrap();
 
     // neighbours in load, in slew, and the grid's two ends
     for (a, b) in [(3, 4), (3, 11), (0, 63)] {
         let swapped = swap_labels(&text, a, b);
-        let error = format!("{:#}", check_labels(&points, &parse_log(&swapped, points.len()).unwrap()).unwrap_err());
+        let error = format!("{:#}", check_labels(&points, &ramp(), &parse_log(&swapped, points.len()).unwrap()).unwrap_err());
         assert!(error.contains(&format!("the line of point {a} has")) && error.contains("mislabelled"), "{error}");
     }
 
     // the limit run, whose points share a slew
     let points = hfo::char::limit_points(3);
     let text = stand_in_log("hfo_inv_3", "slow_1p08V_25C", &points);
-    check_labels(&points, &parse_log(&text, points.len()).unwrap()).unwrap();
-    assert!(check_labels(&points, &parse_log(&swap_labels(&text, 14, 15), points.len()).unwrap()).is_err());
+    check_labels(&points, &ramp(), &parse_log(&text, points.len()).unwrap()).unwrap();
+    assert!(check_labels(&points, &ramp(), &parse_log(&swap_labels(&text, 14, 15), points.len()).unwrap()).is_err());
 }
 
 #[test]
 fn an_input_crossing_just_past_the_tolerance_fails() {
     let points = vec![point(), Point { slew_ns: 0.05, ..point() }];
     let log = parse_log(&log(2), 2).unwrap();
-    let (rise, fall) = input_crossings(&points[0]);
+    let (rise, fall) = input_crossings(&points[0], &ramp());
     assert!(close(rise, 0.15e-9) && close(fall, 2.15e-9), "{rise} {fall}");
     let shifted = |rise_by: f64, fall_by: f64| {
         let mut log = log.clone();
         log.points[0].in_rise = rise * (1.0 + rise_by);
         log.points[0].in_fall = fall * (1.0 + fall_by);
-        log.points[1].in_rise = input_crossings(&points[1]).0;
-        log.points[1].in_fall = input_crossings(&points[1]).1;
-        check_labels(&points, &log)
+        log.points[1].in_rise = input_crossings(&points[1], &ramp()).0;
+        log.points[1].in_fall = input_crossings(&points[1], &ramp()).1;
+        check_labels(&points, &ramp(), &log)
     };
     let inside = 0.99 * CROSSING_TOLERANCE;
     let past = 1.01 * CROSSING_TOLERANCE;
@@ -393,14 +405,14 @@ fn an_input_crossing_just_past_the_tolerance_fails() {
         let twins = vec![point(), Point { settle_ns: point().settle_ns + apart_by * 2.15, ..point() }];
         let mut log = log.clone();
         for (raw, point) in log.points.iter_mut().zip(&twins) {
-            (raw.in_rise, raw.in_fall) = input_crossings(point);
+            (raw.in_rise, raw.in_fall) = input_crossings(point, &ramp());
         }
-        check_labels(&twins, &log)
+        check_labels(&twins, &ramp(), &log)
     };
     near(2.1 * CROSSING_TOLERANCE).unwrap();
     let error = format!("{:#}", near(1.9 * CROSSING_TOLERANCE).unwrap_err());
     assert!(error.contains("points 0 and 1 have the same input crossings"), "{error}");
-    assert!(check_labels(&points[..1], &log).is_err());
+    assert!(check_labels(&points[..1], &ramp(), &log).is_err());
 }
 
 #[test]
@@ -408,7 +420,7 @@ fn an_input_charge_of_the_wrong_sign_fails() {
     let inverter = parse_function("Y = !A").unwrap();
     for (first, second) in [(8.0e-15, 7.5e-15), (-8.0e-15, -7.5e-15), (0.0, 7.5e-15), (-8.0e-15, 0.0)] {
         let flipped = Raw { in_first: first, in_second: second, ..raw() };
-        let error = format!("{:#}", figures(&flipped, &point(), &inverter, 1.2, 0.0, 0.0).unwrap_err());
+        let error = format!("{:#}", figures(&flipped, &point(), &ramp(), &inverter, 1.2, 0.0, 0.0).unwrap_err());
         assert!(error.contains("the input source's charge is"), "{error}");
     }
 }
@@ -464,7 +476,7 @@ fn raw_value(text: &str, index: usize, position: usize) -> f64 {
 }
 
 fn reduce_error(build: &Path, corner_name: &str, log: &Path) -> String {
-    let error = format!("{:#}", hfo::char::reduce_grid(build, &real_plan(), "hfo_inv_3", corner_name).unwrap_err());
+    let error = format!("{:#}", hfo::char::reduce_grid(build, &real_plan(), "hfo_inv_3", corner_name, Path::new(RAMP)).unwrap_err());
     assert!(error.contains(&log.display().to_string()), "{error}");
     error
 }
@@ -473,7 +485,7 @@ fn reduce_error(build: &Path, corner_name: &str, log: &Path) -> String {
 fn a_stand_in_run_reduces() {
     for corner_name in [TYPICAL, SLOW] {
         let (build, _) = grid_build(corner_name);
-        let tables = hfo::char::reduce_grid(build.path(), &real_plan(), "hfo_inv_3", corner_name).unwrap();
+        let tables = hfo::char::reduce_grid(build.path(), &real_plan(), "hfo_inv_3", corner_name, Path::new(RAMP)).unwrap();
         assert!((tables.cell_fall_ns[3][3] - (0.012 + 0.2 * 0.174 + 0.8 * 0.117)).abs() < 1e-6, "{:?}", tables.cell_fall_ns[3]);
         assert!((tables.fall_energy_pj[3][3] - (0.011 + 0.001 * 0.174)).abs() < 1e-5, "{:?}", tables.fall_energy_pj[3]);
         assert!((tables.input_capacitance_pf.rise - 0.009).abs() < 1e-8);
@@ -538,7 +550,7 @@ fn a_negative_or_falling_delay_fails() {
     let in_rise = raw_value(&text, 24, 0);
     let (build, log) = grid_build(TYPICAL);
     edit_log(&log, |text| set_raw(text, 24, 2, in_rise + (earliest + 0.0005) * 1e-9));
-    hfo::char::reduce_grid(build.path(), &real_plan(), "hfo_inv_3", TYPICAL).unwrap();
+    hfo::char::reduce_grid(build.path(), &real_plan(), "hfo_inv_3", TYPICAL, Path::new(RAMP)).unwrap();
     let (build, log) = grid_build(TYPICAL);
     edit_log(&log, |text| set_raw(text, 24, 2, in_rise + (earliest - 0.0005) * 1e-9));
     let error = reduce_error(build.path(), TYPICAL, &log);
@@ -593,22 +605,22 @@ fn limit_build(cell_in_title: &str) -> (tempfile::TempDir, PathBuf) {
 fn the_limit_run_reads_only_its_own_cells_log() {
     let template = hfo::template::Template::load(Path::new("tech/sg13g2_template.toml")).unwrap();
     let (build, _) = limit_build("hfo_inv_3");
-    assert_eq!(hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3").unwrap(), 0.9);
+    assert_eq!(hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3", Path::new(RAMP)).unwrap(), 0.9);
 
     // hfo_invhs_4's limit points have the same settling times per unit of drive, so only the title tells
     let (build, log) = limit_build("hfo_invhs_4");
-    let error = format!("{:#}", hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3").unwrap_err());
+    let error = format!("{:#}", hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3", Path::new(RAMP)).unwrap_err());
     assert!(error.contains(&log.display().to_string()) && error.contains("so it is not the run of hfo_inv_3 at slow_1p08V_25C"), "{error}");
 
     let (build, log) = limit_build("hfo_inv_3");
     edit_log(&log, |text| swap_labels(&text, 5, 6));
-    let error = format!("{:#}", hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3").unwrap_err());
+    let error = format!("{:#}", hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3", Path::new(RAMP)).unwrap_err());
     assert!(error.contains(&log.display().to_string()) && error.contains("mislabelled"), "{error}");
 }
 
 fn limit_error(build: &Path) -> String {
     let template = hfo::template::Template::load(Path::new("tech/sg13g2_template.toml")).unwrap();
-    format!("{:#}", hfo::char::limit(build, &template, &real_plan(), "hfo_inv_3").unwrap_err())
+    format!("{:#}", hfo::char::limit(build, &template, &real_plan(), "hfo_inv_3", Path::new(RAMP)).unwrap_err())
 }
 
 fn write_points(path: &Path, points: &[Point]) {
@@ -848,7 +860,7 @@ fn the_limit_run_refuses_a_broken_drive_rule() {
     let (build, _) = limit_build("hfo_inv_3");
     let mut template = hfo::template::Template::load(Path::new("tech/sg13g2_template.toml")).unwrap();
     template.kit_drives.iter_mut().find(|drive| drive.name == "sg13g2_inv_4").unwrap().max_capacitance_pf = f64::NAN;
-    let error = format!("{:#}", hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3").unwrap_err());
+    let error = format!("{:#}", hfo::char::limit(build.path(), &template, &real_plan(), "hfo_inv_3", Path::new(RAMP)).unwrap_err());
     assert!(error.contains("tech/sg13g2_template.toml: sg13g2_inv_4, the neighbour of hfo_inv_3, has drive 4 and max_capacitance NaN pF"), "{error}");
     assert!(!hfo::paths::limit_folder(build.path(), "hfo_inv_3").join("limit.json").exists());
 }
@@ -864,4 +876,138 @@ fn the_limit_command_refuses_a_template_of_no_known_kit() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains(&template.display().to_string()) && stderr.contains("unknown kit nokit"), "{stderr}");
     assert!(!hfo::paths::limit_folder(build.path(), "hfo_inv_3").join("limit.json").exists());
+}
+
+// The input follows the driver waveform
+
+use hfo::char::waveform::TABLE;
+
+fn committed_waveform() -> Waveform {
+    Waveform::load(Path::new(TABLE)).unwrap()
+}
+
+/// The input source's levels of the deck's last point, as (ns, V).
+fn input_levels_of(deck: &str) -> Vec<(f64, f64)> {
+    let line = deck.lines().filter(|line| line.starts_with("alter @vin[pwl] = [")).last().unwrap();
+    let inside = line.trim_start_matches("alter @vin[pwl] = [").trim_end_matches(']');
+    let values: Vec<f64> = inside.split_whitespace().map(|word| word.parse().unwrap()).collect();
+    assert_eq!(values.len() % 2, 0, "{line}");
+    values.chunks(2).map(|pair| (pair[0] * 1e9, pair[1])).collect()
+}
+
+/// Where the levels first pass `level` after `from` ns, going up or down, in ns.
+fn passes(levels: &[(f64, f64)], level: f64, rising: bool, from: f64) -> f64 {
+    for pair in levels.windows(2) {
+        let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+        let through = if rising { v0 < level && v1 >= level } else { v0 > level && v1 <= level };
+        if t0 >= from && through {
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0);
+        }
+    }
+    panic!("the input never passes {level} V after {from} ns");
+}
+
+/// The from and to times of a charge integral of the deck, in ns.
+fn window_of(deck: &str, name: &str) -> (f64, f64) {
+    let line = deck.lines().filter(|line| line.starts_with(&format!("meas tran {name} integ "))).last().unwrap();
+    let time = |key: &str| -> f64 { line.split_whitespace().find_map(|word| word.strip_prefix(key)).unwrap().parse::<f64>().unwrap() * 1e9 };
+    (time("from="), time("to="))
+}
+
+fn slow_deck(waveform: &Waveform, point: &Point) -> String {
+    let folder = tempfile::tempdir().unwrap();
+    let netlist = folder.path().join("hfo_inv_3.spice");
+    std::fs::write(&netlist, ".subckt hfo_inv_3 Y A VDD VSS\n.ends\n").unwrap();
+    hfo::char::deck::write("hfo_inv_3", &parse_function("Y = !A").unwrap(), corner(SLOW).unwrap(), &netlist, "cell.spice", waveform, std::slice::from_ref(point)).unwrap()
+}
+
+#[test]
+fn the_deck_drives_the_input_with_the_driver_waveform() {
+    let waveform = committed_waveform();
+    let vdd = corner(SLOW).unwrap().vdd;
+    let near = |a: f64, b: f64| (a - b).abs() <= 1e-5 * b.abs().max(1.0);
+    for slew in [hfo::char::SLEW_INDEX_NS[0], 0.174, MAX_TRANSITION_NS] {
+        let point = Point { slew_ns: slew, load_pf: 0.05, settle_ns: 1.9, step_ns: 0.001 };
+        let deck = slow_deck(&waveform, &point);
+        let levels = input_levels_of(&deck);
+        let (rise, fall, stop) = point.times(&waveform);
+        let (half_rise, half_fall) = input_crossings(&point, &waveform);
+
+        // the rise: 20 to 80 % in one slew, each crossing where the rise table puts it
+        let rising = [0.2, 0.5, 0.8].map(|share| passes(&levels, share * vdd, true, 0.0));
+        assert!(near(rising[2] - rising[0], slew), "slew {slew}: {rising:?}");
+        assert!(near(rising[0], rise + waveform.rise.time_to(0.2, slew)), "slew {slew}: {rising:?}");
+        assert!(near(rising[1], half_rise * 1e9) && near(rising[1], rise + waveform.rise.time_to(0.5, slew)), "slew {slew}: {rising:?}");
+
+        // the fall mirrors the fall table: it passes 80 % of vdd at the table's 20 % share
+        let falling = [0.2, 0.5, 0.8].map(|share| passes(&levels, (1.0 - share) * vdd, false, fall));
+        assert!(near(falling[2] - falling[0], slew), "slew {slew}: {falling:?}");
+        assert!(near(falling[0], fall + waveform.fall.time_to(0.2, slew)), "slew {slew}: {falling:?}");
+        assert!(near(falling[1], half_fall * 1e9) && near(falling[1], fall + waveform.fall.time_to(0.5, slew)), "slew {slew}: {falling:?}");
+
+        // the two tables differ, so a swapped edge would show
+        let (rise_half, fall_half) = (waveform.rise.time_to(0.5, slew), waveform.fall.time_to(0.5, slew));
+        assert!((rise_half - fall_half).abs() > 0.1 * slew, "slew {slew}");
+
+        // each edge lies whole in its window, which starts where the input leaves its rail
+        assert_eq!(levels[0], (0.0, 0.0));
+        assert!(near(levels[1].0, rise) && levels[1].1 == 0.0, "{:?}", levels[1]);
+        let rise_end = levels.iter().position(|level| level.1 == vdd).unwrap();
+        assert!(near(levels[rise_end].0, rise + waveform.rise.length(slew)) && levels[rise_end].0 < fall);
+        assert!(near(levels[rise_end + 1].0, fall) && levels[rise_end + 1].1 == vdd);
+        let last = levels.last().unwrap();
+        assert!(near(last.0, fall + waveform.fall.length(slew)) && last.1 == 0.0 && last.0 < stop, "{last:?}");
+        assert_eq!(levels.len(), 1 + waveform.rise.points.len() + waveform.fall.points.len());
+        for (name, (from, to)) in [("vdd_first", (rise, fall)), ("in_first", (rise, fall)), ("vdd_second", (fall, stop)), ("in_second", (fall, stop))] {
+            let window = window_of(&deck, name);
+            assert!(near(window.0, from) && near(window.1, to), "{name}: {window:?} against {from} to {to}");
+        }
+        assert!(levels.windows(2).all(|pair| pair[1].0 > pair[0].0));
+    }
+}
+
+#[test]
+fn the_labels_are_checked_at_the_waveforms_crossings() {
+    let (_, _, points) = hfo::char::grid_points(0.9);
+    let waveform = committed_waveform();
+    let text = stand_in_log_of("hfo_inv_3", TYPICAL, &points, &waveform);
+    let log = parse_log(&text, points.len()).unwrap();
+    check_labels(&points, &waveform, &log).unwrap();
+
+    // the same run read as if a straight ramp had driven it
+    let error = format!("{:#}", check_labels(&points, &ramp(), &log).unwrap_err());
+    assert!(error.contains("the line of point 0 has the input half-way at") && error.contains("mislabelled"), "{error}");
+}
+
+/// A copy of the committed table with one change, in `folder`.
+fn waveform_with(folder: &Path, name: &str, old: &str, new: &str) -> PathBuf {
+    let text = std::fs::read_to_string(TABLE).unwrap();
+    assert!(text.contains(old), "{old}");
+    let path = folder.join(name);
+    std::fs::write(&path, text.replacen(old, new, 1)).unwrap();
+    path
+}
+
+#[test]
+fn a_missing_garbled_or_falling_table_fails_the_deck_writer() {
+    let (build, _) = grid_build(TYPICAL);
+    let folder = tempfile::tempdir().unwrap();
+    let cases = [
+        (folder.path().join("nokit_waveform.toml"), "cannot read the driver waveform"),
+        (waveform_with(folder.path(), "garbled.toml", "[fall]", "[falling]"), "is not a driver waveform"),
+        (waveform_with(folder.path(), "earlier.toml", "  [0.4160, 0.5],", "  [0.3000, 0.5],"), "does not rise in time and share"),
+        (waveform_with(folder.path(), "lower.toml", "  [0.4461, 0.5],", "  [0.4461, 0.44],"), "does not rise in time and share"),
+    ];
+    for (path, words) in cases {
+        let file = path.display().to_string();
+        for error in [
+            hfo::char::grid_deck(build.path(), &real_plan(), "hfo_inv_3", TYPICAL, &path).unwrap_err(),
+            hfo::char::limit_deck(build.path(), &real_plan(), "hfo_inv_3", &path).unwrap_err(),
+            hfo::char::reduce_grid(build.path(), &real_plan(), "hfo_inv_3", TYPICAL, &path).unwrap_err(),
+        ] {
+            let error = format!("{error:#}");
+            assert!(error.contains(&file) && error.contains(words), "{error}");
+        }
+        assert!(!hfo::paths::char_folder(build.path(), TYPICAL, "hfo_inv_3").join("char.sp").exists());
+    }
 }

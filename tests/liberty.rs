@@ -83,6 +83,29 @@ fn both_corners_are_written_and_rebuild_byte_identical() {
     }
 }
 
+/// With no normalized_driver_waveform in the library, its header names the edges that drove the inputs.
+#[test]
+fn the_header_names_the_driver_waveform() {
+    let waveform = hfo::char::waveform::Waveform::load(Path::new(hfo::char::waveform::TABLE)).unwrap();
+    let stated = format!(
+        "/* input edges: the output edges of an extracted {} at {} driving {} ({}), its rise on rising inputs and its fall on falling inputs, each scaled to the slew index */\n",
+        waveform.driver,
+        waveform.corner,
+        waveform.load,
+        hfo::char::waveform::TABLE
+    );
+    assert!(stated.contains("sg13g2_inv_1 at typ_1p20V_25C driving the input of one sg13g2_inv_1 and 37 fF (char/driver_waveform.toml)"), "{stated}");
+    let build = fixture_build();
+    for corner_name in [TYPICAL, SLOW] {
+        let text = std::fs::read_to_string(write(build.path(), corner_name).unwrap()).unwrap();
+        let header = &text[..text.find("library (").unwrap()];
+        assert!(header.contains(&stated), "{header}");
+        let committed = std::fs::read_to_string(format!("lib/hfo_stdcell_{corner_name}.lib")).unwrap();
+        assert!(committed[..committed.find("library (").unwrap()].contains(&stated), "lib/hfo_stdcell_{corner_name}.lib");
+        assert!(!text.contains("normalized_driver_waveform"));
+    }
+}
+
 fn number(value: &Value) -> f64 {
     match value {
         Value::Float(number) => *number,
@@ -523,7 +546,7 @@ fn the_writer_holds_every_cell_to_its_bound_and_its_neighbours() {
         let path = tables_at(build.path(), cell, value);
         fails_naming(build.path(), TYPICAL, &path, words);
     }
-    // today's figures: each cell at its bound, and hfo_invhs_4 below its neighbour
+    // each cell at its bound, and hfo_invhs_4 below its neighbour
     for (cell, value) in [("hfo_inv_3", 0.9), ("hfo_buf_6", 1.8), ("hfo_clkbuf_6", 1.8), ("hfo_invhs_4", 0.4258)] {
         let build = fixture_build();
         tables_at(build.path(), cell, value);

@@ -136,3 +136,61 @@ fn each_edge_of_the_file_is_checked() {
     let message = refused(&format!("{}{}", &text[..fall], in_fall));
     assert!(message.contains("[fall]") && message.contains("0.990000 apart"), "{message}");
 }
+
+#[test]
+fn the_committed_table_rises_from_zero_to_one() {
+    let waveform = Waveform::load(Path::new(TABLE)).unwrap();
+    for rising in [true, false] {
+        let points = &waveform.edge(rising).points;
+        assert_eq!((points[0][1], points[points.len() - 1][1]), (0.0, 1.0));
+        assert!(points.windows(2).all(|pair| pair[1][0] > pair[0][0] && pair[1][1] > pair[0][1]), "{points:?}");
+        assert!(points[0][0] < 0.0 && points[points.len() - 1][0] > 1.0);
+    }
+}
+
+#[test]
+fn times_from_the_edges_start_scale_with_the_slew() {
+    // 20 % at 0.8 ns, half-way at 1.8 ns, 80 % at 2.8 ns and the end at 5.8 ns after the start
+    let edge = edge(&[[-0.4, 0.0], [0.0, 0.2], [0.5, 0.5], [1.0, 0.8], [2.5, 1.0]]);
+    for (share, time) in [(0.0, 0.0), (0.2, 0.8), (0.5, 1.8), (0.8, 2.8), (0.9, 4.3), (1.0, 5.8)] {
+        assert!((edge.time_to(share, 2.0) - time).abs() < 1e-12, "{share}: {}", edge.time_to(share, 2.0));
+    }
+    assert!((edge.length(2.0) - 5.8).abs() < 1e-12);
+    assert_eq!(edge.scaled(2.0).unwrap().last().unwrap().0, edge.length(2.0));
+}
+
+/// The `[models] waveform` of a signoff configuration.
+fn signoff_waveform(text: &str) -> Result<Vec<[f64; 2]>, String> {
+    let table: toml::Table = toml::from_str(text).map_err(|error| error.to_string())?;
+    let points = table.get("models").and_then(|models| models.get("waveform")).ok_or("no [models] waveform")?;
+    let pairs = points.as_array().ok_or("the waveform is not a list")?;
+    pairs
+        .iter()
+        .map(|pair| match pair.as_array().map(|pair| pair.iter().map(toml::Value::as_float).collect::<Vec<_>>()).as_deref() {
+            Some([Some(time), Some(share)]) => Ok([*time, *share]),
+            _ => Err(format!("{pair} is not a pair of time and share")),
+        })
+        .collect()
+}
+
+const SIGNOFF: &str = "signoff/hfo.toml";
+
+#[test]
+fn signoff_re_simulates_with_the_rise_table() {
+    let waveform = Waveform::load(Path::new(TABLE)).unwrap();
+    let text = std::fs::read_to_string(SIGNOFF).unwrap();
+    assert_eq!(signoff_waveform(&text).unwrap(), waveform.rise.points, "{SIGNOFF} [models] waveform is not the rise table of {TABLE}");
+}
+
+#[test]
+fn a_missing_or_garbled_signoff_waveform_is_refused() {
+    let text = std::fs::read_to_string(SIGNOFF).unwrap();
+    let start = text.find("[models]").unwrap();
+    let end = start + text[start..].find("\n\n").unwrap();
+    let points = signoff_waveform(&text).unwrap();
+    assert!(signoff_waveform(&format!("{}{}", &text[..start], &text[end..])).unwrap_err().contains("no [models] waveform"));
+    assert!(signoff_waveform(&text.replacen("[0.0000, 0.2]", "[0.0000, \"0.2\"]", 1)).unwrap_err().contains("not a pair"));
+    assert!(signoff_waveform(&text.replacen("[0.0000, 0.2]", "[0.0000, 0.2, 0.3]", 1)).unwrap_err().contains("not a pair"));
+    assert!(signoff_waveform(&text.replacen("[0.0000, 0.2]", "[0.0000 0.2]", 1)).is_err());
+    assert_ne!(signoff_waveform(&text.replacen("[1.0000, 0.8]", "[1.0001, 0.8]", 1)).unwrap(), points);
+}

@@ -2,35 +2,44 @@
 //!
 //! One ngspice process runs every point of a cell and corner.
 
+use super::waveform::{Edge, Waveform};
 use super::{Corner, Function};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
 
 /// One transient: the input rises, the output settles, the input falls, the output settles.
+/// Each input edge is the driver waveform's edge at the point's slew.
 #[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Point {
     pub slew_ns: f64,
     pub load_pf: f64,
-    /// time the output is given to settle after each input ramp, ns
+    /// time the output is given to settle after the last point of each input edge, ns
     pub settle_ns: f64,
     /// largest time step, ns
     pub step_ns: f64,
 }
 
 impl Point {
-    /// The straight ramp whose 20 to 80 % time is the slew runs from rail to rail in slew / 0.6.
-    pub fn ramp_ns(&self) -> f64 {
-        self.slew_ns / 0.6
-    }
-
     /// Input rise starts, input fall starts, end of the run, in ns.
-    pub fn times(&self) -> (f64, f64, f64) {
+    pub fn times(&self, waveform: &Waveform) -> (f64, f64, f64) {
         let rise = 0.1;
-        let fall = rise + self.ramp_ns() + self.settle_ns;
-        (rise, fall, fall + self.ramp_ns() + self.settle_ns)
+        let fall = rise + waveform.rise.length(self.slew_ns) + self.settle_ns;
+        (rise, fall, fall + waveform.fall.length(self.slew_ns) + self.settle_ns)
     }
+}
+
+/// The input source's PWL values: low until `rise`, the rising edge, high until `fall`, the
+/// falling edge, each edge scaled to `slew_ns`; times in ns, levels in V.
+pub fn input_levels(waveform: &Waveform, slew_ns: f64, rise: f64, fall: f64, vdd: f64) -> Result<Vec<(f64, f64)>> {
+    let edge = |edge: &Edge, start: f64, level: &dyn Fn(f64) -> f64| -> Result<Vec<(f64, f64)>> {
+        Ok(edge.scaled(slew_ns)?.into_iter().map(|(time, share)| (start + time, level(share))).collect())
+    };
+    let mut levels = vec![(0.0, 0.0)];
+    levels.extend(edge(&waveform.rise, rise, &|share| share * vdd)?);
+    levels.extend(edge(&waveform.fall, fall, &|share| (1.0 - share) * vdd)?);
+    Ok(levels)
 }
 
 /// The ports of the extracted subcircuit in its own order.
@@ -54,7 +63,7 @@ fn number(value: f64) -> String {
 /// the two leakage states.
 /// The netlist is read for its ports from `netlist` and included as `include`, a path relative
 /// to the run folder, so a copy of the project and its build runs its own netlist.
-pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, include: &str, points: &[Point]) -> Result<String> {
+pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, include: &str, waveform: &Waveform, points: &[Point]) -> Result<String> {
     let text = std::fs::read_to_string(netlist).with_context(|| format!("cannot read the extracted netlist {}", netlist.display()))?;
     let ports = subcircuit_ports(&text, cell).with_context(|| format!("{}", netlist.display()))?;
     let node = |port: &str| -> Result<&'static str> {
@@ -105,18 +114,12 @@ pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, i
     let half = vdd * 0.5;
     let (low, high) = (vdd * 0.2, vdd * 0.8);
     for (index, point) in points.iter().enumerate() {
-        let ramp = point.ramp_ns();
-        let (rise, fall, stop) = point.times();
+        let (rise, fall, stop) = point.times(waveform);
+        let levels = input_levels(waveform, point.slew_ns, rise, fall, vdd).with_context(|| format!("point {index}"))?;
+        let pwl: Vec<String> = levels.iter().map(|(time, level)| format!("{} {}", number(time * 1e-9), number(*level))).collect();
         writeln!(deck, "\n* point {index}: slew {} ns, load {} pF", point.slew_ns, point.load_pf)?;
         writeln!(deck, "alter cload = {}", number(point.load_pf * 1e-12))?;
-        writeln!(
-            deck,
-            "alter @vin[pwl] = [ 0 0 {} 0 {} {vdd} {} {vdd} {} 0 ]",
-            number(rise * 1e-9),
-            number((rise + ramp) * 1e-9),
-            number(fall * 1e-9),
-            number((fall + ramp) * 1e-9)
-        )?;
+        writeln!(deck, "alter @vin[pwl] = [ {} ]", pwl.join(" "))?;
         writeln!(deck, "tran {} {} 0 {}", number(point.step_ns * 0.5e-9), number(stop * 1e-9), number(point.step_ns * 1e-9))?;
         writeln!(deck, "meas tran in_rise when v(in)={half} rise=1")?;
         writeln!(deck, "meas tran in_fall when v(in)={half} fall=1")?;

@@ -153,12 +153,13 @@ pub fn parse_function(text: &str) -> Result<Function> {
     Ok(Function { output: output.to_string(), input: input.to_string(), inverting })
 }
 
-/// Settling time after each input ramp: 1 ns, the ramp again, and 12 ns at max_capacitance,
-/// where the slower edge's 20 to 80 % time at the slow corner is max_transition (about 3.3
-/// times that takes the output within 1 % of the rail). The largest time step is a hundredth
-/// of the slower of the input ramp and that output edge, kept between 1 and 5 ps. Against a
-/// run at 0.5 ps (hfo_inv_3, typ_1p20V_25C, all 64 points) a hundredth of the ramp moved no
-/// crossing by more than 0.2 ps.
+/// Settling time after each input edge: 1 ns, a straight ramp of the slew (slew / 0.6), and
+/// 12 ns at max_capacitance, where the slower edge's 20 to 80 % time at the slow corner is
+/// max_transition (about 3.3 times that takes the output within 1 % of the rail). It counts
+/// from the edge's last point, 2.2 slews or more after its 80 % crossing. The largest time step
+/// is a hundredth of the slower of that ramp and that output edge, kept between 1 and 5 ps.
+/// Against a run at 0.5 ps (hfo_inv_3, typ_1p20V_25C, all 64 points, driven by a straight
+/// ramp) a hundredth of the ramp moved no crossing by more than 0.2 ps.
 pub fn grid_points(max_capacitance_pf: f64) -> (Vec<f64>, Vec<f64>, Vec<deck::Point>) {
     let loads = load_index(max_capacitance_pf);
     let mut points = Vec::new();
@@ -210,23 +211,25 @@ pub fn bounded_max_capacitance(slew_max_capacitance_pf: f64, drive_max_capacitan
     Ok(slew_max_capacitance_pf.min(drive_max_capacitance_pf))
 }
 
-fn write_deck(folder: &Path, cell: &str, function: &Function, corner: &Corner, netlist: &Path, points: &[deck::Point]) -> Result<()> {
-    let text = deck::write(cell, function, corner, netlist, &paths::deck_include(cell), points)?;
+fn write_deck(folder: &Path, cell: &str, function: &Function, corner: &Corner, netlist: &Path, waveform: &Path, points: &[deck::Point]) -> Result<()> {
+    let waveform = waveform::Waveform::load(waveform)?;
+    let text = deck::write(cell, function, corner, netlist, &paths::deck_include(cell), &waveform, points)?;
     // an unchanged deck keeps its date, so make reruns no ngspice after a rebuild of hfo
     crate::writer::write_text(&folder.join("points.json"), &(serde_json::to_string_pretty(points)? + "\n"))?;
     crate::writer::write_text(&folder.join("char.sp"), &text)?;
     Ok(())
 }
 
-pub fn limit_deck(build: &Path, plan: &crate::plan::Plan, cell: &str) -> Result<()> {
+/// The limit run's deck, whose input follows the driver waveform in `waveform`.
+pub fn limit_deck(build: &Path, plan: &crate::plan::Plan, cell: &str, waveform: &Path) -> Result<()> {
     let (function, drive) = planned(plan, cell)?;
     let netlist = paths::extracted(build, cell);
-    write_deck(&paths::limit_folder(build, cell), cell, &function, corner(LIMIT_CORNER)?, &netlist, &limit_points(drive))
+    write_deck(&paths::limit_folder(build, cell), cell, &function, corner(LIMIT_CORNER)?, &netlist, waveform, &limit_points(drive))
 }
 
 /// The limit run of a cell from its log, whose title must name the cell and whose load lines
-/// must be the loads of the cell's drive.
-pub fn limit(build: &Path, template: &crate::template::Template, plan: &crate::plan::Plan, cell: &str) -> Result<f64> {
+/// must be the loads of the cell's drive. `waveform` is the driver waveform of its deck.
+pub fn limit(build: &Path, template: &crate::template::Template, plan: &crate::plan::Plan, cell: &str, waveform: &Path) -> Result<f64> {
     let (function, drive) = planned(plan, cell)?;
     let drive_max_capacitance = round_to(planned_cell(plan, cell)?.drive_max_capacitance(template)?, 6);
     let folder = paths::limit_folder(build, cell);
@@ -236,14 +239,15 @@ pub fn limit(build: &Path, template: &crate::template::Template, plan: &crate::p
     if points != limit_points(drive) {
         bail!("{}: the points are not the limit run of {cell} at drive {drive}; write the deck again", points_path.display());
     }
+    let waveform = waveform::Waveform::load(waveform)?;
     let log_path = folder.join("run.log");
-    let log = read_log(&log_path, cell, LIMIT_CORNER, &points)?;
+    let log = read_log(&log_path, cell, LIMIT_CORNER, &points, &waveform)?;
 
     // Each edge is checked on its own, because the slower edge can hide a faster one that falls
     // with load.
     let mut figures = Vec::new();
     for (point, raw) in points.iter().zip(&log.points) {
-        let point_figures = reduce::figures(raw, point, &function, limit_corner.vdd, log.leakage_low, log.leakage_high)
+        let point_figures = reduce::figures(raw, point, &waveform, &function, limit_corner.vdd, log.leakage_low, log.leakage_high)
             .with_context(|| format!("{}: {cell} limit run, load {} pF", log_path.display(), point.load_pf))?;
         figures.push(point_figures);
     }
@@ -277,13 +281,13 @@ pub fn limit(build: &Path, template: &crate::template::Template, plan: &crate::p
 
 /// The log of a run, which must name the cell and corner in its title, simulate each point at
 /// its own load and hold every point under its own label.
-pub fn read_log(path: &Path, cell: &str, corner: &str, points: &[deck::Point]) -> Result<reduce::RunLog> {
+pub fn read_log(path: &Path, cell: &str, corner: &str, points: &[deck::Point], waveform: &waveform::Waveform) -> Result<reduce::RunLog> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
     let read = || -> Result<reduce::RunLog> {
         reduce::check_title(&text, cell, corner)?;
         let log = reduce::parse_log(&text, points.len())?;
         reduce::check_loads(points, &log)?;
-        reduce::check_labels(points, &log)?;
+        reduce::check_labels(points, waveform, &log)?;
         Ok(log)
     };
     read().with_context(|| format!("{}", path.display()))
@@ -305,14 +309,16 @@ fn max_capacitance_of(build: &Path, cell: &str) -> Result<f64> {
     Ok(limit.max_capacitance_pf)
 }
 
-pub fn grid_deck(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_name: &str) -> Result<()> {
+/// The grid run's deck at a corner, whose input follows the driver waveform in `waveform`.
+pub fn grid_deck(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_name: &str, waveform: &Path) -> Result<()> {
     let (function, _) = planned(plan, cell)?;
     let (_, _, points) = grid_points(max_capacitance_of(build, cell)?);
     let netlist = paths::extracted(build, cell);
-    write_deck(&paths::char_folder(build, corner_name, cell), cell, &function, corner(corner_name)?, &netlist, &points)
+    write_deck(&paths::char_folder(build, corner_name, cell), cell, &function, corner(corner_name)?, &netlist, waveform, &points)
 }
 
-pub fn reduce_grid(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_name: &str) -> Result<reduce::Tables> {
+/// The tables of a grid run, whose deck followed the driver waveform in `waveform`.
+pub fn reduce_grid(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_name: &str, waveform: &Path) -> Result<reduce::Tables> {
     let (function, _) = planned(plan, cell)?;
     let corner = corner(corner_name)?;
     let max_capacitance = max_capacitance_of(build, cell)?;
@@ -322,9 +328,10 @@ pub fn reduce_grid(build: &Path, plan: &crate::plan::Plan, cell: &str, corner_na
     if points != expected {
         bail!("{}: the deck's points are not the grid of max_capacitance {max_capacitance} pF; write the deck again", folder.display());
     }
+    let waveform = waveform::Waveform::load(waveform)?;
     let log_path = folder.join("run.log");
-    let log = read_log(&log_path, cell, corner_name, &points)?;
-    let tables = reduce::tables(cell, &function, corner, max_capacitance, &slews, &loads, &points, &log).with_context(|| format!("{}", log_path.display()))?;
+    let log = read_log(&log_path, cell, corner_name, &points, &waveform)?;
+    let tables = reduce::tables(cell, &function, corner, max_capacitance, &slews, &loads, &points, &waveform, &log).with_context(|| format!("{}", log_path.display()))?;
     tables.check(&log_path, cell, corner, &function)?;
     crate::writer::write_text(&folder.join("tables.json"), &(serde_json::to_string_pretty(&tables)? + "\n"))?;
     Ok(tables)

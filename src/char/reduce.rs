@@ -4,6 +4,7 @@
 //! capacitance.
 
 use super::deck::Point;
+use super::waveform::Waveform;
 use super::{Corner, Function};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -134,10 +135,10 @@ pub const CROSSING_TOLERANCE: f64 = 1e-5;
 
 /// Where the input of a point crosses half-way on its rise and on its fall, in s. The rise
 /// depends on the slew and the fall on the settling time too, so each point of a run has its own.
-pub fn input_crossings(point: &Point) -> (f64, f64) {
-    let (rise, fall, _) = point.times();
-    let half = point.ramp_ns() / 2.0;
-    ((rise + half) * 1e-9, (fall + half) * 1e-9)
+pub fn input_crossings(point: &Point, waveform: &Waveform) -> (f64, f64) {
+    let (rise, fall, _) = point.times(waveform);
+    let slew = point.slew_ns;
+    ((rise + waveform.rise.time_to(0.5, slew)) * 1e-9, (fall + waveform.fall.time_to(0.5, slew)) * 1e-9)
 }
 
 fn off(measured: f64, expected: f64) -> bool {
@@ -168,11 +169,11 @@ fn apart(a: f64, b: f64) -> bool {
 
 /// The deck labels each raw line with its point's index only, so a line under the wrong label
 /// shows by its input crossings, which must be those of the labelled point.
-pub fn check_labels(points: &[Point], log: &RunLog) -> Result<()> {
+pub fn check_labels(points: &[Point], waveform: &Waveform, log: &RunLog) -> Result<()> {
     if points.len() != log.points.len() {
         bail!("the log holds {} points, the deck {}", log.points.len(), points.len());
     }
-    let crossings: Vec<(f64, f64)> = points.iter().map(input_crossings).collect();
+    let crossings: Vec<(f64, f64)> = points.iter().map(|point| input_crossings(point, waveform)).collect();
     for (i, a) in crossings.iter().enumerate() {
         if let Some(j) = crossings.iter().skip(i + 1).position(|b| !apart(a.0, b.0) && !apart(a.1, b.1)) {
             bail!("points {i} and {} have the same input crossings, so their lines could be swapped unseen", i + 1 + j);
@@ -216,8 +217,8 @@ fn edge(input: f64, mid: f64, low: f64, high: f64, rising: bool, what: &str) -> 
     Ok((mid - input, slew))
 }
 
-pub fn figures(raw: &Raw, point: &Point, function: &Function, vdd: f64, leakage_low: f64, leakage_high: f64) -> Result<Figures> {
-    let (rise, fall, stop) = point.times();
+pub fn figures(raw: &Raw, point: &Point, waveform: &Waveform, function: &Function, vdd: f64, leakage_low: f64, leakage_high: f64) -> Result<Figures> {
+    let (rise, fall, stop) = point.times(waveform);
     let (rise, fall, stop) = (rise * 1e-9, fall * 1e-9, stop * 1e-9);
     let load = point.load_pf * 1e-12;
 
@@ -330,7 +331,8 @@ pub fn check_index(name: &str, index: &[f64]) -> Result<()> {
 
 /// The shape of a table and the rules of its kind. A delay may be negative, since a skewed
 /// cell's output can cross half-way before a slow input does (hfo_invhs_4 gives -0.19 ns at the
-/// largest slew), but not by half the input ramp or more, before the input begins to move.
+/// largest slew), but not by half a straight ramp of the slew (0.83 slews) or more, about where
+/// the driver waveform's edges begin.
 /// Delays and transitions must not fall as the load rises at one slew. No tolerance is needed
 /// because the smallest rise from one load to the next in the real tables is 6.6 %, and the
 /// simulator's noise is a few 1e-5 of an entry (hfo_inv_3's rise transition at 0.1944 pF reads
@@ -351,7 +353,7 @@ pub fn check_table(name: &str, kind: TableKind, slews: &[f64], loads: &[f64], ta
             TableKind::Delay => {
                 let earliest = -slew / 0.6 / 2.0;
                 if let Some(bad) = values.iter().find(|value| **value <= earliest) {
-                    bail!("row {row} of {name} holds {bad}, but at slew {slew} ns a delay must be above {earliest:.6} ns, where the input ramp starts");
+                    bail!("row {row} of {name} holds {bad}, but at slew {slew} ns a delay must be above {earliest:.6} ns, about where the input edge starts");
                 }
             }
             TableKind::Transition => {
@@ -503,6 +505,7 @@ pub fn tables(
     slews: &[f64],
     loads: &[f64],
     points: &[Point],
+    waveform: &Waveform,
     log: &RunLog,
 ) -> Result<Tables> {
     if points.len() != slews.len() * loads.len() || log.points.len() != points.len() {
@@ -517,7 +520,7 @@ pub fn tables(
             if point.slew_ns != slew || point.load_pf != load {
                 bail!("{cell}: point {index} is at {} ns and {} pF, not on the grid at {slew} ns and {load} pF", point.slew_ns, point.load_pf);
             }
-            let figures = figures(&log.points[index], point, function, corner.vdd, log.leakage_low, log.leakage_high)
+            let figures = figures(&log.points[index], point, waveform, function, corner.vdd, log.leakage_low, log.leakage_high)
                 .with_context(|| format!("{cell} at {}, slew {slew} ns, load {load} pF", corner.name))?;
             row.push(figures);
         }

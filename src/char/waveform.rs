@@ -108,6 +108,17 @@ impl Edge {
         time + (share - low) / (high - low) * (next_time - time)
     }
 
+    /// Time in ns from the edge's first point to where it reaches a share of the swing, at a
+    /// 20 to 80 % time in ns.
+    pub fn time_to(&self, share: f64, slew_ns: f64) -> f64 {
+        (self.crossing(share) - self.points[0][0]) * slew_ns / (self.crossing(0.8) - self.crossing(0.2))
+    }
+
+    /// The whole edge at a 20 to 80 % time, first point to last, in ns.
+    pub fn length(&self, slew_ns: f64) -> f64 {
+        self.time_to(1.0, slew_ns)
+    }
+
     /// The edge at a 20 to 80 % time in ns: (time in ns from the edge's start, share of the swing).
     pub fn scaled(&self, slew_ns: f64) -> Result<Vec<(f64, f64)>> {
         if !(slew_ns.is_finite() && slew_ns > 0.0) {
