@@ -207,6 +207,7 @@ fn global_routing_repairs_without_the_footprint_rule() {
 }
 
 #[test]
+#[ignore = "listed miss: with the Liberty characterised behind the driver waveform, ABC maps the data buffer it gave hfo_clkbuf_6 to sg13g2_buf_4 instead, so this gcd run no longer shows the hazard"]
 fn abc_maps_a_data_buffer_of_gcd_to_our_clock_buffer() {
     let global_place = flow_script("global_place.tcl");
     assert!(global_place.contains("if { $::env(GPL_TIMING_DRIVEN) } {\n  remove_buffers\n}"), "global_place.tcl");

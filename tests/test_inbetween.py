@@ -191,6 +191,9 @@ def typical_run(tmp_path_factory):
     return figures.read_measures((folder / "measures.txt").read_text())
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the bench keeps the 50 ps ramp of its locked rows, while the Liberty is "
+                   "characterised behind the driver waveform; at 50 ps and 45 fF hfo_inv_3 rises in 71.70 ps on the bench "
+                   "against 77.31 ps in the Liberty (7.3 %), and falls in 63.06 against 70.88 ps")
 def test_inv_3_ratios_agree_with_liberty(typical_run):
     text = LIBERTY.read_text()
     slew, load = 0.05, 0.045

@@ -31,7 +31,7 @@ The fragment adds every drawn cell's LEF and GDS, the typical Liberty through bo
 
 The fragment stops at once, with a message that names the file and HFO_ROOT, when HFO_ROOT holds no built library, when a view is missing, or when a GDS is empty or differs from the checksum that `make cells` wrote for it into `build/gds/hfo_gds.sha256`. ORFS would otherwise find such a GDS only at its final merge. A second include of the fragment changes nothing.
 
-Three things of ORFS itself meet a design that uses the library, and the flow tests check each against the installed flow. ORFS keeps MATCH_CELL_FOOTPRINT for floorplan, placement, CTS and detailed routing only, and global routing drops it. Its repair_design and repair_timing may therefore put hfo_clkbuf_6 or one of the kit's dlygate cells in place of any buffer, and only DONT_USE_CELLS keeps the skewed inverters out. ABC takes hfo_clkbuf_6 as one more buffer, and in a Yosys run of gcd with ORFS's ABC speed script it mapped one data buffer to it. Global placement removes ABC's buffers only while GPL_TIMING_DRIVEN is on, as it is by default, so a design that turns it off keeps them. ORFS has no dont-use list for synthesis alone, and DONT_USE_CELLS reaches CTS too, so the fragment leaves the clock buffers in. CTS picks its dummy loads by input capacitance among the buffers of its list and every loaded inverter that is not dont-use, so hfo_inv_3 stays a candidate when CTS_BUF_LIST names only kit cells. On gcd the loads were all kit inverters.
+Three things of ORFS itself meet a design that uses the library, and the flow tests check each against the installed flow. ORFS keeps MATCH_CELL_FOOTPRINT for floorplan, placement, CTS and detailed routing only, and global routing drops it. Its repair_design and repair_timing may therefore put hfo_clkbuf_6 or one of the kit's dlygate cells in place of any buffer, and only DONT_USE_CELLS keeps the skewed inverters out. ABC takes hfo_clkbuf_6 as one more buffer, and in a Yosys run of gcd with ORFS's ABC speed script it mapped one data buffer to it while our Liberty was characterised behind a straight ramp. Behind the driver waveform our cells are slower, and the same run takes sg13g2_buf_4 there, so that test is a listed miss. Global placement removes ABC's buffers only while GPL_TIMING_DRIVEN is on, as it is by default, so a design that turns it off keeps them. ORFS has no dont-use list for synthesis alone, and DONT_USE_CELLS reaches CTS too, so the fragment leaves the clock buffers in. CTS picks its dummy loads by input capacitance among the buffers of its list and every loaded inverter that is not dont-use, so hfo_inv_3 stays a candidate when CTS_BUF_LIST names only kit cells. On gcd the loads were all kit inverters.
 
 The plain drives (hfo_inv_3, hfo_buf_6) carry the footprints of their kit neighbours in the Liberty the ORFS platform loads (`$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib`, "IN" and "BU"), not those of the kit's own copy under PDK_ROOT ("inv" and "buf"). The platform sets MATCH_CELL_FOOTPRINT, so the resizer swaps our plain drives with the kit's. Clock and skewed cells keep footprints of their own. Every cell's max_capacitance is at most the kit's 0.3 pF per unit of drive.
 
