@@ -60,11 +60,33 @@ first interval, where delay and energy bend most against slew and load. The grid
 
 The output is given 1 ns, the ramp again, and 12 ns at max_capacitance to settle after each
 ramp, because at max_capacitance the slower edge's 20 to 80 % time is about 2.5 ns at the slow
-corner and it takes about 3.3 times that to come within 1 % of the rail. The largest time step
-is a hundredth of the slower of the input ramp and that output edge, kept between 1 and 5 ps.
-A run of hfo_inv_3 at typ_1p20V_25C with every step at most 0.5 ps moved no crossing of its 64
-points by more than 0.2 ps against a hundredth of the ramp alone, and taking the output edge
-into the step as well moved no table entry of the four cells by more than 0.2 ps.
+corner and it takes about 3.3 times that to come within 1 % of the rail.
+
+The largest time step of a point is a fiftieth of the faster of its input slew and the fastest
+output edge the point can give, and never below 1 ps. That output edge is taken as the largest
+of three figures: 0.15 of max_transition per share of max_capacitance (hfo_invhs_4's rise at
+max_capacitance is 0.155 of it at typ), 3 % of the input slew (hfo_buf_6 gives 3.5 % at 1 fF)
+and 5 ps. The input slew counts at every load, because a buffer's inner node switches about as
+fast as its input. Without it, hfo_clkbuf_6's rise energy at 18.6 ps and 1.8 pF missed the
+1 ps run by three times the tolerance below.
+
+Against runs of the same decks with every step at 1 ps, each delay and slew of the four cells
+at both corners stayed within 0.1 %, and each edge's energy within 0.1 % of the energy per
+toggle, once the six digits that ngspice prints are allowed for. At large loads the internal
+energy is about a hundredth of the supply's, so the last printed digit of the supply charge is
+itself about 0.1 % of it. The closest case was hfo_invhs_4's rise energy at typ_1p20V_25C,
+0.33 ns and max_capacitance, at 0.96 of the allowed difference. The earlier rule, a hundredth
+of the slower of the input ramp and the output edge kept between 1 and 5 ps, missed by up to
+7.8 times the allowed difference, on hfo_buf_6's slew at 0.33 ns and 1 fF, where a 5 ps step
+gave a 28 ps edge about six points. ``tests/time_step.rs`` runs hfo_inv_3's whole typical grid
+both ways, one ngspice process each, and holds it to the same bound.
+
+The eight grid runs (four cells at two corners) took 488 s of ngspice time with this rule, 773 s
+with every step at 1 ps and 226 s with the earlier rule, each run on one core of this machine
+while other jobs shared it. The rule saves 37 % against 1 ps steps but takes 2.2 times as long
+as the earlier rule, whose coarser steps are what missed the bound. The buffers take most of it
+(219 and 139 s of the 488). The costliest points have fast inputs at large loads, where the
+input slew holds the step at 1 ps over windows of up to 26 ns.
 
 Input edge
 ----------

@@ -189,7 +189,10 @@ design. Pending means the part it concerns is not built yet, and such findings s
        cores at four cells and projects eleven. The limit run is the first saving if the
        projection passes 50 minutes.
      - The two-core ``.ci/run`` time in each closing note. The waveform is pending
-       (``plan:part:driver_waveform``).
+       (``plan:part:driver_waveform``). Each point's largest time step now follows its input
+       slew and its fastest output edge (Characterisation, Grid). The eight grid runs took
+       488 s of ngspice time against 773 s with every step at 1 ps, and 2.2 times the 226 s of
+       the earlier rule, which missed a 1 ps run by up to 7.8 times the 0.1 % bound.
    * - DR-19
      - With no CTS_BUF_LIST, CTS infers its buffers and a *CLKBUF* name wins, so the fragment
        would make our clock buffers CTS's only buffers in every design, and the first gcd try

@@ -5,6 +5,7 @@
 
 pub mod deck;
 pub mod reduce;
+pub mod step;
 pub mod waveform;
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -155,10 +156,8 @@ pub fn parse_function(text: &str) -> Result<Function> {
 
 /// Settling time after each input ramp: 1 ns, the ramp again, and 12 ns at max_capacitance,
 /// where the slower edge's 20 to 80 % time at the slow corner is max_transition (about 3.3
-/// times that takes the output within 1 % of the rail). The largest time step is a hundredth
-/// of the slower of the input ramp and that output edge, kept between 1 and 5 ps. Against a
-/// run at 0.5 ps (hfo_inv_3, typ_1p20V_25C, all 64 points) a hundredth of the ramp moved no
-/// crossing by more than 0.2 ps.
+/// times that takes the output within 1 % of the rail). The largest time step is a fiftieth of
+/// the faster output edge the point can give, and at least 1 ps (step::largest_step_ns).
 pub fn grid_points(max_capacitance_pf: f64) -> (Vec<f64>, Vec<f64>, Vec<deck::Point>) {
     let loads = load_index(max_capacitance_pf);
     let mut points = Vec::new();
@@ -166,8 +165,7 @@ pub fn grid_points(max_capacitance_pf: f64) -> (Vec<f64>, Vec<f64>, Vec<deck::Po
         for &load in &loads {
             let share = load / max_capacitance_pf;
             let settle = 1.0 + slew / 0.6 + 12.0 * share;
-            let step = ((slew / 0.6).max(MAX_TRANSITION_NS * share) / 100.0).clamp(0.001, 0.005);
-            points.push(deck::Point { slew_ns: slew, load_pf: load, settle_ns: round_to(settle, 4), step_ns: round_to(step, 6) });
+            points.push(deck::Point { slew_ns: slew, load_pf: load, settle_ns: round_to(settle, 4), step_ns: step::largest_step_ns(slew, share) });
         }
     }
     (SLEW_INDEX_NS.to_vec(), loads, points)
