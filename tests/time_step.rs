@@ -1,6 +1,7 @@
 use hfo::char::deck::Point;
 use hfo::char::reduce::{figures, load_json, Figures, Limit, Raw};
 use hfo::char::step::{largest_step_ns, worst_difference, Reading, STEP_TOLERANCE};
+use hfo::char::waveform::{Waveform, TABLE};
 use hfo::char::{corner, grid_points, parse_function, read_log, TYPICAL_CORNER};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -131,6 +132,7 @@ fn the_chosen_steps_hold_a_whole_grid_to_a_1_ps_run() {
     let corner = corner(TYPICAL_CORNER).unwrap();
     let plan = hfo::plan::Plan::load(Path::new("cells/plan.toml")).unwrap();
     let function = parse_function(&plan.cell.iter().find(|cell| cell.name == CELL).unwrap().function).unwrap();
+    let waveform = Waveform::load(Path::new(TABLE)).unwrap();
 
     let (_, _, chosen) = grid_points(limit.max_capacitance_pf);
     let finest: Vec<Point> = chosen.iter().map(|point| Point { step_ns: 0.001, ..point.clone() }).collect();
@@ -143,7 +145,7 @@ fn the_chosen_steps_hold_a_whole_grid_to_a_1_ps_run() {
         let run = folder.join(name);
         let _ = std::fs::remove_dir_all(&run);
         std::fs::create_dir_all(&run).unwrap();
-        let deck = hfo::char::deck::write(CELL, &function, corner, &netlist, &include.display().to_string(), points).unwrap();
+        let deck = hfo::char::deck::write(CELL, &function, corner, &netlist, &include.display().to_string(), &waveform, points).unwrap();
         std::fs::write(run.join("char.sp"), deck).unwrap();
         runs.push((run, points));
     }
@@ -158,11 +160,11 @@ fn the_chosen_steps_hold_a_whole_grid_to_a_1_ps_run() {
     let readings: Vec<Vec<Reading>> = runs
         .iter()
         .map(|(run, points)| {
-            let log = read_log(&run.join("run.log"), CELL, TYPICAL_CORNER, points).unwrap();
+            let log = read_log(&run.join("run.log"), CELL, TYPICAL_CORNER, points, &waveform).unwrap();
             points
                 .iter()
                 .zip(&log.points)
-                .map(|(point, raw)| reading(*raw, figures(raw, point, &function, corner.vdd, log.leakage_low, log.leakage_high).unwrap()))
+                .map(|(point, raw)| reading(*raw, figures(raw, point, &waveform, &function, corner.vdd, log.leakage_low, log.leakage_high).unwrap()))
                 .collect()
         })
         .collect();
