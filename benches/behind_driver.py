@@ -19,8 +19,8 @@ LOADS_PF = {"hfo_inv_3": 0.117, "hfo_buf_6": 0.234}
 TOLERANCE = 0.03
 
 # The input slew is close enough once within this share of the target; the Liberty is read at
-# the slew the run gave, so this only keeps the point in its interval.
-SLEW_MATCH = 0.02
+# the slew the run gave.
+SLEW_MATCH = 0.01
 SHAPING_START_FF = (30.0, 45.0)
 SHAPING_RUNS = 6
 
@@ -113,10 +113,6 @@ def figures(log, inverting):
     return result
 
 
-def mean_input_slew(result):
-    return (result["input_rise_slew"] + result["input_fall_slew"]) / 2
-
-
 def liberty_table(text, cell, name):
     """(slews, loads, rows) of one table of a cell; a missing or garbled table fails."""
     parts = re.split(r"(?m)^\s*cell \(", text)
@@ -189,28 +185,48 @@ def shaping_for(slews_by_shaping, target):
     return shaping
 
 
+def output_edge(input_edge, inverting):
+    return ("fall" if input_edge == "rise" else "rise") if inverting else input_edge
+
+
 def run_cell(cell, netlists, liberty_text, out, corner):
-    """Aims the input slew at SLEW_NS with the shaping capacitor, then compares the last run."""
+    """Aims each input edge's slew at SLEW_NS with the shaping capacitor and reads the output
+    edge it drives from that run; {input edge: shaping in fF}, the figures and the comparison."""
     template = DECK.read_text()
     inverting = "Y" in subcircuit_ports(pathlib.Path(netlists[cell]).read_text(), cell)
     load = LOADS_PF[cell]
-    tried = {}
-    shaping_values = list(SHAPING_START_FF)
-    for attempt in range(SHAPING_RUNS):
-        shaping = shaping_values[attempt] if attempt < len(shaping_values) else shaping_for(tried, SLEW_NS)
-        folder = pathlib.Path(out) / cell / f"run{attempt}"
-        log = spice_run.run(deck(template, corner, cell, netlists, load, shaping), folder)
-        result = figures(log, inverting)
-        tried[shaping] = mean_input_slew(result)
-        if attempt >= len(shaping_values) - 1 and abs(tried[shaping] / SLEW_NS - 1) <= SLEW_MATCH:
-            return shaping, result, against_liberty(result, liberty_text, cell, load)
-    raise BenchError(f"{cell}: {SHAPING_RUNS} runs left the mean input slew at {tried[shaping]:.4g} ns, not {SLEW_NS} ns within {SLEW_MATCH:.0%}")
+    runs = {}
+
+    def run(shaping):
+        folder = pathlib.Path(out) / cell / f"run{len(runs)}"
+        runs[shaping] = figures(spice_run.run(deck(template, corner, cell, netlists, load, shaping), folder), inverting)
+
+    for shaping in SHAPING_START_FF:
+        run(shaping)
+
+    # sg13g2_inv_1 rises more slowly than it falls, so each input edge takes its own capacitor
+    shapings, result = {}, {}
+    for edge in ("rise", "fall"):
+        for attempt in range(SHAPING_RUNS + 1):
+            slews = {shaping: figures[f"input_{edge}_slew"] for shaping, figures in runs.items()}
+            best = min(slews, key=lambda shaping: abs(slews[shaping] / SLEW_NS - 1))
+            if abs(slews[best] / SLEW_NS - 1) <= SLEW_MATCH:
+                break
+            if attempt == SHAPING_RUNS:
+                raise BenchError(f"{cell}: {len(runs)} runs left the input {edge} at {slews[best]:.4g} ns at best, not {SLEW_NS} ns within {SLEW_MATCH:.0%}")
+            run(shaping_for(slews, SLEW_NS))
+        output = output_edge(edge, inverting)
+        shapings[edge] = best
+        result[f"input_{edge}_slew"] = runs[best][f"input_{edge}_slew"]
+        for key in (f"cell_{output}", f"{output}_transition", f"{output}_input_slew"):
+            result[key] = runs[best][key]
+    return shapings, result, against_liberty(result, liberty_text, cell, load)
 
 
-def report(cell, shaping, result, compared):
+def report(cell, shapings, result, compared):
     lines = [
-        f"{cell} at {LOADS_PF[cell]} pF behind {DRIVER} with {shaping:.2f} fF: input slew rise {result['input_rise_slew'] * 1e3:.1f} ps, "
-        f"fall {result['input_fall_slew'] * 1e3:.1f} ps"
+        f"{cell} at {LOADS_PF[cell]} pF behind {DRIVER}: input rise {result['input_rise_slew'] * 1e3:.1f} ps with "
+        f"{shapings['rise']:.2f} fF, input fall {result['input_fall_slew'] * 1e3:.1f} ps with {shapings['fall']:.2f} fF"
     ]
     for name, (bench, table, error) in compared.items():
         lines.append(f"  {name:<16} bench {bench * 1e3:8.2f} ps  Liberty {table * 1e3:8.2f} ps  {error * 100:+6.2f} %")
@@ -235,8 +251,8 @@ def main():
             missing = [str(path) for path in netlists.values() if not path.is_file()]
             if missing:
                 raise BenchError(f"no extracted netlist {' '.join(missing)}")
-            shaping, result, compared = run_cell(cell, netlists, liberty_text, args.out, corner)
-            print("\n".join(report(cell, shaping, result, compared)))
+            shapings, result, compared = run_cell(cell, netlists, liberty_text, args.out, corner)
+            print("\n".join(report(cell, shapings, result, compared)))
             if missed := misses(compared):
                 print(f"  off by more than {TOLERANCE:.0%}: {' '.join(missed)}")
                 failed = True

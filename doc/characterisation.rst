@@ -173,14 +173,14 @@ rule may bind below the neighbour's figure. The slew rule binds on the skewed ce
     # written by make views (hfo char summary)
     cell           corner             maxcap     cin  leak lo  leak hi     rise     fall    rslew    fslew   rise E   fall E
                                           pF      fF       pW       pW       ps       ps       ps       ps       fJ       fJ
-    hfo_inv_3      typ_1p20V_25C      0.9000   9.378   112.44   235.54    209.9    196.0    181.5    149.0    11.54    -1.43
-    hfo_buf_6      typ_1p20V_25C      1.8000   6.406   546.05   381.92    230.0    218.1    165.7    128.5    20.00    29.86
-    hfo_clkbuf_6   typ_1p20V_25C      1.8000   4.659   537.42   351.66    248.4    238.3    153.1    148.4    19.75    26.81
-    hfo_invhs_4    typ_1p20V_25C      0.3639   8.215    96.48   255.82    105.2    260.5     82.3    211.0    11.05    -3.25
+    hfo_inv_3      typ_1p20V_25C      0.9000   9.378   112.44   235.54    209.9    196.0    181.4    149.0    11.54    -1.43
+    hfo_buf_6      typ_1p20V_25C      1.8000   6.406   546.05   381.92    230.0    218.1    165.7    128.4    20.00    29.85
+    hfo_clkbuf_6   typ_1p20V_25C      1.8000   4.659   537.42   351.66    248.4    238.3    153.1    148.4    19.75    26.80
+    hfo_invhs_4    typ_1p20V_25C      0.3639   8.214    96.48   255.82    105.3    260.5     82.3    211.0    11.05    -3.25
       at typ_1p20V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
-    hfo_inv_3      slow_1p08V_25C     0.9000   9.034    12.89    15.83    295.0    273.8    258.2    207.3     9.23    -0.87
-    hfo_buf_6      slow_1p08V_25C     1.8000   6.177    40.26    36.34    346.0    327.8    252.7    198.4    15.96    23.62
-    hfo_clkbuf_6   slow_1p08V_25C     1.8000   4.494    38.38    35.73    366.9    357.5    232.8    228.4    15.73    21.36
+    hfo_inv_3      slow_1p08V_25C     0.9000   9.033    12.89    15.83    295.0    273.8    258.2    207.3     9.23    -0.87
+    hfo_buf_6      slow_1p08V_25C     1.8000   6.176    40.26    36.34    346.0    327.8    252.6    198.4    15.96    23.62
+    hfo_clkbuf_6   slow_1p08V_25C     1.8000   4.493    38.38    35.73    366.9    357.5    232.8    228.4    15.73    21.36
     hfo_invhs_4    slow_1p08V_25C     0.3639   7.909    16.29    13.79    152.5    371.6     99.9    309.7     8.67    -2.12
       at slow_1p08V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
     cell             maxcap  slew rule drive rule  bound by
@@ -270,21 +270,21 @@ fail where it should.
 
     # written by make views (hfo energy-check)
     cell           edge   slew ns  load pF   bench fJ  library fJ  limit fJ  verdict
-    hfo_inv_3      rise    0.0289   0.4489    12.2491     12.2403    1.2249  agrees
-    hfo_inv_3      fall    0.0358   0.4489    -0.8898     -0.9146    0.0890  agrees
-    hfo_buf_6      rise    0.0290   0.4489    21.1174     21.1150    2.1117  agrees
-    hfo_buf_6      fall    0.0235   0.4489    30.7273     30.7414    3.0727  agrees
-    hfo_clkbuf_6   rise    0.0233   0.4489    20.7979     20.8519    2.0798  agrees
-    hfo_clkbuf_6   fall    0.0200   0.4489    27.7973     27.7797    2.7797  agrees
-    hfo_invhs_4    rise    0.0268   0.1989    11.3535     11.3537    1.1353  agrees
-    hfo_invhs_4    fall    0.0336   0.1989    -2.0477     -2.0729    0.2048  agrees
+    hfo_inv_3      rise    0.0289   0.4489    12.2491     12.2411    1.2249  agrees
+    hfo_inv_3      fall    0.0358   0.4489    -0.8898     -0.9101    0.0890  agrees
+    hfo_buf_6      rise    0.0290   0.4489    21.1174     21.1119    2.1117  agrees
+    hfo_buf_6      fall    0.0235   0.4489    30.7273     30.7512    3.0727  agrees
+    hfo_clkbuf_6   rise    0.0233   0.4489    20.7979     20.7790    2.0798  agrees
+    hfo_clkbuf_6   fall    0.0200   0.4489    27.7973     27.7885    2.7797  agrees
+    hfo_invhs_4    rise    0.0268   0.1989    11.3535     11.3546    1.1353  agrees
+    hfo_invhs_4    fall    0.0336   0.1989    -2.0477     -2.0672    0.2048  agrees
     hfo_inv_3: rise and fall differ by 13.1389 fJ, above the 2.4498 fJ of two tolerances on the larger edge
     hfo_buf_6: rise and fall differ by 9.6099 fJ, above the 6.1455 fJ of two tolerances on the larger edge
     hfo_clkbuf_6: rise and fall differ by 6.9994 fJ, above the 5.5595 fJ of two tolerances on the larger edge
     hfo_invhs_4: rise and fall differ by 13.4011 fJ, above the 2.2707 fJ of two tolerances on the larger edge
     energy check: 4 cells, every edge within 10 % of the bench
 
-The worst difference is 2.8 %, on hfo_inv_3's falling edge. The fault energy_wrong_edge
+The worst difference is 2.3 %, on hfo_inv_3's falling edge. The fault energy_wrong_edge
 takes each edge's VDD charge from the other edge's window in the reduction. signoff plants
 it in a copy, which reduces the kept ngspice runs again and writes the typical Liberty anew,
 and the energy check must then fail (``make energy-check`` in the copy).

@@ -125,3 +125,20 @@ def test_the_shaping_capacitor_is_aimed_on_the_nearest_two_runs():
     with pytest.raises(BenchError, match="asks"):
         behind_driver.shaping_for({20.0: 0.15, 40.0: 0.20}, 0.05)
 
+
+
+INV_3_FALL = pytest.mark.xfail(
+    strict=True,
+    reason="hfo_inv_3's fall_transition behind the chain is 154.4 ps against 149.0 ps in the waveform-driven Liberty (+3.6 %); "
+    "its delays and rise_transition are within 2.0 %",
+)
+
+
+@pytest.mark.parametrize("cell", [pytest.param("hfo_inv_3", marks=INV_3_FALL), "hfo_buf_6"])
+def test_behind_a_kit_chain_the_liberty_holds_within_3_percent(cell, tmp_path):
+    netlists = {name: EXTRACTED / f"{name}.spice" for name in (behind_driver.DRIVER, cell)}
+    missing = [str(path) for path in [*netlists.values(), LIBERTY] if not path.is_file()]
+    assert not missing, f"build first (make): {missing}"
+    shapings, result, compared = behind_driver.run_cell(cell, netlists, LIBERTY.read_text(), tmp_path, spice_run.CORNERS["typ_1p20V_25C"])
+    print("\n".join(behind_driver.report(cell, shapings, result, compared)))
+    assert behind_driver.misses(compared) == []

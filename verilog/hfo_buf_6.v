@@ -9,7 +9,7 @@ module hfo_buf_6 (X, A);
 
 	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.234 pF), counting from 0
 	specify
-		(A => X) = (0.229972, 0.21811);
+		(A => X) = (0.229957, 0.21809);
 	endspecify
 endmodule
 `endcelldefine

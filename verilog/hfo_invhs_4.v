@@ -9,7 +9,7 @@ module hfo_invhs_4 (Y, A);
 
 	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.047307 pF), counting from 0
 	specify
-		(A => Y) = (0.10525, 0.260525);
+		(A => Y) = (0.10526, 0.260532);
 	endspecify
 endmodule
 `endcelldefine
