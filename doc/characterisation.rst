@@ -126,7 +126,7 @@ capture_spread.
 Behind the captured edge the inverters are slower than behind the ramp. At typ_1p20V_25C and
 the grid's middle point (0.174 ns, 0.117 pF) hfo_inv_3 rises in 209.9 ps and falls in 196.0 ps,
 against 191.9 and 172.4 ps behind the ramp, and its output slews grew from 165.9 and 126.0 ps
-to 181.5 and 149.0 ps. The buffers' delays grew by 2 to 5 % there and by 5 to 8 % at
+to 181.4 and 149.0 ps. The buffers' delays grew by 2 to 5 % there and by 5 to 8 % at
 slow_1p08V_25C, while their slews moved by less than 1 %, because their own first stage drives
 their output stage. The slow falling edge of hfo_invhs_4 reaches max_transition sooner, so its
 slew rule fell from 0.4258 to 0.3639 pF.
@@ -140,6 +140,44 @@ rising output therefore differ most. The largest is hfo_inv_3's rising slew at
 slow_1p08V_25C, 640.8 ps and 70.2 fF, where the table gives 279.3 ps and signoff's ngspice
 293.8 ps (4.9 %, within the 5 % bar). Our deck driven by the mirrored rise gives 292.9 ps at
 that point, so the difference is the edge and not the cell.
+
+Behind a kit driver
+-------------------
+
+``benches/behind_driver.sp`` simulates hfo_inv_3 and hfo_buf_6 a second time, driven by real
+cells instead of a table. Two sg13g2_inv_1 behind a 50 ps ramp drive a third, whose output
+and a shaping capacitor form the cell's input. All cells are the extractions of ``signoff
+extract``, at typ_1p20V_25C. The load is each cell's load index 3 (0.117 and 0.234 pF). The
+driver rises more slowly than it falls, so ``benches/behind_driver.py`` aims each input edge on
+its own. It runs the bench at 30 and 45 fF, sets the capacitor on the line through the two
+runs nearest the slew index 3 (0.174 ns), and runs again until that edge is within 1 % of it.
+Each output edge is read from the run whose input edge drove it. Delay is 50 % to 50 % and slew
+20 to 80 %, and the Liberty is interpolated at the input slew the run gave.
+``tests/test_behind_driver.py`` holds every figure within 3 % of the typical Liberty.
+
+On the build of fa1ac12 (``python -m benches.behind_driver --extracted build/extracted
+--liberty build/lib/hfo_stdcell_typ_1p20V_25C.lib``) the input edges came to 174.0 and
+174.2 ps with 33.9 to 49.4 fF. The same bench read against the ramp-driven Liberty of 8d229e9
+shows what the driver waveform changed:
+
+==============  ================  =========  ==============  =========  ==============
+cell            figure            bench ps   waveform ps     error      ramp (8d229e9)
+==============  ================  =========  ==============  =========  ==============
+hfo_inv_3       cell_rise          211.03     209.94          +0.5 %    +10.0 %
+hfo_inv_3       cell_fall          196.70     195.96          +0.4 %    +14.1 %
+hfo_inv_3       rise_transition    185.09     181.44          +2.0 %    +11.6 %
+hfo_inv_3       fall_transition    154.36     148.99          +3.6 %    +22.5 %
+hfo_buf_6       cell_rise          228.86     230.00          -0.5 %     +2.6 %
+hfo_buf_6       cell_fall          218.06     218.08           0.0 %     +2.4 %
+hfo_buf_6       rise_transition    165.79     165.70          +0.1 %     +0.4 %
+hfo_buf_6       fall_transition    128.59     128.44          +0.1 %     +0.9 %
+==============  ================  =========  ==============  =========  ==============
+
+The ramp left hfo_inv_3 10 to 23 % fast, more than the 5 to 9 % first estimated, and
+hfo_buf_6 within 3 %, because the buffer's own first stage reshapes the edge before its
+output stage. Behind the captured edge seven of the eight figures are within 2 %.
+hfo_inv_3's falling slew stays 3.6 % above its table, so the test keeps that cell as a listed
+miss (a strict xfail). Its cause is not found yet.
 
 max_capacitance
 ---------------

@@ -188,8 +188,8 @@ design. Pending means the part it concerns is not built yet, and such findings s
      - The issue that brings the driver waveform and the denser grid times ``.ci/run`` on two
        cores at four cells and projects eleven. The limit run is the first saving if the
        projection passes 50 minutes.
-     - The two-core ``.ci/run`` time in each closing note. The waveform is pending
-       (``plan:part:driver_waveform``). Each point's largest time step now follows its input
+     - The two-core ``.ci/run`` time in each closing note. The decks drive every input with
+       the captured waveform (Characterisation, Input edge). Each point's largest time step now follows its input
        slew and its fastest output edge (Characterisation, Grid). The eight grid runs took
        488 s of ngspice time against 773 s with every step at 1 ps, and 2.2 times the 226 s of
        the earlier rule, which missed a 1 ps run by up to 7.8 times the 0.1 % bound.
