@@ -64,12 +64,33 @@ to settle after each input edge, because at max_capacitance the slower edge's 20
 about 2.5 ns at the slow corner and it takes about 3.3 times that to come within 1 % of the
 rail. The settling time counts from the edge's last point, which the rise table puts 2.25 slews
 after its 80 % crossing, so each window holds the whole input edge and the output's tail. The
-charge windows start at the edge's first point, before the input leaves its rail. The largest
-time step is a hundredth of the slower of that ramp and the output edge, kept between 1 and
-5 ps. A run of hfo_inv_3 at typ_1p20V_25C, still driven by a straight ramp, with every step at
-most 0.5 ps moved no crossing of its 64 points by more than 0.2 ps against a hundredth of the
-ramp alone, and taking the output edge into the step as well moved no table entry of the four
-cells by more than 0.2 ps.
+charge windows start at the edge's first point, before the input leaves its rail.
+
+The largest time step of a point is a fiftieth of the faster of its input slew and the fastest
+output edge the point can give, and never below 1 ps. That output edge is taken as the largest
+of three figures: 0.15 of max_transition per share of max_capacitance (hfo_invhs_4's rise at
+max_capacitance is 0.155 of it at typ), 3 % of the input slew (hfo_buf_6 gives 3.5 % at 1 fF)
+and 5 ps. The input slew counts at every load, because a buffer's inner node switches about as
+fast as its input. Without it, hfo_clkbuf_6's rise energy at 18.6 ps and 1.8 pF missed the
+1 ps run by three times the tolerance below.
+
+Against runs of the same decks with every step at 1 ps, each delay and slew of the four cells
+at both corners stayed within 0.1 %, and each edge's energy within 0.1 % of the energy per
+toggle, once the six digits that ngspice prints are allowed for. At large loads the internal
+energy is about a hundredth of the supply's, so the last printed digit of the supply charge is
+itself about 0.1 % of it. The closest case was hfo_invhs_4's rise energy at typ_1p20V_25C,
+0.33 ns and max_capacitance, at 0.96 of the allowed difference. The earlier rule, a hundredth
+of the slower of the input ramp and the output edge kept between 1 and 5 ps, missed by up to
+7.8 times the allowed difference, on hfo_buf_6's slew at 0.33 ns and 1 fF, where a 5 ps step
+gave a 28 ps edge about six points. ``tests/time_step.rs`` runs hfo_inv_3's whole typical grid
+both ways, one ngspice process each, and holds it to the same bound.
+
+The eight grid runs (four cells at two corners) took 488 s of ngspice time with this rule, 773 s
+with every step at 1 ps and 226 s with the earlier rule, each run on one core of this machine
+while other jobs shared it. The rule saves 37 % against 1 ps steps but takes 2.2 times as long
+as the earlier rule, whose coarser steps are what missed the bound. The buffers take most of it
+(219 and 139 s of the 488). The costliest points have fast inputs at large loads, where the
+input slew holds the step at 1 ps over windows of up to 26 ns.
 
 Input edge
 ----------
@@ -105,7 +126,7 @@ capture_spread.
 Behind the captured edge the inverters are slower than behind the ramp. At typ_1p20V_25C and
 the grid's middle point (0.174 ns, 0.117 pF) hfo_inv_3 rises in 209.9 ps and falls in 196.0 ps,
 against 191.9 and 172.4 ps behind the ramp, and its output slews grew from 165.9 and 126.0 ps
-to 181.5 and 149.0 ps. The buffers' delays grew by 2 to 5 % there and by 5 to 8 % at
+to 181.4 and 149.0 ps. The buffers' delays grew by 2 to 5 % there and by 5 to 8 % at
 slow_1p08V_25C, while their slews moved by less than 1 %, because their own first stage drives
 their output stage. The slow falling edge of hfo_invhs_4 reaches max_transition sooner, so its
 slew rule fell from 0.4258 to 0.3639 pF.
@@ -119,6 +140,44 @@ rising output therefore differ most. The largest is hfo_inv_3's rising slew at
 slow_1p08V_25C, 640.8 ps and 70.2 fF, where the table gives 279.3 ps and signoff's ngspice
 293.8 ps (4.9 %, within the 5 % bar). Our deck driven by the mirrored rise gives 292.9 ps at
 that point, so the difference is the edge and not the cell.
+
+Behind a kit driver
+-------------------
+
+``benches/behind_driver.sp`` simulates hfo_inv_3 and hfo_buf_6 a second time, driven by real
+cells instead of a table. Two sg13g2_inv_1 behind a 50 ps ramp drive a third, whose output
+and a shaping capacitor form the cell's input. All cells are the extractions of ``signoff
+extract``, at typ_1p20V_25C. The load is each cell's load index 3 (0.117 and 0.234 pF). The
+driver rises more slowly than it falls, so ``benches/behind_driver.py`` aims each input edge on
+its own. It runs the bench at 30 and 45 fF, sets the capacitor on the line through the two
+runs nearest the slew index 3 (0.174 ns), and runs again until that edge is within 1 % of it.
+Each output edge is read from the run whose input edge drove it. Delay is 50 % to 50 % and slew
+20 to 80 %, and the Liberty is interpolated at the input slew the run gave.
+``tests/test_behind_driver.py`` holds every figure within 3 % of the typical Liberty.
+
+On the build of fa1ac12 (``python -m benches.behind_driver --extracted build/extracted
+--liberty build/lib/hfo_stdcell_typ_1p20V_25C.lib``) the input edges came to 174.0 and
+174.2 ps with 33.9 to 49.4 fF. The same bench read against the ramp-driven Liberty of 8d229e9
+shows what the driver waveform changed:
+
+==============  ================  =========  ==============  =========  ==============
+cell            figure            bench ps   waveform ps     error      ramp (8d229e9)
+==============  ================  =========  ==============  =========  ==============
+hfo_inv_3       cell_rise          211.03     209.94          +0.5 %    +10.0 %
+hfo_inv_3       cell_fall          196.70     195.96          +0.4 %    +14.1 %
+hfo_inv_3       rise_transition    185.09     181.44          +2.0 %    +11.6 %
+hfo_inv_3       fall_transition    154.36     148.99          +3.6 %    +22.5 %
+hfo_buf_6       cell_rise          228.86     230.00          -0.5 %     +2.6 %
+hfo_buf_6       cell_fall          218.06     218.08           0.0 %     +2.4 %
+hfo_buf_6       rise_transition    165.79     165.70          +0.1 %     +0.4 %
+hfo_buf_6       fall_transition    128.59     128.44          +0.1 %     +0.9 %
+==============  ================  =========  ==============  =========  ==============
+
+The ramp left hfo_inv_3 10 to 23 % fast, more than the 5 to 9 % first estimated, and
+hfo_buf_6 within 3 %, because the buffer's own first stage reshapes the edge before its
+output stage. Behind the captured edge seven of the eight figures are within 2 %.
+hfo_inv_3's falling slew stays 3.6 % above its table, so the test keeps that cell as a listed
+miss (a strict xfail). Its cause is not found yet.
 
 max_capacitance
 ---------------
@@ -152,14 +211,14 @@ rule may bind below the neighbour's figure. The slew rule binds on the skewed ce
     # written by make views (hfo char summary)
     cell           corner             maxcap     cin  leak lo  leak hi     rise     fall    rslew    fslew   rise E   fall E
                                           pF      fF       pW       pW       ps       ps       ps       ps       fJ       fJ
-    hfo_inv_3      typ_1p20V_25C      0.9000   9.378   112.44   235.54    209.9    196.0    181.5    149.0    11.54    -1.43
-    hfo_buf_6      typ_1p20V_25C      1.8000   6.406   546.05   381.92    230.0    218.1    165.7    128.5    20.00    29.86
-    hfo_clkbuf_6   typ_1p20V_25C      1.8000   4.659   537.42   351.66    248.4    238.3    153.1    148.4    19.75    26.81
-    hfo_invhs_4    typ_1p20V_25C      0.3639   8.215    96.48   255.82    105.2    260.5     82.3    211.0    11.05    -3.25
+    hfo_inv_3      typ_1p20V_25C      0.9000   9.378   112.44   235.54    209.9    196.0    181.4    149.0    11.54    -1.43
+    hfo_buf_6      typ_1p20V_25C      1.8000   6.406   546.05   381.92    230.0    218.1    165.7    128.4    20.00    29.85
+    hfo_clkbuf_6   typ_1p20V_25C      1.8000   4.659   537.42   351.66    248.4    238.3    153.1    148.4    19.75    26.80
+    hfo_invhs_4    typ_1p20V_25C      0.3639   8.214    96.48   255.82    105.3    260.5     82.3    211.0    11.05    -3.25
       at typ_1p20V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
-    hfo_inv_3      slow_1p08V_25C     0.9000   9.034    12.89    15.83    295.0    273.8    258.2    207.3     9.23    -0.87
-    hfo_buf_6      slow_1p08V_25C     1.8000   6.177    40.26    36.34    346.0    327.8    252.7    198.4    15.96    23.62
-    hfo_clkbuf_6   slow_1p08V_25C     1.8000   4.494    38.38    35.73    366.9    357.5    232.8    228.4    15.73    21.36
+    hfo_inv_3      slow_1p08V_25C     0.9000   9.033    12.89    15.83    295.0    273.8    258.2    207.3     9.23    -0.87
+    hfo_buf_6      slow_1p08V_25C     1.8000   6.176    40.26    36.34    346.0    327.8    252.6    198.4    15.96    23.62
+    hfo_clkbuf_6   slow_1p08V_25C     1.8000   4.493    38.38    35.73    366.9    357.5    232.8    228.4    15.73    21.36
     hfo_invhs_4    slow_1p08V_25C     0.3639   7.909    16.29    13.79    152.5    371.6     99.9    309.7     8.67    -2.12
       at slow_1p08V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
     cell             maxcap  slew rule drive rule  bound by
@@ -249,21 +308,21 @@ fail where it should.
 
     # written by make views (hfo energy-check)
     cell           edge   slew ns  load pF   bench fJ  library fJ  limit fJ  verdict
-    hfo_inv_3      rise    0.0289   0.4489    12.2491     12.2403    1.2249  agrees
-    hfo_inv_3      fall    0.0358   0.4489    -0.8898     -0.9146    0.0890  agrees
-    hfo_buf_6      rise    0.0290   0.4489    21.1174     21.1150    2.1117  agrees
-    hfo_buf_6      fall    0.0235   0.4489    30.7273     30.7414    3.0727  agrees
-    hfo_clkbuf_6   rise    0.0233   0.4489    20.7979     20.8519    2.0798  agrees
-    hfo_clkbuf_6   fall    0.0200   0.4489    27.7973     27.7797    2.7797  agrees
-    hfo_invhs_4    rise    0.0268   0.1989    11.3535     11.3537    1.1353  agrees
-    hfo_invhs_4    fall    0.0336   0.1989    -2.0477     -2.0729    0.2048  agrees
+    hfo_inv_3      rise    0.0289   0.4489    12.2491     12.2411    1.2249  agrees
+    hfo_inv_3      fall    0.0358   0.4489    -0.8898     -0.9101    0.0890  agrees
+    hfo_buf_6      rise    0.0290   0.4489    21.1174     21.1119    2.1117  agrees
+    hfo_buf_6      fall    0.0235   0.4489    30.7273     30.7512    3.0727  agrees
+    hfo_clkbuf_6   rise    0.0233   0.4489    20.7979     20.7790    2.0798  agrees
+    hfo_clkbuf_6   fall    0.0200   0.4489    27.7973     27.7885    2.7797  agrees
+    hfo_invhs_4    rise    0.0268   0.1989    11.3535     11.3546    1.1353  agrees
+    hfo_invhs_4    fall    0.0336   0.1989    -2.0477     -2.0672    0.2048  agrees
     hfo_inv_3: rise and fall differ by 13.1389 fJ, above the 2.4498 fJ of two tolerances on the larger edge
     hfo_buf_6: rise and fall differ by 9.6099 fJ, above the 6.1455 fJ of two tolerances on the larger edge
     hfo_clkbuf_6: rise and fall differ by 6.9994 fJ, above the 5.5595 fJ of two tolerances on the larger edge
     hfo_invhs_4: rise and fall differ by 13.4011 fJ, above the 2.2707 fJ of two tolerances on the larger edge
     energy check: 4 cells, every edge within 10 % of the bench
 
-The worst difference is 2.8 %, on hfo_inv_3's falling edge. The fault energy_wrong_edge
+The worst difference is 2.3 %, on hfo_inv_3's falling edge. The fault energy_wrong_edge
 takes each edge's VDD charge from the other edge's window in the reduction. signoff plants
 it in a copy, which reduces the kept ngspice runs again and writes the typical Liberty anew,
 and the energy check must then fail (``make energy-check`` in the copy).

@@ -5,6 +5,7 @@
 
 pub mod deck;
 pub mod reduce;
+pub mod step;
 pub mod waveform;
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -157,9 +158,8 @@ pub fn parse_function(text: &str) -> Result<Function> {
 /// 12 ns at max_capacitance, where the slower edge's 20 to 80 % time at the slow corner is
 /// max_transition (about 3.3 times that takes the output within 1 % of the rail). It counts
 /// from the edge's last point, 2.2 slews or more after its 80 % crossing. The largest time step
-/// is a hundredth of the slower of that ramp and that output edge, kept between 1 and 5 ps.
-/// Against a run at 0.5 ps (hfo_inv_3, typ_1p20V_25C, all 64 points, driven by a straight
-/// ramp) a hundredth of the ramp moved no crossing by more than 0.2 ps.
+/// is a fiftieth of the faster of the slew and the fastest output edge the point can give, and
+/// at least 1 ps (step::largest_step_ns).
 pub fn grid_points(max_capacitance_pf: f64) -> (Vec<f64>, Vec<f64>, Vec<deck::Point>) {
     let loads = load_index(max_capacitance_pf);
     let mut points = Vec::new();
@@ -167,8 +167,7 @@ pub fn grid_points(max_capacitance_pf: f64) -> (Vec<f64>, Vec<f64>, Vec<deck::Po
         for &load in &loads {
             let share = load / max_capacitance_pf;
             let settle = 1.0 + slew / 0.6 + 12.0 * share;
-            let step = ((slew / 0.6).max(MAX_TRANSITION_NS * share) / 100.0).clamp(0.001, 0.005);
-            points.push(deck::Point { slew_ns: slew, load_pf: load, settle_ns: round_to(settle, 4), step_ns: round_to(step, 6) });
+            points.push(deck::Point { slew_ns: slew, load_pf: load, settle_ns: round_to(settle, 4), step_ns: step::largest_step_ns(slew, share) });
         }
     }
     (SLEW_INDEX_NS.to_vec(), loads, points)
