@@ -211,7 +211,7 @@ COPY_CHANGED = for file in $(1); do cmp -s $$file $(2)/$$(basename $$file) || cp
 
 # copy the built views and reports over the committed ones after a change that moves them, and
 # quote the reports into the documents again
-views: cells summaries wldec-check $(LIBERTY) $(VERILOG)
+views: cells summaries kitcells wldec-check $(LIBERTY) $(VERILOG)
 	mkdir -p tech lef doc/reports lib verilog
 	$(call COPY_CHANGED,$(TEMPLATE),tech)
 	$(call COPY_CHANGED,$(addprefix build/lef/,$(addsuffix .lef,$(CELLS))),lef)
@@ -234,6 +234,83 @@ energy-check: build/energy_check/run.log $(TYPICAL_LIBERTY) $(HFO)
 waveform: build/extracted/sg13g2_inv_1.spice benches/driver_waveform.sp benches/driver_waveform.py benches/spice_run.py | $(VENV)/ready
 	rm -rf build/waveform
 	$(PY) -m benches.driver_waveform --netlist $< --out build/waveform --table char/driver_waveform.toml
+
+# calibration on the kit's own cells: hfo char runs unchanged on signoff's extraction of four kit
+# cells, into a Liberty of their own, and the report sets its tables against the kit's
+KIT := build/kitcells
+KIT_PLAN := cells/kitcells.toml
+KIT_CELLS := sg13g2_inv_2 sg13g2_inv_4 sg13g2_buf_4 sg13g2_buf_8
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$(TYPICAL).lib
+KIT_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef
+KIT_CHAR = $(HFO) char $(1) --plan $(KIT_PLAN) --build $(2)
+INNER_CELL := sg13g2_buf_4
+INNER_FF := 1 2.5 4
+KIT_EDGE := a straight ramp
+
+$(KIT)/extracted/%.spice: build/extracted/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+$(STAMPS)/kitcells/limit-deck/%: $(KIT)/extracted/%.spice $(KIT_PLAN) signoff/hfo.limits.toml $(HFO)
+	$(STAMP)
+	$(call KIT_CHAR,limit-deck $*,$(KIT))
+$(KIT)/char/limit/%/char.sp: $(STAMPS)/kitcells/limit-deck/% ;
+
+$(KIT)/char/limit/%/run.log: $(KIT)/char/limit/%/char.sp $(KIT)/extracted/%.spice
+	$(NGSPICE)
+
+$(STAMPS)/kitcells/limit/%: $(KIT)/char/limit/%/run.log $(TEMPLATE) $(KIT_PLAN) signoff/hfo.limits.toml $(HFO)
+	$(STAMP)
+	$(call KIT_CHAR,limit $*,$(KIT))
+$(KIT)/char/limit/%/limit.json: $(STAMPS)/kitcells/limit/% ;
+
+# the typical grid of the kit cells (kitcells) and of each copy of the inner-node sweep (inner_FF),
+# which keeps the plain cell's max_capacitance, so its loads stay the kit's index
+define KIT_GRID
+$(STAMPS)/$(1)/deck/%: $(2)/char/limit/%/limit.json $(2)/extracted/%.spice $(KIT_PLAN) signoff/hfo.limits.toml $(HFO)
+	$$(STAMP)
+	$$(call KIT_CHAR,deck $$* $(TYPICAL),$(2))
+$(2)/char/$(TYPICAL)/%/char.sp: $(STAMPS)/$(1)/deck/% ;
+
+$(2)/char/$(TYPICAL)/%/run.log: $(2)/char/$(TYPICAL)/%/char.sp $(2)/extracted/%.spice
+	$$(NGSPICE)
+
+$(STAMPS)/$(1)/reduce/%: $(2)/char/$(TYPICAL)/%/run.log $(2)/char/limit/%/limit.json $(KIT_PLAN) signoff/hfo.limits.toml $(HFO)
+	$$(STAMP)
+	$$(call KIT_CHAR,reduce $$* $(TYPICAL),$(2))
+$(2)/char/$(TYPICAL)/%/tables.json: $(STAMPS)/$(1)/reduce/% ;
+endef
+$(eval $(call KIT_GRID,kitcells,$(KIT)))
+
+define INNER_COPY
+$(KIT)/inner_$(1)/extracted/$(INNER_CELL).spice: build/extracted/$(INNER_CELL).spice benches/kit_calibration.py | $(VENV)/ready
+	$(PY) -m benches.kit_calibration inner --netlist $$< --cell $(INNER_CELL) --femtofarads $(1) --out $$@
+
+$(KIT)/inner_$(1)/char/limit/$(INNER_CELL)/limit.json: $(KIT)/char/limit/$(INNER_CELL)/limit.json
+	@mkdir -p $$(@D)
+	cp $$< $$@
+$(eval $(call KIT_GRID,kitcells_inner_$(1),$(KIT)/inner_$(1)))
+endef
+$(foreach added,$(INNER_FF),$(eval $(call INNER_COPY,$(added))))
+
+$(STAMPS)/kitcells/reports: $(KIT_LEF) benches/kit_calibration.py | $(VENV)/ready
+	$(STAMP)
+	$(PY) -m benches.kit_calibration reports --lef $(KIT_LEF) --out $(KIT)/reports $(KIT_CELLS)
+
+KIT_TABLES := $(foreach cell,$(KIT_CELLS),$(KIT)/char/$(TYPICAL)/$(cell)/tables.json)
+INNER_TABLES := $(foreach added,$(INNER_FF),$(KIT)/inner_$(added)/char/$(TYPICAL)/$(INNER_CELL)/tables.json)
+
+$(KIT)/lib/hfo_stdcell_$(TYPICAL).lib: $(KIT_TABLES) $(STAMPS)/kitcells/reports $(KIT_PLAN) $(TEMPLATE) $(HFO)
+	$(HFO) liberty $(TYPICAL) --plan $(KIT_PLAN) --build $(KIT)
+
+build/summaries/kit_calibration.txt: $(KIT_TABLES) $(INNER_TABLES) $(foreach cell,$(KIT_CELLS),$(KIT)/char/limit/$(cell)/limit.json) \
+		$(KIT_LIBERTY) benches/kit_calibration.py | $(VENV)/ready
+	@mkdir -p $(@D)
+	{ echo "# written by make kitcells (benches/kit_calibration.py)"; $(PY) -m benches.kit_calibration report --kit-liberty $(KIT_LIBERTY) \
+		--build $(KIT) --edge "$(KIT_EDGE)" --inner 0=$(KIT) $(foreach added,$(INNER_FF),$(added)=$(KIT)/inner_$(added)); } \
+		> $(@D)/.kit_calibration.$$$$.txt && mv $(@D)/.kit_calibration.$$$$.txt $@
+
+kitcells: $(KIT)/lib/hfo_stdcell_$(TYPICAL).lib build/summaries/kit_calibration.txt
 
 # the kit neighbours of the inbetween bench, which tests/test_inbetween.py runs against our Liberty
 INBETWEEN_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,sg13g2_inv_2 sg13g2_inv_4 sg13g2_buf_4 sg13g2_buf_8))
@@ -332,7 +409,7 @@ wldec-check: $(WLDEC_GDS) $(ACCESS_RUNS) $(ACCESS_DECAP_RUNS) $(WLDEC)/wordline.
 	exit $$failed
 
 # the second measurements in tests/test_access_parasitics.py read the access runs
-test: cells summaries $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS) $(ACCESS_RUNS) $(ACCESS_DECAP_RUNS) | $(VENV)/ready
+test: cells summaries kitcells $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS) $(ACCESS_RUNS) $(ACCESS_DECAP_RUNS) | $(VENV)/ready
 	cargo test --release --locked
 	$(HFO) verilog --check
 	$(PY) -m pytest -q tests
@@ -340,6 +417,7 @@ test: cells summaries $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS) $(ACCESS_RUNS)
 	cat build/summaries/energy.txt build/summaries/pins.txt
 	$(MAKE) wldec-check
 	signoff run signoff/hfo.toml
+	signoff run signoff/kitcells.toml
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	@$(HFO) report
@@ -388,7 +466,7 @@ gcd-report: gcd flow/gcd/report.py | $(VENV)/ready
 clean:
 	rm -rf build
 
-.PHONY: all cells char liberty verilog library summaries views test probe-seeds energy-check waveform wldec wldec-check access gcd gcd-report clean
+.PHONY: all cells char liberty verilog library summaries kitcells views test probe-seeds energy-check waveform wldec wldec-check access gcd gcd-report clean
 .SECONDARY:
 
 endif
