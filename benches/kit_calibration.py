@@ -254,12 +254,21 @@ def report_lines(kit, ours, inner, limits, edge):
     lines.append(f"{cell} with capacitance added on its inner node {inner['node']} (extracted wiring {inner['wiring_ff']:.2f} fF),")
     lines.append("in a copy of the netlist; the netlist we characterise keeps signoff's extraction. Errors in %:")
     lines.append(f"  {'added fF':>8} {'median':>7} {'bias':>7} {'worst':>7}  {'cell_rise':>9} {'cell_fall':>9} {'rise_tr':>9} {'fall_tr':>9}")
-    for added, tables in inner["runs"]:
+    delay_bias = []
+    for added, tables in sorted(inner["runs"], key=lambda run: run[0]):
         swept = compare_cell(cell, tables, kit[cell])
         timing = [error for arc in TIMING for error in swept[arc]]
         arcs = " ".join(f"{bias(swept[arc]):>+9.2f}" for arc in TIMING)
         lines.append(f"  {added:>8g} {median(timing):>7.2f} {bias(timing):>+7.2f} {worst(timing)[0]:>+7.2f}  {arcs}")
+        delay_bias.append((added, bias(swept["cell_rise"] + swept["cell_fall"])))
     lines.append("  (per arc: the bias)")
+    crossing = zero_crossing(delay_bias)
+    if crossing is None:
+        lines.append(f"No capacitance of the sweep brings the bias of {cell}'s delays to zero.")
+    else:
+        lines.append(f"The bias of {cell}'s delays crosses zero at about {crossing:.1f} fF added. The kit characterised its")
+        lines.append("buffers as if their inner node carried that much more than signoff's extraction gives. This is a")
+        lines.append("known difference, and our characterisation stays on signoff's extraction.")
     lines.append("")
 
     lines.append("max_capacitance at slow_1p08V_25C, pF: the slew rule's figure from the limit run (the slower edge")
@@ -269,6 +278,18 @@ def report_lines(kit, ours, inner, limits, edge):
         figure, theirs = limits[cell], kit[cell]["max_capacitance"]
         lines.append(f"  {cell:<14} {figure:>9.4f} {theirs:>7.4f} {figure / theirs:>7.3f}")
     return lines
+
+
+def zero_crossing(points):
+    """Where a figure over ascending x first reaches zero, linear between points; None if it never does."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if y0 == 0:
+            return x0
+        if (y0 < 0) != (y1 < 0) or y1 == 0:
+            return x0 + (x1 - x0) * y0 / (y0 - y1)
+    if points and points[-1][1] == 0:
+        return points[-1][0]
+    return None
 
 
 def read_limit(text, cell, where):

@@ -198,3 +198,12 @@ def test_a_width_off_the_site_fails():
         kit_calibration.lef_reports(LEF.replace("1.92", "1.93"), [CELL], "kit.lef")
     with pytest.raises(CalibrationError, match="names no site of its height"):
         kit_calibration.lef_reports(LEF.replace("1.92 BY 3.78", "1.92 BY 7.56"), [CELL], "kit.lef")
+
+
+def test_the_zero_crossing_of_the_sweep():
+    assert kit_calibration.zero_crossing([(0, -4.0), (2, -2.0), (4, 2.0)]) == pytest.approx(3.0)
+    assert kit_calibration.zero_crossing([(0, 4.0), (2, 2.0), (4, -2.0)]) == pytest.approx(3.0)
+    assert kit_calibration.zero_crossing([(0, -4.0), (1, 0.0), (4, 2.0)]) == pytest.approx(1.0)
+    assert kit_calibration.zero_crossing([(0, -4.0), (2, -2.0), (4, -0.1)]) is None
+    assert kit_calibration.zero_crossing([(2, 0.0)]) == 2
+    assert kit_calibration.zero_crossing([]) is None
