@@ -160,6 +160,89 @@ the slew rule. Its loads must be positive and increasing, and neither edge's tra
 may fall as the load rises. Each edge is held on its own, because the slower edge alone can
 hide a faster edge whose rows were swapped.
 
+Calibration on the kit's cells
+------------------------------
+
+``make kitcells`` runs ``hfo char`` unchanged, through its ``--plan`` and ``--build`` options,
+on sg13g2_inv_2, sg13g2_inv_4, sg13g2_buf_4 and sg13g2_buf_8 as ``signoff extract`` writes
+them, and ``hfo liberty`` writes their typical Liberty under ``build/kitcells``. Their plan is
+``cells/kitcells.toml`` and not a test case, because ``make test`` builds from it and signoff
+judges what it gives. Each cell names itself as its only kit neighbour, so the drive rule gives
+it the kit's own max_capacitance and its load index holds the kit's. ``hfo liberty`` takes the
+area from a drawing report, which for a kit cell is written from the kit's LEF.
+
+``signoff/kitcells.toml`` judges that Liberty in kind models on the kit's layout extracted with
+C only, the netlist hfo char ran on. Beside the arcs at and between grid points, its reference
+check holds the median error of delays and slews against the kit's tables to 10 %.
+
+The report below sets our tables against the kit's typical Liberty in the PDK. The platform's
+copy holds the same tables, leakage and max_capacitance for these four cells. Errors are taken
+at the kit's own index points. Our grid holds every one of them, so neither side is
+interpolated, whereas putting the kit's coarser tables onto our points would charge the kit's
+interpolation to us. Energy is compared per toggle only, as the sum of the rise and fall
+figures.
+
+.. quoted from doc/reports/kit_calibration.txt
+
+::
+
+    # written by make kitcells (benches/kit_calibration.py)
+    hfo char run unchanged on signoff's extraction of the kit cells at typ_1p20V_25C, inputs driven by a straight ramp,
+    against the kit's typical Liberty in the PDK (libs.ref/sg13g2_stdcell). Each error is taken at the kit's own
+    index points, which our grid holds, since each cell's max_capacitance is the kit's. Median is of the
+    magnitudes, bias the median with its sign (negative: ours is faster or smaller). Energy per toggle is the
+    sum of the rise and fall internal energy, since the kit splits it between the edges by another rule.
+
+    inverters (sg13g2_inv_2, sg13g2_inv_4), error of ours against the kit's in %:
+      arc type           points  median    bias   worst  where the worst lies
+      cell_rise              98    4.02   -3.82   -9.72  sg13g2_inv_2 at 0.0966 ns and 0.0468 pF
+      cell_fall              98    6.20   -5.28  -12.98  sg13g2_inv_4 at 0.0966 ns and 0.0936 pF
+      rise_transition        98    4.49   -3.46  -13.67  sg13g2_inv_4 at 2.5074 ns and 1.2 pF
+      fall_transition        98    7.58   -5.10  -19.20  sg13g2_inv_4 at 1.263 ns and 0.72 pF
+      energy per toggle      98    6.22   +6.02  +51.23  sg13g2_inv_4 at 0.3294 ns and 1.2 pF
+      leakage                 4    9.32   -9.32  -13.92  sg13g2_inv_2 with the input low
+      delays and slews      392    5.35   -4.24  -19.20
+
+    buffers (sg13g2_buf_4, sg13g2_buf_8), error of ours against the kit's in %:
+      arc type           points  median    bias   worst  where the worst lies
+      cell_rise              98    5.16   -5.16  -16.79  sg13g2_buf_8 at 0.0186 ns and 0.001 pF
+      cell_fall              98    7.66   -7.66  -15.88  sg13g2_buf_8 at 0.0186 ns and 0.001 pF
+      rise_transition        98    1.62   -1.62  -23.24  sg13g2_buf_4 at 0.0966 ns and 0.001 pF
+      fall_transition        98    3.00   -3.00  -18.33  sg13g2_buf_4 at 0.0966 ns and 0.001 pF
+      energy per toggle      98    7.99   -7.93  -12.69  sg13g2_buf_4 at 0.0966 ns and 0.156 pF
+      leakage                 4    8.17   -8.17  -10.70  sg13g2_buf_4 with the input high
+      delays and slews      392    4.63   -4.63  -23.24
+
+    all four cells, delays and slews: median 4.79 %, worst -23.24 % (sg13g2_buf_4 rise_transition at 0.0966 ns and 0.001 pF)
+
+    sg13g2_buf_4 with capacitance added on its inner node net1 (extracted wiring 1.73 fF),
+    in a copy of the netlist; the netlist we characterise keeps signoff's extraction. Errors in %:
+      added fF  median    bias   worst  cell_rise cell_fall   rise_tr   fall_tr
+             0    4.70   -4.70  -23.24      -5.57     -7.68     -1.70     -2.75
+             1    3.46   -3.46  -21.39      -3.47     -5.33     -1.72     -2.76
+           2.5    2.12   -2.08  -19.25      -1.60     -1.85     -1.66     -2.72
+             4    2.15   -1.35  -18.69      +0.57     +0.41     -1.51     -2.57
+      (per arc: the bias)
+    The bias of sg13g2_buf_4's delays crosses zero at about 3.7 fF added. The kit characterised its
+    buffers as if their inner node carried that much more than signoff's extraction gives. This is a
+    known difference, and our characterisation stays on signoff's extraction.
+
+    max_capacitance at slow_1p08V_25C, pF: the slew rule's figure from the limit run (the slower edge
+    reaching max_transition at the largest slew of the grid) beside the kit's own:
+      cell           slew rule     kit   ratio
+      sg13g2_inv_2      0.8155  0.6000   1.359
+      sg13g2_inv_4      1.6304  1.2000   1.359
+      sg13g2_buf_4      1.6329  1.2000   1.361
+      sg13g2_buf_8      3.2687  2.4000   1.362
+
+Driven by a straight ramp, the decks gave a median error of delays and slews of 5.35 % for the
+inverters, 4.63 % for the buffers and 4.79 % over all four cells (``make kitcells`` at 851a022).
+A kind-models run of signoff at 0aeb5f6 had found 5.0 %.
+
+The limit run of each kit cell stays in ``build/kitcells/char/limit``. The slew rule as it
+stands gives every kit cell about 1.36 times the kit's own max_capacitance, which is why the
+drive rule binds on them.
+
 Views
 -----
 
