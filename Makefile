@@ -245,7 +245,6 @@ KIT_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef
 KIT_CHAR = $(HFO) char $(1) --plan $(KIT_PLAN) --build $(2)
 INNER_CELL := sg13g2_buf_4
 INNER_FF := 1 2.5 4
-KIT_EDGE := a straight ramp
 
 $(KIT)/extracted/%.spice: build/extracted/%.spice
 	@mkdir -p $(@D)
@@ -303,11 +302,11 @@ INNER_TABLES := $(foreach added,$(INNER_FF),$(KIT)/inner_$(added)/char/$(TYPICAL
 $(KIT)/lib/hfo_stdcell_$(TYPICAL).lib: $(KIT_TABLES) $(STAMPS)/kitcells/reports $(KIT_PLAN) $(TEMPLATE) $(HFO)
 	$(HFO) liberty $(TYPICAL) --plan $(KIT_PLAN) --build $(KIT)
 
-build/summaries/kit_calibration.txt: $(KIT_TABLES) $(INNER_TABLES) $(foreach cell,$(KIT_CELLS),$(KIT)/char/limit/$(cell)/limit.json) \
-		$(KIT_LIBERTY) benches/kit_calibration.py | $(VENV)/ready
+build/summaries/kit_calibration.txt: $(KIT)/lib/hfo_stdcell_$(TYPICAL).lib $(KIT_TABLES) $(INNER_TABLES) \
+		$(foreach cell,$(KIT_CELLS),$(KIT)/char/limit/$(cell)/limit.json) $(KIT_LIBERTY) benches/kit_calibration.py | $(VENV)/ready
 	@mkdir -p $(@D)
 	{ echo "# written by make kitcells (benches/kit_calibration.py)"; $(PY) -m benches.kit_calibration report --kit-liberty $(KIT_LIBERTY) \
-		--build $(KIT) --edge "$(KIT_EDGE)" --inner 0=$(KIT) $(foreach added,$(INNER_FF),$(added)=$(KIT)/inner_$(added)); } \
+		--build $(KIT) --liberty $< --inner 0=$(KIT) $(foreach added,$(INNER_FF),$(added)=$(KIT)/inner_$(added)); } \
 		> $(@D)/.kit_calibration.$$$$.txt && mv $(@D)/.kit_calibration.$$$$.txt $@
 
 kitcells: $(KIT)/lib/hfo_stdcell_$(TYPICAL).lib build/summaries/kit_calibration.txt

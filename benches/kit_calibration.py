@@ -8,6 +8,7 @@ import pathlib
 import re
 import statistics
 import sys
+import textwrap
 
 CORNER = "typ_1p20V_25C"
 INVERTERS = ("sg13g2_inv_2", "sg13g2_inv_4")
@@ -234,14 +235,24 @@ def group_lines(title, cells, errors):
     return lines
 
 
+def input_edge(text, where):
+    """What drove the inputs, as the header of hfo's Liberty states it."""
+    found = re.search(r"/\*\s*input edges:\s*(.*?)\s*\*/", text, re.S)
+    if not found:
+        raise CalibrationError(f"{where} does not state its input edges in its header")
+    return " ".join(found[1].split())
+
+
 def report_lines(kit, ours, inner, limits, edge):
     errors = {cell: compare_cell(cell, ours[cell], kit[cell]) for cell in INVERTERS + BUFFERS}
     lines = [
-        f"hfo char run unchanged on signoff's extraction of the kit cells at {CORNER}, inputs driven by {edge},",
-        "against the kit's typical Liberty in the PDK (libs.ref/sg13g2_stdcell). Each error is taken at the kit's own",
-        "index points, which our grid holds, since each cell's max_capacitance is the kit's. Median is of the",
-        "magnitudes, bias the median with its sign (negative: ours is faster or smaller). Energy per toggle is the",
-        "sum of the rise and fall internal energy, since the kit splits it between the edges by another rule.",
+        f"hfo char run unchanged on signoff's extraction of the kit cells at {CORNER}, against the kit's typical",
+        "Liberty in the PDK (libs.ref/sg13g2_stdcell). Input edges, as the header of our Liberty of these cells states:",
+        *textwrap.wrap(edge, 104, initial_indent="  ", subsequent_indent="  "),
+        "Each error is taken at the kit's own index points, which our grid holds, since each cell's max_capacitance",
+        "is the kit's. Median is of the magnitudes, bias the median with its sign (negative: ours is faster or",
+        "smaller). Energy per toggle is the sum of the rise and fall internal energy, since the kit splits it between",
+        "the edges by another rule.",
         "",
     ]
     for title, cells in GROUPS:
@@ -412,7 +423,7 @@ def main(arguments):
     report.add_argument("--kit-liberty", required=True)
     report.add_argument("--build", required=True)
     report.add_argument("--inner", nargs="+", required=True, help="ADDED_FF=FOLDER, one a run of the sweep")
-    report.add_argument("--edge", required=True, help="the input edge the decks drive")
+    report.add_argument("--liberty", required=True, help="our Liberty of the kit cells, whose header names the input edges")
     options = parser.parse_args(arguments)
 
     try:
@@ -463,7 +474,8 @@ def calibration(options):
         except ValueError:
             raise CalibrationError(f"--inner {entry} is not ADDED_FF=FOLDER") from None
         runs.append((added, tables(pathlib.Path(folder), cell)))
-    return report_lines(kit, ours, {"cell": cell, "node": node, "wiring_ff": wiring, "runs": runs}, limits, options.edge)
+    edge = input_edge(read(options.liberty), options.liberty)
+    return report_lines(kit, ours, {"cell": cell, "node": node, "wiring_ff": wiring, "runs": runs}, limits, edge)
 
 
 if __name__ == "__main__":

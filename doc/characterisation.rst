@@ -212,61 +212,73 @@ figures.
 ::
 
     # written by make kitcells (benches/kit_calibration.py)
-    hfo char run unchanged on signoff's extraction of the kit cells at typ_1p20V_25C, inputs driven by a straight ramp,
-    against the kit's typical Liberty in the PDK (libs.ref/sg13g2_stdcell). Each error is taken at the kit's own
-    index points, which our grid holds, since each cell's max_capacitance is the kit's. Median is of the
-    magnitudes, bias the median with its sign (negative: ours is faster or smaller). Energy per toggle is the
-    sum of the rise and fall internal energy, since the kit splits it between the edges by another rule.
+    hfo char run unchanged on signoff's extraction of the kit cells at typ_1p20V_25C, against the kit's typical
+    Liberty in the PDK (libs.ref/sg13g2_stdcell). Input edges, as the header of our Liberty of these cells states:
+      the output edges of an extracted sg13g2_inv_1 at typ_1p20V_25C driving the input of one sg13g2_inv_1
+      and 37 fF (char/driver_waveform.toml), its rise on rising inputs and its fall on falling inputs, each
+      scaled to the slew index
+    Each error is taken at the kit's own index points, which our grid holds, since each cell's max_capacitance
+    is the kit's. Median is of the magnitudes, bias the median with its sign (negative: ours is faster or
+    smaller). Energy per toggle is the sum of the rise and fall internal energy, since the kit splits it between
+    the edges by another rule.
 
     inverters (sg13g2_inv_2, sg13g2_inv_4), error of ours against the kit's in %:
       arc type           points  median    bias   worst  where the worst lies
-      cell_rise              98    4.02   -3.82   -9.72  sg13g2_inv_2 at 0.0966 ns and 0.0468 pF
-      cell_fall              98    6.20   -5.28  -12.98  sg13g2_inv_4 at 0.0966 ns and 0.0936 pF
-      rise_transition        98    4.49   -3.46  -13.67  sg13g2_inv_4 at 2.5074 ns and 1.2 pF
-      fall_transition        98    7.58   -5.10  -19.20  sg13g2_inv_4 at 1.263 ns and 0.72 pF
-      energy per toggle      98    6.22   +6.02  +51.23  sg13g2_inv_4 at 0.3294 ns and 1.2 pF
+      cell_rise              98    0.66   -0.57   +7.64  sg13g2_inv_4 at 2.5074 ns and 0.001 pF
+      cell_fall              98    0.89   +0.31   +6.81  sg13g2_inv_4 at 2.5074 ns and 0.001 pF
+      rise_transition        98    0.86   -0.66   +7.19  sg13g2_inv_4 at 0.0186 ns and 0.001 pF
+      fall_transition        98    0.91   -0.36   +8.32  sg13g2_inv_4 at 0.0966 ns and 0.001 pF
+      energy per toggle      98    3.27   +2.89  +51.86  sg13g2_inv_4 at 0.3294 ns and 1.2 pF
       leakage                 4    9.32   -9.32  -13.92  sg13g2_inv_2 with the input low
-      delays and slews      392    5.35   -4.24  -19.20
+      delays and slews      392    0.83   -0.51   +8.32
 
     buffers (sg13g2_buf_4, sg13g2_buf_8), error of ours against the kit's in %:
       arc type           points  median    bias   worst  where the worst lies
-      cell_rise              98    5.16   -5.16  -16.79  sg13g2_buf_8 at 0.0186 ns and 0.001 pF
-      cell_fall              98    7.66   -7.66  -15.88  sg13g2_buf_8 at 0.0186 ns and 0.001 pF
-      rise_transition        98    1.62   -1.62  -23.24  sg13g2_buf_4 at 0.0966 ns and 0.001 pF
-      fall_transition        98    3.00   -3.00  -18.33  sg13g2_buf_4 at 0.0966 ns and 0.001 pF
-      energy per toggle      98    7.99   -7.93  -12.69  sg13g2_buf_4 at 0.0966 ns and 0.156 pF
+      cell_rise              98    4.50   -4.50  -10.35  sg13g2_buf_4 at 0.0186 ns and 0.001 pF
+      cell_fall              98    6.95   -6.95  -12.84  sg13g2_buf_4 at 2.5074 ns and 0.001 pF
+      rise_transition        98    1.48   -1.48  -10.95  sg13g2_buf_4 at 0.0186 ns and 0.001 pF
+      fall_transition        98    2.82   -2.82  -10.62  sg13g2_buf_4 at 0.0186 ns and 0.001 pF
+      energy per toggle      98    8.65   -8.65  -12.81  sg13g2_buf_4 at 0.0966 ns and 0.156 pF
       leakage                 4    8.17   -8.17  -10.70  sg13g2_buf_4 with the input high
-      delays and slews      392    4.63   -4.63  -23.24
+      delays and slews      392    3.82   -3.82  -12.84
 
-    all four cells, delays and slews: median 4.79 %, worst -23.24 % (sg13g2_buf_4 rise_transition at 0.0966 ns and 0.001 pF)
+    all four cells, delays and slews: median 1.79 %, worst -12.84 % (sg13g2_buf_4 cell_fall at 2.5074 ns and 0.001 pF)
 
     sg13g2_buf_4 with capacitance added on its inner node net1 (extracted wiring 1.73 fF),
     in a copy of the netlist; the netlist we characterise keeps signoff's extraction. Errors in %:
       added fF  median    bias   worst  cell_rise cell_fall   rise_tr   fall_tr
-             0    4.70   -4.70  -23.24      -5.57     -7.68     -1.70     -2.75
-             1    3.46   -3.46  -21.39      -3.47     -5.33     -1.72     -2.76
-           2.5    2.12   -2.08  -19.25      -1.60     -1.85     -1.66     -2.72
-             4    2.15   -1.35  -18.69      +0.57     +0.41     -1.51     -2.57
+             0    3.81   -3.81  -12.84      -4.62     -6.88     -1.50     -2.71
+             1    2.71   -2.71  -10.63      -2.32     -4.46     -1.49     -2.66
+           2.5    1.44   -1.27  -12.18      +0.56     -1.08     -1.46     -2.57
+             4    2.15   -0.77  -13.37      +3.24     +2.09     -1.37     -2.29
       (per arc: the bias)
-    The bias of sg13g2_buf_4's delays crosses zero at about 3.7 fF added. The kit characterised its
+    The bias of sg13g2_buf_4's delays crosses zero at about 2.8 fF added. The kit characterised its
     buffers as if their inner node carried that much more than signoff's extraction gives. This is a
     known difference, and our characterisation stays on signoff's extraction.
 
     max_capacitance at slow_1p08V_25C, pF: the slew rule's figure from the limit run (the slower edge
     reaching max_transition at the largest slew of the grid) beside the kit's own:
       cell           slew rule     kit   ratio
-      sg13g2_inv_2      0.8155  0.6000   1.359
-      sg13g2_inv_4      1.6304  1.2000   1.359
-      sg13g2_buf_4      1.6329  1.2000   1.361
-      sg13g2_buf_8      3.2687  2.4000   1.362
+      sg13g2_inv_2      0.7296  0.6000   1.216
+      sg13g2_inv_4      1.4588  1.2000   1.216
+      sg13g2_buf_4      1.6316  1.2000   1.360
+      sg13g2_buf_8      3.2669  2.4000   1.361
 
 Driven by a straight ramp, the decks gave a median error of delays and slews of 5.35 % for the
-inverters, 4.63 % for the buffers and 4.79 % over all four cells (``make kitcells`` at 851a022).
-A kind-models run of signoff at 0aeb5f6 had found 5.0 %.
+inverters, 4.63 % for the buffers and 4.79 % over all four cells (``make kitcells`` at 851a022),
+where a kind-models run of signoff at 0aeb5f6 had found 5.0 %. Behind the driver waveform the
+medians are 0.83 % for the inverters, 3.82 % for the buffers and 1.79 % over all four (``make
+kitcells`` after the waveform's merge at 07f51ca), as the report above gives them. The inverters
+meet the goal of 2 %. The buffers keep a known difference, nearly all of it in their delays,
+whose median bias is 4.5 % fast on the rise and 7 % on the fall, while the medians of their
+slews lie within 3 %. The sweep puts it in the first stage. About 2.8 fF more on sg13g2_buf_4's
+inner node, whose extracted wiring is 1.73 fF, brings the bias of its delays to zero, so the kit
+characterised its buffers with something our extraction does not have. We add nothing to the
+netlists we characterise and keep signoff's extraction.
 
-The limit run of each kit cell stays in ``build/kitcells/char/limit``. The slew rule as it
-stands gives every kit cell about 1.36 times the kit's own max_capacitance, which is why the
-drive rule binds on them.
+The limit run of each kit cell stays in ``build/kitcells/char/limit``. Behind the driver
+waveform the slew rule gives the inverters 1.22 times the kit's max_capacitance and the buffers
+1.36 times, so the drive rule binds on all four.
 
 Views
 -----

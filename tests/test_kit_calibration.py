@@ -131,7 +131,7 @@ def test_a_limit_result_of_another_cell_fails():
 
 def test_a_missing_file_fails_with_its_name(tmp_path, capsys):
     missing = tmp_path / "nokit.lib"
-    status = kit_calibration.main(["report", "--kit-liberty", str(missing), "--build", str(tmp_path), "--edge", "a ramp", "--inner", f"0={tmp_path}"])
+    status = kit_calibration.main(["report", "--kit-liberty", str(missing), "--build", str(tmp_path), "--liberty", str(missing), "--inner", f"0={tmp_path}"])
     assert status == 1
     assert f"cannot read {missing}" in capsys.readouterr().err
 
@@ -207,3 +207,10 @@ def test_the_zero_crossing_of_the_sweep():
     assert kit_calibration.zero_crossing([(0, -4.0), (2, -2.0), (4, -0.1)]) is None
     assert kit_calibration.zero_crossing([(2, 0.0)]) == 2
     assert kit_calibration.zero_crossing([]) is None
+
+
+def test_the_input_edges_from_our_header():
+    header = "/* written by hfo liberty typ_1p20V_25C */\n/* input edges: the output edges of an extracted\n   sg13g2_inv_1, each scaled */\nlibrary (x) {\n"
+    assert kit_calibration.input_edge(header, "ours.lib") == "the output edges of an extracted sg13g2_inv_1, each scaled"
+    with pytest.raises(CalibrationError, match="ours.lib does not state its input edges"):
+        kit_calibration.input_edge(header.replace("input edges:", "inputs:"), "ours.lib")
