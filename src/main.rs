@@ -37,7 +37,7 @@ const OUTPUTS: Command = Command {
     words: 0..=0,
 };
 const CHAR: Command = Command { name: "char", usage: CHAR_USAGE, values: &["--template", "--plan", "--build"], switches: &[], words: 1..=3 };
-const CHAR_USAGE: &str = "usage: hfo char limit-deck CELL | limit CELL | deck CELL CORNER | reduce CELL CORNER | summary";
+const CHAR_USAGE: &str = "usage: hfo char limit-deck CELL | limit CELL | deck CELL CORNER | reduce CELL CORNER | summary | fit\n  fit: the slew limit fitted on the limit runs of the plan's drawn kit cells, against the one stated";
 
 // shared options
 fn build(arguments: &Arguments) -> PathBuf {
@@ -284,6 +284,13 @@ fn characterise(args: &[String]) -> Result<()> {
             Ok(())
         }
         ["deck", cell, corner] => hfo::char::grid_deck(&build, &plan, cell, corner),
+        ["fit"] => {
+            let (lines, outcome) = hfo::char::fit_report(&build, &Template::load(&template_file(&arguments))?, &plan)?;
+            for line in lines {
+                println!("{line}");
+            }
+            outcome
+        }
         ["summary"] => {
             for line in hfo::char::summary(&build, &plan)? {
                 println!("{line}");

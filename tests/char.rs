@@ -167,7 +167,7 @@ fn a_garbled_limit_result_fails() {
     let folder = hfo::paths::limit_folder(build.path(), "hfo_inv_3");
     std::fs::create_dir_all(&folder).unwrap();
     let limit = |max: f64, slew: f64, drive: f64| {
-        serde_json::json!({"cell": "hfo_inv_3", "corner": "slow_1p08V_25C", "max_transition_ns": 2.5074, "max_capacitance_pf": max,
+        serde_json::json!({"cell": "hfo_inv_3", "corner": "slow_1p08V_25C", "max_transition_ns": 2.5074, "slew_limit_ns": hfo::char::SLEW_LIMIT_NS, "max_capacitance_pf": max,
             "slew_max_capacitance_pf": slew, "drive_max_capacitance_pf": drive, "loads_pf": [0.03, 0.06], "slower_transition_ns": [0.1, 0.2]})
     };
     for (value, words) in [
@@ -435,7 +435,7 @@ fn grid_build(corner_name: &str) -> (tempfile::TempDir, PathBuf) {
     let build = tempfile::tempdir().unwrap();
     let limit = hfo::paths::limit_folder(build.path(), "hfo_inv_3");
     std::fs::create_dir_all(&limit).unwrap();
-    let result = serde_json::json!({"cell": "hfo_inv_3", "corner": SLOW, "max_transition_ns": 2.5074, "max_capacitance_pf": 0.9,
+    let result = serde_json::json!({"cell": "hfo_inv_3", "corner": SLOW, "max_transition_ns": 2.5074, "slew_limit_ns": hfo::char::SLEW_LIMIT_NS, "max_capacitance_pf": 0.9,
         "slew_max_capacitance_pf": 1.2228, "drive_max_capacitance_pf": 0.9, "loads_pf": [0.03, 0.06], "slower_transition_ns": [0.1, 0.2]});
     std::fs::write(limit.join("limit.json"), result.to_string()).unwrap();
     let folder = hfo::paths::char_folder(build.path(), corner_name, "hfo_inv_3");

@@ -4,6 +4,7 @@
 //! and charges into Liberty tables.
 
 pub mod deck;
+pub mod fit;
 pub mod reduce;
 pub mod waveform;
 
@@ -105,6 +106,11 @@ pub fn corner(name: &str) -> Result<&'static Corner> {
 /// The kit's slew index, 20 to 80 % in ns, with one more point in its first interval, where
 /// delay and energy bend most against slew.
 pub const SLEW_INDEX_NS: [f64; 8] = [0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074];
+
+/// The slew rule's limit on the slower edge at the limit corner and the largest input slew,
+/// fitted on the kit's cells by `hfo char fit` so that they come out nearest the kit's own
+/// max_capacitance.
+pub const SLEW_LIMIT_NS: f64 = 2.5074;
 
 /// The library's max_transition: the largest input slew of the tables, so every output slew
 /// the library allows is an input slew the tables cover.
@@ -259,12 +265,13 @@ pub fn limit(build: &Path, template: &crate::template::Template, plan: &crate::p
         reduce::check_table(name, kind, &[MAX_TRANSITION_NS], &loads, &row).with_context(|| format!("{}: {cell} limit run", log_path.display()))?;
     }
     let slower: Vec<f64> = figures.iter().map(reduce::slower_transition).collect();
-    let slew_max_capacitance = reduce::max_capacitance(&loads, &slower, MAX_TRANSITION_NS).with_context(|| format!("{}: {cell}", log_path.display()))?;
+    let slew_max_capacitance = reduce::max_capacitance(&loads, &slower, SLEW_LIMIT_NS).with_context(|| format!("{}: {cell}", log_path.display()))?;
     let max_capacitance = bounded_max_capacitance(slew_max_capacitance, drive_max_capacitance).with_context(|| format!("{cell}"))?;
     let result = reduce::Limit {
         cell: cell.to_string(),
         corner: LIMIT_CORNER.to_string(),
         max_transition_ns: MAX_TRANSITION_NS,
+        slew_limit_ns: SLEW_LIMIT_NS,
         max_capacitance_pf: max_capacitance,
         slew_max_capacitance_pf: slew_max_capacitance,
         drive_max_capacitance_pf: drive_max_capacitance,
@@ -293,6 +300,9 @@ fn max_capacitance_of(build: &Path, cell: &str) -> Result<f64> {
     let limit: reduce::Limit = reduce::load_json(&paths::limit_folder(build, cell).join("limit.json"), "a limit result")?;
     if limit.cell != cell || limit.max_capacitance_pf <= FIRST_LOAD_PF / LOAD_SHARES[0] {
         bail!("{cell}: the limit result names {} with max_capacitance {} pF", limit.cell, limit.max_capacitance_pf);
+    }
+    if limit.slew_limit_ns != SLEW_LIMIT_NS {
+        bail!("{cell}: the limit result holds the slower edge to {} ns, not to the slew limit {SLEW_LIMIT_NS} ns; run hfo char limit again", limit.slew_limit_ns);
     }
     if limit.max_capacitance_pf != bounded_max_capacitance(limit.slew_max_capacitance_pf, limit.drive_max_capacitance_pf)? {
         bail!(
@@ -373,7 +383,7 @@ pub fn summary(build: &Path, plan: &crate::plan::Plan) -> Result<Vec<String>> {
             cell.name, limit.max_capacitance_pf, limit.slew_max_capacitance_pf, limit.drive_max_capacitance_pf
         ));
     }
-    lines.push(format!("  pF; slew rule: slower edge at {LIMIT_CORNER} within {MAX_TRANSITION_NS} ns; drive rule: the kit neighbours' figure per unit of drive"));
+    lines.push(format!("  pF; slew rule: slower edge at {LIMIT_CORNER} and {MAX_TRANSITION_NS} ns input slew within {SLEW_LIMIT_NS} ns, the limit fitted on the kit's cells; drive rule: the kit neighbours' figure per unit of drive"));
     Ok(lines)
 }
 
@@ -403,4 +413,29 @@ mod tests {
         assert!(corner("typ_1p20V_25C").is_ok());
         assert!(corner("nokit_tt").is_err());
     }
+}
+
+/// The slew limit fitted on the limit runs of the plan's drawn cells, which must be kit cells,
+/// one line per cell and the outcome of holding the stated limit to the fit.
+pub fn fit_report(build: &Path, template: &crate::template::Template, plan: &crate::plan::Plan) -> Result<(Vec<String>, Result<()>)> {
+    let mut runs = Vec::new();
+    for cell in plan.drawn() {
+        let kit = template.kit_drive(&cell.name).with_context(|| format!("{} is not a kit inverter or buffer, so it has no kit figure to fit", cell.name))?;
+        runs.push(fit::kit_run(&paths::limit_folder(build, &cell.name).join("limit.json"), &cell.name, kit.max_capacitance_pf)?);
+    }
+    let result = fit::fit(&runs)?;
+    let mut lines = vec![format!("{:<14} {:>10} {:>12} {:>10} {:>8}", "cell", "kit", "edge at kit", "fitted", "error")];
+    lines.push(format!("{:<14} {:>10} {:>12} {:>10} {:>8}", "", "pF", "ns", "pF", "%"));
+    for cell in &result.cells {
+        lines.push(format!(
+            "{:<14} {:>10.4} {:>12.4} {:>10.4} {:>8.1}",
+            cell.cell,
+            cell.kit_max_capacitance_pf,
+            cell.transition_at_kit_ns,
+            cell.fitted_max_capacitance_pf,
+            100.0 * (cell.fitted_max_capacitance_pf / cell.kit_max_capacitance_pf - 1.0)
+        ));
+    }
+    lines.push(format!("  fitted slew limit {} ns at {LIMIT_CORNER}, input slew {MAX_TRANSITION_NS} ns; stated {SLEW_LIMIT_NS} ns", result.slew_limit_ns));
+    Ok((lines, fit::check_stated(&result, SLEW_LIMIT_NS)))
 }

@@ -599,9 +599,11 @@ pub struct Limit {
     pub cell: String,
     pub corner: String,
     pub max_transition_ns: f64,
+    /// the slower edge's limit that the slew rule holds
+    pub slew_limit_ns: f64,
     /// the smaller of the two bounds below
     pub max_capacitance_pf: f64,
-    /// where the slower edge reaches max_transition
+    /// where the slower edge reaches the slew limit
     pub slew_max_capacitance_pf: f64,
     /// the kit's max_capacitance per unit of drive times ours
     pub drive_max_capacitance_pf: f64,
