@@ -53,10 +53,21 @@ slew (0.0966 ns), for the input's rise and its fall.
 Grid
 ----
 
-The slew index is the kit's (0.0186 to 2.5074 ns) with one more point at 0.05 ns, and the load
-index is 1 fF followed by 0.03, 0.078, 0.13, 0.216, 0.36, 0.6 and 1 times the cell's
-max_capacitance (the kit's shares with one more point at 0.03). Both extra points sit in the
-first interval, where delay and energy bend most against slew and load. The grid is 8 by 8.
+The slew index is the kit's (0.0186 to 2.5074 ns) with one more point at 0.05 ns and four more
+at 0.4851, 0.952, 1.6 and 2 ns, 12 points in all. The load index is 1 fF followed by 0.004,
+0.01, 0.02, 0.03, 0.045, 0.06, 0.078, 0.13, 0.216, 0.36, 0.6 and 1 times the cell's
+max_capacitance, the kit's shares from 0.078 up with six more below them. The grid is 12 by 13.
+
+The extra points are there for interpolation between grid points. On the kit's index with one
+point more in each first interval (8 by 8), the tables missed ngspice at the middle of a grid
+cell by up to 10 % on hfo_inv_3 and 16 % on hfo_invhs_4, mostly low and at loads below
+0.078 of max_capacitance with slow inputs. There a slow input lets the output move before the
+input is half-way, so delay bends hard against load, and hfo_invhs_4's rising delay passes
+through zero, where signoff allows only 2 ps. A study of every grid cell's middle (both
+inverters, both corners, ramp input) chose this grid. Its largest miss is 84 % of signoff's bar
+(5 % or 2 ps), on hfo_invhs_4's rising delay at typ_1p20V_25C, 2.25 ns and 16 fF. The buffers
+met the bar on the old grid, whose largest miss was 88 % of it. The grid of 12 by 13 has 2.4
+times the points of the old one.
 
 The output is given 1 ns, the ramp again, and 12 ns at max_capacitance to settle after each
 ramp, because at max_capacitance the slower edge's 20 to 80 % time is about 2.5 ns at the slow
@@ -127,16 +138,16 @@ rule may bind below the neighbour's figure. The slew rule binds on the skewed ce
     # written by make views (hfo char summary)
     cell           corner             maxcap     cin  leak lo  leak hi     rise     fall    rslew    fslew   rise E   fall E
                                           pF      fF       pW       pW       ps       ps       ps       ps       fJ       fJ
-    hfo_inv_3      typ_1p20V_25C      0.9000   9.378   112.44   235.54    191.9    172.4    165.9    126.0    11.51    -1.51
-    hfo_buf_6      typ_1p20V_25C      1.8000   6.404   546.05   381.92    223.1    212.9    165.1    127.5    20.04    29.90
-    hfo_clkbuf_6   typ_1p20V_25C      1.8000   4.658   537.42   351.66    236.6    232.4    152.2    147.6    19.78    26.84
-    hfo_invhs_4    typ_1p20V_25C      0.4258   8.215    96.48   255.82    109.3    252.0     79.8    221.0    11.08    -3.25
-      at typ_1p20V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
-    hfo_inv_3      slow_1p08V_25C     0.9000   9.034    12.89    15.83    268.7    236.5    248.0    187.3     9.20    -0.93
-    hfo_buf_6      slow_1p08V_25C     1.8000   6.175    40.26    36.34    327.2    312.8    252.3    197.8    15.98    23.64
-    hfo_clkbuf_6   slow_1p08V_25C     1.8000   4.492    38.38    35.73    340.1    341.5    232.3    228.0    15.78    21.39
-    hfo_invhs_4    slow_1p08V_25C     0.4258   7.909    16.29    13.79    148.8    365.5     92.2    345.5     8.68    -2.13
-      at slow_1p08V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
+    hfo_inv_3      typ_1p20V_25C      0.9000   9.378   112.44   235.54    219.0    211.6    169.7    147.3    12.72    -0.55
+    hfo_buf_6      typ_1p20V_25C      1.8000   6.404   546.05   381.92    238.8    237.2     88.2     76.8    20.54    30.49
+    hfo_clkbuf_6   typ_1p20V_25C      1.8000   4.658   537.42   351.66    277.5    251.2     87.2     85.6    19.97    26.82
+    hfo_invhs_4    typ_1p20V_25C      0.4258   8.215    96.48   255.82    108.0    295.5    119.8    179.3    11.71    -2.57
+      at typ_1p20V_25C: slew index 5 (0.4851 ns) and load index 6 of each cell, counting from 0
+    hfo_inv_3      slow_1p08V_25C     0.9000   9.034    12.89    15.83    318.6    302.9    185.2    159.5     8.63    -1.56
+    hfo_buf_6      slow_1p08V_25C     1.8000   6.175    40.26    36.34    359.1    363.4    127.6    108.2    14.97    22.68
+    hfo_clkbuf_6   slow_1p08V_25C     1.8000   4.492    38.38    35.73    399.1    383.9    121.1    121.6    14.86    20.40
+    hfo_invhs_4    slow_1p08V_25C     0.4258   7.909    16.29    13.79    202.1    392.6    128.9    204.7     8.31    -2.64
+      at slow_1p08V_25C: slew index 5 (0.4851 ns) and load index 6 of each cell, counting from 0
     cell             maxcap  slew rule drive rule  bound by
     hfo_inv_3        0.9000     1.2228     0.9000  drive rule
     hfo_buf_6        1.8000     2.4514     1.8000  drive rule
@@ -171,7 +182,8 @@ in the template; clock and skewed cells take their own from the plan. Each cell 
 templates of its own grid, because ABC's ``read_lib`` crashes on a template without index_1
 and index_2. ``hfo verilog`` reads the typical Liberty back with the
 liberty-parser crate and writes ``verilog/CELL.v``, whose specify delays are the cell_rise and
-cell_fall entries at slew index 3 (0.174 ns) and load index 3, counting from 0. ``hfo verilog
+cell_fall entries at the grid's middle, slew index 5 (0.4851 ns) and load index 6 (0.078 times
+max_capacitance), counting from 0. ``hfo verilog
 --check`` holds each delay to that entry in ``make test``. ``make views`` copies both views over
 the committed ones, and signoff's rebuilt check holds them equal to a fresh build.
 

@@ -48,7 +48,8 @@ pub struct CellModel {
     pub fall: Entry,
 }
 
-/// The middle point of an index, counting from 0 (point 3 of 8). Every cell's delays follow this rule.
+/// The middle point of an index, counting from 0 (point 5 of 12). Every cell's delays and the
+/// characterisation summary follow this rule.
 pub fn chosen_position(points: usize) -> usize {
     (points - 1) / 2
 }

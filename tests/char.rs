@@ -354,7 +354,8 @@ fn swapped_labels_fail() {
     check_labels(&points, &parse_log(&text, points.len()).unwrap()).unwrap();
 
     // neighbours in load, in slew, and the grid's two ends
-    for (a, b) in [(3, 4), (3, 11), (0, 63)] {
+    let loads = hfo::char::LOAD_SHARES.len() + 1;
+    for (a, b) in [(3, 4), (3, 3 + loads), (0, points.len() - 1)] {
         let swapped = swap_labels(&text, a, b);
         let error = format!("{:#}", check_labels(&points, &parse_log(&swapped, points.len()).unwrap()).unwrap_err());
         assert!(error.contains(&format!("the line of point {a} has")) && error.contains("mislabelled"), "{error}");
@@ -463,6 +464,12 @@ fn raw_value(text: &str, index: usize, position: usize) -> f64 {
     raw_line(text, index).split_whitespace().nth(2 + position).unwrap().parse().unwrap()
 }
 
+/// The number of the stand-in grid's point at `slew_ns` and `load_pf`.
+fn point_at(slew_ns: f64, load_pf: f64) -> usize {
+    let (_, _, points) = hfo::char::grid_points(0.9);
+    points.iter().position(|point| point.slew_ns == slew_ns && point.load_pf == load_pf).unwrap()
+}
+
 fn reduce_error(build: &Path, corner_name: &str, log: &Path) -> String {
     let error = format!("{:#}", hfo::char::reduce_grid(build, &real_plan(), "hfo_inv_3", corner_name).unwrap_err());
     assert!(error.contains(&log.display().to_string()), "{error}");
@@ -474,9 +481,29 @@ fn a_stand_in_run_reduces() {
     for corner_name in [TYPICAL, SLOW] {
         let (build, _) = grid_build(corner_name);
         let tables = hfo::char::reduce_grid(build.path(), &real_plan(), "hfo_inv_3", corner_name).unwrap();
-        assert!((tables.cell_fall_ns[3][3] - (0.012 + 0.2 * 0.174 + 0.8 * 0.117)).abs() < 1e-6, "{:?}", tables.cell_fall_ns[3]);
-        assert!((tables.fall_energy_pj[3][3] - (0.011 + 0.001 * 0.174)).abs() < 1e-5, "{:?}", tables.fall_energy_pj[3]);
+        let i = tables.slew_index_ns.iter().position(|&slew| slew == 0.174).unwrap();
+        let j = tables.load_index_pf.iter().position(|&load| load == 0.117).unwrap();
+        assert!((tables.cell_fall_ns[i][j] - (0.012 + 0.2 * 0.174 + 0.8 * 0.117)).abs() < 1e-6, "{:?}", tables.cell_fall_ns[i]);
+        assert!((tables.fall_energy_pj[i][j] - (0.011 + 0.001 * 0.174)).abs() < 1e-5, "{:?}", tables.fall_energy_pj[i]);
         assert!((tables.input_capacitance_pf.rise - 0.009).abs() < 1e-8);
+    }
+}
+
+#[test]
+fn max_capacitance_must_leave_the_first_share_above_the_first_load() {
+    // 1 fF over the first share of 0.004 is 0.25 pF
+    for (max_capacitance, refused) in [(0.25, true), (0.2501, false)] {
+        let (build, _) = grid_build(TYPICAL);
+        let limit = hfo::paths::limit_folder(build.path(), "hfo_inv_3").join("limit.json");
+        let result = serde_json::json!({"cell": "hfo_inv_3", "corner": SLOW, "max_transition_ns": 2.5074, "max_capacitance_pf": max_capacitance,
+            "slew_max_capacitance_pf": max_capacitance, "drive_max_capacitance_pf": 0.9, "loads_pf": [0.03, 0.06], "slower_transition_ns": [0.1, 0.2]});
+        std::fs::write(&limit, result.to_string()).unwrap();
+        let error = format!("{:#}", hfo::char::reduce_grid(build.path(), &real_plan(), "hfo_inv_3", TYPICAL).unwrap_err());
+        let named = error.contains(&format!("the limit result names hfo_inv_3 with max_capacitance {max_capacitance} pF"));
+        assert_eq!(named, refused, "{error}");
+        if !refused {
+            assert!(error.contains("the deck's points are not the grid of max_capacitance 0.2501 pF"), "{error}");
+        }
     }
 }
 
@@ -497,50 +524,55 @@ fn a_log_of_another_cell_or_corner_fails() {
 #[test]
 fn swapped_labels_in_a_run_fail() {
     let (build, log) = grid_build(TYPICAL);
-    edit_log(&log, |text| swap_labels(&text, 27, 28));
+    let point = point_at(0.174, 0.117);
+    edit_log(&log, |text| swap_labels(&text, point, point_at(0.174, 0.1944)));
     let error = reduce_error(build.path(), TYPICAL, &log);
-    assert!(error.contains("the line of point 27 has the input half-way at 0.245000 and 4.417000 ns"), "{error}");
-    assert!(error.contains("point 27 (slew 0.174 ns, load 0.117 pF) has it at 0.245000 and 3.385000 ns"), "{error}");
+    assert!(error.contains(&format!("the line of point {point} has the input half-way at 0.245000 and 4.417000 ns")), "{error}");
+    assert!(error.contains(&format!("point {point} (slew 0.174 ns, load 0.117 pF) has it at 0.245000 and 3.385000 ns")), "{error}");
 }
 
 #[test]
 fn a_grid_run_must_simulate_the_points_loads() {
     let (build, log) = grid_build(TYPICAL);
-    edit_log(&log, |text| text.replace("load 27 1.17000E-13", "load 27 1.94400E-13"));
+    let point = point_at(0.174, 0.117);
+    edit_log(&log, |text| text.replace(&format!("load {point} 1.17000E-13"), &format!("load {point} 1.94400E-13")));
     let error = reduce_error(build.path(), TYPICAL, &log);
-    assert!(error.contains("point 27 has load 0.117 pF, but the run simulated it at 0.1944 pF"), "{error}");
+    assert!(error.contains(&format!("point {point} has load 0.117 pF, but the run simulated it at 0.1944 pF")), "{error}");
 
     let (build, log) = grid_build(TYPICAL);
     edit_log(&log, |text| text.lines().filter(|line| !line.starts_with("load ")).map(|line| format!("{line}\n")).collect());
     let error = reduce_error(build.path(), TYPICAL, &log);
-    assert!(error.contains("the log holds the loads of 0 of the 64 points"), "{error}");
+    let count = hfo::char::SLEW_INDEX_NS.len() * (hfo::char::LOAD_SHARES.len() + 1);
+    assert!(error.contains(&format!("the log holds the loads of 0 of the {count} points")), "{error}");
 }
 
 #[test]
 fn a_negative_or_falling_delay_fails() {
-    // point 27 is slew 0.174 ns (a 0.29 ns ramp) and load 0.117 pF, the entry the Verilog models use
+    // slew 0.174 ns (a 0.29 ns ramp) and load 0.117 pF
+    let point = point_at(0.174, 0.117);
     let (_build, log) = grid_build(TYPICAL);
     let text = std::fs::read_to_string(&log).unwrap();
-    let in_rise = raw_value(&text, 27, 0);
+    let in_rise = raw_value(&text, point, 0);
     for (delay, words) in [
         (-0.05, "cell_fall_ns falls from 0.10296 to -0.05 ns between loads 0.0702 and 0.117 pF at slew 0.174 ns"),
         (0.1404 * 100.0, "cell_fall_ns falls from 14.04 to 0.20232 ns between loads 0.117 and 0.1944 pF at slew 0.174 ns"),
         (0.1404 / 100.0, "cell_fall_ns falls from 0.10296 to 0.001404 ns"),
     ] {
         let (build, log) = grid_build(TYPICAL);
-        edit_log(&log, |text| set_raw(text, 27, 2, in_rise + delay * 1e-9));
+        edit_log(&log, |text| set_raw(text, point, 2, in_rise + delay * 1e-9));
         let error = reduce_error(build.path(), TYPICAL, &log);
         assert!(error.contains(words), "{delay}: {error}");
     }
 
     // at the first load a delay may be negative, down to half the input ramp
     let earliest = -0.174 / 0.6 / 2.0;
-    let in_rise = raw_value(&text, 24, 0);
+    let first = point_at(0.174, 0.001);
+    let in_rise = raw_value(&text, first, 0);
     let (build, log) = grid_build(TYPICAL);
-    edit_log(&log, |text| set_raw(text, 24, 2, in_rise + (earliest + 0.0005) * 1e-9));
+    edit_log(&log, |text| set_raw(text, first, 2, in_rise + (earliest + 0.0005) * 1e-9));
     hfo::char::reduce_grid(build.path(), &real_plan(), "hfo_inv_3", TYPICAL).unwrap();
     let (build, log) = grid_build(TYPICAL);
-    edit_log(&log, |text| set_raw(text, 24, 2, in_rise + (earliest - 0.0005) * 1e-9));
+    edit_log(&log, |text| set_raw(text, first, 2, in_rise + (earliest - 0.0005) * 1e-9));
     let error = reduce_error(build.path(), TYPICAL, &log);
     assert!(error.contains("row 3 of cell_fall_ns holds -0.1455") && error.contains("a delay must be above -0.145000 ns"), "{error}");
 }
@@ -548,10 +580,11 @@ fn a_negative_or_falling_delay_fails() {
 #[test]
 fn an_energy_far_from_its_neighbours_fails() {
     // a positive VDD charge on the falling edge: -0.47 pJ among 0.011 pJ (0.011174 pJ at this point)
+    let point = point_at(0.174, 0.117);
     let (build, log) = grid_build(TYPICAL);
     edit_log(&log, |text| {
-        let charge = raw_value(&text, 27, 8);
-        set_raw(text, 27, 8, (0.47e-12 + 0.011174e-12) / 1.2 + charge)
+        let charge = raw_value(&text, point, 8);
+        set_raw(text, point, 8, (0.47e-12 + 0.011174e-12) / 1.2 + charge)
     });
     let error = reduce_error(build.path(), TYPICAL, &log);
     assert!(error.contains("fall_energy_pj holds -0.47 at slew 0.174 ns and load 0.117 pF"), "{error}");
@@ -559,9 +592,9 @@ fn an_energy_far_from_its_neighbours_fails() {
     // a x100 slip of the rise energy
     let (build, log) = grid_build(TYPICAL);
     edit_log(&log, |text| {
-        let charge = raw_value(&text, 27, 9);
+        let charge = raw_value(&text, point, 9);
         let load_charge = 0.117e-12 * 1.2;
-        set_raw(text, 27, 9, (charge + load_charge) * 100.0 - load_charge)
+        set_raw(text, point, 9, (charge + load_charge) * 100.0 - load_charge)
     });
     let error = reduce_error(build.path(), TYPICAL, &log);
     assert!(error.contains("rise_energy_pj holds 1.") && error.contains("beyond its neighbours'"), "{error}");

@@ -7,9 +7,9 @@ module hfo_inv_3 (Y, A);
 
 	not (Y, A);
 
-	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.117 pF), counting from 0
+	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 5 (0.4851 ns) and load index 6 (0.054 pF), counting from 0
 	specify
-		(A => Y) = (0.19192, 0.172449);
+		(A => Y) = (0.21904, 0.211612);
 	endspecify
 endmodule
 `endcelldefine

@@ -10,6 +10,7 @@ pub mod waveform;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use crate::paths;
+use crate::verilog::chosen_position;
 use std::path::Path;
 use std::sync::OnceLock;
 
@@ -103,17 +104,21 @@ pub fn corner(name: &str) -> Result<&'static Corner> {
 }
 
 /// The kit's slew index, 20 to 80 % in ns, with one more point in its first interval, where
-/// delay and energy bend most against slew.
-pub const SLEW_INDEX_NS: [f64; 8] = [0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074];
+/// delay and energy bend most against slew, and four more from 0.33 ns up. With slow inputs a
+/// skewed inverter's weak edge bends hard against slew and load and its delay passes through
+/// zero, where interpolation must hold 2 ps.
+pub const SLEW_INDEX_NS: [f64; 12] = [0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.952, 1.263, 1.6, 2.0, 2.5074];
 
 /// The library's max_transition: the largest input slew of the tables, so every output slew
 /// the library allows is an input slew the tables cover.
 pub const MAX_TRANSITION_NS: f64 = 2.5074;
 
-/// Load index as shares of max_capacitance after a first point of 1 fF, the kit's shares
-/// (0.078 to 1) with one more point at 0.03, where the tables bend most against load.
+/// Load index as shares of max_capacitance after a first point of 1 fF: the kit's shares
+/// (0.078 to 1) and six more below 0.078, where the tables bend most against load. With the
+/// kit's shares alone, interpolation between them missed ngspice by up to 10 % on hfo_inv_3 and
+/// 16 % on hfo_invhs_4.
 pub const FIRST_LOAD_PF: f64 = 0.001;
-pub const LOAD_SHARES: [f64; 7] = [0.03, 0.078, 0.13, 0.216, 0.36, 0.6, 1.0];
+pub const LOAD_SHARES: [f64; 12] = [0.004, 0.01, 0.02, 0.03, 0.045, 0.06, 0.078, 0.13, 0.216, 0.36, 0.6, 1.0];
 
 pub fn load_index(max_capacitance_pf: f64) -> Vec<f64> {
     std::iter::once(FIRST_LOAD_PF).chain(LOAD_SHARES.iter().map(|share| round_to(share * max_capacitance_pf, 6))).collect()
@@ -342,7 +347,7 @@ pub fn summary(build: &Path, plan: &crate::plan::Plan) -> Result<Vec<String>> {
         for cell in plan.drawn() {
             let path = paths::tables(build, &corner.name, &cell.name);
             let tables: reduce::Tables = reduce::load_json(&path, "characterisation tables")?;
-            let (i, j) = (tables.slew_index_ns.len() / 2 - 1, tables.load_index_pf.len() / 2 - 1);
+            let (i, j) = (chosen_position(tables.slew_index_ns.len()), chosen_position(tables.load_index_pf.len()));
             let capacitance = (tables.input_capacitance_pf.rise + tables.input_capacitance_pf.fall) / 2.0;
             lines.push(format!(
                 "{:<14} {:<16} {:>8.4} {:>7.3} {:>8.2} {:>8.2} {:>8.1} {:>8.1} {:>8.1} {:>8.1} {:>8.2} {:>8.2}",
@@ -360,7 +365,13 @@ pub fn summary(build: &Path, plan: &crate::plan::Plan) -> Result<Vec<String>> {
                 tables.fall_energy_pj[i][j] * 1e3,
             ));
         }
-        lines.push(format!("  at {}: slew index 3 ({} ns) and load index 3 of each cell, counting from 0", corner.name, SLEW_INDEX_NS[SLEW_INDEX_NS.len() / 2 - 1]));
+        lines.push(format!(
+            "  at {}: slew index {} ({} ns) and load index {} of each cell, counting from 0",
+            corner.name,
+            chosen_position(SLEW_INDEX_NS.len()),
+            SLEW_INDEX_NS[chosen_position(SLEW_INDEX_NS.len())],
+            chosen_position(LOAD_SHARES.len() + 1)
+        ));
     }
 
     // max_capacitance and its two bounds
@@ -392,10 +403,16 @@ mod tests {
     #[test]
     fn load_index_ends_at_max_capacitance() {
         let index = load_index(0.5);
-        assert_eq!(index.len(), 8);
+        assert_eq!(index.len(), LOAD_SHARES.len() + 1);
         assert_eq!(index[0], 0.001);
         assert_eq!(*index.last().unwrap(), 0.5);
         assert!(index.windows(2).all(|pair| pair[0] < pair[1]));
+    }
+
+    #[test]
+    fn slew_index_rises_to_max_transition() {
+        assert!(SLEW_INDEX_NS.windows(2).all(|pair| pair[0] < pair[1]));
+        assert_eq!(*SLEW_INDEX_NS.last().unwrap(), MAX_TRANSITION_NS);
     }
 
     #[test]
