@@ -340,6 +340,7 @@ test: cells summaries $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS) $(ACCESS_RUNS)
 	cat build/summaries/energy.txt build/summaries/pins.txt
 	$(MAKE) wldec-check
 	signoff run signoff/hfo.toml
+	signoff run signoff/hfo_models.toml
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 	@$(HFO) report

@@ -202,6 +202,15 @@ was 0.8 % in both runs, hfo_inv_3's falling slew at slow_1p08V_25C (231 ps in th
 232.8 ps in ngspice, at a bend), and every leakage state agreed exactly once the input source's
 power was counted.
 
+The same Liberty is judged a second time in kind models (``signoff/hfo_models.toml``, in ``make
+test`` after ``signoff/hfo.toml``), on the extracted netlists that ``hfo char`` simulates. There
+arcs also simulates one point in the middle of a grid cell for each table, and delay and slew
+must hold the same 5 % or 2 ps there, so a grid too coarse for interpolation fails. It must
+pass whole, since a missed delay or slew of kind models cannot be pending. On the old 8 by 8
+grid it failed hfo_invhs_4's rising delay by 5.2 % at typ_1p20V_25C and 6.2 % at
+slow_1p08V_25C. On the present grid it passes, and so did 40 more draws of its points
+(``--seed 1`` to ``40``), each of which draws other grid cells.
+
 Energy measured twice
 ---------------------
 
