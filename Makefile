@@ -416,6 +416,7 @@ test: cells summaries kitcells $(LIBERTY) $(VERILOG) $(INBETWEEN_NETLISTS) $(ACC
 	cat build/summaries/energy.txt build/summaries/pins.txt
 	$(MAKE) wldec-check
 	signoff run signoff/hfo.toml
+	signoff run signoff/hfo_models.toml
 	signoff run signoff/kitcells.toml
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending

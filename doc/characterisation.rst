@@ -54,10 +54,21 @@ slew (0.0966 ns), for the input's rise and its fall.
 Grid
 ----
 
-The slew index is the kit's (0.0186 to 2.5074 ns) with one more point at 0.05 ns, and the load
-index is 1 fF followed by 0.03, 0.078, 0.13, 0.216, 0.36, 0.6 and 1 times the cell's
-max_capacitance (the kit's shares with one more point at 0.03). Both extra points sit in the
-first interval, where delay and energy bend most against slew and load. The grid is 8 by 8.
+The slew index is the kit's (0.0186 to 2.5074 ns) with one more point at 0.05 ns and four more
+at 0.4851, 0.952, 1.6 and 2 ns, 12 points in all. The load index is 1 fF followed by 0.004,
+0.01, 0.02, 0.03, 0.045, 0.06, 0.078, 0.13, 0.216, 0.36, 0.6 and 1 times the cell's
+max_capacitance, the kit's shares from 0.078 up with six more below them. The grid is 12 by 13.
+
+The extra points are there for interpolation between grid points. On the kit's index with one
+point more in each first interval (8 by 8), the tables missed ngspice at the middle of a grid
+cell by up to 10 % on hfo_inv_3 and 16 % on hfo_invhs_4, mostly low and at loads below
+0.078 of max_capacitance with slow inputs. There a slow input lets the output move before the
+input is half-way, so delay bends hard against load, and hfo_invhs_4's rising delay passes
+through zero, where signoff allows only 2 ps. A study of every grid cell's middle (both
+inverters, both corners, ramp input) chose this grid. Its largest miss is 84 % of signoff's bar
+(5 % or 2 ps), on hfo_invhs_4's rising delay at typ_1p20V_25C, 2.25 ns and 16 fF. The buffers
+met the bar on the old grid, whose largest miss was 88 % of it. The grid of 12 by 13 has 2.4
+times the points of the old one.
 
 The output is given 1 ns, a straight ramp's length (slew / 0.6), and 12 ns at max_capacitance
 to settle after each input edge, because at max_capacitance the slower edge's 20 to 80 % time is
@@ -350,7 +361,8 @@ in the template; clock and skewed cells take their own from the plan. Each cell 
 templates of its own grid, because ABC's ``read_lib`` crashes on a template without index_1
 and index_2. ``hfo verilog`` reads the typical Liberty back with the
 liberty-parser crate and writes ``verilog/CELL.v``, whose specify delays are the cell_rise and
-cell_fall entries at slew index 3 (0.174 ns) and load index 3, counting from 0. ``hfo verilog
+cell_fall entries at the grid's middle, slew index 5 (0.4851 ns) and load index 6 (0.078 times
+max_capacitance), counting from 0. ``hfo verilog
 --check`` holds each delay to that entry in ``make test``. ``make views`` copies both views over
 the committed ones, and signoff's rebuilt check holds them equal to a fresh build.
 
@@ -368,6 +380,15 @@ both edges' energy within a factor of 1.35. The largest difference of its delay 
 was 0.8 % in both runs, hfo_inv_3's falling slew at slow_1p08V_25C (231 ps in the table against
 232.8 ps in ngspice, at a bend), and every leakage state agreed exactly once the input source's
 power was counted.
+
+The same Liberty is judged a second time in kind models (``signoff/hfo_models.toml``, in ``make
+test`` after ``signoff/hfo.toml``), on the extracted netlists that ``hfo char`` simulates. There
+arcs also simulates one point in the middle of a grid cell for each table, and delay and slew
+must hold the same 5 % or 2 ps there, so a grid too coarse for interpolation fails. It must
+pass whole, since a missed delay or slew of kind models cannot be pending. On the old 8 by 8
+grid it failed hfo_invhs_4's rising delay by 5.2 % at typ_1p20V_25C and 6.2 % at
+slow_1p08V_25C. On the present grid it passes, and so did 40 more draws of its points
+(``--seed 1`` to ``40``), each of which draws other grid cells.
 
 Energy measured twice
 ---------------------
