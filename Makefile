@@ -309,7 +309,13 @@ build/summaries/kit_calibration.txt: $(KIT)/lib/hfo_stdcell_$(TYPICAL).lib $(KIT
 		--build $(KIT) --liberty $< --inner 0=$(KIT) $(foreach added,$(INNER_FF),$(added)=$(KIT)/inner_$(added)); } \
 		> $(@D)/.kit_calibration.$$$$.txt && mv $(@D)/.kit_calibration.$$$$.txt $@
 
-kitcells: $(KIT)/lib/hfo_stdcell_$(TYPICAL).lib build/summaries/kit_calibration.txt
+# the slew rule's limit fitted on the kit cells' limit runs; hfo char fit fails unless it is the
+# limit the library states
+build/summaries/slew_limit.txt: $(foreach cell,$(KIT_CELLS),$(KIT)/char/limit/$(cell)/limit.json) $(TEMPLATE) $(KIT_PLAN) $(HFO)
+	@mkdir -p $(@D)
+	$(call SUMMARY,slew_limit,hfo char fit,$(call KIT_CHAR,fit,$(KIT)))
+
+kitcells: $(KIT)/lib/hfo_stdcell_$(TYPICAL).lib build/summaries/kit_calibration.txt build/summaries/slew_limit.txt
 
 # the kit neighbours of the inbetween bench, which tests/test_inbetween.py runs against our Liberty
 INBETWEEN_NETLISTS := $(addprefix build/extracted/,$(addsuffix .spice,sg13g2_inv_2 sg13g2_inv_4 sg13g2_buf_4 sg13g2_buf_8))

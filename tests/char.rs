@@ -1,7 +1,7 @@
 use hfo::char::deck::Point;
 use hfo::char::reduce::{figures, max_capacitance, parse_log, slower_transition, Figures, Raw, Tables};
 use hfo::char::waveform::Waveform;
-use hfo::char::{parse_function, MAX_TRANSITION_NS};
+use hfo::char::{parse_function, MAX_TRANSITION_NS, SLEW_LIMIT_NS};
 
 /// A driver waveform of two straight ramps, whose edges run rail to rail in slew / 0.6
 const RAMP: &str = "tests/cases/char/ramp_waveform.toml";
@@ -130,8 +130,9 @@ fn short_garbled_or_failed_log_fails() {
 }
 
 /// max_capacitance worked out again from the slow corner's own table. At the largest slew, the
-/// slower edge reaches max_transition at the last load where the slew rule binds (hfo_invhs_4),
-/// and stays below it where the kit's figure per unit of drive binds (hfo_inv_3, 0.3 pF x 3).
+/// slower edge reaches the fitted slew limit at the last load where the slew rule binds
+/// (hfo_invhs_4), and stays below it where the kit's figure per unit of drive binds (hfo_inv_3,
+/// 0.3 pF x 3).
 #[test]
 fn max_capacitance_agrees_with_the_slow_tables() {
     for (cell, slew_bound) in [("hfo_inv_3", false), ("hfo_invhs_4", true)] {
@@ -145,12 +146,12 @@ fn max_capacitance_agrees_with_the_slow_tables() {
             .collect();
         let at_limit = *slower.last().unwrap();
         if slew_bound {
-            assert!((at_limit - MAX_TRANSITION_NS).abs() <= 0.02 * MAX_TRANSITION_NS, "{cell}: slower edge {at_limit} ns at max_capacitance");
+            assert!((at_limit - SLEW_LIMIT_NS).abs() <= 0.02 * SLEW_LIMIT_NS, "{cell}: slower edge {at_limit} ns at max_capacitance");
         } else {
             assert_eq!(tables.max_capacitance_pf, 0.9, "{cell}");
-            assert!(at_limit < 0.95 * MAX_TRANSITION_NS, "{cell}: slower edge {at_limit} ns at max_capacitance");
+            assert!(at_limit < SLEW_LIMIT_NS, "{cell}: slower edge {at_limit} ns at max_capacitance");
         }
-        assert!(slower[slower.len() - 2] < MAX_TRANSITION_NS, "{cell}");
+        assert!(slower[slower.len() - 2] < SLEW_LIMIT_NS, "{cell}");
     }
 }
 

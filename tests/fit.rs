@@ -1,6 +1,6 @@
 //! The slew limit fitted on kit cells
 
-use hfo::char::fit::{check_stated, fit, kit_run, transition_at, KitRun, STATED_TOLERANCE_NS};
+use hfo::char::fit::{check_limit, check_stated, fit, kit_run, transition_at, KitRun, STATED_TOLERANCE_NS};
 
 /// A kit cell whose slower edge grows on a straight line from 0.1 ns at no load by `ns_per_pf`.
 fn run(cell: &str, kit_pf: f64, drive: f64, ns_per_pf: f64) -> KitRun {
@@ -25,15 +25,35 @@ fn the_edge_at_a_load_is_read_between_the_limit_loads() {
 }
 
 #[test]
-fn the_fit_balances_the_cell_above_against_the_cell_below() {
+fn the_fit_is_the_slowest_edge_at_the_kits_figures() {
     let result = fit(&pair()).unwrap();
-    // the errors are (limit - 0.1) / 1.8 - 1 and (limit - 0.1) / 2 - 1, which cancel at 1.9947 ns
-    assert!((result.slew_limit_ns - 1.995).abs() <= 0.0005, "{result:?}");
-    let errors: Vec<f64> = result.cells.iter().map(|cell| cell.fitted_max_capacitance_pf / cell.kit_max_capacitance_pf - 1.0).collect();
-    assert!(errors[0] > 0.0 && errors[1] < 0.0, "{errors:?}");
-    assert!((errors[0] + errors[1]).abs() < 0.002, "{errors:?}");
+    assert_eq!(result.slew_limit_ns, 2.1, "{result:?}");
     assert!((result.cells[0].transition_at_kit_ns - 1.9).abs() < 1e-12);
     assert!((result.cells[1].transition_at_kit_ns - 2.1).abs() < 1e-9);
+    // inv_2's figure at 2.1 ns: (2.1 - 0.1) / 3, floored to 0.1 fF
+    assert_eq!(result.cells[0].fitted_max_capacitance_pf, 0.6666);
+    assert!((result.cells[1].fitted_max_capacitance_pf - 1.2).abs() < 1e-4, "{result:?}");
+    for cell in &result.cells {
+        assert_eq!(cell.fitted_max_capacitance_pf.min(cell.kit_max_capacitance_pf), cell.kit_max_capacitance_pf, "{cell:?}");
+    }
+}
+
+#[test]
+fn the_fit_rounds_up_to_a_whole_picosecond() {
+    // inv_2's edge at 0.6 pF is 0.1 + 0.6 * 3.0001 = 1.90006 ns
+    let result = fit(&[run("sg13g2_inv_2", 0.6, 2.0, 3.0001)]).unwrap();
+    assert_eq!(result.slew_limit_ns, 1.901);
+    assert_eq!(result.cells[0].fitted_max_capacitance_pf.min(0.6), 0.6);
+}
+
+#[test]
+fn a_limit_just_past_the_slowest_edge_takes_a_kit_cell_below_its_figure() {
+    for cells in [pair(), pair().into_iter().rev().collect()] {
+        assert!(check_limit(&cells, 2.1).is_ok());
+        assert!(check_limit(&cells, 2.2).is_ok());
+        let message = check_limit(&cells, 2.099).unwrap_err().to_string();
+        assert!(message.contains("sg13g2_inv_4") && message.contains("below the kit's 1.2 pF"), "{message}");
+    }
 }
 
 #[test]
@@ -45,6 +65,7 @@ fn the_fit_does_not_depend_on_the_cells_order() {
     four.push(run("sg13g2_buf_4", 1.2, 4.0, 1.5));
     four.push(run("sg13g2_buf_8", 2.4, 8.0, 0.8));
     let forward = fit(&four).unwrap().slew_limit_ns;
+    assert_eq!(forward, 2.1);
     four.reverse();
     assert_eq!(forward, fit(&four).unwrap().slew_limit_ns);
 }
@@ -52,7 +73,7 @@ fn the_fit_does_not_depend_on_the_cells_order() {
 #[test]
 fn one_cell_fits_its_own_edge() {
     let result = fit(&[run("sg13g2_inv_2", 0.6, 2.0, 3.0)]).unwrap();
-    assert!((result.slew_limit_ns - 1.9).abs() <= 0.0005, "{result:?}");
+    assert_eq!(result.slew_limit_ns, 1.9, "{result:?}");
 }
 
 #[test]

@@ -2,15 +2,13 @@
 //!
 //! The kit gives each inverter and buffer 0.3 pF per unit of drive. The slew rule takes the
 //! largest load at which the slower edge, at the limit corner and the largest input slew, stays
-//! within a limit; the fit is the one limit that brings the kit cells' figures nearest to the
-//! kit's, so that the rule asks of our cells what the kit asks of its own.
+//! within a limit, and the drive rule caps it at the kit's figure per unit of drive. The fitted
+//! limit is the least at which every kit cell keeps its own figure under the smaller of the two:
+//! the slowest edge any of them gives at its kit max_capacitance, rounded up to 1 ps.
 
 use super::reduce::{load_json, max_capacitance, Limit};
 use anyhow::{bail, Context, Result};
 use std::path::Path;
-
-/// Bisection steps of the fit; 60 halvings of a span of nanoseconds leave far below 1 fs.
-const BISECTION_STEPS: usize = 60;
 
 /// The stated limit may differ from the fit by its rounding to 1 ps, and no more.
 pub const STATED_TOLERANCE_NS: f64 = 0.0005;
@@ -63,25 +61,9 @@ fn check_run(run: &KitRun) -> Result<()> {
     Ok(())
 }
 
-/// Each cell's figure at `limit_ns` over the kit's, less one.
-fn errors(runs: &[KitRun], limit_ns: f64) -> Result<Vec<f64>> {
-    runs.iter()
-        .map(|run| {
-            let figure = max_capacitance(&run.loads_pf, &run.slower_transition_ns, limit_ns).with_context(|| format!("{} at a limit of {limit_ns} ns", run.cell))?;
-            Ok(figure / run.kit_max_capacitance_pf - 1.0)
-        })
-        .collect()
-}
-
-fn spread(errors: &[f64]) -> (f64, f64) {
-    let high = errors.iter().copied().fold(f64::NEG_INFINITY, f64::max);
-    let low = errors.iter().copied().fold(f64::INFINITY, f64::min);
-    (low, high)
-}
-
-/// The limit at which the kit cell furthest above its figure lies as far above it as the one
-/// furthest below lies below, rounded to 1 ps. Every figure grows with the limit, so the
-/// balance point lies between the least and greatest transition at the kit's figures.
+/// The slowest edge of the kit cells at their own max_capacitance, rounded up to 1 ps, so that the
+/// slew rule leaves each at least its kit figure. Each figure under the fitted limit, capped by the
+/// kit's, must then be the kit's.
 pub fn fit(runs: &[KitRun]) -> Result<Fit> {
     if runs.is_empty() {
         bail!("no kit cell to fit the slew limit on");
@@ -95,33 +77,33 @@ pub fn fit(runs: &[KitRun]) -> Result<Fit> {
         let transition = transition_at(&run.loads_pf, &run.slower_transition_ns, run.kit_max_capacitance_pf).with_context(|| format!("{}", run.cell))?;
         at_kit.push(transition);
     }
-    let (mut low, mut high) = spread(&at_kit);
-    for _ in 0..BISECTION_STEPS {
-        let middle = 0.5 * (low + high);
-        let (under, over) = spread(&errors(runs, middle)?);
-        if over + under < 0.0 {
-            low = middle;
-        } else {
-            high = middle;
+    let slowest = at_kit.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let slew_limit_ns = (slowest * 1e3).ceil() / 1e3;
+    let mut cells = Vec::new();
+    for (run, transition) in runs.iter().zip(at_kit) {
+        let figure = max_capacitance(&run.loads_pf, &run.slower_transition_ns, slew_limit_ns).with_context(|| format!("{} at the fitted limit {slew_limit_ns} ns", run.cell))?;
+        if figure.min(run.kit_max_capacitance_pf) != run.kit_max_capacitance_pf {
+            bail!("{}: at the fitted limit {slew_limit_ns} ns the slew rule gives {figure} pF, below the kit's {} pF", run.cell, run.kit_max_capacitance_pf);
         }
-    }
-    let slew_limit_ns = (0.5 * (low + high) * 1e3).round() / 1e3;
-    let figures: Vec<f64> = runs
-        .iter()
-        .map(|run| max_capacitance(&run.loads_pf, &run.slower_transition_ns, slew_limit_ns).with_context(|| format!("{} at the fitted limit {slew_limit_ns} ns", run.cell)))
-        .collect::<Result<_>>()?;
-    let cells = runs
-        .iter()
-        .zip(at_kit)
-        .zip(figures)
-        .map(|((run, transition), figure)| FittedCell {
+        cells.push(FittedCell {
             cell: run.cell.clone(),
             kit_max_capacitance_pf: run.kit_max_capacitance_pf,
             transition_at_kit_ns: transition,
             fitted_max_capacitance_pf: figure,
-        })
-        .collect();
+        });
+    }
     Ok(Fit { slew_limit_ns, cells })
+}
+
+/// Each kit cell's figure under `limit_ns`, capped by the kit's, must be the kit's.
+pub fn check_limit(runs: &[KitRun], limit_ns: f64) -> Result<()> {
+    for run in runs {
+        let figure = max_capacitance(&run.loads_pf, &run.slower_transition_ns, limit_ns).with_context(|| format!("{} at a limit of {limit_ns} ns", run.cell))?;
+        if figure < run.kit_max_capacitance_pf {
+            bail!("{}: a slew limit of {limit_ns} ns gives {figure} pF, below the kit's {} pF", run.cell, run.kit_max_capacitance_pf);
+        }
+    }
+    Ok(())
 }
 
 /// The stated limit must be the fit's, within its rounding.

@@ -111,10 +111,10 @@ pub fn corner(name: &str) -> Result<&'static Corner> {
 /// zero, where interpolation must hold 2 ps.
 pub const SLEW_INDEX_NS: [f64; 12] = [0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.952, 1.263, 1.6, 2.0, 2.5074];
 
-/// The slew rule's limit on the slower edge at the limit corner and the largest input slew,
-/// fitted on the kit's cells by `hfo char fit` so that they come out nearest the kit's own
-/// max_capacitance.
-pub const SLEW_LIMIT_NS: f64 = 2.5074;
+/// The slew rule's limit on the slower edge at the limit corner and the largest input slew, fitted
+/// on sg13g2_inv_2, inv_4, buf_4 and buf_8 by `hfo char fit` (doc/reports/slew_limit.txt), so that
+/// each keeps the kit's own max_capacitance under the smaller of the two rules.
+pub const SLEW_LIMIT_NS: f64 = 2.158;
 
 /// The library's max_transition: the largest input slew of the tables, so every output slew
 /// the library allows is an input slew the tables cover.
@@ -447,18 +447,20 @@ pub fn fit_report(build: &Path, template: &crate::template::Template, plan: &cra
         runs.push(fit::kit_run(&paths::limit_folder(build, &cell.name).join("limit.json"), &cell.name, kit.max_capacitance_pf)?);
     }
     let result = fit::fit(&runs)?;
-    let mut lines = vec![format!("{:<14} {:>10} {:>12} {:>10} {:>8}", "cell", "kit", "edge at kit", "fitted", "error")];
-    lines.push(format!("{:<14} {:>10} {:>12} {:>10} {:>8}", "", "pF", "ns", "pF", "%"));
+    let mut lines = vec![format!("{:<14} {:>8} {:>12} {:>10} {:>10}", "cell", "kit", "edge at kit", "slew rule", "bounded")];
+    lines.push(format!("{:<14} {:>8} {:>12} {:>10} {:>10}", "", "pF", "ns", "pF", "pF"));
     for cell in &result.cells {
         lines.push(format!(
-            "{:<14} {:>10.4} {:>12.4} {:>10.4} {:>8.1}",
+            "{:<14} {:>8.4} {:>12.4} {:>10.4} {:>10.4}",
             cell.cell,
             cell.kit_max_capacitance_pf,
             cell.transition_at_kit_ns,
             cell.fitted_max_capacitance_pf,
-            100.0 * (cell.fitted_max_capacitance_pf / cell.kit_max_capacitance_pf - 1.0)
+            cell.fitted_max_capacitance_pf.min(cell.kit_max_capacitance_pf)
         ));
     }
-    lines.push(format!("  fitted slew limit {} ns at {LIMIT_CORNER}, input slew {MAX_TRANSITION_NS} ns; stated {SLEW_LIMIT_NS} ns", result.slew_limit_ns));
+    lines.push(format!("  slower edge at {LIMIT_CORNER} and {MAX_TRANSITION_NS} ns input slew; the edge at the kit's max_capacitance is read from each limit run"));
+    lines.push(format!("  fitted slew limit {} ns, the slowest of those edges rounded up to 1 ps; the library states {SLEW_LIMIT_NS} ns", result.slew_limit_ns));
+    lines.push("  slew rule: the figure at the fitted limit; bounded: the smaller of it and the kit's own".to_string());
     Ok((lines, fit::check_stated(&result, SLEW_LIMIT_NS)))
 }
