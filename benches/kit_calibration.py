@@ -283,7 +283,7 @@ def report_lines(kit, ours, inner, limits, edge):
     lines.append("")
 
     lines.append("max_capacitance at slow_1p08V_25C, pF: the slew rule's figure from the limit run (the slower edge")
-    lines.append("reaching max_transition at the largest slew of the grid) beside the kit's own:")
+    lines.append("reaching the library's slew limit at the largest slew of the grid) beside the kit's own:")
     lines.append(f"  {'cell':<14} {'slew rule':>9} {'kit':>7} {'ratio':>7}")
     for cell in INVERTERS + BUFFERS:
         figure, theirs = limits[cell], kit[cell]["max_capacitance"]

@@ -199,8 +199,9 @@ default_max_transition, in the header of both Liberty files. A cell's max_capaci
 smaller of two bounds, and the load index of its grid ends there.
 
 - The slew rule: the largest load at which the slower output edge, at the slow corner and the
-  largest input slew, stays within max_transition. The limit run brackets the crossing between
-  two of its loads, and the reduction interpolates linearly and rounds down to 0.1 fF.
+  largest input slew, stays within the slew limit of 2.158 ns, which is fitted on the kit's cells
+  (below). The limit run brackets the crossing between two of its loads, and the reduction
+  interpolates linearly and rounds down to 0.1 fF.
 - The drive rule: the kit's max_capacitance per unit of drive times the cell's drive. The
   figure per unit is the smaller of the template's bound, which is the least over every kit
   inverter and buffer in the Liberty the ORFS platform loads, and the figures of the cell's kit
@@ -243,10 +244,25 @@ The figures are those of ``doc/reports/char.txt``, which ``make views`` writes w
 summary``, together with each cell's input capacitance, leakage, and delay, slew and energy at
 the grid's middle point. ``tests/char.rs`` works max_capacitance out again from the slow
 corner's own grid: for hfo_invhs_4 the slower edge at the largest slew must be within 2 % of
-max_transition at the last load and below it at the one before, and for hfo_inv_3 it must stay
-below 95 % of max_transition at 0.9 pF. ``hfo liberty`` refuses a plain drive whose
+the slew limit at the last load and below it at the one before, and for hfo_inv_3 it must stay
+below the slew limit at 0.9 pF. ``hfo liberty`` refuses a plain drive whose
 max_capacitance lies outside its two neighbours' figures, and ``tests/liberty.rs`` holds the
 committed Liberty to the platform's own file.
+
+The slew limit is fitted on sg13g2_inv_2, inv_4, buf_4 and buf_8, characterised unchanged as
+in the calibration below, so that the rule asks of our cells what the kit asks of its own. Their
+limit runs at the slow corner give the slower edge at the kit's own max_capacitance, and the
+fitted limit is the slowest of these edges rounded up to 1 ps. At it every kit cell keeps the
+kit's figure under the smaller of the two rules, and no smaller limit does so. The inverters
+need the whole 2.158 ns and the buffers reach their figures at 1.85 ns, so the slew rule alone
+would give the buffers about 1.17 times the kit's figure, which the drive rule caps. ``make
+kitcells`` writes the fit with ``hfo char fit``, which fails unless the library states the
+fitted limit, and ``tests/fit.rs`` holds the fit to a limit just inside and just past the
+slowest edge:
+
+.. quoted from doc/reports/slew_limit.txt
+
+::
 
 Every deck prints each point's load as ngspice holds it on a line of its own. The limit run is
 read only when its points are those of the cell's drive and the loads ngspice printed are the
@@ -346,9 +362,8 @@ inner node, whose extracted wiring is 1.73 fF, brings the bias of its delays to 
 characterised its buffers with something our extraction does not have. We add nothing to the
 netlists we characterise and keep signoff's extraction.
 
-The limit run of each kit cell stays in ``build/kitcells/char/limit``. Behind the driver
-waveform the slew rule gives the inverters 1.22 times the kit's max_capacitance and the buffers
-1.36 times, so the drive rule binds on all four.
+The limit run of each kit cell stays in ``build/kitcells/char/limit``, and the fit of the slew
+limit above reads it.
 
 Views
 -----
