@@ -148,8 +148,9 @@ design. Pending means the part it concerns is not built yet, and such findings s
      - The locked ``kitcells.limits.toml`` (kind models, typ) and ``hfo_models.limits.toml``
        (kind models, typ and slow) are copied into ``signoff/`` by the lock's rsync command.
      - The lock item of ``signoff run signoff/hfo.toml`` in ``make test`` compares the copies.
-       The two configurations are not written yet, so their own runs are pending
-       (``plan:part:kit_calibration`` and ``plan:part:hfo_models``).
+       ``signoff/kitcells.toml`` and ``signoff/hfo_models.toml`` now include them, and ``make
+       test`` runs both after ``signoff/hfo.toml`` (Characterisation, Calibration on the kit's
+       cells and Sign-off).
    * - DR-15
      - Falling back to hfo_invhs_4 alone while a line's cell is not drawn leaves hfo_inv_6
        without a role when it is drawn before hfo_invls_4, because its line needs both. The
