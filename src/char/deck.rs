@@ -30,6 +30,16 @@ impl Point {
     }
 }
 
+/// A settling time a quarter of a step past a whole number of steps. Where the falling edge's
+/// first breakpoint lies a whole or half number of largest steps after the rising edge's last,
+/// ngspice's steps across the flat stretch can land within rounding of the breakpoint, and the
+/// run stops with "Timestep too small" (sg13g2_inv_2 at 0.4851 ns and 6 fF, 1 ps steps). A
+/// quarter step keeps that breakpoint clear of both.
+pub fn settle_off_the_step(settle_ns: f64, step_ns: f64) -> f64 {
+    let steps = (settle_ns / step_ns).ceil() + 0.25;
+    (steps * step_ns * 1e6).round() / 1e6
+}
+
 /// The input source's PWL values: low until `rise`, the rising edge, high until `fall`, the
 /// falling edge, each edge scaled to `slew_ns`; times in ns, levels in V.
 pub fn input_levels(waveform: &Waveform, slew_ns: f64, rise: f64, fall: f64, vdd: f64) -> Result<Vec<(f64, f64)>> {
