@@ -30,14 +30,15 @@ impl Point {
     }
 }
 
-/// A settling time a quarter of a step past a whole number of steps. Where the falling edge's
-/// first breakpoint lies a whole or half number of largest steps after the rising edge's last,
-/// ngspice's steps across the flat stretch can land within rounding of the breakpoint, and the
-/// run stops with "Timestep too small" (sg13g2_inv_2 at 0.4851 ns and 6 fF, 1 ps steps). A
-/// quarter step keeps that breakpoint clear of both.
-pub fn settle_off_the_step(settle_ns: f64, step_ns: f64) -> f64 {
-    let steps = (settle_ns / step_ns).ceil() + 0.25;
-    (steps * step_ns * 1e6).round() / 1e6
+/// The largest step as ngspice is given it: the point's step stretched by a factor with no
+/// short decimal form. The edges' breakpoints lie on a decimal grid, and where one lay a whole or
+/// half number of decimal steps after the one before, ngspice's steps landed within rounding of
+/// it and the run stopped with "Timestep too small" (sg13g2_inv_2 at 0.4851 ns and 6 fF with
+/// 1 ps steps, hfo_inv_3 at 2 ns and 70 fF with 1.2 ps steps at the slow corner).
+pub const STEP_STRETCH: f64 = 1.000618034;
+
+pub fn largest_step_s(step_ns: f64) -> String {
+    format!("{:.12e}", step_ns * STEP_STRETCH * 1e-9)
 }
 
 /// The input source's PWL values: low until `rise`, the rising edge, high until `fall`, the
@@ -130,7 +131,7 @@ pub fn write(cell: &str, function: &Function, corner: &Corner, netlist: &Path, i
         writeln!(deck, "\n* point {index}: slew {} ns, load {} pF", point.slew_ns, point.load_pf)?;
         writeln!(deck, "alter cload = {}", number(point.load_pf * 1e-12))?;
         writeln!(deck, "alter @vin[pwl] = [ {} ]", pwl.join(" "))?;
-        writeln!(deck, "tran {} {} 0 {}", number(point.step_ns * 0.5e-9), number(stop * 1e-9), number(point.step_ns * 1e-9))?;
+        writeln!(deck, "tran {} {} 0 {}", number(point.step_ns * 0.5e-9), number(stop * 1e-9), largest_step_s(point.step_ns))?;
         writeln!(deck, "meas tran in_rise when v(in)={half} rise=1")?;
         writeln!(deck, "meas tran in_fall when v(in)={half} fall=1")?;
         for (edge, cross) in [("first", 1), ("second", 2)] {

@@ -178,8 +178,7 @@ pub fn grid_points(max_capacitance_pf: f64) -> (Vec<f64>, Vec<f64>, Vec<deck::Po
         for &load in &loads {
             let share = load / max_capacitance_pf;
             let settle = 1.0 + slew / 0.6 + 12.0 * share;
-            let step_ns = step::largest_step_ns(slew, share);
-            points.push(deck::Point { slew_ns: slew, load_pf: load, settle_ns: deck::settle_off_the_step(settle, step_ns), step_ns });
+            points.push(deck::Point { slew_ns: slew, load_pf: load, settle_ns: round_to(settle, 4), step_ns: step::largest_step_ns(slew, share) });
         }
     }
     (SLEW_INDEX_NS.to_vec(), loads, points)
@@ -193,8 +192,8 @@ pub fn limit_points(drive: u32) -> Vec<deck::Point> {
         .iter()
         .map(|per_drive| {
             let load = round_to(per_drive * drive as f64, 6);
-            let settle = 1.0 + MAX_TRANSITION_NS / 0.6 + 100.0 * per_drive / 0.3;
-            deck::Point { slew_ns: MAX_TRANSITION_NS, load_pf: load, settle_ns: deck::settle_off_the_step(settle, 0.02), step_ns: 0.02 }
+            let settle = round_to(1.0 + MAX_TRANSITION_NS / 0.6 + 100.0 * per_drive / 0.3, 4);
+            deck::Point { slew_ns: MAX_TRANSITION_NS, load_pf: load, settle_ns: settle, step_ns: 0.02 }
         })
         .collect()
 }
