@@ -257,14 +257,19 @@ pub fn clean_liberty(text: &str) -> (String, usize) {
 /// The one library of a Liberty file.
 pub fn read_liberty(path: &Path) -> Result<Group> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the Liberty {}", path.display()))?;
-    let (text, _) = clean_liberty(&text);
+    parse_liberty(&text, &path.display().to_string())
+}
+
+/// The one library of a Liberty text; `origin` names it in messages.
+pub fn parse_liberty(text: &str, origin: &str) -> Result<Group> {
+    let (text, _) = clean_liberty(text);
     let libraries = liberty_parser::parse_lib(&text).map_err(|error| {
         let first: Vec<String> = error.to_string().lines().take(3).map(str::to_string).collect();
-        anyhow!("{} is not a Liberty file: {}", path.display(), first.join(" "))
+        anyhow!("{origin} is not a Liberty file: {}", first.join(" "))
     })?;
     let mut libraries = libraries.0;
     if libraries.len() != 1 {
-        bail!("{} holds {} libraries, not one", path.display(), libraries.len());
+        bail!("{origin} holds {} libraries, not one", libraries.len());
     }
     Ok(libraries.remove(0))
 }
@@ -407,4 +412,79 @@ pub fn liberty_table(library: &Group, cell: &Group, kind: &str) -> Result<Lookup
         _ => bail!("the template {} of {name} has variables {one:?} and {two:?}, not input slew and load", template.name),
     };
     LookupTable::new(&name, slews, loads, values)
+}
+
+/// One normalized_driver_waveform of a library: for each input slew, the time at which the edge
+/// has made each share of its swing.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DriverWaveform {
+    pub name: String,
+    pub slews_ns: Vec<f64>,
+    pub shares: Vec<f64>,
+    pub times_ns: Vec<Vec<f64>>,
+}
+
+impl DriverWaveform {
+    /// The time in a slew's row at which the edge reaches a share, between points on a straight line.
+    pub fn time_at(&self, row: usize, share: f64) -> f64 {
+        let (times, shares) = (&self.times_ns[row], &self.shares);
+        let after = shares.iter().position(|point| *point >= share).unwrap_or(shares.len() - 1).max(1);
+        let (low, high) = (shares[after - 1], shares[after]);
+        times[after - 1] + (share - low) / (high - low) * (times[after] - times[after - 1])
+    }
+}
+
+/// The driver waveform that an input pin names for its rising or falling edges, as the library
+/// holds it.
+pub fn liberty_driver_waveform(library: &Group, cell: &Group, pin: &Group, rising: bool) -> Result<DriverWaveform> {
+    let attribute = if rising { "driver_waveform_rise" } else { "driver_waveform_fall" };
+    let name = liberty_text(pin, attribute).with_context(|| format!("pin {} of {} names no {attribute}", pin.name, cell.name))?;
+    let groups: Vec<&Group> = library
+        .iter_subgroups_of_type("normalized_driver_waveform")
+        .filter(|group| liberty_text(group, "driver_waveform_name").as_deref() == Some(name.as_str()))
+        .collect();
+    let group = match groups.as_slice() {
+        [group] => group,
+        _ => bail!("{attribute} of {} names {name:?}, which {} normalized_driver_waveform groups of the library carry, not one", cell.name, groups.len()),
+    };
+    let label = format!("the driver waveform {name:?}");
+    let template = library
+        .subgroups
+        .iter()
+        .find(|candidate| candidate.type_ == "lu_table_template" && candidate.name == group.name)
+        .with_context(|| format!("{label} names the template {:?}, which the library lacks", group.name))?;
+    let variables = (liberty_text(template, "variable_1"), liberty_text(template, "variable_2"));
+    if variables != (Some("input_net_transition".to_string()), Some("normalized_voltage".to_string())) {
+        bail!("the template {} of {label} has variables {:?} and {:?}, not input_net_transition and normalized_voltage", template.name, variables.0, variables.1);
+    }
+
+    let index = |index: &str| -> Result<Vec<f64>> {
+        let owner = if group.attributes.contains_key(index) { group } else { template };
+        let values = owner.complex_attribute(index).with_context(|| format!("{label} lists no {index}"))?;
+        liberty_floats(values).with_context(|| format!("{index} of {label} is not a list of numbers"))
+    };
+    let (slews_ns, shares) = (index("index_1")?, index("index_2")?);
+    check_index(&format!("the slew index of {label}"), &slews_ns)?;
+    let rows = group.complex_attribute("values").with_context(|| format!("{label} has no values"))?;
+    let times_ns: Vec<Vec<f64>> = rows
+        .iter()
+        .map(|row| match row {
+            Value::FloatGroup(numbers) => Ok(numbers.clone()),
+            other => Err(anyhow!("{label} holds {other}, not a row of times")),
+        })
+        .collect::<Result<_>>()?;
+    if times_ns.len() != slews_ns.len() || times_ns.iter().any(|row| row.len() != shares.len()) {
+        bail!("{label} is not a table of {} slews by {} shares", slews_ns.len(), shares.len());
+    }
+
+    // from share 0 to share 1, each row rising in time
+    if shares.len() < 3 || shares[0] != 0.0 || shares[shares.len() - 1] != 1.0 || shares.windows(2).any(|pair| !(pair[1] > pair[0])) {
+        bail!("the shares of {label} do not rise from 0 to 1: {shares:?}");
+    }
+    for (slew, times) in slews_ns.iter().zip(&times_ns) {
+        if times.iter().any(|time| !time.is_finite()) || times.windows(2).any(|pair| !(pair[1] > pair[0])) {
+            bail!("the times of {label} at {slew} ns do not rise: {times:?}");
+        }
+    }
+    Ok(DriverWaveform { name, slews_ns, shares, times_ns })
 }

@@ -6,10 +6,12 @@ use crate::char::reduce::same;
 use crate::char::round_to;
 use crate::char::waveform::Waveform;
 use crate::cli::Command;
+use crate::formats::{liberty_driver_waveform, liberty_pins, liberty_table};
 use crate::paths;
 use crate::plan::{Plan, PlannedCell};
 use crate::template::Template;
 use anyhow::{bail, Context, Result};
+use liberty_parser::liberty::Group;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
@@ -29,6 +31,21 @@ pub use crate::char::{corner, corners, Corner, Function};
 
 /// Every corner is of the one process the kit's Liberty calls 1.
 const NOMINAL_PROCESS: f64 = 1.0;
+
+const DRIVER_TEMPLATE: &str = "driver_waveform";
+
+/// The driver_waveform_name of each input edge, which every input pin names.
+pub fn driver_waveform_name(rising: bool) -> &'static str {
+    if rising {
+        "driver_rise"
+    } else {
+        "driver_fall"
+    }
+}
+
+/// The times are written to six significant digits and reach about three slews, so a time read
+/// back lies within two hundred-thousandths of a slew of the deck's. A ten-thousandth is allowed.
+pub const DRIVER_TIME_TOLERANCE: f64 = 1e-4;
 
 impl Function {
     /// The output's function in Liberty syntax.
@@ -169,6 +186,8 @@ fn write_cell(text: &mut String, cell: &LibraryCell) {
     writeln!(text, "      capacitance : {};", figure((capacitance.rise + capacitance.fall) / 2.0)).unwrap();
     writeln!(text, "      rise_capacitance : {};", figure(capacitance.rise)).unwrap();
     writeln!(text, "      fall_capacitance : {};", figure(capacitance.fall)).unwrap();
+    writeln!(text, "      driver_waveform_rise : \"{}\";", driver_waveform_name(true)).unwrap();
+    writeln!(text, "      driver_waveform_fall : \"{}\";", driver_waveform_name(false)).unwrap();
     writeln!(text, "    }}").unwrap();
 
     writeln!(text, "    pin ({output}) {{").unwrap();
@@ -195,8 +214,81 @@ fn write_cell(text: &mut String, cell: &LibraryCell) {
     writeln!(text, "  }}").unwrap();
 }
 
-/// The whole library text. Every cell must give the same max_transition_ns. The header names the
-/// driver waveform that drove the inputs, because the Liberty carries no normalized_driver_waveform.
+/// Every cell's slew index in one.
+fn slew_index(cells: &[LibraryCell]) -> Vec<f64> {
+    let mut slews: Vec<f64> = cells.iter().flat_map(|cell| cell.tables.slew_index_ns.iter().copied()).collect();
+    slews.sort_by(f64::total_cmp);
+    slews.dedup_by(|later, earlier| same(*later, *earlier));
+    slews
+}
+
+/// Each edge of the driver waveform at every slew, timed from its first point as the decks drive it.
+fn write_driver_waveforms(text: &mut String, waveform: &Waveform, slews: &[f64]) -> Result<()> {
+    writeln!(text, "  lu_table_template ({DRIVER_TEMPLATE}) {{").unwrap();
+    writeln!(text, "    variable_1 : input_net_transition;").unwrap();
+    writeln!(text, "    variable_2 : normalized_voltage;").unwrap();
+    writeln!(text, "  }}").unwrap();
+    for rising in [true, false] {
+        let edge = waveform.edge(rising);
+        let shares: Vec<f64> = edge.points.iter().map(|[_, share]| *share).collect();
+        writeln!(text, "  normalized_driver_waveform ({DRIVER_TEMPLATE}) {{").unwrap();
+        writeln!(text, "    driver_waveform_name : \"{}\";", driver_waveform_name(rising)).unwrap();
+        writeln!(text, "    index_1 (\"{}\");", row(slews)).unwrap();
+        writeln!(text, "    index_2 (\"{}\");", row(&shares)).unwrap();
+        writeln!(text, "    values ( \\").unwrap();
+        for (position, slew) in slews.iter().enumerate() {
+            let times: Vec<f64> = edge.scaled(*slew)?.into_iter().map(|(time, _)| time).collect();
+            let end = if position + 1 == slews.len() { "" } else { "," };
+            writeln!(text, "      \"{}\"{end} \\", row(&times)).unwrap();
+        }
+        writeln!(text, "    );").unwrap();
+        writeln!(text, "  }}").unwrap();
+    }
+    Ok(())
+}
+
+/// Holds each cell's input to both driver waveforms: at every slew of its delay tables, the edge
+/// the library describes reaches 20, 50 and 80 % of its swing, and every share of the table, when
+/// the deck's edge does.
+pub fn check_driver_waveforms(library: &Group, waveform: &Waveform, origin: &str) -> Result<()> {
+    let cells: Vec<&Group> = library.iter_subgroups_of_type("cell").collect();
+    if cells.is_empty() {
+        bail!("{origin} holds no cell");
+    }
+    for cell in cells {
+        let (input, _) = liberty_pins(cell).with_context(|| format!("in {origin}"))?;
+        let slews = liberty_table(library, cell, "cell_rise").with_context(|| format!("in {origin}"))?.slews_ns;
+        for rising in [true, false] {
+            let edge = waveform.edge(rising);
+            let described = liberty_driver_waveform(library, cell, input, rising).with_context(|| format!("in {origin}"))?;
+            if described.name != driver_waveform_name(rising) {
+                bail!("{origin}: {} names {:?} for its {} edges, not {:?}", cell.name, described.name, if rising { "rising" } else { "falling" }, driver_waveform_name(rising));
+            }
+            let marks = [0.2, 0.5, 0.8].into_iter().chain(edge.points.iter().map(|[_, share]| *share));
+            let marks: Vec<f64> = marks.collect();
+            for slew in slews.iter() {
+                let row = described
+                    .slews_ns
+                    .iter()
+                    .position(|listed| same(*listed, *slew))
+                    .with_context(|| format!("{origin}: {} has no row at {slew} ns, a slew of {}", described.name, cell.name))?;
+                for share in marks.iter() {
+                    let (found, wanted) = (described.time_at(row, *share), edge.time_to(*share, *slew));
+                    if !((found - wanted).abs() <= DRIVER_TIME_TOLERANCE * slew) {
+                        bail!(
+                            "{origin}: {} at {slew} ns reaches {} % of its swing at {found} ns, where the deck's edge does at {wanted:.6} ns",
+                            described.name,
+                            share * 100.0
+                        );
+                    }
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The whole library text. Every cell must give the same max_transition_ns.
 pub fn library_text(corner: &Corner, cells: &[LibraryCell], waveform: &Waveform) -> Result<String> {
     let first = cells.first().context("no drawn cell to write a library of")?;
     let max_transition = first.tables.max_transition_ns;
@@ -260,6 +352,7 @@ pub fn library_text(corner: &Corner, cells: &[LibraryCell], waveform: &Waveform)
     writeln!(text, "    voltage : {};", figure(corner.vdd)).unwrap();
     writeln!(text, "  }}").unwrap();
     writeln!(text, "  default_operating_conditions : {name};").unwrap();
+    write_driver_waveforms(&mut text, waveform, &slew_index(cells))?;
 
     // ABC's read_lib needs the grid in the template, so each cell has templates of its own grid
     for cell in cells {
@@ -311,6 +404,8 @@ pub fn run(build: &Path, plan_path: &Path, template_path: &Path, corner: &Corner
     let waveform = Waveform::load(Path::new(crate::char::waveform::TABLE))?;
     let text = library_text(corner, &cells, &waveform)?;
     let path = paths::liberty(build, &corner.name);
+    let written = crate::formats::parse_liberty(&text, &path.display().to_string())?;
+    check_driver_waveforms(&written, &waveform, &path.display().to_string())?;
     crate::writer::write_text(&path, &text)?;
     Ok((path, cells.len()))
 }

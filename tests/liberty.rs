@@ -83,7 +83,7 @@ fn both_corners_are_written_and_rebuild_byte_identical() {
     }
 }
 
-/// With no normalized_driver_waveform in the library, its header names the edges that drove the inputs.
+/// The header names the edges that drove the inputs, which the library carries as its driver waveforms.
 #[test]
 fn the_header_names_the_driver_waveform() {
     let waveform = hfo::char::waveform::Waveform::load(Path::new(hfo::char::waveform::TABLE)).unwrap();
@@ -102,7 +102,7 @@ fn the_header_names_the_driver_waveform() {
         assert!(header.contains(&stated), "{header}");
         let committed = std::fs::read_to_string(format!("lib/hfo_stdcell_{corner_name}.lib")).unwrap();
         assert!(committed[..committed.find("library (").unwrap()].contains(&stated), "lib/hfo_stdcell_{corner_name}.lib");
-        assert!(!text.contains("normalized_driver_waveform"));
+        assert_eq!(text.matches("normalized_driver_waveform (driver_waveform)").count(), 2);
     }
 }
 
