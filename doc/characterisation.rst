@@ -142,15 +142,11 @@ slow_1p08V_25C, while their slews moved by less than 1 %, because their own firs
 their output stage. The slow falling edge of hfo_invhs_4 reaches max_transition sooner, so its
 slew rule fell from 0.4258 to 0.3639 pF.
 
-The Liberty carries no normalized_driver_waveform. Its header says in a comment which edges
-drove the inputs. signoff's arcs simulate with the same table, given as ``[models] waveform``
-in ``signoff/hfo.toml``, and ``tests/waveform.rs`` holds that copy equal to the rise table.
-signoff takes one rising edge and mirrors it for a falling input, while our decks give a
-falling input the table's own fall, whose upper tail is shorter. The arcs of an inverter's
-rising output therefore differ most. The largest is hfo_inv_3's rising slew at
-slow_1p08V_25C, 640.8 ps and 70.2 fF, where the table gives 279.3 ps and signoff's ngspice
-293.8 ps (4.9 %, within the 5 % bar). Our deck driven by the mirrored rise gives 292.9 ps at
-that point, so the difference is the edge and not the cell.
+The Liberty carries both edges as the driver waveforms driver_rise and driver_fall, with a row
+of times for every slew of its tables, and every input pin names them. signoff's arcs take each
+input edge from there, so they re-simulate a falling input with the same fall as our decks. Its
+``[models] waveform`` stays unset, because it takes one rising edge and mirrors it for falling
+inputs, and on the denser grid that missed our tables by up to 4.3 ps against the 2 ps bar.
 
 Behind a kit driver
 -------------------

@@ -163,44 +163,11 @@ fn times_from_the_edges_start_scale_with_the_slew() {
     assert_eq!(edge.scaled(2.0).unwrap().last().unwrap().0, edge.length(2.0));
 }
 
-/// The `[models] waveform` of a signoff configuration.
-fn signoff_waveform(text: &str) -> Result<Vec<[f64; 2]>, String> {
-    let table: toml::Table = toml::from_str(text).map_err(|error| error.to_string())?;
-    let points = table.get("models").and_then(|models| models.get("waveform")).ok_or("no [models] waveform")?;
-    let pairs = points.as_array().ok_or("the waveform is not a list")?;
-    pairs
-        .iter()
-        .map(|pair| match pair.as_array().map(|pair| pair.iter().map(toml::Value::as_float).collect::<Vec<_>>()).as_deref() {
-            Some([Some(time), Some(share)]) => Ok([*time, *share]),
-            _ => Err(format!("{pair} is not a pair of time and share")),
-        })
-        .collect()
-}
+/// signoff configurations of our Liberty and the kit cells'
+const SIGNOFF: [&str; 3] = ["signoff/hfo.toml", "signoff/hfo_models.toml", "signoff/kitcells.toml"];
 
-const SIGNOFF: &str = "signoff/hfo.toml";
-
-#[test]
-fn signoff_re_simulates_with_the_rise_table() {
-    let waveform = Waveform::load(Path::new(TABLE)).unwrap();
-    let text = std::fs::read_to_string(SIGNOFF).unwrap();
-    assert_eq!(signoff_waveform(&text).unwrap(), waveform.rise.points, "{SIGNOFF} [models] waveform is not the rise table of {TABLE}");
-}
-
-#[test]
-fn a_missing_or_garbled_signoff_waveform_is_refused() {
-    let text = std::fs::read_to_string(SIGNOFF).unwrap();
-    let start = text.find("[models]").unwrap();
-    let end = start + text[start..].find("\n\n").unwrap();
-    let points = signoff_waveform(&text).unwrap();
-    assert!(signoff_waveform(&format!("{}{}", &text[..start], &text[end..])).unwrap_err().contains("no [models] waveform"));
-    assert!(signoff_waveform(&text.replacen("[0.0000, 0.2]", "[0.0000, \"0.2\"]", 1)).unwrap_err().contains("not a pair"));
-    assert!(signoff_waveform(&text.replacen("[0.0000, 0.2]", "[0.0000, 0.2, 0.3]", 1)).unwrap_err().contains("not a pair"));
-    assert!(signoff_waveform(&text.replacen("[0.0000, 0.2]", "[0.0000 0.2]", 1)).is_err());
-    assert_ne!(signoff_waveform(&text.replacen("[1.0000, 0.8]", "[1.0001, 0.8]", 1)).unwrap(), points);
-}
-
-/// The built Liberty of the kit cells, which make test writes first
-const LIBERTIES: [&str; 1] = ["build/kitcells/lib/hfo_stdcell_typ_1p20V_25C.lib"];
+/// Every Liberty that hfo liberty writes, committed or built.
+const LIBERTIES: [&str; 3] = ["lib/hfo_stdcell_typ_1p20V_25C.lib", "lib/hfo_stdcell_slow_1p08V_25C.lib", "build/kitcells/lib/hfo_stdcell_typ_1p20V_25C.lib"];
 
 fn committed_waveform() -> Waveform {
     Waveform::load(Path::new(TABLE)).unwrap()
@@ -279,6 +246,14 @@ fn cells_of_other_slew_indexes_each_find_their_rows() {
     let library = parse_liberty(&text, "case.lib").unwrap();
     for group in library.iter_subgroups_of_type("normalized_driver_waveform") {
         assert!(matches!(group.complex_attribute("index_1").map(Vec::as_slice), Some([liberty_parser::Value::FloatGroup(slews)]) if slews.len() == 9 && slews[6] == 1.8852 && slews[7] == 1.9));
+    }
+}
+
+#[test]
+fn signoff_takes_both_edges_from_the_liberty() {
+    for file in SIGNOFF {
+        let table: toml::Table = toml::from_str(&std::fs::read_to_string(file).unwrap()).unwrap();
+        assert!(table.get("models").and_then(|models| models.get("waveform")).is_none(), "{file} sets [models] waveform, which mirrors one edge");
     }
 }
 
