@@ -8,8 +8,8 @@ Inverters and buffers for IHP SG13G2 at 1.2 V in the drives that the kit's stand
 make        # builds the library: Python venv with OR-Tools, the hfo binary, the kit template, every drawn cell,
             # its extraction and characterisation, the Liberty and Verilog views, and the block wldec
             # in its three variants, routed, extracted and simulated for one access per address
-make test   # Rust and Python tests, enumeration, Verilog and energy checks, signoff run signoff/hfo.toml,
-            # the open list, the width report
+make test   # Rust and Python tests, enumeration, Verilog and energy checks, the kit cells' calibration,
+            # signoff run of signoff/hfo.toml, hfo_models.toml and kitcells.toml, the open list, the width report
 ```
 
 Everything built goes under `build/`, and one make at a time builds there: a second `make` in the same clone stops at once, with a message, while the first holds `build/.lock`. Every Python step runs in `build/venv`, a venv on `$PYTHON_EXE` (the machine's Python with KLayout's module) with OR-Tools and pytest added. The benches, the block's scripts and the gcd report form one Python package, run from the project root as modules (`build/venv/bin/python -m benches.access ...`), and pytest finds the package through `pytest.ini`. After `make` on a clean tree, `make -q` finds nothing left to do. hfo and the block's generators leave an unchanged file with its date and record each run in a stamp under `build/stamps`, so a touched source that changes nothing reruns only its own step, once. `make views` copies the built template, LEF, Liberty (`lib/`) and Verilog (`verilog/`) files over the committed ones after a change that moves them, and writes the width, antenna, pin-access, output-area, characterisation and energy-check summaries and the block's check and access reports in `doc/reports/`; signoff's rebuilt check holds all of them equal to a fresh build. The documents quote those reports rather than retype them: `doc/quote_reports.py` writes each quote again in `make views`, and a test fails on a stale one. `make probe-seeds` solves every drawn cell again with randomised search at seeds 2 to 6 and runs signoff's drawn checks on each drawing; it is not part of `make test`.
@@ -42,7 +42,7 @@ The plain drives (hfo_inv_3, hfo_buf_6) carry the footprints of their kit neighb
 | tool | used for |
 |---|---|
 | `signoff` (the machine's sign-off command) | DRC, LVS, extraction, LEF, abutment, originality and the other checks of `signoff/hfo.toml`; `signoff extract` writes the netlists that are characterised |
-| ngspice with the kit's models | characterisation (`hfo char`), the skew, energy-check and block access benches |
+| ngspice with the kit's models | characterisation (`hfo char`, of our cells and of four kit cells for the calibration), the driver waveform capture, the skew, energy-check, behind-driver and block access benches |
 | OpenSTA (`sta`), Yosys and yosys-abc | tests read both Liberty files with OpenSTA and Yosys and fail on any warning or error. yosys-abc reads each merged with the platform's Liberty of its corner, as a design does, and every line it prints must be one the test expects. Yosys maps a small design with `abc` over the kit's Liberty and ours; OpenSTA also times the block's access on its extracted parasitics |
 | Magic with the kit's tech files | the R and C extraction of each routed variant of wldec |
 | Rust (cargo) | the `hfo` crate, with gds21, lef21, roxmltree (the KLayout layer properties) and sha2 (the model hash in each answer) |
@@ -52,7 +52,7 @@ The plain drives (hfo_inv_3, hfo_buf_6) carry the footprints of their kit neighb
 | the IHP SG13G2 kit under `$PDK_ROOT` | stdcell LEF and GDS, KLayout layer properties and DRC rule values |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the ihp-sg13g2 platform's router tracks and Liberty (footprints and max_capacitance of the kit's inverters and buffers), placing and routing the block wldec in its variants `hfo`, `kit_low` and `kit_high`, and the gcd example; a test asks OpenROAD which kit cells share our cells' footprints |
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/hfo.toml` is signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with its reason; no release is cut while that list holds a row.
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/hfo.toml` is signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` with its reason; no release is cut while that list holds a row. Two more configurations judge the characterisation as Liberty models, and each must end in `SIGNOFF PASS`. `signoff/hfo_models.toml` re-simulates our Liberty at both corners at and between grid points on the extracted netlists. `signoff/kitcells.toml` judges the Liberty that `hfo char` writes, unchanged, for four kit cells (`make kitcells`) against ngspice and against the kit's own tables, and `doc/reports/kit_calibration.txt` gives the errors per arc type.
 
 ## Cells
 
