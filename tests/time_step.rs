@@ -1,11 +1,11 @@
 use hfo::char::deck::Point;
 use hfo::char::reduce::{figures, load_json, Figures, Limit, Raw};
-use hfo::char::step::{largest_step_ns, worst_difference, Reading, STEP_TOLERANCE};
+use hfo::char::step::{kept_run, largest_step_ns, worst_difference, Reading, STEP_TOLERANCE};
 use hfo::char::waveform::{Waveform, TABLE};
 use hfo::char::{corner, grid_points, parse_function, read_log, TYPICAL_CORNER};
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::time::{Duration, Instant};
+use std::time::{Duration, Instant, SystemTime};
 
 const CELL: &str = "hfo_inv_3";
 
@@ -120,8 +120,87 @@ fn ngspice(folder: &Path) -> Result<Duration, String> {
     Ok(start.elapsed())
 }
 
-/// hfo_inv_3's whole typical grid at the chosen steps against the same grid at 1 ps. Both runs
-/// take about a minute on one core each.
+fn test_point() -> Point {
+    Point { slew_ns: 0.0966, load_pf: 0.02, settle_ns: 1.4, step_ns: 0.002 }
+}
+
+/// A kept run of one point as make leaves it: deck, points, netlist copy and log, the log last.
+fn kept_case(name: &str) -> (tempfile::TempDir, PathBuf, PathBuf, PathBuf) {
+    let root = tempfile::Builder::new().prefix(name).tempdir_in(std::env::temp_dir()).unwrap();
+    let folder = root.path().join("run");
+    std::fs::create_dir_all(&folder).unwrap();
+    let netlist = root.path().join("cell.spice");
+    let copy = root.path().join("copy.spice");
+    std::fs::write(&netlist, ".subckt cell A Y VDD VSS\n.ends\n").unwrap();
+    std::fs::copy(&netlist, &copy).unwrap();
+    std::fs::write(folder.join("char.sp"), "deck\n").unwrap();
+    std::fs::write(folder.join("points.json"), serde_json::to_string(&vec![test_point()]).unwrap()).unwrap();
+    std::fs::write(folder.join("run.log"), "log\n").unwrap();
+    let earlier = SystemTime::now() - Duration::from_secs(60);
+    for path in [folder.join("char.sp"), copy.clone()] {
+        std::fs::File::options().append(true).open(&path).unwrap().set_modified(earlier).unwrap();
+    }
+    (root, folder, netlist, copy)
+}
+
+fn touch(path: &Path) {
+    std::fs::File::options().append(true).open(path).unwrap().set_modified(SystemTime::now() + Duration::from_secs(60)).unwrap();
+}
+
+#[test]
+fn a_kept_run_passes_only_with_its_own_deck_points_and_netlist() {
+    let (_root, folder, netlist, copy) = kept_case("kept_run_good");
+    kept_run(&folder, "deck\n", &[test_point()], &netlist, &copy).unwrap();
+
+    // another deck or other points
+    let error = kept_run(&folder, "deck at other steps\n", &[test_point()], &netlist, &copy).unwrap_err();
+    assert!(format!("{error:#}").contains("char.sp is not the deck"), "{error:#}");
+    let other = Point { step_ns: 0.001, ..test_point() };
+    assert!(kept_run(&folder, "deck\n", &[other], &netlist, &copy).is_err());
+    assert!(kept_run(&folder, "deck\n", &[], &netlist, &copy).is_err());
+
+    // a netlist whose copy make has not made yet
+    std::fs::write(&netlist, ".subckt cell A Y VDD VSS\nc1 Y VSS 1f\n.ends\n").unwrap();
+    assert!(kept_run(&folder, "deck\n", &[test_point()], &netlist, &copy).is_err());
+}
+
+#[test]
+fn a_log_older_than_its_deck_or_netlist_fails() {
+    for newer in ["char.sp", "copy"] {
+        let (_root, folder, netlist, copy) = kept_case("kept_run_stale");
+        touch(&if newer == "copy" { copy.clone() } else { folder.join(newer) });
+        let error = kept_run(&folder, "deck\n", &[test_point()], &netlist, &copy).unwrap_err();
+        assert!(format!("{error:#}").contains("is older than"), "{newer}: {error:#}");
+    }
+}
+
+#[test]
+fn a_missing_or_garbled_kept_run_fails() {
+    for (file, text) in [("run.log", None), ("char.sp", None), ("points.json", None), ("points.json", Some("[{\"slew_ns\": 0.0966}]"))] {
+        let (_root, folder, netlist, copy) = kept_case("kept_run_broken");
+        match text {
+            None => std::fs::remove_file(folder.join(file)).unwrap(),
+            Some(text) => std::fs::write(folder.join(file), text).unwrap(),
+        }
+        let error = kept_run(&folder, "deck\n", &[test_point()], &netlist, &copy).unwrap_err();
+        assert!(format!("{error:#}").contains(file), "{file}: {error:#}");
+    }
+    let (_root, folder, netlist, copy) = kept_case("kept_run_no_copy");
+    std::fs::remove_file(&copy).unwrap();
+    assert!(kept_run(&folder, "deck\n", &[test_point()], &netlist, &copy).is_err());
+}
+
+fn readings(log: &Path, points: &[Point], waveform: &Waveform, function: &hfo::char::Function, vdd: f64) -> Vec<Reading> {
+    let log = read_log(log, CELL, TYPICAL_CORNER, points, waveform).unwrap();
+    points
+        .iter()
+        .zip(&log.points)
+        .map(|(point, raw)| reading(*raw, figures(raw, point, waveform, function, vdd, log.leakage_low, log.leakage_high).unwrap()))
+        .collect()
+}
+
+/// hfo_inv_3's whole typical grid as make ran it at the chosen steps against the same grid at
+/// 1 ps, which takes about a minute on one core.
 #[test]
 fn the_chosen_steps_hold_a_whole_grid_to_a_1_ps_run() {
     let build = Path::new("build");
@@ -138,38 +217,24 @@ fn the_chosen_steps_hold_a_whole_grid_to_a_1_ps_run() {
     let finest: Vec<Point> = chosen.iter().map(|point| Point { step_ns: 0.001, ..point.clone() }).collect();
     assert!(chosen.iter().any(|point| point.step_ns > 0.001), "the chosen steps are all 1 ps");
 
-    let folder = build.join("time_step");
+    // the chosen steps: make's own run
+    let kept = hfo::paths::char_folder(build, TYPICAL_CORNER, CELL);
+    let deck = hfo::char::deck::write(CELL, &function, corner, &netlist, &hfo::paths::deck_include(CELL), &waveform, &chosen).unwrap();
+    let copy = build.join("char").join("netlists").join(format!("{CELL}.spice"));
+    kept_run(&kept, &deck, &chosen, &netlist, &copy).unwrap();
+
+    // 1 ps
+    let run = build.join("time_step").join("finest");
+    let _ = std::fs::remove_dir_all(&run);
+    std::fs::create_dir_all(&run).unwrap();
     let include = std::fs::canonicalize(&netlist).unwrap();
-    let mut runs: Vec<(PathBuf, &Vec<Point>)> = Vec::new();
-    for (name, points) in [("chosen", &chosen), ("finest", &finest)] {
-        let run = folder.join(name);
-        let _ = std::fs::remove_dir_all(&run);
-        std::fs::create_dir_all(&run).unwrap();
-        let deck = hfo::char::deck::write(CELL, &function, corner, &netlist, &include.display().to_string(), &waveform, points).unwrap();
-        std::fs::write(run.join("char.sp"), deck).unwrap();
-        runs.push((run, points));
-    }
+    let deck = hfo::char::deck::write(CELL, &function, corner, &netlist, &include.display().to_string(), &waveform, &finest).unwrap();
+    std::fs::write(run.join("char.sp"), deck).unwrap();
+    let time = ngspice(&run).unwrap();
 
-    // both runs side by side, one core each
-    let times: Vec<Result<Duration, String>> = std::thread::scope(|scope| {
-        let handles: Vec<_> = runs.iter().map(|(run, _)| scope.spawn(move || ngspice(run))).collect();
-        handles.into_iter().map(|handle| handle.join().unwrap()).collect()
-    });
-    let times: Vec<Duration> = times.into_iter().collect::<Result<_, _>>().unwrap();
-
-    let readings: Vec<Vec<Reading>> = runs
-        .iter()
-        .map(|(run, points)| {
-            let log = read_log(&run.join("run.log"), CELL, TYPICAL_CORNER, points, &waveform).unwrap();
-            points
-                .iter()
-                .zip(&log.points)
-                .map(|(point, raw)| reading(*raw, figures(raw, point, &waveform, &function, corner.vdd, log.leakage_low, log.leakage_high).unwrap()))
-                .collect()
-        })
-        .collect();
-    let worst = worst_difference(&readings[1], &readings[0], function.inverting, corner.vdd).unwrap();
-    println!("{CELL} at {TYPICAL_CORNER}: chosen steps {:.1} s, 1 ps {:.1} s; worst {worst:?}", times[0].as_secs_f64(), times[1].as_secs_f64());
+    let reference = readings(&run.join("run.log"), &finest, &waveform, &function, corner.vdd);
+    let ours = readings(&kept.join("run.log"), &chosen, &waveform, &function, corner.vdd);
+    let worst = worst_difference(&reference, &ours, function.inverting, corner.vdd).unwrap();
+    println!("{CELL} at {TYPICAL_CORNER}: 1 ps run {:.1} s; worst {worst:?}", time.as_secs_f64());
     assert!(worst.share_of_allowed <= 1.0, "point {} ({:?}): {} is {} at 1 ps and {} at the chosen step", worst.point, chosen[worst.point], worst.figure, worst.reference, worst.run);
 }
-

@@ -1,8 +1,10 @@
 //! Largest time step of each characterisation point
 
-use super::reduce::{Figures, Raw};
+use super::deck::Point;
+use super::reduce::{load_json, Figures, Raw};
 use super::{round_to, MAX_TRANSITION_NS};
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
+use std::path::Path;
 
 /// The faster output edge at a point, as a share of max_transition per share of max_capacitance.
 /// hfo_invhs_4's rise at max_capacitance at typ is 0.155 of max_transition, the least of the cells.
@@ -114,6 +116,40 @@ pub fn worst_difference(reference: &[Reading], run: &[Reading], inverting: bool,
         }
     }
     Ok(worst.expect("at least one point"))
+}
+
+/// A run that make left in `folder`, checked to be the run of `deck` at `points` on the netlist
+/// that `netlist` copies, so that a stale run fails rather than stands in for a new one. make
+/// copies the netlist only when its text changes and reruns ngspice when the copy or the deck is
+/// newer than the log.
+pub fn kept_run(folder: &Path, deck: &str, points: &[Point], netlist: &Path, copy: &Path) -> Result<()> {
+    let deck_path = folder.join("char.sp");
+    let written = std::fs::read_to_string(&deck_path).with_context(|| format!("cannot read the kept deck {}", deck_path.display()))?;
+    if written != deck {
+        bail!("{} is not the deck that hfo char writes now; run make", deck_path.display());
+    }
+    let points_path = folder.join("points.json");
+    let kept: Vec<Point> = load_json(&points_path, "a list of characterisation points")?;
+    if kept != points {
+        bail!("{} holds other points than the deck's; run make", points_path.display());
+    }
+    let original = std::fs::read(netlist).with_context(|| format!("cannot read the netlist {}", netlist.display()))?;
+    let copied = std::fs::read(copy).with_context(|| format!("cannot read the netlist copy {}", copy.display()))?;
+    if original != copied {
+        bail!("{} differs from {}; run make", copy.display(), netlist.display());
+    }
+
+    let log = folder.join("run.log");
+    let modified = |path: &Path| -> Result<std::time::SystemTime> {
+        std::fs::metadata(path).and_then(|meta| meta.modified()).with_context(|| format!("cannot read the date of {}", path.display()))
+    };
+    let log_time = modified(&log)?;
+    for input in [deck_path.as_path(), copy] {
+        if modified(input)? > log_time {
+            bail!("{} is older than {}; run make", log.display(), input.display());
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]
