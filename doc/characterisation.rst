@@ -82,8 +82,10 @@ itself about 0.1 % of it. The closest case was hfo_invhs_4's rise energy at typ_
 0.33 ns and max_capacitance, at 0.96 of the allowed difference. The earlier rule, a hundredth
 of the slower of the input ramp and the output edge kept between 1 and 5 ps, missed by up to
 7.8 times the allowed difference, on hfo_buf_6's slew at 0.33 ns and 1 fF, where a 5 ps step
-gave a 28 ps edge about six points. ``tests/time_step.rs`` runs hfo_inv_3's whole typical grid
-both ways, one ngspice process each, and holds it to the same bound.
+gave a 28 ps edge about six points. ``tests/time_step.rs`` holds hfo_inv_3's whole typical grid
+to the same bound. It reads the run that make made at the chosen steps and runs only the 1 ps
+deck. The kept run counts only if its deck and points are the ones ``hfo char`` writes now, its
+netlist copy matches the extraction, and its log is newer than both, so a stale run fails.
 
 The eight grid runs (four cells at two corners) took 488 s of ngspice time with this rule, 773 s
 with every step at 1 ps and 226 s with the earlier rule, each run on one core of this machine
@@ -222,7 +224,7 @@ rule may bind below the neighbour's figure. The slew rule binds on the skewed ce
     hfo_invhs_4    slow_1p08V_25C     0.3639   7.909    16.29    13.79    152.5    371.6     99.9    309.7     8.67    -2.12
       at slow_1p08V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
     cell             maxcap  slew rule drive rule  bound by
-    hfo_inv_3        0.9000     1.0941     0.9000  drive rule
+    hfo_inv_3        0.9000     1.0939     0.9000  drive rule
     hfo_buf_6        1.8000     2.4500     1.8000  drive rule
     hfo_clkbuf_6     1.8000     2.7041     1.8000  drive rule
     hfo_invhs_4      0.3639     0.3639     1.2000  slew rule
@@ -243,6 +245,22 @@ points' loads, so points of another cell or in another order are refused rather 
 the slew rule. Its loads must be positive and increasing, and neither edge's transition or delay
 may fall as the load rises. Each edge is held on its own, because the slower edge alone can
 hide a faster edge whose rows were swapped.
+
+The limit run gives each point 1 ns, a straight ramp of the slew and 100 ns per pF per unit of
+drive to settle after each input edge. hfo_invhs_4's weak edge, the slowest of the cells, takes
+23.3 ns per pF per unit of drive at the slow corner, so its largest load still settles for 4.6
+edges. ``hfo char limit`` refuses a run in which a point settles for fewer than four of the
+slower edge's 20 to 80 % times that the run itself gave. Four edges take an RC edge from its
+80 % crossing to within 0.1 % of the rail. A later cell with a slower weak edge fails there
+instead of reading an edge that has not settled.
+
+The settle was 333 ns per pF per unit of drive before, up to 272 ns at the largest load. With
+the shorter settle the slower edge of every point of our four cells and of the four kit cells
+of the calibration stayed within 0.03 %, and the slew rule of the buffers and of hfo_invhs_4
+did not move. The plain inverters' slew rule moved by 0.2 to 0.3 fF, hfo_inv_3's from 1.0941
+to 1.0939 pF, because the longer run put their rising edge, the slower one, past 100 ns, where
+the six printed digits resolve only 1 ps. Computed inside ngspice, hfo_inv_3's rise transitions
+at the two loads around the crossing agree between both runs within 0.003 %.
 
 Views
 -----
@@ -335,10 +353,32 @@ The characterisation of the four cells, twelve ngspice runs from scratch (``make
 an empty HOME took 11 min 18 s at 441e636 and 11 min 20 s at 3979ae8, on two cores. Most of it
 is the buffers' grids, whose runs take about twice an inverter's. At this rate the eleven
 planned cells would need about 14 minutes of characterisation, against the 10 minutes the plan's
-budget gives it, and a whole CI run near 25 minutes. The limit run, a quarter of the time, is
-the first place to save: it gives each load past max_capacitance up to 270 ns to settle.
+budget gives it, and a whole CI run near 25 minutes. The limit run, then a quarter of the time,
+was the first place to save.
 
 The driver waveform's edges are longer than the ramp's and carry 31 points each, so a run takes
 about 15 % more. The four grid runs of typ_1p20V_25C, two at a time on two cores of a machine
 shared with other work, took 73 and 77 s of processor time behind the ramp and 84 and 94 s
 behind the waveform (40 to 52 s and 45 to 58 s of wall time).
+
+With the steps that follow the edges, the runs were timed again with ``taskset -c 2,3``, two
+ngspice processes at a time and nothing else of ours on those cores. The figures are
+processor time. The eight grid runs of 8 by 8 points took 394 s: hfo_buf_6 77 s at
+typ_1p20V_25C and 80 s at slow_1p08V_25C, hfo_clkbuf_6 63 and 65 s, hfo_inv_3 30 and 29 s,
+hfo_invhs_4 25 and 25 s. The four limit runs took 54 s with the earlier settle and 21 s with
+the present one (hfo_buf_6 20.9 and 8.2 s, hfo_clkbuf_6 16.6 and 6.7 s, hfo_inv_3 8.9 and
+3.2 s, hfo_invhs_4 7.7 and 2.9 s). The limit runs of the four kit cells of the calibration
+took 56 and 23 s, and their typical grids 250 s (sg13g2_inv_2 22 s, sg13g2_inv_4 44 s,
+sg13g2_buf_4 61 s, sg13g2_buf_8 122 s). The limit run is now about 12 % of our
+characterisation rather than a quarter, and the shorter settle saves 7 % of it.
+
+A run's time grows with the drive, as the kit pairs show: sg13g2_inv_4 and sg13g2_buf_8 each
+take twice their half-drive cell. The projection takes each planned cell at its family's
+measured time per unit of drive, the clock inverter with the inverters and hfo_invls_4 with
+hfo_invhs_4, and counts the kit calibration with three more sg13g2_buf_4 grids for its
+inner-node sweep. At 8 by 8 points the eleven cells and the kit calibration need 1903 s,
+about 16 minutes on two cores, against 17 minutes with the earlier settle. The 12 by 13 grid
+costs more than its share of points: hfo_inv_3's typical grid took 118 s on it and
+hfo_buf_6's 254 s, 3.9 and 3.3 times their 8 by 8 runs. Scaled by those factors the same work
+needs about 54 minutes on two cores, 42 of them for our own eleven cells, and the limit run's
+saving is a little over a minute of it.

@@ -192,7 +192,11 @@ design. Pending means the part it concerns is not built yet, and such findings s
        the captured waveform (Characterisation, Input edge). Each point's largest time step now follows its input
        slew and its fastest output edge (Characterisation, Grid). The eight grid runs took
        488 s of ngspice time against 773 s with every step at 1 ps, and 2.2 times the 226 s of
-       the earlier rule, which missed a 1 ps run by up to 7.8 times the 0.1 % bound.
+       the earlier rule, which missed a 1 ps run by up to 7.8 times the 0.1 % bound. The
+       limit run's settle now follows the slowest weak edge and holds four slower edges at
+       every load, and its four runs take 21 s instead of 54 s. Projected to eleven cells on
+       the 12 by 13 grid, characterisation with the kit calibration still needs about 54
+       minutes on two cores (Characterisation, Run time).
    * - DR-19
      - With no CTS_BUF_LIST, CTS infers its buffers and a *CLKBUF* name wins, so the fragment
        would make our clock buffers CTS's only buffers in every design, and the first gcd try

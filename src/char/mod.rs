@@ -173,18 +173,54 @@ pub fn grid_points(max_capacitance_pf: f64) -> (Vec<f64>, Vec<f64>, Vec<deck::Po
     (SLEW_INDEX_NS.to_vec(), loads, points)
 }
 
-/// The limit run: the largest slew over loads up to 0.8 pF per unit of drive, each given
-/// 100 ns per 0.3 pF to settle, because loads past max_capacitance settle slowly. Only the
+/// Settling time of a limit point per pF of load per unit of drive. hfo_invhs_4's weak edge,
+/// the slowest of the cells, takes 23.3 ns per pF per unit of drive at the slow corner, so this
+/// gives it 4.6 edges at 0.8 pF per unit of drive.
+pub const LIMIT_SETTLE_NS_PER_PF: f64 = 100.0;
+
+/// A limit point's settling time must hold this many of its slower edge's 20 to 80 % times,
+/// which takes an RC edge from its 80 % crossing to within 0.1 % of the rail.
+pub const LIMIT_SETTLE_EDGES: f64 = 4.0;
+
+/// The limit run: the largest slew over loads up to 0.8 pF per unit of drive, each given 1 ns,
+/// a straight ramp of the slew and LIMIT_SETTLE_NS_PER_PF per unit of drive to settle. Only the
 /// slower edge's 20 to 80 % time of 1 ns and more is read, so a 20 ps step is enough.
 pub fn limit_points(drive: u32) -> Vec<deck::Point> {
     LIMIT_LOADS_PF_PER_DRIVE
         .iter()
         .map(|per_drive| {
             let load = round_to(per_drive * drive as f64, 6);
-            let settle = round_to(1.0 + MAX_TRANSITION_NS / 0.6 + 100.0 * per_drive / 0.3, 4);
+            let settle = round_to(1.0 + MAX_TRANSITION_NS / 0.6 + LIMIT_SETTLE_NS_PER_PF * per_drive, 4);
             deck::Point { slew_ns: MAX_TRANSITION_NS, load_pf: load, settle_ns: settle, step_ns: 0.02 }
         })
         .collect()
+}
+
+/// Each limit point's settling time against LIMIT_SETTLE_EDGES of the slower edge the run gave
+/// it; a failure names the point that holds the fewest edges.
+pub fn check_limit_settle(points: &[deck::Point], slower_transition_ns: &[f64]) -> Result<()> {
+    if points.is_empty() || points.len() != slower_transition_ns.len() {
+        bail!("the limit run has {} points and {} slower edges", points.len(), slower_transition_ns.len());
+    }
+    let mut fewest: Option<(f64, &deck::Point, f64)> = None;
+    for (point, &slower) in points.iter().zip(slower_transition_ns) {
+        if !(slower.is_finite() && slower > 0.0) {
+            bail!("the slower edge at {} pF is {slower} ns, not a transition", point.load_pf);
+        }
+        let edges = point.settle_ns / slower;
+        if fewest.map_or(true, |(least, _, _)| edges < least) {
+            fewest = Some((edges, point, slower));
+        }
+    }
+    let (edges, point, slower) = fewest.expect("at least one point");
+    if edges < LIMIT_SETTLE_EDGES {
+        bail!(
+            "at {} pF the slower edge takes {slower} ns, so the {} ns the point gives it to settle hold {edges:.2} edges, fewer than {LIMIT_SETTLE_EDGES}",
+            point.load_pf,
+            point.settle_ns
+        );
+    }
+    Ok(())
 }
 
 fn planned_cell<'a>(plan: &'a crate::plan::Plan, cell: &str) -> Result<&'a crate::plan::PlannedCell> {
@@ -262,6 +298,7 @@ pub fn limit(build: &Path, template: &crate::template::Template, plan: &crate::p
         reduce::check_table(name, kind, &[MAX_TRANSITION_NS], &loads, &row).with_context(|| format!("{}: {cell} limit run", log_path.display()))?;
     }
     let slower: Vec<f64> = figures.iter().map(reduce::slower_transition).collect();
+    check_limit_settle(&points, &slower).with_context(|| format!("{}: {cell} limit run", log_path.display()))?;
     let slew_max_capacitance = reduce::max_capacitance(&loads, &slower, MAX_TRANSITION_NS).with_context(|| format!("{}: {cell}", log_path.display()))?;
     let max_capacitance = bounded_max_capacitance(slew_max_capacitance, drive_max_capacitance).with_context(|| format!("{cell}"))?;
     let result = reduce::Limit {
@@ -402,6 +439,43 @@ mod tests {
         assert_eq!(index[0], 0.001);
         assert_eq!(*index.last().unwrap(), 0.5);
         assert!(index.windows(2).all(|pair| pair[0] < pair[1]));
+    }
+
+    fn settling(settles: &[f64]) -> Vec<deck::Point> {
+        settles.iter().enumerate().map(|(k, &settle_ns)| deck::Point { slew_ns: MAX_TRANSITION_NS, load_pf: 0.1 * (k + 1) as f64, settle_ns, step_ns: 0.02 }).collect()
+    }
+
+    #[test]
+    fn a_settle_just_short_of_four_edges_fails() {
+        let points = settling(&[20.0, 40.0]);
+        check_limit_settle(&points, &[1.0, 40.0 / (LIMIT_SETTLE_EDGES * 1.001)]).unwrap();
+        let error = format!("{:#}", check_limit_settle(&points, &[1.0, 40.0 / (LIMIT_SETTLE_EDGES * 0.999)]).unwrap_err());
+        assert!(error.contains("at 0.2 pF") && error.contains("hold 4.00 edges, fewer than 4"), "{error}");
+    }
+
+    #[test]
+    fn the_point_of_fewest_edges_is_named_in_either_order() {
+        for (slower, load) in [([6.0, 12.0], "at 0.2 pF"), ([12.0, 6.0], "at 0.1 pF")] {
+            let error = format!("{:#}", check_limit_settle(&settling(&[20.0, 20.0]), &slower).unwrap_err());
+            assert!(error.contains(load), "{error}");
+        }
+    }
+
+    #[test]
+    fn a_settle_check_without_edges_fails() {
+        let points = settling(&[20.0, 40.0]);
+        assert!(check_limit_settle(&points, &[1.0]).is_err());
+        assert!(check_limit_settle(&[], &[]).is_err());
+        assert!(check_limit_settle(&points, &[1.0, f64::NAN]).is_err());
+        assert!(check_limit_settle(&points, &[1.0, 0.0]).is_err());
+    }
+
+    #[test]
+    fn every_limit_load_settles_for_four_of_hfo_invhs_4s_weak_edges() {
+        // the weak edge at the slow corner, 23.3 ns per pF per unit of drive
+        let points = limit_points(4);
+        let slower: Vec<f64> = points.iter().map(|point| 23.33 * point.load_pf / 4.0).collect();
+        check_limit_settle(&points, &slower).unwrap();
     }
 
     #[test]
