@@ -241,9 +241,11 @@ rule may bind below the neighbour's figure. The slew rule binds on the skewed ce
 The figures are those of ``doc/reports/char.txt``, which ``make views`` writes with ``hfo char
 summary``, together with each cell's input capacitance, leakage, and delay, slew and energy at
 the grid's middle point. ``tests/char.rs`` works max_capacitance out again from the slow
-corner's own grid: for hfo_invhs_4 the slower edge at the largest slew must be within 2 % of
-the slew limit at the last load and below it at the one before, and for hfo_inv_3 it must stay
-below the slew limit at 0.9 pF. ``hfo liberty`` refuses a plain drive whose
+corner's own grid: for hfo_invhs_4 and hfo_inv_3 the slower edge at the largest slew must be
+within 2 % of the slew limit at the last load and below it at the one before, and for hfo_buf_6
+it must stay below the slew limit at 1.8 pF. Under the fitted limit hfo_inv_3 takes 0.8997 pF,
+0.3 fF under the drive rule's 0.9 pF, because its slower edge at the slow corner is a little
+slower per unit of drive than the kit inverters'. ``hfo liberty`` refuses a plain drive whose
 max_capacitance lies outside its two neighbours' figures, and ``tests/liberty.rs`` holds the
 committed Liberty to the platform's own file.
 

@@ -131,11 +131,11 @@ fn short_garbled_or_failed_log_fails() {
 
 /// max_capacitance worked out again from the slow corner's own table. At the largest slew, the
 /// slower edge reaches the fitted slew limit at the last load where the slew rule binds
-/// (hfo_invhs_4), and stays below it where the kit's figure per unit of drive binds (hfo_inv_3,
-/// 0.3 pF x 3).
+/// (hfo_invhs_4, and hfo_inv_3 by 0.3 fF), and stays below it where the kit's figure per unit of
+/// drive binds (hfo_buf_6, 0.3 pF x 6).
 #[test]
 fn max_capacitance_agrees_with_the_slow_tables() {
-    for (cell, slew_bound) in [("hfo_inv_3", false), ("hfo_invhs_4", true)] {
+    for (cell, drive_bound) in [("hfo_inv_3", None), ("hfo_invhs_4", None), ("hfo_buf_6", Some(1.8))] {
         let path = format!("build/char/slow_1p08V_25C/{cell}/tables.json");
         let tables: Tables = serde_json::from_str(&std::fs::read_to_string(&path).expect("run make char first")).unwrap();
         let last = tables.slew_index_ns.len() - 1;
@@ -145,11 +145,12 @@ fn max_capacitance_agrees_with_the_slow_tables() {
             .map(|j| tables.rise_transition_ns[last][j].max(tables.fall_transition_ns[last][j]))
             .collect();
         let at_limit = *slower.last().unwrap();
-        if slew_bound {
-            assert!((at_limit - SLEW_LIMIT_NS).abs() <= 0.02 * SLEW_LIMIT_NS, "{cell}: slower edge {at_limit} ns at max_capacitance");
-        } else {
-            assert_eq!(tables.max_capacitance_pf, 0.9, "{cell}");
-            assert!(at_limit < SLEW_LIMIT_NS, "{cell}: slower edge {at_limit} ns at max_capacitance");
+        match drive_bound {
+            None => assert!((at_limit - SLEW_LIMIT_NS).abs() <= 0.02 * SLEW_LIMIT_NS, "{cell}: slower edge {at_limit} ns at max_capacitance"),
+            Some(figure) => {
+                assert_eq!(tables.max_capacitance_pf, figure, "{cell}");
+                assert!(at_limit < SLEW_LIMIT_NS, "{cell}: slower edge {at_limit} ns at max_capacitance");
+            }
         }
         assert!(slower[slower.len() - 2] < SLEW_LIMIT_NS, "{cell}");
     }
