@@ -221,22 +221,22 @@ rule may bind below the neighbour's figure. The slew rule binds on the skewed ce
     # written by make views (hfo char summary)
     cell           corner             maxcap     cin  leak lo  leak hi     rise     fall    rslew    fslew   rise E   fall E
                                           pF      fF       pW       pW       ps       ps       ps       ps       fJ       fJ
-    hfo_inv_3      typ_1p20V_25C      0.9000   9.378   112.44   235.54    209.9    196.0    181.4    149.0    11.54    -1.43
-    hfo_buf_6      typ_1p20V_25C      1.8000   6.406   546.05   381.92    230.0    218.1    165.7    128.4    20.00    29.85
-    hfo_clkbuf_6   typ_1p20V_25C      1.8000   4.659   537.42   351.66    248.4    238.3    153.1    148.4    19.75    26.80
-    hfo_invhs_4    typ_1p20V_25C      0.3639   8.214    96.48   255.82    105.3    260.5     82.3    211.0    11.05    -3.25
-      at typ_1p20V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
-    hfo_inv_3      slow_1p08V_25C     0.9000   9.033    12.89    15.83    295.0    273.8    258.2    207.3     9.23    -0.87
-    hfo_buf_6      slow_1p08V_25C     1.8000   6.176    40.26    36.34    346.0    327.8    252.6    198.4    15.96    23.62
-    hfo_clkbuf_6   slow_1p08V_25C     1.8000   4.493    38.38    35.73    366.9    357.5    232.8    228.4    15.73    21.36
-    hfo_invhs_4    slow_1p08V_25C     0.3639   7.909    16.29    13.79    152.5    371.6     99.9    309.7     8.67    -2.12
-      at slow_1p08V_25C: slew index 3 (0.174 ns) and load index 3 of each cell, counting from 0
+    hfo_inv_3      typ_1p20V_25C      0.8997   9.378   112.44   235.54    223.1    219.1    179.8    161.5    12.54    -0.68
+    hfo_buf_6      typ_1p20V_25C      1.8000   6.406   546.05   381.92    243.2    239.0     89.8     78.0    20.40    30.33
+    hfo_clkbuf_6   typ_1p20V_25C      1.8000   4.659   537.42   351.66    286.1    253.6     90.3     87.0    19.90    26.71
+    hfo_invhs_4    typ_1p20V_25C      0.2961   8.214    96.48   255.82     85.8    273.2    105.8    178.5    11.71    -2.46
+      at typ_1p20V_25C: slew index 5 (0.4851 ns) and load index 6 of each cell, counting from 0
+    hfo_inv_3      slow_1p08V_25C     0.8997   9.033    12.89    15.83    335.9    327.5    214.3    193.6     8.66    -1.50
+    hfo_buf_6      slow_1p08V_25C     1.8000   6.176    40.26    36.34    377.1    375.5    130.2    111.1    14.93    22.65
+    hfo_clkbuf_6   slow_1p08V_25C     1.8000   4.493    38.38    35.73    427.1    397.4    126.7    124.8    14.81    20.37
+    hfo_invhs_4    slow_1p08V_25C     0.2961   7.909    16.29    13.79    178.4    389.0    123.2    224.5     8.26    -2.67
+      at slow_1p08V_25C: slew index 5 (0.4851 ns) and load index 6 of each cell, counting from 0
     cell             maxcap  slew rule drive rule  bound by
-    hfo_inv_3        0.9000     1.0939     0.9000  drive rule
-    hfo_buf_6        1.8000     2.4500     1.8000  drive rule
-    hfo_clkbuf_6     1.8000     2.7041     1.8000  drive rule
-    hfo_invhs_4      0.3639     0.3639     1.2000  slew rule
-      pF; slew rule: slower edge at slow_1p08V_25C within 2.5074 ns; drive rule: the kit neighbours' figure per unit of drive
+    hfo_inv_3        0.8997     0.8997     0.9000  slew rule
+    hfo_buf_6        1.8000     2.1057     1.8000  drive rule
+    hfo_clkbuf_6     1.8000     2.3235     1.8000  drive rule
+    hfo_invhs_4      0.2961     0.2961     1.2000  slew rule
+      pF; slew rule: slower edge at slow_1p08V_25C and 2.5074 ns input slew within 2.158 ns, the limit fitted on the kit's cells; drive rule: the kit neighbours' figure per unit of drive
 
 The figures are those of ``doc/reports/char.txt``, which ``make views`` writes with ``hfo char
 summary``, together with each cell's input capacitance, leakage, and delay, slew and energy at
@@ -264,6 +264,16 @@ slowest edge:
 
 ::
 
+    # written by make views (hfo char fit)
+    cell                kit  edge at kit  slew rule    bounded
+                         pF           ns         pF         pF
+    sg13g2_inv_2     0.6000       2.1579     0.6000     0.6000
+    sg13g2_inv_4     1.2000       2.1577     1.2002     1.2000
+    sg13g2_buf_4     1.2000       1.8506     1.4020     1.2000
+    sg13g2_buf_8     2.4000       1.8476     2.8078     2.4000
+      slower edge at slow_1p08V_25C and 2.5074 ns input slew; the edge at the kit's max_capacitance is read from each limit run
+      fitted slew limit 2.158 ns, the slowest of those edges rounded up to 1 ps; the library states 2.158 ns
+      slew rule: the figure at the fitted limit; bounded: the smaller of it and the kit's own
 Every deck prints each point's load as ngspice holds it on a line of its own. The limit run is
 read only when its points are those of the cell's drive and the loads ngspice printed are the
 points' loads, so points of another cell or in another order are refused rather than moving
@@ -326,51 +336,54 @@ figures.
 
     inverters (sg13g2_inv_2, sg13g2_inv_4), error of ours against the kit's in %:
       arc type           points  median    bias   worst  where the worst lies
-      cell_rise              98    0.66   -0.57   +7.64  sg13g2_inv_4 at 2.5074 ns and 0.001 pF
-      cell_fall              98    0.89   +0.31   +6.81  sg13g2_inv_4 at 2.5074 ns and 0.001 pF
-      rise_transition        98    0.86   -0.66   +7.19  sg13g2_inv_4 at 0.0186 ns and 0.001 pF
-      fall_transition        98    0.91   -0.36   +8.32  sg13g2_inv_4 at 0.0966 ns and 0.001 pF
-      energy per toggle      98    3.27   +2.89  +51.86  sg13g2_inv_4 at 0.3294 ns and 1.2 pF
+      cell_rise              98    0.65   -0.57   +7.64  sg13g2_inv_4 at 2.5074 ns and 0.001 pF
+      cell_fall              98    0.89   +0.35   +6.76  sg13g2_inv_4 at 2.5074 ns and 0.001 pF
+      rise_transition        98    0.87   -0.67   +7.30  sg13g2_inv_4 at 0.0186 ns and 0.001 pF
+      fall_transition        98    0.91   -0.36   +8.18  sg13g2_inv_4 at 0.0966 ns and 0.001 pF
+      energy per toggle      98    3.28   +2.95  +51.86  sg13g2_inv_4 at 0.3294 ns and 1.2 pF
       leakage                 4    9.32   -9.32  -13.92  sg13g2_inv_2 with the input low
-      delays and slews      392    0.83   -0.51   +8.32
+      delays and slews      392    0.83   -0.51   +8.18
 
     buffers (sg13g2_buf_4, sg13g2_buf_8), error of ours against the kit's in %:
       arc type           points  median    bias   worst  where the worst lies
       cell_rise              98    4.50   -4.50  -10.35  sg13g2_buf_4 at 0.0186 ns and 0.001 pF
-      cell_fall              98    6.95   -6.95  -12.84  sg13g2_buf_4 at 2.5074 ns and 0.001 pF
+      cell_fall              98    6.96   -6.96  -12.84  sg13g2_buf_4 at 2.5074 ns and 0.001 pF
       rise_transition        98    1.48   -1.48  -10.95  sg13g2_buf_4 at 0.0186 ns and 0.001 pF
-      fall_transition        98    2.82   -2.82  -10.62  sg13g2_buf_4 at 0.0186 ns and 0.001 pF
+      fall_transition        98    2.84   -2.84  -10.62  sg13g2_buf_4 at 0.0186 ns and 0.001 pF
       energy per toggle      98    8.65   -8.65  -12.81  sg13g2_buf_4 at 0.0966 ns and 0.156 pF
       leakage                 4    8.17   -8.17  -10.70  sg13g2_buf_4 with the input high
-      delays and slews      392    3.82   -3.82  -12.84
+      delays and slews      392    3.84   -3.84  -12.84
 
     all four cells, delays and slews: median 1.79 %, worst -12.84 % (sg13g2_buf_4 cell_fall at 2.5074 ns and 0.001 pF)
 
     sg13g2_buf_4 with capacitance added on its inner node net1 (extracted wiring 1.73 fF),
     in a copy of the netlist; the netlist we characterise keeps signoff's extraction. Errors in %:
       added fF  median    bias   worst  cell_rise cell_fall   rise_tr   fall_tr
-             0    3.81   -3.81  -12.84      -4.62     -6.88     -1.50     -2.71
-             1    2.71   -2.71  -10.63      -2.32     -4.46     -1.49     -2.66
-           2.5    1.44   -1.27  -12.18      +0.56     -1.08     -1.46     -2.57
-             4    2.15   -0.77  -13.37      +3.24     +2.09     -1.37     -2.29
+             0    3.83   -3.83  -12.84      -4.62     -6.90     -1.51     -2.72
+             1    2.71   -2.71  -10.68      -2.32     -4.46     -1.50     -2.66
+           2.5    1.44   -1.27  -12.26      +0.55     -1.08     -1.47     -2.57
+             4    2.15   -0.77  -13.46      +3.24     +2.08     -1.37     -2.30
       (per arc: the bias)
     The bias of sg13g2_buf_4's delays crosses zero at about 2.8 fF added. The kit characterised its
     buffers as if their inner node carried that much more than signoff's extraction gives. This is a
     known difference, and our characterisation stays on signoff's extraction.
 
     max_capacitance at slow_1p08V_25C, pF: the slew rule's figure from the limit run (the slower edge
-    reaching max_transition at the largest slew of the grid) beside the kit's own:
+    reaching the library's slew limit at the largest slew of the grid) beside the kit's own:
       cell           slew rule     kit   ratio
-      sg13g2_inv_2      0.7296  0.6000   1.216
-      sg13g2_inv_4      1.4588  1.2000   1.216
-      sg13g2_buf_4      1.6316  1.2000   1.360
-      sg13g2_buf_8      3.2669  2.4000   1.361
+      sg13g2_inv_2      0.6000  0.6000   1.000
+      sg13g2_inv_4      1.2002  1.2000   1.000
+      sg13g2_buf_4      1.4020  1.2000   1.168
+      sg13g2_buf_8      2.8078  2.4000   1.170
 
 Driven by a straight ramp, the decks gave a median error of delays and slews of 5.35 % for the
 inverters, 4.63 % for the buffers and 4.79 % over all four cells (``make kitcells`` at 851a022),
-where a kind-models run of signoff at 0aeb5f6 had found 5.0 %. Behind the driver waveform the
-medians are 0.83 % for the inverters, 3.82 % for the buffers and 1.79 % over all four (``make
-kitcells`` after the waveform's merge at 07f51ca), as the report above gives them. The inverters
+where a kind-models run of signoff at 0aeb5f6 had found 5.0 %. Behind the driver waveform, on
+the 12 by 13 grid with the steps that follow the edges, the medians are 0.83 % for the
+inverters, 3.84 % for the buffers and 1.79 % over all four (``make views`` after the merge of
+the time-step and budget work, the commit that carries this report), as the report above gives
+them. Behind the waveform on the earlier 8 by 8 grid they were 0.83, 3.82 and 1.79 % (``make
+kitcells`` at 07f51ca). The inverters
 meet the goal of 2 %. The buffers keep a known difference, nearly all of it in their delays,
 whose median bias is 4.5 % fast on the rise and 7 % on the fall, while the medians of their
 slews lie within 3 %. The sweep puts it in the first stage. About 2.8 fF more on sg13g2_buf_4's
@@ -455,14 +468,14 @@ fail where it should.
 
     # written by make views (hfo energy-check)
     cell           edge   slew ns  load pF   bench fJ  library fJ  limit fJ  verdict
-    hfo_inv_3      rise    0.0289   0.4489    12.2491     12.2411    1.2249  agrees
+    hfo_inv_3      rise    0.0289   0.4489    12.2491     12.2415    1.2249  agrees
     hfo_inv_3      fall    0.0358   0.4489    -0.8898     -0.9101    0.0890  agrees
     hfo_buf_6      rise    0.0290   0.4489    21.1174     21.1119    2.1117  agrees
-    hfo_buf_6      fall    0.0235   0.4489    30.7273     30.7512    3.0727  agrees
+    hfo_buf_6      fall    0.0235   0.4489    30.7273     30.7510    3.0727  agrees
     hfo_clkbuf_6   rise    0.0233   0.4489    20.7979     20.7790    2.0798  agrees
-    hfo_clkbuf_6   fall    0.0200   0.4489    27.7973     27.7885    2.7797  agrees
-    hfo_invhs_4    rise    0.0268   0.1989    11.3535     11.3546    1.1353  agrees
-    hfo_invhs_4    fall    0.0336   0.1989    -2.0477     -2.0672    0.2048  agrees
+    hfo_clkbuf_6   fall    0.0200   0.4489    27.7973     27.7884    2.7797  agrees
+    hfo_invhs_4    rise    0.0268   0.1989    11.3535     11.3549    1.1353  agrees
+    hfo_invhs_4    fall    0.0336   0.1989    -2.0477     -2.0666    0.2048  agrees
     hfo_inv_3: rise and fall differ by 13.1389 fJ, above the 2.4498 fJ of two tolerances on the larger edge
     hfo_buf_6: rise and fall differ by 9.6099 fJ, above the 6.1455 fJ of two tolerances on the larger edge
     hfo_clkbuf_6: rise and fall differ by 6.9994 fJ, above the 5.5595 fJ of two tolerances on the larger edge

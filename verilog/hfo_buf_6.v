@@ -7,9 +7,9 @@ module hfo_buf_6 (X, A);
 
 	buf (X, A);
 
-	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.234 pF), counting from 0
+	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 5 (0.4851 ns) and load index 6 (0.108 pF), counting from 0
 	specify
-		(A => X) = (0.229957, 0.21809);
+		(A => X) = (0.243193, 0.23898);
 	endspecify
 endmodule
 `endcelldefine

@@ -7,9 +7,9 @@ module hfo_clkbuf_6 (X, A);
 
 	buf (X, A);
 
-	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.234 pF), counting from 0
+	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 5 (0.4851 ns) and load index 6 (0.108 pF), counting from 0
 	specify
-		(A => X) = (0.248378, 0.23827);
+		(A => X) = (0.286117, 0.25359);
 	endspecify
 endmodule
 `endcelldefine

@@ -7,9 +7,9 @@ module hfo_inv_3 (Y, A);
 
 	not (Y, A);
 
-	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.117 pF), counting from 0
+	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 5 (0.4851 ns) and load index 6 (0.053982 pF), counting from 0
 	specify
-		(A => Y) = (0.20994, 0.195958);
+		(A => Y) = (0.2231, 0.219095);
 	endspecify
 endmodule
 `endcelldefine

@@ -7,9 +7,9 @@ module hfo_invhs_4 (Y, A);
 
 	not (Y, A);
 
-	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 3 (0.174 ns) and load index 3 (0.047307 pF), counting from 0
+	// delays: cell_rise and cell_fall of hfo_stdcell_typ_1p20V_25C.lib at slew index 5 (0.4851 ns) and load index 6 (0.017766 pF), counting from 0
 	specify
-		(A => Y) = (0.10526, 0.260532);
+		(A => Y) = (0.08575, 0.2732);
 	endspecify
 endmodule
 `endcelldefine
