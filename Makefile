@@ -250,7 +250,7 @@ $(KIT)/extracted/%.spice: build/extracted/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
-$(STAMPS)/kitcells/limit-deck/%: $(KIT)/extracted/%.spice $(KIT_PLAN) signoff/hfo.limits.toml $(HFO)
+$(STAMPS)/kitcells/limit-deck/%: $(KIT)/extracted/%.spice $(KIT_PLAN) signoff/hfo.limits.toml char/driver_waveform.toml $(HFO)
 	$(STAMP)
 	$(call KIT_CHAR,limit-deck $*,$(KIT))
 $(KIT)/char/limit/%/char.sp: $(STAMPS)/kitcells/limit-deck/% ;
@@ -258,7 +258,7 @@ $(KIT)/char/limit/%/char.sp: $(STAMPS)/kitcells/limit-deck/% ;
 $(KIT)/char/limit/%/run.log: $(KIT)/char/limit/%/char.sp $(KIT)/extracted/%.spice
 	$(NGSPICE)
 
-$(STAMPS)/kitcells/limit/%: $(KIT)/char/limit/%/run.log $(TEMPLATE) $(KIT_PLAN) signoff/hfo.limits.toml $(HFO)
+$(STAMPS)/kitcells/limit/%: $(KIT)/char/limit/%/run.log $(TEMPLATE) $(KIT_PLAN) signoff/hfo.limits.toml char/driver_waveform.toml $(HFO)
 	$(STAMP)
 	$(call KIT_CHAR,limit $*,$(KIT))
 $(KIT)/char/limit/%/limit.json: $(STAMPS)/kitcells/limit/% ;
@@ -266,7 +266,7 @@ $(KIT)/char/limit/%/limit.json: $(STAMPS)/kitcells/limit/% ;
 # the typical grid of the kit cells (kitcells) and of each copy of the inner-node sweep (inner_FF),
 # which keeps the plain cell's max_capacitance, so its loads stay the kit's index
 define KIT_GRID
-$(STAMPS)/$(1)/deck/%: $(2)/char/limit/%/limit.json $(2)/extracted/%.spice $(KIT_PLAN) signoff/hfo.limits.toml $(HFO)
+$(STAMPS)/$(1)/deck/%: $(2)/char/limit/%/limit.json $(2)/extracted/%.spice $(KIT_PLAN) signoff/hfo.limits.toml char/driver_waveform.toml $(HFO)
 	$$(STAMP)
 	$$(call KIT_CHAR,deck $$* $(TYPICAL),$(2))
 $(2)/char/$(TYPICAL)/%/char.sp: $(STAMPS)/$(1)/deck/% ;
@@ -274,7 +274,7 @@ $(2)/char/$(TYPICAL)/%/char.sp: $(STAMPS)/$(1)/deck/% ;
 $(2)/char/$(TYPICAL)/%/run.log: $(2)/char/$(TYPICAL)/%/char.sp $(2)/extracted/%.spice
 	$$(NGSPICE)
 
-$(STAMPS)/$(1)/reduce/%: $(2)/char/$(TYPICAL)/%/run.log $(2)/char/limit/%/limit.json $(KIT_PLAN) signoff/hfo.limits.toml $(HFO)
+$(STAMPS)/$(1)/reduce/%: $(2)/char/$(TYPICAL)/%/run.log $(2)/char/limit/%/limit.json $(KIT_PLAN) signoff/hfo.limits.toml char/driver_waveform.toml $(HFO)
 	$$(STAMP)
 	$$(call KIT_CHAR,reduce $$* $(TYPICAL),$(2))
 $(2)/char/$(TYPICAL)/%/tables.json: $(STAMPS)/$(1)/reduce/% ;
@@ -299,7 +299,7 @@ $(STAMPS)/kitcells/reports: $(KIT_LEF) benches/kit_calibration.py | $(VENV)/read
 KIT_TABLES := $(foreach cell,$(KIT_CELLS),$(KIT)/char/$(TYPICAL)/$(cell)/tables.json)
 INNER_TABLES := $(foreach added,$(INNER_FF),$(KIT)/inner_$(added)/char/$(TYPICAL)/$(INNER_CELL)/tables.json)
 
-$(KIT)/lib/hfo_stdcell_$(TYPICAL).lib: $(KIT_TABLES) $(STAMPS)/kitcells/reports $(KIT_PLAN) $(TEMPLATE) $(HFO)
+$(KIT)/lib/hfo_stdcell_$(TYPICAL).lib: $(KIT_TABLES) $(STAMPS)/kitcells/reports $(KIT_PLAN) $(TEMPLATE) char/driver_waveform.toml $(HFO)
 	$(HFO) liberty $(TYPICAL) --plan $(KIT_PLAN) --build $(KIT)
 
 build/summaries/kit_calibration.txt: $(KIT)/lib/hfo_stdcell_$(TYPICAL).lib $(KIT_TABLES) $(INNER_TABLES) \

@@ -10,6 +10,8 @@ import statistics
 import sys
 import textwrap
 
+from block.wldec import liberty_reader
+
 CORNER = "typ_1p20V_25C"
 INVERTERS = ("sg13g2_inv_2", "sg13g2_inv_4")
 BUFFERS = ("sg13g2_buf_4", "sg13g2_buf_8")
@@ -31,15 +33,7 @@ class CalibrationError(Exception):
 # reading the kit's Liberty
 
 def braced(text, start, where):
-    depth = 1
-    for index in range(start, len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start:index]
-    raise CalibrationError(f"{where}: unbalanced braces")
+    return liberty_reader.braced(text, start, where, CalibrationError)
 
 
 def numbers(text, where):

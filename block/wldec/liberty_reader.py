@@ -27,7 +27,8 @@ def read_liberty_pins(paths):
     return found
 
 
-def braced(text, start, path):
+def braced(text, start, path, error=ParasiticsError):
+    """The text of a Liberty group from just past its opening brace to its closing one."""
     depth = 1
     for index in range(start, len(text)):
         if text[index] == "{":
@@ -36,4 +37,4 @@ def braced(text, start, path):
             depth -= 1
             if depth == 0:
                 return text[start:index]
-    raise ParasiticsError(f"{path}: unbalanced braces")
+    raise error(f"{path}: unbalanced braces")
