@@ -564,10 +564,10 @@ fn template_with(build: &Path, change: impl Fn(&str) -> String) -> PathBuf {
 #[test]
 fn the_writer_refuses_a_template_of_another_liberty_or_kit() {
     let build = fixture_build();
-    let kits_own = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
-    let template = template_with(build.path(), |text| text.replace("$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib", kits_own));
+    let kits_own = format!("{}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib", std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit"));
+    let template = template_with(build.path(), |text| text.replace("$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib", &kits_own));
     let error = format!("{:#}", run(build.path(), &plan(), &template, corner(TYPICAL).unwrap()).unwrap_err());
-    for words in [&template.display().to_string(), kits_own, "the footprint of hfo_inv_3"] {
+    for words in [template.display().to_string().as_str(), kits_own.as_str(), "the footprint of hfo_inv_3"] {
         assert!(error.contains(words), "{words:?} missing from: {error}");
     }
     assert!(!paths::liberty(build.path(), TYPICAL).exists());

@@ -165,10 +165,12 @@ fn the_templates_bound_per_drive_caps_the_neighbours() {
 #[test]
 fn a_plain_footprint_comes_only_from_the_platforms_liberty() {
     let mut template = committed_template();
-    template.liberty = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib".to_string();
+    let kit = std::env::var("PDK_ROOT").expect("PDK_ROOT names the kit");
+    template.liberty = format!("{kit}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
     let plan = plan_of(&cell("inv", None, BOTH_ORDERS[0])).unwrap();
     let error = format!("{:#}", plan.cell[0].footprint(&template).unwrap_err());
-    for words in ["hfo_x_3", "tech/sg13g2_template.toml took its kit drives from /opt/pdk/", "$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"] {
+    let from = format!("tech/sg13g2_template.toml took its kit drives from {kit}/");
+    for words in ["hfo_x_3", from.as_str(), "$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"] {
         assert!(error.contains(words), "{words:?} missing from: {error}");
     }
     // a clock or skewed cell states its own
