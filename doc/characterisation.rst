@@ -524,3 +524,11 @@ costs more than its share of points: hfo_inv_3's typical grid took 118 s on it a
 hfo_buf_6's 254 s, 3.9 and 3.3 times their 8 by 8 runs. Scaled by those factors the same work
 needs about 54 minutes on two cores, 42 of them for our own eleven cells, and the limit run's
 saving is a little over a minute of it.
+
+A whole ``.ci/run`` on a clean clone with an empty HOME took 36 min 11 s on two cores at 8117a75,
+with the four cells on the 12 by 13 grid behind the driver waveform and the kit calibration.
+Timed from each run's folder in that build, its ngspice runs took 1214 s for our four cells (the
+limit runs 25 s, the grids 1189 s) and 1136 s for the calibration (the limit runs 28 s, the kit
+cells' grids 640 s, the inner-node sweep 468 s), two at a time. Characterisation is thus about
+20 of the 36 minutes, and at eleven cells the whole run would pass the 60 minutes that CI
+allows. The open list holds this as ``plan:budget:eleven_cells``.
