@@ -142,7 +142,7 @@ against 191.9 and 172.4 ps behind the ramp, and its output slews grew from 165.9
 to 181.4 and 149.0 ps. The buffers' delays grew by 2 to 5 % there and by 5 to 8 % at
 slow_1p08V_25C, while their slews moved by less than 1 %, because their own first stage drives
 their output stage. The slow falling edge of hfo_invhs_4 reaches max_transition sooner, so its
-slew rule fell from 0.4258 to 0.3639 pF.
+slew rule is lower than behind the ramp.
 
 The Liberty carries both edges as the driver waveforms driver_rise and driver_fall, with a row
 of times for every slew of its tables, and every input pin names them. signoff's arcs take each
@@ -441,7 +441,7 @@ signoff's arcs check compares only the sum of a cell's rise and fall energy, whi
 the two edges leaves as it is, so ``benches/energy_check.sp`` measures each edge again in
 another way. Two sg13g2_inv_1 behind a 50 ps ramp drive the cell's input, and the cell drives
 four sg13g2_inv_4 inputs and a capacitor of 400 fF (150 fF for hfo_invhs_4, whose
-max_capacitance is 0.36 pF). All kit cells are extracted by ``signoff extract`` as ours are.
+max_capacitance is 0.2961 pF). All kit cells are extracted by ``signoff extract`` as ours are.
 Each cell has a VDD source of its own, the edges are split halfway between the output
 crossings, and leakage is taken from each static state. The load is measured, not assumed:
 two 0 V sources in the load path give the charge into the capacitor and into the kit gates on

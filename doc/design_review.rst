@@ -219,8 +219,8 @@ design. Pending means the part it concerns is not built yet, and such findings s
      - breaks a requirement
      - max_capacitance is the smaller of the slew rule's figure and the kit's figure per unit
        of drive times ours, read from the kit neighbours in the platform's Liberty. hfo_inv_3
-       takes 0.9 pF, hfo_buf_6 and hfo_clkbuf_6 1.8 pF, and the slew rule still binds on
-       hfo_invhs_4 (0.3639 pF since the inputs follow the driver waveform).
+       takes 0.8997 pF, hfo_buf_6 and hfo_clkbuf_6 1.8 pF, and the slew rule binds on hfo_inv_3
+       and on hfo_invhs_4 (0.2961 pF).
      - ``tests/liberty.rs``: a figure between the two neighbours passes, 1.2001 pF (above
        sg13g2_inv_4) and 0.5999 pF (below sg13g2_inv_2) fail, with the neighbours in both
        orders; the writer refuses hfo_inv_3's tables stretched to 1.2001 pF; the committed

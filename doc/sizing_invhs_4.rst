@@ -111,13 +111,13 @@ The slow edge
 -------------
 
 The weak NMOS makes the falling output slow: at 90 fF the extracted cell falls in 293 ps with a
-350 ps slew at typ_1p20V_25C, and its max_capacitance, set by that edge, was 0.43 pF behind a
-straight ramp and is 0.36 pF behind the driver waveform, where the same slew rule gives
-hfo_inv_3 1.22 and 1.09 pF (Characterisation, section max_capacitance). A wider NMOS buys the edge
-back at the cost of trip margin. ``benches/sizing/slow_edge_invhs_4.py`` characterises the
-schematic with three NMOS widths using ``hfo char`` (the limit run and both grids), and reads
-the tables at a 50 ps slew. It was run on 2026-12-20 from the project root (1 min 47 s). The trip
-points come from the study above (the PMOS 4.96 um column at slow_1p08V_25C).
+350 ps slew at typ_1p20V_25C, and its max_capacitance, set by that edge, is 0.2961 pF, where
+the same slew rule gives hfo_inv_3 0.8997 pF (Characterisation, section max_capacitance). A
+wider NMOS buys the edge back at the cost of trip margin.
+``benches/sizing/slow_edge_invhs_4.py`` characterises the schematic with three NMOS widths
+using ``hfo char`` (the limit run and both grids), and reads the tables at a 50 ps slew. It
+was run on 2026-12-20 from the project root (1 min 47 s). The trip points come from the study
+above (the PMOS 4.96 um column at slow_1p08V_25C).
 
 =========  ==============  ===========  ===================  ===================  ===================
 NMOS (um)  max_cap (pF)    slow trip    fall 60 fF (ps)      fall 90 fF (ps)      fall slew 90 fF (ps)
@@ -135,7 +135,7 @@ We keep 0.60 um. The trip point has a locked row, and 0.80 um would leave 0.007 
 over its 0.53 at the slow corner, against 0.016 VDD now. The falling output is the reset edge of
 the line driver, for which no row sets a limit. In the central stage of the demonstrator block
 hfo_invhs_4 drives a word line itself: 34 fF of extracted wire and the 105 fF of 128 bit cells'
-gates, about 140 fF, within its 0.36 pF. The block's access study measures that reset at
+gates, about 140 fF, within its 0.2961 pF. The block's access study measures that reset at
 738 ps from EN at the typical corner, against 441 ps in the kit_low variant, whose drivers are
 sg13g2_inv_4 (Demonstrator block wldec, section Results).
 
